@@ -1,0 +1,277 @@
+"""Measurements on simulated waveforms and edge times, shared by the benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# input checks
+
+def _vector(name, values, least=1):
+    if values is None:
+        raise MeasureError("%s is missing" % name)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("%s is not a list of numbers" % name) from None
+    if array.ndim != 1:
+        raise MeasureError("%s must be one-dimensional" % name)
+    if array.size < least:
+        raise MeasureError("%s has %d values, needs at least %d" % (name, array.size, least))
+    if not np.all(np.isfinite(array)):
+        raise MeasureError("%s holds a value that is not finite" % name)
+    return array
+
+
+def _scalar(name, value, positive=False):
+    if value is None:
+        raise MeasureError("%s is missing" % name)
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError("%s is not a number" % name) from None
+    if not math.isfinite(number):
+        raise MeasureError("%s is not finite" % name)
+    if positive and number <= 0:
+        raise MeasureError("%s must be positive, got %g" % (name, number))
+    return number
+
+
+def _increasing(name, array):
+    if np.any(np.diff(array) <= 0):
+        raise MeasureError("%s is not strictly increasing" % name)
+    return array
+
+
+def _same_length(**arrays):
+    sizes = {name: array.size for name, array in arrays.items()}
+    if len(set(sizes.values())) > 1:
+        raise MeasureError("lengths differ: %s" % ", ".join(
+            "%s %d" % item for item in sizes.items()))
+
+
+def _waveform(t, y, name, time_name="t"):
+    t = _increasing(time_name, _vector(time_name, t, 2))
+    y = _vector(name, y, 2)
+    _same_length(**{time_name: t, name: y})
+    return t, y
+
+
+def _integral_at(t, y, times):
+    """Trapezoid integral of y from t[0] to each of times, y linear between samples."""
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
+    segment = np.clip(np.searchsorted(t, times, side="right") - 1, 0, t.size - 2)
+    start = t[segment]
+    slope = (y[segment + 1] - y[segment]) / (t[segment + 1] - t[segment])
+    end_value = y[segment] + slope * (times - start)
+    return cumulative[segment] + (times - start) * (y[segment] + end_value) / 2
+
+
+# edges and frequency
+
+def crossings(t, v, level, edge="rise"):
+    """Linearly interpolated times where v crosses level on the given edge."""
+    t, v = _waveform(t, v, "v")
+    level = _scalar("level", level)
+    if edge not in ("rise", "fall"):
+        raise MeasureError("edge must be 'rise' or 'fall', got %r" % (edge,))
+
+    # a sample exactly at the level counts as above it
+    below = v < level
+    if edge == "rise":
+        index = np.flatnonzero(below[:-1] & ~below[1:])
+    else:
+        index = np.flatnonzero(~below[:-1] & below[1:])
+
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(edges):
+    """Mean frequency in Hz from rising-edge times."""
+    edges = _increasing("edges", _vector("edges", edges, 3))
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def band_overlap_pct(fmin, fmax):
+    """Least overlap of adjacent bands as a percent of the step between their centres.
+
+    Bands are given in band-code order. A gap between two bands gives a negative figure.
+    """
+    fmin = _vector("fmin", fmin, 2)
+    fmax = _vector("fmax", fmax, 2)
+    _same_length(fmin=fmin, fmax=fmax)
+    if np.any(fmax <= fmin):
+        raise MeasureError("a band has fmax at or below its fmin")
+
+    overlap = np.minimum(fmax[:-1], fmax[1:]) - np.maximum(fmin[:-1], fmin[1:])
+    centre = (fmin + fmax) / 2
+    step = np.abs(np.diff(centre))
+    if np.any(step == 0):
+        raise MeasureError("two adjacent bands have the same centre")
+    return float(np.min(100 * overlap / step))
+
+
+def kvco_at(vctrl, freq, f_target):
+    """Slope in Hz/V of a monotonic tuning curve where it passes f_target."""
+    vctrl = _vector("vctrl", vctrl, 2)
+    freq = _vector("freq", freq, 2)
+    _same_length(vctrl=vctrl, freq=freq)
+    f_target = _scalar("f_target", f_target, positive=True)
+
+    order = np.argsort(vctrl)
+    vctrl, freq = vctrl[order], freq[order]
+    if np.any(np.diff(vctrl) == 0):
+        raise MeasureError("vctrl repeats a value")
+    step = np.diff(freq)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise MeasureError("tuning curve is not monotonic")
+    if not freq.min() <= f_target <= freq.max():
+        raise MeasureError("f_target %.6g Hz is outside the curve (%.6g to %.6g Hz)"
+                           % (f_target, freq.min(), freq.max()))
+
+    slope = step / np.diff(vctrl)
+    if step[0] < 0:
+        freq, slope = freq[::-1], slope[::-1]
+    # a target right on an inner point takes the mean of the chords on either side
+    hit = np.flatnonzero(freq[1:-1] == f_target)
+    if hit.size:
+        return float((slope[hit[0]] + slope[hit[0] + 1]) / 2)
+    segment = min(np.searchsorted(freq, f_target, side="right") - 1, slope.size - 1)
+    return float(slope[segment])
+
+
+# detector
+
+def charge_per_cycle(t, i, edges):
+    """Charge of current i over each interval between successive edges."""
+    t, i = _waveform(t, i, "i")
+    edges = _increasing("edges", _vector("edges", edges, 2))
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError("edges run outside the waveform (%.6g to %.6g s)" % (t[0], t[-1]))
+    return np.diff(_integral_at(t, i, edges))
+
+
+def linear_gain(x, y, half_span):
+    """Least-squares slope of y against x over the points with |x| <= half_span."""
+    x = _vector("x", x, 3)
+    y = _vector("y", y, 3)
+    _same_length(x=x, y=y)
+    half_span = _scalar("half_span", half_span, positive=True)
+
+    inside = np.abs(x) <= half_span
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("fewer than 3 points within +-%g" % half_span)
+    x, y = x[inside], y[inside]
+    spread = x - x.mean()
+    if not np.any(spread):
+        raise MeasureError("all points share one x")
+    return float(np.sum(spread * (y - y.mean())) / np.sum(spread ** 2))
+
+
+# loop phase and lock
+
+def _wrap(values, centre, period):
+    """Shift values by whole periods into (centre - period/2, centre + period/2]."""
+    return values - period * np.ceil((values - centre) / period - 0.5)
+
+
+def phase_offsets(ref_edges, ring_edges, period):
+    """Time from each reference edge to its nearest ring rising edge (positive: ring late)."""
+    ref_edges = _increasing("ref_edges", _vector("ref_edges", ref_edges, 1))
+    ring_edges = _increasing("ring_edges", _vector("ring_edges", ring_edges, 2))
+    period = _scalar("period", period, positive=True)
+    if ref_edges[0] < ring_edges[0] - period / 2 or ref_edges[-1] > ring_edges[-1] + period / 2:
+        raise MeasureError("ring edges do not span the reference edges")
+
+    after = np.clip(np.searchsorted(ring_edges, ref_edges), 1, ring_edges.size - 1)
+    late = ring_edges[after] - ref_edges
+    early = ring_edges[after - 1] - ref_edges
+    offsets = np.where(np.abs(early) <= np.abs(late), early, late)
+
+    # centre on the circular mean first, so that an even split across the
+    # period boundary cannot put the median half a period off
+    angle = np.angle(np.mean(np.exp(2j * np.pi * offsets / period)))
+    offsets = _wrap(offsets, period * angle / (2 * np.pi), period)
+    return _wrap(offsets, np.median(offsets), period)
+
+
+def lock_status(errors, freq, f_target, window=20, tol=10e-12, ppm=100):
+    """Lock judged on the last window of sampled phase errors and the mean frequency."""
+    if isinstance(window, bool) or not isinstance(window, (int, np.integer)) or window < 2:
+        raise MeasureError("window must be an integer of at least 2")
+    errors = _vector("errors", errors, window)
+    freq = _scalar("freq", freq, positive=True)
+    f_target = _scalar("f_target", f_target, positive=True)
+    tol = _scalar("tol", tol, positive=True)
+    ppm = _scalar("ppm", ppm, positive=True)
+
+    last = errors[-window:]
+    hold_error = float(np.max(np.abs(last - last.mean())))
+    freq_error_ppm = (freq / f_target - 1) * 1e6
+    locked = hold_error <= tol and abs(freq_error_ppm) <= ppm
+    return {"locked": bool(locked), "hold_error": hold_error,
+            "freq_error_ppm": float(freq_error_ppm)}
+
+
+def settle_time(times, errors, final, tol):
+    """Sample time from which every later error stays within tol of final."""
+    times, errors = _waveform(times, errors, "errors", "times")
+    final = _scalar("final", final)
+    tol = _scalar("tol", tol, positive=True)
+
+    outside = np.flatnonzero(np.abs(errors - final) > tol)
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == times.size - 1:
+        raise MeasureError("error never settles within %g of %g" % (tol, final))
+    return float(times[outside[-1] + 1])
+
+
+# quadrature and power
+
+def quad_error_deg(edges_i, edges_q, edges_ib, edges_qb):
+    """Worst deviation from 90 degrees of the spacings I to Q, Q to Ib, Ib to Qb and Qb to I."""
+    names = ("edges_i", "edges_q", "edges_ib", "edges_qb")
+    edges = [_increasing(name, _vector(name, values, 2))
+             for name, values in zip(names, (edges_i, edges_q, edges_ib, edges_qb))]
+    period = (edges[0][-1] - edges[0][0]) / (edges[0].size - 1)
+
+    worst = 0.0
+    for k in range(4):
+        source, target = edges[k], edges[(k + 1) % 4]
+        after = np.searchsorted(target, source, side="right")
+        valid = after < target.size
+        if not np.any(valid):
+            raise MeasureError("no %s edge follows an %s edge" % (names[(k + 1) % 4], names[k]))
+        spacing = target[after[valid]] - source[valid]
+        # a spacing beyond 405 degrees means an edge is missing from the target
+        if np.any(spacing > 1.125 * period):
+            raise MeasureError("%s misses an edge after %s" % (names[(k + 1) % 4], names[k]))
+        worst = max(worst, abs(360 * spacing.mean() / period - 90))
+    return float(worst)
+
+
+def average_power(t, i, v, t0, t1):
+    """Mean of v*i in watts over [t0, t1]; i is the current the supply delivers."""
+    t, i = _waveform(t, i, "i")
+    if np.ndim(v) == 0:
+        v = np.full(t.size, _scalar("v", v))
+    else:
+        v = _vector("v", v, 2)
+        _same_length(t=t, v=v)
+    t0 = _scalar("t0", t0)
+    t1 = _scalar("t1", t1)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError("window %.6g to %.6g s is not inside the waveform" % (t0, t1))
+
+    energy = np.diff(_integral_at(t, v * i, np.array([t0, t1])))[0]
+    power = energy / (t1 - t0)
+    # a supply that on average takes power back means the current sign is swapped
+    if power < 0:
+        raise MeasureError("negative supply power %.6g W: current sign swapped" % power)
+    return float(power)

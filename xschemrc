@@ -1,0 +1,7 @@
+# project library: own symbols first, then xschem's devices
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [info script]]/cells
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/cells/sym
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+set netlist_type spice
+set spiceprefix 1
