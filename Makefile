@@ -12,16 +12,22 @@ all: netlists
 
 netlists: $(NETLISTS)
 
+# Python packages the benches and tests import
+build/.deps:
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check scipy matplotlib pytest
+	@touch $@
+
 # xschem exits 1 without a netlist when HOME has no .xschem
 build/netlist/%.spice: cells/%.sch $(wildcard cells/sym/*.sym) xschemrc
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-loop: netlists
+loop: netlists build/.deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-benches: netlists
+benches: netlists build/.deps
 	@set -e; for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; signoff sim $(CONFIG) $$bench --corner $(CORNER); done
 	@echo "not built yet: the buffer bench and the standby leakage bench"; exit 1
@@ -38,10 +44,10 @@ wireload:
 datasheet:
 	@echo "make datasheet: not built yet (the datasheet generator)"; exit 1
 
-test:
+test: build/.deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists build/.deps
 	signoff run $(CONFIG)
 
 clean:

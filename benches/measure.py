@@ -257,7 +257,7 @@ def quad_error_deg(edges_i, edges_q, edges_ib, edges_qb):
 
 
 def average_power(t, i, v, t0, t1):
-    """Mean of v*i in watts over [t0, t1]; i is the current the supply delivers."""
+    """Mean of v*i in watts over [t0, t1], with i the current that the supply delivers."""
     t, i = _waveform(t, i, "i")
     if np.ndim(v) == 0:
         v = np.full(t.size, _scalar("v", v))

@@ -10,9 +10,11 @@ import numpy as np
 
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 
-# ngspice can stop a transient early and still exit 0, so the log is read as well
+# ngspice can stop a transient early and still exit 0, so the log is read as well. A singular
+# matrix met during gmin or source stepping is only a warning: a failed operating point ends in
+# an error line of its own.
 FATAL = re.compile(
-    r"(^|\s)error\b|timestep too small|simulation\(s\) aborted|singular matrix"
+    r"(^|\s)error\b|timestep too small|simulation\(s\) aborted"
     r"|no such vector|could not find|unknown subckt|unknown model|can't find",
     re.IGNORECASE)
 

@@ -4,6 +4,7 @@
 import argparse
 import json
 import math
+import numbers
 import sys
 from dataclasses import dataclass, replace
 from math import factorial
@@ -20,6 +21,11 @@ class LoopError(ValueError):
     pass
 
 
+def _finite(value):
+    return (isinstance(value, numbers.Real) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
 @dataclass(frozen=True)
 class Filter:
     """Loop filter: C2 beside R1 + C1 on iin, then R3 into C3 on vctrl."""
@@ -33,14 +39,14 @@ class Filter:
     def __post_init__(self):
         for name in ("r1", "c1", "c2", "r3", "c3"):
             value = getattr(self, name)
-            if not (isinstance(value, (int, float)) and math.isfinite(value)) or value < 0:
+            if not _finite(value) or value < 0:
                 raise LoopError("filter %s must be a finite value of 0 or more" % name)
         if self.r1 <= 0 or self.c1 <= 0:
             raise LoopError("filter needs R1 and C1 above zero")
 
     def scaled(self, rscale=1.0, cscale=1.0):
         for name, scale in (("rscale", rscale), ("cscale", cscale)):
-            if not math.isfinite(scale) or scale <= 0:
+            if not _finite(scale) or scale <= 0:
                 raise LoopError("%s must be positive" % name)
         return replace(self, r1=self.r1 * rscale, r3=self.r3 * rscale,
                        c1=self.c1 * cscale, c2=self.c2 * cscale, c3=self.c3 * cscale)
@@ -59,6 +65,9 @@ class Filter:
 
     def transimpedance(self, f):
         """vctrl over the current into iin, in ohms."""
+        # R3 C3 is taken as a low-pass after iin that does not load it. With the
+        # load (about C3 added to C2) the nominal bandwidth comes out 2 % higher,
+        # and at twice nominal gain with R and C 20 % high the peaking 0.35 dB higher.
         s = 2j * np.pi * np.asarray(f, dtype=float)
         return ((1 + s * self.tau_zero)
                 / (s * (self.c1 + self.c2) * (1 + s * self.tau_pole) * (1 + s * self.tau_ripple)))
@@ -66,8 +75,8 @@ class Filter:
 
 def _check_gains(kpd, kvco, tref):
     for name, value in (("Kpd", kpd), ("Kvco", kvco), ("Tref", tref)):
-        if value is None or not math.isfinite(value):
-            raise LoopError("%s must be a finite number" % name)
+        if not _finite(value):
+            raise LoopError("%s must be a finite number, got %r" % (name, value))
     if kpd <= 0:
         raise LoopError("Kpd must be positive, got %g A/rad" % kpd)
     # the detector sources current into the filter when the ring is early, which
@@ -120,7 +129,7 @@ def closed_loop_poles(kpd, kvco, filt=Filter(), tref=TREF, scale_hz=1e6, order=6
 
 
 def _bisect(function, low, high, steps=80):
-    """Root of function between low and high, taken geometrically; signs must differ."""
+    """Root of function between low and high by geometric bisection."""
     f_low = function(low)
     for _ in range(steps):
         middle = math.sqrt(low * high)
@@ -185,7 +194,7 @@ def kpd_at(kpd_measured, n, n_measured=N_MEASURED):
         if (isinstance(value, bool) or not isinstance(value, (int, float, np.integer))
                 or value not in N_RANGE):
             raise LoopError("%s must be an integer from 12 to 18, got %s" % (name, value))
-    if kpd_measured is None or not math.isfinite(kpd_measured) or kpd_measured <= 0:
+    if not _finite(kpd_measured) or kpd_measured <= 0:
         raise LoopError("Kpd must be positive, got %s A/rad" % kpd_measured)
     return kpd_measured * n_measured / n
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import loop  # noqa: E402
+import whole_loop as loop  # noqa: E402
 import measure  # noqa: E402
 
 VDD = 0.7

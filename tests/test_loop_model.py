@@ -33,7 +33,8 @@ def test_second_order_matches_hand_formulas(kpd):
     natural, zeta = second_order(kpd, PLAIN)
     root = 2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 + 1)
     crossover = natural * math.sqrt(root) / (2 * np.pi)
-    bandwidth = natural * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1)) / (2 * np.pi)
+    spread = 1 + 2 * zeta ** 2
+    bandwidth = natural * math.sqrt(spread + math.sqrt(spread ** 2 + 1)) / (2 * np.pi)
     margin = math.degrees(math.atan(2 * zeta * math.sqrt(root)))
     # peak of |T| at (w / wn)^2 = (sqrt(1 + 8 zeta^2) - 1) / (4 zeta^2)
     u = (math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2)
@@ -106,7 +107,8 @@ def test_margin_agrees_with_complex_gain():
     metrics = loop.closed_loop_metrics(KPD, KVCO)
     gain = loop.open_loop(metrics["crossover_hz"], KPD, KVCO)
     assert abs(gain) == pytest.approx(1, rel=1e-9)
-    assert metrics["phase_margin_deg"] == pytest.approx(180 + math.degrees(np.angle(gain)), abs=1e-6)
+    expected = 180 + math.degrees(np.angle(gain))
+    assert metrics["phase_margin_deg"] == pytest.approx(expected, abs=1e-6)
 
 
 # the plan's loop
@@ -157,9 +159,9 @@ def test_long_delay_is_unstable():
 # N scaling
 
 def test_kpd_scales_inversely_with_n():
-    assert loop.kpd_at(KPD, 12) == pytest.approx(KPD * 16 / 12)
-    assert loop.kpd_at(KPD, 18) == pytest.approx(KPD * 16 / 18)
-    assert loop.kpd_at(KPD, 16, n_measured=12) == pytest.approx(KPD * 12 / 16)
+    assert loop.kpd_at(KPD, 12) == pytest.approx(KPD * 16 / 12, rel=1e-12, abs=0)
+    assert loop.kpd_at(KPD, 18) == pytest.approx(KPD * 16 / 18, rel=1e-12, abs=0)
+    assert loop.kpd_at(KPD, 16, n_measured=12) == pytest.approx(KPD * 12 / 16, rel=1e-12, abs=0)
 
 
 def test_sweep_bandwidth_falls_with_n():
@@ -191,8 +193,9 @@ def test_bad_filter(fields):
 
 def test_filter_scale():
     scaled = Filter().scaled(1.2, 0.8)
-    assert (scaled.r1, scaled.r3) == pytest.approx((6e3, 6e3))
-    assert (scaled.c1, scaled.c2, scaled.c3) == pytest.approx((36e-12, 0.72e-12, 0.12e-12))
+    assert (scaled.r1, scaled.r3) == pytest.approx((6e3, 6e3), rel=1e-12)
+    assert (scaled.c1, scaled.c2, scaled.c3) == pytest.approx((36e-12, 0.72e-12, 0.12e-12),
+                                                              rel=1e-12, abs=0)
     with pytest.raises(LoopError):
         Filter().scaled(0.0, 1.0)
 

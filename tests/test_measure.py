@@ -212,12 +212,13 @@ OFFSETS = np.arange(-50, 50.5, 5) * PS
 
 def test_linear_gain_ignores_saturated_points():
     charge = np.clip(3e-6 * OFFSETS, -60e-18, 60e-18)
-    assert measure.linear_gain(OFFSETS, charge, 20 * PS) == pytest.approx(3e-6)
+    assert measure.linear_gain(OFFSETS, charge, 20 * PS) == pytest.approx(3e-6, rel=1e-9, abs=0)
     assert abs(measure.linear_gain(OFFSETS, charge, 50 * PS)) < 2.5e-6
 
 
 def test_linear_gain_negative_with_offset():
-    assert measure.linear_gain(OFFSETS, 7e-18 - 2e-6 * OFFSETS, 30 * PS) == pytest.approx(-2e-6)
+    gain = measure.linear_gain(OFFSETS, 7e-18 - 2e-6 * OFFSETS, 30 * PS)
+    assert gain == pytest.approx(-2e-6, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("x, y, half_span", [
@@ -290,7 +291,7 @@ def test_lock_status_locked():
     last = 3 * PS + 4 * PS * np.sin(np.arange(20) * np.pi / 2)
     status = measure.lock_status(lock_errors(last), 4.0002e9, 4e9)
     assert status["locked"] is True
-    assert status["hold_error"] == pytest.approx(4 * PS)
+    assert status["hold_error"] == pytest.approx(4 * PS, rel=1e-9, abs=0)
     assert status["freq_error_ppm"] == pytest.approx(50)
 
 
@@ -298,7 +299,7 @@ def test_lock_status_hold_error_from_mean():
     last = np.zeros(20)
     last[7] = 12 * PS
     status = measure.lock_status(lock_errors(last), 4e9, 4e9)
-    assert status["hold_error"] == pytest.approx(11.4 * PS)
+    assert status["hold_error"] == pytest.approx(11.4 * PS, rel=1e-9, abs=0)
     assert status["locked"] is False
 
 

@@ -25,12 +25,13 @@ START_ERROR = 15e-12
 SETTLE_RUN = 250e-9
 RING_SETTLE = 10e-9
 SETTLE_TOL = 2e-12
+SUPPLY_RAMP = 0.5e-9
 CELLS = ["ring", "clkbuf", "pulser", "sampler", "gm", "filter",
          "divider", "pfd", "cp", "slipdet", "bias"]
 
 
 def load_model():
-    """model/loop.py, loaded by path since this file is loop.py too."""
+    """model/loop.py, loaded by path so that it cannot clash with a bench module."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("loop_model", ROOT / "model/loop.py")
     module = importlib.util.module_from_spec(spec)
@@ -58,14 +59,19 @@ def bits(value, count):
 
 
 def deck(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name):
-    vdd = corner.vdd
-    level = {0: "0", 1: "{vdd}"}
+    """One transient of the whole loop.
+
+    The whole loop has no operating point that ngspice finds reliably (the bias core and the
+    latched ring stages), so every run starts from zero with a supply ramp and uic.
+    """
+    # high pins follow the supply ramp
+    level = {0: "0 0", 1: "vdd 0"}
     controls = {"en": 1, "run": 1, "gm_en": int(gm_on), "cp_en": 0, "rstb": 1,
                 "hold": 0, "preset": 0, "vsel0": 0, "vsel1": 0}
     controls.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
     controls.update({"gm%d" % k: b for k, b in enumerate(bits(GM_CODE, 3))})
     controls.update({"n%d" % k: b for k, b in enumerate(bits(N_LOOP, 5))})
-    sources = "\n".join("v%s %s 0 %s" % (pin, pin, level[value])
+    sources = "\n".join("v%s %s %s" % (pin, pin, level[value])
                         for pin, value in controls.items())
     pins = ("ref en run gm_en cp_en rstb hold preset vsel0 vsel1 band0 band1 band2 band3 band4 "
             "gm0 gm1 gm2 n0 n1 n2 n3 n4 ck_i ck_ib ck_q ck_qb refb div lead quad")
@@ -81,7 +87,7 @@ def deck(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name):
 .include {ROOT / 'loop/clock_tree_load.sp'}
 {behavioural}
 .options method=trap
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})
 {ref}
 rref refsrc ref 100
 {sources}
@@ -93,7 +99,7 @@ xload_qb ck_qb 0 clock_tree_load
 .ic v(xtop.vctrl)={vctrl:.6f} v(xtop.iin)={vctrl:.6f} {kick}
 .ic {filter_ic(vctrl, stand_ins)}
 .save v(ref) v(xtop.ph0) v(xtop.ph4) v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(xtop.vctrl) i(vsupply) v(quad) v(lead)
-.tran 1p {t_stop:.6g} 0 5p
+.tran 1p {t_stop:.6g} 0 5p uic
 .control
 run
 set wr_singlescale
@@ -104,8 +110,8 @@ wrdata {name}.dat v(ref) v(xtop.ph0) v(xtop.ph4) v(ck_i) v(ck_ib) v(ck_q) v(ck_q
 
 
 def filter_ic(vctrl, stand_ins):
-    node = "xtop.xfilter.mid" if "filter" in stand_ins else "xtop.xfilter.c1top"
-    return "v(%s)=%.6f" % (node, vctrl)
+    nodes = ["xtop.xfilter.mid"] if "filter" in stand_ins else ["xtop.xfilter.c1", "xtop.xfilter.c2"]
+    return " ".join("v(%s)=%.6f" % (node, vctrl) for node in nodes)
 
 
 def simulate(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name):

@@ -1,0 +1,361 @@
+"""Ring oscillator bench over every band and vctrl, with power and quadrature at 4.0 GHz."""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+F_TARGET = 4.0e9
+BANDS = 32
+VCTRL = (0.15, 0.25, 0.35, 0.45)
+VCTRL_MID = 0.30
+FINE_STEP = 0.02
+FINE_SPAN = 0.06
+
+# schedule, in seconds or in ring periods. At 35 steps a period the trapezoidal phase error
+# reads frequencies roughly half a percent low (extrapolated from 4 and 8 ps steps at tt).
+T_SETTLE = 0.2e-9
+T_EDGE = 20e-12
+START_PERIODS = 1.5
+WINDOW_PERIODS = 3.15
+STEPS_PER_PERIOD = 35
+MARGIN = 1.07
+POWER_PERIODS = 8
+
+# schedule calibration on bands 0 and 31 at both ends of vctrl, with windows (slowest
+# period) and steps (fastest period) generous enough for every corner
+CALIBRATION = {0: (0.35e-9, 0.1e-9), BANDS - 1: (1.5e-9, 0.25e-9)}
+
+# where the inner vctrl points fall between the periods at 0.15 and 0.45 V, on the high side
+INNER_SHARE = {0.25: 0.5, 0.35: 0.8}
+
+R_VCTRL = 1e3
+R_CONTROL = 100
+
+# sampler switches on ph0 and ph4, divider input and a matching dummy on ph2 and ph6
+NODE_LOADS = {"ph0": "3f", "ph4": "3f", "ph2": "1f", "ph6": "1f"}
+CLOCKS = ("ck_i", "ck_q", "ck_ib", "ck_qb")
+
+
+# scheduling
+
+def band_points(band):
+    """The four coarse points of a band, vctrl going up for even codes and down for odd."""
+    levels = VCTRL if band % 2 == 0 else VCTRL[::-1]
+    return [(band, v) for v in levels]
+
+
+def estimate_periods(calibration, band):
+    """Upper estimates of the period at each coarse point of a band, and its fastest period.
+
+    The period grows close to linearly with the band code, so it is interpolated along the
+    code between bands 0 and 31 at each end of vctrl.
+    """
+    try:
+        codes = sorted(calibration)
+        table = [[float(calibration[code][v]) for v in (VCTRL[0], VCTRL[-1])] for code in codes]
+    except (TypeError, KeyError, ValueError):
+        raise measure.MeasureError("calibration needs a period at vctrl %g and %g V for each band"
+                                   % (VCTRL[0], VCTRL[-1])) from None
+    if len(codes) < 2 or not np.all(np.isfinite(table)) or np.min(table) <= 0:
+        raise measure.MeasureError("calibration needs positive periods for two bands or more")
+    ends = {}
+    for v in (VCTRL[0], VCTRL[-1]):
+        ends[v] = float(np.interp(band, codes, [calibration[code][v] for code in codes]))
+    periods = []
+    for _, v in band_points(band):
+        share = INNER_SHARE.get(v, 0.0 if v == VCTRL[0] else 1.0)
+        periods.append(MARGIN * (ends[VCTRL[0]] + share * (ends[VCTRL[-1]] - ends[VCTRL[0]])))
+    return periods, ends[VCTRL[0]]
+
+
+def schedule(points, periods):
+    """Rows (band, vctrl, start, window start, window end) for one transient."""
+    rows = []
+    t = START_PERIODS * periods[0]
+    for (band, vctrl), period in zip(points, periods):
+        t0 = t + T_SETTLE
+        t1 = t0 + WINDOW_PERIODS * period
+        rows.append((band, vctrl, t, t0, t1))
+        t = t1
+    return rows
+
+
+def pwl_pairs(values, starts):
+    """PWL time-value pairs that step to each value at its start time over T_EDGE."""
+    pairs = [(0.0, values[0])]
+    for before, value, start in zip(values[:-1], values[1:], starts[1:]):
+        pairs += [(start, before), (start + T_EDGE, value)]
+    return pairs
+
+
+# simulation
+
+def circuit(corner, band, pairs):
+    vdd = corner.vdd
+    lines = [".include %s" % (ROOT / "loop/clock_tree_load.sp"),
+             ".options method=trap",
+             "vddring vdd 0 %.6g" % vdd,
+             "vddbuf vddb 0 %.6g" % vdd,
+             "vss vss 0 0",
+             "vrun run 0 %.6g" % vdd,
+             "ven en 0 %.6g" % vdd,
+             "vvctrl vctrl_src 0 PWL(%s)" % " ".join("%.6e %.6g" % pair for pair in pairs),
+             "rvctrl vctrl_src vctrl %g" % R_VCTRL]
+    for bit in range(5):
+        lines.append("vband%d band%d_src 0 %.6g" % (bit, bit, vdd * ((band >> bit) & 1)))
+        lines.append("rband%d band%d_src band%d %g" % (bit, bit, bit, R_CONTROL))
+    lines += ["xring vdd vss vctrl band0 band1 band2 band3 band4 run "
+              "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
+              "xclkbuf vddb vss ph1 ph5 ph3 ph7 en ck_i ck_ib ck_q ck_qb clkbuf"]
+    lines += ["xload_%s %s vss clock_tree_load" % (clock, clock) for clock in CLOCKS]
+    lines += ["cload_%s %s vss %s" % (node, node, value) for node, value in NODE_LOADS.items()]
+
+    # Start from a consistent snapshot of the running ring (ph0 to ph3 high, the last stage
+    # about to switch) without an operating point. At ff the operating point with the band
+    # capacitors' bottom plates floating behind off switches hit singular gmin steps.
+    high = 0.9 * vdd
+    state = {"vdd": vdd, "vddb": vdd, "run": vdd, "en": vdd, "vctrl_src": pairs[0][1], "vctrl": pairs[0][1]}
+    for bit in range(5):
+        state["band%d_src" % bit] = state["band%d" % bit] = vdd * ((band >> bit) & 1)
+    state.update({"ph%d" % node: high if node < 4 else 0.0 for node in range(8)})
+    state.update({"xring.vring": high, "xring.runb": 0.0})
+    state.update({"xring.xp%d" % stage: high for stage in range(4)})
+    state.update({"xring.xn%d" % stage: 0.0 for stage in range(4)})
+    state.update({"xring.cb%d_%d" % (node, bit): 0.0 for node in range(8) for bit in range(5)})
+    state.update({"xclkbuf.mi": 0.0, "xclkbuf.mib": vdd, "xclkbuf.mq": 0.0, "xclkbuf.mqb": vdd,
+                  "xclkbuf.foot": 0.0})
+    for clock in CLOCKS:
+        level = vdd if clock in ("ck_i", "ck_q") else 0.0
+        state[clock] = state["xload_%s.far" % clock] = level
+    lines.append(".ic " + " ".join("v(%s)=%.4g" % item for item in state.items()))
+    return lines
+
+
+def job(points, periods, fastest):
+    """One transient: its band, schedule rows, vctrl PWL pairs, stop time and largest step."""
+    bands = {band for band, _ in points}
+    if len(bands) != 1:
+        raise ValueError("a transient runs one band, got %s" % sorted(bands))
+    rows = schedule(points, periods)
+    pairs = pwl_pairs([row[1] for row in rows], [row[2] for row in rows])
+    return {"band": bands.pop(), "rows": rows, "pairs": pairs,
+            "t_stop": rows[-1][4], "t_max": fastest / STEPS_PER_PERIOD}
+
+
+def simulate(corner, name, jobs, vectors):
+    """Run the jobs one after another in one ngspice process; a waveform per job."""
+
+    # every vctrl PWL gets the same length, padded beyond the longest run, for alter
+    count = max(len(item["pairs"]) for item in jobs)
+    end = max(item["t_stop"] for item in jobs)
+    for item in jobs:
+        last = item["pairs"][-1][1]
+        item["pairs"] = item["pairs"] + [(end + (k + 1) * T_EDGE, last)
+                                         for k in range(count - len(item["pairs"]))]
+
+    first = jobs[0]
+    lines = circuit(corner, first["band"], first["pairs"])
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save %s" % " ".join(vectors)]
+    for number, item in enumerate(jobs):
+        if number:
+            for bit in range(5):
+                lines.append("alter vband%d dc = %.6g" % (bit, corner.vdd * ((item["band"] >> bit) & 1)))
+            lines.append("alter @vvctrl[pwl] = [ %s ]" % " ".join("%.6e %.6g" % pair for pair in item["pairs"]))
+        lines += ["tran 1p %.6e 0 %.6e uic" % (item["t_stop"], item["t_max"]),
+                  "wrdata %s_%d.txt %s" % (name, number, " ".join(vectors)),
+                  "destroy all"]
+    lines.append(".endc")
+    spice.run(corner, name, "\n".join(lines))
+    return [spice.read_wrdata(corner.folder / ("%s_%d.txt" % (name, number)))
+            for number in range(len(jobs))]
+
+
+def ring_edges(wave):
+    return measure.crossings(wave["time"], wave["v(ph0)"] - wave["v(ph4)"], 0.0, "rise")
+
+
+def window_edges(edges, row):
+    band, vctrl, _, t0, t1 = row
+    inside = edges[(edges >= t0) & (edges <= t1)]
+    if inside.size == 0:
+        raise spice.SimError("band %d does not oscillate at vctrl %.3f V" % (band, vctrl))
+    if inside.size < 3:
+        raise spice.SimError("band %d at vctrl %.3f V: %d edges in the window, the period is "
+                             "longer than scheduled" % (band, vctrl, inside.size))
+    return inside
+
+
+def sweep(corner, name, jobs, vectors=("v(ph0)", "v(ph4)")):
+    """Ring frequency at every point of every job, keyed by (band, vctrl), and the waveforms."""
+    waves = simulate(corner, name, jobs, list(vectors))
+    freqs = {}
+    for item, wave in zip(jobs, waves):
+        edges = ring_edges(wave)
+        for row in item["rows"]:
+            freqs[row[:2]] = measure.frequency(window_edges(edges, row))
+    return freqs, waves
+
+
+# tuning curves
+
+def vctrl_at(vctrl, freq, f_target):
+    """vctrl where a monotonic falling tuning curve passes f_target, linearly interpolated."""
+    if measure.kvco_at(vctrl, freq, f_target) >= 0:
+        raise measure.MeasureError("tuning curve rises with vctrl")
+    order = np.argsort(freq)
+    return float(np.interp(f_target, np.asarray(freq, float)[order], np.asarray(vctrl, float)[order]))
+
+
+def choose_band(curves, f_target):
+    """The band whose curve holds f_target nearest the middle of the vctrl range."""
+    best = None
+    for band, (vctrl, freq) in enumerate(curves):
+        if not min(freq) <= f_target <= max(freq):
+            continue
+        v = vctrl_at(vctrl, freq, f_target)
+        if best is None or abs(v - VCTRL_MID) < abs(best[1] - VCTRL_MID):
+            best = (band, v)
+    if best is None:
+        raise measure.MeasureError("no band reaches %.4g GHz" % (f_target * 1e-9))
+    return best
+
+
+def merge_points(vctrl_a, freq_a, vctrl_b, freq_b):
+    """One curve from two sets of points, sorted by vctrl, the first set kept on a tie."""
+    vctrl = np.concatenate((vctrl_a, vctrl_b))
+    freq = np.concatenate((freq_a, freq_b))
+    order = np.argsort(vctrl, kind="stable")
+    vctrl, freq = vctrl[order], freq[order]
+    keep = np.concatenate(([True], np.diff(vctrl) > 1e-6))
+    return vctrl[keep], freq[keep]
+
+
+def cubic_root(vctrl, freq, f_target):
+    """vctrl where the cubic through four tuning points passes f_target, within their span."""
+    vctrl = np.asarray(vctrl, float)
+    vctrl_at(vctrl, freq, f_target)
+    if vctrl.size != 4:
+        raise measure.MeasureError("a cubic needs four points, got %d" % vctrl.size)
+    fit = np.polynomial.Polynomial.fit(vctrl, freq, 3)
+    roots = [r.real for r in (fit - f_target).roots()
+             if abs(r.imag) < 1e-9 and vctrl.min() <= r.real <= vctrl.max()]
+    if len(roots) != 1:
+        raise measure.MeasureError("the cubic passes %.4g GHz %d times" % (f_target * 1e-9, len(roots)))
+    return float(roots[0])
+
+
+def tuning(corner, power_point=False):
+    """Tuning curve of every band (vctrl and frequency arrays), and band, vctrl and Kvco at 4.0 GHz.
+
+    With power_point the last run also holds the ring at 4.0 GHz, by the cubic through the
+    coarse points, for power and quadrature.
+    """
+
+    # schedule calibration on the outer bands
+    jobs = []
+    for band, (slowest, fastest) in CALIBRATION.items():
+        points = [(band, VCTRL[0]), (band, VCTRL[-1])]
+        jobs.append(job(points, [MARGIN * slowest] * 2, fastest))
+    found, _ = sweep(corner, "ring_calibrate", jobs)
+    calibration = {band: {v: 1 / found[(band, v)] for v in (VCTRL[0], VCTRL[-1])}
+                   for band in CALIBRATION}
+
+    # every band, one transient each
+    jobs = []
+    for band in range(BANDS):
+        periods, fastest = estimate_periods(calibration, band)
+        jobs.append(job(band_points(band), periods, fastest))
+    found, _ = sweep(corner, "ring_sweep", jobs)
+    curves = [(np.array(VCTRL), np.array([found[(band, v)] for v in VCTRL])) for band in range(BANDS)]
+    band_4g, guess = choose_band(curves, F_TARGET)
+
+    # finer points around the first guess for vctrl and Kvco
+    low = max(VCTRL[0], guess - FINE_SPAN)
+    high = min(VCTRL[-1], guess + FINE_SPAN)
+    fine_v = np.round(np.arange(low, high + FINE_STEP / 2, FINE_STEP), 4)
+    points = [(band_4g, float(v)) for v in fine_v]
+    slowest, fastest = 1 / curves[band_4g][1].min(), 1 / curves[band_4g][1].max()
+    jobs = [job(points, [MARGIN * slowest] * len(points), fastest)]
+    vectors = ["v(ph0)", "v(ph4)"]
+    if power_point:
+        estimate = cubic_root(*curves[band_4g], F_TARGET)
+        period = 1 / F_TARGET
+        jobs.append(job([(band_4g, estimate)], [MARGIN * POWER_PERIODS / WINDOW_PERIODS * period], period))
+        vectors += ["v(xring.vring)"] + ["v(%s)" % clock for clock in CLOCKS] + ["i(vddring)", "i(vddbuf)"]
+    found, waves = sweep(corner, "ring_fine", jobs, vectors)
+    fine_f = np.array([found[point] for point in points])
+    curves[band_4g] = merge_points(fine_v, fine_f, *curves[band_4g])
+    result = {"bands": curves, "band_4g": band_4g,
+              "vctrl_4g": vctrl_at(fine_v, fine_f, F_TARGET),
+              "kvco_4g": measure.kvco_at(fine_v, fine_f, F_TARGET)}
+    if power_point:
+        result["power_point"] = quad_and_power(corner, waves[-1], jobs[-1]["rows"][0])
+    return result
+
+
+# power and quadrature
+
+def quad_and_power(corner, wave, row):
+    """Quadrature error and supply power of ring and clkbuf with loads over one window."""
+    t = wave["time"]
+    edges = window_edges(ring_edges(wave), row)
+
+    # power over whole ring periods
+    ring_power = measure.average_power(t, -wave["i(vddring)"], corner.vdd, edges[0], edges[-1])
+    buffer_power = measure.average_power(t, -wave["i(vddbuf)"], corner.vdd, edges[0], edges[-1])
+    inside = (t >= edges[0]) & (t <= edges[-1])
+    ring_supply = float(np.mean(wave["v(xring.vring)"][inside]))
+
+    clock_edges = []
+    for clock in CLOCKS:
+        found = measure.crossings(t, wave["v(%s)" % clock], corner.vdd / 2, "rise")
+        clock_edges.append(found[(found >= row[3]) & (found <= row[4])])
+    quad = measure.quad_error_deg(*clock_edges)
+    return {"vctrl": row[1], "freq": measure.frequency(edges), "power": ring_power + buffer_power,
+            "ring_power": ring_power, "buffer_power": buffer_power,
+            "ring_supply": ring_supply, "quad_error_deg": quad}
+
+
+def main():
+    corner = spice.Corner()
+    result = tuning(corner, power_point=True)
+    curves = result["bands"]
+    fmin = np.array([freq.min() for _, freq in curves])
+    fmax = np.array([freq.max() for _, freq in curves])
+    point = result["power_point"]
+
+    spice.emit("fmin_ghz", fmin.min() * 1e-9)
+    spice.emit("fmax_ghz", fmax.max() * 1e-9)
+    spice.emit("overlap_pct", measure.band_overlap_pct(fmin, fmax))
+    spice.emit("band_4g", result["band_4g"])
+    spice.emit("vctrl_4g", result["vctrl_4g"])
+    spice.emit("kvco_ghz_per_v", result["kvco_4g"] * 1e-9)
+    spice.emit("power_mw_4g", point["power"] * 1e3)
+    spice.emit("quad_error_deg", point["quad_error_deg"])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.emit("cpu_s", usage.ru_utime + usage.ru_stime)
+
+    # tuning table for the log, kept off stdout
+    for band, (vctrl, freq) in enumerate(curves):
+        print("band %2d  %s" % (band, "  ".join("%.3f V %.4f GHz" % (v, f * 1e-9)
+                                                for v, f in zip(vctrl, freq))), file=sys.stderr)
+    print("at %.4f GHz (vctrl %.4f V): ring %.3f mW, clkbuf with loads %.3f mW, ring supply %.3f V"
+          % (point["freq"] * 1e-9, point["vctrl"], point["ring_power"] * 1e3,
+             point["buffer_power"] * 1e3, point["ring_supply"]), file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, measure.MeasureError) as err:
+        print("ring bench failed: %s" % err, file=sys.stderr)
+        sys.exit(1)

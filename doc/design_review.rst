@@ -1,0 +1,186 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it
+and were given only the specification and the plan. Their task was to break it.
+They worked concrete cases through it by hand and with cycle-by-cycle numpy
+models of the loop, and they reported only faults that they could show with a
+failing case. No circuit was simulated in the review. Where a finding rested on
+device leakage, a one-transistor operating-point probe of nmos_lvt checked the
+figures. Every finding was accepted, the plan was changed to the fix shown, and
+no limit of the specification was eased. A second reading of the fixed plan
+added four more cases (S1 to S4).
+
+Findings
+--------
+
+The last column says which runs cover a case today and which cases no run
+covers yet. R1, R2 and R10 are covered by runs of the first loop, although the
+model's bandwidth and peaking rows are still pending. R3 to R9 wait for the
+standby, relock, logic, cold-start and quadrature runs, which are not built yet.
+Each of S1 to S4 gives its own status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The detector gain formula was wrong. The pulse that gates the gm is the
+       one the sampler tracks through, so the gm input sweeps about 1 rad of
+       ring phase and clips at both ends. The gain is then
+       2 Itail / (w Tref) = Itail / (pi N), which is 0.15 uA/rad at the draft's
+       7.5 uA tail (30 % of the planned 0.5 uA/rad). The draft filter then gave
+       3.8 to 4.2 MHz and 2.25 to 3.1 dB of peaking.
+     - serious
+     - The loop is sized on Kpd = Itail / (pi N) with a tail of about 25 uA at
+       the middle code. The detector is linear over +-tau_p/2, and its gain is
+       measured as charge per cycle against the sampling offset.
+     - Covered now by the detector charge sweep at every corner, in the
+       detector bench and in the loop bench.
+   * - R2
+     - The crossover was taken for the bandwidth. At tt the draft's 9 MHz
+       crossover is a 14.3 MHz -3 dB bandwidth. With tau_p at 70 ps at ss it
+       reaches 28 to 32 MHz, over the 20 MHz limit, and at ff with N = 12 the
+       peaking is 2.3 to 3.0 dB.
+     - serious
+     - Crossover at 5 MHz with b = 50, which gives about 7 MHz at -3 dB. A loop
+       gain from 0.7 to 2.0 times nominal holds the rows, and the gm code is set
+       from a counted Kvco and N to keep it within 0.8 to 1.6.
+     - Covered now by the linear loop model (model/loop.py), which gives the
+       -3 dB bandwidth and peaking at N = 12, 16 and 18 from the measured gains.
+       The bandwidth and peaking rows of the model stay pending until the model
+       bench prints them.
+   * - R3
+     - Relock could not pull in. The saturated detector corrects only
+       Itail tau_p / Tref x R1 x Kvco, which is 1.35 MHz at tt and 0.85 MHz at
+       ff against a 4 MHz droop in the draft. A start up to +-125 ps took 0.54
+       to 2.3 us.
+     - serious
+     - The ring is stopped and released a fixed delay after a reference edge
+       with its stages latched, so it restarts within +-16 ps. Droop is held to
+       1 mV (2 MHz), the gm runs at its largest code for the first 25 cycles of
+       wake, and the bias core stays on in standby.
+     - Not yet covered. The relock run of the model is not built yet.
+   * - R4
+     - The droop budget could not be met. 2 mV in 100 us on 14 pF allows
+       0.3 nA, while an off LVT fin at 125 C leaks 2.6 to 3.8 nA (probed). A
+       preset switch and a compensated isolation switch with a 21 mV buffer
+       offset still leak about half of that.
+     - serious
+     - Every device on vctrl is held in super cut-off (Vgs at -0.3 V or below,
+       about 2 pA a fin, probed) through T-switches whose middle nodes are
+       buffered. C1 is 45 pF and the budget is 1 mV.
+     - Not yet covered. The leakage bench and the standby run are not built
+       yet. The filter's hold switches exist as a circuit.
+   * - R5
+     - The PFD kept a full-period error over standby. Once the divider stops,
+       the next refb edge sets UP and holds it, and turning the charge pump on
+       at wake dumps about 19 fC (2.6 MHz).
+     - serious
+     - The PFD is held in reset through standby and released together with the
+       divider. The charge pump stays off through wake.
+     - Not yet covered. The logic bench and the relock run are not built yet.
+   * - R6
+     - The helper fought the sampling loop. A type-2 helper parks the divided
+       edge at the edge of its dead zone, and about half the time the nearest
+       sampled lock point then lies outside it. The 5 uA pump balances the
+       saturated detector 60 ps off lock, and 19 to 31 of 60 cold starts in a
+       cycle model never went quiet.
+     - serious
+     - The sequencer turns the helper's charge pump off once the count has
+       matched for two windows, keeps it off in lock and turns it on again
+       after a slip.
+     - Not yet covered. The cold-start run and the logic bench are not built
+       yet.
+   * - R7
+     - The sequencer had dead ends. A write of N from 16 to 12 in lock, or a
+       search that ends next to a band edge, left Acquire or Locked with no exit
+       and no status bit.
+     - serious
+     - Acquire times out after 4 us, tries the neighbour band once and then
+       raises cal_fail. Loss of lock, a write of N or band, or a failed wake
+       returns to band search, and the search ends with a neighbour check.
+     - Not yet covered. The logic bench, with its case where calibration cannot
+       succeed, is not built yet.
+   * - R8
+     - The lock detector could not see slips. At ss a 10 MHz offset crosses
+       the dead zone in 66 cycles while the count reads 64, so lock is declared
+       while the loop slips every 100 ns. No port brought charge-pump activity
+       to the logic.
+     - moderate
+     - A slip detector samples ph2 (constant in lock) and ph0 (the error sign)
+       on refb. Lock needs the count within +-1 for two windows and no change
+       of quad for 64 cycles.
+     - Not yet covered. The slip case of the logic bench is not built yet. The
+       slip detector exists as a circuit.
+   * - R9
+     - The quadrature budget left out trip-point mismatch. The first clkbuf
+       inverter's trip point moves by 10.6 mV sigma, which is 1.5 to 3.1
+       degrees sigma per spacing at 4.5 GHz. Added to the ring's 1.5 degrees,
+       the worst of 20 draws exceeds 4 degrees in most seeds.
+     - serious
+     - The budget is 0.8 degrees sigma each for ring and clkbuf, and the
+       devices are built from enough instances, each drawing its own 15 mV.
+     - Not yet covered. The quadrature run with mismatch is not built yet.
+   * - R10
+     - The CPU time of the loop run was underestimated. 450 transistors at 40
+       to 50 us a transistor a step, with steps near 1 to 2 ps, take 56 to 112
+       minutes a corner. The draft also gave the start error as 30 ps in one
+       place and 60 ps in another.
+     - moderate
+     - The run starts 15 ps from lock, inside the linear range, and lasts about
+       250 ns at a 5 ps maximum step. If any corner needs more than 30 minutes,
+       the specification's two-run replacement is used at every corner.
+     - Covered now. The loop bench records its CPU time at every corner.
+   * - S1
+     - The Kvco count is too coarse to set the gm code. At N = 16 and
+       2 GHz/V the vmid +-50 mV step gives 3.2 counts in a 64-cycle window. A
+       count that can be off by one spans a 2:1 range of Kvco, which uses up the
+       whole 0.8 to 1.6 window.
+     - serious
+     - Count a fixed divide-by-4 tap of the ring in the two Kvco windows
+       (12.8 counts), and judge bandwidth and peaking with the gm codes that
+       both extremes of count error give.
+     - Not yet covered. The count in the logic and the model's check at both
+       extremes are not built yet.
+   * - S2
+     - The spur bench cannot see the sampler disturbing the ring. The 30 fF
+       hold capacitors are switched onto ph0 and ph4 every reference cycle, and
+       a 4.5 ps sawtooth of the ring's edges alone gives -35 dBc.
+     - serious
+     - The spur bench lets the transistor ring drive the sampler and takes the
+       spur from the ring's edge times. If the row is missed, ph0 and ph4 are
+       buffered, with matching dummies on the other nodes.
+     - Not yet covered. The spur bench is not built yet.
+   * - S3
+     - The slip detector could sample ph2 right on its edge in lock. The ph0
+       lock crossing sits at the pulse centre, and ph2 changes a quarter of a
+       ring period either side of it. At ss the pulse centre can lag the refb
+       edge by about that much, so quad toggles in a good lock.
+     - serious
+     - The slip detector is clocked from refb delayed to the ph0 lock crossing
+       by a chain matched to the pulser's. Its margin is checked at N = 12 and
+       18 at every corner.
+     - Fixed in the slip detector circuit, with the margins in its bench. The
+       check in lock at every corner is still to come.
+   * - S4
+     - A write of the band register starts a search that overwrites the band
+       just written.
+     - moderate
+     - A manual bit covers band and gm code. With it set, a band write presets
+       the filter, keeps the written codes and goes straight to Acquire. With it
+       clear, the search owns both codes.
+     - Not yet covered. The logic is not built yet.
+
+Not reached
+-----------
+
+The reviewers did not reach the sampler's kickback into the ring, the header
+and gm headroom at 0.665 V with device data, the transient of the ring supply
+when the ring restarts at wake, or the flow. These are left to the block
+designers and their benches.

@@ -1,0 +1,186 @@
+"""Detector bench analysis on synthetic sweeps and waveforms with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import detector  # noqa: E402
+import measure  # noqa: E402
+
+VDD = 0.7
+ITAIL = 24e-6
+TAU = 40e-12
+
+
+def clipped(lead, lock=20e-12, itail=ITAIL, tau=TAU, bias=0.0):
+    """Ideal detector: linear over +-tau/2 around lock, saturated at itail * tau."""
+    return np.clip(2 * itail * (lead - lock), -itail * tau, itail * tau) + bias
+
+
+def sweep_leads(step=5e-12):
+    return detector.CENTRE + np.arange(detector.SPAN, -detector.SPAN - step / 2, -step)
+
+
+# sweep analysis
+
+def test_analyse_recovers_lock_gain_and_saturation():
+    lead = sweep_leads()
+    fit = detector.analyse(lead, clipped(lead, lock=22e-12), TAU)
+    assert fit["lead_lock"] == pytest.approx(22e-12, abs=0.1e-12)
+    assert fit["slope"] == pytest.approx(2 * ITAIL, rel=1e-6)
+    assert fit["qsat"] == pytest.approx(ITAIL * TAU, rel=1e-6)
+    # the linear range ends on the last swept point inside tau/2
+    assert TAU / 2 - 5e-12 <= fit["linear_half"] <= TAU / 2
+    assert np.allclose(fit["relative"], lead - 22e-12)
+
+
+def test_analyse_gain_is_not_the_mirror_of_a_wider_pulse():
+    lead = sweep_leads()
+    narrow = detector.analyse(lead, clipped(lead, tau=30e-12), 30e-12)
+    wide = detector.analyse(lead, clipped(lead, tau=60e-12), 60e-12)
+    assert narrow["slope"] == pytest.approx(wide["slope"], rel=1e-6)
+    assert wide["qsat"] == pytest.approx(2 * narrow["qsat"], rel=1e-6)
+    assert wide["linear_half"] > narrow["linear_half"] + 10e-12
+
+
+def test_offset_charge_moves_the_lock_point_not_the_gain():
+    lead = sweep_leads()
+    bias = 0.2 * ITAIL * TAU
+    fit = detector.analyse(lead, clipped(lead, lock=20e-12, bias=bias), TAU)
+    assert fit["lead_lock"] == pytest.approx(20e-12 - bias / (2 * ITAIL), abs=0.1e-12)
+    assert fit["slope"] == pytest.approx(2 * ITAIL, rel=1e-6)
+
+
+def test_wrong_sign_fails():
+    lead = sweep_leads()
+    with pytest.raises(measure.MeasureError):
+        detector.analyse(lead, -clipped(lead), TAU)
+
+
+def test_sweep_short_of_a_plateau_fails():
+    lead = np.arange(40e-12, -1e-12, -5e-12)
+    with pytest.raises(measure.MeasureError):
+        detector.analyse(lead, clipped(lead), TAU)
+
+
+@pytest.mark.parametrize("spoil", ["nan", "short", "length"])
+def test_garbled_sweep_fails(spoil):
+    lead = sweep_leads()
+    charge = clipped(lead)
+    if spoil == "nan":
+        charge[5] = np.nan
+    elif spoil == "short":
+        lead, charge = lead[:5], charge[:5]
+    else:
+        charge = charge[:-1]
+    with pytest.raises(measure.MeasureError):
+        detector.analyse(lead, charge, TAU)
+
+
+def test_no_pulse_width_fails():
+    lead = sweep_leads()
+    with pytest.raises(measure.MeasureError):
+        detector.analyse(lead, clipped(lead), 0.0)
+
+
+# edge helpers
+
+def test_ring_lead_is_positive_when_the_ring_is_early():
+    centres = np.array([1e-9, 5e-9])
+    ring = np.array([0.99e-9, 1.24e-9, 5.02e-9])
+    assert np.allclose(detector.ring_leads(centres, ring), [10e-12, -20e-12])
+
+
+def test_leakage_picks_the_worst_cycle_in_either_order():
+    t = np.linspace(0, 3 * detector.T_REF, 30001)
+    edges = np.array([0, 1, 2, 3]) * detector.T_REF
+    for first, second in ((5e-9, -20e-9), (-20e-9, 5e-9)):
+        current = np.where(t < detector.T_REF, first, np.where(t < 2 * detector.T_REF, second, 1e-9))
+        assert detector.leakage(t, current, edges) == pytest.approx(20e-9, rel=1e-6)
+
+
+def test_missing_pulse_fails():
+    t = np.linspace(0, 8e-9, 8001)
+    pulse = np.where((t > 1.05e-9) & (t < 1.09e-9), VDD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        detector.pulses(t, pulse, np.array([1e-9, 5e-9]), VDD)
+
+
+def test_gm_code_outside_range_fails():
+    with pytest.raises(ValueError):
+        detector.code_bits(0)
+    with pytest.raises(ValueError):
+        detector.code_bits(8)
+    assert detector.code_bits(4) == [0, 0, 1]
+
+
+# whole sweep on a synthetic waveform
+
+def synthetic_wave(lock=20e-12, itail=ITAIL, tau=TAU, rise=30e-12, leak=0.0):
+    """Reference, pulse, ring and gm current for the bench's own sweep."""
+    step = 0.25e-12
+    centre_delay = rise + tau / 2
+    sweep = detector.CENTRE + np.arange(detector.SPAN, -detector.SPAN - detector.STEP / 2,
+                                        -detector.STEP)
+    wanted = np.concatenate((np.full(detector.SETTLE_CYCLES, sweep[0]), sweep))
+    crossings = 2e-9 + detector.T_REF * np.arange(wanted.size + 1)
+    edges = crossings - centre_delay + np.append(wanted, 0.0)
+    t = np.arange(0, edges[-1] + 0.2e-9, step)
+
+    ref = np.zeros_like(t)
+    pulse = np.zeros_like(t)
+    current = np.full_like(t, leak)
+    for k, edge in enumerate(edges):
+        ref[(t >= edge) & (t < edge + detector.T_REF / 2)] = VDD
+        if k == edges.size - 1:
+            continue
+        start, end = edge + rise, edge + rise + tau
+        pulse[(t >= start) & (t < end)] = VDD
+        # sourced once the ring has crossed, sunk before; lock moves the crossing the gm sees
+        cross = crossings[k] + lock
+        window = (t >= start) & (t < end)
+        current[window] += np.where(t[window] >= cross, itail, -itail)
+    phase = 2 * np.pi * detector.F_RING * (t - crossings[0])
+    return {"time": t, "v(refsrc)": ref, "v(pulse)": pulse,
+            "v(ringp)": 0.25 + 0.25 * np.sin(phase), "v(ringn)": 0.25 - 0.25 * np.sin(phase),
+            "i(vhold)": current}, edges.size, centre_delay
+
+
+def test_sweep_figures_on_an_ideal_detector():
+    wave, count, centre_delay = synthetic_wave(lock=-15e-12, leak=2e-9)
+    offsets, charges, extra = detector.sweep_figures(wave, VDD, 4, count)
+    assert extra["tau_p_s"] == pytest.approx(TAU, abs=0.5e-12)
+    # the ring crossing sits 15 ps after the pulse centre at lock
+    assert extra["offset_s"] == pytest.approx(15e-12, abs=0.5e-12)
+    assert extra["lock_delay_s"] == pytest.approx(centre_delay + 15e-12, abs=0.5e-12)
+    assert extra["qsat_c"] == pytest.approx(ITAIL * TAU, rel=0.02)
+    gain = 2 * ITAIL / detector.T_REF / detector.W_RING
+    assert extra["kpd_a_per_rad"] == pytest.approx(gain, rel=0.03)
+    assert extra["leak_a"] == pytest.approx(2e-9, rel=0.01)
+    # what the loop bench does with the sweep gives the same gain
+    slope = measure.linear_gain(np.asarray(offsets) * detector.W_RING,
+                                np.asarray(charges) / detector.T_REF, extra["linear_rad"])
+    assert slope == pytest.approx(extra["kpd_a_per_rad"], rel=1e-9)
+
+
+def test_sweep_figures_sign_follows_the_current():
+    wave, count, _ = synthetic_wave()
+    wave["i(vhold)"] = -wave["i(vhold)"]
+    with pytest.raises(measure.MeasureError):
+        detector.sweep_figures(wave, VDD, 4, count)
+
+
+def test_sweep_figures_missing_edge_fails():
+    wave, count, _ = synthetic_wave()
+    with pytest.raises(measure.MeasureError):
+        detector.sweep_figures(wave, VDD, 4, count + 1)
+
+
+def test_sweep_figures_missing_vector_fails():
+    wave, count, _ = synthetic_wave()
+    del wave["v(pulse)"]
+    with pytest.raises(KeyError):
+        detector.sweep_figures(wave, VDD, 4, count)

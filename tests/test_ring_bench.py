@@ -1,0 +1,153 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import ring  # noqa: E402
+import spice  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+
+CALIBRATION = {0: {0.15: 100 * PS, 0.45: 120 * PS}, 31: {0.15: 410 * PS, 0.45: 430 * PS}}
+
+
+# schedule estimates
+
+def test_periods_of_band_0_follow_the_calibration():
+    periods, fastest = ring.estimate_periods(CALIBRATION, 0)
+    expected = ring.MARGIN * np.array([100, 110, 116, 120]) * PS
+    np.testing.assert_allclose(periods, expected, rtol=1e-9)
+    assert fastest == pytest.approx(100 * PS)
+
+
+def test_periods_of_an_odd_band_come_in_falling_vctrl_order():
+    periods, fastest = ring.estimate_periods(CALIBRATION, 31)
+    expected = ring.MARGIN * np.array([430, 426, 420, 410]) * PS
+    np.testing.assert_allclose(periods, expected, rtol=1e-9)
+    assert fastest == pytest.approx(410 * PS)
+
+
+def test_periods_are_interpolated_along_the_code():
+    periods, fastest = ring.estimate_periods(CALIBRATION, 10)
+    assert fastest == pytest.approx(200 * PS)
+    assert periods[-1] == pytest.approx(ring.MARGIN * 220 * PS)
+
+
+@pytest.mark.parametrize("calibration", [
+    {0: CALIBRATION[0]},
+    {0: CALIBRATION[0], 31: {0.15: 410 * PS}},
+    {0: CALIBRATION[0], 31: {0.15: -410 * PS, 0.45: 430 * PS}},
+    {0: CALIBRATION[0], 31: {0.15: np.nan, 0.45: 430 * PS}},
+    None,
+])
+def test_periods_refuse_a_bad_calibration(calibration):
+    with pytest.raises(MeasureError):
+        ring.estimate_periods(calibration, 5)
+
+
+def test_schedule_rows():
+    rows = ring.schedule([(3, 0.15), (3, 0.25)], [100 * PS, 200 * PS])
+    start = ring.START_PERIODS * 100 * PS
+    first_end = start + ring.T_SETTLE + ring.WINDOW_PERIODS * 100 * PS
+    expected = [(3, 0.15, start, start + ring.T_SETTLE, first_end),
+                (3, 0.25, first_end, first_end + ring.T_SETTLE,
+                 first_end + ring.T_SETTLE + ring.WINDOW_PERIODS * 200 * PS)]
+    for row, want in zip(rows, expected):
+        assert row[:2] == want[:2]
+        np.testing.assert_allclose(row[2:], want[2:], rtol=1e-12)
+
+
+def test_pwl_steps_at_each_start():
+    pairs = ring.pwl_pairs([0.15, 0.25, 0.35], [0.5 * NS, 1 * NS, 2 * NS])
+    edge = ring.T_EDGE
+    expected = [(0.0, 0.15), (1 * NS, 0.15), (1 * NS + edge, 0.25), (2 * NS, 0.25), (2 * NS + edge, 0.35)]
+    np.testing.assert_allclose(pairs, expected, rtol=1e-12)
+
+
+def test_one_transient_runs_one_band():
+    with pytest.raises(ValueError):
+        ring.job([(3, 0.15), (4, 0.25)], [100 * PS, 100 * PS], 100 * PS)
+
+
+# measurement windows
+
+def test_window_keeps_the_edges_inside():
+    edges = np.arange(10) * 100 * PS
+    inside = ring.window_edges(edges, (0, 0.15, 0.0, 250 * PS, 550 * PS))
+    np.testing.assert_allclose(inside, [300 * PS, 400 * PS, 500 * PS])
+
+
+@pytest.mark.parametrize("t1", [450 * PS, 260 * PS])
+def test_window_with_too_few_edges_fails(t1):
+    edges = np.arange(10) * 100 * PS
+    with pytest.raises(spice.SimError):
+        ring.window_edges(edges, (0, 0.15, 0.0, 250 * PS, t1))
+
+
+# tuning curves
+
+def line(vctrl):
+    return 5e9 - 2e9 * np.asarray(vctrl)
+
+
+def test_vctrl_at_a_falling_curve():
+    vctrl = np.array([0.15, 0.25, 0.35, 0.45])
+    assert ring.vctrl_at(vctrl, line(vctrl), 4.5e9) == pytest.approx(0.25)
+    assert ring.vctrl_at(vctrl[::-1], line(vctrl)[::-1], 4.3e9) == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("freq, target", [
+    (5e9 + 2e9 * np.array([0.15, 0.25, 0.35, 0.45]), 5.5e9),
+    (line([0.15, 0.25, 0.35, 0.45]), 3.0e9),
+    ([4.7e9, np.nan, 4.3e9, 4.1e9], 4.5e9),
+    ([4.7e9, 4.5e9], 4.6e9),
+])
+def test_vctrl_at_refuses_bad_curves(freq, target):
+    with pytest.raises(MeasureError):
+        ring.vctrl_at([0.15, 0.25, 0.35, 0.45], freq, target)
+
+
+def curve(offset):
+    vctrl = np.array([0.15, 0.25, 0.35, 0.45])
+    return vctrl, line(vctrl) + offset
+
+
+def test_band_nearest_mid_vctrl_wins_in_either_order():
+    # 4.0 GHz lies at vctrl 0.50 (outside the range), 0.20 and 0.32
+    band, vctrl = ring.choose_band([curve(0.0), curve(-0.6e9), curve(-0.36e9)], 4.0e9)
+    assert (band, vctrl) == (2, pytest.approx(0.32))
+    band, vctrl = ring.choose_band([curve(-0.36e9), curve(-0.6e9), curve(0.0)], 4.0e9)
+    assert (band, vctrl) == (0, pytest.approx(0.32))
+
+
+def test_no_band_at_the_target_fails():
+    with pytest.raises(MeasureError):
+        ring.choose_band([curve(1e9), curve(0.8e9)], 4.0e9)
+
+
+def test_merge_keeps_the_first_set_on_a_tie():
+    vctrl, freq = ring.merge_points([0.25, 0.27], [1.0, 2.0], [0.15, 0.25, 0.35], [3.0, 4.0, 5.0])
+    np.testing.assert_allclose(vctrl, [0.15, 0.25, 0.27, 0.35])
+    np.testing.assert_allclose(freq, [3.0, 1.0, 2.0, 5.0])
+
+
+def test_cubic_root_of_a_cubic_curve():
+    vctrl = np.array([0.15, 0.25, 0.35, 0.45])
+    freq = 5e9 - 2e9 * vctrl - 20e9 * (vctrl - 0.15) ** 3
+    root = ring.cubic_root(vctrl, freq, 4.4e9)
+    assert 5e9 - 2e9 * root - 20e9 * (root - 0.15) ** 3 == pytest.approx(4.4e9, rel=1e-9)
+    assert root == pytest.approx(0.2787, abs=1e-4)
+
+
+@pytest.mark.parametrize("vctrl, freq", [
+    ([0.15, 0.25, 0.35], [4.7e9, 4.5e9, 4.3e9]),
+    ([0.15, 0.25, 0.35, 0.45], [4.7e9, 4.5e9, 4.6e9, 4.1e9]),
+    ([0.15, 0.25, 0.35, 0.45], [4.3e9, 4.5e9, 4.7e9, 4.9e9]),
+])
+def test_cubic_root_refuses_bad_curves(vctrl, freq):
+    with pytest.raises(MeasureError):
+        ring.cubic_root(vctrl, freq, 4.4e9)

@@ -1,0 +1,82 @@
+"""Bench runner: corner, waveform files, log checks and figures."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spice  # noqa: E402
+
+
+def corner_files(tmp_path, header=".param vdd=0.665\n.param rscale=1.2\n"):
+    (tmp_path / "h.sp").write_text(header)
+    (tmp_path / "n.sp").write_text("* cells\n")
+    return {"SIGNOFF_HEADER": str(tmp_path / "h.sp"), "SIGNOFF_NETLIST": str(tmp_path / "n.sp"),
+            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "ss"}
+
+
+def test_corner_reads_supply_and_scales(tmp_path):
+    corner = spice.Corner(corner_files(tmp_path))
+    assert corner.vdd == pytest.approx(0.665)
+    assert corner.params["rscale"] == "1.2"
+    assert corner.name == "ss"
+
+
+def test_corner_without_signoff_fails(tmp_path):
+    environ = corner_files(tmp_path)
+    del environ["SIGNOFF_NETLIST"]
+    with pytest.raises(spice.SimError):
+        spice.Corner(environ)
+
+
+def test_corner_without_supply_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        spice.Corner(corner_files(tmp_path, header=".temp 25\n"))
+
+
+def test_wrdata_columns(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text(" time v(a) i(vdd)\n 0 0.1 -1e-3\n 1e-12 0.2 -2e-3\n 2e-12 0.3 -3e-3\n")
+    wave = spice.read_wrdata(path)
+    assert list(wave) == ["time", "v(a)", "i(vdd)"]
+    assert wave["v(a)"][2] == pytest.approx(0.3)
+    assert wave["i(vdd)"][0] == pytest.approx(-1e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a)\n 0 0.1\n",
+    " time v(a)\n 0 0.1\n 1e-12 abc\n",
+    " time v(a)\n 0 0.1\n 1e-12 0.2 0.3\n",
+    " time v(a)\n 0 0.1\n 1e-12 nan\n",
+])
+def test_garbled_wrdata_fails(tmp_path, text):
+    path = tmp_path / "w.dat"
+    path.write_text(text)
+    with pytest.raises(spice.SimError):
+        spice.read_wrdata(path)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        spice.read_wrdata(tmp_path / "none.dat")
+
+
+@pytest.mark.parametrize("line, fatal", [
+    ("Error: Transient op failed, timestep too small", True),
+    ("doAnalyses: TRAN:  Timestep too small; trouble with node x", True),
+    ("run simulation(s) aborted", True),
+    ("Error: no such vector v(x)", True),
+    ("Warning: singular matrix:  check node n.x#t", False),
+    ("Note: Source stepping completed", False),
+])
+def test_log_lines(line, fatal):
+    assert bool(spice.FATAL.search(line)) == fatal
+
+
+def test_emit_prints_and_rejects_non_finite(capsys):
+    spice.emit("power_mw", 3.25)
+    assert capsys.readouterr().out == "power_mw = 3.25\n"
+    with pytest.raises(spice.SimError):
+        spice.emit("power_mw", float("nan"))
