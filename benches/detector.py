@@ -24,8 +24,9 @@ IBIAS = 6e-6
 V_OUT = 0.30
 STEP = 5e-12
 SPAN = 95e-12
-# The lock point sits with the ring about 30 ps ahead of the pulse centre. The sweep must
-# stay inside half a ring period (125 ps) of the centre, or its nearest crossing jumps.
+# The lock point sits with the ring 18 to 37 ps ahead of the pulse centre, so the sweep is
+# centred 25 ps ahead. It must stay inside half a ring period (125 ps) of the pulse centre,
+# or the nearest crossing jumps to the next ring cycle.
 CENTRE = 25e-12
 SETTLE_CYCLES = 2
 TIMING_CYCLES = 3

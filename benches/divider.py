@@ -124,8 +124,8 @@ def deck(corner, runs, folder):
         lines.append("reset")
         for bit in range(5):
             lines.append("alter vn%d dc=%g" % (bit, vdd if (n >> bit) & 1 else 0.0))
-        # no operating point: at ff and -40 C ngspice finds none, because nodes held only
-        # by off devices float; from zero with rstb low every flip-flop is reset at once
+        # no operating point: ngspice finds none at ff and -40 C, so the run starts from
+        # zero with rstb low, which resets every flip-flop within picoseconds
         lines.append("tran %g %g 0 %g uic" % (period / 400, stop, period / 100))
         lines.append("wrdata %s %s" % (folder / (name + ".txt"), " ".join(vectors)))
         lines.append("destroy all")

@@ -214,7 +214,9 @@ def deck(corner, events, folder):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "tran 1p %g 0 5p" % stop,
+        # no operating point: ngspice finds none for this deck at ss and -40 C, so the run
+        # starts from zero with rstb low and settles during the hold events
+        "tran 1p %g 0 5p uic" % stop,
         "wrdata %s v(up) v(dn) v(xpfd.resetn) i(vout)" % (folder / "helper.txt"),
         ".endc",
     ]

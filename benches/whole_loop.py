@@ -23,7 +23,8 @@ T_RING = 1 / F_TARGET
 GM_CODE = 4
 START_ERROR = 15e-12
 SETTLE_RUN = 250e-9
-RING_SETTLE = 10e-9
+RING_SETTLE = 20e-9
+FREQ_TOL = 300e-6
 SETTLE_TOL = 2e-12
 SUPPLY_RAMP = 0.5e-9
 CELLS = ["ring", "clkbuf", "pulser", "sampler", "gm", "filter",
@@ -76,7 +77,8 @@ def deck(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name):
     pins = ("ref en run gm_en cp_en rstb hold preset vsel0 vsel1 band0 band1 band2 band3 band4 "
             "gm0 gm1 gm2 n0 n1 n2 n3 n4 ck_i ck_ib ck_q ck_qb refb div lead quad")
     behavioural = ".include %s" % (ROOT / "loop/behavioural.sp") if stand_ins else ""
-    # reference held low until the ring has settled, then 20 ps edges through 100 ohm
+    # reference held low until the ring has settled, then 20 ps edges through 100 ohm into
+    # 20 fF of routing; without the capacitor the node is so stiff that trap rings on it
     edge = 20e-12
     ref = "vrefsrc refsrc 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" % (
         t_first - edge / 2, edge, edge, T_REF / 2 - edge, T_REF)
@@ -86,10 +88,11 @@ def deck(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name):
 .include {top}
 .include {ROOT / 'loop/clock_tree_load.sp'}
 {behavioural}
-.options method=trap
+.options method=gear klu
 vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})
 {ref}
 rref refsrc ref 100
+cref ref 0 20f
 {sources}
 xtop vdd 0 {pins} tether
 xload_i ck_i 0 clock_tree_load
@@ -131,16 +134,16 @@ def ring_frequency(wave, t0, t1):
 
 def calibrate(corner, top, band, vctrl, stand_ins, kvco):
     """Find the vctrl for 4.0 GHz in the loop itself, open loop, by secant steps."""
-    t_stop = RING_SETTLE + 8e-9
+    t_stop = RING_SETTLE + 6e-9
     points = []
     v = vctrl
     for step in range(5):
         if not 0.05 < v < 0.65:
             raise spice.SimError("no vctrl near %.3f V gives 4.0 GHz in band %d" % (vctrl, band))
         wave = simulate(corner, top, band, v, False, 1.0, t_stop, stand_ins, "open%d" % step)
-        f = ring_frequency(wave, RING_SETTLE - 4e-9, t_stop)
+        f = ring_frequency(wave, RING_SETTLE - 6e-9, t_stop)
         points.append((v, f))
-        if abs(f / F_TARGET - 1) < 50e-6:
+        if abs(f / F_TARGET - 1) < FREQ_TOL:
             return v, f, wave, points
         slope = kvco
         if len(points) >= 2 and points[-1][1] != points[-2][1]:

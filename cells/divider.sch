@@ -59,7 +59,7 @@ C {lab_pin.sym} 340 130 0 0 {name=l37 lab=clk3}
 C {lab_pin.sym} 300 160 0 0 {name=l38 lab=clkdb}
 C {lab_pin.sym} 340 190 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 340 160 0 0 {name=l40 lab=vss}
-T {prescaler flops, 1 fin: over 7 GHz at ss} 360 300 0 0 0.2 0.2 {}
+T {prescaler flip-flops, 1 fin: they work to 10 GHz at ss} 360 300 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 320 360 0 0 {name=Npq11 model=pmos_lvt nfin=1 l=21n}
 C {lab_pin.sym} 340 330 0 0 {name=l41 lab=q1_s1}
 C {lab_pin.sym} 300 360 0 0 {name=l42 lab=clk}

@@ -10,4 +10,4 @@ While the pulse is low the hold nodes have no DC path but the leakage of off swi
 
 ## Fix
 
-The bench starts the transient with uic, which skips the operating point. Every node starts at 0 V, the supplies at their values, and the circuit settles within about 2 ns, before the first reference edge. `.options minbreak=0.1p` merges breakpoints that fall closer than 0.1 ps. Any deck that holds the sampler, the loop top included, will meet the same operating point.
+The bench starts the transient with uic, which skips the operating point. Every node starts at 0 V, the supplies at their values, and the circuit settles within about 2 ns, before the first reference edge. `.options minbreak=0.1p` merges breakpoints that fall closer than 0.1 ps. Other decks that hold the sampler, the loop top included, may meet the same operating point. The final sampler, whose hold nodes are reset to vss while the pulse is low, was only run with uic.

@@ -10,4 +10,4 @@ Each side of the output is a stack of two off devices, the current source with i
 
 ## Fix
 
-The switches now have twice the minimum length, like the sources, and the net leakage at ss is 1.3 nA. We also tried four times the minimum length on the PMOS mirror and switch, which cut the leakage to 0.4 nA. That version was dropped because the UP current at out = 0.45 V fell to 3.5 uA at ss, where the source loses its saturation headroom at 0.665 V. The remaining 1.3 nA moves the locked sampling loop by about I / Kpd = 1.3 nA / 0.5 uA/rad, roughly 3 mrad, which is negligible.
+The switches now have twice the minimum length, like the sources, and the net leakage at ss is 1.3 nA. We also tried four times the minimum length on the PMOS mirror and switch, which cut the leakage to 0.4 nA. That version was dropped because the least current over the output range fell to 3.5 uA at ss, where the longer PMOS source loses its saturation headroom at out = 0.45 V and vdd = 0.665 V. The remaining 1.3 nA moves the locked sampling loop by about I / Kpd = 1.3 nA / 0.5 uA/rad, roughly 3 mrad, which is negligible.

@@ -10,4 +10,4 @@ Charge sharing with the nodes inside the transistor stacks, each of which carrie
 
 ## Fix
 
-The clocked PMOS now sits next to the first-stage node and the clocked NMOS next to the output, so each stack node is cut off in the phase where it could disturb the stored level. With that change every N from 12 to 18 divided correctly at ss, and high outputs keep the supply level between edges.
+The clocked PMOS now sits next to the first-stage node and the clocked NMOS next to the output, so each stack node is cut off in the phase where it could disturb the stored level. With that change N = 12, 15 and 17 divided correctly at ss. The finished divider divides by every N from 12 to 18 at every corner.
