@@ -22,7 +22,8 @@ T_REF = 1 / F_REF
 T_RING = 1 / F_TARGET
 GM_CODE = 4
 START_ERROR = 15e-12
-SETTLE_RUN = 250e-9
+SETTLE_RUN = 200e-9
+MAX_STEPS = (4e-12, 3e-12)
 RING_SETTLE = 20e-9
 FREQ_TOL = 300e-6
 SETTLE_TOL = 2e-12
@@ -59,7 +60,7 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def deck(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name):
+def deck(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name, max_step):
     """One transient of the whole loop.
 
     The whole loop has no operating point that ngspice finds reliably (the bias core and the
@@ -102,7 +103,7 @@ xload_qb ck_qb 0 clock_tree_load
 .ic v(xtop.vctrl)={vctrl:.6f} v(xtop.iin)={vctrl:.6f} {kick}
 .ic {filter_ic(vctrl, stand_ins)}
 .save v(ref) v(xtop.ph0) v(xtop.ph4) v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(xtop.vctrl) i(vsupply) v(quad) v(lead)
-.tran 1p {t_stop:.6g} 0 5p uic
+.tran 1p {t_stop:.6g} 0 {max_step:.3g} uic
 .control
 run
 set wr_singlescale
@@ -118,8 +119,19 @@ def filter_ic(vctrl, stand_ins):
 
 
 def simulate(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name):
-    spice.run(corner, name, deck(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name))
+    """One run, retried once with a shorter step if the first stops on a timestep error."""
+    for max_step in MAX_STEPS:
+        try:
+            spice.run(corner, name, deck(corner, top, band, vctrl, gm_on, t_first, t_stop,
+                                         stand_ins, name, max_step))
+            break
+        except spice.SimError as err:
+            if "timestep too small" not in str(err).lower() or max_step == MAX_STEPS[-1]:
+                raise
+            print("%s: timestep too small at a %.0f ps step, rerun at %.0f ps"
+                  % (name, max_step * 1e12, MAX_STEPS[-1] * 1e12), file=sys.stderr)
     wave = spice.read_wrdata(corner.folder / (name + ".dat"))
+    wave["max_step"] = max_step
     t = wave["time"]
     diff = wave["v(xtop.ph0)"] - wave["v(xtop.ph4)"]
     wave["ring_edges"] = measure.crossings(t, diff, 0.0, "rise")
@@ -170,14 +182,16 @@ def run_loop(corner, stand_ins, band, vctrl, kvco, d_lock):
     t_stop = t_first + SETTLE_RUN
     wave = simulate(corner, top, band, v_lock, True, t_first, t_stop, stand_ins, "closed")
     return analyse(corner, wave, t_first, t_stop), {"vctrl_lock": v_lock, "f_open": f_open,
-                                                   "calibration": points}
+                                                   "calibration": points,
+                                                   "max_step": wave["max_step"]}
 
 
 def analyse(corner, wave, t_first, t_stop):
     t = wave["time"]
     t_stop = min(t_stop, t[-1])
     ref_edges = measure.crossings(t, wave["v(ref)"], corner.vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges >= t_first - 1e-12]
+    # a reference edge at the very end has no ring edge after it
+    ref_edges = ref_edges[(ref_edges >= t_first - 1e-12) & (ref_edges <= t_stop - T_RING)]
     ring_edges = wave["ring_edges"]
     offsets = measure.phase_offsets(ref_edges, ring_edges, T_RING)
     window = 20
@@ -257,6 +271,7 @@ def main():
 
     result, extra = run_loop(corner, stand_ins, band, vctrl, kvco, d_lock)
     figures["vctrl_lock_v"] = extra["vctrl_lock"]
+    figures["max_step_ps"] = extra["max_step"] * 1e12
 
     if kpd is not None:
         model_loop = load_model()

@@ -156,7 +156,9 @@ Each of S1 to S4 gives its own status.
      - The spur bench lets the transistor ring drive the sampler and takes the
        spur from the ring's edge times. If the row is missed, ph0 and ph4 are
        buffered, with matching dummies on the other nodes.
-     - Not yet covered. The spur bench is not built yet.
+     - Partly handled. The sampler now buffers each ring node, so the ring
+       sees about 1.5 fF instead of the hold capacitor. The spur bench that
+       would measure what is left is not built yet.
    * - S3
      - The slip detector could sample ph2 right on its edge in lock. The ph0
        lock crossing sits at the pulse centre, and ph2 changes a quarter of a
@@ -164,10 +166,15 @@ Each of S1 to S4 gives its own status.
        edge by about that much, so quad toggles in a good lock.
      - serious
      - The slip detector is clocked from refb delayed to the ph0 lock crossing
-       by a chain matched to the pulser's. Its margin is checked at N = 12 and
-       18 at every corner.
-     - Fixed in the slip detector circuit, with the margins in its bench. The
-       check in lock at every corner is still to come.
+       by a chain of the pulser's gate types. Its margin is checked at N = 12
+       and 18 at every corner.
+     - Fixed in the slip detector circuit. The lock crossing turned out to sit
+       18 to 37 ps before the pulse centre, so the chain lands on the measured
+       crossing rather than on half the pulse. Design runs of the slip detector
+       at tt, ss, ff and both crossings put its clock 43 to 55 ps from the
+       nearest ph2 edge at 4.5 GHz (a quarter period is 55.6 ps). These were
+       not a committed bench, and the check in lock at N = 12 and 18 at every
+       corner is still pending.
    * - S4
      - A write of the band register starts a search that overwrites the band
        just written.
