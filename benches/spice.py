@@ -75,11 +75,11 @@ def run(corner, name, body, title=None):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
+    bad = [line.strip() for line in result.stdout.splitlines() if FATAL.search(line)]
     if result.returncode != 0:
-        raise SimError("%s: ngspice exit %d, see %s" % (name, result.returncode, log))
-    bad = [line for line in result.stdout.splitlines() if FATAL.search(line)]
+        bad.insert(0, "ngspice exit %d" % result.returncode)
     if bad:
-        raise SimError("%s: %s (see %s)" % (name, bad[0].strip(), log))
+        raise SimError("%s: %s (see %s)" % (name, "; ".join(bad[:3]), log))
     return result.stdout
 
 

@@ -80,3 +80,30 @@ def test_emit_prints_and_rejects_non_finite(capsys):
     assert capsys.readouterr().out == "power_mw = 3.25\n"
     with pytest.raises(spice.SimError):
         spice.emit("power_mw", float("nan"))
+
+
+def test_run_of_a_broken_deck_fails(tmp_path):
+    corner = spice.Corner(corner_files(tmp_path, header=".param vdd=0.7\n"))
+    with pytest.raises(spice.SimError):
+        spice.run(corner, "broken", "x1 a 0 nosuchcell\nv1 a 0 1\n.tran 1p 10p\n"
+                  ".control\nrun\n.endc\n")
+
+
+def test_run_of_an_rc_step(tmp_path):
+    corner = spice.Corner(corner_files(tmp_path, header=".param vdd=0.7\n"))
+    spice.run(corner, "rc", """
+v1 a 0 pwl(0 0 1p {vdd})
+r1 a b 1k
+c1 b 0 1p
+.tran 1p 5n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata rc.dat v(b)
+.endc
+""")
+    wave = spice.read_wrdata(tmp_path / "rc.dat")
+    # one time constant (1 ns) reaches 63 % of the step
+    at = abs(wave["time"] - 1e-9).argmin()
+    assert wave["v(b)"][at] == pytest.approx(0.7 * 0.632, rel=0.02)
