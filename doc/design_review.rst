@@ -136,7 +136,11 @@ Each of S1 to S4 gives its own status.
      - The run starts 15 ps from lock, inside the linear range, and lasts about
        250 ns at a 5 ps maximum step. If any corner needs more than 30 minutes,
        the specification's two-run replacement is used at every corner.
-     - Covered now. The loop bench records its CPU time at every corner.
+     - Measured, and the case held. The loop bench records its CPU time at
+       every corner: 56 to 59 minutes at tt and ss in the first signoff run
+       (about 32 of them the 200 ns closed-loop run at a 4 ps step), and more
+       at ff, where the run steps at 3 ps. The two-run replacement is not built
+       yet and is listed as pending; the direct runs stand until it is.
    * - S1
      - The Kvco count is too coarse to set the gm code. At N = 16 and
        2 GHz/V the vmid +-50 mV step gives 3.2 counts in a 64-cycle window. A

@@ -18,9 +18,31 @@ The phase detector samples the ring directly. A pulse of about 40 ps, cut from e
           +-------------------------------------------^            slipdet -> lead, quad
 ```
 
+Every analog block is a transistor schematic in cells/ on the kit's low-threshold devices, with ideal resistors and capacitors scaled by the corner and 0.15 fF of wire load on every local net. loop/tether.sp wires them and holds no device of its own. The logic, the behavioural model and the jitter budget are not built yet, so the loop runs from preset codes (band, gm code 4, N = 16) with the helper's charge pump off.
+
 ## Results
 
-RESULTS_TABLE
+The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 2738d18. Every figure is from the schematic (transistors with estimated wire loads), none from an extracted layout and none from a behavioural model, except the two bandwidth figures, which come from model/loop.py fed with the gains that the same run measured. ngspice devices are silent in a transient, so no figure here is random jitter.
+
+| Row or figure | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) | Limit | Run |
+|---|---|---|---|---|---|
+| lowest ring frequency (range_low) | 1.54 GHz | 0.91 GHz | 2.68 GHz | at most 3.0 GHz | ring bench |
+| highest ring frequency (range_high) | 7.01 GHz | 4.92 GHz | 9.37 GHz | at least 4.5 GHz | ring bench |
+| least band overlap (band_overlap) | 141 % | 98 % | 164 % | at least 30 % of a step | ring bench |
+| band and Kvco at 4.0 GHz | 9, -1.84 GHz/V | 2, -2.50 GHz/V | 21, -1.82 GHz/V | | ring bench |
+| loop locked at 4.0 GHz (lock_typical, lock_corners) | yes | yes | FF_LOCKED | locked | loop bench |
+| phase error held over the last 20 cycles | 1.60 ps | 0.74 ps | FF_HOLD | 10 ps | loop bench |
+| ring frequency error in lock | -41 ppm | -19 ppm | FF_PPM | 100 ppm | loop bench |
+| start error, settling to 2 ps | 11.1 ps, 108 ns | 11.7 ps, 60 ns | FF_SETTLE | | loop bench |
+| supply power in lock with clock-tree loads (power) | 1.85 mW | 1.36 mW | FF_POWER | 12 mW at tt | loop bench |
+| quadrature error, nominal devices | 0.19 deg | 0.19 deg | FF_QUAD | (row needs mismatch draws) | loop bench |
+| detector gain Kpd, gm code 4 | 0.607 uA/rad | 0.536 uA/rad | FF_KPD | | loop bench, detector charge sweep |
+| -3 dB bandwidth and peaking at N = 16 | 8.2 MHz, 0.86 dB | 13.4 MHz, 0.52 dB | FF_BW | 4 to 20 MHz, 2 dB | model/loop.py with the loop bench's Kpd and Kvco |
+| CPU time of the loop bench | 59 min | 56 min | FF_CPU | 30 min | loop bench |
+
+The loop starts from the band and vctrl that its own tuning measurement gives for 4.0 GHz, with the ring 11 to 12 ps late against its lock point, and runs 200 ns on transistors. Locked means the ring is within 100 ppm of 4.0 GHz and every sampled phase error stays within 10 ps of its mean over the last 20 reference cycles. The lock transient at tt is in doc/plots/lock_tt.png and the tt tuning curves in doc/plots/tuning_tt.png.
+
+Every other row of the specification is still open and listed, with its reason, in signoff/pending: quadrature under mismatch, bandwidth and peaking from the behavioural model, jitter, relock, cold start, reference spur, standby power, the agreement of model and transistors, and the logic's bench, reset test and flow. The direct loop run needs more than 30 minutes at every corner, so the specification's two-run replacement is also listed there. `signoff run` therefore ends in SIGNOFF OPEN, which is not a sign-off.
 
 ## Using it
 
@@ -53,5 +75,5 @@ make test               # the tests of the measurement code and the loop model
 | benches/ | command benches run by signoff, and the shared measurement code (measure.py, spice.py) |
 | model/ | loop.py, the linear loop in the form of its equations |
 | signoff/ | tether.toml, the locked limits tether.limits.toml, and pending |
-| doc/ | design_review.rst and notes on design failures in doc/notes/ |
+| doc/ | design_review.rst, crossings.md (block runs at the corner crossings), notes on design failures in doc/notes/, and PNG plots with the scripts that make them in doc/plots/ |
 | tests/ | pytest for the measurement code and the model; cases/, fixtures/ and faults/ |
