@@ -138,8 +138,8 @@ Each of S1 to S4 gives its own status.
        the specification's two-run replacement is used at every corner.
      - Measured, and the case held. The loop bench records its CPU time at
        every corner: 56 to 59 minutes at tt and ss in the first signoff run
-       (about 32 of them the 200 ns closed-loop run at a 4 ps step), and more
-       at ff, where the run steps at 3 ps. The two-run replacement is not built
+       (about 32 of them the 200 ns closed-loop run at a 4 ps step), and 75
+       minutes at ff, where the run steps at 3 ps. The two-run replacement is not built
        yet and is listed as pending; the direct runs stand until it is.
    * - S1
      - The Kvco count is too coarse to set the gm code. At N = 16 and

@@ -30,19 +30,19 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | highest ring frequency (range_high) | 7.01 GHz | 4.92 GHz | 9.37 GHz | at least 4.5 GHz | ring bench |
 | least band overlap (band_overlap) | 141 % | 98 % | 164 % | at least 30 % of a step | ring bench |
 | band and Kvco at 4.0 GHz | 9, -1.84 GHz/V | 2, -2.50 GHz/V | 21, -1.82 GHz/V | | ring bench |
-| loop locked at 4.0 GHz (lock_typical, lock_corners) | yes | yes | FF_LOCKED | locked | loop bench |
-| phase error held over the last 20 cycles | 1.60 ps | 0.74 ps | FF_HOLD | 10 ps | loop bench |
-| ring frequency error in lock | -41 ppm | -19 ppm | FF_PPM | 100 ppm | loop bench |
-| start error, settling to 2 ps | 11.1 ps, 108 ns | 11.7 ps, 60 ns | FF_SETTLE | | loop bench |
-| supply power in lock with clock-tree loads (power) | 1.85 mW | 1.36 mW | FF_POWER | 12 mW at tt | loop bench |
-| quadrature error, nominal devices | 0.19 deg | 0.19 deg | FF_QUAD | (row needs mismatch draws) | loop bench |
-| detector gain Kpd, gm code 4 | 0.607 uA/rad | 0.536 uA/rad | FF_KPD | | loop bench, detector charge sweep |
-| -3 dB bandwidth and peaking at N = 16 | 8.2 MHz, 0.86 dB | 13.4 MHz, 0.52 dB | FF_BW | 4 to 20 MHz, 2 dB | model/loop.py with the loop bench's Kpd and Kvco |
-| CPU time of the loop bench | 59 min | 56 min | FF_CPU | 30 min | loop bench |
+| loop locked at 4.0 GHz (lock_typical, lock_corners) | yes | yes | yes | locked | loop bench |
+| phase error held over the last 20 cycles | 1.60 ps | 0.74 ps | 1.03 ps | 10 ps | loop bench |
+| ring frequency error in lock | -41 ppm | -19 ppm | -25 ppm | 100 ppm | loop bench |
+| start error, settling to 2 ps | 11.1 ps, 108 ns | 11.7 ps, 60 ns | 10.0 ps, 84 ns | | loop bench |
+| supply power in lock with clock-tree loads (power) | 1.85 mW | 1.36 mW | 2.58 mW | 12 mW at tt | loop bench |
+| quadrature error, nominal devices | 0.19 deg | 0.19 deg | 0.14 deg | (row needs mismatch draws) | loop bench |
+| detector gain Kpd, gm code 4 | 0.607 uA/rad | 0.536 uA/rad | 0.457 uA/rad | | loop bench, detector charge sweep |
+| -3 dB bandwidth and peaking at N = 16 | 8.2 MHz, 0.86 dB | 13.4 MHz, 0.52 dB | 4.8 MHz, 1.75 dB | 4 to 20 MHz, 2 dB | model/loop.py with the loop bench's Kpd and Kvco |
+| CPU time of the loop bench | 59 min | 56 min | 75 min | 30 min | loop bench |
 
-The loop starts from the band and vctrl that its own tuning measurement gives for 4.0 GHz, with the ring 11 to 12 ps late against its lock point, and runs 200 ns on transistors. Locked means the ring is within 100 ppm of 4.0 GHz and every sampled phase error stays within 10 ps of its mean over the last 20 reference cycles. The lock transient at tt is in doc/plots/lock_tt.png and the tt tuning curves in doc/plots/tuning_tt.png.
+The loop starts from the band and vctrl that its own tuning measurement gives for 4.0 GHz, with the ring 10 to 12 ps late against its lock point, and runs 200 ns on transistors at a 4 ps step (3 ps at ff, where 4 ps stopped on a timestep error). Locked means the ring is within 100 ppm of 4.0 GHz and every sampled phase error stays within 10 ps of its mean over the last 20 reference cycles. The lock transient at tt is in doc/plots/lock_tt.png and the tt tuning curves in doc/plots/tuning_tt.png.
 
-Every other row of the specification is still open and listed, with its reason, in signoff/pending: quadrature under mismatch, bandwidth and peaking from the behavioural model, jitter, relock, cold start, reference spur, standby power, the agreement of model and transistors, and the logic's bench, reset test and flow. The direct loop run needs more than 30 minutes at every corner, so the specification's two-run replacement is also listed there. `signoff run` therefore ends in SIGNOFF OPEN, which is not a sign-off.
+Every other row of the specification is still open and listed, with its reason, in signoff/pending: quadrature under mismatch, bandwidth and peaking from the behavioural model, jitter, relock, cold start, reference spur, standby power, the agreement of model and transistors, and the logic's bench, reset test and flow. The direct loop run needs more than 30 minutes at every corner, so the specification's two-run replacement is also listed there. The stretch rows (jitter_stretch, cold_start) are printed as unmet and gate nothing. That run on 2738d18 ended in SIGNOFF FAIL only because the pending list also named the two stretch rows, under which nothing fails; they have been taken off the list since, so the same figures give SIGNOFF OPEN, which is not a sign-off.
 
 ## Using it
 
