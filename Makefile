@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := ring detector divider helper bias filter
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
-.PHONY: all netlists loop benches model budget wireload datasheet test signoff clean
+.PHONY: all netlists loop benches model budget wireload datasheet test signoff clean cosim
 all: netlists
 
 netlists: $(NETLISTS)
@@ -43,6 +43,28 @@ wireload:
 
 datasheet:
 	@echo "make datasheet: not built yet (the datasheet generator)"; exit 1
+
+# d_cosim library of the logic; vlnggen names it after the first argument ending in .v
+build/cosim/tether_ctrl_cosim.so: model/tether_ctrl_cosim.sv rtl/tether_ctrl.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../model/tether_ctrl_cosim.sv build/cosim/tether_ctrl_cosim.v
+	cd build/cosim && ngspice vlnggen tether_ctrl_cosim.v ../../rtl/tether_ctrl.sv > vlnggen.log 2>&1
+	@test -s $@ || { echo "vlnggen built no $@ (see build/cosim/vlnggen.log)"; exit 1; }
+
+# the library loads and leaves reset into band search
+COSIM_EXPECT := en_in_reset=0 run_in_bias_wait=0 en_in_search=1 run_in_search=1 rstb_in_search=1 \
+  cp_en_in_search=0 preset_in_search=1 band4_in_search=1 band0_in_search=0 gm2_in_search=1 \
+  gm0_in_search=0 n4_in_search=1 n0_in_search=0
+cosim: build/cosim/tether_ctrl_cosim.so
+	cp model/tether_ctrl_cosim.sp build/cosim/
+	cd build/cosim && ngspice -b tether_ctrl_cosim.sp > cosim.log 2>&1
+	@! grep -i "d_cosim failed\|error" build/cosim/cosim.log
+	@awk -v expect="$(COSIM_EXPECT)" 'BEGIN { n = split(expect, pair, " "); \
+	  for (i = 1; i <= n; i++) { split(pair[i], kv, "="); want[kv[1]] = kv[2] } } \
+	  $$2 == "=" && ($$1 in want) { seen[$$1] = 1; bit = ($$3 > 0.35); \
+	    if (bit != want[$$1]) { print "cosim: " $$1 " is " bit; bad = 1 } } \
+	  END { for (k in want) if (!(k in seen)) { print "cosim: no " k; bad = 1 } \
+	    if (bad) exit 1; print "cosim: tether_ctrl loads and starts band search" }' build/cosim/cosim.log
 
 test: build/.deps
 	$(PYTHON) -m pytest -q tests

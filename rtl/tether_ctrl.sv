@@ -1,0 +1,542 @@
+// tether-clock control logic
+//
+// tether_ctrl takes the PLL from reset to lock and through standby, clocked by refb. Once the
+// bias has settled it finds the band by a binary search that counts divided-ring edges against
+// refb, checks the neighbouring band, and counts Kvco at vmid - 50 mV and vmid + 50 mV to set the
+// gm code. The loop is then closed with the helper charge pump on until the count has matched
+// twice, and lock is declared once quad has also stayed constant; a slip, a count error, a write
+// of N or a failed wake go back to band search.
+
+module tether_ctrl (
+  input  logic       refb,
+  input  logic       rst_n,
+  input  logic       div,
+  input  logic       lead,
+  input  logic       quad,
+  input  logic       reg_we,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic       en,
+  output logic       run,
+  output logic       gm_en,
+  output logic       cp_en,
+  output logic       rstb,
+  output logic       hold,
+  output logic       preset,
+  output logic [1:0] vsel,
+  output logic       samp_en,
+  output logic       pre_en,
+  output logic [4:0] band,
+  output logic [2:0] gm,
+  output logic [4:0] n,
+  output logic       locked,
+  output logic       cal_fail,
+  output logic       wake_fail
+);
+
+  // timing, in refb cycles
+  localparam int SEARCH_WINDOW = 64;
+  localparam int KVCO_WINDOW = 256;
+  localparam int GM_TARGET = 819;
+  localparam int BIAS_SETTLE = 50;
+  localparam int BAND_SETTLE = 8;
+  localparam int PRESET_SETTLE = 32;
+  localparam int QUAD_QUIET = 64;
+  localparam int ACQUIRE_TIMEOUT = 1000;
+  localparam int WAKE_TIMEOUT = 500;
+  localparam int WAKE_BOOST = 25;
+
+  localparam logic [4:0] N_RESET = 5'd16;
+  localparam logic [4:0] BAND_RESET = 5'd16;
+  localparam logic [2:0] GM_RESET = 3'd4;
+  localparam logic [2:0] GM_WAKE = 3'd7;
+
+  localparam logic [1:0] VSEL_MID = 2'd0;
+  localparam logic [1:0] VSEL_LOW = 2'd1;
+  localparam logic [1:0] VSEL_HIGH = 2'd2;
+
+  typedef enum logic [3:0] {
+    OFF       = 4'd0,
+    SEARCH    = 4'd1,
+    NEIGHBOUR = 4'd2,
+    KVCO      = 4'd3,
+    PRESET    = 4'd4,
+    ACQUIRE   = 4'd5,
+    LOCKED    = 4'd6,
+    STANDBY   = 4'd7,
+    WAKE      = 4'd8,
+    FAIL      = 4'd9
+  } state_t;
+
+  // en comes straight from rst_n: the pulser that makes refb needs en, so an enable
+  // registered on refb would never rise.
+  assign en = rst_n;
+
+  // reset, asserted at once and released on refb
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge refb or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // divided-ring counter in the div domain
+  // It is released straight from rst_n, which is safe because rstb is still low then and the
+  // divider holds div static.
+  logic [11:0] div_binary, div_gray;
+
+  always_ff @(posedge div or negedge rst_n)
+    if (!rst_n) begin
+      div_binary <= '0;
+      div_gray <= '0;
+    end else begin
+      div_binary <= div_binary + 12'd1;
+      div_gray <= (div_binary + 12'd1) ^ ((div_binary + 12'd1) >> 1);
+    end
+
+  // Gray count, lead and quad into refb
+  logic [11:0] gray_meta, gray_sync, div_count;
+  logic [1:0]  quad_sync, lead_sync;
+  logic        quad_last;
+
+  always_ff @(posedge refb or negedge reset_n)
+    if (!reset_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+      div_count <= '0;
+      quad_sync <= '0;
+      lead_sync <= '0;
+      quad_last <= 1'b0;
+    end else begin
+      gray_meta <= div_gray;
+      gray_sync <= gray_meta;
+      for (int i = 0; i < 12; i++) div_count[i] <= ^(gray_sync >> i);
+      quad_sync <= {quad_sync[0], quad};
+      lead_sync <= {lead_sync[0], lead};
+      quad_last <= quad_sync[1];
+    end
+
+  logic quad_change;
+  assign quad_change = quad_sync[1] ^ quad_last;
+
+  // registers and sequencer state
+  state_t      state;
+  logic        ctrl_standby, ctrl_manual;
+  logic [4:0]  n_code, band_code, sar_base, alt_band;
+  logic [2:0]  gm_code, sar_bit;
+  logic [7:0]  kvco_count;
+  logic        err, cal_fail_q, wake_fail_q;
+  logic [9:0]  step_tick, timer;
+  logic [11:0] snap, first_count;
+  logic [1:0]  vsel_code, match_count;
+  logic [6:0]  quiet;
+  logic        step, helper, calibrated, manual_acquire, tried_neighbour, manual_pending;
+
+  // register writes
+  logic write_ctrl, write_n, write_band, write_gm, frozen;
+  logic n_good, band_good, gm_good, good_write, search_request, manual_request;
+
+  assign write_ctrl = reg_we && reg_addr == 3'd0;
+  assign write_n = reg_we && reg_addr == 3'd1;
+  assign write_band = reg_we && reg_addr == 3'd2;
+  assign write_gm = reg_we && reg_addr == 3'd3;
+  assign frozen = state == STANDBY;
+
+  assign n_good = write_n && reg_wdata >= 8'd12 && reg_wdata <= 8'd18 && !frozen;
+  assign band_good = write_band && reg_wdata <= 8'd31 && !frozen;
+  assign gm_good = write_gm && reg_wdata >= 8'd1 && reg_wdata <= 8'd7 && !frozen;
+  assign good_write = write_ctrl || n_good || band_good || gm_good;
+
+  assign search_request = n_good || (band_good && !ctrl_manual);
+  assign manual_request = (band_good || gm_good) && ctrl_manual;
+
+  // measurement windows
+  // Search, neighbour and Kvco steps settle first, then count one window. Acquire, Locked and
+  // Wake count back-to-back windows of SEARCH_WINDOW.
+  logic [9:0]  settle_length, window_length;
+  logic        tracking, window_done;
+  logic [11:0] measured;
+
+  always_comb begin
+    tracking = 1'b0;
+    case (state)
+      SEARCH, NEIGHBOUR: begin
+        settle_length = 10'(BAND_SETTLE);
+        window_length = 10'(SEARCH_WINDOW);
+      end
+      KVCO: begin
+        settle_length = 10'(PRESET_SETTLE);
+        window_length = 10'(KVCO_WINDOW);
+      end
+      ACQUIRE, LOCKED, WAKE: begin
+        settle_length = 10'd0;
+        window_length = 10'(SEARCH_WINDOW);
+        tracking = 1'b1;
+      end
+      default: begin
+        settle_length = 10'(PRESET_SETTLE);
+        window_length = 10'd0;
+      end
+    endcase
+  end
+
+  assign window_done = step_tick == settle_length + window_length;
+  assign measured = div_count - snap;
+
+  // count checks
+  localparam logic [11:0] TARGET = 12'(SEARCH_WINDOW);
+  logic        fast, matched;
+  logic [11:0] distance, first_distance;
+
+  assign fast = measured >= TARGET;
+  assign matched = measured >= TARGET - 12'd1 && measured <= TARGET + 12'd1;
+  assign distance = fast ? measured - TARGET : TARGET - measured;
+  assign first_distance = first_count >= TARGET ? first_count - TARGET : TARGET - first_count;
+
+  // gm code from the Kvco count
+  // D is the count at vmid - 50 mV less the count at vmid + 50 mV (Kvco is negative). The code is
+  // GM_TARGET / (N D) rounded half up, found without a divider: code k is chosen when
+  // (2k - 1) N D <= 2 GM_TARGET < (2k + 1) N D, then clamped to 1 to 7.
+  logic signed [12:0] kvco_difference;
+  logic [7:0]         kvco_clamped;
+  logic [12:0]        kvco_product;
+  logic [16:0]        gm_limit;
+  logic [2:0]         gm_calibrated;
+
+  assign kvco_difference = $signed({1'b0, first_count}) - $signed({1'b0, measured});
+  assign kvco_clamped = kvco_difference > 13'sd255 ? 8'd255
+                      : kvco_difference < 13'sd0 ? 8'd0 : kvco_difference[7:0];
+  assign kvco_product = {8'd0, n_code} * {5'd0, kvco_clamped};
+  assign gm_limit = 17'(2 * GM_TARGET);
+
+  always_comb begin
+    gm_calibrated = 3'd1;
+    for (int k = 2; k <= 7; k++)
+      if (17'(2 * k - 1) * {4'd0, kvco_product} <= gm_limit) gm_calibrated = 3'(k);
+  end
+
+  // neighbour of the search result, on the far side of the target
+  logic [4:0] neighbour;
+
+  always_comb begin
+    if (fast && band_code != 5'd31) neighbour = band_code + 5'd1;
+    else if (band_code != 5'd0)     neighbour = band_code - 5'd1;
+    else                            neighbour = 5'd1;
+  end
+
+  // sequencer
+  always_ff @(posedge refb or negedge reset_n)
+    if (!reset_n) begin
+      state <= OFF;
+      ctrl_standby <= 1'b0;
+      ctrl_manual <= 1'b0;
+      n_code <= N_RESET;
+      band_code <= BAND_RESET;
+      gm_code <= GM_RESET;
+      kvco_count <= '0;
+      err <= 1'b0;
+      cal_fail_q <= 1'b0;
+      wake_fail_q <= 1'b0;
+      sar_base <= '0;
+      sar_bit <= '0;
+      alt_band <= BAND_RESET;
+      step_tick <= '0;
+      timer <= '0;
+      snap <= '0;
+      first_count <= '0;
+      vsel_code <= VSEL_MID;
+      match_count <= '0;
+      quiet <= '0;
+      step <= 1'b0;
+      helper <= 1'b0;
+      calibrated <= 1'b0;
+      manual_acquire <= 1'b0;
+      tried_neighbour <= 1'b0;
+      manual_pending <= 1'b0;
+    end else begin
+
+      // register block
+      if (reg_we) err <= !good_write;
+      if (write_ctrl) begin
+        ctrl_standby <= reg_wdata[0];
+        ctrl_manual <= reg_wdata[1];
+      end
+      if (n_good) n_code <= reg_wdata[4:0];
+      if (band_good && ctrl_manual) band_code <= reg_wdata[4:0];
+      if (gm_good) gm_code <= reg_wdata[2:0];
+
+      // window and quad timers
+      if (step_tick == settle_length) snap <= div_count;
+      step_tick <= window_done && tracking ? 10'd0 : step_tick + 10'd1;
+      timer <= timer + 10'd1;
+      if (quad_change) quiet <= '0;
+      else if (quiet != 7'(QUAD_QUIET)) quiet <= quiet + 7'd1;
+
+      if (ctrl_standby && state != OFF && state != STANDBY) begin
+        state <= STANDBY;
+        wake_fail_q <= 1'b0;
+
+      end else if (state != OFF && state != STANDBY && search_request) begin
+        state <= SEARCH;
+        cal_fail_q <= 1'b0;
+        calibrated <= 1'b0;
+        tried_neighbour <= 1'b0;
+        manual_acquire <= 1'b0;
+        sar_base <= '0;
+        sar_bit <= 3'd4;
+        band_code <= 5'b10000;
+        vsel_code <= VSEL_MID;
+        step_tick <= '0;
+
+      end else if (state != OFF && state != STANDBY && manual_request) begin
+        state <= PRESET;
+        cal_fail_q <= 1'b0;
+        calibrated <= 1'b1;
+        manual_acquire <= 1'b1;
+        vsel_code <= VSEL_MID;
+        step_tick <= '0;
+
+      end else begin
+        case (state)
+
+          OFF: begin
+            if (manual_request) manual_pending <= 1'b1;
+            if (timer == 10'(BIAS_SETTLE - 1)) begin
+              step_tick <= '0;
+              vsel_code <= VSEL_MID;
+              if (manual_pending || manual_request) begin
+                state <= PRESET;
+                calibrated <= 1'b1;
+                manual_acquire <= 1'b1;
+              end else begin
+                state <= SEARCH;
+                sar_base <= '0;
+                sar_bit <= 3'd4;
+                band_code <= 5'b10000;
+              end
+            end
+          end
+
+          // binary search, highest bit first; a higher code is a slower ring
+          SEARCH: if (window_done) begin
+            step_tick <= '0;
+            if (sar_bit == 3'd0) begin
+              state <= NEIGHBOUR;
+              step <= 1'b0;
+              band_code <= fast ? band_code : sar_base;
+            end else begin
+              sar_base <= fast ? band_code : sar_base;
+              band_code <= (fast ? band_code : sar_base) | (5'd1 << (sar_bit - 3'd1));
+              sar_bit <= sar_bit - 3'd1;
+            end
+          end
+
+          // count the result again, then its neighbour, and keep the closer
+          NEIGHBOUR: if (window_done) begin
+            step_tick <= '0;
+            if (!step) begin
+              step <= 1'b1;
+              first_count <= measured;
+              alt_band <= band_code;
+              band_code <= neighbour;
+            end else begin
+              state <= KVCO;
+              step <= 1'b0;
+              vsel_code <= VSEL_LOW;
+              if (distance >= first_distance) begin
+                band_code <= alt_band;
+                alt_band <= band_code;
+              end
+            end
+          end
+
+          KVCO: if (window_done) begin
+            step_tick <= '0;
+            if (!step) begin
+              step <= 1'b1;
+              first_count <= measured;
+              vsel_code <= VSEL_HIGH;
+            end else begin
+              step <= 1'b0;
+              vsel_code <= VSEL_MID;
+              kvco_count <= kvco_clamped;
+              if (kvco_difference <= 13'sd0) begin
+                state <= FAIL;
+                cal_fail_q <= 1'b1;
+              end else begin
+                state <= PRESET;
+                gm_code <= gm_calibrated;
+                calibrated <= 1'b1;
+              end
+            end
+          end
+
+          PRESET: if (window_done) begin
+            state <= ACQUIRE;
+            step_tick <= '0;
+            timer <= '0;
+            match_count <= '0;
+            quiet <= '0;
+            helper <= 1'b1;
+          end
+
+          ACQUIRE: begin
+            if (window_done) begin
+              if (matched) begin
+                if (match_count != 2'd2) match_count <= match_count + 2'd1;
+                if (match_count != 2'd0) helper <= 1'b0;
+              end else begin
+                match_count <= '0;
+                helper <= 1'b1;
+              end
+            end
+            if (!helper && match_count == 2'd2 && quiet == 7'(QUAD_QUIET)) begin
+              state <= LOCKED;
+              cal_fail_q <= 1'b0;
+            end else if (timer == 10'(ACQUIRE_TIMEOUT - 1)) begin
+              helper <= 1'b0;
+              step_tick <= '0;
+              if (tried_neighbour || manual_acquire) begin
+                state <= FAIL;
+                cal_fail_q <= 1'b1;
+              end else begin
+                state <= PRESET;
+                tried_neighbour <= 1'b1;
+                band_code <= alt_band;
+                alt_band <= band_code;
+              end
+            end
+          end
+
+          // loss of lock: a slip seen on quad or a count off by more than one
+          LOCKED: if (quad_change || (window_done && !matched)) begin
+            state <= SEARCH;
+            calibrated <= 1'b0;
+            tried_neighbour <= 1'b0;
+            manual_acquire <= 1'b0;
+            sar_base <= '0;
+            sar_bit <= 3'd4;
+            band_code <= 5'b10000;
+            step_tick <= '0;
+          end
+
+          STANDBY: if (!ctrl_standby) begin
+            step_tick <= '0;
+            timer <= '0;
+            match_count <= '0;
+            quiet <= '0;
+            if (calibrated) begin
+              state <= WAKE;
+            end else begin
+              state <= SEARCH;
+              tried_neighbour <= 1'b0;
+              manual_acquire <= 1'b0;
+              sar_base <= '0;
+              sar_bit <= 3'd4;
+              band_code <= 5'b10000;
+            end
+          end
+
+          WAKE: begin
+            if (window_done) begin
+              if (matched && match_count != 2'd2) match_count <= match_count + 2'd1;
+              else if (!matched) match_count <= '0;
+            end
+            if (match_count == 2'd2 && quiet == 7'(QUAD_QUIET)) begin
+              state <= LOCKED;
+            end else if (timer == 10'(WAKE_TIMEOUT - 1)) begin
+              state <= SEARCH;
+              wake_fail_q <= 1'b1;
+              calibrated <= 1'b0;
+              tried_neighbour <= 1'b0;
+              manual_acquire <= 1'b0;
+              sar_base <= '0;
+              sar_bit <= 3'd4;
+              band_code <= 5'b10000;
+              step_tick <= '0;
+            end
+          end
+
+          FAIL: ;
+
+          default: state <= OFF;
+        endcase
+      end
+    end
+
+  // analog controls, registered so that they change together on one refb edge
+  always_ff @(posedge refb or negedge reset_n)
+    if (!reset_n) begin
+      run <= 1'b0;
+      rstb <= 1'b0;
+      hold <= 1'b0;
+      preset <= 1'b0;
+      vsel <= VSEL_MID;
+      samp_en <= 1'b0;
+      pre_en <= 1'b0;
+      gm_en <= 1'b0;
+      cp_en <= 1'b0;
+      band <= BAND_RESET;
+      gm <= GM_RESET;
+      n <= N_RESET;
+      locked <= 1'b0;
+      cal_fail <= 1'b0;
+      wake_fail <= 1'b0;
+    end else begin
+      run <= 1'b0;
+      rstb <= 1'b0;
+      hold <= 1'b0;
+      preset <= 1'b0;
+      vsel <= VSEL_MID;
+      samp_en <= 1'b0;
+      pre_en <= 1'b0;
+      gm_en <= 1'b0;
+      cp_en <= 1'b0;
+      case (state)
+        OFF, FAIL: begin
+          preset <= 1'b1;
+          pre_en <= 1'b1;
+        end
+        SEARCH, NEIGHBOUR, KVCO, PRESET: begin
+          run <= 1'b1;
+          rstb <= 1'b1;
+          samp_en <= 1'b1;
+          preset <= 1'b1;
+          pre_en <= 1'b1;
+          vsel <= vsel_code;
+        end
+        ACQUIRE, LOCKED, WAKE: begin
+          run <= 1'b1;
+          rstb <= 1'b1;
+          samp_en <= 1'b1;
+          gm_en <= 1'b1;
+          cp_en <= state == ACQUIRE && helper;
+        end
+        STANDBY: hold <= 1'b1;
+        default: ;
+      endcase
+      band <= band_code;
+      gm <= state == WAKE && timer < 10'(WAKE_BOOST) ? GM_WAKE : gm_code;
+      n <= n_code;
+      locked <= state == LOCKED;
+      cal_fail <= cal_fail_q;
+      wake_fail <= wake_fail_q;
+    end
+
+  // register read
+  always_comb
+    case (reg_addr)
+      3'd0: reg_rdata = {6'd0, ctrl_manual, ctrl_standby};
+      3'd1: reg_rdata = {3'd0, n_code};
+      3'd2: reg_rdata = {3'd0, band_code};
+      3'd3: reg_rdata = {5'd0, gm_code};
+      3'd4: reg_rdata = {state, err, wake_fail_q, cal_fail_q, state == LOCKED};
+      3'd5: reg_rdata = kvco_count;
+      3'd6: reg_rdata = {6'd0, quad_sync[1], lead_sync[1]};
+      default: reg_rdata = 8'd0;
+    endcase
+
+endmodule
