@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := ring detector divider helper bias filter
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
-.PHONY: all netlists loop benches model budget wireload datasheet test signoff clean cosim
+.PHONY: all netlists loop benches model budget wireload datasheet test signoff clean cosim logic reset
 all: netlists
 
 netlists: $(NETLISTS)
@@ -65,6 +65,13 @@ cosim: build/cosim/tether_ctrl_cosim.so
 	    if (bit != want[$$1]) { print "cosim: " $$1 " is " bit; bad = 1 } } \
 	  END { for (k in want) if (!(k in seen)) { print "cosim: no " k; bad = 1 } \
 	    if (bad) exit 1; print "cosim: tether_ctrl loads and starts band search" }' build/cosim/cosim.log
+
+# logic bench in Verilator and reset test in Icarus; RTL simulations, so no corner
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+reset:
+	signoff sim $(CONFIG) reset --corner tt
 
 test: build/.deps
 	$(PYTHON) -m pytest -q tests

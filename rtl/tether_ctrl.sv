@@ -100,7 +100,7 @@ module tether_ctrl (
   // Gray count, lead and quad into refb
   logic [11:0] gray_meta, gray_sync, div_count;
   logic [1:0]  quad_sync, lead_sync;
-  logic        quad_last;
+  logic        quad_last, quad_now, lead_now, quad_change;
 
   always_ff @(posedge refb or negedge reset_n)
     if (!reset_n) begin
@@ -116,11 +116,12 @@ module tether_ctrl (
       for (int i = 0; i < 12; i++) div_count[i] <= ^(gray_sync >> i);
       quad_sync <= {quad_sync[0], quad};
       lead_sync <= {lead_sync[0], lead};
-      quad_last <= quad_sync[1];
+      quad_last <= quad_now;
     end
 
-  logic quad_change;
-  assign quad_change = quad_sync[1] ^ quad_last;
+  assign quad_now = quad_sync[1];
+  assign lead_now = lead_sync[1];
+  assign quad_change = quad_now ^ quad_last;
 
   // registers and sequencer state
   state_t      state;
@@ -535,7 +536,7 @@ module tether_ctrl (
       3'd3: reg_rdata = {5'd0, gm_code};
       3'd4: reg_rdata = {state, err, wake_fail_q, cal_fail_q, state == LOCKED};
       3'd5: reg_rdata = kvco_count;
-      3'd6: reg_rdata = {6'd0, quad_sync[1], lead_sync[1]};
+      3'd6: reg_rdata = {6'd0, quad_now, lead_now};
       default: reg_rdata = 8'd0;
     endcase
 
