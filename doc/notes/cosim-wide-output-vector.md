@@ -1,0 +1,13 @@
+# Top bits of the d_cosim output vector were wrong
+
+## Symptom
+
+The first d_cosim wrapper of tether_ctrl packed every output, the register read port included, into one 35-bit vector. In the load deck the lower 31 bits were right, but en, run and gm_en read low and cp_en read high at 290 ns, when the logic was in band search (en, run high, cp_en low). The same logic in Verilator alone gave the right values.
+
+## Cause
+
+Only the bits above bit 30 were wrong, and Verilator passes a port wider than 32 bits as a 64-bit word, so the fault lies in how ngspice 45's d_cosim unpacks such a port. We did not look further into it.
+
+## Fix
+
+The wrapper leaves out the register read port, so the output vector is 27 bits wide. The deck reads lock and both failure bits from their own pins. `make cosim` builds the library and checks en, run, rstb, cp_en, preset and the band, gm and N codes in reset and in band search.
