@@ -448,6 +448,7 @@ module tether_ctrl (
             end
             if (match_count == 2'd2 && quiet == 7'(QUAD_QUIET)) begin
               state <= LOCKED;
+              cal_fail_q <= 1'b0;
             end else if (timer == 10'(WAKE_TIMEOUT - 1)) begin
               state <= SEARCH;
               wake_fail_q <= 1'b1;

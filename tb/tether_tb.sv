@@ -83,7 +83,7 @@ module tether_tb;
   // ring, divider and filter, stepped; refb comes from the same loop
   real    vctrl = VMID, phase = 0.0, divider_phase = 0.0;
   longint step_count = 0;
-  int     cycle = 0;
+  int     cycle = 0, release_cycle = 0;
 
   task automatic reference_edge();
     real error, f, target, v_lock;
@@ -230,6 +230,7 @@ module tether_tb;
     last_state = OFF;
     @(negedge refb);
     rst_n = 1'b1;
+    release_cycle = cycle;
     repeat (3) @(posedge refb);
     write_register(3'd1, 8'(n_code));
   endtask
@@ -330,8 +331,9 @@ module tether_tb;
                     acquire_cycle, helper_off_cycle, lock_cycle));
     check(magnitude(helper_off_error) < 1.5 / SEARCH_WINDOW,
           $sformatf("count matched when the helper went off (%.3f %%)", 100 * helper_off_error));
-    $display("%s: band %0d (best %0d), Kvco count %0d (ideal %.1f), gm %0d, acquire at %0d, helper off at %0d, lock at %0d",
-             name, chosen, best, dut.kvco_count, ideal, gm, acquire_cycle, helper_off_cycle, lock_cycle);
+    $display("%s: band %0d (best %0d), Kvco count %0d (ideal %.1f), gm %0d, lock %.2f us after reset (helper off %0d cycles after acquire)",
+             name, chosen, best, dut.kvco_count, ideal, gm,
+             real'(lock_cycle - release_cycle) / (F_REF * 1e-6), helper_off_cycle - acquire_cycle);
     read_register(3'd4, value);
     check(value == 8'h61, $sformatf("status %02h in lock", value));
     wait_cycles(600);

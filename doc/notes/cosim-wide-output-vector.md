@@ -6,8 +6,8 @@ The first d_cosim wrapper of tether_ctrl packed every output, the register read 
 
 ## Cause
 
-Only the bits above bit 30 were wrong, and Verilator passes a port wider than 32 bits as a 64-bit word, so the fault lies in how ngspice 45's d_cosim unpacks such a port. We did not look further into it.
+Verilator passes a port wider than 32 bits as a 64-bit word, and ngspice 45's d_cosim does not carry bit 31 and above of such a port correctly. A probe with a 35-bit output that switches between 0x2aaaaaaaa and 0x555555555 read back 0x5d5555555 after the switch: bit 31 kept its first value. In the wrapper, bits 31 to 34 were wrong.
 
 ## Fix
 
-The wrapper leaves out the register read port, so the output vector is 27 bits wide. The deck reads lock and both failure bits from their own pins. `make cosim` builds the library and checks en, run, rstb, cp_en, preset and the band, gm and N codes in reset and in band search.
+The wrapper leaves out the register read port, so the output vector is 27 bits wide and the input vector 17. Every d_cosim vector of the project stays below bit 31. The deck reads lock and both failure bits from their own pins. `make cosim` builds the library and checks en, run, rstb, cp_en, preset and the band, gm and N codes in reset and in band search.
