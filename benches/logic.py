@@ -25,7 +25,7 @@ def main():
                       *map(str, sources)], folder, "build.log")
     text = rtl_sim.run_tool([str(folder / "obj" / "tether_tb")], folder, "run.log")
     for line in text.splitlines():
-        if line.startswith("FAIL") or line.startswith("  rule"):
+        if line.strip() and not line.startswith("- ") and not line.startswith(SUMMARY):
             print(line)
 
     figures = rtl_sim.summary(text, SUMMARY, ("checks", "failures"))

@@ -83,37 +83,54 @@ module tether_ctrl (
 
   assign reset_n = reset_sync[1];
 
-  // divided-ring counter in the div domain
-  // It is released straight from rst_n, which is safe because rstb is still low then and the
-  // divider holds div static.
-  logic [11:0] div_binary, div_gray;
+  // divided-ring counters in the div domain, one for each edge
+  // They are released straight from rst_n, which is safe because rstb is still low then and the
+  // divider holds div static. The Kvco count adds both, to halve its quantisation error.
+  logic [11:0] rise_binary, rise_gray, fall_binary, fall_gray;
 
   always_ff @(posedge div or negedge rst_n)
     if (!rst_n) begin
-      div_binary <= '0;
-      div_gray <= '0;
+      rise_binary <= '0;
+      rise_gray <= '0;
     end else begin
-      div_binary <= div_binary + 12'd1;
-      div_gray <= (div_binary + 12'd1) ^ ((div_binary + 12'd1) >> 1);
+      rise_binary <= rise_binary + 12'd1;
+      rise_gray <= (rise_binary + 12'd1) ^ ((rise_binary + 12'd1) >> 1);
     end
 
-  // Gray count, lead and quad into refb
-  logic [11:0] gray_meta, gray_sync, div_count;
+  always_ff @(negedge div or negedge rst_n)
+    if (!rst_n) begin
+      fall_binary <= '0;
+      fall_gray <= '0;
+    end else begin
+      fall_binary <= fall_binary + 12'd1;
+      fall_gray <= (fall_binary + 12'd1) ^ ((fall_binary + 12'd1) >> 1);
+    end
+
+  // Gray counts, lead and quad into refb
+  logic [11:0] rise_meta, rise_sync, div_count, fall_meta, fall_sync, fall_count;
   logic [1:0]  quad_sync, lead_sync;
   logic        quad_last, quad_now, lead_now, quad_change;
 
   always_ff @(posedge refb or negedge reset_n)
     if (!reset_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
+      rise_meta <= '0;
+      rise_sync <= '0;
       div_count <= '0;
+      fall_meta <= '0;
+      fall_sync <= '0;
+      fall_count <= '0;
       quad_sync <= '0;
       lead_sync <= '0;
       quad_last <= 1'b0;
     end else begin
-      gray_meta <= div_gray;
-      gray_sync <= gray_meta;
-      for (int i = 0; i < 12; i++) div_count[i] <= ^(gray_sync >> i);
+      rise_meta <= rise_gray;
+      rise_sync <= rise_meta;
+      fall_meta <= fall_gray;
+      fall_sync <= fall_meta;
+      for (int i = 0; i < 12; i++) begin
+        div_count[i] <= ^(rise_sync >> i);
+        fall_count[i] <= ^(fall_sync >> i);
+      end
       quad_sync <= {quad_sync[0], quad};
       lead_sync <= {lead_sync[0], lead};
       quad_last <= quad_now;
@@ -131,7 +148,8 @@ module tether_ctrl (
   logic [7:0]  kvco_count;
   logic        err, cal_fail_q, wake_fail_q;
   logic [9:0]  step_tick, timer;
-  logic [11:0] snap, first_count;
+  logic [11:0] snap, snap_fall, first_count;
+  logic [12:0] first_edges;
   logic [1:0]  vsel_code, match_count;
   logic [6:0]  quiet;
   logic        step, helper, calibrated, manual_acquire, tried_neighbour, manual_pending;
@@ -159,7 +177,8 @@ module tether_ctrl (
   // Wake count back-to-back windows of SEARCH_WINDOW.
   logic [9:0]  settle_length, window_length;
   logic        tracking, window_done;
-  logic [11:0] measured;
+  logic [11:0] measured, measured_fall;
+  logic [12:0] measured_edges;
 
   always_comb begin
     tracking = 1'b0;
@@ -186,6 +205,8 @@ module tether_ctrl (
 
   assign window_done = step_tick == settle_length + window_length;
   assign measured = div_count - snap;
+  assign measured_fall = fall_count - snap_fall;
+  assign measured_edges = {1'b0, measured} + {1'b0, measured_fall};
 
   // count checks
   localparam logic [11:0] TARGET = 12'(SEARCH_WINDOW);
@@ -198,20 +219,21 @@ module tether_ctrl (
   assign first_distance = first_count >= TARGET ? first_count - TARGET : TARGET - first_count;
 
   // gm code from the Kvco count
-  // D is the count at vmid - 50 mV less the count at vmid + 50 mV (Kvco is negative). The code is
-  // GM_TARGET / (N D) rounded half up, found without a divider: code k is chosen when
-  // (2k - 1) N D <= 2 GM_TARGET < (2k + 1) N D, then clamped to 1 to 7.
-  logic signed [12:0] kvco_difference;
+  // D is the count of divided-ring periods at vmid - 50 mV less that at vmid + 50 mV (Kvco is
+  // negative). It is counted on both edges, so E = 2 D is a whole number of half periods. The code
+  // is GM_TARGET / (N D) rounded half up, found without a divider: code k is chosen when
+  // (2k - 1) N E <= 4 GM_TARGET < (2k + 1) N E, then clamped to 1 to 7.
+  logic signed [13:0] kvco_difference;
   logic [7:0]         kvco_clamped;
   logic [12:0]        kvco_product;
   logic [16:0]        gm_limit;
   logic [2:0]         gm_calibrated;
 
-  assign kvco_difference = $signed({1'b0, first_count}) - $signed({1'b0, measured});
-  assign kvco_clamped = kvco_difference > 13'sd255 ? 8'd255
-                      : kvco_difference < 13'sd0 ? 8'd0 : kvco_difference[7:0];
+  assign kvco_difference = $signed({1'b0, first_edges}) - $signed({1'b0, measured_edges});
+  assign kvco_clamped = kvco_difference > 14'sd255 ? 8'd255
+                      : kvco_difference < 14'sd0 ? 8'd0 : kvco_difference[7:0];
   assign kvco_product = {8'd0, n_code} * {5'd0, kvco_clamped};
-  assign gm_limit = 17'(2 * GM_TARGET);
+  assign gm_limit = 17'(4 * GM_TARGET);
 
   always_comb begin
     gm_calibrated = 3'd1;
@@ -247,7 +269,9 @@ module tether_ctrl (
       step_tick <= '0;
       timer <= '0;
       snap <= '0;
+      snap_fall <= '0;
       first_count <= '0;
+      first_edges <= '0;
       vsel_code <= VSEL_MID;
       match_count <= '0;
       quiet <= '0;
@@ -270,7 +294,10 @@ module tether_ctrl (
       if (gm_good) gm_code <= reg_wdata[2:0];
 
       // window and quad timers
-      if (step_tick == settle_length) snap <= div_count;
+      if (step_tick == settle_length) begin
+        snap <= div_count;
+        snap_fall <= fall_count;
+      end
       step_tick <= window_done && tracking ? 10'd0 : step_tick + 10'd1;
       timer <= timer + 10'd1;
       if (quad_change) quiet <= '0;
@@ -358,13 +385,13 @@ module tether_ctrl (
             step_tick <= '0;
             if (!step) begin
               step <= 1'b1;
-              first_count <= measured;
+              first_edges <= measured_edges;
               vsel_code <= VSEL_HIGH;
             end else begin
               step <= 1'b0;
               vsel_code <= VSEL_MID;
               kvco_count <= kvco_clamped;
-              if (kvco_difference <= 13'sd0) begin
+              if (kvco_difference <= 14'sd0) begin
                 state <= FAIL;
                 cal_fail_q <= 1'b1;
               end else begin

@@ -285,15 +285,16 @@ module tether_tb;
     return best;
   endfunction
 
+  // the KVCO register counts half periods of div (both edges)
   function automatic real ideal_kvco_count(int code, int n_code);
-    return magnitude(kvco_per_volt) * band_frequency(code) * 2.0 * VSTEP / real'(n_code)
+    return 2.0 * magnitude(kvco_per_volt) * band_frequency(code) * 2.0 * VSTEP / real'(n_code)
            * real'(KVCO_WINDOW) / F_REF;
   endfunction
 
-  function automatic int expected_gm(int n_code, int kvco_count);
+  function automatic int expected_gm(int n_code, int half_periods);
     int code;
-    if (kvco_count <= 0) return 7;
-    code = int'($floor(real'(GM_TARGET) / real'(n_code * kvco_count) + 0.5));
+    if (half_periods <= 0) return 7;
+    code = int'($floor(2.0 * real'(GM_TARGET) / real'(n_code * half_periods) + 0.5));
     return code < 1 ? 1 : code > 7 ? 7 : code;
   endfunction
 
@@ -391,6 +392,12 @@ module tether_tb;
     default_ring();
     ring_scale = 1.2;
     cold_start("Kvco count N=12, fast ring", 12, 2000);
+    for (int i = 0; i < 6; i++) begin
+      default_ring();
+      kvco_per_volt = -2.0e9 / 3.0e9;
+      ring_scale = 0.95 + 0.02 * i;
+      cold_start($sformatf("Kvco count N=12, 2 GHz/V, ring scale %.2f", ring_scale), 12, 2000);
+    end
 
     // neighbour check on a table with 4.4 % steps
     default_ring();
