@@ -4,8 +4,8 @@
 // bias has settled it finds the band by a binary search that counts divided-ring edges against
 // refb, checks the neighbouring band, and counts Kvco at vmid - 50 mV and vmid + 50 mV to set the
 // gm code. The loop is then closed with the helper charge pump on until the count has matched
-// twice, and lock is declared once quad has also stayed constant; a slip, a count error, a write
-// of N or a failed wake go back to band search.
+// twice, and lock is declared once quad has also stayed constant. A slip, a count error, a write
+// of N or a failed wake start band search again.
 
 module tether_ctrl (
   input  logic       refb,
@@ -69,8 +69,8 @@ module tether_ctrl (
     FAIL      = 4'd9
   } state_t;
 
-  // en comes straight from rst_n: the pulser that makes refb needs en, so an enable
-  // registered on refb would never rise.
+  // en follows rst_n without a register, because the pulser that makes refb needs en and an
+  // enable registered on refb would never rise.
   assign en = rst_n;
 
   // reset, asserted at once and released on refb
@@ -241,6 +241,23 @@ module tether_ctrl (
       if (17'(2 * k - 1) * {4'd0, kvco_product} <= gm_limit) gm_calibrated = 3'(k);
   end
 
+  // events that start band search, in priority below standby
+  logic lock_lost, wake_locked, begin_search;
+
+  assign lock_lost = quad_change || (window_done && !matched);
+  assign wake_locked = match_count == 2'd2 && quiet == 7'(QUAD_QUIET);
+
+  always_comb begin
+    case (state)
+      OFF:     begin_search = timer == 10'(BIAS_SETTLE - 1) && !manual_pending && !manual_request;
+      STANDBY: begin_search = !ctrl_standby && !calibrated;
+      LOCKED:  begin_search = !ctrl_standby && (search_request || (!manual_request && lock_lost));
+      WAKE:    begin_search = !ctrl_standby && (search_request || (!manual_request && !wake_locked
+                              && timer == 10'(WAKE_TIMEOUT - 1)));
+      default: begin_search = !ctrl_standby && search_request;
+    endcase
+  end
+
   // neighbour of the search result, on the far side of the target
   logic [4:0] neighbour;
 
@@ -303,13 +320,10 @@ module tether_ctrl (
       if (quad_change) quiet <= '0;
       else if (quiet != 7'(QUAD_QUIET)) quiet <= quiet + 7'd1;
 
-      if (ctrl_standby && state != OFF && state != STANDBY) begin
-        state <= STANDBY;
-        wake_fail_q <= 1'b0;
-
-      end else if (state != OFF && state != STANDBY && search_request) begin
+      if (begin_search) begin
         state <= SEARCH;
-        cal_fail_q <= 1'b0;
+        if (search_request) cal_fail_q <= 1'b0;
+        if (state == WAKE && !search_request) wake_fail_q <= 1'b1;
         calibrated <= 1'b0;
         tried_neighbour <= 1'b0;
         manual_acquire <= 1'b0;
@@ -318,6 +332,10 @@ module tether_ctrl (
         band_code <= 5'b10000;
         vsel_code <= VSEL_MID;
         step_tick <= '0;
+
+      end else if (ctrl_standby && state != OFF && state != STANDBY) begin
+        state <= STANDBY;
+        wake_fail_q <= 1'b0;
 
       end else if (state != OFF && state != STANDBY && manual_request) begin
         state <= PRESET;
@@ -333,18 +351,10 @@ module tether_ctrl (
           OFF: begin
             if (manual_request) manual_pending <= 1'b1;
             if (timer == 10'(BIAS_SETTLE - 1)) begin
+              state <= PRESET;
               step_tick <= '0;
-              vsel_code <= VSEL_MID;
-              if (manual_pending || manual_request) begin
-                state <= PRESET;
-                calibrated <= 1'b1;
-                manual_acquire <= 1'b1;
-              end else begin
-                state <= SEARCH;
-                sar_base <= '0;
-                sar_bit <= 3'd4;
-                band_code <= 5'b10000;
-              end
+              calibrated <= 1'b1;
+              manual_acquire <= 1'b1;
             end
           end
 
@@ -439,33 +449,16 @@ module tether_ctrl (
             end
           end
 
-          // loss of lock: a slip seen on quad or a count off by more than one
-          LOCKED: if (quad_change || (window_done && !matched)) begin
-            state <= SEARCH;
-            calibrated <= 1'b0;
-            tried_neighbour <= 1'b0;
-            manual_acquire <= 1'b0;
-            sar_base <= '0;
-            sar_bit <= 3'd4;
-            band_code <= 5'b10000;
-            step_tick <= '0;
-          end
+          // Locked leaves only through begin_search (a slip seen on quad, a count off by more
+          // than one, a write) or standby.
+          LOCKED: ;
 
           STANDBY: if (!ctrl_standby) begin
+            state <= WAKE;
             step_tick <= '0;
             timer <= '0;
             match_count <= '0;
             quiet <= '0;
-            if (calibrated) begin
-              state <= WAKE;
-            end else begin
-              state <= SEARCH;
-              tried_neighbour <= 1'b0;
-              manual_acquire <= 1'b0;
-              sar_base <= '0;
-              sar_bit <= 3'd4;
-              band_code <= 5'b10000;
-            end
           end
 
           WAKE: begin
@@ -473,19 +466,9 @@ module tether_ctrl (
               if (matched && match_count != 2'd2) match_count <= match_count + 2'd1;
               else if (!matched) match_count <= '0;
             end
-            if (match_count == 2'd2 && quiet == 7'(QUAD_QUIET)) begin
+            if (wake_locked) begin
               state <= LOCKED;
               cal_fail_q <= 1'b0;
-            end else if (timer == 10'(WAKE_TIMEOUT - 1)) begin
-              state <= SEARCH;
-              wake_fail_q <= 1'b1;
-              calibrated <= 1'b0;
-              tried_neighbour <= 1'b0;
-              manual_acquire <= 1'b0;
-              sar_base <= '0;
-              sar_bit <= 3'd4;
-              band_code <= 5'b10000;
-              step_tick <= '0;
             end
           end
 
