@@ -41,7 +41,7 @@ module tether_ctrl (
   localparam int GM_TARGET = 819;
   localparam int BIAS_SETTLE = 50;
   localparam int BAND_SETTLE = 8;
-  localparam int PRESET_SETTLE = 32;
+  localparam int PRESET_SETTLE = 64;
   localparam int QUAD_QUIET = 64;
   localparam int ACQUIRE_TIMEOUT = 1000;
   localparam int WAKE_TIMEOUT = 500;

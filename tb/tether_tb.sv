@@ -12,7 +12,7 @@ module tether_tb;
   localparam real VSTEP = 0.05;
   localparam real V_LOW_RAIL = 0.1;
   localparam real V_HIGH_RAIL = 0.5;
-  localparam real PRESET_TAU = 20e-9;
+  localparam real PRESET_TAU = 70e-9;
   // the sampling loop pulls in only within LOCK_IN of the target frequency
   localparam real LOCK_IN = 0.005;
   localparam real SAMPLING_PULL = 0.2;
