@@ -2,11 +2,11 @@
 
 ## Symptom
 
-The logic first allowed 32 reference cycles (128 ns) after each change of vsel before it counted. The filter bench at tt (preset_settle_ns = 380, the time to settle within 1 mV) showed that vctrl is still 18 mV short of vmid + 50 mV 128 ns after the step from vmid - 50 mV, and 12 mV off vmid 128 ns after the return to vmid. Averaged over the 256-cycle windows, the counted step was about 98 mV instead of 100 mV, and Acquire started 12 mV away from vmid.
+The logic first allowed 32 reference cycles (128 ns) after each change of vsel before it counted. A run of the filter bench at tt (`signoff sim signoff/tether.toml filter --corner tt`, schematic) gave preset_settle_ns = 380, the time to settle within 1 mV, and its waveform showed that vctrl is still 18 mV short of vmid + 50 mV 128 ns after the step from vmid - 50 mV, and 12 mV off vmid 128 ns after the return to vmid. Averaged over the 256-cycle windows, the counted step was about 98 mV instead of 100 mV, and Acquire started 12 mV away from vmid.
 
 ## Cause
 
-The preset path drives C1 through R1, so the filter settles with a time constant of about 70 ns, not the 20 ns we had assumed.
+The filter follows a preset step with a time constant of about 70 ns (read from the filter bench's preset waveform at tt), not the 20 ns we had assumed.
 
 ## Fix
 
