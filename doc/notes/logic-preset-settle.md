@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The logic first allowed 32 reference cycles (128 ns) after each change of vsel before it counted. A run of the filter bench at tt (`signoff sim signoff/tether.toml filter --corner tt`, schematic) gave preset_settle_ns = 380, the time to settle within 1 mV, and its waveform showed that vctrl is still 18 mV short of vmid + 50 mV 128 ns after the step from vmid - 50 mV, and 12 mV off vmid 128 ns after the return to vmid. Averaged over the 256-cycle windows, the counted step was about 98 mV instead of 100 mV, and Acquire started 12 mV away from vmid.
+The logic first allowed 32 reference cycles (128 ns) after each change of vsel before it counted. A run of the filter bench at tt (`signoff sim signoff/tether.toml filter --corner tt`, schematic) gave preset_settle_ns = 380, the time to settle within 1 mV, and its waveform showed that vctrl is still 18 mV short of vmid + 50 mV 128 ns after the step from vmid - 50 mV, and 12 mV off vmid 128 ns after the return to vmid. Averaged over the 256-cycle windows, the step seen by the count would have been about 98 mV instead of 100 mV, and Acquire would have started 12 mV away from vmid.
 
 ## Cause
 
