@@ -32,8 +32,8 @@ benches: netlists build/.deps
 	  echo "== $$bench at $(CORNER)"; signoff sim $(CONFIG) $$bench --corner $(CORNER); done
 	@echo "not built yet: the buffer bench and the standby leakage bench"; exit 1
 
-model:
-	@echo "make model: not built yet (the behavioural loop, its fit to the benches and its runs)"; exit 1
+model: netlists build/.deps
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 budget:
 	@echo "make budget: not built yet (the jitter estimate from the ring's ISF and device noise)"; exit 1

@@ -20,8 +20,10 @@ EDGE = 20e-12
 R_REF = 100
 R_RING = 200
 RING_LOW, RING_HIGH = 0.0, 0.5
-IBIAS = 6e-6
 V_OUT = 0.30
+V_OUTS = (0.15, 0.30, 0.45)
+OUTPUT_RAMP = 100e-12
+MAX_STEP = 2e-12
 STEP = 5e-12
 SPAN = 95e-12
 # The lock point sits with the ring 18 to 37 ps ahead of the pulse centre, so the sweep is
@@ -29,6 +31,7 @@ SPAN = 95e-12
 # or the nearest crossing jumps to the next ring cycle.
 CENTRE = 25e-12
 SETTLE_CYCLES = 2
+T_FIRST = 2e-9
 TIMING_CYCLES = 3
 LINEAR_TOL = 0.05
 PLATEAU = 0.75
@@ -50,13 +53,29 @@ def ref_pwl(edges, vdd):
     return " ".join("%.6e %.4g" % point for point in points)
 
 
-def deck(corner, code, edges, t_stop, name):
+def steps_pwl(values, starts, ramp):
+    """PWL pairs that hold each value from its start time, moving over ramp."""
+    pairs = [(0.0, values[0])]
+    for before, value, start in zip(values[:-1], values[1:], starts[1:]):
+        pairs += [(start, before), (start + ramp, value)]
+    return " ".join("%.6e %.6g" % pair for pair in pairs)
+
+
+def deck(corner, settings, edges, t_stop, name):
+    """settings: (start time, gm code, output voltage) in time order, the first at zero."""
     vdd = corner.vdd
-    bits = code_bits(code)
+    starts = [float(start) for start, _, _ in settings]
+    if not starts or starts[0] != 0 or any(b <= a for a, b in zip(starts, starts[1:])):
+        raise ValueError("settings must start at zero and run forward in time")
+    codes = [code_bits(code) for _, code, _ in settings]
+    outputs = [float(v_out) for _, _, v_out in settings]
+    if not all(0 < v < vdd for v in outputs):
+        raise ValueError("gm output voltages %s lie outside the supply" % outputs)
     middle = (RING_LOW + RING_HIGH) / 2
     swing = (RING_HIGH - RING_LOW) / 2
-    gm_pins = "\n".join("vgm%d gm%d 0 %s" % (k, k, "{vdd}" if bit else "0")
-                        for k, bit in enumerate(bits))
+    gm_pins = "\n".join("vgm%d gm%d 0 pwl(%s)" % (k, k, steps_pwl([vdd * bits[k] for bits in codes],
+                                                                     starts, EDGE))
+                         for k in range(3))
     # The hold nodes float in DC while the pulse is low and the operating point does not
     # converge, so the run starts with uic and settles well before the first reference edge.
     return f"""
@@ -67,7 +86,15 @@ vsupply vdd 0 {{vdd}}
 vground vss 0 0
 ven en 0 {{vdd}}
 {gm_pins}
-ibias vdd ibias {IBIAS:.6g}
+
+* bias cell with its charge-pump and hold-buffer loads; vam_gm reads the gm unit current
+xbias vdd vss en ibgm ibcp ibhold vmid vlo vhi bias
+vam_gm ibgm ibias 0
+Nloadcp ibcp ibcp vss vss nmos_lvt nfin=2 l=42n
+Nloadhold ibhold ibhold vss vss nmos_lvt nfin=2 l=42n
+cvmid vmid vss 2f
+cvlo vlo vss 2f
+cvhi vhi vss 2f
 
 * reference through its source impedance
 vrefsrc refsrc 0 pwl({ref_pwl(edges, vdd)})
@@ -84,20 +111,20 @@ xpulser vdd vss ref en pulse pulseb refb pulser
 xsampler vdd vss inp inn pulse pulseb vsp vsn sampler
 xgm vdd vss vsp vsn pulse gm0 gm1 gm2 ibias en iout gm
 crefb refb vss 2f
-vhold iout 0 {V_OUT}
+vhold iout 0 pwl({steps_pwl(outputs, starts, OUTPUT_RAMP)})
 
-.tran 1p {t_stop:.6g} 0 2p uic
+.tran 1p {t_stop:.6g} 0 {MAX_STEP:.3g} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(refsrc) v(pulse) v(ringp) v(ringn) i(vhold)
+wrdata {name}.dat v(refsrc) v(pulse) v(ringp) v(ringn) i(vhold) i(vam_gm) v(vmid) v(vlo) v(vhi)
 .endc
 """
 
 
-def simulate(corner, code, edges, t_stop, name):
-    spice.run(corner, name, deck(corner, code, edges, t_stop, name))
+def simulate(corner, settings, edges, t_stop, name):
+    spice.run(corner, name, deck(corner, settings, edges, t_stop, name))
     return spice.read_wrdata(corner.folder / (name + ".dat"))
 
 
@@ -201,12 +228,27 @@ def analyse(lead, charge, tau_p):
 def timing(corner, code):
     """Delay from a reference edge to the pulse centre, and the pulse width."""
     edges = 1e-9 + T_REF * np.arange(TIMING_CYCLES)
-    wave = simulate(corner, code, edges, edges[-1] + T_REF / 2, "detector_timing")
+    wave = simulate(corner, [(0.0, code, V_OUT)], edges, edges[-1] + T_REF / 2, "detector_timing")
     start, end = pulses(wave["time"], wave["v(pulse)"], edges, corner.vdd)
     return float(np.mean((start + end) / 2 - edges)), float(np.mean(end - start))
 
 
-def charge_sweep(corner, code=4):
+def place_edges(centre_delay, wanted):
+    """Reference edges that put the ring crossing each wanted lead ahead of the pulse centre.
+
+    Ring crossings fall every reference period from T_FIRST; the last edge closes the last
+    cycle and carries no lead of its own.
+    """
+    wanted = np.asarray(wanted, dtype=float)
+    crossings = T_FIRST + T_REF * np.arange(wanted.size + 1)
+    return crossings - centre_delay + np.append(wanted, 0.0)
+
+
+def uniform_leads(step=STEP, span=SPAN):
+    return CENTRE + np.arange(span, -span - step / 2, -step)
+
+
+def charge_sweep(corner, code=4, v_out=V_OUT, leads=None, name="detector_sweep"):
     """Charge per reference cycle against the ring's lead on the detector's lock point.
 
     Returns (offsets_s, charges_c, extra). An offset is the ring crossing's lead, in seconds
@@ -214,36 +256,55 @@ def charge_sweep(corner, code=4):
     filter (positive: gm sources). extra holds the figures of the sweep.
     """
     centre_delay, _ = timing(corner, code)
-
-    # ring crossings every 4 ns from t_first; each reference edge moves by STEP against them
-    t_first = 2e-9
-    sweep = CENTRE + np.arange(SPAN, -SPAN - STEP / 2, -STEP)
+    sweep = uniform_leads() if leads is None else np.asarray(leads, dtype=float)
     wanted = np.concatenate((np.full(SETTLE_CYCLES, sweep[0]), sweep))
-    crossings = t_first + T_REF * np.arange(wanted.size + 1)
-    edges = crossings - centre_delay + np.append(wanted, 0.0)
-    t_stop = edges[-1] + 0.2e-9
-    wave = simulate(corner, code, edges, t_stop, "detector_sweep")
-    return sweep_figures(wave, corner.vdd, code, edges.size)
+    edges = place_edges(centre_delay, wanted)
+    wave = simulate(corner, [(0.0, code, v_out)], edges, edges[-1] + 0.2e-9, name)
+    offsets, charges, extra = sweep_figures(wave, corner.vdd, code, edges.size)
+    extra["centre_delay_s"] = centre_delay
+    return offsets, charges, extra
 
 
-def sweep_figures(wave, vdd, code, count):
-    """Offsets, charges and figures of a simulated sweep with count reference edges."""
+def cycles(wave, vdd, count):
+    """Reference edges, pulse starts and ends, ring leads and charges of every simulated cycle."""
     t = wave["time"]
-
-    # edges and pulses as simulated
     ref_edges = measure.crossings(t, wave["v(refsrc)"], vdd / 2, "rise")
     if ref_edges.size != count:
         raise measure.MeasureError("%d reference edges simulated, %d placed"
                                    % (ref_edges.size, count))
     start, end = pulses(t, wave["v(pulse)"], ref_edges[:-1], vdd)
+    ring_edges = measure.crossings(t, wave["v(ringp)"] - wave["v(ringn)"], 0.0, "rise")
+    return {"edges": ref_edges, "start": start, "end": end,
+            "lead": ring_leads((start + end) / 2, ring_edges),
+            "charge": measure.charge_per_cycle(t, wave["i(vhold)"], ref_edges)}
+
+
+def bias_levels(wave, t0, t1):
+    """Mean gm unit current and preset levels of the bias cell over [t0, t1]."""
+    t = wave["time"]
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("no samples between %.4g and %.4g s" % (t0, t1))
+    span = t[inside][-1] - t[inside][0]
+    level = {}
+    for name, key in (("ibgm_a", "i(vam_gm)"), ("vmid_v", "v(vmid)"), ("vlo_v", "v(vlo)"),
+                      ("vhi_v", "v(vhi)")):
+        level[name] = float(np.trapezoid(wave[key][inside], t[inside]) / span)
+    if level["ibgm_a"] <= 0:
+        raise measure.MeasureError("bias sources no current into the gm")
+    return level
+
+
+def sweep_figures(wave, vdd, code, count):
+    """Offsets, charges and figures of a simulated sweep with count reference edges."""
+    t = wave["time"]
+    found = cycles(wave, vdd, count)
+    ref_edges, start, end = found["edges"], found["start"], found["end"]
     centres = (start + end) / 2
     tau_p = float(np.mean(end - start))
-    ring_edges = measure.crossings(t, wave["v(ringp)"] - wave["v(ringn)"], 0.0, "rise")
-    lead = ring_leads(centres, ring_edges)
-    charge = measure.charge_per_cycle(t, wave["i(vhold)"], ref_edges)
 
     keep = slice(SETTLE_CYCLES, None)
-    lead, charge = lead[keep], charge[keep]
+    lead, charge = found["lead"][keep], found["charge"][keep]
     fit = analyse(lead, charge, tau_p)
     extra = {
         "kpd_a_per_rad": fit["slope"] / T_REF / W_RING,
@@ -252,12 +313,81 @@ def sweep_figures(wave, vdd, code, count):
         "linear_rad": fit["linear_half"] * W_RING,
         "tau_p_s": tau_p,
         "offset_s": -fit["lead_lock"],
+        "lead_lock_s": fit["lead_lock"],
         "lock_delay_s": float(np.mean(centres - ref_edges[:-1])) - fit["lead_lock"],
         "pulse_rise_s": float(np.mean(start - ref_edges[:-1])),
         "leak_a": leakage(t, wave["i(vhold)"], ref_edges[keep]),
-        "itail_a": code * IBIAS,
     }
+    extra.update(bias_levels(wave, ref_edges[SETTLE_CYCLES], ref_edges[-1]))
+    extra["itail_a"] = code * extra["ibgm_a"]
     return fit["relative"], charge, extra
+
+
+# gain at each code and output voltage
+
+def local_gain(lead, charge, half_span):
+    """Lock point and slope of charge against lead over the points within half_span of lock.
+
+    lead is positive for a ring ahead of the pulse centre, so the slope is positive for a
+    detector that sources charge when the ring is early.
+    """
+    lead = measure._vector("lead", lead, 3)
+    charge = measure._vector("charge", charge, 3)
+    measure._same_length(lead=lead, charge=charge)
+    lead_lock = -zero_crossing(-lead, charge)
+    x = lead - lead_lock
+    if np.count_nonzero(np.abs(x) <= half_span) < 3:
+        raise measure.MeasureError("fewer than 3 points within %.3g ps of the lock point at %.3g ps"
+                                   % (half_span * 1e12, lead_lock * 1e12))
+    slope = measure.linear_gain(x, charge, half_span)
+    if slope <= 0:
+        raise measure.MeasureError("charge does not fall as the ring moves late at the lock point")
+    return lead_lock, slope
+
+
+def block_plan(blocks, settle=1):
+    """Leads of every cycle and the cycle at which each block's settings take over.
+
+    blocks: (code, v_out, leads) in run order. Each block opens with settle cycles at its
+    first lead, during which the code and output voltage move.
+    """
+    wanted, first = [], []
+    for code, v_out, leads in blocks:
+        leads = list(np.asarray(leads, dtype=float))
+        if not leads:
+            raise ValueError("a block of gm code %s has no leads" % code)
+        first.append(len(wanted))
+        wanted += [leads[0]] * settle + leads
+    return np.array(wanted), first
+
+
+def gain_blocks(corner, centre_delay, blocks, half_span, name="detector_gain", settle=1):
+    """Lock point and gain of every (code, v_out, leads) block, from one transient.
+
+    The settings of a block switch 1 ns after the reference edge of its first settle cycle,
+    after that cycle's pulse, so its charge is not counted.
+    """
+    if settle < 1:
+        raise ValueError("each block needs a settle cycle for its switch")
+    wanted, first = block_plan(blocks, settle)
+    edges = place_edges(centre_delay, wanted)
+    settings = [(0.0 if k == 0 else edges[first[k]] + 1e-9, code, v_out)
+                for k, (code, v_out, _) in enumerate(blocks)]
+    wave = simulate(corner, settings, edges, edges[-1] + 0.2e-9, name)
+    found = cycles(wave, corner.vdd, edges.size)
+    results = []
+    for k, (code, v_out, leads) in enumerate(blocks):
+        taken = slice(first[k] + settle, first[k] + settle + len(leads))
+        lead, charge = found["lead"][taken], found["charge"][taken]
+        result = {"code": code, "v_out": v_out, "lead": lead, "charge": charge}
+        # a setting whose lock point lies outside its sweep keeps its reason, not a gain
+        try:
+            lead_lock, slope = local_gain(lead, charge, half_span)
+            result.update({"lead_lock_s": lead_lock, "kpd_a_per_rad": slope / T_REF / W_RING})
+        except measure.MeasureError as err:
+            result.update({"lead_lock_s": None, "kpd_a_per_rad": None, "error": str(err)})
+        results.append(result)
+    return results
 
 
 def main():

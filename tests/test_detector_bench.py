@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -146,7 +148,9 @@ def synthetic_wave(lock=20e-12, itail=ITAIL, tau=TAU, rise=30e-12, leak=0.0):
     phase = 2 * np.pi * detector.F_RING * (t - crossings[0])
     return {"time": t, "v(refsrc)": ref, "v(pulse)": pulse,
             "v(ringp)": 0.25 + 0.25 * np.sin(phase), "v(ringn)": 0.25 - 0.25 * np.sin(phase),
-            "i(vhold)": current}, edges.size, centre_delay
+            "i(vhold)": current, "i(vam_gm)": np.full_like(t, ITAIL / 4),
+            "v(vmid)": np.full_like(t, 0.30), "v(vlo)": np.full_like(t, 0.25),
+            "v(vhi)": np.full_like(t, 0.35)}, edges.size, centre_delay
 
 
 def test_sweep_figures_on_an_ideal_detector():
@@ -160,6 +164,8 @@ def test_sweep_figures_on_an_ideal_detector():
     gain = 2 * ITAIL / detector.T_REF / detector.W_RING
     assert extra["kpd_a_per_rad"] == pytest.approx(gain, rel=0.03)
     assert extra["leak_a"] == pytest.approx(2e-9, rel=0.01)
+    assert extra["itail_a"] == pytest.approx(ITAIL, rel=1e-9)
+    assert (extra["vlo_v"], extra["vmid_v"], extra["vhi_v"]) == pytest.approx((0.25, 0.30, 0.35))
     # what the loop bench does with the sweep gives the same gain
     slope = measure.linear_gain(np.asarray(offsets) * detector.W_RING,
                                 np.asarray(charges) / detector.T_REF, extra["linear_rad"])
@@ -184,3 +190,61 @@ def test_sweep_figures_missing_vector_fails():
     del wave["v(pulse)"]
     with pytest.raises(KeyError):
         detector.sweep_figures(wave, VDD, 4, count)
+
+
+def test_sweep_figures_fail_without_bias_current():
+    wave, count, _ = synthetic_wave()
+    wave["i(vam_gm)"] = -wave["i(vam_gm)"]
+    with pytest.raises(measure.MeasureError):
+        detector.sweep_figures(wave, VDD, 4, count)
+
+
+# gain of a short sweep around lock
+
+@pytest.mark.parametrize("lock", [-3e-12, 4e-12])
+def test_local_gain_finds_lock_and_slope(lock):
+    lead = 20e-12 + np.array([-9, -4.5, 0, 4.5, 9]) * 1e-12
+    charge = clipped(lead, lock=20e-12 + lock, tau=TAU)
+    lead_lock, slope = detector.local_gain(lead, charge, 7e-12)
+    assert lead_lock == pytest.approx(20e-12 + lock, abs=0.05e-12)
+    assert slope == pytest.approx(2 * ITAIL, rel=1e-6)
+    # the same points in the other order
+    lead_lock, slope = detector.local_gain(lead[::-1], charge[::-1], 7e-12)
+    assert slope == pytest.approx(2 * ITAIL, rel=1e-6)
+
+
+def test_local_gain_fails_off_its_points_or_with_the_wrong_sign():
+    lead = 20e-12 + np.array([-9, -4.5, 0, 4.5, 9]) * 1e-12
+    with pytest.raises(measure.MeasureError):
+        detector.local_gain(lead, clipped(lead, lock=38e-12), 7e-12)
+    with pytest.raises(measure.MeasureError):
+        detector.local_gain(lead, -clipped(lead), 7e-12)
+    with pytest.raises(measure.MeasureError):
+        detector.local_gain(lead[:4], clipped(lead), 7e-12)
+
+
+def test_block_plan_opens_each_block_with_its_settle_cycles():
+    wanted, first = detector.block_plan([(1, 0.15, [3.0, 2.0]), (7, 0.45, [5.0, 4.0, 1.0])], 1)
+    assert list(wanted) == [3.0, 3.0, 2.0, 5.0, 5.0, 4.0, 1.0]
+    assert first == [0, 3]
+    with pytest.raises(ValueError):
+        detector.block_plan([(1, 0.15, [])])
+
+
+def test_steps_pwl_holds_then_moves():
+    text = detector.steps_pwl([0.0, 0.7], [0.0, 5e-9], 20e-12)
+    pairs = np.array(text.split(), dtype=float).reshape(-1, 2)
+    np.testing.assert_allclose(pairs, [[0, 0], [5e-9, 0], [5.02e-9, 0.7]])
+
+
+def test_deck_refuses_bad_settings():
+    corner = SimpleNamespace(vdd=VDD)
+    edges = np.array([1e-9, 5e-9])
+    with pytest.raises(ValueError):
+        detector.deck(corner, [(1e-9, 4, 0.3)], edges, 6e-9, "x")
+    with pytest.raises(ValueError):
+        detector.deck(corner, [(0.0, 4, 0.3), (0.0, 1, 0.3)], edges, 6e-9, "x")
+    with pytest.raises(ValueError):
+        detector.deck(corner, [(0.0, 4, 0.9)], edges, 6e-9, "x")
+    with pytest.raises(ValueError):
+        detector.deck(corner, [(0.0, 0, 0.3)], edges, 6e-9, "x")

@@ -1,0 +1,618 @@
+"""Block measurements that the behavioural loop is fitted to, at one corner."""
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import detector  # noqa: E402
+import measure as measures  # noqa: E402
+import ring  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl/tether_ctrl.sv"
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+F_4G = 4.0e9
+N_RANGE = range(12, 19)
+N_ROWS = (12, 16, 18)
+BANDS = 32
+CODES = range(1, 8)
+
+# ring tuning: outer bands first, whose periods schedule the inner ones
+FIT_BANDS = (0, 31, 6, 12, 19, 25)
+FIT_VCTRL = (0.15, 0.30, 0.45)
+TUNING_TOL = 0.03
+
+# detector: one sweep at code 4 and the middle output voltage, fine near lock and coarse on
+# the plateaus, then short sweeps across lock for every other code and output voltage
+GAIN_CODES = (1, 4, 7)
+SWEEP_LEADS = detector.CENTRE + 1e-12 * np.concatenate((
+    [95, 80, 65], np.arange(22, -18.5, -4), [-45, -65, -85]))
+SHORT_LEADS = 1e-12 * np.array([-12.0, -6.0, 0.0, 6.0, 12.0])
+GAIN_SPAN = 9e-12
+
+FILTER_PARTS = ("r1", "c1", "c2", "r3", "c3")
+INTERFACE = ("corner", "bands", "tuning", "kvco_4g", "band_4g", "vctrl_4g", "kpd",
+             "lock_delay_s", "droop_v_per_s", "wake_error_s", "filter")
+
+
+class FitError(ValueError):
+    pass
+
+
+# ring tuning model: 1/f = a(v) + b(v) * band, with a and b quadratic in vctrl
+
+def fit_tuning(bands, vctrls=FIT_VCTRL):
+    """Period model from measured {band: [[vctrl, f], ...]}; every band at every vctrl.
+
+    Returns {"vctrl": points, "a": [a0, a1, a2], "b": [b0, b1, b2], "error": worst relative
+    frequency error on the measured points}, with a(v) = a0 + a1 v + a2 v^2 in seconds.
+    """
+    vctrls = [float(v) for v in vctrls]
+    if len(vctrls) != 3 or len(set(vctrls)) != 3:
+        raise FitError("the tuning model needs three distinct vctrl points")
+    if not isinstance(bands, dict) or len(bands) < 2:
+        raise FitError("the tuning model needs two bands or more")
+    codes = sorted(bands)
+    period = np.empty((len(codes), 3))
+    for row, code in enumerate(codes):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < BANDS:
+            raise FitError("band %r is not a code from 0 to %d" % (code, BANDS - 1))
+        points = {}
+        for item in bands[code]:
+            try:
+                v, f = (float(x) for x in item)
+            except (TypeError, ValueError):
+                raise FitError("band %d holds a point that is not [vctrl, f]" % code) from None
+            if not (math.isfinite(v) and math.isfinite(f)) or f <= 0:
+                raise FitError("band %d holds a bad point %r" % (code, item))
+            points[round(v, 6)] = f
+        for column, v in enumerate(vctrls):
+            if round(v, 6) not in points:
+                raise FitError("band %d has no point at vctrl %.3f V" % (code, v))
+            period[row, column] = 1 / points[round(v, 6)]
+
+    # straight line in band at each vctrl, then a parabola through the three vctrl points
+    design = np.column_stack((np.ones(len(codes)), np.array(codes, dtype=float)))
+    (a_at, b_at), *_ = np.linalg.lstsq(design, period, rcond=None)
+    a = np.polynomial.polynomial.polyfit(vctrls, a_at, 2)
+    b = np.polynomial.polynomial.polyfit(vctrls, b_at, 2)
+    tuning = {"vctrl": vctrls, "a": [float(x) for x in a], "b": [float(x) for x in b]}
+
+    error = 0.0
+    for code in codes:
+        for item in bands[code]:
+            v, f = (float(x) for x in item)
+            error = max(error, abs(frequency(tuning, code, v) / f - 1))
+    tuning["error"] = error
+    return tuning
+
+
+def _coefficients(tuning):
+    try:
+        a = [float(x) for x in tuning["a"]]
+        b = [float(x) for x in tuning["b"]]
+    except (TypeError, KeyError, ValueError):
+        raise FitError("tuning model needs coefficient lists a and b") from None
+    if len(a) != 3 or len(b) != 3 or not all(map(math.isfinite, a + b)):
+        raise FitError("tuning model needs three finite coefficients in a and in b")
+    return a, b
+
+
+def period(tuning, band, vctrl):
+    a, b = _coefficients(tuning)
+    poly = np.polynomial.polynomial.polyval
+    value = poly(vctrl, a) + band * poly(vctrl, b)
+    if np.any(np.asarray(value) <= 0):
+        raise FitError("tuning model gives no positive period in band %s at %s V" % (band, vctrl))
+    return value
+
+
+def frequency(tuning, band, vctrl):
+    return 1 / period(tuning, band, vctrl)
+
+
+def kvco(tuning, band, vctrl):
+    """df/dvctrl of the model in Hz/V (negative for this ring)."""
+    a, b = _coefficients(tuning)
+    slope = (a[1] + 2 * a[2] * vctrl) + band * (b[1] + 2 * b[2] * vctrl)
+    return -slope * frequency(tuning, band, vctrl) ** 2
+
+
+def vctrl_for(tuning, band, f_target, low=FIT_VCTRL[0], high=FIT_VCTRL[-1]):
+    """vctrl in [low, high] where the model's band runs at f_target."""
+    a, b = _coefficients(tuning)
+    target = 1 / f_target
+    coefficients = [a[k] + band * b[k] for k in range(3)]
+    coefficients[0] -= target
+    roots = np.polynomial.polynomial.polyroots(coefficients)
+    found = [r.real for r in np.atleast_1d(roots)
+             if abs(r.imag) < 1e-12 and low - 1e-9 <= r.real <= high + 1e-9]
+    if len(found) != 1:
+        raise FitError("band %d reaches %.4g GHz at %d points between %.2f and %.2f V"
+                       % (band, f_target * 1e-9, len(found), low, high))
+    return float(found[0])
+
+
+def band_for(tuning, f_target, vmid):
+    """The band that band search settles on: its frequency at vmid nearest f_target."""
+    codes = np.arange(BANDS)
+    error = np.abs(frequency(tuning, codes, vmid) - f_target)
+    band = int(codes[np.argmin(error)])
+    vctrl_for(tuning, band, f_target)
+    return band
+
+
+# gm code as the logic sets it
+
+def rtl_constants(path=RTL):
+    """KVCO_WINDOW and GM_TARGET as the logic declares them."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError("logic source %s not found, so the gm code is unknown" % path)
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", path.read_text(), flags=re.DOTALL)
+    values = {}
+    for name in ("KVCO_WINDOW", "GM_TARGET"):
+        found = re.findall(r"\b(?:localparam|parameter)\b[^;]*?\b%s\s*=\s*"
+                           r"(?:\d+\s*'[dD]\s*)?(\d+)\s*[,;]" % name, text)
+        if len(found) != 1:
+            raise FitError("%s declared %d times as a decimal parameter in %s"
+                           % (name, len(found), path))
+        values[name] = int(found[0])
+        if values[name] <= 0:
+            raise FitError("%s is not positive in %s" % (name, path))
+    return values["KVCO_WINDOW"], values["GM_TARGET"]
+
+
+def gm_code(n, count, gm_target):
+    """clamp(round(GM_TARGET / (N D)), 1, 7), rounding halves up as integer logic does."""
+    if count <= 0:
+        raise FitError("Kvco count of %.3g gives no gm code" % count)
+    return int(min(max(math.floor(gm_target / (n * count) + 0.5), 1), 7))
+
+
+def kvco_count(tuning, band, n, vlo, vhi, window):
+    """Divided-ring edges gained over window reference cycles from vhi down to vlo."""
+    return window * T_REF * (frequency(tuning, band, vlo) - frequency(tuning, band, vhi)) / n
+
+
+# detector gain
+
+def kpd_at(fit, code, vctrl, n):
+    """Kpd in A/rad at ring divide ratio n, from the gains measured at N = 16.
+
+    Codes between the measured ones and the output voltage are interpolated linearly.
+    """
+    table = fit.get("kpd_vout")
+    if not isinstance(table, dict) or not table:
+        raise FitError("fit holds no Kpd table over output voltage")
+    codes = sorted(int(c) for c in table)
+    if not codes[0] <= code <= codes[-1]:
+        raise FitError("gm code %d is outside the measured codes %s" % (code, codes))
+    if n not in N_RANGE:
+        raise FitError("N must be from 12 to 18, got %r" % (n,))
+
+    # only the codes and outputs on either side of the point are needed
+    below = max(c for c in codes if c <= code)
+    above = min(c for c in codes if c >= code)
+    at_code = {}
+    for c in {below, above}:
+        try:
+            points = sorted((float(v), kpd) for v, kpd in (table[c] if c in table else table[str(c)]))
+        except (TypeError, ValueError):
+            raise FitError("Kpd of code %d is not a list of [output, Kpd]" % c) from None
+        outputs = [v for v, _ in points]
+        if len(points) < 2 or not outputs[0] - 1e-9 <= vctrl <= outputs[-1] + 1e-9:
+            raise FitError("vctrl %.3f V is outside the measured outputs of code %d" % (vctrl, c))
+        k = min(max(int(np.searchsorted(outputs, vctrl)), 1), len(points) - 1)
+        (v0, g0), (v1, g1) = points[k - 1], points[k]
+        for v, g in ((v0, g0), (v1, g1)):
+            if g is None:
+                reason = fit.get("kpd_unmeasured", {}).get("%d@%.2f" % (c, v), "no gain")
+                raise FitError("Kpd of gm code %d at %.2f V is needed but was not measured (%s)"
+                               % (c, v, reason))
+            if isinstance(g, bool) or not isinstance(g, (int, float)) or not g > 0:
+                raise FitError("Kpd of gm code %d at %.2f V is not a positive number" % (c, v))
+        at_code[c] = g0 + (g1 - g0) * (vctrl - v0) / (v1 - v0)
+    gain = at_code[below] if below == above else (
+        at_code[below] + (at_code[above] - at_code[below]) * (code - below) / (above - below))
+    return gain * fit.get("kpd_n", 16) / n
+
+
+# filter as netlisted
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text, params):
+    """A value such as 45p, {5k*rscale} or 1.5e-12, with params for any name."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    value = 1.0
+    for factor in text.split("*"):
+        factor = factor.strip().lower()
+        match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                             factor)
+        if match:
+            value *= float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+        elif factor in params:
+            value *= spice_number(str(params[factor]), {})
+        else:
+            raise FitError("cannot read %r as a value" % text)
+    return value
+
+
+def filter_values(netlist_text, params):
+    """R1, C1, C2, R3 and C3 of the filter subcircuit at the corner's scales."""
+    match = re.search(r"^\.subckt\s+filter\b.*?^\.ends", netlist_text,
+                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise FitError("netlist holds no filter subcircuit")
+    values = {}
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower() in FILTER_PARTS:
+            if words[0].lower() in values:
+                raise FitError("filter has two devices named %s" % words[0])
+            values[words[0].lower()] = spice_number(words[3], params)
+    missing = [name for name in FILTER_PARTS if name not in values]
+    if missing:
+        raise FitError("filter subcircuit has no %s" % ", ".join(missing))
+    return values
+
+
+# loop rows from the fitted gains
+
+def load_loop_model():
+    """model/loop.py, loaded by path so that it cannot clash with a bench module."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_model", ROOT / "model/loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def loop_rows(fit, constants, ns=N_ROWS):
+    """Bandwidth and peaking at each N with every gm code that a count error of one allows.
+
+    constants: (KVCO_WINDOW, GM_TARGET) of the logic.
+    """
+    model = load_loop_model()
+    window, gm_target = constants
+    try:
+        filt = model.Filter(**{name: float(fit["filter"][name]) for name in FILTER_PARTS})
+        preset = {name: float(fit["preset"][name]) for name in ("vmid", "vlo", "vhi")}
+    except (KeyError, TypeError, ValueError):
+        raise FitError("fit needs the filter and the preset levels") from None
+    tuning = fit["tuning"]
+    rows = []
+    for n in ns:
+        if n not in N_RANGE:
+            raise FitError("N must be from 12 to 18, got %r" % (n,))
+        f_target = n * F_REF
+        band = band_for(tuning, f_target, preset["vmid"])
+        v_lock = vctrl_for(tuning, band, f_target)
+        gain = kvco(tuning, band, v_lock)
+        count = kvco_count(tuning, band, n, preset["vlo"], preset["vhi"], window)
+        if count <= 1:
+            raise FitError("N = %d: Kvco count %.2f cannot lose one and stay positive" % (n, count))
+        low, high = gm_code(n, count + 1, gm_target), gm_code(n, count - 1, gm_target)
+        for code in range(low, high + 1):
+            kpd = kpd_at(fit, code, v_lock, n)
+            try:
+                metrics = model.closed_loop_metrics(kpd, gain, filt, T_REF)
+            except model.LoopError as err:
+                raise FitError("N = %d, gm code %d: %s" % (n, code, err)) from None
+            rows.append({"n": n, "band": band, "vctrl": v_lock, "kvco": gain, "count": count,
+                         "code": code, "kpd": kpd, **metrics})
+    if not rows:
+        raise FitError("no loop rows")
+    return {"rows": rows,
+            "bw_min_mhz": min(row["bandwidth_hz"] for row in rows) * 1e-6,
+            "bw_max_mhz": max(row["bandwidth_hz"] for row in rows) * 1e-6,
+            "peaking_db": max(row["peaking_db"] for row in rows)}
+
+
+# ring tuning on transistors
+
+def tuning_points(band, vctrls=FIT_VCTRL):
+    """vctrl going up for even codes and down for odd, as the ring bench runs them."""
+    levels = list(vctrls) if band % 2 == 0 else list(vctrls)[::-1]
+    return [(band, float(v)) for v in levels]
+
+
+def measure_tuning(corner, bands=FIT_BANDS, vctrls=FIT_VCTRL):
+    """Frequencies of the fit bands at the fit vctrl points, and the period model.
+
+    The outer two bands run first with the ring bench's generous schedule; the model through
+    them schedules the inner bands.
+    """
+    outer, inner = list(bands[:2]), list(bands[2:])
+    jobs = []
+    for band in outer:
+        if band not in ring.CALIBRATION:
+            raise FitError("band %d has no schedule of its own" % band)
+        slowest, fastest = ring.CALIBRATION[band]
+        points = tuning_points(band, vctrls)
+        jobs.append(ring.job(points, [ring.MARGIN * slowest] * len(points), fastest))
+    found, _ = ring.sweep(corner, "fit_outer", jobs)
+
+    rough = fit_tuning({band: [[v, found[(band, v)]] for v in vctrls] for band in outer}, vctrls)
+    jobs = []
+    for band in inner:
+        points = tuning_points(band, vctrls)
+        periods = [ring.MARGIN * float(period(rough, band, v)) for v in vctrls]
+        periods = periods if band % 2 == 0 else periods[::-1]
+        jobs.append(ring.job(points, periods, float(period(rough, band, vctrls[0]))))
+    more, _ = ring.sweep(corner, "fit_inner", jobs)
+    found.update(more)
+
+    measured = {band: [[v, found[(band, v)]] for v in sorted(vctrls)] for band in bands}
+    tuning = fit_tuning(measured, vctrls)
+    if tuning["error"] > TUNING_TOL:
+        raise FitError("period model misses a measured point by %.1f %%" % (100 * tuning["error"]))
+    return measured, tuning
+
+
+def measure_4g(corner, tuning, vmid):
+    """Band, vctrl and Kvco at 4.0 GHz from finer points in the band that holds it."""
+    band = band_for(tuning, F_4G, vmid)
+    guess = vctrl_for(tuning, band, F_4G)
+    low = max(FIT_VCTRL[0], guess - ring.FINE_SPAN)
+    high = min(FIT_VCTRL[-1], guess + ring.FINE_SPAN)
+    fine_v = np.round(np.arange(low, high + ring.FINE_STEP / 2, ring.FINE_STEP), 4)
+    points = [(band, float(v)) for v in fine_v]
+    slowest = ring.MARGIN * float(max(period(tuning, band, v) for v in fine_v))
+    fastest = float(min(period(tuning, band, v) for v in fine_v))
+    found, _ = ring.sweep(corner, "fit_4g", [ring.job(points, [slowest] * len(points), fastest)])
+    fine_f = np.array([found[point] for point in points])
+    return {"band_4g": band, "vctrl_4g": ring.vctrl_at(fine_v, fine_f, F_4G),
+            "kvco_4g": measures.kvco_at(fine_v, fine_f, F_4G),
+            "points": [[float(v), float(f)] for v, f in zip(fine_v, fine_f)]}
+
+
+# ring phase after stop and release
+
+WAKE_PHASES = 4
+WAKE_PRE = 2.0e-9
+WAKE_HOLD_CYCLES = 1
+WAKE_POST = 2.5e-9
+WAKE_SKIP = 1.0e-9
+WAKE_STEPS_PER_PERIOD = 50
+ALIKE_TOL = 0.2e-12
+
+
+def wake_instance(corner, tag, band, vctrl, run_pairs):
+    """A ring with its clock buffer, clock-tree loads and node loads, its own controls."""
+    vdd = corner.vdd
+    node = lambda name: "%s_%s" % (tag, name)
+    phases = " ".join(node("ph%d" % k) for k in range(8))
+    bands = " ".join(node("band%d" % k) for k in range(5))
+    clocks = " ".join(node(clock) for clock in ("ck_i", "ck_ib", "ck_q", "ck_qb"))
+    lines = ["* ring %s" % tag,
+             "v%s_vctrl %s 0 %.6g" % (tag, node("vctrl_src"), vctrl),
+             "r%s_vctrl %s %s %g" % (tag, node("vctrl_src"), node("vctrl"), ring.R_VCTRL),
+             "v%s_run %s 0 pwl(%s)" % (tag, node("run_src"),
+                                       " ".join("%.6e %.6g" % pair for pair in run_pairs)),
+             "r%s_run %s %s %g" % (tag, node("run_src"), node("run"), ring.R_CONTROL)]
+    for bit in range(5):
+        lines.append("v%s_band%d %s 0 %.6g" % (tag, bit, node("band%d" % bit),
+                                               vdd * ((band >> bit) & 1)))
+    lines += ["xring_%s vdd vss %s %s %s %s ring" % (tag, node("vctrl"), bands, node("run"), phases),
+              "xclkbuf_%s vdd vss %s %s %s %s en %s clkbuf"
+              % (tag, node("ph1"), node("ph5"), node("ph3"), node("ph7"), clocks)]
+    lines += ["xload_%s_%s %s vss clock_tree_load" % (tag, clock, node(clock))
+              for clock in ring.CLOCKS]
+    lines += ["cload_%s_%s %s vss %s" % (tag, name, node(name), value)
+              for name, value in ring.NODE_LOADS.items()]
+
+    # running snapshot, as in the ring bench
+    high = 0.9 * vdd
+    state = {node("ph%d" % k): high if k < 4 else 0.0 for k in range(8)}
+    state.update({node("vctrl"): vctrl, node("run"): vdd,
+                  "xring_%s.vring" % tag: high, "xring_%s.runb" % tag: 0.0})
+    state.update({"xring_%s.xp%d" % (tag, k): high for k in range(4)})
+    state.update({"xring_%s.xn%d" % (tag, k): 0.0 for k in range(4)})
+    state.update({"xring_%s.cb%d_%d" % (tag, k, bit): 0.0 for k in range(8) for bit in range(5)})
+    state.update({"xclkbuf_%s.%s" % (tag, name): level for name, level in
+                  (("mi", 0.0), ("mib", vdd), ("mq", 0.0), ("mqb", vdd), ("foot", 0.0))})
+    for clock in ring.CLOCKS:
+        level = vdd if clock in ("ck_i", "ck_q") else 0.0
+        state[node(clock)] = state["xload_%s_%s.far" % (tag, clock)] = level
+    lines.append(".ic " + " ".join("v(%s)=%.4g" % item for item in state.items()))
+    return lines
+
+
+def run_pairs(vdd, stop, release):
+    edge = ring.T_EDGE
+    if stop is None:
+        return [(0.0, vdd)]
+    return [(0.0, vdd), (stop, vdd), (stop + edge, 0.0), (release, 0.0), (release + edge, vdd)]
+
+
+def wake_runs(corner, band, vctrl, f_ring, name="fit_wake"):
+    """Transistor rings stopped and released after a whole number of reference cycles.
+
+    Ring free runs on as the continuation; the others stop at instants spread over one
+    stage (an eighth of a ring period), since the phase kept by the latched stages depends on
+    where in its stage the ring stops.
+    """
+    hold = WAKE_HOLD_CYCLES * T_REF
+    t_ring = 1 / f_ring
+    stops = [WAKE_PRE + k * t_ring / (8 * WAKE_PHASES) for k in range(WAKE_PHASES)]
+    t_stop = max(stops) + hold + WAKE_POST
+    lines = [".include %s" % (ROOT / "loop/clock_tree_load.sp"),
+             ".options method=trap",
+             "vsupply vdd 0 %.6g" % corner.vdd,
+             "vground vss 0 0",
+             "ven en 0 %.6g" % corner.vdd]
+    lines += wake_instance(corner, "free", band, vctrl, run_pairs(corner.vdd, None, None))
+    for k, stop in enumerate(stops):
+        lines += wake_instance(corner, "w%d" % k, band, vctrl,
+                               run_pairs(corner.vdd, stop, stop + hold))
+    vectors = ["v(%s_ph0)" % tag for tag in ["free"] + ["w%d" % k for k in range(WAKE_PHASES)]]
+    vectors += ["v(%s_ph4)" % tag for tag in ["free"] + ["w%d" % k for k in range(WAKE_PHASES)]]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save %s" % " ".join(vectors),
+              "tran 1p %.6e 0 %.6e uic" % (t_stop, t_ring / WAKE_STEPS_PER_PERIOD),
+              "wrdata %s.txt %s" % (name, " ".join(vectors)),
+              ".endc"]
+    spice.run(corner, name, "\n".join(lines))
+    wave = spice.read_wrdata(corner.folder / (name + ".txt"))
+    t = wave["time"]
+    edges = {tag: measures.crossings(t, wave["v(%s_ph0)" % tag] - wave["v(%s_ph4)" % tag], 0.0, "rise")
+             for tag in ["free"] + ["w%d" % k for k in range(WAKE_PHASES)]}
+    errors = [wake_error(edges["free"], edges["w%d" % k], stop, hold, WAKE_SKIP, t[-1])
+              for k, stop in enumerate(stops)]
+    return {"stops": stops, "errors": errors, "hold": hold}
+
+
+def wake_error(free_edges, edges, stop, hold, skip, t_end):
+    """Phase error of a ring released after hold, against the free ring's continuation.
+
+    Every edge of the released ring from skip after the release is compared with the free
+    ring's edges hold earlier (positive: released ring late). Returns the mean error in
+    seconds; a released ring whose error still moves by more than a tenth of it over the
+    window, or that misses edges, fails.
+    """
+    free_edges = measures._increasing("free_edges", measures._vector("free_edges", free_edges, 4))
+    edges = measures._increasing("edges", measures._vector("edges", edges, 4))
+    stop = measures._scalar("stop", stop)
+    hold = measures._scalar("hold", hold, positive=True)
+    release = stop + hold
+    period = float(np.median(np.diff(free_edges)))
+
+    # before the stop both rings run alike
+    before = edges[(edges >= free_edges[0]) & (edges < stop - period)]
+    if before.size < 2:
+        raise measures.MeasureError("released ring has no edges before its stop")
+    nearest = np.abs(before[:, None] - free_edges[None, :]).min(axis=1)
+    if np.max(nearest) > ALIKE_TOL:
+        raise measures.MeasureError("released ring ran %.2f ps away from the free ring before "
+                                   "its stop" % (np.max(nearest) * 1e12))
+    after = edges[edges >= release + skip]
+    if after.size < 4:
+        raise measures.MeasureError("released ring has %d edges after its release" % after.size)
+    if np.any(np.diff(after) > 1.5 * period):
+        raise measures.MeasureError("released ring misses an edge after its release")
+    if np.count_nonzero((edges > stop + period) & (edges < release)):
+        raise measures.MeasureError("ring kept running while stopped")
+
+    shifted = after - hold
+    if shifted[0] < free_edges[0] or shifted[-1] > free_edges[-1] + period / 2:
+        raise measures.MeasureError("free ring does not cover the released ring's window")
+    nearest = np.clip(np.searchsorted(free_edges, shifted), 1, free_edges.size - 1)
+    late = shifted - free_edges[nearest - 1]
+    early = shifted - free_edges[nearest]
+    error = np.where(np.abs(late) <= np.abs(early), late, early)
+    drift = abs(error[-1] - error[0])
+    if drift > max(0.1 * abs(error.mean()), 0.5e-12):
+        raise measures.MeasureError("released ring still drifts %.2f ps over its window"
+                                   % (drift * 1e12))
+    return float(error.mean())
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = measures._vector("values", values, 1)
+    return float(values[np.argmax(np.abs(values))])
+
+
+# detector on transistors
+
+def measure_detector(corner):
+    """Kpd of every gain code at each output voltage, lock delay, and the bias levels.
+
+    Kpd is per radian of ring phase at N = 16, the slope of charge per cycle against lead over
+    the points within the linear range of each setting's own lock point.
+    """
+    lead, charge, extra = detector.charge_sweep(corner, 4, detector.V_OUT, SWEEP_LEADS, "fit_sweep")
+    lead_lock, slope = detector.local_gain(lead + extra["lead_lock_s"], charge, GAIN_SPAN)
+    table = {4: [[detector.V_OUT, slope / T_REF / detector.W_RING]]}
+
+    blocks = [(code, v_out, extra["lead_lock_s"] + SHORT_LEADS)
+              for code in GAIN_CODES for v_out in detector.V_OUTS
+              if (code, v_out) != (4, detector.V_OUT)]
+    unmeasured = {}
+    for result in detector.gain_blocks(corner, extra["centre_delay_s"], blocks, GAIN_SPAN,
+                                        "fit_gain"):
+        table.setdefault(result["code"], []).append([result["v_out"], result["kpd_a_per_rad"]])
+        if result["kpd_a_per_rad"] is None:
+            unmeasured["%d@%.2f" % (result["code"], result["v_out"])] = result["error"]
+    table = {code: sorted(points) for code, points in sorted(table.items())}
+    return {"kpd_vout": table,
+            "kpd_unmeasured": unmeasured,
+            "kpd": {code: dict(points)[detector.V_OUT] for code, points in table.items()},
+            "kpd_n": detector.N_RING,
+            "lock_delay_s": extra["lock_delay_s"],
+            "detector": {"lead_s": [float(x) for x in lead], "charge_c": [float(q) for q in charge],
+                         "qsat_c": extra["qsat_c"], "tau_p_s": extra["tau_p_s"],
+                         "linear_s": extra["linear_s"], "leak_a": extra["leak_a"]},
+            "bias": {"ibgm_a": extra["ibgm_a"]},
+            "preset": {"vmid": extra["vmid_v"], "vlo": extra["vlo_v"], "vhi": extra["vhi_v"]}}
+
+
+# droop in standby
+
+def standby_droop(corner):
+    """Filter droop in standby at 125 C from the standby bench."""
+    try:
+        import standby
+    except ImportError:
+        raise FitError("no standby bench (benches/standby.py), so no droop for the model") from None
+    droop = float(standby.droop_v_per_s(corner))
+    if not math.isfinite(droop):
+        raise FitError("standby bench gave a droop that is not finite")
+    return droop
+
+
+# the whole fit
+
+def measure(corner):
+    """The fit dict of one corner. Keys that could not be measured are listed in "missing"."""
+    fit = {"corner": corner.name, "missing": {}}
+
+    fit.update(measure_detector(corner))
+
+    bands, tuning = measure_tuning(corner)
+    fit["bands"] = {band: points for band, points in bands.items()}
+    fit["tuning"] = tuning
+    point = measure_4g(corner, tuning, fit["preset"]["vmid"])
+    fit.update({key: point[key] for key in ("band_4g", "vctrl_4g", "kvco_4g")})
+    fit["bands"].setdefault(point["band_4g"], [])
+    fit["bands"][point["band_4g"]] = sorted(fit["bands"][point["band_4g"]] + point["points"])
+
+    f_ring = F_4G
+    wake = wake_runs(corner, point["band_4g"], point["vctrl_4g"], f_ring)
+    fit["wake_error_s"] = worst(wake["errors"])
+    fit["wake"] = {"stop_s": wake["stops"], "error_s": wake["errors"], "hold_s": wake["hold"]}
+
+    fit["filter"] = filter_values(corner.netlist.read_text(), corner.params)
+
+    try:
+        fit["droop_v_per_s"] = standby_droop(corner)
+    except FitError as err:
+        fit["missing"]["droop_v_per_s"] = str(err)
+    return fit
+
+
+def check(fit):
+    """Fail on any key of the fit interface that is missing."""
+    absent = [key for key in INTERFACE if key not in fit]
+    if absent:
+        reasons = fit.get("missing", {})
+        raise FitError("fit lacks %s" % "; ".join("%s (%s)" % (key, reasons.get(key, "not measured"))
+                                                 for key in absent))
+
+
+def write(fit, path):
+    Path(path).write_text(json.dumps(fit, indent=1, sort_keys=True))

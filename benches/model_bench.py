@@ -1,0 +1,106 @@
+"""Model bench: block measurements, the fit, the linear loop rows and the behavioural runs."""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def fit_figures(data):
+    figures = {"band_4g": data["band_4g"], "vctrl_4g_v": data["vctrl_4g"],
+               "kvco_4g_ghz_per_v": data["kvco_4g"] * 1e-9,
+               "tuning_error_pct": data["tuning"]["error"] * 100,
+               "lock_delay_ps": data["lock_delay_s"] * 1e12,
+               "wake_error_ps": data["wake_error_s"] * 1e12,
+               "ibgm_ua": data["bias"]["ibgm_a"] * 1e6,
+               "qsat_fc": data["detector"]["qsat_c"] * 1e15,
+               "tau_p_ps": data["detector"]["tau_p_s"] * 1e12}
+    for code, points in data["kpd_vout"].items():
+        for v_out, kpd in points:
+            figures["kpd_ua_code%d_%dmv" % (code, round(v_out * 1e3))] = kpd * 1e6
+    if "droop_v_per_s" in data:
+        figures["droop_mv_per_100us"] = data["droop_v_per_s"] * 1e3 * 100e-6
+    return figures
+
+
+def row_figures(rows):
+    figures = {"bw_min_mhz": rows["bw_min_mhz"], "bw_max_mhz": rows["bw_max_mhz"],
+               "peaking_db": rows["peaking_db"]}
+    for n in sorted({row["n"] for row in rows["rows"]}):
+        at_n = [row for row in rows["rows"] if row["n"] == n]
+        figures["gm_low_n%d" % n] = min(row["code"] for row in at_n)
+        figures["gm_high_n%d" % n] = max(row["code"] for row in at_n)
+        figures["kvco_ghz_per_v_n%d" % n] = at_n[0]["kvco"] * 1e-9
+        figures["bw_low_mhz_n%d" % n] = min(row["bandwidth_hz"] for row in at_n) * 1e-6
+        figures["bw_high_mhz_n%d" % n] = max(row["bandwidth_hz"] for row in at_n) * 1e-6
+        figures["peaking_db_n%d" % n] = max(row["peaking_db"] for row in at_n)
+    return figures
+
+
+def behavioural_runs(corner, data):
+    """relock_ps and cold_start_us from the behavioural loop of model/behavioural.py."""
+    sys.path.insert(0, str(ROOT / "model"))
+    try:
+        import behavioural
+    except ImportError:
+        raise fit.FitError("no behavioural loop (model/behavioural.py): relock and cold start "
+                           "were not run") from None
+    return behavioural.runs(corner, data)
+
+
+def main():
+    corner = spice.Corner()
+    failures = []
+
+    data = fit.measure(corner)
+    fit.write(data, corner.folder / "fit.json")
+    figures = fit_figures(data)
+    for reason in data["missing"].values():
+        failures.append(reason)
+
+    try:
+        rows = fit.loop_rows(data, fit.rtl_constants())
+        figures.update(row_figures(rows))
+    except fit.FitError as err:
+        failures.append("linear rows: %s" % err)
+
+    if not failures:
+        try:
+            figures.update(behavioural_runs(corner, data))
+        except fit.FitError as err:
+            failures.append(str(err))
+    else:
+        failures.append("behavioural runs not started: the fit is incomplete")
+
+    figures["cpu_s"] = cpu_seconds()
+    for name, value in figures.items():
+        spice.emit(name, value)
+    for band, points in sorted(data["bands"].items()):
+        print("band %2d  %s" % (band, "  ".join("%.3f V %.4f GHz" % (v, f * 1e-9)
+                                                for v, f in points)), file=sys.stderr)
+    if failures:
+        for reason in failures:
+            print("model bench: %s" % reason, file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, measure.MeasureError, fit.FitError, ValueError) as err:
+        print("model bench failed: %s" % err, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,8 @@
+// Test input written for tests/test_fit.py: the parameter lines of a controller.
+module tether_ctrl_params #(
+    parameter int unsigned SPARE = 3
+) ();
+  // localparam int GM_TARGET = 512;  (an old value, commented out)
+  localparam int unsigned KVCO_WINDOW = 256;
+  localparam logic [9:0] GM_TARGET = 10'd819, OTHER = 4;
+endmodule

@@ -1,0 +1,345 @@
+"""Fit of the block measurements: tuning model, gm code, Kpd table, filter, loop rows, wake."""
+
+import json
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import fit  # noqa: E402
+import measure  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+
+# a ring whose period grows 6 ps a band code and 1.1 ps a 10 mV of vctrl, bending a little
+A = [120e-12, 0.6e-9, 0.3e-9]
+B = [5e-12, 4e-12, 2e-12]
+
+
+def model_bands(codes=(0, 6, 12, 19, 25, 31), vctrls=fit.FIT_VCTRL):
+    truth = {"a": A, "b": B}
+    return {code: [[v, float(fit.frequency(truth, code, v))] for v in vctrls] for code in codes}
+
+
+# tuning model
+
+def test_fit_tuning_recovers_the_model():
+    tuning = fit.fit_tuning(model_bands())
+    np.testing.assert_allclose(tuning["a"], A, rtol=1e-6)
+    np.testing.assert_allclose(tuning["b"], B, rtol=1e-6)
+    assert tuning["error"] < 1e-9
+
+
+def test_fit_tuning_order_of_bands_and_points_does_not_matter():
+    bands = model_bands()
+    backwards = {code: points[::-1] for code, points in reversed(list(bands.items()))}
+    assert fit.fit_tuning(backwards)["a"] == pytest.approx(fit.fit_tuning(bands)["a"], rel=1e-9)
+
+
+def test_fit_tuning_reports_a_bent_band():
+    bands = model_bands()
+    bands[12][1][1] *= 1.05
+    assert fit.fit_tuning(bands)["error"] > 0.02
+
+
+@pytest.mark.parametrize("spoil", ["missing point", "negative", "nan", "one band", "band 32",
+                                   "bool band", "text", "not a dict"])
+def test_fit_tuning_rejects_garbled_bands(spoil):
+    bands = model_bands()
+    if spoil == "missing point":
+        bands[6] = bands[6][:2]
+    elif spoil == "negative":
+        bands[6][0][1] = -4e9
+    elif spoil == "nan":
+        bands[6][0][1] = math.nan
+    elif spoil == "one band":
+        bands = {0: bands[0]}
+    elif spoil == "band 32":
+        bands[32] = bands.pop(31)
+    elif spoil == "bool band":
+        bands[True] = bands.pop(31)
+    elif spoil == "text":
+        bands[6][0] = "0.15 V"
+    else:
+        bands = list(bands.values())
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(bands)
+
+
+def test_kvco_is_the_slope_of_the_model():
+    truth = {"a": A, "b": B}
+    step = 1e-6
+    numeric = (fit.frequency(truth, 9, 0.3 + step) - fit.frequency(truth, 9, 0.3 - step)) / (2 * step)
+    assert fit.kvco(truth, 9, 0.3) == pytest.approx(numeric, rel=1e-5)
+    assert fit.kvco(truth, 9, 0.3) < 0
+
+
+def test_vctrl_for_and_band_for():
+    truth = {"a": A, "b": B}
+    f = float(fit.frequency(truth, 9, 0.27))
+    assert fit.vctrl_for(truth, 9, f) == pytest.approx(0.27, abs=1e-9)
+    # the band whose frequency at vmid lies nearest
+    assert fit.band_for(truth, f, 0.27) == 9
+    with pytest.raises(fit.FitError):
+        fit.vctrl_for(truth, 9, 2 * f)
+    with pytest.raises(fit.FitError):
+        fit.band_for(truth, 50e9, 0.3)
+
+
+def test_bad_coefficients_fail():
+    with pytest.raises(fit.FitError):
+        fit.frequency({"a": A[:2], "b": B}, 3, 0.3)
+    with pytest.raises(fit.FitError):
+        fit.frequency({"a": A}, 3, 0.3)
+    with pytest.raises(fit.FitError):
+        fit.frequency({"a": [-1e-9, 0, 0], "b": B}, 3, 0.3)
+
+
+# gm code as the logic sets it
+
+def test_rtl_constants_from_the_parameter_lines():
+    assert fit.rtl_constants(CASES / "tether_ctrl_params.sv") == (256, 819)
+
+
+def test_rtl_constants_missing_or_doubled(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.rtl_constants(tmp_path / "none.sv")
+    doubled = tmp_path / "doubled.sv"
+    doubled.write_text("localparam KVCO_WINDOW = 256;\nlocalparam KVCO_WINDOW = 64;\n"
+                       "localparam GM_TARGET = 819;\n")
+    with pytest.raises(fit.FitError):
+        fit.rtl_constants(doubled)
+    hexadecimal = tmp_path / "hex.sv"
+    hexadecimal.write_text("localparam KVCO_WINDOW = 'h100;\nlocalparam GM_TARGET = 819;\n")
+    with pytest.raises(fit.FitError):
+        fit.rtl_constants(hexadecimal)
+
+
+def test_gm_code():
+    # code 4 at N = 16 and a count of 12.8
+    assert fit.gm_code(16, 12.8, 819) == 4
+    assert fit.gm_code(16, 819 / 16 / 2.5, 819) == 3
+    assert fit.gm_code(16, 819 / 16 / 3.5, 819) == 4
+    assert fit.gm_code(12, 1.0, 819) == 7
+    assert fit.gm_code(18, 500.0, 819) == 1
+    with pytest.raises(fit.FitError):
+        fit.gm_code(16, 0.0, 819)
+
+
+def test_kvco_count_of_a_linear_ring():
+    # 2 GHz/V and 100 mV at N = 16 over 256 cycles: 12.8 divided edges
+    line = np.polynomial.polynomial.polyfit([0.15, 0.3, 0.45], [1 / (4.6e9 - 2e9 * v) for v in
+                                                                (0.15, 0.3, 0.45)], 2)
+    tuning = {"a": list(line), "b": [0.0, 0.0, 0.0]}
+    count = fit.kvco_count(tuning, 5, 16, 0.25, 0.35, 256)
+    assert count == pytest.approx(12.8, rel=0.01)
+    assert fit.kvco_count(tuning, 5, 16, 0.35, 0.25, 256) == pytest.approx(-count)
+
+
+# Kpd table
+
+KPD_TABLE = {1: [[0.15, 0.10e-6], [0.30, 0.15e-6], [0.45, 0.14e-6]],
+             4: [[0.15, 0.45e-6], [0.30, 0.60e-6], [0.45, 0.55e-6]],
+             7: [[0.15, 0.80e-6], [0.30, 1.00e-6], [0.45, 0.90e-6]]}
+
+
+def test_kpd_at_interpolates_code_and_output_and_scales_with_n():
+    table = {"kpd_vout": KPD_TABLE, "kpd_n": 16}
+    assert fit.kpd_at(table, 4, 0.30, 16) == pytest.approx(0.60e-6)
+    assert fit.kpd_at(table, 4, 0.375, 16) == pytest.approx(0.575e-6)
+    assert fit.kpd_at(table, 5, 0.30, 16) == pytest.approx(0.60e-6 + 0.40e-6 / 3)
+    assert fit.kpd_at(table, 4, 0.30, 12) == pytest.approx(0.80e-6)
+
+
+def test_kpd_at_reads_the_json_form():
+    table = json.loads(json.dumps({"kpd_vout": KPD_TABLE, "kpd_n": 16}))
+    assert fit.kpd_at(table, 7, 0.45, 18) == pytest.approx(0.90e-6 * 16 / 18)
+
+
+@pytest.mark.parametrize("code, vctrl, n", [(8, 0.3, 16), (4, 0.5, 16), (4, 0.1, 16), (4, 0.3, 20)])
+def test_kpd_at_outside_the_table_fails(code, vctrl, n):
+    with pytest.raises(fit.FitError):
+        fit.kpd_at({"kpd_vout": KPD_TABLE}, code, vctrl, n)
+
+
+def test_kpd_at_names_an_unmeasured_setting_only_where_it_is_needed():
+    table = {"kpd_vout": {1: [[0.15, None], [0.30, 0.15e-6], [0.45, 0.14e-6]],
+                          4: KPD_TABLE[4], 7: KPD_TABLE[7]},
+             "kpd_unmeasured": {"1@0.15": "lock point outside the sweep"}}
+    assert fit.kpd_at(table, 1, 0.40, 16) == pytest.approx(0.14e-6 + 0.01e-6 / 3)
+    assert fit.kpd_at(table, 5, 0.20, 16) > 0
+    with pytest.raises(fit.FitError, match="outside the sweep"):
+        fit.kpd_at(table, 2, 0.20, 16)
+    table["kpd_vout"][1][1][1] = -0.15e-6
+    with pytest.raises(fit.FitError):
+        fit.kpd_at(table, 1, 0.40, 16)
+
+
+def test_kpd_at_without_a_table_fails():
+    with pytest.raises(fit.FitError):
+        fit.kpd_at({"kpd": {4: 0.6e-6}}, 4, 0.3, 16)
+
+
+# filter values from the netlist
+
+FILTER = """
+.subckt filter vdd vss iin vctrl hold preset vsel0 vsel1 vmid vlo vhi ibhold
+C2 c2 vss {0.9p*cscale} m=1
+R1 c2 c1 {5k*rscale} m=1
+C1 c1 vss {45p*cscale} m=1
+R3 c2 vctrl {5k*rscale} m=1
+C3 vctrl vss 150f
+Cw1 c1 vss {0.15f*wscale} m=1
+.ends
+"""
+
+
+def test_filter_values_at_the_corner_scales():
+    values = fit.filter_values(FILTER, {"rscale": "1.2", "cscale": "0.8", "wscale": "1"})
+    assert values == pytest.approx({"r1": 6e3, "c1": 36e-12, "c2": 0.72e-12, "r3": 6e3,
+                                    "c3": 0.15e-12})
+
+
+@pytest.mark.parametrize("text", [
+    FILTER.replace("C3 vctrl vss 150f\n", ""),
+    FILTER.replace("{5k*rscale}", "{5k*rtrim}", 1),
+    FILTER.replace("C3 vctrl vss 150f", "C3 vctrl vss 150f\nC3 vctrl vss 1p"),
+    FILTER.replace(".subckt filter", ".subckt filtre"),
+])
+def test_filter_values_garbled(text):
+    with pytest.raises(fit.FitError):
+        fit.filter_values(text, {"rscale": "1", "cscale": "1"})
+
+
+def test_spice_numbers():
+    assert fit.spice_number("2Meg", {}) == pytest.approx(2e6)
+    assert fit.spice_number("{66k*rscale}", {"rscale": "0.8"}) == pytest.approx(52.8e3)
+    assert fit.spice_number("1.5e-12", {}) == pytest.approx(1.5e-12)
+    assert fit.spice_number("10m", {}) == pytest.approx(10e-3)
+
+
+# loop rows
+
+def linear_ring_fit(kvco=-2e9, kpd_scale=1.0):
+    """A ring that runs 4.0 GHz at 0.30 V in band 10, and a detector of 0.6 uA/rad at code 4."""
+    bands = {}
+    for code in (0, 31):
+        bands[code] = [[v, (4.0e9 + kvco * (v - 0.3)) / (1 + 0.025 * (code - 10))]
+                       for v in fit.FIT_VCTRL]
+    return {"tuning": fit.fit_tuning(bands),
+            "kpd_vout": {code: [[v, kpd_scale * 0.15e-6 * code] for v in (0.15, 0.30, 0.45)]
+                         for code in (1, 4, 7)},
+            "kpd_n": 16,
+            "filter": {"r1": 5e3, "c1": 45e-12, "c2": 0.9e-12, "r3": 5e3, "c3": 0.15e-12},
+            "preset": {"vmid": 0.30, "vlo": 0.25, "vhi": 0.35}}
+
+
+def test_loop_rows_take_every_code_between_the_count_extremes():
+    rows = fit.loop_rows(linear_ring_fit(), (256, 819))
+    at16 = [row for row in rows["rows"] if row["n"] == 16]
+    count = at16[0]["count"]
+    expected = range(fit.gm_code(16, count + 1, 819), fit.gm_code(16, count - 1, 819) + 1)
+    assert [row["code"] for row in at16] == list(expected)
+    assert at16[0]["band"] == 10
+    assert sorted({row["n"] for row in rows["rows"]}) == [12, 16, 18]
+    bandwidths = [row["bandwidth_hz"] * 1e-6 for row in rows["rows"]]
+    assert rows["bw_min_mhz"] == min(bandwidths) and rows["bw_max_mhz"] == max(bandwidths)
+    assert rows["peaking_db"] == max(row["peaking_db"] for row in rows["rows"])
+
+
+def test_loop_rows_follow_the_detector_gain():
+    low = fit.loop_rows(linear_ring_fit(kpd_scale=0.5), (256, 819))
+    high = fit.loop_rows(linear_ring_fit(kpd_scale=1.0), (256, 819))
+    assert high["bw_min_mhz"] > 1.5 * low["bw_min_mhz"]
+
+
+def test_loop_rows_fail_without_filter_or_a_usable_count():
+    broken = linear_ring_fit()
+    del broken["filter"]
+    with pytest.raises(fit.FitError):
+        fit.loop_rows(broken, (256, 819))
+    with pytest.raises(fit.FitError):
+        fit.loop_rows(linear_ring_fit(), (4, 819))
+
+
+# worst and wake error
+
+@pytest.mark.parametrize("values", [[3e-12, -5e-12, 1e-12], [-5e-12, 3e-12, 1e-12]])
+def test_worst_keeps_the_sign_in_either_order(values):
+    assert fit.worst(values) == -5e-12
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        fit.worst([])
+
+
+T_RING = 250e-12
+STOP = 3.0e-9
+HOLD = 4e-9
+
+
+def wake_edges(error, drift=0.0, run_on=False, t_end=10e-9):
+    free = np.arange(0.05e-9, t_end, T_RING)
+    before = free[free < STOP]
+    after = free[free > STOP] + HOLD + error
+    after = after + drift * (after - after[0])
+    after = after[(after > STOP + HOLD) & (after < t_end)]
+    held = free[(free > STOP) & (free < STOP + HOLD)] if run_on else np.array([])
+    return free, np.sort(np.concatenate((before, held, after)))
+
+
+@pytest.mark.parametrize("error", [7e-12, -11e-12])
+def test_wake_error_known_shift_and_sign(error):
+    free, edges = wake_edges(error)
+    found = fit.wake_error(free, edges, STOP, HOLD, 1e-9, 10e-9)
+    assert found == pytest.approx(error, abs=0.01e-12)
+
+
+def test_wake_error_wraps_to_the_nearest_edge():
+    free, edges = wake_edges(T_RING - 20e-12)
+    assert fit.wake_error(free, edges, STOP, HOLD, 1e-9, 10e-9) == pytest.approx(-20e-12, abs=0.01e-12)
+
+
+def test_wake_error_fails_on_a_drifting_ring():
+    free, edges = wake_edges(5e-12, drift=2e-3)
+    with pytest.raises(measure.MeasureError):
+        fit.wake_error(free, edges, STOP, HOLD, 1e-9, 10e-9)
+
+
+def test_wake_error_fails_on_a_ring_that_never_stopped():
+    free, edges = wake_edges(5e-12, run_on=True)
+    with pytest.raises(measure.MeasureError):
+        fit.wake_error(free, edges, STOP, HOLD, 1e-9, 10e-9)
+
+
+def test_wake_error_fails_on_a_missing_edge_or_unlike_rings():
+    free, edges = wake_edges(5e-12)
+    with pytest.raises(measure.MeasureError):
+        fit.wake_error(free, np.delete(edges, -3), STOP, HOLD, 1e-9, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        fit.wake_error(free, edges + np.where(edges < STOP, 1e-12, 0.0), STOP, HOLD, 1e-9, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        fit.wake_error(free, edges[edges < STOP + HOLD + 1.5e-9], STOP, HOLD, 1e-9, 10e-9)
+
+
+# interface
+
+def test_check_names_what_is_missing():
+    whole = {key: 0 for key in fit.INTERFACE}
+    fit.check(whole)
+    del whole["droop_v_per_s"]
+    whole["missing"] = {"droop_v_per_s": "no standby bench"}
+    with pytest.raises(fit.FitError, match="no standby bench"):
+        fit.check(whole)
+
+
+def test_droop_without_a_standby_bench_is_an_error(monkeypatch):
+    monkeypatch.setitem(sys.modules, "standby", None)
+    with pytest.raises(fit.FitError):
+        fit.standby_droop(SimpleNamespace(name="tt"))
