@@ -91,14 +91,14 @@ def deck(corner):
              "* static instance: en high, then en low, then both temperature ends",
              "vdd vdd 0 %g" % vdd]
     lines += driver("en", "en", 1, vdd)
-    lines += ["Xbias vdd 0 en ibgm ibcp ibhold vmid vlo vhi bias"]
+    lines += ["Xbias vdd 0 en en ibgm ibcp ibhold vmid vlo vhi bias"]
     lines += loads("")
 
     # the second instance gets its supply from zero with every node at zero, en tied high
     lines += ["* start-up instance",
               "vdd_up vdd_up 0 pwl(0 0 %g %g)" % (RAMP, vdd),
               "ren_up vdd_up en_up %d" % SOURCE_OHMS,
-              "Xbias_up vdd_up 0 en_up ibgm_up ibcp_up ibhold_up vmid_up vlo_up vhi_up bias"]
+              "Xbias_up vdd_up 0 en_up en_up ibgm_up ibcp_up ibhold_up vmid_up vlo_up vhi_up bias"]
     lines += loads("_up")
 
     static = "i(vam_gm) i(vam_cp) i(vam_hold) v(vmid) v(vlo) v(vhi) i(vdd)"

@@ -81,7 +81,7 @@ rringn ringn inn {R_RING}
 
 * detector chain, with refb loaded by the flip-flop clocks it drives (about 2 fF)
 xpulser vdd vss ref en pulse pulseb refb pulser
-xsampler vdd vss inp inn pulse pulseb vsp vsn sampler
+xsampler vdd vss inp inn pulse pulseb en vsp vsn sampler
 xgm vdd vss vsp vsn pulse gm0 gm1 gm2 ibias en iout gm
 crefb refb vss 2f
 vhold iout 0 {V_OUT}

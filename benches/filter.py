@@ -136,7 +136,7 @@ def common(vdd):
             "vbias vbias 0 %g" % vdd,
             "vfilter vfilter 0 %g" % vdd,
             "vnext vnext 0 %g" % vdd,
-            "Xbias vbias 0 en ibgm ibcp ibhold vmid vlo vhi bias",
+            "Xbias vbias 0 en en ibgm ibcp ibhold vmid vlo vhi bias",
             "Nlgm ibgm ibgm 0 0 nmos_lvt nfin=2 l=21n",
             "Nlcp ibcp ibcp 0 0 nmos_lvt nfin=2 l=42n",
             "Xfilter vfilter 0 iin vctrl hold preset vsel0 vsel1 vmid vlo vhi ibhold filter",

@@ -69,13 +69,14 @@ def deck(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name, max_
     # high pins follow the supply ramp
     level = {0: "0 0", 1: "vdd 0"}
     controls = {"en": 1, "run": 1, "gm_en": int(gm_on), "cp_en": 0, "rstb": 1,
-                "hold": 0, "preset": 0, "vsel0": 0, "vsel1": 0}
+                "hold": 0, "preset": 0, "vsel0": 0, "vsel1": 0,
+                "samp_en": 1, "pre_en": 0}
     controls.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
     controls.update({"gm%d" % k: b for k, b in enumerate(bits(GM_CODE, 3))})
     controls.update({"n%d" % k: b for k, b in enumerate(bits(N_LOOP, 5))})
     sources = "\n".join("v%s %s %s" % (pin, pin, level[value])
                         for pin, value in controls.items())
-    pins = ("ref en run gm_en cp_en rstb hold preset vsel0 vsel1 band0 band1 band2 band3 band4 "
+    pins = ("ref en run gm_en cp_en rstb hold preset vsel0 vsel1 samp_en pre_en band0 band1 band2 band3 band4 "
             "gm0 gm1 gm2 n0 n1 n2 n3 n4 ck_i ck_ib ck_q ck_qb refb div lead quad")
     behavioural = ".include %s" % (ROOT / "loop/behavioural.sp") if stand_ins else ""
     # reference held low until the ring has settled, then 20 ps edges through 100 ohm into

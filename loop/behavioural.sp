@@ -50,7 +50,7 @@ rp opulse pulse 50
 rpb opulseb pulseb 50
 .ends pulser_b
 
-.subckt sampler_b vdd vss inp inn pulse pulseb vsp vsn
+.subckt sampler_b vdd vss inp inn pulse pulseb en vsp vsn
 sp inp vsp pulse vss track
 sn inn vsn pulse vss track
 chp vsp vss 30f
@@ -97,7 +97,7 @@ rlead lead vss 10k
 rquad quad vss 10k
 .ends slipdet_b
 
-.subckt bias_b vdd vss en ibgm ibcp ibhold vmid vlo vhi
+.subckt bias_b vdd vss en pre_en ibgm ibcp ibhold vmid vlo vhi
 igm vdd ibgm 6u
 icp vdd ibcp 5u
 ihold vdd ibhold 1u
