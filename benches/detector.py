@@ -87,8 +87,9 @@ vground vss 0 0
 ven en 0 {{vdd}}
 {gm_pins}
 
-* bias cell with its charge-pump and hold-buffer loads; vam_gm reads the gm unit current
-xbias vdd vss en ibgm ibcp ibhold vmid vlo vhi bias
+* bias cell, preset string on as in band search, with its charge-pump and hold-buffer loads;
+* vam_gm reads the gm unit current
+xbias vdd vss en en ibgm ibcp ibhold vmid vlo vhi bias
 vam_gm ibgm ibias 0
 Nloadcp ibcp ibcp vss vss nmos_lvt nfin=2 l=42n
 Nloadhold ibhold ibhold vss vss nmos_lvt nfin=2 l=42n
