@@ -212,16 +212,19 @@ def run_folder(model, folder=None):
     return folder
 
 
-def build_ring(folder):
-    """Compile ring.va into the run folder; returns the OSDI library's path."""
+def build_osdi(folder, names=("ring", "detector")):
+    """Compile the Verilog-A models into the run folder; returns pre_osdi lines."""
     if shutil.which("openvaf") is None:
         raise ModelError("openvaf is not on the PATH")
-    target = folder / "ring.osdi"
-    result = subprocess.run(["openvaf", str(MODEL / "ring.va"), "-o", str(target)],
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0 or not target.is_file():
-        raise ModelError("openvaf failed on ring.va: %s" % result.stdout.strip()[-400:])
-    return target
+    lines = []
+    for name in names:
+        target = folder / (name + ".osdi")
+        result = subprocess.run(["openvaf", str(MODEL / (name + ".va")), "-o", str(target)],
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if result.returncode != 0 or not target.is_file():
+            raise ModelError("openvaf failed on %s.va: %s" % (name, result.stdout.strip()[-400:]))
+        lines.append("pre_osdi %s" % target)
+    return "\n".join(lines)
 
 
 def build_cosim(folder, source, module):
@@ -291,17 +294,14 @@ def common_lines(model, osdi, vdd):
         ".include %s" % (MODEL / "ring_b.sp"),
         ".include %s" % (MODEL / "tether_b.sp"),
         "vsupply vdd 0 {vdd}",
-        "xring vdd 0 vctrl band0 band1 band2 band3 band4 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_b",
-        "xdet vdd 0 ph0 ph4 win gm0 gm1 gm2 gm_en iin detector_m %s" % tails,
+        "xring 0 vctrl band0 band1 band2 band3 band4 run x y ring_m",
+        "ndet iin x win gm0 gm1 gm2 gm_en 0 tether_detector_va %s" % tails,
         "xfilter vdd 0 iin vctrl hold preset vsel0 vsel1 c1 c2 filter_m "
         "r1v=%.6g c1v=%.6g c2v=%.6g r3v=%.6g c3v=%.6g vmid=%.6g vlo=%.6g vhi=%.6g"
         % (filt["r1"], filt["c1"], filt["c2"], filt["r3"], filt["c3"], vmid, vlo, vhi),
         "xhelper vdd 0 ref div rstb cp_en iin helper_m icp=%.6g tdead=%.6g"
         % (model["icp_a"], model["dead_zone_s"]),
-        "xslip vdd 0 slipck ph0 ph2 lead quad slipdet_m",
-        "cload0 ph0 0 1.5f",
-        "cload4 ph4 0 1.5f",
-        "cload2 ph2 0 1f",
+        "xslip vdd 0 slipck x y lead quad slipdet_m",
     ]
 
 
@@ -354,7 +354,7 @@ def check_ring(fit, folder=None, points=None):
     """
     model = check_fit(fit)
     folder = run_folder(model, folder)
-    osdi = build_ring(folder)
+    osdi = build_osdi(folder)
     vdd = model["vdd"]
     table = []
     for key, pairs in fit.get("bands", {}).items():
@@ -379,7 +379,7 @@ def check_ring(fit, folder=None, points=None):
     lines += ["vsupply vdd 0 {vdd}",
               ".ic " + " ".join("v(xr%d.x)=1 v(xr%d.y)=0" % (k, k) for k in range(len(points))),
               ".options reltol=1e-5 method=trap",
-              ".control", "pre_osdi %s" % osdi,
+              ".control", osdi,
               "tran 1p %.6e 0 %.6e uic" % (t_stop, 1 / fastest / STEPS_PER_CYCLE),
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "wrdata ringcheck.dat %s" % " ".join("v(xr%d.x)" % k for k in range(len(points))),
@@ -401,7 +401,7 @@ def check_ring(fit, folder=None, points=None):
 # runs from lock
 
 def loop_run(model, folder, osdi, name, edges, levels, f_ring, vctrl, first, t_stop,
-             vectors=("v(xring.x)", "v(xring.y)", "v(vctrl)")):
+             vectors=("v(x)", "v(y)", "v(vctrl)")):
     """One transient of the loop with fixed control levels, started in lock at vctrl.
 
     The ring starts at the phase that puts its crossing on the lock time of an edge at
@@ -415,10 +415,10 @@ def loop_run(model, folder, osdi, name, edges, levels, f_ring, vctrl, first, t_s
     lines = (["* tether-clock model: %s" % name] + common_lines(model, osdi, vdd)
              + timing_sources(model, edges, vdd) + fixed_controls(levels, vdd))
     lines += ["vdiv div 0 0",
-              ".ic v(xring.x)=%.9f v(xring.y)=%.9f v(vctrl)=%.6f v(c1)=%.6f v(c2)=%.6f v(iin)=%.6f"
+              ".ic v(x)=%.9f v(y)=%.9f v(vctrl)=%.6f v(c1)=%.6f v(c2)=%.6f v(iin)=%.6f"
               % (x0, y0, vctrl, vctrl, vctrl, vctrl),
               ".options reltol=1e-5 method=trap interp",
-              ".control", "pre_osdi %s" % osdi,
+              ".control", osdi,
               "save %s" % " ".join(vectors),
               "tran %.6e %.6e 0 %.6e uic" % (sample, t_stop, 1 / f_ring / STEPS_PER_CYCLE),
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -443,7 +443,7 @@ def calibrate(model, folder, osdi, levels, f_ring, vctrl, first, cycles=12, step
     for _ in range(steps):
         data = loop_run(model, folder, osdi, "calibrate", edges, open_loop, f_ring, vctrl, first,
                         t_stop)
-        errors = ring_errors(data["time"], data["v(xring.x)"], data["v(xring.y)"], edges,
+        errors = ring_errors(data["time"], data["v(x)"], data["v(y)"], edges,
                              model["lock_delay_s"], f_ring)
         # a fast ring crosses earlier each cycle
         slope = np.polyfit(edges - edges[0], errors, 1)[0]
@@ -475,7 +475,7 @@ def settle_after_step(fit, step_s=15e-12, folder=None, n=N_LOCK, gm_code=4, keep
     if n not in range(12, 19):
         raise ModelError("N must be 12 to 18, got %r" % (n,))
     folder = run_folder(model, folder)
-    osdi = build_ring(folder)
+    osdi = build_osdi(folder)
     band = model["band_4g"]
     f_ring = n * F_REF
     try:
@@ -495,7 +495,7 @@ def settle_after_step(fit, step_s=15e-12, folder=None, n=N_LOCK, gm_code=4, keep
     levels = code_levels(band, gm_code, n)
     vctrl = calibrate(model, folder, osdi, levels, f_ring, vctrl, first)
     data = loop_run(model, folder, osdi, "step", edges, levels, f_ring, vctrl, first, t_stop)
-    errors = ring_errors(data["time"], data["v(xring.x)"], data["v(xring.y)"], edges[:-1],
+    errors = ring_errors(data["time"], data["v(x)"], data["v(y)"], edges[:-1],
                          model["lock_delay_s"], f_ring)
     before = errors[:PRE_STEP_CYCLES]
     settle, final = settle_after(edges[:-1], errors, t_step)
