@@ -350,15 +350,17 @@ def block_plan(blocks, settle=1):
     """Leads of every cycle and the cycle at which each block's settings take over.
 
     blocks: (code, v_out, leads) in run order. Each block opens with settle cycles at its
-    first lead, during which the code and output voltage move.
+    first lead, during which the code and output voltage move; the first block also waits
+    for the bias to start.
     """
     wanted, first = [], []
-    for code, v_out, leads in blocks:
+    for k, (code, v_out, leads) in enumerate(blocks):
         leads = list(np.asarray(leads, dtype=float))
         if not leads:
             raise ValueError("a block of gm code %s has no leads" % code)
-        first.append(len(wanted))
-        wanted += [leads[0]] * settle + leads
+        wait = settle + (SETTLE_CYCLES if k == 0 else 0)
+        first.append(len(wanted) + wait - settle)
+        wanted += [leads[0]] * wait + leads
     return np.array(wanted), first
 
 

@@ -14,6 +14,9 @@ import measure as measures  # noqa: E402
 import ring  # noqa: E402
 import spice  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import tuning as tuning_model  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/tether_ctrl.sv"
 
@@ -25,18 +28,22 @@ N_ROWS = (12, 16, 18)
 BANDS = 32
 CODES = range(1, 8)
 
+# the logic counts both edges of div, so a count error of one is half a divided period
+COUNT_ERROR = 0.5
+
 # ring tuning: outer bands first, whose periods schedule the inner ones
-FIT_BANDS = (0, 31, 6, 12, 19, 25)
+FIT_BANDS = (0, 31, 2, 5, 9, 14, 20, 26)
 FIT_VCTRL = (0.15, 0.30, 0.45)
+VREF = 0.30
 TUNING_TOL = 0.03
 
 # detector: one sweep at code 4 and the middle output voltage, fine near lock and coarse on
 # the plateaus, then short sweeps across lock for every other code and output voltage
 GAIN_CODES = (1, 4, 7)
 SWEEP_LEADS = detector.CENTRE + 1e-12 * np.concatenate((
-    [95, 80, 65], np.arange(22, -18.5, -4), [-45, -65, -85]))
-SHORT_LEADS = 1e-12 * np.array([-12.0, -6.0, 0.0, 6.0, 12.0])
-GAIN_SPAN = 9e-12
+    [95, 80, 65], np.arange(20, -20.5, -5), [-45, -65, -85]))
+SHORT_LEADS = 1e-12 * np.array([-10.0, -5.0, 0.0, 5.0, 10.0])
+GAIN_SPAN = 8e-12
 
 FILTER_PARTS = ("r1", "c1", "c2", "r3", "c3")
 INTERFACE = ("corner", "bands", "tuning", "kvco_4g", "band_4g", "vctrl_4g", "kpd",
@@ -47,22 +54,25 @@ class FitError(ValueError):
     pass
 
 
-# ring tuning model: 1/f = a(v) + b(v) * band, with a and b quadratic in vctrl
+# ring tuning model in the form of model/ring.va: 1/f = a(v) + b(v) * code[band]
 
-def fit_tuning(bands, vctrls=FIT_VCTRL):
-    """Period model from measured {band: [[vctrl, f], ...]}; every band at every vctrl.
+def fit_tuning(bands, vctrls=FIT_VCTRL, vref=VREF):
+    """Period model from measured {band: [[vctrl, f], ...]}, every band at every vctrl.
 
-    Returns {"vctrl": points, "a": [a0, a1, a2], "b": [b0, b1, b2], "error": worst relative
-    frequency error on the measured points}, with a(v) = a0 + a1 v + a2 v^2 in seconds.
+    a and b are quadratics in v - vref. The bank code is a cubic in the band,
+    code = band + g2 band^2 + g3 band^3, scaled so that code[31] = 31, because at tt a
+    straight line in the band misses band 0 by 6 % (the period grows faster than the load).
+    Returns the tuning dict that model/tuning.py reads, with worst_error_pct on the points.
     """
-    vctrls = [float(v) for v in vctrls]
+    from scipy.optimize import least_squares
+
+    vctrls = sorted(float(v) for v in vctrls)
     if len(vctrls) != 3 or len(set(vctrls)) != 3:
         raise FitError("the tuning model needs three distinct vctrl points")
-    if not isinstance(bands, dict) or len(bands) < 2:
-        raise FitError("the tuning model needs two bands or more")
-    codes = sorted(bands)
-    period = np.empty((len(codes), 3))
-    for row, code in enumerate(codes):
+    if not isinstance(bands, dict) or len(bands) < 4:
+        raise FitError("the tuning model needs four bands or more")
+    rows = []
+    for code in sorted(bands, key=str):
         if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < BANDS:
             raise FitError("band %r is not a code from 0 to %d" % (code, BANDS - 1))
         points = {}
@@ -74,78 +84,71 @@ def fit_tuning(bands, vctrls=FIT_VCTRL):
             if not (math.isfinite(v) and math.isfinite(f)) or f <= 0:
                 raise FitError("band %d holds a bad point %r" % (code, item))
             points[round(v, 6)] = f
-        for column, v in enumerate(vctrls):
+        for v in vctrls:
             if round(v, 6) not in points:
                 raise FitError("band %d has no point at vctrl %.3f V" % (code, v))
-            period[row, column] = 1 / points[round(v, 6)]
+        rows += [(code, v, f) for v, f in points.items()]
+    rows = np.array(rows)
+    band, dv, measured = rows[:, 0], rows[:, 1] - vref, 1 / rows[:, 2]
+    powers = np.stack([dv ** k for k in range(3)], axis=1)
 
-    # straight line in band at each vctrl, then a parabola through the three vctrl points
-    design = np.column_stack((np.ones(len(codes)), np.array(codes, dtype=float)))
-    (a_at, b_at), *_ = np.linalg.lstsq(design, period, rcond=None)
-    a = np.polynomial.polynomial.polyfit(vctrls, a_at, 2)
-    b = np.polynomial.polynomial.polyfit(vctrls, b_at, 2)
-    tuning = {"vctrl": vctrls, "a": [float(x) for x in a], "b": [float(x) for x in b]}
+    def periods(x, band=band, powers=powers):
+        shape = band + x[0] * band ** 2 + x[1] * band ** 3
+        return powers @ x[2:5] + (powers @ x[5:8]) * shape
 
-    error = 0.0
-    for code in codes:
-        for item in bands[code]:
-            v, f = (float(x) for x in item)
-            error = max(error, abs(frequency(tuning, code, v) / f - 1))
-    tuning["error"] = error
+    # straight line in the band first, then the bend
+    design = np.concatenate((powers, powers * band[:, None]), axis=1) / measured[:, None]
+    start, *_ = np.linalg.lstsq(design, np.ones_like(measured), rcond=None)
+    result = least_squares(lambda x: periods(x) / measured - 1, np.concatenate(([0.0, 0.0], start)),
+                           x_scale="jac", xtol=1e-12, ftol=1e-12, max_nfev=2000)
+    if not result.success:
+        raise FitError("period fit did not converge: %s" % result.message)
+    x = result.x
+    shape = np.arange(BANDS) + x[0] * np.arange(BANDS) ** 2 + x[1] * np.arange(BANDS) ** 3
+    if np.any(np.diff(shape) <= 0):
+        raise FitError("fitted bank code does not grow with the band")
+    scale = shape[-1] / (BANDS - 1)
+    tuning = {"form": "1/f = a(v) + b(v)*code[band], a and b polynomials in v - vref (s, V)",
+              "vref": float(vref), "vmin": vctrls[0], "vmax": vctrls[-1],
+              "a": [float(c) for c in x[2:5]] + [0.0],
+              "b": [float(c) * scale for c in x[5:8]] + [0.0],
+              "code": [float(c) / scale for c in shape]}
+    grid = np.linspace(vctrls[0], vctrls[-1], 31) - vref
+    if np.any(np.polynomial.polynomial.polyval(grid, tuning["b"]) <= 0):
+        raise FitError("fitted period does not grow with the bank code at every vctrl")
+    tuning["worst_error_pct"] = float(100 * np.max(np.abs(periods(x) / measured - 1)))
     return tuning
 
 
-def _coefficients(tuning):
+def _tuning_call(function, *args):
     try:
-        a = [float(x) for x in tuning["a"]]
-        b = [float(x) for x in tuning["b"]]
-    except (TypeError, KeyError, ValueError):
-        raise FitError("tuning model needs coefficient lists a and b") from None
-    if len(a) != 3 or len(b) != 3 or not all(map(math.isfinite, a + b)):
-        raise FitError("tuning model needs three finite coefficients in a and in b")
-    return a, b
-
-
-def period(tuning, band, vctrl):
-    a, b = _coefficients(tuning)
-    poly = np.polynomial.polynomial.polyval
-    value = poly(vctrl, a) + band * poly(vctrl, b)
-    if np.any(np.asarray(value) <= 0):
-        raise FitError("tuning model gives no positive period in band %s at %s V" % (band, vctrl))
-    return value
+        return function(*args)
+    except tuning_model.TuningError as err:
+        raise FitError(str(err)) from None
 
 
 def frequency(tuning, band, vctrl):
-    return 1 / period(tuning, band, vctrl)
+    return _tuning_call(tuning_model.frequency_hz, tuning, int(band), float(vctrl))
+
+
+def period(tuning, band, vctrl):
+    return _tuning_call(tuning_model.period_s, tuning, int(band), float(vctrl))
 
 
 def kvco(tuning, band, vctrl):
     """df/dvctrl of the model in Hz/V (negative for this ring)."""
-    a, b = _coefficients(tuning)
-    slope = (a[1] + 2 * a[2] * vctrl) + band * (b[1] + 2 * b[2] * vctrl)
-    return -slope * frequency(tuning, band, vctrl) ** 2
+    return _tuning_call(tuning_model.kvco_hz_per_v, tuning, int(band), float(vctrl))
 
 
 def vctrl_for(tuning, band, f_target, low=FIT_VCTRL[0], high=FIT_VCTRL[-1]):
     """vctrl in [low, high] where the model's band runs at f_target."""
-    a, b = _coefficients(tuning)
-    target = 1 / f_target
-    coefficients = [a[k] + band * b[k] for k in range(3)]
-    coefficients[0] -= target
-    roots = np.polynomial.polynomial.polyroots(coefficients)
-    found = [r.real for r in np.atleast_1d(roots)
-             if abs(r.imag) < 1e-12 and low - 1e-9 <= r.real <= high + 1e-9]
-    if len(found) != 1:
-        raise FitError("band %d reaches %.4g GHz at %d points between %.2f and %.2f V"
-                       % (band, f_target * 1e-9, len(found), low, high))
-    return float(found[0])
+    return _tuning_call(tuning_model.vctrl_for, tuning, int(band), float(f_target), low, high)
 
 
 def band_for(tuning, f_target, vmid):
     """The band that band search settles on: its frequency at vmid nearest f_target."""
-    codes = np.arange(BANDS)
-    error = np.abs(frequency(tuning, codes, vmid) - f_target)
-    band = int(codes[np.argmin(error)])
+    error = [abs(frequency(tuning, band, vmid) - f_target) for band in range(BANDS)]
+    band = int(np.argmin(error))
     vctrl_for(tuning, band, f_target)
     return band
 
@@ -290,7 +293,9 @@ def loop_rows(fit, constants, ns=N_ROWS):
     window, gm_target = constants
     try:
         filt = model.Filter(**{name: float(fit["filter"][name]) for name in FILTER_PARTS})
-        preset = {name: float(fit["preset"][name]) for name in ("vmid", "vlo", "vhi")}
+        preset = dict(zip(("vmid", "vlo", "vhi"), (float(v) for v in fit["preset_v"])))
+        if len(preset) != 3:
+            raise ValueError
     except (KeyError, TypeError, ValueError):
         raise FitError("fit needs the filter and the preset levels") from None
     tuning = fit["tuning"]
@@ -303,9 +308,10 @@ def loop_rows(fit, constants, ns=N_ROWS):
         v_lock = vctrl_for(tuning, band, f_target)
         gain = kvco(tuning, band, v_lock)
         count = kvco_count(tuning, band, n, preset["vlo"], preset["vhi"], window)
-        if count <= 1:
+        if count <= COUNT_ERROR:
             raise FitError("N = %d: Kvco count %.2f cannot lose one and stay positive" % (n, count))
-        low, high = gm_code(n, count + 1, gm_target), gm_code(n, count - 1, gm_target)
+        low = gm_code(n, count + COUNT_ERROR, gm_target)
+        high = gm_code(n, count - COUNT_ERROR, gm_target)
         for code in range(low, high + 1):
             kpd = kpd_at(fit, code, v_lock, n)
             try:
@@ -333,8 +339,8 @@ def tuning_points(band, vctrls=FIT_VCTRL):
 def measure_tuning(corner, bands=FIT_BANDS, vctrls=FIT_VCTRL):
     """Frequencies of the fit bands at the fit vctrl points, and the period model.
 
-    The outer two bands run first with the ring bench's generous schedule; the model through
-    them schedules the inner bands.
+    The outer two bands run first with the ring bench's generous schedule and schedule the
+    inner ones.
     """
     outer, inner = list(bands[:2]), list(bands[2:])
     jobs = []
@@ -346,20 +352,21 @@ def measure_tuning(corner, bands=FIT_BANDS, vctrls=FIT_VCTRL):
         jobs.append(ring.job(points, [ring.MARGIN * slowest] * len(points), fastest))
     found, _ = ring.sweep(corner, "fit_outer", jobs)
 
-    rough = fit_tuning({band: [[v, found[(band, v)]] for v in vctrls] for band in outer}, vctrls)
+    # the period bends up towards band 0, so a straight line between the outer bands
+    # overestimates the inner periods, which lengthens their windows
     jobs = []
     for band in inner:
         points = tuning_points(band, vctrls)
-        periods = [ring.MARGIN * float(period(rough, band, v)) for v in vctrls]
-        periods = periods if band % 2 == 0 else periods[::-1]
-        jobs.append(ring.job(points, periods, float(period(rough, band, vctrls[0]))))
+        periods = [ring.MARGIN * float(np.interp(band, outer, [1 / found[(code, v)] for code in outer]))
+                   for _, v in points]
+        jobs.append(ring.job(points, periods, min(periods) / ring.MARGIN))
     more, _ = ring.sweep(corner, "fit_inner", jobs)
     found.update(more)
 
     measured = {band: [[v, found[(band, v)]] for v in sorted(vctrls)] for band in bands}
     tuning = fit_tuning(measured, vctrls)
-    if tuning["error"] > TUNING_TOL:
-        raise FitError("period model misses a measured point by %.1f %%" % (100 * tuning["error"]))
+    if tuning["worst_error_pct"] > 100 * TUNING_TOL:
+        raise FitError("period model misses a measured point by %.1f %%" % tuning["worst_error_pct"])
     return measured, tuning
 
 
@@ -558,7 +565,7 @@ def measure_detector(corner):
                          "qsat_c": extra["qsat_c"], "tau_p_s": extra["tau_p_s"],
                          "linear_s": extra["linear_s"], "leak_a": extra["leak_a"]},
             "bias": {"ibgm_a": extra["ibgm_a"]},
-            "preset": {"vmid": extra["vmid_v"], "vlo": extra["vlo_v"], "vhi": extra["vhi_v"]}}
+            "preset_v": [extra["vmid_v"], extra["vlo_v"], extra["vhi_v"]]}
 
 
 # droop in standby
@@ -579,14 +586,14 @@ def standby_droop(corner):
 
 def measure(corner):
     """The fit dict of one corner. Keys that could not be measured are listed in "missing"."""
-    fit = {"corner": corner.name, "missing": {}}
+    fit = {"corner": corner.name, "vdd": corner.vdd, "missing": {}}
 
     fit.update(measure_detector(corner))
 
     bands, tuning = measure_tuning(corner)
     fit["bands"] = {band: points for band, points in bands.items()}
     fit["tuning"] = tuning
-    point = measure_4g(corner, tuning, fit["preset"]["vmid"])
+    point = measure_4g(corner, tuning, fit["preset_v"][0])
     fit.update({key: point[key] for key in ("band_4g", "vctrl_4g", "kvco_4g")})
     fit["bands"].setdefault(point["band_4g"], [])
     fit["bands"][point["band_4g"]] = sorted(fit["bands"][point["band_4g"]] + point["points"])

@@ -225,8 +225,10 @@ def test_local_gain_fails_off_its_points_or_with_the_wrong_sign():
 
 def test_block_plan_opens_each_block_with_its_settle_cycles():
     wanted, first = detector.block_plan([(1, 0.15, [3.0, 2.0]), (7, 0.45, [5.0, 4.0, 1.0])], 1)
-    assert list(wanted) == [3.0, 3.0, 2.0, 5.0, 5.0, 4.0, 1.0]
-    assert first == [0, 3]
+    # the first block also waits for the bias
+    wait = detector.SETTLE_CYCLES
+    assert list(wanted) == [3.0] * wait + [3.0, 3.0, 2.0, 5.0, 5.0, 4.0, 1.0]
+    assert first == [wait, wait + 3]
     with pytest.raises(ValueError):
         detector.block_plan([(1, 0.15, [])])
 

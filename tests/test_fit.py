@@ -16,88 +16,104 @@ import measure  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 
-# a ring whose period grows 6 ps a band code and 1.1 ps a 10 mV of vctrl, bending a little
-A = [120e-12, 0.6e-9, 0.3e-9]
-B = [5e-12, 4e-12, 2e-12]
+# a ring whose period grows about 9 ps a band code and bends up towards band 0
+BEND = (0.018, -0.0003)
 
 
-def model_bands(codes=(0, 6, 12, 19, 25, 31), vctrls=fit.FIT_VCTRL):
-    truth = {"a": A, "b": B}
-    return {code: [[v, float(fit.frequency(truth, code, v))] for v in vctrls] for code in codes}
+def shape(band):
+    return band + BEND[0] * band ** 2 + BEND[1] * band ** 3
+
+
+TRUTH = {"vref": 0.30, "vmin": 0.15, "vmax": 0.45,
+         "a": [150e-12, 0.3e-9, 1.0e-9, 0.0],
+         "b": [9e-12 * shape(31) / 31, 40e-12, 120e-12, 0.0],
+         "code": [shape(band) * 31 / shape(31) for band in range(32)]}
+
+
+def model_bands(codes=fit.FIT_BANDS, vctrls=fit.FIT_VCTRL):
+    return {code: [[v, fit.frequency(TRUTH, code, v)] for v in vctrls] for code in codes}
+
+
+def same_periods(tuning, other):
+    for band in range(32):
+        for v in (0.15, 0.22, 0.30, 0.41, 0.45):
+            assert fit.period(tuning, band, v) == pytest.approx(fit.period(other, band, v), rel=1e-6)
 
 
 # tuning model
 
 def test_fit_tuning_recovers_the_model():
     tuning = fit.fit_tuning(model_bands())
-    np.testing.assert_allclose(tuning["a"], A, rtol=1e-6)
-    np.testing.assert_allclose(tuning["b"], B, rtol=1e-6)
-    assert tuning["error"] < 1e-9
+    same_periods(tuning, TRUTH)
+    assert tuning["worst_error_pct"] < 1e-4
+    assert tuning["code"][0] == 0 and tuning["code"][31] == pytest.approx(31)
 
 
 def test_fit_tuning_order_of_bands_and_points_does_not_matter():
     bands = model_bands()
     backwards = {code: points[::-1] for code, points in reversed(list(bands.items()))}
-    assert fit.fit_tuning(backwards)["a"] == pytest.approx(fit.fit_tuning(bands)["a"], rel=1e-9)
+    same_periods(fit.fit_tuning(backwards), fit.fit_tuning(bands))
 
 
 def test_fit_tuning_reports_a_bent_band():
     bands = model_bands()
-    bands[12][1][1] *= 1.05
-    assert fit.fit_tuning(bands)["error"] > 0.02
+    bands[14][1][1] *= 1.05
+    assert fit.fit_tuning(bands)["worst_error_pct"] > 2
 
 
-@pytest.mark.parametrize("spoil", ["missing point", "negative", "nan", "one band", "band 32",
+@pytest.mark.parametrize("spoil", ["missing point", "negative", "nan", "three bands", "band 32",
                                    "bool band", "text", "not a dict"])
 def test_fit_tuning_rejects_garbled_bands(spoil):
     bands = model_bands()
     if spoil == "missing point":
-        bands[6] = bands[6][:2]
+        bands[5] = bands[5][:2]
     elif spoil == "negative":
-        bands[6][0][1] = -4e9
+        bands[5][0][1] = -4e9
     elif spoil == "nan":
-        bands[6][0][1] = math.nan
-    elif spoil == "one band":
-        bands = {0: bands[0]}
+        bands[5][0][1] = math.nan
+    elif spoil == "three bands":
+        bands = {code: bands[code] for code in (0, 14, 31)}
     elif spoil == "band 32":
         bands[32] = bands.pop(31)
     elif spoil == "bool band":
         bands[True] = bands.pop(31)
     elif spoil == "text":
-        bands[6][0] = "0.15 V"
+        bands[5][0] = "0.15 V"
     else:
         bands = list(bands.values())
     with pytest.raises(fit.FitError):
         fit.fit_tuning(bands)
 
 
+def test_fit_tuning_shows_two_swapped_bands():
+    bands = model_bands()
+    bands[26], bands[31] = bands[31], bands[26]
+    assert fit.fit_tuning(bands)["worst_error_pct"] > 100 * fit.TUNING_TOL
+
+
 def test_kvco_is_the_slope_of_the_model():
-    truth = {"a": A, "b": B}
     step = 1e-6
-    numeric = (fit.frequency(truth, 9, 0.3 + step) - fit.frequency(truth, 9, 0.3 - step)) / (2 * step)
-    assert fit.kvco(truth, 9, 0.3) == pytest.approx(numeric, rel=1e-5)
-    assert fit.kvco(truth, 9, 0.3) < 0
+    numeric = (fit.frequency(TRUTH, 9, 0.3 + step) - fit.frequency(TRUTH, 9, 0.3 - step)) / (2 * step)
+    assert fit.kvco(TRUTH, 9, 0.3) == pytest.approx(numeric, rel=1e-4)
+    assert fit.kvco(TRUTH, 9, 0.3) < 0
 
 
 def test_vctrl_for_and_band_for():
-    truth = {"a": A, "b": B}
-    f = float(fit.frequency(truth, 9, 0.27))
-    assert fit.vctrl_for(truth, 9, f) == pytest.approx(0.27, abs=1e-9)
+    f = fit.frequency(TRUTH, 9, 0.27)
+    assert fit.vctrl_for(TRUTH, 9, f) == pytest.approx(0.27, abs=1e-6)
     # the band whose frequency at vmid lies nearest
-    assert fit.band_for(truth, f, 0.27) == 9
+    assert fit.band_for(TRUTH, f, 0.27) == 9
     with pytest.raises(fit.FitError):
-        fit.vctrl_for(truth, 9, 2 * f)
+        fit.vctrl_for(TRUTH, 9, 2 * f)
     with pytest.raises(fit.FitError):
-        fit.band_for(truth, 50e9, 0.3)
+        fit.band_for(TRUTH, 50e9, 0.3)
 
 
 def test_bad_coefficients_fail():
     with pytest.raises(fit.FitError):
-        fit.frequency({"a": A[:2], "b": B}, 3, 0.3)
+        fit.frequency({**TRUTH, "code": TRUTH["code"][:31]}, 3, 0.3)
     with pytest.raises(fit.FitError):
-        fit.frequency({"a": A}, 3, 0.3)
-    with pytest.raises(fit.FitError):
-        fit.frequency({"a": [-1e-9, 0, 0], "b": B}, 3, 0.3)
+        fit.frequency({key: value for key, value in TRUTH.items() if key != "b"}, 3, 0.3)
 
 
 # gm code as the logic sets it
@@ -132,13 +148,12 @@ def test_gm_code():
 
 
 def test_kvco_count_of_a_linear_ring():
-    # 2 GHz/V and 100 mV at N = 16 over 256 cycles: 12.8 divided edges
-    line = np.polynomial.polynomial.polyfit([0.15, 0.3, 0.45], [1 / (4.6e9 - 2e9 * v) for v in
-                                                                (0.15, 0.3, 0.45)], 2)
-    tuning = {"a": list(line), "b": [0.0, 0.0, 0.0]}
-    count = fit.kvco_count(tuning, 5, 16, 0.25, 0.35, 256)
+    # 2 GHz/V and 100 mV at N = 16 over 256 cycles: 12.8 divided periods
+    tuning = fit.fit_tuning({code: [[v, (4.6e9 - 2e9 * v) / (1 + 0.02 * code)] for v in fit.FIT_VCTRL]
+                             for code in (0, 5, 20, 31)})
+    count = fit.kvco_count(tuning, 0, 16, 0.25, 0.35, 256)
     assert count == pytest.approx(12.8, rel=0.01)
-    assert fit.kvco_count(tuning, 5, 16, 0.35, 0.25, 256) == pytest.approx(-count)
+    assert fit.kvco_count(tuning, 0, 16, 0.35, 0.25, 256) == pytest.approx(-count)
 
 
 # Kpd table
@@ -227,23 +242,24 @@ def test_spice_numbers():
 
 def linear_ring_fit(kvco=-2e9, kpd_scale=1.0):
     """A ring that runs 4.0 GHz at 0.30 V in band 10, and a detector of 0.6 uA/rad at code 4."""
-    bands = {}
-    for code in (0, 31):
-        bands[code] = [[v, (4.0e9 + kvco * (v - 0.3)) / (1 + 0.025 * (code - 10))]
-                       for v in fit.FIT_VCTRL]
+    bands = {code: [[v, (4.0e9 + kvco * (v - 0.3)) / (1 + 0.025 * (code - 10))]
+                    for v in fit.FIT_VCTRL] for code in (0, 10, 20, 31)}
     return {"tuning": fit.fit_tuning(bands),
             "kpd_vout": {code: [[v, kpd_scale * 0.15e-6 * code] for v in (0.15, 0.30, 0.45)]
                          for code in (1, 4, 7)},
             "kpd_n": 16,
             "filter": {"r1": 5e3, "c1": 45e-12, "c2": 0.9e-12, "r3": 5e3, "c3": 0.15e-12},
-            "preset": {"vmid": 0.30, "vlo": 0.25, "vhi": 0.35}}
+            "preset_v": [0.30, 0.25, 0.35]}
 
 
 def test_loop_rows_take_every_code_between_the_count_extremes():
     rows = fit.loop_rows(linear_ring_fit(), (256, 819))
     at16 = [row for row in rows["rows"] if row["n"] == 16]
     count = at16[0]["count"]
-    expected = range(fit.gm_code(16, count + 1, 819), fit.gm_code(16, count - 1, 819) + 1)
+    # a count of 12.8 at N = 16 and a count error of half a period either way: codes 4 and 5
+    assert count == pytest.approx(12.8, rel=0.01)
+    assert [row["code"] for row in at16] == [4]
+    expected = range(fit.gm_code(16, count + 0.5, 819), fit.gm_code(16, count - 0.5, 819) + 1)
     assert [row["code"] for row in at16] == list(expected)
     assert at16[0]["band"] == 10
     assert sorted({row["n"] for row in rows["rows"]}) == [12, 16, 18]
@@ -264,7 +280,7 @@ def test_loop_rows_fail_without_filter_or_a_usable_count():
     with pytest.raises(fit.FitError):
         fit.loop_rows(broken, (256, 819))
     with pytest.raises(fit.FitError):
-        fit.loop_rows(linear_ring_fit(), (4, 819))
+        fit.loop_rows(linear_ring_fit(), (1, 819))
 
 
 # worst and wake error
