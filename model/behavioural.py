@@ -227,24 +227,35 @@ def build_osdi(folder, names=("ring", "detector")):
     return "\n".join(lines)
 
 
-def build_cosim(folder, source, module):
-    """Verilate a cosim wrapper into folder/module.so with ngspice's vlnggen."""
+_BUILT = {}
+
+
+def build_cosim(folder, sources, module):
+    """Verilate a cosim wrapper and the sources below it into folder/module.so (vlnggen).
+
+    A library built by this process in the same folder is used again.
+    """
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not on the PATH")
+    target = folder / (module + ".so")
+    if _BUILT.get(target) == [str(source) for source in sources] and target.is_file():
+        return target
     work = folder / ("vl_" + module)
-    work.mkdir(exist_ok=True)
-    # vlnggen names the library after an argument ending in .v
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir()
+    # vlnggen names the library after the first argument ending in .v
     link = work / (module + ".v")
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(Path(source).resolve())
-    result = subprocess.run(["ngspice", "vlnggen", link.name], cwd=work,
+    link.symlink_to(Path(sources[0]).resolve())
+    arguments = [link.name] + [str(Path(source).resolve()) for source in sources[1:]]
+    result = subprocess.run(["ngspice", "vlnggen"] + arguments, cwd=work,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (work / "vlnggen.log").write_text(result.stdout)
     library = work / (module + ".so")
     if result.returncode != 0 or not library.is_file():
-        raise ModelError("vlnggen failed on %s: %s" % (source, result.stdout.strip()[-600:]))
-    target = folder / (module + ".so")
+        raise ModelError("vlnggen failed on %s (see %s)" % (sources[0], work / "vlnggen.log"))
     shutil.copyfile(library, target)
+    _BUILT[target] = [str(source) for source in sources]
     return target
 
 
@@ -283,7 +294,7 @@ def ring_state(theta):
     return math.cos(theta), math.sin(theta)
 
 
-def common_lines(model, osdi, vdd):
+def common_lines(model, osdi, vdd, wstop=0.0):
     filt = model["filter"]
     vmid, vlo, vhi = model["preset_v"]
     currents = tail_currents(model)
@@ -294,31 +305,40 @@ def common_lines(model, osdi, vdd):
         ".include %s" % (MODEL / "ring_b.sp"),
         ".include %s" % (MODEL / "tether_b.sp"),
         "vsupply vdd 0 {vdd}",
-        "xring 0 vctrl band0 band1 band2 band3 band4 run x y ring_m",
+        "xring 0 vctrl band0 band1 band2 band3 band4 run x y ring_m wstop=%.6g" % wstop,
         "ndet iin x win gm0 gm1 gm2 gm_en 0 tether_detector_va %s" % tails,
-        "xfilter vdd 0 iin vctrl hold preset vsel0 vsel1 c1 c2 filter_m "
+        "xfilter 0 iin vctrl hold preset d_vsel0 d_vsel1 c1 c2 filter_m "
         "r1v=%.6g c1v=%.6g c2v=%.6g r3v=%.6g c3v=%.6g vmid=%.6g vlo=%.6g vhi=%.6g"
         % (filt["r1"], filt["c1"], filt["c2"], filt["r3"], filt["c3"], vmid, vlo, vhi),
-        "xhelper vdd 0 ref div rstb cp_en iin helper_m icp=%.6g tdead=%.6g"
+        "xhelper 0 d_refb d_div d_rstb d_cp_en iin helper_m icp=%.6g tdead=%.6g"
         % (model["icp_a"], model["dead_zone_s"]),
-        "xslip vdd 0 slipck x y lead quad slipdet_m",
+        "aref [ref] [d_refb] to_digital",
+        "aring [x y] [d_ph0 d_ph2] sign",
+        "xslip d_refb d_ph0 d_ph2 d_lead d_quad slipdet_m tlock=%.6g" % model["lock_delay_s"],
     ]
 
 
 def timing_sources(model, ref_edges, vdd):
-    """Reference, detector window and slip clock, all from one list of reference edges."""
+    """Reference and detector window from one list of reference edges."""
     width = 2 * model["linear_s"]
     centre = np.asarray(ref_edges) + model["lock_delay_s"]
     ref = pulse_train(np.asarray(ref_edges) - REF_EDGE / 2, T_REF / 2, REF_EDGE, vdd)
     win = pulse_train(centre - width / 2 - WINDOW_EDGE / 2, width, WINDOW_EDGE, vdd)
-    slip = pulse_train(centre - WINDOW_EDGE / 2, T_REF / 4, WINDOW_EDGE, vdd)
     return ["vref ref 0 pwl(%s)" % pwl(ref),
-            "vwin win 0 pwl(%s)" % pwl(win),
-            "vslipck slipck 0 pwl(%s)" % pwl(slip)]
+            "vwin win 0 pwl(%s)" % pwl(win)]
+
+
+ANALOG_CONTROLS = ["run", "band0", "band1", "band2", "band3", "band4", "gm0", "gm1", "gm2",
+                   "gm_en", "hold", "preset"]
+DIGITAL_CONTROLS = ["cp_en", "rstb", "vsel0", "vsel1"]
 
 
 def fixed_controls(levels, vdd):
-    return ["v%s %s 0 %.6g" % (pin, pin, vdd if level else 0.0) for pin, level in levels.items()]
+    """Constant controls: sources on the analog pins, pull-ups and pull-downs on the digital."""
+    lines = ["v%s %s 0 %.6g" % (pin, pin, vdd if levels[pin] else 0.0) for pin in ANALOG_CONTROLS]
+    lines += ["ac_%s d_%s %s" % (pin, pin, "one" if levels[pin] else "zero") for pin in DIGITAL_CONTROLS]
+    lines += ["adivider d_div zero", ".model one d_pullup", ".model zero d_pulldown"]
+    return lines
 
 
 def code_levels(band, gm, n, **pins):
@@ -414,8 +434,7 @@ def loop_run(model, folder, osdi, name, edges, levels, f_ring, vctrl, first, t_s
     x0, y0 = ring_state(theta)
     lines = (["* tether-clock model: %s" % name] + common_lines(model, osdi, vdd)
              + timing_sources(model, edges, vdd) + fixed_controls(levels, vdd))
-    lines += ["vdiv div 0 0",
-              ".ic v(x)=%.9f v(y)=%.9f v(vctrl)=%.6f v(c1)=%.6f v(c2)=%.6f v(iin)=%.6f"
+    lines += [".ic v(x)=%.9f v(y)=%.9f v(vctrl)=%.6f v(c1)=%.6f v(c2)=%.6f v(iin)=%.6f"
               % (x0, y0, vctrl, vctrl, vctrl, vctrl),
               ".options reltol=1e-5 method=trap interp",
               ".control", osdi,
@@ -505,3 +524,433 @@ def settle_after_step(fit, step_s=15e-12, folder=None, n=N_LOCK, gm_code=4, keep
             "held_s": status["held"], "vctrl_start": vctrl, "vctrl_end": float(data["v(vctrl)"][-1]),
             "band": band, "gm_code": gm_code, "n": n,
             "errors_s": [float(e) for e in errors], "edges_s": [float(e) for e in edges[:-1]]}
+
+
+# runs with the logic
+
+LOGIC_INPUTS = ["ph2", "refb", "rst_n", "lead", "quad", "reg_we", "a2", "a1", "a0",
+                "w7", "w6", "w5", "w4", "w3", "w2", "w1", "w0"]
+LOGIC_OUTPUTS = ["en", "run", "gm_en", "cp_en", "rstb", "hold", "preset", "vsel1", "vsel0",
+                 "samp_en", "pre_en", "band4", "band3", "band2", "band1", "band0",
+                 "gm2", "gm1", "gm0", "n4", "n3", "n2", "n1", "n0",
+                 "locked", "cal_fail", "wake_fail", "div"]
+RESET_CYCLES = 4
+
+# The logic runs are microseconds long, so they take 40 steps a ring cycle and reltol 1e-4.
+# Trap then runs the ring about 0.2 % slow, a constant offset that the loop takes up, and
+# the phase is still read to well under 0.1 ps from the samples.
+LOGIC_STEPS = 40
+LOGIC_RELTOL = 1e-4
+REG_CTRL, REG_N, REG_BAND, REG_GM = 0, 1, 2, 3
+
+
+def rtl_constant(name, path=ROOT / "rtl/tether_ctrl.sv"):
+    """A localparam of the logic, read from its source so that it exists once."""
+    if not Path(path).is_file():
+        raise ModelError("logic source %s not found" % path)
+    match = re.search(r"localparam\s+int\s+%s\s*=\s*(\d+)\s*;" % name, Path(path).read_text())
+    if not match:
+        raise ModelError("%s has no localparam int %s" % (path, name))
+    return int(match.group(1))
+
+
+def build_logic(folder):
+    """d_cosim library of the logic with the model's divider in one wrapper."""
+    sources = [MODEL / "tether_model_cosim.sv", ROOT / "rtl/tether_ctrl.sv", MODEL / "tether_divider.sv"]
+    for path in sources:
+        if not path.is_file():
+            raise ModelError("missing %s" % path)
+    build_cosim(folder, sources, "tether_model_cosim")
+
+
+def register_source(folder, name, writes, edges):
+    """reg_we, reg_addr and reg_wdata from an XSPICE d_source file; a write at edge k is
+    held for one reference period around refb edge k, which takes it."""
+    rows = {0.0: {}}
+    for k, address, data in sorted(writes):
+        if not 1 <= k < len(edges):
+            raise ModelError("register write at edge %d is outside the run" % k)
+        levels = {"reg_we": 1}
+        levels.update({"a%d" % bit: (address >> bit) & 1 for bit in range(3)})
+        levels.update({"w%d" % bit: (data >> bit) & 1 for bit in range(8)})
+        # a write on the next edge takes over where this one ends
+        rows[round(edges[k] - T_REF / 2, 15)] = levels
+        rows.setdefault(round(edges[k] + T_REF / 2, 15), {})
+    pins = LOGIC_INPUTS[5:]
+    path = folder / ("%s_registers.txt" % name)
+    path.write_text("".join("%.6e %s\n" % (time, " ".join("1s" if rows[time].get(pin) else "0s"
+                                                          for pin in pins))
+                            for time in sorted(rows)))
+    return path
+
+
+OBSERVED = ["locked", "cal_fail", "wake_fail", "vsel0", "vsel1", "div"]
+
+
+def logic_lines(vdd, release, registers, merged=()):
+    """The logic and divider through d_cosim, with bridges on the pins that analog parts
+    read or that a run observes.
+
+    Register inputs named in merged come in as p_ nodes, for the caller to combine with
+    writes of its own into the d_ nodes.
+    """
+    digital = ["d_" + pin for pin in LOGIC_INPUTS]
+    outputs = ["d_" + pin for pin in LOGIC_OUTPUTS]
+    sources = [("p_" if pin in merged else "d_") + pin for pin in LOGIC_INPUTS[5:]]
+    bridged = ANALOG_CONTROLS + OBSERVED
+    return [
+        "vrst rst_n 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (release, release + REF_EDGE),
+        "areset [rst_n] [d_rst_n] to_digital",
+        "aregs [%s] registers" % " ".join(sources),
+        ".model registers d_source input_file=\"%s\"" % registers.name,
+        "actrl [%s] [%s] logic" % (" ".join(digital), " ".join(outputs)),
+        ".model logic d_cosim simulation=\"./tether_model_cosim.so\" delay=10p",
+        "acontrols [%s] [%s] to_analog" % (" ".join("d_" + pin for pin in bridged), " ".join(bridged)),
+    ]
+
+
+def sar_bands(model, n, vctrl):
+    """Bands that the binary search visits, for the step size of a run that holds them."""
+    target = n * F_REF
+    base, visited = 0, []
+    for bit in range(4, -1, -1):
+        band = base | (1 << bit)
+        visited.append(band)
+        if tuning.frequency_hz(model["tuning"], band, vctrl) >= target:
+            base = band
+    result = max(base, 0)
+    visited += [result, min(result + 1, tuning.BANDS - 1), max(result - 1, 0)]
+    return sorted(set(visited))
+
+
+def logic_run(model, folder, osdi, name, edges, writes, release, t_stop, steps_per_cycle,
+              f_max, stop_on_lock=False, ic=None, extra=(), wstop=0.0, stop_node=None,
+              more_vectors=(), merged=()):
+    """One transient of the whole model with the logic; samples every T_REF / 16."""
+    vdd = model["vdd"]
+    sample = T_REF / SAMPLES_PER_REF
+    vmid = model["preset_v"][0]
+    state = {"x": 1.0, "y": 0.0, "vctrl": vmid, "c1": vmid, "c2": vmid, "iin": vmid}
+    state.update(ic or {})
+    vectors = ["v(x)", "v(y)", "v(vctrl)", "v(div)", "v(locked)", "v(cal_fail)", "v(wake_fail)",
+               "v(run)", "v(hold)", "v(preset)", "v(vsel0)", "v(vsel1)"]
+    vectors += ["v(band%d)" % k for k in range(5)] + ["v(gm%d)" % k for k in range(3)]
+    vectors += list(more_vectors)
+    lines = (["* tether-clock model: %s" % name] + common_lines(model, osdi, vdd, wstop)
+             + timing_sources(model, edges, vdd)
+             + logic_lines(vdd, release, register_source(folder, name, writes, edges), merged)
+             + list(extra))
+    lines += [".ic " + " ".join("v(%s)=%.9f" % item for item in state.items()),
+              ".options reltol=%g method=trap interp" % LOGIC_RELTOL,
+              ".control", osdi,
+              "save %s" % " ".join(vectors)]
+    if stop_on_lock:
+        lines.append("stop when v(locked) > %.4g" % (vdd / 2))
+    if stop_node:
+        lines.append("stop when v(%s) > %.4g" % (stop_node, vdd / 2))
+    lines += ["tran %.6e %.6e 0 %.6e uic" % (sample, t_stop, 1 / f_max / steps_per_cycle),
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata %s.dat %s" % (name, " ".join(vectors)),
+              ".endc", ".end", ""]
+    ngspice(folder, name, "\n".join(lines))
+    return read_samples(folder / (name + ".dat"), ["time"] + vectors)
+
+
+def level_at(data, pin, t, vdd):
+    return int(np.interp(t, data["time"], data["v(%s)" % pin]) > vdd / 2)
+
+
+def code_at(data, prefix, bits, t, vdd):
+    return sum(level_at(data, "%s%d" % (prefix, k), t, vdd) << k for k in range(bits))
+
+
+def rising_time(data, pin, vdd, after=0.0):
+    t = data["time"]
+    edges = measure.crossings(t, data["v(%s)" % pin], vdd / 2, "rise")
+    edges = edges[edges >= after]
+    return float(edges[0]) if edges.size else None
+
+
+def kvco_count(data, vdd, window):
+    """Divided-ring edges in the last window of the vmid - 50 mV span less those of the
+    vmid + 50 mV span, counted from the simulated div as the logic counts them."""
+    t = data["time"]
+    low = (data["v(vsel0)"] > vdd / 2) & (data["v(vsel1)"] < vdd / 2)
+    high = data["v(vsel1)"] > vdd / 2
+    div_edges = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
+    counts = []
+    for span in (low, high):
+        if not np.any(span):
+            raise ModelError("the logic never set the filter to both Kvco presets")
+        end = t[np.flatnonzero(span)[-1]]
+        inside = (div_edges > end - window * T_REF) & (div_edges <= end)
+        counts.append(int(np.count_nonzero(inside)))
+    return counts[0] - counts[1]
+
+
+def first_edge(model):
+    """First reference edge, placed so that every lock time falls on the sample grid."""
+    sample = T_REF / SAMPLES_PER_REF
+    return 4 * sample - model["lock_delay_s"] % sample
+
+
+def cold_start(fit, folder=None, n=N_LOCK, limit_s=12e-6, keep_data=False):
+    """Reset to the logic's locked bit, through bias wait, band search, neighbour check,
+    Kvco count and acquire, from a ring held at rest and a filter at vmid.
+
+    Returns the time from the release of rst_n to locked, the band, gm code and Kvco count
+    that the logic chose, and the phase errors of the last 20 cycles before lock.
+    """
+    model = check_fit(fit)
+    folder = run_folder(model, folder)
+    osdi = build_osdi(folder)
+    build_logic(folder)
+    vdd = model["vdd"]
+    vmid, vlo, _ = model["preset_v"]
+    f_max = max(tuning.frequency_hz(model["tuning"], band, vlo - 0.02)
+                for band in sar_bands(model, n, vmid))
+    first = first_edge(model)
+    count = int(math.ceil(limit_s / T_REF)) + RESET_CYCLES + 2
+    edges = first + T_REF * np.arange(count)
+    release = edges[RESET_CYCLES] - T_REF / 2
+    writes = [] if n == N_LOCK else [(RESET_CYCLES + 3, REG_N, n)]
+    t_stop = release + limit_s
+    data = logic_run(model, folder, osdi, "cold_start", edges, writes, release, t_stop,
+                     LOGIC_STEPS, f_max, stop_on_lock=True)
+    t = data["time"]
+    locked_at = rising_time(data, "locked", vdd, release)
+    result = {"cal_fail": level_at(data, "cal_fail", t[-1], vdd), "limit_s": limit_s}
+    if locked_at is None:
+        result.update({"locked": 0, "lock_time_s": t[-1] - release})
+    else:
+        result.update({"locked": 1, "lock_time_s": locked_at - release})
+        before = edges[(edges + model["lock_delay_s"] <= t[-1]) & (edges < locked_at)]
+        errors = ring_errors(t, data["v(x)"], data["v(y)"], before[-LOCK_WINDOW:],
+                             model["lock_delay_s"], n * F_REF)
+        status = lock_test(errors)
+        result.update({"phase_locked": int(status["locked"]), "held_s": status["held"],
+                       "moved_s": status["moved"], "errors_s": [float(e) for e in errors]})
+    t_end = t[-1] - T_REF / 4
+    result["band"] = code_at(data, "band", 5, t_end, vdd)
+    result["gm_code"] = code_at(data, "gm", 3, t_end, vdd)
+    try:
+        result["kvco_count"] = kvco_count(data, vdd, rtl_constant("KVCO_WINDOW"))
+    except ModelError:
+        result["kvco_count"] = None
+    if keep_data:
+        result["data"] = data
+    return result
+
+
+def gm_code_for(model, n, vctrl_mid):
+    """The gm code that the logic's calibration gives, from the period model.
+
+    D is the count of divided-ring edges over KVCO_WINDOW at vmid - 50 mV less that at
+    vmid + 50 mV, and the code is GM_TARGET / (N D) rounded, within 1 to 7.
+    """
+    window = rtl_constant("KVCO_WINDOW")
+    target = rtl_constant("GM_TARGET")
+    _, vlo, vhi = model["preset_v"]
+    band = model["band_4g"]
+    counts = [tuning.frequency_hz(model["tuning"], band, v) / n * window * T_REF for v in (vlo, vhi)]
+    difference = int(math.floor(counts[0]) - math.floor(counts[1]))
+    if difference <= 0:
+        raise ModelError("band %d does not slow down from vlo to vhi" % band)
+    return min(max(int(math.floor(target / (n * difference) + 0.5)), 1), 7), difference
+
+
+def relock(fit, folder=None, n=N_LOCK, standby_cycles=100, settle_cycles=50, after_s=0.5e-6,
+           limit_s=8e-6, keep_data=False):
+    """Phase error after_s after wake from a standby of 100 us, from lock in band_4g.
+
+    The logic is brought to lock by the manual path (band_4g and the gm code that its
+    calibration would choose), settle_cycles after lock it is written into standby, and
+    standby_cycles later out of it. The standby is shortened in time, so the filter's droop
+    over 100 us is drawn from C1 as a current scaled by 100 us over the simulated standby,
+    and the stopped ring turns by the fit's wake error over the same span.
+    """
+    model = check_fit(fit)
+    folder = run_folder(model, folder)
+    osdi = build_osdi(folder)
+    build_logic(folder)
+    vdd = model["vdd"]
+    f_ring = n * F_REF
+    band = model["band_4g"]
+    gm_code, _ = gm_code_for(model, n, model["preset_v"][0])
+    vmid, vlo, _ = model["preset_v"]
+    f_max = max(tuning.frequency_hz(model["tuning"], band, vlo - 0.02), f_ring)
+
+    first = first_edge(model)
+    count = int(math.ceil(limit_s / T_REF)) + RESET_CYCLES + 2
+    edges = first + T_REF * np.arange(count)
+    release = edges[RESET_CYCLES] - T_REF / 2
+    start = RESET_CYCLES + 4
+    writes = [(start, REG_CTRL, 2), (start + 1, REG_BAND, band), (start + 2, REG_GM, gm_code)]
+    if n != N_LOCK:
+        writes.insert(1, (start + 1, REG_N, n))
+        writes = [(k if k <= start + 1 else k + 1, a, d) for k, a, d in writes]
+
+    # standby and wake writes follow the locked bit, each one reference cycle long
+    standby = standby_cycles * T_REF
+    scale = 100e-6 / standby
+    filt = model["filter"]
+    droop_current = -model["droop_v_per_s"] * (filt["c1"] + filt["c2"] + filt["c3"]) * scale
+    wstop = -2 * math.pi * f_ring * model["wake_error_s"] / standby
+    extra = [
+        "alock d_locked lock_late settle",
+        ".model settle d_buffer rise_delay=%.6e fall_delay=1p" % (settle_cycles * T_REF),
+        "aone one high",
+        ".model high d_pullup",
+        "azero zero low",
+        ".model low d_pulldown",
+        "asb one lock_late zero zero sb sbb latch",
+        ".model latch d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
+        "asbd sb sb_late span",
+        "asbn sb_late sb_late_b inverter",
+        "asbw [sb sb_late_b] we_sb gate",
+        "awk sb wk standby",
+        ".model standby d_buffer rise_delay=%.6e fall_delay=1p" % standby,
+        "awkd wk wk_late span",
+        "awkn wk_late wk_late_b inverter",
+        "awkw [wk wk_late_b] we_wk gate",
+        ".model span d_buffer rise_delay=6n fall_delay=1p",
+        ".model inverter d_inverter rise_delay=1p fall_delay=1p",
+        ".model gate d_and rise_delay=1p fall_delay=1p",
+        "awe [p_reg_we we_sb we_wk] d_reg_we either",
+        "aw0 [p_w0 we_sb] d_w0 either",
+        "aw1 [p_w1 we_sb we_wk] d_w1 either",
+        ".model either d_or rise_delay=1p fall_delay=1p",
+        "adone wk done_d wakerun",
+        ".model wakerun d_buffer rise_delay=%.6e fall_delay=1p" % (after_s + 30 * T_REF),
+        "amarks [sb wk done_d] [standby_req wake_req done] marks",
+        ".model marks dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p",
+        # droop of the held filter, drawn from C1 while hold is high
+        "gdroop c1 0 hold 0 %.6g" % (droop_current / vdd),
+    ]
+    lines_extra = extra
+    data = logic_run(model, folder, osdi, "relock", edges, writes, release, release + limit_s,
+                     LOGIC_STEPS, f_max, extra=lines_extra, wstop=wstop, stop_node="done",
+                     merged=("reg_we", "w0", "w1"),
+                     more_vectors=("v(standby_req)", "v(wake_req)", "v(done)"))
+    t = data["time"]
+    locked_at = rising_time(data, "locked", vdd, release)
+    if locked_at is None:
+        raise ModelError("relock: the logic did not lock in band %d within %.3g us"
+                         % (band, limit_s * 1e6))
+    hold_at = rising_time(data, "hold", vdd, locked_at)
+    if hold_at is None:
+        raise ModelError("relock: the logic never entered standby")
+    wake_at = rising_time(data, "run", vdd, hold_at)
+    if wake_at is None:
+        raise ModelError("relock: the ring was never released from standby")
+    if t[-1] < wake_at + after_s + LOCK_WINDOW * T_REF:
+        raise ModelError("relock: the run ended %.3g us after wake" % ((t[-1] - wake_at) * 1e6))
+
+    # reference to the locked phase before standby
+    usable = edges[edges + model["lock_delay_s"] <= t[-1]]
+    before = usable[usable < hold_at][-LOCK_WINDOW:]
+    errors_before = ring_errors(t, data["v(x)"], data["v(y)"], before, model["lock_delay_s"], f_ring)
+    status = lock_test(errors_before)
+    reference = float(np.mean(errors_before))
+    after = usable[usable > wake_at]
+    errors = ring_errors(t, data["v(x)"], data["v(y)"], after, model["lock_delay_s"], f_ring) - reference
+    at = np.flatnonzero(after - wake_at >= after_s)[0]
+    vctrl = data["v(vctrl)"]
+    held = (t > hold_at + 2 * T_REF) & (t < wake_at - T_REF)
+    result = {
+        "relock_error_s": float(errors[at]),
+        "worst_after_s": float(np.max(np.abs(errors[at:at + LOCK_WINDOW]))),
+        "first_error_s": float(errors[0]),
+        "locked_before": int(status["locked"]), "held_before_s": status["held"],
+        "lock_time_s": locked_at - release, "standby_s": wake_at - hold_at,
+        "droop_v": float(vctrl[held][-1] - vctrl[held][0]) if np.any(held) else None,
+        "wake_fail": level_at(data, "wake_fail", t[-1], vdd),
+        "relocked": level_at(data, "locked", t[-1], vdd),
+        "gm_code": gm_code, "band": band,
+        "errors_s": [float(e) for e in errors], "edges_s": [float(e - wake_at) for e in after],
+    }
+    if keep_data:
+        result["data"] = data
+    return result
+
+
+# command line
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def report(fit, runs, folder=None, out=sys.stdout):
+    """Run the model on a fit and print its figures as name = number."""
+    model = check_fit(fit)
+    if model["kpd_scaled_codes"]:
+        print("gm codes %s take the measured Kpd per tail unit"
+              % ", ".join(map(str, model["kpd_scaled_codes"])), file=sys.stderr)
+    if model["defaulted"]:
+        print("the fit has no %s; the plan's values stand in" % ", ".join(model["defaulted"]),
+              file=sys.stderr)
+    figures = {}
+    if "ring" in runs:
+        start = cpu_seconds()
+        check = check_ring(fit, folder)
+        figures.update(ring_model_err_pct=check["model_pct"], ring_table_err_pct=check["table_pct"],
+                       ring_cpu_s=cpu_seconds() - start)
+    if "step" in runs:
+        start = cpu_seconds()
+        step = settle_after_step(fit, folder=folder)
+        figures.update(settle_ns=step["settle_s"] * 1e9, step_start_ps=step["start_error_s"] * 1e12,
+                       step_locked=step["locked"], step_cpu_s=cpu_seconds() - start)
+    if "cold" in runs:
+        start = cpu_seconds()
+        cold = cold_start(fit, folder)
+        figures.update(cold_start_us=cold["lock_time_s"] * 1e6, cold_locked=cold["locked"],
+                       cal_fail=cold["cal_fail"], search_band=cold["band"],
+                       search_gm_code=cold["gm_code"])
+        if cold["kvco_count"] is not None:
+            figures["search_kvco_count"] = cold["kvco_count"]
+        if cold["locked"]:
+            figures.update(cold_phase_locked=cold["phase_locked"],
+                           cold_last_error_ps=cold["errors_s"][-1] * 1e12)
+        figures["cold_cpu_s"] = cpu_seconds() - start
+    if "relock" in runs:
+        start = cpu_seconds()
+        wake = relock(fit, folder)
+        figures.update(relock_ps=abs(wake["relock_error_s"]) * 1e12,
+                       relock_worst_after_ps=wake["worst_after_s"] * 1e12,
+                       wake_first_error_ps=wake["first_error_s"] * 1e12,
+                       standby_droop_mv=(wake["droop_v"] or 0.0) * 1e3,
+                       wake_relocked=wake["relocked"], wake_fail=wake["wake_fail"],
+                       relock_cpu_s=cpu_seconds() - start)
+    for name, value in figures.items():
+        spice.emit(name, value)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("fit", type=Path, help="fit dict as JSON")
+    parser.add_argument("--runs", default="ring,step,cold,relock",
+                        help="comma-separated: ring, step, cold, relock")
+    parser.add_argument("--folder", type=Path, help="run folder (default build/model/CORNER)")
+    args = parser.parse_args(argv)
+    runs = [name for name in args.runs.split(",") if name]
+    unknown = set(runs) - {"ring", "step", "cold", "relock"}
+    if unknown or not runs:
+        parser.error("unknown run: %s" % ", ".join(sorted(unknown)) if unknown else "no run named")
+    if not args.fit.is_file():
+        parser.error("no fit at %s" % args.fit)
+    try:
+        fit = json.loads(args.fit.read_text())
+    except ValueError as err:
+        parser.error("%s is not JSON (%s)" % (args.fit, err))
+    report(fit, runs, args.folder)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelError, measure.MeasureError, spice.SimError, tuning.TuningError) as err:
+        print("model run failed: %s" % err, file=sys.stderr)
+        sys.exit(1)

@@ -65,6 +65,9 @@ module tether_ring(x, y, vctrl, band0, band1, band2, band3, band4, run, vss);
     parameter real tau = 1e-10 from (0:inf);
     parameter real g = 1e-3 from (0:inf);
 
+    // turn of the stopped states, rad/s, standing in for the latch's phase error over a standby
+    (* type="instance" *) parameter real wstop = 0.0;
+
     // frozen states rest at zero until this kick starts them
     parameter real kick = 1e-3 from [0:inf);
 
@@ -135,8 +138,10 @@ module tether_ring(x, y, vctrl, band0, band1, band2, band3, band4, run, vss);
         r2 = exp(-u / 1e-4);
 
         I(x, vss) <+ g * tau * (ddt(V(x, vss))
-                                - gate * w * (grow * V(x, vss) - V(y, vss) + kick * amp * r2));
+                                - gate * w * (grow * V(x, vss) - V(y, vss) + kick * amp * r2)
+                                + (1 - gate) * wstop * V(y, vss));
         I(y, vss) <+ g * tau * (ddt(V(y, vss))
-                                - gate * w * (grow * V(y, vss) + V(x, vss)));
+                                - gate * w * (grow * V(y, vss) + V(x, vss))
+                                - (1 - gate) * wstop * V(x, vss));
     end
 endmodule

@@ -54,11 +54,12 @@ r7 o7 ph7 {rout}
 + c9={tune_c9} c10={tune_c10} c11={tune_c11} c12={tune_c12} c13={tune_c13} c14={tune_c14} c15={tune_c15} c16={tune_c16}
 + c17={tune_c17} c18={tune_c18} c19={tune_c19} c20={tune_c20} c21={tune_c21} c22={tune_c22} c23={tune_c23} c24={tune_c24}
 + c25={tune_c25} c26={tune_c26} c27={tune_c27} c28={tune_c28} c29={tune_c29} c30={tune_c30} c31={tune_c31}
++ wstop=0
 ncore x y vctrl band0 band1 band2 band3 band4 run vss tether_ring_va
 + vref={vref} a0={a0} a1={a1} a2={a2} a3={a3} b0={b0} b1={b1} b2={b2} b3={b3}
 + vmin={vmin} vmax={vmax}
 + c1={c1} c2={c2} c3={c3} c4={c4} c5={c5} c6={c6} c7={c7} c8={c8}
 + c9={c9} c10={c10} c11={c11} c12={c12} c13={c13} c14={c14} c15={c15} c16={c16}
 + c17={c17} c18={c18} c19={c19} c20={c20} c21={c21} c22={c22} c23={c23} c24={c24}
-+ c25={c25} c26={c26} c27={c27} c28={c28} c29={c29} c30={c30} c31={c31}
++ c25={c25} c26={c26} c27={c27} c28={c28} c29={c29} c30={c30} c31={c31} wstop={wstop}
 .ends ring_m

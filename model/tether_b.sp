@@ -1,7 +1,9 @@
 * tether-clock behavioural loop: detector, filter, helper and slip detector around ring_m
-* Digital nets use the XSPICE bridges with 1 ps delays, because their default is 1 ns.
+* Ports named d_ are XSPICE digital nets. The bridges and gates carry explicit delays, because
+* their default is 1 ns.
 
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model sign adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 * hold opens its switch, so the control is taken from vss to hold
 .model holdsw sw vt={-vdd/2} vh=0.02 ron=100 roff=1e13
@@ -16,7 +18,7 @@
 
 * Loop filter: C2 beside R1 + C1, then R3 into C3. hold opens the input; preset ties C1
 * and C2 to vmid, vlo (vsel 1) or vhi (vsel 2).
-.subckt filter_m vdd vss iin vctrl hold preset vsel0 vsel1 c1 c2
+.subckt filter_m vss iin vctrl hold preset d_vsel0 d_vsel1 c1 c2
 + r1v=5k c1v=45p c2v=0.9p r3v=5k c3v=0.15p vmid=0.30 vlo=0.25 vhi=0.35
 shold iin c2 vss hold holdsw
 rfloat iin vss 1e9
@@ -25,12 +27,11 @@ rr1 c2 c1 {r1v}
 cc1 c1 vss {c1v}
 rr3 c2 vctrl {r3v}
 cc3 vctrl vss {c3v}
-aselect [vsel0 vsel1] [sel0 sel1] to_digital
-ainvert0 sel0 sel0b tapinv
-ainvert1 sel1 sel1b tapinv
-alow [sel0 sel1b] pick_lo tapand
+ainvert0 d_vsel0 sel0b tapinv
+ainvert1 d_vsel1 sel1b tapinv
+alow [d_vsel0 sel1b] pick_lo tapand
 amid [sel0b sel1b] pick_mid tapand
-aswitch [pick_mid pick_lo sel1] [on_mid on_lo on_hi] to_analog
+aswitch [pick_mid pick_lo d_vsel1] [on_mid on_lo on_hi] to_analog
 vvmid lmid vss {vmid}
 vvlo llo vss {vlo}
 vvhi lhi vss {vhi}
@@ -47,23 +48,19 @@ spc2 c2 tap preset vss presetsw
 * Frequency-locked helper: PFD of two flip-flops with a delayed reset, and a charge pump
 * whose dead zone gates each pulse with its own copy delayed by tdead. A pulse of width w
 * then gives icp (w - tdead). UP (ref ahead of div, ring slow) pulls vctrl down.
-.subckt helper_m vdd vss refb div rstb en out icp=5u tdead=270p
-arefd [refb div rstb] [refd divd rstd] to_digital
+.subckt helper_m vss d_refb d_div d_rstb d_en out icp=5u tdead=270p
 ahigh high pfdone
 alow low pfdzero
-aup high refd low reset up upb pfdff
-adn high divd low reset dn dnb pfdff
+aup high d_refb low reset up upb pfdff
+adn high d_div low reset dn dnb pfdff
 aboth [up dn] both pfdand
+arstn d_rstb rstn pfdinv
 areset [both rstn] reset pfdor
-arstn rstd rstn pfdinv
 aupd up upd deadline
 adnd dn dnd deadline
-aupg [up upd] upg pfdand
-adng [dn dnd] dng pfdand
-aenable [en] [enable] to_digital
-aupe [upg enable] upe pfdand
-adne [dng enable] dne pfdand
-aout [upe dne] [upa dna] to_analog
+aupg [up upd d_en] upg pfdand
+adng [dn dnd d_en] dng pfdand
+aout [upg dng] [upa dna] to_analog
 gpump vss out dna upa {icp/vdd}
 .model pfdone d_pullup
 .model pfdzero d_pulldown
@@ -74,16 +71,14 @@ gpump vss out dna upa {icp/vdd}
 .model deadline d_buffer rise_delay={tdead} fall_delay=1p
 .ends helper_m
 
-* Slip detector: ph0 (lead) and ph2 (quad) sampled at the lock crossing (slipck rising),
-* read from the ring's cos and sin states, whose signs are those of ph0 - ph4 and ph2 - ph6
-.subckt slipdet_m vdd vss slipck x y lead quad
-asample [slipck] [ck] to_digital
-astate [x y] [d0 d2] sign
-.model sign adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
+* Slip detector: ph0 (lead) and ph2 (quad) sampled at the lock crossing, tlock after refb.
+* d_ph0 and d_ph2 are the signs of the ring's cos and sin states.
+.subckt slipdet_m d_refb d_ph0 d_ph2 d_lead d_quad tlock=40p
+adelay d_refb ck lockdelay
 azero zero slipzero
-alead d0 ck zero zero leadq leadb slipff
-aquad d2 ck zero zero quadq quadb slipff
-aout [leadq quadq] [lead quad] to_analog
+alead d_ph0 ck zero zero d_lead leadb slipff
+aquad d_ph2 ck zero zero d_quad quadb slipff
+.model lockdelay d_buffer rise_delay={tlock} fall_delay={tlock}
 .model slipzero d_pulldown
 .model slipff d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 .ends slipdet_m

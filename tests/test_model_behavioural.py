@@ -1,0 +1,257 @@
+"""Measurement and fit code of the behavioural model, on signals with known answers."""
+
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import behavioural  # noqa: E402
+import tuning  # noqa: E402
+from behavioural import ModelError  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+CASE = ROOT / "tests/cases/fit_tt.json"
+
+
+# period model
+
+def known_model():
+    """A period model with a non-binary bank, in the fit's own form."""
+    code = [0.0] + [k + 0.3 * math.sin(k) for k in range(1, 32)]
+    return {"vref": 0.3, "vmin": 0.15, "vmax": 0.45,
+            "a": [150e-12, 80e-12, 300e-12, 0.0], "b": [12e-12, 9e-12, 30e-12, 0.0], "code": code}
+
+
+def table_of(model, vctrl=(0.15, 0.25, 0.35, 0.45)):
+    return {str(band): [[v, tuning.frequency_hz(model, band, v)] for v in vctrl]
+            for band in range(32)}
+
+
+def test_period_by_hand():
+    model = known_model()
+    # band 3 at 0.35 V: dv = 0.05
+    a = 150e-12 + 0.05 * 80e-12 + 0.05 ** 2 * 300e-12
+    b = 12e-12 + 0.05 * 9e-12 + 0.05 ** 2 * 30e-12
+    assert tuning.period_s(model, 3, 0.35) == pytest.approx(a + b * model["code"][3], rel=1e-12)
+
+
+def test_period_runs_on_along_end_slope():
+    model = known_model()
+    slope = 80e-12 + 2 * 0.15 * 300e-12
+    inside = tuning.period_s(model, 0, 0.45)
+    assert tuning.period_s(model, 0, 0.55) == pytest.approx(inside + 0.1 * slope, rel=1e-9)
+
+
+def test_fit_recovers_known_model():
+    model = known_model()
+    fitted = tuning.fit(table_of(model), order=2)
+    assert fitted["worst_error_pct"] < 1e-4
+    assert fitted["code"][31] == pytest.approx(31)
+    for band, v in ((0, 0.2), (9, 0.27), (31, 0.4)):
+        assert tuning.frequency_hz(fitted, band, v) == pytest.approx(
+            tuning.frequency_hz(model, band, v), rel=1e-6)
+
+
+def test_fit_of_measured_tt_table():
+    fit = json.loads(CASE.read_text())
+    fitted = tuning.fit(fit["bands"])
+    assert fitted["worst_error_pct"] < 1.5
+    # the measured slope at 4.0 GHz in band 9 is -1.84 GHz/V
+    assert tuning.kvco_hz_per_v(fitted, 9, 0.2721) == pytest.approx(-1.84e9, rel=0.06)
+
+
+def test_vctrl_for_inverts_frequency():
+    model = known_model()
+    v = tuning.vctrl_for(model, 10, tuning.frequency_hz(model, 10, 0.31))
+    assert v == pytest.approx(0.31, abs=1e-9)
+    with pytest.raises(tuning.TuningError):
+        tuning.vctrl_for(model, 31, 10e9)
+
+
+def test_fit_refuses_missing_or_garbled_bands():
+    table = table_of(known_model())
+    short = dict(table)
+    del short["7"]
+    with pytest.raises(tuning.TuningError, match="all 32 bands"):
+        tuning.fit(short)
+    garbled = dict(table)
+    garbled["3"] = [[0.15, "fast"], [0.45, 2e9]]
+    with pytest.raises(tuning.TuningError):
+        tuning.fit(garbled)
+    negative = dict(table)
+    negative["4"] = [[0.15, -3e9], [0.45, 2e9]]
+    with pytest.raises(tuning.TuningError):
+        tuning.fit(negative)
+    with pytest.raises(tuning.TuningError):
+        tuning.fit({})
+
+
+def test_spice_params_carry_every_coefficient():
+    text = tuning.spice_params(known_model())
+    names = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
+    assert float(names["tune_a2"]) == pytest.approx(300e-12)
+    assert float(names["tune_c31"]) == pytest.approx(31 + 0.3 * math.sin(31))
+    assert len([name for name in names if name.startswith("tune_c")]) == 31
+    broken = known_model()
+    broken["code"] = broken["code"][:20]
+    with pytest.raises(tuning.TuningError):
+        tuning.spice_params(broken)
+
+
+# phase error from the ring's states
+
+F_RING = 4e9
+LOCK_DELAY = 40 * PS
+
+
+def ring_wave(offset_of, t_stop=200e-9, step=0.5 * PS, f_ring=F_RING):
+    """cos and sin of a ring whose crossing lags its lock time by offset_of(t)."""
+    t = np.arange(0, t_stop, step)
+    phase = 2 * np.pi * f_ring * (t - LOCK_DELAY - offset_of(t)) - np.pi / 2
+    return t, np.cos(phase), np.sin(phase)
+
+
+def ref_edges(count=40, first=1e-9):
+    return first + 4e-9 * np.arange(count)
+
+
+@pytest.mark.parametrize("offset", [7 * PS, -11 * PS])
+def test_ring_errors_read_a_known_offset_with_its_sign(offset):
+    t, x, y = ring_wave(lambda t: np.full_like(t, offset))
+    errors = behavioural.ring_errors(t, x, y, ref_edges(), LOCK_DELAY, F_RING)
+    np.testing.assert_allclose(errors, offset, atol=0.01 * PS)
+
+
+def test_ring_errors_follow_a_ramp_and_wrap_at_half_a_period():
+    t, x, y = ring_wave(lambda t: 1e-3 * t)
+    edges = ref_edges()
+    errors = behavioural.ring_errors(t, x, y, edges, LOCK_DELAY, F_RING)
+    expected = behavioural.wrap(1e-3 * (edges + LOCK_DELAY), 1 / F_RING)
+    np.testing.assert_allclose(errors, expected, atol=0.05 * PS)
+
+
+def test_ring_errors_refuse_bad_input():
+    t, x, y = ring_wave(lambda t: np.zeros_like(t))
+    with pytest.raises(MeasureError):
+        behavioural.ring_errors(t, x, y[:-5], ref_edges(), LOCK_DELAY, F_RING)
+    with pytest.raises(MeasureError):
+        behavioural.ring_errors(t, x, y, ref_edges(count=60), LOCK_DELAY, F_RING)
+    stopped = np.where(t > 100e-9, 0.0, 1.0)
+    with pytest.raises(MeasureError, match="collapsed"):
+        behavioural.ring_errors(t, x * stopped, y * stopped, ref_edges(), LOCK_DELAY, F_RING)
+    with pytest.raises(MeasureError):
+        behavioural.ring_errors(t, x, None, ref_edges(), LOCK_DELAY, F_RING)
+
+
+# settling and lock
+
+def test_settle_after_known_exponential():
+    edges = 4e-9 * np.arange(80)
+    step = edges[5]
+    errors = np.where(edges >= step, 15 * PS * np.exp(-(edges - step) / 20e-9), 0.0)
+    settle, final = behavioural.settle_after(edges, errors, step)
+    # 15 exp(-t/20 ns) falls under 2 ps at 40.3 ns; the next edge is at 44 ns
+    assert settle == pytest.approx(44e-9, abs=1e-12)
+    assert final == pytest.approx(0, abs=1e-15)
+    late = np.where(edges >= step, 15 * PS * np.exp(-(edges - step) / 40e-9), 0.0)
+    assert behavioural.settle_after(edges, late, step)[0] == pytest.approx(84e-9, abs=1e-12)
+
+
+def test_settle_after_fails_when_still_moving():
+    edges = 4e-9 * np.arange(80)
+    errors = 1 * PS * np.sin(2 * np.pi * edges / 40e-9) * 5
+    with pytest.raises(MeasureError):
+        behavioural.settle_after(edges, errors, edges[2])
+    with pytest.raises(MeasureError):
+        behavioural.settle_after(edges[:10], errors[:10], edges[2])
+
+
+def test_lock_test_tells_drift_from_hold():
+    steady = 0.3 * PS * np.sin(np.arange(40))
+    assert behavioural.lock_test(steady)["locked"]
+    drifting = steady + 0.1 * PS * np.arange(40)
+    result = behavioural.lock_test(drifting)
+    assert not result["locked"]
+    assert result["moved"] == pytest.approx(1.9 * PS, rel=0.1)
+    with pytest.raises(MeasureError):
+        behavioural.lock_test(steady[:5])
+
+
+# Kvco count from the divided ring
+
+def test_kvco_count_from_div_edges():
+    vdd = 0.7
+    t = np.arange(0, 3e-6, 0.05e-9)
+    low = (t > 0.2e-6) & (t < 1.3e-6)
+    high = (t > 1.5e-6) & (t < 2.6e-6)
+    # 252 MHz while low, 247 MHz while high, 250 MHz elsewhere
+    f = np.where(low, 252e6, np.where(high, 247e6, 250e6))
+    phase = np.cumsum(f) * 0.05e-9
+    div = vdd * (np.sin(2 * np.pi * phase) > 0)
+    data = {"time": t, "v(div)": div, "v(vsel0)": vdd * low, "v(vsel1)": vdd * high}
+    # a window of 256 cycles is 1.024 us: 258.0 against 252.9 edges
+    assert behavioural.kvco_count(data, vdd, 256) in (5, 6)
+    swapped = dict(data, **{"v(vsel0)": vdd * high, "v(vsel1)": vdd * low})
+    assert behavioural.kvco_count(swapped, vdd, 256) in (-6, -5)
+    with pytest.raises(ModelError):
+        behavioural.kvco_count(dict(data, **{"v(vsel1)": 0 * t}), vdd, 256)
+
+
+# fit checks and derived values
+
+def test_check_fit_scales_unmeasured_codes():
+    model = behavioural.check_fit(json.loads(CASE.read_text()))
+    assert model["kpd"][4] == pytest.approx(0.607e-6)
+    assert model["kpd"][2] == pytest.approx(0.3035e-6)
+    assert model["kpd"][7] == pytest.approx(0.607e-6 * 7 / 4)
+    assert model["kpd_scaled_codes"] == [1, 2, 3, 5, 6, 7]
+
+
+def test_tail_current_gives_kpd():
+    model = {"kpd": {4: 0.5e-6}}
+    # Kpd = 2 itail / (w Tref) at N = 16: itail = Kpd 16 pi
+    assert behavioural.tail_currents(model)[4] == pytest.approx(0.5e-6 * 16 * math.pi)
+
+
+@pytest.mark.parametrize("change", [
+    lambda fit: fit.pop("tuning"),
+    lambda fit: fit.update(band_4g=40),
+    lambda fit: fit.update(kpd={"9": 1e-6}),
+    lambda fit: fit.update(kpd={"4": -1e-6}),
+    lambda fit: fit.update(lock_delay_s=3e-9),
+    lambda fit: fit["filter"].pop("c1"),
+    lambda fit: fit.update(droop_v_per_s="small"),
+    lambda fit: fit["tuning"].update(a=[]),
+])
+def test_check_fit_refuses_bad_fits(change):
+    fit = copy.deepcopy(json.loads(CASE.read_text()))
+    change(fit)
+    with pytest.raises(ModelError):
+        behavioural.check_fit(fit)
+
+
+def test_rtl_constants_are_read_from_the_logic(tmp_path):
+    assert behavioural.rtl_constant("KVCO_WINDOW") == 256
+    assert behavioural.rtl_constant("GM_TARGET") == 819
+    source = tmp_path / "ctrl.sv"
+    source.write_text("localparam int OTHER = 3;\n")
+    with pytest.raises(ModelError):
+        behavioural.rtl_constant("KVCO_WINDOW", source)
+    with pytest.raises(ModelError):
+        behavioural.rtl_constant("KVCO_WINDOW", tmp_path / "none.sv")
+
+
+def test_gm_code_matches_the_logic_rule():
+    fit = json.loads(CASE.read_text())
+    model = behavioural.check_fit(fit)
+    code, difference = behavioural.gm_code_for(model, 16, 0.3)
+    assert code == min(max(int(819 / (16 * difference) + 0.5), 1), 7)
+    # at tt Kvco is about -2 GHz/V: 0.1 V moves the divided ring 12 to 13 edges in 256 cycles
+    assert 10 <= difference <= 16
