@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := ring detector divider helper bias filter
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
-.PHONY: all netlists loop benches model budget wireload datasheet test signoff clean cosim
+.PHONY: all netlists loop benches model model-case budget wireload datasheet test signoff clean cosim
 all: netlists
 
 netlists: $(NETLISTS)
@@ -34,6 +34,10 @@ benches: netlists build/.deps
 
 model:
 	@echo "make model: not built yet (the behavioural loop, its fit to the benches and its runs)"; exit 1
+
+# the behavioural model's runs on a stored fit, without the block benches
+model-case: build/.deps
+	$(PYTHON) model/behavioural.py tests/cases/fit_$(CORNER).json --folder build/model/$(CORNER)
 
 budget:
 	@echo "make budget: not built yet (the jitter estimate from the ring's ISF and device noise)"; exit 1

@@ -759,7 +759,7 @@ def gm_code_for(model, n, vctrl_mid):
     return min(max(int(math.floor(target / (n * difference) + 0.5)), 1), 7), difference
 
 
-def relock(fit, folder=None, n=N_LOCK, standby_cycles=100, settle_cycles=50, after_s=0.5e-6,
+def relock(fit, folder=None, n=N_LOCK, standby_cycles=100, settle_cycles=150, after_s=0.5e-6,
            limit_s=8e-6, keep_data=False):
     """Phase error after_s after wake from a standby of 100 us, from lock in band_4g.
 
@@ -768,6 +768,12 @@ def relock(fit, folder=None, n=N_LOCK, standby_cycles=100, settle_cycles=50, aft
     standby_cycles later out of it. The standby is shortened in time, so the filter's droop
     over 100 us is drawn from C1 as a current scaled by 100 us over the simulated standby,
     and the stopped ring turns by the fit's wake error over the same span.
+
+    The logic declares lock once the count has matched and quad has held for 64 cycles,
+    which passes with the phase still swinging by tens of ps, so the phase is given
+    settle_cycles more before standby. Errors are taken against the lock point (the
+    detector's zero at lock_delay_s after the reference edge), and the spread of the last
+    20 errors before standby is returned with them.
     """
     model = check_fit(fit)
     folder = run_folder(model, folder)
@@ -846,14 +852,12 @@ def relock(fit, folder=None, n=N_LOCK, standby_cycles=100, settle_cycles=50, aft
     if t[-1] < wake_at + after_s + LOCK_WINDOW * T_REF:
         raise ModelError("relock: the run ended %.3g us after wake" % ((t[-1] - wake_at) * 1e6))
 
-    # reference to the locked phase before standby
     usable = edges[edges + model["lock_delay_s"] <= t[-1]]
     before = usable[usable < hold_at][-LOCK_WINDOW:]
     errors_before = ring_errors(t, data["v(x)"], data["v(y)"], before, model["lock_delay_s"], f_ring)
     status = lock_test(errors_before)
-    reference = float(np.mean(errors_before))
     after = usable[usable > wake_at]
-    errors = ring_errors(t, data["v(x)"], data["v(y)"], after, model["lock_delay_s"], f_ring) - reference
+    errors = ring_errors(t, data["v(x)"], data["v(y)"], after, model["lock_delay_s"], f_ring)
     at = np.flatnonzero(after - wake_at >= after_s)[0]
     vctrl = data["v(vctrl)"]
     held = (t > hold_at + 2 * T_REF) & (t < wake_at - T_REF)
@@ -862,6 +866,7 @@ def relock(fit, folder=None, n=N_LOCK, standby_cycles=100, settle_cycles=50, aft
         "worst_after_s": float(np.max(np.abs(errors[at:at + LOCK_WINDOW]))),
         "first_error_s": float(errors[0]),
         "locked_before": int(status["locked"]), "held_before_s": status["held"],
+        "error_before_s": float(errors_before[-1]),
         "lock_time_s": locked_at - release, "standby_s": wake_at - hold_at,
         "droop_v": float(vctrl[held][-1] - vctrl[held][0]) if np.any(held) else None,
         "wake_fail": level_at(data, "wake_fail", t[-1], vdd),
@@ -920,6 +925,8 @@ def report(fit, runs, folder=None, out=sys.stdout):
                        relock_worst_after_ps=wake["worst_after_s"] * 1e12,
                        wake_first_error_ps=wake["first_error_s"] * 1e12,
                        standby_droop_mv=(wake["droop_v"] or 0.0) * 1e3,
+                       error_before_standby_ps=wake["error_before_s"] * 1e12,
+                       spread_before_standby_ps=wake["held_before_s"] * 1e12,
                        wake_relocked=wake["relocked"], wake_fail=wake["wake_fail"],
                        relock_cpu_s=cpu_seconds() - start)
     for name, value in figures.items():
