@@ -43,6 +43,8 @@ GAIN_CODES = (1, 4, 7)
 SWEEP_LEADS = detector.CENTRE + 1e-12 * np.concatenate((
     [95, 80, 65], np.arange(20, -20.5, -5), [-45, -65, -85]))
 SHORT_LEADS = 1e-12 * np.array([-10.0, -5.0, 0.0, 5.0, 10.0])
+# at code 1 the output leakage moves the lock point far from code 4's, most at ss
+SHORT_LEADS_CODE1 = 1e-12 * np.array([-20.0, -15.0, -10.0, -5.0, 0.0, 5.0, 10.0])
 GAIN_SPAN = 8e-12
 
 FILTER_PARTS = ("r1", "c1", "c2", "r3", "c3")
@@ -191,42 +193,38 @@ def kvco_count(tuning, band, n, vlo, vhi, window):
 def kpd_at(fit, code, vctrl, n):
     """Kpd in A/rad at ring divide ratio n, from the gains measured at N = 16.
 
-    Codes between the measured ones and the output voltage are interpolated linearly.
+    The output voltage is interpolated linearly. A code that was not measured takes the
+    Kpd per tail unit of the nearest measured code (the lower one on a tie), as the
+    behavioural model does, because the tail is a binary array of equal units.
     """
     table = fit.get("kpd_vout")
     if not isinstance(table, dict) or not table:
         raise FitError("fit holds no Kpd table over output voltage")
-    codes = sorted(int(c) for c in table)
-    if not codes[0] <= code <= codes[-1]:
-        raise FitError("gm code %d is outside the measured codes %s" % (code, codes))
     if n not in N_RANGE:
         raise FitError("N must be from 12 to 18, got %r" % (n,))
+    if code not in CODES:
+        raise FitError("gm code must be from 1 to 7, got %r" % (code,))
+    codes = {int(c): c for c in table}
+    nearest = min(codes, key=lambda known: (abs(known - code), known))
+    try:
+        points = sorted((float(v), kpd) for v, kpd in table[codes[nearest]])
+    except (TypeError, ValueError):
+        raise FitError("Kpd of code %d is not a list of [output, Kpd]" % nearest) from None
+    outputs = [v for v, _ in points]
+    if len(points) < 2 or not outputs[0] - 1e-9 <= vctrl <= outputs[-1] + 1e-9:
+        raise FitError("vctrl %.3f V is outside the measured outputs of code %d" % (vctrl, nearest))
 
-    # only the codes and outputs on either side of the point are needed
-    below = max(c for c in codes if c <= code)
-    above = min(c for c in codes if c >= code)
-    at_code = {}
-    for c in {below, above}:
-        try:
-            points = sorted((float(v), kpd) for v, kpd in (table[c] if c in table else table[str(c)]))
-        except (TypeError, ValueError):
-            raise FitError("Kpd of code %d is not a list of [output, Kpd]" % c) from None
-        outputs = [v for v, _ in points]
-        if len(points) < 2 or not outputs[0] - 1e-9 <= vctrl <= outputs[-1] + 1e-9:
-            raise FitError("vctrl %.3f V is outside the measured outputs of code %d" % (vctrl, c))
-        k = min(max(int(np.searchsorted(outputs, vctrl)), 1), len(points) - 1)
-        (v0, g0), (v1, g1) = points[k - 1], points[k]
-        for v, g in ((v0, g0), (v1, g1)):
-            if g is None:
-                reason = fit.get("kpd_unmeasured", {}).get("%d@%.2f" % (c, v), "no gain")
-                raise FitError("Kpd of gm code %d at %.2f V is needed but was not measured (%s)"
-                               % (c, v, reason))
-            if isinstance(g, bool) or not isinstance(g, (int, float)) or not g > 0:
-                raise FitError("Kpd of gm code %d at %.2f V is not a positive number" % (c, v))
-        at_code[c] = g0 + (g1 - g0) * (vctrl - v0) / (v1 - v0)
-    gain = at_code[below] if below == above else (
-        at_code[below] + (at_code[above] - at_code[below]) * (code - below) / (above - below))
-    return gain * fit.get("kpd_n", 16) / n
+    k = min(max(int(np.searchsorted(outputs, vctrl)), 1), len(points) - 1)
+    (v0, g0), (v1, g1) = points[k - 1], points[k]
+    for v, g in ((v0, g0), (v1, g1)):
+        if g is None:
+            reason = fit.get("kpd_unmeasured", {}).get("%d@%.2f" % (nearest, v), "no gain")
+            raise FitError("Kpd of gm code %d at %.2f V is needed but was not measured (%s)"
+                           % (nearest, v, reason))
+        if isinstance(g, bool) or not isinstance(g, (int, float)) or not g > 0:
+            raise FitError("Kpd of gm code %d at %.2f V is not a positive number" % (nearest, v))
+    gain = g0 + (g1 - g0) * (vctrl - v0) / (v1 - v0)
+    return gain * code / nearest * fit.get("kpd_n", 16) / n
 
 
 # filter as netlisted
@@ -546,7 +544,7 @@ def measure_detector(corner):
     lead_lock, slope = detector.local_gain(lead + extra["lead_lock_s"], charge, GAIN_SPAN)
     table = {4: [[detector.V_OUT, slope / T_REF / detector.W_RING]]}
 
-    blocks = [(code, v_out, extra["lead_lock_s"] + SHORT_LEADS)
+    blocks = [(code, v_out, extra["lead_lock_s"] + (SHORT_LEADS_CODE1 if code == 1 else SHORT_LEADS))
               for code in GAIN_CODES for v_out in detector.V_OUTS
               if (code, v_out) != (4, detector.V_OUT)]
     unmeasured = {}
@@ -558,7 +556,8 @@ def measure_detector(corner):
     table = {code: sorted(points) for code, points in sorted(table.items())}
     return {"kpd_vout": table,
             "kpd_unmeasured": unmeasured,
-            "kpd": {code: dict(points)[detector.V_OUT] for code, points in table.items()},
+            "kpd": {code: dict(points)[detector.V_OUT] for code, points in table.items()
+                    if dict(points)[detector.V_OUT] is not None},
             "kpd_n": detector.N_RING,
             "lock_delay_s": extra["lock_delay_s"],
             "detector": {"lead_s": [float(x) for x in lead], "charge_c": [float(q) for q in charge],

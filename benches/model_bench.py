@@ -1,5 +1,6 @@
 """Model bench: block measurements, the fit, the linear loop rows and the behavioural runs."""
 
+import json
 import resource
 import sys
 from pathlib import Path
@@ -23,7 +24,7 @@ def cpu_seconds():
 def fit_figures(data):
     figures = {"band_4g": data["band_4g"], "vctrl_4g_v": data["vctrl_4g"],
                "kvco_4g_ghz_per_v": data["kvco_4g"] * 1e-9,
-               "tuning_error_pct": data["tuning"]["error"] * 100,
+               "tuning_error_pct": data["tuning"]["worst_error_pct"],
                "lock_delay_ps": data["lock_delay_s"] * 1e12,
                "wake_error_ps": data["wake_error_s"] * 1e12,
                "ibgm_ua": data["bias"]["ibgm_a"] * 1e6,
@@ -52,14 +53,17 @@ def row_figures(rows):
 
 
 def behavioural_runs(corner, data):
-    """relock_ps and cold_start_us from the behavioural loop of model/behavioural.py."""
+    """Cold start and relock of the behavioural loop; it prints relock_ps and cold_start_us."""
     sys.path.insert(0, str(ROOT / "model"))
     try:
         import behavioural
-    except ImportError:
-        raise fit.FitError("no behavioural loop (model/behavioural.py): relock and cold start "
-                           "were not run") from None
-    return behavioural.runs(corner, data)
+    except ImportError as err:
+        raise fit.FitError("no behavioural loop (%s): relock and cold start were not run" % err) from None
+    plain = json.loads(json.dumps(data))
+    try:
+        return behavioural.report(plain, ["cold", "relock"], corner.folder / "model")
+    except (behavioural.ModelError, behavioural.tuning.TuningError) as err:
+        raise fit.FitError("behavioural run failed: %s" % err) from None
 
 
 def main():
@@ -78,20 +82,21 @@ def main():
     except fit.FitError as err:
         failures.append("linear rows: %s" % err)
 
-    if not failures:
-        try:
-            figures.update(behavioural_runs(corner, data))
-        except fit.FitError as err:
-            failures.append(str(err))
-    else:
-        failures.append("behavioural runs not started: the fit is incomplete")
-
-    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         spice.emit(name, value)
     for band, points in sorted(data["bands"].items()):
         print("band %2d  %s" % (band, "  ".join("%.3f V %.4f GHz" % (v, f * 1e-9)
                                                 for v, f in points)), file=sys.stderr)
+
+    if failures:
+        failures.append("behavioural runs not started: the fit is incomplete")
+    else:
+        try:
+            behavioural_runs(corner, data)
+        except fit.FitError as err:
+            failures.append(str(err))
+    spice.emit("cpu_s", cpu_seconds())
+
     if failures:
         for reason in failures:
             print("model bench: %s" % reason, file=sys.stderr)

@@ -163,11 +163,15 @@ KPD_TABLE = {1: [[0.15, 0.10e-6], [0.30, 0.15e-6], [0.45, 0.14e-6]],
              7: [[0.15, 0.80e-6], [0.30, 1.00e-6], [0.45, 0.90e-6]]}
 
 
-def test_kpd_at_interpolates_code_and_output_and_scales_with_n():
+def test_kpd_at_interpolates_output_and_scales_with_code_and_n():
     table = {"kpd_vout": KPD_TABLE, "kpd_n": 16}
     assert fit.kpd_at(table, 4, 0.30, 16) == pytest.approx(0.60e-6)
     assert fit.kpd_at(table, 4, 0.375, 16) == pytest.approx(0.575e-6)
-    assert fit.kpd_at(table, 5, 0.30, 16) == pytest.approx(0.60e-6 + 0.40e-6 / 3)
+    # codes 5 and 3 take code 4's gain per unit, code 6 code 7's, code 2 code 1's
+    assert fit.kpd_at(table, 5, 0.30, 16) == pytest.approx(0.60e-6 * 5 / 4)
+    assert fit.kpd_at(table, 3, 0.30, 16) == pytest.approx(0.60e-6 * 3 / 4)
+    assert fit.kpd_at(table, 6, 0.30, 16) == pytest.approx(1.00e-6 * 6 / 7)
+    assert fit.kpd_at(table, 2, 0.30, 16) == pytest.approx(0.15e-6 * 2)
     assert fit.kpd_at(table, 4, 0.30, 12) == pytest.approx(0.80e-6)
 
 
@@ -176,7 +180,8 @@ def test_kpd_at_reads_the_json_form():
     assert fit.kpd_at(table, 7, 0.45, 18) == pytest.approx(0.90e-6 * 16 / 18)
 
 
-@pytest.mark.parametrize("code, vctrl, n", [(8, 0.3, 16), (4, 0.5, 16), (4, 0.1, 16), (4, 0.3, 20)])
+@pytest.mark.parametrize("code, vctrl, n", [(8, 0.3, 16), (0, 0.3, 16), (4, 0.5, 16), (4, 0.1, 16),
+                                            (4, 0.3, 20)])
 def test_kpd_at_outside_the_table_fails(code, vctrl, n):
     with pytest.raises(fit.FitError):
         fit.kpd_at({"kpd_vout": KPD_TABLE}, code, vctrl, n)
@@ -187,7 +192,7 @@ def test_kpd_at_names_an_unmeasured_setting_only_where_it_is_needed():
                           4: KPD_TABLE[4], 7: KPD_TABLE[7]},
              "kpd_unmeasured": {"1@0.15": "lock point outside the sweep"}}
     assert fit.kpd_at(table, 1, 0.40, 16) == pytest.approx(0.14e-6 + 0.01e-6 / 3)
-    assert fit.kpd_at(table, 5, 0.20, 16) > 0
+    assert fit.kpd_at(table, 3, 0.20, 16) > 0
     with pytest.raises(fit.FitError, match="outside the sweep"):
         fit.kpd_at(table, 2, 0.20, 16)
     table["kpd_vout"][1][1][1] = -0.15e-6
