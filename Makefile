@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/tether.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BLOCK_BENCHES := ring detector divider helper bias filter
+BLOCK_BENCHES := ring detector divider helper bias filter standby
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
 .PHONY: all netlists loop benches model budget wireload datasheet test signoff clean
@@ -30,7 +30,7 @@ loop: netlists build/.deps
 benches: netlists build/.deps
 	@set -e; for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; signoff sim $(CONFIG) $$bench --corner $(CORNER); done
-	@echo "not built yet: the buffer bench and the standby leakage bench"; exit 1
+	@echo "not built yet: the buffer bench"; exit 1
 
 model:
 	@echo "make model: not built yet (the behavioural loop, its fit to the benches and its runs)"; exit 1

@@ -136,11 +136,11 @@ def common(vdd):
             "vbias vbias 0 %g" % vdd,
             "vfilter vfilter 0 %g" % vdd,
             "vnext vnext 0 %g" % vdd,
-            "Xbias vbias 0 en en ibgm ibcp ibhold vmid vlo vhi bias",
+            "Xbias vbias 0 en pre_en ibgm ibcp ibhold vmid vlo vhi bias",
             "Nlgm ibgm ibgm 0 0 nmos_lvt nfin=2 l=21n",
             "Nlcp ibcp ibcp 0 0 nmos_lvt nfin=2 l=42n",
-            "Xfilter vfilter 0 iin vctrl hold preset vsel0 vsel1 vmid vlo vhi ibhold filter",
-            "Cring vctrl 0 %g" % RING_GATE,
+            "Xfilter vfilter 0 iin vctrl vtune hold preset vsel0 vsel1 vmid vlo vhi ibhold filter",
+            "Cring vtune 0 %g" % RING_GATE,
             "* gm and charge pump outputs, off",
             "Nnext_p iin vnext vnext vnext pmos_lvt nfin=%d l=21n" % OFF_FINS,
             "Nnext_n iin 0 0 0 nmos_lvt nfin=%d l=21n" % OFF_FINS]
@@ -151,6 +151,7 @@ def preset_deck(corner):
     (lo, _), (hi, _), (mid, _) = STEPS
     lines = common(vdd)
     lines += driver("preset", "preset", [(0, 1), (RELEASE, 0)], vdd)
+    lines += driver("pre_en", "pre_en", [(0, 1), (RELEASE, 0)], vdd)
     lines += driver("vsel0", "vsel0", [(0, 0), (lo, 1), (hi, 0)], vdd)
     lines += driver("vsel1", "vsel1", [(0, 0), (hi, 1), (mid, 0)], vdd)
     lines += driver("hold", "hold", [(0, 0)], vdd)
@@ -170,6 +171,7 @@ def hold_deck(corner):
     vdd = corner.vdd
     lines = common(vdd)
     lines += driver("preset", "preset", [(0, 1), (HOLD_PRESET_OFF, 0)], vdd)
+    lines += driver("pre_en", "pre_en", [(0, 1), (HOLD_PRESET_OFF, 0)], vdd)
     lines += driver("vsel0", "vsel0", [(0, 0)], vdd)
     lines += driver("vsel1", "vsel1", [(0, 0)], vdd)
     lines += driver("hold", "hold", [(0, 0), (HOLD_ON, 1)], vdd)

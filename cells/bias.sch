@@ -138,21 +138,21 @@ N 780 370 780 390 {lab=vss}
 C {lab_pin.sym} 780 390 0 1 {name=l30 lab=vss}
 N 780 340 805 340 {lab=vss}
 C {lab_pin.sym} 805 340 0 1 {name=l31 lab=vss}
-T {string of 14 x 350 ohm: taps at 5, 6 and 7 fourteenths of vdd} 1180 -300 0 0 0.2 0.2 {}
-C {res.sym} 1260 -200 0 0 {name=Rtop value=\{2450*rscale\} m=1}
+T {string of 14 x 70 ohm: taps at 5, 6 and 7 fourteenths of vdd; 0.71 mA, only while pre_en is high} 1180 -300 0 0 0.2 0.2 {}
+C {res.sym} 1260 -200 0 0 {name=Rtop value=\{490*rscale\} m=1}
 C {lab_pin.sym} 1260 -230 0 1 {name=l32 lab=vdd}
 N 1260 -170 1260 -110 {lab=vhi}
-C {res.sym} 1260 -80 0 0 {name=Rhm value=\{350*rscale\} m=1}
+C {res.sym} 1260 -80 0 0 {name=Rhm value=\{70*rscale\} m=1}
 N 1260 -50 1260 10 {lab=vmid}
-C {res.sym} 1260 40 0 0 {name=Rml value=\{350*rscale\} m=1}
+C {res.sym} 1260 40 0 0 {name=Rml value=\{70*rscale\} m=1}
 N 1260 70 1260 130 {lab=vlo}
-T {1750 ohm less the switch} 1100 160 0 0 0.2 0.2 {}
-C {res.sym} 1260 160 0 0 {name=Rlb value=\{1610*rscale\} m=1}
+T {350 ohm less the switch} 1100 160 0 0 0.2 0.2 {}
+C {res.sym} 1260 160 0 0 {name=Rlb value=\{325*rscale\} m=1}
 N 1260 190 1260 220 {lab=sb}
 N 1260 205 1320 205 {lab=sb}
 C {lab_wire.sym} 1300 205 0 0 {name=l33 lab=sb}
-T {40 fins: 140 ohm; off with pre_en low, so the taps rise to vdd and every preset switch in the filter sees Vgs below -0.3 V} 1100 330 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1240 250 0 0 {name=Nsw model=nmos_lvt nfin=40 l=21n}
+T {240 fins: 23 ohm; off with pre_en low, so the taps rise to vdd and every preset switch in the filter sees Vgs below -0.3 V} 1100 330 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1240 250 0 0 {name=Nsw model=nmos_lvt nfin=240 l=21n}
 N 1220 250 1190 250 {lab=pre_en}
 C {lab_pin.sym} 1190 250 0 0 {name=l34 lab=pre_en}
 N 1260 280 1260 300 {lab=vss}
@@ -162,6 +162,7 @@ C {lab_pin.sym} 1285 250 0 1 {name=l36 lab=vss}
 N 1260 -140 1400 -140 {lab=vhi}
 N 1260 -20 1400 -20 {lab=vmid}
 N 1260 100 1400 100 {lab=vlo}
+T {70 ohm units: with the filter switches a 50 mV preset step settles to 1 mV in about 110 ns at ss} 1100 360 0 0 0.2 0.2 {}
 T {wire load on every local net} -60 420 0 0 0.2 0.2 {}
 C {capa.sym} 300 340 0 0 {name=Cw1 value=\{0.15f*wscale\} m=1}
 N 300 300 300 310 {lab=na}

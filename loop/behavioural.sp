@@ -64,12 +64,13 @@ rbias ibias vss 50k
 bout vss iout i = {itail}*(v(en) > v(vdd)/2 ? 1 : 0)*(v(pulse)/v(vdd))*tanh((v(vsp)-v(vsn))/{vlin})
 .ends gm_b
 
-.subckt filter_b vdd vss iin vctrl hold preset vsel0 vsel1 vmid vlo vhi ibhold
+.subckt filter_b vdd vss iin vctrl vtune hold preset vsel0 vsel1 vmid vlo vhi ibhold
 c2 iin vss {0.9p*cscale}
 r1 iin mid {5k*rscale}
 c1 mid vss {45p*cscale}
 r3 iin vctrl {5k*rscale}
 c3 vctrl vss {0.15p*cscale}
+rtune vctrl vtune 1k
 rhold ibhold vss 300k
 .ends filter_b
 

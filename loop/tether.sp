@@ -7,7 +7,7 @@
 xbias vdd vss en pre_en ibgm ibcp ibhold vmid vlo vhi bias
 
 * ring and clock buffers
-xring vdd vss vctrl band0 band1 band2 band3 band4 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
+xring vdd vss vtune band0 band1 band2 band3 band4 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
 xclkbuf vdd vss ph1 ph5 ph3 ph7 en ck_i ck_ib ck_q ck_qb clkbuf
 
 * sub-sampling detector
@@ -16,7 +16,7 @@ xsampler vdd vss ph0 ph4 pulse pulseb samp_en vsp vsn sampler
 xgm vdd vss vsp vsn pulse gm0 gm1 gm2 ibgm gm_en iin gm
 
 * loop filter
-xfilter vdd vss iin vctrl hold preset vsel0 vsel1 vmid vlo vhi ibhold filter
+xfilter vdd vss iin vctrl vtune hold preset vsel0 vsel1 vmid vlo vhi ibhold filter
 
 * frequency-locked helper
 xdivider vdd vss ph2 n0 n1 n2 n3 n4 rstb div divider
