@@ -32,7 +32,8 @@ def fit_figures(data):
                "tau_p_ps": data["detector"]["tau_p_s"] * 1e12}
     for code, points in data["kpd_vout"].items():
         for v_out, kpd in points:
-            figures["kpd_ua_code%d_%dmv" % (code, round(v_out * 1e3))] = kpd * 1e6
+            if kpd is not None:
+                figures["kpd_ua_code%d_%dmv" % (int(code), round(v_out * 1e3))] = kpd * 1e6
     if "droop_v_per_s" in data:
         figures["droop_mv_per_100us"] = data["droop_v_per_s"] * 1e3 * 100e-6
     return figures

@@ -1,0 +1,45 @@
+"""Figures of the model bench from a fit and its loop rows."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model_bench  # noqa: E402
+
+
+def row(n, code, bandwidth_mhz, peaking_db):
+    return {"n": n, "code": code, "kvco": -2e9, "bandwidth_hz": bandwidth_mhz * 1e6,
+            "peaking_db": peaking_db}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_row_figures_take_each_n_extremes_in_either_order(flip):
+    rows = [row(12, 3, 14.0, 0.6), row(12, 4, 17.5, 0.4), row(16, 4, 9.0, 0.9)]
+    if flip:
+        rows = rows[::-1]
+    figures = model_bench.row_figures({"rows": rows, "bw_min_mhz": 9.0, "bw_max_mhz": 17.5,
+                                       "peaking_db": 0.9})
+    assert figures["bw_low_mhz_n12"] == pytest.approx(14.0)
+    assert figures["bw_high_mhz_n12"] == pytest.approx(17.5)
+    assert figures["peaking_db_n12"] == pytest.approx(0.6)
+    assert (figures["gm_low_n12"], figures["gm_high_n12"]) == (3, 4)
+    assert figures["bw_low_mhz_n16"] == figures["bw_high_mhz_n16"] == pytest.approx(9.0)
+    assert figures["kvco_ghz_per_v_n16"] == pytest.approx(-2.0)
+
+
+def test_fit_figures_units_and_a_missing_droop():
+    data = {"band_4g": 9, "vctrl_4g": 0.27, "kvco_4g": -1.8e9,
+            "tuning": {"worst_error_pct": 0.9}, "lock_delay_s": 42e-12, "wake_error_s": 31e-12,
+            "bias": {"ibgm_a": 6.0e-6}, "detector": {"qsat_c": 0.8e-15, "tau_p_s": 43e-12},
+            "kpd_vout": {4: [[0.30, 0.6e-6]], 1: [[0.15, None]]}}
+    figures = model_bench.fit_figures(data)
+    assert figures["kvco_4g_ghz_per_v"] == pytest.approx(-1.8)
+    assert figures["wake_error_ps"] == pytest.approx(31)
+    assert figures["kpd_ua_code4_300mv"] == pytest.approx(0.6)
+    # an unmeasured gain prints nothing, and so does a missing droop
+    assert "kpd_ua_code1_150mv" not in figures
+    assert "droop_mv_per_100us" not in figures
+    data["droop_v_per_s"] = -2.0
+    assert model_bench.fit_figures(data)["droop_mv_per_100us"] == pytest.approx(-0.2)
