@@ -61,7 +61,7 @@ def steps_pwl(values, starts, ramp):
     return " ".join("%.6e %.6g" % pair for pair in pairs)
 
 
-def deck(corner, settings, edges, t_stop, name):
+def deck(corner, settings, edges, t_stop, name, max_step=MAX_STEP):
     """settings: (start time, gm code, output voltage) in time order, the first at zero."""
     vdd = corner.vdd
     starts = [float(start) for start, _, _ in settings]
@@ -114,7 +114,7 @@ xgm vdd vss vsp vsn pulse gm0 gm1 gm2 ibias en iout gm
 crefb refb vss 2f
 vhold iout 0 pwl({steps_pwl(outputs, starts, OUTPUT_RAMP)})
 
-.tran 1p {t_stop:.6g} 0 {MAX_STEP:.3g} uic
+.tran 1p {t_stop:.6g} 0 {max_step:.3g} uic
 .control
 run
 set wr_singlescale
@@ -124,8 +124,8 @@ wrdata {name}.dat v(refsrc) v(pulse) v(ringp) v(ringn) i(vhold) i(vam_gm) v(vmid
 """
 
 
-def simulate(corner, settings, edges, t_stop, name):
-    spice.run(corner, name, deck(corner, settings, edges, t_stop, name))
+def simulate(corner, settings, edges, t_stop, name, max_step=MAX_STEP):
+    spice.run(corner, name, deck(corner, settings, edges, t_stop, name, max_step))
     return spice.read_wrdata(corner.folder / (name + ".dat"))
 
 
@@ -226,10 +226,11 @@ def analyse(lead, charge, tau_p):
             "relative": x}
 
 
-def timing(corner, code):
+def timing(corner, code, max_step=MAX_STEP):
     """Delay from a reference edge to the pulse centre, and the pulse width."""
     edges = 1e-9 + T_REF * np.arange(TIMING_CYCLES)
-    wave = simulate(corner, [(0.0, code, V_OUT)], edges, edges[-1] + T_REF / 2, "detector_timing")
+    wave = simulate(corner, [(0.0, code, V_OUT)], edges, edges[-1] + T_REF / 2, "detector_timing",
+                    max_step)
     start, end = pulses(wave["time"], wave["v(pulse)"], edges, corner.vdd)
     return float(np.mean((start + end) / 2 - edges)), float(np.mean(end - start))
 
@@ -249,18 +250,18 @@ def uniform_leads(step=STEP, span=SPAN):
     return CENTRE + np.arange(span, -span - step / 2, -step)
 
 
-def charge_sweep(corner, code=4, v_out=V_OUT, leads=None, name="detector_sweep"):
+def charge_sweep(corner, code=4, v_out=V_OUT, leads=None, name="detector_sweep", max_step=MAX_STEP):
     """Charge per reference cycle against the ring's lead on the detector's lock point.
 
     Returns (offsets_s, charges_c, extra). An offset is the ring crossing's lead, in seconds
     and relative to the lock point (positive: ring early). A charge is sourced into the
     filter (positive: gm sources). extra holds the figures of the sweep.
     """
-    centre_delay, _ = timing(corner, code)
+    centre_delay, _ = timing(corner, code, max_step)
     sweep = uniform_leads() if leads is None else np.asarray(leads, dtype=float)
     wanted = np.concatenate((np.full(SETTLE_CYCLES, sweep[0]), sweep))
     edges = place_edges(centre_delay, wanted)
-    wave = simulate(corner, [(0.0, code, v_out)], edges, edges[-1] + 0.2e-9, name)
+    wave = simulate(corner, [(0.0, code, v_out)], edges, edges[-1] + 0.2e-9, name, max_step)
     offsets, charges, extra = sweep_figures(wave, corner.vdd, code, edges.size)
     extra["centre_delay_s"] = centre_delay
     return offsets, charges, extra
@@ -364,7 +365,8 @@ def block_plan(blocks, settle=1):
     return np.array(wanted), first
 
 
-def gain_blocks(corner, centre_delay, blocks, half_span, name="detector_gain", settle=1):
+def gain_blocks(corner, centre_delay, blocks, half_span, name="detector_gain", settle=1,
+                max_step=MAX_STEP):
     """Lock point and gain of every (code, v_out, leads) block, from one transient.
 
     The settings of a block switch 1 ns after the reference edge of its first settle cycle,
@@ -376,7 +378,7 @@ def gain_blocks(corner, centre_delay, blocks, half_span, name="detector_gain", s
     edges = place_edges(centre_delay, wanted)
     settings = [(0.0 if k == 0 else edges[first[k]] + 1e-9, code, v_out)
                 for k, (code, v_out, _) in enumerate(blocks)]
-    wave = simulate(corner, settings, edges, edges[-1] + 0.2e-9, name)
+    wave = simulate(corner, settings, edges, edges[-1] + 0.2e-9, name, max_step)
     found = cycles(wave, corner.vdd, edges.size)
     results = []
     for k, (code, v_out, leads) in enumerate(blocks):

@@ -46,6 +46,9 @@ SHORT_LEADS = 1e-12 * np.array([-10.0, -5.0, 0.0, 5.0, 10.0])
 # at code 1 the output leakage moves the lock point far from code 4's, most at ss
 SHORT_LEADS_CODE1 = 1e-12 * np.array([-20.0, -15.0, -10.0, -5.0, 0.0, 5.0, 10.0])
 GAIN_SPAN = 8e-12
+# 3 ps moved the gains of codes 4 and 7 by under 2 % against the detector bench's 2 ps at tt,
+# and code 1 by under 5 %, for a quarter less CPU
+GAIN_STEP = 3e-12
 
 FILTER_PARTS = ("r1", "c1", "c2", "r3", "c3")
 INTERFACE = ("corner", "bands", "tuning", "kvco_4g", "band_4g", "vctrl_4g", "kpd",
@@ -387,7 +390,7 @@ def measure_4g(corner, tuning, vmid):
 
 # ring phase after stop and release
 
-WAKE_PHASES = 4
+WAKE_PHASES = 3
 WAKE_PRE = 2.0e-9
 WAKE_HOLD_CYCLES = 1
 WAKE_POST = 2.5e-9
@@ -540,7 +543,8 @@ def measure_detector(corner):
     Kpd is per radian of ring phase at N = 16, the slope of charge per cycle against lead over
     the points within the linear range of each setting's own lock point.
     """
-    lead, charge, extra = detector.charge_sweep(corner, 4, detector.V_OUT, SWEEP_LEADS, "fit_sweep")
+    lead, charge, extra = detector.charge_sweep(corner, 4, detector.V_OUT, SWEEP_LEADS, "fit_sweep",
+                                                GAIN_STEP)
     lead_lock, slope = detector.local_gain(lead + extra["lead_lock_s"], charge, GAIN_SPAN)
     table = {4: [[detector.V_OUT, slope / T_REF / detector.W_RING]]}
 
@@ -549,7 +553,7 @@ def measure_detector(corner):
               if (code, v_out) != (4, detector.V_OUT)]
     unmeasured = {}
     for result in detector.gain_blocks(corner, extra["centre_delay_s"], blocks, GAIN_SPAN,
-                                        "fit_gain"):
+                                        "fit_gain", max_step=GAIN_STEP):
         table.setdefault(result["code"], []).append([result["v_out"], result["kpd_a_per_rad"]])
         if result["kpd_a_per_rad"] is None:
             unmeasured["%d@%.2f" % (result["code"], result["v_out"])] = result["error"]

@@ -54,17 +54,24 @@ def row_figures(rows):
 
 
 def behavioural_runs(corner, data):
-    """Cold start and relock of the behavioural loop; it prints relock_ps and cold_start_us."""
+    """Cold start and relock of the behavioural loop, each printing its own figures.
+
+    Returns the reasons of the runs that failed.
+    """
     sys.path.insert(0, str(ROOT / "model"))
     try:
         import behavioural
     except ImportError as err:
-        raise fit.FitError("no behavioural loop (%s): relock and cold start were not run" % err) from None
+        return ["no behavioural loop (%s): relock and cold start were not run" % err]
     plain = json.loads(json.dumps(data))
-    try:
-        return behavioural.report(plain, ["cold", "relock"], corner.folder / "model")
-    except (behavioural.ModelError, behavioural.tuning.TuningError) as err:
-        raise fit.FitError("behavioural run failed: %s" % err) from None
+    failed = []
+    for run in ("cold", "relock"):
+        try:
+            behavioural.report(plain, [run], corner.folder / "model")
+        except (behavioural.ModelError, behavioural.tuning.TuningError, measure.MeasureError,
+                spice.SimError) as err:
+            failed.append("behavioural %s run failed: %s" % (run, err))
+    return failed
 
 
 def main():
@@ -92,10 +99,7 @@ def main():
     if failures:
         failures.append("behavioural runs not started: the fit is incomplete")
     else:
-        try:
-            behavioural_runs(corner, data)
-        except fit.FitError as err:
-            failures.append(str(err))
+        failures += behavioural_runs(corner, data)
     spice.emit("cpu_s", cpu_seconds())
 
     if failures:
