@@ -328,20 +328,29 @@ def sweep_figures(wave, vdd, code, count):
 # gain at each code and output voltage
 
 def local_gain(lead, charge, half_span):
-    """Lock point and slope of charge against lead over the points within half_span of lock.
+    """Lock point, and the slope of the chord through the charge at lock -+ half_span.
 
     lead is positive for a ring ahead of the pulse centre, so the slope is positive for a
-    detector that sources charge when the ring is early.
+    detector that sources charge when the ring is early. The chord weighs both sides of lock
+    alike, because at the fast corner the lock point sits on a knee of the curve, and a line
+    fitted to the nearest points then depends on where the points happen to fall.
     """
     lead = measure._vector("lead", lead, 3)
     charge = measure._vector("charge", charge, 3)
     measure._same_length(lead=lead, charge=charge)
+    half_span = measure._scalar("half_span", half_span, positive=True)
+    order = np.argsort(lead)
+    lead, charge = lead[order], charge[order]
+    if np.any(np.diff(lead) <= 0):
+        raise measure.MeasureError("two points share one lead")
     lead_lock = -zero_crossing(-lead, charge)
-    x = lead - lead_lock
-    if np.count_nonzero(np.abs(x) <= half_span) < 3:
-        raise measure.MeasureError("fewer than 3 points within %.3g ps of the lock point at %.3g ps"
-                                   % (half_span * 1e12, lead_lock * 1e12))
-    slope = measure.linear_gain(x, charge, half_span)
+    if lead_lock - half_span < lead[0] or lead_lock + half_span > lead[-1]:
+        raise measure.MeasureError("the sweep (%.3g to %.3g ps) does not cover %.3g ps either side "
+                                   "of the lock point at %.3g ps"
+                                   % (lead[0] * 1e12, lead[-1] * 1e12, half_span * 1e12,
+                                      lead_lock * 1e12))
+    ends = np.interp([lead_lock - half_span, lead_lock + half_span], lead, charge)
+    slope = (ends[1] - ends[0]) / (2 * half_span)
     if slope <= 0:
         raise measure.MeasureError("charge does not fall as the ring moves late at the lock point")
     return lead_lock, slope

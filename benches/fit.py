@@ -44,8 +44,8 @@ SWEEP_LEADS = detector.CENTRE + 1e-12 * np.concatenate((
     [95, 80, 65], np.arange(20, -20.5, -5), [-45, -65, -85]))
 SHORT_LEADS = 1e-12 * np.array([-10.0, -5.0, 0.0, 5.0, 10.0])
 # at code 1 the output leakage moves the lock point far from code 4's, most at ss
-SHORT_LEADS_CODE1 = 1e-12 * np.array([-20.0, -15.0, -10.0, -5.0, 0.0, 5.0, 10.0])
-GAIN_SPAN = 8e-12
+SHORT_LEADS_CODE1 = 1e-12 * np.array([-20.0, -15.0, -10.0, -5.0, 0.0, 5.0, 10.0, 15.0])
+GAIN_SPAN = 5e-12
 # 3 ps moved the gains of codes 4 and 7 by under 2 % against the detector bench's 2 ps at tt,
 # and code 1 by under 5 %, for a quarter less CPU
 GAIN_STEP = 3e-12
@@ -540,8 +540,8 @@ def worst(values):
 def measure_detector(corner):
     """Kpd of every gain code at each output voltage, lock delay, and the bias levels.
 
-    Kpd is per radian of ring phase at N = 16, the slope of charge per cycle against lead over
-    the points within the linear range of each setting's own lock point.
+    Kpd is per radian of ring phase at N = 16, from the chord of charge per cycle against lead
+    through GAIN_SPAN either side of each setting's own lock point.
     """
     lead, charge, extra = detector.charge_sweep(corner, 4, detector.V_OUT, SWEEP_LEADS, "fit_sweep",
                                                 GAIN_STEP)

@@ -203,24 +203,36 @@ def test_sweep_figures_fail_without_bias_current():
 
 @pytest.mark.parametrize("lock", [-3e-12, 4e-12])
 def test_local_gain_finds_lock_and_slope(lock):
-    lead = 20e-12 + np.array([-9, -4.5, 0, 4.5, 9]) * 1e-12
+    lead = 20e-12 + np.array([-10, -5, 0, 5, 10]) * 1e-12
     charge = clipped(lead, lock=20e-12 + lock, tau=TAU)
-    lead_lock, slope = detector.local_gain(lead, charge, 7e-12)
+    lead_lock, slope = detector.local_gain(lead, charge, 5e-12)
     assert lead_lock == pytest.approx(20e-12 + lock, abs=0.05e-12)
     assert slope == pytest.approx(2 * ITAIL, rel=1e-6)
     # the same points in the other order
-    lead_lock, slope = detector.local_gain(lead[::-1], charge[::-1], 7e-12)
+    lead_lock, slope = detector.local_gain(lead[::-1], charge[::-1], 5e-12)
     assert slope == pytest.approx(2 * ITAIL, rel=1e-6)
 
 
+def test_local_gain_weighs_both_sides_of_a_knee():
+    lead = np.arange(-20, 21, 5) * 1e-12
+    # twice as steep on the early side as on the late side
+    charge = np.where(lead > 0, 2.0, 1.0) * lead * 1e3
+    _, slope = detector.local_gain(lead, charge, 5e-12)
+    assert slope == pytest.approx(1.5e3, rel=1e-9)
+    _, slope = detector.local_gain(lead + 2.5e-12, charge, 5e-12)
+    assert slope == pytest.approx(1.5e3, rel=1e-9)
+
+
 def test_local_gain_fails_off_its_points_or_with_the_wrong_sign():
-    lead = 20e-12 + np.array([-9, -4.5, 0, 4.5, 9]) * 1e-12
+    lead = 20e-12 + np.array([-10, -5, 0, 5, 10]) * 1e-12
     with pytest.raises(measure.MeasureError):
-        detector.local_gain(lead, clipped(lead, lock=38e-12), 7e-12)
+        detector.local_gain(lead, clipped(lead, lock=38e-12), 5e-12)
     with pytest.raises(measure.MeasureError):
-        detector.local_gain(lead, -clipped(lead), 7e-12)
+        detector.local_gain(lead, clipped(lead, lock=27e-12), 5e-12)
     with pytest.raises(measure.MeasureError):
-        detector.local_gain(lead[:4], clipped(lead), 7e-12)
+        detector.local_gain(lead, -clipped(lead), 5e-12)
+    with pytest.raises(measure.MeasureError):
+        detector.local_gain(lead[:4], clipped(lead), 5e-12)
 
 
 def test_block_plan_opens_each_block_with_its_settle_cycles():
