@@ -81,8 +81,10 @@ def main():
     data = fit.measure(corner)
     fit.write(data, corner.folder / "fit.json")
     figures = fit_figures(data)
-    for reason in data["missing"].values():
-        failures.append(reason)
+    try:
+        fit.check(data)
+    except fit.FitError as err:
+        failures.append(str(err))
 
     try:
         rows = fit.loop_rows(data, fit.rtl_constants())
