@@ -9,4 +9,4 @@ The sweep now runs the bias cell itself, with its preset string on as in band se
 | tt (0.70 V, 25 C) | 6.04 uA | 0.605 uA/rad | 0.609 uA/rad |
 | ss (0.665 V, 125 C) | 6.83 uA | 0.609 uA/rad | 0.687 uA/rad |
 
-Both columns come from the detector bench's sweep on the schematic (gm code 4, output at 0.30 V, 5 ps steps, linear range grown from the lock point), run on the same netlists, once with the ideal source put back in place of the bias cell. At ss the gain rises by 13 %, as the bias current does. The model bench takes its gains from the chord through the lock point ± 5 ps of each code and output voltage (0.589 and 0.654 uA/rad for code 4 at 0.30 V at tt and ss).
+Both columns come from the detector bench's sweep on the schematic (gm code 4, output at 0.30 V, 5 ps steps, linear range grown from the lock point), run on the same netlists, once with the ideal source put back in place of the bias cell. At ss the gain rises by 13 %, as the bias current does. The model bench takes its gains from the chord through the lock point ± 5 ps of each code and output voltage (0.589 and 0.654 uA/rad for code 4 at 0.30 V at tt and ss, model bench).

@@ -1,6 +1,6 @@
 # Bandwidth over 20 MHz at ss and N = 12
 
-The model bench's linear rows gave 22.2 MHz of -3 dB bandwidth at ss for N = 12, over the specification's 20 MHz. At tt the same rows span 5.9 to 13.2 MHz.
+The model bench's linear rows gave 21.3 MHz of -3 dB bandwidth at ss for N = 12, over the specification's 20 MHz. At tt the same rows span 5.7 to 12.7 MHz. The table below is from the first run of the bench, whose Kpd was a line fitted to the nearest points (22.2 MHz); the present chord through lock ± 5 ps gives Kpd about 5 % lower.
 
 | Corner | N | Band | Kvco at lock | Kvco count D | gm code | Kpd | Bandwidth | Peaking |
 |---|---|---|---|---|---|---|---|---|

@@ -1,7 +1,12 @@
 # Ring late after stop and release
 
-The model bench stops the transistor ring (run low) at four instants spread over one stage, an eighth of a ring period, and releases it one reference cycle later. Against a twin ring that runs on, the released ring came back 10, 18, 26 and 34 ps late at tt and 4.0 GHz (band 8). The plan expected the stop to keep the phase within one stage either way (about ±16 ps).
+The model bench stops the transistor ring (run low) at three instants spread over one stage, an eighth of a ring period, and releases it one reference cycle later. A twin ring that runs on gives the continuation. At 4.0 GHz the released ring always came back late, never early:
 
-A stage that is switching when run falls does not finish its edge, and the cross-coupled pair of each stage latches the state it had at the last completed edge. The ring therefore restarts from the start of the stage it was in, and loses the part of the stage that had already passed. The error is one-sided, from a few ps up to a whole stage (31 ps at 4.0 GHz), plus the restart delay of the first stage, and it grows in steps of the stop instant as the samples show.
+| Corner | Band | Stop at 0 ps | Stop at 10.4 ps | Stop at 20.8 ps |
+|---|---|---|---|---|
+| tt | 9 | 36.6 ps | 15.5 ps | 25.8 ps |
+| ss | 2 | 30.7 ps | 9.6 ps | 20.0 ps |
 
-Nothing in the ring is changed for this. The relock run takes the worst of the four samples as its start error (wake_error_s). Releasing the ring half a stage earlier than it was stopped, relative to the reference edge, would centre the error on zero. That is a change to the logic's release timing, and is listed for the standby controller.
+The plan expected the stop to keep the phase within one stage either way (about ±16 ps). A stage that is switching when run falls does not finish its edge, and the cross-coupled pair of each stage holds the state of the last completed edge. The ring then restarts from the start of the stage it was in and loses the part of the stage that had already passed, so the error grows with the stop instant and drops by a stage (31 ps) where the next edge completes, as the three samples do. Added to the restart delay of the first stage, the error runs from about 5 ps to about 36 ps.
+
+Nothing in the ring is changed for this. The fit takes the worst of the three samples as wake_error_s, with its sign, and the relock run starts from it. Releasing the ring about half a stage (16 ps) earlier than it was stopped, relative to the reference edge, would centre the error on zero. That is a change to the release timing of the standby controller.
