@@ -91,7 +91,11 @@ def deck(corner):
              "* static instance: en high, then en low, then both temperature ends",
              "vdd vdd 0 %g" % vdd]
     lines += driver("en", "en", 1, vdd)
-    lines += ["Xbias vdd 0 en en ibgm ibcp ibhold vmid vlo vhi bias"]
+    # pre_en follows en here, from an x4 buffer as the logic would put on the string's switch
+    lines += ["rpre_en en_in pre_en_gate %d" % SOURCE_OHMS,
+              "Ndpre_enp pre_en pre_en_gate vlogic vlogic pmos_lvt nfin=12 l=21n",
+              "Ndpre_enn pre_en pre_en_gate 0 0 nmos_lvt nfin=12 l=21n"]
+    lines += ["Xbias vdd 0 en pre_en ibgm ibcp ibhold vmid vlo vhi bias"]
     lines += loads("")
 
     # the second instance gets its supply from zero with every node at zero, en tied high
