@@ -27,4 +27,4 @@ The shift falls with the footer's resistance, so 64 fins (16 times the stage) we
 
 Two other ways were tried in a bench of the sampler alone and dropped. A switch in series with the feedback resistor, with a pull-down on the input, keeps the footerless stage, but an NMOS switch conducts only while the output is low, so it rectified the output swing and moved the bias point by 60 mV (12 ps). A transmission gate there cut that to 0.4 to 1.5 ps and needed an inverter and six more devices.
 
-When samp_en rises, the first stage returns to its trip point through 200 kohm against about 7 fF, a time constant near 1.4 ns (estimated, the wake of the sampler was not simulated). The logic should raise samp_en a few reference cycles before it releases the ring, so that the first samples after wake are taken at the settled bias point.
+When samp_en rises, the first stage returns to its trip point through the feedback resistor. In a transient of the cell alone at tt, with the ring latched, both first-stage outputs came within 1 mV of their trip point 2.8 ns after samp_en rose. The logic should therefore raise samp_en at least one reference cycle before it releases the ring, so that the first samples after wake are taken at the settled bias point.
