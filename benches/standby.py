@@ -28,8 +28,8 @@ MAX_STEP = 5e-12
 WINDOW = 2 * T_REF
 SETTLE_TOL = 0.02
 
-# The sampler's disabled first stages creep to vdd on subthreshold current and still fall
-# by a few tens of nW between the last two windows, an overestimate we accept.
+# The sampler's disabled first stages creep towards vdd on subthreshold current, so its
+# power still falls by a few tens of nW between the last two windows and reads that much high.
 SETTLE_FLOOR = 0.1e-6
 
 # the codes the logic freezes in standby; band 9 holds 4.0 GHz at tt
@@ -43,8 +43,7 @@ STANDBY = {"en": 1, "run": 0, "gm_en": 0, "cp_en": 0, "rstb": 0, "hold": 1, "pre
 # a stopped ring: stage pairs latched as the ring would leave them
 RING_STATE = {"ph0": 0, "ph1": 0, "ph2": 1, "ph3": 1, "ph4": 1, "ph5": 1, "ph6": 0, "ph7": 0}
 
-# wire and logic pin on every logic net; without it a gate coupled to the pulser makes the
-# driven pins stiff enough to stop the transient
+# wire and logic pin on every logic net
 LOGIC_LOAD = "1f"
 
 # droop: the blocks that touch vctrl or iin, held, as an operating point at 125 C over the
