@@ -10,7 +10,7 @@ The ring's header is a 450-fin PMOS with its gate on vctrl and its source at vdd
 
 ## Fix
 
-The header gate now hangs on its own net, vtune. The filter feeds vtune from vctrl through a 16-fin transmission gate that opens with hold, and a 2-fin shunt then holds vtune at the hold buffer's output. In standby the gate current is drawn from the buffer, and both sides of the open switch sit within the buffer's offset of each other. At wake vtune is already at vctrl, so reconnecting it moves no charge worth counting. In normal operation the switch adds about 2 kohm in series with the header gate, a pole above 1 GHz.
+The header gate now hangs on its own net, vtune. The filter feeds vtune from vctrl through a 16-fin transmission gate that opens with hold, and a 2-fin shunt then holds vtune at the hold buffer's output. In standby the gate current is drawn from the buffer, and both sides of the open switch sit within the buffer's offset of each other. At wake vtune is already at vctrl, so reconnecting it moves no charge worth counting. In normal operation the switch adds 0.47 kohm at tt and 0.69 kohm at ss in series with the header gate (operating points at vctrl 0.30 V), a pole far above the reference. Its thermal noise, taken through a Kvco of 2 GHz/V and high-passed by a 7 MHz loop, is an estimated 0.08 ps rms from 1 to 100 MHz.
 
 The standby bench now gives, at 125 C with each corner's models and supply:
 
