@@ -896,6 +896,9 @@ def report(fit, runs, folder=None, out=sys.stdout):
         print("the fit has no %s; the plan's values stand in" % ", ".join(model["defaulted"]),
               file=sys.stderr)
     figures = {}
+    if isinstance(fit.get("kvco_4g"), (int, float)) and isinstance(fit.get("vctrl_4g"), (int, float)):
+        gain = tuning.kvco_hz_per_v(model["tuning"], model["band_4g"], float(fit["vctrl_4g"]))
+        figures["ring_kvco_4g_err_pct"] = 100 * (gain / float(fit["kvco_4g"]) - 1)
     if "ring" in runs:
         start = cpu_seconds()
         check = check_ring(fit, folder)

@@ -255,3 +255,52 @@ def test_gm_code_matches_the_logic_rule():
     assert code == min(max(int(819 / (16 * difference) + 0.5), 1), 7)
     # at tt Kvco is about -2 GHz/V: 0.1 V moves the divided ring 12 to 13 edges in 256 cycles
     assert 10 <= difference <= 16
+
+
+# deck sources
+
+def pwl_points(line):
+    values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_window_is_centred_on_the_lock_time():
+    model = {"linear_s": 20 * PS, "lock_delay_s": LOCK_DELAY}
+    edges = 1e-9 + 4e-9 * np.arange(5)
+    ref_line, win_line = behavioural.timing_sources(model, edges, 0.7)
+    t, v = pwl_points(win_line)
+    fine = np.arange(0, edges[-1] + 1e-9, 0.01 * PS)
+    level = np.interp(fine, t, v)
+    for edge in edges:
+        inside = (fine > edge) & (fine < edge + 1e-9)
+        centre = np.sum(fine[inside] * level[inside]) / np.sum(level[inside])
+        width = np.sum(level[inside]) * 0.01 * PS / 0.7
+        assert centre == pytest.approx(edge + LOCK_DELAY, abs=0.02 * PS)
+        assert width == pytest.approx(40 * PS, rel=0.01)
+    t, v = pwl_points(ref_line)
+    # each reference edge ramps over REF_EDGE and is centred on its edge time
+    tops = t[1:][np.diff(v) > 0]
+    np.testing.assert_allclose(tops, edges + behavioural.REF_EDGE / 2, atol=1e-15)
+
+
+def test_register_writes_cover_their_own_edge_only(tmp_path):
+    edges = 1e-9 + 4e-9 * np.arange(12)
+    path = behavioural.register_source(tmp_path, "case", [(5, 2, 9), (6, 3, 4)], edges)
+    rows = [line.split() for line in path.read_text().splitlines()]
+    times = np.array([float(row[0]) for row in rows])
+    assert np.all(np.diff(times) > 0)
+
+    def level(pin, t):
+        k = behavioural.LOGIC_INPUTS[5:].index(pin) + 1
+        return [row[k] for row, start in zip(rows, times) if start <= t][-1]
+
+    for k in range(12):
+        expected = "1s" if k in (5, 6) else "0s"
+        assert level("reg_we", edges[k]) == expected
+    # BAND = 9 at edge 5, GM = 4 at edge 6
+    assert [level(pin, edges[5]) for pin in ("a2", "a1", "a0", "w3", "w2", "w1", "w0")] == \
+        ["0s", "1s", "0s", "1s", "0s", "0s", "1s"]
+    assert [level(pin, edges[6]) for pin in ("a2", "a1", "a0", "w3", "w2", "w1", "w0")] == \
+        ["0s", "1s", "1s", "0s", "1s", "0s", "0s"]
+    with pytest.raises(ModelError):
+        behavioural.register_source(tmp_path, "late", [(12, 0, 1)], edges)
