@@ -421,7 +421,7 @@ def check_ring(fit, folder=None, points=None):
 # runs from lock
 
 def loop_run(model, folder, osdi, name, edges, levels, f_ring, vctrl, first, t_stop,
-             vectors=("v(x)", "v(y)", "v(vctrl)")):
+             vectors=("v(x)", "v(y)", "v(vctrl)"), steps_per_cycle=STEPS_PER_CYCLE, reltol=1e-5):
     """One transient of the loop with fixed control levels, started in lock at vctrl.
 
     The ring starts at the phase that puts its crossing on the lock time of an edge at
@@ -436,10 +436,10 @@ def loop_run(model, folder, osdi, name, edges, levels, f_ring, vctrl, first, t_s
              + timing_sources(model, edges, vdd) + fixed_controls(levels, vdd))
     lines += [".ic v(x)=%.9f v(y)=%.9f v(vctrl)=%.6f v(c1)=%.6f v(c2)=%.6f v(iin)=%.6f"
               % (x0, y0, vctrl, vctrl, vctrl, vctrl),
-              ".options reltol=1e-5 method=trap interp",
+              ".options reltol=%g method=trap interp" % reltol,
               ".control", osdi,
               "save %s" % " ".join(vectors),
-              "tran %.6e %.6e 0 %.6e uic" % (sample, t_stop, 1 / f_ring / STEPS_PER_CYCLE),
+              "tran %.6e %.6e 0 %.6e uic" % (sample, t_stop, 1 / f_ring / steps_per_cycle),
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "wrdata %s.dat %s" % (name, " ".join(vectors)),
               ".endc", ".end", ""]
@@ -447,7 +447,8 @@ def loop_run(model, folder, osdi, name, edges, levels, f_ring, vctrl, first, t_s
     return read_samples(folder / (name + ".dat"), ["time"] + list(vectors))
 
 
-def calibrate(model, folder, osdi, levels, f_ring, vctrl, first, cycles=12, steps=3, tol=1e-6):
+def calibrate(model, folder, osdi, levels, f_ring, vctrl, first, cycles=12, steps=3, tol=1e-6,
+              steps_per_cycle=STEPS_PER_CYCLE, reltol=1e-5):
     """vctrl at which the simulated ring runs at f_ring, open loop, with the run's own
     sources and step.
 
@@ -461,7 +462,7 @@ def calibrate(model, folder, osdi, levels, f_ring, vctrl, first, cycles=12, step
     kvco = tuning.kvco_hz_per_v(model["tuning"], model_band(levels), vctrl)
     for _ in range(steps):
         data = loop_run(model, folder, osdi, "calibrate", edges, open_loop, f_ring, vctrl, first,
-                        t_stop)
+                        t_stop, steps_per_cycle=steps_per_cycle, reltol=reltol)
         errors = ring_errors(data["time"], data["v(x)"], data["v(y)"], edges,
                              model["lock_delay_s"], f_ring)
         # a fast ring crosses earlier each cycle
@@ -584,7 +585,7 @@ def register_source(folder, name, writes, edges):
     return path
 
 
-OBSERVED = ["locked", "cal_fail", "wake_fail", "vsel0", "vsel1", "div"]
+OBSERVED = ["locked", "cal_fail", "wake_fail", "vsel0", "vsel1", "div", "cp_en"]
 
 
 def logic_lines(vdd, release, registers, merged=()):
@@ -633,7 +634,7 @@ def logic_run(model, folder, osdi, name, edges, writes, release, t_stop, steps_p
     state = {"x": 1.0, "y": 0.0, "vctrl": vmid, "c1": vmid, "c2": vmid, "iin": vmid}
     state.update(ic or {})
     vectors = ["v(x)", "v(y)", "v(vctrl)", "v(div)", "v(locked)", "v(cal_fail)", "v(wake_fail)",
-               "v(run)", "v(hold)", "v(preset)", "v(vsel0)", "v(vsel1)"]
+               "v(run)", "v(hold)", "v(preset)", "v(vsel0)", "v(vsel1)", "v(cp_en)"]
     vectors += ["v(band%d)" % k for k in range(5)] + ["v(gm%d)" % k for k in range(3)]
     vectors += list(more_vectors)
     lines = (["* tether-clock model: %s" % name] + common_lines(model, osdi, vdd, wstop)
@@ -716,7 +717,7 @@ def cold_start(fit, folder=None, n=N_LOCK, limit_s=12e-6, keep_data=False):
     writes = [] if n == N_LOCK else [(RESET_CYCLES + 3, REG_N, n)]
     t_stop = release + limit_s
     data = logic_run(model, folder, osdi, "cold_start", edges, writes, release, t_stop,
-                     LOGIC_STEPS, f_max, stop_on_lock=True)
+                     LOGIC_STEPS, f_max, stop_on_lock=True, stop_node="cal_fail")
     t = data["time"]
     locked_at = rising_time(data, "locked", vdd, release)
     result = {"cal_fail": level_at(data, "cal_fail", t[-1], vdd), "limit_s": limit_s}
@@ -759,15 +760,19 @@ def gm_code_for(model, n, vctrl_mid):
     return min(max(int(math.floor(target / (n * difference) + 0.5)), 1), 7), difference
 
 
-def relock(fit, folder=None, n=N_LOCK, standby_cycles=100, settle_cycles=150, after_s=0.5e-6,
-           limit_s=8e-6, keep_data=False):
-    """Phase error after_s after wake from a standby of 100 us, from lock in band_4g.
+def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, settle_cycles=150,
+           after_s=0.5e-6, limit_s=None, keep_data=False):
+    """Phase error after_s after wake from a standby of 100 us, from lock.
 
-    The logic is brought to lock by the manual path (band_4g and the gm code that its
-    calibration would choose), settle_cycles after lock it is written into standby, and
-    standby_cycles later out of it. The standby is shortened in time, so the filter's droop
-    over 100 us is drawn from C1 as a current scaled by 100 us over the simulated standby,
-    and the stopped ring turns by the fit's wake error over the same span.
+    The logic is given band_4g and the gm code that its calibration would choose through
+    the manual path, whose preset holds the filter at the vctrl where the model's ring runs
+    at N x 250 MHz (found open loop with the run's own step), and the helper's pump is left
+    out, so that the sampling loop locks at once. With from_reset the logic runs its own
+    cold start instead, from vmid, with the helper. Then
+    settle_cycles after the locked bit it is written into standby, and standby_cycles later
+    out of it. The standby is shortened in time, so the filter's droop over 100 us is drawn
+    from C1 as a current scaled by 100 us over the simulated standby, and the stopped ring
+    turns by the fit's wake error over the same span.
 
     The logic declares lock once the count has matched and quad has held for 64 cycles,
     which passes with the phase still swinging by tens of ps, so the phase is given
@@ -776,25 +781,42 @@ def relock(fit, folder=None, n=N_LOCK, standby_cycles=100, settle_cycles=150, af
     20 errors before standby is returned with them.
     """
     model = check_fit(fit)
+    if n not in range(12, 19):
+        raise ModelError("N must be 12 to 18, got %r" % (n,))
     folder = run_folder(model, folder)
     osdi = build_osdi(folder)
     build_logic(folder)
     vdd = model["vdd"]
     f_ring = n * F_REF
-    band = model["band_4g"]
-    gm_code, _ = gm_code_for(model, n, model["preset_v"][0])
     vmid, vlo, _ = model["preset_v"]
-    f_max = max(tuning.frequency_hz(model["tuning"], band, vlo - 0.02), f_ring)
+    if limit_s is None:
+        limit_s = 14e-6 if from_reset else 5e-6
 
     first = first_edge(model)
     count = int(math.ceil(limit_s / T_REF)) + RESET_CYCLES + 2
     edges = first + T_REF * np.arange(count)
     release = edges[RESET_CYCLES] - T_REF / 2
     start = RESET_CYCLES + 4
-    writes = [(start, REG_CTRL, 2), (start + 1, REG_BAND, band), (start + 2, REG_GM, gm_code)]
-    if n != N_LOCK:
-        writes.insert(1, (start + 1, REG_N, n))
-        writes = [(k if k <= start + 1 else k + 1, a, d) for k, a, d in writes]
+    writes = [] if n == N_LOCK else [(start, REG_N, n)]
+    if from_reset:
+        bands = sar_bands(model, n, vmid)
+    else:
+        band = model["band_4g"]
+        gm_code, _ = gm_code_for(model, n, vmid)
+        writes += [(start + 1, REG_CTRL, 2), (start + 2, REG_BAND, band), (start + 3, REG_GM, gm_code)]
+        bands = [band]
+        try:
+            guess = tuning.vctrl_for(model["tuning"], band, f_ring)
+        except tuning.TuningError as err:
+            raise ModelError("band_4g cannot lock at %.3g GHz: %s" % (f_ring * 1e-9, err)) from None
+        lock_vctrl = calibrate(model, folder, osdi, code_levels(band, gm_code, n), f_ring, guess,
+                               first, tol=20e-6, steps_per_cycle=LOGIC_STEPS, reltol=LOGIC_RELTOL)
+        # The helper would realign the freshly released divider and throw the ring off by more
+        # than the sampling loop pulls in (model-acquire-residual), so it is left out here. It
+        # is off through standby and wake in the design, so the wake itself is unchanged.
+        model = dict(model, preset_v=[lock_vctrl, vlo, model["preset_v"][2]], icp_a=0.0)
+    f_max = max(max(tuning.frequency_hz(model["tuning"], band, vlo - 0.02) for band in bands), f_ring)
+    manual_bit = 0 if from_reset else 2
 
     # standby and wake writes follow the locked bit, each one reference cycle long
     standby = standby_cycles * T_REF
@@ -824,7 +846,8 @@ def relock(fit, folder=None, n=N_LOCK, standby_cycles=100, settle_cycles=150, af
         ".model gate d_and rise_delay=1p fall_delay=1p",
         "awe [p_reg_we we_sb we_wk] d_reg_we either",
         "aw0 [p_w0 we_sb] d_w0 either",
-        "aw1 [p_w1 we_sb we_wk] d_w1 either",
+        ("aw1 [p_w1 we_sb we_wk] d_w1 either" if manual_bit else "aw1 p_w1 d_w1 passing"),
+        ".model passing d_buffer rise_delay=1p fall_delay=1p",
         ".model either d_or rise_delay=1p fall_delay=1p",
         "adone wk done_d wakerun",
         ".model wakerun d_buffer rise_delay=%.6e fall_delay=1p" % (after_s + 30 * T_REF),
@@ -841,8 +864,8 @@ def relock(fit, folder=None, n=N_LOCK, standby_cycles=100, settle_cycles=150, af
     t = data["time"]
     locked_at = rising_time(data, "locked", vdd, release)
     if locked_at is None:
-        raise ModelError("relock: the logic did not lock in band %d within %.3g us"
-                         % (band, limit_s * 1e6))
+        raise ModelError("relock: the logic did not lock within %.3g us (cal_fail %d)"
+                         % (limit_s * 1e6, level_at(data, "cal_fail", t[-1], vdd)))
     hold_at = rising_time(data, "hold", vdd, locked_at)
     if hold_at is None:
         raise ModelError("relock: the logic never entered standby")
@@ -871,9 +894,13 @@ def relock(fit, folder=None, n=N_LOCK, standby_cycles=100, settle_cycles=150, af
         "droop_v": float(vctrl[held][-1] - vctrl[held][0]) if np.any(held) else None,
         "wake_fail": level_at(data, "wake_fail", t[-1], vdd),
         "relocked": level_at(data, "locked", t[-1], vdd),
-        "gm_code": gm_code, "band": band,
+        "band": code_at(data, "band", 5, wake_at, vdd), "gm_code": code_at(data, "gm", 3, hold_at, vdd),
         "errors_s": [float(e) for e in errors], "edges_s": [float(e - wake_at) for e in after],
     }
+    if from_reset:
+        result["kvco_count"] = kvco_count(data, vdd, rtl_constant("KVCO_WINDOW"))
+    else:
+        result["preset_vctrl"] = model["preset_v"][0]
     if keep_data:
         result["data"] = data
     return result
@@ -886,7 +913,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def report(fit, runs, folder=None, out=sys.stdout):
+def report(fit, runs, folder=None):
     """Run the model on a fit and print its figures as name = number."""
     model = check_fit(fit)
     if model["kpd_scaled_codes"]:
@@ -898,43 +925,52 @@ def report(fit, runs, folder=None, out=sys.stdout):
     figures = {}
     if isinstance(fit.get("kvco_4g"), (int, float)) and isinstance(fit.get("vctrl_4g"), (int, float)):
         gain = tuning.kvco_hz_per_v(model["tuning"], model["band_4g"], float(fit["vctrl_4g"]))
-        figures["ring_kvco_4g_err_pct"] = 100 * (gain / float(fit["kvco_4g"]) - 1)
+        figures.update(emitted(ring_kvco_4g_err_pct=100 * (gain / float(fit["kvco_4g"]) - 1)))
     if "ring" in runs:
         start = cpu_seconds()
         check = check_ring(fit, folder)
-        figures.update(ring_model_err_pct=check["model_pct"], ring_table_err_pct=check["table_pct"],
-                       ring_cpu_s=cpu_seconds() - start)
+        figures.update(emitted(ring_model_err_pct=check["model_pct"],
+                               ring_table_err_pct=check["table_pct"],
+                               ring_cpu_s=cpu_seconds() - start))
     if "step" in runs:
         start = cpu_seconds()
         step = settle_after_step(fit, folder=folder)
-        figures.update(settle_ns=step["settle_s"] * 1e9, step_start_ps=step["start_error_s"] * 1e12,
-                       step_locked=step["locked"], step_cpu_s=cpu_seconds() - start)
+        figures.update(emitted(settle_ns=step["settle_s"] * 1e9,
+                               step_start_ps=step["start_error_s"] * 1e12,
+                               step_locked=step["locked"], step_cpu_s=cpu_seconds() - start))
+
     if "cold" in runs:
         start = cpu_seconds()
         cold = cold_start(fit, folder)
-        figures.update(cold_start_us=cold["lock_time_s"] * 1e6, cold_locked=cold["locked"],
-                       cal_fail=cold["cal_fail"], search_band=cold["band"],
-                       search_gm_code=cold["gm_code"])
+        found = dict(cold_start_us=cold["lock_time_s"] * 1e6, cold_locked=cold["locked"],
+                     cal_fail=cold["cal_fail"], search_band=cold["band"],
+                     search_gm_code=cold["gm_code"])
         if cold["kvco_count"] is not None:
-            figures["search_kvco_count"] = cold["kvco_count"]
+            found["search_kvco_count"] = cold["kvco_count"]
         if cold["locked"]:
-            figures.update(cold_phase_locked=cold["phase_locked"],
-                           cold_last_error_ps=cold["errors_s"][-1] * 1e12)
-        figures["cold_cpu_s"] = cpu_seconds() - start
+            found["cold_last_error_ps"] = cold["errors_s"][-1] * 1e12
+        found["cold_cpu_s"] = cpu_seconds() - start
+        figures.update(emitted(**found))
     if "relock" in runs:
         start = cpu_seconds()
         wake = relock(fit, folder)
-        figures.update(relock_ps=abs(wake["relock_error_s"]) * 1e12,
-                       relock_worst_after_ps=wake["worst_after_s"] * 1e12,
-                       wake_first_error_ps=wake["first_error_s"] * 1e12,
-                       standby_droop_mv=(wake["droop_v"] or 0.0) * 1e3,
-                       error_before_standby_ps=wake["error_before_s"] * 1e12,
-                       spread_before_standby_ps=wake["held_before_s"] * 1e12,
-                       wake_relocked=wake["relocked"], wake_fail=wake["wake_fail"],
-                       relock_cpu_s=cpu_seconds() - start)
+        figures.update(emitted(
+            relock_ps=abs(wake["relock_error_s"]) * 1e12,
+            relock_worst_after_ps=wake["worst_after_s"] * 1e12,
+            wake_first_error_ps=wake["first_error_s"] * 1e12,
+            standby_droop_mv=(wake["droop_v"] or 0.0) * 1e3,
+            error_before_standby_ps=wake["error_before_s"] * 1e12,
+            spread_before_standby_ps=wake["held_before_s"] * 1e12,
+            wake_relocked=wake["relocked"], wake_fail=wake["wake_fail"],
+            relock_cpu_s=cpu_seconds() - start))
+    return figures
+
+
+def emitted(**figures):
     for name, value in figures.items():
         spice.emit(name, value)
     return figures
+
 
 
 def main(argv=None):
