@@ -304,3 +304,14 @@ def test_register_writes_cover_their_own_edge_only(tmp_path):
         ["0s", "1s", "1s", "0s", "1s", "0s", "0s"]
     with pytest.raises(ModelError):
         behavioural.register_source(tmp_path, "late", [(12, 0, 1)], edges)
+
+
+def test_search_path_of_the_tt_case():
+    model = behavioural.check_fit(json.loads(CASE.read_text()))
+    # band 8 runs at 4.13 GHz and band 9 at 3.94 GHz at vmid: 16 slow, 8 fast, 12 slow,
+    # 10 slow, 9 slow, result 8 with its neighbours 7 and 9
+    visited = behavioural.sar_bands(model, 16, 0.30)
+    assert {16, 8, 12, 10, 9} <= set(visited)
+    assert max(visited) == 16 and min(visited) >= 7
+    # at N = 12 (3.0 GHz) band 14 runs at 3.11 GHz and band 15 at 2.99 GHz at vmid
+    assert behavioural.sar_bands(model, 12, 0.30) == [8, 12, 13, 14, 15, 16]
