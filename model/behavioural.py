@@ -673,12 +673,13 @@ def rising_time(data, pin, vdd, after=0.0):
 
 
 def kvco_count(data, vdd, window):
-    """Divided-ring edges in the last window of the vmid - 50 mV span less those of the
-    vmid + 50 mV span, counted from the simulated div as the logic counts them."""
+    """Edges of div, both ways, in the last window of the vmid - 50 mV span less those of the
+    vmid + 50 mV span: the logic's Kvco count E, twice the difference in periods."""
     t = data["time"]
     low = (data["v(vsel0)"] > vdd / 2) & (data["v(vsel1)"] < vdd / 2)
     high = data["v(vsel1)"] > vdd / 2
-    div_edges = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
+    div_edges = np.sort(np.concatenate([measure.crossings(t, data["v(div)"], vdd / 2, edge)
+                                        for edge in ("rise", "fall")]))
     counts = []
     for span in (low, high):
         if not np.any(span):
@@ -746,18 +747,18 @@ def cold_start(fit, folder=None, n=N_LOCK, limit_s=12e-6, keep_data=False):
 def gm_code_for(model, n, vctrl_mid):
     """The gm code that the logic's calibration gives, from the period model.
 
-    D is the count of divided-ring edges over KVCO_WINDOW at vmid - 50 mV less that at
-    vmid + 50 mV, and the code is GM_TARGET / (N D) rounded, within 1 to 7.
+    E is the count of divided-ring edges, both ways, over KVCO_WINDOW at vmid - 50 mV less
+    that at vmid + 50 mV, and the code is GM_TARGET / (N E / 2) rounded, within 1 to 7.
     """
     window = rtl_constant("KVCO_WINDOW")
     target = rtl_constant("GM_TARGET")
     _, vlo, vhi = model["preset_v"]
     band = model["band_4g"]
-    counts = [tuning.frequency_hz(model["tuning"], band, v) / n * window * T_REF for v in (vlo, vhi)]
-    difference = int(math.floor(counts[0]) - math.floor(counts[1]))
+    edges = [2 * tuning.frequency_hz(model["tuning"], band, v) / n * window * T_REF for v in (vlo, vhi)]
+    difference = int(math.floor(edges[0]) - math.floor(edges[1]))
     if difference <= 0:
         raise ModelError("band %d does not slow down from vlo to vhi" % band)
-    return min(max(int(math.floor(target / (n * difference) + 0.5)), 1), 7), difference
+    return min(max(int(math.floor(2 * target / (n * difference) + 0.5)), 1), 7), difference
 
 
 def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, settle_cycles=150,

@@ -196,10 +196,10 @@ def test_kvco_count_from_div_edges():
     phase = np.cumsum(f) * 0.05e-9
     div = vdd * (np.sin(2 * np.pi * phase) > 0)
     data = {"time": t, "v(div)": div, "v(vsel0)": vdd * low, "v(vsel1)": vdd * high}
-    # a window of 256 cycles is 1.024 us: 258.0 against 252.9 edges
-    assert behavioural.kvco_count(data, vdd, 256) in (5, 6)
+    # a window of 256 cycles is 1.024 us: 258.0 against 252.9 periods, counted on both edges
+    assert behavioural.kvco_count(data, vdd, 256) in (10, 11)
     swapped = dict(data, **{"v(vsel0)": vdd * high, "v(vsel1)": vdd * low})
-    assert behavioural.kvco_count(swapped, vdd, 256) in (-6, -5)
+    assert behavioural.kvco_count(swapped, vdd, 256) in (-11, -10)
     with pytest.raises(ModelError):
         behavioural.kvco_count(dict(data, **{"v(vsel1)": 0 * t}), vdd, 256)
 
@@ -251,10 +251,12 @@ def test_rtl_constants_are_read_from_the_logic(tmp_path):
 def test_gm_code_matches_the_logic_rule():
     fit = json.loads(CASE.read_text())
     model = behavioural.check_fit(fit)
-    code, difference = behavioural.gm_code_for(model, 16, 0.3)
-    assert code == min(max(int(819 / (16 * difference) + 0.5), 1), 7)
-    # at tt Kvco is about -2 GHz/V: 0.1 V moves the divided ring 12 to 13 edges in 256 cycles
-    assert 10 <= difference <= 16
+    code, edges = behavioural.gm_code_for(model, 16, 0.3)
+    assert code == min(max(int(819 / (16 * edges / 2) + 0.5), 1), 7)
+    # the tt model runs band 9 at 4.035 GHz at 0.25 V and 3.801 GHz at 0.35 V: 15.0 divided
+    # periods in 256 cycles, 30 edges
+    assert edges == 30
+    assert code == 3
 
 
 # deck sources
