@@ -851,7 +851,7 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
         ".model passing d_buffer rise_delay=1p fall_delay=1p",
         ".model either d_or rise_delay=1p fall_delay=1p",
         "adone wk done_d wakerun",
-        ".model wakerun d_buffer rise_delay=%.6e fall_delay=1p" % (after_s + 30 * T_REF),
+        ".model wakerun d_buffer rise_delay=%.6e fall_delay=1p" % (after_s + 130 * T_REF),
         "amarks [sb wk done_d] [standby_req wake_req done] marks",
         ".model marks dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p",
         # droop of the held filter, drawn from C1 while hold is high
@@ -895,6 +895,8 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
         "droop_v": float(vctrl[held][-1] - vctrl[held][0]) if np.any(held) else None,
         "wake_fail": level_at(data, "wake_fail", t[-1], vdd),
         "relocked": level_at(data, "locked", t[-1], vdd),
+        "wake_lock_s": (None if rising_time(data, "locked", vdd, wake_at) is None
+                        else rising_time(data, "locked", vdd, wake_at) - wake_at),
         "band": code_at(data, "band", 5, wake_at, vdd), "gm_code": code_at(data, "gm", 3, hold_at, vdd),
         "errors_s": [float(e) for e in errors], "edges_s": [float(e - wake_at) for e in after],
     }
@@ -964,6 +966,8 @@ def report(fit, runs, folder=None):
             spread_before_standby_ps=wake["held_before_s"] * 1e12,
             wake_relocked=wake["relocked"], wake_fail=wake["wake_fail"],
             relock_cpu_s=cpu_seconds() - start))
+        if wake["wake_lock_s"] is not None:
+            figures.update(emitted(wake_lock_us=wake["wake_lock_s"] * 1e6))
     return figures
 
 
