@@ -481,7 +481,7 @@ def model_band(levels):
 
 # phase step from lock
 
-def settle_after_step(fit, step_s=15e-12, folder=None, n=N_LOCK, gm_code=4, keep=False):
+def settle_after_step(fit, step_s=15e-12, folder=None, n=N_LOCK, gm_code=4):
     """Settling time of the model after a reference phase step, from lock.
 
     The loop starts in lock in band_4g with the helper's pump off, as the transistor loop
@@ -696,7 +696,7 @@ def first_edge(model):
     return 4 * sample - model["lock_delay_s"] % sample
 
 
-def cold_start(fit, folder=None, n=N_LOCK, limit_s=12e-6, keep_data=False):
+def cold_start(fit, folder=None, n=N_LOCK, limit_s=10e-6, keep_data=False):
     """Reset to the logic's locked bit, through bias wait, band search, neighbour check,
     Kvco count and acquire, from a ring held at rest and a filter at vmid.
 
