@@ -73,16 +73,28 @@ def check_fit(fit):
         raise ModelError("fit lacks %s" % ", ".join(missing))
     corner = str(fit["corner"])
     model = {"corner": corner}
-    try:
-        model["tuning"] = fit["tuning"]
-        tuning.period_s(model["tuning"], 0, 0.3)
-    except tuning.TuningError as err:
-        raise ModelError("fit tuning: %s" % err) from None
-
     band = fit["band_4g"]
     if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < tuning.BANDS:
         raise ModelError("fit band_4g must be a band code from 0 to 31, got %r" % (band,))
     model["band_4g"] = band
+
+    # The 4.0 GHz band is put on the frequency and slope that its own measured points give
+    # at vctrl_4g, from a quadratic through those within 35 mV. kvco_4g is a chord over the
+    # bench's fine step, which on the bending curve lies a few percent off the slope there.
+    try:
+        tuning.period_s(fit["tuning"], 0, 0.3)
+    except tuning.TuningError as err:
+        raise ModelError("fit tuning: %s" % err) from None
+    model["tuning"] = fit["tuning"]
+    model["anchor"] = None
+    points = fit.get("bands", {}).get(str(band), fit.get("bands", {}).get(band))
+    if points is not None and "vctrl_4g" in fit:
+        try:
+            f_local, slope = tuning.local_point(points, _real("vctrl_4g", fit["vctrl_4g"]))
+            model["tuning"] = tuning.anchored(fit["tuning"], band, fit["vctrl_4g"], f_local, slope)
+            model["anchor"] = {"f_hz": f_local, "kvco_hz_per_v": slope}
+        except tuning.TuningError as err:
+            raise ModelError("fit band_4g points: %s" % err) from None
 
     # Kpd per code; the tail is a binary array of equal units, so an unmeasured code
     # takes the measured Kpd per unit of the nearest measured code
@@ -926,9 +938,15 @@ def report(fit, runs, folder=None):
         print("the fit has no %s; the plan's values stand in" % ", ".join(model["defaulted"]),
               file=sys.stderr)
     figures = {}
-    if isinstance(fit.get("kvco_4g"), (int, float)) and isinstance(fit.get("vctrl_4g"), (int, float)):
-        gain = tuning.kvco_hz_per_v(model["tuning"], model["band_4g"], float(fit["vctrl_4g"]))
-        figures.update(emitted(ring_kvco_4g_err_pct=100 * (gain / float(fit["kvco_4g"]) - 1)))
+    if model["anchor"] is None:
+        print("band_4g has no measured points near vctrl_4g, so its curve is not anchored",
+              file=sys.stderr)
+    else:
+        # the fit's own period model against the local slope that the anchor takes
+        gain = tuning.kvco_hz_per_v(fit["tuning"], model["band_4g"], float(fit["vctrl_4g"]))
+        local = model["anchor"]["kvco_hz_per_v"]
+        figures.update(emitted(ring_local_kvco_ghz_per_v=local * 1e-9,
+                               fit_kvco_err_pct=100 * (gain / local - 1)))
     if "ring" in runs:
         start = cpu_seconds()
         check = check_ring(fit, folder)

@@ -51,6 +51,13 @@ module tether_ring(x, y, vctrl, band0, band1, band2, band3, band4, run, vss);
     (* type="instance" *) parameter real c30 = 30.0;
     (* type="instance" *) parameter real c31 = 31.0;
 
+    // one band may carry a linear period correction that puts it on a measured point and slope
+    (* type="instance" *) parameter real anchor_band = -1.0;
+    (* type="instance" *) parameter real anchor_v = 0.3;
+    (* type="instance" *) parameter real anchor_p0 = 0.0;
+    (* type="instance" *) parameter real anchor_p1 = 0.0;
+    (* type="instance" *) parameter real anchor_w = 0.04;
+
     // range of the fit; beyond it the period goes on along its end slope
     (* type="instance" *) parameter real vmin = 0.15;
     (* type="instance" *) parameter real vmax = 0.45;
@@ -125,6 +132,9 @@ module tether_ring(x, y, vctrl, band0, band1, band2, band3, band4, run, vss);
             31: bank = c31;
             default: bank = c31;
         endcase
+
+        if (abs(n - anchor_band) < 0.5)
+            ta = ta + anchor_p0 + anchor_p1 * min(max(v - anchor_v, -anchor_w), anchor_w);
 
         // a period model driven far outside its data must not turn negative
         period = max(ta + tb * bank, 1e-12);

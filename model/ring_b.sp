@@ -1,6 +1,7 @@
 * tether-clock behavioural ring: Verilog-A oscillator core with rail-to-rail phase outputs
 * The period model comes from .param lines tune_vref, tune_a0 to tune_a3, tune_b0 to tune_b3,
-* tune_c1 to tune_c31, tune_vmin and tune_vmax, which the bench writes from the fit at its
+* tune_c1 to tune_c31, tune_vmin, tune_vmax and the tune_anchor_ lines of one band's
+* correction, which the bench writes from the fit at its
 * corner (spice_params in model/tuning.py). The deck must load tether_ring from ring.osdi
 * (pre_osdi in .control, or osdi in .spiceinit).
 
@@ -13,6 +14,7 @@
 + c9={tune_c9} c10={tune_c10} c11={tune_c11} c12={tune_c12} c13={tune_c13} c14={tune_c14} c15={tune_c15} c16={tune_c16}
 + c17={tune_c17} c18={tune_c18} c19={tune_c19} c20={tune_c20} c21={tune_c21} c22={tune_c22} c23={tune_c23} c24={tune_c24}
 + c25={tune_c25} c26={tune_c26} c27={tune_c27} c28={tune_c28} c29={tune_c29} c30={tune_c30} c31={tune_c31}
++ anchor_band={tune_anchor_band} anchor_v={tune_anchor_v} anchor_p0={tune_anchor_p0} anchor_p1={tune_anchor_p1} anchor_w={tune_anchor_w}
 + sharp=3 rout=300
 
 * oscillator core; x and y are cos and sin of the ring phase, unit amplitude
@@ -23,6 +25,7 @@ ncore x y vctrl band0 band1 band2 band3 band4 run vss tether_ring_va
 + c9={c9} c10={c10} c11={c11} c12={c12} c13={c13} c14={c14} c15={c15} c16={c16}
 + c17={c17} c18={c18} c19={c19} c20={c20} c21={c21} c22={c22} c23={c23} c24={c24}
 + c25={c25} c26={c26} c27={c27} c28={c28} c29={c29} c30={c30} c31={c31}
++ anchor_band={anchor_band} anchor_v={anchor_v} anchor_p0={anchor_p0} anchor_p1={anchor_p1} anchor_w={anchor_w}
 
 * Output stages: phase k lags ph0 by k x 45 degrees. With sharp = 3 an edge takes about
 * an eighth of a period from 10 to 90 %, close to the inverter ring's own edges.
@@ -54,6 +57,7 @@ r7 o7 ph7 {rout}
 + c9={tune_c9} c10={tune_c10} c11={tune_c11} c12={tune_c12} c13={tune_c13} c14={tune_c14} c15={tune_c15} c16={tune_c16}
 + c17={tune_c17} c18={tune_c18} c19={tune_c19} c20={tune_c20} c21={tune_c21} c22={tune_c22} c23={tune_c23} c24={tune_c24}
 + c25={tune_c25} c26={tune_c26} c27={tune_c27} c28={tune_c28} c29={tune_c29} c30={tune_c30} c31={tune_c31}
++ anchor_band={tune_anchor_band} anchor_v={tune_anchor_v} anchor_p0={tune_anchor_p0} anchor_p1={tune_anchor_p1} anchor_w={tune_anchor_w}
 + wstop=0
 ncore x y vctrl band0 band1 band2 band3 band4 run vss tether_ring_va
 + vref={vref} a0={a0} a1={a1} a2={a2} a3={a3} b0={b0} b1={b1} b2={b2} b3={b3}
@@ -62,4 +66,5 @@ ncore x y vctrl band0 band1 band2 band3 band4 run vss tether_ring_va
 + c9={c9} c10={c10} c11={c11} c12={c12} c13={c13} c14={c14} c15={c15} c16={c16}
 + c17={c17} c18={c18} c19={c19} c20={c20} c21={c21} c22={c22} c23={c23} c24={c24}
 + c25={c25} c26={c26} c27={c27} c28={c28} c29={c29} c30={c30} c31={c31} wstop={wstop}
++ anchor_band={anchor_band} anchor_v={anchor_v} anchor_p0={anchor_p0} anchor_p1={anchor_p1} anchor_w={anchor_w}
 .ends ring_m

@@ -117,6 +117,20 @@ def _coefficients(tuning):
     out["code"] = [_number("code%d" % k, c) for k, c in enumerate(code)]
     if out["code"][0] != 0:
         raise TuningError("code of band 0 must be 0")
+    anchor = tuning.get("anchor")
+    if anchor is None:
+        out["anchor"] = None
+    else:
+        if not isinstance(anchor, dict):
+            raise TuningError("tuning anchor must be a dict of band, vctrl, p0 and p1")
+        band = anchor.get("band")
+        if isinstance(band, bool) or not isinstance(band, numbers.Integral) or not 0 <= band < BANDS:
+            raise TuningError("anchor band must be an integer from 0 to %d, got %r" % (BANDS - 1, band))
+        out["anchor"] = {"band": int(band)}
+        out["anchor"].update({key: _number("anchor %s" % key, anchor.get(key))
+                              for key in ("vctrl", "p0", "p1", "w")})
+        if out["anchor"]["w"] <= 0:
+            raise TuningError("anchor half-width must be positive")
     return out
 
 
@@ -137,6 +151,9 @@ def period_s(tuning, band, vctrl):
     vctrl = _number("vctrl", vctrl)
     a = _poly(c["a"], vctrl, c["vref"], c["vmin"], c["vmax"])
     b = _poly(c["b"], vctrl, c["vref"], c["vmin"], c["vmax"])
+    anchor = c["anchor"]
+    if anchor is not None and anchor["band"] == band:
+        a += anchor["p0"] + anchor["p1"] * min(max(vctrl - anchor["vctrl"], -anchor["w"]), anchor["w"])
     return max(a + b * c["code"][band], 1e-12)
 
 
@@ -166,6 +183,43 @@ def vctrl_for(tuning, band, f_target, low=0.0, high=0.7):
     return (low + high) / 2
 
 
+def local_point(points, vctrl, span=0.035):
+    """Frequency and slope at vctrl of a quadratic through the measured points within span."""
+    try:
+        points = np.asarray(points, dtype=float)
+    except (TypeError, ValueError):
+        raise TuningError("points are not [vctrl, f] pairs") from None
+    if points.ndim != 2 or points.shape[1] != 2 or not np.all(np.isfinite(points)):
+        raise TuningError("points are not [vctrl, f] pairs")
+    vctrl = _number("vctrl", vctrl)
+    near = points[np.abs(points[:, 0] - vctrl) <= span]
+    if np.unique(near[:, 0]).size < 3:
+        raise TuningError("fewer than three points within %.0f mV of %.3f V" % (span * 1e3, vctrl))
+    fit = np.polynomial.Polynomial.fit(near[:, 0] - vctrl, near[:, 1], 2)
+    return float(fit(0.0)), float(fit.deriv()(0.0))
+
+
+def anchored(tuning, band, vctrl, f_hz, kvco_hz_per_v, half_width=0.04):
+    """The period model with one band corrected to pass f_hz at vctrl with slope kvco.
+
+    A linear period term, held constant beyond half_width, is added to that band alone. The
+    global form cannot follow the local slope of every band (at ff it is 6 % off in the
+    4.0 GHz band), and the lock point's gain is what the loop's dynamics depend on.
+    """
+    plain = dict(tuning)
+    plain.pop("anchor", None)
+    f_hz = _number("f_hz", f_hz)
+    gain = _number("kvco", kvco_hz_per_v)
+    if f_hz <= 0 or gain >= 0:
+        raise TuningError("an anchor needs a positive frequency and a negative Kvco")
+    period = period_s(plain, band, vctrl)
+    dv = 1e-4
+    slope = (period_s(plain, band, vctrl + dv) - period_s(plain, band, vctrl - dv)) / (2 * dv)
+    plain["anchor"] = {"band": int(band), "vctrl": float(vctrl), "p0": 1 / f_hz - period,
+                       "p1": -gain / f_hz ** 2 - slope, "w": float(half_width)}
+    return plain
+
+
 def spice_params(tuning):
     """.param lines that model/ring_b.sp reads."""
     c = _coefficients(tuning)
@@ -176,4 +230,8 @@ def spice_params(tuning):
     for first in range(1, BANDS, 8):
         lines.append(".param " + " ".join("tune_c%d=%.8g" % (k, c["code"][k])
                                           for k in range(first, min(first + 8, BANDS))))
+    anchor = c["anchor"] or {"band": -1, "vctrl": c["vref"], "p0": 0.0, "p1": 0.0, "w": 0.04}
+    lines.append(".param tune_anchor_band=%d tune_anchor_v=%.8g tune_anchor_p0=%.10g "
+                 "tune_anchor_p1=%.10g tune_anchor_w=%.6g"
+                 % (anchor["band"], anchor["vctrl"], anchor["p0"], anchor["p1"], anchor["w"]))
     return "\n".join(lines) + "\n"

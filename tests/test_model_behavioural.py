@@ -93,6 +93,36 @@ def test_fit_refuses_missing_or_garbled_bands():
         tuning.fit({})
 
 
+def test_local_point_of_a_known_quadratic():
+    v = np.array([0.20, 0.22, 0.24, 0.26, 0.28, 0.40])
+    f = 4e9 - 2e9 * (v - 0.25) - 5e9 * (v - 0.25) ** 2
+    f_local, slope = tuning.local_point(np.stack([v, f], 1), 0.25)
+    assert f_local == pytest.approx(4e9, rel=1e-9)
+    assert slope == pytest.approx(-2e9, rel=1e-6)
+    # at 0.27 V the slope has steepened by 2 x 5e9 x 0.02
+    assert tuning.local_point(np.stack([v, f], 1), 0.27)[1] == pytest.approx(-2.2e9, rel=1e-6)
+    with pytest.raises(tuning.TuningError):
+        tuning.local_point(np.stack([v, f], 1), 0.40)
+    with pytest.raises(tuning.TuningError):
+        tuning.local_point([[0.2, "x"]], 0.2)
+
+
+def test_anchor_puts_one_band_on_a_point_and_slope():
+    model = known_model()
+    anchored = tuning.anchored(model, 9, 0.27, 4.0e9, -1.8e9, half_width=0.04)
+    assert tuning.frequency_hz(anchored, 9, 0.27) == pytest.approx(4.0e9, rel=1e-9)
+    assert tuning.kvco_hz_per_v(anchored, 9, 0.27) == pytest.approx(-1.8e9, rel=1e-4)
+    # other bands keep their curves
+    assert tuning.period_s(anchored, 8, 0.27) == tuning.period_s(model, 8, 0.27)
+    # the correction stops growing 40 mV away
+    far = [tuning.period_s(anchored, 9, v) - tuning.period_s(model, 9, v) for v in (0.31, 0.35, 0.45)]
+    assert far[0] == pytest.approx(far[1], rel=1e-9) and far[1] == pytest.approx(far[2], rel=1e-9)
+    with pytest.raises(tuning.TuningError):
+        tuning.anchored(model, 9, 0.27, 4.0e9, +1.8e9)
+    text = tuning.spice_params(anchored)
+    assert "tune_anchor_band=9" in text
+
+
 def test_spice_params_carry_every_coefficient():
     text = tuning.spice_params(known_model())
     names = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
@@ -253,10 +283,10 @@ def test_gm_code_matches_the_logic_rule():
     model = behavioural.check_fit(fit)
     code, edges = behavioural.gm_code_for(model, 16, 0.3)
     assert code == min(max(int(819 / (16 * edges / 2) + 0.5), 1), 7)
-    # the tt model runs band 9 at 4.035 GHz at 0.25 V and 3.801 GHz at 0.35 V: 15.0 divided
-    # periods in 256 cycles, 30 edges
-    assert edges == 30
-    assert code == 3
+    # the anchored tt model runs band 9 at 4.038 GHz at 0.25 V and 3.807 GHz at 0.35 V:
+    # 14.8 divided periods in 256 cycles, 29 edges
+    assert edges == 29
+    assert code == 4
 
 
 # deck sources
@@ -317,3 +347,16 @@ def test_search_path_of_the_tt_case():
     assert max(visited) == 16 and min(visited) >= 7
     # at N = 12 (3.0 GHz) band 14 runs at 3.11 GHz and band 15 at 2.99 GHz at vmid
     assert behavioural.sar_bands(model, 12, 0.30) == [8, 12, 13, 14, 15, 16]
+
+
+def test_check_fit_anchors_the_lock_band():
+    fit = json.loads(CASE.read_text())
+    model = behavioural.check_fit(fit)
+    # the tt points of band 9 around 0.2721 V bend from -1.84 to -2.30 GHz/V per chord
+    assert -1.9e9 < model["anchor"]["kvco_hz_per_v"] < -1.8e9
+    assert tuning.kvco_hz_per_v(model["tuning"], 9, 0.2721) == pytest.approx(
+        model["anchor"]["kvco_hz_per_v"], rel=1e-4)
+    assert tuning.frequency_hz(model["tuning"], 9, 0.2721) == pytest.approx(4.0e9, rel=5e-4)
+    fit["bands"]["9"] = [point for point in fit["bands"]["9"] if abs(point[0] - 0.2721) > 0.05]
+    with pytest.raises(ModelError):
+        behavioural.check_fit(fit)
