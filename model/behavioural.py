@@ -131,6 +131,16 @@ def check_fit(fit):
     detector = fit.get("detector", {})
     model["linear_s"] = _real("detector linear_s", detector.get("linear_s", DEFAULTS["linear_s"]),
                               positive=True)
+
+    # The window is as wide as the measured plateau needs at the measured gain: the charge
+    # then rises with slope Kpd and levels at qsat, as the code-4 sweep does. The sweep's own
+    # linear range (within 5 % of a line) is narrower, because the real curve bends before
+    # it levels; without qsat the window spans that linear range.
+    if "qsat_c" in detector:
+        qsat = _real("detector qsat_c", detector["qsat_c"], positive=True)
+        model["window_s"] = qsat / tail_currents(model)[4]
+    else:
+        model["window_s"] = 2 * model["linear_s"]
     helper = fit.get("helper", {})
     model["icp_a"] = _real("helper icp_a", helper.get("icp_a", DEFAULTS["icp_a"]), positive=True)
     dead = helper.get("dead_zone_s", DEAD_ZONE.get(corner, DEAD_ZONE["tt"]))
@@ -141,7 +151,8 @@ def check_fit(fit):
     model["preset_v"] = [_real("preset_v", v, positive=True) for v in preset]
     model["vdd"] = _real("vdd", fit.get("vdd", VDD.get(corner, VDD["tt"])), positive=True)
     model["defaulted"] = sorted(
-        [name for name, present in (("detector linear_s", "linear_s" in detector),
+        [name for name, present in (("detector linear_s or qsat_c",
+                                     "linear_s" in detector or "qsat_c" in detector),
                                     ("helper icp_a", "icp_a" in helper),
                                     ("helper dead_zone_s", "dead_zone_s" in helper),
                                     ("preset_v", "preset_v" in fit)) if not present])
@@ -332,7 +343,7 @@ def common_lines(model, osdi, vdd, wstop=0.0):
 
 def timing_sources(model, ref_edges, vdd):
     """Reference and detector window from one list of reference edges."""
-    width = 2 * model["linear_s"]
+    width = model["window_s"]
     centre = np.asarray(ref_edges) + model["lock_delay_s"]
     ref = pulse_train(np.asarray(ref_edges) - REF_EDGE / 2, T_REF / 2, REF_EDGE, vdd)
     win = pulse_train(centre - width / 2 - WINDOW_EDGE / 2, width, WINDOW_EDGE, vdd)
@@ -937,7 +948,7 @@ def report(fit, runs, folder=None):
     if model["defaulted"]:
         print("the fit has no %s; the plan's values stand in" % ", ".join(model["defaulted"]),
               file=sys.stderr)
-    figures = {}
+    figures = emitted(detector_window_ps=model["window_s"] * 1e12)
     if model["anchor"] is None:
         print("band_4g has no measured points near vctrl_4g, so its curve is not anchored",
               file=sys.stderr)

@@ -297,7 +297,7 @@ def pwl_points(line):
 
 
 def test_window_is_centred_on_the_lock_time():
-    model = {"linear_s": 20 * PS, "lock_delay_s": LOCK_DELAY}
+    model = {"window_s": 40 * PS, "lock_delay_s": LOCK_DELAY}
     edges = 1e-9 + 4e-9 * np.arange(5)
     ref_line, win_line = behavioural.timing_sources(model, edges, 0.7)
     t, v = pwl_points(win_line)
@@ -358,5 +358,18 @@ def test_check_fit_anchors_the_lock_band():
         model["anchor"]["kvco_hz_per_v"], rel=1e-4)
     assert tuning.frequency_hz(model["tuning"], 9, 0.2721) == pytest.approx(4.0e9, rel=5e-4)
     fit["bands"]["9"] = [point for point in fit["bands"]["9"] if abs(point[0] - 0.2721) > 0.05]
+    with pytest.raises(ModelError):
+        behavioural.check_fit(fit)
+
+
+def test_window_from_the_measured_plateau():
+    fit = json.loads(CASE.read_text())
+    assert behavioural.check_fit(fit)["window_s"] == pytest.approx(40 * PS)
+    # 0.8 fC at code 4 with Kpd 0.607 uA/rad (a tail of 30.5 uA) needs a 26.2 ps window
+    fit["detector"] = {"linear_s": 6.5 * PS, "qsat_c": 0.8e-15}
+    window = behavioural.check_fit(fit)["window_s"]
+    assert window == pytest.approx(0.8e-15 / (0.607e-6 * 16 * math.pi), rel=1e-9)
+    assert window == pytest.approx(26.2 * PS, rel=0.01)
+    fit["detector"]["qsat_c"] = -1e-15
     with pytest.raises(ModelError):
         behavioural.check_fit(fit)
