@@ -93,6 +93,36 @@ def test_fit_refuses_missing_or_garbled_bands():
         tuning.fit({})
 
 
+def test_local_point_of_a_known_quadratic():
+    v = np.array([0.20, 0.22, 0.24, 0.26, 0.28, 0.40])
+    f = 4e9 - 2e9 * (v - 0.25) - 5e9 * (v - 0.25) ** 2
+    f_local, slope = tuning.local_point(np.stack([v, f], 1), 0.25)
+    assert f_local == pytest.approx(4e9, rel=1e-9)
+    assert slope == pytest.approx(-2e9, rel=1e-6)
+    # at 0.27 V the slope has steepened by 2 x 5e9 x 0.02
+    assert tuning.local_point(np.stack([v, f], 1), 0.27)[1] == pytest.approx(-2.2e9, rel=1e-6)
+    with pytest.raises(tuning.TuningError):
+        tuning.local_point(np.stack([v, f], 1), 0.40)
+    with pytest.raises(tuning.TuningError):
+        tuning.local_point([[0.2, "x"]], 0.2)
+
+
+def test_anchor_puts_one_band_on_a_point_and_slope():
+    model = known_model()
+    anchored = tuning.anchored(model, 9, 0.27, 4.0e9, -1.8e9, half_width=0.04)
+    assert tuning.frequency_hz(anchored, 9, 0.27) == pytest.approx(4.0e9, rel=1e-9)
+    assert tuning.kvco_hz_per_v(anchored, 9, 0.27) == pytest.approx(-1.8e9, rel=1e-4)
+    # other bands keep their curves
+    assert tuning.period_s(anchored, 8, 0.27) == tuning.period_s(model, 8, 0.27)
+    # the correction stops growing 40 mV away
+    far = [tuning.period_s(anchored, 9, v) - tuning.period_s(model, 9, v) for v in (0.31, 0.35, 0.45)]
+    assert far[0] == pytest.approx(far[1], rel=1e-9) and far[1] == pytest.approx(far[2], rel=1e-9)
+    with pytest.raises(tuning.TuningError):
+        tuning.anchored(model, 9, 0.27, 4.0e9, +1.8e9)
+    text = tuning.spice_params(anchored)
+    assert "tune_anchor_band=9" in text
+
+
 def test_spice_params_carry_every_coefficient():
     text = tuning.spice_params(known_model())
     names = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
@@ -196,10 +226,10 @@ def test_kvco_count_from_div_edges():
     phase = np.cumsum(f) * 0.05e-9
     div = vdd * (np.sin(2 * np.pi * phase) > 0)
     data = {"time": t, "v(div)": div, "v(vsel0)": vdd * low, "v(vsel1)": vdd * high}
-    # a window of 256 cycles is 1.024 us: 258.0 against 252.9 edges
-    assert behavioural.kvco_count(data, vdd, 256) in (5, 6)
+    # a window of 256 cycles is 1.024 us: 258.0 against 252.9 periods, counted on both edges
+    assert behavioural.kvco_count(data, vdd, 256) in (10, 11)
     swapped = dict(data, **{"v(vsel0)": vdd * high, "v(vsel1)": vdd * low})
-    assert behavioural.kvco_count(swapped, vdd, 256) in (-6, -5)
+    assert behavioural.kvco_count(swapped, vdd, 256) in (-11, -10)
     with pytest.raises(ModelError):
         behavioural.kvco_count(dict(data, **{"v(vsel1)": 0 * t}), vdd, 256)
 
@@ -251,7 +281,95 @@ def test_rtl_constants_are_read_from_the_logic(tmp_path):
 def test_gm_code_matches_the_logic_rule():
     fit = json.loads(CASE.read_text())
     model = behavioural.check_fit(fit)
-    code, difference = behavioural.gm_code_for(model, 16, 0.3)
-    assert code == min(max(int(819 / (16 * difference) + 0.5), 1), 7)
-    # at tt Kvco is about -2 GHz/V: 0.1 V moves the divided ring 12 to 13 edges in 256 cycles
-    assert 10 <= difference <= 16
+    code, edges = behavioural.gm_code_for(model, 16, 0.3)
+    assert code == min(max(int(819 / (16 * edges / 2) + 0.5), 1), 7)
+    # the anchored tt model runs band 9 at 4.038 GHz at 0.25 V and 3.807 GHz at 0.35 V:
+    # 14.8 divided periods in 256 cycles, 29 edges
+    assert edges == 29
+    assert code == 4
+
+
+# deck sources
+
+def pwl_points(line):
+    values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_window_is_centred_on_the_lock_time():
+    model = {"window_s": 40 * PS, "lock_delay_s": LOCK_DELAY}
+    edges = 1e-9 + 4e-9 * np.arange(5)
+    ref_line, win_line = behavioural.timing_sources(model, edges, 0.7)
+    t, v = pwl_points(win_line)
+    fine = np.arange(0, edges[-1] + 1e-9, 0.01 * PS)
+    level = np.interp(fine, t, v)
+    for edge in edges:
+        inside = (fine > edge) & (fine < edge + 1e-9)
+        centre = np.sum(fine[inside] * level[inside]) / np.sum(level[inside])
+        width = np.sum(level[inside]) * 0.01 * PS / 0.7
+        assert centre == pytest.approx(edge + LOCK_DELAY, abs=0.02 * PS)
+        assert width == pytest.approx(40 * PS, rel=0.01)
+    t, v = pwl_points(ref_line)
+    # each reference edge ramps over REF_EDGE and is centred on its edge time
+    tops = t[1:][np.diff(v) > 0]
+    np.testing.assert_allclose(tops, edges + behavioural.REF_EDGE / 2, atol=1e-15)
+
+
+def test_register_writes_cover_their_own_edge_only(tmp_path):
+    edges = 1e-9 + 4e-9 * np.arange(12)
+    path = behavioural.register_source(tmp_path, "case", [(5, 2, 9), (6, 3, 4)], edges)
+    rows = [line.split() for line in path.read_text().splitlines()]
+    times = np.array([float(row[0]) for row in rows])
+    assert np.all(np.diff(times) > 0)
+
+    def level(pin, t):
+        k = behavioural.LOGIC_INPUTS[5:].index(pin) + 1
+        return [row[k] for row, start in zip(rows, times) if start <= t][-1]
+
+    for k in range(12):
+        expected = "1s" if k in (5, 6) else "0s"
+        assert level("reg_we", edges[k]) == expected
+    # BAND = 9 at edge 5, GM = 4 at edge 6
+    assert [level(pin, edges[5]) for pin in ("a2", "a1", "a0", "w3", "w2", "w1", "w0")] == \
+        ["0s", "1s", "0s", "1s", "0s", "0s", "1s"]
+    assert [level(pin, edges[6]) for pin in ("a2", "a1", "a0", "w3", "w2", "w1", "w0")] == \
+        ["0s", "1s", "1s", "0s", "1s", "0s", "0s"]
+    with pytest.raises(ModelError):
+        behavioural.register_source(tmp_path, "late", [(12, 0, 1)], edges)
+
+
+def test_search_path_of_the_tt_case():
+    model = behavioural.check_fit(json.loads(CASE.read_text()))
+    # band 8 runs at 4.13 GHz and band 9 at 3.94 GHz at vmid: 16 slow, 8 fast, 12 slow,
+    # 10 slow, 9 slow, result 8 with its neighbours 7 and 9
+    visited = behavioural.sar_bands(model, 16, 0.30)
+    assert {16, 8, 12, 10, 9} <= set(visited)
+    assert max(visited) == 16 and min(visited) >= 7
+    # at N = 12 (3.0 GHz) band 14 runs at 3.11 GHz and band 15 at 2.99 GHz at vmid
+    assert behavioural.sar_bands(model, 12, 0.30) == [8, 12, 13, 14, 15, 16]
+
+
+def test_check_fit_anchors_the_lock_band():
+    fit = json.loads(CASE.read_text())
+    model = behavioural.check_fit(fit)
+    # the tt points of band 9 around 0.2721 V bend from -1.84 to -2.30 GHz/V per chord
+    assert -1.9e9 < model["anchor"]["kvco_hz_per_v"] < -1.8e9
+    assert tuning.kvco_hz_per_v(model["tuning"], 9, 0.2721) == pytest.approx(
+        model["anchor"]["kvco_hz_per_v"], rel=1e-4)
+    assert tuning.frequency_hz(model["tuning"], 9, 0.2721) == pytest.approx(4.0e9, rel=5e-4)
+    fit["bands"]["9"] = [point for point in fit["bands"]["9"] if abs(point[0] - 0.2721) > 0.05]
+    with pytest.raises(ModelError):
+        behavioural.check_fit(fit)
+
+
+def test_window_from_the_measured_plateau():
+    fit = json.loads(CASE.read_text())
+    assert behavioural.check_fit(fit)["window_s"] == pytest.approx(40 * PS)
+    # 0.8 fC at code 4 with Kpd 0.607 uA/rad (a tail of 30.5 uA) needs a 26.2 ps window
+    fit["detector"] = {"linear_s": 6.5 * PS, "qsat_c": 0.8e-15}
+    window = behavioural.check_fit(fit)["window_s"]
+    assert window == pytest.approx(0.8e-15 / (0.607e-6 * 16 * math.pi), rel=1e-9)
+    assert window == pytest.approx(26.2 * PS, rel=0.01)
+    fit["detector"]["qsat_c"] = -1e-15
+    with pytest.raises(ModelError):
+        behavioural.check_fit(fit)
