@@ -4,10 +4,10 @@ PYTHON ?= python3
 CONFIG := signoff/tether.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BLOCK_BENCHES := ring detector divider helper bias filter
+BLOCK_BENCHES := ring detector divider helper bias filter standby
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
-.PHONY: all netlists loop benches model budget wireload datasheet test signoff clean cosim logic reset
+.PHONY: all netlists loop benches model model-case budget wireload datasheet test signoff clean cosim logic reset
 all: netlists
 
 netlists: $(NETLISTS)
@@ -30,10 +30,14 @@ loop: netlists build/.deps
 benches: netlists build/.deps
 	@set -e; for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; signoff sim $(CONFIG) $$bench --corner $(CORNER); done
-	@echo "not built yet: the buffer bench and the standby leakage bench"; exit 1
+	@echo "not built yet: the buffer bench"; exit 1
 
-model:
-	@echo "make model: not built yet (the behavioural loop, its fit to the benches and its runs)"; exit 1
+model: netlists build/.deps
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the behavioural model's runs on a stored fit, without the block benches
+model-case: build/.deps
+	$(PYTHON) model/behavioural.py tests/cases/fit_$(CORNER).json --folder build/model/$(CORNER)
 
 budget:
 	@echo "make budget: not built yet (the jitter estimate from the ring's ISF and device noise)"; exit 1
