@@ -43,7 +43,7 @@ STANDBY = {"en": 1, "run": 0, "gm_en": 0, "cp_en": 0, "rstb": 0, "hold": 1, "pre
 # a stopped ring: stage pairs latched as the ring would leave them
 RING_STATE = {"ph0": 0, "ph1": 0, "ph2": 1, "ph3": 1, "ph4": 1, "ph5": 1, "ph6": 0, "ph7": 0}
 
-# wire and logic pin on every logic net
+# logic pins on refb, div, lead and quad
 LOGIC_LOAD = "1f"
 
 # droop: the blocks that touch vctrl or iin, held, as an operating point at 125 C over the
@@ -183,13 +183,16 @@ def logic_levels():
 
 
 def driven_pins(ports, levels, high):
-    """Logic outputs through the logic's output resistance; high is the node of a high pin."""
+    """Static logic outputs tied to their rail; high is the node of a high pin.
+
+    Through 100 ohm the transient stopped at ff on the first reference edge, with the node
+    it named moving from one such pin to the next as each was tied.
+    """
     lines = []
     for pin, level in levels.items():
         if pin not in ports:
             raise spice.SimError("the top has no port %s" % pin)
-        lines.append("r%s %s %s %d" % (pin, high if level else "0", pin, SOURCE_OHMS))
-        lines.append("c%s %s 0 %s" % (pin, pin, LOGIC_LOAD))
+        lines.append("v%s %s %s 0" % (pin, pin, high if level else "0"))
     return lines
 
 

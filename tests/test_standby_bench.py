@@ -128,11 +128,11 @@ def test_the_project_top_has_every_block_once_and_every_standby_pin():
     ports, instances = standby.top()
     assert len(standby.split_supplies(instances, standby.BLOCKS)) == len(standby.BLOCKS)
     lines = standby.driven_pins(ports, standby.logic_levels(), "vlogic")
-    assert "rsamp_en 0 samp_en 100" in lines
-    assert "csamp_en samp_en 0 1f" in lines
-    assert "rpre_en 0 pre_en 100" in lines
-    assert "ren vlogic en 100" in lines
-    assert "rrun 0 run 100" in lines
+    assert "vsamp_en samp_en 0 0" in lines
+    assert "vpre_en pre_en 0 0" in lines
+    assert "ven en vlogic 0" in lines
+    assert "vrun run 0 0" in lines
+    assert "vhold hold vlogic 0" in lines
 
 
 def test_driven_pins_fails_on_a_pin_the_top_lacks():
