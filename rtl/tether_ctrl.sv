@@ -3,9 +3,10 @@
 // tether_ctrl takes the PLL from reset to lock and through standby, clocked by refb. Once the
 // bias has settled it finds the band by a binary search that counts divided-ring edges against
 // refb, checks the neighbouring band, and counts Kvco at vmid - 50 mV and vmid + 50 mV to set the
-// gm code. The loop is then closed with the helper charge pump on until the count has matched
-// twice, and lock is declared once quad has also stayed constant. A slip, a count error, a write
-// of N or a failed wake start band search again.
+// gm code. The loop is then closed with the gm at its largest code and the helper charge pump on
+// until the count has matched twice and quad has stayed constant, so that the sampling loop has
+// taken the ring over. Lock is declared once quad has stayed constant again with the helper off.
+// A slip, a count error, a write of N or a failed wake start band search again.
 
 module tether_ctrl (
   input  logic       refb,
@@ -421,15 +422,22 @@ module tether_ctrl (
             helper <= 1'b1;
           end
 
+          // The count passes with the ring up to 1.6 % off, far outside the sampling loop's
+          // pull-in, so the helper stays on until quad has been quiet as well. A quad change
+          // after it has gone off only restarts the quiet count, because the ring crosses a
+          // quarter period on its way back from where the helper held it.
           ACQUIRE: begin
             if (window_done) begin
               if (matched) begin
                 if (match_count != 2'd2) match_count <= match_count + 2'd1;
-                if (match_count != 2'd0) helper <= 1'b0;
               end else begin
                 match_count <= '0;
                 helper <= 1'b1;
               end
+            end
+            if (helper && match_count == 2'd2 && quiet == 7'(QUAD_QUIET)) begin
+              helper <= 1'b0;
+              quiet <= '0;
             end
             if (!helper && match_count == 2'd2 && quiet == 7'(QUAD_QUIET)) begin
               state <= LOCKED;
@@ -531,7 +539,7 @@ module tether_ctrl (
         default: ;
       endcase
       band <= band_code;
-      gm <= state == WAKE && timer < 10'(WAKE_BOOST) ? GM_WAKE : gm_code;
+      gm <= state == ACQUIRE || (state == WAKE && timer < 10'(WAKE_BOOST)) ? GM_WAKE : gm_code;
       n <= n_code;
       locked <= state == LOCKED;
       cal_fail <= cal_fail_q;

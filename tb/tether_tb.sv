@@ -17,14 +17,19 @@ module tether_tb;
   localparam real LOCK_IN = 0.005;
   localparam real SAMPLING_PULL = 0.2;
   localparam real SAMPLING_LIMIT = 0.1;
-  // a helper left on beside the sampling loop pushes its phase harder than the saturated
-  // detector can pull back, so the loop slips (the helper's dead-zone edge)
+  // A helper left on beside the sampling loop pushes its phase harder than the saturated
+  // detector can pull back, so the loop slips. One slip moves the divided edge by a ring
+  // period, which puts it inside the dead zone, so the push then stops.
   localparam real HELPER_PUSH = 0.03;
+  // The dead zone lets the helper's own phase lock take out its last frequency error only
+  // slowly, modelled as a residual that decays with HELPER_SETTLE while the pump is on.
+  localparam real HELPER_SETTLE = 300.0;
 
   // logic under test
   localparam int SEARCH_WINDOW = 64;
   localparam int KVCO_WINDOW = 256;
   localparam int GM_TARGET = 819;
+  localparam int QUAD_QUIET = 64;
   localparam int OFF = 0, SEARCH = 1, NEIGHBOUR = 2, KVCO = 3, PRESET = 4, ACQUIRE = 5;
   localparam int LOCKED = 6, STANDBY = 7, WAKE = 8, FAIL = 9;
 
@@ -41,6 +46,7 @@ module tether_tb;
 
   // ring table and faults
   real f_top, f_bottom, kvco_per_volt, ring_scale, droop, broken_offset;
+  real helper_start, helper_residual;
   int  broken_band;
   bit  quad_frozen;
 
@@ -81,24 +87,35 @@ module tether_tb;
   endfunction
 
   // ring, divider and filter, stepped; refb comes from the same loop
-  real    vctrl = VMID, phase = 0.0, divider_phase = 0.0;
+  real    vctrl = VMID, phase = 0.0, divider_phase = 0.0, last_error = 0.0;
+  bit     helper_parked = 1'b0;
   longint step_count = 0;
   int     cycle = 0, release_cycle = 0;
 
   task automatic reference_edge();
-    real error, f, target, v_lock;
+    real error, f, target, v_lock, v_helper;
+    bit  captured;
     target = real'(n) * F_REF;
     error = wrapped(phase);
     if (!quad_frozen) quad = error > 0.25 || error < -0.25;
     lead = error > 0.0;
+    if (preset) helper_residual = helper_start;
+    if (magnitude(error - last_error) > 0.5) helper_parked = 1'b1;
+    last_error = error;
     if (run && !preset && !hold) begin
       f = ring_frequency(int'(band), vctrl);
       v_lock = lock_voltage(int'(band), target);
-      if (cp_en) vctrl += clamp(0.1 * (v_lock - vctrl), -2e-3, 2e-3);
-      if (gm_en && magnitude(f - target) < LOCK_IN * target) begin
+      captured = gm_en && magnitude(f - target) < LOCK_IN * target;
+      if (!captured) helper_parked = 1'b0;
+      if (cp_en && !captured) begin
+        v_helper = kvco_per_volt == 0.0 ? v_lock : v_lock + helper_residual / kvco_per_volt;
+        vctrl += clamp(0.1 * (v_helper - vctrl), -2e-3, 2e-3);
+      end
+      if (cp_en) helper_residual -= helper_residual / HELPER_SETTLE;
+      if (captured) begin
         vctrl += 0.1 * (v_lock - vctrl);
         phase -= SAMPLING_PULL * clamp(error, -SAMPLING_LIMIT, SAMPLING_LIMIT);
-        if (cp_en) phase += HELPER_PUSH;
+        if (cp_en && !helper_parked) phase += HELPER_PUSH;
       end
     end
   endtask
@@ -145,6 +162,8 @@ module tether_tb;
   int   visited = 0;
   int   acquire_cycle = -1, helper_off_cycle = -1, lock_cycle = -1;
   real  helper_off_error = 1.0;
+  int   quad_still = 0, helper_off_still = -1;
+  logic quad_seen = 1'b0;
   logic [4:0] frozen_band, frozen_n;
   logic [2:0] frozen_gm;
   logic last_div = 1'b0;
@@ -162,6 +181,8 @@ module tether_tb;
   always @(posedge refb) if (rst_n) begin
     state_seen = last_state;
     last_state = int'(dut.state);
+    quad_still = quad == quad_seen ? quad_still + 1 : 0;
+    quad_seen = quad;
     visited |= 1 << state_seen;
     rule(en, "en high out of reset");
     rule(pre_en == preset, "pre_en follows preset");
@@ -180,9 +201,11 @@ module tether_tb;
       frozen_n = n;
     end
     if (state_seen == WAKE) rule(!cp_en, "helper off through wake");
+    if (state_seen == ACQUIRE) rule(gm == 3'd7, "gm at code 7 through acquire");
     if (state_seen == ACQUIRE && acquire_cycle < 0) acquire_cycle = cycle;
     if (state_seen == ACQUIRE && !cp_en && helper_off_cycle < 0 && acquire_cycle >= 0) begin
       helper_off_cycle = cycle;
+      helper_off_still = quad_still;
       helper_off_error = (ring_frequency(int'(band), vctrl) - real'(n) * F_REF) / (real'(n) * F_REF);
     end
     if (locked && lock_cycle < 0) lock_cycle = cycle;
@@ -196,6 +219,7 @@ module tether_tb;
     visited = 0;
     acquire_cycle = -1;
     helper_off_cycle = -1;
+    helper_off_still = -1;
     lock_cycle = -1;
     helper_off_error = 1.0;
   endtask
@@ -212,6 +236,8 @@ module tether_tb;
     f_top = 6.0e9;
     f_bottom = 2.4e9;
     kvco_per_volt = -0.5;
+    helper_start = 0.0;
+    helper_residual = 0.0;
     ring_scale = 1.0;
     droop = 0.0;
     broken_band = -1;
@@ -327,9 +353,10 @@ module tether_tb;
           $sformatf("gm %0d from count %0d at N %0d", gm, value, n_code));
     check(acquire_cycle > 0 && helper_off_cycle > 0 && lock_cycle > 0
           && helper_off_cycle >= acquire_cycle + 2 * SEARCH_WINDOW
-          && helper_off_cycle <= lock_cycle,
-          $sformatf("helper off after two windows and before lock (acquire %0d, off %0d, lock %0d)",
-                    acquire_cycle, helper_off_cycle, lock_cycle));
+          && helper_off_still >= QUAD_QUIET && lock_cycle >= helper_off_cycle + QUAD_QUIET,
+          $sformatf("helper off after two windows and %0d quiet cycles, lock %0d quiet cycles later (acquire %0d, off %0d after %0d quiet, lock %0d)",
+                    QUAD_QUIET, QUAD_QUIET, acquire_cycle, helper_off_cycle, helper_off_still,
+                    lock_cycle));
     check(magnitude(helper_off_error) < 1.5 / SEARCH_WINDOW,
           $sformatf("count matched when the helper went off (%.3f %%)", 100 * helper_off_error));
     $display("%s: band %0d (best %0d), Kvco count %0d (ideal %.1f), gm %0d, lock %.2f us after reset (helper off %0d cycles after acquire)",
@@ -384,6 +411,14 @@ module tether_tb;
     ring_scale = 3.0e9 / f_bottom;
     cold_start("3.0 GHz on band 31", 12, 2000);
     check(band >= 5'd30, $sformatf("band %0d at the bottom of the table", band));
+
+    // a helper that leaves the ring off by more than the sampling loop pulls in
+    default_ring();
+    helper_start = 0.012;
+    cold_start("helper residual 1.2 % fast", 16, 2000);
+    default_ring();
+    helper_start = -0.012;
+    cold_start("helper residual 1.2 % slow", 16, 2000);
 
     // Kvco count at N = 12 over the table
     default_ring();
