@@ -757,7 +757,10 @@ def cold_start(fit, folder=None, n=N_LOCK, limit_s=10e-6, keep_data=False):
                        "moved_s": status["moved"], "errors_s": [float(e) for e in errors]})
     t_end = t[-1] - T_REF / 4
     result["band"] = code_at(data, "band", 5, t_end, vdd)
-    result["gm_code"] = code_at(data, "gm", 3, t_end, vdd)
+    # Acquire runs the gm at its largest code, so the calibrated code is read while the
+    # filter is last preset
+    preset = t[data["v(preset)"] > vdd / 2]
+    result["gm_code"] = code_at(data, "gm", 3, preset[-1] - T_REF / 4 if preset.size else t_end, vdd)
     try:
         result["kvco_count"] = kvco_count(data, vdd, rtl_constant("KVCO_WINDOW"))
     except ModelError:
