@@ -695,6 +695,15 @@ def rising_time(data, pin, vdd, after=0.0):
     return float(edges[0]) if edges.size else None
 
 
+def calibrated_gm(data, vdd):
+    """gm code at the end of the last preset, before Acquire runs the gm at its largest code."""
+    t = data["time"]
+    preset = t[data["v(preset)"] > vdd / 2]
+    if not preset.size:
+        raise ModelError("the logic never preset the filter")
+    return code_at(data, "gm", 3, preset[-1] - T_REF / 4, vdd)
+
+
 def kvco_count(data, vdd, window):
     """Edges of div, both ways, in the last window of the vmid - 50 mV span less those of the
     vmid + 50 mV span: the logic's Kvco count E, twice the difference in periods."""
@@ -757,10 +766,7 @@ def cold_start(fit, folder=None, n=N_LOCK, limit_s=10e-6, keep_data=False):
                        "moved_s": status["moved"], "errors_s": [float(e) for e in errors]})
     t_end = t[-1] - T_REF / 4
     result["band"] = code_at(data, "band", 5, t_end, vdd)
-    # Acquire runs the gm at its largest code, so the calibrated code is read while the
-    # filter is last preset
-    preset = t[data["v(preset)"] > vdd / 2]
-    result["gm_code"] = code_at(data, "gm", 3, preset[-1] - T_REF / 4 if preset.size else t_end, vdd)
+    result["gm_code"] = calibrated_gm(data, vdd)
     try:
         result["kvco_count"] = kvco_count(data, vdd, rtl_constant("KVCO_WINDOW"))
     except ModelError:

@@ -234,6 +234,22 @@ def test_kvco_count_from_div_edges():
         behavioural.kvco_count(dict(data, **{"v(vsel1)": 0 * t}), vdd, 256)
 
 
+def test_calibrated_gm_is_read_before_acquire():
+    vdd = 0.7
+    t = np.arange(0, 2e-6, 1e-9)
+    preset = vdd * ((t > 0.1e-6) & (t < 1.2e-6))
+
+    def gm_data(before, after):
+        code = np.where(t < 1.2e-6 + 4e-9, before, after)
+        return {"time": t, "v(preset)": preset,
+                **{"v(gm%d)" % k: vdd * ((code >> k) & 1) for k in range(3)}}
+
+    assert behavioural.calibrated_gm(gm_data(3, 7), vdd) == 3
+    assert behavioural.calibrated_gm(gm_data(6, 1), vdd) == 6
+    with pytest.raises(ModelError):
+        behavioural.calibrated_gm(dict(gm_data(3, 7), **{"v(preset)": 0 * t}), vdd)
+
+
 # fit checks and derived values
 
 def test_check_fit_scales_unmeasured_codes():
