@@ -799,11 +799,11 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
 
     The logic is given band_4g and the gm code that its calibration would choose through
     the manual path, whose preset holds the filter at the vctrl where the model's ring runs
-    at N x 250 MHz (found open loop with the run's own step), and the helper's pump is left
-    out, so that the sampling loop locks at once. With from_reset the logic runs its own
-    cold start instead, from vmid, with the helper. Then
-    settle_cycles after the locked bit it is written into standby, and standby_cycles later
-    out of it. The standby is shortened in time, so the filter's droop over 100 us is drawn
+    at N x 250 MHz (found open loop with the run's own step). The helper realigns the freshly
+    released divider and moves vctrl away from the preset, and the logic keeps it on until the
+    sampling loop has taken the ring back. With from_reset the logic runs its own cold start
+    instead, from vmid. Then settle_cycles after the locked bit it is written into standby,
+    and standby_cycles later out of it. The standby is shortened in time, so the filter's droop over 100 us is drawn
     from C1 as a current scaled by 100 us over the simulated standby, and the stopped ring
     turns by the fit's wake error over the same span.
 
@@ -823,7 +823,7 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
     f_ring = n * F_REF
     vmid, vlo, _ = model["preset_v"]
     if limit_s is None:
-        limit_s = 14e-6 if from_reset else 5e-6
+        limit_s = 14e-6 if from_reset else 8e-6
 
     first = first_edge(model)
     count = int(math.ceil(limit_s / T_REF)) + RESET_CYCLES + 2
@@ -844,10 +844,7 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
             raise ModelError("band_4g cannot lock at %.3g GHz: %s" % (f_ring * 1e-9, err)) from None
         lock_vctrl = calibrate(model, folder, osdi, code_levels(band, gm_code, n), f_ring, guess,
                                first, tol=20e-6, steps_per_cycle=LOGIC_STEPS, reltol=LOGIC_RELTOL)
-        # The helper would realign the freshly released divider and throw the ring off by more
-        # than the sampling loop pulls in (model-acquire-residual), so it is left out here. It
-        # is off through standby and wake in the design, so the wake itself is unchanged.
-        model = dict(model, preset_v=[lock_vctrl, vlo, model["preset_v"][2]], icp_a=0.0)
+        model = dict(model, preset_v=[lock_vctrl, vlo, model["preset_v"][2]])
     f_max = max(max(tuning.frequency_hz(model["tuning"], band, vlo - 0.02) for band in bands), f_ring)
     manual_bit = 0 if from_reset else 2
 
