@@ -28,6 +28,18 @@ The logic now follows attempt 3. Acquire runs the gm at its largest code, the co
 
 The helper can still hold the ring off its lock point while both run (20 ps late at tt and 103 ps at ss in attempt 1), which is the fight that R6 describes. It lasts only until quad has been quiet, and the ring returns once the helper goes off. The logic bench models the helper's slow residual in two new cold-start cases (1.2 % fast and 1.2 % slow), and the slow one does not lock with the old rule.
 
-The model reads the calibrated gm code of a cold start while the filter is last preset, because the gm output sits at code 7 through Acquire.
+The model reads the calibrated gm code of a cold start while the filter is last preset, because the gm output sits at code 7 through Acquire. The codes are those of the old logic (3 at tt, 4 at ff and ss).
+
+## Relock
+
+The relock run reaches lock through the manual path, with the filter preset at the lock vctrl. It used to leave the helper's pump out, because the helper realigning the freshly released divider threw the ring off by more than the sampling loop pulls in and the loop never locked. With the new rule it runs with the helper and locks 1.8 us (tt and ss) and 2.5 us (ff) after release, and the wake is unchanged, since the helper is off through standby and wake:
+
+| Corner | Relock error 0.5 us after wake, old logic without helper | New logic with helper |
+|---|---|---|
+| tt | 1.27 ps | 1.25 ps |
+| ff | 1.21 ps | 1.21 ps |
+| ss | 1.28 ps | 1.29 ps |
+
+With the new logic and the helper still left out, the figures were 1.26, 1.20 and 1.29 ps. Every run relocked 0.78 us after wake without wake_fail.
 
 The stretch row cold_start (4 us) is not met at any corner, because band search and the Kvco count alone take about 5.1 us.
