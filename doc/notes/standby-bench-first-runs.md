@@ -15,3 +15,7 @@ The node it named was not the cause. With en tied by a source the run stopped at
 ## Fix
 
 The leakage deck holds the low node of each latch at 0 V with a source, so only the latched solution exists. The sources load the ring nodes alone, never vctrl. The standby levels of the logic are static, so the bench ties each to its rail with a source, as the loop bench does, and runs with Gear at a 5 ps maximum step. The reference keeps its 100 ohm source and 20 ps edges. Of the other cures tried at ff, a 2 ps step and a reltol of 1e-4 ran past the edge but took the run over 10 minutes, and trap rings on the kit flip-flops in the whole loop.
+
+## Open at ff
+
+At ff the power transient still crawls through the supply ramp and the bias start-up: the first 6 ns took 7 minutes of CPU at a 5 ps step, so the bench does not finish within its 10 minutes there. It runs at tt in about 100 s and at ss in about 75 s. The standby power row is set at tt alone, so the sign-off does not need ff, but `make benches CORNER=ff` ends with this bench timed out.
