@@ -179,11 +179,12 @@ def rtl_constants(path=RTL):
     return values["KVCO_WINDOW"], values["GM_TARGET"]
 
 
-def gm_code(n, count, gm_target):
-    """clamp(round(GM_TARGET / (N D)), 1, 7), rounding halves up as integer logic does."""
+def gm_code(count, gm_target):
+    """clamp(round(GM_TARGET / D), 1, 7) for a Kvco count of D divided-ring periods, rounding
+    halves up as the logic does. D already carries 1/N, so N takes no further part."""
     if count <= 0:
         raise FitError("Kvco count of %.3g gives no gm code" % count)
-    return int(min(max(math.floor(gm_target / (n * count) + 0.5), 1), 7))
+    return int(min(max(math.floor(gm_target / count + 0.5), 1), 7))
 
 
 def kvco_count(tuning, band, n, vlo, vhi, window):
@@ -311,8 +312,8 @@ def loop_rows(fit, constants, ns=N_ROWS):
         count = kvco_count(tuning, band, n, preset["vlo"], preset["vhi"], window)
         if count <= COUNT_ERROR:
             raise FitError("N = %d: Kvco count %.2f cannot lose one and stay positive" % (n, count))
-        low = gm_code(n, count + COUNT_ERROR, gm_target)
-        high = gm_code(n, count - COUNT_ERROR, gm_target)
+        low = gm_code(count + COUNT_ERROR, gm_target)
+        high = gm_code(count - COUNT_ERROR, gm_target)
         for code in range(low, high + 1):
             kpd = kpd_at(fit, code, v_lock, n)
             try:

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(MODEL))
+import fit as fit_bench  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 import tuning  # noqa: E402
@@ -771,7 +772,7 @@ def gm_code_for(model, n, vctrl_mid):
     """The gm code that the logic's calibration gives, from the period model.
 
     E is the count of divided-ring edges, both ways, over KVCO_WINDOW at vmid - 50 mV less
-    that at vmid + 50 mV, and the code is GM_TARGET / (N E / 2) rounded, within 1 to 7.
+    that at vmid + 50 mV, and fit.gm_code turns D = E / 2 into the code.
     """
     window = rtl_constant("KVCO_WINDOW")
     target = rtl_constant("GM_TARGET")
@@ -781,7 +782,7 @@ def gm_code_for(model, n, vctrl_mid):
     difference = int(math.floor(edges[0]) - math.floor(edges[1]))
     if difference <= 0:
         raise ModelError("band %d does not slow down from vlo to vhi" % band)
-    return min(max(int(math.floor(2 * target / (n * difference) + 0.5)), 1), 7), difference
+    return fit_bench.gm_code(difference / 2, target), difference
 
 
 def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, settle_cycles=150,

@@ -38,7 +38,7 @@ module tether_ctrl (
   // timing, in refb cycles
   localparam int SEARCH_WINDOW = 64;
   localparam int KVCO_WINDOW = 256;
-  localparam int GM_TARGET = 819;
+  localparam int GM_TARGET = 51;
   localparam int BIAS_SETTLE = 50;
   localparam int BAND_SETTLE = 8;
   localparam int PRESET_SETTLE = 64;
@@ -221,24 +221,23 @@ module tether_ctrl (
   // gm code from the Kvco count
   // D is the count of divided-ring periods at vmid - 50 mV less that at vmid + 50 mV (Kvco is
   // negative). It is counted on both edges, so E = 2 D is a whole number of half periods. The code
-  // is GM_TARGET / (N D) rounded half up, found without a divider: code k is chosen when
-  // (2k - 1) N E <= 4 GM_TARGET < (2k + 1) N E, then clamped to 1 to 7.
+  // is GM_TARGET / D rounded half up, found without a divider: code k is chosen when
+  // (2k - 1) E <= 4 GM_TARGET < (2k + 1) E, then clamped to 1 to 7. N is left out on purpose.
+  // D already carries 1/N, so the code rises with N and cancels the 1/N of Kpd in the loop gain.
   logic signed [13:0] kvco_difference;
   logic [7:0]         kvco_clamped;
-  logic [12:0]        kvco_product;
-  logic [16:0]        gm_limit;
+  logic [11:0]        gm_limit;
   logic [2:0]         gm_calibrated;
 
   assign kvco_difference = $signed({1'b0, first_edges}) - $signed({1'b0, measured_edges});
   assign kvco_clamped = kvco_difference > 14'sd255 ? 8'd255
                       : kvco_difference < 14'sd0 ? 8'd0 : kvco_difference[7:0];
-  assign kvco_product = {8'd0, n_code} * {5'd0, kvco_clamped};
-  assign gm_limit = 17'(4 * GM_TARGET);
+  assign gm_limit = 12'(4 * GM_TARGET);
 
   always_comb begin
     gm_calibrated = 3'd1;
     for (int k = 2; k <= 7; k++)
-      if (17'(2 * k - 1) * {4'd0, kvco_product} <= gm_limit) gm_calibrated = 3'(k);
+      if (12'(2 * k - 1) * {4'd0, kvco_clamped} <= gm_limit) gm_calibrated = 3'(k);
   end
 
   // events that start band search, in priority below standby

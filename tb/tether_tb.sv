@@ -24,7 +24,7 @@ module tether_tb;
   // logic under test
   localparam int SEARCH_WINDOW = 64;
   localparam int KVCO_WINDOW = 256;
-  localparam int GM_TARGET = 819;
+  localparam int GM_TARGET = 51;
   localparam int OFF = 0, SEARCH = 1, NEIGHBOUR = 2, KVCO = 3, PRESET = 4, ACQUIRE = 5;
   localparam int LOCKED = 6, STANDBY = 7, WAKE = 8, FAIL = 9;
 
@@ -291,10 +291,10 @@ module tether_tb;
            * real'(KVCO_WINDOW) / F_REF;
   endfunction
 
-  function automatic int expected_gm(int n_code, int half_periods);
+  function automatic int expected_gm(int half_periods);
     int code;
     if (half_periods <= 0) return 7;
-    code = int'($floor(2.0 * real'(GM_TARGET) / real'(n_code * half_periods) + 0.5));
+    code = int'($floor(2.0 * real'(GM_TARGET) / real'(half_periods) + 0.5));
     return code < 1 ? 1 : code > 7 ? 7 : code;
   endfunction
 
@@ -323,7 +323,7 @@ module tether_tb;
     ideal = ideal_kvco_count(chosen, n_code);
     check(magnitude(real'(value) - ideal) <= 0.1 * ideal,
           $sformatf("Kvco count %0d against %.1f", value, ideal));
-    check(int'(gm) == expected_gm(n_code, int'(value)),
+    check(int'(gm) == expected_gm(int'(value)),
           $sformatf("gm %0d from count %0d at N %0d", gm, value, n_code));
     check(acquire_cycle > 0 && helper_off_cycle > 0 && lock_cycle > 0
           && helper_off_cycle >= acquire_cycle + 2 * SEARCH_WINDOW

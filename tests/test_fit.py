@@ -119,7 +119,7 @@ def test_bad_coefficients_fail():
 # gm code as the logic sets it
 
 def test_rtl_constants_from_the_parameter_lines():
-    assert fit.rtl_constants(CASES / "tether_ctrl_params.sv") == (256, 819)
+    assert fit.rtl_constants(CASES / "tether_ctrl_params.sv") == (256, 51)
 
 
 def test_rtl_constants_missing_or_doubled(tmp_path):
@@ -137,14 +137,20 @@ def test_rtl_constants_missing_or_doubled(tmp_path):
 
 
 def test_gm_code():
-    # code 4 at N = 16 and a count of 12.8
-    assert fit.gm_code(16, 12.8, 819) == 4
-    assert fit.gm_code(16, 819 / 16 / 2.5, 819) == 3
-    assert fit.gm_code(16, 819 / 16 / 3.5, 819) == 4
-    assert fit.gm_code(12, 1.0, 819) == 7
-    assert fit.gm_code(18, 500.0, 819) == 1
+    # code 4 at a count of 12.8, the count at N = 16 and 2 GHz/V
+    assert fit.gm_code(12.8, 51) == 4
+    assert fit.gm_code(6.4, 51) == 7
+    assert fit.gm_code(25.6, 51) == 2
+    # halves round up, as (2k - 1) E <= 4 GM_TARGET does in the logic
+    assert fit.gm_code(51 / 2.5, 51) == 3
+    assert fit.gm_code(51 / 3.5, 51) == 4
+    assert fit.gm_code(51 / 3.5 + 0.01, 51) == 3
+    assert fit.gm_code(1.0, 51) == 7
+    assert fit.gm_code(500.0, 51) == 1
     with pytest.raises(fit.FitError):
-        fit.gm_code(16, 0.0, 819)
+        fit.gm_code(0.0, 51)
+    with pytest.raises(fit.FitError):
+        fit.gm_code(-3.0, 51)
 
 
 def test_kvco_count_of_a_linear_ring():
@@ -258,13 +264,13 @@ def linear_ring_fit(kvco=-2e9, kpd_scale=1.0):
 
 
 def test_loop_rows_take_every_code_between_the_count_extremes():
-    rows = fit.loop_rows(linear_ring_fit(), (256, 819))
+    rows = fit.loop_rows(linear_ring_fit(), (256, 51))
     at16 = [row for row in rows["rows"] if row["n"] == 16]
     count = at16[0]["count"]
-    # a count of 12.8 at N = 16 and a count error of half a period either way: codes 4 and 5
+    # a count of 12.8 at N = 16 and a count error of half a period either way: code 4 only
     assert count == pytest.approx(12.8, rel=0.01)
     assert [row["code"] for row in at16] == [4]
-    expected = range(fit.gm_code(16, count + 0.5, 819), fit.gm_code(16, count - 0.5, 819) + 1)
+    expected = range(fit.gm_code(count + 0.5, 51), fit.gm_code(count - 0.5, 51) + 1)
     assert [row["code"] for row in at16] == list(expected)
     assert at16[0]["band"] == 10
     assert sorted({row["n"] for row in rows["rows"]}) == [12, 16, 18]
@@ -273,9 +279,17 @@ def test_loop_rows_take_every_code_between_the_count_extremes():
     assert rows["peaking_db"] == max(row["peaking_db"] for row in rows["rows"])
 
 
+def test_loop_rows_hold_the_bandwidth_over_n():
+    # The ring's Kvco rises with N here, so the count stays near 12.8 and the code stays at 4.
+    # A code that also divided by N would give code 5 at N = 12.
+    rows = fit.loop_rows(linear_ring_fit(), (256, 51))
+    assert [(row["n"], row["code"]) for row in rows["rows"]] == [(12, 4), (16, 4), (18, 4)]
+    assert rows["bw_max_mhz"] < 1.05 * rows["bw_min_mhz"]
+
+
 def test_loop_rows_follow_the_detector_gain():
-    low = fit.loop_rows(linear_ring_fit(kpd_scale=0.5), (256, 819))
-    high = fit.loop_rows(linear_ring_fit(kpd_scale=1.0), (256, 819))
+    low = fit.loop_rows(linear_ring_fit(kpd_scale=0.5), (256, 51))
+    high = fit.loop_rows(linear_ring_fit(kpd_scale=1.0), (256, 51))
     assert high["bw_min_mhz"] > 1.5 * low["bw_min_mhz"]
 
 
@@ -283,9 +297,9 @@ def test_loop_rows_fail_without_filter_or_a_usable_count():
     broken = linear_ring_fit()
     del broken["filter"]
     with pytest.raises(fit.FitError):
-        fit.loop_rows(broken, (256, 819))
+        fit.loop_rows(broken, (256, 51))
     with pytest.raises(fit.FitError):
-        fit.loop_rows(linear_ring_fit(), (1, 819))
+        fit.loop_rows(linear_ring_fit(), (1, 51))
 
 
 # worst and wake error

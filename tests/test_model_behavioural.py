@@ -269,7 +269,7 @@ def test_check_fit_refuses_bad_fits(change):
 
 def test_rtl_constants_are_read_from_the_logic(tmp_path):
     assert behavioural.rtl_constant("KVCO_WINDOW") == 256
-    assert behavioural.rtl_constant("GM_TARGET") == 819
+    assert behavioural.rtl_constant("GM_TARGET") == 51
     source = tmp_path / "ctrl.sv"
     source.write_text("localparam int OTHER = 3;\n")
     with pytest.raises(ModelError):
@@ -282,11 +282,14 @@ def test_gm_code_matches_the_logic_rule():
     fit = json.loads(CASE.read_text())
     model = behavioural.check_fit(fit)
     code, edges = behavioural.gm_code_for(model, 16, 0.3)
-    assert code == min(max(int(819 / (16 * edges / 2) + 0.5), 1), 7)
+    assert code == min(max(int(51 / (edges / 2) + 0.5), 1), 7)
     # the anchored tt model runs band 9 at 4.038 GHz at 0.25 V and 3.807 GHz at 0.35 V:
-    # 14.8 divided periods in 256 cycles, 29 edges
+    # 14.8 divided periods in 256 cycles, 29 edges, and 51 / 14.5 rounds to 4
     assert edges == 29
     assert code == 4
+    # at N = 12 the same band gives 40 edges and code 3, at N = 18 26 edges and code 4
+    assert behavioural.gm_code_for(model, 12, 0.3) == (3, 40)
+    assert behavioural.gm_code_for(model, 18, 0.3) == (4, 26)
 
 
 # deck sources

@@ -4,5 +4,5 @@ module tether_ctrl_params #(
 ) ();
   // localparam int GM_TARGET = 512;  (an old value, commented out)
   localparam int unsigned KVCO_WINDOW = 256;
-  localparam logic [9:0] GM_TARGET = 10'd819, OTHER = 4;
+  localparam logic [9:0] GM_TARGET = 10'd51, OTHER = 4;
 endmodule
