@@ -15,10 +15,10 @@ Findings
 --------
 
 The last column says which runs cover a case today and which cases no run
-covers yet. R1, R2 and R10 are covered by runs of the first loop, although the
-model's bandwidth and peaking rows are still pending. R3 to R9 wait for the
-standby, relock, logic, cold-start and quadrature runs, which are not built yet.
-Each of S1 to S4 gives its own status.
+covers yet. R9 waits for the quadrature run, which is not built yet. Each of
+S1 to S4 gives its own status. The review of the first loop (F1 to F6) and the
+faults that the behavioural model found (M1 to M4) have tables of their own
+below.
 
 .. list-table::
    :header-rows: 1
@@ -51,10 +51,11 @@ Each of S1 to S4 gives its own status.
      - Crossover at 5 MHz with b = 50, which gives about 7 MHz at -3 dB. A loop
        gain from 0.7 to 2.0 times nominal holds the rows, and the gm code is set
        from a counted Kvco and N to keep it within 0.8 to 1.6.
-     - Covered now by the linear loop model (model/loop.py), which gives the
-       -3 dB bandwidth and peaking at N = 12, 16 and 18 from the measured gains.
-       The bandwidth and peaking rows of the model stay pending until the model
-       bench prints them.
+     - Covered by the model bench at every corner. It gives the -3 dB
+       bandwidth of G/(1+G) from model/loop.py with the Kpd that it measures
+       per gm code and output voltage, Kvco at the lock point, the sampling
+       delay and the filter at the corner, over N = 12, 16 and 18. The gm code
+       is the logic's own (see S1).
    * - R3
      - Relock could not pull in. The saturated detector corrects only
        Itail tau_p / Tref x R1 x Kvco, which is 1.35 MHz at tt and 0.85 MHz at
@@ -65,7 +66,11 @@ Each of S1 to S4 gives its own status.
        with its stages latched, so it restarts within +-16 ps. Droop is held to
        1 mV (2 MHz), the gm runs at its largest code for the first 25 cycles of
        wake, and the bias core stays on in standby.
-     - Not yet covered. The relock run of the model is not built yet.
+     - Covered by the relock row of the model bench at every corner. The run
+       starts from the wake error that the bench measures on the transistor
+       ring and from the droop of the held filter at 125 C. The measured ring
+       always restarts late, by 5 to 37 ps, not within +-16 ps, and the model
+       still relocks to within 10 ps (doc/notes/wake-phase-late.md).
    * - R4
      - The droop budget could not be met. 2 mV in 100 us on 14 pF allows
        0.3 nA, while an off LVT fin at 125 C leaks 2.6 to 3.8 nA (probed). A
@@ -75,8 +80,12 @@ Each of S1 to S4 gives its own status.
      - Every device on vctrl is held in super cut-off (Vgs at -0.3 V or below,
        about 2 pA a fin, probed) through T-switches whose middle nodes are
        buffered. C1 is 45 pF and the budget is 1 mV.
-     - Not yet covered. The leakage bench and the standby run are not built
-       yet. The filter's hold switches exist as a circuit.
+     - Covered by the leakage run of the standby bench at 125 C: 0.50, 0.33
+       and 0.85 mV in 100 us at tt, ss and ff, the worst over vctrl 0.20 to
+       0.40 V. The run found gate current of the ring's header on vctrl
+       (0.75 nA, 1.6 mV in 100 us), which the filter now takes onto vtune,
+       a node of its own that is held in standby. Below 0.20 V the droop
+       exceeds 1 mV, which is listed.
    * - R5
      - The PFD kept a full-period error over standby. Once the divider stops,
        the next refb edge sets UP and holds it, and turning the charge pump on
@@ -84,7 +93,9 @@ Each of S1 to S4 gives its own status.
      - serious
      - The PFD is held in reset through standby and released together with the
        divider. The charge pump stays off through wake.
-     - Not yet covered. The logic bench and the relock run are not built yet.
+     - Covered by the wake case of the logic bench (rstb low through standby,
+       released on the edge that releases run, charge pump off through wake)
+       and by the model's relock run.
    * - R6
      - The helper fought the sampling loop. A type-2 helper parks the divided
        edge at the edge of its dead zone, and about half the time the nearest
@@ -93,10 +104,10 @@ Each of S1 to S4 gives its own status.
        cycle model never went quiet.
      - serious
      - The sequencer turns the helper's charge pump off once the count has
-       matched for two windows, keeps it off in lock and turns it on again
-       after a slip.
-     - Not yet covered. The cold-start run and the logic bench are not built
-       yet.
+       matched for two windows and quad has been quiet for 64 cycles (see
+       M1), keeps it off in lock and turns it on again after a slip.
+     - Covered by every cold start of the logic bench (helper off before lock
+       and off in lock) and by the model's cold start at every corner.
    * - R7
      - The sequencer had dead ends. A write of N from 16 to 12 in lock, or a
        search that ends next to a band edge, left Acquire or Locked with no exit
@@ -105,8 +116,10 @@ Each of S1 to S4 gives its own status.
      - Acquire times out after 4 us, tries the neighbour band once and then
        raises cal_fail. Loss of lock, a write of N or band, or a failed wake
        returns to band search, and the search ends with a neighbour check.
-     - Not yet covered. The logic bench, with its case where calibration cannot
-       succeed, is not built yet.
+     - Covered by logic bench cases: N written from 16 to 12 in lock,
+       searches that end on bands 0 and 31, an Acquire timeout followed by the
+       neighbour band, a target that no band reaches (cal_fail, held), and a
+       ring that does not tune.
    * - R8
      - The lock detector could not see slips. At ss a 10 MHz offset crosses
        the dead zone in 66 cycles while the count reads 64, so lock is declared
@@ -116,8 +129,9 @@ Each of S1 to S4 gives its own status.
      - A slip detector samples ph2 (constant in lock) and ph0 (the error sign)
        on refb. Lock needs the count within +-1 for two windows and no change
        of quad for 64 cycles.
-     - Not yet covered. The slip case of the logic bench is not built yet. The
-       slip detector exists as a circuit.
+     - Covered by the logic bench: a slip seen on quad alone, and a count
+       error with quad held, each end lock. The planted fault that makes the
+       loss-of-lock detector ignore quad is caught by the same bench.
    * - R9
      - The quadrature budget left out trip-point mismatch. The first clkbuf
        inverter's trip point moves by 10.6 mV sigma, which is 1.5 to 3.1
@@ -150,8 +164,13 @@ Each of S1 to S4 gives its own status.
      - Count a fixed divide-by-4 tap of the ring in the two Kvco windows
        (12.8 counts), and judge bandwidth and peaking with the gm codes that
        both extremes of count error give.
-     - Not yet covered. The count in the logic and the model's check at both
-       extremes are not built yet.
+     - Fixed in the logic with a longer window in place of the divide-by-4
+       tap. The Kvco windows are 256 reference cycles and count both edges of
+       div, so the count error is under one divided-ring period. At N = 12 and
+       2 GHz/V the step gives about 34 half periods, and six cold starts of the
+       logic bench counted within 3 % of the ideal. The model bench takes the
+       gm codes of both count-error extremes at N = 12, 16 and 18. The longer
+       windows cost the cold-start stretch row its 4 us.
    * - S2
      - The spur bench cannot see the sampler disturbing the ring. The 30 fF
        hold capacitors are switched onto ph0 and ph4 every reference cycle, and
@@ -186,7 +205,119 @@ Each of S1 to S4 gives its own status.
      - A manual bit covers band and gm code. With it set, a band write presets
        the filter, keeps the written codes and goes straight to Acquire. With it
        clear, the search owns both codes.
-     - Not yet covered. The logic is not built yet.
+     - Covered by the logic bench. With the manual bit set, a band write and
+       a gm write each kept the written code and locked through Acquire with
+       no search. With it clear, a band write started a search.
+
+Review of the first loop
+------------------------
+
+The first loop's netlists, benches and lock transient were read as at a design
+review, and the two standby cases were shown with operating points of the
+sampler and bias cells at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The sampler burned 190 uW with the ring stopped. Its AC-coupled,
+       self-biased inverters settle at their trip point and drew 272 uA at tt.
+     - serious
+     - A 64-fin footer on samp_en in each first stage. The enabled lock point
+       moved 0.28 ps and Kpd 0.4 % (detector bench, tt).
+     - Standby bench: the sampler draws 0.23 uW in standby at tt.
+   * - F2
+     - The bias's preset string drew 157 uA (110 uW) whenever en was high.
+     - serious
+     - The string has its own enable, pre_en, which the logic raises only
+       while it presets the filter. String and preset switches are sized so a
+       50 mV preset settles to 1 mV in 124 ns at ss.
+     - Standby bench (bias 10.1 uW in standby at tt, core and ibhold on) and
+       the filter bench's preset settling.
+   * - F3
+     - The loop bench's start was not a phase step, and its lock test passed
+       a loop that was still drifting.
+     - serious
+     - LOOP_F3_FIX
+     - LOOP_F3_COVER
+   * - F4
+     - The detector gain was measured with an ideal 6 uA bias, so the Kpd that
+       sizes the loop missed the bias spread (+14 % at ss).
+     - moderate
+     - The charge sweep feeds the gm from the bias cell's ibgm, with the
+       output held at 0.15, 0.30 and 0.45 V, for codes 1, 4 and 7. Kpd at ss
+       rose from 0.609 to 0.687 uA/rad at code 4.
+     - The model bench's measurements at every corner.
+   * - F5
+     - The loop bench took 56 to 77 CPU-minutes a corner.
+     - serious
+     - LOOP_F5_FIX
+     - LOOP_F5_COVER
+   * - F6
+     - The crossing note read the bias's 0.63 and 1.71 as the loop gain's,
+       but R1 moves with the same rscale as the bias resistor.
+     - moderate
+     - Rerun the crossings through the fitted model.
+     - Not yet covered. The crossing runs through the model are not made yet
+       and the crossing rows stay listed.
+
+Faults found by the model
+-------------------------
+
+The behavioural model, fitted to the block benches at each corner, found four
+faults that no block bench could show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Acquire left the ring outside the sampling loop's pull-in. The helper
+       went off once the count had matched within one edge for two 64-cycle
+       windows, which passes with the ring up to 1.6 % off, while the sampling
+       loop alone pulls in about 250 ppm (R3). The ring was 0.76 % fast at ff
+       and 0.3 % fast at ss when the helper went off, and neither corner
+       locked within 10 us.
+     - serious
+     - Acquire runs the gm at code 7 and keeps the helper on until the count
+       has matched twice and quad has been quiet for 64 cycles. Lock follows
+       after 64 more quiet cycles with the helper off.
+     - The model's cold start at every corner, and logic bench cases with a
+       helper that leaves the ring 1.2 % fast or slow.
+   * - M2
+     - The gm code GM_TARGET / (N D) left the loop gain falling as 1/N,
+       because the count D already carries 1/N. At ss and N = 12 the
+       bandwidth was 21.3 MHz.
+     - serious
+     - GM_RULE_FIX
+     - GM_RULE_COVER
+   * - M3
+     - The locked bit rises with the phase still swinging about 60 ps,
+       because quad stays constant within a quarter ring period.
+     - moderate
+     - The relock run waits 150 cycles after the locked bit before standby
+       and measures against the lock point. The lock detector itself still
+       watches quad only.
+     - The relock run's spread before standby.
+   * - M4
+     - The model's Kvco at the lock point was 16 to 28 % off on a coarse
+       eight-band fit, because the band bank is not binary.
+     - moderate
+     - Each band has an effective code in the period model, and the band that
+       holds the lock point is corrected to its own measured slope.
+     - The model's Kvco at the lock point against the measured one, printed
+       by the model bench.
 
 Not reached
 -----------
