@@ -200,22 +200,28 @@ def phase_offsets(ref_edges, ring_edges, period):
     return _wrap(offsets, np.median(offsets), period)
 
 
-def lock_status(errors, freq, f_target, window=20, tol=10e-12, ppm=100):
-    """Lock judged on the last window of sampled phase errors and the mean frequency."""
-    if isinstance(window, bool) or not isinstance(window, (int, np.integer)) or window < 2:
-        raise MeasureError("window must be an integer of at least 2")
+def lock_status(errors, window=20, tol=2e-12, drift_tol=1e-12):
+    """Lock judged on the last window of sampled phase errors.
+
+    Locked means every error of the window lies within tol of the window's mean, and a
+    straight line fitted to the window moves less than drift_tol over it. The drift is the
+    fitted slope times the window length in cycles, so 1 ps over 20 reference cycles of
+    4 ns is about 12 ppm at any ring frequency.
+    """
+    if isinstance(window, bool) or not isinstance(window, (int, np.integer)) or window < 3:
+        raise MeasureError("window must be an integer of at least 3")
     errors = _vector("errors", errors, window)
-    freq = _scalar("freq", freq, positive=True)
-    f_target = _scalar("f_target", f_target, positive=True)
     tol = _scalar("tol", tol, positive=True)
-    ppm = _scalar("ppm", ppm, positive=True)
+    drift_tol = _scalar("drift_tol", drift_tol, positive=True)
 
     last = errors[-window:]
     hold_error = float(np.max(np.abs(last - last.mean())))
-    freq_error_ppm = (freq / f_target - 1) * 1e6
-    locked = hold_error <= tol and abs(freq_error_ppm) <= ppm
-    return {"locked": bool(locked), "hold_error": hold_error,
-            "freq_error_ppm": float(freq_error_ppm)}
+    cycles = np.arange(window) - (window - 1) / 2
+    slope = float(np.sum(cycles * (last - last.mean())) / np.sum(cycles ** 2))
+    drift = slope * window
+    locked = hold_error < tol and abs(drift) < drift_tol
+    return {"locked": bool(locked), "hold_error": hold_error, "drift": drift,
+            "mean": float(last.mean())}
 
 
 def settle_time(times, errors, final, tol):

@@ -1,6 +1,7 @@
-"""Whole tether-clock loop on transistors at one corner, started near lock."""
+"""Whole tether-clock loop at one corner: the phase-step settling run and the transistor lock check."""
 
 import argparse
+import importlib.util
 import json
 import resource
 import sys
@@ -21,109 +22,197 @@ F_TARGET = N_LOOP * F_REF
 T_REF = 1 / F_REF
 T_RING = 1 / F_TARGET
 GM_CODE = 4
-START_ERROR = 15e-12
-SETTLE_RUN = 200e-9
-MAX_STEPS = (4e-12, 3e-12)
-RING_SETTLE = 20e-9
-FREQ_TOL = 300e-6
-SETTLE_TOL = 2e-12
-SUPPLY_RAMP = 0.5e-9
 CELLS = ["ring", "clkbuf", "pulser", "sampler", "gm", "filter",
          "divider", "pfd", "cp", "slipdet", "bias"]
 
+# run schedule
+SUPPLY_RAMP = 0.5e-9
+RING_SETTLE = 6e-9
+MAX_STEPS = (4e-12, 3e-12)
+EDGE = 20e-12
 
-def load_model():
-    """model/loop.py, loaded by path so that it cannot clash with a bench module."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("loop_model", ROOT / "model/loop.py")
+# calibration under the closed run's conditions, filter held
+CAL_SKIP = 0
+CAL_CYCLES = 2
+CAL_TOL = 10e-6
+CHECK_CAL_TOL = 1e-3
+CAL_RUNS = 5
+
+# phase step and lock
+PHASE_STEP = 15e-12
+PRE_CYCLES = 5
+POST_CYCLES = 45
+LOCK_WINDOW = 20
+SETTLE_TOL = 2e-12
+
+# the clock buffers sit outside the loop, and their load on the ring is in its fitted tuning
+SETTLING_STAND_INS = ["ring", "divider", "clkbuf"]
+
+# transistor check, started in lock with the ring late
+CHECK_CYCLES = 10
+CHECK_OFFSET = 10e-12
+
+# the logic's lock needs two count windows of 64 cycles and 64 cycles of steady quad
+LOGIC_LOCK_CYCLES = 128
+
+DEFAULT_CONTROLS = {"en": 1, "run": 1, "gm_en": 1, "cp_en": 0, "rstb": 1, "hold": 0,
+                    "preset": 0, "vsel0": 0, "vsel1": 0, "samp_en": 1, "pre_en": 1}
+OUTPUTS = {"ck_i", "ck_ib", "ck_q", "ck_qb", "refb", "div", "lead", "quad"}
+
+
+class MissingPiece(RuntimeError):
+    pass
+
+
+def load_module(name, path):
+    """A project module loaded by path, so that it cannot clash with a bench module."""
+    if not path.is_file():
+        raise MissingPiece("%s is missing" % path.relative_to(ROOT))
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-def top_netlist(corner, stand_ins):
-    """The SPICE top with any behavioural stand-ins swapped in by name."""
-    lines = (ROOT / "loop/tether.sp").read_text().splitlines()
-    out = []
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] in stand_ins:
-            words[-1] += "_b"
-            line = " ".join(words)
-        out.append(line)
-    path = corner.folder / "tether_top.sp"
-    path.write_text("\n".join(out) + "\n")
-    return path
+# netlist and deck
+
+def top_ports(path=ROOT / "loop/tether.sp"):
+    """Ports of the tether subcircuit, continuation lines included."""
+    words, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        stripped = line.strip()
+        if stripped.lower().startswith(".subckt tether"):
+            words, inside = stripped.split()[2:], True
+        elif inside and stripped.startswith("+"):
+            words += stripped[1:].split()
+        elif inside:
+            break
+    if not words:
+        raise MissingPiece("no .subckt tether in %s" % path)
+    return words
 
 
 def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def deck(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name, max_step):
+def control_levels(ports, band, hold):
+    """Logic level of every control pin of the top, by name."""
+    levels = dict(DEFAULT_CONTROLS, hold=int(hold))
+    levels.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
+    levels.update({"gm%d" % k: b for k, b in enumerate(bits(GM_CODE, 3))})
+    levels.update({"n%d" % k: b for k, b in enumerate(bits(N_LOOP, 5))})
+    controls = [p for p in ports if p not in OUTPUTS and p not in ("vdd", "vss", "ref")]
+    unknown = [p for p in controls if p not in levels]
+    if unknown:
+        raise spice.SimError("no level for top pin %s" % ", ".join(unknown))
+    return {p: levels[p] for p in controls}
+
+
+def ring_model(fit):
+    """Instance parameters of the behavioural ring, fitted at the corner around 4.0 GHz."""
+    return "f0=%.6g kvco=%.6g v0=%.6f" % (F_TARGET, fit["kvco_4g"], fit["vctrl_4g"])
+
+
+def top_netlist(corner, stand_ins, fit):
+    """The SPICE top with any behavioural stand-ins swapped in by name."""
+    out = []
+    for line in (ROOT / "loop/tether.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in stand_ins:
+            cell = words[-1]
+            words[-1] += "_b"
+            if cell == "ring":
+                words.append(ring_model(fit))
+            line = " ".join(words)
+        out.append(line)
+    name = "tether_top_%s.sp" % "_".join(sorted(stand_ins)) if stand_ins else "tether_top.sp"
+    path = corner.folder / name
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def reference_pwl(edges, vdd, t_stop, t_ref=T_REF):
+    """Reference source: low until the first edge, then high for half a period after each rising edge."""
+    points = [(0.0, 0.0)]
+    for t in edges:
+        points += [(t - EDGE / 2, 0.0), (t + EDGE / 2, vdd),
+                   (t + t_ref / 2 - EDGE / 2, vdd), (t + t_ref / 2 + EDGE / 2, 0.0)]
+    points = [p for p in points if p[0] < t_stop]
+    return " ".join("%.7e %.4g" % p for p in points)
+
+
+def ref_edges_for(t_first, count, step_at=None, step=0.0, t_ref=T_REF):
+    """count reference edges a period apart from t_first; from index step_at on, step s earlier."""
+    edges = t_first + t_ref * np.arange(count)
+    if step_at is not None:
+        edges[step_at:] -= step
+    return edges
+
+
+def deck(corner, top, setup, name, max_step):
     """One transient of the whole loop.
 
     The whole loop has no operating point that ngspice finds reliably (the bias core and the
     latched ring stages), so every run starts from zero with a supply ramp and uic.
     """
+    ports = top_ports()
+    levels = control_levels(ports, setup["band"], setup["hold"])
     # high pins follow the supply ramp
-    level = {0: "0 0", 1: "vdd 0"}
-    controls = {"en": 1, "run": 1, "gm_en": int(gm_on), "cp_en": 0, "rstb": 1,
-                "hold": 0, "preset": 0, "vsel0": 0, "vsel1": 0}
-    controls.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
-    controls.update({"gm%d" % k: b for k, b in enumerate(bits(GM_CODE, 3))})
-    controls.update({"n%d" % k: b for k, b in enumerate(bits(N_LOOP, 5))})
-    sources = "\n".join("v%s %s %s" % (pin, pin, level[value])
-                        for pin, value in controls.items())
-    pins = ("ref en run gm_en cp_en rstb hold preset vsel0 vsel1 band0 band1 band2 band3 band4 "
-            "gm0 gm1 gm2 n0 n1 n2 n3 n4 ck_i ck_ib ck_q ck_qb refb div lead quad")
+    sources = "\n".join("v%s %s %s" % (pin, pin, "vdd 0" if value else "0 0")
+                        for pin, value in levels.items())
+    stand_ins = setup["stand_ins"]
     behavioural = ".include %s" % (ROOT / "loop/behavioural.sp") if stand_ins else ""
-    # reference held low until the ring has settled, then 20 ps edges through 100 ohm into
-    # 20 fF of routing; without the capacitor the node is so stiff that trap rings on it
-    edge = 20e-12
-    ref = "vrefsrc refsrc 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" % (
-        t_first - edge / 2, edge, edge, T_REF / 2 - edge, T_REF)
     kick = ("v(xtop.ph0)=0 v(xtop.ph4)={vdd} v(xtop.ph2)={vdd} v(xtop.ph6)=0"
             if "ring" not in stand_ins else "v(xtop.xring.x)=1 v(xtop.xring.y)=0")
+    vctrl = setup["vctrl"]
+    filter_nodes = (["xtop.xfilter.mid"] if "filter" in stand_ins
+                    else ["xtop.xfilter.c1", "xtop.xfilter.c2"])
+    filter_ic = " ".join("v(%s)=%.6f" % (node, vctrl) for node in filter_nodes)
+    vectors = ("v(ref) v(xtop.ph0) v(xtop.ph4) v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(xtop.vctrl) "
+               "i(vsupply) v(quad) v(lead) v(div)")
+    t_stop = setup["t_stop"]
+    # the reference runs through 100 ohm into 20 fF of routing; without the capacitor the
+    # node is so stiff that the integration rings on it
     return f"""
 .include {top}
 .include {ROOT / 'loop/clock_tree_load.sp'}
 {behavioural}
 .options method=gear klu
 vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})
-{ref}
+vrefsrc refsrc 0 pwl({reference_pwl(setup['ref_edges'], corner.vdd, t_stop, setup.get('t_ref', T_REF))})
 rref refsrc ref 100
 cref ref 0 20f
 {sources}
-xtop vdd 0 {pins} tether
+xtop {' '.join('0' if p == 'vss' else p for p in ports)} tether
 xload_i ck_i 0 clock_tree_load
 xload_ib ck_ib 0 clock_tree_load
 xload_q ck_q 0 clock_tree_load
 xload_qb ck_qb 0 clock_tree_load
 .ic v(xtop.vctrl)={vctrl:.6f} v(xtop.iin)={vctrl:.6f} {kick}
-.ic {filter_ic(vctrl, stand_ins)}
-.save v(ref) v(xtop.ph0) v(xtop.ph4) v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(xtop.vctrl) i(vsupply) v(quad) v(lead)
+.ic {filter_ic}
+.save {vectors}
 .tran 1p {t_stop:.6g} 0 {max_step:.3g} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(ref) v(xtop.ph0) v(xtop.ph4) v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(xtop.vctrl) i(vsupply) v(quad) v(lead)
+wrdata {name}.dat {vectors}
 .endc
 """
 
 
-def filter_ic(vctrl, stand_ins):
-    nodes = ["xtop.xfilter.mid"] if "filter" in stand_ins else ["xtop.xfilter.c1", "xtop.xfilter.c2"]
-    return " ".join("v(%s)=%.6f" % (node, vctrl) for node in nodes)
+def cpu_of_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-def simulate(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name):
+def simulate(corner, top, setup, name):
     """One run, retried once with a shorter step if the first stops on a timestep error."""
+    started = cpu_of_children()
     for max_step in MAX_STEPS:
         try:
-            spice.run(corner, name, deck(corner, top, band, vctrl, gm_on, t_first, t_stop,
-                                         stand_ins, name, max_step))
+            spice.run(corner, name, deck(corner, top, setup, name, max_step))
             break
         except spice.SimError as err:
             if "timestep too small" not in str(err).lower() or max_step == MAX_STEPS[-1]:
@@ -132,169 +221,347 @@ def simulate(corner, top, band, vctrl, gm_on, t_first, t_stop, stand_ins, name):
                   % (name, max_step * 1e12, MAX_STEPS[-1] * 1e12), file=sys.stderr)
     wave = spice.read_wrdata(corner.folder / (name + ".dat"))
     wave["max_step"] = max_step
-    t = wave["time"]
+    wave["cpu_s"] = cpu_of_children() - started
     diff = wave["v(xtop.ph0)"] - wave["v(xtop.ph4)"]
-    wave["ring_edges"] = measure.crossings(t, diff, 0.0, "rise")
+    wave["ring_edges"] = measure.crossings(wave["time"], diff, 0.0, "rise")
+    print("%s: %.0f ns at %.0f ps, %.0f s of CPU" % (name, wave["time"][-1] * 1e9, max_step * 1e12,
+                                                   wave["cpu_s"]), file=sys.stderr, flush=True)
     return wave
 
 
+# calibration
+
 def ring_frequency(wave, t0, t1):
     edges = wave["ring_edges"]
-    edges = edges[(edges >= t0) & (edges <= t1)]
-    return measure.frequency(edges)
+    return measure.frequency(edges[(edges >= t0) & (edges <= t1)])
 
 
-def calibrate(corner, top, band, vctrl, stand_ins, kvco):
-    """Find the vctrl for 4.0 GHz in the loop itself, open loop, by secant steps."""
-    t_stop = RING_SETTLE + 6e-9
-    points = []
-    v = vctrl
-    for step in range(5):
+def aligned_first_edge(wave, f_expected, d_lock, offset):
+    """A reference edge time after RING_SETTLE that puts the ring offset late against lock.
+
+    The ring edges of an earlier run at a nearby frequency are stretched to f_expected about
+    the start of the run, which is close enough to place the next run's kick phase.
+    """
+    edges = wave["ring_edges"]
+    edges = edges[edges < RING_SETTLE]
+    if edges.size < 4:
+        raise spice.SimError("ring did not start before %.0f ns" % (RING_SETTLE * 1e9))
+    f_seen = measure.frequency(edges[-4:])
+    last = edges[-1] * f_seen / f_expected
+    cycles = np.ceil((RING_SETTLE + d_lock + offset - last) * f_expected)
+    return last + cycles / f_expected - d_lock - offset
+
+
+def calibrate(corner, top, setup, fit, tol, label):
+    """vctrl for 4.0 GHz with the reference running, the gm on and the filter held, by secant steps.
+
+    Each run places the reference at the lock point that the previous run predicts, so the
+    sampler's kick into the ring lands where it will in the closed run.
+    """
+    v = fit["vctrl_4g"]
+    points, runs = [], []
+    t_first = RING_SETTLE
+    for step in range(CAL_RUNS):
         if not 0.05 < v < 0.65:
-            raise spice.SimError("no vctrl near %.3f V gives 4.0 GHz in band %d" % (vctrl, band))
-        wave = simulate(corner, top, band, v, False, 1.0, t_stop, stand_ins, "open%d" % step)
-        f = ring_frequency(wave, RING_SETTLE - 6e-9, t_stop)
+            raise spice.SimError("%s: no vctrl near %.3f V gives 4.0 GHz in band %d"
+                                 % (label, fit["vctrl_4g"], setup["band"]))
+        edges = ref_edges_for(t_first, CAL_SKIP + CAL_CYCLES + 1)
+        run = dict(setup, vctrl=v, hold=1, ref_edges=edges, t_stop=edges[-1] + T_RING)
+        wave = simulate(corner, top, run, "%s_cal%d" % (label, step))
+        f = ring_frequency(wave, edges[CAL_SKIP], edges[CAL_SKIP + CAL_CYCLES])
         points.append((v, f))
-        if abs(f / F_TARGET - 1) < FREQ_TOL:
-            return v, f, wave, points
-        slope = kvco
+        runs.append(wave)
+        error = f / F_TARGET - 1
+        print("%s calibration %d: vctrl %.6f V, %.1f ppm" % (label, step, v, error * 1e6),
+              file=sys.stderr, flush=True)
+        if abs(error) < tol:
+            return {"vctrl": v, "freq": f, "error_ppm": error * 1e6, "points": points,
+                    "wave": wave, "t_first": t_first,
+                    "cpu_s": sum(w["cpu_s"] for w in runs), "runs": len(runs)}
+        slope = fit["kvco_4g"]
         if len(points) >= 2 and points[-1][1] != points[-2][1]:
             (v0, f0), (v1, f1) = points[-2], points[-1]
             slope = (f1 - f0) / (v1 - v0)
         v = v + (F_TARGET - f) / slope
-    raise spice.SimError("open-loop ring stayed %.0f ppm from 4.0 GHz after %d steps"
-                         % ((f / F_TARGET - 1) * 1e6, len(points)))
+        t_first = aligned_first_edge(wave, F_TARGET, fit["lock_delay_s"], 0.0)
+    raise spice.SimError("%s: ring stayed %.1f ppm from 4.0 GHz after %d calibration runs"
+                         % (label, points[-1][1] / F_TARGET * 1e6 - 1e6, len(points)))
 
 
-def first_edge_time(wave, d_lock):
-    """A reference edge time that puts the ring START_ERROR late against lock."""
-    edges = wave["ring_edges"]
-    edges = edges[edges >= RING_SETTLE]
-    if len(edges) < 4:
-        raise spice.SimError("ring did not start in the open-loop run")
-    return edges[0] - d_lock - START_ERROR
+# runs
+
+def settling_run(corner, stand_ins, fit, label):
+    """Calibrate, start in lock, step the reference 15 ps early, and run until lock has held."""
+    setup = {"band": fit["band_4g"], "stand_ins": stand_ins}
+    top = top_netlist(corner, stand_ins, fit)
+    cal = calibrate(corner, top, setup, fit, CAL_TOL, label)
+    t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], 0.0)
+    edges = ref_edges_for(t_first, PRE_CYCLES + POST_CYCLES, PRE_CYCLES, PHASE_STEP)
+    run = dict(setup, vctrl=cal["vctrl"], hold=0, ref_edges=edges, t_stop=edges[-1] + T_RING)
+    wave = simulate(corner, top, run, label + "_step")
+    result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES)
+    result.update({"start_freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
+                   "cal_runs": cal["runs"], "cpu_s": cal["cpu_s"] + wave["cpu_s"],
+                   "max_step_ps": wave["max_step"] * 1e12})
+    return result
 
 
-def run_loop(corner, stand_ins, band, vctrl, kvco, d_lock):
-    top = top_netlist(corner, stand_ins)
-    v_lock, f_open, wave, points = calibrate(corner, top, band, vctrl, stand_ins, kvco)
-    t_first = first_edge_time(wave, d_lock)
-    t_stop = t_first + SETTLE_RUN
-    wave = simulate(corner, top, band, v_lock, True, t_first, t_stop, stand_ins, "closed")
-    return analyse(corner, wave, t_first, t_stop), {"vctrl_lock": v_lock, "f_open": f_open,
-                                                   "calibration": points,
-                                                   "max_step": wave["max_step"]}
+def check_run(corner, fit):
+    """Ten reference cycles on transistors, started in lock with the ring CHECK_OFFSET late.
+
+    The ring is calibrated to within 0.1 % of 4.0 GHz under the closed run's conditions,
+    and the reference then runs at the calibrated ring frequency over N, so the run starts
+    in lock.
+    """
+    setup = {"band": fit["band_4g"], "stand_ins": []}
+    top = top_netlist(corner, [], fit)
+    cal = calibrate(corner, top, setup, fit, CHECK_CAL_TOL, "check")
+    t_ref = N_LOOP / cal["freq"]
+    t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], CHECK_OFFSET)
+    edges = ref_edges_for(t_first, CHECK_CYCLES + 1, t_ref=t_ref)
+    run = dict(setup, vctrl=cal["vctrl"], hold=0, ref_edges=edges, t_ref=t_ref,
+               t_stop=edges[-1] + T_RING)
+    wave = simulate(corner, top, run, "check")
+    result = analyse_check(corner.vdd, wave, edges, fit["kvco_4g"], fit["lock_delay_s"], t_ref)
+    result.update({"freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
+                   "cal_runs": cal["runs"], "cpu_s": cal["cpu_s"] + wave["cpu_s"]})
+    return result
 
 
-def analyse(corner, wave, t_first, t_stop):
+# analysis
+
+def measured_ref_edges(vdd, wave, placed):
+    """Reference edges as simulated, one for each placed edge."""
+    found = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+    found = found[found >= placed[0] - T_REF / 4]
+    if found.size < placed.size or np.max(np.abs(found[:placed.size] - placed)) > 20e-12:
+        raise measure.MeasureError("simulated reference edges do not follow the placed ones")
+    return found[:placed.size]
+
+
+def power_and_quadrature(vdd, wave, t0, t1):
     t = wave["time"]
-    t_stop = min(t_stop, t[-1])
-    ref_edges = measure.crossings(t, wave["v(ref)"], corner.vdd / 2, "rise")
-    # a reference edge at the very end has no ring edge after it
-    ref_edges = ref_edges[(ref_edges >= t_first - 1e-12) & (ref_edges <= t_stop - T_RING)]
-    ring_edges = wave["ring_edges"]
-    offsets = measure.phase_offsets(ref_edges, ring_edges, T_RING)
-    window = 20
-    tail = offsets[-window:]
-    final = float(np.mean(tail))
-    t_lock0 = ref_edges[-window]
-    freq = ring_frequency(wave, t_lock0, t_stop)
-    status = measure.lock_status(offsets, freq, F_TARGET, window=window)
-    # an unsettled run reports its whole length and settled = 0
-    try:
-        settle = measure.settle_time(ref_edges[:len(offsets)] - t_first, offsets, final, SETTLE_TOL)
-        settled = 1
-    except measure.MeasureError:
-        settle, settled = t_stop - t_first, 0
-    t0 = t_stop - 40e-9
-    power = measure.average_power(t, -wave["i(vsupply)"], np.full_like(t, corner.vdd), t0, t_stop)
-    clocks = [measure.crossings(t, wave[name], corner.vdd / 2, "rise")
+    power = measure.average_power(t, -wave["i(vsupply)"], np.full_like(t, vdd), t0, t1)
+    clocks = [measure.crossings(t, wave[name], vdd / 2, "rise")
               for name in ("v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)")]
-    clocks = [edges[edges >= t0] for edges in clocks]
-    quad_values = wave["v(quad)"][t >= t0]
-    return {
-        "locked": int(status["locked"]),
+    clocks = [edges[(edges >= t0) & (edges <= t1)] for edges in clocks]
+    quad = wave["v(quad)"][(t >= t0) & (t <= t1)]
+    return {"power_mw": power * 1e3, "quad_error_deg": measure.quad_error_deg(*clocks),
+            "quad_steady": int(np.ptp(quad) < vdd / 2)}
+
+
+def analyse_step(vdd, wave, placed, step_at):
+    """Lock, settling and power of a run whose reference steps earlier at edge step_at."""
+    ref_edges = measured_ref_edges(vdd, wave, placed)
+    offsets = measure.phase_offsets(ref_edges, wave["ring_edges"], T_RING)
+    status = measure.lock_status(offsets, window=LOCK_WINDOW, tol=SETTLE_TOL)
+    final = status["mean"]
+    before = offsets[:step_at]
+    after = offsets[step_at:]
+    # an unsettled run reports its whole length after the step and settled = 0
+    since_step = ref_edges[step_at:] - ref_edges[step_at]
+    try:
+        settle, settled = measure.settle_time(since_step, after, final, SETTLE_TOL), 1
+    except measure.MeasureError:
+        settle, settled = since_step[-1], 0
+    t_stop = ref_edges[-1]
+    freq = measure.frequency(wave["ring_edges"][(wave["ring_edges"] >= ref_edges[-LOCK_WINDOW])
+                                                & (wave["ring_edges"] <= t_stop)])
+    result = {
+        "locked": int(status["locked"] and settled),
         "hold_error_ps": status["hold_error"] * 1e12,
-        "freq_error_ppm": status["freq_error_ppm"],
-        "start_error_ps": (offsets[0] - final) * 1e12,
+        "drift_ps": status["drift"] * 1e12,
+        "freq_error_ppm": (freq / F_TARGET - 1) * 1e6,
+        "pre_step_error_ps": (np.mean(before[-5:]) - final) * 1e12,
+        "step_ps": (after[0] - np.mean(before[-3:])) * 1e12,
         "settle_ns": settle * 1e9,
         "settled": settled,
-        "power_mw": power * 1e3,
-        "quad_error_deg": measure.quad_error_deg(*clocks),
-        "quad_steady": int(np.ptp(quad_values) < corner.vdd / 2),
+        "offsets_ps": [float(x) * 1e12 for x in offsets],
+        "step_at": step_at,
+    }
+    result.update(power_and_quadrature(vdd, wave, ref_edges[-LOCK_WINDOW // 2], ref_edges[-1]))
+    return result
+
+
+def analyse_check(vdd, wave, placed, kvco, d_lock, t_ref):
+    """Count and correction sign of a short run started in lock with a phase offset."""
+    t = wave["time"]
+    ref_edges = measured_ref_edges(vdd, wave, placed)
+    cycles = ref_edges.size - 1
+    offsets = measure.phase_offsets(ref_edges, wave["ring_edges"], T_RING) - d_lock
+
+    # divided edges in the cycles, and ring edges a divided period
+    div_edges = measure.crossings(t, wave["v(div)"], vdd / 2, "rise")
+    inside = div_edges[(div_edges >= ref_edges[0]) & (div_edges < ref_edges[-1])]
+    ring = wave["ring_edges"]
+    ring_per_div = [np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(inside[:-1], inside[1:])]
+    if not ring_per_div:
+        raise measure.MeasureError("fewer than two divided edges in %d reference cycles" % cycles)
+
+    # vctrl just before the first and the last pulse
+    vctrl = np.interp(ref_edges - 2e-12, t, wave["v(xtop.vctrl)"])
+    move = vctrl[-1] - vctrl[0]
+    # ring late (positive offset) needs a faster ring: kvco times the move must be positive
+    sign_ok = int(np.sign(kvco * move) == np.sign(offsets[0]) and offsets[0] != 0)
+    result = {
+        "cycles": cycles,
+        "div_edges": int(inside.size),
+        "ring_per_div": float(np.mean(ring_per_div)),
+        "count_ok": int(inside.size == cycles and all(n == N_LOOP for n in ring_per_div)),
+        "offset_first_ps": offsets[0] * 1e12,
+        "offset_last_ps": offsets[-1] * 1e12,
+        "vctrl_move_mv": move * 1e3,
+        "sign_ok": sign_ok,
+        "ref_freq_error_ppm": (1 / t_ref / F_REF - 1) * 1e6,
         "offsets_ps": [float(x) * 1e12 for x in offsets],
     }
+    result.update(power_and_quadrature(vdd, wave, ref_edges[2], ref_edges[-1]))
+    return result
+
+
+# fit and model
+
+def read_fit(args, corner):
+    """The fit dict: from benches/fit.py at this corner, or from a file or the command line."""
+    if args.fit:
+        return json.loads(Path(args.fit).read_text()), "file %s" % args.fit
+    if args.band is not None:
+        if args.vctrl is None or args.kvco is None or args.d_lock is None:
+            raise MissingPiece("--band needs --vctrl, --kvco and --d-lock")
+        return ({"corner": corner.name, "band_4g": args.band, "vctrl_4g": args.vctrl,
+                 "kvco_4g": args.kvco, "lock_delay_s": args.d_lock}, "command line")
+    fit = load_module("fit", ROOT / "benches/fit.py")
+    started = cpu_of_children()
+    found = fit.measure(corner)
+    found["cpu_s"] = cpu_of_children() - started
+    (corner.folder / "fit.json").write_text(json.dumps(found, indent=1, default=float))
+    return found, "benches/fit.py"
+
+
+def check_fit(fit):
+    missing = [k for k in ("band_4g", "vctrl_4g", "kvco_4g", "lock_delay_s") if k not in fit]
+    if missing:
+        raise MissingPiece("fit lacks %s" % ", ".join(missing))
+    if not 0 <= int(fit["band_4g"]) <= 31:
+        raise ValueError("band %r is outside 0 to 31" % fit["band_4g"])
+    if not float(fit["kvco_4g"]) < 0:
+        raise ValueError("Kvco %r is not negative" % fit["kvco_4g"])
+    if not 0 < float(fit["lock_delay_s"]) < T_REF / 2:
+        raise ValueError("lock delay %r s is not inside half a reference period" % fit["lock_delay_s"])
+    fit["band_4g"] = int(fit["band_4g"])
+
+
+def model_settle(fit):
+    """The behavioural model's settling time after the same 15 ps phase step."""
+    model = load_module("behavioural", ROOT / "model/behavioural.py")
+    if not hasattr(model, "settle_after_step"):
+        raise MissingPiece("model/behavioural.py has no settle_after_step")
+    return float(model.settle_after_step(fit, PHASE_STEP))
+
+
+def settling_diff_pct(model_s, transistor_s):
+    model_s = measure._scalar("model settling time", model_s, positive=True)
+    transistor_s = measure._scalar("transistor settling time", transistor_s, positive=True)
+    return abs(model_s - transistor_s) / transistor_s * 100
+
+
+# figures
+
+STEP_FIGURES = ("start_freq_error_ppm", "locked", "hold_error_ps", "drift_ps", "freq_error_ppm",
+                "pre_step_error_ps", "step_ps", "settle_ns", "settled", "vctrl_v", "cal_runs",
+                "max_step_ps", "cpu_s")
+CHECK_FIGURES = ("freq_error_ppm", "ref_freq_error_ppm", "div_edges", "ring_per_div", "count_ok",
+                 "offset_first_ps", "offset_last_ps", "vctrl_move_mv", "sign_ok", "quad_error_deg",
+                 "quad_steady", "vctrl_v", "cal_runs", "cpu_s")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stand-in", default="",
-                        help="comma-separated blocks replaced by their behavioural models")
-    parser.add_argument("--band", type=int, help="band code, skipping the ring tuning sweep")
-    parser.add_argument("--vctrl", type=float, help="first vctrl guess with --band")
-    parser.add_argument("--d-lock", type=float, help="ref edge to lock crossing, seconds")
+    parser.add_argument("--direct", action="store_true",
+                        help="the whole settling run on transistors, in place of the two runs")
+    parser.add_argument("--fit", help="fit dict as JSON, in place of benches/fit.py")
+    parser.add_argument("--band", type=int, help="band code, in place of the fit")
+    parser.add_argument("--vctrl", type=float, help="vctrl for 4.0 GHz with --band")
+    parser.add_argument("--kvco", type=float, help="Kvco at 4.0 GHz in Hz/V with --band")
+    parser.add_argument("--d-lock", type=float, help="ref edge to lock crossing, seconds, with --band")
+    parser.add_argument("--runs", default="step,check",
+                        help="runs to make, step and check; leaving one out gives no lock figure")
     args = parser.parse_args()
-    stand_ins = [name for name in args.stand_in.split(",") if name]
-    unknown = set(stand_ins) - set(CELLS)
-    if unknown:
-        parser.error("no such block: %s" % ", ".join(sorted(unknown)))
+    runs = set(args.runs.split(","))
+    if not runs or runs - {"step", "check"}:
+        parser.error("--runs takes step, check or both")
 
     started = time.time()
     corner = spice.Corner()
+    missing = []
     figures = {}
 
-    # detector gain from its charge sweep
-    if "pulser" in stand_ins or "sampler" in stand_ins or "gm" in stand_ins:
-        d_lock = args.d_lock if args.d_lock is not None else 40e-12
-        kpd = None
+    fit, source = read_fit(args, corner)
+    check_fit(fit)
+    print("fit from %s: band %d, vctrl %.4f V, Kvco %.3f GHz/V, lock delay %.1f ps"
+          % (source, fit["band_4g"], fit["vctrl_4g"], fit["kvco_4g"] * 1e-9,
+             fit["lock_delay_s"] * 1e12), file=sys.stderr)
+    if "cpu_s" in fit:
+        figures["fit_cpu_s"] = fit["cpu_s"]
+    results = {"fit_source": source}
+
+    # phase step: direct on transistors, or with behavioural ring and divider
+    if args.direct:
+        prefix, stand_ins = "d_", []
     else:
-        import detector
-        sweep = detector.charge_sweep(corner, code=GM_CODE)
-        offsets, charges, extra = sweep
-        current = np.asarray(charges) / T_REF
-        radians = np.asarray(offsets) * 2 * np.pi * F_TARGET
-        kpd = measure.linear_gain(radians, current, extra["linear_rad"])
-        d_lock = extra["lock_delay_s"] if args.d_lock is None else args.d_lock
-        figures["kpd_ua_per_rad"] = kpd * 1e6
+        prefix, stand_ins = "s_", SETTLING_STAND_INS
+    step = None
+    if "step" in runs:
+        step = settling_run(corner, stand_ins, fit, prefix.rstrip("_"))
+        results[prefix + "run"] = step
+        figures.update({prefix + key: step[key] for key in STEP_FIGURES})
 
-    # ring tuning for the band that holds 4.0 GHz
-    if args.band is not None:
-        band, vctrl, kvco = args.band, args.vctrl or 0.3, -2e9
-    elif "ring" in stand_ins:
-        band, vctrl, kvco = 0, 0.3, -2e9
+    # ten cycles on transistors
+    check = None
+    if "check" in runs:
+        check = check_run(corner, fit)
+        results["t_run"] = check
+        figures.update({"t_" + key: check[key] for key in CHECK_FIGURES})
+
+    # lock rows and power
+    if step is None or check is None:
+        missing.append("only the %s run was made, so there is no lock figure" % args.runs)
+    elif args.direct:
+        figures["locked"] = step["locked"]
+        figures["power_mw"] = step["power_mw"]
     else:
-        import ring
-        tuning = ring.tuning(corner)
-        band, vctrl, kvco = tuning["band_4g"], tuning["vctrl_4g"], tuning["kvco_4g"]
-        figures["kvco_ghz_per_v"] = kvco * 1e-9
-    figures["band"] = band
+        figures["locked"] = int(step["locked"] and check["count_ok"] and check["sign_ok"])
+        figures["power_mw"] = check["power_mw"]
+    print("logic lock: the logic's lock detector needs %d reference cycles, longer than these runs,"
+          " so no loop.logic_locked figure is printed" % LOGIC_LOCK_CYCLES, file=sys.stderr)
 
-    result, extra = run_loop(corner, stand_ins, band, vctrl, kvco, d_lock)
-    figures["vctrl_lock_v"] = extra["vctrl_lock"]
-    figures["max_step_ps"] = extra["max_step"] * 1e12
+    # model against the settling run
+    try:
+        started_model = cpu_of_children()
+        model_s = model_settle(fit)
+        figures["m_settle_ns"] = model_s * 1e9
+        if step is None:
+            missing.append("no settling run to compare with the model")
+        elif step["settled"]:
+            figures["settling_diff_pct"] = settling_diff_pct(model_s, step["settle_ns"] * 1e-9)
+        else:
+            missing.append("settling run never settled, so there is no settling time to compare")
+        figures["m_cpu_s"] = cpu_of_children() - started_model
+    except MissingPiece as err:
+        missing.append("model: %s" % err)
 
-    if kpd is not None:
-        model_loop = load_model()
-        filt = model_loop.Filter().scaled(float(corner.params.get("rscale", 1)),
-                                          float(corner.params.get("cscale", 1)))
-        metrics = model_loop.closed_loop_metrics(kpd, kvco, filt, T_REF)
-        figures["model_bw_mhz_n16"] = metrics["bandwidth_hz"] * 1e-6
-        figures["model_peaking_db_n16"] = metrics["peaking_db"]
-
-    (corner.folder / "loop_result.json").write_text(json.dumps({**result, **extra}, indent=1))
-    for key in ("locked", "hold_error_ps", "freq_error_ppm", "start_error_ps", "settle_ns", "settled",
-                "power_mw", "quad_error_deg", "quad_steady"):
-        figures[key] = result[key]
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    (corner.folder / "loop_result.json").write_text(json.dumps(results, indent=1, default=float))
+    figures["cpu_s"] = cpu_of_children()
     figures["wall_s"] = time.time() - started
     for key, value in figures.items():
         spice.emit(key, value)
+    if missing:
+        raise MissingPiece("; ".join(missing))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, measure.MeasureError, ValueError) as err:
+    except (spice.SimError, measure.MeasureError, MissingPiece, ValueError, KeyError) as err:
         print("loop bench failed: %s" % err, file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,6 @@
 
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -12,87 +11,234 @@ import whole_loop as loop  # noqa: E402
 import measure  # noqa: E402
 
 VDD = 0.7
-T_FIRST = 10e-9
-LOCK_DELAY = 20e-12
+T_FIRST = 6e-9
+LOCK_DELAY = 40e-12
+PS = 1e-12
+NS = 1e-9
 
 
-def synthetic(start_error=15e-12, tau=20e-9, drift_ppm=0.0, quad_skew_deg=0.0, current=5e-3):
-    t = np.arange(0, T_FIRST + loop.SETTLE_RUN + 1e-12, 0.5e-12)
-    since = np.clip(t - T_FIRST, 0, None)
-    delay = LOCK_DELAY + start_error * np.exp(-since / tau) + drift_ppm * 1e-6 * since
-    ring_phase = 2 * np.pi * loop.F_TARGET * (t - delay)
-    ref_phase = 2 * np.pi * loop.F_REF * (t - T_FIRST)
-    ref = np.where(t >= T_FIRST - 1e-12, VDD / 2 * (1 + np.tanh(20 * np.sin(ref_phase))), 0.0)
-    skew = np.radians(quad_skew_deg)
+def waves(retard, t_stop, quad_skew_deg=0.0, current=5e-3, ring_per_div=16, vctrl=None, placed=None):
+    """Waveforms of a loop whose ring runs retard(t) behind a 4.0 GHz grid locked to the reference."""
+    t = np.arange(0, t_stop + 1e-12, 1e-12)
+    ring_phase = 2 * np.pi * loop.F_TARGET * (t - LOCK_DELAY - retard(t))
+    if placed is None:
+        placed = loop.ref_edges_for(T_FIRST, int((t_stop - T_FIRST) / loop.T_REF) + 1)
+    ref = np.zeros_like(t)
+    for edge in placed:
+        ref += VDD / 2 * (np.tanh((t - edge) / (5 * PS)) - np.tanh((t - edge - loop.T_REF / 2) / (5 * PS)))
     clock = lambda shift: VDD / 2 * (1 + np.tanh(20 * np.sin(ring_phase - shift)))
+    skew = np.radians(quad_skew_deg)
+    div_phase = ring_phase / ring_per_div + 0.3
     wave = {
         "time": t,
         "v(ref)": ref,
-        "ck_i": clock(0), "ck_q": clock(np.pi / 2 + skew),
-        "ck_ib": clock(np.pi), "ck_qb": clock(3 * np.pi / 2),
+        "v(ck_i)": clock(0), "v(ck_q)": clock(np.pi / 2 + skew),
+        "v(ck_ib)": clock(np.pi), "v(ck_qb)": clock(3 * np.pi / 2),
         "i(vsupply)": np.full_like(t, -current),
         "v(quad)": np.full_like(t, VDD),
+        "v(div)": VDD / 2 * (1 + np.tanh(20 * np.sin(div_phase))),
+        "v(xtop.vctrl)": np.full_like(t, 0.3) if vctrl is None else vctrl(t),
     }
-    wave = {("v(%s)" % k if k.startswith("ck_") else k): v for k, v in wave.items()}
     wave["ring_edges"] = measure.crossings(t, np.sin(ring_phase), 0.0, "rise")
-    return wave
+    return wave, placed
 
 
-def analyse(wave):
-    return loop.analyse(SimpleNamespace(vdd=VDD), wave, T_FIRST, T_FIRST + loop.SETTLE_RUN)
+def step_waves(tau=19 * NS, after=None, drift_ppm=0.0, **options):
+    """A 15 ps reference step at edge PRE_CYCLES, answered by an exponential recovery."""
+    placed = loop.ref_edges_for(T_FIRST, loop.PRE_CYCLES + loop.POST_CYCLES,
+                                loop.PRE_CYCLES, loop.PHASE_STEP)
+    t_step = placed[loop.PRE_CYCLES]
+
+    def retard(t):
+        since = np.clip(t - t_step, 0, None)
+        recovery = after(since) if after else -loop.PHASE_STEP * (1 - np.exp(-since / tau))
+        return np.where(t > t_step, recovery, 0.0) + drift_ppm * 1e-6 * since
+
+    wave, _ = waves(retard, placed[-1] + loop.T_RING, placed=placed, **options)
+    return wave, placed
 
 
-def test_settling_loop_is_locked_with_known_start_and_settle():
-    result = analyse(synthetic())
-    assert result["locked"] == 1
-    assert result["start_error_ps"] == pytest.approx(15, abs=0.5)
-    # 15 ps * exp(-t/20 ns) falls under 2 ps at 40.3 ns, next reference edge 44 ns
-    assert result["settle_ns"] == pytest.approx(44, abs=0.1)
+def analyse_step(wave, placed):
+    return loop.analyse_step(VDD, wave, placed, loop.PRE_CYCLES)
+
+
+def test_step_settles_and_locks_with_known_figures():
+    result = analyse_step(*step_waves())
+    assert result["step_ps"] == pytest.approx(15, abs=0.1)
+    # 15 ps exp(-t / 19 ns) falls under 2 ps at 38.3 ns, next reference edge 40 ns
+    assert result["settle_ns"] == pytest.approx(40, abs=0.01)
     assert result["settled"] == 1
-    assert result["hold_error_ps"] < 0.1
-    assert abs(result["freq_error_ppm"]) < 5
+    assert result["locked"] == 1
+    assert abs(result["pre_step_error_ps"]) < 0.1
+    assert abs(result["drift_ps"]) < 0.1
+    assert abs(result["freq_error_ppm"]) < 2
 
 
-def test_early_start_has_negative_start_error():
-    result = analyse(synthetic(start_error=-12e-12))
-    assert result["start_error_ps"] == pytest.approx(-12, abs=0.5)
+def test_step_settling_scales_with_the_time_constant():
+    result = analyse_step(*step_waves(tau=11 * NS))
+    # 22.2 ns, next edge 24 ns
+    assert result["settle_ns"] == pytest.approx(24, abs=0.01)
 
 
-def test_drifting_ring_is_not_locked():
-    # 500 ppm slow ring: 40 ps of drift over the last 20 reference cycles
-    result = analyse(synthetic(drift_ppm=500))
-    assert result["locked"] == 0
+def test_step_answered_the_wrong_way_never_settles():
+    wave, placed = step_waves(after=lambda since: loop.PHASE_STEP * since / (50 * NS))
+    result = analyse_step(wave, placed)
     assert result["settled"] == 0
-    assert result["freq_error_ppm"] == pytest.approx(-500, rel=0.05)
+    assert result["locked"] == 0
+
+
+def test_slow_drift_after_settling_is_not_locked():
+    # -41 ppm over the lock window: 3.3 ps of drift with every error within 2 ps of the mean
+    wave, placed = step_waves(tau=5 * NS, drift_ppm=41)
+    result = analyse_step(wave, placed)
+    assert result["hold_error_ps"] < 2
+    assert result["drift_ps"] == pytest.approx(3.28, abs=0.1)
+    assert result["locked"] == 0
 
 
 def test_power_and_quadrature():
-    result = analyse(synthetic(current=5e-3, quad_skew_deg=3.0))
+    result = analyse_step(*step_waves(current=5e-3, quad_skew_deg=3.0))
     assert result["power_mw"] == pytest.approx(3.5, rel=1e-3)
     assert result["quad_error_deg"] == pytest.approx(3.0, abs=0.1)
     assert result["quad_steady"] == 1
 
 
 def test_toggling_quad_flag_is_reported():
-    wave = synthetic()
+    wave, placed = step_waves()
     wave["v(quad)"] = np.where(np.sin(2 * np.pi * 1e8 * wave["time"]) > 0, VDD, 0.0)
-    assert analyse(wave)["quad_steady"] == 0
+    assert analyse_step(wave, placed)["quad_steady"] == 0
 
 
 def test_missing_waveform_fails():
-    wave = synthetic()
-    del wave["v(ref)"]
+    wave, placed = step_waves()
+    del wave["i(vsupply)"]
     with pytest.raises(KeyError):
-        analyse(wave)
+        analyse_step(wave, placed)
 
 
 def test_garbled_waveform_fails():
-    wave = synthetic()
+    wave, placed = step_waves()
     wave["i(vsupply)"][100] = np.nan
     with pytest.raises(measure.MeasureError):
-        analyse(wave)
+        analyse_step(wave, placed)
 
 
-def test_band_code_bits():
-    assert loop.bits(16, 5) == [0, 0, 0, 0, 1]
-    assert loop.bits(6, 3) == [0, 1, 1]
+def test_reference_that_misses_its_edges_fails():
+    wave, placed = step_waves()
+    with pytest.raises(measure.MeasureError):
+        analyse_step(wave, placed + 50 * PS)
+
+
+# transistor check
+
+def check_waves(vctrl_slope=-5.0, offset=10 * PS, ring_per_div=16):
+    placed = loop.ref_edges_for(T_FIRST, loop.CHECK_CYCLES + 1)
+
+    def retard(t):
+        since = np.clip(t - T_FIRST, 0, None)
+        return offset * np.exp(-since / (30 * NS))
+
+    def vctrl(t):
+        return 0.3 + vctrl_slope * np.clip(t - T_FIRST, 0, None) * 1e3
+
+    wave, _ = waves(retard, placed[-1] + loop.T_RING, placed=placed, ring_per_div=ring_per_div,
+                    vctrl=vctrl)
+    return wave, placed
+
+
+def analyse_check(wave, placed, kvco=-2e9):
+    return loop.analyse_check(VDD, wave, placed, kvco, LOCK_DELAY, loop.T_REF)
+
+
+def test_check_counts_and_sign():
+    result = analyse_check(*check_waves())
+    assert result["div_edges"] == 10
+    assert result["ring_per_div"] == pytest.approx(16)
+    assert result["count_ok"] == 1
+    assert result["offset_first_ps"] == pytest.approx(10, abs=0.05)
+    assert result["offset_last_ps"] == pytest.approx(10 * np.exp(-40 / 30), abs=0.05)
+    # -5 mV/us over 40 ns
+    assert result["vctrl_move_mv"] == pytest.approx(-0.2, abs=1e-3)
+    assert result["sign_ok"] == 1
+
+
+@pytest.mark.parametrize("slope, offset, kvco, ok", [
+    (-5.0, 10 * PS, -2e9, 1),
+    (5.0, 10 * PS, -2e9, 0),
+    (5.0, -10 * PS, -2e9, 1),
+    (-5.0, -10 * PS, -2e9, 0),
+    (5.0, 10 * PS, 2e9, 1),
+])
+def test_check_sign_follows_offset_and_kvco(slope, offset, kvco, ok):
+    result = analyse_check(*check_waves(vctrl_slope=slope, offset=offset), kvco=kvco)
+    assert result["sign_ok"] == ok
+
+
+def test_check_wrong_division_is_caught():
+    result = analyse_check(*check_waves(ring_per_div=15))
+    assert result["ring_per_div"] == pytest.approx(15)
+    assert result["count_ok"] == 0
+
+
+def test_check_missing_divider_fails():
+    wave, placed = check_waves()
+    wave["v(div)"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError):
+        analyse_check(wave, placed)
+
+
+def test_check_garbled_vctrl_fails():
+    wave, placed = check_waves()
+    del wave["v(xtop.vctrl)"]
+    with pytest.raises(KeyError):
+        analyse_check(wave, placed)
+
+
+# pieces
+
+def test_settling_difference_in_percent_of_the_transistor_figure():
+    assert loop.settling_diff_pct(60e-9, 50e-9) == pytest.approx(20)
+    assert loop.settling_diff_pct(40e-9, 50e-9) == pytest.approx(20)
+    assert loop.settling_diff_pct(50e-9, 40e-9) == pytest.approx(25)
+
+
+@pytest.mark.parametrize("model, transistors", [(None, 50e-9), (50e-9, 0.0), ("x", 50e-9),
+                                                (np.nan, 50e-9)])
+def test_settling_difference_bad_input(model, transistors):
+    with pytest.raises(measure.MeasureError):
+        loop.settling_diff_pct(model, transistors)
+
+
+def test_phase_step_moves_the_later_edges_earlier():
+    edges = loop.ref_edges_for(1e-9, 6, 3, 15 * PS)
+    assert np.allclose(np.diff(edges), [4 * NS, 4 * NS, 4 * NS - 15 * PS, 4 * NS, 4 * NS])
+
+
+def test_reference_pwl_levels():
+    words = loop.reference_pwl([1e-9], 0.7, 10e-9).split()
+    times = [float(x) for x in words[0::2]]
+    levels = [float(x) for x in words[1::2]]
+    assert times == pytest.approx([0, 0.99e-9, 1.01e-9, 2.99e-9, 3.01e-9])
+    assert levels == [0, 0, 0.7, 0.7, 0]
+
+
+def test_control_levels_and_ports():
+    ports = loop.top_ports()
+    assert ports[:3] == ["vdd", "vss", "ref"]
+    levels = loop.control_levels(ports, 9, hold=True)
+    assert levels["hold"] == 1 and levels["cp_en"] == 0 and levels["gm_en"] == 1
+    assert [levels["band%d" % k] for k in range(5)] == [1, 0, 0, 1, 0]
+    assert [levels["n%d" % k] for k in range(5)] == [0, 0, 0, 0, 1]
+    assert [levels["gm%d" % k] for k in range(3)] == [0, 0, 1]
+    with pytest.raises(Exception):
+        loop.control_levels(ports + ["mystery"], 9, hold=False)
+
+
+def test_fit_check_rejects_bad_values():
+    good = {"band_4g": 9, "vctrl_4g": 0.27, "kvco_4g": -1.8e9, "lock_delay_s": 42e-12}
+    loop.check_fit(dict(good))
+    for key, value in (("band_4g", 32), ("kvco_4g", 1.8e9), ("lock_delay_s", 3e-9)):
+        with pytest.raises(ValueError):
+            loop.check_fit(dict(good, **{key: value}))
+    with pytest.raises(loop.MissingPiece):
+        loop.check_fit({k: v for k, v in good.items() if k != "vctrl_4g"})

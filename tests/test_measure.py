@@ -288,46 +288,71 @@ def lock_errors(last):
 
 
 def test_lock_status_locked():
-    last = 3 * PS + 4 * PS * np.sin(np.arange(20) * np.pi / 2)
-    status = measure.lock_status(lock_errors(last), 4.0002e9, 4e9)
+    last = 3 * PS + 1.5 * PS * np.sin(np.arange(20) * np.pi / 2)
+    status = measure.lock_status(lock_errors(last))
     assert status["locked"] is True
-    assert status["hold_error"] == pytest.approx(4 * PS, rel=1e-9, abs=0)
-    assert status["freq_error_ppm"] == pytest.approx(50)
+    assert status["hold_error"] == pytest.approx(1.5 * PS, rel=1e-9, abs=0)
+    assert status["mean"] == pytest.approx(3 * PS, rel=1e-9)
+    # the fitted line through 0, 1.5, 0, -1.5, ... falls 0.451 ps over the window
+    assert status["drift"] == pytest.approx(-0.4511 * PS, rel=1e-3)
 
 
 def test_lock_status_hold_error_from_mean():
     last = np.zeros(20)
-    last[7] = 12 * PS
-    status = measure.lock_status(lock_errors(last), 4e9, 4e9)
-    assert status["hold_error"] == pytest.approx(11.4 * PS, rel=1e-9, abs=0)
+    last[7] = 3 * PS
+    status = measure.lock_status(lock_errors(last))
+    assert status["hold_error"] == pytest.approx(2.85 * PS, rel=1e-9, abs=0)
     assert status["locked"] is False
 
 
-@pytest.mark.parametrize("freq, ppm", [(4.0006e9, 150), (3.9994e9, -150)])
-def test_lock_status_frequency_off(freq, ppm):
-    status = measure.lock_status(lock_errors(np.zeros(20)), freq, 4e9)
-    assert status["freq_error_ppm"] == pytest.approx(ppm)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_status_drift_of_a_ramp(sign):
+    # 0.05 ps a cycle over 20 cycles is 1 ps of drift, which is not less than 1 ps
+    last = sign * 0.05 * PS * np.arange(20)
+    status = measure.lock_status(lock_errors(last))
+    assert status["drift"] == pytest.approx(sign * 1.0 * PS, rel=1e-9)
+    assert status["hold_error"] == pytest.approx(0.475 * PS, rel=1e-9)
+    assert status["locked"] is False
+    assert measure.lock_status(lock_errors(0.9 * last))["locked"] is True
+
+
+def test_lock_status_fails_a_drifting_record_that_the_frequency_test_passed():
+    # -41 ppm at 4 GHz over 20 reference cycles: the ring loses 0.164 ps a cycle, 3.3 ps
+    # over the window, with every error inside 1.7 ps of the mean and well inside 100 ppm
+    last = -41e-6 * 4 * NS * np.arange(20) + 0.2 * PS * np.cos(np.arange(20))
+    status = measure.lock_status(lock_errors(last))
+    assert status["hold_error"] < 2 * PS
+    assert status["drift"] == pytest.approx(-3.28 * PS, abs=0.15 * PS)
     assert status["locked"] is False
 
 
 def test_lock_status_window_and_limits():
-    errors = lock_errors(np.zeros(20))
-    assert measure.lock_status(errors, 4e9, 4e9, window=25)["locked"] is False
-    assert measure.lock_status(errors, 4.0006e9, 4e9, ppm=200)["locked"] is True
+    last = np.zeros(20)
+    last[-1] = 1.6 * PS
+    errors = lock_errors(last)
+    assert measure.lock_status(errors)["locked"] is True
+    assert measure.lock_status(errors, window=25)["locked"] is False
+    assert measure.lock_status(errors, tol=1 * PS)["locked"] is False
+    # one late error of 1.6 ps tilts the fitted line by 0.457 ps
+    assert measure.lock_status(errors, drift_tol=0.4 * PS)["locked"] is False
 
 
-@pytest.mark.parametrize("errors, freq, target, window", [
-    (np.zeros(19), 4e9, 4e9, 20),
-    (None, 4e9, 4e9, 20),
-    (np.full(20, np.nan), 4e9, 4e9, 20),
-    (np.zeros(20), 0.0, 4e9, 20),
-    (np.zeros(20), 4e9, None, 20),
-    (np.zeros(20), 4e9, 4e9, 1),
-    (np.zeros(20), 4e9, 4e9, 2.5),
+@pytest.mark.parametrize("errors, window, tol, drift", [
+    (np.zeros(19), 20, 2 * PS, 1 * PS),
+    (None, 20, 2 * PS, 1 * PS),
+    (np.full(20, np.nan), 20, 2 * PS, 1 * PS),
+    ("garbled", 20, 2 * PS, 1 * PS),
+    (np.zeros((20, 2)), 20, 2 * PS, 1 * PS),
+    (np.zeros(20), 2, 2 * PS, 1 * PS),
+    (np.zeros(20), 2.5, 2 * PS, 1 * PS),
+    (np.zeros(20), True, 2 * PS, 1 * PS),
+    (np.zeros(20), 20, 0.0, 1 * PS),
+    (np.zeros(20), 20, 2 * PS, -1 * PS),
+    (np.zeros(20), 20, 2 * PS, None),
 ])
-def test_lock_status_bad_input(errors, freq, target, window):
+def test_lock_status_bad_input(errors, window, tol, drift):
     with pytest.raises(MeasureError):
-        measure.lock_status(errors, freq, target, window=window)
+        measure.lock_status(errors, window=window, tol=tol, drift_tol=drift)
 
 
 # settling
