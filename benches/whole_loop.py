@@ -26,7 +26,6 @@ CELLS = ["ring", "clkbuf", "pulser", "sampler", "gm", "filter",
          "divider", "pfd", "cp", "slipdet", "bias"]
 
 # run schedule
-SUPPLY_RAMP = 0.5e-9
 RING_SETTLE = 6e-9
 MAX_STEPS = (4e-12, 3e-12)
 EDGE = 20e-12
@@ -36,7 +35,14 @@ CAL_SKIP = 0
 CAL_CYCLES = 2
 CAL_TOL = 10e-6
 CHECK_CAL_TOL = 1e-3
-CAL_RUNS = 5
+CAL_RUNS = 6
+
+# The 450-fin ring header couples vctrl to nodes that start at zero, so vctrl jumps by about
+# 50 mV in the first picoseconds of a run and then relaxes through the filter for tens of
+# nanoseconds. Each calibration run starts vctrl lower by the jump that the previous run
+# showed at KICK_TIME, and a run is accepted only once that jump is below KICK_TOL.
+KICK_TIME = 0.2e-9
+KICK_TOL = 1e-3
 
 # phase step and lock
 PHASE_STEP = 15e-12
@@ -52,8 +58,15 @@ SETTLING_STAND_INS = ["ring", "divider", "clkbuf"]
 CHECK_CYCLES = 10
 CHECK_OFFSET = 10e-12
 
+# sign of the correction from the first pulses' steps on C2
+SIGN_PULSES = 3
+PULSE_BEFORE = 50e-12
+PULSE_AFTER = 250e-12
+
 # the logic's lock needs two count windows of 64 cycles and 64 cycles of steady quad
 LOGIC_LOCK_CYCLES = 128
+
+FILTER_NODES = ["xtop.xfilter.c1", "xtop.xfilter.c2"]
 
 DEFAULT_CONTROLS = {"en": 1, "run": 1, "gm_en": 1, "cp_en": 0, "rstb": 1, "hold": 0,
                     "preset": 0, "vsel0": 0, "vsel1": 0, "samp_en": 1, "pre_en": 1}
@@ -109,21 +122,84 @@ def control_levels(ports, band, hold):
     return {p: levels[p] for p in controls}
 
 
-def ring_model(fit):
-    """Instance parameters of the behavioural ring, fitted at the corner around 4.0 GHz."""
-    return "f0=%.6g kvco=%.6g v0=%.6f" % (F_TARGET, fit["kvco_4g"], fit["vctrl_4g"])
+RING_TEMPLATE = """* ring_b on the period model of band {band} fitted at {corner}, written by benches/whole_loop.py
+.subckt ring_b vdd vss vctrl band0 band1 band2 band3 band4 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+.param p0={p0:.10g} p1={p1:.10g} p2={p2:.10g} p3={p3:.10g} vref={vref:.6g} vmin={vmin:.6g} vmax={vmax:.6g}
+bu u vss v = min(max(v(vctrl,vss), vmin), vmax) - vref
+bf f vss v = 1 / (p0 + v(u)*(p1 + v(u)*(p2 + v(u)*p3))
++ + (v(vctrl,vss) - vref - v(u))*(p1 + v(u)*(2*p2 + v(u)*3*p3)))
+cx x vss 1p
+cy y vss 1p
+bx vss x i = 1p*(-6.2832e9*v(f)*v(y) + 2e9*(1 - v(x)*v(x) - v(y)*v(y))*v(x))
+by vss y i = 1p*(6.2832e9*v(f)*v(x) + 2e9*(1 - v(x)*v(x) - v(y)*v(y))*v(y))
+b0 o0 vss v = v(vdd,vss)*0.5*(1 + tanh(3*v(x)))
+b1 o1 vss v = v(vdd,vss)*0.5*(1 + tanh(3*(0.70711*v(x) + 0.70711*v(y))))
+b2 o2 vss v = v(vdd,vss)*0.5*(1 + tanh(3*v(y)))
+b3 o3 vss v = v(vdd,vss)*0.5*(1 + tanh(3*(-0.70711*v(x) + 0.70711*v(y))))
+b4 o4 vss v = v(vdd,vss)*0.5*(1 - tanh(3*v(x)))
+b5 o5 vss v = v(vdd,vss)*0.5*(1 - tanh(3*(0.70711*v(x) + 0.70711*v(y))))
+b6 o6 vss v = v(vdd,vss)*0.5*(1 - tanh(3*v(y)))
+b7 o7 vss v = v(vdd,vss)*0.5*(1 - tanh(3*(-0.70711*v(x) + 0.70711*v(y))))
+r0 o0 ph0 300
+r1 o1 ph1 300
+r2 o2 ph2 300
+r3 o3 ph3 300
+r4 o4 ph4 300
+r5 o5 ph5 300
+r6 o6 ph6 300
+r7 o7 ph7 300
+.ends ring_b
+"""
 
 
-def top_netlist(corner, stand_ins, fit):
+def ring_subckt(fit):
+    """The behavioural ring in B sources, on the fit's period model for its 4.0 GHz band.
+
+    It carries the period model and output stages of model/ring_b.sp. The Verilog-A ring
+    itself ran more than four times slower in this Gear deck with the kit flip-flops, so the
+    settling run uses this form. The frequency node f is in GHz.
+    """
+    tuning = load_module("tuning", ROOT / "model/tuning.py")
+    try:
+        c = tuning._coefficients(fit["tuning"])
+    except tuning.TuningError as err:
+        raise MissingPiece("fit tuning: %s" % err) from None
+    code = c["code"][fit["band_4g"]]
+    p = [(a + b * code) * 1e9 for a, b in zip(c["a"], c["b"])]
+    return RING_TEMPLATE.format(band=fit["band_4g"], corner=fit.get("corner", ""),
+                                p0=p[0], p1=p[1], p2=p[2], p3=p[3],
+                                vref=c["vref"], vmin=c["vmin"], vmax=c["vmax"])
+
+
+def stand_in_library(corner, stand_ins, fit):
+    """Behavioural stand-ins for the run: the fitted ring, and the others from loop/behavioural.sp."""
+    if not stand_ins:
+        return ""
+    blocks, keep = [], True
+    for line in (ROOT / "loop/behavioural.sp").read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "ring_b"]:
+            keep = False
+        if keep:
+            blocks.append(line)
+        if words[:1] == [".ends"] and not keep:
+            keep = True
+    if "ring" in stand_ins:
+        if "tuning" not in fit:
+            raise MissingPiece("the fit has no tuning for the behavioural ring")
+        blocks.append(ring_subckt(fit))
+    library = corner.folder / "stand_ins.sp"
+    library.write_text("\n".join(blocks) + "\n")
+    return ".include %s" % library
+
+
+def top_netlist(corner, stand_ins):
     """The SPICE top with any behavioural stand-ins swapped in by name."""
     out = []
     for line in (ROOT / "loop/tether.sp").read_text().splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and words[-1] in stand_ins:
-            cell = words[-1]
             words[-1] += "_b"
-            if cell == "ring":
-                words.append(ring_model(fit))
             line = " ".join(words)
         out.append(line)
     name = "tether_top_%s.sp" % "_".join(sorted(stand_ins)) if stand_ins else "tether_top.sp"
@@ -154,7 +230,9 @@ def deck(corner, top, setup, name, max_step):
     """One transient of the whole loop.
 
     The whole loop has no operating point that ngspice finds reliably (the bias core and the
-    latched ring stages), so every run starts from zero with a supply ramp and uic.
+    latched ring stages), so every run starts with uic from the supply and the filter at their
+    initial levels and every other node at zero. The supply starts at its level rather than
+    ramping, because a ramp couples through the ring header's gate into vctrl.
     """
     ports = top_ports()
     levels = control_levels(ports, setup["band"], setup["hold"])
@@ -162,15 +240,17 @@ def deck(corner, top, setup, name, max_step):
     sources = "\n".join("v%s %s %s" % (pin, pin, "vdd 0" if value else "0 0")
                         for pin, value in levels.items())
     stand_ins = setup["stand_ins"]
-    behavioural = ".include %s" % (ROOT / "loop/behavioural.sp") if stand_ins else ""
+    behavioural = setup.get("library", "")
     kick = ("v(xtop.ph0)=0 v(xtop.ph4)={vdd} v(xtop.ph2)={vdd} v(xtop.ph6)=0"
             if "ring" not in stand_ins else "v(xtop.xring.x)=1 v(xtop.xring.y)=0")
     vctrl = setup["vctrl"]
-    filter_nodes = (["xtop.xfilter.mid"] if "filter" in stand_ins
-                    else ["xtop.xfilter.c1", "xtop.xfilter.c2"])
-    filter_ic = " ".join("v(%s)=%.6f" % (node, vctrl) for node in filter_nodes)
+    levels_ic = {node: vctrl for node in ["xtop.vctrl", "xtop.iin"] + FILTER_NODES}
+    for node, offset in setup.get("ic_offsets", {}).items():
+        levels_ic[node] += offset
+    filter_ic = " ".join("v(%s)=%.6f" % item for item in sorted(levels_ic.items()))
     vectors = ("v(ref) v(xtop.ph0) v(xtop.ph4) v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(xtop.vctrl) "
                "i(vsupply) v(quad) v(lead) v(div)")
+    vectors += " v(xtop.xfilter.c2) v(xtop.iin)"
     t_stop = setup["t_stop"]
     # the reference runs through 100 ohm into 20 fF of routing; without the capacitor the
     # node is so stiff that the integration rings on it
@@ -179,7 +259,7 @@ def deck(corner, top, setup, name, max_step):
 .include {ROOT / 'loop/clock_tree_load.sp'}
 {behavioural}
 .options method=gear klu
-vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})
+vsupply vdd 0 {{vdd}}
 vrefsrc refsrc 0 pwl({reference_pwl(setup['ref_edges'], corner.vdd, t_stop, setup.get('t_ref', T_REF))})
 rref refsrc ref 100
 cref ref 0 20f
@@ -189,7 +269,7 @@ xload_i ck_i 0 clock_tree_load
 xload_ib ck_ib 0 clock_tree_load
 xload_q ck_q 0 clock_tree_load
 xload_qb ck_qb 0 clock_tree_load
-.ic v(xtop.vctrl)={vctrl:.6f} v(xtop.iin)={vctrl:.6f} {kick}
+.ic {kick}
 .ic {filter_ic}
 .save {vectors}
 .tran 1p {t_stop:.6g} 0 {max_step:.3g} uic
@@ -261,23 +341,27 @@ def calibrate(corner, top, setup, fit, tol, label):
     v = fit["vctrl_4g"]
     points, runs = [], []
     t_first = RING_SETTLE
+    offsets = {"xtop.vctrl": 0.0}
     for step in range(CAL_RUNS):
         if not 0.05 < v < 0.65:
             raise spice.SimError("%s: no vctrl near %.3f V gives 4.0 GHz in band %d"
                                  % (label, fit["vctrl_4g"], setup["band"]))
         edges = ref_edges_for(t_first, CAL_SKIP + CAL_CYCLES + 1)
-        run = dict(setup, vctrl=v, hold=1, ref_edges=edges, t_stop=edges[-1] + T_RING)
+        run = dict(setup, vctrl=v, hold=1, ref_edges=edges, t_stop=edges[-1] + T_RING,
+                   ic_offsets=dict(offsets))
         wave = simulate(corner, top, run, "%s_cal%d" % (label, step))
         f = ring_frequency(wave, edges[CAL_SKIP], edges[CAL_SKIP + CAL_CYCLES])
         points.append((v, f))
         runs.append(wave)
         error = f / F_TARGET - 1
-        print("%s calibration %d: vctrl %.6f V, %.1f ppm" % (label, step, v, error * 1e6),
-              file=sys.stderr, flush=True)
-        if abs(error) < tol:
+        kick = np.interp(KICK_TIME, wave["time"], wave["v(xtop.vctrl)"]) - v
+        print("%s calibration %d: vctrl %.6f V, %.1f ppm, start kick %.2f mV"
+              % (label, step, v, error * 1e6, kick * 1e3), file=sys.stderr, flush=True)
+        if abs(error) < tol and abs(kick) < KICK_TOL:
             return {"vctrl": v, "freq": f, "error_ppm": error * 1e6, "points": points,
-                    "wave": wave, "t_first": t_first,
+                    "wave": wave, "t_first": t_first, "ic_offsets": offsets,
                     "cpu_s": sum(w["cpu_s"] for w in runs), "runs": len(runs)}
+        offsets["xtop.vctrl"] -= kick
         slope = fit["kvco_4g"]
         if len(points) >= 2 and points[-1][1] != points[-2][1]:
             (v0, f0), (v1, f1) = points[-2], points[-1]
@@ -292,12 +376,14 @@ def calibrate(corner, top, setup, fit, tol, label):
 
 def settling_run(corner, stand_ins, fit, label):
     """Calibrate, start in lock, step the reference 15 ps early, and run until lock has held."""
-    setup = {"band": fit["band_4g"], "stand_ins": stand_ins}
-    top = top_netlist(corner, stand_ins, fit)
+    library = stand_in_library(corner, stand_ins, fit)
+    setup = {"band": fit["band_4g"], "stand_ins": stand_ins, "library": library}
+    top = top_netlist(corner, stand_ins)
     cal = calibrate(corner, top, setup, fit, CAL_TOL, label)
     t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], 0.0)
     edges = ref_edges_for(t_first, PRE_CYCLES + POST_CYCLES, PRE_CYCLES, PHASE_STEP)
-    run = dict(setup, vctrl=cal["vctrl"], hold=0, ref_edges=edges, t_stop=edges[-1] + T_RING)
+    run = dict(setup, vctrl=cal["vctrl"], hold=0, ref_edges=edges, t_stop=edges[-1] + T_RING,
+               ic_offsets=cal["ic_offsets"])
     wave = simulate(corner, top, run, label + "_step")
     result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES)
     result.update({"start_freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
@@ -314,13 +400,13 @@ def check_run(corner, fit):
     in lock.
     """
     setup = {"band": fit["band_4g"], "stand_ins": []}
-    top = top_netlist(corner, [], fit)
+    top = top_netlist(corner, [])
     cal = calibrate(corner, top, setup, fit, CHECK_CAL_TOL, "check")
     t_ref = N_LOOP / cal["freq"]
     t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], CHECK_OFFSET)
     edges = ref_edges_for(t_first, CHECK_CYCLES + 1, t_ref=t_ref)
     run = dict(setup, vctrl=cal["vctrl"], hold=0, ref_edges=edges, t_ref=t_ref,
-               t_stop=edges[-1] + T_RING)
+               t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
     wave = simulate(corner, top, run, "check")
     result = analyse_check(corner.vdd, wave, edges, fit["kvco_4g"], fit["lock_delay_s"], t_ref)
     result.update({"freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
@@ -401,8 +487,15 @@ def analyse_check(vdd, wave, placed, kvco, d_lock, t_ref):
     # vctrl just before the first and the last pulse
     vctrl = np.interp(ref_edges - 2e-12, t, wave["v(xtop.vctrl)"])
     move = vctrl[-1] - vctrl[0]
-    # ring late (positive offset) needs a faster ring: kvco times the move must be positive
-    sign_ok = int(np.sign(kvco * move) == np.sign(offsets[0]) and offsets[0] != 0)
+
+    # The filter relaxes from its start-up kick for the whole run, so the sign is judged on
+    # the step that each pulse puts on C2, which is over within a few tens of picoseconds.
+    c2 = wave["v(xtop.xfilter.c2)"]
+    steps = (np.interp(ref_edges[:SIGN_PULSES] + PULSE_AFTER, t, c2)
+             - np.interp(ref_edges[:SIGN_PULSES] - PULSE_BEFORE, t, c2))
+    step = float(np.mean(steps))
+    # ring late (positive offset) needs a faster ring: kvco times the step must be positive
+    sign_ok = int(offsets[0] != 0 and np.all(np.sign(kvco * steps) == np.sign(offsets[0])))
     result = {
         "cycles": cycles,
         "div_edges": int(inside.size),
@@ -411,6 +504,7 @@ def analyse_check(vdd, wave, placed, kvco, d_lock, t_ref):
         "offset_first_ps": offsets[0] * 1e12,
         "offset_last_ps": offsets[-1] * 1e12,
         "vctrl_move_mv": move * 1e3,
+        "pulse_step_mv": step * 1e3,
         "sign_ok": sign_ok,
         "ref_freq_error_ppm": (1 / t_ref / F_REF - 1) * 1e6,
         "offsets_ps": [float(x) * 1e12 for x in offsets],
@@ -451,12 +545,16 @@ def check_fit(fit):
     fit["band_4g"] = int(fit["band_4g"])
 
 
-def model_settle(fit):
+def model_settle(corner, fit):
     """The behavioural model's settling time after the same 15 ps phase step."""
     model = load_module("behavioural", ROOT / "model/behavioural.py")
     if not hasattr(model, "settle_after_step"):
         raise MissingPiece("model/behavioural.py has no settle_after_step")
-    return float(model.settle_after_step(fit, PHASE_STEP))
+    folder = corner.folder / "model"
+    run = model.settle_after_step(fit, PHASE_STEP, folder=folder)
+    if not run["locked"]:
+        raise spice.SimError("the model did not hold lock after the phase step")
+    return float(run["settle_s"])
 
 
 def settling_diff_pct(model_s, transistor_s):
@@ -468,10 +566,10 @@ def settling_diff_pct(model_s, transistor_s):
 # figures
 
 STEP_FIGURES = ("start_freq_error_ppm", "locked", "hold_error_ps", "drift_ps", "freq_error_ppm",
-                "pre_step_error_ps", "step_ps", "settle_ns", "settled", "vctrl_v", "cal_runs",
-                "max_step_ps", "cpu_s")
+                "pre_step_error_ps", "step_ps", "settle_ns", "settled", "quad_error_deg",
+                "quad_steady", "vctrl_v", "cal_runs", "max_step_ps", "cpu_s")
 CHECK_FIGURES = ("freq_error_ppm", "ref_freq_error_ppm", "div_edges", "ring_per_div", "count_ok",
-                 "offset_first_ps", "offset_last_ps", "vctrl_move_mv", "sign_ok", "quad_error_deg",
+                 "offset_first_ps", "offset_last_ps", "vctrl_move_mv", "pulse_step_mv", "sign_ok", "quad_error_deg",
                  "quad_steady", "vctrl_v", "cal_runs", "cpu_s")
 
 
@@ -484,9 +582,11 @@ def main():
     parser.add_argument("--vctrl", type=float, help="vctrl for 4.0 GHz with --band")
     parser.add_argument("--kvco", type=float, help="Kvco at 4.0 GHz in Hz/V with --band")
     parser.add_argument("--d-lock", type=float, help="ref edge to lock crossing, seconds, with --band")
-    parser.add_argument("--runs", default="step,check",
-                        help="runs to make, step and check; leaving one out gives no lock figure")
+    parser.add_argument("--runs", help="runs to make, step and check (default both, and step "
+                        "alone with --direct); leaving one out gives no lock figure")
     args = parser.parse_args()
+    if args.runs is None:
+        args.runs = "step" if args.direct else "step,check"
     runs = set(args.runs.split(","))
     if not runs or runs - {"step", "check"}:
         parser.error("--runs takes step, check or both")
@@ -524,11 +624,11 @@ def main():
         figures.update({"t_" + key: check[key] for key in CHECK_FIGURES})
 
     # lock rows and power
-    if step is None or check is None:
-        missing.append("only the %s run was made, so there is no lock figure" % args.runs)
-    elif args.direct:
+    if args.direct and step is not None:
         figures["locked"] = step["locked"]
         figures["power_mw"] = step["power_mw"]
+    elif step is None or check is None:
+        missing.append("only the %s run was made, so there is no lock figure" % args.runs)
     else:
         figures["locked"] = int(step["locked"] and check["count_ok"] and check["sign_ok"])
         figures["power_mw"] = check["power_mw"]
@@ -538,7 +638,7 @@ def main():
     # model against the settling run
     try:
         started_model = cpu_of_children()
-        model_s = model_settle(fit)
+        model_s = model_settle(corner, fit)
         figures["m_settle_ns"] = model_s * 1e9
         if step is None:
             missing.append("no settling run to compare with the model")
@@ -562,6 +662,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, measure.MeasureError, MissingPiece, ValueError, KeyError) as err:
+    except (RuntimeError, measure.MeasureError, ValueError, KeyError) as err:
         print("loop bench failed: %s" % err, file=sys.stderr)
         sys.exit(1)

@@ -17,7 +17,8 @@ PS = 1e-12
 NS = 1e-9
 
 
-def waves(retard, t_stop, quad_skew_deg=0.0, current=5e-3, ring_per_div=16, vctrl=None, placed=None):
+def waves(retard, t_stop, quad_skew_deg=0.0, current=5e-3, ring_per_div=16, vctrl=None, c2=None,
+          placed=None):
     """Waveforms of a loop whose ring runs retard(t) behind a 4.0 GHz grid locked to the reference."""
     t = np.arange(0, t_stop + 1e-12, 1e-12)
     ring_phase = 2 * np.pi * loop.F_TARGET * (t - LOCK_DELAY - retard(t))
@@ -38,6 +39,7 @@ def waves(retard, t_stop, quad_skew_deg=0.0, current=5e-3, ring_per_div=16, vctr
         "v(quad)": np.full_like(t, VDD),
         "v(div)": VDD / 2 * (1 + np.tanh(20 * np.sin(div_phase))),
         "v(xtop.vctrl)": np.full_like(t, 0.3) if vctrl is None else vctrl(t),
+        "v(xtop.xfilter.c2)": np.full_like(t, 0.3) if c2 is None else c2(t),
     }
     wave["ring_edges"] = measure.crossings(t, np.sin(ring_phase), 0.0, "rise")
     return wave, placed
@@ -131,7 +133,8 @@ def test_reference_that_misses_its_edges_fails():
 
 # transistor check
 
-def check_waves(vctrl_slope=-5.0, offset=10 * PS, ring_per_div=16):
+def check_waves(vctrl_slope=-5.0, offset=10 * PS, ring_per_div=16, pulse_mv=-1.0, drift=5.0):
+    """Ten cycles with the ring offset late; each pulse steps C2 by pulse_mv on a drift in mV/us."""
     placed = loop.ref_edges_for(T_FIRST, loop.CHECK_CYCLES + 1)
 
     def retard(t):
@@ -141,8 +144,12 @@ def check_waves(vctrl_slope=-5.0, offset=10 * PS, ring_per_div=16):
     def vctrl(t):
         return 0.3 + vctrl_slope * np.clip(t - T_FIRST, 0, None) * 1e3
 
+    def c2(t):
+        pulses = np.sum([(t > edge + 40 * PS) for edge in placed], axis=0)
+        return 0.3 + drift * t * 1e3 + pulse_mv * 1e-3 * pulses
+
     wave, _ = waves(retard, placed[-1] + loop.T_RING, placed=placed, ring_per_div=ring_per_div,
-                    vctrl=vctrl)
+                    vctrl=vctrl, c2=c2)
     return wave, placed
 
 
@@ -159,19 +166,28 @@ def test_check_counts_and_sign():
     assert result["offset_last_ps"] == pytest.approx(10 * np.exp(-40 / 30), abs=0.05)
     # -5 mV/us over 40 ns
     assert result["vctrl_move_mv"] == pytest.approx(-0.2, abs=1e-3)
+    # a -1 mV step on a drift of 5 mV/us over the 300 ps around each pulse
+    assert result["pulse_step_mv"] == pytest.approx(-1.0 + 0.0015, abs=1e-4)
     assert result["sign_ok"] == 1
 
 
-@pytest.mark.parametrize("slope, offset, kvco, ok", [
-    (-5.0, 10 * PS, -2e9, 1),
-    (5.0, 10 * PS, -2e9, 0),
-    (5.0, -10 * PS, -2e9, 1),
-    (-5.0, -10 * PS, -2e9, 0),
-    (5.0, 10 * PS, 2e9, 1),
+@pytest.mark.parametrize("pulse, offset, kvco, ok", [
+    (-1.0, 10 * PS, -2e9, 1),
+    (1.0, 10 * PS, -2e9, 0),
+    (1.0, -10 * PS, -2e9, 1),
+    (-1.0, -10 * PS, -2e9, 0),
+    (1.0, 10 * PS, 2e9, 1),
 ])
-def test_check_sign_follows_offset_and_kvco(slope, offset, kvco, ok):
-    result = analyse_check(*check_waves(vctrl_slope=slope, offset=offset), kvco=kvco)
+def test_check_sign_follows_offset_and_kvco(pulse, offset, kvco, ok):
+    result = analyse_check(*check_waves(pulse_mv=pulse, offset=offset), kvco=kvco)
     assert result["sign_ok"] == ok
+
+
+def test_check_sign_ignores_a_slow_drift_against_the_pulses():
+    # the filter drifting down at 500 mV/us does not hide pulses that push it up
+    result = analyse_check(*check_waves(pulse_mv=0.5, drift=-500.0, vctrl_slope=-500.0))
+    assert result["vctrl_move_mv"] < 0
+    assert result["sign_ok"] == 0
 
 
 def test_check_wrong_division_is_caught():
@@ -242,3 +258,30 @@ def test_fit_check_rejects_bad_values():
             loop.check_fit(dict(good, **{key: value}))
     with pytest.raises(loop.MissingPiece):
         loop.check_fit({k: v for k, v in good.items() if k != "vctrl_4g"})
+
+
+def ring_frequency_of(text, v):
+    """Evaluate the generated ring's frequency node the way its B sources do."""
+    line = next(l for l in text.splitlines() if l.startswith(".param p0"))
+    p = {k: float(x) for k, x in (word.split("=") for word in line.split()[1:])}
+    u = min(max(v, p["vmin"]), p["vmax"]) - p["vref"]
+    period = (p["p0"] + u * (p["p1"] + u * (p["p2"] + u * p["p3"]))
+              + (v - p["vref"] - u) * (p["p1"] + u * (2 * p["p2"] + u * 3 * p["p3"])))
+    return 1e9 / period
+
+
+@pytest.mark.parametrize("band, vctrl", [(9, 0.2721), (9, 0.15), (3, 0.40), (20, 0.50)])
+def test_ring_subckt_follows_the_period_model(band, vctrl):
+    import json
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    import tuning
+    fit = json.loads((Path(__file__).resolve().parent / "cases/fit_tt.json").read_text())
+    fit["band_4g"] = band
+    text = loop.ring_subckt(fit)
+    assert ring_frequency_of(text, vctrl) == pytest.approx(
+        tuning.frequency_hz(fit["tuning"], band, vctrl), rel=1e-7)
+
+
+def test_ring_subckt_needs_a_tuning():
+    with pytest.raises(loop.MissingPiece):
+        loop.ring_subckt({"band_4g": 9, "tuning": {"a": "garbled"}})
