@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := ring detector divider helper bias filter
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
-.PHONY: all netlists loop benches model budget wireload datasheet test signoff clean cosim
+.PHONY: all netlists loop loop-runs benches model budget wireload datasheet test signoff clean cosim
 all: netlists
 
 netlists: $(NETLISTS)
@@ -24,7 +24,12 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/sym/*.sym) xschemrc
 	$(XSCHEM) -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# the direct settling run on transistors, kept out of CI for its run time
 loop: netlists build/.deps
+	signoff sim $(CONFIG) loop_direct --corner $(CORNER)
+
+# the two runs that stand for it in CI: fitted settling run and ten cycles on transistors
+loop-runs: netlists build/.deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 benches: netlists build/.deps

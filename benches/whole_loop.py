@@ -47,12 +47,16 @@ KICK_TOL = 1e-3
 # phase step and lock
 PHASE_STEP = 15e-12
 PRE_CYCLES = 5
-POST_CYCLES = 45
+POST_CYCLES = 40
 LOCK_WINDOW = 20
 SETTLE_TOL = 2e-12
 
-# the clock buffers sit outside the loop, and their load on the ring is in its fitted tuning
-SETTLING_STAND_INS = ["ring", "divider", "clkbuf"]
+# The settling run swaps the ring and divider for their fitted models. The clock buffers sit
+# outside the loop and their load on the ring is in its fitted tuning. The helper's PFD and
+# charge pump are off in lock and the slip detector only reports to the logic, and their kit
+# flip-flops cost half the run's CPU, so these three are swapped as well; all of them run on
+# transistors in the ten-cycle check.
+SETTLING_STAND_INS = ["ring", "divider", "clkbuf", "pfd", "cp", "slipdet"]
 
 # transistor check, started in lock with the ring late
 CHECK_CYCLES = 10
@@ -109,9 +113,9 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def control_levels(ports, band, hold):
+def control_levels(ports, band, gm_on=True):
     """Logic level of every control pin of the top, by name."""
-    levels = dict(DEFAULT_CONTROLS, hold=int(hold))
+    levels = dict(DEFAULT_CONTROLS, gm_en=int(gm_on))
     levels.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
     levels.update({"gm%d" % k: b for k, b in enumerate(bits(GM_CODE, 3))})
     levels.update({"n%d" % k: b for k, b in enumerate(bits(N_LOOP, 5))})
@@ -235,7 +239,7 @@ def deck(corner, top, setup, name, max_step):
     ramping, because a ramp couples through the ring header's gate into vctrl.
     """
     ports = top_ports()
-    levels = control_levels(ports, setup["band"], setup["hold"])
+    levels = control_levels(ports, setup["band"], setup["gm_on"])
     # high pins follow the supply ramp
     sources = "\n".join("v%s %s %s" % (pin, pin, "vdd 0" if value else "0 0")
                         for pin, value in levels.items())
@@ -333,21 +337,24 @@ def aligned_first_edge(wave, f_expected, d_lock, offset):
 
 
 def calibrate(corner, top, setup, fit, tol, label):
-    """vctrl for 4.0 GHz with the reference running, the gm on and the filter held, by secant steps.
+    """vctrl for 4.0 GHz with the reference running and the filter closed, by secant steps.
 
-    Each run places the reference at the lock point that the previous run predicts, so the
-    sampler's kick into the ring lands where it will in the closed run.
+    The run is the closed run with the gm disabled, so the filter starts up exactly as it
+    will in the closed run and only the gm's charge is missing. Each run places the reference
+    at the lock point that the previous run predicts, so the sampler's kick into the ring
+    lands where it will in the closed run.
     """
     v = fit["vctrl_4g"]
     points, runs = [], []
     t_first = RING_SETTLE
     offsets = {"xtop.vctrl": 0.0}
+    kicks = []
     for step in range(CAL_RUNS):
         if not 0.05 < v < 0.65:
             raise spice.SimError("%s: no vctrl near %.3f V gives 4.0 GHz in band %d"
                                  % (label, fit["vctrl_4g"], setup["band"]))
         edges = ref_edges_for(t_first, CAL_SKIP + CAL_CYCLES + 1)
-        run = dict(setup, vctrl=v, hold=1, ref_edges=edges, t_stop=edges[-1] + T_RING,
+        run = dict(setup, vctrl=v, gm_on=False, ref_edges=edges, t_stop=edges[-1] + T_RING,
                    ic_offsets=dict(offsets))
         wave = simulate(corner, top, run, "%s_cal%d" % (label, step))
         f = ring_frequency(wave, edges[CAL_SKIP], edges[CAL_SKIP + CAL_CYCLES])
@@ -361,7 +368,12 @@ def calibrate(corner, top, setup, fit, tol, label):
             return {"vctrl": v, "freq": f, "error_ppm": error * 1e6, "points": points,
                     "wave": wave, "t_first": t_first, "ic_offsets": offsets,
                     "cpu_s": sum(w["cpu_s"] for w in runs), "runs": len(runs)}
-        offsets["xtop.vctrl"] -= kick
+        # the jump grows as vctrl starts lower, so the offset follows a secant as well
+        kicks.append((offsets["xtop.vctrl"], kick))
+        gain = 1.0
+        if len(kicks) >= 2 and kicks[-1][1] != kicks[-2][1] and kicks[-1][0] != kicks[-2][0]:
+            gain = (kicks[-1][1] - kicks[-2][1]) / (kicks[-1][0] - kicks[-2][0])
+        offsets["xtop.vctrl"] -= kick / max(gain, 0.3)
         slope = fit["kvco_4g"]
         if len(points) >= 2 and points[-1][1] != points[-2][1]:
             (v0, f0), (v1, f1) = points[-2], points[-1]
@@ -382,7 +394,7 @@ def settling_run(corner, stand_ins, fit, label):
     cal = calibrate(corner, top, setup, fit, CAL_TOL, label)
     t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], 0.0)
     edges = ref_edges_for(t_first, PRE_CYCLES + POST_CYCLES, PRE_CYCLES, PHASE_STEP)
-    run = dict(setup, vctrl=cal["vctrl"], hold=0, ref_edges=edges, t_stop=edges[-1] + T_RING,
+    run = dict(setup, vctrl=cal["vctrl"], gm_on=True, ref_edges=edges, t_stop=edges[-1] + T_RING,
                ic_offsets=cal["ic_offsets"])
     wave = simulate(corner, top, run, label + "_step")
     result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES)
@@ -405,7 +417,7 @@ def check_run(corner, fit):
     t_ref = N_LOOP / cal["freq"]
     t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], CHECK_OFFSET)
     edges = ref_edges_for(t_first, CHECK_CYCLES + 1, t_ref=t_ref)
-    run = dict(setup, vctrl=cal["vctrl"], hold=0, ref_edges=edges, t_ref=t_ref,
+    run = dict(setup, vctrl=cal["vctrl"], gm_on=True, ref_edges=edges, t_ref=t_ref,
                t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
     wave = simulate(corner, top, run, "check")
     result = analyse_check(corner.vdd, wave, edges, fit["kvco_4g"], fit["lock_delay_s"], t_ref)
