@@ -50,7 +50,7 @@ rp opulse pulse 50
 rpb opulseb pulseb 50
 .ends pulser_b
 
-.subckt sampler_b vdd vss inp inn pulse pulseb vsp vsn
+.subckt sampler_b vdd vss inp inn pulse pulseb en vsp vsn
 sp inp vsp pulse vss track
 sn inn vsn pulse vss track
 chp vsp vss 30f
@@ -64,12 +64,13 @@ rbias ibias vss 50k
 bout vss iout i = {itail}*(v(en) > v(vdd)/2 ? 1 : 0)*(v(pulse)/v(vdd))*tanh((v(vsp)-v(vsn))/{vlin})
 .ends gm_b
 
-.subckt filter_b vdd vss iin vctrl hold preset vsel0 vsel1 vmid vlo vhi ibhold
+.subckt filter_b vdd vss iin vctrl vtune hold preset vsel0 vsel1 vmid vlo vhi ibhold
 c2 iin vss {0.9p*cscale}
 r1 iin mid {5k*rscale}
 c1 mid vss {45p*cscale}
 r3 iin vctrl {5k*rscale}
 c3 vctrl vss {0.15p*cscale}
+rtune vctrl vtune 1k
 rhold ibhold vss 300k
 .ends filter_b
 
@@ -97,7 +98,7 @@ rlead lead vss 10k
 rquad quad vss 10k
 .ends slipdet_b
 
-.subckt bias_b vdd vss en ibgm ibcp ibhold vmid vlo vhi
+.subckt bias_b vdd vss en pre_en ibgm ibcp ibhold vmid vlo vhi
 igm vdd ibgm 6u
 icp vdd ibcp 5u
 ihold vdd ibhold 1u
