@@ -37,16 +37,17 @@ CAL_TOL = 10e-6
 CHECK_CAL_TOL = 1e-3
 CAL_RUNS = 6
 
-# The 450-fin ring header couples vctrl to nodes that start at zero, so vctrl jumps by about
-# 50 mV in the first picoseconds of a run and then relaxes through the filter for tens of
-# nanoseconds. Each calibration run starts vctrl lower by the jump that the previous run
-# showed at KICK_TIME, and a run is accepted only once that jump is below KICK_TOL.
+# The 450-fin ring header couples its gate (vtune, and vctrl through the tuning switch) to
+# nodes that start at zero, so vtune jumps by about 50 mV in the first picoseconds of a run
+# and then relaxes through the filter for tens of nanoseconds. Each calibration run starts
+# both lower by the jump that the previous run showed at KICK_TIME, and a run is accepted
+# only once that jump is below KICK_TOL.
 KICK_TIME = 0.2e-9
 KICK_TOL = 1e-3
 
 # phase step and lock
 PHASE_STEP = 15e-12
-PRE_CYCLES = 5
+PRE_CYCLES = 12
 POST_CYCLES = 40
 LOCK_WINDOW = 20
 SETTLE_TOL = 2e-12
@@ -248,13 +249,13 @@ def deck(corner, top, setup, name, max_step):
     kick = ("v(xtop.ph0)=0 v(xtop.ph4)={vdd} v(xtop.ph2)={vdd} v(xtop.ph6)=0"
             if "ring" not in stand_ins else "v(xtop.xring.x)=1 v(xtop.xring.y)=0")
     vctrl = setup["vctrl"]
-    levels_ic = {node: vctrl for node in ["xtop.vctrl", "xtop.iin"] + FILTER_NODES}
+    levels_ic = {node: vctrl for node in ["xtop.vctrl", "xtop.vtune", "xtop.iin"] + FILTER_NODES}
     for node, offset in setup.get("ic_offsets", {}).items():
         levels_ic[node] += offset
     filter_ic = " ".join("v(%s)=%.6f" % item for item in sorted(levels_ic.items()))
     vectors = ("v(ref) v(xtop.ph0) v(xtop.ph4) v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(xtop.vctrl) "
                "i(vsupply) v(quad) v(lead) v(div)")
-    vectors += " v(xtop.xfilter.c2) v(xtop.iin)"
+    vectors += " v(xtop.xfilter.c2) v(xtop.iin) v(xtop.vtune)"
     t_stop = setup["t_stop"]
     # the reference runs through 100 ohm into 20 fF of routing; without the capacitor the
     # node is so stiff that the integration rings on it
@@ -347,7 +348,7 @@ def calibrate(corner, top, setup, fit, tol, label):
     v = fit["vctrl_4g"]
     points, runs = [], []
     t_first = RING_SETTLE
-    offsets = {"xtop.vctrl": 0.0}
+    offsets = {"xtop.vctrl": 0.0, "xtop.vtune": 0.0}
     kicks = []
     for step in range(CAL_RUNS):
         if not 0.05 < v < 0.65:
@@ -361,7 +362,7 @@ def calibrate(corner, top, setup, fit, tol, label):
         points.append((v, f))
         runs.append(wave)
         error = f / F_TARGET - 1
-        kick = np.interp(KICK_TIME, wave["time"], wave["v(xtop.vctrl)"]) - v
+        kick = np.interp(KICK_TIME, wave["time"], wave["v(xtop.vtune)"]) - v
         print("%s calibration %d: vctrl %.6f V, %.1f ppm, start kick %.2f mV"
               % (label, step, v, error * 1e6, kick * 1e3), file=sys.stderr, flush=True)
         if abs(error) < tol and abs(kick) < KICK_TOL:
@@ -369,11 +370,12 @@ def calibrate(corner, top, setup, fit, tol, label):
                     "wave": wave, "t_first": t_first, "ic_offsets": offsets,
                     "cpu_s": sum(w["cpu_s"] for w in runs), "runs": len(runs)}
         # the jump grows as vctrl starts lower, so the offset follows a secant as well
-        kicks.append((offsets["xtop.vctrl"], kick))
+        kicks.append((offsets["xtop.vtune"], kick))
         gain = 1.0
         if len(kicks) >= 2 and kicks[-1][1] != kicks[-2][1] and kicks[-1][0] != kicks[-2][0]:
             gain = (kicks[-1][1] - kicks[-2][1]) / (kicks[-1][0] - kicks[-2][0])
-        offsets["xtop.vctrl"] -= kick / max(gain, 0.3)
+        for node in offsets:
+            offsets[node] -= kick / max(gain, 0.3)
         slope = fit["kvco_4g"]
         if len(points) >= 2 and points[-1][1] != points[-2][1]:
             (v0, f0), (v1, f1) = points[-2], points[-1]
