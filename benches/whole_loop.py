@@ -68,7 +68,9 @@ SIGN_PULSES = 3
 PULSE_BEFORE = 50e-12
 PULSE_AFTER = 250e-12
 
-# the logic's lock needs two count windows of 64 cycles and 64 cycles of steady quad
+# the logic waits BIAS_SETTLE cycles after reset, and its lock needs two count windows of
+# 64 cycles and 64 cycles of steady quad
+LOGIC_BIAS_CYCLES = 50
 LOGIC_LOCK_CYCLES = 128
 
 FILTER_NODES = ["xtop.xfilter.c1", "xtop.xfilter.c2"]
@@ -422,7 +424,7 @@ def check_run(corner, fit):
     run = dict(setup, vctrl=cal["vctrl"], gm_on=True, ref_edges=edges, t_ref=t_ref,
                t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
     wave = simulate(corner, top, run, "check")
-    result = analyse_check(corner.vdd, wave, edges, fit["kvco_4g"], fit["lock_delay_s"], t_ref)
+    result = analyse_check(corner.vdd, wave, edges, fit["kvco_4g"], fit["lock_delay_s"])
     result.update({"freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
                    "cal_runs": cal["runs"], "cpu_s": cal["cpu_s"] + wave["cpu_s"]})
     return result
@@ -483,7 +485,7 @@ def analyse_step(vdd, wave, placed, step_at):
     return result
 
 
-def analyse_check(vdd, wave, placed, kvco, d_lock, t_ref):
+def analyse_check(vdd, wave, placed, kvco, d_lock):
     """Count and correction sign of a short run started in lock with a phase offset."""
     t = wave["time"]
     ref_edges = measured_ref_edges(vdd, wave, placed)
@@ -520,7 +522,6 @@ def analyse_check(vdd, wave, placed, kvco, d_lock, t_ref):
         "vctrl_move_mv": move * 1e3,
         "pulse_step_mv": step * 1e3,
         "sign_ok": sign_ok,
-        "ref_freq_error_ppm": (1 / t_ref / F_REF - 1) * 1e6,
         "offsets_ps": [float(x) * 1e12 for x in offsets],
     }
     result.update(power_and_quadrature(vdd, wave, ref_edges[2], ref_edges[-1]))
@@ -582,7 +583,7 @@ def settling_diff_pct(model_s, transistor_s):
 STEP_FIGURES = ("start_freq_error_ppm", "locked", "hold_error_ps", "drift_ps", "freq_error_ppm",
                 "pre_step_error_ps", "step_ps", "settle_ns", "settled", "quad_error_deg",
                 "quad_steady", "vctrl_v", "cal_runs", "max_step_ps", "cpu_s")
-CHECK_FIGURES = ("freq_error_ppm", "ref_freq_error_ppm", "div_edges", "ring_per_div", "count_ok",
+CHECK_FIGURES = ("freq_error_ppm", "div_edges", "ring_per_div", "count_ok",
                  "offset_first_ps", "offset_last_ps", "vctrl_move_mv", "pulse_step_mv", "sign_ok", "quad_error_deg",
                  "quad_steady", "vctrl_v", "cal_runs", "cpu_s")
 
@@ -628,7 +629,9 @@ def main():
     if "step" in runs:
         step = settling_run(corner, stand_ins, fit, prefix.rstrip("_"))
         results[prefix + "run"] = step
-        figures.update({prefix + key: step[key] for key in STEP_FIGURES})
+        # the clock buffers are stand-ins in the settling run, so its quadrature means nothing
+        figures.update({prefix + key: step[key] for key in STEP_FIGURES
+                        if "clkbuf" not in stand_ins or not key.startswith("quad")})
 
     # ten cycles on transistors
     check = None
@@ -646,8 +649,10 @@ def main():
     else:
         figures["locked"] = int(step["locked"] and check["count_ok"] and check["sign_ok"])
         figures["power_mw"] = check["power_mw"]
-    print("logic lock: the logic's lock detector needs %d reference cycles, longer than these runs,"
-          " so no loop.logic_locked figure is printed" % LOGIC_LOCK_CYCLES, file=sys.stderr)
+    print("logic lock: not judged here. The logic waits %d reference cycles for the bias after"
+          " reset and then needs %d more to declare lock, while the transistor run has %d, so no"
+          " loop.logic_locked figure is printed and the logic is not in these runs"
+          % (LOGIC_BIAS_CYCLES, LOGIC_LOCK_CYCLES, CHECK_CYCLES), file=sys.stderr)
 
     # model against the settling run
     try:

@@ -155,7 +155,7 @@ def check_waves(vctrl_slope=-5.0, offset=10 * PS, ring_per_div=16, pulse_mv=-1.0
 
 
 def analyse_check(wave, placed, kvco=-2e9):
-    return loop.analyse_check(VDD, wave, placed, kvco, LOCK_DELAY, loop.T_REF)
+    return loop.analyse_check(VDD, wave, placed, kvco, LOCK_DELAY)
 
 
 def test_check_counts_and_sign():
