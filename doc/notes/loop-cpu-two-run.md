@@ -26,4 +26,16 @@ The settling run keeps the pulser, sampler, gm, filter and bias on transistors a
 
 The transistor check is ten reference cycles with every block on transistors, 46 ns after its calibration runs. The calibration has to meet 0.1 % and bring the start kick on vtune under 1 mV, which takes three to five 14 ns runs.
 
-The CPU that each corner took is in the table of results in the note on the phase step. `make loop CORNER=tt` still runs the direct run (the loop_direct bench) for anyone who wants it, outside CI.
+## CPU of the loop bench
+
+One `signoff sim` of the loop bench at each corner, one thread.
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| fit (benches/fit.py) | 280 s | 276 s | 290 s |
+| settling run, calibration (4, 4 and 5 runs) and 210 ns closed | 565 s | 529 s | 569 s |
+| transistor check, calibration (4, 4 and 3 runs) and 46 ns | 564 s | 554 s | 677 s |
+| model's settling run | 3 s | 3 s | 4 s |
+| whole bench | 1412 s (23.5 min) | 1363 s (22.7 min) | 1539 s (25.7 min) |
+
+At ff two of the check's runs stopped on "timestep too small" at 4 ps and were rerun at 3 ps, which is most of its extra time. The bench's time-out is 45 minutes. `make loop CORNER=tt` still runs the direct run (the loop_direct bench) for anyone who wants it, outside CI.
