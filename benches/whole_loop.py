@@ -22,16 +22,13 @@ F_TARGET = N_LOOP * F_REF
 T_REF = 1 / F_REF
 T_RING = 1 / F_TARGET
 GM_CODE = 4
-CELLS = ["ring", "clkbuf", "pulser", "sampler", "gm", "filter",
-         "divider", "pfd", "cp", "slipdet", "bias"]
 
 # run schedule
 RING_SETTLE = 6e-9
 MAX_STEPS = (4e-12, 3e-12)
 EDGE = 20e-12
 
-# calibration under the closed run's conditions, filter held
-CAL_SKIP = 0
+# calibration in the closed run's own deck with the gm disabled
 CAL_CYCLES = 2
 CAL_TOL = 10e-6
 CHECK_CAL_TOL = 1e-3
@@ -55,7 +52,7 @@ SETTLE_TOL = 2e-12
 # The settling run swaps the ring and divider for their fitted models. The clock buffers sit
 # outside the loop and their load on the ring is in its fitted tuning. The helper's PFD and
 # charge pump are off in lock and the slip detector only reports to the logic, and their kit
-# flip-flops cost half the run's CPU, so these three are swapped as well; all of them run on
+# flip-flops cost half the run's CPU, so these three are swapped as well. All of them run on
 # transistors in the ten-cycle check.
 SETTLING_STAND_INS = ["ring", "divider", "clkbuf", "pfd", "cp", "slipdet"]
 
@@ -356,11 +353,11 @@ def calibrate(corner, top, setup, fit, tol, label):
         if not 0.05 < v < 0.65:
             raise spice.SimError("%s: no vctrl near %.3f V gives 4.0 GHz in band %d"
                                  % (label, fit["vctrl_4g"], setup["band"]))
-        edges = ref_edges_for(t_first, CAL_SKIP + CAL_CYCLES + 1)
+        edges = ref_edges_for(t_first, CAL_CYCLES + 1)
         run = dict(setup, vctrl=v, gm_on=False, ref_edges=edges, t_stop=edges[-1] + T_RING,
                    ic_offsets=dict(offsets))
         wave = simulate(corner, top, run, "%s_cal%d" % (label, step))
-        f = ring_frequency(wave, edges[CAL_SKIP], edges[CAL_SKIP + CAL_CYCLES])
+        f = ring_frequency(wave, edges[0], edges[CAL_CYCLES])
         points.append((v, f))
         runs.append(wave)
         error = f / F_TARGET - 1
