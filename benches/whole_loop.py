@@ -291,18 +291,18 @@ def cpu_of_children():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(corner, top, setup, name):
-    """One run, retried once with a shorter step if the first stops on a timestep error."""
+def simulate(corner, top, setup, name, steps=MAX_STEPS):
+    """One run, retried with the next shorter step if it stops on a timestep error."""
     started = cpu_of_children()
-    for max_step in MAX_STEPS:
+    for max_step in steps:
         try:
             spice.run(corner, name, deck(corner, top, setup, name, max_step))
             break
         except spice.SimError as err:
-            if "timestep too small" not in str(err).lower() or max_step == MAX_STEPS[-1]:
+            if "timestep too small" not in str(err).lower() or max_step == steps[-1]:
                 raise
             print("%s: timestep too small at a %.0f ps step, rerun at %.0f ps"
-                  % (name, max_step * 1e12, MAX_STEPS[-1] * 1e12), file=sys.stderr)
+                  % (name, max_step * 1e12, steps[-1] * 1e12), file=sys.stderr)
     wave = spice.read_wrdata(corner.folder / (name + ".dat"))
     wave["max_step"] = max_step
     wave["cpu_s"] = cpu_of_children() - started
@@ -336,18 +336,26 @@ def aligned_first_edge(wave, f_expected, d_lock, offset):
     return last + cycles / f_expected - d_lock - offset
 
 
-def calibrate(corner, top, setup, fit, tol, label):
+def calibrate(corner, top, setup, fit, tol, label, start=None):
     """vctrl for 4.0 GHz with the reference running and the filter closed, by secant steps.
 
     The run is the closed run with the gm disabled, so the filter starts up exactly as it
     will in the closed run and only the gm's charge is missing. Each run places the reference
     at the lock point that the previous run predicts, so the sampler's kick into the ring
     lands where it will in the closed run.
+
+    Gear moves the ring's frequency with the maximum step, so every run of a calibration and
+    its closed run must share one step. Once a run falls back to the shorter step, the rest
+    use it and the secant starts again from that run. start continues an earlier calibration
+    (its vctrl, offsets and step).
     """
-    v = fit["vctrl_4g"]
+    v = fit["vctrl_4g"] if start is None else start["vctrl"]
+    steps = MAX_STEPS if start is None else start["steps"]
     points, runs = [], []
-    t_first = RING_SETTLE
+    t_first = RING_SETTLE if start is None else start["t_first"]
     offsets = {"xtop.vctrl": 0.0, "xtop.vtune": 0.0}
+    if start is not None:
+        offsets.update(start["ic_offsets"])
     kicks = []
     for step in range(CAL_RUNS):
         if not 0.05 < v < 0.65:
@@ -356,8 +364,12 @@ def calibrate(corner, top, setup, fit, tol, label):
         edges = ref_edges_for(t_first, CAL_CYCLES + 1)
         run = dict(setup, vctrl=v, gm_on=False, ref_edges=edges, t_stop=edges[-1] + T_RING,
                    ic_offsets=dict(offsets))
-        wave = simulate(corner, top, run, "%s_cal%d" % (label, step))
+        name = "%s_cal%d" % (label, step) if start is None else "%s_recal%d" % (label, step)
+        wave = simulate(corner, top, run, name, steps)
         f = ring_frequency(wave, edges[0], edges[CAL_CYCLES])
+        if wave["max_step"] != steps[0]:
+            steps = (wave["max_step"],)
+            points, kicks = [], []
         points.append((v, f))
         runs.append(wave)
         error = f / F_TARGET - 1
@@ -366,7 +378,7 @@ def calibrate(corner, top, setup, fit, tol, label):
               % (label, step, v, error * 1e6, kick * 1e3), file=sys.stderr, flush=True)
         if abs(error) < tol and abs(kick) < KICK_TOL:
             return {"vctrl": v, "freq": f, "error_ppm": error * 1e6, "points": points,
-                    "wave": wave, "t_first": t_first, "ic_offsets": offsets,
+                    "wave": wave, "t_first": t_first, "ic_offsets": offsets, "steps": steps,
                     "cpu_s": sum(w["cpu_s"] for w in runs), "runs": len(runs)}
         # the jump grows as vctrl starts lower, so the offset follows a secant as well
         kicks.append((offsets["xtop.vtune"], kick))
@@ -393,15 +405,26 @@ def settling_run(corner, stand_ins, fit, label):
     setup = {"band": fit["band_4g"], "stand_ins": stand_ins, "library": library}
     top = top_netlist(corner, stand_ins)
     cal = calibrate(corner, top, setup, fit, CAL_TOL, label)
-    t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], 0.0)
-    edges = ref_edges_for(t_first, PRE_CYCLES + POST_CYCLES, PRE_CYCLES, PHASE_STEP)
-    run = dict(setup, vctrl=cal["vctrl"], gm_on=True, ref_edges=edges, t_stop=edges[-1] + T_RING,
-               ic_offsets=cal["ic_offsets"])
-    wave = simulate(corner, top, run, label + "_step")
+
+    def step_run(cal):
+        t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], 0.0)
+        edges = ref_edges_for(t_first, PRE_CYCLES + POST_CYCLES, PRE_CYCLES, PHASE_STEP)
+        run = dict(setup, vctrl=cal["vctrl"], gm_on=True, ref_edges=edges,
+                   t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
+        return edges, simulate(corner, top, run, label + "_step", cal["steps"])
+
+    edges, wave = step_run(cal)
+    cpu = cal["cpu_s"] + wave["cpu_s"]
+    runs = cal["runs"]
+    if wave["max_step"] != cal["steps"][0]:
+        cal = calibrate(corner, top, setup, fit, CAL_TOL, label,
+                        dict(cal, steps=(wave["max_step"],)))
+        edges, wave = step_run(cal)
+        cpu += cal["cpu_s"] + wave["cpu_s"]
+        runs += cal["runs"]
     result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES)
     result.update({"start_freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
-                   "cal_runs": cal["runs"], "cpu_s": cal["cpu_s"] + wave["cpu_s"],
-                   "max_step_ps": wave["max_step"] * 1e12})
+                   "cal_runs": runs, "cpu_s": cpu, "max_step_ps": wave["max_step"] * 1e12})
     return result
 
 
@@ -415,15 +438,27 @@ def check_run(corner, fit):
     setup = {"band": fit["band_4g"], "stand_ins": []}
     top = top_netlist(corner, [])
     cal = calibrate(corner, top, setup, fit, CHECK_CAL_TOL, "check")
-    t_ref = N_LOOP / cal["freq"]
-    t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], CHECK_OFFSET)
-    edges = ref_edges_for(t_first, CHECK_CYCLES + 1, t_ref=t_ref)
-    run = dict(setup, vctrl=cal["vctrl"], gm_on=True, ref_edges=edges, t_ref=t_ref,
-               t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
-    wave = simulate(corner, top, run, "check")
+
+    def ten_cycles(cal):
+        t_ref = N_LOOP / cal["freq"]
+        t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], CHECK_OFFSET)
+        edges = ref_edges_for(t_first, CHECK_CYCLES + 1, t_ref=t_ref)
+        run = dict(setup, vctrl=cal["vctrl"], gm_on=True, ref_edges=edges, t_ref=t_ref,
+                   t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
+        return edges, simulate(corner, top, run, "check", cal["steps"])
+
+    edges, wave = ten_cycles(cal)
+    cpu = cal["cpu_s"] + wave["cpu_s"]
+    runs = cal["runs"]
+    if wave["max_step"] != cal["steps"][0]:
+        cal = calibrate(corner, top, setup, fit, CHECK_CAL_TOL, "check",
+                        dict(cal, steps=(wave["max_step"],)))
+        edges, wave = ten_cycles(cal)
+        cpu += cal["cpu_s"] + wave["cpu_s"]
+        runs += cal["runs"]
     result = analyse_check(corner.vdd, wave, edges, fit["kvco_4g"], fit["lock_delay_s"])
     result.update({"freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
-                   "cal_runs": cal["runs"], "cpu_s": cal["cpu_s"] + wave["cpu_s"]})
+                   "cal_runs": runs, "cpu_s": cpu})
     return result
 
 
