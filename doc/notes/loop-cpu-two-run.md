@@ -12,6 +12,8 @@ Every block on transistors, Gear at a 4 ps step, about 570 transistors and four 
 | closed run, 202 ns | 1 | 1355 s |
 | total, fit and model not included | | 30.5 min |
 
+A second direct run at tt, with the start kick cancelled and the calibration made with the gm disabled, took 38.5 CPU-minutes with its fit (248 s): six calibration runs, a closed run that stopped on a timestep error at 4 ps, and the same closed run at 3 ps (1609 s). It did not lock either, because its closed run and its calibration then ran at different steps (see the note on the step fallback).
+
 The closed deck costs 6.7 s of CPU for every simulated nanosecond at tt, and the first loop took about 30 % more at ff. The fit (about 5 minutes) and the model come on top, so the direct run is well over 30 minutes at every corner. That run also started with vctrl 5 mV high (see the note on the start kick) and had not locked after 200 ns, so a direct run that settles would need more cycles still, not fewer.
 
 ## The two runs
