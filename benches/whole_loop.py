@@ -344,10 +344,10 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
     at the lock point that the previous run predicts, so the sampler's kick into the ring
     lands where it will in the closed run.
 
-    Gear moves the ring's frequency with the maximum step, so every run of a calibration and
-    its closed run must share one step. Once a run falls back to the shorter step, the rest
-    use it and the secant starts again from that run. start continues an earlier calibration
-    (its vctrl, offsets and step).
+    Gear moves the ring's frequency with the maximum step, so the secant only joins runs made
+    at the same step and starts again from a run that fell back to the shorter step, and the
+    closed run must use the step of the accepted run. start continues an earlier calibration
+    (its vctrl, offsets and steps).
     """
     v = fit["vctrl_4g"] if start is None else start["vctrl"]
     steps = MAX_STEPS if start is None else start["steps"]
@@ -357,6 +357,7 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
     if start is not None:
         offsets.update(start["ic_offsets"])
     kicks = []
+    slope = fit["kvco_4g"]
     for step in range(CAL_RUNS):
         if not 0.05 < v < 0.65:
             raise spice.SimError("%s: no vctrl near %.3f V gives 4.0 GHz in band %d"
@@ -367,16 +368,16 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
         name = "%s_cal%d" % (label, step) if start is None else "%s_recal%d" % (label, step)
         wave = simulate(corner, top, run, name, steps)
         f = ring_frequency(wave, edges[0], edges[CAL_CYCLES])
-        if wave["max_step"] != steps[0]:
-            steps = (wave["max_step"],)
+        if points and wave["max_step"] != points[-1][2]:
             points, kicks = [], []
-        points.append((v, f))
+        points.append((v, f, wave["max_step"]))
         runs.append(wave)
         error = f / F_TARGET - 1
         kick = np.interp(KICK_TIME, wave["time"], wave["v(xtop.vtune)"]) - v
         print("%s calibration %d: vctrl %.6f V, %.1f ppm, start kick %.2f mV"
               % (label, step, v, error * 1e6, kick * 1e3), file=sys.stderr, flush=True)
         if abs(error) < tol and abs(kick) < KICK_TOL:
+            steps = tuple(step for step in steps if step <= wave["max_step"])
             return {"vctrl": v, "freq": f, "error_ppm": error * 1e6, "points": points,
                     "wave": wave, "t_first": t_first, "ic_offsets": offsets, "steps": steps,
                     "cpu_s": sum(w["cpu_s"] for w in runs), "runs": len(runs)}
@@ -387,9 +388,9 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
             gain = (kicks[-1][1] - kicks[-2][1]) / (kicks[-1][0] - kicks[-2][0])
         for node in offsets:
             offsets[node] -= kick / max(gain, 0.3)
-        slope = fit["kvco_4g"]
+        # a run at the other step keeps the last slope found
         if len(points) >= 2 and points[-1][1] != points[-2][1]:
-            (v0, f0), (v1, f1) = points[-2], points[-1]
+            (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
             slope = (f1 - f0) / (v1 - v0)
         v = v + (F_TARGET - f) / slope
         t_first = aligned_first_edge(wave, F_TARGET, fit["lock_delay_s"], 0.0)

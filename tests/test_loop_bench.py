@@ -288,15 +288,15 @@ def test_ring_subckt_needs_a_tuning():
         loop.ring_subckt({"band_4g": 9, "tuning": {"a": "garbled"}})
 
 
-def fake_runs(monkeypatch, fail_first=True, flat=False):
-    """simulate stand-in: a ring whose frequency falls with vctrl and rises 0.2 % at 3 ps."""
+def fake_runs(monkeypatch, fail=lambda calls: False, flat=False):
+    """simulate stand-in: a ring whose frequency falls with vctrl and runs 0.2 % fast at 3 ps."""
     calls = []
 
     def simulate(corner, top, setup, name, steps=loop.MAX_STEPS):
-        max_step = steps[-1] if (fail_first and not calls) else steps[0]
+        max_step = steps[-1] if fail(calls) else steps[0]
         calls.append((name, steps, max_step))
-        f = 4e9 * (1 - 2.1 * (setup["vctrl"] - 0.29)) * (1.002 if max_step < 4e-12 else 1.0)
-        f *= 1 + 0.3 * (setup["vctrl"] - 0.29) ** 2
+        f = 4e9 * (1 - 0.6 * (setup["vctrl"] - 0.29)) * (1.002 if max_step < 4e-12 else 1.0)
+        f *= 1 + 3 * (setup["vctrl"] - 0.29) ** 2
         if flat:
             f = 4.1e9
         t = np.arange(0, setup["t_stop"], 1e-12)
@@ -308,27 +308,40 @@ def fake_runs(monkeypatch, fail_first=True, flat=False):
     return calls
 
 
-def test_calibration_keeps_one_step_after_a_fallback(monkeypatch):
-    calls = fake_runs(monkeypatch)
-    fit = {"vctrl_4g": 0.30, "kvco_4g": -2e9, "lock_delay_s": 40e-12}
-    cal = loop.calibrate(None, None, {"band": 9}, fit, loop.CAL_TOL, "x")
+FIT = {"vctrl_4g": 0.30, "kvco_4g": -2e9, "lock_delay_s": 40e-12}
+
+
+def test_calibration_after_one_fallback_is_accepted_at_4_ps(monkeypatch):
+    calls = fake_runs(monkeypatch, fail=lambda calls: len(calls) == 1)
+    cal = loop.calibrate(None, None, {"band": 9}, FIT, loop.CAL_TOL, "x")
     assert abs(cal["error_ppm"]) < 10
-    assert cal["steps"] == (3e-12,)
-    assert all(steps == (3e-12,) for _, steps, _ in calls[1:])
+    assert cal["wave"]["max_step"] == 4e-12 and cal["steps"] == loop.MAX_STEPS
+    assert calls[1][2] == 3e-12
+    # the secant never joins the 3 ps run to a 4 ps run
+    assert all(step == 4e-12 for _, _, step in cal["points"])
     # the kick of 50 mV is taken out by the offset before the run is accepted
     assert cal["ic_offsets"]["xtop.vtune"] == pytest.approx(-0.05, abs=1e-3)
 
 
-def test_calibration_without_fallback_stays_at_4_ps(monkeypatch):
-    calls = fake_runs(monkeypatch, fail_first=False)
-    fit = {"vctrl_4g": 0.30, "kvco_4g": -2e9, "lock_delay_s": 40e-12}
-    cal = loop.calibrate(None, None, {"band": 9}, fit, loop.CAL_TOL, "x")
-    assert cal["steps"] == loop.MAX_STEPS
-    assert all(max_step == 4e-12 for _, _, max_step in calls)
+def test_calibration_that_falls_back_for_good_is_accepted_at_3_ps(monkeypatch):
+    fake_runs(monkeypatch, fail=lambda calls: len(calls) >= 1)
+    cal = loop.calibrate(None, None, {"band": 9}, FIT, loop.CAL_TOL, "x")
+    assert abs(cal["error_ppm"]) < 10
+    assert cal["steps"] == (3e-12,)
+
+
+def test_recalibration_keeps_its_step(monkeypatch):
+    calls = fake_runs(monkeypatch)
+    first = loop.calibrate(None, None, {"band": 9}, FIT, loop.CAL_TOL, "x")
+    again = loop.calibrate(None, None, {"band": 9}, FIT, loop.CAL_TOL, "x",
+                           dict(first, steps=(3e-12,)))
+    assert again["steps"] == (3e-12,)
+    assert all(max_step == 3e-12 for _, _, max_step in calls[len(calls) - again["runs"]:])
+    # the 3 ps ring runs 0.2 % fast, so the recalibrated vctrl is higher
+    assert again["vctrl"] > first["vctrl"] + 0.5e-3
 
 
 def test_calibration_of_a_ring_that_does_not_tune_fails(monkeypatch):
     fake_runs(monkeypatch, flat=True)
-    fit = {"vctrl_4g": 0.30, "kvco_4g": -2e9, "lock_delay_s": 40e-12}
     with pytest.raises(loop.spice.SimError):
-        loop.calibrate(None, None, {"band": 9}, fit, loop.CAL_TOL, "x")
+        loop.calibrate(None, None, {"band": 9}, FIT, loop.CAL_TOL, "x")
