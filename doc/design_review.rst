@@ -50,7 +50,7 @@ below.
      - serious
      - Crossover at 5 MHz with b = 50, which gives about 7 MHz at -3 dB. A loop
        gain from 0.7 to 2.0 times nominal holds the rows, and the gm code is set
-       from a counted Kvco and N to keep it within 0.8 to 1.6.
+       from a counted Kvco to keep it within 0.8 to 1.6 (see M2).
      - Covered by the model bench at every corner. It gives the -3 dB
        bandwidth of G/(1+G) from model/loop.py with the Kpd that it measures
        per gm code and output voltage, Kvco at the lock point, the sampling
@@ -153,8 +153,8 @@ below.
      - Measured, and the case held. The loop bench records its CPU time at
        every corner: 56 to 59 minutes at tt and ss in the first signoff run
        (about 32 of them the 200 ns closed-loop run at a 4 ps step), and 75
-       minutes at ff, where the run steps at 3 ps. The two-run replacement is not built
-       yet and is listed as pending; the direct runs stand until it is.
+       minutes at ff, where the run steps at 3 ps. The two-run replacement now
+       stands in the sign-off at every corner (F5).
    * - S1
      - The Kvco count is too coarse to set the gm code. At N = 16 and
        2 GHz/V the vmid +-50 mV step gives 3.2 counts in a 64-cycle window. A
@@ -244,8 +244,16 @@ sampler and bias cells at tt.
      - The loop bench's start was not a phase step, and its lock test passed
        a loop that was still drifting.
      - serious
-     - LOOP_F3_FIX
-     - LOOP_F3_COVER
+     - The calibration runs the closed deck itself with only the gm off
+       (reference running, filter closed), because a held filter let the gm's
+       output float and moved the start by about 140 ppm. It reaches 10 ppm
+       and prints the error at the first edge. The loop then holds lock for
+       12 cycles, and every later reference edge comes 15 ps earlier. Locked
+       means the last 20 sampled errors lie within 2 ps of their mean and a
+       fitted line moves less than 1 ps over them.
+     - The loop bench at every corner: start errors of -1.2, -3.5 and 4.1 ppm
+       and settling to 2 ps in 48, 32 and 60 ns at tt, ss and ff in its
+       development runs.
    * - F4
      - The detector gain was measured with an ideal 6 uA bias, so the Kpd that
        sizes the loop missed the bias spread (+14 % at ss).
@@ -257,8 +265,16 @@ sampler and bias cells at tt.
    * - F5
      - The loop bench took 56 to 77 CPU-minutes a corner.
      - serious
-     - LOOP_F5_FIX
-     - LOOP_F5_COVER
+     - The direct run, calibrated properly, costs 6.7 CPU-seconds a simulated
+       nanosecond at tt, so the specification's two runs take its place at
+       every corner: the settling run with the fitted ring, divider, clock
+       buffers and helper (pulser, sampler, gm, filter and bias on
+       transistors), and ten reference cycles with every block on transistors
+       started in lock, which show the count and the sign of the correction.
+       The direct run stays as make loop, outside CI.
+     - The loop bench's CPU time, printed at every corner (23 to 26 minutes in
+       its development runs, fit and model included), and the sum that CI
+       prints.
    * - F6
      - The crossing note read the bias's 0.63 and 1.71 as the loop gain's,
        but R1 moves with the same rscale as the bias resistor.
@@ -300,8 +316,10 @@ faults that no block bench could show.
        because the count D already carries 1/N. At ss and N = 12 the
        bandwidth was 21.3 MHz.
      - serious
-     - GM_RULE_FIX
-     - GM_RULE_COVER
+     - The code is GM_TARGET / D rounded, with GM_TARGET = 51 and no N, so it
+       cancels the 1/N of Kpd. At ss the bandwidth at N = 12 fell to 17.3 MHz.
+     - The model bench's bandwidth and peaking rows over N = 12, 16 and 18 with
+       the codes of both count-error extremes, and the fit and model tests.
    * - M3
      - The locked bit rises with the phase still swinging about 60 ps,
        because quad stays constant within a quarter ring period.

@@ -37,15 +37,15 @@ The project needs these tools on the PATH: ngspice 45 with the BSIM-CMG OSDI mod
 On a fresh machine, two commands do the set-up and the work (each installs scipy, matplotlib and pytest from PyPI on first use):
 
 ```
-make loop CORNER=tt     # the loop bench at one corner: lock status, power, quadrature error
+make loop CORNER=tt     # the whole loop on transistors from a 15 ps phase step: lock status, power, quadrature error
 make test               # the tests of the measurement code, the fit and the models
 ```
 
 | Target | What it does | CPU on one core |
 |---|---|---|
 | `make netlists` | netlists every cell in cells/ with xschem into build/netlist/ | seconds |
-| `make loop CORNER=tt` | the loop bench: fit, settling run, ten cycles on transistors, model comparison | 23 to 26 min |
-| `signoff sim signoff/tether.toml loop_direct --corner tt` | the same 15 ps phase step with every block on transistors (outside CI) | about 60 min |
+| `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step (the loop_direct bench, outside CI) | about 60 min |
+| `make loop-runs CORNER=tt` | the loop bench of the sign-off: fit, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison | 23 to 26 min |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby; it ends with an error because the buffer bench is not built yet | about 30 min |
 | `make model CORNER=ff` | the model bench: block measurements, fit, bandwidth and peaking over N, cold start with band search, standby and wake | 6 to 7 min |
 | `make model-case CORNER=tt` | the model's runs on a stored fit in tests/cases/, without the block benches | 2 to 3 min |
