@@ -24,11 +24,42 @@ Every analog block is a transistor schematic in cells/ on the kit's low-threshol
 
 ## Results
 
-RESULTS_INTRO
+The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 3cf9a04. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is random jitter, and the jitter estimate is not built yet.
 
-RESULTS_TABLE
+| Row or figure | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) | Limit | Source, run |
+|---|---|---|---|---|---|
+| lowest ring frequency (range_low) | 1.54 GHz | 0.91 GHz | 2.68 GHz | at most 3.0 GHz | schematic, ring bench |
+| highest ring frequency (range_high) | 7.01 GHz | 4.92 GHz | 9.37 GHz | at least 4.5 GHz | schematic, ring bench |
+| least band overlap (band_overlap) | 141 % | 98 % | 164 % | at least 30 % of a step | schematic, ring bench |
+| band and Kvco at 4.0 GHz | 9, -1.84 GHz/V | 2, -2.50 GHz/V | 21, -1.82 GHz/V | | schematic, ring bench |
+| least -3 dB bandwidth over N = 12, 16, 18 (bandwidth_low) | 5.73 MHz | 8.73 MHz | 5.69 MHz | at least 4 MHz | model, model bench |
+| greatest -3 dB bandwidth (bandwidth_high) | 8.83 MHz | 17.31 MHz | 9.17 MHz | at most 20 MHz | model, model bench |
+| greatest peaking (peaking) | 1.08 dB | 0.66 dB | 1.54 dB | at most 2 dB | model, model bench |
+| gm code at N = 12, 16, 18 (both count-error extremes) | 3, 3, 3 | 4, 4, 4 | 2 to 3, 3, 3 | | model bench, the logic's rule |
+| Kpd at gm code 4, output 0.30 V | 0.589 uA/rad | 0.654 uA/rad | 0.530 uA/rad | | schematic, model bench (gm fed from the bias cell) |
+| phase error 0.5 us after a 100 us standby (relock) | 2.16 ps | 0.48 ps | 1.25 ps | at most 10 ps | model, model bench |
+| ring's phase error after stop and release | 36.6 ps late | 30.7 ps late | 34.6 ps late | | schematic, model bench |
+| droop of the held filter in 100 us at 125 C, worst over 0.20 to 0.40 V | 0.50 mV | 0.33 mV | 0.85 mV | | schematic, model bench (standby leakage run) |
+| cold start to the logic's locked bit, band search included (cold_start, stretch) | 6.84 us | 6.75 us | 6.77 us | 4 us, gates nothing | model, model bench |
+| loop locked after a 15 ps phase step (lock_typical, lock_corners) | yes | yes | yes | locked | settling run and transistor check, loop bench |
+| settling to 2 ps after the 15 ps step | 48 ns | 32 ns | 56 ns | | settling run, loop bench |
+| spread and drift over the last 20 cycles | 0.21, 0.28 ps | 0.36, 0.50 ps | 0.24, 0.05 ps | 2 ps, 1 ps | settling run, loop bench |
+| frequency error at the first edge | -1.2 ppm | -3.5 ppm | 6.3 ppm | 10 ppm | settling run, loop bench |
+| model's settling after the same step, and the difference (model_agreement) | 56 ns, 16.7 % | 28 ns, 12.5 % | 80 ns, 42.9 % | at most 20 % | model against the settling run, loop bench |
+| divided edges in ten cycles, sign of the first corrections | 10, right | 10, right | 10, right | | schematic, ten-cycle check of the loop bench |
+| supply power in lock with clock-tree loads (power) | 2.25 mW | 1.66 mW | 3.13 mW | at most 12 mW at tt | schematic, ten-cycle check of the loop bench |
+| quadrature error, nominal devices | 0.15 deg | 0.24 deg | 0.14 deg | (the row needs mismatch draws) | schematic, ten-cycle check of the loop bench |
+| standby power, every block in its standby state (standby_power) | 16.6 uW | | | at most 100 uW at tt | schematic, standby bench |
+| logic bench failures and checks (logic_failures, logic_checks) | 0 of 329 | | | 0, at least 100 | RTL, logic bench (Verilator) |
+| outputs unknown after reset, of those checked (reset_unknown, reset_outputs) | 0 of 35 | | | 0, at least 1 | RTL, reset test (Icarus) |
+| CPU time of the loop bench, fit and model included | 24.0 min | 23.7 min | 28.0 min | 30 min | loop bench |
+| CPU time of the model bench | 6.8 min | 6.8 min | 7.2 min | | model bench |
 
-RESULTS_NOTES
+The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The direct run with every block on transistors costs more than 30 CPU-minutes a corner (30.5 minutes at tt without the fit), so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. The settling run at tt is plotted in doc/plots/lock_tt.png and the tt tuning curves in doc/plots/tuning_tt.png.
+
+The standby total at tt is bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's own power in standby is not in it yet.
+
+The whole sign-off run took 134.6 CPU-minutes summed over every process, faults included (44 minutes of wall time on eight cores), and ended in SIGNOFF OPEN: both planted faults were caught, and every row that failed is on the pending list. SIGNOFF OPEN is not a sign-off. Every row still open is listed, with its reason, in signoff/pending: model_agreement at ff, jitter, quadrature, the reference spur and the flow's rows.
 
 ## Using it
 
