@@ -83,7 +83,7 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus | 40 s, 2 s |
 | `make cosim` | builds the logic's d_cosim library and checks that it loads | 11 s |
 | `make test` | pytest over tests/ | 5 s |
-| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | SIGNOFF_CPU |
+| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 135 min |
 | `make budget`, `make wireload`, `make datasheet` | not built yet; each exits with an error that says so | |
 
 .ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test` and then `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
