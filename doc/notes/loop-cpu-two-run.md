@@ -40,4 +40,4 @@ One `signoff sim` of the loop bench at each corner, one thread.
 | model's settling run | 3 s | 3 s | 4 s |
 | whole bench | 1412 s (23.5 min) | 1363 s (22.7 min) | 1539 s (25.7 min) |
 
-At ff two of the check's runs stopped on "timestep too small" at 4 ps and were rerun at 3 ps, which is most of its extra time. The bench's time-out is 45 minutes. `make loop CORNER=tt` still runs the direct run (the loop_direct bench) for anyone who wants it, outside CI.
+At ff two of the check's runs stopped on "timestep too small" at 4 ps and were rerun at 3 ps, which is most of its extra time. The committed bench took 1152 s (19.2 min) at tt and 1258 s (21.0 min) at ff in a second pair of runs, with the same runs made and a less loaded machine. The bench's time-out is 45 minutes. `make loop CORNER=tt` still runs the direct run (the loop_direct bench) for anyone who wants it, outside CI.

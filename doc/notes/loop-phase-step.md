@@ -14,16 +14,16 @@ The settling run carries the fitted ring and divider (see the note on the two ru
 
 ## Results
 
-`signoff sim` of the loop bench at each corner, with the fit that benches/fit.py measured in the same run. The settling figures come from the settling run (fitted ring, divider, clock buffers, PFD, charge pump and slip detector; pulser, sampler, gm, filter and bias on transistors). The check figures and the power come from the ten cycles with every block on transistors (schematic, estimated wire loads). The model figure comes from the behavioural loop of model/behavioural.py with the same fit.
+`signoff sim` of the loop bench at each corner, with the fit that benches/fit.py measured in the same run. tt and ff are from the committed bench, ss from the same bench before its last change, which only keeps a calibration and its closed run at one step. The settling figures come from the settling run (fitted ring, divider, clock buffers, PFD, charge pump and slip detector; pulser, sampler, gm, filter and bias on transistors). The check figures and the power come from the ten cycles with every block on transistors (schematic, estimated wire loads). The model figure comes from the behavioural loop of model/behavioural.py with the same fit.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, Kvco, lock delay (fit) | 9, -1.81 GHz/V, 42.3 ps | 2, -2.44 GHz/V, 60.0 ps | 21, -2.18 GHz/V, 34.3 ps |
-| frequency error at the first edge (s_start_freq_error_ppm) | -1.2 ppm | -3.5 ppm | 4.1 ppm |
-| error before the step, against the final lock point | -1.1 ps | -0.06 ps | -0.25 ps |
+| frequency error at the first edge (s_start_freq_error_ppm) | -1.2 ppm | -3.5 ppm | 6.3 ppm |
+| error before the step, against the final lock point | -1.1 ps | -0.06 ps | -0.28 ps |
 | step seen at the first stepped edge | 15.5 ps | 15.3 ps | 15.4 ps |
-| settling to 2 ps (s_settle_ns) | 48 ns | 32 ns | 60 ns |
-| spread and drift over the last 20 cycles | 0.21 ps, 0.28 ps | 0.36 ps, 0.50 ps | 0.23 ps, 0.11 ps |
+| settling to 2 ps (s_settle_ns) | 48 ns | 32 ns | 56 ns |
+| spread and drift over the last 20 cycles | 0.21 ps, 0.28 ps | 0.36 ps, 0.50 ps | 0.24 ps, 0.05 ps |
 | locked (settling run) | yes | yes | yes |
 | ring frequency of the check, against 4.0 GHz | 213 ppm | 83 ppm | 311 ppm |
 | divided edges in ten cycles, ring edges a divided period | 10, 16 | 10, 16 | 10, 16 |
@@ -33,8 +33,8 @@ The settling run carries the fitted ring and divider (see the note on the two ru
 | power in the check, with the clock-tree loads | 2.25 mW | 1.66 mW | 3.13 mW |
 | quadrature error in the check, nominal devices | 0.15 deg | 0.24 deg | 0.14 deg |
 | model settling (m_settle_ns) | 60 ns | 40 ns | 84 ns |
-| model against the settling run (settling_diff_pct) | 25 % | 25 % | 40 % |
-| CPU of the whole bench, fit and model included | 23.5 min | 22.7 min | 25.7 min |
+| model against the settling run (settling_diff_pct) | 25 % | 25 % | 50 % |
+| CPU of the whole bench, fit and model included | 19.2 min | 22.7 min | 21.0 min |
 
 The lock rows are judged on loop.locked, which is set only when the settling run is locked and the check shows both the right count and the right sign. The check does not hold its phase over its ten cycles at tt and ss. Its reference runs at the calibrated frequency, but the closed filter draws a little charge through iin that the calibration, with the gm off, does not see, and the ring drifts late by 0.1 to 0.3 ps a cycle while the correction builds up. The pulse steps on C2 show that the detector pushes the right way from the first pulse on.
 
