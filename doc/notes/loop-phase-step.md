@@ -32,7 +32,7 @@ The settling run carries the fitted ring and divider (see the note on the two ru
 | phase error at the first and last edge of the check | 9.2, 10.1 ps | 7.2, 9.6 ps | 8.9, 4.7 ps |
 | power in the check, with the clock-tree loads | 2.25 mW | 1.66 mW | 3.13 mW |
 | quadrature error in the check, nominal devices | 0.15 deg | 0.24 deg | 0.14 deg |
-| model settling (m_settle_ns) | 60 ns | 40 ns | 84 ns |
+| model settling (m_settle_ns), before the model sized its window from the measured charge | 60 ns | 40 ns | 84 ns |
 | model against the settling run (settling_diff_pct) | 25 % | 25 % | 50 % |
 | CPU of the whole bench, fit and model included | 19.2 min | 22.7 min | 21.0 min |
 
