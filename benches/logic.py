@@ -15,10 +15,7 @@ SUMMARY = "logic bench:"
 
 def main():
     folder = rtl_sim.work_folder(os.environ)
-    sources = [rtl_sim.ROOT / name for name in SOURCES]
-    for path in sources:
-        if not path.is_file():
-            raise rtl_sim.ToolError("missing %s" % path)
+    sources = rtl_sim.sources(SOURCES)
 
     rtl_sim.run_tool(["verilator", "--binary", "--timing", "--timescale", "1ps/1ps", "-j", "1",
                       "--Mdir", "obj", "-o", "tether_tb", "--top-module", "tether_tb",

@@ -15,10 +15,7 @@ SUMMARY = "reset test:"
 
 def main():
     folder = rtl_sim.work_folder(os.environ)
-    sources = [rtl_sim.ROOT / name for name in SOURCES]
-    for path in sources:
-        if not path.is_file():
-            raise rtl_sim.ToolError("missing %s" % path)
+    sources = rtl_sim.sources(SOURCES)
 
     # Icarus compiles what it only partly supports after a "sorry" line, so that is an error here
     rtl_sim.run_tool(["iverilog", "-g2012", "-o", "reset.vvp", *map(str, sources)], folder,

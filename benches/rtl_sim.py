@@ -20,6 +20,15 @@ def work_folder(environ):
     return folder
 
 
+def sources(names):
+    """Project paths of the named sources; a missing one is an error."""
+    paths = [ROOT / name for name in names]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise ToolError("missing %s" % ", ".join(missing))
+    return paths
+
+
 def run_tool(command, folder, log_name, refuse=()):
     """Run one tool in folder and keep its output; fail on a non-zero exit or a refused line."""
     try:

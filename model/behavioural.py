@@ -214,15 +214,9 @@ def settle_after(times, errors, t_step, tol=SETTLE_TOL, window=LOCK_WINDOW):
     return measure.settle_time(times[after] - t_step, errors[after], final, tol), final
 
 
-def lock_test(errors, window=LOCK_WINDOW, spread=LOCK_SPREAD, drift=LOCK_DRIFT):
-    """Locked: the last window of errors within spread of its mean, and a fitted line
-    moving less than drift over the window."""
-    errors = measure._vector("errors", errors, window)
-    last = errors[-window:]
-    held = float(np.max(np.abs(last - last.mean())))
-    slope = np.polyfit(np.arange(window), last, 1)[0]
-    moved = float(abs(slope) * (window - 1))
-    return {"locked": held <= spread and moved < drift, "held": held, "moved": moved}
+def lock_test(errors):
+    """The specification's lock test (benches/measure.py) on the model's sampled errors."""
+    return measure.lock_status(errors, window=LOCK_WINDOW, tol=LOCK_SPREAD, drift_tol=LOCK_DRIFT)
 
 
 # ngspice
@@ -546,7 +540,7 @@ def settle_after_step(fit, step_s=15e-12, folder=None, n=N_LOCK, gm_code=4):
     status = lock_test(errors)
     return {"settle_s": settle, "final_error_s": final, "start_error_s": float(errors[PRE_STEP_CYCLES] - final),
             "locked_before_s": float(np.max(np.abs(before))), "locked": int(status["locked"]),
-            "held_s": status["held"], "vctrl_start": vctrl, "vctrl_end": float(data["v(vctrl)"][-1]),
+            "held_s": status["hold_error"], "vctrl_start": vctrl, "vctrl_end": float(data["v(vctrl)"][-1]),
             "band": band, "gm_code": gm_code, "n": n,
             "errors_s": [float(e) for e in errors], "edges_s": [float(e) for e in edges[:-1]]}
 
@@ -763,8 +757,8 @@ def cold_start(fit, folder=None, n=N_LOCK, limit_s=10e-6, keep_data=False):
         errors = ring_errors(t, data["v(x)"], data["v(y)"], before[-LOCK_WINDOW:],
                              model["lock_delay_s"], n * F_REF)
         status = lock_test(errors)
-        result.update({"phase_locked": int(status["locked"]), "held_s": status["held"],
-                       "moved_s": status["moved"], "errors_s": [float(e) for e in errors]})
+        result.update({"phase_locked": int(status["locked"]), "held_s": status["hold_error"],
+                       "moved_s": abs(status["drift"]), "errors_s": [float(e) for e in errors]})
     t_end = t[-1] - T_REF / 4
     result["band"] = code_at(data, "band", 5, t_end, vdd)
     result["gm_code"] = calibrated_gm(data, vdd)
@@ -919,7 +913,7 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
         "relock_error_s": float(errors[at]),
         "worst_after_s": float(np.max(np.abs(errors[at:at + LOCK_WINDOW]))),
         "first_error_s": float(errors[0]),
-        "locked_before": int(status["locked"]), "held_before_s": status["held"],
+        "locked_before": int(status["locked"]), "held_before_s": status["hold_error"],
         "error_before_s": float(errors_before[-1]),
         "lock_time_s": locked_at - release, "standby_s": wake_at - hold_at,
         "droop_v": float(vctrl[held][-1] - vctrl[held][0]) if np.any(held) else None,

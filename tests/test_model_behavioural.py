@@ -209,7 +209,7 @@ def test_lock_test_tells_drift_from_hold():
     drifting = steady + 0.1 * PS * np.arange(40)
     result = behavioural.lock_test(drifting)
     assert not result["locked"]
-    assert result["moved"] == pytest.approx(1.9 * PS, rel=0.1)
+    assert result["drift"] == pytest.approx(2.0 * PS, rel=0.1)
     with pytest.raises(MeasureError):
         behavioural.lock_test(steady[:5])
 

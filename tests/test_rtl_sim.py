@@ -90,3 +90,10 @@ def test_clean_run_returns_output(tmp_path):
 def test_folder_needs_signoff():
     with pytest.raises(ToolError, match="SIGNOFF_DIR"):
         rtl_sim.work_folder({})
+
+
+def test_sources_found_and_missing():
+    paths = rtl_sim.sources(["rtl/tether_ctrl.sv"])
+    assert paths[0].is_file()
+    with pytest.raises(ToolError, match="nowhere.sv"):
+        rtl_sim.sources(["rtl/tether_ctrl.sv", "rtl/nowhere.sv"])
