@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/tether.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BLOCK_BENCHES := ring detector divider helper bias filter standby
+BLOCK_BENCHES := ring detector divider helper bias filter standby buffer slipmargin
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
 .PHONY: all netlists loop loop-runs benches model model-case budget wireload datasheet test signoff clean cosim logic reset
@@ -35,7 +35,6 @@ loop-runs: netlists build/.deps
 benches: netlists build/.deps
 	@set -e; for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; signoff sim $(CONFIG) $$bench --corner $(CORNER); done
-	@echo "not built yet: the buffer bench"; exit 1
 
 model: netlists build/.deps
 	signoff sim $(CONFIG) model --corner $(CORNER)
