@@ -117,15 +117,26 @@ def window(edges, t0, t1):
 def phase_pwl(rises, falls, low, high, ramp):
     """PWL pairs of a clock with linear edges of the given ramp, centred on each edge time."""
     ramp = measure._scalar("ramp", ramp, positive=True)
-    events = sorted([(t, high) for t in rises] + [(t, low) for t in falls])
+    events = [(t, high, ramp) for t in rises] + [(t, low, ramp) for t in falls]
+    return edges_pwl(events)
+
+
+def edges_pwl(events):
+    """PWL pairs through (time, level, ramp) events, each a linear edge centred on its time."""
+    events = sorted(events)
     if not events:
         raise measure.MeasureError("a clock needs at least one edge")
-    times = np.array([t for t, _ in events])
-    if np.any(np.diff(times) < ramp):
-        raise measure.MeasureError("two edges closer than their ramp of %.3g s" % ramp)
-    level = low if events[0][1] == high else high
+    for (t0, _, ramp0), (t1, _, ramp1) in zip(events[:-1], events[1:]):
+        if t1 - t0 < (ramp0 + ramp1) / 2:
+            raise measure.MeasureError("edges at %.6g and %.6g s overlap their ramps" % (t0, t1))
+    levels = sorted({level for _, level, _ in events})
+    if len(levels) > 2:
+        raise measure.MeasureError("a clock has two levels, got %d" % len(levels))
+    level = levels[0] if events[0][1] == levels[-1] else levels[-1]
     pairs = [(0.0, level)]
-    for t, value in events:
+    for t, value, ramp in events:
+        if ramp <= 0:
+            raise measure.MeasureError("ramp must be positive, got %g" % ramp)
         if t - ramp / 2 <= 0:
             raise measure.MeasureError("edge at %.6g s starts before time zero" % t)
         pairs += [(t - ramp / 2, level), (t + ramp / 2, value)]

@@ -27,7 +27,7 @@ RING_OHMS = buffer.SOURCE_OHMS
 REFB_LOAD = "2f"
 OUTPUT_LOAD = "1f"
 
-# ph2 moves in steps of T/16 over a whole ring period, then in steps of T/128 inside the
+# ph2 moves in steps of T/16 over a whole ring period, then in steps of T/192 inside the
 # two coarse steps where quad changed
 # The sweep runs the reference at about 1.5 GHz, a whole number of ring periods, in place of
 # 250 MHz: the pulser and slip detector settle within 0.3 ns of an edge, and a run at 4 ns
@@ -35,7 +35,7 @@ OUTPUT_LOAD = "1f"
 # the detector at 250 MHz.
 SWEEP_REF = 0.6e-9
 COARSE_STEPS = 16
-FINE_STEPS = 8
+FINE_STEPS = 12
 SETTLE_CYCLES = 1
 T_FIRST = 1.0e-9
 # ring nodes start toggling here, after the pulser and slip detector have settled from zero
@@ -131,29 +131,30 @@ def read_outputs(t, v, edges, vdd):
 
 # stimulus
 
-def clean_events(events, gap):
-    """Time-ordered (time, level) events of a clock, alternating, no two closer than gap.
+def clean_events(events):
+    """Time-ordered (time, level, ramp) events of a clock, alternating, with a flat part
+    between any two edges at least as long as their half ramps.
 
     A segment boundary can leave two edges of one kind in a row or a short pulse, far from any
     sampling instant: the repeat and the pulse are dropped.
     """
     kept = []
-    for time, level in sorted(events):
-        if kept and kept[-1][1] == level:
+    for event in sorted(events):
+        if kept and kept[-1][1] == event[1]:
             continue
-        if kept and time - kept[-1][0] < gap:
+        if kept and event[0] - kept[-1][0] < kept[-1][2] + event[2]:
             kept.pop()
             continue
-        kept.append((time, level))
+        kept.append(event)
     return kept
 
 
-def ring_node(cycles, phase, high, gap):
-    """Rises and falls of a ring node over the cycles.
+def ring_node(cycles, phase, high):
+    """(time, level, ramp) edges of a ring node over the cycles.
 
     cycles: (lock instant, ring period, shift) of each reference cycle. The node rises
     through mid-swing phase*period + shift after each lock instant and keeps that timing to
-    halfway to the neighbouring cycles.
+    halfway to the neighbouring cycles. Each edge takes RAMP_SHARE of its ring period.
     """
     events = []
     instants = [c[0] for c in cycles]
@@ -161,16 +162,14 @@ def ring_node(cycles, phase, high, gap):
         lower = (instant + instants[k - 1]) / 2 if k else T_START
         upper = (instant + instants[k + 1]) / 2 if k + 1 < len(cycles) else instant + SWEEP_REF
         first = instant + phase * period + shift
+        ramp = RAMP_SHARE * period
         count_back = int(np.ceil((first - lower) / period)) + 1
         for j in range(-count_back, int(np.ceil((upper - first) / period)) + 1):
             rise = first + j * period
             for time, level in ((rise, high), (rise + period / 2, 0.0)):
                 if lower < time <= upper:
-                    events.append((time, level))
-    kept = clean_events(events, gap)
-    rises = [t for t, level in kept if level == high]
-    falls = [t for t, level in kept if level != high]
-    return rises, falls
+                    events.append((time, level, ramp))
+    return clean_events(events)
 
 
 def reference_pwl(edges, vdd):
@@ -212,11 +211,8 @@ def plan(centre_delay, blocks):
 def deck(corner, edges, cycles, name):
     vdd = corner.vdd
     high = RING_HIGH_SHARE * vdd
-    ramp = RAMP_SHARE * min(c[1] for c in cycles)
-    nodes = {}
-    for node, phase in (("ph0", 0.0), ("ph2", 0.25)):
-        rises, falls = ring_node(cycles, phase, high, 2 * ramp)
-        nodes[node] = buffer.pwl_text(buffer.phase_pwl(rises, falls, 0.0, high, ramp))
+    nodes = {node: buffer.pwl_text(buffer.edges_pwl(ring_node(cycles, phase, high)))
+             for node, phase in (("ph0", 0.0), ("ph2", 0.25))}
     t_stop = edges[-1] + 0.1e-9
     return f"""
 .options method=trap

@@ -146,6 +146,16 @@ def test_phase_pwl_rejects_crowded_edges():
         buffer.phase_pwl([5 * PS], [], 0.0, 1.0, 20 * PS)
 
 
+def test_edges_pwl_takes_each_ramp():
+    pairs = buffer.edges_pwl([(100 * PS, 1.0, 20 * PS), (200 * PS, 0.0, 40 * PS)])
+    expected = [(0, 0), (90 * PS, 0), (110 * PS, 1), (180 * PS, 1), (220 * PS, 0)]
+    assert np.ravel(pairs) == pytest.approx(np.ravel(expected))
+    with pytest.raises(MeasureError):
+        buffer.edges_pwl([(100 * PS, 1.0, 20 * PS), (200 * PS, 0.0, 40 * PS), (300 * PS, 0.5, 20 * PS)])
+    with pytest.raises(MeasureError):
+        buffer.edges_pwl([])
+
+
 def test_input_edges_in_exact_quadrature():
     stop = 3e-9
     edges = [buffer.input_edges(4.5e9, phase, stop)[0] for _, _, phase in buffer.CHANNELS]

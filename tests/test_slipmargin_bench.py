@@ -154,15 +154,29 @@ def test_read_outputs_fail_beyond_the_run():
 # stimulus
 
 def test_clean_events_drop_repeats_and_runts():
-    events = [(1.0, 1), (2.0, 0), (2.05, 1), (3.0, 1), (4.0, 0)]
-    assert slipmargin.clean_events(events, 0.2) == [(1.0, 1), (4.0, 0)]
-    assert slipmargin.clean_events([(1.0, 1), (1.5, 1), (2.0, 0)], 0.2) == [(1.0, 1), (2.0, 0)]
+    events = [(1.0, 1, 0.1), (2.0, 0, 0.1), (2.05, 1, 0.1), (3.0, 1, 0.1), (4.0, 0, 0.1)]
+    assert slipmargin.clean_events(events) == [(1.0, 1, 0.1), (4.0, 0, 0.1)]
+    events = [(1.0, 1, 0.1), (1.5, 1, 0.1), (2.0, 0, 0.1)]
+    assert slipmargin.clean_events(events) == [(1.0, 1, 0.1), (2.0, 0, 0.1)]
+
+
+def test_clean_events_keep_a_regular_clock():
+    period = 1 / 250e6 / 18
+    ramp = slipmargin.RAMP_SHARE * period
+    events = [(1e-9 + k * period / 2, 0.6 * (k % 2 == 0), ramp) for k in range(40)]
+    assert slipmargin.clean_events(events) == events
+
+
+def edge_times(events, high):
+    rises = [t for t, level, _ in events if level == high]
+    falls = [t for t, level, _ in events if level != high]
+    return rises, falls
 
 
 def test_ring_node_crosses_at_the_lock_instant_plus_shift():
     period = 333 * PS
     cycles = [(1e-9, period, 0.0), (2e-9, period, 10 * PS), (3e-9, period, -20 * PS)]
-    rises, falls = slipmargin.ring_node(cycles, 0.25, 0.6, 2 * period / 6)
+    rises, falls = edge_times(slipmargin.ring_node(cycles, 0.25, 0.6), 0.6)
     for instant, _, shift in cycles:
         nearest = min(rises, key=lambda r: abs(r - instant))
         assert nearest == pytest.approx(instant + period / 4 + shift)
@@ -170,18 +184,26 @@ def test_ring_node_crosses_at_the_lock_instant_plus_shift():
         assert before == pytest.approx(instant - period / 4 + shift)
 
 
+def test_ring_node_edges_follow_the_ring_period():
+    _, cycles, _ = slipmargin.plan(70 * PS, [(12, [0.0]), (18, [0.0])])
+    events = slipmargin.ring_node(cycles, 0.0, 0.6)
+    ramps = {round(ramp / PS, 3) for _, _, ramp in events}
+    assert ramps == {round(1 / 250e6 / n * slipmargin.RAMP_SHARE / PS, 3) for n in (12, 18)}
+
+
 def test_ring_node_waveform_alternates():
-    period = 222 * PS
     _, cycles, _ = slipmargin.plan(70 * PS, [(18, [0.0, 50 * PS, -100 * PS, 100 * PS])])
-    ramp = period / 6
-    rises, falls = slipmargin.ring_node(cycles, 0.25, 0.6, 2 * ramp)
-    pairs = slipmargin.buffer.phase_pwl(rises, falls, 0.0, 0.6, ramp)
-    times, values = zip(*pairs)
+    events = slipmargin.ring_node(cycles, 0.25, 0.6)
+    times, values = zip(*slipmargin.buffer.edges_pwl(events))
     t = np.arange(0, times[-1], 0.5 * PS)
     v = np.interp(t, times, values)
     up = crossings(t, v, 0.3, "rise")
     down = crossings(t, v, 0.3, "fall")
     assert abs(up.size - down.size) <= 1
+    # five cycles of 0.667 ns at 4.5 GHz hold 3 ring periods each, less the edges dropped
+    # where the shift changes
+    assert up.size >= 5 * 3 - 4
+    ramp = slipmargin.RAMP_SHARE / 250e6 / 18
     assert np.min(np.diff(np.sort(np.concatenate((up, down))))) >= 2 * ramp - 1e-15
 
 
