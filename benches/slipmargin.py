@@ -1,5 +1,6 @@
 """Slip detector's setup and hold margin on ph2 in lock at N = 12 and 18."""
 
+import json
 import resource
 import sys
 from pathlib import Path
@@ -294,7 +295,7 @@ def main():
     # fine: inside both brackets
     fine = [(n, np.concatenate([fine_shifts(b) for b in brackets[n]])) for n in N_VALUES]
     found_fine, _, _ = sweep(corner, centre_delay, fine, "slipmargin_fine")
-    setups, holds = [], []
+    setups, holds, record = [], [], {"corner": corner.name}
     for n in N_VALUES:
         period = T_REF / n
         shifts = np.concatenate((found[n][0], fold(found_fine[n][0], min(found[n][0]), period)))
@@ -304,6 +305,9 @@ def main():
         spice.emit("hold_ps_n%d" % n, hold * 1e12)
         setups.append(setup)
         holds.append(hold)
+        record[str(n)] = {"shift_s": [float(x) for x in shifts], "quad": [int(q) for q in outputs],
+                          "setup_s": setup, "hold_s": hold}
+    (corner.folder / "slipmargin_result.json").write_text(json.dumps(record, indent=1))
 
     spice.emit("setup_ps", min(setups) * 1e12)
     spice.emit("hold_ps", min(holds) * 1e12)
