@@ -261,8 +261,9 @@ def main():
 
     spice.emit("duty_error_pct", worst_duty)
     spice.emit("quad_error_deg", worst_quad)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.emit("cpu_s", usage.ru_utime + usage.ru_stime)
+    spice.emit("cpu_s", sum(usage.ru_utime + usage.ru_stime for usage in
+                            (resource.getrusage(resource.RUSAGE_SELF),
+                             resource.getrusage(resource.RUSAGE_CHILDREN))))
 
 
 if __name__ == "__main__":

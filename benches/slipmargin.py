@@ -314,8 +314,9 @@ def main():
     spice.emit("centre_delay_ps", centre_delay * 1e12)
     spice.emit("tau_p_ps", tau_p * 1e12)
     spice.emit("clock_after_centre_ps", skew * 1e12)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.emit("cpu_s", usage.ru_utime + usage.ru_stime)
+    spice.emit("cpu_s", sum(usage.ru_utime + usage.ru_stime for usage in
+                            (resource.getrusage(resource.RUSAGE_SELF),
+                             resource.getrusage(resource.RUSAGE_CHILDREN))))
 
 
 if __name__ == "__main__":
