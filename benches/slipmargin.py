@@ -28,13 +28,14 @@ RING_OHMS = buffer.SOURCE_OHMS
 REFB_LOAD = "2f"
 OUTPUT_LOAD = "1f"
 
+# The sweep runs the reference at about 1.5 GHz, a whole number of ring periods, in place of
+# 250 MHz, because a run at 4 ns took over 2 CPU-minutes for the coarse steps alone. At ss
+# the pulse centre and the slip detector's clock edge fell within 0.01 ps of their places at
+# 250 MHz. The lock instant comes from a run of the detector at 250 MHz.
+SWEEP_REF = 0.6e-9
+
 # ph2 moves in steps of T/16 over a whole ring period, then in steps of T/192 inside the
 # two coarse steps where quad changed
-# The sweep runs the reference at about 1.5 GHz, a whole number of ring periods, in place of
-# 250 MHz: the pulser and slip detector settle within 0.3 ns of an edge, and a run at 4 ns
-# took over 2 CPU-minutes for the coarse steps alone. The lock instant comes from a run of
-# the detector at 250 MHz.
-SWEEP_REF = 0.6e-9
 COARSE_STEPS = 16
 FINE_STEPS = 12
 SETTLE_CYCLES = 1
@@ -96,6 +97,8 @@ def margins(shifts, outputs, period, expected=QUAD_IN_LOCK):
     distance = [0.0 if shifts[a] <= 0 <= shifts[b] else min(abs(shifts[a]), abs(shifts[b]))
                 for a, b in runs]
     first, last = runs[int(np.argmin(distance))]
+    if first == 0 or last == good.size - 1:
+        raise measure.MeasureError("no change of quad bounds the run nearest lock")
     setup = (shifts[last] + shifts[last + 1]) / 2
     hold = -(shifts[first] + shifts[first - 1]) / 2
     return setup, hold, (shifts[first], shifts[first - 1]), (shifts[last], shifts[last + 1])
@@ -123,10 +126,10 @@ def read_outputs(t, v, edges, vdd):
     if at[0] <= edges[0] or at[-1] > t[-1]:
         raise measure.MeasureError("read instants fall outside the run")
     level = np.interp(at, t, v)
-    unsettled = np.abs(level - vdd / 2) > 0.4 * vdd
-    if not np.all(unsettled):
+    settled = np.abs(level - vdd / 2) > 0.4 * vdd
+    if not np.all(settled):
         raise measure.MeasureError("quad sits between the rails (%.3g V) before a reference edge"
-                                   % level[~unsettled][0])
+                                   % level[~settled][0])
     return (level > vdd / 2).astype(int)
 
 
