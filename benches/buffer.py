@@ -107,6 +107,18 @@ def worst_duty_error(duties):
     return float(np.max(np.abs(duties - 0.5)) * 100)
 
 
+def distinct_times(wave):
+    """The waveform with each run of samples at one printed time cut to its last sample.
+
+    Near an edge ngspice takes steps shorter than the printed resolution of the time.
+    """
+    t = measure._vector("time", wave.get("time"), 2)
+    if np.any(np.diff(t) < 0):
+        raise measure.MeasureError("time runs backwards")
+    keep = np.append(np.diff(t) > 0, True)
+    return {name: np.asarray(values)[keep] for name, values in wave.items()}
+
+
 def window(edges, t0, t1):
     edges = np.asarray(edges, dtype=float)
     return edges[(edges >= t0) & (edges <= t1)]
@@ -186,7 +198,7 @@ def deck(corner, freq):
     vectors.append("i(vbuffer)")
     # No operating point: at ff and -40 C the run from the gmin-stepped operating point stopped
     # on a too-small time step at 10 ps. From zero every node settles well before START.
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               "tran %.3g %.6e 0 %.3g uic" % (period / 1000, t_stop, period / STEPS_PER_PERIOD),
               "wrdata buffer_%s.txt %s" % (label(freq), " ".join(vectors)),
               ".endc"]
@@ -246,7 +258,7 @@ def main():
     for freq in FREQS:
         text, _ = deck(corner, freq)
         spice.run(corner, "buffer_%s" % label(freq), text)
-        wave = spice.read_wrdata(corner.folder / ("buffer_%s.txt" % label(freq)))
+        wave = distinct_times(spice.read_wrdata(corner.folder / ("buffer_%s.txt" % label(freq))))
         result = analyse(wave, freq, corner.vdd)
         tag = label(freq)
         spice.emit("delay_ps_%s" % tag, np.mean(result["delay"]) * 1e12)

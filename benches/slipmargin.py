@@ -245,7 +245,7 @@ cquad quad vss {OUTPUT_LOAD}
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 tran 1p {t_stop:.6e} 0 {MAX_STEP:.3g} uic
 wrdata {name}.txt v(refsrc) v(refb) v(xslipdet.clk) v(ph0) v(ph2) v(quad) v(lead)
 .endc
@@ -256,7 +256,7 @@ def sweep(corner, centre_delay, blocks, name):
     """quad for every shift of every block, as {N: (shifts, outputs)}, and the waveform."""
     edges, cycles, labels = plan(centre_delay, blocks)
     spice.run(corner, name, deck(corner, edges, cycles, name))
-    wave = spice.read_wrdata(corner.folder / (name + ".txt"))
+    wave = buffer.distinct_times(spice.read_wrdata(corner.folder / (name + ".txt")))
     placed = measure.crossings(wave["time"], wave["v(refsrc)"], corner.vdd / 2, "rise")
     if placed.size != edges.size or np.max(np.abs(placed - edges)) > 1e-12:
         raise BenchError("%d reference edges simulated, %d placed" % (placed.size, edges.size))

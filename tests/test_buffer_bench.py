@@ -131,6 +131,20 @@ def test_transition_rejects_bad_levels_and_edges():
         buffer.transition_times(t, np.zeros_like(t), 0.2, 0.8, "rise")
 
 
+def test_distinct_times_keep_the_last_of_a_repeat():
+    wave = {"time": np.array([0.0, 1.0, 1.0, 1.0, 2.0]), "v(quad)": np.array([0, 1, 2, 3, 4.0])}
+    kept = buffer.distinct_times(wave)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0]
+    assert list(kept["v(quad)"]) == [0, 3, 4]
+
+
+def test_distinct_times_reject_time_running_backwards():
+    with pytest.raises(MeasureError):
+        buffer.distinct_times({"time": np.array([0.0, 2.0, 1.0]), "v(quad)": np.zeros(3)})
+    with pytest.raises(MeasureError):
+        buffer.distinct_times({"v(quad)": np.zeros(3)})
+
+
 # stimulus
 
 def test_phase_pwl_crosses_mid_swing_at_each_edge():
