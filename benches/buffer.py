@@ -177,7 +177,6 @@ def deck(corner, freq):
     high = RING_HIGH_SHARE * vdd
     lines = [".include %s" % (ROOT / "loop/clock_tree_load.sp"),
              ".options method=trap",
-             "vsupply vdd 0 %.6g" % vdd,
              "vbuffer vddbuf 0 %.6g" % vdd,
              "vground vss 0 0",
              "ven en 0 %.6g" % vdd]
