@@ -10,4 +10,4 @@ The ring nodes switch all through the reference period, so the time step stays a
 
 ## Fix
 
-The sweep runs the reference at about 1.5 GHz, a whole number of ring periods (0.667 ns at N = 12 and 18), so the ring stays continuous from cycle to cycle. The pulser's delay chain and the slip detector settle within 0.3 ns of a reference edge, so a shorter period does not change the sampling instant. The lock instant itself still comes from a run of the detector at 250 MHz. The bench then needed 82 to 89 CPU-seconds a corner, the detector's timing run included.
+The sweep runs the reference at about 1.5 GHz, a whole number of ring periods (0.667 ns at N = 12 and 18), so the ring stays continuous from cycle to cycle. A run of the pulser and slip detector alone at ss put the pulse centre and the slip detector's clock edge within 0.01 ps of their places at 250 MHz, so the shorter period does not move the sampling instant. The lock instant itself still comes from a run of the detector at 250 MHz. The bench then needed 85 to 88 CPU-seconds a corner at tt, ss and ff, the detector's timing run included, and 90 to 100 with the planted fault.
