@@ -281,3 +281,93 @@ def average_power(t, i, v, t0, t1):
     if power < 0:
         raise MeasureError("negative supply power %.6g W: current sign swapped" % power)
     return float(power)
+
+
+# reference spur
+
+# A phase amplitude below this reads as this, so that a clean run still gives a finite dBc
+PHASE_FLOOR = 1e-12
+
+
+def _whole_cycles(cycles):
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 2:
+        raise MeasureError("cycles must be an integer of at least 2, got %r" % (cycles,))
+    return int(cycles)
+
+
+def _harmonic_count(harmonics):
+    if isinstance(harmonics, bool) or not isinstance(harmonics, (int, np.integer)) or harmonics < 1:
+        raise MeasureError("harmonics must be a positive integer, got %r" % (harmonics,))
+    return int(harmonics)
+
+
+def phase_spur(edges, t_ref, cycles, harmonics=3):
+    """Phase modulation of a ring at the reference frequency and its harmonics, from its edges.
+
+    edges are the ring's rising crossings over exactly cycles reference periods, the edge that
+    closes the window included, so they hold N * cycles + 1 times. The mean period is taken
+    from the first and the last edge, which removes a steady frequency error and leaves a
+    periodic modulation whole. The timing residual of each edge is turned into ring phase and
+    resolved by a DFT over the window, and each sideband of narrow-band phase modulation with
+    amplitude beta (rad) lies 20 log10(beta / 2) below the carrier.
+    """
+    edges = _increasing("edges", _vector("edges", edges, 2))
+    t_ref = _scalar("t_ref", t_ref, positive=True)
+    cycles = _whole_cycles(cycles)
+    harmonics = _harmonic_count(harmonics)
+
+    count = edges.size - 1
+    if count % cycles:
+        raise MeasureError("%d ring periods do not split into %d reference cycles" % (count, cycles))
+    per_cycle = count // cycles
+    if per_cycle < 2 * harmonics + 2:
+        raise MeasureError("%d ring edges a reference cycle cannot resolve %d harmonics"
+                           % (per_cycle, harmonics))
+    period = (edges[-1] - edges[0]) / count
+    # a window that is not whole reference cycles means a missing edge or a loop out of lock
+    if abs(edges[-1] - edges[0] - cycles * t_ref) > period / 2:
+        raise MeasureError("edges span %.6g s, not %d reference cycles of %.6g s"
+                           % (edges[-1] - edges[0], cycles, t_ref))
+
+    residual = edges[:-1] - edges[0] - period * np.arange(count)
+    phase = -2 * np.pi * residual / period
+    spectrum = np.fft.rfft(phase) * 2 / count
+    beta = np.abs(spectrum[cycles * np.arange(1, harmonics + 1)])
+    dbc = 20 * np.log10(np.maximum(beta, PHASE_FLOOR) / 2)
+    return {"spur_dbc": float(dbc[0]), "harmonics_dbc": [float(x) for x in dbc],
+            "phase_rad": [float(x) for x in beta], "ring_per_cycle": per_cycle,
+            "period": float(period), "residual": residual}
+
+
+def tone_amplitudes(t, v, t0, t_ref, cycles, harmonics=1):
+    """Amplitude of v at each harmonic of 1/t_ref over cycles reference periods from t0.
+
+    The straight line through v at both ends of the window is removed first, for the same
+    reason as the mean period in phase_spur. The waveform is taken as linear between its
+    samples, and the window must hold at least 16 samples a reference cycle.
+    """
+    t, v = _waveform(t, v, "v")
+    t0 = _scalar("t0", t0)
+    t_ref = _scalar("t_ref", t_ref, positive=True)
+    cycles = _whole_cycles(cycles)
+    harmonics = _harmonic_count(harmonics)
+    t1 = t0 + cycles * t_ref
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError("window %.6g to %.6g s is not inside the waveform" % (t0, t1))
+
+    inside = (t > t0) & (t < t1)
+    if np.count_nonzero(inside) < 16 * cycles:
+        raise MeasureError("%d samples are too few for %d reference cycles"
+                           % (np.count_nonzero(inside), cycles))
+    ends = np.interp([t0, t1], t, v)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([ends[0]], v[inside], [ends[1]]))
+    values = values - ends[0] - (ends[1] - ends[0]) * (times - t0) / (t1 - t0)
+
+    amplitudes = []
+    for h in range(1, harmonics + 1):
+        rotation = np.exp(-2j * np.pi * h * (times - t0) / t_ref)
+        product = values * rotation
+        integral = np.sum(np.diff(times) * (product[1:] + product[:-1]) / 2)
+        amplitudes.append(float(2 * abs(integral) / (t1 - t0)))
+    return amplitudes

@@ -113,11 +113,11 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def control_levels(ports, band, gm_on=True):
+def control_levels(ports, band, gm_on=True, gm_code=GM_CODE):
     """Logic level of every control pin of the top, by name."""
     levels = dict(DEFAULT_CONTROLS, gm_en=int(gm_on))
     levels.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
-    levels.update({"gm%d" % k: b for k, b in enumerate(bits(GM_CODE, 3))})
+    levels.update({"gm%d" % k: b for k, b in enumerate(bits(gm_code, 3))})
     levels.update({"n%d" % k: b for k, b in enumerate(bits(N_LOOP, 5))})
     controls = [p for p in ports if p not in OUTPUTS and p not in ("vdd", "vss", "ref")]
     unknown = [p for p in controls if p not in levels]
@@ -239,7 +239,7 @@ def deck(corner, top, setup, name, max_step):
     ramping, because a ramp couples through the ring header's gate into vctrl.
     """
     ports = top_ports()
-    levels = control_levels(ports, setup["band"], setup["gm_on"])
+    levels = control_levels(ports, setup["band"], setup["gm_on"], setup.get("gm_code", GM_CODE))
     # high pins follow the supply ramp
     sources = "\n".join("v%s %s %s" % (pin, pin, "vdd 0" if value else "0 0")
                         for pin, value in levels.items())
