@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := ring detector divider helper bias filter standby
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
-.PHONY: all netlists loop loop-runs benches model model-case budget wireload datasheet test signoff clean cosim logic reset
+.PHONY: all netlists loop loop-runs benches spur model model-case budget wireload datasheet test signoff clean cosim logic reset
 all: netlists
 
 netlists: $(NETLISTS)
@@ -36,6 +36,10 @@ benches: netlists build/.deps
 	@set -e; for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; signoff sim $(CONFIG) $$bench --corner $(CORNER); done
 	@echo "not built yet: the buffer bench"; exit 1
+
+# reference spur of the closed transistor loop at 4.0 GHz; its row is judged at ss
+spur: netlists build/.deps
+	signoff sim $(CONFIG) spur --corner $(CORNER)
 
 model: netlists build/.deps
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -289,32 +289,44 @@ def average_power(t, i, v, t0, t1):
 PHASE_FLOOR = 1e-12
 
 
-def _whole_cycles(cycles):
-    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 2:
-        raise MeasureError("cycles must be an integer of at least 2, got %r" % (cycles,))
-    return int(cycles)
+def _count(name, value, least):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise MeasureError("%s must be an integer of at least %d, got %r" % (name, least, value))
+    return int(value)
 
 
-def _harmonic_count(harmonics):
-    if isinstance(harmonics, bool) or not isinstance(harmonics, (int, np.integer)) or harmonics < 1:
-        raise MeasureError("harmonics must be a positive integer, got %r" % (harmonics,))
-    return int(harmonics)
+def _trend_check(trend, cycles):
+    trend = _count("trend", trend, 0)
+    if trend >= cycles:
+        raise MeasureError("a trend of degree %d needs more than %d reference cycles" % (trend, cycles))
+    return trend
 
 
-def phase_spur(edges, t_ref, cycles, harmonics=3):
+def _cycle_trend(x, means, basis_means, trend):
+    """The polynomial in x of degree trend whose mean over each reference cycle fits means."""
+    basis = basis_means[:, :trend + 1]
+    coefficients, *_ = np.linalg.lstsq(basis, means, rcond=None)
+    return np.polynomial.polynomial.polyval(x, coefficients)
+
+
+def phase_spur(edges, t_ref, cycles, harmonics=3, trend=3):
     """Phase modulation of a ring at the reference frequency and its harmonics, from its edges.
 
     edges are the ring's rising crossings over exactly cycles reference periods, the edge that
     closes the window included, so they hold N * cycles + 1 times. The mean period is taken
     from the first and the last edge, which removes a steady frequency error and leaves a
-    periodic modulation whole. The timing residual of each edge is turned into ring phase and
-    resolved by a DFT over the window, and each sideband of narrow-band phase modulation with
-    amplitude beta (rad) lies 20 log10(beta / 2) below the carrier.
+    periodic modulation whole. What is left of the lock transient is taken out by a polynomial
+    of degree trend whose mean over each reference cycle matches the residual's. Every
+    harmonic of the reference averages to zero over a cycle, so that polynomial takes none of
+    the modulation. The residual of each edge is turned into ring phase and resolved by a DFT
+    over the window, and each sideband of narrow-band phase modulation with amplitude beta
+    (rad) lies 20 log10(beta / 2) below the carrier.
     """
     edges = _increasing("edges", _vector("edges", edges, 2))
     t_ref = _scalar("t_ref", t_ref, positive=True)
-    cycles = _whole_cycles(cycles)
-    harmonics = _harmonic_count(harmonics)
+    cycles = _count("cycles", cycles, 2)
+    harmonics = _count("harmonics", harmonics, 1)
+    trend = _trend_check(trend, cycles)
 
     count = edges.size - 1
     if count % cycles:
@@ -330,6 +342,12 @@ def phase_spur(edges, t_ref, cycles, harmonics=3):
                            % (edges[-1] - edges[0], cycles, t_ref))
 
     residual = edges[:-1] - edges[0] - period * np.arange(count)
+    x = np.arange(count) / count
+    basis_means = np.stack([(x ** p).reshape(cycles, per_cycle).mean(axis=1)
+                            for p in range(trend + 1)], axis=1)
+    residual = residual - _cycle_trend(x, residual.reshape(cycles, per_cycle).mean(axis=1),
+                                       basis_means, trend)
+
     phase = -2 * np.pi * residual / period
     spectrum = np.fft.rfft(phase) * 2 / count
     beta = np.abs(spectrum[cycles * np.arange(1, harmonics + 1)])
@@ -339,18 +357,20 @@ def phase_spur(edges, t_ref, cycles, harmonics=3):
             "period": float(period), "residual": residual}
 
 
-def tone_amplitudes(t, v, t0, t_ref, cycles, harmonics=1):
+def tone_amplitudes(t, v, t0, t_ref, cycles, harmonics=1, trend=3):
     """Amplitude of v at each harmonic of 1/t_ref over cycles reference periods from t0.
 
-    The straight line through v at both ends of the window is removed first, for the same
-    reason as the mean period in phase_spur. The waveform is taken as linear between its
-    samples, and the window must hold at least 16 samples a reference cycle.
+    The straight line through v at both ends of the window and the polynomial trend are
+    removed first, as in phase_spur, with the cycle means taken as integrals. The waveform is
+    taken as linear between its samples, and the window must hold at least 16 samples a
+    reference cycle.
     """
     t, v = _waveform(t, v, "v")
     t0 = _scalar("t0", t0)
     t_ref = _scalar("t_ref", t_ref, positive=True)
-    cycles = _whole_cycles(cycles)
-    harmonics = _harmonic_count(harmonics)
+    cycles = _count("cycles", cycles, 2)
+    harmonics = _count("harmonics", harmonics, 1)
+    trend = _trend_check(trend, cycles)
     t1 = t0 + cycles * t_ref
     if t0 < t[0] or t1 > t[-1]:
         raise MeasureError("window %.6g to %.6g s is not inside the waveform" % (t0, t1))
@@ -363,6 +383,13 @@ def tone_amplitudes(t, v, t0, t_ref, cycles, harmonics=1):
     times = np.concatenate(([t0], t[inside], [t1]))
     values = np.concatenate(([ends[0]], v[inside], [ends[1]]))
     values = values - ends[0] - (ends[1] - ends[0]) * (times - t0) / (t1 - t0)
+
+    bounds = t0 + t_ref * np.arange(cycles + 1)
+    means = np.diff(_integral_at(times, values, bounds)) / t_ref
+    low, high = np.arange(cycles) / cycles, np.arange(1, cycles + 1) / cycles
+    basis_means = np.stack([(high ** (p + 1) - low ** (p + 1)) * cycles / (p + 1)
+                            for p in range(trend + 1)], axis=1)
+    values = values - _cycle_trend((times - t0) / (t1 - t0), means, basis_means, trend)
 
     amplitudes = []
     for h in range(1, harmonics + 1):

@@ -31,8 +31,12 @@ STAND_IN_LIBRARY = ROOT / "loop/spur_stand_ins.sp"
 
 # closed run: cycles left for the lock transient, then the window
 SKIP_CYCLES = 5
-WINDOW_CYCLES = 4
+WINDOW_CYCLES = 6
 HARMONICS = 3
+# the lock transient is still moving in the window: a cubic takes it out (measure.phase_spur),
+# and a quadratic, on the whole window and on each half, shows how much it mattered
+TREND = 3
+CHECK_TREND = 2
 
 # detector lock point: leads of the ring ahead of the pulse centre that bracket it at every corner
 LOCK_LEADS = detector.CENTRE + 1e-12 * np.arange(-20.0, 20.5, 5.0)
@@ -209,7 +213,7 @@ def closed_run(corner, point, cycles):
 
 # analysis
 
-def window_edges(ring_edges, ref_edge, t_ref, cycles):
+def window_edges(ring_edges, ref_edge, cycles):
     """Ring edges from the first after ref_edge over cycles reference periods, closing edge included."""
     ring_edges = np.asarray(ring_edges, dtype=float)
     first = int(np.searchsorted(ring_edges, ref_edge))
@@ -226,18 +230,20 @@ def analyse(vdd, wave, placed, t_ref, skip=SKIP_CYCLES, cycles=WINDOW_CYCLES):
     if ref_edges.size < skip + cycles + 1:
         raise measure.MeasureError("%d reference edges, the window needs %d"
                                    % (ref_edges.size, skip + cycles + 1))
-    edges = window_edges(wave["ring_edges"], ref_edges[skip], t_ref, cycles)
-    spur = measure.phase_spur(edges, t_ref, cycles, HARMONICS)
-
-    # each half of the window on its own, so that a lock transient left in it shows
-    halves = [measure.phase_spur(part, t_ref, cycles // 2, 1)["spur_dbc"]
-              for part in (edges[:N_LOOP * (cycles // 2) + 1], edges[N_LOOP * (cycles // 2):])]
+    edges = window_edges(wave["ring_edges"], ref_edges[skip], cycles)
+    spur = measure.phase_spur(edges, t_ref, cycles, HARMONICS, TREND)
+    check = measure.phase_spur(edges, t_ref, cycles, 1, CHECK_TREND)["spur_dbc"]
+    half = N_LOOP * (cycles // 2)
+    halves = [measure.phase_spur(part, t_ref, cycles // 2, 1, CHECK_TREND)["spur_dbc"]
+              for part in (edges[:half + 1], edges[half:])]
 
     t0 = ref_edges[skip]
-    ripple = measure.tone_amplitudes(wave["time"], wave["v(xtop.vctrl)"], t0, t_ref, cycles)[0]
-    vtune = measure.tone_amplitudes(wave["time"], wave["v(xtop.vtune)"], t0, t_ref, cycles)[0]
+    ripple = measure.tone_amplitudes(wave["time"], wave["v(xtop.vctrl)"], t0, t_ref, cycles,
+                                     trend=TREND)[0]
+    vtune = measure.tone_amplitudes(wave["time"], wave["v(xtop.vtune)"], t0, t_ref, cycles,
+                                    trend=TREND)[0]
     offsets = measure.phase_offsets(ref_edges[skip:skip + cycles], wave["ring_edges"], T_RING)
-    return {"spur": spur, "edges": edges, "halves_dbc": halves, "ripple_v": ripple,
+    return {"spur": spur, "edges": edges, "check_dbc": check, "halves_dbc": halves, "ripple_v": ripple,
             "vtune_ripple_v": vtune, "offset_mean_s": float(np.mean(offsets)),
             "offset_drift_s": float(offsets[-1] - offsets[0])}
 
@@ -265,8 +271,9 @@ def main():
     parser.add_argument("--cycles", type=int, default=WINDOW_CYCLES,
                         help="reference cycles in the window (even)")
     args = parser.parse_args()
-    if args.skip < 1 or args.cycles < 2 or args.cycles % 2:
-        parser.error("--skip must be at least 1 and --cycles even and at least 2")
+    if args.skip < 1 or args.cycles < 2 * (CHECK_TREND + 1) or args.cycles % 2:
+        parser.error("--skip must be at least 1, and --cycles even and at least %d"
+                     % (2 * (CHECK_TREND + 1)))
 
     started = time.time()
     corner = spice.Corner()
@@ -286,6 +293,7 @@ def main():
         "spur_dbc": spur["spur_dbc"],
         "spur_h2_dbc": spur["harmonics_dbc"][1],
         "spur_h3_dbc": spur["harmonics_dbc"][2],
+        "spur_quadratic_dbc": result["check_dbc"],
         "spur_first_half_dbc": result["halves_dbc"][0],
         "spur_second_half_dbc": result["halves_dbc"][1],
         "ripple_mv": result["ripple_v"] * 1e3,

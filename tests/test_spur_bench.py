@@ -61,9 +61,9 @@ def test_run_too_short_for_its_window_fails():
 
 def test_window_edges_need_the_closing_edge():
     edges = np.arange(40) * loop.T_RING
-    assert spur.window_edges(edges, 0.5 * loop.T_RING, loop.T_REF, 2).size == 33
+    assert spur.window_edges(edges, 0.5 * loop.T_RING, 2).size == 33
     with pytest.raises(measure.MeasureError):
-        spur.window_edges(edges, 8.5 * loop.T_RING, loop.T_REF, 2)
+        spur.window_edges(edges, 8.5 * loop.T_RING, 2)
 
 
 def test_budget_ripple_gives_the_budget_spur():
