@@ -137,3 +137,10 @@ def test_kick_that_never_settles_fails(monkeypatch):
     monkeypatch.setattr(loop, "simulate", simulate)
     with pytest.raises(spur.SpurError):
         spur.kick_offsets(None, None, {}, 0.30)
+
+
+@pytest.mark.parametrize("code", [1, 4, 7])
+def test_gm_code_reaches_the_top_pins(code):
+    levels = loop.control_levels(loop.top_ports(), 2, True, code)
+    assert [levels["gm%d" % k] for k in range(3)] == [(code >> k) & 1 for k in range(3)]
+    assert loop.control_levels(loop.top_ports(), 2)["gm2"] == 1

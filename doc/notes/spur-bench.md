@@ -6,7 +6,7 @@ The spur bench (benches/spur.py) runs the loop on transistors at 4.0 GHz, starte
 
 The bench first finds the corner's operating point with short block runs. One three-cycle run of the detector deck gives the pulse's delay after the reference edge and the bias cell's preset levels. The ring's tuning comes from benches/fit.py (eight bands at three vctrl points, then finer points in the band that holds 4.0 GHz), and the band is the one whose frequency at vmid lies nearest 4.0 GHz, as band search picks it. The gm code follows the logic's rule from the Kvco count, taking the larger code where a count error of one could give two, because more tail current means more charge per pulse. A short charge sweep of the detector at that code and output voltage gives the lock delay.
 
-The closed deck is loop/tether.sp at the band and gm code found, with the clock-tree loads on the four outputs. Short runs of 0.3 ns find the filter offsets that cancel the ring header's start kick, 5 ns runs bring vctrl within 0.1 % of 4.0 GHz, and whole_loop's calibration then confirms it with the gm off (doc/notes/spur-calibration-cpu.md). The closed run puts the reference at the calibrated ring frequency over 16, so it starts in lock whatever error the calibration left. It runs 11 reference cycles. The first five are left for the lock transient and the last six (24 ns, 96 ring periods) are the window. The edges of ph0 - ph4 are taken, the mean period and a cubic trend are removed (doc/notes/spur-lock-transient.md), and a DFT over the window gives the phase modulation at 250 MHz and its harmonics. The vctrl ripple at 250 MHz comes from the same run and window. The window's edges and their residuals are written to spur_edges.csv in the run folder, and doc/plots/plot_spur.py plots them.
+The closed deck is loop/tether.sp at the band and gm code found, with the clock-tree loads on the four outputs. Short runs of 0.3 ns find the filter offsets that cancel the ring header's start kick, 5 ns runs bring vctrl within 0.1 % of 4.0 GHz, and whole_loop's calibration then confirms it with the gm off (doc/notes/spur-calibration-cpu.md). The closed run puts the reference at the calibrated ring frequency over 16, so it starts in lock whatever error the calibration left. It runs 11 reference cycles. The first five are left for the lock transient and the last six (24 ns, 96 ring periods) are the window. The edges of ph0 - ph4 are taken, the mean period and a cubic trend are removed (doc/notes/spur-lock-transient.md), and a DFT over the window gives the phase modulation at 250 MHz and its harmonics. The vctrl ripple at 250 MHz comes from the same run and window. The window's edges and their residuals, after the mean period and the trend are removed, are written to spur_edges.csv in the run folder, and doc/plots/plot_spur.py plots them.
 
 ## Results
 
