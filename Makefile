@@ -47,8 +47,19 @@ model-case: build/.deps
 budget:
 	@echo "make budget: not built yet (the jitter estimate from the ring's ISF and device noise)"; exit 1
 
-wireload:
-	@echo "make wireload: not built yet (the benches with every wire load doubled)"; exit 1
+# every bench that a row names and a wire load can reach, at wscale 1 and 2, at each row's own
+# corners unless CORNERS names some. A row outside its limit at wscale 2 must still reach the
+# table, so signoff's exit status is printed, not obeyed.
+WIRELOAD_BENCHES = $(shell $(PYTHON) benches/wireload.py benches)
+BENCHES ?= $(WIRELOAD_BENCHES)
+CORNERS ?=
+JOBS ?= $(shell nproc)
+wireload: netlists build/.deps
+	@test -n "$(strip $(BENCHES))" || { echo "make wireload: no bench to run"; exit 1; }
+	signoff sim $(CONFIG) $(BENCHES) $(if $(CORNERS),--corner $(CORNERS)) --at wscale=1,2 \
+	  --out build/wireload -j $(JOBS) || echo "signoff sim exited $$?: a run failed or a row is outside its limit"
+	$(PYTHON) benches/wireload.py table build/wireload/spec/values.csv --benches "$(BENCHES)" \
+	  --corners "$(CORNERS)" --out build/wireload/table.md
 
 datasheet:
 	@echo "make datasheet: not built yet (the datasheet generator)"; exit 1
