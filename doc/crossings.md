@@ -8,7 +8,7 @@ These runs are made once, outside CI, with `signoff sim`. It takes the process f
 signoff sim signoff/tether.toml ring --corner ss --at temp=-40 --at vdd=0.665 --at rscale=0.8 --at cscale=0.8 --out build/signoff/cross-ring-sscold-r08
 ```
 
-The header that the bench then reads holds the SS models, `.temp -40`, vdd = 0.665 and rscale = cscale = 0.8, with wscale left at 1, so every passive is set and no own way was needed. Every run below was made on 2026-12-20 (UTC) on the cells and benches of commit 26c20bd, and its name (cross-ring-sscold-r08 above) is its output folder under build/signoff/. The ring and block figures come from the schematic. The loop figures come from the model (model/loop.py and the behavioural loop), fitted to block measurements that the model bench made on the schematic at the same crossing.
+The header that the bench then reads holds the SS models, `.temp -40`, vdd = 0.665 and rscale = cscale = 0.8, with wscale left at 1, so every passive is set and no own way was needed. Every run below was made on 2026-12-20 (UTC) on the cells and benches of commit 26c20bd, and its name is its output folder under build/signoff/ without the cross- prefix. A name gives the bench, the crossing and the scale of R and C, so model-ffhot-r08 is the model bench with `--corner ff --at temp=125 --at vdd=0.665 --at rscale=0.8 --at cscale=0.8`. The ring and block figures come from the schematic. The loop figures come from the model (model/loop.py and the behavioural loop), fitted to block measurements that the model bench made on the schematic at the same crossing.
 
 ## Ring
 
