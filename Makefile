@@ -57,7 +57,7 @@ JOBS ?= $(shell nproc)
 wireload: netlists build/.deps
 	@test -n "$(strip $(BENCHES))" || { echo "make wireload: no bench to run"; exit 1; }
 	signoff sim $(CONFIG) $(BENCHES) $(if $(CORNERS),--corner $(CORNERS)) --at wscale=1,2 \
-	  --out build/wireload -j $(JOBS) || echo "signoff sim exited $$?: a run failed or a row is outside its limit"
+	  --out build/wireload -j $(JOBS) || echo "signoff sim exited $$? (a failed run, a row outside its limit, or an error above)"
 	$(PYTHON) benches/wireload.py table build/wireload/spec/values.csv --benches "$(BENCHES)" \
 	  --corners "$(CORNERS)" --out build/wireload/table.md
 
