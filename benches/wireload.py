@@ -210,7 +210,7 @@ def show(amount, unit, share):
     return text + (" (n/a)" if share is None else " (%+.1f %%)" % share)
 
 
-def table(lines, rows, benches, ran, source, wscales=WSCALES):
+def table(lines, gaps, rows, benches, ran, source, wscales=WSCALES):
     low, high = wscales
     text = ["# Margins with every wire load doubled", "",
             "From %s. A margin is the distance to the nearer limit, positive inside it, in the "
@@ -226,6 +226,9 @@ def table(lines, rows, benches, ran, source, wscales=WSCALES):
         cells += [show(value, line["unit"], share) for value, share in
                   zip((*line["margins"], line["move"]), (*line["shares"], line["move_share"]))]
         text.append("| " + " | ".join(cells) + " |")
+    if gaps:
+        text += ["", "Rows without a margin, which fail make wireload:", ""]
+        text += ["- %s" % gap for gap in gaps]
     left = [(row["name"], not_run_reason(row["bench"], benches, ran)) for row in rows
             if row["bench"] not in ran]
     if left:
@@ -267,7 +270,7 @@ def main(argv=None):
         print("wireload: %s" % err, file=sys.stderr)
         return 1
 
-    text = table(lines, rows, benches, ran, args.values)
+    text = table(lines, gaps, rows, benches, ran, args.values)
     print(text, end="")
     if args.out:
         Path(args.out).write_text(text)

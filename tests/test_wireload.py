@@ -102,9 +102,10 @@ def test_a_row_missing_at_one_wscale_is_an_error(tmp_path, capsys):
     text = VALUES.read_text().replace("power,tt wscale=2.0,2.4,mW,configured\n", "")
     path = tmp_path / "values.csv"
     path.write_text(text)
-    status, _ = table_main(tmp_path, path)
+    status, out = table_main(tmp_path, path)
     assert status == 1
     assert "power has no value at tt wscale=2" in capsys.readouterr().err
+    assert "- power has no value at tt wscale=2" in out.read_text()
 
 
 def test_a_row_missing_at_a_corner_of_the_sweep_is_an_error(tmp_path, capsys):
