@@ -196,7 +196,17 @@ def window_edges(edges, row):
 
 def sweep(corner, name, jobs, vectors=("v(ph0)", "v(ph4)")):
     """Ring frequency at every point of every job, keyed by (band, vctrl), and the waveforms."""
-    waves = simulate(corner, name, jobs, list(vectors))
+
+    # At the slow cold crossing with R and C at 1.2 the trapezoidal method rings on the header
+    # gate and stops on "timestep too small"; the same jobs run through at half the step.
+    try:
+        waves = simulate(corner, name, jobs, list(vectors))
+    except spice.SimError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+        for item in jobs:
+            item["t_max"] /= 2
+        waves = simulate(corner, name + "_half", jobs, list(vectors))
     freqs = {}
     for item, wave in zip(jobs, waves):
         edges = ring_edges(wave)

@@ -151,3 +151,35 @@ def test_cubic_root_of_a_cubic_curve():
 def test_cubic_root_refuses_bad_curves(vctrl, freq):
     with pytest.raises(MeasureError):
         ring.cubic_root(vctrl, freq, 4.4e9)
+
+
+def fake_simulator(failures):
+    """Stand-in for ring.simulate that raises the given errors first, then returns waveforms."""
+    calls = []
+
+    def simulate(corner, name, jobs, vectors):
+        calls.append((name, [item["t_max"] for item in jobs]))
+        if failures:
+            raise failures.pop(0)
+        t = np.arange(0, 2e-9, 1e-12)
+        return [{"time": t, "v(ph0)": np.sin(2 * np.pi * 4e9 * t), "v(ph4)": -np.sin(2 * np.pi * 4e9 * t)}
+                for _ in jobs]
+    return simulate, calls
+
+
+def test_sweep_retries_a_timestep_failure_at_half_the_step(monkeypatch):
+    simulate, calls = fake_simulator([spice.SimError("ring_sweep: doAnalyses: TRAN:  Timestep too small")])
+    monkeypatch.setattr(ring, "simulate", simulate)
+    jobs = [{"t_max": 20e-12, "rows": [(3, 0.3, 0, 0.5e-9, 1.8e-9)]}]
+    freqs, _ = ring.sweep(None, "ring_sweep", jobs)
+    assert [name for name, _ in calls] == ["ring_sweep", "ring_sweep_half"]
+    assert calls[1][1] == [10e-12]
+    assert freqs[(3, 0.3)] == pytest.approx(4e9, rel=1e-3)
+
+
+def test_sweep_passes_other_errors_on(monkeypatch):
+    simulate, calls = fake_simulator([spice.SimError("ring_sweep: unknown subckt ring")])
+    monkeypatch.setattr(ring, "simulate", simulate)
+    with pytest.raises(spice.SimError, match="unknown subckt"):
+        ring.sweep(None, "ring_sweep", [{"t_max": 20e-12, "rows": [(3, 0.3, 0, 0.5e-9, 1.8e-9)]}])
+    assert len(calls) == 1
