@@ -44,8 +44,9 @@ model: netlists build/.deps
 model-case: build/.deps
 	$(PYTHON) model/behavioural.py tests/cases/fit_$(CORNER).json --folder build/model/$(CORNER)
 
-budget:
-	@echo "make budget: not built yet (the jitter estimate from the ring's ISF and device noise)"; exit 1
+# the jitter estimate on the model bench's stored fit in tests/cases/budget_$(CORNER).json
+budget: netlists build/.deps
+	signoff sim $(CONFIG) budget --corner $(CORNER)
 
 wireload:
 	@echo "make wireload: not built yet (the benches with every wire load doubled)"; exit 1

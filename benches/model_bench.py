@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
+import jitter  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -74,6 +75,20 @@ def behavioural_runs(corner, data):
     return failed
 
 
+def jitter_budget(corner, data):
+    """The jitter estimate and the CPU that it took; returns the reasons it failed."""
+    start = cpu_seconds()
+    try:
+        figures, spectra = jitter.estimate(corner, data)
+    except (jitter.JitterBenchError, jitter.budget.BudgetError, fit.FitError, measure.MeasureError,
+            spice.SimError) as err:
+        return ["jitter estimate failed: %s" % err]
+    (corner.folder / "budget_spectra.json").write_text(json.dumps(spectra))
+    jitter.report(figures, corner.name)
+    spice.emit("budget_cpu_s", cpu_seconds() - start)
+    return []
+
+
 def main():
     corner = spice.Corner()
     failures = []
@@ -99,9 +114,10 @@ def main():
                                                 for v, f in points)), file=sys.stderr)
 
     if failures:
-        failures.append("behavioural runs not started: the fit is incomplete")
+        failures.append("behavioural runs and jitter estimate not started: the fit is incomplete")
     else:
         failures += behavioural_runs(corner, data)
+        failures += jitter_budget(corner, data)
     spice.emit("cpu_s", cpu_seconds())
 
     if failures:
