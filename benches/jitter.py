@@ -461,6 +461,7 @@ def estimate(corner, data):
                "rj_bias_ps": jitter["bias"] * 1e12,
                "rj_gm_code": point["code"],
                "isf_rms_per_fc": budget.isf_rms(phases, isf["isf"]) * 1e-15,
+               "isf_mean_per_fc": budget.isf_mean(phases, isf["isf"]) * 1e-15,
                "isf_linearity_pct": 100 * isf["linearity"],
                "ring_header_share_pct": 100 * budget.rms_jitter(
                    f, budget.shaped(f, *args, ring=header) / 2, F0) ** 2 / jitter["ring"] ** 2,
