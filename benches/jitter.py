@@ -26,7 +26,8 @@ F0 = fit.F_4G
 N_LOCK = 16
 NODES = 8
 
-# charge kicks into ph0: 1 fC is under 3 % of the node's charge swing (about 40 fC)
+# charge kicks into ph0: 1 fC moves the ring by 0.02 rad at most, and the half and double
+# kicks check that the shift is still linear in the charge
 KICKS = 24
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 2e-12
