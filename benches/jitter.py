@@ -186,14 +186,30 @@ def ring_isf(corner, band, vctrl):
 
     main = slice(0, KICKS)
     isf = budget.isf_from_kicks(phase_shifts[main], charges[:KICKS])
-    worst = 0.0
-    largest = np.max(np.abs(phase_shifts[main]))
-    for k in range(KICKS, len(phases)):
-        match = int(np.argmin(np.abs(np.mod(kick_phases[main] - kick_phases[k] + 0.5, 1) - 0.5)))
-        scale = charges[k] / KICK_CHARGE
-        worst = max(worst, abs(phase_shifts[k] / scale - phase_shifts[match]) / largest)
+    worst = linearity(kick_phases[main], phase_shifts[main], kick_phases[KICKS:],
+                      phase_shifts[KICKS:], np.array(charges[KICKS:]) / KICK_CHARGE)
     return {"phases": kick_phases[main], "isf": isf, "f_ring": f_ring, "linearity": worst,
             "reference": reference, "rising": settled}
+
+
+def linearity(phases, shifts, check_phases, check_shifts, scales):
+    """Worst departure of scaled kicks from the unit kick nearest in phase, as a share of the
+    largest unit shift."""
+    phases = measure._vector("phases", phases, 1)
+    shifts = measure._vector("shifts", shifts, 1)
+    check_phases = measure._vector("check phases", check_phases, 1)
+    check_shifts = measure._vector("check shifts", check_shifts, 1)
+    scales = measure._vector("scales", scales, 1)
+    if phases.size != shifts.size or not check_phases.size == check_shifts.size == scales.size:
+        raise measure.MeasureError("phases, shifts and scales differ in length")
+    largest = np.max(np.abs(shifts))
+    if largest == 0 or np.any(scales == 0):
+        raise measure.MeasureError("no shift to compare the scaled kicks with")
+    worst = 0.0
+    for phase, shift, scale in zip(check_phases, check_shifts, scales):
+        match = int(np.argmin(np.abs(np.mod(phases - phase + 0.5, 1) - 0.5)))
+        worst = max(worst, abs(shift / scale - shifts[match]) / largest)
+    return float(worst)
 
 
 # noise at the ring's cycle points
@@ -331,17 +347,28 @@ def detector_noise(corner, code, vctrl, vcm):
                     "wrdata gm_noise_%s.txt all" % state]
     gm_deck.append(".endc")
     spice.run(corner, "gm_noise", "\n".join(gm_deck))
+    shares = [device_spectra(corner.folder / ("gm_noise_%s.txt" % state))[1] for state, _ in states]
+    return {"sampler_variance": variance, "sampler_gain": gain, "gm": gm_shares(shares)}
+
+
+def gm_shares(states):
+    """White output noise of the gm's own devices and of the bias cell, from the device noise of
+    the balanced state first and the switched states after it."""
+    if not states:
+        raise JitterBenchError("no gm noise states")
     own, bias = [], []
-    for state, _ in states:
-        f_gm, devices, _ = device_spectra(corner.folder / ("gm_noise_%s.txt" % state))
-        own.append(float(np.max(sum(s for name, s in devices.items() if ".xgm." in name))))
-        bias.append(float(np.max(sum(s for name, s in devices.items() if ".xbias." in name))))
+    for devices in states:
+        own_part = [s for name, s in devices.items() if ".xgm." in name]
+        bias_part = [s for name, s in devices.items() if ".xbias." in name]
+        if not own_part or not bias_part:
+            raise JitterBenchError("gm noise lacks the gm's or the bias cell's devices")
+        own.append(float(np.max(sum(own_part))))
+        bias.append(float(np.max(sum(bias_part))))
 
     # Within a 40 ps pulse the bias noise hardly moves, and in lock the pair spends as long
     # switched to either side, so its charge cancels as it does in the balanced state. The
     # gm's own devices take the worst state.
-    return {"sampler_variance": variance, "sampler_gain": gain,
-            "gm": {"gm": max(own), "bias": bias[0]}}
+    return {"gm": max(own), "bias": bias[0]}
 
 
 def filter_noise(corner, vctrl):

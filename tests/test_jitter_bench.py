@@ -195,3 +195,46 @@ def test_missing_or_garbled_stored_fit_fails(tmp_path):
     (tmp_path / "list.json").write_text("[1, 2]")
     with pytest.raises(jitter.JitterBenchError):
         jitter.read_json(tmp_path / "list.json")
+
+
+# worst cases
+
+def test_linearity_takes_the_worst_scaled_kick_in_either_order():
+    phases = np.arange(8) / 8
+    shifts = 0.01 * np.sin(2 * np.pi * phases)
+    # double kick at 0.25 is 5 % of the largest shift off, half kick at 0.75 is 12 % off
+    check_phases = [0.25, 0.75]
+    check_shifts = [2 * (0.01 + 0.0005), 0.5 * (-0.01 + 0.0012)]
+    scales = [2.0, 0.5]
+    assert jitter.linearity(phases, shifts, check_phases, check_shifts, scales) == pytest.approx(0.12)
+    assert jitter.linearity(phases, shifts, check_phases[::-1], check_shifts[::-1],
+                            scales[::-1]) == pytest.approx(0.12)
+
+
+def test_linearity_matches_across_the_cycle_end():
+    phases = np.array([0.0, 0.5])
+    shifts = np.array([0.01, -0.01])
+    assert jitter.linearity(phases, shifts, [0.99], [0.02], [2.0]) == pytest.approx(0.0)
+
+
+def test_linearity_without_shifts_fails():
+    with pytest.raises(MeasureError):
+        jitter.linearity([0.0, 0.5], [0.0, 0.0], [0.0], [0.0], [2.0])
+    with pytest.raises(MeasureError):
+        jitter.linearity([0.0, 0.5], [0.01, -0.01], [0.0], [0.02], [2.0, 0.5])
+
+
+def test_gm_shares_take_the_worst_own_state_and_the_balanced_bias():
+    balanced = {"n.xgm.ninp": np.array([4e-24]), "n.xbias.ncp2": np.array([1e-25])}
+    switched = {"n.xgm.ninp": np.array([9e-24]), "n.xbias.ncp2": np.array([3e-22])}
+    assert jitter.gm_shares([balanced, switched]) == {"gm": 9e-24, "bias": 1e-25}
+    low = {"n.xgm.ninp": np.array([2e-24]), "n.xbias.ncp2": np.array([3e-22])}
+    assert jitter.gm_shares([balanced, low, switched])["gm"] == 9e-24
+    assert jitter.gm_shares([balanced, switched, low])["gm"] == 9e-24
+
+
+def test_gm_shares_without_devices_fail():
+    with pytest.raises(jitter.JitterBenchError):
+        jitter.gm_shares([])
+    with pytest.raises(jitter.JitterBenchError):
+        jitter.gm_shares([{"n.xgm.ninp": np.array([4e-24])}])
