@@ -32,13 +32,13 @@ and the sources add in power.
 
 ## Results
 
-Every figure below is an estimate from the ring's ISF and white device noise on the schematics, none from a layout. The tt and ff figures come from the model bench (`signoff sim signoff/tether.toml model --corner CORNER`), and the ss figures from the same bench. The CPU time is that of the estimate within the model bench, on one core.
+Every figure below is an estimate from the ring's ISF and white device noise on the schematics, none from a layout. They come from the model bench at each corner (`signoff sim signoff/tether.toml model --corner CORNER`, tt on commit 1e79877, ss and ff on 5b9c9d6, the estimate's code being the same in both). The CPU time is that of the estimate within the model bench, on one core. `make budget` on the stored fits in tests/cases/budget_CORNER.json gives the same figures.
 
 | Corner | Band, vctrl | gm code, Kpd | rj (estimate) | ring | detector and gm | filter | bias | ISF rms | CPU |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 9, 0.272 V | 3, 0.440 uA/rad | 1.28 ps | 1.11 ps | 0.16 ps | 0.61 ps | 0.015 ps | 8.9 rad/pC | 102 s |
-| ss | 2, 0.326 V | 4, 0.657 uA/rad | 1.49 ps | 1.27 ps | 0.24 ps | 0.75 ps | 0.004 ps | 14.7 rad/pC | 115 s |
-| ff | 21, 0.299 V | 3, 0.399 uA/rad | 1.02 ps | 0.80 ps | 0.14 ps | 0.62 ps | 0.015 ps | 5.4 rad/pC | 108 s |
+| ss | 2, 0.326 V | 4, 0.657 uA/rad | 1.49 ps | 1.27 ps | 0.24 ps | 0.75 ps | 0.004 ps | 14.7 rad/pC | 97 s |
+| ff | 21, 0.299 V | 3, 0.399 uA/rad | 1.02 ps | 0.80 ps | 0.14 ps | 0.62 ps | 0.015 ps | 5.4 rad/pC | 109 s |
 
 The plan's budget was 1.3 ps in all (ring 1.2, detector and gm 0.4, filter and bias 0.4). The ring and detector stay inside theirs at every corner. The filter's share (0.6 to 0.75 ps) is over its 0.4 ps, because the thermal noise of R1 and R3 (5 kohm each at tt) on a Kvco of 1.8 to 2.4 GHz/V is not cut by the loop near its bandwidth, and ss is over the total by 0.2 ps. Every corner is well inside the limit of 5 ps and the stretch of 4 ps. The phase noise by source at tt is plotted in doc/plots/phase_noise_tt.png, made by doc/plots/plot_phase_noise.py from that run's budget_spectra.json.
 
