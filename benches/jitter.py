@@ -482,6 +482,14 @@ def estimate(corner, data):
                                  ring=budget.vctrl_phase_noise(f, point["kvco"], bias_v))}
     jitter = budget.jitter_by_source(f, out, F0)
 
+    # The kit's devices give no 1/f noise, so we print what 1/f noise in the ring would add: the
+    # jitter squared that a 1/f corner of 1 MHz in every ring device brings, all of it slow.
+    per_megahertz = 1e6 / f
+    corner_ring = budget.ring_phase_noise(f, phases, isf["isf"], np.zeros(len(phases)),
+                                          white[:, None] * per_megahertz[None, :], nodes=NODES)
+    corner_header = budget.vctrl_phase_noise(f, point["kvco"], (weights @ supply[:, white_index]) * per_megahertz)
+    flicker = budget.rms_jitter(f, budget.shaped(f, *args, ring=corner_ring + corner_header) / 2, F0)
+
     figures = {"rj_ps": jitter["total"] * 1e12,
                "rj_ring_ps": jitter["ring"] * 1e12,
                "rj_detector_ps": jitter["detector"] * 1e12,
@@ -493,6 +501,7 @@ def estimate(corner, data):
                "isf_linearity_pct": 100 * isf["linearity"],
                "ring_header_share_pct": 100 * budget.rms_jitter(
                    f, budget.shaped(f, *args, ring=header) / 2, F0) ** 2 / jitter["ring"] ** 2,
+               "rj_flicker_ps2_per_mhz": (flicker * 1e12) ** 2,
                "sampler_noise_uv": math.sqrt(detector["sampler_variance"]) * 1e6,
                "l_1mhz_dbc": float(budget.dbc_per_hz(sum(out.values())[0] / 2)),
                "l_10mhz_dbc": float(budget.dbc_per_hz(np.interp(10e6, f, sum(out.values())) / 2))}
