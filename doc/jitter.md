@@ -44,4 +44,8 @@ The plan's budget was 1.3 ps in all (ring 1.2, detector and gm 0.4, filter and b
 
 ## What the estimate leaves out
 
-The kit's devices give no 1/f noise in ngspice's `.noise` (doc/notes/budget-no-flicker-noise.md), so every density here is thermal or resistor noise. A real FinFET ring takes its close-in phase noise from 1/f noise, and the estimate is low by that part. The slow-noise term above carries it when a model gives it, weighted by the ISF's mean (model.isf_mean_per_fc, about a tenth of the rms at tt). The reference's own noise and the clock buffer's noise are not in the estimate.
+The kit's devices give no 1/f noise in ngspice's `.noise` (doc/notes/budget-no-flicker-noise.md), so every density here is thermal or resistor noise. A real FinFET ring takes its close-in phase noise from 1/f noise, and the estimate is low by that part. The slow-noise term above carries it when a model gives it, weighted by the ISF's mean (model.isf_mean_per_fc, about a tenth of the rms at tt).
+
+To show how much 1/f noise the ring could take, the bench also prints rj_flicker_ps2_per_mhz, the jitter squared that a 1/f corner of 1 MHz in every ring device would add, taken as slow noise through the ISF's mean. `make budget` on commit c8346fe gave 0.019, 0.020 and 0.011 ps^2 per MHz at tt, ss and ff, with the other figures as in the table. The estimate would therefore reach the 5 ps limit only with a 1/f corner of about 1.1 GHz at ss (1.2 GHz at tt, 2.1 GHz at ff) in every ring device, because the ISF's mean is small and the loop takes out the ring's noise below its bandwidth.
+
+The reference's own noise and the clock buffer's noise are not in the estimate.
