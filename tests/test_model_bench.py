@@ -43,3 +43,14 @@ def test_fit_figures_units_and_a_missing_droop():
     assert "droop_mv_per_100us" not in figures
     data["droop_v_per_s"] = -2.0
     assert model_bench.fit_figures(data)["droop_mv_per_100us"] == pytest.approx(-0.2)
+
+
+def test_jitter_budget_reports_a_fit_it_cannot_use(tmp_path):
+    class Corner:
+        name = "tt"
+        folder = tmp_path
+
+    reasons = model_bench.jitter_budget(Corner(), {"corner": "tt"})
+    assert len(reasons) == 1
+    assert reasons[0].startswith("jitter estimate failed")
+    assert not (tmp_path / "budget_spectra.json").exists()
