@@ -36,7 +36,7 @@ LINEAR_SCALES = (0.5, 2.0)
 LINEAR_TOL = 0.10
 STEPS_PER_CYCLE = 200
 SETTLE = 1.0e-9
-# the phase offset after a kick settles within a quarter cycle, so a kick every 1.5 cycles
+# the phase offset after a kick settles within half a cycle, so a kick every 1.5 cycles
 # leaves the last full cycle before the next kick for the measurement
 SPACING_CYCLES = 1.5
 CROSSINGS_PER_CYCLE = 8
