@@ -133,14 +133,14 @@ def cycle_phases(times, rising, period):
 
 # ring transients
 
-def ring_deck(corner, band, vctrl, period, kicks, charges, t_stop):
+def ring_deck(corner, band, vctrl, period, kicks, charges, t_stop, node="ph0"):
     lines = ring.circuit(corner, band, [(0.0, vctrl)])
     pairs = [(0.0, 0.0)]
     for start, charge in zip(kicks, charges):
         pairs += [(start, 0.0), (start + KICK_WIDTH / 2, 2 * charge / KICK_WIDTH),
                   (start + KICK_WIDTH, 0.0)]
     if len(pairs) > 1:
-        lines.append("ikick vss ph0 pwl(%s)" % " ".join("%.9e %.6g" % pair for pair in pairs))
+        lines.append("ikick vss %s pwl(%s)" % (node, " ".join("%.9e %.6g" % pair for pair in pairs)))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "save %s" % " ".join(RING_VECTORS),
               "tran 1p %.6e 0 %.6e uic" % (t_stop, period / STEPS_PER_CYCLE),
@@ -148,7 +148,7 @@ def ring_deck(corner, band, vctrl, period, kicks, charges, t_stop):
     return "\n".join(lines)
 
 
-def ring_isf(corner, band, vctrl):
+def ring_isf(corner, band, vctrl, node="ph0"):
     """ISF of ph0 at the ring's 4.0 GHz point, with the reference run's waveform.
 
     The reference runs first, so that the kicks can be placed on the ring's own period: a
@@ -176,7 +176,7 @@ def ring_isf(corner, band, vctrl):
     if kicks[-1] + SPACING_CYCLES / f_ring > reference["time"][-1]:
         raise JitterBenchError("the reference run ends before the last kick has settled")
 
-    deck = ring_deck(corner, band, vctrl, 1 / F0, kicks, charges, reference["time"][-1])
+    deck = ring_deck(corner, band, vctrl, 1 / F0, kicks, charges, reference["time"][-1], node)
     spice.run(corner, "isf_kicked", deck.replace("ring.txt", "isf_kicked.txt"))
     kicked = spice.read_wrdata(corner.folder / "isf_kicked.txt")
 
@@ -233,7 +233,7 @@ def device_spectra(path):
         wave["onoise_spectrum"] ** 2
 
 
-def ring_noise(corner, band, vctrl, reference, rising, phases, f_ring):
+def ring_noise(corner, band, vctrl, reference, rising, phases, f_ring, node=0):
     """Short-circuit noise current into ph0 and into the ring supply, at each cycle point.
 
     Every ring node and the ring supply are held at the reference run's voltages at that
@@ -256,7 +256,7 @@ def ring_noise(corner, band, vctrl, reference, rising, phases, f_ring):
               "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring"]
     lines += ["vf%d ph%d 0 dc %.6g" % (k, k, levels["v(ph%d)" % k][0]) for k in range(8)]
     lines += ["vfring xring.vring 0 dc %.6g" % levels["v(xring.vring)"][0],
-              "hnode snode 0 vf0 1",
+              "hnode snode 0 vf%d 1" % node,
               "hsupply ssupply 0 vfring 1",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     sweep = "dec %d %g %g" % (NOISE_PER_DECADE, NOISE_START, NOISE_STOP)
