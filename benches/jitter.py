@@ -149,7 +149,7 @@ def ring_deck(corner, band, vctrl, period, kicks, charges, t_stop, node="ph0"):
 
 
 def ring_isf(corner, band, vctrl, node="ph0"):
-    """ISF of ph0 at the ring's 4.0 GHz point, with the reference run's waveform.
+    """ISF of one ring node at the ring's 4.0 GHz point, with the reference run's waveform.
 
     The reference runs first, so that the kicks can be placed on the ring's own period: a
     period 0.5 % off the plan would move the last kicks a quarter cycle from their phase.
@@ -234,7 +234,8 @@ def device_spectra(path):
 
 
 def ring_noise(corner, band, vctrl, reference, rising, phases, f_ring, node=0):
-    """Short-circuit noise current into ph0 and into the ring supply, at each cycle point.
+    """Short-circuit noise current into ring node ph<node> and into the ring supply, at each
+    cycle point.
 
     Every ring node and the ring supply are held at the reference run's voltages at that
     point of the cycle. The supply's noise is also referred to vctrl through the header.
@@ -272,21 +273,21 @@ def ring_noise(corner, band, vctrl, reference, rising, phases, f_ring, node=0):
     lines.append(".endc")
     spice.run(corner, "ring_noise", "\n".join(lines))
 
-    node, supply = [], []
+    node_noise, supply = [], []
     for point in range(len(times)):
         f, s_node = noise_spectrum(corner.folder / ("ring_noise_node_%d.txt" % point))
         _, s_vctrl = noise_spectrum(corner.folder / ("ring_noise_supply_%d.txt" % point),
                                     "inoise_spectrum")
-        node.append(s_node)
+        node_noise.append(s_node)
         supply.append(s_vctrl)
-    return f, np.array(node), np.array(supply)
+    return f, np.array(node_noise), np.array(supply)
 
 
 # detector, filter and bias at their operating points in lock
 
-def bias_lines(vdd):
-    # preset string off as in lock (pre_en follows preset), charge-pump and hold-buffer
-    # mirrors loaded as in the loop
+def bias_lines():
+    # preset string off as in lock (pre_en follows preset), charge-pump mirror loaded as in
+    # the loop
     return ["xbias vdd vss en vss ibgm ibcp ibhold vmid vlo vhi bias",
             "Nloadcp ibcp ibcp vss vss nmos_lvt nfin=2 l=42n",
             "cvmid vmid vss 2f", "cvlo vlo vss 2f", "cvhi vhi vss 2f"]
@@ -308,7 +309,7 @@ def detector_noise(corner, code, vctrl, vcm):
     common = [".options sparse",
               "vsupply vdd 0 %.6g" % vdd, "vground vss 0 0", "ven en 0 %.6g" % vdd,
               "vpulse pulse 0 %.6g" % vdd, "vpulseb pulseb 0 0"]
-    common += bias_lines(vdd) + code_lines(code, vdd)
+    common += bias_lines() + code_lines(code, vdd)
     common += ["Nloadhold ibhold ibhold vss vss nmos_lvt nfin=2 l=42n",
                "vam_gm ibgm ibias 0",
                "vout iout 0 dc %.6g" % vctrl, "hout sout 0 vout 1"]
@@ -381,7 +382,7 @@ def filter_noise(corner, vctrl):
     lines = [".options sparse",
              "vsupply vdd 0 %.6g" % vdd, "vground vss 0 0", "ven en 0 %.6g" % vdd,
              "vhold hold 0 0", "vpreset preset 0 0", "vsel0 vsel0 0 0", "vsel1 vsel1 0 0"]
-    lines += bias_lines(vdd)
+    lines += bias_lines()
     lines += ["vlock lock 0 dc %.6g ac 1" % vctrl,
               "rlock lock iin 1e12 noisy=0",
               "xfilter vdd vss iin vctrl vtune hold preset vsel0 vsel1 vmid vlo vhi ibhold filter",
