@@ -47,8 +47,9 @@ model: netlists build/.deps
 model-case: build/.deps
 	$(PYTHON) model/behavioural.py tests/cases/fit_$(CORNER).json --folder build/model/$(CORNER)
 
-budget:
-	@echo "make budget: not built yet (the jitter estimate from the ring's ISF and device noise)"; exit 1
+# the jitter estimate on the model bench's stored fit in tests/cases/budget_$(CORNER).json
+budget: netlists build/.deps
+	signoff sim $(CONFIG) budget --corner $(CORNER)
 
 # every bench that a row names and a wire load can reach, at wscale 1 and 2, at each row's own
 # corners unless CORNERS names some. A row outside its limit at wscale 2 must still reach the
