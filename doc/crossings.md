@@ -22,7 +22,7 @@ The whole ring bench (all 32 bands over vctrl, then the 4.0 GHz point with the c
 | fast hot | 0.8 | 1.955 GHz | 6.826 GHz | 148 % | 11, -1.93 GHz/V | 1.19 deg | 1.54 mW | ring-ffhot-r08, 2.8 min |
 | limit | | at most 3.0 GHz | at least 4.5 GHz | at least 30 % | | | | |
 
-The run at the slow cold crossing with R and C at 1.2 (ring-sscold-r12) stopped on "timestep too small" in bands 26, 28 and 30, a numerical failure of the trapezoidal rule that the note "Ring sweeps stopped at the slow cold crossing" describes. Its row comes from a copy of the project in which the ring sweep reruns at half the maximum step after such a failure (ring-sscold-r12-halfstep). The committed ring bench does not have that retry yet.
+The run at the slow cold crossing with R and C at 1.2 (ring-sscold-r12) stopped on "timestep too small" in bands 26, 28 and 30, a numerical failure of the trapezoidal rule that the note "Ring sweeps stopped at the slow cold crossing" describes. Its row first came from a copy of the project in which the ring sweep reruns at half the maximum step after such a failure (ring-sscold-r12-halfstep). The ring sweep now has that retry, and the committed ring bench rerun at this crossing (main-ring-cross, `signoff sim signoff/tether.toml ring --corner ss --at temp=-40 --at vdd=0.665 --at rscale=1.2 --at cscale=1.2`, 6.1 CPU-minutes) gave the same 1.043 GHz, 6.182 GHz and 151 %. The model bench at this pairing (model-sscold-r12-halfstep) still comes from the patched copy.
 
 The slow cold ring is steep near its 4.0 GHz point (Kvco of -5.8 and -6.5 GHz/V against -1.8 at tt). We expect that the header's threshold, which rises in the cold and in the slow process, brings it close to cut-off in the upper part of the vctrl range, but this was not probed. The loop takes its Kvco from the band and vctrl where it locks at each N, which the next table covers.
 
