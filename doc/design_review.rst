@@ -15,10 +15,9 @@ Findings
 --------
 
 The last column says which runs cover a case today and which cases no run
-covers yet. R9 waits for the quadrature run, which is not built yet. Each of
-S1 to S4 gives its own status. The review of the first loop (F1 to F6) and the
-faults that the behavioural model found (M1 to M4) have tables of their own
-below.
+covers yet. Each of S1 to S4 gives its own status. The review of the first loop (F1 to F6) and the
+faults that the behavioural model found (M1 to M4) and the findings of the
+benches built after it (B1, B2, J1, J2) have tables of their own below.
 
 .. list-table::
    :header-rows: 1
@@ -179,9 +178,13 @@ below.
      - The spur bench lets the transistor ring drive the sampler and takes the
        spur from the ring's edge times. If the row is missed, ph0 and ph4 are
        buffered, with matching dummies on the other nodes.
-     - Partly handled. The sampler now buffers each ring node, so the ring
-       sees about 1.5 fF instead of the hold capacitor. The spur bench that
-       would measure what is left is not built yet.
+     - Handled. The sampler buffers each ring node, so the ring sees about
+       1.5 fF instead of the hold capacitor. The spur bench runs the
+       transistor ring, sampler, gm, filter, bias, divider, slip detector and
+       charge pump in closed loop at ss and 4.0 GHz, with only the PFD stood
+       in, and takes the spur from the ring's edge times (ref_spur). The vctrl
+       ripple alone accounts for about -72 dBc, so most of what is left comes
+       from the slip detector (B1).
    * - S3
      - The slip detector could sample ph2 right on its edge in lock. The ph0
        lock crossing sits at the pulse centre, and ph2 changes a quarter of a
@@ -191,13 +194,13 @@ below.
      - The slip detector is clocked from refb delayed to the ph0 lock crossing
        by a chain of the pulser's gate types. Its margin is checked at N = 12
        and 18 at every corner.
-     - Fixed in the slip detector circuit. The lock crossing turned out to sit
-       18 to 37 ps before the pulse centre, so the chain lands on the measured
-       crossing rather than on half the pulse. Design runs of the slip detector
-       at tt, ss, ff and both crossings put its clock 43 to 55 ps from the
-       nearest ph2 edge at 4.5 GHz (a quarter period is 55.6 ps). These were
-       not a committed bench, and the check in lock at N = 12 and 18 at every
-       corner is still pending.
+     - Fixed in the slip detector circuit, and covered by the slip-margin
+       bench at every corner, which moves ph2 early and late around the
+       sampling pulse's centre until quad changes, at N = 12 and 18 (own rows
+       slipmargin_setup and slipmargin_hold). The planted fault that clocks
+       the flip-flops from refb with the chain bypassed fails the setup row
+       at every corner. The bench found that the chain lands about 5.6 ps
+       before the pulse centre rather than on the lock crossing (B2).
    * - S4
      - A write of the band register starts a search that overwrites the band
        just written.
@@ -280,8 +283,11 @@ sampler and bias cells at tt.
        but R1 moves with the same rscale as the bias resistor.
      - moderate
      - Rerun the crossings through the fitted model.
-     - Not yet covered. The crossing runs through the model are not made yet
-       and the crossing rows stay listed.
+     - Covered once, outside CI, by the model bench at both crossings with R
+       and C at 0.8 and 1.2 (doc/crossings.md). The loop gain stayed within
+       0.77 to 2.32 times tt, because R1 cancels the bias resistor and only
+       the temperature term remains, and every bandwidth, peaking and relock
+       row was met.
 
 Faults found by the model
 -------------------------
@@ -336,6 +342,54 @@ faults that no block bench could show.
        holds the lock point is corrected to its own measured slope.
      - The model's Kvco at the lock point against the measured one, printed
        by the model bench.
+
+Findings of the new benches and the jitter estimate
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The slip detector's flip-flops load ph2 (data input) and ph0 (through
+       its inverter) differently in their two clock phases, which moves the
+       ring's frequency at 250 MHz. With their clock tied low the spur at ss
+       fell from -54.9 to -88 dBc (probe runs with the gm off).
+     - moderate
+     - None yet, because the spur row holds by about 18 dB. An inverter on
+       ph2 like the one on ph0 would remove most of it, and no dummy load on
+       a ring node may be clocked.
+     - The spur bench at ss.
+   * - B2
+     - The slip detector's clock rises 5.5 to 5.7 ps before the sampling
+       pulse's centre at every corner, not on the detector's lock crossing
+       18 to 37 ps before it. In real lock at tt and N = 18 the hold margin
+       is 41 ps instead of 69 ps.
+     - moderate
+     - The margin rows are judged with ph0 at the pulse centre and their
+       limits carry the 37 ps. A bench that places ph0 at the detector's own
+       zero needs a charge sweep at every corner.
+     - The slip-margin bench; listed as open (slipdet-lock-centring).
+   * - J1
+     - The kit's devices give no 1/f noise in .noise, even on a copy of the
+       card with its flicker parameters raised, so the jitter estimate holds
+       white device noise only.
+     - moderate
+     - The estimate says so, and prints the jitter that a 1 MHz 1/f corner
+       in every ring device would add. It would reach 5 ps only with a corner
+       near 1.1 GHz at ss.
+     - The model bench at every corner; listed as open (jitter-flicker).
+   * - J2
+     - The filter's share of the jitter estimate (thermal noise of R1 and R3)
+       is 0.61 to 0.75 ps against the plan's 0.4 ps for filter and bias.
+     - minor
+     - None, because the total of about 1.0 to 1.5 ps lies well inside 5 ps.
+     - The model bench's rj_filter_ps.
 
 Not reached
 -----------
