@@ -76,4 +76,6 @@ Each block's own bench was run at both crossings with the passives against the t
 
 The two runs took 6.9 and 6.6 CPU-minutes. The dead zone at the fast hot crossing (354 ps) lies above the 330 ps that the model's helper assumes at ss, which the open case model-helper-fit already covers, and the lock offset from the hot gm leakage is not a row of the specification.
 
-The slip detector has no committed bench yet. Design runs before the first version of this page put its clock 42.8 ps (slow cold) and 54.5 ps (fast hot) from the nearest ph2 edge at 4.5 GHz, a quarter period being 55.6 ps; they were not repeated here. The standby bench was not run at the crossings, because its power row is set at tt and 25 C, and the droop that the model uses comes from the model bench's own leakage run at 125 C.
+The slip detector's margin bench ran at both crossings with the passives against the transistors (main-slip-sscold and main-slip-ffhot, `signoff sim signoff/tether.toml slipmargin` with the `--at` settings above, about 2.2 CPU-minutes each, on the schematic). With ph0 at the pulse centre it gave a setup margin of 60.8 ps (slow cold) and 59.6 ps (fast hot) and a hold margin of 68.9 ps at both, the least of N = 12 and 18, against the project's own limits of 40 and 45 ps. Its clock rose 4.0 and 6.6 ps before the pulse centre.
+
+The standby bench was not run at the crossings, because its power row is set at tt and 25 C, and the droop that the model uses comes from the model bench's own leakage run at 125 C.
