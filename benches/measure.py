@@ -240,14 +240,14 @@ def settle_time(times, errors, final, tol):
 
 # quadrature and power
 
-def quad_error_deg(edges_i, edges_q, edges_ib, edges_qb):
-    """Worst deviation from 90 degrees of the spacings I to Q, Q to Ib, Ib to Qb and Qb to I."""
+def quad_spacings_deg(edges_i, edges_q, edges_ib, edges_qb):
+    """Mean spacings in degrees of I to Q, Q to Ib, Ib to Qb and Qb to I, on the I period."""
     names = ("edges_i", "edges_q", "edges_ib", "edges_qb")
     edges = [_increasing(name, _vector(name, values, 2))
              for name, values in zip(names, (edges_i, edges_q, edges_ib, edges_qb))]
     period = (edges[0][-1] - edges[0][0]) / (edges[0].size - 1)
 
-    worst = 0.0
+    spacings = []
     for k in range(4):
         source, target = edges[k], edges[(k + 1) % 4]
         after = np.searchsorted(target, source, side="right")
@@ -258,8 +258,28 @@ def quad_error_deg(edges_i, edges_q, edges_ib, edges_qb):
         # a spacing beyond 405 degrees means an edge is missing from the target
         if np.any(spacing > 1.125 * period):
             raise MeasureError("%s misses an edge after %s" % (names[(k + 1) % 4], names[k]))
-        worst = max(worst, abs(360 * spacing.mean() / period - 90))
-    return float(worst)
+        spacings.append(360 * spacing.mean() / period)
+    return np.array(spacings)
+
+
+def quad_error_deg(edges_i, edges_q, edges_ib, edges_qb):
+    """Worst deviation from 90 degrees of the spacings I to Q, Q to Ib, Ib to Qb and Qb to I."""
+    return worst_quad_error([quad_spacings_deg(edges_i, edges_q, edges_ib, edges_qb)])
+
+
+def worst_quad_error(spacings):
+    """Worst deviation from 90 degrees over rows of four spacings (one row a draw)."""
+    if spacings is None:
+        raise MeasureError("spacings are missing")
+    try:
+        table = np.asarray(spacings, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("spacings are not rows of numbers") from None
+    if table.ndim != 2 or table.shape[0] < 1 or table.shape[1] != 4:
+        raise MeasureError("spacings must be rows of four, got shape %s" % (table.shape,))
+    if not np.all(np.isfinite(table)):
+        raise MeasureError("spacings hold a value that is not finite")
+    return float(np.max(np.abs(table - 90)))
 
 
 def average_power(t, i, v, t0, t1):
