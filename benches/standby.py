@@ -14,7 +14,7 @@ from filter import C1, C2, C3  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-BLOCKS = ("bias", "ring", "clkbuf", "pulser", "sampler", "gm", "filter",
+BLOCKS = ("bias", "ring", "clkbuf", "ringload", "pulser", "sampler", "gm", "filter",
           "divider", "pfd", "cp", "slipdet")
 
 F_REF = 250e6

@@ -50,11 +50,12 @@ LOCK_WINDOW = 20
 SETTLE_TOL = 2e-12
 
 # The settling run swaps the ring and divider for their fitted models. The clock buffers sit
-# outside the loop and their load on the ring is in its fitted tuning. The helper's PFD and
+# outside the loop and their load on the ring, with the ring's dummy loads, is in its fitted
+# tuning. The helper's PFD and
 # charge pump are off in lock and the slip detector only reports to the logic, and their kit
 # flip-flops cost half the run's CPU, so these three are swapped as well. All of them run on
 # transistors in the ten-cycle check.
-SETTLING_STAND_INS = ["ring", "divider", "clkbuf", "pfd", "cp", "slipdet"]
+SETTLING_STAND_INS = ["ring", "ringload", "divider", "clkbuf", "pfd", "cp", "slipdet"]
 
 # transistor check, started in lock with the ring late
 CHECK_CYCLES = 10

@@ -27,6 +27,9 @@ r6 o6 ph6 {rout}
 r7 o7 ph7 {rout}
 .ends ring_b
 
+.subckt ringload_b vdd vss en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+.ends ringload_b
+
 .subckt clkbuf_b vdd vss ph1 ph5 ph3 ph7 en ck_i ck_ib ck_q ck_qb
 bi oi vss v = v(vdd)/2*(1 + tanh((v(ph1)-0.25)/0.03))
 bib oib vss v = v(vdd)/2*(1 + tanh((v(ph5)-0.25)/0.03))

@@ -9,6 +9,7 @@ xbias vdd vss en pre_en ibgm ibcp ibhold vmid vlo vhi bias
 * ring and clock buffers
 xring vdd vss vtune band0 band1 band2 band3 band4 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
 xclkbuf vdd vss ph1 ph5 ph3 ph7 en ck_i ck_ib ck_q ck_qb clkbuf
+xringload vdd vss samp_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ringload
 
 * sub-sampling detector
 xpulser vdd vss ref en pulse pulseb refb pulser
