@@ -421,8 +421,7 @@ def wake_instance(corner, tag, band, vctrl, run_pairs):
               % (tag, node("ph1"), node("ph5"), node("ph3"), node("ph7"), clocks)]
     lines += ["xload_%s_%s %s vss clock_tree_load" % (tag, clock, node(clock))
               for clock in ring.CLOCKS]
-    lines += ["cload_%s_%s %s vss %s" % (tag, name, node(name), value)
-              for name, value in ring.NODE_LOADS.items()]
+    lines += ring.loop_loads(vdd, node=node, tag="_" + tag)
 
     # running snapshot, as in the ring bench
     high = 0.9 * vdd

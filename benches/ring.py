@@ -1,5 +1,6 @@
 """Ring oscillator bench over every band and vctrl, with power and quadrature at 4.0 GHz."""
 
+import re
 import resource
 import sys
 from pathlib import Path
@@ -37,11 +38,65 @@ CALIBRATION = {0: (0.35e-9, 0.1e-9), BANDS - 1: (1.5e-9, 0.25e-9)}
 INNER_SHARE = {0.25: 0.5, 0.35: 0.8}
 
 R_VCTRL = 1e3
+
+# A run whose time step collapses (ASAP7 at some step sizes, with the loads' small nodes) is
+# repeated at these fractions of its largest step.
+STEP_SCALES = (1.0, 0.6, 0.35)
+STALL = re.compile(r"timestep too small|simulation\(s\) aborted|incomplete or empty netlist",
+                   re.IGNORECASE)
 R_CONTROL = 100
 
-# sampler switches on ph0 and ph4, divider input and a matching dummy on ph2 and ph6
-NODE_LOADS = {"ph0": "3f", "ph4": "3f", "ph2": "1f", "ph6": "1f"}
 CLOCKS = ("ck_i", "ck_q", "ck_ib", "ck_qb")
+
+# the loop's loads on the ring nodes, wired as in loop/tether.sp, and their quiet controls:
+# sampler pulse off, divider running at N = 18
+LOAD_CELLS = ("sampler", "divider", "slipdet", "ringload")
+LOAD_N = 18
+
+# input gates (pmos, nmos fins) of the divider and the slip detector, which the tuning decks
+# place as gate loads in place of the cells: the divider's inverter and the flip-flop's data
+# pin on ph2, the slip detector's inverter on ph0
+INPUT_GATES = {"ph0": (1, 8), "ph2": (4, 5)}
+
+
+def loop_loads(vdd, cells=None, node=None, tag="", whole=False):
+    """Instance lines of the ring's loads; cells maps a cell to the subcircuit to place.
+
+    Without whole the divider and slip detector are their input gates only. Their kit
+    flip-flops and fast internal nodes tripled the tuning runs' CPU and move the ring by
+    far less than its step. node maps a ring node to the deck's net and tag names the
+    instances, for decks that hold more than one ring.
+    """
+    cells = dict(cells or {})
+    name = lambda cell: cells.get(cell, cell)
+    node = node or (lambda net: net)
+    local = lambda net: "load%s_%s" % (tag, net)
+    phases = " ".join(node("ph%d" % k) for k in range(8))
+    lines = ["vload%s_high %s 0 %.6g" % (tag, local("high_src"), vdd),
+             "rload%s_high %s %s %g" % (tag, local("high_src"), local("high"), R_CONTROL),
+             "rload%s_low %s vss %g" % (tag, local("low"), R_CONTROL),
+             "xsampler%s vdd vss %s %s %s %s %s %s %s %s"
+             % (tag, node("ph0"), node("ph4"), local("low"), local("high"), local("high"),
+                local("vsp"), local("vsn"), name("sampler")),
+             "xringload%s vdd vss %s %s %s" % (tag, local("high"), phases, name("ringload"))]
+    if not whole:
+        for net, (p_fins, n_fins) in INPUT_GATES.items():
+            lines += ["ngate%s_%sp vdd %s vdd vdd pmos_lvt nfin=%d l=21n" % (tag, net, node(net), p_fins),
+                      "ngate%s_%sn vss %s vss vss nmos_lvt nfin=%d l=21n" % (tag, net, node(net), n_fins)]
+        return lines
+
+    # the slip detector's reference is held high: held low, its transparent master latches
+    # follow the ring and stop the time step in both trap and Gear
+    bits = " ".join(local("n%d" % bit) for bit in range(5))
+    for bit in range(5):
+        level = local("high") if (LOAD_N >> bit) & 1 else local("low")
+        lines.append("rload%s_n%d %s %s %g" % (tag, bit, level, local("n%d" % bit), R_CONTROL))
+    lines += ["xdivider%s vdd vss %s %s %s %s %s"
+              % (tag, node("ph2"), bits, local("high"), local("div"), name("divider")),
+              "xslipdet%s vdd vss %s %s %s %s %s %s"
+              % (tag, local("high"), node("ph0"), node("ph2"), local("lead"), local("quad"),
+                 name("slipdet"))]
+    return lines
 
 
 # scheduling
@@ -98,10 +153,11 @@ def pwl_pairs(values, starts):
 
 # simulation
 
-def circuit(corner, band, pairs):
+def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include=None):
     vdd = corner.vdd
-    lines = [".include %s" % (ROOT / "loop/clock_tree_load.sp"),
-             ".options method=trap",
+    lines = [".include %s" % path for path in ([include] if include else [])]
+    lines += [".include %s" % (ROOT / "loop/clock_tree_load.sp"),
+             ".options method=%s" % method,
              "vddring vdd 0 %.6g" % vdd,
              "vddbuf vddb 0 %.6g" % vdd,
              "vss vss 0 0",
@@ -112,11 +168,13 @@ def circuit(corner, band, pairs):
     for bit in range(5):
         lines.append("vband%d band%d_src 0 %.6g" % (bit, bit, vdd * ((band >> bit) & 1)))
         lines.append("rband%d band%d_src band%d %g" % (bit, bit, bit, R_CONTROL))
+    cells = dict(cells or {})
     lines += ["xring vdd vss vctrl band0 band1 band2 band3 band4 run "
-              "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
-              "xclkbuf vddb vss ph1 ph5 ph3 ph7 en ck_i ck_ib ck_q ck_qb clkbuf"]
+              "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 %s" % cells.get("ring", "ring"),
+              "xclkbuf vddb vss ph1 ph5 ph3 ph7 en ck_i ck_ib ck_q ck_qb %s"
+              % cells.get("clkbuf", "clkbuf")]
     lines += ["xload_%s %s vss clock_tree_load" % (clock, clock) for clock in CLOCKS]
-    lines += ["cload_%s %s vss %s" % (node, node, value) for node, value in NODE_LOADS.items()]
+    lines += loop_loads(vdd, cells, whole=whole)
 
     # Start from a consistent snapshot of the running ring (ph0 to ph3 high, the last stage
     # about to switch) without an operating point. At ff the operating point with the band
@@ -150,8 +208,22 @@ def job(points, periods, fastest):
             "t_stop": rows[-1][4], "t_max": fastest / STEPS_PER_PERIOD}
 
 
-def simulate(corner, name, jobs, vectors):
-    """Run the jobs one after another in one ngspice process; a waveform per job."""
+def stalled(corner, label):
+    """True when the only errors in a deck's log are time steps that collapsed."""
+    log = corner.folder / (label + ".log")
+    if not log.is_file():
+        return False
+    bad = [line for line in log.read_text().splitlines() if spice.FATAL.search(line)]
+    collapsed = any("timestep too small" in line.lower() for line in bad)
+    return collapsed and all(STALL.search(line) for line in bad)
+
+
+def simulate(corner, name, jobs, vectors, **options):
+    """Run the jobs one after another in one ngspice process; a waveform per job.
+
+    options go to circuit (the subcircuits to place, whole loads, integration method). A job
+    whose time step collapses is run again at a shorter largest step, as in STEP_SCALES.
+    """
 
     # every vctrl PWL gets the same length, padded beyond the longest run, for alter
     count = max(len(item["pairs"]) for item in jobs)
@@ -161,22 +233,52 @@ def simulate(corner, name, jobs, vectors):
         item["pairs"] = item["pairs"] + [(end + (k + 1) * T_EDGE, last)
                                          for k in range(count - len(item["pairs"]))]
 
-    first = jobs[0]
-    lines = circuit(corner, first["band"], first["pairs"])
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "save %s" % " ".join(vectors)]
-    for number, item in enumerate(jobs):
-        if number:
-            for bit in range(5):
-                lines.append("alter vband%d dc = %.6g" % (bit, corner.vdd * ((item["band"] >> bit) & 1)))
-            lines.append("alter @vvctrl[pwl] = [ %s ]" % " ".join("%.6e %.6g" % pair for pair in item["pairs"]))
-        lines += ["tran 1p %.6e 0 %.6e uic" % (item["t_stop"], item["t_max"]),
-                  "wrdata %s_%d.txt %s" % (name, number, " ".join(vectors)),
-                  "destroy all"]
-    lines.append(".endc")
-    spice.run(corner, name, "\n".join(lines))
-    return [spice.read_wrdata(corner.folder / ("%s_%d.txt" % (name, number)))
-            for number in range(len(jobs))]
+    waves, pending = {}, list(range(len(jobs)))
+    for attempt, scale in enumerate(STEP_SCALES):
+        label = name if attempt == 0 else "%s_step%d" % (name, attempt)
+        outputs = [corner.folder / ("%s_%d.txt" % (label, slot)) for slot in range(len(pending))]
+        for path in outputs:
+            path.unlink(missing_ok=True)
+        first = jobs[pending[0]]
+        lines = circuit(corner, first["band"], first["pairs"], **options)
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                  "save %s" % " ".join(vectors)]
+        for slot, number in enumerate(pending):
+            item = jobs[number]
+            if slot:
+                for bit in range(5):
+                    lines.append("alter vband%d dc = %.6g" % (bit, corner.vdd * ((item["band"] >> bit) & 1)))
+                lines.append("alter @vvctrl[pwl] = [ %s ]" % " ".join("%.6e %.6g" % pair for pair in item["pairs"]))
+            lines += ["tran 1p %.6e 0 %.6e uic" % (item["t_stop"], scale * item["t_max"]),
+                      "wrdata %s %s" % (outputs[slot].name, " ".join(vectors)),
+                      "destroy all"]
+        lines.append(".endc")
+        try:
+            spice.run(corner, label, "\n".join(lines))
+        except spice.SimError:
+            if not stalled(corner, label):
+                raise
+
+        failed = []
+        for slot, number in enumerate(pending):
+            try:
+                wave = spice.read_wrdata(outputs[slot])
+            except spice.SimError:
+                failed.append(number)
+                continue
+            if wave["time"][-1] < jobs[number]["t_stop"] * (1 - 1e-6):
+                failed.append(number)
+                continue
+            waves[number] = wave
+        if not failed:
+            break
+        print("%s: %d of %d runs stopped on the time step at %.2f of the largest step"
+              % (name, len(failed), len(pending), scale), file=sys.stderr)
+        pending = failed
+    else:
+        raise spice.SimError("%s: the time step collapsed in %d runs at every step tried (bands %s)"
+                             % (name, len(pending), sorted({jobs[n]["band"] for n in pending})))
+    return [waves[number] for number in range(len(jobs))]
 
 
 def ring_edges(wave):
@@ -194,9 +296,9 @@ def window_edges(edges, row):
     return inside
 
 
-def sweep(corner, name, jobs, vectors=("v(ph0)", "v(ph4)")):
+def sweep(corner, name, jobs, vectors=("v(ph0)", "v(ph4)"), **options):
     """Ring frequency at every point of every job, keyed by (band, vctrl), and the waveforms."""
-    waves = simulate(corner, name, jobs, list(vectors))
+    waves = simulate(corner, name, jobs, list(vectors), **options)
     freqs = {}
     for item, wave in zip(jobs, waves):
         edges = ring_edges(wave)

@@ -151,3 +151,39 @@ def test_cubic_root_of_a_cubic_curve():
 def test_cubic_root_refuses_bad_curves(vctrl, freq):
     with pytest.raises(MeasureError):
         ring.cubic_root(vctrl, freq, 4.4e9)
+
+
+# time-step retries
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+
+
+@pytest.mark.parametrize("log, expected", [
+    ("Reference value : 1e-10\ndoAnalyses: TRAN:  Timestep too small; time = 5e-10\n"
+     "tran simulation(s) aborted\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 5e-10\n"
+     "Error: unknown subckt: xsampler vdd vss ph0 ph4 sampler\n", False),
+    ("Error: no such vector v(ph9)\n", False),
+    ("Reference value : 1e-10\n", False),
+])
+def test_only_a_collapsed_step_counts_as_stalled(tmp_path, log, expected):
+    (tmp_path / "deck.log").write_text(log)
+    assert ring.stalled(Folder(tmp_path), "deck") is expected
+
+
+def test_a_missing_log_is_not_stalled(tmp_path):
+    assert ring.stalled(Folder(tmp_path), "deck") is False
+
+
+def test_loads_place_every_loop_cell_or_their_input_gates():
+    whole = "\n".join(ring.loop_loads(0.7, whole=True))
+    for cell in ring.LOAD_CELLS:
+        assert " %s\n" % cell in whole + "\n"
+    light = "\n".join(ring.loop_loads(0.7, cells={"sampler": "sampler_d1"}))
+    assert "sampler_d1" in light and "divider" not in light and "slipdet" not in light
+    assert light.count("pmos_lvt") == len(ring.INPUT_GATES)
+    # the divider's code is N = 18
+    bits = [line for line in ring.loop_loads(0.7, whole=True) if line.startswith("rload_n")]
+    assert ["high" in line.split()[1] for line in bits] == [False, True, False, False, True]
