@@ -1,0 +1,317 @@
+"""Quadrature of the ring and clock buffer at 4.5 GHz over threshold-mismatch draws."""
+
+import csv
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ring  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+F_TARGET = 4.5e9
+SIGMA_V = 0.015
+SEEDS = tuple(range(4501, 4525))
+DRAWN_CELLS = ("ring", "clkbuf") + ring.LOAD_CELLS
+
+# Each draw first runs short to find its own frequency, then runs again at the vctrl that
+# puts it at 4.5 GHz, as the loop would; both start from the ring bench's running snapshot.
+SETTLE_PERIODS = 5
+WINDOW_PERIODS = 5
+FREQ_SETTLE_PERIODS = 4
+FREQ_WINDOW_PERIODS = 3
+STEPS_PER_PERIOD = 50
+TUNE_TRIES = 3
+FREQ_TOL = 0.005
+VCTRL_SPAN = (0.1, 0.5)
+
+# schedule calibration on bands 0 and 24, which bracket 4.5 GHz at every corner and run
+# faster than band 31
+CALIBRATION = {0: (0.35e-9, 0.1e-9), 24: (1.2e-9, 0.2e-9)}
+
+# every load cell itself, and Gear: trap stops on the slip detector's flip-flops
+DECK = {"whole": True, "method": "gear"}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+# mismatch netlists
+
+def statements(text):
+    """Netlist statements with continuation lines joined and comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise NetlistError("continuation line before any statement")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def read_subckts(text):
+    """Subcircuits of a netlist by lower-case name: (name, header words, body statements)."""
+    found, current = {}, None
+    for line in statements(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError("subcircuit %s opens inside %s" % (words[1], current[0]))
+            if len(words) < 2:
+                raise NetlistError("unnamed .subckt")
+            current = (words[1], words[2:], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(".ends outside a subcircuit")
+            found[current[0].lower()] = current
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise NetlistError("subcircuit %s has no .ends" % current[0])
+    return found
+
+
+def instance_cell(words):
+    """The subcircuit an X line places: its last word that is no parameter."""
+    names = [w for w in words[1:] if "=" not in w]
+    if len(names) < 2:
+        raise NetlistError("instance %s names no subcircuit" % words[0])
+    return names[-1]
+
+
+def drawn_copy(subckts, cell, suffix, rng, sigma, out, offsets, path):
+    """Copy of cell and its children under new names, every transistor with its own delvtrand.
+
+    Offsets are drawn in netlist order, depth first, so a seed always gives the same draw.
+    """
+    try:
+        name, header, body = subckts[cell.lower()]
+    except KeyError:
+        raise NetlistError("no subcircuit %s in the netlist" % cell) from None
+    copy = "%s_%s" % (name, suffix)
+    lines = [".subckt %s %s" % (copy, " ".join(header))]
+    for line in body:
+        # the kit's lines carry $-comments of their layout positions
+        words = line.split(" $")[0].split()
+        kind = words[0][0].lower()
+        if kind == "m":
+            raise NetlistError("%s.%s is an M device; BSIM-CMG needs N" % (path, words[0]))
+        if kind == "n":
+            if any(w.lower().startswith("delvtrand") for w in words):
+                raise NetlistError("%s.%s already sets delvtrand" % (path, words[0]))
+            offset = float(rng.normal(0.0, sigma))
+            offsets.append(("%s.%s" % (path, words[0]), offset))
+            words.append("delvtrand=%.6g" % offset)
+        elif kind == "x":
+            child = instance_cell(words)
+            if child.lower() not in subckts:
+                raise NetlistError("%s.%s places %s, which the netlist does not hold"
+                                   % (path, words[0], child))
+            child_copy = drawn_copy(subckts, child, "%s_%s" % (suffix, words[0]), rng, sigma,
+                                    out, offsets, "%s.%s" % (path, words[0]))
+            index = len(words) - 1 - words[::-1].index(child)
+            words[index] = child_copy
+        lines.append(" ".join(words))
+    lines.append(".ends %s" % copy)
+    out.append("\n".join(lines))
+    return copy
+
+
+def drawn_library(netlist_text, cells, seed, sigma):
+    """Mismatch copies of the cells for one draw: library text, cell map and offsets."""
+    subckts = read_subckts(netlist_text)
+    rng = np.random.default_rng(seed)
+    out, offsets, names = [], [], {}
+    for cell in cells:
+        names[cell] = drawn_copy(subckts, cell, "d%d" % seed, rng, sigma, out, offsets, "x" + cell)
+    if not offsets:
+        raise NetlistError("no transistor in %s" % ", ".join(cells))
+    return "\n".join(out), names, offsets
+
+
+# decks
+
+def run_draw(corner, name, band, vctrl, cells=None, library=None,
+             settle=SETTLE_PERIODS, window=WINDOW_PERIODS):
+    """Ring frequency and the four clock spacings in degrees over the window.
+
+    The ring runs at a fixed vctrl with the clock buffer and the loop's loads, from the ring
+    bench's running snapshot.
+    """
+    if not VCTRL_SPAN[0] <= vctrl <= VCTRL_SPAN[1]:
+        raise measure.MeasureError("%s: vctrl %.3f V is outside %.2f to %.2f V"
+                                   % (name, vctrl, VCTRL_SPAN[0], VCTRL_SPAN[1]))
+    period = 1 / F_TARGET
+    item = {"band": band, "pairs": [(0.0, vctrl)],
+            "t_stop": (settle + window + 1) * period,
+            "t_max": period / STEPS_PER_PERIOD}
+    vectors = ["v(ph0)", "v(ph4)"] + ["v(%s)" % clock for clock in ring.CLOCKS]
+    wave = ring.simulate(corner, name, [item], vectors, cells=cells, include=library, **DECK)[0]
+    return spacings_of(wave, corner.vdd, settle * period)
+
+
+def run_at_target(corner, name, band, vctrl, kvco, cells=None, library=None):
+    """A short run for the frequency, then the spacings at the vctrl that gives F_TARGET."""
+    first, _ = run_draw(corner, name + "_f", band, vctrl, cells, library,
+                        FREQ_SETTLE_PERIODS, FREQ_WINDOW_PERIODS)
+    vctrl += (F_TARGET - first) / kvco
+    freq, spacing = run_draw(corner, name, band, vctrl, cells, library)
+    return freq, spacing, vctrl
+
+
+def spacings_of(wave, vdd, t_window):
+    t = wave["time"]
+    ring_edges = measure.crossings(t, wave["v(ph0)"] - wave["v(ph4)"], 0.0, "rise")
+    ring_edges = ring_edges[ring_edges >= t_window]
+    if ring_edges.size < 3:
+        raise spice.SimError("the ring does not run after %.3g ns" % (t_window * 1e9))
+    clock_edges = []
+    for clock in ring.CLOCKS:
+        edges = measure.crossings(t, wave["v(%s)" % clock], vdd / 2, "rise")
+        edges = edges[edges >= t_window]
+        if edges.size < 3:
+            raise spice.SimError("%s has %d edges after settling" % (clock, edges.size))
+        clock_edges.append(edges)
+    # every clock gets the same whole number of periods, from its first edge in the window
+    count = min(edges.size for edges in clock_edges) - 1
+    clock_edges = [edges[:count + 1] for edges in clock_edges]
+    return measure.frequency(ring_edges), measure.quad_spacings_deg(*clock_edges)
+
+
+# tuning at 4.5 GHz
+
+def nearest_band(calibration, f_target):
+    """The band whose interpolated period at mid vctrl lies nearest the target period."""
+    best = None
+    for band in range(ring.BANDS):
+        periods, _ = ring.estimate_periods(calibration, band)
+        middle = np.interp(ring.VCTRL_MID, ring.VCTRL, sorted(periods) if band % 2 else periods)
+        miss = abs(middle / ring.MARGIN - 1 / f_target)
+        if best is None or miss < best[1]:
+            best = (band, miss)
+    return best[0]
+
+
+def tune(corner):
+    """Band and vctrl that put the mismatch-free ring at F_TARGET, with its spacings there."""
+    jobs = []
+    for band, (slowest, fastest) in CALIBRATION.items():
+        points = [(band, ring.VCTRL[0]), (band, ring.VCTRL[-1])]
+        jobs.append(ring.job(points, [ring.MARGIN * slowest] * 2, fastest))
+    found, _ = ring.sweep(corner, "quad_calibrate", jobs, **DECK)
+    calibration = {band: {v: 1 / found[(band, v)] for v in (ring.VCTRL[0], ring.VCTRL[-1])}
+                   for band in CALIBRATION}
+
+    band = nearest_band(calibration, F_TARGET)
+    for _ in range(TUNE_TRIES):
+        periods, fastest = ring.estimate_periods(calibration, band)
+        found, _ = ring.sweep(corner, "quad_band%d" % band,
+                              [ring.job(ring.band_points(band), periods, fastest)], **DECK)
+        freq = np.array([found[(band, v)] for v in ring.VCTRL])
+        if freq.max() < F_TARGET:
+            band -= 1
+        elif freq.min() > F_TARGET:
+            band += 1
+        else:
+            break
+        if not 0 <= band < ring.BANDS:
+            raise measure.MeasureError("no band reaches %.3g GHz" % (F_TARGET * 1e-9))
+    else:
+        raise measure.MeasureError("no band holds %.3g GHz after %d tries" % (F_TARGET * 1e-9, TUNE_TRIES))
+
+    # cubic through the band's points; the secant step on the draw deck follows in main
+    vctrl = ring.cubic_root(np.array(ring.VCTRL), freq, F_TARGET)
+    kvco = measure.kvco_at(np.array(ring.VCTRL), freq, F_TARGET)
+    return band, vctrl, kvco
+
+
+# results
+
+def write_csv(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["draw", "seed", "freq_ghz", "vctrl", "i_to_q", "q_to_ib", "ib_to_qb",
+                         "qb_to_i", "worst_error_deg"])
+        for row in rows:
+            writer.writerow(row)
+
+
+def summary(spacings):
+    """Worst and mean error, and the sigma of one spacing over all spacings and draws."""
+    table = np.asarray(spacings, dtype=float)
+    worst = measure.worst_quad_error(table)
+    errors = np.abs(table - 90)
+    return {"worst": worst, "mean": float(errors.mean()),
+            "sigma": float(np.std(table - 90, ddof=1)) if table.size > 1 else 0.0}
+
+
+def main():
+    corner = spice.Corner()
+    band, guess, kvco = tune(corner)
+    f_nominal, nominal, vctrl = run_at_target(corner, "quad_nominal", band, guess, kvco)
+    print("band %d, vctrl %.4f V (cubic %.4f V), Kvco %.3f GHz/V" % (band, vctrl, guess, kvco * 1e-9),
+          file=sys.stderr)
+    print("nominal: %.4f GHz, spacings %s" % (f_nominal * 1e-9, np.round(nominal, 3)), file=sys.stderr)
+    if abs(f_nominal / F_TARGET - 1) > FREQ_TOL:
+        raise measure.MeasureError("the nominal ring runs at %.4f GHz after the secant step"
+                                   % (f_nominal * 1e-9))
+
+    netlist_text = corner.netlist.read_text()
+    rows, spacings, freqs, devices = [], [], [], None
+    for number, seed in enumerate(SEEDS):
+        text, cells, offsets = drawn_library(netlist_text, DRAWN_CELLS, seed, SIGMA_V)
+        if devices is None:
+            devices = len(offsets)
+        elif len(offsets) != devices:
+            raise spice.SimError("draw %d holds %d transistors, the first %d" % (number, len(offsets), devices))
+        library = corner.folder / ("quad_draw%d.lib" % number)
+        library.write_text(text + "\n")
+        freq, spacing, vctrl_draw = run_at_target(corner, "quad_draw%d" % number, band, vctrl, kvco,
+                                                  cells, library)
+        spacings.append(spacing)
+        freqs.append(freq)
+        rows.append([number, seed, "%.5f" % (freq * 1e-9), "%.4f" % vctrl_draw]
+                    + ["%.4f" % value for value in spacing]
+                    + ["%.4f" % np.max(np.abs(spacing - 90))])
+        print("draw %2d (seed %d): %.4f GHz at %.4f V, spacings %s"
+              % (number, seed, freq * 1e-9, vctrl_draw, np.round(spacing, 3)), file=sys.stderr)
+    write_csv(corner.folder / "quad_draws.csv", rows)
+
+    result = summary(spacings)
+    sampled = np.array([offset for _, offset in offsets])
+    print("%d transistors a draw; last draw's offsets: mean %.2f mV, sigma %.2f mV"
+          % (devices, sampled.mean() * 1e3, sampled.std() * 1e3), file=sys.stderr)
+    spice.emit("error_deg", result["worst"])
+    spice.emit("draws", len(spacings))
+    spice.emit("sigma_mv", SIGMA_V * 1e3)
+    spice.emit("mean_error_deg", result["mean"])
+    spice.emit("spacing_sigma_deg", result["sigma"])
+    spice.emit("nominal_error_deg", measure.worst_quad_error([nominal]))
+    spice.emit("freq_error_pct", 100 * np.max(np.abs(np.array(freqs) / F_TARGET - 1)))
+    spice.emit("band", band)
+    spice.emit("vctrl", vctrl)
+    spice.emit("transistors", devices)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    spice.emit("cpu_s", usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, measure.MeasureError, NetlistError) as err:
+        print("quad bench failed: %s" % err, file=sys.stderr)
+        sys.exit(1)

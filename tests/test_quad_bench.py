@@ -1,0 +1,160 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import quad  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+PERIOD = 1 / 4.5e9
+
+
+def square_edges(delay_deg, cycles=12, start=50 * PS):
+    return start + PERIOD * (np.arange(cycles) + delay_deg / 360)
+
+
+def four_clocks(spacings):
+    """Rising edges of I, Q, Ib and Qb with the given spacings in degrees."""
+    delays = np.concatenate(([0.0], np.cumsum(spacings[:3])))
+    return [square_edges(delay) for delay in delays]
+
+
+# spacings
+
+def test_spacings_of_known_offsets():
+    found = measure.quad_spacings_deg(*four_clocks([93.0, 88.5, 90.0, 88.5]))
+    np.testing.assert_allclose(found, [93.0, 88.5, 90.0, 88.5], atol=1e-6)
+
+
+def test_spacings_from_sampled_square_waves():
+    t = np.arange(0, 12 * PERIOD, 0.5 * PS)
+    waves = []
+    for delay in (0.0, 95.0, 180.0, 272.0):
+        phase = (t / PERIOD - delay / 360) % 1
+        waves.append(np.where(phase < 0.5, 0.7, 0.0))
+    edges = [measure.crossings(t, wave, 0.35, "rise") for wave in waves]
+    np.testing.assert_allclose(measure.quad_spacings_deg(*edges), [95, 85, 92, 88], atol=0.1)
+
+
+def test_swapped_i_and_q_shows():
+    i, q, ib, qb = four_clocks([90.0, 90.0, 90.0, 90.0])
+    found = measure.quad_spacings_deg(q, i, qb, ib)
+    np.testing.assert_allclose(found, [270, 270, 270, 270], atol=1e-6)
+
+
+def test_late_q_moves_both_of_its_spacings():
+    i, q, ib, qb = four_clocks([90.0, 90.0, 90.0, 90.0])
+    found = measure.quad_spacings_deg(i, q + 2 / 360 * PERIOD, ib, qb)
+    np.testing.assert_allclose(found, [92, 88, 90, 90], atol=1e-6)
+
+
+def test_spacings_refuse_a_missing_clock():
+    i, q, ib, qb = four_clocks([90.0, 90.0, 90.0, 90.0])
+    with pytest.raises(MeasureError):
+        measure.quad_spacings_deg(i, None, ib, qb)
+    with pytest.raises(MeasureError):
+        measure.quad_spacings_deg(i, np.delete(q, 4), ib, qb)
+
+
+# worst over draws
+
+@pytest.mark.parametrize("rows", [
+    [[90, 92, 88, 90], [90, 89.5, 90.5, 90], [93.5, 90, 90, 86.5]],
+    [[93.5, 90, 90, 86.5], [90, 89.5, 90.5, 90], [90, 92, 88, 90]],
+])
+def test_worst_error_in_either_order(rows):
+    assert measure.worst_quad_error(rows) == pytest.approx(3.5)
+
+
+def test_worst_error_takes_the_low_side_too():
+    assert measure.worst_quad_error([[89, 91, 90, 90], [86, 94, 90, 90]]) == pytest.approx(4)
+    assert measure.worst_quad_error([[86, 94, 90, 90], [89, 91, 90, 90]]) == pytest.approx(4)
+
+
+@pytest.mark.parametrize("rows", [None, [], [[90, 90, 90]], [[90, 90, 90, np.nan]],
+                                  [["a", 90, 90, 90]], [90, 90, 90, 90]])
+def test_worst_error_refuses_garbled_rows(rows):
+    with pytest.raises(MeasureError):
+        measure.worst_quad_error(rows)
+
+
+def test_summary_sigma_and_mean():
+    rng = np.random.default_rng(1)
+    table = 90 + rng.normal(0, 0.8, (400, 4))
+    result = quad.summary(table)
+    assert result["sigma"] == pytest.approx(0.8, rel=0.08)
+    assert result["mean"] == pytest.approx(0.8 * np.sqrt(2 / np.pi), rel=0.08)
+    assert result["worst"] == pytest.approx(np.max(np.abs(table - 90)))
+
+
+# mismatch netlists
+
+NETLIST = """
+* cells
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=2 l=21n
+Nn y a vss vss nmos_lvt nfin=2
++ l=21n $X=0.1 $Y=0.2
+Cw y vss {0.15f*wscale} m=1
+.ends
+.subckt pair a y vdd vss
+x1 a m vdd vss inv
+x2 m y vdd vss inv
+.ends
+"""
+
+
+def test_every_transistor_gets_its_own_offset():
+    text, names, offsets = quad.drawn_library(NETLIST, ("pair",), seed=3, sigma=0.015)
+    assert [path for path, _ in offsets] == ["xpair.x1.Np", "xpair.x1.Nn", "xpair.x2.Np", "xpair.x2.Nn"]
+    assert len({value for _, value in offsets}) == 4
+    assert text.count("delvtrand=") == 4
+    assert "$X" not in text
+    subckts = quad.read_subckts(text)
+    assert names["pair"].lower() in subckts
+    # the two inverters are separate copies, so they keep separate offsets
+    assert len([name for name in subckts if name.startswith("inv_")]) == 2
+
+
+def test_draws_repeat_by_seed_and_differ_between_seeds():
+    first = quad.drawn_library(NETLIST, ("pair",), seed=7, sigma=0.015)[2]
+    again = quad.drawn_library(NETLIST, ("pair",), seed=7, sigma=0.015)[2]
+    other = quad.drawn_library(NETLIST, ("pair",), seed=8, sigma=0.015)[2]
+    assert first == again
+    assert first != other
+
+
+def test_offsets_have_the_stated_sigma():
+    devices = "\n".join("Nd%d d g s b nmos_lvt nfin=1 l=21n" % k for k in range(4000))
+    text = ".subckt big d g s b\n%s\n.ends\n" % devices
+    offsets = np.array([value for _, value in quad.drawn_library(text, ("big",), 11, 0.015)[2]])
+    assert offsets.std() == pytest.approx(0.015, rel=0.05)
+    assert abs(offsets.mean()) < 0.001
+
+
+@pytest.mark.parametrize("text, message", [
+    (NETLIST.replace("Np y a", "Mp y a"), "M device"),
+    (NETLIST.replace("l=21n $X", "l=21n delvtrand=0.01 $X"), "already"),
+    (NETLIST.replace(".ends\n.subckt pair", ".subckt pair"), "opens inside"),
+    (NETLIST.replace("x2 m y vdd vss inv", "x2 m y vdd vss"), None),
+])
+def test_garbled_netlists_fail(text, message):
+    with pytest.raises(quad.NetlistError) as caught:
+        quad.drawn_library(text, ("pair",), 1, 0.015)
+    if message:
+        assert message in str(caught.value)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(quad.NetlistError):
+        quad.drawn_library(NETLIST, ("ring",), 1, 0.015)
+
+
+def test_seeds_are_fixed_and_enough():
+    assert len(quad.SEEDS) >= 20
+    assert len(set(quad.SEEDS)) == len(quad.SEEDS)
+    assert quad.SIGMA_V == pytest.approx(0.015)
