@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := ring detector divider helper bias filter standby
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
-.PHONY: all netlists loop loop-runs benches model model-case budget wireload datasheet test signoff clean cosim logic reset
+.PHONY: all netlists loop loop-runs benches model model-case quad budget wireload datasheet test signoff clean cosim logic reset
 all: netlists
 
 netlists: $(NETLISTS)
@@ -43,6 +43,12 @@ model: netlists build/.deps
 # the behavioural model's runs on a stored fit, without the block benches
 model-case: build/.deps
 	$(PYTHON) model/behavioural.py tests/cases/fit_$(CORNER).json --folder build/model/$(CORNER)
+
+# ring and clock buffer at 4.5 GHz over the mismatch draws, and the plot of their spread
+quad: netlists build/.deps
+	signoff sim $(CONFIG) quad --corner $(CORNER) --out build/signoff/quad-$(CORNER)
+	$(PYTHON) doc/plots/plot_quadrature.py build/signoff/quad-$(CORNER)/spec/quad/$(CORNER)/quad_draws.csv \
+	  build/quadrature_$(CORNER).png
 
 budget:
 	@echo "make budget: not built yet (the jitter estimate from the ring's ISF and device noise)"; exit 1

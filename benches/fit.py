@@ -471,10 +471,19 @@ def wake_runs(corner, band, vctrl, f_ring, name="fit_wake"):
     vectors += ["v(%s_ph4)" % tag for tag in ["free"] + ["w%d" % k for k in range(WAKE_PHASES)]]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save %s" % " ".join(vectors),
-              "tran 1p %.6e 0 %.6e uic" % (t_stop, t_ring / WAKE_STEPS_PER_PERIOD),
+              "tran 1p %.6e 0 {max_step} uic" % t_stop,
               "wrdata %s.txt %s" % (name, " ".join(vectors)),
               ".endc"]
-    spice.run(corner, name, "\n".join(lines))
+    deck = "\n".join(lines)
+
+    # as in the ring bench, a collapsed time step is retried at a shorter largest step
+    for scale in ring.STEP_SCALES:
+        try:
+            spice.run(corner, name, deck.replace("{max_step}", "%.6e" % (scale * t_ring / WAKE_STEPS_PER_PERIOD)))
+            break
+        except spice.SimError:
+            if scale == ring.STEP_SCALES[-1] or not ring.stalled(corner, name):
+                raise
     wave = spice.read_wrdata(corner.folder / (name + ".txt"))
     t = wave["time"]
     edges = {tag: measures.crossings(t, wave["v(%s_ph0)" % tag] - wave["v(%s_ph4)" % tag], 0.0, "rise")

@@ -15,26 +15,31 @@ import spice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 F_TARGET = 4.5e9
+
+# The kit's BSIM-CMG takes delvtrand per instance. A draw of +15 mV lowers |Vth| by 15 mV in
+# nmos and pmos alike.
 SIGMA_V = 0.015
-SEEDS = tuple(range(4501, 4525))
+SEEDS = tuple(range(4501, 4521))
 DRAWN_CELLS = ("ring", "clkbuf") + ring.LOAD_CELLS
 
 # Each draw first runs short to find its own frequency, then runs again at the vctrl that
-# puts it at 4.5 GHz, as the loop would; both start from the ring bench's running snapshot.
-SETTLE_PERIODS = 5
-WINDOW_PERIODS = 5
-FREQ_SETTLE_PERIODS = 4
+# puts it at 4.5 GHz, as the loop would. Both start from the ring bench's running snapshot.
+# The short run reads the frequency while the ring supply still settles, so its reading is
+# scaled by the ratio that the nominal ring shows between the two runs.
+SETTLE_PERIODS = 4
+WINDOW_PERIODS = 3
+FREQ_SETTLE_PERIODS = 2
 FREQ_WINDOW_PERIODS = 3
 STEPS_PER_PERIOD = 50
 TUNE_TRIES = 3
 FREQ_TOL = 0.005
 VCTRL_SPAN = (0.1, 0.5)
 
-# schedule calibration on bands 0 and 24, which bracket 4.5 GHz at every corner and run
+# schedule calibration on bands 0 and 20, which bracket 4.5 GHz at every corner and run
 # faster than band 31
-CALIBRATION = {0: (0.35e-9, 0.1e-9), 24: (1.2e-9, 0.2e-9)}
+CALIBRATION = {0: (0.35e-9, 0.1e-9), 20: (1.0e-9, 0.2e-9)}
 
-# every load cell itself, and Gear: trap stops on the slip detector's flip-flops
+# every load cell itself, in Gear because trap stops on the slip detector's flip-flops
 DECK = {"whole": True, "method": "gear"}
 
 
@@ -163,13 +168,17 @@ def run_draw(corner, name, band, vctrl, cells=None, library=None,
     return spacings_of(wave, corner.vdd, settle * period)
 
 
-def run_at_target(corner, name, band, vctrl, kvco, cells=None, library=None):
-    """A short run for the frequency, then the spacings at the vctrl that gives F_TARGET."""
+def run_at_target(corner, name, band, vctrl, kvco, cells=None, library=None, settling=1.0):
+    """A short run for the frequency, then the spacings at the vctrl that gives F_TARGET.
+
+    settling is the ratio of the full run's frequency to the short run's; the short run's
+    own ratio comes back for the nominal ring to hand to the draws.
+    """
     first, _ = run_draw(corner, name + "_f", band, vctrl, cells, library,
                         FREQ_SETTLE_PERIODS, FREQ_WINDOW_PERIODS)
-    vctrl += (F_TARGET - first) / kvco
+    vctrl += (F_TARGET - settling * first) / kvco
     freq, spacing = run_draw(corner, name, band, vctrl, cells, library)
-    return freq, spacing, vctrl
+    return freq, spacing, vctrl, first
 
 
 def spacings_of(wave, vdd, t_window):
@@ -206,7 +215,7 @@ def nearest_band(calibration, f_target):
 
 
 def tune(corner):
-    """Band and vctrl that put the mismatch-free ring at F_TARGET, with its spacings there."""
+    """Band, vctrl and Kvco that put the mismatch-free ring near F_TARGET."""
     jobs = []
     for band, (slowest, fastest) in CALIBRATION.items():
         points = [(band, ring.VCTRL[0]), (band, ring.VCTRL[-1])]
@@ -232,7 +241,7 @@ def tune(corner):
     else:
         raise measure.MeasureError("no band holds %.3g GHz after %d tries" % (F_TARGET * 1e-9, TUNE_TRIES))
 
-    # cubic through the band's points; the secant step on the draw deck follows in main
+    # cubic through the band's points, with the secant step on the draw deck in main
     vctrl = ring.cubic_root(np.array(ring.VCTRL), freq, F_TARGET)
     kvco = measure.kvco_at(np.array(ring.VCTRL), freq, F_TARGET)
     return band, vctrl, kvco
@@ -261,7 +270,11 @@ def summary(spacings):
 def main():
     corner = spice.Corner()
     band, guess, kvco = tune(corner)
-    f_nominal, nominal, vctrl = run_at_target(corner, "quad_nominal", band, guess, kvco)
+    f_nominal, nominal, vctrl, f_short = run_at_target(corner, "quad_nominal", band, guess, kvco)
+    settling = f_nominal / (f_short + (vctrl - guess) * kvco)
+    if abs(f_nominal / F_TARGET - 1) > FREQ_TOL / 2:
+        f_nominal, nominal, vctrl, _ = run_at_target(corner, "quad_nominal_again", band, vctrl, kvco,
+                                                     settling=settling)
     print("band %d, vctrl %.4f V (cubic %.4f V), Kvco %.3f GHz/V" % (band, vctrl, guess, kvco * 1e-9),
           file=sys.stderr)
     print("nominal: %.4f GHz, spacings %s" % (f_nominal * 1e-9, np.round(nominal, 3)), file=sys.stderr)
@@ -279,8 +292,8 @@ def main():
             raise spice.SimError("draw %d holds %d transistors, the first %d" % (number, len(offsets), devices))
         library = corner.folder / ("quad_draw%d.lib" % number)
         library.write_text(text + "\n")
-        freq, spacing, vctrl_draw = run_at_target(corner, "quad_draw%d" % number, band, vctrl, kvco,
-                                                  cells, library)
+        freq, spacing, vctrl_draw, _ = run_at_target(corner, "quad_draw%d" % number, band, vctrl,
+                                                     kvco, cells, library, settling)
         spacings.append(spacing)
         freqs.append(freq)
         rows.append([number, seed, "%.5f" % (freq * 1e-9), "%.4f" % vctrl_draw]

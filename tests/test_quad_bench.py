@@ -158,3 +158,24 @@ def test_seeds_are_fixed_and_enough():
     assert len(quad.SEEDS) >= 20
     assert len(set(quad.SEEDS)) == len(quad.SEEDS)
     assert quad.SIGMA_V == pytest.approx(0.015)
+
+
+# draws file and its plot
+
+def test_draws_file_round_trip(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc/plots"))
+    import plot_quadrature
+    rows = [[0, 4501, "4.50010", "0.4100", "91.0000", "89.0000", "90.5000", "89.5000", "1.0000"],
+            [1, 4502, "4.49990", "0.4120", "88.0000", "92.0000", "90.0000", "90.0000", "2.0000"]]
+    path = tmp_path / "quad_draws.csv"
+    quad.write_csv(path, rows)
+    table = plot_quadrature.read_draws(path)
+    np.testing.assert_allclose(table, [[91, 89, 90.5, 89.5], [88, 92, 90, 90]])
+    assert measure.worst_quad_error(table) == pytest.approx(2)
+
+    path.write_text("draw,seed\n")
+    with pytest.raises(ValueError):
+        plot_quadrature.read_draws(path)
+    path.write_text(path.read_text() + "0,4501\n")
+    with pytest.raises(ValueError):
+        plot_quadrature.read_draws(path)
