@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Writes cells/ring.sch: the four-stage pseudo-differential ring, drawn stage by stage."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from draw_ringload import Sheet  # noqa: E402
+
+STAGES = 4
+FORWARD = 4
+CROSS = 2
+FORWARD_FINS = (18, 14)
+CROSS_FINS = (22, 15)
+BANK_BITS = 5
+
+# forward outputs of each stage as (output, input) nodes; stage s feeds ph(s+5) and ph(s+1)
+STAGE_OUTPUTS = {s: [((s + 5) % 8, s), ((s + 1) % 8, (s + 4) % 8)] for s in range(STAGES)}
+LETTERS = "abcdefghijklmnopqrstuvwxyz"
+
+
+def device(sheet, kind, x, y, name, fins, length, flip=False):
+    """A pmos (drawn source up) or nmos (source down) with its gate at x, centred at y."""
+    if kind == "p":
+        sheet.lines.append("C {sym/pfet.sym} %d %d 2 1 {name=%s model=pmos_lvt nfin=%d l=%s}"
+                           % (x + 20, y, name, fins, length))
+    else:
+        sheet.lines.append("C {sym/nfet.sym} %d %d 0 0 {name=%s model=nmos_lvt nfin=%d l=%s}"
+                           % (x + 20, y, name, fins, length))
+
+
+def stacked_pairs(sheet, x, y, names, fins, length, net_in, net_out, p_source, n_source):
+    """Inverter pairs stacked downwards from y, gates and drains joined by wires.
+
+    Sources and bodies go to labelled rails, and the input and output leave as labels.
+    """
+    pitch = 260
+    for k, (p_name, n_name) in enumerate(names):
+        yc = y + k * pitch
+        device(sheet, "p", x, yc - 50, p_name, fins[0], length)
+        device(sheet, "n", x, yc + 50, n_name, fins[1], length)
+        sheet.wire(x, yc - 50, x, yc + 50, net_in)
+        sheet.wire(x + 40, yc - 20, x + 40, yc + 20, net_out)
+        sheet.wire(x + 40, yc, x + 90, yc, net_out)
+        sheet.wire(x + 40, yc - 80, x + 40, yc - 100, p_source)
+        sheet.pin(x + 40, yc - 100, p_source, 1)
+        sheet.wire(x + 40, yc - 50, x + 70, yc - 50, "vdd")
+        sheet.pin(x + 70, yc - 50, "vdd", 1)
+        sheet.wire(x + 40, yc + 50, x + 70, yc + 50, "vss")
+        sheet.pin(x + 70, yc + 50, "vss", 1)
+        sheet.wire(x + 40, yc + 80, x + 40, yc + 100, n_source)
+        sheet.pin(x + 40, yc + 100, n_source, 1)
+        if k:
+            sheet.wire(x, yc - pitch + 50, x, yc - 50, net_in)
+            sheet.wire(x + 90, yc - pitch, x + 90, yc, net_out)
+    sheet.wire(x - 40, y, x, y, net_in)
+    sheet.pin(x - 40, y, net_in)
+    sheet.wire(x + 90, y, x + 130, y, net_out)
+    sheet.pin(x + 130, y, net_out, 1)
+
+
+def supply(sheet):
+    """Header, floor, decoupling and the run inverter, left of the stages."""
+    x, y = -900, -900
+    device(sheet, "p", x, y, "Nheader", 450, "42n")
+    sheet.wire(x - 40, y, x, y, "vctrl")
+    sheet.pin(x - 40, y, "vctrl")
+    sheet.wire(x + 40, y - 30, x + 40, y - 50, "vdd")
+    sheet.pin(x + 40, y - 50, "vdd", 1)
+    sheet.wire(x + 40, y, x + 70, y, "vdd")
+    sheet.pin(x + 70, y, "vdd", 1)
+    sheet.wire(x + 40, y + 30, x + 40, y + 80, "vring")
+    sheet.wire(x + 40, y + 80, x + 420, y + 80, "vring")
+    sheet.name(x + 120, y + 80, "vring")
+    sheet.text(x - 40, y - 110, "450-fin header tunes each band by 13 to 23 % over vctrl 0.15 to 0.45 V")
+
+    device(sheet, "p", x + 160, y, "Nfloor", 90, "42n")
+    sheet.wire(x + 160, y, x + 130, y, "vss")
+    sheet.pin(x + 130, y, "vss")
+    sheet.wire(x + 200, y - 30, x + 200, y - 50, "vdd")
+    sheet.pin(x + 200, y - 50, "vdd", 1)
+    sheet.wire(x + 200, y, x + 230, y, "vdd")
+    sheet.pin(x + 230, y, "vdd", 1)
+    sheet.wire(x + 200, y + 30, x + 200, y + 80, "vring")
+    sheet.text(x - 40, y - 85, "always-on floor device bounds Kvco and keeps vring above 0.5 V")
+
+    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=Cdec value=\\{0.3p*cscale\\} m=1}" % (x + 300, y + 110))
+    sheet.pin(x + 300, y + 140, "vss")
+    sheet.text(x - 40, y - 60, "decap smooths the ring supply")
+    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=Cw1 value=\\{0.15f*wscale\\} m=1}" % (x + 400, y + 110))
+    sheet.pin(x + 400, y + 140, "vss")
+
+    # run inverter
+    y = -500
+    device(sheet, "p", x, y - 50, "Nrunbp", 8, "21n")
+    device(sheet, "n", x, y + 50, "Nrunbn", 6, "21n")
+    sheet.wire(x, y - 50, x, y + 50, "run")
+    sheet.wire(x - 40, y, x, y, "run")
+    sheet.pin(x - 40, y, "run")
+    sheet.wire(x + 40, y - 20, x + 40, y + 20, "runb")
+    sheet.wire(x + 40, y, x + 160, y, "runb")
+    sheet.pin(x + 160, y, "runb", 1)
+    for yy, net in ((y - 80, "vdd"), (y + 80, "vss")):
+        sheet.wire(x + 40, yy, x + 40, yy + (-20 if net == "vdd" else 20), net)
+        sheet.pin(x + 40, yy + (-20 if net == "vdd" else 20), net, 1)
+    sheet.wire(x + 40, y - 50, x + 70, y - 50, "vdd")
+    sheet.pin(x + 70, y - 50, "vdd", 1)
+    sheet.wire(x + 40, y + 50, x + 70, y + 50, "vss")
+    sheet.pin(x + 70, y + 50, "vss", 1)
+    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=Cw2 value=\\{0.15f*wscale\\} m=1}" % (x + 120, y + 30))
+    sheet.pin(x + 120, y + 60, "vss")
+    sheet.text(x - 40, y - 140, "runb drives four 108-fin gates")
+
+
+def stage(sheet, s, forward_names):
+    """Run devices of stage s and its two forward outputs."""
+    x0 = s * 900
+    xp, xn = "xp%d" % s, "xn%d" % s
+
+    # run devices on the stage's supply rails
+    y = -900
+    device(sheet, "p", x0, y, "Nrunp%d" % s, 108, "21n")
+    sheet.wire(x0 - 40, y, x0, y, "runb")
+    sheet.pin(x0 - 40, y, "runb")
+    sheet.wire(x0 + 40, y - 30, x0 + 40, y - 50, "vring")
+    sheet.pin(x0 + 40, y - 50, "vring", 1)
+    sheet.wire(x0 + 40, y, x0 + 70, y, "vdd")
+    sheet.pin(x0 + 70, y, "vdd", 1)
+    sheet.wire(x0 + 40, y + 30, x0 + 40, y + 60, xp)
+    sheet.pin(x0 + 40, y + 60, xp, 1)
+    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=Cw%d value=\\{0.15f*wscale\\} m=1}"
+                       % (x0 + 120, y + 90, 3 + 2 * s))
+    sheet.wire(x0 + 40, y + 60, x0 + 120, y + 60, xp)
+    sheet.pin(x0 + 120, y + 120, "vss")
+
+    y = -650
+    device(sheet, "n", x0, y, "Nrunn%d" % s, 72, "21n")
+    sheet.wire(x0 - 40, y, x0, y, "run")
+    sheet.pin(x0 - 40, y, "run")
+    sheet.wire(x0 + 40, y + 30, x0 + 40, y + 50, "vss")
+    sheet.pin(x0 + 40, y + 50, "vss", 1)
+    sheet.wire(x0 + 40, y, x0 + 70, y, "vss")
+    sheet.pin(x0 + 70, y, "vss", 1)
+    sheet.wire(x0 + 40, y - 30, x0 + 40, y - 60, xn)
+    sheet.pin(x0 + 40, y - 60, xn, 1)
+    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=Cw%d value=\\{0.15f*wscale\\} m=1}"
+                       % (x0 + 120, y - 30, 4 + 2 * s))
+    sheet.wire(x0 + 40, y - 60, x0 + 120, y - 60, xn)
+    sheet.pin(x0 + 120, y + 0, "vss")
+
+    for column, (out, inp) in enumerate(STAGE_OUTPUTS[s]):
+        names = forward_names(out)
+        stacked_pairs(sheet, x0 + column * 400, -300, names, FORWARD_FINS, "42n",
+                      "ph%d" % inp, "ph%d" % out, xp, xn)
+
+
+def forward_names(out):
+    return [("Nfp%d%s" % (out, LETTERS[k]), "Nfn%d%s" % (out, LETTERS[k])) for k in range(FORWARD)]
+
+
+def cross(sheet):
+    """Cross inverters: each node driven from its complement, two instances each."""
+    for out in range(8):
+        inp = (out + 4) % 8
+        names = [("Nxp%d%s" % (out, LETTERS[k]), "Nxn%d%s" % (out, LETTERS[k])) for k in range(CROSS)]
+        stacked_pairs(sheet, out * 450, 900, names, CROSS_FINS, "42n",
+                      "ph%d" % inp, "ph%d" % out, "vring", "vss")
+
+
+def bank(sheet, k):
+    """Fixed capacitor and the binary band bank on node k, with their wire loads."""
+    x0, y0 = k * 450, 1700
+    node = "ph%d" % k
+    sheet.pin(x0, y0 - 40, node)
+    sheet.wire(x0, y0 - 40, x0, y0 + 5 * 200 + 100, node)
+    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=Cfix%d value=\\{6f*cscale\\} m=1}" % (x0 + 60, y0 + 30, k))
+    sheet.wire(x0, y0, x0 + 60, y0, node)
+    sheet.pin(x0 + 60, y0 + 60, "vss")
+    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=Cw%d value=\\{0.15f*wscale\\} m=1}"
+                       % (x0 + 140, y0 + 30, 11 + 6 * k))
+    sheet.wire(x0 + 60, y0, x0 + 140, y0, node)
+    sheet.pin(x0 + 140, y0 + 60, "vss")
+    for bit in range(BANK_BITS):
+        y = y0 + 200 * (bit + 1)
+        plate = "cb%d_%d" % (k, bit)
+        sheet.wire(x0, y, x0 + 30, y, node)
+        sheet.lines.append("C {capa.sym} %d %d 3 0 {name=Cb%d_%d value=\\{%df*cscale\\} m=1}"
+                           % (x0 + 60, y, k, bit, 3 << bit))
+        sheet.wire(x0 + 90, y, x0 + 240, y, plate)
+        sheet.name(x0 + 150, y, plate)
+        sheet.lines.append("C {capa.sym} %d %d 0 0 {name=Cw%d value=\\{0.15f*wscale\\} m=1}"
+                           % (x0 + 120, y + 30, 12 + 6 * k + bit))
+        sheet.pin(x0 + 120, y + 60, "vss")
+        device(sheet, "n", x0 + 220, y + 30, "Nsw%d_%d" % (k, bit), 2 << bit, "21n")
+        sheet.wire(x0 + 240, y, x0 + 260, y, plate)
+        sheet.wire(x0 + 220, y + 30, x0 + 190, y + 30, "band%d" % bit)
+        sheet.pin(x0 + 190, y + 30, "band%d" % bit)
+        sheet.wire(x0 + 260, y + 30, x0 + 290, y + 30, "vss")
+        sheet.pin(x0 + 290, y + 30, "vss", 1)
+        sheet.wire(x0 + 260, y + 60, x0 + 260, y + 80, "vss")
+        sheet.pin(x0 + 260, y + 80, "vss", 1)
+
+
+def main():
+    sheet = Sheet()
+    pins = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vctrl")]
+    pins += [("ipin", "band%d" % bit) for bit in range(BANK_BITS)] + [("ipin", "run")]
+    pins += [("opin", "ph%d" % k) for k in range(8)]
+    for number, (kind, net) in enumerate(pins):
+        sheet.lines.append("C {%s.sym} -1400 %d 0 0 {name=p%d lab=%s}" % (kind, -1300 + 20 * number, number + 1, net))
+    sheet.text(-1400, -1400, "ring: four pseudo-differential stages, ph_k at k x 45 degrees, drawn by cells/draw_ring.py", 0.3)
+    supply(sheet)
+    sheet.text(0, -1100, "run devices shared by the two inverters of a stage, wide so that they add little delay or mismatch")
+    sheet.text(0, -440, "forward inverters of 72 P and 56 N fins in %d instances each, so that threshold offsets average" % FORWARD)
+    for s in range(STAGES):
+        stage(sheet, s, forward_names)
+    sheet.text(0, 700, "cross inverters at 0.6 of the forward drive, two instances each. Weaker ones let the ring latch with")
+    sheet.text(0, 720, "complementary nodes equal, and they hold each stage while run is low")
+    cross(sheet)
+    sheet.text(0, 1600, "fixed 6 fF and a 3 fF unit give 32 bands over about 4 to 1 in frequency, the switches keep Ron C under 5 ps")
+    for k in range(8):
+        bank(sheet, k)
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("ring.sch")
+    target.write_text("\n".join(sheet.lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
