@@ -8,11 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from draw_ringload import Sheet  # noqa: E402
 
 STAGES = 4
-FORWARD = 4
-CROSS = 2
-FORWARD_FINS = (18, 14)
-CROSS_FINS = (22, 15)
 BANK_BITS = 5
+PITCH = 260
+
+# instances and fins of each forward output (p, n) and of each cross inverter; every instance
+# draws its own threshold offset, so more of them average the stage delay's mismatch
+FORWARD = ((4, 18), (4, 14))
+CROSS = ((2, 22), (2, 15))
 
 # forward outputs of each stage as (output, input) nodes; stage s feeds ph(s+5) and ph(s+1)
 STAGE_OUTPUTS = {s: [((s + 5) % 8, s), ((s + 1) % 8, (s + 4) % 8)] for s in range(STAGES)}
@@ -29,29 +31,35 @@ def device(sheet, kind, x, y, name, fins, length, flip=False):
                            % (x + 20, y, name, fins, length))
 
 
-def stacked_pairs(sheet, x, y, names, fins, length, net_in, net_out, p_source, n_source):
-    """Inverter pairs stacked downwards from y, gates and drains joined by wires.
+def stacked_pairs(sheet, x, y, names, sizes, length, net_in, net_out, p_source, n_source):
+    """Inverter devices stacked downwards from y in rows, gates and drains joined by wires.
 
-    Sources and bodies go to labelled rails, and the input and output leave as labels.
+    A row holds a pmos over an nmos while both counts last. Sources and bodies go to
+    labelled rails, and the input and output leave as labels.
     """
-    pitch = 260
-    for k, (p_name, n_name) in enumerate(names):
+    pitch = PITCH
+    p_names, n_names = names
+    rows = max(len(p_names), len(n_names))
+    for k in range(rows):
         yc = y + k * pitch
-        device(sheet, "p", x, yc - 50, p_name, fins[0], length)
-        device(sheet, "n", x, yc + 50, n_name, fins[1], length)
-        sheet.wire(x, yc - 50, x, yc + 50, net_in)
-        sheet.wire(x + 40, yc - 20, x + 40, yc + 20, net_out)
+        has_p, has_n = k < len(p_names), k < len(n_names)
+        if has_p:
+            device(sheet, "p", x, yc - 50, p_names[k], sizes[0][1], length)
+            sheet.wire(x + 40, yc - 80, x + 40, yc - 100, p_source)
+            sheet.pin(x + 40, yc - 100, p_source, 1)
+            sheet.wire(x + 40, yc - 50, x + 70, yc - 50, "vdd")
+            sheet.pin(x + 70, yc - 50, "vdd", 1)
+        if has_n:
+            device(sheet, "n", x, yc + 50, n_names[k], sizes[1][1], length)
+            sheet.wire(x + 40, yc + 50, x + 70, yc + 50, "vss")
+            sheet.pin(x + 70, yc + 50, "vss", 1)
+            sheet.wire(x + 40, yc + 80, x + 40, yc + 100, n_source)
+            sheet.pin(x + 40, yc + 100, n_source, 1)
+        sheet.wire(x, yc - 50 if has_p else yc, x, yc + 50 if has_n else yc, net_in)
+        sheet.wire(x + 40, yc - 20 if has_p else yc, x + 40, yc + 20 if has_n else yc, net_out)
         sheet.wire(x + 40, yc, x + 90, yc, net_out)
-        sheet.wire(x + 40, yc - 80, x + 40, yc - 100, p_source)
-        sheet.pin(x + 40, yc - 100, p_source, 1)
-        sheet.wire(x + 40, yc - 50, x + 70, yc - 50, "vdd")
-        sheet.pin(x + 70, yc - 50, "vdd", 1)
-        sheet.wire(x + 40, yc + 50, x + 70, yc + 50, "vss")
-        sheet.pin(x + 70, yc + 50, "vss", 1)
-        sheet.wire(x + 40, yc + 80, x + 40, yc + 100, n_source)
-        sheet.pin(x + 40, yc + 100, n_source, 1)
         if k:
-            sheet.wire(x, yc - pitch + 50, x, yc - 50, net_in)
+            sheet.wire(x, yc - pitch + 50, x, yc - 50 if has_p else yc, net_in)
             sheet.wire(x + 90, yc - pitch, x + 90, yc, net_out)
     sheet.wire(x - 40, y, x, y, net_in)
     sheet.pin(x - 40, y, net_in)
@@ -112,7 +120,7 @@ def supply(sheet):
     sheet.text(x - 40, y - 140, "runb drives four 108-fin gates")
 
 
-def stage(sheet, s, forward_names):
+def stage(sheet, s):
     """Run devices of stage s and its two forward outputs."""
     x0 = s * 900
     xp, xn = "xp%d" % s, "xn%d" % s
@@ -149,27 +157,31 @@ def stage(sheet, s, forward_names):
     sheet.pin(x0 + 120, y + 0, "vss")
 
     for column, (out, inp) in enumerate(STAGE_OUTPUTS[s]):
-        names = forward_names(out)
-        stacked_pairs(sheet, x0 + column * 400, -300, names, FORWARD_FINS, "42n",
-                      "ph%d" % inp, "ph%d" % out, xp, xn)
+        stacked_pairs(sheet, x0 + column * 400, FORWARD_TOP, instance_names("f", out, FORWARD),
+                      FORWARD, "42n", "ph%d" % inp, "ph%d" % out, xp, xn)
 
 
-def forward_names(out):
-    return [("Nfp%d%s" % (out, LETTERS[k]), "Nfn%d%s" % (out, LETTERS[k])) for k in range(FORWARD)]
+def instance_names(group, out, sizes):
+    return tuple(["N%s%s%d%s" % (group, kind, out, LETTERS[k]) for k in range(sizes[side][0])]
+                 for side, kind in enumerate("pn"))
+
+
+FORWARD_TOP = -300
+CROSS_TOP = FORWARD_TOP + PITCH * max(FORWARD[0][0], FORWARD[1][0]) + 300
+BANK_TOP = CROSS_TOP + PITCH * max(CROSS[0][0], CROSS[1][0]) + 400
 
 
 def cross(sheet):
     """Cross inverters: each node driven from its complement, two instances each."""
     for out in range(8):
         inp = (out + 4) % 8
-        names = [("Nxp%d%s" % (out, LETTERS[k]), "Nxn%d%s" % (out, LETTERS[k])) for k in range(CROSS)]
-        stacked_pairs(sheet, out * 450, 900, names, CROSS_FINS, "42n",
+        stacked_pairs(sheet, out * 450, CROSS_TOP, instance_names("x", out, CROSS), CROSS, "42n",
                       "ph%d" % inp, "ph%d" % out, "vring", "vss")
 
 
 def bank(sheet, k):
     """Fixed capacitor and the binary band bank on node k, with their wire loads."""
-    x0, y0 = k * 450, 1700
+    x0, y0 = k * 450, BANK_TOP
     node = "ph%d" % k
     sheet.pin(x0, y0 - 40, node)
     sheet.wire(x0, y0 - 40, x0, y0 + 5 * 200 + 100, node)
@@ -211,13 +223,14 @@ def main():
     sheet.text(-1400, -1400, "ring: four pseudo-differential stages, ph_k at k x 45 degrees, drawn by cells/draw_ring.py", 0.3)
     supply(sheet)
     sheet.text(0, -1100, "run devices shared by the two inverters of a stage, wide so that they add little delay or mismatch")
-    sheet.text(0, -440, "forward inverters of 72 P and 56 N fins in %d instances each, so that threshold offsets average" % FORWARD)
+    sheet.text(0, -440, "forward inverters of 72 P and 56 N fins in %d and %d instances, so that threshold offsets average"
+               % (FORWARD[0][0], FORWARD[1][0]))
     for s in range(STAGES):
-        stage(sheet, s, forward_names)
-    sheet.text(0, 700, "cross inverters at 0.6 of the forward drive, two instances each. Weaker ones let the ring latch with")
-    sheet.text(0, 720, "complementary nodes equal, and they hold each stage while run is low")
+        stage(sheet, s)
+    sheet.text(0, CROSS_TOP - 200, "cross inverters at 0.6 of the forward drive, two instances each. Weaker ones let the ring latch with")
+    sheet.text(0, CROSS_TOP - 180, "complementary nodes equal, and they hold each stage while run is low")
     cross(sheet)
-    sheet.text(0, 1600, "fixed 6 fF and a 3 fF unit give 32 bands over about 4 to 1 in frequency, the switches keep Ron C under 5 ps")
+    sheet.text(0, BANK_TOP - 100, "fixed 6 fF and a 3 fF unit give 32 bands over about 4 to 1 in frequency, the switches keep Ron C under 5 ps")
     for k in range(8):
         bank(sheet, k)
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("ring.sch")
