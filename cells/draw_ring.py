@@ -13,7 +13,7 @@ PITCH = 260
 
 # instances and fins of each forward output (p, n) and of each cross inverter; every instance
 # draws its own threshold offset, so more of them average the stage delay's mismatch
-FORWARD = ((4, 18), (4, 14))
+FORWARD = ((12, 6), (14, 4))
 CROSS = ((2, 22), (2, 15))
 
 # forward outputs of each stage as (output, input) nodes; stage s feeds ph(s+5) and ph(s+1)
