@@ -153,33 +153,37 @@ def test_cubic_root_refuses_bad_curves(vctrl, freq):
         ring.cubic_root(vctrl, freq, 4.4e9)
 
 
-def fake_simulator(failures):
-    """Stand-in for ring.simulate that raises the given errors first, then returns waveforms."""
-    calls = []
+# time-step retries
 
-    def simulate(corner, name, jobs, vectors):
-        calls.append((name, [item["t_max"] for item in jobs]))
-        if failures:
-            raise failures.pop(0)
-        t = np.arange(0, 2e-9, 1e-12)
-        return [{"time": t, "v(ph0)": np.sin(2 * np.pi * 4e9 * t), "v(ph4)": -np.sin(2 * np.pi * 4e9 * t)}
-                for _ in jobs]
-    return simulate, calls
+class Folder:
+    def __init__(self, path):
+        self.folder = path
 
 
-def test_sweep_retries_a_timestep_failure_at_half_the_step(monkeypatch):
-    simulate, calls = fake_simulator([spice.SimError("ring_sweep: doAnalyses: TRAN:  Timestep too small")])
-    monkeypatch.setattr(ring, "simulate", simulate)
-    jobs = [{"t_max": 20e-12, "rows": [(3, 0.3, 0, 0.5e-9, 1.8e-9)]}]
-    freqs, _ = ring.sweep(None, "ring_sweep", jobs)
-    assert [name for name, _ in calls] == ["ring_sweep", "ring_sweep_half"]
-    assert calls[1][1] == [10e-12]
-    assert freqs[(3, 0.3)] == pytest.approx(4e9, rel=1e-3)
+@pytest.mark.parametrize("log, expected", [
+    ("Reference value : 1e-10\ndoAnalyses: TRAN:  Timestep too small; time = 5e-10\n"
+     "tran simulation(s) aborted\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 5e-10\n"
+     "Error: unknown subckt: xsampler vdd vss ph0 ph4 sampler\n", False),
+    ("Error: no such vector v(ph9)\n", False),
+    ("Reference value : 1e-10\n", False),
+])
+def test_only_a_collapsed_step_counts_as_stalled(tmp_path, log, expected):
+    (tmp_path / "deck.log").write_text(log)
+    assert ring.stalled(Folder(tmp_path), "deck") is expected
 
 
-def test_sweep_passes_other_errors_on(monkeypatch):
-    simulate, calls = fake_simulator([spice.SimError("ring_sweep: unknown subckt ring")])
-    monkeypatch.setattr(ring, "simulate", simulate)
-    with pytest.raises(spice.SimError, match="unknown subckt"):
-        ring.sweep(None, "ring_sweep", [{"t_max": 20e-12, "rows": [(3, 0.3, 0, 0.5e-9, 1.8e-9)]}])
-    assert len(calls) == 1
+def test_a_missing_log_is_not_stalled(tmp_path):
+    assert ring.stalled(Folder(tmp_path), "deck") is False
+
+
+def test_loads_place_every_loop_cell_or_their_input_gates():
+    whole = "\n".join(ring.loop_loads(0.7, whole=True))
+    for cell in ring.LOAD_CELLS:
+        assert " %s\n" % cell in whole + "\n"
+    light = "\n".join(ring.loop_loads(0.7, cells={"sampler": "sampler_d1"}))
+    assert "sampler_d1" in light and "divider" not in light and "slipdet" not in light
+    assert light.count("pmos_lvt") == len(ring.INPUT_GATES)
+    # the divider's code is N = 18
+    bits = [line for line in ring.loop_loads(0.7, whole=True) if line.startswith("rload_n")]
+    assert ["high" in line.split()[1] for line in bits] == [False, True, False, False, True]
