@@ -61,6 +61,12 @@ def read_rows(limits):
     return rows
 
 
+def project_rows(limits, config):
+    """The specification's rows, then the project's own rows of its configuration."""
+    return read_rows({"corner": limits.get("corner", []),
+                      "spec": limits.get("spec", []) + config.get("spec", [])})
+
+
 def read_benches(config):
     """[[bench]] entries of the configuration by name."""
     benches = {}
@@ -253,11 +259,13 @@ def main(argv=None):
 
     try:
         if args.command == "benches":
-            rows = read_rows(read_toml(LIMITS))
-            print(" ".join(wire_benches(rows, read_benches(read_toml(CONFIG)))))
+            config = read_toml(CONFIG)
+            rows = project_rows(read_toml(LIMITS), config)
+            print(" ".join(wire_benches(rows, read_benches(config))))
             return 0
-        rows = read_rows(read_toml(args.limits))
-        benches = read_benches(read_toml(args.config))
+        config = read_toml(args.config)
+        rows = project_rows(read_toml(args.limits), config)
+        benches = read_benches(config)
         ran = [name for name in re.split(r"[\s,]+", args.benches) if name]
         corners = [name for name in args.corners.split(",") if name] or None
         if not ran:

@@ -179,3 +179,16 @@ def test_benches_that_a_wire_load_reaches():
     del benches["loop"]
     assert wireload.wire_benches(rows(), benches) == ["ring"]
     assert wireload.not_run_reason("loop", benches, ["ring"]) == "no [[bench]] named loop yet"
+
+
+def test_own_rows_of_the_configuration_join_the_specification_rows():
+    limits = wireload.read_toml(LIMITS)
+    config = {"spec": [{"name": "buffer_duty", "figure": "buffer.duty_error_pct", "max": 3, "unit": "%"}]}
+    joined = wireload.project_rows(limits, config)
+    assert [row["name"] for row in joined] == [row["name"] for row in rows()] + ["buffer_duty"]
+    assert joined[-1]["bench"] == "buffer"
+    assert joined[-1]["corners"] == [entry["name"] for entry in limits["corner"]]
+    benches = {"ring": {}, "buffer": {}}
+    assert wireload.wire_benches(joined, benches) == ["ring", "buffer"]
+    with pytest.raises(WireloadError):
+        wireload.project_rows(limits, {"spec": [{"name": "bad", "figure": "buffer.x"}]})
