@@ -1,6 +1,6 @@
-# Quadrature under mismatch misses 4 degrees
+# Quadrature under mismatch missed 4 degrees until the ring was split
 
-The quad bench runs the transistor ring at 4.5 GHz with the clock buffer, the clock-tree loads and every load that the loop puts on the ring nodes (sampler, divider, slip detector and ringload). Each of its 523 transistors draws its own threshold offset from N(0, 15 mV) with a fixed seed, each draw is brought back to 4.5 GHz by one secant step on vctrl, and the four clock spacings are averaged over three periods after four periods of settling. The worst deviation from 90 degrees is 4.4 to 4.8 degrees at the three corners, over the 4 degree limit. The row stays pending. It is not out of reach: the third attempt below shows what meets it.
+The quad bench runs the transistor ring at 4.5 GHz with the clock buffer, the clock-tree loads and every load that the loop puts on the ring nodes (sampler, divider, slip detector and ringload). Each transistor draws its own threshold offset from N(0, 15 mV) with a fixed seed, each draw is brought back to 4.5 GHz by one secant step on vctrl, and the four clock spacings are averaged over three periods after four periods of settling. With the ring as first built the worst deviation from 90 degrees was 4.3 to 4.8 degrees at the three corners, over the 4 degree limit. Splitting the ring's forward inverters (attempt 4) brought it to 3.0 to 3.6 degrees, inside the limit at every corner.
 
 ## Attempt 1: equal loads on all eight ring nodes
 
@@ -8,9 +8,9 @@ The ring bench used to load ph0 and ph4 with 3 fF and ph2 and ph6 with 1 fF, and
 
 | Corner | Worst error | Sigma a spacing | Mean error | Band, vctrl | Source |
 |---|---|---|---|---|---|
-| tt | 4.80 deg | 1.67 deg | 1.36 deg | 4, 0.412 V | schematic, quad bench, 24 draws |
-| ss | 4.37 deg | 1.56 deg | 1.29 deg | 0, 0.296 V | schematic, quad bench, 24 draws |
-| ff | 4.35 deg | 1.56 deg | 1.23 deg | 13, 0.410 V | schematic, quad bench, 24 draws |
+| tt | 4.80 deg | 1.67 deg | 1.36 deg | 4, 0.412 V | schematic, first quad bench (24 draws, five periods of settling and five of window) |
+| ss | 4.37 deg | 1.56 deg | 1.29 deg | 0, 0.296 V | schematic, first quad bench (24 draws, five periods of settling and five of window) |
+| ff | 4.35 deg | 1.56 deg | 1.23 deg | 13, 0.410 V | schematic, first quad bench (24 draws, five periods of settling and five of window) |
 
 Equal loads remove the nominal part, but the spread is mismatch.
 
@@ -31,4 +31,19 @@ The ring's forward inverters set the figure, as the earlier note on the ring's o
 
 In this mismatch model an instance draws 15 mV whatever its size, so splitting a device into k instances divides its offset's effect by the square root of k. We ran the same 24 tt draws with every ring offset halved (four times the instances) and the clock buffer's divided by the square root of 2 (twice the instances). That gave 0.89 degrees sigma a spacing and a worst error of 2.65 degrees, inside the limit with margin.
 
-The split itself is not built. The ring is still a grid of devices joined by labels, so it must first be redrawn as a wired schematic and checked against its netlist, and only then split. Since the forward inverters carry nearly all of the ring's part, splitting only them about four times should do. For example, each output's 72 p fins can become 24 instances of 3 fins and its 56 n fins 14 instances of 4 fins, which keeps every size and the ring's power and adds 240 transistors. That split was not simulated, and it would make the quad bench take about half as much CPU again as its present 5 to 7 minutes a corner.
+## Attempt 4: the forward inverters split
+
+The ring was first redrawn as a wired schematic, with a netlist identical to the one before. Then each forward output's 72 p fins became 12 instances of 6 fins and its 56 n fins 14 instances of 4 fins, in place of four instances of 18 and 14. Sizes and power are unchanged, and the ring bench at tt gives the same figures to five digits (1.516 to 6.662 GHz, 153.8 % overlap, 1.787 mW at 4.0 GHz). The ring grows from 148 to 292 transistors, and the quad bench deck from 523 to 667.
+
+| Corner | Worst error | Sigma a spacing | Mean error | Nominal error | Source |
+|---|---|---|---|---|---|
+| tt, as first built | 4.75 deg | 1.69 deg | 1.38 deg | 0.40 deg | schematic, quad bench, 20 draws |
+| ss, as first built | 4.32 deg | 1.60 deg | 1.33 deg | 0.49 deg | schematic, quad bench, 20 draws |
+| ff, as first built | 4.28 deg | 1.56 deg | 1.24 deg | 0.19 deg | schematic, quad bench, 20 draws |
+| tt, split | 3.56 deg | 1.35 deg | 1.12 deg | 0.40 deg | schematic, quad bench, 20 draws |
+| ss, split | 3.29 deg | 1.44 deg | 1.17 deg | 0.49 deg | schematic, quad bench, 20 draws |
+| ff, split | 3.05 deg | 1.20 deg | 1.00 deg | 0.19 deg | schematic, quad bench, 20 draws |
+
+The split removes less than attempt 3 promised, because it leaves the cross inverters, the clock buffer and the loads as they were, and a p and n split of 3 and 3.5 times is short of four. Splitting the forward pmos further (24 instances of 3 fins) or the clock buffer's first stages is the next step if the margin must grow.
+
+The split costs CPU. The quad bench took 6.3, 6.7 and 9.0 CPU-minutes at tt, ss and ff, against 4.8, 5.3 and 6.6 before it. At ff, collapsed time steps (calibration, band sweep and a few draws) are run again at 0.6 of the step, which is where the extra two minutes go. A frequency run at 35 steps a period in place of 50 was tried to save time and stalled in almost every draw at ff (11.6 minutes), so it was dropped.
