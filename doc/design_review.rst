@@ -17,7 +17,7 @@ Findings
 The last column says which runs cover a case today and which cases no run
 covers yet. Each of S1 to S4 gives its own status. The review of the first loop (F1 to F6) and the
 faults that the behavioural model found (M1 to M4) and the findings of the
-benches built after it (B1, B2, J1, J2) have tables of their own below.
+benches built after it (B1 to B3, J1, J2) have tables of their own below.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,12 @@ benches built after it (B1, B2, J1, J2) have tables of their own below.
      - serious
      - The budget is 0.8 degrees sigma each for ring and clkbuf, and the
        devices are built from enough instances, each drawing its own 15 mV.
-     - Not yet covered. The quadrature run with mismatch is not built yet.
+     - Covered by the quad bench at every corner: 20 draws of a 15 mV
+       threshold offset on each of the deck's transistors at 4.5 GHz. Before
+       the split it missed (4.3 to 4.8 degrees). Each forward output of the
+       ring is now 12 pmos instances of 6 fins and 14 nmos instances of 4
+       fins, with the same sizes, and the row is met. The clock buffer alone
+       gave 0.62 degrees sigma a spacing (doc/notes/quadrature-attempts.md).
    * - R10
      - The CPU time of the loop run was underestimated. 450 transistors at 40
        to 50 us a transistor a step, with steps near 1 to 2 ps, take 56 to 112
@@ -375,6 +380,16 @@ Findings of the new benches and the jitter estimate
        limits carry the 37 ps. A bench that places ph0 at the detector's own
        zero needs a charge sweep at every corner.
      - The slip-margin bench; listed as open (slipdet-lock-centring).
+   * - B3
+     - The ring's nodes were loaded unequally. The loop had the clock buffer
+       on the odd nodes only and nothing on ph6, and the ring bench's 3 fF
+       and 1 fF stand-ins gave 1.39 degrees of nominal quadrature error at tt
+       and 4.0 GHz.
+     - moderate
+     - The ringload cell gives all eight nodes the same gate and wire load as
+       the loop's, and the ring bench places the loop's loads.
+     - The ring bench's nominal quadrature error (0.27 degrees at tt in its
+       development run) and the quad bench's nominal_error_deg.
    * - J1
      - The kit's devices give no 1/f noise in .noise, even on a copy of the
        card with its flicker parameters raised, so the jitter estimate holds
