@@ -20,7 +20,7 @@ The phase detector samples the ring directly. A pulse of about 40 ps, cut from e
           tether_ctrl (SystemVerilog, refb): sequencer, band search, Kvco count, lock, standby, registers
 ```
 
-Every analog block is a transistor schematic in cells/ on the kit's low-threshold devices, with ideal resistors and capacitors scaled by the corner and 0.15 fF of wire load on every local net. loop/tether.sp wires them and holds no device of its own. The logic is rtl/tether_ctrl.sv. The behavioural model in model/ runs the same logic through XSPICE d_cosim (Verilator) around a Verilog-A ring (OpenVAF) and a Verilog-A detector, each fitted at the corner to block runs made in the same bench.
+Every analog block is a transistor schematic in cells/ on the kit's low-threshold devices, with ideal resistors and capacitors scaled by the corner and 0.15 fF of wire load on every local net. loop/tether.sp wires them and holds no device of its own. A dummy-load cell (ringload) gives all eight ring nodes the same gate and wire load, so the loads do not skew the quadrature. The logic is rtl/tether_ctrl.sv. The behavioural model in model/ runs the same logic through XSPICE d_cosim (Verilator) around a Verilog-A ring (OpenVAF) and a Verilog-A detector, each fitted at the corner to block runs made in the same bench.
 
 ## Results
 
@@ -77,14 +77,18 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make netlists` | netlists every cell in cells/ with xschem into build/netlist/ | seconds |
 | `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step (the loop_direct bench, outside CI) | about 60 min |
 | `make loop-runs CORNER=tt` | the loop bench of the sign-off: fit, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison | 23 to 26 min |
-| `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby; it ends with an error because the buffer bench is not built yet | about 30 min |
-| `make model CORNER=ff` | the model bench: block measurements, fit, bandwidth and peaking over N, cold start with band search, standby and wake | 6 to 7 min |
+| `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
+| `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor, then a plot of the spread | 6 to 9 min |
+| `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | about 6 min |
+| `make budget CORNER=tt` | the random-jitter estimate on the stored fit in tests/cases/budget_CORNER.json: the ring's ISF from charge kicks, .noise of the ring at its cycle points and of the sampler, gm, filter and bias, shaped by the fitted loop | about 1.6 min |
+| `make wireload` | every bench that a row names and a wire load reaches, at each row's own corners with every wire load at 1 and 2 times, then build/wireload/table.md with each row's figure, limit and margin at both; `BENCHES=`, `CORNERS=` and `JOBS=` narrow it | about 300 min |
+| `make model CORNER=ff` | the model bench: block measurements, fit, bandwidth and peaking over N, cold start with band search, standby and wake, and the jitter estimate | 8 to 9 min |
 | `make model-case CORNER=tt` | the model's runs on a stored fit in tests/cases/, without the block benches | 2 to 3 min |
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus | 40 s, 2 s |
 | `make cosim` | builds the logic's d_cosim library and checks that it loads | 11 s |
 | `make test` | pytest over tests/ | 5 s |
 | `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 135 min |
-| `make budget`, `make wireload`, `make datasheet` | not built yet; each exits with an error that says so | |
+| `make datasheet` | not built yet; it exits with an error that says so | |
 
 .ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test` and then `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
 
@@ -142,6 +146,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 | Cell | Ports |
 |---|---|
 | ring | vdd vss vctrl band0-4 run ph0-ph7 (the header gate is the filter's vtune) |
+| ringload | vdd vss en ph0-ph7 (en is samp_en, which foots the sampler dummies in standby) |
 | clkbuf | vdd vss ph1 ph5 ph3 ph7 en ck_i ck_ib ck_q ck_qb |
 | pulser | vdd vss ref en pulse pulseb refb |
 | sampler | vdd vss inp inn pulse pulseb en vsp vsn (en low turns off the first stages' footers) |
@@ -155,17 +160,17 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are the quadrature bench with mismatch draws, the reference spur bench, the jitter estimate, the wire-load run, the buffer and slip-margin benches, the stock OpenROAD flow for the logic with its slack and route rows, the datasheet, the layout fault and the second circuit fault. The cells are still drawn as grids of devices joined by labels, except the sampler, bias and filter, which are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff, the stock OpenROAD flow for the logic with its slack and route rows, the datasheet and the layout fault. The jitter estimate carries no 1/f noise, because the kit's devices give none in .noise. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one xschem schematic a leaf block, the project's nfet, pfet and kit flip-flop symbols in cells/sym/, and netlist_diff.py, which compares a redrawn cell's netlist with the one before |
+| cells/ | one xschem schematic a leaf block, the project's nfet, pfet and kit flip-flop symbols in cells/sym/, netlist_diff.py, which compares a redrawn cell's netlist with the one before, and draw_ring.py and draw_ringload.py, which write those two schematics |
 | loop/ | tether.sp, the SPICE top that wires the leaf cells; the clock-tree load model; behavioural stand-ins used by the loop bench's settling run |
 | rtl/, tb/ | the control logic, its self-checking Verilator bench and the Icarus reset test |
-| benches/ | command benches run by signoff, the fit (fit.py) and the shared measurement code (measure.py, spice.py) |
-| model/ | loop.py, the linear loop in the form of its equations; the behavioural loop (ring.va, detector.va, tether_b.sp, the d_cosim wrappers) and its runs (behavioural.py, tuning.py) |
+| benches/ | command benches run by signoff, the fit (fit.py), the jitter runs (jitter.py), the wire-load table (wireload.py) and the shared measurement code (measure.py, spice.py) |
+| model/ | loop.py, the linear loop in the form of its equations; budget.py, the jitter estimate; the behavioural loop (ring.va, detector.va, tether_b.sp, the d_cosim wrappers) and its runs (behavioural.py, tuning.py) |
 | signoff/ | tether.toml, the locked limits tether.limits.toml, and pending |
-| doc/ | design_review.rst, crossings.md (block runs at the corner crossings), notes on design failures in doc/notes/, and PNG plots with the scripts that make them in doc/plots/ |
+| doc/ | design_review.rst, crossings.md (block runs at the corner crossings), jitter.md (how the jitter estimate is made), notes on design failures in doc/notes/, and PNG plots with the scripts that make them in doc/plots/ |
 | tests/ | pytest for the measurement code, the fit and the models; cases/, fixtures/ and faults/ |
