@@ -546,14 +546,37 @@ def worst(values):
 
 # detector on transistors
 
+def wide_leads(tau_p, leads=SWEEP_LEADS):
+    """The sweep's leads with its three outer points each side moved beyond the plateau edge.
+
+    A wider pulse (doubled wire loads give 73 ps at tt and 106 ps at ss) puts the plateaus
+    outside the fixed sweep. The lock point lies up to 15 ps early of CENTRE, so the early
+    points start that much further out.
+    """
+    tau_p = float(tau_p)
+    if not tau_p > 0:
+        raise measures.MeasureError("pulse width must be positive")
+    beyond = 1e-12 * np.array([10.0, 25.0, 40.0])
+    early = detector.CENTRE + 15e-12 + detector.PLATEAU * tau_p + beyond[::-1]
+    late = detector.CENTRE - detector.PLATEAU * tau_p - beyond
+    return np.concatenate((np.maximum(early, leads[:3]), leads[3:-3], np.minimum(late, leads[-3:])))
+
 def measure_detector(corner):
     """Kpd of every gain code at each output voltage, lock delay, and the bias levels.
 
     Kpd is per radian of ring phase at N = 16, from the chord of charge per cycle against lead
     through GAIN_SPAN either side of each setting's own lock point.
     """
-    lead, charge, extra = detector.charge_sweep(corner, 4, detector.V_OUT, SWEEP_LEADS, "fit_sweep",
-                                                GAIN_STEP)
+    try:
+        lead, charge, extra = detector.charge_sweep(corner, 4, detector.V_OUT, SWEEP_LEADS,
+                                                    "fit_sweep", GAIN_STEP)
+    except measures.MeasureError as err:
+        if "plateaus" not in str(err):
+            raise
+        _, tau_p = detector.timing(corner, 4, GAIN_STEP)
+        print("fit_sweep: %s with a %.1f ps pulse, swept again wider" % (err, tau_p * 1e12))
+        lead, charge, extra = detector.charge_sweep(corner, 4, detector.V_OUT,
+                                                    wide_leads(tau_p), "fit_sweep_wide", GAIN_STEP)
     lead_lock, slope = detector.local_gain(lead + extra["lead_lock_s"], charge, GAIN_SPAN)
     table = {4: [[detector.V_OUT, slope / T_REF / detector.W_RING]]}
 
