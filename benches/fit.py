@@ -549,14 +549,15 @@ def worst(values):
 def wide_leads(tau_p, leads=SWEEP_LEADS):
     """The sweep's leads with its three outer points each side moved beyond the plateau edge.
 
-    A wider pulse (doubled wire loads give 73 ps at tt and 106 ps at ss) puts the plateaus
-    outside the fixed sweep. The lock point lies up to 15 ps early of CENTRE, so the early
-    points start that much further out.
+    A wider pulse (doubled wire loads give 73 ps at tt) puts the plateaus outside the fixed
+    sweep. The lock point lies up to 15 ps early of CENTRE, so the early points start that
+    much further out. A lead beyond half a ring period (125 ps at 4.0 GHz) reads as a late
+    one, so the points stay close to the plateau edge; at 106 ps (ss) no plateau is left.
     """
     tau_p = float(tau_p)
     if not tau_p > 0:
         raise measures.MeasureError("pulse width must be positive")
-    beyond = 1e-12 * np.array([10.0, 25.0, 40.0])
+    beyond = 1e-12 * np.array([5.0, 15.0, 25.0])
     early = detector.CENTRE + 15e-12 + detector.PLATEAU * tau_p + beyond[::-1]
     late = detector.CENTRE - detector.PLATEAU * tau_p - beyond
     return np.concatenate((np.maximum(early, leads[:3]), leads[3:-3], np.minimum(late, leads[-3:])))

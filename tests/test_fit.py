@@ -381,10 +381,12 @@ def test_droop_without_a_standby_bench_is_an_error(monkeypatch):
 
 
 def test_wide_leads_reach_both_plateaus_of_a_wide_pulse():
-    for tau_p, lock in ((73.4e-12, 31.1e-12), (105.7e-12, 37.3e-12)):
-        x = fit.wide_leads(tau_p) - lock
+    for tau_p, lock in ((73.4e-12, 31.1e-12), (60.0e-12, 40.0e-12)):
+        leads = fit.wide_leads(tau_p)
+        x = leads - lock
         assert np.count_nonzero(x > fit.detector.PLATEAU * tau_p) >= 3
         assert np.count_nonzero(x < -fit.detector.PLATEAU * tau_p) >= 3
+        assert np.all(np.abs(leads) < 125e-12)
     # a narrow pulse keeps the standard sweep, and the fine points near lock never move
     assert np.allclose(fit.wide_leads(43.7e-12), fit.SWEEP_LEADS)
     assert np.allclose(fit.wide_leads(105.7e-12)[3:-3], fit.SWEEP_LEADS[3:-3])
