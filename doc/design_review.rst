@@ -17,7 +17,7 @@ Findings
 The last column says which runs cover a case today and which cases no run
 covers yet. Each of S1 to S4 gives its own status. The review of the first loop (F1 to F6) and the
 faults that the behavioural model found (M1 to M4) and the findings of the
-benches built after it (B1 to B3, J1, J2) have tables of their own below.
+benches built after it (B1 to B3, W1, J1 to J3) have tables of their own below.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +390,16 @@ Findings of the new benches and the jitter estimate
        the loop's, and the ring bench places the loop's loads.
      - The ring bench's nominal quadrature error (0.27 degrees at tt in its
        development run) and the quad bench's nominal_error_deg.
+   * - W1
+     - With every wire load doubled the pulser's pulse widens from 44 to
+       73 ps at tt and from 63 to 106 ps at ss. At ss the detector's charge
+       curve then keeps no plateau, so the fit stops and the model and loop
+       rows have no figure there.
+     - serious
+     - The pulser's delay chain must be sized so that gate load, not wire
+       load, sets the pulse width. Not made yet. The fit now sweeps wider when
+       a pulse outgrows its standard sweep, which serves tt.
+     - make wireload; listed as open (wireload-pulse-width).
    * - J1
      - The kit's devices give no 1/f noise in .noise, even on a copy of the
        card with its flicker parameters raised, so the jitter estimate holds
@@ -405,6 +415,14 @@ Findings of the new benches and the jitter estimate
      - minor
      - None, because the total of about 1.0 to 1.5 ps lies well inside 5 ps.
      - The model bench's rj_filter_ps.
+   * - J3
+     - At ff with doubled wire loads one of the 24 frozen cycle points of the
+       ring's .noise read thirteen orders of magnitude above the others, and
+       the estimate printed 1.9e13 ps.
+     - moderate
+     - The estimate needs a guard against such a point, or node noise from
+       the devices' current noise and the node capacitance. Not made yet.
+     - make wireload; listed as open (jitter-frozen-point).
 
 Not reached
 -----------
