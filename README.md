@@ -61,6 +61,38 @@ The standby total at tt is bias 10.1 uW (its core and ibhold, and the gm and cha
 
 The whole sign-off run took 134.6 CPU-minutes summed over every process, faults included (44 minutes of wall time on eight cores), and ended in SIGNOFF OPEN: both planted faults were caught, and every row that failed is on the pending list. SIGNOFF OPEN is not a sign-off. Every row still open is listed, with its reason, in signoff/pending: model_agreement at ff, jitter, quadrature, the reference spur and the flow's rows.
 
+## Wire loads
+
+Nothing analog is drawn on ASAP7, so the layout step is every estimated wire load doubled (wscale = 2, 0.30 fF a local net). `make wireload` runs every bench that a row names at both wire loads and writes the margins of each row. The table below comes from `make wireload` on commit 6c5727d, with the quad bench run the same way (`signoff sim signoff/tether.toml quad --at wscale=1,2`) on the same code, all on the schematic. A margin is the distance to the limit, positive inside it.
+
+| Row | Corner | Limit | wscale 1 | wscale 2 | Margin at 1 | Margin at 2 |
+|---|---|---|---|---|---|---|
+| range_low | tt, ss, ff | at most 3 GHz | 1.52, 0.90, 2.62 GHz | 1.51, 0.90, 2.61 GHz | 49.5, 70.0, 12.7 % | 49.6, 70.0, 12.9 % |
+| range_high | tt, ss, ff | at least 4.5 GHz | 6.66, 4.70, 8.84 GHz | 6.47, 4.56, 8.62 GHz | 48.1, 4.5, 96.5 % | 43.8, 1.3, 91.6 % |
+| band_overlap | tt, ss, ff | at least 30 % | 154, 106, 183 % | 160, 114, 186 % | 124, 76, 153 points | 130, 84, 156 points |
+| quadrature | tt, ss, ff | at most 4 deg | 3.56, 3.29, 3.05 deg | 3.52, 3.19, 3.06 deg | 0.44, 0.71, 0.95 deg | 0.48, 0.81, 0.94 deg |
+| ref_spur | ss | at most -35 dBc | -55.7 dBc | -54.1 dBc | 20.7 dB | 19.1 dB |
+| standby_power | tt | at most 100 uW | 16.6 uW | 17.3 uW | 83.4 uW | 82.7 uW |
+| buffer_duty | tt, ss, ff | at most 3 % | 1.50, 2.31, 1.32 % | 1.50, 2.32, 1.33 % | 1.50, 0.69, 1.68 points | 1.50, 0.68, 1.67 points |
+| buffer_quadrature | tt, ss, ff | at most 0.5 deg | 0.0002 deg | 0.0002 deg | 0.50 deg | 0.50 deg |
+| buffer_power | tt | at most 2 mW | 0.564 mW | 0.566 mW | 1.44 mW | 1.43 mW |
+| slipmargin_setup | tt, ss, ff | at least 40 ps | 59.6, 65.4, 56.1 ps | 56.1, 56.1, 55.0 ps | 19.6, 25.4, 16.1 ps | 16.1, 16.1, 15.0 ps |
+| slipmargin_hold | tt, ss, ff | at least 45 ps | 68.9, 68.9, 68.9 ps | 70.0, 74.7, 68.9 ps | 23.9, 23.9, 23.9 ps | 25.0, 29.7, 23.9 ps |
+
+The model and loop benches stopped at tt and ss with wscale 2, in the fit's detector sweep: the doubled wire load widens the sampling pulse from 44 to 73 ps at tt and from 63 to 106 ps at ss, and the sweep did not reach the plateaus of the charge curve (doc/notes/wireload-pulse-width.md). Because a row with a failed run gets no value from signoff, the figures below are the ones each run printed. The fit now sweeps wider when a pulse outgrows the standard sweep, and tt with wscale 2 was run again on commit 8e2687c (`signoff sim signoff/tether.toml model loop --corner tt --at wscale=2`). At ss a 106 ps pulse leaves no plateau at all, so ss with wscale 2 has no model or loop figure, and the case is open (wireload-pulse-width). At tt with wscale 2 the loop locks, but the model settles in 72 ns against the settling run's 48 ns, so model_agreement misses at 50 %; the wider pulse is the change that the fit does not yet follow. The jitter estimate at ff with wscale 2 is void: one of its 24 frozen cycle points blew up (doc/notes/jitter-frozen-point.md).
+
+| Row | Limit | tt, wscale 1 / 2 | ss, wscale 1 / 2 | ff, wscale 1 / 2 | Source |
+|---|---|---|---|---|---|
+| bandwidth_low | at least 4 MHz | 7.62 / 5.00 MHz | 7.42 / none | 5.80 / 5.73 MHz | model, model bench |
+| bandwidth_high | at most 20 MHz | 10.65 / 8.31 MHz | 16.96 / none | 8.01 / 7.65 MHz | model, model bench |
+| peaking | at most 2 dB | 0.90 / 1.19 dB | 0.71 / none | 1.52 / 1.54 dB | model, model bench |
+| jitter (estimate) | at most 5 ps | 1.25 / 1.33 ps | 1.60 / none | 1.02 / void | model estimate, model bench |
+| relock | at most 10 ps | 0.81 / 2.44 ps | 1.28 / none | 1.48 / 0.39 ps | model, model bench |
+| cold_start (stretch) | 4 us | 6.22 / 6.94 us | 7.85 / none | 7.27 / 6.46 us | model, model bench |
+| lock_corners | locked | yes / yes | yes / none | yes / yes | settling run and ten-cycle check, loop bench |
+| power | at most 12 mW at tt | 2.36 / 2.40 mW | | | schematic, ten-cycle check |
+| model_agreement | at most 20 % | 10.0 / 50.0 % (missed) | 0.0 / none | 42.9 / 8.3 % | model against the settling run, loop bench |
+
 ## Using it
 
 The project needs these tools on the PATH: ngspice 45 with the BSIM-CMG OSDI model of the kit, xschem, Verilator 5, Icarus Verilog, OpenVAF, g++, Python 3 with numpy, and `signoff`, the sign-off command that judges every row of the specification. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
