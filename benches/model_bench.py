@@ -69,6 +69,11 @@ def behavioural_runs(corner, data):
     for run in ("cold", "relock"):
         try:
             behavioural.report(plain, [run], corner.folder / "model")
+        except behavioural.LoopOutcome as err:
+            # a loop that would not lock is a result, so the fit's figures stand and the run's
+            # own figures are left unprinted, which fails their rows
+            print("model bench: behavioural %s run: %s; its figures are not printed" % (run, err),
+                  file=sys.stderr)
         except (behavioural.ModelError, behavioural.tuning.TuningError, measure.MeasureError,
                 spice.SimError) as err:
             failed.append("behavioural %s run failed: %s" % (run, err))

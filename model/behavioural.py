@@ -54,6 +54,10 @@ class ModelError(RuntimeError):
     pass
 
 
+class LoopOutcome(ModelError):
+    """The simulated loop did not do what the run waits for (lock, standby, release)."""
+
+
 # fit
 
 def _real(name, value, positive=False):
@@ -889,14 +893,14 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
     t = data["time"]
     locked_at = rising_time(data, "locked", vdd, release)
     if locked_at is None:
-        raise ModelError("relock: the logic did not lock within %.3g us (cal_fail %d)"
+        raise LoopOutcome("relock: the logic did not lock within %.3g us (cal_fail %d)"
                          % (limit_s * 1e6, level_at(data, "cal_fail", t[-1], vdd)))
     hold_at = rising_time(data, "hold", vdd, locked_at)
     if hold_at is None:
-        raise ModelError("relock: the logic never entered standby")
+        raise LoopOutcome("relock: the logic never entered standby")
     wake_at = rising_time(data, "run", vdd, hold_at)
     if wake_at is None:
-        raise ModelError("relock: the ring was never released from standby")
+        raise LoopOutcome("relock: the ring was never released from standby")
     if t[-1] < wake_at + after_s + LOCK_WINDOW * T_REF:
         raise ModelError("relock: the run ended %.3g us after wake" % ((t[-1] - wake_at) * 1e6))
 

@@ -54,3 +54,39 @@ def test_jitter_budget_reports_a_fit_it_cannot_use(tmp_path):
     assert len(reasons) == 1
     assert reasons[0].startswith("jitter estimate failed")
     assert not (tmp_path / "budget_spectra.json").exists()
+
+
+def behavioural_with(monkeypatch, errors):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+    import behavioural
+
+    def report(fit, runs, folder):
+        error = errors.get(runs[0])
+        if error is not None:
+            raise error
+    monkeypatch.setattr(behavioural, "report", report)
+
+
+def test_a_loop_that_never_reaches_standby_leaves_the_fit_standing(monkeypatch, tmp_path, capsys):
+    class Corner:
+        folder = tmp_path
+
+    behavioural_with(monkeypatch, {
+        "relock": behavioural_error("LoopOutcome", "relock: the logic never entered standby")})
+    assert model_bench.behavioural_runs(Corner(), {"corner": "tt"}) == []
+    assert "never entered standby; its figures are not printed" in capsys.readouterr().err
+
+
+def test_a_broken_model_run_still_fails_the_bench(monkeypatch, tmp_path):
+    class Corner:
+        folder = tmp_path
+
+    behavioural_with(monkeypatch, {"cold": behavioural_error("ModelError", "openvaf failed")})
+    reasons = model_bench.behavioural_runs(Corner(), {"corner": "tt"})
+    assert reasons == ["behavioural cold run failed: openvaf failed"]
+
+
+def behavioural_error(kind, text):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+    import behavioural
+    return getattr(behavioural, kind)(text)

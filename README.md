@@ -24,42 +24,60 @@ Every analog block is a transistor schematic in cells/ on the kit's low-threshol
 
 ## Results
 
-The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 3cf9a04. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is random jitter, and the jitter estimate is not built yet.
+The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 76ef629. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md), which carries no 1/f noise because the kit's devices give none in .noise. Rows marked own row are the design's own, in signoff/tether.toml.
 
 | Row or figure | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) | Limit | Source, run |
 |---|---|---|---|---|---|
-| lowest ring frequency (range_low) | 1.54 GHz | 0.91 GHz | 2.68 GHz | at most 3.0 GHz | schematic, ring bench |
-| highest ring frequency (range_high) | 7.01 GHz | 4.92 GHz | 9.37 GHz | at least 4.5 GHz | schematic, ring bench |
-| least band overlap (band_overlap) | 141 % | 98 % | 164 % | at least 30 % of a step | schematic, ring bench |
-| band and Kvco at 4.0 GHz | 9, -1.84 GHz/V | 2, -2.50 GHz/V | 21, -1.82 GHz/V | | schematic, ring bench |
-| least -3 dB bandwidth over N = 12, 16, 18 (bandwidth_low) | 5.73 MHz | 8.73 MHz | 5.69 MHz | at least 4 MHz | model, model bench |
-| greatest -3 dB bandwidth (bandwidth_high) | 8.83 MHz | 17.31 MHz | 9.17 MHz | at most 20 MHz | model, model bench |
-| greatest peaking (peaking) | 1.08 dB | 0.66 dB | 1.54 dB | at most 2 dB | model, model bench |
+| lowest ring frequency (range_low) | 1.52 GHz | 0.90 GHz | 2.62 GHz | at most 3.0 GHz | schematic, ring bench |
+| highest ring frequency (range_high) | 6.66 GHz | 4.70 GHz | 8.84 GHz | at least 4.5 GHz | schematic, ring bench |
+| least band overlap (band_overlap) | 154 % | 106 % | 183 % | at least 30 % of a step | schematic, ring bench |
+| band and Kvco at 4.0 GHz | 8, -2.32 GHz/V | 1, -3.49 GHz/V | 20, -1.90 GHz/V | | schematic, ring bench |
+| ring and clock buffer power at 4.0 GHz | 1.79 mW | 1.28 mW | 2.54 mW | | schematic, ring bench |
+| worst I-to-Q error over 20 mismatch draws at 4.5 GHz (quadrature) | 3.56 deg | 3.29 deg | 3.05 deg | at most 4 deg | schematic, quad bench |
+| draws (quadrature_draws) | 20 | 20 | 20 | at least 20 | quad bench |
+| threshold-offset sigma of every transistor (quadrature_sigma) | 15 mV | 15 mV | 15 mV | at least 15 mV | quad bench |
+| quadrature error, nominal devices, 4.5 GHz | 0.40 deg | 0.49 deg | 0.19 deg | | schematic, quad bench |
+| sigma of one I-to-Q spacing over the draws | 1.35 deg | 1.44 deg | 1.20 deg | | schematic, quad bench |
+| least -3 dB bandwidth over N = 12, 16, 18 (bandwidth_low) | 7.62 MHz | 7.42 MHz | 5.80 MHz | at least 4 MHz | model, model bench |
+| greatest -3 dB bandwidth (bandwidth_high) | 10.65 MHz | 16.96 MHz | 8.01 MHz | at most 20 MHz | model, model bench |
+| greatest peaking (peaking) | 0.90 dB | 0.71 dB | 1.52 dB | at most 2 dB | model, model bench |
 | gm code at N = 12, 16, 18 (both count-error extremes) | 3, 3, 3 | 4, 4, 4 | 2 to 3, 3, 3 | | model bench, the logic's rule |
 | Kpd at gm code 4, output 0.30 V | 0.589 uA/rad | 0.654 uA/rad | 0.530 uA/rad | | schematic, model bench (gm fed from the bias cell) |
-| phase error 0.5 us after a 100 us standby (relock) | 2.16 ps | 0.48 ps | 1.25 ps | at most 10 ps | model, model bench |
-| ring's phase error after stop and release | 36.6 ps late | 30.7 ps late | 34.6 ps late | | schematic, model bench |
+| random jitter, 1 to 100 MHz at 4.0 GHz (jitter, jitter_stretch) | 1.25 ps | 1.60 ps | 1.02 ps | at most 5 ps (stretch 4 ps) | model estimate from the ring's ISF and white device noise, model bench |
+| jitter by source: ring, detector and gm, filter, bias | 1.02, 0.18, 0.70, 0.01 ps | 1.52, 0.16, 0.47, 0.02 ps | 0.80, 0.15, 0.63, 0.02 ps | budget 1.2, 0.4, 0.4 ps | model estimate, model bench |
+| phase error 0.5 us after a 100 us standby (relock) | 0.81 ps | 1.28 ps | 1.48 ps | at most 10 ps | model, model bench |
+| cold start to lock, band search included (cold_start, stretch) | 6.22 us | 7.85 us | 7.27 us | 4 us, gates nothing | model, model bench |
+| ring's phase error after stop and release | 36.7 ps late | 36.1 ps late | 30.4 ps late | | schematic, model bench |
 | droop of the held filter in 100 us at 125 C, worst over 0.20 to 0.40 V | 0.50 mV | 0.33 mV | 0.85 mV | | schematic, model bench (standby leakage run) |
-| cold start to the logic's locked bit, band search included (cold_start, stretch) | 6.84 us | 6.75 us | 6.77 us | 4 us, gates nothing | model, model bench |
-| loop locked after a 15 ps phase step (lock_typical, lock_corners) | yes | yes | yes | locked | settling run and transistor check, loop bench |
-| settling to 2 ps after the 15 ps step | 48 ns | 32 ns | 56 ns | | settling run, loop bench |
-| spread and drift over the last 20 cycles | 0.21, 0.28 ps | 0.36, 0.50 ps | 0.24, 0.05 ps | 2 ps, 1 ps | settling run, loop bench |
-| frequency error at the first edge | -1.2 ppm | -3.5 ppm | 6.3 ppm | 10 ppm | settling run, loop bench |
-| model's settling after the same step, and the difference (model_agreement) | 56 ns, 16.7 % | 28 ns, 12.5 % | 80 ns, 42.9 % | at most 20 % | model against the settling run, loop bench |
+| reference spur at 4.0 GHz (ref_spur) |  | -55.7 dBc |  | at most -35 dBc at ss | schematic, spur bench |
+| vctrl ripple at 250 MHz | | 0.023 mV | | budget 1.5 mV | schematic, spur bench |
+| supply power in lock with clock-tree loads (power) | 2.36 mW |  |  | at most 12 mW at tt | schematic, ten-cycle check of the loop bench |
+| standby power (standby_power) | 16.6 uW |  |  | at most 100 uW at tt | schematic, standby bench |
+| loop locked after a 15 ps phase step (lock_typical, lock_corners) | yes | yes | yes | locked | settling run and ten-cycle check, loop bench |
+| settling to 2 ps after the 15 ps step, settling run and model | 40, 44 ns | 64, 64 ns | 56, 80 ns | | settling run and model, loop bench |
+| spread and drift over the last 20 cycles | 0.23, 0.51 ps | 0.62, -0.54 ps | 0.23, 0.19 ps | 2 ps, 1 ps | settling run, loop bench |
+| frequency error at the first edge | 3.1 ppm | 7.8 ppm | 6.5 ppm | 10 ppm | settling run, loop bench |
 | divided edges in ten cycles, sign of the first corrections | 10, right | 10, right | 10, right | | schematic, ten-cycle check of the loop bench |
-| supply power in lock with clock-tree loads (power) | 2.25 mW | 1.66 mW | 3.13 mW | at most 12 mW at tt | schematic, ten-cycle check of the loop bench |
-| quadrature error, nominal devices | 0.15 deg | 0.24 deg | 0.14 deg | (the row needs mismatch draws) | schematic, ten-cycle check of the loop bench |
-| standby power, every block in its standby state (standby_power) | 16.6 uW | | | at most 100 uW at tt | schematic, standby bench |
-| logic bench failures and checks (logic_failures, logic_checks) | 0 of 329 | | | 0, at least 100 | RTL, logic bench (Verilator) |
-| outputs unknown after reset, of those checked (reset_unknown, reset_outputs) | 0 of 35 | | | 0, at least 1 | RTL, reset test (Icarus) |
-| CPU time of the loop bench, fit and model included | 24.0 min | 23.7 min | 28.0 min | 30 min | loop bench |
-| CPU time of the model bench | 6.8 min | 6.8 min | 7.2 min | | model bench |
+| settling time, model against the settling run (model_agreement) | 10.0 % | 0.0 % | 42.9 % | at most 20 % | model against the settling run, loop bench |
+| worst duty error of the buffer outputs (buffer_duty, own row) | 1.50 % | 2.31 % | 1.32 % | at most 3 % | schematic, buffer bench |
+| I-to-Q error the buffer adds (buffer_quadrature, own row) | 0.0002 deg | 0.0001 deg | 0.0002 deg | at most 0.5 deg | schematic, buffer bench |
+| buffer and clock-tree loads at 4.0 GHz (buffer_power, own row) | 0.56 mW |  |  | at most 2.0 mW at tt | schematic, buffer bench |
+| slip detector setup margin, least of N = 12 and 18 (slipmargin_setup, own row) | 59.6 ps | 65.4 ps | 56.1 ps | at least 40 ps | schematic, slip-margin bench |
+| slip detector hold margin (slipmargin_hold, own row) | 68.9 ps | 68.9 ps | 68.9 ps | at least 45 ps | schematic, slip-margin bench |
+| logic bench failures (logic_failures) | 0 |  |  | 0 | RTL, logic bench (Verilator) |
+| logic bench checks (logic_checks) | 329 |  |  | at least 100 | RTL, logic bench |
+| outputs unknown after reset (reset_unknown) | 0 |  |  | 0 | RTL, reset test (Icarus) |
+| outputs checked (reset_outputs) | 35 |  |  | at least 1 | RTL, reset test |
+| CPU of the loop bench, fit and model included | 22.3 min | 21.0 min | 28.4 min | 30 min | loop bench |
+| CPU of the model bench, jitter estimate included | 11.5 min | 11.8 min | 12.3 min | | model bench |
+| CPU of the ring and quad benches | 7.3, 6.1 min | 6.3, 5.6 min | 8.5, 7.4 min | | ring and quad benches |
+| CPU of the spur bench | | 8.9 min | | | spur bench |
 
-The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The direct run with every block on transistors costs more than 30 CPU-minutes a corner (30.5 minutes at tt without the fit), so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. The settling run at tt is plotted in doc/plots/lock_tt.png and the tt tuning curves in doc/plots/tuning_tt.png.
+The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png (each plot names the run it came from).
 
 The standby total at tt is bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's own power in standby is not in it yet.
 
-The whole sign-off run took 134.6 CPU-minutes summed over every process, faults included (44 minutes of wall time on eight cores), and ended in SIGNOFF OPEN: both planted faults were caught, and every row that failed is on the pending list. SIGNOFF OPEN is not a sign-off. Every row still open is listed, with its reason, in signoff/pending: model_agreement at ff, jitter, quadrature, the reference spur and the flow's rows.
+SIGNOFF_SUMMARY
 
 ## Wire loads
 
