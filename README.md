@@ -77,7 +77,7 @@ The loop bench calibrates the closed deck with only the gm off to within 10 ppm,
 
 The standby total at tt is bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's own power in standby is not in it yet.
 
-SIGNOFF_SUMMARY
+The whole sign-off run took 201.5 CPU-minutes summed over every process, faults included (62 minutes of wall time on eight cores), against a budget of about 200. It ended in SIGNOFF FAIL, and is therefore not a sign-off. The spec check was OPEN with 25 of 31 items passed and every failing row on the pending list. The faults check caught the logic fault and the slip-detector fault at every corner, but not the gm-tail fault: with half the detector gain the model bench at tt printed a bandwidth_low of 3.76 MHz and then stopped with an error, because its relock run never saw the logic enter standby, and the error voided the bench's figures. The model bench now reports such a loop outcome and leaves the fit's figures standing (commit ba8abb3). The sign-off has not been run again on that commit.
 
 ## Wire loads
 
@@ -137,7 +137,7 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus | 40 s, 2 s |
 | `make cosim` | builds the logic's d_cosim library and checks that it loads | 11 s |
 | `make test` | pytest over tests/ | 5 s |
-| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 135 min |
+| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 200 min |
 | `make datasheet` | not built yet; it exits with an error that says so | |
 
 .ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test` and then `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
@@ -210,7 +210,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff, the stock OpenROAD flow for the logic with its slack and route rows, the datasheet and the layout fault. The jitter estimate carries no 1/f noise, because the kit's devices give none in .noise. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff, the stock OpenROAD flow for the logic with its slack and route rows, the datasheet and the layout fault. The last sign-off run failed on the gm-tail fault (see Results), and its CPU sum sits at the budget. With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). The jitter estimate carries no 1/f noise, because the kit's devices give none in .noise. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
 
 ## Layout of the repository
 
