@@ -562,11 +562,12 @@ def wide_leads(tau_p, leads=SWEEP_LEADS):
     late = detector.CENTRE - detector.PLATEAU * tau_p - beyond
     return np.concatenate((np.maximum(early, leads[:3]), leads[3:-3], np.minimum(late, leads[-3:])))
 
-def measure_detector(corner):
-    """Kpd of every gain code at each output voltage, lock delay, and the bias levels.
+def measure_detector(corner, codes=GAIN_CODES):
+    """Kpd of each gain code in codes at each output voltage, lock delay, and the bias levels.
 
     Kpd is per radian of ring phase at N = 16, from the chord of charge per cycle against lead
-    through GAIN_SPAN either side of each setting's own lock point.
+    through GAIN_SPAN either side of each setting's own lock point. Code 4 at the middle
+    output voltage comes from the wide sweep; with codes = (4,) nothing more is run.
     """
     try:
         lead, charge, extra = detector.charge_sweep(corner, 4, detector.V_OUT, SWEEP_LEADS,
@@ -582,11 +583,12 @@ def measure_detector(corner):
     table = {4: [[detector.V_OUT, slope / T_REF / detector.W_RING]]}
 
     blocks = [(code, v_out, extra["lead_lock_s"] + (SHORT_LEADS_CODE1 if code == 1 else SHORT_LEADS))
-              for code in GAIN_CODES for v_out in detector.V_OUTS
+              for code in codes for v_out in detector.V_OUTS
               if (code, v_out) != (4, detector.V_OUT)]
     unmeasured = {}
-    for result in detector.gain_blocks(corner, extra["centre_delay_s"], blocks, GAIN_SPAN,
-                                        "fit_gain", max_step=GAIN_STEP):
+    gains = detector.gain_blocks(corner, extra["centre_delay_s"], blocks, GAIN_SPAN,
+                                 "fit_gain", max_step=GAIN_STEP) if blocks else []
+    for result in gains:
         table.setdefault(result["code"], []).append([result["v_out"], result["kpd_a_per_rad"]])
         if result["kpd_a_per_rad"] is None:
             unmeasured["%d@%.2f" % (result["code"], result["v_out"])] = result["error"]
@@ -620,11 +622,22 @@ def standby_droop(corner):
 
 # the whole fit
 
-def measure(corner):
-    """The fit dict of one corner. Keys that could not be measured are listed in "missing"."""
+# what the model's settling run after a phase step reads: it runs at gm code 4 from lock and
+# never stops the ring, so the other codes' gain runs and the wake runs are left out
+SETTLING_LEFT_OUT = {
+    "kpd of codes 1 and 7": "not measured: the settling run holds gm code 4",
+    "wake_error_s": "not measured: the settling run never stops the ring"}
+
+
+def measure(corner, settling=False):
+    """The fit dict of one corner. Keys that could not be measured are listed in "missing".
+
+    settling: only the parts that the model's settling run reads (SETTLING_LEFT_OUT names
+    the rest, which go into "missing").
+    """
     fit = {"corner": corner.name, "vdd": corner.vdd, "missing": {}}
 
-    fit.update(measure_detector(corner))
+    fit.update(measure_detector(corner, (4,) if settling else GAIN_CODES))
 
     bands, tuning = measure_tuning(corner)
     fit["bands"] = {band: points for band, points in bands.items()}
@@ -634,10 +647,12 @@ def measure(corner):
     fit["bands"].setdefault(point["band_4g"], [])
     fit["bands"][point["band_4g"]] = sorted(fit["bands"][point["band_4g"]] + point["points"])
 
-    f_ring = F_4G
-    wake = wake_runs(corner, point["band_4g"], point["vctrl_4g"], f_ring)
-    fit["wake_error_s"] = worst(wake["errors"])
-    fit["wake"] = {"stop_s": wake["stops"], "error_s": wake["errors"], "hold_s": wake["hold"]}
+    if settling:
+        fit["missing"].update(SETTLING_LEFT_OUT)
+    else:
+        wake = wake_runs(corner, point["band_4g"], point["vctrl_4g"], F_4G)
+        fit["wake_error_s"] = worst(wake["errors"])
+        fit["wake"] = {"stop_s": wake["stops"], "error_s": wake["errors"], "hold_s": wake["hold"]}
 
     fit["filter"] = filter_values(corner.netlist.read_text(), corner.params)
 

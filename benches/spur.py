@@ -109,76 +109,6 @@ def operating_point(corner):
 
 # closed run
 
-KICK_PROBE_STOP = 0.3e-9
-KICK_PROBES = 6
-
-# coarse runs without the reference, read after the ring has started
-COARSE_STOP = 5e-9
-COARSE_FROM = 2e-9
-COARSE_TOL = 1e-3
-COARSE_RUNS = 3
-
-
-def kick_offsets(corner, top, setup, vctrl, start=0.0):
-    """Start offsets of the filter that cancel the ring header's start kick on vtune.
-
-    whole_loop.calibrate finds them along with the frequency, one 14 ns run a step. The kick
-    is over within KICK_TIME, so short runs find it here first, for a few seconds each, and
-    the calibration then needs only its frequency steps. start is the offset to try first.
-    """
-    offsets = {"xtop.vctrl": start, "xtop.vtune": start}
-    tried = []
-    for probe in range(KICK_PROBES):
-        run = dict(setup, vctrl=vctrl, gm_on=False, ref_edges=np.array([1e-9]),
-                   t_stop=KICK_PROBE_STOP, ic_offsets=dict(offsets))
-        wave = whole_loop.simulate(corner, top, run, "spur_kick%d" % probe, whole_loop.MAX_STEPS[:1])
-        kick = float(np.interp(whole_loop.KICK_TIME, wave["time"], wave["v(xtop.vtune)"])) - vctrl
-        print("spur kick probe %d: offset %.2f mV, kick %.2f mV"
-              % (probe, offsets["xtop.vtune"] * 1e3, kick * 1e3), file=sys.stderr, flush=True)
-        if abs(kick) < whole_loop.KICK_TOL:
-            return offsets
-        tried.append((offsets["xtop.vtune"], kick))
-        gain = 1.0
-        if len(tried) >= 2 and tried[-1][1] != tried[-2][1]:
-            gain = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-        for node in offsets:
-            offsets[node] -= kick / max(gain, 0.3)
-    raise SpurError("start kick still %.2f mV after %d probes" % (kick * 1e3, KICK_PROBES))
-
-
-def coarse_start(corner, top, setup, point):
-    """vctrl near 4.0 GHz in the closed deck, and the offsets that cancel its start kick.
-
-    The ring bench's vctrl runs the closed deck about 2 % fast at ss (Gear, and the loads of
-    the real blocks), which costs whole_loop.calibrate two or three 14 ns runs to walk off.
-    5 ns runs without the reference get within a few hundred ppm for a third of the CPU.
-    """
-    v, slope, points = point["vctrl_4g"], point["kvco_4g"], []
-    offsets = {"xtop.vtune": 0.0}
-    for step in range(COARSE_RUNS):
-        offsets = kick_offsets(corner, top, setup, v, offsets["xtop.vtune"])
-        run = dict(setup, vctrl=v, gm_on=False, ref_edges=np.array([2 * COARSE_STOP]),
-                   t_stop=COARSE_STOP, ic_offsets=offsets)
-        wave = whole_loop.simulate(corner, top, run, "spur_coarse%d" % step, whole_loop.MAX_STEPS[:1])
-        f = whole_loop.ring_frequency(wave, COARSE_FROM, COARSE_STOP)
-        error = f / whole_loop.F_TARGET - 1
-        print("spur coarse %d: vctrl %.6f V, %.0f ppm" % (step, v, error * 1e6),
-              file=sys.stderr, flush=True)
-        points.append((v, f))
-        if abs(error) < COARSE_TOL:
-            break
-        if len(points) >= 2 and points[-1][1] != points[-2][1]:
-            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-        v += (whole_loop.F_TARGET - f) / slope
-        if not 0.05 < v < 0.65:
-            raise SpurError("no vctrl near %.3f V gives 4.0 GHz in band %d"
-                            % (point["vctrl_4g"], point["band_4g"]))
-    else:
-        offsets = kick_offsets(corner, top, setup, v, offsets["xtop.vtune"])
-    return {"vctrl": v, "steps": whole_loop.MAX_STEPS, "t_first": whole_loop.RING_SETTLE,
-            "ic_offsets": offsets}
-
-
 def closed_run(corner, point, cycles):
     """Calibrate in the closed deck, then run cycles reference periods from lock.
 
@@ -190,7 +120,7 @@ def closed_run(corner, point, cycles):
     setup = {"band": point["band_4g"], "gm_code": point["gm_code"], "stand_ins": STAND_INS,
              "library": ".include %s" % STAND_IN_LIBRARY}
     top = whole_loop.top_netlist(corner, STAND_INS)
-    start = coarse_start(corner, top, setup, point)
+    start = whole_loop.coarse_start(corner, top, setup, point, "spur")
     cal = whole_loop.calibrate(corner, top, setup, point, whole_loop.CHECK_CAL_TOL, "spur", start)
 
     def run(cal):

@@ -347,8 +347,8 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
 
     Gear moves the ring's frequency with the maximum step, so the secant only joins runs made
     at the same step and starts again from a run that fell back to the shorter step, and the
-    closed run must use the step of the accepted run. start continues an earlier calibration
-    (its vctrl, offsets and steps).
+    closed run must use the step of the accepted run. start is coarse_start's result, or
+    continues an earlier calibration (its vctrl, offsets and steps).
     """
     v = fit["vctrl_4g"] if start is None else start["vctrl"]
     steps = MAX_STEPS if start is None else start["steps"]
@@ -366,7 +366,8 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
         edges = ref_edges_for(t_first, CAL_CYCLES + 1)
         run = dict(setup, vctrl=v, gm_on=False, ref_edges=edges, t_stop=edges[-1] + T_RING,
                    ic_offsets=dict(offsets))
-        name = "%s_cal%d" % (label, step) if start is None else "%s_recal%d" % (label, step)
+        again = start is not None and "wave" in start
+        name = "%s_recal%d" % (label, step) if again else "%s_cal%d" % (label, step)
         wave = simulate(corner, top, run, name, steps)
         f = ring_frequency(wave, edges[0], edges[CAL_CYCLES])
         if points and wave["max_step"] != points[-1][2]:
@@ -397,6 +398,78 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
         t_first = aligned_first_edge(wave, F_TARGET, fit["lock_delay_s"], 0.0)
     raise spice.SimError("%s: ring stayed %.1f ppm from 4.0 GHz after %d calibration runs"
                          % (label, points[-1][1] / F_TARGET * 1e6 - 1e6, len(points)))
+
+
+# a start near 4.0 GHz for the calibration
+
+# The header's start kick is over within KICK_TIME, so runs of KICK_PROBE_STOP find the
+# offsets that cancel it for a few seconds each, where calibrate would spend a 14 ns run a
+# step. Runs of COARSE_STOP without the reference then bring vctrl within COARSE_TOL for a
+# third of a calibration run's CPU each.
+KICK_PROBE_STOP = 0.3e-9
+KICK_PROBES = 6
+COARSE_STOP = 5e-9
+COARSE_FROM = 2e-9
+COARSE_TOL = 1e-3
+COARSE_RUNS = 3
+
+
+def kick_offsets(corner, top, setup, vctrl, label, start=0.0):
+    """Start offsets of the filter that cancel the ring header's start kick on vtune.
+
+    start is the offset to try first.
+    """
+    offsets = {"xtop.vctrl": start, "xtop.vtune": start}
+    tried = []
+    for probe in range(KICK_PROBES):
+        run = dict(setup, vctrl=vctrl, gm_on=False, ref_edges=np.array([1e-9]),
+                   t_stop=KICK_PROBE_STOP, ic_offsets=dict(offsets))
+        wave = simulate(corner, top, run, "%s_kick%d" % (label, probe))
+        kick = float(np.interp(KICK_TIME, wave["time"], wave["v(xtop.vtune)"])) - vctrl
+        print("%s kick probe %d: offset %.2f mV, kick %.2f mV"
+              % (label, probe, offsets["xtop.vtune"] * 1e3, kick * 1e3), file=sys.stderr, flush=True)
+        if abs(kick) < KICK_TOL:
+            return offsets
+        tried.append((offsets["xtop.vtune"], kick))
+        gain = 1.0
+        if len(tried) >= 2 and tried[-1][1] != tried[-2][1]:
+            gain = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+        for node in offsets:
+            offsets[node] -= kick / max(gain, 0.3)
+    raise spice.SimError("%s: start kick still %.2f mV after %d probes"
+                         % (label, kick * 1e3, KICK_PROBES))
+
+
+def coarse_start(corner, top, setup, point, label):
+    """vctrl near 4.0 GHz in the closed deck, and the offsets that cancel its start kick.
+
+    point holds vctrl_4g, kvco_4g and band_4g. The tuning fit's vctrl runs the closed deck a
+    few thousand ppm off (Gear, and the loads of the real blocks), which costs calibrate two
+    or three 14 ns runs to walk off. The result is calibrate's start.
+    """
+    v, slope, points = point["vctrl_4g"], point["kvco_4g"], []
+    offsets = {"xtop.vtune": 0.0}
+    for step in range(COARSE_RUNS):
+        offsets = kick_offsets(corner, top, setup, v, label, offsets["xtop.vtune"])
+        run = dict(setup, vctrl=v, gm_on=False, ref_edges=np.array([2 * COARSE_STOP]),
+                   t_stop=COARSE_STOP, ic_offsets=offsets)
+        wave = simulate(corner, top, run, "%s_coarse%d" % (label, step))
+        f = ring_frequency(wave, COARSE_FROM, COARSE_STOP)
+        error = f / F_TARGET - 1
+        print("%s coarse %d: vctrl %.6f V, %.0f ppm" % (label, step, v, error * 1e6),
+              file=sys.stderr, flush=True)
+        points.append((v, f))
+        if abs(error) < COARSE_TOL:
+            break
+        if len(points) >= 2 and points[-1][1] != points[-2][1]:
+            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        v += (F_TARGET - f) / slope
+        if not 0.05 < v < 0.65:
+            raise spice.SimError("%s: no vctrl near %.3f V gives 4.0 GHz in band %d"
+                                 % (label, point["vctrl_4g"], point["band_4g"]))
+    else:
+        offsets = kick_offsets(corner, top, setup, v, label, offsets["xtop.vtune"])
+    return {"vctrl": v, "steps": MAX_STEPS, "t_first": RING_SETTLE, "ic_offsets": offsets}
 
 
 # runs
@@ -439,7 +512,8 @@ def check_run(corner, fit):
     """
     setup = {"band": fit["band_4g"], "stand_ins": []}
     top = top_netlist(corner, [])
-    cal = calibrate(corner, top, setup, fit, CHECK_CAL_TOL, "check")
+    start = coarse_start(corner, top, setup, fit, "check")
+    cal = calibrate(corner, top, setup, fit, CHECK_CAL_TOL, "check", start)
 
     def ten_cycles(cal):
         t_ref = N_LOOP / cal["freq"]
@@ -575,7 +649,7 @@ def read_fit(args, corner):
                  "kvco_4g": args.kvco, "lock_delay_s": args.d_lock}, "command line")
     fit = load_module("fit", ROOT / "benches/fit.py")
     started = cpu_of_children()
-    found = fit.measure(corner)
+    found = fit.measure(corner, settling=True)
     found["cpu_s"] = cpu_of_children() - started
     (corner.folder / "fit.json").write_text(json.dumps(found, indent=1, default=float))
     return found, "benches/fit.py"

@@ -68,12 +68,18 @@ def _real(name, value, positive=False):
     return float(value)
 
 
-def check_fit(fit):
-    """The parts of the fit dict that the model reads, checked and in the model's units."""
+def check_fit(fit, wake=True):
+    """The parts of the fit dict that the model reads, checked and in the model's units.
+
+    wake: the fit must hold the ring's wake error; a run that never stops the ring (the
+    settling run) does without it.
+    """
     if not isinstance(fit, dict):
         raise ModelError("fit must be a dict")
-    missing = [key for key in ("corner", "tuning", "kpd", "band_4g", "lock_delay_s",
-                               "droop_v_per_s", "wake_error_s", "filter") if key not in fit]
+    needed = ["corner", "tuning", "kpd", "band_4g", "lock_delay_s", "droop_v_per_s", "filter"]
+    if wake:
+        needed.append("wake_error_s")
+    missing = [key for key in needed if key not in fit]
     if missing:
         raise ModelError("fit lacks %s" % ", ".join(missing))
     corner = str(fit["corner"])
@@ -125,7 +131,8 @@ def check_fit(fit):
     if model["lock_delay_s"] >= T_REF / 2:
         raise ModelError("fit lock_delay_s %.3g s is over half a reference period" % model["lock_delay_s"])
     model["droop_v_per_s"] = _real("droop_v_per_s", fit["droop_v_per_s"])
-    model["wake_error_s"] = _real("wake_error_s", fit["wake_error_s"])
+    if wake:
+        model["wake_error_s"] = _real("wake_error_s", fit["wake_error_s"])
 
     filt = fit["filter"]
     if not isinstance(filt, dict):
@@ -511,7 +518,7 @@ def settle_after_step(fit, step_s=15e-12, folder=None, n=N_LOCK, gm_code=4):
     ring is step_s late, and the run goes on for SETTLE_RUN. Returns the time from the step
     until the error stays within 2 ps of its final mean, and the run's figures.
     """
-    model = check_fit(fit)
+    model = check_fit(fit, wake=False)
     if gm_code not in GM_CODES:
         raise ModelError("gm code %r is outside 1 to 7" % (gm_code,))
     if n not in range(12, 19):

@@ -260,6 +260,17 @@ def test_check_fit_scales_unmeasured_codes():
     assert model["kpd_scaled_codes"] == [1, 2, 3, 5, 6, 7]
 
 
+def test_settling_fit_needs_no_wake_error():
+    fit = json.loads(CASE.read_text())
+    fit.pop("wake_error_s")
+    assert "wake_error_s" not in behavioural.check_fit(fit, wake=False)
+    with pytest.raises(ModelError, match="wake_error_s"):
+        behavioural.check_fit(fit)
+    fit["wake_error_s"] = "late"
+    with pytest.raises(ModelError):
+        behavioural.check_fit(fit)
+
+
 def test_tail_current_gives_kpd():
     model = {"kpd": {4: 0.5e-6}}
     # Kpd = 2 itail / (w Tref) at N = 16: itail = Kpd 16 pi

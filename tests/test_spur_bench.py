@@ -78,67 +78,6 @@ def test_predicted_spur_bad_input(ripple, kvco):
         spur.predicted_dbc(ripple, kvco)
 
 
-# coarse start and kick offsets, on a stand-in for the simulator
-
-def fake_ring(monkeypatch, bias=0.02, flat=False):
-    """A ring 2 % fast against the point it was given, with a start kick that falls with vctrl."""
-    calls = []
-
-    def simulate(corner, top, setup, name, steps=loop.MAX_STEPS):
-        calls.append(name)
-        v = setup["vctrl"]
-        f = 4.1e9 if flat else 4e9 * (1 + bias) * (1 - 0.6 * (v - 0.30) + 2 * (v - 0.30) ** 2)
-        t = np.arange(0, setup["t_stop"], 1e-12)
-        kick = 0.04 - 0.12 * (v - 0.33) + 0.2 * setup["ic_offsets"]["xtop.vtune"]
-        vtune = np.full_like(t, v + setup["ic_offsets"]["xtop.vtune"] + kick)
-        return {"time": t, "v(xtop.vtune)": vtune, "ring_edges": np.arange(1, 100000) / f,
-                "max_step": steps[0], "cpu_s": 1.0}
-
-    monkeypatch.setattr(loop, "simulate", simulate)
-    return calls
-
-
-POINT = {"vctrl_4g": 0.30, "kvco_4g": -2.4e9, "band_4g": 2, "lock_delay_s": 60e-12}
-
-
-def test_kick_offsets_cancel_the_kick(monkeypatch):
-    fake_ring(monkeypatch)
-    offsets = spur.kick_offsets(None, None, {}, 0.30)
-    kick = 0.04 - 0.12 * (0.30 - 0.33) + 1.2 * offsets["xtop.vtune"]
-    assert abs(kick) < loop.KICK_TOL
-    assert offsets["xtop.vctrl"] == offsets["xtop.vtune"]
-
-
-def test_coarse_start_lands_near_target(monkeypatch):
-    calls = fake_ring(monkeypatch)
-    start = spur.coarse_start(None, None, {"band": 2}, POINT)
-    f = 4e9 * 1.02 * (1 - 0.6 * (start["vctrl"] - 0.30) + 2 * (start["vctrl"] - 0.30) ** 2)
-    assert abs(f / 4e9 - 1) < spur.COARSE_TOL
-    # the ring is fast and Kvco negative, so vctrl must rise
-    assert start["vctrl"] > POINT["vctrl_4g"] + 0.02
-    kick = 0.04 - 0.12 * (start["vctrl"] - 0.33) + 1.2 * start["ic_offsets"]["xtop.vtune"]
-    assert abs(kick) < loop.KICK_TOL
-    assert sum(name.startswith("spur_coarse") for name in calls) <= spur.COARSE_RUNS
-
-
-def test_coarse_start_then_calibration_of_a_flat_ring_fails(monkeypatch):
-    fake_ring(monkeypatch, flat=True)
-    with pytest.raises((spur.SpurError, loop.spice.SimError)):
-        start = spur.coarse_start(None, None, {"band": 2}, POINT)
-        loop.calibrate(None, None, {"band": 2}, POINT, loop.CHECK_CAL_TOL, "x", start)
-
-
-def test_kick_that_never_settles_fails(monkeypatch):
-    def simulate(corner, top, setup, name, steps=loop.MAX_STEPS):
-        t = np.arange(0, setup["t_stop"], 1e-12)
-        return {"time": t, "v(xtop.vtune)": np.full_like(t, setup["vctrl"] + 0.05),
-                "ring_edges": np.array([]), "max_step": steps[0], "cpu_s": 1.0}
-
-    monkeypatch.setattr(loop, "simulate", simulate)
-    with pytest.raises(spur.SpurError):
-        spur.kick_offsets(None, None, {}, 0.30)
-
-
 @pytest.mark.parametrize("code", [1, 4, 7])
 def test_gm_code_reaches_the_top_pins(code):
     levels = loop.control_levels(loop.top_ports(), 2, True, code)
