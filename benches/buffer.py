@@ -1,6 +1,5 @@
 """Clock buffer alone into the clock-tree loads at 3.0, 4.0 and 4.5 GHz."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -272,9 +271,7 @@ def main():
 
     spice.emit("duty_error_pct", worst_duty)
     spice.emit("quad_error_deg", worst_quad)
-    spice.emit("cpu_s", sum(usage.ru_utime + usage.ru_stime for usage in
-                            (resource.getrusage(resource.RUSAGE_SELF),
-                             resource.getrusage(resource.RUSAGE_CHILDREN))))
+    spice.emit("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

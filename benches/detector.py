@@ -1,7 +1,6 @@
 """Sampling detector (pulser, sampler, gm) charge per reference cycle against sampling offset."""
 
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -407,14 +406,13 @@ def gain_blocks(corner, centre_delay, blocks, half_span, name="detector_gain", s
 def main():
     corner = spice.Corner()
     offsets, charges, extra = charge_sweep(corner)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.emit("kpd_ua_per_rad", extra["kpd_a_per_rad"] * 1e6)
     spice.emit("qsat_fc", extra["qsat_c"] * 1e15)
     spice.emit("linear_ps", extra["linear_s"] * 1e12)
     spice.emit("tau_p_ps", extra["tau_p_s"] * 1e12)
     spice.emit("offset_ps", extra["offset_s"] * 1e12)
     spice.emit("leak_na", extra["leak_a"] * 1e9)
-    spice.emit("cpu_s", usage.ru_utime + usage.ru_stime)
+    spice.emit("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

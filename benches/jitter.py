@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -548,12 +547,6 @@ def case_from_fit(data, source):
     return case
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Jitter estimate on a stored fit.")
     parser.add_argument("--fit", help="stored fit (default tests/cases/budget_CORNER.json)")
@@ -573,7 +566,7 @@ def main(argv=None):
     figures, spectra = estimate(corner, data)
     (corner.folder / "budget_spectra.json").write_text(json.dumps(spectra))
     report(figures, corner.name)
-    spice.emit("cpu_s", cpu_seconds())
+    spice.emit("cpu_s", spice.cpu_seconds())
 
 
 def read_json(path):

@@ -1,7 +1,6 @@
 """Model bench: block measurements, the fit, the linear loop rows and the behavioural runs."""
 
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -14,12 +13,6 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def fit_figures(data):
@@ -82,7 +75,7 @@ def behavioural_runs(corner, data):
 
 def jitter_budget(corner, data):
     """The jitter estimate and the CPU that it took; returns the reasons it failed."""
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     try:
         figures, spectra = jitter.estimate(corner, data)
     except (jitter.JitterBenchError, jitter.budget.BudgetError, fit.FitError, measure.MeasureError,
@@ -90,7 +83,7 @@ def jitter_budget(corner, data):
         return ["jitter estimate failed: %s" % err]
     (corner.folder / "budget_spectra.json").write_text(json.dumps(spectra))
     jitter.report(figures, corner.name)
-    spice.emit("budget_cpu_s", cpu_seconds() - start)
+    spice.emit("budget_cpu_s", spice.cpu_seconds() - start)
     return []
 
 
@@ -123,7 +116,7 @@ def main():
     else:
         failures += behavioural_runs(corner, data)
         failures += jitter_budget(corner, data)
-    spice.emit("cpu_s", cpu_seconds())
+    spice.emit("cpu_s", spice.cpu_seconds())
 
     if failures:
         for reason in failures:

@@ -1,7 +1,6 @@
 """Quadrature of the ring and clock buffer at 4.5 GHz over threshold-mismatch draws."""
 
 import csv
-import resource
 import sys
 from pathlib import Path
 
@@ -317,9 +316,7 @@ def main():
     spice.emit("band", band)
     spice.emit("vctrl", vctrl)
     spice.emit("transistors", devices)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    spice.emit("cpu_s", usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime)
+    spice.emit("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Ring oscillator bench over every band and vctrl, with power and quadrature at 4.0 GHz."""
 
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -443,8 +442,7 @@ def main():
     spice.emit("kvco_ghz_per_v", result["kvco_4g"] * 1e-9)
     spice.emit("power_mw_4g", point["power"] * 1e3)
     spice.emit("quad_error_deg", point["quad_error_deg"])
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.emit("cpu_s", usage.ru_utime + usage.ru_stime)
+    spice.emit("cpu_s", spice.cpu_seconds())
 
     # tuning table for the log, kept off stdout
     for band, (vctrl, freq) in enumerate(curves):

@@ -1,7 +1,6 @@
 """Slip detector's setup and hold margin on ph2 in lock at N = 12 and 18."""
 
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -317,9 +316,7 @@ def main():
     spice.emit("centre_delay_ps", centre_delay * 1e12)
     spice.emit("tau_p_ps", tau_p * 1e12)
     spice.emit("clock_after_centre_ps", skew * 1e12)
-    spice.emit("cpu_s", sum(usage.ru_utime + usage.ru_stime for usage in
-                            (resource.getrusage(resource.RUSAGE_SELF),
-                             resource.getrusage(resource.RUSAGE_CHILDREN))))
+    spice.emit("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -109,3 +110,9 @@ def emit(name, value):
     if not math.isfinite(value):
         raise SimError("figure %s is not finite" % name)
     print("%s = %.6g" % (name, value), flush=True)
+
+
+def cpu_seconds():
+    """User and system CPU of this process and every simulation it has run."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))

@@ -3,7 +3,6 @@
 import argparse
 import csv
 import math
-import resource
 import sys
 import time
 from pathlib import Path
@@ -51,12 +50,6 @@ BUDGET_KVCO = 2e9
 
 class SpurError(RuntimeError):
     pass
-
-
-def cpu_total():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # operating point at 4.0 GHz
@@ -242,7 +235,7 @@ def main():
         "vctrl_v": run["cal"]["vctrl"],
         "cal_runs": run["cal_runs"],
         "max_step_ps": run["wave"]["max_step"] * 1e12,
-        "cpu_s": cpu_total(),
+        "cpu_s": spice.cpu_seconds(),
         "wall_s": time.time() - started,
     }
     for key, value in figures.items():

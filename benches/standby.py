@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Standby bench: supply power of every block in standby, and the held filter's droop at 125 C."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -322,8 +321,7 @@ def main():
     spice.emit("leak_na", abs(rate) * capacitance * 1e9)
     spice.emit("droop_mid_mv_100us", rate_at(vctrl, current, capacitance, VCTRL_HELD) * DROOP_SPAN * 1e3)
     spice.emit("droop_range_mv_100us", abs(worst_rate(vctrl, current, capacitance)) * DROOP_SPAN * 1e3)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.emit("cpu_s", usage.ru_utime + usage.ru_stime)
+    spice.emit("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

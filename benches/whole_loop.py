@@ -3,7 +3,6 @@
 import argparse
 import importlib.util
 import json
-import resource
 import sys
 import time
 from pathlib import Path
@@ -287,14 +286,9 @@ wrdata {name}.dat {vectors}
 """
 
 
-def cpu_of_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def simulate(corner, top, setup, name, steps=MAX_STEPS):
     """One run, retried with the next shorter step if it stops on a timestep error."""
-    started = cpu_of_children()
+    started = spice.cpu_seconds()
     for max_step in steps:
         try:
             spice.run(corner, name, deck(corner, top, setup, name, max_step))
@@ -306,7 +300,7 @@ def simulate(corner, top, setup, name, steps=MAX_STEPS):
                   % (name, max_step * 1e12, steps[-1] * 1e12), file=sys.stderr)
     wave = spice.read_wrdata(corner.folder / (name + ".dat"))
     wave["max_step"] = max_step
-    wave["cpu_s"] = cpu_of_children() - started
+    wave["cpu_s"] = spice.cpu_seconds() - started
     diff = wave["v(xtop.ph0)"] - wave["v(xtop.ph4)"]
     wave["ring_edges"] = measure.crossings(wave["time"], diff, 0.0, "rise")
     print("%s: %.0f ns at %.0f ps, %.0f s of CPU" % (name, wave["time"][-1] * 1e9, max_step * 1e12,
@@ -648,9 +642,9 @@ def read_fit(args, corner):
         return ({"corner": corner.name, "band_4g": args.band, "vctrl_4g": args.vctrl,
                  "kvco_4g": args.kvco, "lock_delay_s": args.d_lock}, "command line")
     fit = load_module("fit", ROOT / "benches/fit.py")
-    started = cpu_of_children()
+    started = spice.cpu_seconds()
     found = fit.measure(corner, settling=True)
-    found["cpu_s"] = cpu_of_children() - started
+    found["cpu_s"] = spice.cpu_seconds() - started
     (corner.folder / "fit.json").write_text(json.dumps(found, indent=1, default=float))
     return found, "benches/fit.py"
 
@@ -764,7 +758,7 @@ def main():
 
     # model against the settling run
     try:
-        started_model = cpu_of_children()
+        started_model = spice.cpu_seconds()
         model_s = model_settle(corner, fit)
         figures["m_settle_ns"] = model_s * 1e9
         if step is None:
@@ -773,12 +767,12 @@ def main():
             figures["settling_diff_pct"] = settling_diff_pct(model_s, step["settle_ns"] * 1e-9)
         else:
             missing.append("settling run never settled, so there is no settling time to compare")
-        figures["m_cpu_s"] = cpu_of_children() - started_model
+        figures["m_cpu_s"] = spice.cpu_seconds() - started_model
     except MissingPiece as err:
         missing.append("model: %s" % err)
 
     (corner.folder / "loop_result.json").write_text(json.dumps(results, indent=1, default=float))
-    figures["cpu_s"] = cpu_of_children()
+    figures["cpu_s"] = spice.cpu_seconds()
     figures["wall_s"] = time.time() - started
     for key, value in figures.items():
         spice.emit(key, value)

@@ -107,3 +107,14 @@ wrdata rc.dat v(b)
     # one time constant (1 ns) reaches 63 % of the step
     at = abs(wave["time"] - 1e-9).argmin()
     assert wave["v(b)"][at] == pytest.approx(0.7 * 0.632, rel=0.02)
+
+
+def test_cpu_seconds_counts_this_process_and_its_children():
+    import subprocess
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    children = spice.cpu_seconds() - before
+    assert children > 0.01
+    start = spice.cpu_seconds()
+    sum(range(3000000))
+    assert spice.cpu_seconds() - start > 0.01
