@@ -441,6 +441,7 @@ def coarse_start(corner, top, setup, point, label):
     few thousand ppm off (Gear, and the loads of the real blocks), which costs calibrate two
     or three 14 ns runs to walk off. The result is calibrate's start.
     """
+    started = spice.cpu_seconds()
     v, slope, points = point["vctrl_4g"], point["kvco_4g"], []
     offsets = {"xtop.vtune": 0.0}
     for step in range(COARSE_RUNS):
@@ -463,7 +464,8 @@ def coarse_start(corner, top, setup, point, label):
                                  % (label, point["vctrl_4g"], point["band_4g"]))
     else:
         offsets = kick_offsets(corner, top, setup, v, label, offsets["xtop.vtune"])
-    return {"vctrl": v, "steps": MAX_STEPS, "t_first": RING_SETTLE, "ic_offsets": offsets}
+    return {"vctrl": v, "steps": MAX_STEPS, "t_first": RING_SETTLE, "ic_offsets": offsets,
+            "cpu_s": spice.cpu_seconds() - started}
 
 
 # runs
@@ -518,7 +520,7 @@ def check_run(corner, fit):
         return edges, simulate(corner, top, run, "check", cal["steps"])
 
     edges, wave = ten_cycles(cal)
-    cpu = cal["cpu_s"] + wave["cpu_s"]
+    cpu = start["cpu_s"] + cal["cpu_s"] + wave["cpu_s"]
     runs = cal["runs"]
     if wave["max_step"] != cal["steps"][0]:
         cal = calibrate(corner, top, setup, fit, CHECK_CAL_TOL, "check",
