@@ -399,12 +399,14 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
 # The header's start kick is over within KICK_TIME, so runs of KICK_PROBE_STOP find the
 # offsets that cancel it for a few seconds each, where calibrate would spend a 14 ns run a
 # step. Runs of COARSE_STOP without the reference then bring vctrl within COARSE_TOL for a
-# third of a calibration run's CPU each.
+# third of a calibration run's CPU each. The reference's kicks and a fall-back to the shorter
+# step move the frequency by up to 150 ppm against a coarse run, so COARSE_TOL is a third of
+# the check's tolerance.
 KICK_PROBE_STOP = 0.3e-9
 KICK_PROBES = 6
 COARSE_STOP = 5e-9
 COARSE_FROM = 2e-9
-COARSE_TOL = 1e-3
+COARSE_TOL = 3e-4
 COARSE_RUNS = 3
 
 
@@ -475,7 +477,8 @@ def settling_run(corner, stand_ins, fit, label):
     library = stand_in_library(corner, stand_ins, fit)
     setup = {"band": fit["band_4g"], "stand_ins": stand_ins, "library": library}
     top = top_netlist(corner, stand_ins)
-    cal = calibrate(corner, top, setup, fit, CAL_TOL, label)
+    start = coarse_start(corner, top, setup, fit, label)
+    cal = calibrate(corner, top, setup, fit, CAL_TOL, label, start)
 
     def step_run(cal):
         t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], 0.0)
@@ -485,7 +488,7 @@ def settling_run(corner, stand_ins, fit, label):
         return edges, simulate(corner, top, run, label + "_step", cal["steps"])
 
     edges, wave = step_run(cal)
-    cpu = cal["cpu_s"] + wave["cpu_s"]
+    cpu = start["cpu_s"] + cal["cpu_s"] + wave["cpu_s"]
     runs = cal["runs"]
     if wave["max_step"] != cal["steps"][0]:
         cal = calibrate(corner, top, setup, fit, CAL_TOL, label,
