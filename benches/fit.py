@@ -476,10 +476,12 @@ def wake_runs(corner, band, vctrl, f_ring, name="fit_wake"):
               ".endc"]
     deck = "\n".join(lines)
 
-    # as in the ring bench, a collapsed time step is retried at a shorter largest step
+    # as in the ring bench, the step is held to the corner's ceiling for the loop's loads, and a
+    # collapsed time step is retried at a shorter largest step
+    max_step = min(t_ring / WAKE_STEPS_PER_PERIOD, ring.loaded_max_step(corner))
     for scale in ring.STEP_SCALES:
         try:
-            spice.run(corner, name, deck.replace("{max_step}", "%.6e" % (scale * t_ring / WAKE_STEPS_PER_PERIOD)))
+            spice.run(corner, name, deck.replace("{max_step}", "%.6e" % (scale * max_step)))
             break
         except spice.SimError:
             if scale == ring.STEP_SCALES[-1] or not ring.stalled(corner, name):

@@ -39,6 +39,13 @@ INNER_SHARE = {0.25: 0.5, 0.35: 0.8}
 
 R_VCTRL = 1e3
 
+# Largest step, by corner, of any deck that carries the loop's loads. Above it the quiet
+# sampler's drive nodes (24-fin inverters on about 1.2 fF of drain overlap and wire, a few
+# tenths of a picosecond) switch inside one step, and in trap and Gear alike the step collapses
+# a few steps later. Stops were seen from 5.6 ps at ff, 9.3 ps at tt and 14 ps at ss. A corner
+# not listed gets the smallest value.
+LOADED_MAX_STEP = {"ff": 4.5e-12, "tt": 7.5e-12, "ss": 10e-12}
+
 # A run whose time step collapses (ASAP7 at some step sizes, with the loads' small nodes) is
 # repeated at these fractions of its largest step.
 STEP_SCALES = (1.0, 0.6, 0.35)
@@ -208,6 +215,10 @@ def job(points, periods, fastest):
             "t_stop": rows[-1][4], "t_max": fastest / STEPS_PER_PERIOD}
 
 
+def loaded_max_step(corner):
+    return LOADED_MAX_STEP.get(corner.name, min(LOADED_MAX_STEP.values()))
+
+
 def stalled(corner, label):
     """True when the only errors in a deck's log are time steps that collapsed."""
     log = corner.folder / (label + ".log")
@@ -221,8 +232,9 @@ def stalled(corner, label):
 def simulate(corner, name, jobs, vectors, **options):
     """Run the jobs one after another in one ngspice process; a waveform per job.
 
-    options go to circuit (the subcircuits to place, whole loads, integration method). A job
-    whose time step collapses is run again at a shorter largest step, as in STEP_SCALES.
+    options go to circuit (the subcircuits to place, whole loads, integration method). A job's
+    largest step is at most the corner's LOADED_MAX_STEP, and a job whose time step collapses
+    all the same is run again at a shorter largest step, as in STEP_SCALES.
     """
 
     # every vctrl PWL gets the same length, padded beyond the longest run, for alter
@@ -234,6 +246,7 @@ def simulate(corner, name, jobs, vectors, **options):
                                          for k in range(count - len(item["pairs"]))]
 
     waves, pending = {}, list(range(len(jobs)))
+    ceiling = loaded_max_step(corner)
     for attempt, scale in enumerate(STEP_SCALES):
         label = name if attempt == 0 else "%s_step%d" % (name, attempt)
         outputs = [corner.folder / ("%s_%d.txt" % (label, slot)) for slot in range(len(pending))]
@@ -249,7 +262,8 @@ def simulate(corner, name, jobs, vectors, **options):
                 for bit in range(5):
                     lines.append("alter vband%d dc = %.6g" % (bit, corner.vdd * ((item["band"] >> bit) & 1)))
                 lines.append("alter @vvctrl[pwl] = [ %s ]" % " ".join("%.6e %.6g" % pair for pair in item["pairs"]))
-            lines += ["tran 1p %.6e 0 %.6e uic" % (item["t_stop"], scale * item["t_max"]),
+            t_max = min(item["t_max"], ceiling)
+            lines += ["tran 1p %.6e 0 %.6e uic" % (item["t_stop"], scale * t_max),
                       "wrdata %s %s" % (outputs[slot].name, " ".join(vectors)),
                       "destroy all"]
         lines.append(".endc")

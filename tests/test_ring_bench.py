@@ -187,3 +187,21 @@ def test_loads_place_every_loop_cell_or_their_input_gates():
     # the divider's code is N = 18
     bits = [line for line in ring.loop_loads(0.7, whole=True) if line.startswith("rload_n")]
     assert ["high" in line.split()[1] for line in bits] == [False, True, False, False, True]
+
+
+# step ceiling for the loaded decks
+
+class NamedCorner:
+    def __init__(self, name):
+        self.name = name
+
+
+def test_loaded_step_follows_the_corner():
+    assert ring.loaded_max_step(NamedCorner("tt")) == ring.LOADED_MAX_STEP["tt"]
+    assert ring.loaded_max_step(NamedCorner("ff")) < ring.loaded_max_step(NamedCorner("tt"))
+    assert ring.loaded_max_step(NamedCorner("ss")) > ring.loaded_max_step(NamedCorner("tt"))
+
+
+def test_unknown_corner_gets_the_smallest_loaded_step():
+    assert ring.loaded_max_step(NamedCorner("nokit")) == min(ring.LOADED_MAX_STEP.values())
+    assert ring.loaded_max_step(NamedCorner("")) == min(ring.LOADED_MAX_STEP.values())
