@@ -42,9 +42,9 @@ R_VCTRL = 1e3
 # Largest step, by corner, of any deck that carries the loop's loads. Above it the quiet
 # sampler's drive nodes (24-fin inverters on about 1.2 fF of drain overlap and wire, a few
 # tenths of a picosecond) switch inside one step, and in trap and Gear alike the step collapses
-# a few steps later. Stops were seen from 5.6 ps at ff, 9.3 ps at tt and 14 ps at ss. A corner
-# not listed gets the smallest value.
-LOADED_MAX_STEP = {"ff": 4.5e-12, "tt": 7.5e-12, "ss": 10e-12}
+# a few steps later. The ring sweep stopped from 5.5 ps at ff, 9.3 ps at tt and 19.7 ps at ss,
+# and each ceiling sits about a sixth below. A corner not listed gets the smallest value.
+LOADED_MAX_STEP = {"ff": 4.5e-12, "tt": 7.5e-12, "ss": 16e-12}
 
 # A run whose time step collapses (ASAP7 at some step sizes, with the loads' small nodes) is
 # repeated at these fractions of its largest step.
