@@ -100,6 +100,12 @@ def read_wrdata(path):
         raise SimError("%s: %d names but rows of another width" % (path, len(names)))
     if not np.all(np.isfinite(data)):
         raise SimError("%s: non-finite sample" % path)
+
+    # A final step shorter than the printed precision writes the stop time twice, so of two
+    # rows at one printed time only the later is kept.
+    if names[0] == "time":
+        keep = np.append(np.diff(data[:, 0]) != 0, True)
+        data = data[keep]
     return {name: data[:, k] for k, name in enumerate(names)}
 
 

@@ -44,6 +44,14 @@ def test_wrdata_columns(tmp_path):
     assert wave["i(vdd)"][0] == pytest.approx(-1e-3)
 
 
+def test_wrdata_keeps_the_later_of_two_rows_at_one_time(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text(" time v(a)\n 0 0.1\n 1e-12 0.2\n 2e-12 0.3\n 2e-12 0.4\n")
+    wave = spice.read_wrdata(path)
+    assert list(wave["time"]) == [0, 1e-12, 2e-12]
+    assert wave["v(a)"][-1] == pytest.approx(0.4)
+
+
 @pytest.mark.parametrize("text", [
     "",
     " time v(a)\n 0 0.1\n",

@@ -56,3 +56,7 @@ The quad run before the change is the one with the ceiling at tt only, which lef
 The quad bench at ff lost 22 s because its tuning runs now fail later at 4.5 ps and retry at 2.7 ps. Its nominal and draw runs, which give its figures, ran at 4.4 ps before and after.
 
 At ss and ff the sweep's frequencies moved by at most 0.18 % and 0.13 %. The Kvco at 4.0 GHz at ff moved from -1.901 to -1.848 GHz/V, although no point of its fine run moved by more than 0.03 %. It is the slope between points 20 mV apart, which differ by about 38 MHz, so a shift of 0.8 MHz in one of them moves it by 2 %. The fine run at ff stepped 4.1 ps before (a retry) and 4.5 ps after.
+
+## Repeated stop time
+
+The first model bench run at ff with the ceiling failed in the fit with "t is not strictly increasing". Its 18 ns tuning run at 4.5 ps had ended on a step shorter than the printed precision of wrdata (seven digits), so the stop time was written twice. spice.read_wrdata now keeps only the later of two rows at one printed time. Any run can end this way, so the earlier runs were lucky rather than safe.
