@@ -42,20 +42,21 @@ Every deck that carries the loop's loads now takes its largest step as the small
 
 ## Figures
 
-At tt the ring bench (signoff sim, ring, tt) ran without a stop. Its CPU was 498 s before the change and 355 s and 345 s in two runs after it. Bands 10 to 31 now run at steps between those of the first try and the retry, so their frequencies moved by at most 0.15 % (band 13 at 0.15 V), and bands 0 to 9, the 4.0 GHz band, the power (1.787 mW) and the quadrature error (0.270 degrees) are unchanged.
+At tt the ring bench (signoff sim, ring, tt) ran without a stop. Its CPU was 498 s before the change and 345 s, 355 s and 391 s in three runs after it. Bands 10 to 31 now run at steps between those of the first try and the retry, so their frequencies moved by at most 0.15 % (band 13 at 0.15 V), and bands 0 to 9, the 4.0 GHz band, the power (1.787 mW) and the quadrature error (0.270 degrees) are unchanged.
 
 | Run | Before | After |
 | --- | --- | --- |
-| ring, tt | 498 s, 18 of 32 sweep runs retried | 345 s, none |
+| ring, tt | 498 s, 18 of 32 sweep runs retried | 345 to 391 s, none |
 | ring, ss | 317 s, 11 of 32 retried | 288 s, none |
 | ring, ff | 426 s, 20 of 32 retried, and the calibration and fine runs | 390 s, none |
 | quad, ff | 404 s, calibration and band runs retried | 426 s, the same two retried |
+| model, ff | 744 s, fit_outer, fit_inner and fit_4g retried | 725 s, none |
 
 The quad run before the change is the one with the ceiling at tt only, which left every step of the quad bench at ff as it was.
 
 The quad bench at ff lost 22 s because its tuning runs now fail later at 4.5 ps and retry at 2.7 ps. Its nominal and draw runs, which give its figures, ran at 4.4 ps before and after.
 
-At ss and ff the sweep's frequencies moved by at most 0.18 % and 0.13 %. The Kvco at 4.0 GHz at ff moved from -1.901 to -1.848 GHz/V, although no point of its fine run moved by more than 0.03 %. It is the slope between points 20 mV apart, which differ by about 38 MHz, so a shift of 0.8 MHz in one of them moves it by 2 %. The fine run at ff stepped 4.1 ps before (a retry) and 4.5 ps after.
+At ss and ff the sweep's frequencies moved by at most 0.18 % and 0.13 %. The Kvco at 4.0 GHz at ff moved from -1.901 to -1.848 GHz/V, although no point of its fine run moved by more than 0.03 %. It is the slope between points 20 mV apart, which differ by about 38 MHz, so a shift of 0.8 MHz in one of them moves it by 2 %. The fine run at ff stepped 4.1 ps before (a retry) and 4.5 ps after. The model bench's fit shows the same at ff more strongly. Its Kvco at 4.0 GHz went from -2.225 to -1.783 GHz/V because 4.0 GHz lay just above the fine point at 0.299 V before (4.0011 GHz) and just below it after (3.9989 GHz), so the slope came from the chord on the other side of that point, and the chords there differ by a fifth. kvco_at takes the chord that holds the target, so it jumps wherever the target crosses a point. The other loop figures of that run moved by less than 1 %.
 
 ## Repeated stop time
 
