@@ -56,7 +56,7 @@ The quad run before the change is the one with the ceiling at tt only, which lef
 
 The quad bench at ff lost 22 s because its tuning runs now fail later at 4.5 ps and retry at 2.7 ps. Its nominal and draw runs, which give its figures, ran at 4.4 ps before and after.
 
-At ss and ff the sweep's frequencies moved by at most 0.18 % and 0.13 %. The Kvco at 4.0 GHz at ff moved from -1.901 to -1.848 GHz/V, although no point of its fine run moved by more than 0.03 %. It is the slope between points 20 mV apart, which differ by about 38 MHz, so a shift of 0.8 MHz in one of them moves it by 2 %. The fine run at ff stepped 4.1 ps before (a retry) and 4.5 ps after. The model bench's fit shows the same at ff more strongly. Its Kvco at 4.0 GHz went from -2.225 to -1.783 GHz/V because 4.0 GHz lay just above the fine point at 0.299 V before (4.0011 GHz) and just below it after (3.9989 GHz), so the slope came from the chord on the other side of that point, and the chords there differ by a fifth. kvco_at takes the chord that holds the target, so it jumps wherever the target crosses a point. The other loop figures of that run moved by less than 1 %.
+At ss and ff the sweep's frequencies moved by at most 0.18 % and 0.13 %. The Kvco at 4.0 GHz at ff moved from -1.901 to -1.848 GHz/V, although no point of its fine run moved by more than 0.03 %. It is the slope between points 20 mV apart, which differ by about 38 MHz, so a shift of 0.8 MHz in one of them moves it by 2 %. The fine run at ff stepped 4.1 ps before (a retry) and 4.5 ps after. The model bench's fit shows the same at ff more strongly. Its Kvco at 4.0 GHz went from -2.225 to -1.783 GHz/V because 4.0 GHz lay just above the fine point at 0.299 V before (4.0011 GHz) and just below it after (3.9989 GHz), so the slope came from the chord on the other side of that point, and the chords there differ by a fifth. kvco_at takes the chord that holds the target, so it jumps wherever the target crosses a point. In the same run the loop's bandwidth and peaking figures moved by less than 1 %, the wake error by 4 %, the total jitter estimate by 0.8 % and its shares by up to 12 %.
 
 ## Repeated stop time
 
