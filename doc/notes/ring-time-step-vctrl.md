@@ -50,13 +50,14 @@ At tt the ring bench (signoff sim, ring, tt) ran without a stop. Its CPU was 498
 | ring, ss | 317 s, 11 of 32 retried | 288 s, none |
 | ring, ff | 426 s, 20 of 32 retried, and the calibration and fine runs | 390 s, none |
 | quad, ff | 404 s, calibration and band runs retried | 426 s, the same two retried |
+| model, tt | 596 s, 3 of 6 fit_inner runs retried | 593 s, none |
 | model, ff | 744 s, fit_outer, fit_inner and fit_4g retried | 725 s, none |
 
 The quad run before the change is the one with the ceiling at tt only, which left every step of the quad bench at ff as it was.
 
 The quad bench at ff lost 22 s because its tuning runs now fail later at 4.5 ps and retry at 2.7 ps. Its nominal and draw runs, which give its figures, ran at 4.4 ps before and after.
 
-At ss and ff the sweep's frequencies moved by at most 0.18 % and 0.13 %. The Kvco at 4.0 GHz at ff moved from -1.901 to -1.848 GHz/V, although no point of its fine run moved by more than 0.03 %. It is the slope between points 20 mV apart, which differ by about 38 MHz, so a shift of 0.8 MHz in one of them moves it by 2 %. The fine run at ff stepped 4.1 ps before (a retry) and 4.5 ps after. The model bench's fit shows the same at ff more strongly. Its Kvco at 4.0 GHz went from -2.225 to -1.783 GHz/V because 4.0 GHz lay just above the fine point at 0.299 V before (4.0011 GHz) and just below it after (3.9989 GHz), so the slope came from the chord on the other side of that point, and the chords there differ by a fifth. kvco_at takes the chord that holds the target, so it jumps wherever the target crosses a point. In the same run the loop's bandwidth and peaking figures moved by less than 1 %, the wake error by 4 %, the total jitter estimate by 0.8 % and its shares by up to 12 %.
+At ss and ff the sweep's frequencies moved by at most 0.18 % and 0.13 %. The Kvco at 4.0 GHz at ff moved from -1.901 to -1.848 GHz/V, although no point of its fine run moved by more than 0.03 %. It is the slope between points 20 mV apart, which differ by about 38 MHz, so a shift of 0.8 MHz in one of them moves it by 2 %. The fine run at ff stepped 4.1 ps before (a retry) and 4.5 ps after. The model bench's fit shows the same at ff more strongly. Its Kvco at 4.0 GHz went from -2.225 to -1.783 GHz/V because 4.0 GHz lay just above the fine point at 0.299 V before (4.0011 GHz) and just below it after (3.9989 GHz), so the slope came from the chord on the other side of that point, and the chords there differ by a fifth. kvco_at takes the chord that holds the target, so it jumps wherever the target crosses a point. At tt the model bench's Kvco at 4.0 GHz moved by 1.1 % and its bandwidths by less than 0.4 %, but the calibrated Kvco count went from 32 to 31, and with it the behavioural cold start went from 6.22 to 6.97 us. At ff, in the same run as the Kvco jump, the loop's bandwidth and peaking figures moved by less than 1 %, the wake error by 4 %, the total jitter estimate by 0.8 % and its shares by up to 12 %.
 
 ## Repeated stop time
 
