@@ -117,7 +117,13 @@ def band_overlap_pct(fmin, fmax):
 
 
 def kvco_at(vctrl, freq, f_target):
-    """Slope in Hz/V of a monotonic tuning curve where it passes f_target."""
+    """Slope in Hz/V of a monotonic tuning curve where it passes f_target.
+
+    Each chord between neighbouring points stands at its midpoint, and the slope is interpolated
+    linearly between them to the vctrl where the points cross f_target. The chord that holds the
+    target would jump as the target crosses a point: at ff fine points 20 mV apart differ by
+    about 38 MHz, and a shift of 0.8 MHz in one of them moved that chord by a fifth.
+    """
     vctrl = _vector("vctrl", vctrl, 2)
     freq = _vector("freq", freq, 2)
     _same_length(vctrl=vctrl, freq=freq)
@@ -134,15 +140,11 @@ def kvco_at(vctrl, freq, f_target):
         raise MeasureError("f_target %.6g Hz is outside the curve (%.6g to %.6g Hz)"
                            % (f_target, freq.min(), freq.max()))
 
-    slope = step / np.diff(vctrl)
-    if step[0] < 0:
-        freq, slope = freq[::-1], slope[::-1]
-    # a target right on an inner point takes the mean of the chords on either side
-    hit = np.flatnonzero(freq[1:-1] == f_target)
-    if hit.size:
-        return float((slope[hit[0]] + slope[hit[0] + 1]) / 2)
-    segment = min(np.searchsorted(freq, f_target, side="right") - 1, slope.size - 1)
-    return float(slope[segment])
+    rising = freq if step[0] > 0 else freq[::-1]
+    crossing = np.interp(f_target, rising, vctrl if step[0] > 0 else vctrl[::-1])
+    chords = step / np.diff(vctrl)
+    slope = float(np.interp(crossing, (vctrl[1:] + vctrl[:-1]) / 2, chords))
+    return slope
 
 
 # detector

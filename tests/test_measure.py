@@ -139,15 +139,27 @@ def test_kvco_positive_slope_keeps_sign():
     assert measure.kvco_at(VCTRL, freq, 3.3e9) == pytest.approx(1e9)
 
 
-def test_kvco_chord_of_bent_curve():
-    # the chord of a parabola has the slope at the middle of the segment (0.275 V)
+def test_kvco_of_bent_curve_at_the_target():
+    # the slope of the parabola at 0.28 V, where it crosses the target; the crossing between
+    # points 50 mV apart is interpolated linearly, which puts it 1.3 mV low
     target = bent_curve(0.28)
-    assert measure.kvco_at(VCTRL, bent_curve(VCTRL), target) == pytest.approx(-1.8e9)
-    assert measure.kvco_at(VCTRL[::-1], bent_curve(VCTRL[::-1]), target) == pytest.approx(-1.8e9)
+    assert measure.kvco_at(VCTRL, bent_curve(VCTRL), target) == pytest.approx(-1.84e9, rel=0.01)
+    assert measure.kvco_at(VCTRL[::-1], bent_curve(VCTRL[::-1]), target) == pytest.approx(-1.84e9, rel=0.01)
 
 
 def test_kvco_on_a_sample_point():
-    assert measure.kvco_at(VCTRL, bent_curve(VCTRL), bent_curve(0.3)) == pytest.approx(-2e9)
+    assert measure.kvco_at(VCTRL, bent_curve(VCTRL), bent_curve(0.3)) == pytest.approx(-2e9, rel=1e-6)
+
+
+def test_kvco_does_not_jump_as_the_target_crosses_a_point():
+    # fine points 20 mV apart with one of them 0.8 MHz off, as at ff
+    fine = np.round(np.arange(0.24, 0.3601, 0.02), 4)
+    freq = bent_curve(fine)
+    freq[3] += 0.8e6
+    below = measure.kvco_at(fine, freq, freq[3] - 1e5)
+    above = measure.kvco_at(fine, freq, freq[3] + 1e5)
+    assert above == pytest.approx(below, rel=0.01)
+    assert below == pytest.approx(-2e9, rel=0.02)
 
 
 @pytest.mark.parametrize("vctrl, freq, target", [
