@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -239,13 +240,16 @@ def ring_noise(corner, band, vctrl, reference, rising, phases, f_ring, node=0):
     Every ring node and the ring supply are held at the reference run's voltages at that
     point of the cycle. The supply's noise is also referred to vctrl through the header.
     """
+    vdd = corner.vdd
     period = 1 / f_ring
     origin = rising[-3]
     times = origin + np.asarray(phases) * period
     t = reference["time"]
-    levels = {name: np.interp(times, t, reference[name]) for name in RING_VECTORS}
+    # The nodes overshoot the rails by a millivolt or so in the transient. Held 1.4 mV below
+    # ground, the kit's devices gave no operating point (node voltages of 1e22 V at ss), so
+    # the held levels stay within the rails.
+    levels = {name: np.clip(np.interp(times, t, reference[name]), 0.0, vdd) for name in RING_VECTORS}
 
-    vdd = corner.vdd
     lines = [".options sparse",
              "vsupply vdd 0 %.6g" % vdd,
              "vground vss 0 0",
@@ -264,13 +268,15 @@ def ring_noise(corner, band, vctrl, reference, rising, phases, f_ring, node=0):
     for point in range(len(times)):
         lines += ["alter vf%d dc = %.6g" % (k, levels["v(ph%d)" % k][point]) for k in range(8)]
         lines.append("alter vfring dc = %.6g" % levels["v(xring.vring)"][point])
+        lines += ["op", "print vsupply#branch"]
         for output in ("node", "supply"):
             plot += 1
             lines += ["noise v(s%s) vvctrl %s" % (output, sweep),
                       "setplot noise%d" % (2 * plot - 1),
                       "wrdata ring_noise_%s_%d.txt onoise_spectrum inoise_spectrum" % (output, point)]
     lines.append(".endc")
-    spice.run(corner, "ring_noise", "\n".join(lines))
+    log = spice.run(corner, "ring_noise", "\n".join(lines))
+    frozen_supply_currents(log, len(times))
 
     node_noise, supply = [], []
     for point in range(len(times)):
@@ -280,6 +286,28 @@ def ring_noise(corner, band, vctrl, reference, rising, phases, f_ring, node=0):
         node_noise.append(s_node)
         supply.append(s_vctrl)
     return f, np.array(node_noise), np.array(supply)
+
+
+# a frozen point draws at most the ring's crowbar current; far beyond it the operating point
+# has not converged, though ngspice goes on to the noise analysis
+FROZEN_SUPPLY_LIMIT = 0.1
+
+
+def frozen_supply_currents(log, count):
+    """Supply current at each frozen cycle point, from the op printed before its noise runs."""
+    found = re.findall(r"^vsupply#branch\s*=\s*(\S+)", log, re.MULTILINE)
+    if len(found) != count:
+        raise JitterBenchError("ngspice printed %d supply currents for %d frozen points"
+                               % (len(found), count))
+    try:
+        currents = np.array([float(value) for value in found])
+    except ValueError:
+        raise JitterBenchError("unreadable supply current among %s" % found) from None
+    bad = np.flatnonzero(~np.isfinite(currents) | (np.abs(currents) > FROZEN_SUPPLY_LIMIT))
+    if bad.size:
+        raise JitterBenchError("no operating point at frozen point %d: supply current %.3g A"
+                               % (bad[0], currents[bad[0]]))
+    return currents
 
 
 # detector, filter and bias at their operating points in lock

@@ -17,7 +17,7 @@ Findings
 The last column says which runs cover a case today and which cases no run
 covers yet. Each of S1 to S4 gives its own status. The review of the first loop (F1 to F6) and the
 faults that the behavioural model found (M1 to M4) and the findings of the
-benches built after it (B1 to B3, W1, J1 to J3) have tables of their own below.
+benches built after it (B1 to B5, W1, J1 to J3) have tables of their own below.
 
 .. list-table::
    :header-rows: 1
@@ -423,6 +423,24 @@ Findings of the new benches and the jitter estimate
      - The estimate needs a guard against such a point, or node noise from
        the devices' current noise and the node capacitance. Not made yet.
      - make wireload; listed as open (jitter-frozen-point).
+   * - B4
+     - Ring decks with the loop's loads stopped on "timestep too small" at
+       their largest step and were run again at 0.6 of it (18 of 32 sweep
+       runs at tt). The quiet sampler's drive nodes carry about 1.2 fF and
+       swing within one step, and the integration history that such a step
+       leaves collapses the step a few steps later.
+     - minor
+     - Every deck with the loop's loads steps at most 4.5, 7.5 and 16 ps at
+       ff, tt and ss. The retry stays, and the quad bench's tuning runs at ff
+       still take it.
+     - The ring, quad and model benches at every corner.
+   * - B5
+     - Kvco at 4.0 GHz was the chord that holds the target, which jumped by
+       a fifth (-2.225 to -1.783 GHz/V at ff) when the target crossed a fine
+       point. The jitter estimate shapes the ring's noise with it.
+     - minor
+     - The slope is interpolated between the chords' midpoints.
+     - tests/test_measure.py; the ring and model benches.
 
 Not reached
 -----------

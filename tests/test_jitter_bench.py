@@ -144,6 +144,22 @@ def test_printed_values_are_read_and_missing_ones_fail():
         jitter.printed("v(vsp) = garbled\n", ("v(vsp)",))
 
 
+def test_frozen_points_read_in_order_and_a_lost_operating_point_fails():
+    log = "vsupply#branch = -1.03695e-03\nnoise\nvsupply#branch = -2.5e-03\n"
+    currents = jitter.frozen_supply_currents(log, 2)
+    assert list(currents) == [-1.03695e-3, -2.5e-3]
+    with pytest.raises(jitter.JitterBenchError, match="point 1"):
+        jitter.frozen_supply_currents("vsupply#branch = -1e-3\nvsupply#branch = 3.098766e+26\n", 2)
+    with pytest.raises(jitter.JitterBenchError, match="point 0"):
+        jitter.frozen_supply_currents("vsupply#branch = 3.1e+26\nvsupply#branch = -1e-3\n", 2)
+    with pytest.raises(jitter.JitterBenchError):
+        jitter.frozen_supply_currents("vsupply#branch = -1e-3\n", 2)
+    with pytest.raises(jitter.JitterBenchError):
+        jitter.frozen_supply_currents("vsupply#branch = nan\nvsupply#branch = -1e-3\n", 2)
+    with pytest.raises(jitter.JitterBenchError):
+        jitter.frozen_supply_currents("vsupply#branch = garbled\nvsupply#branch = -1e-3\n", 2)
+
+
 # lock point from a stored fit
 
 def stored(corner="tt"):
