@@ -418,11 +418,15 @@ Findings of the new benches and the jitter estimate
    * - J3
      - At ff with doubled wire loads one of the 24 frozen cycle points of the
        ring's .noise read thirteen orders of magnitude above the others, and
-       the estimate printed 1.9e13 ps.
-     - moderate
-     - The estimate needs a guard against such a point, or node noise from
-       the devices' current noise and the node capacitance. Not made yet.
-     - make wireload; listed as open (jitter-frozen-point).
+       the estimate printed 1.9e13 ps. At ss with nominal loads two points
+       held ph7 1.4 mV below ground, where the kit's devices gave no
+       operating point, and the estimate printed 1319 ps.
+     - serious
+     - The held levels are clipped to the rails, and a point whose operating
+       point draws a supply current that is not finite or above 0.1 A fails
+       the bench.
+     - The model bench at every corner; the ff case with doubled wire loads
+       is not rerun and stays open (jitter-frozen-point).
    * - B4
      - Ring decks with the loop's loads stopped on "timestep too small" at
        their largest step and were run again at 0.6 of it (18 of 32 sweep
