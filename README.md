@@ -24,40 +24,40 @@ Every analog block is a transistor schematic in cells/ on the kit's low-threshol
 
 ## Results
 
-The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 76ef629. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md), which carries no 1/f noise because the kit's devices give none in .noise. Rows marked own row are the design's own, in signoff/tether.toml.
+The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 6577bc8. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md), which carries no 1/f noise because the kit's devices give none in .noise. Rows marked own row are the design's own, in signoff/tether.toml.
 
 | Row or figure | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) | Limit | Source, run |
 |---|---|---|---|---|---|
 | lowest ring frequency (range_low) | 1.52 GHz | 0.90 GHz | 2.62 GHz | at most 3.0 GHz | schematic, ring bench |
 | highest ring frequency (range_high) | 6.66 GHz | 4.70 GHz | 8.84 GHz | at least 4.5 GHz | schematic, ring bench |
 | least band overlap (band_overlap) | 154 % | 106 % | 183 % | at least 30 % of a step | schematic, ring bench |
-| band and Kvco at 4.0 GHz | 8, -2.32 GHz/V | 1, -3.49 GHz/V | 20, -1.90 GHz/V | | schematic, ring bench |
-| ring and clock buffer power at 4.0 GHz | 1.79 mW | 1.28 mW | 2.54 mW | | schematic, ring bench |
-| worst I-to-Q error over 20 mismatch draws at 4.5 GHz (quadrature) | 3.56 deg | 3.29 deg | 3.05 deg | at most 4 deg | schematic, quad bench |
+| band and Kvco at 4.0 GHz | 8, -2.35 GHz/V | 1, -3.37 GHz/V | 20, -1.94 GHz/V |  | schematic, ring bench |
+| ring and clock buffer power at 4.0 GHz | 1.79 mW | 1.28 mW | 2.54 mW |  | schematic, ring bench |
+| worst I-to-Q error over 20 mismatch draws at 4.5 GHz (quadrature) | 3.56 deg | 3.30 deg | 3.05 deg | at most 4 deg | schematic, quad bench |
 | draws (quadrature_draws) | 20 | 20 | 20 | at least 20 | quad bench |
 | threshold-offset sigma of every transistor (quadrature_sigma) | 15 mV | 15 mV | 15 mV | at least 15 mV | quad bench |
-| quadrature error, nominal devices, 4.5 GHz | 0.40 deg | 0.49 deg | 0.19 deg | | schematic, quad bench |
-| sigma of one I-to-Q spacing over the draws | 1.35 deg | 1.44 deg | 1.20 deg | | schematic, quad bench |
-| least -3 dB bandwidth over N = 12, 16, 18 (bandwidth_low) | 7.62 MHz | 7.42 MHz | 5.80 MHz | at least 4 MHz | model, model bench |
-| greatest -3 dB bandwidth (bandwidth_high) | 10.65 MHz | 16.96 MHz | 8.01 MHz | at most 20 MHz | model, model bench |
-| greatest peaking (peaking) | 0.90 dB | 0.71 dB | 1.52 dB | at most 2 dB | model, model bench |
-| gm code at N = 12, 16, 18 (both count-error extremes) | 3, 3, 3 | 4, 4, 4 | 2 to 3, 3, 3 | | model bench, the logic's rule |
-| Kpd at gm code 4, output 0.30 V | 0.589 uA/rad | 0.654 uA/rad | 0.530 uA/rad | | schematic, model bench (gm fed from the bias cell) |
-| random jitter, 1 to 100 MHz at 4.0 GHz (jitter, jitter_stretch) | 1.25 ps | 1.60 ps | 1.02 ps | at most 5 ps (stretch 4 ps) | model estimate from the ring's ISF and white device noise, model bench |
-| jitter by source: ring, detector and gm, filter, bias | 1.02, 0.18, 0.70, 0.01 ps | 1.52, 0.16, 0.47, 0.02 ps | 0.80, 0.15, 0.63, 0.02 ps | budget 1.2, 0.4, 0.4 ps | model estimate, model bench |
-| phase error 0.5 us after a 100 us standby (relock) | 0.81 ps | 1.28 ps | 1.48 ps | at most 10 ps | model, model bench |
-| cold start to lock, band search included (cold_start, stretch) | 6.22 us | 7.85 us | 7.27 us | 4 us, gates nothing | model, model bench |
-| ring's phase error after stop and release | 36.7 ps late | 36.1 ps late | 30.4 ps late | | schematic, model bench |
-| droop of the held filter in 100 us at 125 C, worst over 0.20 to 0.40 V | 0.50 mV | 0.33 mV | 0.85 mV | | schematic, model bench (standby leakage run) |
+| quadrature error, nominal devices, 4.5 GHz | 0.40 deg | 0.49 deg | 0.20 deg |  | schematic, quad bench |
+| sigma of one I-to-Q spacing over the draws | 1.35 deg | 1.45 deg | 1.18 deg |  | schematic, quad bench |
+| least -3 dB bandwidth over N = 12, 16, 18 (bandwidth_low) | 7.60 MHz | 7.48 MHz | 5.83 MHz | at least 4 MHz | model, model bench |
+| greatest -3 dB bandwidth (bandwidth_high) | 10.62 MHz | 16.94 MHz | 8.01 MHz | at most 20 MHz | model, model bench |
+| greatest peaking (peaking) | 0.90 dB | 0.70 dB | 1.52 dB | at most 2 dB | model, model bench |
+| gm code at N = 12, 16, 18 (both count-error extremes) | 3, 3, 3 | 4, 4, 4 | 2 to 3, 3, 3 |  | model bench, the logic's rule |
+| Kpd at gm code 4, output 0.30 V | 0.589 uA/rad | 0.654 uA/rad | 0.530 uA/rad |  | schematic, model bench (gm fed from the bias cell) |
+| random jitter, 1 to 100 MHz at 4.0 GHz (jitter, jitter_stretch) | 1.25 ps | 1.58 ps | 1.02 ps | at most 5 ps (stretch 4 ps) | model estimate from the ring's ISF and white device noise, model bench |
+| jitter by source: ring, detector and gm, filter, bias | 1.01, 0.18, 0.71, 0.01 ps | 1.50, 0.17, 0.49, 0.02 ps | 0.83, 0.14, 0.59, 0.01 ps | budget 1.2, 0.4, 0.4 ps | model estimate, model bench |
+| phase error 0.5 us after a 100 us standby (relock) | 0.89 ps | 1.06 ps | 1.46 ps | at most 10 ps | model, model bench |
+| cold start to lock, band search included (cold_start, stretch) | 6.97 us | 8.08 us | 7.25 us | 4 us, gates nothing | model, model bench |
+| ring's phase error after stop and release | 36.5 ps late | 36.1 ps late | 31.5 ps late |  | schematic, model bench |
+| droop of the held filter in 100 us at 125 C, worst over 0.20 to 0.40 V | 0.50 mV | 0.33 mV | 0.85 mV |  | schematic, model bench (standby leakage run) |
 | reference spur at 4.0 GHz (ref_spur) |  | -55.7 dBc |  | at most -35 dBc at ss | schematic, spur bench |
-| vctrl ripple at 250 MHz | | 0.023 mV | | budget 1.5 mV | schematic, spur bench |
-| supply power in lock with clock-tree loads (power) | 2.36 mW |  |  | at most 12 mW at tt | schematic, ten-cycle check of the loop bench |
+| vctrl ripple at 250 MHz |  | 0.023 mV |  | budget 1.5 mV | schematic, spur bench |
+| supply power in lock with clock-tree loads (power) | 2.35 mW |  |  | at most 12 mW at tt | schematic, ten-cycle check of the loop bench |
 | standby power (standby_power) | 16.6 uW |  |  | at most 100 uW at tt | schematic, standby bench |
 | loop locked after a 15 ps phase step (lock_typical, lock_corners) | yes | yes | yes | locked | settling run and ten-cycle check, loop bench |
-| settling to 2 ps after the 15 ps step, settling run and model | 40, 44 ns | 64, 64 ns | 56, 80 ns | | settling run and model, loop bench |
-| spread and drift over the last 20 cycles | 0.23, 0.51 ps | 0.62, -0.54 ps | 0.23, 0.19 ps | 2 ps, 1 ps | settling run, loop bench |
-| frequency error at the first edge | 3.1 ppm | 7.8 ppm | 6.5 ppm | 10 ppm | settling run, loop bench |
-| divided edges in ten cycles, sign of the first corrections | 10, right | 10, right | 10, right | | schematic, ten-cycle check of the loop bench |
+| settling to 2 ps after the 15 ps step, settling run and model | 40, 44 ns | 64, 64 ns | 56, 80 ns |  | settling run and model, loop bench |
+| spread and drift over the last 20 cycles | 0.26, 0.53 ps | 0.62, -0.56 ps | 0.19, 0.09 ps | 2 ps, 1 ps | settling run, loop bench |
+| frequency error at the first edge | 2.4 ppm | 0.0 ppm | 5.6 ppm | 10 ppm | settling run, loop bench |
+| divided edges in ten cycles, sign of the first corrections | 10, right | 10, right | 10, right |  | schematic, ten-cycle check of the loop bench |
 | settling time, model against the settling run (model_agreement) | 10.0 % | 0.0 % | 42.9 % | at most 20 % | model against the settling run, loop bench |
 | worst duty error of the buffer outputs (buffer_duty, own row) | 1.50 % | 2.31 % | 1.32 % | at most 3 % | schematic, buffer bench |
 | I-to-Q error the buffer adds (buffer_quadrature, own row) | 0.0002 deg | 0.0001 deg | 0.0002 deg | at most 0.5 deg | schematic, buffer bench |
@@ -68,16 +68,16 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | logic bench checks (logic_checks) | 329 |  |  | at least 100 | RTL, logic bench |
 | outputs unknown after reset (reset_unknown) | 0 |  |  | 0 | RTL, reset test (Icarus) |
 | outputs checked (reset_outputs) | 35 |  |  | at least 1 | RTL, reset test |
-| CPU of the loop bench, fit and model included | 22.3 min | 21.0 min | 28.4 min | 30 min | loop bench |
-| CPU of the model bench, jitter estimate included | 11.5 min | 11.8 min | 12.3 min | | model bench |
-| CPU of the ring and quad benches | 7.3, 6.1 min | 6.3, 5.6 min | 8.5, 7.4 min | | ring and quad benches |
-| CPU of the spur bench | | 8.9 min | | | spur bench |
+| CPU of the loop bench, fit and model included | 24.0 min | 23.1 min | 27.1 min | 60 min | loop bench |
+| CPU of the model bench, jitter estimate included | 14.2 min | 14.1 min | 15.3 min |  | model bench |
+| CPU of the ring and quad benches | 7.6, 6.8 min | 6.5, 6.5 min | 8.5, 9.9 min |  | ring and quad benches |
+| CPU of the spur bench |  | 11.1 min |  |  | spur bench |
 
 The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png (each plot names the run it came from).
 
 The standby total at tt is bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's own power in standby is not in it yet.
 
-The whole sign-off run took 201.5 CPU-minutes summed over every process, faults included (62 minutes of wall time on eight cores), against a budget of about 200. It ended in SIGNOFF FAIL, and is therefore not a sign-off. The spec check was OPEN with 25 of 31 items passed and every failing row on the pending list. The faults check caught the logic fault and the slip-detector fault at every corner, but not the gm-tail fault: with half the detector gain the model bench at tt printed a bandwidth_low of 3.76 MHz and then stopped with an error, because its relock run never saw the logic enter standby, and the error voided the bench's figures. The model bench now reports such a loop outcome and leaves the fit's figures standing (commit ba8abb3). The sign-off has not been run again on that commit.
+The whole sign-off run took 233.2 CPU-minutes summed over every process, faults included (66 minutes of wall time on eight cores), against a budget of about 200. It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 25 of 31 items, and the six that failed (model_agreement at ff and the five rows of the flow that is not built yet) are on the pending list. The faults check caught all three planted faults: the gm-tail fault took bandwidth_low to 3.75, 3.08 and 3.07 MHz at tt, ss and ff, the slip-detector fault took slipmargin_setup to 23.7, 14.5 and 28.4 ps, and the logic fault failed the logic bench. The CPU sum is over its budget. The same benches ran 25 to 40 % faster in a run an hour earlier on the same machine (the ring bench at tt took 338 s there against 458 s here, on the same code), so CPU-minutes here move by a third between runs. doc/notes/ci-cpu-budget.md has the figures of three runs and where the next cuts must come from.
 
 ## Wire loads
 
@@ -97,7 +97,7 @@ Nothing analog is drawn on ASAP7, so the layout step is every estimated wire loa
 | slipmargin_setup | tt, ss, ff | at least 40 ps | 59.6, 65.4, 56.1 ps | 56.1, 56.1, 55.0 ps | 19.6, 25.4, 16.1 ps | 16.1, 16.1, 15.0 ps |
 | slipmargin_hold | tt, ss, ff | at least 45 ps | 68.9, 68.9, 68.9 ps | 70.0, 74.7, 68.9 ps | 23.9, 23.9, 23.9 ps | 25.0, 29.7, 23.9 ps |
 
-The model and loop benches stopped at tt and ss with wscale 2, in the fit's detector sweep: the doubled wire load widens the sampling pulse from 44 to 73 ps at tt and from 63 to 106 ps at ss, and the sweep did not reach the plateaus of the charge curve (doc/notes/wireload-pulse-width.md). Because a row with a failed run gets no value from signoff, the figures below are the ones each run printed. The fit now sweeps wider when a pulse outgrows the standard sweep, and tt with wscale 2 was run again on commit 8e2687c (`signoff sim signoff/tether.toml model loop --corner tt --at wscale=2`). At ss a 106 ps pulse leaves no plateau at all, so ss with wscale 2 has no model or loop figure, and the case is open (wireload-pulse-width). At tt with wscale 2 the loop locks, but the model settles in 72 ns against the settling run's 48 ns, so model_agreement misses at 50 %. Its cause has not been looked into yet. The jitter estimate at ff with wscale 2 is void: one of its 24 frozen cycle points blew up (doc/notes/jitter-frozen-point.md).
+The model and loop benches stopped at tt and ss with wscale 2, in the fit's detector sweep: the doubled wire load widens the sampling pulse from 44 to 73 ps at tt and from 63 to 106 ps at ss, and the sweep did not reach the plateaus of the charge curve (doc/notes/wireload-pulse-width.md). Because a row with a failed run gets no value from signoff, the figures below are the ones each run printed. The fit now sweeps wider when a pulse outgrows the standard sweep, and tt with wscale 2 was run again on commit 8e2687c (`signoff sim signoff/tether.toml model loop --corner tt --at wscale=2`). At ss a 106 ps pulse leaves no plateau at all, so ss with wscale 2 has no model or loop figure, and the case is open (wireload-pulse-width). At tt with wscale 2 the loop locks, but the model settles in 72 ns against the settling run's 48 ns, so model_agreement misses at 50 %. Its cause has not been looked into yet. The jitter estimate at ff with wscale 2 is void: one of its 24 frozen cycle points blew up (doc/notes/jitter-frozen-point.md). The wire-load runs predate the ring decks' step ceiling and the Kvco change (commits cc6305d and e4020f4), which moved the ring's frequencies by under 0.2 %, and the clipping of the jitter estimate's frozen points (6577bc8); the ff case with wscale 2 has not been run again.
 
 | Row | Limit | tt, wscale 1 / 2 | ss, wscale 1 / 2 | ff, wscale 1 / 2 | Source |
 |---|---|---|---|---|---|
@@ -126,18 +126,18 @@ make test               # the tests of the measurement code, the fit and the mod
 |---|---|---|
 | `make netlists` | netlists every cell in cells/ with xschem into build/netlist/ | seconds |
 | `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step (the loop_direct bench, outside CI) | about 60 min |
-| `make loop-runs CORNER=tt` | the loop bench of the sign-off: fit, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison | 21 to 28 min |
+| `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison | 17 to 27 min |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
-| `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor, then a plot of the spread | 6 to 9 min |
-| `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | about 9 min |
+| `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor, then a plot of the spread | 5 to 10 min |
+| `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | 8 to 11 min |
 | `make budget CORNER=tt` | the random-jitter estimate on the stored fit in tests/cases/budget_CORNER.json: the ring's ISF from charge kicks, .noise of the ring at its cycle points and of the sampler, gm, filter and bias, shaped by the fitted loop | about 3.5 min |
 | `make wireload` | every bench that a row names and a wire load reaches, at each row's own corners with every wire load at 1 and 2 times, then build/wireload/table.md with each row's figure, limit and margin at both; `BENCHES=`, `CORNERS=` and `JOBS=` narrow it | about 300 min |
-| `make model CORNER=ff` | the model bench: block measurements, fit, bandwidth and peaking over N, cold start with band search, standby and wake, and the jitter estimate | 11 to 13 min |
+| `make model CORNER=ff` | the model bench: block measurements, fit, bandwidth and peaking over N, cold start with band search, standby and wake, and the jitter estimate | 10 to 15 min |
 | `make model-case CORNER=tt` | the model's runs on a stored fit in tests/cases/, without the block benches | 2 to 3 min |
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus | 40 s, 2 s |
 | `make cosim` | builds the logic's d_cosim library and checks that it loads | 11 s |
 | `make test` | pytest over tests/ | 5 s |
-| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 200 min |
+| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 230 min |
 | `make datasheet` | not built yet; it exits with an error that says so | |
 
 .ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test` and then `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
@@ -210,7 +210,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff, the stock OpenROAD flow for the logic with its slack and route rows, the datasheet and the layout fault. The last sign-off run failed on the gm-tail fault (see Results), and its CPU sum sits at the budget. With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). The jitter estimate carries no 1/f noise, because the kit's devices give none in .noise. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff, the stock OpenROAD flow for the logic with its slack and route rows, the datasheet and the layout fault. The last sign-off run ended OPEN with every fault caught, but its CPU sum (233.2 minutes) is over the budget of about 200 (see Results). With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). The jitter estimate carries no 1/f noise, because the kit's devices give none in .noise. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
 
 ## Layout of the repository
 
