@@ -331,6 +331,18 @@ def aligned_first_edge(wave, f_expected, d_lock, offset):
     return last + cycles / f_expected - d_lock - offset
 
 
+def offset_step(tried):
+    """Change of the start offsets that cancels the last kick, from (offset, kick) tries.
+
+    The kick falls by less than the offset moves it, so after two tries the step follows
+    their secant, with the gain held to at least 0.3.
+    """
+    gain = 1.0
+    if len(tried) >= 2 and tried[-1][1] != tried[-2][1] and tried[-1][0] != tried[-2][0]:
+        gain = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+    return -tried[-1][1] / max(gain, 0.3)
+
+
 def calibrate(corner, top, setup, fit, tol, label, start=None):
     """vctrl for 4.0 GHz with the reference running and the filter closed, by secant steps.
 
@@ -379,11 +391,8 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
                     "cpu_s": sum(w["cpu_s"] for w in runs), "runs": len(runs)}
         # the jump grows as vctrl starts lower, so the offset follows a secant as well
         kicks.append((offsets["xtop.vtune"], kick))
-        gain = 1.0
-        if len(kicks) >= 2 and kicks[-1][1] != kicks[-2][1] and kicks[-1][0] != kicks[-2][0]:
-            gain = (kicks[-1][1] - kicks[-2][1]) / (kicks[-1][0] - kicks[-2][0])
         for node in offsets:
-            offsets[node] -= kick / max(gain, 0.3)
+            offsets[node] += offset_step(kicks)
         # a run at the other step keeps the last slope found
         if len(points) >= 2 and points[-1][1] != points[-2][1]:
             (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
@@ -427,11 +436,8 @@ def kick_offsets(corner, top, setup, vctrl, label, start=0.0):
         if abs(kick) < KICK_TOL:
             return offsets
         tried.append((offsets["xtop.vtune"], kick))
-        gain = 1.0
-        if len(tried) >= 2 and tried[-1][1] != tried[-2][1]:
-            gain = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
         for node in offsets:
-            offsets[node] -= kick / max(gain, 0.3)
+            offsets[node] += offset_step(tried)
     raise spice.SimError("%s: start kick still %.2f mV after %d probes"
                          % (label, kick * 1e3, KICK_PROBES))
 

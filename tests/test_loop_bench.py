@@ -406,3 +406,13 @@ def test_kick_that_never_settles_fails(monkeypatch):
     monkeypatch.setattr(loop, "simulate", simulate)
     with pytest.raises(loop.spice.SimError):
         loop.kick_offsets(None, None, {}, 0.30, "x")
+
+
+def test_offset_step_follows_the_secant_of_the_kicks():
+    # a first try steps by the whole kick; then the kick that falls 0.6 per volt of offset
+    assert loop.offset_step([(0.0, 0.05)]) == pytest.approx(-0.05)
+    assert loop.offset_step([(0.0, 0.05), (-0.05, 0.02)]) == pytest.approx(-0.02 / 0.6)
+    assert loop.offset_step([(0.0, -0.05), (0.05, -0.02)]) == pytest.approx(0.02 / 0.6)
+    # a gain under 0.3, or two tries at one offset, do not blow the step up
+    assert loop.offset_step([(0.0, 0.05), (-0.05, 0.049)]) == pytest.approx(-0.049 / 0.3)
+    assert loop.offset_step([(0.0, 0.05), (0.0, 0.04)]) == pytest.approx(-0.04)
