@@ -569,7 +569,7 @@ def measure_detector(corner, codes=GAIN_CODES):
 
     Kpd is per radian of ring phase at N = 16, from the chord of charge per cycle against lead
     through GAIN_SPAN either side of each setting's own lock point. Code 4 at the middle
-    output voltage comes from the wide sweep; with codes = (4,) nothing more is run.
+    output voltage comes from the wide sweep, which with codes = () is all that is run.
     """
     try:
         lead, charge, extra = detector.charge_sweep(corner, 4, detector.V_OUT, SWEEP_LEADS,
@@ -624,10 +624,11 @@ def standby_droop(corner):
 
 # the whole fit
 
-# what the model's settling run after a phase step reads: it runs at gm code 4 from lock and
-# never stops the ring, so the other codes' gain runs and the wake runs are left out
+# what the model's settling run after a phase step reads: it runs at gm code 4 from lock,
+# reads Kpd at the middle output voltage only and never stops the ring, so the gain runs and
+# the wake runs are left out
 SETTLING_LEFT_OUT = {
-    "kpd of codes 1 and 7": "not measured: the settling run holds gm code 4",
+    "kpd_vout beyond code 4 at the middle output": "not measured: the settling run holds gm code 4 and reads kpd alone",
     "wake_error_s": "not measured: the settling run never stops the ring"}
 
 
@@ -639,7 +640,7 @@ def measure(corner, settling=False):
     """
     fit = {"corner": corner.name, "vdd": corner.vdd, "missing": {}}
 
-    fit.update(measure_detector(corner, (4,) if settling else GAIN_CODES))
+    fit.update(measure_detector(corner, () if settling else GAIN_CODES))
 
     bands, tuning = measure_tuning(corner)
     fit["bands"] = {band: points for band, points in bands.items()}
