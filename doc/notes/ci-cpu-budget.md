@@ -4,7 +4,7 @@ The sign-off run must stay under about 200 CPU-minutes summed over every process
 
 Three cuts went in before the run on 6577bc8.
 
-- The loop bench fits only what the settling model reads. It holds gm code 4 and never stops the ring, so the gain runs of codes 1 and 7 and the wake runs are left out. Its fit went from 358 to 400 s a corner down to 160 to 250 s.
+- The loop bench fits only what the settling model reads. It holds gm code 4 and never stops the ring, so the gain runs of codes 1 and 7 and the wake runs are left out. Its fit went from 358 to 400 s a corner down to 160 to 250 s, and to 121 s at tt once the gain blocks of code 4 at 0.15 and 0.45 V, which the settling model never reads, were left out as well (commit 740f54f, after the last sign-off run).
 - The ten-cycle check and the settling run start their calibration from short kick probes (0.3 ns) and coarse runs (5 ns) without the reference, as the spur bench did. The check then needs one or two 14 ns calibration runs instead of three or four.
 - Every ring deck with the loop's loads holds its largest step under a ceiling for the corner (doc/notes/ring-time-step-vctrl.md), so the ring sweep no longer runs twice. The ring bench at tt went from 498 to about 350 s in runs made one at a time.
 
