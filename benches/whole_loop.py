@@ -391,8 +391,9 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
                     "cpu_s": sum(w["cpu_s"] for w in runs), "runs": len(runs)}
         # the jump grows as vctrl starts lower, so the offset follows a secant as well
         kicks.append((offsets["xtop.vtune"], kick))
+        shift = offset_step(kicks)
         for node in offsets:
-            offsets[node] += offset_step(kicks)
+            offsets[node] += shift
         # a run at the other step keeps the last slope found
         if len(points) >= 2 and points[-1][1] != points[-2][1]:
             (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
@@ -436,8 +437,9 @@ def kick_offsets(corner, top, setup, vctrl, label, start=0.0):
         if abs(kick) < KICK_TOL:
             return offsets
         tried.append((offsets["xtop.vtune"], kick))
+        shift = offset_step(tried)
         for node in offsets:
-            offsets[node] += offset_step(tried)
+            offsets[node] += shift
     raise spice.SimError("%s: start kick still %.2f mV after %d probes"
                          % (label, kick * 1e3, KICK_PROBES))
 
