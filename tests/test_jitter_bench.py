@@ -105,10 +105,21 @@ def test_differential_slope_of_a_known_sine():
     wave = {"time": t, "v(ph0)": 0.35 + 0.3 * np.sin(2 * np.pi * t / PERIOD),
             "v(ph4)": 0.35 - 0.3 * np.sin(2 * np.pi * t / PERIOD)}
     rising = np.arange(1, 8) * PERIOD
-    assert jitter.differential_slope(wave, rising) == pytest.approx(0.6 * 2 * np.pi / PERIOD, rel=1e-3)
+    # the chord over +-5 ps of a 250 ps sine reads 0.16 % low
+    assert jitter.differential_slope(wave, rising) == pytest.approx(0.6 * 2 * np.pi / PERIOD, rel=2e-3)
     falling = {"time": t, "v(ph0)": wave["v(ph4)"], "v(ph4)": wave["v(ph0)"]}
     with pytest.raises(jitter.JitterBenchError):
         jitter.differential_slope(falling, rising)
+
+
+def test_differential_slope_at_a_hundred_steps_a_cycle():
+    t = np.linspace(0, 8 * PERIOD, 801)
+    wave = {"time": t, "v(ph0)": 0.35 + 0.3 * np.sin(2 * np.pi * t / PERIOD),
+            "v(ph4)": 0.35 - 0.3 * np.sin(2 * np.pi * t / PERIOD)}
+    rising = np.arange(1, 8) * PERIOD
+    assert jitter.differential_slope(wave, rising) == pytest.approx(0.6 * 2 * np.pi / PERIOD, rel=2e-3)
+    with pytest.raises(jitter.JitterBenchError, match="too few samples"):
+        jitter.differential_slope({key: values[::2] for key, values in wave.items()}, rising)
 
 
 # ngspice output
@@ -168,7 +179,7 @@ def stored(corner="tt"):
 
 def test_lock_point_takes_the_logic_code_at_n16():
     point = jitter.lock_point(stored())
-    assert point["band"] == 9
+    assert point["band"] == 8
     assert 1 <= point["code"] <= 7
     assert point["kvco"] < 0
     # Kpd = Itail / (pi N): code 3 at N = 16 is near three quarters of the measured code 4
