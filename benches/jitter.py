@@ -34,7 +34,9 @@ KICK_WIDTH = 2e-12
 LINEAR_PHASES = (0.0, 0.25, 0.5, 0.75)
 LINEAR_SCALES = (0.5, 2.0)
 LINEAR_TOL = 0.10
-STEPS_PER_CYCLE = 200
+# At tt, 100 steps a cycle gave the ISF's rms within 0.1 % and its mean within 1.5 % of 200
+# steps, for half the CPU of the two ring runs
+STEPS_PER_CYCLE = 100
 SETTLE = 1.0e-9
 # the phase offset after a kick settles within half a cycle, so a kick every 1.5 cycles
 # leaves the last full cycle before the next kick for the measurement
@@ -538,13 +540,17 @@ def estimate(corner, data):
     return figures, spectra
 
 
-def differential_slope(wave, rising):
+# four samples or more at 100 steps a cycle of 4.0 GHz
+SLOPE_HALF_WIDTH = 5e-12
+
+
+def differential_slope(wave, rising, half_width=SLOPE_HALF_WIDTH):
     """Slope of ph0 - ph4 at its rising crossings, in V/s, averaged over the settled cycles."""
     t = wave["time"]
     difference = wave["v(ph0)"] - wave["v(ph4)"]
     slopes = []
     for edge in rising[-6:-1]:
-        window = (t > edge - 3e-12) & (t < edge + 3e-12)
+        window = (t > edge - half_width) & (t < edge + half_width)
         if np.count_nonzero(window) < 3:
             raise JitterBenchError("too few samples around a ring crossing for its slope")
         slopes.append(np.polyfit(t[window], difference[window], 1)[0])
