@@ -425,8 +425,8 @@ Findings of the new benches and the jitter estimate
      - The held levels are clipped to the rails, and a point whose operating
        point draws a supply current that is not finite or above 0.1 A fails
        the bench.
-     - The model bench at every corner; the ff case with doubled wire loads
-       is not rerun and stays open (jitter-frozen-point).
+     - The model bench at every corner, and the ff case with doubled wire
+       loads run again on commit 0b38fee (1.03 ps).
    * - B4
      - Ring decks with the loop's loads stopped on "timestep too small" at
        their largest step and were run again at 0.6 of it (18 of 32 sweep

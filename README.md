@@ -97,14 +97,14 @@ Nothing analog is drawn on ASAP7, so the layout step is every estimated wire loa
 | slipmargin_setup | tt, ss, ff | at least 40 ps | 59.6, 65.4, 56.1 ps | 56.1, 56.1, 55.0 ps | 19.6, 25.4, 16.1 ps | 16.1, 16.1, 15.0 ps |
 | slipmargin_hold | tt, ss, ff | at least 45 ps | 68.9, 68.9, 68.9 ps | 70.0, 74.7, 68.9 ps | 23.9, 23.9, 23.9 ps | 25.0, 29.7, 23.9 ps |
 
-The model and loop benches stopped at tt and ss with wscale 2, in the fit's detector sweep: the doubled wire load widens the sampling pulse from 44 to 73 ps at tt and from 63 to 106 ps at ss, and the sweep did not reach the plateaus of the charge curve (doc/notes/wireload-pulse-width.md). Because a row with a failed run gets no value from signoff, the figures below are the ones each run printed. The fit now sweeps wider when a pulse outgrows the standard sweep, and tt with wscale 2 was run again on commit 8e2687c (`signoff sim signoff/tether.toml model loop --corner tt --at wscale=2`). At ss a 106 ps pulse leaves no plateau at all, so ss with wscale 2 has no model or loop figure, and the case is open (wireload-pulse-width). At tt with wscale 2 the loop locks, but the model settles in 72 ns against the settling run's 48 ns, so model_agreement misses at 50 %. Its cause has not been looked into yet. The jitter estimate at ff with wscale 2 is void: one of its 24 frozen cycle points blew up (doc/notes/jitter-frozen-point.md). The wire-load runs predate the ring decks' step ceiling and the Kvco change (commits cc6305d and e4020f4), which moved the ring's frequencies by under 0.2 %, and the clipping of the jitter estimate's frozen points (6577bc8); the ff case with wscale 2 has not been run again.
+The model and loop benches stopped at tt and ss with wscale 2, in the fit's detector sweep: the doubled wire load widens the sampling pulse from 44 to 73 ps at tt and from 63 to 106 ps at ss, and the sweep did not reach the plateaus of the charge curve (doc/notes/wireload-pulse-width.md). Because a row with a failed run gets no value from signoff, the figures below are the ones each run printed. The fit now sweeps wider when a pulse outgrows the standard sweep, and tt with wscale 2 was run again on commit 8e2687c (`signoff sim signoff/tether.toml model loop --corner tt --at wscale=2`). At ss a 106 ps pulse leaves no plateau at all, so ss with wscale 2 has no model or loop figure, and the case is open (wireload-pulse-width). At tt with wscale 2 the loop locks, but the model settles in 72 ns against the settling run's 48 ns, so model_agreement misses at 50 %. Its cause has not been looked into yet. In the wire-load run the jitter estimate at ff with wscale 2 blew up on one of its 24 frozen cycle points. With the held levels clipped to the rails (doc/notes/jitter-frozen-point.md), `signoff sim signoff/tether.toml model --corner ff --at wscale=2` on commit 0b38fee gave 1.03 ps, which the table shows. The other wire-load runs predate the ring decks' step ceiling and the Kvco change (commits cc6305d and e4020f4), which moved the ring's frequencies by under 0.2 %.
 
 | Row | Limit | tt, wscale 1 / 2 | ss, wscale 1 / 2 | ff, wscale 1 / 2 | Source |
 |---|---|---|---|---|---|
 | bandwidth_low | at least 4 MHz | 7.62 / 5.00 MHz | 7.42 / none | 5.80 / 5.73 MHz | model, model bench |
 | bandwidth_high | at most 20 MHz | 10.65 / 8.31 MHz | 16.96 / none | 8.01 / 7.65 MHz | model, model bench |
 | peaking | at most 2 dB | 0.90 / 1.19 dB | 0.71 / none | 1.52 / 1.54 dB | model, model bench |
-| jitter (estimate) | at most 5 ps | 1.25 / 1.33 ps | 1.60 / none | 1.02 / void | model estimate, model bench |
+| jitter (estimate) | at most 5 ps | 1.25 / 1.33 ps | 1.60 / none | 1.02 / 1.03 ps | model estimate, model bench |
 | relock | at most 10 ps | 0.81 / 2.44 ps | 1.28 / none | 1.48 / 0.39 ps | model, model bench |
 | cold_start (stretch) | 4 us | 6.22 / 6.94 us | 7.85 / none | 7.27 / 6.46 us | model, model bench |
 | lock_corners | locked | yes / yes | yes / none | yes / yes | settling run and ten-cycle check, loop bench |

@@ -11,3 +11,7 @@ The sign-off corners are not affected (1.02 to 1.60 ps at wscale 1). The estimat
 The sign-off run on commit e4020f4 met it at ss with nominal wire loads: rj_ps = 1319, with points 16 and 23 of the 24 about 2000 times above the others in node noise, flat from 1 MHz to 1 GHz. An operating point at point 16, printed in a deck of its own, gave a supply current of 3e26 A and node voltages of 1e22 V. The point held ph7 at -1.4 mV, where the reference transient had overshot ground. Held at 0 V or -0.5 mV, the same point converged (1.04 mA of supply current) and its node noise fell in line with the others. ngspice does not stop on such an operating point and goes on to the noise analysis, so the garbage reached the sum. The stage near its threshold that we suspected above plays no part.
 
 The held levels are now clipped to the rails, and the bench prints the supply current of each point's operating point and fails when one is not finite or above 0.1 A. With the clip, the 24 points at ss from that run read 8.2 to 11.8 pA per root hertz at 1 GHz. The ff run with doubled wire loads has not been made again, so it is not known whether its point 13 had the same cause.
+
+## The ff case with doubled wire loads, run again
+
+`signoff sim signoff/tether.toml model --corner ff --at wscale=2` on commit 0b38fee, with the held levels clipped, gave rj_ps = 1.03 ps (ring 0.68, detector 0.22, filter 0.74, bias 0.01 ps). Every one of the 24 frozen points found its operating point, so the blow-up at ff had the same cause as the one at ss, and the case is closed.
