@@ -401,13 +401,17 @@ Findings of the new benches and the jitter estimate
        a pulse outgrows its standard sweep, which serves tt.
      - make wireload; listed as open (wireload-pulse-width).
    * - J1
-     - The kit's devices give no 1/f noise in .noise, even on a copy of the
-       card with its flicker parameters raised, so the jitter estimate holds
-       white device noise only.
+     - A single-device probe read no 1/f noise in .noise, even on a copy of
+       the card with its flicker parameters raised, and the jitter estimate
+       was said to hold white device noise only. That was wrong: the ring's
+       own .noise at its cycle points shows 1/f noise (29.6 pA/rtHz at
+       100 kHz into ph0 at tt against 8.9 white), which enters the estimate
+       through the ISF's mean and the ring supply.
      - moderate
-     - The estimate says so, and prints the jitter that a 1 MHz 1/f corner
-       in every ring device would add. It would reach 5 ps only with a corner
-       near 1.1 GHz at ss.
+     - The estimate prints the jitter that a further 1 MHz 1/f corner in
+       every ring device would add. It would reach 5 ps only with a corner
+       near 0.8 GHz at ss. Why the probe read flat, and which 1/f paths are
+       left out, is open.
      - The model bench at every corner; listed as open (jitter-flicker).
    * - J2
      - The filter's share of the jitter estimate (thermal noise of R1 and R3)

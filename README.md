@@ -24,7 +24,7 @@ Every analog block is a transistor schematic in cells/ on the kit's low-threshol
 
 ## Results
 
-The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 6577bc8. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md), which carries no 1/f noise because the kit's devices give none in .noise. Rows marked own row are the design's own, in signoff/tether.toml.
+The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 1e7317a. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The ring's .noise at its cycle points shows 1/f noise (at tt, 29.6 pA/rtHz at 100 kHz into ph0 against 8.9 white), which enters the estimate through the ISF's mean and the ring supply. An earlier note said that the kit gives no 1/f noise, which was wrong, and which 1/f paths the estimate still leaves out is open (signoff/pending, jitter-flicker). Rows marked own row are the design's own, in signoff/tether.toml.
 
 | Row or figure | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -43,10 +43,10 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | greatest peaking (peaking) | 0.90 dB | 0.70 dB | 1.52 dB | at most 2 dB | model, model bench |
 | gm code at N = 12, 16, 18 (both count-error extremes) | 3, 3, 3 | 4, 4, 4 | 2 to 3, 3, 3 |  | model bench, the logic's rule |
 | Kpd at gm code 4, output 0.30 V | 0.589 uA/rad | 0.654 uA/rad | 0.530 uA/rad |  | schematic, model bench (gm fed from the bias cell) |
-| random jitter, 1 to 100 MHz at 4.0 GHz (jitter, jitter_stretch) | 1.25 ps | 1.58 ps | 1.02 ps | at most 5 ps (stretch 4 ps) | model estimate from the ring's ISF and white device noise, model bench |
-| jitter by source: ring, detector and gm, filter, bias | 1.01, 0.18, 0.71, 0.01 ps | 1.50, 0.17, 0.49, 0.02 ps | 0.83, 0.14, 0.59, 0.01 ps | budget 1.2, 0.4, 0.4 ps | model estimate, model bench |
-| phase error 0.5 us after a 100 us standby (relock) | 0.89 ps | 1.06 ps | 1.46 ps | at most 10 ps | model, model bench |
-| cold start to lock, band search included (cold_start, stretch) | 6.97 us | 8.08 us | 7.25 us | 4 us, gates nothing | model, model bench |
+| random jitter, 1 to 100 MHz at 4.0 GHz (jitter, jitter_stretch) | 1.25 ps | 1.58 ps | 1.02 ps | at most 5 ps (stretch 4 ps) | model estimate from the ring's ISF and device noise, model bench |
+| jitter by source: ring, detector and gm, filter, bias | 1.01, 0.18, 0.71, 0.01 ps | 1.49, 0.17, 0.49, 0.02 ps | 0.82, 0.14, 0.59, 0.01 ps | budget 1.2, 0.4, 0.4 ps | model estimate, model bench |
+| phase error 0.5 us after a 100 us standby (relock) | 0.88 ps | 1.01 ps | 1.46 ps | at most 10 ps | model, model bench |
+| cold start to lock, band search included (cold_start, stretch) | 6.41 us | 7.85 us | 7.25 us | 4 us, gates nothing | model, model bench |
 | ring's phase error after stop and release | 36.5 ps late | 36.1 ps late | 31.5 ps late |  | schematic, model bench |
 | droop of the held filter in 100 us at 125 C, worst over 0.20 to 0.40 V | 0.50 mV | 0.33 mV | 0.85 mV |  | schematic, model bench (standby leakage run) |
 | reference spur at 4.0 GHz (ref_spur) |  | -55.7 dBc |  | at most -35 dBc at ss | schematic, spur bench |
@@ -55,8 +55,8 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | standby power (standby_power) | 16.6 uW |  |  | at most 100 uW at tt | schematic, standby bench |
 | loop locked after a 15 ps phase step (lock_typical, lock_corners) | yes | yes | yes | locked | settling run and ten-cycle check, loop bench |
 | settling to 2 ps after the 15 ps step, settling run and model | 40, 44 ns | 64, 64 ns | 56, 80 ns |  | settling run and model, loop bench |
-| spread and drift over the last 20 cycles | 0.26, 0.53 ps | 0.62, -0.56 ps | 0.19, 0.09 ps | 2 ps, 1 ps | settling run, loop bench |
-| frequency error at the first edge | 2.4 ppm | 0.0 ppm | 5.6 ppm | 10 ppm | settling run, loop bench |
+| spread and drift over the last 20 cycles | 0.26, 0.53 ps | 0.65, -0.63 ps | 0.18, 0.19 ps | 2 ps, 1 ps | settling run, loop bench |
+| frequency error at the first edge | 2.4 ppm | -5.6 ppm | 5.6 ppm | 10 ppm | settling run, loop bench |
 | divided edges in ten cycles, sign of the first corrections | 10, right | 10, right | 10, right |  | schematic, ten-cycle check of the loop bench |
 | settling time, model against the settling run (model_agreement) | 10.0 % | 0.0 % | 42.9 % | at most 20 % | model against the settling run, loop bench |
 | worst duty error of the buffer outputs (buffer_duty, own row) | 1.50 % | 2.31 % | 1.32 % | at most 3 % | schematic, buffer bench |
@@ -68,16 +68,16 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | logic bench checks (logic_checks) | 329 |  |  | at least 100 | RTL, logic bench |
 | outputs unknown after reset (reset_unknown) | 0 |  |  | 0 | RTL, reset test (Icarus) |
 | outputs checked (reset_outputs) | 35 |  |  | at least 1 | RTL, reset test |
-| CPU of the loop bench, fit and model included | 24.0 min | 23.1 min | 27.1 min | 60 min | loop bench |
-| CPU of the model bench, jitter estimate included | 14.2 min | 14.1 min | 15.3 min |  | model bench |
-| CPU of the ring and quad benches | 7.6, 6.8 min | 6.5, 6.5 min | 8.5, 9.9 min |  | ring and quad benches |
-| CPU of the spur bench |  | 11.1 min |  |  | spur bench |
+| CPU of the loop bench, fit and model included | 29.2 min | 27.5 min | 33.8 min |  | loop bench |
+| CPU of the model bench, jitter estimate included | 18.6 min | 19.2 min | 18.7 min |  | model bench |
+| CPU of the ring and quad benches | 12.6, 11.4 min | 11.1, 11.0 min | 13.8, 14.8 min |  | ring and quad benches |
+| CPU of the spur bench |  | 14.8 min |  |  | spur bench |
 
 The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png (each plot names the run it came from).
 
 The standby total at tt is bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's own power in standby is not in it yet.
 
-The whole sign-off run took 233.2 CPU-minutes summed over every process, faults included (66 minutes of wall time on eight cores), against a budget of about 200. It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 25 of 31 items, and the six that failed (model_agreement at ff and the five rows of the flow that is not built yet) are on the pending list. The faults check caught all three planted faults: the gm-tail fault took bandwidth_low to 3.75, 3.08 and 3.07 MHz at tt, ss and ff, the slip-detector fault took slipmargin_setup to 23.7, 14.5 and 28.4 ps, and the logic fault failed the logic bench. The CPU sum is over its budget. The same benches ran 25 to 40 % faster in a run an hour earlier on the same machine (the ring bench at tt took 338 s there against 458 s here, on the same code), so CPU-minutes here move by a third between runs. doc/notes/ci-cpu-budget.md has the figures of three runs and where the next cuts must come from.
+The whole sign-off run took 315.4 CPU-minutes summed over every process, faults included (89 minutes of wall time on eight cores), against a budget of about 200. It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 25 of 31 items, and the six that failed (model_agreement at ff and the five rows of the flow that is not built yet) are on the pending list. The faults check caught all three planted faults: the gm-tail fault took bandwidth_low to 3.75, 3.08 and 3.07 MHz at tt, ss and ff, the slip-detector fault took slipmargin_setup to 23.7, 14.5 and 28.4 ps, and the logic fault failed the logic bench. The CPU sum is over its budget. This machine ran the ring bench, whose code has not changed, 1.65 times slower than the machine of the run before (756 s at tt against 458 s), and the jitter estimate now takes about half its earlier CPU. doc/notes/ci-cpu-budget.md has the figures of each run, the three attempts made, and why the budget is out of reach with the present benches.
 
 ## Wire loads
 
@@ -126,19 +126,21 @@ make test               # the tests of the measurement code, the fit and the mod
 |---|---|---|
 | `make netlists` | netlists every cell in cells/ with xschem into build/netlist/ | seconds |
 | `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step (the loop_direct bench, outside CI) | about 60 min |
-| `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison | 17 to 27 min |
+| `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison | 27 to 34 min |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
-| `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor, then a plot of the spread | 5 to 10 min |
-| `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | 8 to 11 min |
-| `make budget CORNER=tt` | the random-jitter estimate on the stored fit in tests/cases/budget_CORNER.json: the ring's ISF from charge kicks, .noise of the ring at its cycle points and of the sampler, gm, filter and bias, shaped by the fitted loop | about 3.5 min |
+| `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor, then a plot of the spread | 11 to 15 min |
+| `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | 15 min |
+| `make budget CORNER=tt` | the random-jitter estimate on the stored fit in tests/cases/budget_CORNER.json: the ring's ISF from charge kicks, .noise of the ring at its cycle points and of the sampler, gm, filter and bias, shaped by the fitted loop | 3 to 4 min |
 | `make wireload` | every bench that a row names and a wire load reaches, at each row's own corners with every wire load at 1 and 2 times, then build/wireload/table.md with each row's figure, limit and margin at both; `BENCHES=`, `CORNERS=` and `JOBS=` narrow it | about 300 min |
-| `make model CORNER=ff` | the model bench: block measurements, fit, bandwidth and peaking over N, cold start with band search, standby and wake, and the jitter estimate | 10 to 15 min |
+| `make model CORNER=ff` | the model bench: block measurements, fit, bandwidth and peaking over N, cold start with band search, standby and wake, and the jitter estimate | 18 to 19 min |
 | `make model-case CORNER=tt` | the model's runs on a stored fit in tests/cases/, without the block benches | 2 to 3 min |
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus | 40 s, 2 s |
 | `make cosim` | builds the logic's d_cosim library and checks that it loads | 11 s |
 | `make test` | pytest over tests/ | 5 s |
-| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 230 min |
+| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 315 min |
 | `make datasheet` | not built yet; it exits with an error that says so | |
+
+The CPU figures of the benches come from the sign-off run on 1e7317a, on the slowest machine met so far. Each bench's time-out in signoff/tether.toml is two to three times its CPU there, so that a loaded machine does not fail it.
 
 .ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test` and then `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
 
@@ -210,7 +212,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff, the stock OpenROAD flow for the logic with its slack and route rows, the datasheet and the layout fault. The last sign-off run ended OPEN with every fault caught, but its CPU sum (233.2 minutes) is over the budget of about 200 (see Results). With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). The jitter estimate carries no 1/f noise, because the kit's devices give none in .noise. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff, the stock OpenROAD flow for the logic with its slack and route rows, the datasheet and the layout fault. The last sign-off run ended OPEN with every fault caught, but its CPU sum (315.4 minutes on a slow machine) is over the budget of about 200, and three recorded attempts show it out of reach with the present benches (see Results). With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). Which 1/f noise paths the jitter estimate leaves out has not been worked through yet. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
 
 ## Layout of the repository
 

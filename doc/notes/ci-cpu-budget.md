@@ -25,3 +25,32 @@ The table gives the CPU-minutes of each bench, summed over its corners, from thr
 The code of the ring bench is the same on e4020f4 and 6577bc8, yet it took 338 s at tt in the first and 458 s in the second, an hour apart, and every other bench moved by the same 25 to 40 %. CPU-minutes on this machine therefore move by a third from run to run, and the cuts above were hidden by a slow run. Scaled by the ring bench, 6577bc8 would have taken about 175 minutes at the speed of the e4020f4 run.
 
 The flow (about 12 minutes) and the layout fault still have to join, so roughly 50 minutes must come out to stay under the budget in a slow run. The model bench runs six times (three corners, and three more for the gm fault), at 13 to 15 minutes each in a slow run, so it is where a cut counts most. Its fit (about 7 minutes, of which the gain runs of codes 1 and 7 and the wake runs take 4) and the jitter estimate's two ISF transients (about 4 minutes) are the largest parts. The loop bench's settling run (210 ns, 7 to 10 minutes with its calibration) and ten-cycle check (46 ns, 7 to 14 minutes with its calibration, the most at ff, where it runs at a 3 ps step) come next.
+
+## The run on 1e7317a, on a slower machine
+
+The jitter estimate's two ring runs now take 100 steps a cycle instead of 200 (commit 0b38fee). At tt that moved the ISF's rms by 0.05 % and its mean by 1.3 %, and the estimate read 1.25, 1.58 and 1.02 ps at tt, ss and ff as before. The estimate's share of the model bench fell from 398 s at tt (a run beside two others on this machine) to 190 to 230 s a corner in the sign-off run.
+
+The sign-off run of .ci/run on a clean clone of 1e7317a took 315.4 CPU-minutes and 89 minutes of wall time. The machine was slower than any before. The ring bench, whose code has not changed since e4020f4, took 756 s at tt against 338 and 458 s in the two runs above, and every bench that has not changed moved by about the same factor. The table gives this run beside the last one, in CPU-minutes summed over the bench's corners.
+
+| Bench | 6577bc8 | 1e7317a |
+|---|---|---|
+| loop | 74.1 | 90.5 |
+| model | 43.6 | 56.4 |
+| ring | 22.6 | 37.5 |
+| quad | 23.2 | 37.2 |
+| spur | 11.1 | 14.8 |
+| slip margin | 6.9 | 9.6 |
+| standby | 3.4 | 3.6 |
+| gm fault (model bench at three corners) | 40.9 | 55.3 |
+| slip-detector fault | not listed | 7.6 |
+| whole run | 233.2 | 315.4 |
+
+The model bench took 18.6 to 19.2 minutes a corner here. In a run of its own at tt on this machine its fit took about 11 minutes: the gain runs of codes 1, 4 and 7 (3.6 minutes), the tuning of eight bands (3.7), the stop-and-release runs (2.7) and the detector sweep (1.1). The cold start and relock runs take 3.1 to 4.1 minutes and the jitter estimate 3.2 to 3.8. The plan's share is 8 minutes a corner, and the gm-tail fault runs the whole bench again at every corner.
+
+## Three attempts, and what is left
+
+1. Before 6577bc8, the loop bench's fit was narrowed to what the settling model reads, its calibration was started from kick probes and coarse runs, and the ring decks got their step ceiling. The run on 6577bc8 took 233.2 minutes, about 175 at the speed of the run before it.
+2. The loop bench's fit left out the gain blocks of code 4 at 0.15 and 0.45 V (commit 740f54f). Its fit took 121 s at tt against 165 to 249 s before, and 215 to 291 s a corner in the run on 1e7317a on the slower machine.
+3. The jitter estimate's ring runs at 100 steps a cycle (commit 0b38fee), about 3 CPU-minutes less in each of the six model bench runs. The run on 1e7317a took 315.4 minutes on a machine that ran the unchanged ring bench 1.65 times slower than the run on 6577bc8.
+
+Each attempt took out what could go without losing accuracy, and the sum is still over the budget. With the present benches the budget is out of reach: the model bench alone runs six times, and the locked rows print bandwidth, peaking, jitter, relock and cold start under the one bench name model, so the gm-tail fault cannot be aimed at a shorter bench that measures only what bandwidth needs. What remains is a change of structure rather than a cut. The fit's tuning, gain and stop-and-release runs could each be shortened only by measuring less, and the loop bench's settling run (12.6 to 14.2 minutes a corner) and ten-cycle check (10.6 to 16.2) are already at the step that the kit's flip-flops and the ring's loads allow. The CPU sum stays on the pending list (ci-cpu).
