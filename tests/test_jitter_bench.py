@@ -100,23 +100,25 @@ def test_cycle_phases_after_the_rising_crossing():
         jitter.cycle_phases([0.0], rising, PERIOD)
 
 
-def test_differential_slope_of_a_known_sine():
-    t = np.linspace(0, 8 * PERIOD, 8001)
+def sine_pair(samples):
+    """ph0 and ph4 as opposite sines of 0.3 V over eight periods, and their rising crossings."""
+    t = np.linspace(0, 8 * PERIOD, samples)
     wave = {"time": t, "v(ph0)": 0.35 + 0.3 * np.sin(2 * np.pi * t / PERIOD),
             "v(ph4)": 0.35 - 0.3 * np.sin(2 * np.pi * t / PERIOD)}
-    rising = np.arange(1, 8) * PERIOD
+    return wave, np.arange(1, 8) * PERIOD
+
+
+def test_differential_slope_of_a_known_sine():
+    wave, rising = sine_pair(8001)
     # the chord over +-5 ps of a 250 ps sine reads 0.16 % low
     assert jitter.differential_slope(wave, rising) == pytest.approx(0.6 * 2 * np.pi / PERIOD, rel=2e-3)
-    falling = {"time": t, "v(ph0)": wave["v(ph4)"], "v(ph4)": wave["v(ph0)"]}
+    falling = {"time": wave["time"], "v(ph0)": wave["v(ph4)"], "v(ph4)": wave["v(ph0)"]}
     with pytest.raises(jitter.JitterBenchError):
         jitter.differential_slope(falling, rising)
 
 
 def test_differential_slope_at_a_hundred_steps_a_cycle():
-    t = np.linspace(0, 8 * PERIOD, 801)
-    wave = {"time": t, "v(ph0)": 0.35 + 0.3 * np.sin(2 * np.pi * t / PERIOD),
-            "v(ph4)": 0.35 - 0.3 * np.sin(2 * np.pi * t / PERIOD)}
-    rising = np.arange(1, 8) * PERIOD
+    wave, rising = sine_pair(801)
     assert jitter.differential_slope(wave, rising) == pytest.approx(0.6 * 2 * np.pi / PERIOD, rel=2e-3)
     with pytest.raises(jitter.JitterBenchError, match="too few samples"):
         jitter.differential_slope({key: values[::2] for key, values in wave.items()}, rising)
