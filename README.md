@@ -73,7 +73,7 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | CPU of the ring and quad benches | 12.6, 11.4 min | 11.1, 11.0 min | 13.8, 14.8 min |  | ring and quad benches |
 | CPU of the spur bench |  | 14.8 min |  |  | spur bench |
 
-The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png (each plot names the run it came from).
+The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. At tt on commit 7fa553e (`signoff sim signoff/tether.toml loop_direct --corner tt`, gm code 4) the direct run locked: it settled to 2 ps in 48 ns after a 15.9 ps step, with 0.06 degrees of quadrature error and 2.35 mW, the model settled in 44 ns (8.3 % from it), and the run took 57.7 CPU-minutes. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png (each plot names the run it came from).
 
 The standby total at tt is bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's own power in standby is not in it yet.
 
@@ -125,7 +125,7 @@ make test               # the tests of the measurement code, the fit and the mod
 | Target | What it does | CPU on one core |
 |---|---|---|
 | `make netlists` | netlists every cell in cells/ with xschem into build/netlist/ | seconds |
-| `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step (the loop_direct bench, outside CI) | about 60 min |
+| `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step (the loop_direct bench, outside CI) | 58 min |
 | `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison | 27 to 34 min |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
 | `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor, then a plot of the spread | 11 to 15 min |
