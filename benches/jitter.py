@@ -540,8 +540,8 @@ def estimate(corner, data):
     return figures, spectra
 
 
-# four samples or more at 100 steps a cycle of 4.0 GHz
-SLOPE_HALF_WIDTH = 5e-12
+# two time steps either side, so that the fit keeps three samples or more
+SLOPE_HALF_WIDTH = 2 / (F0 * STEPS_PER_CYCLE)
 
 
 def differential_slope(wave, rising, half_width=SLOPE_HALF_WIDTH):

@@ -110,15 +110,16 @@ def sine_pair(samples):
 
 def test_differential_slope_of_a_known_sine():
     wave, rising = sine_pair(8001)
-    # the chord over +-5 ps of a 250 ps sine reads 0.16 % low
-    assert jitter.differential_slope(wave, rising) == pytest.approx(0.6 * 2 * np.pi / PERIOD, rel=2e-3)
+    assert jitter.differential_slope(wave, rising, 3e-12) == pytest.approx(0.6 * 2 * np.pi / PERIOD, rel=1e-3)
     falling = {"time": wave["time"], "v(ph0)": wave["v(ph4)"], "v(ph4)": wave["v(ph0)"]}
     with pytest.raises(jitter.JitterBenchError):
-        jitter.differential_slope(falling, rising)
+        jitter.differential_slope(falling, rising, 3e-12)
 
 
 def test_differential_slope_at_a_hundred_steps_a_cycle():
     wave, rising = sine_pair(801)
+    # the bench's window, +-5 ps, holds three samples here; its chord of a 250 ps sine reads 0.16 % low
+    assert jitter.SLOPE_HALF_WIDTH == pytest.approx(5e-12)
     assert jitter.differential_slope(wave, rising) == pytest.approx(0.6 * 2 * np.pi / PERIOD, rel=2e-3)
     with pytest.raises(jitter.JitterBenchError, match="too few samples"):
         jitter.differential_slope({key: values[::2] for key, values in wave.items()}, rising)
