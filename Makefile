@@ -7,8 +7,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := ring detector divider helper bias filter standby buffer slipmargin
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
-.PHONY: all netlists loop loop-runs benches spur model model-case quad budget wireload datasheet test signoff clean cosim logic reset
-all: netlists
+.PHONY: all netlists flow-build flow loop loop-runs benches spur model model-case quad budget wireload datasheet test signoff clean cosim logic reset
+all: netlists flow-build
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,21 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/sym/*.sym) xschemrc
 	$(XSCHEM) -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# The control logic through the stock OpenROAD flow into build/flow, which the flow and standby
+# benches read; a rerun starts from an empty folder because the flow's own make can't see a
+# changed configuration.
+FLOW_INPUTS := rtl/tether_ctrl.sv flow/config.mk flow/tether_ctrl.sdc flow/post_cts.tcl flow/run.sh
+build/flow/inputs.sha256: $(FLOW_INPUTS)
+	@rm -rf build/flow && mkdir -p build
+	timeout 60m flow/run.sh build/flow > build/flow.log 2>&1 || \
+	  { tail -n 20 build/flow.log; echo "make flow-build: the flow failed (build/flow.log)"; exit 1; }
+
+flow-build: build/flow/inputs.sha256
+
+# timing, route violations and constraints of the routed logic
+flow: flow-build
+	signoff sim $(CONFIG) flow --corner tt
+
 # the direct settling run on transistors, kept out of CI for its run time
 loop: netlists build/.deps
 	signoff sim $(CONFIG) loop_direct --corner $(CORNER)
@@ -32,7 +47,7 @@ loop: netlists build/.deps
 loop-runs: netlists build/.deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-benches: netlists build/.deps
+benches: netlists flow-build build/.deps
 	@set -e; for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; signoff sim $(CONFIG) $$bench --corner $(CORNER); done
 
@@ -106,7 +121,7 @@ reset:
 test: build/.deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists build/.deps
+signoff: netlists flow-build build/.deps
 	signoff run $(CONFIG)
 
 clean:

@@ -29,13 +29,15 @@ def sources(names):
     return paths
 
 
-def run_tool(command, folder, log_name, refuse=()):
+def run_tool(command, folder, log_name, refuse=(), env=None, timeout=None):
     """Run one tool in folder and keep its output; fail on a non-zero exit or a refused line."""
     try:
         result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True)
+                                stderr=subprocess.STDOUT, text=True, env=env, timeout=timeout)
     except FileNotFoundError:
         raise ToolError("%s is not installed" % command[0]) from None
+    except subprocess.TimeoutExpired:
+        raise ToolError("%s ran past %s s" % (command[0], timeout)) from None
     (Path(folder) / log_name).write_text(result.stdout)
     if result.returncode != 0:
         tail = result.stdout.strip().splitlines()[-3:]

@@ -7,7 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import flow  # noqa: E402
+import logic_power  # noqa: E402
 import measure  # noqa: E402
+import rtl_sim  # noqa: E402
 import spice  # noqa: E402
 from filter import C1, C2, C3  # noqa: E402
 
@@ -82,6 +85,15 @@ def check_settled(t, currents, vdd, end, window, tol, floor):
     if moving:
         raise measure.MeasureError("supply power still moving in %s" % ", ".join(sorted(moving)))
     return late
+
+
+def with_logic(powers, logic):
+    """Block powers and the logic's (W) as the bench prints them: uW, and the logic's share."""
+    if not powers:
+        raise measure.MeasureError("no block powers")
+    logic = measure._scalar("logic power", logic, positive=True)
+    total = sum(powers.values()) + logic
+    return {"logic_uw": logic * 1e6, "logic_share_pct": 100 * logic / total, "total_uw": total * 1e6}
 
 
 def worst_rate(vctrl, current, capacitance, window=None):
@@ -308,10 +320,26 @@ def standby_powers(corner):
 
 def main():
     corner = spice.Corner()
+
+    # the logic first, as it fails in seconds on a missing or stale routed netlist
+    flow.check_current(logic_power.WORK)
+    logic = logic_power.standby_power(corner.name, corner.folder / "logic_power")
+    print("logic power from the %s Liberty at %.3g V and %.3g C, beside the corner's %.3g V"
+          % (corner.name, logic.library_voltage, logic.library_temperature, corner.vdd))
+
     powers = standby_powers(corner)
     for block in BLOCKS:
         spice.emit("%s_uw" % block, powers[block] * 1e6)
-    spice.emit("total_uw", sum(powers.values()) * 1e6)
+    figures = with_logic(powers, logic.total)
+    spice.emit("logic_uw", figures["logic_uw"])
+    spice.emit("logic_internal_uw", logic.internal * 1e6)
+    spice.emit("logic_switching_uw", logic.switching * 1e6)
+    spice.emit("logic_leakage_uw", logic.leakage * 1e6)
+    spice.emit("logic_clock_uw", logic.groups["Clock"] * 1e6)
+    spice.emit("logic_share_pct", figures["logic_share_pct"])
+    spice.emit("logic_lib_vdd", logic.library_voltage)
+    spice.emit("logic_lib_temp_c", logic.library_temperature)
+    spice.emit("total_uw", figures["total_uw"])
 
     vctrl, current = droop_sweep(corner)
     capacitance = held_capacitance(corner)
@@ -327,6 +355,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, measure.MeasureError) as err:
+    except (spice.SimError, measure.MeasureError, rtl_sim.ToolError, flow.FlowError) as err:
         print("standby bench failed: %s" % err, file=sys.stderr)
         sys.exit(1)

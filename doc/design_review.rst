@@ -450,6 +450,49 @@ Findings of the new benches and the jitter estimate
      - The slope is interpolated between the chords' midpoints.
      - tests/test_measure.py; the ring and model benches.
 
+The logic's constraints
+-----------------------
+
+The flow's SDC was read against the logic when the stock OpenROAD flow was
+built. Two cases need more than port budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The divided-ring counters clock on both edges of div, which runs up to
+       about 800 MHz (the fastest band at ff over N = 12) and has no phase
+       relation to refb. Timed as one synchronous pair, the Gray bits into the
+       first synchroniser flops would get a meaningless window, and a full
+       false path would leave them unbounded, so the bits of one count could
+       reach the synchroniser in different refb cycles.
+     - moderate
+     - div is its own clock at 1250 ps. The crossing is bounded by
+       set_max_delay of one div period without clock latency, with the hold
+       check across it removed, so the synchroniser sees at most one count of
+       skew. The release of rst_n into the div domain is bounded by one
+       reference period in the same way, because div is static until the
+       divider leaves reset.
+     - The flow bench: setup and hold slack at slow and fast, and no
+       unconstrained endpoint (flow rows).
+   * - L2
+     - en follows rst_n with no register, and reg_rdata follows reg_addr
+       through the read multiplexer. Without both port delays these are
+       unconstrained paths, and a set_max_delay on them would count the input
+       delay against its own bound.
+     - minor
+     - Every input and output has a refb delay of 40 % of the period, counted
+       from the mean clock arrival, so each combinational path is a
+       refb-to-refb path with 20 % of the period left.
+     - The flow bench's setup slack and its count of unconstrained endpoints,
+       which counts every output port.
+
 Not reached
 -----------
 

@@ -6,7 +6,24 @@
 // gm code. The loop is then closed with the gm at its largest code and the helper charge pump on
 // until the count has matched twice and quad has stayed constant, so that the sampling loop has
 // taken the ring over. Lock is declared once quad has stayed constant again with the helper off.
-// A slip, a count error, a write of N or a failed wake start band search again.
+// A slip, a count error, a write of N or a failed wake start band search again. Once the
+// standby outputs are set, refb is gated off everywhere but the reset synchroniser and the
+// control register, which wakes it.
+
+// kit clock gate in synthesis, a latch and an AND gate in simulation
+module tether_clock_gate (
+  input  logic clock,
+  input  logic enable,
+  output logic gated
+);
+`ifdef SYNTHESIS
+  ICGx1_ASAP7_75t_R gate (.CLK(clock), .ENA(enable), .SE(1'b0), .GCLK(gated));
+`else
+  logic open;
+  always_latch if (!clock) open = enable;
+  assign gated = clock & open;
+`endif
+endmodule
 
 module tether_ctrl (
   input  logic       refb,
@@ -84,6 +101,16 @@ module tether_ctrl (
 
   assign reset_n = reset_sync[1];
 
+  // refb stopped in standby
+  // parked rises on the refb edge after the one that sets the standby outputs. A write that
+  // clears the standby bit opens the gate before the next edge, so wake starts on the same edge
+  // as with a free-running clock.
+  logic ctrl_standby, parked, clock_on, refb_gated;
+
+  assign clock_on = !parked || !ctrl_standby;
+
+  tether_clock_gate gate (.clock(refb), .enable(clock_on), .gated(refb_gated));
+
   // divided-ring counters in the div domain, one for each edge
   // They are released straight from rst_n, which is safe because rstb is still low then and the
   // divider holds div static. The Kvco count adds both, to halve its quantisation error.
@@ -112,7 +139,7 @@ module tether_ctrl (
   logic [1:0]  quad_sync, lead_sync;
   logic        quad_last, quad_now, lead_now, quad_change;
 
-  always_ff @(posedge refb or negedge reset_n)
+  always_ff @(posedge refb_gated or negedge reset_n)
     if (!reset_n) begin
       rise_meta <= '0;
       rise_sync <= '0;
@@ -143,7 +170,7 @@ module tether_ctrl (
 
   // registers and sequencer state
   state_t      state;
-  logic        ctrl_standby, ctrl_manual;
+  logic        ctrl_manual;
   logic [4:0]  n_code, band_code, sar_base, alt_band;
   logic [2:0]  gm_code, sar_bit;
   logic [7:0]  kvco_count;
@@ -267,17 +294,29 @@ module tether_ctrl (
     else                            neighbour = 5'd1;
   end
 
-  // sequencer
+  // control register and write status, on the free-running refb
   always_ff @(posedge refb or negedge reset_n)
     if (!reset_n) begin
-      state <= OFF;
       ctrl_standby <= 1'b0;
       ctrl_manual <= 1'b0;
+      err <= 1'b0;
+    end else begin
+      if (reg_we) err <= !good_write;
+      if (write_ctrl) begin
+        ctrl_standby <= reg_wdata[0];
+        ctrl_manual <= reg_wdata[1];
+      end
+    end
+
+  // sequencer
+  always_ff @(posedge refb_gated or negedge reset_n)
+    if (!reset_n) begin
+      state <= OFF;
+      parked <= 1'b0;
       n_code <= N_RESET;
       band_code <= BAND_RESET;
       gm_code <= GM_RESET;
       kvco_count <= '0;
-      err <= 1'b0;
       cal_fail_q <= 1'b0;
       wake_fail_q <= 1'b0;
       sar_base <= '0;
@@ -301,14 +340,11 @@ module tether_ctrl (
     end else begin
 
       // register block
-      if (reg_we) err <= !good_write;
-      if (write_ctrl) begin
-        ctrl_standby <= reg_wdata[0];
-        ctrl_manual <= reg_wdata[1];
-      end
       if (n_good) n_code <= reg_wdata[4:0];
       if (band_good && ctrl_manual) band_code <= reg_wdata[4:0];
       if (gm_good) gm_code <= reg_wdata[2:0];
+
+      parked <= state == STANDBY && ctrl_standby;
 
       // window and quad timers
       if (step_tick == settle_length) begin
@@ -487,7 +523,7 @@ module tether_ctrl (
     end
 
   // analog controls, registered so that they change together on one refb edge
-  always_ff @(posedge refb or negedge reset_n)
+  always_ff @(posedge refb_gated or negedge reset_n)
     if (!reset_n) begin
       run <= 1'b0;
       rstb <= 1'b0;

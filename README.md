@@ -113,7 +113,7 @@ The model and loop benches stopped at tt and ss with wscale 2, in the fit's dete
 
 ## Using it
 
-The project needs these tools on the PATH: ngspice 45 with the BSIM-CMG OSDI model of the kit, xschem, Verilator 5, Icarus Verilog, OpenVAF, g++, Python 3 with numpy, and `signoff`, the sign-off command that judges every row of the specification. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the PATH: ngspice 45 with the BSIM-CMG OSDI model of the kit, xschem, Verilator 5, Icarus Verilog, OpenVAF, g++, Yosys and OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, Python 3 with numpy, and `signoff`, the sign-off command that judges every row of the specification. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 On a fresh machine, two commands do the set-up and the work (each installs scipy, matplotlib and pytest from PyPI on first use):
 
@@ -125,6 +125,8 @@ make test               # the tests of the measurement code, the fit and the mod
 | Target | What it does | CPU on one core |
 |---|---|---|
 | `make netlists` | netlists every cell in cells/ with xschem into build/netlist/ | seconds |
+| `make flow-build` | the control logic through the stock OpenROAD flow on asap7 into build/flow/, which the flow and standby benches read (`FLOW_CORES=` sets its threads, one by default) | about 20 min |
+| `make flow` | the flow bench on the routed logic: setup and hold slack at the slow and fast libraries with a 5 % derate, route violations, unconstrained endpoints, cell count and area | about 1 min |
 | `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step (the loop_direct bench, outside CI) | 58 min |
 | `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison | 27 to 34 min |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
@@ -155,7 +157,7 @@ The CPU figures of the benches come from the sign-off run on 1e7317a, on the slo
 | Standby | latched (run low) | held, isolated | off, PFD and divider in reset | off | CTRL.standby set |
 | Wake | released with divider and PFD on one refb edge | closed | off | code 7 for 25 cycles, then calibrated | CTRL.standby cleared |
 
-In standby the sampler's buffers are disabled (samp_en), the bias's preset string is off (pre_en) while its core and ibhold stay on, and the pulser keeps running because refb clocks the logic. A loss of lock, a write of N, a band write with the manual bit clear, or a wake not locked within 2 us sends the sequencer back to band search. Acquire times out after 4 us, tries the neighbour band once and then raises cal_fail.
+In standby the sampler's buffers are disabled (samp_en), the bias's preset string is off (pre_en) while its core and ibhold stay on, and the pulser keeps running because refb clocks the logic's control register. One refb edge after the standby outputs are set, the logic gates refb off everywhere else with the kit's clock gate, and a write that clears CTRL.standby opens the gate before the next edge, so wake starts on the same edge as it would with a free-running clock. A loss of lock, a write of N, a band write with the manual bit clear, or a wake not locked within 2 us sends the sequencer back to band search. Acquire times out after 4 us, tries the neighbour band once and then raises cal_fail.
 
 The gm code is set from the Kvco count alone: E is the count of divided-ring half periods gained over two windows of 256 reference cycles at vmid - 50 mV and vmid + 50 mV, and the code is GM_TARGET / (E / 2) rounded half up, with GM_TARGET = 51, clamped to 1 to 7. The count already carries 1/N, which cancels the 1/N of the detector gain (doc/notes/model-bandwidth-ss.md).
 
@@ -163,7 +165,7 @@ The gm code is set from the Kvco count alone: E is the count of divided-ring hal
 
 | Port | Dir | Width | Function |
 |---|---|---|---|
-| refb | in | 1 | reference from the pulser; clocks everything except the div counters |
+| refb | in | 1 | reference from the pulser; clocks everything except the div counters, and in standby only the reset synchroniser and the control register |
 | rst_n | in | 1 | asynchronous active-low reset, released on the second refb edge |
 | div | in | 1 | divided ring; clocks a Gray counter on each edge |
 | lead, quad | in | 1 each | slip detector (ph0 and ph2 sampled); a quad change in Locked is a loss of lock |
@@ -188,7 +190,7 @@ The gm code is set from the Kvco count alone: E is the count of divided-ring hal
 | 3 | GM | RW | gm code in use; with manual clear it applies at once until the next calibration, with manual set it is kept and the loop goes to Acquire | 4 | 0 or above 7: ignored, err set |
 | 4 | STATUS | RO | bit 0 locked, 1 cal_fail, 2 wake_fail, 3 err, 7:4 state | | write ignored, err set |
 | 5 | KVCO | RO | count at vmid - 50 mV less count at vmid + 50 mV, in half periods of div, clamped to 0 to 255 | 0 | write ignored, err set |
-| 6 | PHASE | RO | bit 0 lead, bit 1 quad (synchronised) | | write ignored, err set |
+| 6 | PHASE | RO | bit 0 lead, bit 1 quad (synchronised; in standby, as they were when the clock was gated) | | write ignored, err set |
 | 7 | none | RO | reads 0 | | write ignored, err set |
 
 Writes of N, BAND or GM in standby are refused and set err, which the next good write clears. wake_fail is cleared at the next standby entry, and cal_fail by the next N or BAND write or the next lock. The state codes are Off 0, Search 1, Neighbour 2, Kvco 3, Preset 4, Acquire 5, Locked 6, Standby 7, Wake 8 and Fail 9.
@@ -224,5 +226,6 @@ Every row of the specification that is not met, and every part that is not built
 | benches/ | command benches run by signoff, the fit (fit.py), the jitter runs (jitter.py), the wire-load table (wireload.py) and the shared measurement code (measure.py, spice.py) |
 | model/ | loop.py, the linear loop in the form of its equations; budget.py, the jitter estimate; the behavioural loop (ring.va, detector.va, tether_b.sp, the d_cosim wrappers) and its runs (behavioural.py, tuning.py) |
 | signoff/ | tether.toml, the locked limits tether.limits.toml, and pending |
+| flow/ | the stock OpenROAD-flow-scripts configuration of the logic (config.mk, run.sh, the hook that repairs timing after the clock tree), its SDC, and the openroad scripts that time it and take its standby power |
 | doc/ | design_review.rst, crossings.md (block runs at the corner crossings), jitter.md (how the jitter estimate is made), notes on design failures in doc/notes/, and PNG plots with the scripts that make them in doc/plots/ |
 | tests/ | pytest for the measurement code, the fit and the models; cases/, fixtures/ and faults/ |
