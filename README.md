@@ -24,7 +24,7 @@ Every analog block is a transistor schematic in cells/ on the kit's low-threshol
 
 ## Results
 
-The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 1e7317a. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The ring's .noise at its cycle points shows 1/f noise (at tt, 29.6 pA/rtHz at 100 kHz into ph0 against 8.9 white), which enters the estimate through the ISF's mean and the ring supply. An earlier note said that the kit gives no 1/f noise, which was wrong, and which 1/f paths the estimate still leaves out is open (signoff/pending, jitter-flicker). Rows marked own row are the design's own, in signoff/tether.toml.
+The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 57f31c4. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The ring's .noise at its cycle points shows 1/f noise (at tt, 29.6 pA/rtHz at 100 kHz into ph0 against 8.9 white), which enters the estimate through the ISF's mean and the ring supply. An earlier note said that the kit gives no 1/f noise, which was wrong, and which 1/f paths the estimate still leaves out is open (signoff/pending, jitter-flicker). Rows marked own row are the design's own, in signoff/tether.toml.
 
 | Row or figure | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -52,7 +52,8 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | reference spur at 4.0 GHz (ref_spur) |  | -55.7 dBc |  | at most -35 dBc at ss | schematic, spur bench |
 | vctrl ripple at 250 MHz |  | 0.023 mV |  | budget 1.5 mV | schematic, spur bench |
 | supply power in lock with clock-tree loads (power) | 2.35 mW |  |  | at most 12 mW at tt | schematic, ten-cycle check of the loop bench |
-| standby power (standby_power) | 16.6 uW |  |  | at most 100 uW at tt | schematic, standby bench |
+| standby power, logic included (standby_power) | 29.1 uW |  |  | at most 100 uW at tt | schematic and routed logic, standby bench |
+| the logic's share of standby power | 12.5 uW, 42.8 % |  |  |  | routed logic (TT library, 0.7 V, 25 C) in a gate-level standby run, standby bench |
 | loop locked after a 15 ps phase step (lock_typical, lock_corners) | yes | yes | yes | locked | settling run and ten-cycle check, loop bench |
 | settling to 2 ps after the 15 ps step, settling run and model | 40, 44 ns | 64, 64 ns | 56, 80 ns |  | settling run and model, loop bench |
 | spread and drift over the last 20 cycles | 0.26, 0.53 ps | 0.65, -0.63 ps | 0.18, 0.19 ps | 2 ps, 1 ps | settling run, loop bench |
@@ -64,20 +65,29 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | buffer and clock-tree loads at 4.0 GHz (buffer_power, own row) | 0.56 mW |  |  | at most 2.0 mW at tt | schematic, buffer bench |
 | slip detector setup margin, least of N = 12 and 18 (slipmargin_setup, own row) | 59.6 ps | 65.4 ps | 56.1 ps | at least 40 ps | schematic, slip-margin bench |
 | slip detector hold margin (slipmargin_hold, own row) | 68.9 ps | 68.9 ps | 68.9 ps | at least 45 ps | schematic, slip-margin bench |
+| worst setup slack of the routed logic, 5 % derate (setup_slack) | 0.408 ns at the slow library, 0.601 ns at the fast |  |  | at least 0 | routed logic, flow bench |
+| worst hold slack, 5 % derate (hold_slack) | 0.018 ns at the fast library, 0.063 ns at the slow |  |  | at least 0 | routed logic, flow bench |
+| on-chip derate in the slack rows (flow_derate) | 5 % |  |  | at least 5 % | flow bench (the SDC) |
+| detailed-route violations (route_violations) | 0 |  |  | 0 | routed logic, flow bench |
+| unconstrained endpoints of 870 (unconstrained) | 0 |  |  | 0 | routed logic, flow bench |
+| cells and cell area of the routed logic (without fill and taps) | 2449, 298.2 um2 |  |  |  | routed logic, flow bench |
 | logic bench failures (logic_failures) | 0 |  |  | 0 | RTL, logic bench (Verilator) |
 | logic bench checks (logic_checks) | 329 |  |  | at least 100 | RTL, logic bench |
 | outputs unknown after reset (reset_unknown) | 0 |  |  | 0 | RTL, reset test (Icarus) |
 | outputs checked (reset_outputs) | 35 |  |  | at least 1 | RTL, reset test |
-| CPU of the loop bench, fit and model included | 29.2 min | 27.5 min | 33.8 min |  | loop bench |
-| CPU of the model bench, jitter estimate included | 18.6 min | 19.2 min | 18.7 min |  | model bench |
-| CPU of the ring and quad benches | 12.6, 11.4 min | 11.1, 11.0 min | 13.8, 14.8 min |  | ring and quad benches |
-| CPU of the spur bench |  | 14.8 min |  |  | spur bench |
+| CPU of the loop bench, fit and model included | 40.4 min | 38.1 min | 45.7 min |  | loop bench |
+| CPU of the model bench, jitter estimate included | 23.5 min | 24.1 min | 24.9 min |  | model bench |
+| CPU of the ring and quad benches | 15.4, 13.4 min | 13.1, 12.7 min | 17.0, 18.1 min |  | ring and quad benches |
+| CPU of the spur bench |  | 18.6 min |  |  | spur bench |
+| CPU of the flow bench (the flow itself runs before the sign-off) | 0.3 min |  |  |  | flow bench |
 
 The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. At tt on commit 7fa553e (`signoff sim signoff/tether.toml loop_direct --corner tt`, gm code 4) the direct run locked: it settled to 2 ps in 48 ns after a 15.9 ps step, with 0.06 degrees of quadrature error and 2.35 mW, the model settled in 44 ns (8.3 % from it), and the run took 57.7 CPU-minutes. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png (each plot names the run it came from).
 
-The standby total at tt is bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's own power in standby is not in it yet.
+The standby total at tt is the logic 12.5 uW, bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's figure is the routed netlist from the flow, simulated in Icarus with the kit's cell models over 1024 reference cycles in standby, and openroad's power report at the kit's TT library with that activity and the extracted parasitics. In standby refb still reaches the reset synchroniser, the control register and the kit's clock gate, and 10.6 uW of the 12.5 go to their part of the clock tree. Before the gate, refb clocked every flip-flop in standby, and the logic alone came to more than the standby limit (doc/notes/logic-standby-clock.md).
 
-The whole sign-off run took 315.4 CPU-minutes summed over every process, faults included (89 minutes of wall time on eight cores), against a budget of about 200. It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 25 of 31 items, and the six that failed (model_agreement at ff and the five rows of the flow that is not built yet) are on the pending list. The faults check caught all three planted faults: the gm-tail fault took bandwidth_low to 3.75, 3.08 and 3.07 MHz at tt, ss and ff, the slip-detector fault took slipmargin_setup to 23.7, 14.5 and 28.4 ps, and the logic fault failed the logic bench. The CPU sum is over its budget. This machine ran the ring bench, whose code has not changed, 1.65 times slower than the machine of the run before (756 s at tt against 458 s), and the jitter estimate now takes about half its earlier CPU. doc/notes/ci-cpu-budget.md has the figures of each run, the three attempts made, and why the budget is out of reach with the present benches.
+The routed logic comes from the stock OpenROAD-flow-scripts flow on asap7 (flow/, `make flow-build`), synthesised at the slow library and repaired at the slow and fast ones. The flow bench times it with the committed SDC (refb at 4 ns, div at 1.25 ns for the fastest band over N = 12, the div-to-refb crossing bounded by one div period, every port against refb) and a 5 % derate on cells and nets. The kit's libraries stand at their own conditions: slow 0.63 V and 100 C, fast 0.77 V and 0 C. In the run above the flow took 13 minutes of wall time and 29.0 CPU-minutes on four threads before the sign-off began, and the flow fault rebuilt it on one thread inside the sign-off in 21.2 CPU-minutes.
+
+The whole sign-off run took 415.1 CPU-minutes summed over every process, faults included, against a budget of about 200, and .ci/run took 120 minutes of wall time on eight cores (13 for the flow build, 66 for the spec check, 40 for the faults). It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 30 of 31 items, and the one that failed (model_agreement at ff) is on the pending list. The faults check caught all four planted faults: the gm-tail fault took bandwidth_low to 3.75, 3.08 and 3.07 MHz at tt, ss and ff, the slip-detector fault took slipmargin_setup to 23.7, 14.5 and 28.4 ps, the logic fault failed 3 checks of the logic bench, and the flow's hold margin written as -20 ps left the routed logic with -18.1 ps of hold slack at the fast library. The faults took about 90 CPU-minutes of the sum (the gm fault's three reruns of the model bench 59.6, the flow fault's rebuild 21.2, the slip-detector fault 8.3). The CPU sum is over its budget. This machine ran the ring bench, whose code has not changed, 1.22 times slower than in the run on 1e7317a (924 s at tt against 756 s), and the flow fault added about 21 CPU-minutes. doc/notes/ci-cpu-budget.md has the figures of each run, the three attempts made, and why the budget is out of reach with the present benches.
 
 ## Wire loads
 
@@ -128,23 +138,23 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make flow-build` | the control logic through the stock OpenROAD flow on asap7 into build/flow/, which the flow and standby benches read (`FLOW_CORES=` sets its threads, one by default) | about 20 min |
 | `make flow` | the flow bench on the routed logic: setup and hold slack at the slow and fast libraries with a 5 % derate, route violations, unconstrained endpoints, cell count and area | about 1 min |
 | `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step (the loop_direct bench, outside CI) | 58 min |
-| `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison | 27 to 34 min |
+| `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison | 38 to 46 min |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
-| `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor, then a plot of the spread | 11 to 15 min |
-| `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | 15 min |
+| `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor, then a plot of the spread | 13 to 18 min |
+| `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | 19 min |
 | `make budget CORNER=tt` | the random-jitter estimate on the stored fit in tests/cases/budget_CORNER.json: the ring's ISF from charge kicks, .noise of the ring at its cycle points and of the sampler, gm, filter and bias, shaped by the fitted loop | 3 to 4 min |
 | `make wireload` | every bench that a row names and a wire load reaches, at each row's own corners with every wire load at 1 and 2 times, then build/wireload/table.md with each row's figure, limit and margin at both; `BENCHES=`, `CORNERS=` and `JOBS=` narrow it | about 300 min |
-| `make model CORNER=ff` | the model bench: block measurements, fit, bandwidth and peaking over N, cold start with band search, standby and wake, and the jitter estimate | 18 to 19 min |
+| `make model CORNER=ff` | the model bench: block measurements, fit, bandwidth and peaking over N, cold start with band search, standby and wake, and the jitter estimate | 24 to 25 min |
 | `make model-case CORNER=tt` | the model's runs on a stored fit in tests/cases/, without the block benches | 2 to 3 min |
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus | 40 s, 2 s |
 | `make cosim` | builds the logic's d_cosim library and checks that it loads | 11 s |
 | `make test` | pytest over tests/ | 5 s |
-| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 315 min |
+| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 415 min |
 | `make datasheet` | not built yet; it exits with an error that says so | |
 
-The CPU figures of the benches come from the sign-off run on 1e7317a, on the slowest machine met so far. Each bench's time-out in signoff/tether.toml is two to three times its CPU there, so that a loaded machine does not fail it.
+The CPU figures of the benches come from the sign-off run on 57f31c4, on the slowest machine met so far. Each bench's time-out in signoff/tether.toml is two to three times its CPU there, so that a loaded machine does not fail it.
 
-.ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test` and then `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
+.ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test`, builds the routed logic (`make flow-build` on four threads, its CPU printed apart) and then runs `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
 
 ## Modes
 
@@ -214,7 +224,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff, the stock OpenROAD flow for the logic with its slack and route rows, the datasheet and the layout fault. The last sign-off run ended OPEN with every fault caught, but its CPU sum (315.4 minutes on a slow machine) is over the budget of about 200, and three recorded attempts show it out of reach with the present benches (see Results). With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). Which 1/f noise paths the jitter estimate leaves out has not been worked through yet. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff and the datasheet. The bandwidth and peaking rows are judged at N = 12, 16 and 18 only, the lock rows at gm code 4 rather than the code the logic sets, and a standby entered before lock still ends in Wake; these are the next work on the loop. The last sign-off run ended OPEN with every fault caught, but its CPU sum (415.1 minutes on a slow machine) is over the budget of about 200, and three recorded attempts show it out of reach with the present benches (see Results). With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). Which 1/f noise paths the jitter estimate leaves out has not been worked through yet. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
 
 ## Layout of the repository
 

@@ -47,6 +47,27 @@ The sign-off run of .ci/run on a clean clone of 1e7317a took 315.4 CPU-minutes a
 
 The model bench took 18.6 to 19.2 minutes a corner here. In a run of its own at tt on this machine its fit took about 11 minutes: the gain runs of codes 1, 4 and 7 (3.6 minutes), the tuning of eight bands (3.7), the stop-and-release runs (2.7) and the detector sweep (1.1). The cold start and relock runs take 3.1 to 4.1 minutes and the jitter estimate 3.2 to 3.8. The plan's share is 8 minutes a corner, and the gm-tail fault runs the whole bench again at every corner.
 
+## The run on 57f31c4, with the flow
+
+The routed logic joined on 57f31c4: .ci/run builds it before the sign-off (13 minutes of wall time and 29.0 CPU-minutes on four threads, outside the sum), the flow bench reads it (0.3 minutes), and the flow fault rebuilds it once inside the sign-off. The machine was slower again: the unchanged ring bench took 924 s at tt against 756 s on 1e7317a. The sum was 415.1 CPU-minutes, and .ci/run took 120 minutes of wall time on eight cores (13 for the flow build, 66 for the spec check, 40 for the faults), at CI's limit.
+
+| Bench | 1e7317a | 57f31c4 |
+|---|---|---|
+| loop | 90.5 | 124.2 |
+| model | 56.4 | 72.5 |
+| ring | 37.5 | 45.5 |
+| quad | 37.2 | 44.2 |
+| spur | 14.8 | 18.6 |
+| slip margin | 9.6 | 10.5 |
+| standby | 3.6 | 5.1 |
+| flow bench | not built | 0.3 |
+| gm fault (model bench at three corners) | 55.3 | 59.6 |
+| slip-detector fault | 7.6 | 8.3 |
+| flow fault (one flow run on one thread) | not built | 21.2 |
+| whole run | 315.4 | 415.1 |
+
+The flow and its fault add about 21.5 CPU-minutes to the sum, against the 15 they were given. doc/notes/flow-route-cpu.md has what was tried on the flow's own CPU. The four threads of the build before the sign-off bought no wall time against two (12.9 minutes against 12.8 in a run of its own on two threads) and cost 29.0 CPU-minutes against about 20, so two threads would serve that build better.
+
 ## Three attempts, and what is left
 
 1. Before 6577bc8, the loop bench's fit was narrowed to what the settling model reads, its calibration was started from kick probes and coarse runs, and the ring decks got their step ceiling. The run on 6577bc8 took 233.2 minutes, about 175 at the speed of the run before it.

@@ -10,6 +10,10 @@ The budget gave the flow about 12 CPU-minutes, and a probe of a 164-flop block t
 - Floorplan. Core utilisation 30, 40 and 50 % with placement density 0.45, 0.55 and 0.65 gave 20.1, 20.5 and 19.7 CPU-minutes (three runs side by side), every one routed clean with the same slack within 3 ps. Routing time is set by the cells' pin access, not by congestion.
 - Threads. With one thread the router's first pass took 3.5 CPU-minutes against 4.5 with two. The flow therefore runs on one thread by default (flow/run.sh), which is what the layout fault's rebuild inside `signoff run` uses, and .ci/run builds the routed logic before the sign-off on four threads, where its wall time counts and its CPU is outside the sign-off sum.
 
+## In the sign-off run
+
+In the .ci/run on 57f31c4 the build before the sign-off took 12.9 minutes of wall time and 29.0 CPU-minutes on four threads, no faster than two threads and a third more CPU, and the flow fault's rebuild inside the sign-off took 21.2 CPU-minutes on one thread beside the other faults.
+
 ## Where it stands
 
 The flow stays at the stock settings with 40 % utilisation. Its CPU is recorded with each run (flow.flow_cpu_min), and the layout fault adds one more flow run to the sign-off's CPU sum.

@@ -10,7 +10,7 @@ Two causes, one in the design and one in the measurement.
 
 refb kept clocking every flip-flop through its whole tree in standby. A holding flip-flop draws about 0.3 uW at 250 MHz from its clock pin alone (a transistor run of one kit flip-flop with its data held gave 1.25 fJ a cycle, which matches the Liberty), and the tree's buffers add as much again.
 
-The power run also counted the div domain at 800 MHz. div is static in standby, because the divider is held in reset, and the simulation shows it so, but openroad takes a clock that has no transitions in the VCD at its SDC period. The instance report put about 80 uW on the div counters and their tree.
+The power run also counted the div domain at 800 MHz, so the design's own standby figure before the fix was about 138 uW, still above the limit. div is static in standby, because the divider is held in reset, and the simulation shows it so, but openroad takes a clock that has no transitions in the VCD at its SDC period. The instance report put about 80 uW on the div counters and their tree.
 
 ## Fix
 
