@@ -16,8 +16,8 @@ import rtl_sim  # noqa: E402
 from rtl_sim import ToolError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-WORK = ROOT / "build/flow"
-RESULTS = Path("results/asap7/tether_ctrl/base")
+WORK = flow.WORK
+RESULTS = flow.RESULTS
 SDC = ROOT / "flow/tether_ctrl.sdc"
 POWER_TCL = ROOT / "flow/power.tcl"
 TESTBENCH = "tb/tether_standby_tb.sv"
