@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := ring detector divider helper bias filter standby buffer slipmargin
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
-.PHONY: all netlists flow-build flow loop loop-runs benches spur model model-case quad budget wireload datasheet test signoff clean cosim logic reset
+.PHONY: all netlists flow-build flow loop loop-runs benches spur model model-case quad quad-device budget wireload datasheet test signoff clean cosim logic reset
 all: netlists flow-build
 
 netlists: $(NETLISTS)
@@ -67,6 +67,17 @@ quad: netlists build/.deps
 	signoff sim $(CONFIG) quad --corner $(CORNER) --out build/signoff/quad-$(CORNER)
 	$(PYTHON) doc/plots/plot_quadrature.py build/signoff/quad-$(CORNER)/spec/quad/$(CORNER)/quad_draws.csv \
 	  build/quadrature_$(CORNER).png
+
+# the quad bench with one threshold offset for each drawn device, its split instances sharing
+# it; outside CI. The quadrature rows find no figure of this mode, so signoff's exit status is
+# printed, not obeyed, and the bench's own summary file decides.
+QUAD_DEVICE_OUT := build/signoff/quad-device-$(CORNER)
+quad-device: netlists build/.deps
+	QUAD_MISMATCH=device signoff sim $(CONFIG) quad --corner $(CORNER) --out $(QUAD_DEVICE_OUT) || \
+	  echo "signoff sim exited $$? (the quadrature rows read no figure of this mode, or an error above)"
+	@test -s $(QUAD_DEVICE_OUT)/spec/quad/$(CORNER)/quad_device.txt || \
+	  { echo "make quad-device: the bench wrote no figures (see $(QUAD_DEVICE_OUT))"; exit 1; }
+	@cat $(QUAD_DEVICE_OUT)/spec/quad/$(CORNER)/quad_device.txt
 
 # the jitter estimate on the model bench's stored fit in tests/cases/budget_$(CORNER).json
 budget: netlists build/.deps

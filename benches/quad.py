@@ -1,6 +1,8 @@
 """Quadrature of the ring and clock buffer at 4.5 GHz over threshold-mismatch draws."""
 
 import csv
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,6 +39,12 @@ VCTRL_SPAN = (0.1, 0.5)
 # schedule calibration on bands 0 and 20, which bracket 4.5 GHz at every corner and run
 # faster than band 31
 CALIBRATION = {0: (0.35e-9, 0.1e-9), 20: (1.0e-9, 0.2e-9)}
+
+# make quad-device sets QUAD_MISMATCH=device for one draw per drawn device. Its figures carry
+# other names, so the quadrature rows find nothing if the variable ever reaches a CI run.
+MISMATCH_VARIABLE = "QUAD_MISMATCH"
+MISMATCH_MODES = ("instance", "device")
+DEVICE_SUMMARY = "quad_device.txt"
 
 # every load cell itself, in Gear because trap stops on the slip detector's flip-flops
 DECK = {"whole": True, "method": "gear"}
@@ -96,16 +104,59 @@ def instance_cell(words):
     return names[-1]
 
 
-def drawn_copy(subckts, cell, suffix, rng, sigma, out, offsets, path):
+def name_stem(name):
+    """An instance name without its final index, a number or one letter (Nfp5a, Nin_i_p0)."""
+    match = re.fullmatch(r"(.+?)(\d+|[a-z])", name, re.IGNORECASE)
+    return match.group(1).lower() if match else name.lower()
+
+
+def parallel_key(words):
+    """Gate, bulk, the unordered drain and source, model and size of a transistor line."""
+    if len(words) < 6:
+        raise NetlistError("transistor line %s is short" % " ".join(words))
+    drain, gate, source, bulk, model = (w.lower() for w in words[1:6])
+    sizes = tuple(sorted(w.lower() for w in words[6:] if "=" in w))
+    return gate, bulk, frozenset((drain, source)), model, sizes
+
+
+def drawn_devices(body, path):
+    """The drawn device of each transistor in a subcircuit body, as its first instance's name.
+
+    A device split into instances is drawn as transistors of one model and size wired in
+    parallel, whose names differ only in a final index. Parallel instances whose names share
+    no stem cannot be told apart from two devices that happen to be parallel, so they fail.
+    """
+    groups, leaders = {}, {}
+    for line in body:
+        words = line.split(" $")[0].split()
+        if words[0][0].lower() != "n":
+            continue
+        if words[0].lower() in leaders:
+            raise NetlistError("%s.%s is placed twice" % (path, words[0]))
+        group = groups.setdefault(parallel_key(words), [])
+        if group and name_stem(group[0]) != name_stem(words[0]):
+            raise NetlistError("%s: %s and %s are wired in parallel at one size but their names share "
+                               "no stem, so they cannot be grouped into drawn devices"
+                               % (path, group[0], words[0]))
+        group.append(words[0])
+        leaders[words[0].lower()] = group[0]
+    return leaders
+
+
+def drawn_copy(subckts, cell, suffix, rng, sigma, out, offsets, path, per_device=False):
     """Copy of cell and its children under new names, every transistor with its own delvtrand.
 
     Offsets are drawn in netlist order, depth first, so a seed always gives the same draw.
+    With per_device, the instances of one drawn device share the draw of its first instance,
+    and offsets holds one entry for each drawn device.
     """
     try:
         name, header, body = subckts[cell.lower()]
     except KeyError:
         raise NetlistError("no subcircuit %s in the netlist" % cell) from None
     copy = "%s_%s" % (name, suffix)
+    leaders = drawn_devices(body, path) if per_device else {}
+    shared = {}
     lines = [".subckt %s %s" % (copy, " ".join(header))]
     for line in body:
         # the kit's lines carry $-comments of their layout positions
@@ -116,8 +167,14 @@ def drawn_copy(subckts, cell, suffix, rng, sigma, out, offsets, path):
         if kind == "n":
             if any(w.lower().startswith("delvtrand") for w in words):
                 raise NetlistError("%s.%s already sets delvtrand" % (path, words[0]))
-            offset = float(rng.normal(0.0, sigma))
-            offsets.append(("%s.%s" % (path, words[0]), offset))
+            leader = leaders.get(words[0].lower())
+            if leader in shared:
+                offset = shared[leader]
+            else:
+                offset = float(rng.normal(0.0, sigma))
+                offsets.append(("%s.%s" % (path, words[0]), offset))
+                if leader is not None:
+                    shared[leader] = offset
             words.append("delvtrand=%.6g" % offset)
         elif kind == "x":
             child = instance_cell(words)
@@ -125,7 +182,7 @@ def drawn_copy(subckts, cell, suffix, rng, sigma, out, offsets, path):
                 raise NetlistError("%s.%s places %s, which the netlist does not hold"
                                    % (path, words[0], child))
             child_copy = drawn_copy(subckts, child, "%s_%s" % (suffix, words[0]), rng, sigma,
-                                    out, offsets, "%s.%s" % (path, words[0]))
+                                    out, offsets, "%s.%s" % (path, words[0]), per_device)
             index = len(words) - 1 - words[::-1].index(child)
             words[index] = child_copy
         lines.append(" ".join(words))
@@ -134,13 +191,14 @@ def drawn_copy(subckts, cell, suffix, rng, sigma, out, offsets, path):
     return copy
 
 
-def drawn_library(netlist_text, cells, seed, sigma):
+def drawn_library(netlist_text, cells, seed, sigma, per_device=False):
     """Mismatch copies of the cells for one draw: library text, cell map and offsets."""
     subckts = read_subckts(netlist_text)
     rng = np.random.default_rng(seed)
     out, offsets, names = [], [], {}
     for cell in cells:
-        names[cell] = drawn_copy(subckts, cell, "d%d" % seed, rng, sigma, out, offsets, "x" + cell)
+        names[cell] = drawn_copy(subckts, cell, "d%d" % seed, rng, sigma, out, offsets, "x" + cell,
+                                 per_device)
     if not offsets:
         raise NetlistError("no transistor in %s" % ", ".join(cells))
     return "\n".join(out), names, offsets
@@ -266,7 +324,16 @@ def summary(spacings):
             "sigma": float(np.std(table - 90, ddof=1)) if table.size > 1 else 0.0}
 
 
+def mismatch_mode(environ):
+    mode = environ.get(MISMATCH_VARIABLE, "instance").strip().lower() or "instance"
+    if mode not in MISMATCH_MODES:
+        raise NetlistError("%s=%s: the mismatch mode is one of %s"
+                           % (MISMATCH_VARIABLE, environ[MISMATCH_VARIABLE], ", ".join(MISMATCH_MODES)))
+    return mode
+
+
 def main():
+    per_device = mismatch_mode(os.environ) == "device"
     corner = spice.Corner()
     band, guess, kvco = tune(corner)
     f_nominal, nominal, vctrl, f_short = run_at_target(corner, "quad_nominal", band, guess, kvco)
@@ -284,7 +351,7 @@ def main():
     netlist_text = corner.netlist.read_text()
     rows, spacings, freqs, devices = [], [], [], None
     for number, seed in enumerate(SEEDS):
-        text, cells, offsets = drawn_library(netlist_text, DRAWN_CELLS, seed, SIGMA_V)
+        text, cells, offsets = drawn_library(netlist_text, DRAWN_CELLS, seed, SIGMA_V, per_device)
         if devices is None:
             devices = len(offsets)
         elif len(offsets) != devices:
@@ -304,8 +371,12 @@ def main():
 
     result = summary(spacings)
     sampled = np.array([offset for _, offset in offsets])
-    print("%d transistors a draw; last draw's offsets: mean %.2f mV, sigma %.2f mV"
-          % (devices, sampled.mean() * 1e3, sampled.std() * 1e3), file=sys.stderr)
+    print("%d %s a draw; last draw's offsets: mean %.2f mV, sigma %.2f mV"
+          % (devices, "drawn devices" if per_device else "transistors", sampled.mean() * 1e3,
+             sampled.std() * 1e3), file=sys.stderr)
+    if per_device:
+        emit_per_device(corner, result, nominal, freqs, band, vctrl, devices, text.count("delvtrand="))
+        return
     spice.emit("error_deg", result["worst"])
     spice.emit("draws", len(spacings))
     spice.emit("sigma_mv", SIGMA_V * 1e3)
@@ -317,6 +388,26 @@ def main():
     spice.emit("vctrl", vctrl)
     spice.emit("transistors", devices)
     spice.emit("cpu_s", spice.cpu_seconds())
+
+
+def emit_per_device(corner, result, nominal, freqs, band, vctrl, devices, transistors):
+    """Figures of the per-device mode, printed and kept in DEVICE_SUMMARY for make quad-device."""
+    figures = [("device_error_deg", result["worst"]),
+               ("device_draws", len(freqs)),
+               ("device_sigma_mv", SIGMA_V * 1e3),
+               ("device_mean_error_deg", result["mean"]),
+               ("device_spacing_sigma_deg", result["sigma"]),
+               ("nominal_error_deg", measure.worst_quad_error([nominal])),
+               ("freq_error_pct", 100 * np.max(np.abs(np.array(freqs) / F_TARGET - 1))),
+               ("band", band),
+               ("vctrl", vctrl),
+               ("drawn_devices", devices),
+               ("transistors", transistors),
+               ("cpu_s", spice.cpu_seconds())]
+    for name, value in figures:
+        spice.emit(name, value)
+    lines = ["%s = %.6g" % (name, value) for name, value in figures]
+    (corner.folder / DEVICE_SUMMARY).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
