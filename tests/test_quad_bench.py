@@ -179,3 +179,149 @@ def test_draws_file_round_trip(tmp_path):
     path.write_text(path.read_text() + "0,4501\n")
     with pytest.raises(ValueError):
         plot_quadrature.read_draws(path)
+
+
+# one draw per drawn device
+
+SPLIT = """
+.subckt stage a y vdd vss
+Nfpa y a vdd vdd pmos_lvt nfin=6 l=42n
+Nfpb y a vdd vdd pmos_lvt nfin=6 l=42n
+Nfpc vdd a y vdd pmos_lvt nfin=6 l=42n
+Nfna y a vss vss nmos_lvt nfin=4 l=42n
+Nfnb y a vss vss nmos_lvt nfin=4 l=42n
+Nkeep_p0 y y vdd vdd pmos_lvt nfin=1 l=21n
+Nkeep_p1 y y vdd vdd pmos_lvt nfin=1 l=21n
+Ntail y a vss vss nmos_lvt nfin=2 l=21n
+.ends
+.subckt chain a y vdd vss
+x1 a m vdd vss stage
+x2 m y vdd vss stage
+.ends
+"""
+
+
+def delvtrand_by_instance(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Nn":
+            found.setdefault(words[0], []).append(float(words[-1].split("=")[1]))
+    return found
+
+
+def test_split_instances_share_one_offset():
+    text, _, offsets = quad.drawn_library(SPLIT, ("stage",), seed=5, sigma=0.015, per_device=True)
+    values = {name: found[0] for name, found in delvtrand_by_instance(text).items()}
+    assert values["Nfpa"] == values["Nfpb"] == values["Nfpc"]
+    assert values["Nfna"] == values["Nfnb"]
+    assert values["Nkeep_p0"] == values["Nkeep_p1"]
+    assert len({values["Nfpa"], values["Nfna"], values["Nkeep_p0"], values["Ntail"]}) == 4
+    assert [path for path, _ in offsets] == ["xstage.Nfpa", "xstage.Nfna", "xstage.Nkeep_p0", "xstage.Ntail"]
+    assert text.count("delvtrand=") == 8
+
+
+def test_instance_mode_is_unchanged():
+    plain = quad.drawn_library(SPLIT, ("stage",), seed=5, sigma=0.015)
+    again = quad.drawn_library(SPLIT, ("stage",), seed=5, sigma=0.015, per_device=False)
+    assert plain == again
+    assert len(plain[2]) == 8
+    assert len({value for _, value in plain[2]}) == 8
+
+
+def test_two_copies_of_a_cell_draw_apart():
+    text, _, offsets = quad.drawn_library(SPLIT, ("chain",), seed=9, sigma=0.015, per_device=True)
+    assert len(offsets) == 8
+    subckts = quad.read_subckts(text)
+    copies = [name for name in subckts if name.startswith("stage_")]
+    assert len(copies) == 2
+    first, second = (delvtrand_by_instance("\n".join(subckts[name][2])) for name in copies)
+    assert first["Nfpa"] == first["Nfpb"]
+    assert first["Nfpa"] != second["Nfpa"]
+
+
+@pytest.mark.parametrize("change", [
+    ("Nfpb y a vdd vdd pmos_lvt nfin=6", "Nfpb y a vdd vdd pmos_lvt nfin=4"),
+    ("Nfpb y a vdd vdd pmos_lvt nfin=6 l=42n", "Nfpb y a vdd vdd pmos_lvt nfin=6 l=21n"),
+    ("Nfpb y a vdd vdd", "Nfpb y vss vdd vdd"),
+    ("Nfpb y a vdd vdd pmos_lvt", "Nfpb y a vdd vdd pmos_slvt"),
+])
+def test_unequal_instances_are_separate_devices(change):
+    text = quad.drawn_library(SPLIT.replace(*change), ("stage",), 5, 0.015, per_device=True)[0]
+    values = {name: found[0] for name, found in delvtrand_by_instance(text).items()}
+    assert values["Nfpa"] == values["Nfpc"]
+    assert values["Nfpb"] != values["Nfpa"]
+
+
+def test_per_device_offsets_have_the_stated_sigma():
+    devices = "\n".join("Nd%d_%d d%d g s b nmos_lvt nfin=4 l=21n" % (k, i, k) for k in range(3000) for i in range(3))
+    text = ".subckt big d g s b\n%s\n.ends\n" % devices
+    offsets = np.array([value for _, value in quad.drawn_library(text, ("big",), 11, 0.015, True)[2]])
+    assert offsets.size == 3000
+    assert offsets.std() == pytest.approx(0.015, rel=0.05)
+
+
+@pytest.mark.parametrize("name, stem", [
+    ("Nfp5a", "nfp5"), ("Nfn5n", "nfn5"), ("Nin_i_p0", "nin_i_p"), ("Ndrv_qb_n5", "ndrv_qb_n"),
+    ("Nxp0b", "nxp0"), ("Npq12", "npq"), ("N", "n"),
+])
+def test_name_stems(name, stem):
+    assert quad.name_stem(name) == stem
+
+
+@pytest.mark.parametrize("change", [
+    ("Nfpb y a vdd vdd", "Nspare y a vdd vdd"),
+    ("Nkeep_p1 y y", "Nhold_p1 y y"),
+])
+def test_parallel_names_without_a_stem_fail(change):
+    with pytest.raises(quad.NetlistError) as caught:
+        quad.drawn_library(SPLIT.replace(*change), ("stage",), 5, 0.015, per_device=True)
+    assert "cannot be grouped" in str(caught.value)
+    assert "xstage" in str(caught.value)
+    # the instance mode needs no grouping and still draws
+    assert len(quad.drawn_library(SPLIT.replace(*change), ("stage",), 5, 0.015)[2]) == 8
+
+
+def test_a_name_placed_twice_fails():
+    with pytest.raises(quad.NetlistError, match="placed twice"):
+        quad.drawn_library(SPLIT.replace("Nfpc vdd", "Nfpa vdd"), ("stage",), 5, 0.015, per_device=True)
+
+
+@pytest.mark.parametrize("environ, mode", [
+    ({}, "instance"), ({"QUAD_MISMATCH": "device"}, "device"), ({"QUAD_MISMATCH": "Instance"}, "instance"),
+])
+def test_mismatch_mode(environ, mode):
+    assert quad.mismatch_mode(environ) == mode
+
+
+@pytest.mark.parametrize("value", ["devices", "1", "per-device"])
+def test_unknown_mismatch_mode_fails(value):
+    with pytest.raises(quad.NetlistError, match="QUAD_MISMATCH"):
+        quad.mismatch_mode({"QUAD_MISMATCH": value})
+
+
+# the project's own split devices
+
+def test_ring_and_buffer_netlists_group_as_drawn():
+    folder = Path(__file__).resolve().parents[1] / "build/netlist"
+    texts = []
+    for cell in ("ring", "clkbuf"):
+        path = folder / ("%s.spice" % cell)
+        assert path.is_file(), "%s is missing: run make netlists" % path
+        texts.append(path.read_text())
+    subckts = quad.read_subckts("\n".join(texts))
+    ring_devices = quad.drawn_devices(subckts["ring"][2], "xring")
+    sizes = {}
+    for leader in ring_devices.values():
+        sizes[leader] = sizes.get(leader, 0) + 1
+    forward = {name: count for name, count in sizes.items() if name[:3] in ("Nfp", "Nfn")}
+    assert len(forward) == 16
+    assert sorted(set(forward.values())) == [12, 14]
+    assert all(forward["Nfp%da" % k] == 12 and forward["Nfn%da" % k] == 14 for k in range(8))
+    assert all(sizes["Nxp%da" % k] == 2 and sizes["Nxn%da" % k] == 2 for k in range(8))
+    assert len(sizes) == 84 and len(ring_devices) == 292
+
+    buffer_devices = quad.drawn_devices(subckts["clkbuf"][2], "xclkbuf")
+    assert len(set(buffer_devices.values())) == 21 and len(buffer_devices) == 117
+    assert list(buffer_devices.values()).count("Nin_q_p0") == 8
+    assert list(buffer_devices.values()).count("Ndrv_q_n0") == 6

@@ -1,0 +1,28 @@
+# Quadrature with one offset for each drawn device
+
+The quad bench gives every transistor instance its own threshold offset of 15 mV sigma, whatever its size. The ring's forward devices are drawn as 12 pmos instances of 6 fins and 14 nmos instances of 4 fins an output, so a forward device carries about 15/sqrt(12) = 4.3 mV and 15/sqrt(14) = 4.0 mV in that model. This reads as Pelgrom's law with 15 mV at 4 to 6 fins, while 1- and 2-fin devices elsewhere carry the same 15 mV. The quadrature row therefore depends on how many instances the schematic uses for a device (the design review, G7). `make quad-device` runs the same bench at tt over the same 20 seeds with one draw of 15 mV for each drawn device, shared by all of its instances.
+
+## How instances are grouped
+
+The netlist carries the rule. Transistors in one subcircuit of the same model and size, with gate and bulk on the same nets and drain and source on the same pair of nets in either order, are wired in parallel. When their names also differ only in a final index, a letter in the ring (Nfp5a to Nfp5l) or a number in the clock buffer (Nin_i_p0 to Nin_i_p7), they are one drawn device. Parallel instances of one size whose names share no stem could be a split device or two devices that happen to be parallel, so the bench stops on them with an error naming both. Every copy of a subcircuit draws its own offsets, as in the row's mode.
+
+| Cell | Instances | Drawn devices | Split devices |
+|---|---|---|---|
+| ring | 292 | 84 | 16 forward devices of 12 or 14 instances, 16 cross devices of 2 |
+| clkbuf | 117 | 21 | 8 first-stage devices of 8 instances, 8 drivers of 6 |
+| slipdet | 66 | 65 | Npg2 and Npg3, the two off pull-ups of the nand3 copy, gates at vdd |
+| sampler, divider, ringload | 192 | 192 | none |
+| all | 667 | 362 | |
+
+The slip detector's pair falls under the rule and shares one offset. Both devices are off, so only their leakage moves with it.
+
+## Results
+
+| Mismatch model | Offsets a draw | Worst error | Sigma a spacing | Mean error | Draws over 4 deg | Source, run |
+|---|---|---|---|---|---|---|
+| one for each instance (quadrature row) | 667 | 3.56 deg | 1.35 deg | | | schematic, sign-off run on 57f31c4 |
+| one for each drawn device | 362 | 10.44 deg | 3.57 deg | 2.90 deg | 12 of 20 | schematic, `make quad-device` on 5801658 |
+
+Both runs are at tt and 4.5 GHz with seeds 4501 to 4520. The per-device run tuned to band 4 at vctrl 0.412 V, gave 0.40 degrees without mismatch, and brought every draw within 0.40 % of 4.5 GHz. Its worst draw is seed 4504, where the Ib-to-Qb spacing is 79.56 degrees. The run took 10.9 CPU-minutes, one ngspice at a time.
+
+With one draw for each drawn device the quadrature is 2.6 times its 4-degree limit, so the row is met only through the averaging over split instances that the instance model grants. Neither mode gives 1- and 2-fin devices more than 15 mV, which Pelgrom's law with 15 mV at 4 to 6 fins would (21 to 37 mV). Those devices are in the divider, the slip detector, ringload's gate loads and the clock buffer's standby holds, which load the ring and buffer nodes but do not drive them. The per-device run was made at tt only.
