@@ -43,9 +43,11 @@ SETTLE = 1.0e-9
 SPACING_CYCLES = 1.5
 CROSSINGS_PER_CYCLE = 8
 
-NOISE_START = 1e5
+# The sweep starts at 100 Hz so that the 1/f^3 corner of the ring's phase noise, which the
+# small ISF mean puts some decades under the devices' 1/f corner, lies inside it
+NOISE_START = 1e2
 NOISE_STOP = 1e10
-NOISE_PER_DECADE = 2
+NOISE_PER_DECADE = 5
 # the density at 1 GHz is taken as the white floor of the ring's node noise
 F_WHITE = 1e9
 
@@ -382,8 +384,12 @@ def detector_noise(corner, code, vctrl, vcm):
 
 
 def gm_shares(states):
-    """White output noise of the gm's own devices and of the bias cell, from the device noise of
-    the balanced state first and the switched states after it."""
+    """Output noise density of the gm's own devices and of the bias cell at its highest in the
+    band, from the balanced state first and the switched states after it.
+
+    The highest point is the 1 MHz end, so the devices' 1/f noise is taken at its 1 MHz level
+    and held flat across the band.
+    """
     if not states:
         raise JitterBenchError("no gm noise states")
     own, bias = [], []
@@ -494,11 +500,9 @@ def estimate(corner, data):
         / detector["sampler_gain"] / slope
     duty = point["tau_p"] / T_REF
     gm = detector["gm"]
-    gm_white = gm["gm"]
-    bias_white = gm["bias"]
     detector_in = budget.sampled_phase_noise(sigma_phi, F_REF) \
-        + budget.current_phase_noise(duty * gm_white, point["kpd"])
-    bias_in = budget.current_phase_noise(duty * bias_white, point["kpd"])
+        + budget.current_phase_noise(duty * gm["gm"], point["kpd"])
+    bias_in = budget.current_phase_noise(duty * gm["bias"], point["kpd"])
 
     held = filter_noise(corner, point["vctrl"])
     filter_v = np.interp(np.log(f), np.log(held["f"]), held["filter"])
@@ -512,8 +516,15 @@ def estimate(corner, data):
                                  ring=budget.vctrl_phase_noise(f, point["kvco"], bias_v))}
     jitter = budget.jitter_by_source(f, out, F0)
 
-    # The kit's devices give no 1/f noise, so we print what 1/f noise in the ring would add: the
-    # jitter squared that a 1/f corner of 1 MHz in every ring device brings, all of it slow.
+    # ring and phase-noise 1/f corners
+    ring_corner = budget.flicker_corner(f_noise, weights @ node, F_WHITE)
+    header_corner = budget.flicker_corner(f_noise, weights @ supply, F_WHITE)
+    sweep_slow = np.maximum(node - white[:, None], 0)
+    free_sweep = budget.ring_phase_noise(f_noise, phases, isf["isf"], white, sweep_slow, nodes=NODES) \
+        + budget.vctrl_phase_noise(f_noise, point["kvco"], weights @ supply)
+    flicker3_corner = budget.phase_noise_flicker3_corner(f_noise, free_sweep, F_WHITE)
+
+    # jitter that a further 1 MHz 1/f corner in every ring device would add, all of it slow
     per_megahertz = 1e6 / f
     corner_ring = budget.ring_phase_noise(f, phases, isf["isf"], np.zeros(len(phases)),
                                           white[:, None] * per_megahertz[None, :], nodes=NODES)
@@ -532,6 +543,9 @@ def estimate(corner, data):
                "ring_header_share_pct": 100 * budget.rms_jitter(
                    f, budget.shaped(f, *args, ring=header) / 2, F0) ** 2 / jitter["ring"] ** 2,
                "rj_flicker_ps2_per_mhz": (flicker * 1e12) ** 2,
+               "ring_flicker_corner_mhz": ring_corner * 1e-6,
+               "header_flicker_corner_mhz": header_corner * 1e-6,
+               "ring_pn_flicker3_corner_khz": flicker3_corner * 1e-3,
                "sampler_noise_uv": math.sqrt(detector["sampler_variance"]) * 1e6,
                "l_1mhz_dbc": float(budget.dbc_per_hz(sum(out.values())[0] / 2)),
                "l_10mhz_dbc": float(budget.dbc_per_hz(np.interp(10e6, f, sum(out.values())) / 2))}

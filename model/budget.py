@@ -218,6 +218,60 @@ def current_phase_noise(s_i, kpd):
     return s_i / kpd ** 2
 
 
+# 1/f corners
+
+def flicker_corner(f, psd, f_white, ratio=2.0):
+    """Frequency below which a density rises above ratio times its level at f_white.
+
+    With the default ratio of 2 this is fc for a density W (1 + fc / f). Where the density
+    crosses that level more than once, the highest crossing under f_white counts. Points are
+    joined as power laws.
+    """
+    f, psd = _spectrum("density", f, psd)
+    f_white = _number("white reference", f_white, positive=True)
+    ratio = _number("ratio", ratio, positive=True)
+    if ratio <= 1:
+        raise BudgetError("ratio must exceed 1, got %g" % ratio)
+    if not f[0] * 10 < f_white <= f[-1]:
+        raise BudgetError("white reference %g Hz must lie in %g to %g Hz, a decade above its "
+                          "lowest point" % (f_white, f[0], f[-1]))
+    if np.any(psd <= 0):
+        raise BudgetError("density must be positive for a corner")
+
+    log_f, log_psd = np.log(f), np.log(psd)
+    white = math.exp(np.interp(math.log(f_white), log_f, log_psd))
+    level = ratio * white
+
+    # The decade under the reference must still be near the floor, or the density there is
+    # not white and a corner read against it means nothing.
+    if math.exp(np.interp(math.log(f_white / 10), log_f, log_psd)) > math.sqrt(ratio) * white:
+        raise BudgetError("density a decade under %g Hz is %.3g times its level there, so it has "
+                          "no white floor" % (f_white, math.exp(np.interp(
+                              math.log(f_white / 10), log_f, log_psd)) / white))
+    under = f < f_white
+    above = np.flatnonzero(under & (psd > level))
+    if above.size == 0:
+        raise BudgetError("density stays under %g times its white level down to %g Hz, so its "
+                          "corner lies below the sweep" % (ratio, f[0]))
+
+    k = above[-1]
+    if psd[k + 1] > level:
+        raise BudgetError("density stays above %g times its white level up to %g Hz"
+                          % (ratio, f[k + 1]))
+    step = (math.log(level) - log_psd[k]) / (log_psd[k + 1] - log_psd[k])
+    return float(math.exp(log_f[k] + step * (log_f[k + 1] - log_f[k])))
+
+
+def phase_noise_flicker3_corner(f, s_phi, f_white, ratio=2.0):
+    """Offset below which phase noise S_phi turns from 1/f^2 to 1/f^3.
+
+    This is the corner of f^2 S_phi, which is flat where S_phi falls as 1/f^2; for
+    S_phi = A (1 + fc / f) / f^2 it is fc.
+    """
+    f, s_phi = _spectrum("phase noise", f, s_phi)
+    return flicker_corner(f, f ** 2 * s_phi, f_white, ratio)
+
+
 # closed-loop shaping
 
 def loop_transfers(f, kpd, kvco, filt, tref):

@@ -191,3 +191,62 @@ def test_no_sources_fails():
 def test_wrong_loop_sign_fails():
     with pytest.raises(BudgetError, match="loop"):
         budget.loop_transfers([1e6], KPD, -KVCO, Filter(), TREF)
+
+
+# 1/f corners
+
+SWEEP = np.logspace(2, 10, 41)
+FLOOR = 8e-23
+
+
+@pytest.mark.parametrize("corner", [1e6, 2e6, 3.3e4])
+def test_flicker_corner_of_known_density(corner):
+    density = FLOOR * (1 + corner / SWEEP)
+    assert budget.flicker_corner(SWEEP, density, 1e9) == pytest.approx(corner, rel=0.03)
+
+
+def test_flicker_corner_does_not_depend_on_the_floor():
+    density = 1e-3 * (1 + 1e6 / SWEEP)
+    assert budget.flicker_corner(SWEEP, density, 1e9) == pytest.approx(1e6, rel=0.03)
+
+
+def test_flicker3_corner_of_known_phase_noise():
+    s_phi = 1e-3 * (1 + 3e4 / SWEEP) / SWEEP ** 2
+    assert budget.phase_noise_flicker3_corner(SWEEP, s_phi, 1e9) == pytest.approx(3e4, rel=0.03)
+    # without the f^2 a phase noise has no white floor
+    with pytest.raises(BudgetError, match="white floor"):
+        budget.flicker_corner(SWEEP, s_phi, 1e9)
+
+
+def test_highest_crossing_counts():
+    # a bump near 10 MHz over a 1/f corner at 10 kHz
+    density = FLOOR * (1 + 1e4 / SWEEP + 3 / (1 + ((SWEEP - 1e7) / 3e6) ** 2))
+    found = budget.flicker_corner(SWEEP, density, 1e9)
+    assert 1e7 < found < 2e7
+
+
+def test_swapped_spectrum_fails():
+    density = FLOOR * (1 + 1e6 / SWEEP)
+    with pytest.raises(BudgetError):
+        budget.flicker_corner(density, SWEEP, 1e9)
+
+
+def test_corner_below_the_sweep_fails():
+    with pytest.raises(BudgetError, match="below the sweep"):
+        budget.flicker_corner(SWEEP, FLOOR * (1 + 10 / SWEEP), 1e9)
+
+
+@pytest.mark.parametrize("f, density, white", [
+    (SWEEP, FLOOR * 1e6 / SWEEP, 1e9),
+    (SWEEP, FLOOR * (1 + 1e6 / SWEEP), 1e11),
+    (SWEEP, FLOOR * (1 + 1e6 / SWEEP), 500.0),
+    (SWEEP, np.zeros(SWEEP.size), 1e9),
+    (SWEEP[:-1], FLOOR * (1 + 1e6 / SWEEP), 1e9),
+    (SWEEP, np.where(SWEEP > 1e5, np.nan, FLOOR), 1e9),
+    (None, FLOOR * (1 + 1e6 / SWEEP), 1e9),
+    (SWEEP, ["x"] * SWEEP.size, 1e9),
+    (SWEEP, FLOOR * (1 + 1e6 / SWEEP), None),
+])
+def test_garbled_corner_input_fails(f, density, white):
+    with pytest.raises(BudgetError):
+        budget.flicker_corner(f, density, white)

@@ -268,3 +268,12 @@ def test_gm_shares_without_devices_fail():
         jitter.gm_shares([])
     with pytest.raises(jitter.JitterBenchError):
         jitter.gm_shares([{"n.xgm.ninp": np.array([4e-24])}])
+
+
+def test_noise_sweep_holds_the_white_reference_and_room_below_the_corners():
+    decades = math.log10(jitter.NOISE_STOP / jitter.NOISE_START)
+    grid = jitter.NOISE_START * 10 ** (np.arange(round(decades * jitter.NOISE_PER_DECADE) + 1)
+                                       / jitter.NOISE_PER_DECADE)
+    assert np.min(np.abs(np.log(grid / jitter.F_WHITE))) < 1e-9
+    # the ring's devices turn to 1/f near 1 MHz and the phase noise some decades under that
+    assert jitter.NOISE_START <= 1e3
