@@ -244,10 +244,10 @@ def flicker_corner(f, psd, f_white, ratio=2.0):
 
     # The decade under the reference must still be near the floor, or the density there is
     # not white and a corner read against it means nothing.
-    if math.exp(np.interp(math.log(f_white / 10), log_f, log_psd)) > math.sqrt(ratio) * white:
+    rise = math.exp(np.interp(math.log(f_white / 10), log_f, log_psd)) / white
+    if rise > math.sqrt(ratio):
         raise BudgetError("density a decade under %g Hz is %.3g times its level there, so it has "
-                          "no white floor" % (f_white, math.exp(np.interp(
-                              math.log(f_white / 10), log_f, log_psd)) / white))
+                          "no white floor" % (f_white, rise))
     under = f < f_white
     above = np.flatnonzero(under & (psd > level))
     if above.size == 0:

@@ -250,3 +250,9 @@ def test_corner_below_the_sweep_fails():
 def test_garbled_corner_input_fails(f, density, white):
     with pytest.raises(BudgetError):
         budget.flicker_corner(f, density, white)
+
+
+def test_swapped_phase_noise_fails():
+    s_phi = 1e-3 * (1 + 3e4 / SWEEP) / SWEEP ** 2
+    with pytest.raises(BudgetError):
+        budget.phase_noise_flicker3_corner(s_phi, SWEEP, 1e9)

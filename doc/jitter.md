@@ -10,17 +10,19 @@ The transistor ring runs with its clock buffer, clock-tree loads and node loads 
 
 We kick one node. The four stages are the same devices, so at any instant the ring's state seen from ph_k is the state seen from ph0 k eighths of a cycle earlier, and ph_k+4 is the complement of ph_k. Each node's ISF and its cyclostationary noise are then ph0's shifted by k eighths, and the eight nodes add eight equal, uncorrelated contributions. The nodes' loads are not quite equal (3 fF for the sampler on ph0 and ph4, 1 fF on ph2 and ph6, the clock buffer's inputs on the odd nodes), which moves a node's share by the square of its capacitance ratio. These loads are a few femtofarads on nodes that carry 6 fF of fixed capacitance, the band bank and the stage devices, so the error stays within some ten percent of the ring's share. A design run at tt outside CI (ring_isf and ring_noise of benches/jitter.py with the odd, clock-buffer node ph1 in place of ph0, commit b071d67) gave ph0's ISF shifted by one eighth of a cycle, an ISF rms 0.9 % lower and a mean of h^2 S 2.0 % lower than ph0's.
 
-For the device noise, the reference run's voltages of ph0 to ph7 and of the ring supply (vring) at each of the 24 kick phases are held by DC sources, and `.noise` gives the short-circuit noise current into ph0 (S_i(x) in A^2/Hz). With the white part taken at 1 GHz and any excess at lower frequencies as noise that changes slowly against the cycle, the free ring's phase noise is
+For the device noise, the reference run's voltages of ph0 to ph7 and of the ring supply (vring) at each of the 24 kick phases are held by DC sources, and `.noise` from 100 Hz to 10 GHz, five points a decade, gives the short-circuit noise current into ph0 (S_i(x) in A^2/Hz). The kit's devices carry 1/f noise in `.noise`, so each point's density has a white floor and a 1/f part. With the white part taken at 1 GHz and the excess at lower frequencies as noise that changes slowly against the cycle, the free ring's phase noise is
 
     S_phi(f) = 8 (<h^2 S_white> + <h sqrt(S_slow(f))>^2) / (2 pi f)^2
 
-where <> is the mean over the cycle. The current that the header and floor devices put into vring is referred to vctrl through the header's transconductance, and enters through Kvco like the filter's noise. At tt the free ring's estimate is -90.7 dBc/Hz at 1 MHz (white noise only), of which the header is under 7 %.
+where <> is the mean over the cycle. White noise thus enters through the ISF's rms and the 1/f part through the ISF's mean, which is about a seventh of the rms at tt. The current that the header and floor devices put into vring is referred to vctrl through the header's transconductance with its whole spectrum, 1/f part included, and enters through Kvco like the filter's noise. In the tt run on commit 1e7317a the free ring's estimate is -90.7 dBc/Hz at 1 MHz, of which the header is under 7 %.
+
+The bench prints three 1/f corners, each the frequency where a density reaches twice its level at 1 GHz, which for a density W (1 + fc / f) is fc. The ring's corner is read on the cycle mean of the noise into ph0, the header's on the cycle mean of the supply noise referred to vctrl. The 1/f^3 corner of the free ring's phase noise, header included, is read on f^2 S_phi, which is flat where S_phi falls as 1/f^2. The points near the rails, where the stage devices carry little current, have little 1/f noise, so the ring's corner on the cycle mean lies under the 1 MHz of a single saturated device. The ISF's small mean puts the 1/f^3 corner more than a decade under the ring's corner, at 4 to 14 kHz over the corners, so at 1 MHz, where the jitter band starts, the 1/f part is about 1 % of the free ring's phase noise.
 
 ## Detector, filter and bias
 
-The sampler is held tracking (pulse high) with its inputs at the ring's mid level. Its differential output noise is integrated from 1 MHz to 100 GHz, referred to its input by its gain at 4 GHz, and turned into a timing error through the slope of ph0 - ph4 at its crossing. Each reference cycle takes one independent sample, so the phase noise at the detector is 2 sigma_phi^2 / f_ref. The gm's output noise current is found with its output held at vctrl, balanced and switched to either side, and gated by the pulse's duty cycle (tau_p / Tref). Its own devices take the worst of the three states. The bias cell's share takes the balanced state, because its noise hardly moves within a pulse and in lock the pair spends as long on either side. Both are referred to ring phase through Kpd.
+The sampler is held tracking (pulse high) with its inputs at the ring's mid level. Its differential output noise is integrated from 1 MHz to 100 GHz, referred to its input by its gain at 4 GHz, and turned into a timing error through the slope of ph0 - ph4 at its crossing. Each reference cycle takes one independent sample, so the phase noise at the detector is 2 sigma_phi^2 / f_ref. The gm's output noise current is found with its output held at vctrl, balanced and switched to either side, and gated by the pulse's duty cycle (tau_p / Tref). Its own devices take the worst of the three states, and the density is taken at its highest in the band, the 1 MHz end, so the gm's 1/f noise enters at its 1 MHz level and is held flat to 100 MHz, which overstates it above 1 MHz. The bias cell's share takes the balanced state, because its noise hardly moves within a pulse and in lock the pair spends as long on either side. Both are referred to ring phase through Kpd.
 
-The filter is run with hold and preset low, the bias's preset string off, and iin held at vctrl through 1 Tohm without noise. `.noise` gives the voltage on the ring's header gate (vtune) and splits it into the filter's devices and the bias cell's. R1 and R3 give nearly all of it.
+The filter is run with hold and preset low, the bias's preset string off, and iin held at vctrl through 1 Tohm without noise. `.noise` gives the voltage on the ring's header gate (vtune) at each offset, 1/f part included, and splits it into the filter's devices and the bias cell's. R1 and R3 give nearly all of it.
 
 ## Shaping and integration
 
@@ -32,7 +34,7 @@ and the sources add in power.
 
 ## Results
 
-Every figure below is an estimate from the ring's ISF and device noise on the schematics, none from a layout. They come from the model bench at each corner in the sign-off run of .ci/run on commit 1e7317a. The CPU time is that of the estimate within the model bench, on one core of the slowest machine met so far. `make budget` on the stored fits in tests/cases/budget_CORNER.json, written from that bench's fits, gives the same figures.
+Every figure below is an estimate from the ring's ISF and device noise on the schematics, none from a layout. They come from the model bench at each corner in the sign-off run of .ci/run on commit 1e7317a. The CPU time is that of the estimate within the model bench, on one core of the slowest machine met so far. `make budget` on the stored fits in tests/cases/budget_CORNER.json, written from that bench's fits, gives the same figures, and gave them again at every corner on commit 4e9a51d, whose ring sweep starts at 100 Hz.
 
 | Corner | Band, vctrl | gm code, Kpd | rj (estimate) | ring | detector and gm | filter | bias | ISF rms | CPU |
 |---|---|---|---|---|---|---|---|---|---|
@@ -42,10 +44,28 @@ Every figure below is an estimate from the ring's ISF and device noise on the sc
 
 The plan's budget was 1.3 ps in all (ring 1.2, detector and gm 0.4, filter and bias 0.4). The ring and detector stay inside theirs at every corner. The filter's share (0.49 to 0.71 ps) is over its 0.4 ps, because the thermal noise of R1 and R3 (5 kohm each at tt) on a Kvco of 1.8 to 2.4 GHz/V is not cut by the loop near its bandwidth, and ss is over the total by 0.3 ps. Every corner is well inside the limit of 5 ps and the stretch of 4 ps. The phase noise by source at tt is plotted in doc/plots/phase_noise_tt.png, made by doc/plots/plot_phase_noise.py from that run's budget_spectra.json.
 
+The 1/f corners that the bench prints came from `make budget` on the stored fits at commit 4e9a51d, with the schematics. The CPU is that of the whole budget bench on one core of the machine that ran it.
+
+| Corner | ring_flicker_corner_mhz | header_flicker_corner_mhz | ring_pn_flicker3_corner_khz | rj (estimate) | CPU |
+|---|---|---|---|---|---|
+| tt | 0.28 MHz | 0.20 MHz | 12.0 kHz | 1.25 ps | 246 s |
+| ss | 0.18 MHz | 0.11 MHz | 4.1 kHz | 1.58 ps | 228 s |
+| ff | 0.46 MHz | 0.30 MHz | 13.3 kHz | 1.02 ps | 154 s |
+
 ## What the estimate leaves out
 
-The ring's .noise at its cycle points shows 1/f noise. At tt on 1e7317a the noise into ph0 at cycle point 0 reads 29.6 pA/rtHz at 100 kHz, 12.6 at 1 MHz and 8.9 from 100 MHz up, and the supply noise referred to vctrl rises from 4.4 to 7.3 nV/rtHz between 1 GHz and 100 kHz. The slow-noise term above takes each point's density above its 1 GHz level, weighted by the ISF's mean (model.isf_mean_per_fc, about a seventh of the rms at tt), and the header term takes the supply's whole spectrum, so this 1/f noise is in the figures. An earlier note (doc/notes/budget-no-flicker-noise.md) concluded from a single-device probe that the kit gives no 1/f noise, which was wrong. Why that probe read a flat density, and which 1/f paths are still left out, has not been worked through.
+The kit's BSIM-CMG devices give 1/f noise in `.noise`, with a corner near 1 MHz for a single saturated device at every corner (the note The single-device probe that read no 1/f noise gives the figures, and why an earlier probe read a flat density). The estimate takes each 1/f path as the table shows.
 
-To show how much 1/f noise the ring could take, the bench also prints rj_flicker_ps2_per_mhz, the jitter squared that a 1/f corner of 1 MHz in every ring device would add, taken as slow noise through the ISF's mean. The run on 1e7317a gave 0.017, 0.027 and 0.011 ps^2 per MHz at tt, ss and ff. The estimate would therefore reach the 5 ps limit only with a further 1/f corner of about 0.8 GHz at ss (1.3 GHz at tt, 2.1 GHz at ff) in every ring device, because the ISF's mean is small and the loop takes out the ring's noise below its bandwidth.
+| Source | How its 1/f noise enters the estimate |
+|---|---|
+| Ring stage and band devices | Excess of the noise into ph0 over its 1 GHz level at each cycle point, through the ISF's mean |
+| Ring header and floor | Supply noise referred to vctrl at each offset, through Kvco |
+| gm output devices | Output noise at its 1 MHz level, held flat to 100 MHz, gated by the pulse |
+| Bias cell through the gm | Balanced state at its 1 MHz level, gated by the pulse |
+| Filter and bias cell on vtune | Whole spectrum at each offset, through Kvco |
+| Sampler | Integrated from 1 MHz to 100 GHz as one independent error a reference cycle |
+| Pulser, reference, clock buffer, loads on the ring nodes | Not in the estimate |
 
-The reference's own noise and the clock buffer's noise are not in the estimate.
+Some 1/f noise is thus still left out or only approximated. The sampler's 1/f part below 1 MHz is left out, as it would land below the jitter band, and its part above 1 MHz is spread evenly to half the reference frequency instead of falling as 1/f. The loads on the ring nodes (the sampler's inputs on ph0 and ph4, the clock buffer's inputs on the odd nodes, the node loads) are not in the ring's `.noise` deck, so their gate noise is not in the node noise. The pulser sets the sampling instant, so its timing noise, white and 1/f, would add to the output in band, and it is not in the estimate. Neither are the reference's own noise and the clock buffer's noise. The slow-noise term takes each cycle point's 1/f part as one source that the cycle modulates, and the eight nodes as uncorrelated. It goes with the square of the ISF's mean, which the kicks at 100 steps a cycle give within 1.5 % of a run at 200.
+
+To show how much more 1/f noise the ring could take, the bench also prints rj_flicker_ps2_per_mhz, the jitter squared that a further 1/f corner of 1 MHz in every ring device would add, taken as slow noise through the ISF's mean. The runs on 1e7317a and 4e9a51d both gave 0.017, 0.027 and 0.011 ps^2 per MHz at tt, ss and ff. The estimate would therefore reach the 5 ps limit only with a further 1/f corner of about 0.8 GHz at ss (1.3 GHz at tt, 2.1 GHz at ff) in every ring device, because the ISF's mean is small and the loop takes out the ring's noise below its bandwidth.
