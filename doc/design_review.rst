@@ -410,9 +410,15 @@ Findings of the new benches and the jitter estimate
      - moderate
      - The estimate prints the jitter that a further 1 MHz 1/f corner in
        every ring device would add. It would reach 5 ps only with a corner
-       near 0.8 GHz at ss. Why the probe read flat, and which 1/f paths are
-       left out, is open.
-     - The model bench at every corner; listed as open (jitter-flicker).
+       near 0.8 GHz at ss. The bench now prints the ring's and the header's
+       1/f corners and the 1/f^3 corner of the phase noise. The probe's deck
+       was not kept; a flat density comes back only with no drain current or
+       with the card's flicker terms zeroed, which is the likely cause
+       (doc/notes/budget-flicker-noise-probe.md).
+     - The model bench at every corner (ring_flicker_corner_mhz,
+       ring_pn_flicker3_corner_khz). The pulser, reference, clock buffer and
+       ring-node loads are left out, listed as open
+       (jitter-sources-left-out).
    * - J2
      - The filter's share of the jitter estimate (thermal noise of R1 and R3)
        is 0.61 to 0.75 ps against the plan's 0.4 ps for filter and bias.

@@ -24,7 +24,7 @@ Every analog block is a transistor schematic in cells/ on the kit's low-threshol
 
 ## Results
 
-The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 57f31c4. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The ring's .noise at its cycle points shows 1/f noise (at tt, 29.6 pA/rtHz at 100 kHz into ph0 against 8.9 white), which enters the estimate through the ISF's mean and the ring supply. An earlier note said that the kit gives no 1/f noise, which was wrong, and which 1/f paths the estimate still leaves out is open (signoff/pending, jitter-flicker). Rows marked own row are the design's own, in signoff/tether.toml.
+The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 57f31c4. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The kit's devices give 1/f noise in .noise, and the estimate carries it: the ring's through the ISF's mean, the ring header's through the ring supply, and the gm's at its 1 MHz level. With `make budget` on commit 4e9a51d the ring's 1/f corner is 0.18 to 0.46 MHz and the free ring's phase noise turns to 1/f^3 only below 4 to 13 kHz, far under the 1 MHz where the jitter band starts. The pulser, the reference, the clock buffer, the loads on the ring nodes and the sampler's 1/f noise below 1 MHz are not in the estimate (doc/jitter.md, What the estimate leaves out). Rows marked own row are the design's own, in signoff/tether.toml.
 
 | Row or figure | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -38,6 +38,7 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | threshold-offset sigma of every transistor (quadrature_sigma) | 15 mV | 15 mV | 15 mV | at least 15 mV | quad bench |
 | quadrature error, nominal devices, 4.5 GHz | 0.40 deg | 0.49 deg | 0.20 deg |  | schematic, quad bench |
 | sigma of one I-to-Q spacing over the draws | 1.35 deg | 1.45 deg | 1.18 deg |  | schematic, quad bench |
+| worst I-to-Q error with one offset for each drawn device, same 20 draws, 4.5 GHz | 10.44 deg | not run | not run |  | schematic, `make quad-device` on 5801658 (outside CI, no row reads it) |
 | least -3 dB bandwidth over N = 12, 16, 18 (bandwidth_low) | 7.60 MHz | 7.48 MHz | 5.83 MHz | at least 4 MHz | model, model bench |
 | greatest -3 dB bandwidth (bandwidth_high) | 10.62 MHz | 16.94 MHz | 8.01 MHz | at most 20 MHz | model, model bench |
 | greatest peaking (peaking) | 0.90 dB | 0.70 dB | 1.52 dB | at most 2 dB | model, model bench |
@@ -80,6 +81,8 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | CPU of the ring and quad benches | 15.4, 13.4 min | 13.1, 12.7 min | 17.0, 18.1 min |  | ring and quad benches |
 | CPU of the spur bench |  | 18.6 min |  |  | spur bench |
 | CPU of the flow bench (the flow itself runs before the sign-off) | 0.3 min |  |  |  | flow bench |
+
+The quadrature rows give every transistor instance its own threshold offset of 15 mV sigma, whatever its size, which reads as Pelgrom's law with 15 mV at 4 to 6 fins. Devices of 1 and 2 fins carry the same 15 mV, which is less than that law would give them. The ring's forward devices are drawn as 12 instances of 6 fins and 14 of 4 fins, so each carries about 4 mV, and the row is met through that averaging. With one 15 mV draw for each drawn device instead, shared by its instances (`make quad-device`, commit 5801658, tt, schematic), the worst I-to-Q error over the same 20 draws is 10.44 degrees against the row's 3.56 (doc/notes/quad-per-device.md).
 
 The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. At tt on commit 7fa553e (`signoff sim signoff/tether.toml loop_direct --corner tt`, gm code 4) the direct run locked: it settled to 2 ps in 48 ns after a 15.9 ps step, with 0.06 degrees of quadrature error and 2.35 mW, the model settled in 44 ns (8.3 % from it), and the run took 57.7 CPU-minutes. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png (each plot names the run it came from).
 
@@ -141,6 +144,7 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison | 38 to 46 min |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
 | `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor, then a plot of the spread | 13 to 18 min |
+| `make quad-device CORNER=tt` | the quad bench over the same 20 seeds with one 15 mV offset for each drawn device, shared by its split instances (outside CI, no row reads it) | 11 min |
 | `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | 19 min |
 | `make budget CORNER=tt` | the random-jitter estimate on the stored fit in tests/cases/budget_CORNER.json: the ring's ISF from charge kicks, .noise of the ring at its cycle points and of the sampler, gm, filter and bias, shaped by the fitted loop | 3 to 4 min |
 | `make wireload` | every bench that a row names and a wire load reaches, at each row's own corners with every wire load at 1 and 2 times, then build/wireload/table.md with each row's figure, limit and margin at both; `BENCHES=`, `CORNERS=` and `JOBS=` narrow it | about 300 min |
@@ -224,7 +228,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff and the datasheet. The bandwidth and peaking rows are judged at N = 12, 16 and 18 only, the lock rows at gm code 4 rather than the code the logic sets, and a standby entered before lock still ends in Wake; these are the next work on the loop. The last sign-off run ended OPEN with every fault caught, but its CPU sum (415.1 minutes on a slow machine) is over the budget of about 200, and three recorded attempts show it out of reach with the present benches (see Results). With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). Which 1/f noise paths the jitter estimate leaves out has not been worked through yet. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff and the datasheet. The bandwidth and peaking rows are judged at N = 12, 16 and 18 only, the lock rows at gm code 4 rather than the code the logic sets, and a standby entered before lock still ends in Wake; these are the next work on the loop. The last sign-off run ended OPEN with every fault caught, but its CPU sum (415.1 minutes on a slow machine) is over the budget of about 200, and three recorded attempts show it out of reach with the present benches (see Results). With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
 
 ## Layout of the repository
 
