@@ -8,7 +8,8 @@
 // taken the ring over. Lock is declared once quad has stayed constant again with the helper off.
 // A slip, a count error, a write of N or a failed wake start band search again. Once the
 // standby outputs are set, refb is gated off everywhere but the reset synchroniser and the
-// control register, which wakes it.
+// control register, which wakes it. Only a standby entered in lock ends in Wake; one entered
+// earlier presets the filter and acquires again with the helper, on the codes it had.
 
 // kit clock gate in synthesis, a latch and an AND gate in simulation
 module tether_clock_gate (
@@ -64,6 +65,10 @@ module tether_ctrl (
   localparam int ACQUIRE_TIMEOUT = 1000;
   localparam int WAKE_TIMEOUT = 500;
   localparam int WAKE_BOOST = 25;
+
+  // Each Kvco window may count one edge more or less than the ring made, so a ring that does not
+  // tune can still show a difference of two half periods. Counts up to this are taken as none.
+  localparam int KVCO_FLOOR = 2;
 
   localparam logic [4:0] N_RESET = 5'd16;
   localparam logic [4:0] BAND_RESET = 5'd16;
@@ -181,6 +186,7 @@ module tether_ctrl (
   logic [1:0]  vsel_code, match_count;
   logic [6:0]  quiet;
   logic        step, helper, calibrated, manual_acquire, tried_neighbour, manual_pending;
+  logic        standby_from_lock;
 
   // register writes
   logic write_ctrl, write_n, write_band, write_gm, frozen;
@@ -202,7 +208,9 @@ module tether_ctrl (
 
   // measurement windows
   // Search, neighbour and Kvco steps settle first, then count one window. Acquire, Locked and
-  // Wake count back-to-back windows of SEARCH_WINDOW.
+  // Wake count back-to-back windows of SEARCH_WINDOW. The first search step follows a fresh
+  // preset of the filter, which may start from anywhere on the tuning range, so it waits
+  // PRESET_SETTLE like the Kvco steps; the later steps change only the band.
   logic [9:0]  settle_length, window_length;
   logic        tracking, window_done;
   logic [11:0] measured, measured_fall;
@@ -212,7 +220,7 @@ module tether_ctrl (
     tracking = 1'b0;
     case (state)
       SEARCH, NEIGHBOUR: begin
-        settle_length = 10'(BAND_SETTLE);
+        settle_length = state == SEARCH && sar_bit == 3'd4 ? 10'(PRESET_SETTLE) : 10'(BAND_SETTLE);
         window_length = 10'(SEARCH_WINDOW);
       end
       KVCO: begin
@@ -337,6 +345,7 @@ module tether_ctrl (
       manual_acquire <= 1'b0;
       tried_neighbour <= 1'b0;
       manual_pending <= 1'b0;
+      standby_from_lock <= 1'b0;
     end else begin
 
       // register block
@@ -372,6 +381,7 @@ module tether_ctrl (
       end else if (ctrl_standby && state != OFF && state != STANDBY) begin
         state <= STANDBY;
         wake_fail_q <= 1'b0;
+        standby_from_lock <= state == LOCKED;
 
       end else if (state != OFF && state != STANDBY && manual_request) begin
         state <= PRESET;
@@ -437,7 +447,7 @@ module tether_ctrl (
               step <= 1'b0;
               vsel_code <= VSEL_MID;
               kvco_count <= kvco_clamped;
-              if (kvco_difference <= 14'sd0) begin
+              if (kvco_difference <= $signed(14'(KVCO_FLOOR))) begin
                 state <= FAIL;
                 cal_fail_q <= 1'b1;
               end else begin
@@ -496,12 +506,19 @@ module tether_ctrl (
           // than one, a write) or standby.
           LOCKED: ;
 
+          // The held vctrl and the ring's phase suit the sampling loop alone only if the loop was
+          // locked. Otherwise the filter is preset and Acquire runs again with the helper.
           STANDBY: if (!ctrl_standby) begin
-            state <= WAKE;
             step_tick <= '0;
-            timer <= '0;
-            match_count <= '0;
-            quiet <= '0;
+            if (standby_from_lock) begin
+              state <= WAKE;
+              timer <= '0;
+              match_count <= '0;
+              quiet <= '0;
+            end else begin
+              state <= PRESET;
+              vsel_code <= VSEL_MID;
+            end
           end
 
           WAKE: begin

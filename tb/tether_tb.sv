@@ -12,7 +12,12 @@ module tether_tb;
   localparam real VSTEP = 0.05;
   localparam real V_LOW_RAIL = 0.1;
   localparam real V_HIGH_RAIL = 0.5;
-  localparam real PRESET_TAU = 70e-9;
+  // Preset settling of C1, the slowest 1/e time of the three preset steps in the filter bench at
+  // ss (26 to 31 ns), rounded up.
+  localparam real PRESET_TAU = 32e-9;
+  // A count may start only once the filter is this close to its preset level, the filter
+  // bench's own settling tolerance.
+  localparam real PRESET_SETTLED = 1e-3;
   // the sampling loop pulls in only within LOCK_IN of the target frequency
   localparam real LOCK_IN = 0.005;
   localparam real SAMPLING_PULL = 0.2;
@@ -30,6 +35,7 @@ module tether_tb;
   localparam int KVCO_WINDOW = 256;
   localparam int GM_TARGET = 51;
   localparam int QUAD_QUIET = 64;
+  localparam int KVCO_FLOOR = 2;
   localparam int OFF = 0, SEARCH = 1, NEIGHBOUR = 2, KVCO = 3, PRESET = 4, ACQUIRE = 5;
   localparam int LOCKED = 6, STANDBY = 7, WAKE = 8, FAIL = 9;
 
@@ -45,7 +51,7 @@ module tether_tb;
   tether_ctrl dut (.*);
 
   // ring table and faults
-  real f_top, f_bottom, kvco_per_volt, ring_scale, droop, broken_offset;
+  real f_top, f_bottom, kvco_per_volt, ring_scale, droop, broken_offset, start_vctrl;
   real helper_start, helper_residual;
   int  broken_band;
   bit  quad_frozen;
@@ -86,8 +92,18 @@ module tether_tb;
     return x >= 0.5 ? x - 1.0 : x;
   endfunction
 
+  // A count that follows a preset starts on this edge: the first search step, or a Kvco step.
+  // The sequencer's state is read before the edge updates it.
+  function automatic bit counting_after_preset();
+    int state;
+    state = int'(dut.state);
+    return (state == KVCO || (state == SEARCH && dut.sar_bit == 3'd4))
+           && dut.step_tick == dut.settle_length;
+  endfunction
+
   // ring, divider and filter, stepped; refb comes from the same loop
   real    vctrl = VMID, phase = 0.0, divider_phase = 0.0, last_error = 0.0;
+  real    count_residual = 0.0, worst_count_residual = 0.0;
   bit     helper_parked = 1'b0;
   longint step_count = 0;
   int     cycle = 0, release_cycle = 0;
@@ -100,6 +116,10 @@ module tether_tb;
     if (!quad_frozen) quad = error > 0.25 || error < -0.25;
     lead = error > 0.0;
     if (preset) helper_residual = helper_start;
+    if (counting_after_preset()) begin
+      count_residual = magnitude(vctrl - preset_level(vsel));
+      if (count_residual > worst_count_residual) worst_count_residual = count_residual;
+    end
     if (magnitude(error - last_error) > 0.5) helper_parked = 1'b1;
     last_error = error;
     if (run && !preset && !hold) begin
@@ -167,6 +187,7 @@ module tether_tb;
   logic [4:0] frozen_band, frozen_n;
   logic [2:0] frozen_gm;
   logic last_div = 1'b0;
+  bit   standby_seen = 1'b0;
 
   function automatic void rule(bit ok, string what);
     if (!ok) begin
@@ -191,11 +212,16 @@ module tether_tb;
     rule(!(locked && cp_en), "helper off in lock");
     rule(!cp_en || gm_en, "helper only with gm on");
     if (state_seen == STANDBY) begin
+      // Entered from Acquire, the gm code falls from the boost to the calibrated code on the
+      // entry edge, with the gm already off, so its frozen value is taken in standby.
+      if (!standby_seen) frozen_gm = gm;
+      standby_seen = 1'b1;
       rule(!run && !rstb && hold && !preset && !samp_en && !gm_en && !cp_en && !pre_en,
            "standby controls");
       rule(band == frozen_band && gm == frozen_gm && n == frozen_n, "codes frozen in standby");
       rule(!div, "divider held in standby");
     end else begin
+      standby_seen = 1'b0;
       frozen_band = band;
       frozen_gm = gm;
       frozen_n = n;
@@ -222,10 +248,14 @@ module tether_tb;
     helper_off_still = -1;
     lock_cycle = -1;
     helper_off_error = 1.0;
+    worst_count_residual = 0.0;
   endtask
 
   task automatic end_case();
     check(broken == 0, $sformatf("%0d rule breaks:%s", broken, broken_rules));
+    check(worst_count_residual <= PRESET_SETTLED,
+          $sformatf("filter %.1f mV from its preset level when a count began",
+                    1e3 * worst_count_residual));
   endtask
 
   function automatic bit was_visited(int state);
@@ -243,6 +273,7 @@ module tether_tb;
     broken_band = -1;
     broken_offset = 0.0;
     quad_frozen = 1'b0;
+    start_vctrl = VMID;
   endtask
 
   // reset with the ring table as set; N is written while the bias settles
@@ -251,7 +282,7 @@ module tether_tb;
     reg_we = 1'b0;
     reg_addr = 3'd4;
     repeat (4) @(posedge refb);
-    vctrl = VMID;
+    vctrl = start_vctrl;
     phase = 0.37;
     last_state = OFF;
     @(negedge refb);
@@ -390,6 +421,50 @@ module tether_tb;
     return real'(n_code) * F_REF / (upper * (1.0 - share * (1.0 - ratio)));
   endfunction
 
+  // Standby set before lock, in Preset or Acquire. The target sits halfway between two bands, so
+  // the ring at vmid is 1.5 % off, outside what the sampling loop pulls in alone.
+  task automatic standby_before_lock(int state, bit manual);
+    bit ok;
+    logic [4:0] band_parked;
+    default_ring();
+    ring_scale = scale_between(14, 0.5, 16);
+    start_case($sformatf("standby in %s, manual %s", state == PRESET ? "Preset" : "Acquire",
+                         manual ? "set" : "clear"));
+    if (manual) begin
+      lock_at(16);
+      write_register(3'd0, 8'd2);
+      write_register(3'd2, 8'(band + 5'd1));
+    end else begin
+      power_up(16);
+    end
+    // early in Acquire, with the helper just on; late in Preset, with the filter at vmid
+    wait_state(state, 2000, ok);
+    wait_cycles(state == ACQUIRE ? 4 : 40);
+    check(ok && (state != ACQUIRE || cp_en), "state reached, helper on in Acquire");
+    band_parked = dut.band_code;
+
+    // park, then wake
+    write_register(3'd0, manual ? 8'd3 : 8'd1);
+    wait_cycles(100);
+    check(int'(dut.state) == STANDBY && hold && !run, "standby entered");
+    visited = 0;
+    acquire_cycle = -1;
+    helper_off_cycle = -1;
+    lock_cycle = -1;
+    write_register(3'd0, manual ? 8'd2 : 8'd0);
+    wait_locked(1500, ok);
+    check(ok, "locked after the standby");
+    check(!was_visited(WAKE) && !was_visited(SEARCH) && was_visited(PRESET)
+          && was_visited(ACQUIRE), "preset and Acquire again, no wake and no search");
+    check(acquire_cycle > 0 && helper_off_cycle >= acquire_cycle + 2 * SEARCH_WINDOW,
+          "helper on for two windows of Acquire");
+    check(band == band_parked, $sformatf("band %0d kept (%0d when parked)", band, band_parked));
+    wait_cycles(600);
+    check(locked && !wake_fail && !cal_fail, "lock held, no wake_fail or cal_fail");
+    if (manual) write_register(3'd0, 8'd0);
+    end_case();
+  endtask
+
   initial begin
     bit ok;
     logic [7:0] value;
@@ -401,6 +476,9 @@ module tether_tb;
 
     // cold start over N and at both ends of the band range
     cold_start("cold start N=12", 12, 2000);
+    start_vctrl = 0.0;
+    cold_start("cold start N=12, filter discharged", 12, 2000);
+    start_vctrl = VMID;
     cold_start("cold start N=16", 16, 2000);
     cold_start("cold start N=18", 18, 2000);
     default_ring();
@@ -543,7 +621,7 @@ module tether_tb;
     check(ok && cal_fail, "cal_fail from a zero Kvco count");
     check(!was_visited(ACQUIRE), "no acquire without a Kvco count");
     read_register(3'd5, value);
-    check(value == 8'd0, $sformatf("Kvco count %0d", value));
+    check(value <= 8'(KVCO_FLOOR), $sformatf("Kvco count %0d", value));
     end_case();
 
     default_ring();
@@ -633,6 +711,59 @@ module tether_tb;
     check(int'(dut.state) == SEARCH, "uncalibrated wake goes to band search");
     wait_locked(2500, ok);
     check(ok, "locked after the interrupted search");
+    end_case();
+
+    // standby before lock
+    standby_before_lock(PRESET, 1'b0);
+    standby_before_lock(ACQUIRE, 1'b0);
+    standby_before_lock(PRESET, 1'b1);
+    standby_before_lock(ACQUIRE, 1'b1);
+    default_ring();
+
+    // A standby entered in Wake is not one entered in lock: the wake below cannot relock, so a
+    // second wake from the same vctrl would fail as well.
+    start_case("standby in Wake");
+    lock_at(16);
+    band_before = band;
+    write_register(3'd0, 8'd1);
+    wait_cycles(100);
+    vctrl -= 0.06;
+    write_register(3'd0, 8'd0);
+    wait_state(WAKE, 10, ok);
+    wait_cycles(100);
+    check(ok && int'(dut.state) == WAKE, "in Wake before the second standby");
+    write_register(3'd0, 8'd1);
+    wait_cycles(50);
+    visited = 0;
+    acquire_cycle = -1;
+    helper_off_cycle = -1;
+    lock_cycle = -1;
+    write_register(3'd0, 8'd0);
+    wait_locked(1500, ok);
+    check(ok && !wake_fail && band == band_before, "locked on the same band without wake_fail");
+    check(!was_visited(WAKE) && !was_visited(SEARCH) && was_visited(ACQUIRE),
+          "preset and Acquire after the second standby");
+    end_case();
+
+    // The first count of a search waits for the preset. The ring is moved so that the loop
+    // holds the same frequency at the top of the tuning range, as after a drift in lock.
+    start_case("search from vctrl 0.45 V");
+    lock_at(16);
+    ring_scale *= (1.0 + kvco_per_volt * (vctrl - VMID)) / (1.0 + kvco_per_volt * 0.15);
+    vctrl = VMID + 0.15;
+    wait_cycles(200);
+    check(locked, "lock held at 0.45 V");
+    worst_count_residual = 0.0;
+    write_register(3'd1, 8'd16);
+    wait_cycles(3);
+    check(!locked && int'(dut.state) == SEARCH, "N write starts band search");
+    wait_locked(2500, ok);
+    check(ok, "locked after the search");
+    check(magnitude(band_frequency(int'(band)) - 4.0e9) / 4.0e9
+          <= magnitude(band_frequency(best_band(16)) - 4.0e9) / 4.0e9 + 1.0 / SEARCH_WINDOW,
+          $sformatf("band %0d, best %0d", band, best_band(16)));
+    $display("search from vctrl 0.45 V: filter %.3f mV from vmid when the first count began",
+             1e3 * worst_count_residual);
     end_case();
 
     // band and gm writes without the manual bit
