@@ -426,10 +426,14 @@ module tether_tb;
   task automatic standby_before_lock(int state, bit manual);
     bit ok;
     logic [4:0] band_parked;
+    string where, bit_state;
+    where = "Acquire";
+    if (state == PRESET) where = "Preset";
+    bit_state = "clear";
+    if (manual) bit_state = "set";
     default_ring();
     ring_scale = scale_between(14, 0.5, 16);
-    start_case($sformatf("standby in %s, manual %s", state == PRESET ? "Preset" : "Acquire",
-                         manual ? "set" : "clear"));
+    start_case($sformatf("standby in %s, manual %s", where, bit_state));
     if (manual) begin
       lock_at(16);
       write_register(3'd0, 8'd2);
