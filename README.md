@@ -171,7 +171,7 @@ The CPU figures of the benches come from the sign-off run on 57f31c4, on the slo
 | Standby | latched (run low) | held, isolated | off, PFD and divider in reset | off | CTRL.standby set |
 | Wake | released with divider and PFD on one refb edge | closed | off | code 7 for 25 cycles, then calibrated | CTRL.standby cleared |
 
-In standby the sampler's buffers are disabled (samp_en), the bias's preset string is off (pre_en) while its core and ibhold stay on, and the pulser keeps running because refb clocks the logic's control register. One refb edge after the standby outputs are set, the logic gates refb off everywhere else with the kit's clock gate, and a write that clears CTRL.standby opens the gate before the next edge, so wake starts on the same edge as it would with a free-running clock. A loss of lock, a write of N, a band write with the manual bit clear, or a wake not locked within 2 us sends the sequencer back to band search. Acquire times out after 4 us, tries the neighbour band once and then raises cal_fail.
+In standby the sampler's buffers are disabled (samp_en), the bias's preset string is off (pre_en) while its core and ibhold stay on, and the pulser keeps running because refb clocks the logic's control register. One refb edge after the standby outputs are set, the logic gates refb off everywhere else with the kit's clock gate, and a write that clears CTRL.standby opens the gate before the next edge, so wake starts on the same edge as it would with a free-running clock. A loss of lock, a write of N, a band write with the manual bit clear, or a wake not locked within 2 us sends the sequencer back to band search. Only a standby entered in Locked ends in Wake. A standby entered earlier presets the filter and resumes at Acquire with the helper on, keeping the band and gm code, written or calibrated, and one entered during band search starts the search again. Every count that follows a preset of the filter, the first search step included, waits 64 reference cycles. Acquire times out after 4 us, tries the neighbour band once and then raises cal_fail.
 
 The gm code is set from the Kvco count alone: E is the count of divided-ring half periods gained over two windows of 256 reference cycles at vmid - 50 mV and vmid + 50 mV, and the code is GM_TARGET / (E / 2) rounded half up, with GM_TARGET = 51, clamped to 1 to 7. The count already carries 1/N, which cancels the 1/N of the detector gain (doc/notes/model-bandwidth-ss.md).
 
@@ -228,7 +228,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff and the datasheet. The bandwidth and peaking rows are judged at N = 12, 16 and 18 only, the lock rows at gm code 4 rather than the code the logic sets, and a standby entered before lock still ends in Wake; these are the next work on the loop. The last sign-off run ended OPEN with every fault caught, but its CPU sum (415.1 minutes on a slow machine) is over the budget of about 200, and three recorded attempts show it out of reach with the present benches (see Results). With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are model_agreement at ff and the datasheet. The bandwidth and peaking rows are judged at N = 12, 16 and 18 only, the lock rows at gm code 4 rather than the code the logic sets; these are the next work on the loop. The last sign-off run ended OPEN with every fault caught, but its CPU sum (415.1 minutes on a slow machine) is over the budget of about 200, and three recorded attempts show it out of reach with the present benches (see Results). With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
 
 ## Layout of the repository
 
