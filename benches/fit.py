@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import detector  # noqa: E402
+from filter import window_mean  # noqa: E402
 import measure as measures  # noqa: E402
 import ring  # noqa: E402
 import spice  # noqa: E402
@@ -394,39 +395,147 @@ def measure_4g(corner, tuning, vmid):
 WAKE_PHASES = 3
 WAKE_PRE = 2.0e-9
 WAKE_HOLD_CYCLES = 1
-WAKE_POST = 2.5e-9
-WAKE_SKIP = 1.0e-9
+WAKE_POST = 3.5e-9
+WAKE_SKIP = 2.0e-9
 WAKE_STEPS_PER_PERIOD = 50
 ALIKE_TOL = 0.2e-12
+WAKE_SETTLE = 1.0e-9
+SETTLE_OHMS = 10
+WAKE_HELD_WINDOW = 0.5e-9
+
+# The release step moves the ring by a few hundred ppm, and one band code by 2.8 % or more.
+WAKE_RATE_TOL = 0.01
+
+# the hold path on the ring's header gate, wired as in the tether top, with the gm and charge
+# pump outputs on iin off (fins of both, rounded up, as in the filter bench)
+FILTER_NETS = {"vdd": "vdd", "vss": "vss", "iin": "iin", "vctrl": "vctrl", "vtune": "vtune",
+               "hold": "hold", "preset": "vss", "vsel0": "vss", "vsel1": "vss", "vmid": "vmid",
+               "vlo": "vlo", "vhi": "vhi", "ibhold": "ibhold"}
+BIAS_NETS = {"vdd": "vdd", "vss": "vss", "en": "en", "pre_en": "vss", "ibgm": "ibgm",
+             "ibcp": "ibcp", "ibhold": "ibhold", "vmid": "vmid", "vlo": "vlo", "vhi": "vhi"}
+IIN_OFF_FINS = 12
+HOLD_LEVEL_TAG = "lock"
 
 
-def wake_instance(corner, tag, band, vctrl, run_pairs):
-    """A ring with its clock buffer, clock-tree loads and node loads, its own controls."""
+def subckt_ports(netlist_text, cell):
+    """Port names of one subcircuit in a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    match = re.search(r"^\s*\.subckt\s+%s\s+([^\n]*)$" % re.escape(cell), text,
+                      re.IGNORECASE | re.MULTILINE)
+    if match is None:
+        raise FitError("the netlist holds no subcircuit %s" % cell)
+    ports = [word for word in match.group(1).split() if "=" not in word]
+    if not ports:
+        raise FitError("subcircuit %s has no ports" % cell)
+    return ports
+
+
+def wired(instance, cell, ports, nets):
+    """An instance line with each port on the net that nets gives it, by name."""
+    missing = [port for port in nets if port not in ports]
+    unwired = [port for port in ports if port not in nets]
+    if missing or unwired:
+        raise FitError("%s: the bench wires %s, which the cell lacks, and leaves %s open"
+                       % (cell, ", ".join(missing) or "nothing", ", ".join(unwired) or "nothing"))
+    return "%s %s %s" % (instance, " ".join(nets[port] for port in ports), cell)
+
+
+def hold_path(corner, tag, node):
+    """Bias and filter cells of one ring, with the off gm and charge pump outputs on iin."""
+    netlist = corner.netlist.read_text()
+    local = lambda net: net if net in ("vdd", "vss", "en") else node(net)
+    filter_nets = {port: local(net) for port, net in FILTER_NETS.items()}
+    bias_nets = {port: local(net) for port, net in BIAS_NETS.items()}
+    return [wired("xbias_%s" % tag, "bias", subckt_ports(netlist, "bias"), bias_nets),
+            "nlgm_%s %s %s vss vss nmos_lvt nfin=2 l=21n" % (tag, node("ibgm"), node("ibgm")),
+            "nlcp_%s %s %s vss vss nmos_lvt nfin=2 l=42n" % (tag, node("ibcp"), node("ibcp")),
+            wired("xfilter_%s" % tag, "filter", subckt_ports(netlist, "filter"), filter_nets),
+            "niin_%s_p %s vdd vdd vdd pmos_lvt nfin=%d l=21n" % (tag, node("iin"), IIN_OFF_FINS),
+            "niin_%s_n %s vss vss vss nmos_lvt nfin=%d l=21n" % (tag, node("iin"), IIN_OFF_FINS)]
+
+
+def hold_levels(corner, vctrl, name="fit_wake_lock"):
+    """Node voltages of the bias and filter cells in lock, with vctrl held by a source on iin.
+
+    Keys are node names with the tag HOLD_LEVEL_TAG; wake_instance renames them.
+    """
+    tag = HOLD_LEVEL_TAG
+    node = lambda net: "%s_%s" % (tag, net)
+    lines = ["vsupply vdd 0 %.6g" % corner.vdd, "vground vss 0 0", "ven en 0 %.6g" % corner.vdd,
+             "v%s_hold %s 0 0" % (tag, node("hold")),
+             "v%s_iin %s 0 %.6g" % (tag, node("iin"), vctrl)]
+    lines += hold_path(corner, tag, node)
+    lines += [".control", "op", "print all > %s.txt" % name, ".endc"]
+    spice.run(corner, name, "\n".join(lines))
+    return read_levels(corner.folder / (name + ".txt"), tag)
+
+
+def read_levels(path, tag):
+    """Levels of the nodes of one tag from ngspice's print of an operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError("no operating point file %s" % path)
+    levels = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(?:v\()?([\w.#]+)\)?\s*=\s*(\S+)\s*$", line)
+        if match is None or "#" in match.group(1):
+            continue
+        name = match.group(1).lower()
+        if name.startswith(tag + "_") or name.startswith("x") and ("_%s." % tag) in name:
+            try:
+                levels[name] = float(match.group(2))
+            except ValueError:
+                raise FitError("%s: unreadable level %r" % (path, line)) from None
+    needed = ["xfilter_%s.c1" % tag, "xfilter_%s.hbuf" % tag, "%s_ibhold" % tag, "%s_vtune" % tag]
+    absent = [name for name in needed if name not in levels]
+    if absent:
+        raise FitError("%s lacks %s" % (path, ", ".join(absent)))
+    return levels
+
+
+def renamed(levels, tag):
+    """Operating-point levels with the lock tag replaced by a ring's tag."""
+    return {re.sub(r"(^|_)%s([._]|$)" % HOLD_LEVEL_TAG, lambda m: m.group(1) + tag + m.group(2),
+                   name, count=1): level
+            for name, level in levels.items()}
+
+
+def wake_instance(corner, tag, band, vctrl, run_pairs, levels):
+    """A ring with its clock buffer, clock-tree loads, node loads and hold path, its own controls.
+
+    levels gives the bias and filter at lock (hold_levels), as start values.
+    """
     vdd = corner.vdd
     node = lambda name: "%s_%s" % (tag, name)
     phases = " ".join(node("ph%d" % k) for k in range(8))
     bands = " ".join(node("band%d" % k) for k in range(5))
     clocks = " ".join(node(clock) for clock in ("ck_i", "ck_ib", "ck_q", "ck_qb"))
+    hold = hold_pairs(vdd, run_pairs)
     lines = ["* ring %s" % tag,
-             "v%s_vctrl %s 0 %.6g" % (tag, node("vctrl_src"), vctrl),
-             "r%s_vctrl %s %s %g" % (tag, node("vctrl_src"), node("vctrl"), ring.R_VCTRL),
              "v%s_run %s 0 pwl(%s)" % (tag, node("run_src"),
                                        " ".join("%.6e %.6g" % pair for pair in run_pairs)),
-             "r%s_run %s %s %g" % (tag, node("run_src"), node("run"), ring.R_CONTROL)]
+             "r%s_run %s %s %g" % (tag, node("run_src"), node("run"), ring.R_CONTROL),
+             "v%s_hold %s 0 pwl(%s)" % (tag, node("hold_src"),
+                                        " ".join("%.6e %.6g" % pair for pair in hold)),
+             "r%s_hold %s %s %g" % (tag, node("hold_src"), node("hold"), ring.R_CONTROL),
+             "v%s_settle %s 0 %.6g" % (tag, node("settle_src"), vctrl),
+             "s%s_settle %s %s settle 0 settle_switch" % (tag, node("vtune"), node("settle_src"))]
+    lines += hold_path(corner, tag, node)
     for bit in range(5):
         lines.append("v%s_band%d %s 0 %.6g" % (tag, bit, node("band%d" % bit),
                                                vdd * ((band >> bit) & 1)))
-    lines += ["xring_%s vdd vss %s %s %s %s ring" % (tag, node("vctrl"), bands, node("run"), phases),
+    lines += ["xring_%s vdd vss %s %s %s %s ring" % (tag, node("vtune"), bands, node("run"), phases),
               "xclkbuf_%s vdd vss %s %s %s %s en %s clkbuf"
               % (tag, node("ph1"), node("ph5"), node("ph3"), node("ph7"), clocks)]
     lines += ["xload_%s_%s %s vss clock_tree_load" % (tag, clock, node(clock))
               for clock in ring.CLOCKS]
     lines += ring.loop_loads(vdd, node=node, tag="_" + tag)
 
-    # running snapshot, as in the ring bench
+    # running snapshot, as in the ring bench, on the hold path at lock
     high = 0.9 * vdd
-    state = {node("ph%d" % k): high if k < 4 else 0.0 for k in range(8)}
-    state.update({node("vctrl"): vctrl, node("run"): vdd,
+    state = renamed(levels, tag)
+    state.update({node("ph%d" % k): high if k < 4 else 0.0 for k in range(8)})
+    state.update({node("run"): vdd, node("hold"): 0.0,
                   "xring_%s.vring" % tag: high, "xring_%s.runb" % tag: 0.0})
     state.update({"xring_%s.xp%d" % (tag, k): high for k in range(4)})
     state.update({"xring_%s.xn%d" % (tag, k): 0.0 for k in range(4)})
@@ -436,7 +545,7 @@ def wake_instance(corner, tag, band, vctrl, run_pairs):
     for clock in ring.CLOCKS:
         level = vdd if clock in ("ck_i", "ck_q") else 0.0
         state[node(clock)] = state["xload_%s_%s.far" % (tag, clock)] = level
-    lines.append(".ic " + " ".join("v(%s)=%.4g" % item for item in state.items()))
+    lines.append(".ic " + " ".join("v(%s)=%.6g" % item for item in state.items()))
     return lines
 
 
@@ -447,12 +556,18 @@ def run_pairs(vdd, stop, release):
     return [(0.0, vdd), (stop, vdd), (stop + edge, 0.0), (release, 0.0), (release + edge, vdd)]
 
 
+def hold_pairs(vdd, run_pairs):
+    """hold as the logic drives it: high while run is low, on the same edges."""
+    return [(time, vdd - level) for time, level in run_pairs]
+
+
 def wake_runs(corner, band, vctrl, f_ring, name="fit_wake"):
     """Transistor rings stopped and released after a whole number of reference cycles.
 
     Ring free runs on as the continuation; the others stop at instants spread over one
     stage (an eighth of a ring period), since the phase kept by the latched stages depends on
-    where in its stage the ring stops.
+    where in its stage the ring stops. Each ring takes its header gate from its own filter
+    cell, precharged to vctrl, and hold moves with run as the logic moves them, on one edge.
     """
     hold = WAKE_HOLD_CYCLES * T_REF
     t_ring = 1 / f_ring
@@ -463,12 +578,21 @@ def wake_runs(corner, band, vctrl, f_ring, name="fit_wake"):
              "vsupply vdd 0 %.6g" % corner.vdd,
              "vground vss 0 0",
              "ven en 0 %.6g" % corner.vdd]
-    lines += wake_instance(corner, "free", band, vctrl, run_pairs(corner.vdd, None, None))
+
+    # The header's start-up kick lifts vtune by tens of mV and leaves part of it on C2, which
+    # takes tens of ns to leave, so a stiff source holds vtune at vctrl until WAKE_SETTLE and
+    # the filter carries it alone from then on.
+    lines += ["vsettle settle 0 pwl(0 %.6g %.6e %.6g %.6e 0)"
+              % (corner.vdd, WAKE_SETTLE, corner.vdd, WAKE_SETTLE + ring.T_EDGE),
+              ".model settle_switch sw vt=%.6g vh=%.6g ron=%g roff=1e12"
+              % (corner.vdd / 2, corner.vdd / 10, SETTLE_OHMS)]
+    levels = hold_levels(corner, vctrl, name + "_lock")
+    lines += wake_instance(corner, "free", band, vctrl, run_pairs(corner.vdd, None, None), levels)
     for k, stop in enumerate(stops):
         lines += wake_instance(corner, "w%d" % k, band, vctrl,
-                               run_pairs(corner.vdd, stop, stop + hold))
-    vectors = ["v(%s_ph0)" % tag for tag in ["free"] + ["w%d" % k for k in range(WAKE_PHASES)]]
-    vectors += ["v(%s_ph4)" % tag for tag in ["free"] + ["w%d" % k for k in range(WAKE_PHASES)]]
+                               run_pairs(corner.vdd, stop, stop + hold), levels)
+    tags = ["free"] + ["w%d" % k for k in range(WAKE_PHASES)]
+    vectors = ["v(%s_%s)" % (tag, net) for net in ("ph0", "ph4", "vtune", "vctrl") for tag in tags]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save %s" % " ".join(vectors),
               "tran 1p %.6e 0 {max_step} uic" % t_stop,
@@ -486,22 +610,53 @@ def wake_runs(corner, band, vctrl, f_ring, name="fit_wake"):
         except spice.SimError:
             if scale == ring.STEP_SCALES[-1] or not ring.stalled(corner, name):
                 raise
-    wave = spice.read_wrdata(corner.folder / (name + ".txt"))
+    return wake_results(spice.read_wrdata(corner.folder / (name + ".txt")), stops, hold)
+
+
+def wake_results(wave, stops, hold):
+    """Errors of the released rings, and their header gates against the free ring's."""
+    tags = ["free"] + ["w%d" % k for k in range(len(stops))]
+    absent = ["v(%s_%s)" % (tag, net) for tag in tags for net in ("ph0", "ph4", "vtune")
+              if "v(%s_%s)" % (tag, net) not in wave]
+    if "time" not in wave or absent:
+        raise FitError("the wake run wrote no %s" % ", ".join((["time"] if "time" not in wave else [])
+                                                              + absent))
     t = wave["time"]
     edges = {tag: measures.crossings(t, wave["v(%s_ph0)" % tag] - wave["v(%s_ph4)" % tag], 0.0, "rise")
-             for tag in ["free"] + ["w%d" % k for k in range(WAKE_PHASES)]}
+             for tag in tags}
     errors = [wake_error(edges["free"], edges["w%d" % k], stop, hold, WAKE_SKIP, t[-1])
               for k, stop in enumerate(stops)]
-    return {"stops": stops, "errors": errors, "hold": hold}
+
+    # header gate against the free ring's, late in hold and over the error's window
+    held, released = [], []
+    for k, stop in enumerate(stops):
+        release = stop + hold
+        held.append(offset(t, wave["v(w%d_vtune)" % k], wave["v(free_vtune)"],
+                           release - WAKE_HELD_WINDOW, release))
+        released.append(offset(t, wave["v(w%d_vtune)" % k], wave["v(free_vtune)"],
+                               release + WAKE_SKIP, t[-1]))
+    return {"stops": stops, "errors": errors, "hold": hold, "held_vtune_v": held,
+            "released_vtune_v": released}
+
+
+def offset(t, level, reference, t0, t1):
+    """Mean of level less reference over [t0, t1]."""
+    level = measures._vector("level", level, 2)
+    reference = measures._vector("reference", reference, 2)
+    measures._same_length(level=level, reference=reference)
+    return window_mean(t, level - reference, t0, t1)
 
 
 def wake_error(free_edges, edges, stop, hold, skip, t_end):
     """Phase error of a ring released after hold, against the free ring's continuation.
 
-    Every edge of the released ring from skip after the release is compared with the free
-    ring's edges hold earlier (positive: released ring late). Returns the mean error in
-    seconds; a released ring whose error still moves by more than a tenth of it over the
-    window, or that misses edges, fails.
+    A ring that stopped without error would come back behind the free ring by the phase
+    that the free ring made between stop and release. Every edge of the released ring from
+    skip after the release is compared with that (positive: released ring late), so a slow
+    common drift of both rings' vtune does not enter. Returns the error in seconds at the
+    window's end, off a line through the window's errors. A released ring that misses edges,
+    strays from the line by more than a tenth of the error, or runs more than WAKE_RATE_TOL
+    away from the free ring fails.
     """
     free_edges = measures._increasing("free_edges", measures._vector("free_edges", free_edges, 4))
     edges = measures._increasing("edges", measures._vector("edges", edges, 4))
@@ -526,18 +681,28 @@ def wake_error(free_edges, edges, stop, hold, skip, t_end):
     if np.count_nonzero((edges > stop + period) & (edges < release)):
         raise measures.MeasureError("ring kept running while stopped")
 
-    shifted = after - hold
-    if shifted[0] < free_edges[0] or shifted[-1] > free_edges[-1] + period / 2:
+    # the free ring's last period carries on for a released edge that comes after its last
+    reach = np.append(free_edges, 2 * free_edges[-1] - free_edges[-2])
+    if stop < reach[0] or after[-1] > reach[-1]:
         raise measures.MeasureError("free ring does not cover the released ring's window")
-    nearest = np.clip(np.searchsorted(free_edges, shifted), 1, free_edges.size - 1)
-    late = shifted - free_edges[nearest - 1]
-    early = shifted - free_edges[nearest]
-    error = np.where(np.abs(late) <= np.abs(early), late, early)
-    drift = abs(error[-1] - error[0])
-    if drift > max(0.1 * abs(error.mean()), 0.5e-12):
-        raise measures.MeasureError("released ring still drifts %.2f ps over its window"
-                                   % (drift * 1e12))
-    return float(error.mean())
+    cycles = np.arange(reach.size, dtype=float)
+    phase = lambda times: np.interp(times, reach, cycles)
+    behind = phase(release) - phase(stop)
+    late = phase(after) - behind
+    error = (late - np.round(late)) * np.interp(after, reach[1:], np.diff(reach))
+
+    # The step that the header puts on vtune at release makes the released ring run a few
+    # hundred ppm fast for longer than any window we can afford, so the error is taken off a
+    # straight line at the window's end, and only a ring far off the free ring's rate fails.
+    slope, intercept = np.polyfit(after - after[-1], error, 1)
+    scatter = np.max(np.abs(error - (intercept + slope * (after - after[-1]))))
+    if scatter > max(0.1 * abs(intercept), 0.5e-12):
+        raise measures.MeasureError("released ring's error strays %.2f ps from a line over its "
+                                   "window" % (scatter * 1e12))
+    if abs(slope) > WAKE_RATE_TOL:
+        raise measures.MeasureError("released ring runs %.2f %% away from the free ring"
+                                   % (slope * 100))
+    return float(intercept)
 
 
 def worst(values):

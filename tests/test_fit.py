@@ -336,15 +336,74 @@ def test_wake_error_known_shift_and_sign(error):
     assert found == pytest.approx(error, abs=0.01e-12)
 
 
+@pytest.mark.parametrize("error", [6e-12, -9e-12])
+def test_wake_error_follows_a_common_drift_of_both_rings(error):
+    # both rings speed up by 0.5 % over the run, as a relaxing vtune would make them
+    grid = np.linspace(0.0, 10e-9, 200001)
+    phase = grid / T_RING + 1e15 * grid ** 2
+    free = np.interp(np.arange(1, int(phase[-1])), phase, grid)
+    behind = np.interp(STOP + HOLD, grid, phase) - np.interp(STOP, grid, phase)
+    released = phase - behind - error / T_RING
+    after = np.interp(np.arange(math.ceil(released[grid > STOP + HOLD][0]), int(released[-1])),
+                      released, grid)
+    edges = np.concatenate((free[free < STOP], after[after > STOP + HOLD]))
+    found = fit.wake_error(free, edges, STOP, HOLD, 1e-9, 10e-9)
+    assert found == pytest.approx(error, abs=0.05e-12)
+
+
+def wake_wave(error, held_mv, released_mv):
+    t = np.arange(0.0, 10e-9, 1e-12)
+    release = STOP + HOLD
+    wave = {"time": t, "v(free_ph0)": np.sin(2 * np.pi * t / T_RING),
+            "v(free_ph4)": -np.sin(2 * np.pi * t / T_RING), "v(free_vtune)": np.full(t.size, 0.3)}
+    phase = np.where(t < STOP, t, np.where(t < release, STOP, t - HOLD - error)) / T_RING
+    wave.update({"v(w0_ph0)": np.sin(2 * np.pi * phase), "v(w0_ph4)": -np.sin(2 * np.pi * phase),
+                 "v(w0_vtune)": 0.3 + 1e-3 * np.where(t < release, held_mv, released_mv)})
+    return wave
+
+
+def test_wake_results_give_the_error_and_both_offsets():
+    found = fit.wake_results(wake_wave(8e-12, 3.0, -1.0), [STOP], HOLD)
+    assert found["errors"][0] == pytest.approx(8e-12, abs=0.05e-12)
+    assert found["held_vtune_v"][0] == pytest.approx(3e-3, abs=1e-5)
+    assert found["released_vtune_v"][0] == pytest.approx(-1e-3, abs=1e-6)
+
+
+def test_wake_results_name_a_missing_vector():
+    wave = wake_wave(8e-12, 3.0, -1.0)
+    del wave["v(w0_vtune)"]
+    with pytest.raises(fit.FitError, match=r"v\(w0_vtune\)"):
+        fit.wake_results(wave, [STOP], HOLD)
+
+
 def test_wake_error_wraps_to_the_nearest_edge():
     free, edges = wake_edges(T_RING - 20e-12)
     assert fit.wake_error(free, edges, STOP, HOLD, 1e-9, 10e-9) == pytest.approx(-20e-12, abs=0.01e-12)
 
 
-def test_wake_error_fails_on_a_drifting_ring():
-    free, edges = wake_edges(5e-12, drift=2e-3)
-    with pytest.raises(measure.MeasureError):
+def test_wake_error_fails_on_a_ring_off_the_free_rate():
+    free, edges = wake_edges(5e-12, drift=2e-2)
+    with pytest.raises(measure.MeasureError, match="away from the free ring"):
         fit.wake_error(free, edges, STOP, HOLD, 1e-9, 10e-9)
+    free, edges = wake_edges(5e-12, drift=-2e-2)
+    with pytest.raises(measure.MeasureError, match="away from the free ring"):
+        fit.wake_error(free, edges, STOP, HOLD, 1e-9, 10e-9)
+
+
+def test_wake_error_of_a_slightly_fast_ring_is_its_error_at_the_window_end():
+    free, edges = wake_edges(5e-12, drift=-5e-4)
+    last = edges[-1]
+    expected = 5e-12 - 5e-4 * (last - (STOP + HOLD + 5e-12 + (free[free > STOP][0] - STOP)))
+    found = fit.wake_error(free, edges, STOP, HOLD, 1e-9, 10e-9)
+    assert found == pytest.approx(expected, abs=0.05e-12)
+    assert found < 5e-12 - 0.5e-12
+
+
+def test_wake_error_fails_on_an_error_that_jumps():
+    free, edges = wake_edges(5e-12)
+    jumped = edges + np.where(edges > STOP + HOLD + 2e-9, 2e-12, 0.0)
+    with pytest.raises(measure.MeasureError, match="strays"):
+        fit.wake_error(free, jumped, STOP, HOLD, 1e-9, 10e-9)
 
 
 def test_wake_error_fails_on_a_ring_that_never_stopped():
@@ -361,6 +420,100 @@ def test_wake_error_fails_on_a_missing_edge_or_unlike_rings():
         fit.wake_error(free, edges + np.where(edges < STOP, 1e-12, 0.0), STOP, HOLD, 1e-9, 10e-9)
     with pytest.raises(measure.MeasureError):
         fit.wake_error(free, edges[edges < STOP + HOLD + 1.5e-9], STOP, HOLD, 1e-9, 10e-9)
+
+
+# hold path of the wake runs
+
+FILTER_TEXT = """** a filter
+.subckt filter vdd vss iin vctrl vtune hold preset vsel0 vsel1
++ vmid vlo vhi ibhold
+R1 c2 c1 5k
+.ends
+.subckt bias vdd vss en pre_en ibgm ibcp ibhold vmid vlo vhi
+.ends
+"""
+
+
+def test_filter_ports_join_continuation_lines():
+    assert fit.subckt_ports(FILTER_TEXT, "filter") == [
+        "vdd", "vss", "iin", "vctrl", "vtune", "hold", "preset", "vsel0", "vsel1",
+        "vmid", "vlo", "vhi", "ibhold"]
+    with pytest.raises(fit.FitError, match="no subcircuit ring"):
+        fit.subckt_ports(FILTER_TEXT, "ring")
+
+
+def test_filter_wired_by_port_name():
+    ports = fit.subckt_ports(FILTER_TEXT, "filter")
+    nets = {port: "w0_" + port for port in fit.FILTER_NETS}
+    line = fit.wired("xfilter_w0", "filter", ports, nets).split()
+    assert line[0] == "xfilter_w0" and line[-1] == "filter"
+    assert line[1:-1] == ["w0_" + port for port in ports]
+
+
+def test_a_missing_filter_port_fails_clearly():
+    ports = fit.subckt_ports(FILTER_TEXT.replace(" hold preset", " preset"), "filter")
+    with pytest.raises(fit.FitError, match="wires hold, which the cell lacks"):
+        fit.wired("xfilter_w0", "filter", ports, fit.FILTER_NETS)
+    ports = fit.subckt_ports(FILTER_TEXT.replace(" ibhold\n", " ibhold spare\n"), "filter")
+    with pytest.raises(fit.FitError, match="leaves spare open"):
+        fit.wired("xfilter_w0", "filter", ports, fit.FILTER_NETS)
+
+
+LEVELS = """lock_iin = 2.987668e-01
+lock_vtune = 2.987668e-01
+lock_ibhold = 1.901000e-01
+xfilter_lock.c1 = 2.987668e-01
+xfilter_lock.hbuf = 3.051200e-01
+xbias_lock.pb = 4.120000e-01
+xfilter_lock.nhan#dint = 1.0e-01
+vsupply#branch = -1.200000e-05
+"""
+
+
+def test_lock_levels_read_and_renamed(tmp_path):
+    path = tmp_path / "levels.txt"
+    path.write_text(LEVELS)
+    levels = fit.read_levels(path, fit.HOLD_LEVEL_TAG)
+    assert levels["xfilter_lock.hbuf"] == pytest.approx(0.30512)
+    assert not any("#" in name for name in levels)
+    moved = fit.renamed(levels, "w2")
+    assert moved["w2_vtune"] == pytest.approx(0.2987668)
+    assert moved["xfilter_w2.hbuf"] == pytest.approx(0.30512)
+    assert moved["xbias_w2.pb"] == pytest.approx(0.412)
+    assert len(moved) == len(levels)
+
+
+def test_lock_levels_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(fit.FitError, match="no operating point"):
+        fit.read_levels(tmp_path / "absent.txt", fit.HOLD_LEVEL_TAG)
+    path = tmp_path / "levels.txt"
+    path.write_text(LEVELS.replace("xfilter_lock.hbuf = 3.051200e-01\n", ""))
+    with pytest.raises(fit.FitError, match="hbuf"):
+        fit.read_levels(path, fit.HOLD_LEVEL_TAG)
+    path.write_text(LEVELS.replace("3.051200e-01", "3.05x"))
+    with pytest.raises(fit.FitError, match="unreadable"):
+        fit.read_levels(path, fit.HOLD_LEVEL_TAG)
+
+
+def test_offset_is_level_less_reference_over_its_window():
+    t = np.linspace(0.0, 4e-9, 401)
+    reference = 0.30 + 1e-3 * np.sin(2 * np.pi * 4e9 * t)
+    level = reference + np.where(t < 2e-9, 4e-3, -2e-3)
+    assert fit.offset(t, level, reference, 0.5e-9, 1.5e-9) == pytest.approx(4e-3, abs=1e-6)
+    assert fit.offset(t, level, reference, 2.5e-9, 4e-9) == pytest.approx(-2e-3, abs=1e-6)
+    assert fit.offset(t, reference, level, 2.5e-9, 4e-9) == pytest.approx(2e-3, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        fit.offset(t, level[:-1], reference, 0.5e-9, 1.5e-9)
+    with pytest.raises(measure.MeasureError):
+        fit.offset(t, level, reference, 3e-9, 5e-9)
+
+
+def test_hold_rises_as_run_falls():
+    pairs = fit.run_pairs(0.7, 2e-9, 6e-9)
+    assert [level for _, level in pairs] == [0.7, 0.7, 0.0, 0.0, 0.7]
+    assert [level for _, level in fit.hold_pairs(0.7, pairs)] == [0.0, 0.0, 0.7, 0.7, 0.0]
+    assert [time for time, _ in fit.hold_pairs(0.7, pairs)] == [time for time, _ in pairs]
+    assert fit.hold_pairs(0.7, fit.run_pairs(0.7, None, None)) == [(0.0, 0.0)]
 
 
 # interface
