@@ -4,7 +4,7 @@ The stop-and-release runs of the model bench now give each ring its header gate 
 
 ## Results
 
-The before figures are the bench as it was (vtune from an ideal source through 1 kohm), rerun alone at the model bench's lock point on commit f478840. They agree with the last CI run in the README's results (36.5, 36.1 and 31.5 ps). The after figures are the hold path, run alone at the same points with the code of this change. Band and vctrl are band_4g and vctrl_4g of the model bench's fit on c9b0ce4; the ring has not changed since. All figures come from the schematic, positive means the released ring is late.
+The before figures are the bench as it was (vtune from an ideal source through 1 kohm), rerun alone at the model bench's lock point on commit f478840. They agree with the last CI run in the README's results (36.5, 36.1 and 31.5 ps). The after figures are the hold path, run alone at the same points with the deck of commit 7e944ec. Their waveforms were read with the measurement as committed, which changed after the runs while the deck did not. A run of the committed bench at tt from start to end gave the same three figures in 156 s of CPU. Band and vctrl are band_4g and vctrl_4g of the model bench's fit on c9b0ce4; the ring has not changed since. All figures come from the schematic, positive means the released ring is late.
 
 | Corner | Band, vctrl | Before: three stops, worst | After: three stops, worst | CPU before, after |
 |---|---|---|---|---|
@@ -28,4 +28,6 @@ The first run at tt, with the filter precharged but nothing else changed, failed
 
 The second set of runs, with the error window from 1.0 to 2.5 ns after release, failed at ff with "released ring still drifts 0.65 ps over its window": the ring stopped at 20.8 ps came back 5 ps late and ran fast after release, as described above. The window now runs from 2.0 to 3.5 ns after release. With the comparison at the same instant the drift stays at 0.1 ps a cycle at every corner and no affordable window ends it, so the error is now read off a straight line through the window's errors at its end. A ring fails when its errors stray from that line by more than a tenth of the error (at least 0.5 ps) or when it runs more than 1 % away from the free ring. The release step moves it by a few hundred ppm, and one band code near 4.0 GHz moves it by 2.8 % or more in the model bench's fits.
 
-A run with a hold of three reference cycles at tt, which lets the held vtune come closer to the buffer's level, is recorded below if it finished.
+## A longer hold
+
+A run at tt with a hold of three reference cycles (12 ns, 281 s of CPU) lets the held vtune settle. At release it sat 1.05 mV below the free ring's, against 3.3 mV above it after one cycle, and the released ring ran 1.13 mV low over the window. The three stops gave 7.13, 17.57 and 27.94 ps, and the sawtooth sat another 1.0 ps earlier than with the one-cycle hold. A real standby of 100 us is closer to this case, so the bench's one-cycle hold reads the ring about 1 ps late at tt. The bench keeps one cycle, since three nearly double its CPU.
