@@ -603,7 +603,8 @@ def measure_detector(corner, codes=GAIN_CODES):
             "lock_delay_s": extra["lock_delay_s"],
             "detector": {"lead_s": [float(x) for x in lead], "charge_c": [float(q) for q in charge],
                          "qsat_c": extra["qsat_c"], "tau_p_s": extra["tau_p_s"],
-                         "linear_s": extra["linear_s"], "leak_a": extra["leak_a"]},
+                         "linear_s": extra["linear_s"], "leak_a": extra["leak_a"],
+                         "lead_lock_s": extra["lead_lock_s"], "centre_delay_s": extra["centre_delay_s"]},
             "bias": {"ibgm_a": extra["ibgm_a"]},
             "preset_v": [extra["vmid_v"], extra["vlo_v"], extra["vhi_v"]]}
 
@@ -624,11 +625,11 @@ def standby_droop(corner):
 
 # the whole fit
 
-# what the model's settling run after a phase step reads: it runs at gm code 4 from lock,
-# reads Kpd at the middle output voltage only and never stops the ring, so the gain runs and
-# the wake runs are left out
+# what the model's settling run after a phase step reads: it runs from lock at the codes the
+# logic sets, reads Kpd at the middle output voltage only and never stops the ring, so the gain
+# runs and the wake runs are left out
 SETTLING_LEFT_OUT = {
-    "kpd_vout beyond code 4 at the middle output": "not measured: the settling run holds gm code 4 and reads kpd alone",
+    "kpd_vout beyond code 4 at the middle output": "not measured here: the loop bench measures the codes the logic sets at the middle output",
     "wake_error_s": "not measured: the settling run never stops the ring"}
 
 

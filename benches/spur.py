@@ -68,11 +68,8 @@ def bias_and_pulse(corner):
 
 def gm_code_for(tuning, band, levels):
     """The largest gm code that the logic's Kvco count can give, one count either way."""
-    window, gm_target = fit.rtl_constants()
-    count = fit.kvco_count(tuning, band, N_LOOP, levels["vlo"], levels["vhi"], window)
-    if count <= fit.COUNT_ERROR:
-        raise SpurError("Kvco count %.2f in band %d gives no gm code" % (count, band))
-    return fit.gm_code(count - fit.COUNT_ERROR, gm_target), count
+    codes, count = whole_loop.gm_codes(tuning, band, levels["vlo"], levels["vhi"])
+    return codes[-1], count
 
 
 def lock_delay(corner, code, v_out, centre_delay):

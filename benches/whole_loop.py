@@ -20,7 +20,7 @@ N_LOOP = 16
 F_TARGET = N_LOOP * F_REF
 T_REF = 1 / F_REF
 T_RING = 1 / F_TARGET
-GM_CODE = 4
+GM_CODES = range(1, 8)
 
 # run schedule
 RING_SETTLE = 6e-9
@@ -91,6 +91,106 @@ def load_module(name, path):
     return module
 
 
+def fit_module():
+    """benches/fit.py, loaded once."""
+    global _FIT
+    if _FIT is None:
+        _FIT = load_module("fit", ROOT / "benches/fit.py")
+    return _FIT
+
+
+_FIT = None
+
+
+# gm code as the logic sets it
+
+class GmCodeError(ValueError):
+    pass
+
+
+def gm_codes(tuning, band, vlo, vhi, n=N_LOOP, rtl=None):
+    """The gm codes that the logic's Kvco count can give in band at divide ratio n, and the count.
+
+    The count is read on the fitted period model between the bias cell's preset levels vlo
+    and vhi. The logic's count may be off by COUNT_ERROR either way, so both ends are taken,
+    and where they round apart the loop may run at any code between them.
+    """
+    fit = fit_module()
+    if n not in fit.N_RANGE:
+        raise GmCodeError("N must be from 12 to 18, got %r" % (n,))
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < fit.BANDS:
+        raise GmCodeError("band must be a code from 0 to 31, got %r" % (band,))
+    for name, level in (("vlo", vlo), ("vhi", vhi)):
+        if isinstance(level, bool) or not isinstance(level, (int, float)) or not np.isfinite(level):
+            raise GmCodeError("preset level %s must be a finite number, got %r" % (name, level))
+    window, gm_target = fit.rtl_constants() if rtl is None else fit.rtl_constants(rtl)
+    count = float(fit.kvco_count(tuning, band, n, vlo, vhi, window))
+    if not np.isfinite(count) or count <= fit.COUNT_ERROR:
+        raise GmCodeError("Kvco count %.3g in band %d gives no gm code" % (count, band))
+    low = fit.gm_code(count + fit.COUNT_ERROR, gm_target)
+    high = fit.gm_code(count - fit.COUNT_ERROR, gm_target)
+    return tuple(range(low, high + 1)), count
+
+
+def fit_codes(fit):
+    """The gm codes of the fit's 4.0 GHz band at N = 16, and the count, from its preset levels."""
+    preset = fit.get("preset_v")
+    if "tuning" not in fit or not isinstance(preset, (list, tuple)) or len(preset) != 3:
+        raise MissingPiece("the fit has no tuning or no preset levels, so the gm code is unknown")
+    return gm_codes(fit["tuning"], fit["band_4g"], preset[1], preset[2])
+
+
+def add_gains(corner, fit, codes):
+    """Kpd and lock delay at the middle output of every code in codes, into the fit.
+
+    The fit's wide sweep is at code 4. Every other code gets a short sweep across code 4's
+    lock point, all in one transient as the fit's gain blocks run. The pulse timing does not
+    depend on the code, so a code's lock delay differs from code 4's by the shift of its lock
+    point.
+    """
+    fit_bench = fit_module()
+    detector = fit_bench.detector
+    sweep = fit.get("detector", {})
+    if "lead_lock_s" not in sweep or "centre_delay_s" not in sweep:
+        raise MissingPiece("the fit has no code 4 lock point, so no other code can be measured")
+    lead_4 = float(sweep["lead_lock_s"])
+    delays = {4: float(fit["lock_delay_s"])} if 4 in codes else {}
+    kpd = {int(code): value for code, value in fit.get("kpd", {}).items()}
+    table = {int(code): points for code, points in fit.get("kpd_vout", {}).items()}
+
+    others = [code for code in codes if code != 4]
+    blocks = [(code, detector.V_OUT, lead_4 + (fit_bench.SHORT_LEADS_CODE1 if code == 1
+                                                else fit_bench.SHORT_LEADS))
+              for code in others]
+    gains = detector.gain_blocks(corner, float(sweep["centre_delay_s"]), blocks,
+                                 fit_bench.GAIN_SPAN, "loop_gain",
+                                 max_step=fit_bench.GAIN_STEP) if blocks else []
+    for result in gains:
+        code = result["code"]
+        if result["kpd_a_per_rad"] is None:
+            raise MissingPiece("Kpd of gm code %d: %s" % (code, result["error"]))
+        kpd[code] = result["kpd_a_per_rad"]
+        table[code] = [[detector.V_OUT, result["kpd_a_per_rad"]]]
+        delays[code] = float(fit["lock_delay_s"]) - (result["lead_lock_s"] - lead_4)
+
+    fit["kpd"] = dict(sorted(kpd.items()))
+    fit["kpd_vout"] = dict(sorted(table.items()))
+    fit["lock_delays"] = delays
+    for key in [key for key in fit.get("missing", {}) if key.startswith("kpd_vout")]:
+        del fit["missing"][key]
+    fit.setdefault("missing", {})["kpd_vout at other codes and outputs"] = (
+        "not measured: the loop bench reads Kpd at the middle output only, of gm code 4 and"
+        " of the codes the logic sets (%s)" % ", ".join(map(str, codes)))
+
+
+def at_code(fit, code):
+    """The fit as one gm code sees it: that code and its own lock delay."""
+    delays = {int(c): d for c, d in fit.get("lock_delays", {}).items()}
+    if code not in delays:
+        raise MissingPiece("the fit has no lock delay for gm code %d" % code)
+    return dict(fit, gm_code=code, lock_delay_s=delays[code])
+
+
 # netlist and deck
 
 def top_ports(path=ROOT / "loop/tether.sp"):
@@ -113,8 +213,10 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def control_levels(ports, band, gm_on=True, gm_code=GM_CODE):
+def control_levels(ports, band, gm_on, gm_code):
     """Logic level of every control pin of the top, by name."""
+    if isinstance(gm_code, bool) or gm_code not in GM_CODES:
+        raise ValueError("gm code %r is outside 1 to 7" % (gm_code,))
     levels = dict(DEFAULT_CONTROLS, gm_en=int(gm_on))
     levels.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
     levels.update({"gm%d" % k: b for k, b in enumerate(bits(gm_code, 3))})
@@ -239,7 +341,7 @@ def deck(corner, top, setup, name, max_step):
     ramping, because a ramp couples through the ring header's gate into vctrl.
     """
     ports = top_ports()
-    levels = control_levels(ports, setup["band"], setup["gm_on"], setup.get("gm_code", GM_CODE))
+    levels = control_levels(ports, setup["band"], setup["gm_on"], setup["gm_code"])
     # high pins follow the supply ramp
     sources = "\n".join("v%s %s %s" % (pin, pin, "vdd 0" if value else "0 0")
                         for pin, value in levels.items())
@@ -480,34 +582,47 @@ def coarse_start(corner, top, setup, point, label):
 
 # runs
 
-def settling_run(corner, stand_ins, fit, label):
-    """Calibrate, start in lock, step the reference 15 ps early, and run until lock has held."""
-    library = stand_in_library(corner, stand_ins, fit)
-    setup = {"band": fit["band_4g"], "stand_ins": stand_ins, "library": library}
-    top = top_netlist(corner, stand_ins)
-    start = coarse_start(corner, top, setup, fit, label)
-    cal = calibrate(corner, top, setup, fit, CAL_TOL, label, start)
+def settling_runs(corner, stand_ins, fits, label):
+    """Calibrate, start in lock, step the reference 15 ps early, and run until lock has held.
 
-    def step_run(cal):
+    fits holds one fit for each gm code to run, as at_code gives it. The calibration runs
+    with the gm off, so one serves every code, and only a run that falls back to the shorter
+    step calibrates again.
+    """
+    first = fits[0]
+    library = stand_in_library(corner, stand_ins, first)
+    setup = {"band": first["band_4g"], "gm_code": first["gm_code"], "stand_ins": stand_ins,
+             "library": library}
+    top = top_netlist(corner, stand_ins)
+    start = coarse_start(corner, top, setup, first, label)
+    cal = calibrate(corner, top, setup, first, CAL_TOL, label, start)
+    shared_cpu = start["cpu_s"] + cal["cpu_s"]
+    shared_runs = cal["runs"]
+
+    def step_run(cal, fit, name):
         t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], 0.0)
         edges = ref_edges_for(t_first, PRE_CYCLES + POST_CYCLES, PRE_CYCLES, PHASE_STEP)
-        run = dict(setup, vctrl=cal["vctrl"], gm_on=True, ref_edges=edges,
-                   t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
-        return edges, simulate(corner, top, run, label + "_step", cal["steps"])
+        run = dict(setup, gm_code=fit["gm_code"], vctrl=cal["vctrl"], gm_on=True,
+                   ref_edges=edges, t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
+        return edges, simulate(corner, top, run, name, cal["steps"])
 
-    edges, wave = step_run(cal)
-    cpu = start["cpu_s"] + cal["cpu_s"] + wave["cpu_s"]
-    runs = cal["runs"]
-    if wave["max_step"] != cal["steps"][0]:
-        cal = calibrate(corner, top, setup, fit, CAL_TOL, label,
-                        dict(cal, steps=(wave["max_step"],)))
-        edges, wave = step_run(cal)
-        cpu += cal["cpu_s"] + wave["cpu_s"]
-        runs += cal["runs"]
-    result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES)
-    result.update({"start_freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
-                   "cal_runs": runs, "cpu_s": cpu, "max_step_ps": wave["max_step"] * 1e12})
-    return result
+    results = {}
+    for fit in fits:
+        name = "%s_step_gm%d" % (label, fit["gm_code"])
+        edges, wave = step_run(cal, fit, name)
+        cpu, runs = wave["cpu_s"], 0
+        if wave["max_step"] != cal["steps"][0]:
+            cal = calibrate(corner, top, setup, fit, CAL_TOL, label,
+                            dict(cal, steps=(wave["max_step"],)))
+            edges, wave = step_run(cal, fit, name)
+            cpu += cal["cpu_s"] + wave["cpu_s"]
+            runs += cal["runs"]
+        result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES)
+        result.update({"start_freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
+                       "cal_runs": shared_runs + runs, "cpu_s": cpu,
+                       "max_step_ps": wave["max_step"] * 1e12})
+        results[fit["gm_code"]] = result
+    return results, shared_cpu
 
 
 def check_run(corner, fit):
@@ -517,7 +632,7 @@ def check_run(corner, fit):
     and the reference then runs at the calibrated ring frequency over N, so the run starts
     in lock.
     """
-    setup = {"band": fit["band_4g"], "stand_ins": []}
+    setup = {"band": fit["band_4g"], "gm_code": fit["gm_code"], "stand_ins": []}
     top = top_netlist(corner, [])
     start = coarse_start(corner, top, setup, fit, "check")
     cal = calibrate(corner, top, setup, fit, CHECK_CAL_TOL, "check", start)
@@ -654,7 +769,7 @@ def read_fit(args, corner):
             raise MissingPiece("--band needs --vctrl, --kvco and --d-lock")
         return ({"corner": corner.name, "band_4g": args.band, "vctrl_4g": args.vctrl,
                  "kvco_4g": args.kvco, "lock_delay_s": args.d_lock}, "command line")
-    fit = load_module("fit", ROOT / "benches/fit.py")
+    fit = fit_module()
     started = spice.cpu_seconds()
     found = fit.measure(corner, settling=True)
     found["cpu_s"] = spice.cpu_seconds() - started
@@ -676,12 +791,12 @@ def check_fit(fit):
 
 
 def model_settle(corner, fit):
-    """The behavioural model's settling time after the same 15 ps phase step."""
+    """The behavioural model's settling time after the same 15 ps phase step, at the fit's gm code."""
     model = load_module("behavioural", ROOT / "model/behavioural.py")
     if not hasattr(model, "settle_after_step"):
         raise MissingPiece("model/behavioural.py has no settle_after_step")
-    folder = corner.folder / "model"
-    run = model.settle_after_step(fit, PHASE_STEP, folder=folder)
+    folder = corner.folder / ("model_gm%d" % fit["gm_code"])
+    run = model.settle_after_step(fit, fit["gm_code"], PHASE_STEP, folder=folder)
     if not run["locked"]:
         raise spice.SimError("the model did not hold lock after the phase step")
     return float(run["settle_s"])
@@ -712,6 +827,7 @@ def main():
     parser.add_argument("--vctrl", type=float, help="vctrl for 4.0 GHz with --band")
     parser.add_argument("--kvco", type=float, help="Kvco at 4.0 GHz in Hz/V with --band")
     parser.add_argument("--d-lock", type=float, help="ref edge to lock crossing, seconds, with --band")
+    parser.add_argument("--gm-code", type=int, help="gm code, with --band")
     parser.add_argument("--runs", help="runs to make, step and check (default both, and step "
                         "alone with --direct); leaving one out gives no lock figure")
     args = parser.parse_args()
@@ -733,56 +849,94 @@ def main():
              fit["lock_delay_s"] * 1e12), file=sys.stderr)
     if "cpu_s" in fit:
         figures["fit_cpu_s"] = fit["cpu_s"]
-    results = {"fit_source": source}
+
+    # gm codes the logic sets at this corner
+    if args.band is not None:
+        if args.gm_code is None:
+            raise MissingPiece("--band needs --gm-code")
+        codes = (args.gm_code,)
+        fit["lock_delays"] = {args.gm_code: fit["lock_delay_s"]}
+    else:
+        if args.gm_code is not None:
+            parser.error("--gm-code goes with --band; a fit sets its codes by the logic's rule")
+        codes, count = fit_codes(fit)
+        figures["kvco_count"] = count
+        started_gain = spice.cpu_seconds()
+        add_gains(corner, fit, codes)
+        figures["gain_cpu_s"] = spice.cpu_seconds() - started_gain
+    figures["gm_code_low"], figures["gm_code_high"] = min(codes), max(codes)
+    fits = [at_code(fit, code) for code in codes]
+    for each in fits:
+        figures["lock_delay_gm%d_ps" % each["gm_code"]] = each["lock_delay_s"] * 1e12
+        if each["gm_code"] in fit.get("kpd", {}):
+            figures["kpd_gm%d_ua_per_rad" % each["gm_code"]] = fit["kpd"][each["gm_code"]] * 1e6
+    if len(codes) > 1:
+        print("the count of %.2f lies within its error of a rounding point, so the logic may set"
+              " gm code %s: every run is made at each" % (count, " or ".join(map(str, codes))),
+              file=sys.stderr)
+    (corner.folder / "fit_codes.json").write_text(json.dumps(fit, indent=1, default=float))
+    results = {"fit_source": source, "gm_codes": list(codes)}
 
     # phase step: direct on transistors, or with behavioural ring and divider
     if args.direct:
         prefix, stand_ins = "d_", []
     else:
         prefix, stand_ins = "s_", SETTLING_STAND_INS
-    step = None
+    steps = {}
     if "step" in runs:
-        step = settling_run(corner, stand_ins, fit, prefix.rstrip("_"))
-        results[prefix + "run"] = step
-        # the clock buffers are stand-ins in the settling run, so its quadrature means nothing
-        figures.update({prefix + key: step[key] for key in STEP_FIGURES
-                        if "clkbuf" not in stand_ins or not key.startswith("quad")})
+        steps, shared_cpu = settling_runs(corner, stand_ins, fits, prefix.rstrip("_"))
+        figures[prefix + "cal_cpu_s"] = shared_cpu
+        for code, step in steps.items():
+            results["%srun_gm%d" % (prefix, code)] = step
+            # the clock buffers are stand-ins in the settling run, so its quadrature means nothing
+            figures.update({"%sgm%d_%s" % (prefix, code, key): step[key] for key in STEP_FIGURES
+                            if "clkbuf" not in stand_ins or not key.startswith("quad")})
 
-    # ten cycles on transistors
+    # ten cycles on transistors at the highest code, whose tail draws the most power
     check = None
     if "check" in runs:
-        check = check_run(corner, fit)
+        check = check_run(corner, fits[-1])
         results["t_run"] = check
+        figures["t_gm_code"] = fits[-1]["gm_code"]
         figures.update({"t_" + key: check[key] for key in CHECK_FIGURES})
 
-    # lock rows and power
-    if args.direct and step is not None:
-        figures["locked"] = step["locked"]
-        figures["power_mw"] = step["power_mw"]
-    elif step is None or check is None:
+    # lock rows and power, the worse over the codes
+    if args.direct and steps:
+        figures["locked"] = min(step["locked"] for step in steps.values())
+        figures["power_mw"] = max(step["power_mw"] for step in steps.values())
+    elif not steps or check is None:
         missing.append("only the %s run was made, so there is no lock figure" % args.runs)
     else:
-        figures["locked"] = int(step["locked"] and check["count_ok"] and check["sign_ok"])
+        figures["locked"] = int(all(step["locked"] for step in steps.values())
+                                and check["count_ok"] and check["sign_ok"])
         figures["power_mw"] = check["power_mw"]
     print("logic lock: not judged here. The logic waits %d reference cycles for the bias after"
           " reset and then needs %d more to declare lock, while the transistor run has %d, so no"
           " loop.logic_locked figure is printed and the logic is not in these runs"
           % (LOGIC_BIAS_CYCLES, LOGIC_LOCK_CYCLES, CHECK_CYCLES), file=sys.stderr)
 
-    # model against the settling run
+    # model against the settling run at each code
+    differences = []
     try:
         started_model = spice.cpu_seconds()
-        model_s = model_settle(corner, fit)
-        figures["m_settle_ns"] = model_s * 1e9
-        if step is None:
-            missing.append("no settling run to compare with the model")
-        elif step["settled"]:
-            figures["settling_diff_pct"] = settling_diff_pct(model_s, step["settle_ns"] * 1e-9)
-        else:
-            missing.append("settling run never settled, so there is no settling time to compare")
+        for each in fits:
+            code = each["gm_code"]
+            model_s = model_settle(corner, each)
+            figures["m_gm%d_settle_ns" % code] = model_s * 1e9
+            if code not in steps:
+                missing.append("no settling run at gm code %d to compare with the model" % code)
+            elif steps[code]["settled"]:
+                difference = settling_diff_pct(model_s, steps[code]["settle_ns"] * 1e-9)
+                figures["settling_diff_pct_gm%d" % code] = difference
+                differences.append(difference)
+            else:
+                missing.append("the settling run at gm code %d never settled, so there is no"
+                               " settling time to compare" % code)
         figures["m_cpu_s"] = spice.cpu_seconds() - started_model
     except MissingPiece as err:
         missing.append("model: %s" % err)
+    if differences and len(differences) == len(fits):
+        figures["settling_diff_pct"] = max(differences)
 
     (corner.folder / "loop_result.json").write_text(json.dumps(results, indent=1, default=float))
     figures["cpu_s"] = spice.cpu_seconds()

@@ -510,16 +510,16 @@ def model_band(levels):
 
 # phase step from lock
 
-def settle_after_step(fit, step_s=15e-12, folder=None, n=N_LOCK, gm_code=4):
+def settle_after_step(fit, gm_code, step_s=15e-12, folder=None, n=N_LOCK):
     """Settling time of the model after a reference phase step, from lock.
 
-    The loop starts in lock in band_4g with the helper's pump off, as the transistor loop
-    runs. After PRE_STEP_CYCLES reference edges the reference moves step_s earlier, so the
+    The loop starts in lock in band_4g at gm_code with the helper's pump off, as the
+    transistor loop runs. After PRE_STEP_CYCLES reference edges the reference moves step_s earlier, so the
     ring is step_s late, and the run goes on for SETTLE_RUN. Returns the time from the step
     until the error stays within 2 ps of its final mean, and the run's figures.
     """
     model = check_fit(fit, wake=False)
-    if gm_code not in GM_CODES:
+    if isinstance(gm_code, bool) or gm_code not in GM_CODES:
         raise ModelError("gm code %r is outside 1 to 7" % (gm_code,))
     if n not in range(12, 19):
         raise ModelError("N must be 12 to 18, got %r" % (n,))
@@ -978,8 +978,10 @@ def report(fit, runs, folder=None):
                                ring_cpu_s=cpu_seconds() - start))
     if "step" in runs:
         start = cpu_seconds()
-        step = settle_after_step(fit, folder=folder)
-        figures.update(emitted(settle_ns=step["settle_s"] * 1e9,
+        # the code the logic's rule gives on the model's own count, as the relock run sets it
+        code, _ = gm_code_for(model, N_LOCK, model["preset_v"][0])
+        step = settle_after_step(fit, code, folder=folder)
+        figures.update(emitted(settle_ns=step["settle_s"] * 1e9, step_gm_code=code,
                                step_start_ps=step["start_error_s"] * 1e12,
                                step_locked=step["locked"], step_cpu_s=cpu_seconds() - start))
 

@@ -242,13 +242,13 @@ def test_reference_pwl_levels():
 def test_control_levels_and_ports():
     ports = loop.top_ports()
     assert ports[:3] == ["vdd", "vss", "ref"]
-    levels = loop.control_levels(ports, 9, gm_on=False)
+    levels = loop.control_levels(ports, 9, False, 4)
     assert levels["hold"] == 0 and levels["cp_en"] == 0 and levels["gm_en"] == 0
     assert [levels["band%d" % k] for k in range(5)] == [1, 0, 0, 1, 0]
     assert [levels["n%d" % k] for k in range(5)] == [0, 0, 0, 0, 1]
     assert [levels["gm%d" % k] for k in range(3)] == [0, 0, 1]
     with pytest.raises(Exception):
-        loop.control_levels(ports + ["mystery"], 9)
+        loop.control_levels(ports + ["mystery"], 9, True, 4)
 
 
 def test_fit_check_rejects_bad_values():

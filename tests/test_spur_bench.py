@@ -82,4 +82,4 @@ def test_predicted_spur_bad_input(ripple, kvco):
 def test_gm_code_reaches_the_top_pins(code):
     levels = loop.control_levels(loop.top_ports(), 2, True, code)
     assert [levels["gm%d" % k] for k in range(3)] == [(code >> k) & 1 for k in range(3)]
-    assert loop.control_levels(loop.top_ports(), 2)["gm2"] == 1
+    assert loop.control_levels(loop.top_ports(), 2, True, 4)["gm2"] == 1

@@ -1,0 +1,193 @@
+"""The gm code of the loop bench's runs, from the logic's rule on a ring with a known count."""
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import behavioural  # noqa: E402
+import spur  # noqa: E402
+import whole_loop as loop  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+V_MID = 0.30
+V_SPAN = 0.10
+
+
+@pytest.fixture
+def linear_ring(monkeypatch):
+    """A ring whose frequency falls linearly with vctrl, by the kvco given to set_count."""
+    fit = loop.fit_module()
+    slope = {}
+
+    def frequency(tuning, band, vctrl):
+        return 4e9 - slope["kvco"] * (vctrl - V_MID)
+
+    def set_count(count):
+        # the logic's window of 256 cycles of 4 ns at N = 16 sees 64 ns of divided edges a volt
+        slope["kvco"] = count / (256 * 4e-9 * V_SPAN / 16)
+
+    monkeypatch.setattr(fit, "frequency", frequency)
+    return set_count
+
+
+def codes_of(count, set_count, vlo=V_MID - V_SPAN / 2, vhi=V_MID + V_SPAN / 2, **options):
+    set_count(count)
+    return loop.gm_codes({}, 9, vlo, vhi, rtl=CASES / "tether_ctrl_params.sv", **options)
+
+
+def test_count_of_sixteen_gives_code_3(linear_ring):
+    codes, count = codes_of(16.0, linear_ring)
+    assert count == pytest.approx(16.0)
+    assert codes == (3,)
+
+
+@pytest.mark.parametrize("count, codes", [(14.6, (3, 4)), (20.5, (2, 3)), (12.0, (4,)),
+                                          (30.0, (2,)), (8.0, (6, 7)), (4.0, (7,))])
+def test_both_ends_of_the_count_error(linear_ring, count, codes):
+    assert codes_of(count, linear_ring)[0] == codes
+
+
+def test_code_follows_the_divide_ratio(linear_ring):
+    # the same ring counts 16/12 as many divided edges at N = 12
+    codes, count = codes_of(16.0, linear_ring, n=12)
+    assert count == pytest.approx(16.0 * 16 / 12)
+    assert codes == (2,)
+
+
+def test_swapped_preset_levels_fail(linear_ring):
+    with pytest.raises(loop.GmCodeError):
+        codes_of(16.0, linear_ring, vlo=V_MID + V_SPAN / 2, vhi=V_MID - V_SPAN / 2)
+
+
+@pytest.mark.parametrize("change", [{"vlo": None}, {"vhi": float("nan")}, {"vlo": "0.25"},
+                                    {"n": 11}, {"n": 19}])
+def test_garbled_inputs_fail(linear_ring, change):
+    with pytest.raises(loop.GmCodeError):
+        codes_of(16.0, linear_ring, **change)
+
+
+@pytest.mark.parametrize("band", [32, -1, 9.0, True])
+def test_band_outside_the_range_fails(linear_ring, band):
+    linear_ring(16.0)
+    with pytest.raises(loop.GmCodeError):
+        loop.gm_codes({}, band, 0.25, 0.35, rtl=CASES / "tether_ctrl_params.sv")
+
+
+def test_missing_logic_source_fails(linear_ring, tmp_path):
+    linear_ring(16.0)
+    with pytest.raises(ValueError, match="not found"):
+        loop.gm_codes({}, 9, 0.25, 0.35, rtl=tmp_path / "absent.sv")
+
+
+def test_garbled_tuning_fails():
+    with pytest.raises(ValueError):
+        loop.gm_codes({"a": "garbled"}, 9, 0.25, 0.35)
+
+
+def test_measured_tuning_gives_a_code_in_range():
+    fit = json.loads((CASES / "fit_tt.json").read_text())
+    codes, count = loop.gm_codes(fit["tuning"], fit["band_4g"], 0.25, 0.35)
+    assert count > 0 and codes and all(1 <= code <= 7 for code in codes)
+    assert list(codes) == list(range(codes[0], codes[-1] + 1))
+
+
+def test_fit_without_preset_levels_fails():
+    fit = json.loads((CASES / "fit_tt.json").read_text())
+    with pytest.raises(loop.MissingPiece):
+        loop.fit_codes(fit)
+
+
+def test_spur_takes_the_highest_code(linear_ring):
+    linear_ring(14.6)
+    assert spur.gm_code_for({}, 9, {"vlo": 0.25, "vhi": 0.35})[0] == 4
+    linear_ring(20.5)
+    assert spur.gm_code_for({}, 9, {"vlo": 0.25, "vhi": 0.35})[0] == 3
+
+
+# Kpd and lock delay of the codes used
+
+def settling_fit():
+    return {"lock_delay_s": 40e-12, "kpd": {4: 0.6e-6}, "kpd_vout": {4: [[0.30, 0.6e-6]]},
+            "detector": {"lead_lock_s": 20e-12, "centre_delay_s": 100e-12},
+            "missing": {"kpd_vout beyond code 4 at the middle output": "not measured here"}}
+
+
+@pytest.fixture
+def gain_blocks(monkeypatch):
+    """gain_blocks stand-in: code 3's lock point 4 ps later than code 4's, code 2's 6 ps earlier."""
+    calls = []
+    locks = {2: 26e-12, 3: 16e-12}
+
+    def run(corner, centre_delay, blocks, half_span, name, max_step):
+        calls.append([code for code, _, _ in blocks])
+        return [{"code": code, "v_out": v_out, "kpd_a_per_rad": 0.15e-6 * code,
+                 "lead_lock_s": locks[code]} for code, v_out, _ in blocks]
+
+    monkeypatch.setattr(loop.fit_module().detector, "gain_blocks", run)
+    return calls
+
+
+def test_other_codes_get_their_own_gain_and_lock_delay(gain_blocks):
+    fit = settling_fit()
+    loop.add_gains(None, fit, (2, 3))
+    assert gain_blocks == [[2, 3]]
+    assert fit["kpd"] == pytest.approx({2: 0.3e-6, 3: 0.45e-6, 4: 0.6e-6})
+    # a lock point further ahead of the pulse centre needs an earlier ring crossing
+    assert fit["lock_delays"][2] == pytest.approx(34e-12)
+    assert fit["lock_delays"][3] == pytest.approx(44e-12)
+    assert loop.at_code(fit, 3)["lock_delay_s"] == pytest.approx(44e-12)
+    assert loop.at_code(fit, 3)["gm_code"] == 3
+    with pytest.raises(loop.MissingPiece):
+        loop.at_code(fit, 4)
+    assert not any("beyond code 4" in key for key in fit["missing"])
+    assert "(2, 3)" in fit["missing"]["kpd_vout at other codes and outputs"]
+
+
+def test_code_4_alone_runs_no_gain_block(gain_blocks):
+    fit = settling_fit()
+    loop.add_gains(None, fit, (4,))
+    assert gain_blocks == []
+    assert loop.at_code(fit, 4)["lock_delay_s"] == pytest.approx(40e-12)
+
+
+def test_fit_read_back_from_json_keeps_its_codes(gain_blocks):
+    fit = json.loads(json.dumps(settling_fit()))
+    loop.add_gains(None, fit, (3, 4))
+    assert set(fit["kpd"]) == {3, 4}
+    back = json.loads(json.dumps(fit))
+    assert loop.at_code(back, 3)["lock_delay_s"] == pytest.approx(44e-12)
+
+
+def test_code_whose_gain_was_not_found_fails(monkeypatch):
+    def run(corner, centre_delay, blocks, half_span, name, max_step):
+        return [{"code": code, "v_out": v_out, "kpd_a_per_rad": None, "lead_lock_s": None,
+                 "error": "lock point outside the sweep"} for code, v_out, _ in blocks]
+
+    monkeypatch.setattr(loop.fit_module().detector, "gain_blocks", run)
+    with pytest.raises(loop.MissingPiece, match="gm code 3"):
+        loop.add_gains(None, settling_fit(), (3,))
+
+
+def test_fit_without_code_4_lock_point_fails(gain_blocks):
+    fit = settling_fit()
+    del fit["detector"]["lead_lock_s"]
+    with pytest.raises(loop.MissingPiece):
+        loop.add_gains(None, fit, (3,))
+
+
+@pytest.mark.parametrize("code", [0, 8, None, True])
+def test_top_pins_refuse_a_code_outside_the_range(code):
+    with pytest.raises(ValueError):
+        loop.control_levels(loop.top_ports(), 9, True, code)
+
+
+@pytest.mark.parametrize("code", [0, 8, True])
+def test_model_settling_refuses_a_code_outside_the_range(code, tmp_path):
+    fit = json.loads((CASES / "fit_tt.json").read_text())
+    with pytest.raises(behavioural.ModelError, match="gm code"):
+        behavioural.settle_after_step(fit, code, folder=tmp_path)
