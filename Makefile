@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := ring detector divider helper bias filter standby buffer slipmargin
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
-.PHONY: all netlists flow-build flow loop loop-runs benches spur model model-case quad budget wireload datasheet test signoff clean cosim logic reset
+.PHONY: all netlists flow-build flow loop loop-runs benches spur model loopgain model-case quad budget wireload datasheet test signoff clean cosim logic reset
 all: netlists flow-build
 
 netlists: $(NETLISTS)
@@ -57,6 +57,10 @@ spur: netlists build/.deps
 
 model: netlists build/.deps
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# bandwidth and peaking at every N, without the rest of the model bench
+loopgain: netlists build/.deps
+	signoff sim $(CONFIG) loopgain --corner $(CORNER)
 
 # the behavioural model's runs on a stored fit, without the block benches
 model-case: build/.deps

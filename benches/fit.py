@@ -24,18 +24,27 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 F_4G = 4.0e9
 N_RANGE = range(12, 19)
-N_ROWS = (12, 16, 18)
 BANDS = 32
 CODES = range(1, 8)
 
-# the logic counts both edges of div, so a count error of one is half a divided period
-COUNT_ERROR = 0.5
+# Kvco count error in divided periods. Each Kvco window adds a count of rising and one of falling
+# div edges, which at half duty is off by less than one edge. At odd N div is high for (N + 1) / 2
+# of N ring cycles, which widens that to 1 + 1/N. E is the difference of two such sums, so D = E / 2
+# can read 1 + (N mod 2) / N either side of its true value.
+COUNT_ERROR = 1.0
+
+
+def count_error(n):
+    return COUNT_ERROR + (n % 2) / n
 
 # ring tuning: outer bands first, whose periods schedule the inner ones
 FIT_BANDS = (0, 31, 2, 5, 9, 14, 20, 26)
 FIT_VCTRL = (0.15, 0.30, 0.45)
 VREF = 0.30
 TUNING_TOL = 0.03
+
+# acquire and wake run at the largest gm code, which the behavioural loop needs at the middle output
+ACQUIRE_CODE = 7
 
 # detector: one sweep at code 4 and the middle output voltage, fine near lock and coarse on
 # the plateaus, then short sweeps across lock for every other code and output voltage
@@ -162,12 +171,18 @@ def band_for(tuning, f_target, vmid):
 
 def rtl_constants(path=RTL):
     """KVCO_WINDOW and GM_TARGET as the logic declares them."""
+    values = rtl_parameters(("KVCO_WINDOW", "GM_TARGET"), path)
+    return values["KVCO_WINDOW"], values["GM_TARGET"]
+
+
+def rtl_parameters(names, path=RTL):
+    """Positive decimal parameters of the logic, by name."""
     path = Path(path)
     if not path.is_file():
         raise FitError("logic source %s not found, so the gm code is unknown" % path)
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", path.read_text(), flags=re.DOTALL)
     values = {}
-    for name in ("KVCO_WINDOW", "GM_TARGET"):
+    for name in names:
         found = re.findall(r"\b(?:localparam|parameter)\b[^;]*?\b%s\s*=\s*"
                            r"(?:\d+\s*'[dD]\s*)?(\d+)\s*[,;]" % name, text)
         if len(found) != 1:
@@ -176,7 +191,7 @@ def rtl_constants(path=RTL):
         values[name] = int(found[0])
         if values[name] <= 0:
             raise FitError("%s is not positive in %s" % (name, path))
-    return values["KVCO_WINDOW"], values["GM_TARGET"]
+    return values
 
 
 def gm_code(count, gm_target):
@@ -286,48 +301,323 @@ def load_loop_model():
     return module
 
 
-def loop_rows(fit, constants, ns=N_ROWS):
-    """Bandwidth and peaking at each N with every gm code that a count error of one allows.
+def lock_rows(fit, constants, ns=N_RANGE):
+    """Lock point, count and gm codes at each N in every band that band search can pick there.
 
-    constants: (KVCO_WINDOW, GM_TARGET) of the logic.
+    constants: (KVCO_WINDOW, GM_TARGET) of the logic. The codes run from the one that the count
+    plus its error gives to the one that the count less its error gives.
     """
-    model = load_loop_model()
     window, gm_target = constants
-    try:
-        filt = model.Filter(**{name: float(fit["filter"][name]) for name in FILTER_PARTS})
-        preset = dict(zip(("vmid", "vlo", "vhi"), (float(v) for v in fit["preset_v"])))
-        if len(preset) != 3:
-            raise ValueError
-    except (KeyError, TypeError, ValueError):
-        raise FitError("fit needs the filter and the preset levels") from None
-    tuning = fit["tuning"]
+    preset = preset_levels(fit)
+    bands = _int_keys(fit.get("lock_bands"), "lock_bands")
+    picks = _int_keys(fit.get("lock_picks"), "lock_picks")
     rows = []
     for n in ns:
-        if n not in N_RANGE:
+        if isinstance(n, bool) or n not in N_RANGE:
             raise FitError("N must be from 12 to 18, got %r" % (n,))
-        f_target = n * F_REF
-        band = band_for(tuning, f_target, preset["vmid"])
-        v_lock = vctrl_for(tuning, band, f_target)
-        gain = kvco(tuning, band, v_lock)
-        count = kvco_count(tuning, band, n, preset["vlo"], preset["vhi"], window)
-        if count <= COUNT_ERROR:
-            raise FitError("N = %d: Kvco count %.2f cannot lose one and stay positive" % (n, count))
-        low = gm_code(count + COUNT_ERROR, gm_target)
-        high = gm_code(count - COUNT_ERROR, gm_target)
+        if not picks.get(n):
+            raise FitError("N = %d has no band that band search picks" % n)
+        for band in picks[n]:
+            if band not in bands:
+                raise FitError("N = %d: band %d has no measured points" % (n, band))
+            point = lock_point(bands[band], n, preset, window)
+            error = count_error(n)
+            if point["count"] <= error:
+                raise FitError("N = %d, band %d: Kvco count %.2f cannot lose %.2f and stay positive"
+                               % (n, band, point["count"], error))
+            codes = (gm_code(point["count"] + error, gm_target),
+                     gm_code(point["count"] - error, gm_target))
+            rows.append({"n": n, "band": band, **point, "codes": codes})
+    return rows
+
+
+def loop_rows(fit, constants, ns=N_RANGE):
+    """Bandwidth and peaking at each N with every gm code that the count's error allows."""
+    model = load_loop_model()
+    try:
+        filt = model.Filter(**{name: float(fit["filter"][name]) for name in FILTER_PARTS})
+    except (KeyError, TypeError, ValueError):
+        raise FitError("fit needs the filter") from None
+    rows = []
+    for point in lock_rows(fit, constants, ns):
+        low, high = point["codes"]
         for code in range(low, high + 1):
-            kpd = kpd_at(fit, code, v_lock, n)
+            kpd = kpd_at(fit, code, point["vctrl"], point["n"])
             try:
-                metrics = model.closed_loop_metrics(kpd, gain, filt, T_REF)
+                metrics = model.closed_loop_metrics(kpd, point["kvco"], filt, T_REF)
             except model.LoopError as err:
-                raise FitError("N = %d, gm code %d: %s" % (n, code, err)) from None
-            rows.append({"n": n, "band": band, "vctrl": v_lock, "kvco": gain, "count": count,
-                         "code": code, "kpd": kpd, **metrics})
+                raise FitError("N = %d, gm code %d: %s" % (point["n"], code, err)) from None
+            rows.append({key: value for key, value in point.items() if key != "codes"}
+                        | {"code": code, "kpd": kpd, **metrics})
     if not rows:
         raise FitError("no loop rows")
     return {"rows": rows,
             "bw_min_mhz": min(row["bandwidth_hz"] for row in rows) * 1e-6,
             "bw_max_mhz": max(row["bandwidth_hz"] for row in rows) * 1e-6,
             "peaking_db": max(row["peaking_db"] for row in rows)}
+
+
+def needed_codes(fit, constants, ns=N_RANGE):
+    """Every gm code that the logic can set at some N, from the measured lock points."""
+    codes = set()
+    for point in lock_rows(fit, constants, ns):
+        codes.update(range(point["codes"][0], point["codes"][1] + 1))
+    return sorted(codes)
+
+
+def preset_levels(fit):
+    try:
+        vmid, vlo, vhi = (float(v) for v in fit["preset_v"])
+    except (KeyError, TypeError, ValueError):
+        raise FitError("fit needs the preset levels [vmid, vlo, vhi]") from None
+    if not (math.isfinite(vlo) and vlo < vmid < vhi and math.isfinite(vhi)):
+        raise FitError("preset levels %r are not vlo < vmid < vhi" % (fit["preset_v"],))
+    return {"vmid": vmid, "vlo": vlo, "vhi": vhi}
+
+
+def _int_keys(table, name):
+    """A dict keyed by whole numbers, also after a JSON round trip turned them into strings."""
+    if not isinstance(table, dict) or not table:
+        raise FitError("fit holds no %s" % name)
+    try:
+        return {int(key): value for key, value in table.items()}
+    except (TypeError, ValueError):
+        raise FitError("%s has a key that is not a whole number" % name) from None
+
+
+def _curve(points, what):
+    try:
+        pairs = sorted((float(v), float(f)) for v, f in points)
+    except (TypeError, ValueError):
+        raise FitError("%s holds a point that is not [vctrl, f]" % what) from None
+    v = np.array([pair[0] for pair in pairs])
+    f = np.array([pair[1] for pair in pairs])
+    if v.size < 2 or not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))) or np.min(f) <= 0:
+        raise FitError("%s needs two or more points of positive frequency" % what)
+    if np.any(np.diff(v) <= 0):
+        raise FitError("%s measures one vctrl twice" % what)
+    return v, f
+
+
+def _at(v, f, level, what):
+    near = np.abs(v - level) < 1e-4
+    if not np.any(near):
+        raise FitError("%s has no point at %.3f V" % (what, level))
+    return float(f[np.argmax(near)])
+
+
+def lock_point(points, n, preset, window):
+    """Lock vctrl, local slope, chord slope and Kvco count of a band from its measured points.
+
+    The local slope interpolates the chords between neighbouring points, so the band must hold
+    a point within LOCK_SPAN on each side of the lock. The chord and the count are taken at the
+    preset levels vlo and vhi, as the logic counts them.
+    """
+    what = "ring points of the band for N = %d" % n
+    v, f = _curve(points, what)
+    f_target = n * F_REF
+    try:
+        if measures.kvco_at(v, f, f_target) >= 0:
+            raise FitError("%s: frequency rises with vctrl" % what)
+        vctrl = ring.vctrl_at(v, f, f_target)
+        slope = measures.kvco_at(v, f, f_target)
+    except measures.MeasureError as err:
+        raise FitError("%s: %s" % (what, err)) from None
+    below, above = v[v <= vctrl], v[v >= vctrl]
+    if below.size == 0 or above.size == 0 or vctrl - below.max() > LOCK_SPAN + 1e-6 \
+            or above.min() - vctrl > LOCK_SPAN + 1e-6:
+        raise FitError("%s: no point within %.0f mV of the lock at %.3f V on each side"
+                       % (what, LOCK_SPAN * 1e3, vctrl))
+    f_low, f_high = _at(v, f, preset["vlo"], what), _at(v, f, preset["vhi"], what)
+    return {"vctrl": vctrl, "kvco": slope,
+            "chord": (f_high - f_low) / (preset["vhi"] - preset["vlo"]),
+            "count": window * T_REF * (f_low - f_high) / n}
+
+
+# bands that band search picks
+
+# The search compares counts of rising div edges over SEARCH_WINDOW cycles at vmid with the
+# window itself. A frequency that is only estimated gets MAP_MARGIN of the target either way.
+MAP_MARGIN = 0.015
+LOCK_SPAN = ring.FINE_STEP
+LOCK_PASSES = 4
+
+
+def search_picks(vmid_frequency, n, window, estimated=()):
+    """Bands that band search can settle on for N, the nearest at vmid first.
+
+    vmid_frequency: {band: ring frequency at vmid} for every band. Each count reads up to one
+    edge off, so a band whose distance from the window is within two counts of the nearest
+    band's can be kept as well. Bands in estimated are judged with MAP_MARGIN in their favour.
+    """
+    if isinstance(n, bool) or n not in N_RANGE:
+        raise FitError("N must be from 12 to 18, got %r" % (n,))
+    table = _int_keys(vmid_frequency, "frequency at vmid")
+    if sorted(table) != list(range(BANDS)):
+        raise FitError("frequency at vmid is needed for every band from 0 to %d" % (BANDS - 1))
+    try:
+        f = np.array([float(table[band]) for band in range(BANDS)])
+    except (TypeError, ValueError):
+        raise FitError("frequency at vmid is not a number in every band") from None
+    if not np.all(np.isfinite(f)) or np.min(f) <= 0:
+        raise FitError("frequency at vmid is not positive in every band")
+    distance = np.abs(f * window * T_REF / n - window)
+    slack = np.array([MAP_MARGIN * window if band in estimated else 0.0 for band in range(BANDS)])
+    best = int(np.argmin(distance))
+    picks = [band for band in range(BANDS) if distance[band] - slack[band] < distance[best] + 2]
+    return sorted(picks, key=lambda band: (distance[band], band))
+
+
+def map_estimate(known):
+    """Frequency at vmid of every band from a few, the period linear in the band between them."""
+    table = _int_keys(known, "band map")
+    codes = sorted(table)
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != BANDS - 1:
+        raise FitError("band map needs bands 0 and %d and one more" % (BANDS - 1))
+    periods = [1 / float(table[code]) for code in codes]
+    return {band: 1 / float(np.interp(band, codes, periods)) for band in range(BANDS)}
+
+
+def lock_guess(points, f_target):
+    """vctrl where a band's measured points reach f_target, extended linearly past the ends."""
+    v, f = _curve(points, "band points")
+    if np.all(np.diff(f) < 0):
+        if f[-1] <= f_target <= f[0]:
+            return float(np.interp(f_target, f[::-1], v[::-1]))
+        ends = slice(0, 2) if f_target > f[0] else slice(-2, None)
+        slope = (f[ends][1] - f[ends][0]) / (v[ends][1] - v[ends][0])
+        if slope < 0:
+            return float(v[ends][0] + (f_target - f[ends][0]) / slope)
+    raise FitError("band points do not fall with vctrl")
+
+
+def fine_points(points, f_target, vmin=FIT_VCTRL[0], vmax=FIT_VCTRL[-1]):
+    """Points to add so that the lock holds a measured point within LOCK_SPAN on each side."""
+    guess = lock_guess(points, f_target)
+    if not vmin <= guess <= vmax:
+        raise FitError("lock at %.3f V lies outside %.2f to %.2f V" % (guess, vmin, vmax))
+    have = np.array([float(v) for v, _ in points])
+    added = []
+    for side in (-1, 1):
+        near = have[(side * (have - guess) >= 0) & (np.abs(have - guess) <= LOCK_SPAN)]
+        if near.size == 0:
+            added.append(float(np.clip(round(guess + side * LOCK_SPAN / 2, 3), vmin, vmax)))
+    return added
+
+
+def lock_schedule(band, levels, period_at, fastest):
+    """One ring job over levels, vctrl going up for even bands and down for odd."""
+    levels = sorted(levels, reverse=band % 2 == 1)
+    points = [(band, float(v)) for v in levels]
+    return ring.job(points, [ring.MARGIN * period_at(v) for v in levels], fastest)
+
+
+def measure_lock_points(corner, preset, estimate, search_window, ns=N_RANGE, name="lock"):
+    """Ring points at vlo, vmid and vhi of every band that band search may pick at some N,
+    and fine points around each lock, in passes until nothing is missing.
+
+    estimate: {band: frequency at vmid} for every band, from a band map or the tuning fit. It
+    only chooses the bands to run; the picks come from measured points once a band has them.
+    """
+    levels = [round(preset[key], 4) for key in ("vlo", "vmid", "vhi")]
+    measured = {}
+    for attempt in range(LOCK_PASSES + 1):
+        vmid_frequency = dict(estimate)
+        vmid_frequency.update({band: dict(points)[levels[1]] for band, points in measured.items()})
+        unmeasured = set(range(BANDS)) - set(measured)
+        wanted, picks = {}, {}
+        for n in ns:
+            picks[n] = search_picks(vmid_frequency, n, search_window, unmeasured)
+            for band in picks[n]:
+                if band not in measured:
+                    wanted.setdefault(band, set()).update(levels)
+                    continue
+                try:
+                    wanted.setdefault(band, set()).update(
+                        fine_points(measured[band].items(), n * F_REF))
+                except FitError as err:
+                    raise FitError("band %d cannot lock at N = %d: %s" % (band, n, err)) from None
+        wanted = {band: sorted(v for v in levels_wanted if v not in measured.get(band, {}))
+                  for band, levels_wanted in wanted.items()}
+        wanted = {band: todo for band, todo in wanted.items() if todo}
+        if not wanted:
+            return {"lock_bands": {band: sorted([v, f] for v, f in points.items())
+                                   for band, points in sorted(measured.items())},
+                    "lock_picks": picks}
+        if attempt == LOCK_PASSES:
+            raise FitError("lock points still incomplete after %d passes (band: vctrl %s)"
+                           % (LOCK_PASSES, wanted))
+
+        jobs = []
+        for band, todo in sorted(wanted.items()):
+            # an unmeasured band runs at up to 15 % off its estimate across vlo to vhi
+            if band in measured:
+                v_known = sorted(measured[band])
+                t_known = [1 / measured[band][v] for v in v_known]
+                period_at = lambda v, x=v_known, y=t_known: 1.05 * float(np.interp(v, x, y))
+                fastest = min(float(np.interp(v, v_known, t_known)) for v in todo) / 1.05
+            else:
+                period_at = lambda v, t=1 / vmid_frequency[band]: 1.15 * t
+                fastest = 0.9 / vmid_frequency[band]
+            jobs.append(lock_schedule(band, todo, period_at, fastest))
+        found, _ = ring.sweep(corner, "%s_pass%d" % (name, attempt + 1), jobs)
+        for (band, v), f in found.items():
+            measured.setdefault(band, {})[round(v, 4)] = float(f)
+
+
+def measure_band_map(corner, vmid, bands=FIT_BANDS):
+    """Ring frequency at vmid in a few bands, scheduled as the tuning runs are."""
+    outer, inner = list(bands[:2]), list(bands[2:])
+    jobs = []
+    for band in outer:
+        slowest, fastest = ring.CALIBRATION[band]
+        jobs.append(ring.job([(band, float(vmid))], [ring.MARGIN * slowest], fastest))
+    found, _ = ring.sweep(corner, "map_outer", jobs)
+    jobs = []
+    for band in inner:
+        period = ring.MARGIN * float(np.interp(band, outer, [1 / found[(code, float(vmid))]
+                                                            for code in outer]))
+        jobs.append(ring.job([(band, float(vmid))], [period], period / ring.MARGIN))
+    more, _ = ring.sweep(corner, "map_inner", jobs)
+    found.update(more)
+    return {band: found[(band, float(vmid))] for band in bands}
+
+
+def measure_kpd(corner, fit, codes, name="fit_gain_loop", outputs=detector.V_OUTS):
+    """Kpd of the given codes at every output voltage, added to the fit's table.
+
+    Code 4 at the middle output comes from the wide sweep. Codes 1 and 2 sweep wider, because
+    at low codes the output leakage moves the lock point further from code 4's.
+    """
+    lock = fit.get("sweep_lock")
+    if not isinstance(lock, dict) or not {"lead_lock_s", "centre_delay_s"} <= set(lock):
+        raise FitError("fit holds no lock point of the detector sweep")
+    table = {int(code): [list(point) for point in points]
+             for code, points in fit["kpd_vout"].items()}
+    blocks = [(code, v_out, lock["lead_lock_s"] + (SHORT_LEADS_CODE1 if code <= 2 else SHORT_LEADS))
+              for code in codes for v_out in outputs
+              if not any(abs(v - v_out) < 1e-9 for v, _ in table.get(code, []))]
+    unmeasured = dict(fit.get("kpd_unmeasured", {}))
+    gains = detector.gain_blocks(corner, lock["centre_delay_s"], blocks, GAIN_SPAN, name,
+                                 max_step=GAIN_STEP) if blocks else []
+    for result in gains:
+        table.setdefault(result["code"], []).append([result["v_out"], result["kpd_a_per_rad"]])
+        if result["kpd_a_per_rad"] is None:
+            unmeasured["%d@%.2f" % (result["code"], result["v_out"])] = result["error"]
+    table = {code: sorted(points) for code, points in sorted(table.items())}
+    return {"kpd_vout": table, "kpd_unmeasured": unmeasured,
+            "kpd": {code: dict(points)[detector.V_OUT] for code, points in table.items()
+                    if dict(points).get(detector.V_OUT) is not None}}
+
+
+def measure_loop_gain(corner, fit, estimate, name="lock"):
+    """Lock points at every N and Kpd of every code the logic can set there, into the fit."""
+    search_window = rtl_parameters(("SEARCH_WINDOW",))["SEARCH_WINDOW"]
+    constants = rtl_constants()
+    fit.update(measure_lock_points(corner, preset_levels(fit), estimate, search_window,
+                                   name=name))
+    fit.update(measure_kpd(corner, fit, needed_codes(fit, constants)))
+    return fit
 
 
 # ring tuning on transistors
@@ -605,7 +895,9 @@ def measure_detector(corner, codes=GAIN_CODES):
                          "qsat_c": extra["qsat_c"], "tau_p_s": extra["tau_p_s"],
                          "linear_s": extra["linear_s"], "leak_a": extra["leak_a"]},
             "bias": {"ibgm_a": extra["ibgm_a"]},
-            "preset_v": [extra["vmid_v"], extra["vlo_v"], extra["vhi_v"]]}
+            "preset_v": [extra["vmid_v"], extra["vlo_v"], extra["vhi_v"]],
+            "sweep_lock": {"lead_lock_s": extra["lead_lock_s"],
+                           "centre_delay_s": extra["centre_delay_s"]}}
 
 
 # droop in standby
@@ -629,6 +921,7 @@ def standby_droop(corner):
 # the wake runs are left out
 SETTLING_LEFT_OUT = {
     "kpd_vout beyond code 4 at the middle output": "not measured: the settling run holds gm code 4 and reads kpd alone",
+    "lock_bands": "not measured: the settling run holds one N",
     "wake_error_s": "not measured: the settling run never stops the ring"}
 
 
@@ -640,7 +933,7 @@ def measure(corner, settling=False):
     """
     fit = {"corner": corner.name, "vdd": corner.vdd, "missing": {}}
 
-    fit.update(measure_detector(corner, () if settling else GAIN_CODES))
+    fit.update(measure_detector(corner, ()))
 
     bands, tuning = measure_tuning(corner)
     fit["bands"] = {band: points for band, points in bands.items()}
@@ -649,6 +942,13 @@ def measure(corner, settling=False):
     fit.update({key: point[key] for key in ("band_4g", "vctrl_4g", "kvco_4g")})
     fit["bands"].setdefault(point["band_4g"], [])
     fit["bands"][point["band_4g"]] = sorted(fit["bands"][point["band_4g"]] + point["points"])
+
+    # the tuning fit stands in for the loop-gain bench's band map; it only picks the bands to run
+    if not settling:
+        vmid = fit["preset_v"][0]
+        measure_loop_gain(corner, fit, {band: frequency(tuning, band, vmid) for band in range(BANDS)})
+        if ACQUIRE_CODE not in fit["kpd"]:
+            fit.update(measure_kpd(corner, fit, [ACQUIRE_CODE], "fit_gain_acquire", (detector.V_OUT,)))
 
     if settling:
         fit["missing"].update(SETTLING_LEFT_OUT)

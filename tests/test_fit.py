@@ -251,55 +251,200 @@ def test_spice_numbers():
 
 # loop rows
 
-def linear_ring_fit(kvco=-2e9, kpd_scale=1.0):
-    """A ring that runs 4.0 GHz at 0.30 V in band 10, and a detector of 0.6 uA/rad at code 4."""
-    bands = {code: [[v, (4.0e9 + kvco * (v - 0.3)) / (1 + 0.025 * (code - 10))]
-                    for v in fit.FIT_VCTRL] for code in (0, 10, 20, 31)}
-    return {"tuning": fit.fit_tuning(bands),
-            "kpd_vout": {code: [[v, kpd_scale * 0.15e-6 * code] for v in (0.15, 0.30, 0.45)]
-                         for code in (1, 4, 7)},
-            "kpd_n": 16,
-            "filter": {"r1": 5e3, "c1": 45e-12, "c2": 0.9e-12, "r3": 5e3, "c3": 0.15e-12},
-            "preset_v": [0.30, 0.25, 0.35]}
+KVCO_WINDOW, GM_TARGET = 256, 51
+PRESET = {"vmid": 0.30, "vlo": 0.25, "vhi": 0.35}
 
 
-def test_loop_rows_take_every_code_between_the_count_extremes():
-    rows = fit.loop_rows(linear_ring_fit(), (256, 51))
-    at16 = [row for row in rows["rows"] if row["n"] == 16]
-    count = at16[0]["count"]
-    # a count of 12.8 at N = 16 and a count error of half a period either way: code 4 only
-    assert count == pytest.approx(12.8, rel=0.01)
-    assert [row["code"] for row in at16] == [4]
-    expected = range(fit.gm_code(count + 0.5, 51), fit.gm_code(count - 0.5, 51) + 1)
-    assert [row["code"] for row in at16] == list(expected)
-    assert at16[0]["band"] == 10
-    assert sorted({row["n"] for row in rows["rows"]}) == [12, 16, 18]
+def linear_ring(band, v, kvco=-2e9):
+    """A ring that runs 4.0 GHz at 0.30 V in band 10, with a straight tuning line in each band."""
+    return (4.0e9 + kvco * (v - 0.3)) / (1 + 0.025 * (band - 10))
+
+
+def fake_sweep(ring_frequency, calls):
+    def sweep(corner, name, jobs):
+        calls.append(name)
+        found = {}
+        for job in jobs:
+            for band, v, *_ in job["rows"]:
+                found[(band, v)] = ring_frequency(band, v)
+        return found, None
+    return sweep
+
+
+def measured_fit(monkeypatch, kvco=-2e9, kpd_scale=1.0):
+    """Lock points of the linear ring at every N, run through a sweep that returns the ring."""
+    calls = []
+    monkeypatch.setattr(fit.ring, "sweep", fake_sweep(lambda b, v: linear_ring(b, v, kvco), calls))
+    estimate = {band: linear_ring(band, PRESET["vmid"], kvco) for band in range(32)}
+    data = fit.measure_lock_points(None, PRESET, estimate, 64)
+    data.update({"kpd_vout": {code: [[v, kpd_scale * 0.15e-6 * code] for v in (0.15, 0.30, 0.45)]
+                              for code in (3, 4, 5)},
+                 "kpd_n": 16,
+                 "filter": {"r1": 5e3, "c1": 45e-12, "c2": 0.9e-12, "r3": 5e3, "c3": 0.15e-12},
+                 "preset_v": [PRESET["vmid"], PRESET["vlo"], PRESET["vhi"]]})
+    return json.loads(json.dumps(data)), calls
+
+
+def test_lock_points_of_a_linear_ring_at_every_n(monkeypatch):
+    data, calls = measured_fit(monkeypatch)
+    assert calls == ["lock_pass1", "lock_pass2"]
+    points = fit.lock_rows(data, (KVCO_WINDOW, GM_TARGET))
+    assert sorted({point["n"] for point in points}) == list(range(12, 19))
+    for point in points:
+        n, band = point["n"], point["band"]
+        scale = 1 + 0.025 * (band - 10)
+        assert point["vctrl"] == pytest.approx(0.3 + (n * 250e6 * scale - 4.0e9) / -2e9, abs=1e-6)
+        assert point["kvco"] == pytest.approx(-2e9 / scale, rel=1e-6)
+        assert point["chord"] == pytest.approx(-2e9 / scale, rel=1e-6)
+        assert point["count"] == pytest.approx(256 * 4e-9 * 0.2e9 / scale / n, rel=1e-6)
+        # every pick lies within two search counts of the nearest band at vmid
+        distances = [abs(linear_ring(b, 0.30) * 64 * 4e-9 / n - 64) for b in range(32)]
+        assert distances[band] < min(distances) + 2
+
+
+def test_loop_rows_at_every_n_on_a_known_ring(monkeypatch):
+    data, _ = measured_fit(monkeypatch)
+    rows = fit.loop_rows(data, (KVCO_WINDOW, GM_TARGET))
+    assert sorted({row["n"] for row in rows["rows"]}) == list(range(12, 19))
+    model = fit.load_loop_model()
+    filt = model.Filter(**data["filter"])
+    for row in rows["rows"]:
+        error = 1.0 + (row["n"] % 2) / row["n"]
+        assert fit.gm_code(row["count"] + error, 51) <= row["code"] <= fit.gm_code(row["count"] - error, 51)
+        kpd = 0.15e-6 * row["code"] * 16 / row["n"]
+        assert row["kpd"] == pytest.approx(kpd, rel=1e-9)
+        expected = model.closed_loop_metrics(kpd, row["kvco"], filt, 4e-9)
+        assert row["bandwidth_hz"] == pytest.approx(expected["bandwidth_hz"], rel=1e-9)
     bandwidths = [row["bandwidth_hz"] * 1e-6 for row in rows["rows"]]
     assert rows["bw_min_mhz"] == min(bandwidths) and rows["bw_max_mhz"] == max(bandwidths)
     assert rows["peaking_db"] == max(row["peaking_db"] for row in rows["rows"])
 
 
-def test_loop_rows_hold_the_bandwidth_over_n():
-    # The ring's Kvco rises with N here, so the count stays near 12.8 and the code stays at 4.
-    # A code that also divided by N would give code 5 at N = 12.
-    rows = fit.loop_rows(linear_ring_fit(), (256, 51))
-    assert [(row["n"], row["code"]) for row in rows["rows"]] == [(12, 4), (16, 4), (18, 4)]
-    assert rows["bw_max_mhz"] < 1.05 * rows["bw_min_mhz"]
+def test_loop_rows_follow_the_local_slope(monkeypatch):
+    low, _ = measured_fit(monkeypatch, kvco=-1.5e9)
+    high, _ = measured_fit(monkeypatch, kvco=-3e9)
+    bandwidth = lambda data: fit.loop_rows(data, (256, 51), (16,))["bw_min_mhz"]
+    # the count halves with the slope, so the code rises; the gain still differs by far more
+    # than the bench's tolerance
+    assert bandwidth(low) != pytest.approx(bandwidth(high), rel=0.1)
+    half, _ = measured_fit(monkeypatch, kpd_scale=0.5)
+    assert bandwidth(high) > 1.5 * bandwidth(half)
 
 
-def test_loop_rows_follow_the_detector_gain():
-    low = fit.loop_rows(linear_ring_fit(kpd_scale=0.5), (256, 51))
-    high = fit.loop_rows(linear_ring_fit(kpd_scale=1.0), (256, 51))
-    assert high["bw_min_mhz"] > 1.5 * low["bw_min_mhz"]
+def test_count_error_of_the_counter():
+    assert fit.count_error(16) == 1.0
+    assert fit.count_error(13) == pytest.approx(1 + 1 / 13)
 
 
-def test_loop_rows_fail_without_filter_or_a_usable_count():
-    broken = linear_ring_fit()
-    del broken["filter"]
+def test_both_ends_of_the_count_give_both_codes(monkeypatch):
+    data, _ = measured_fit(monkeypatch)
+    # GM_TARGET set so that N = 16's count sits on a code boundary
+    point = fit.lock_rows(data, (256, 51), (16,))[0]
+    target = int(round(3.5 * point["count"]))
+    row = fit.lock_rows(data, (256, target), (16,))[0]
+    assert row["band"] == point["band"]
+    assert row["codes"] == (3, 4)
+
+
+def test_lock_point_on_a_bent_curve():
+    curve = lambda v: 4.0e9 - 2e9 * (v - 0.3) - 8e9 * (v - 0.3) ** 2
+    points = [[v, curve(v)] for v in (0.25, 0.27, 0.29, 0.30, 0.35)]
+    point = fit.lock_point(points, 16, PRESET, 256)
+    vctrl = point["vctrl"]
+    assert curve(vctrl) == pytest.approx(4.0e9, rel=2e-4)
+    assert point["kvco"] == pytest.approx(-2e9 - 16e9 * (vctrl - 0.3), rel=0.01)
+    assert point["chord"] == pytest.approx((curve(0.35) - curve(0.25)) / 0.1, rel=1e-9)
+
+
+def test_lock_point_with_slope_of_the_wrong_sign_fails():
+    points = [[v, 4.0e9 + 2e9 * (v - 0.3)] for v in (0.25, 0.29, 0.31, 0.30, 0.35)]
+    with pytest.raises(fit.FitError, match="rises"):
+        fit.lock_point(points, 16, PRESET, 256)
+
+
+def test_lock_point_needs_points_near_lock_and_at_the_presets():
+    line = lambda v: 4.0e9 - 2e9 * (v - 0.3)
+    with pytest.raises(fit.FitError, match="within 20 mV"):
+        fit.lock_point([[v, line(v)] for v in (0.25, 0.35)], 16, PRESET, 256)
+    with pytest.raises(fit.FitError, match="0.250"):
+        fit.lock_point([[v, line(v)] for v in (0.29, 0.31, 0.35)], 16, PRESET, 256)
     with pytest.raises(fit.FitError):
-        fit.loop_rows(broken, (256, 51))
+        fit.lock_point([[0.29, "fast"], [0.31, 4e9]], 16, PRESET, 256)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_picks_the_nearest_band_first(order):
+    vmid = {band: 4.5e9 / (1 + 0.06 * band) for band in range(32)}
+    # N = 16: band 2 runs 0.29 counts fast, bands 1 and 3 are 3.9 and 3.2 counts off
+    assert fit.search_picks(vmid, 16, 64) == [2]
+    if order < 0:
+        vmid = dict(reversed(list(vmid.items())))
+    # band 3 within two counts of band 2's distance: both can be picked, band 2 first
+    vmid[3] = 4.0e9 * (1 - 2.0 / 64)
+    assert fit.search_picks(vmid, 16, 64) == [2, 3]
+    vmid[2], vmid[3] = 4.0e9 * (1 + 2.0 / 64), 4.0e9 * (1 - 0.29 / 64)
+    assert fit.search_picks(vmid, 16, 64) == [3, 2]
+    # an estimated band gets the map's margin in its favour
+    vmid[2] = 4.0e9 * (1 + 3.0 / 64)
+    assert fit.search_picks(vmid, 16, 64) == [3]
+    assert fit.search_picks(vmid, 16, 64, estimated={2}) == [3, 2]
+
+
+def test_search_picks_need_every_band():
+    vmid = {band: 4.5e9 / (1 + 0.06 * band) for band in range(31)}
+    with pytest.raises(fit.FitError, match="every band"):
+        fit.search_picks(vmid, 16, 64)
+    vmid[31] = float("nan")
     with pytest.raises(fit.FitError):
-        fit.loop_rows(linear_ring_fit(), (1, 51))
+        fit.search_picks(vmid, 16, 64)
+
+
+@pytest.mark.parametrize("n", [11, 19, 16.5, True])
+def test_wrong_n_fails(monkeypatch, n):
+    vmid = {band: 4.5e9 / (1 + 0.03 * band) for band in range(32)}
+    with pytest.raises(fit.FitError, match="N must be"):
+        fit.search_picks(vmid, n, 64)
+    data, _ = measured_fit(monkeypatch)
+    with pytest.raises(fit.FitError, match="N must be"):
+        fit.loop_rows(data, (256, 51), (n,))
+
+
+def test_band_that_cannot_reach_fails():
+    line = lambda v: 3.0e9 - 2e9 * (v - 0.3)
+    with pytest.raises(fit.FitError, match="outside"):
+        fit.fine_points([[v, line(v)] for v in (0.25, 0.30, 0.35)], 4.0e9)
+    # a reachable lock gets one point on each side within the span
+    assert fit.fine_points([[v, line(v)] for v in (0.25, 0.30, 0.35)], 3.04e9) == [0.27, 0.29]
+
+
+@pytest.mark.parametrize("spoil", ["lock_bands", "lock_picks", "preset_v", "filter", "kpd_vout",
+                                   "pick", "band"])
+def test_loop_rows_with_a_missing_input_fail(monkeypatch, spoil):
+    data, _ = measured_fit(monkeypatch)
+    if spoil == "pick":
+        del data["lock_picks"]["15"]
+    elif spoil == "band":
+        del data["lock_bands"][str(data["lock_picks"]["15"][0])]
+    else:
+        del data[spoil]
+    with pytest.raises(fit.FitError):
+        fit.loop_rows(data, (256, 51))
+
+
+def test_loop_rows_fail_on_a_count_that_cannot_lose_one(monkeypatch):
+    data, _ = measured_fit(monkeypatch)
+    # a window of 16 cycles counts under one divided period at every N
+    with pytest.raises(fit.FitError, match="cannot lose"):
+        fit.loop_rows(data, (16, 51))
+
+
+def test_map_estimate_interpolates_the_period():
+    known = {0: 5e9, 31: 1e9, 10: 2.5e9}
+    estimate = fit.map_estimate(known)
+    assert estimate[10] == pytest.approx(2.5e9)
+    assert 1 / estimate[5] == pytest.approx((1 / 5e9 + 1 / 2.5e9) / 2)
+    with pytest.raises(fit.FitError):
+        fit.map_estimate({0: 5e9, 20: 2e9})
 
 
 # worst and wake error
