@@ -436,8 +436,7 @@ def lock_point(points, n, preset, window):
 
 # bands that band search picks
 
-# The search compares counts of rising div edges over SEARCH_WINDOW cycles at vmid with the
-# window itself. A frequency that is only estimated gets MAP_MARGIN of the target either way.
+# A frequency that is only estimated may lie MAP_MARGIN either side of its estimate.
 MAP_MARGIN = 0.015
 LOCK_SPAN = ring.FINE_STEP
 LOCK_PASSES = 4
@@ -446,9 +445,11 @@ LOCK_PASSES = 4
 def search_picks(vmid_frequency, n, window, estimated=()):
     """Bands that band search can settle on for N, the nearest at vmid first.
 
-    vmid_frequency: {band: ring frequency at vmid} for every band. Each count reads up to one
-    edge off, so a band whose distance from the window is within two counts of the nearest
-    band's can be kept as well. Bands in estimated are judged with MAP_MARGIN in their favour.
+    vmid_frequency: {band: ring frequency at vmid} for every band. The search reads the count
+    of rising div edges over window reference cycles at vmid, which is the true count rounded
+    down or up. The binary search ends on a band that can read fast whose slower neighbour can
+    read slow. That band is counted again, and its neighbour on the far side of the target
+    replaces it only if the neighbour's count reads strictly nearer the window.
     """
     if isinstance(n, bool) or n not in N_RANGE:
         raise FitError("N must be from 12 to 18, got %r" % (n,))
@@ -461,11 +462,24 @@ def search_picks(vmid_frequency, n, window, estimated=()):
         raise FitError("frequency at vmid is not a number in every band") from None
     if not np.all(np.isfinite(f)) or np.min(f) <= 0:
         raise FitError("frequency at vmid is not positive in every band")
-    distance = np.abs(f * window * T_REF / n - window)
-    slack = np.array([MAP_MARGIN * window if band in estimated else 0.0 for band in range(BANDS)])
-    best = int(np.argmin(distance))
-    picks = [band for band in range(BANDS) if distance[band] - slack[band] < distance[best] + 2]
-    return sorted(picks, key=lambda band: (distance[band], band))
+    count = f * window * T_REF / n
+
+    def reads(band):
+        margin = MAP_MARGIN if band in estimated else 0.0
+        return range(math.floor(count[band] * (1 - margin)), math.ceil(count[band] * (1 + margin)) + 1)
+
+    can_fast = [max(reads(band)) >= window for band in range(BANDS)]
+    can_slow = [min(reads(band)) < window for band in range(BANDS)]
+    ends = [band for band in range(BANDS) if (can_fast[band] or band == 0)
+            and (band == BANDS - 1 or can_slow[band + 1])]
+    picks = set()
+    for band in ends:
+        for first in reads(band):
+            fast = first >= window
+            other = band + 1 if (fast and band != BANDS - 1) or band == 0 else band - 1
+            for second in reads(other):
+                picks.add(other if abs(second - window) < abs(first - window) else band)
+    return sorted(picks, key=lambda band: (abs(count[band] - window), band))
 
 
 def map_estimate(known):

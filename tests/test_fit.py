@@ -375,19 +375,28 @@ def test_lock_point_needs_points_near_lock_and_at_the_presets():
 @pytest.mark.parametrize("order", [1, -1])
 def test_search_picks_the_nearest_band_first(order):
     vmid = {band: 4.5e9 / (1 + 0.06 * band) for band in range(32)}
-    # N = 16: band 2 runs 0.29 counts fast, bands 1 and 3 are 3.9 and 3.2 counts off
+    # N = 16: band 2 counts 64.3 and band 3 60.8, so band 2 alone
     assert fit.search_picks(vmid, 16, 64) == [2]
     if order < 0:
         vmid = dict(reversed(list(vmid.items())))
-    # band 3 within two counts of band 2's distance: both can be picked, band 2 first
-    vmid[3] = 4.0e9 * (1 - 2.0 / 64)
+    # band 3 at 63.5 can read 64 and beat band 2's 65: both, band 2 nearer and first
+    vmid[3] = 4.0e9 * (1 - 0.5 / 64)
+    vmid[2] = 4.0e9 * (1 + 0.3 / 64)
     assert fit.search_picks(vmid, 16, 64) == [2, 3]
-    vmid[2], vmid[3] = 4.0e9 * (1 + 2.0 / 64), 4.0e9 * (1 - 0.29 / 64)
+    vmid[2] = 4.0e9 * (1 + 0.7 / 64)
     assert fit.search_picks(vmid, 16, 64) == [3, 2]
-    # an estimated band gets the map's margin in its favour
-    vmid[2] = 4.0e9 * (1 + 3.0 / 64)
-    assert fit.search_picks(vmid, 16, 64) == [3]
-    assert fit.search_picks(vmid, 16, 64, estimated={2}) == [3, 2]
+    # band 3 at 62.1 reads 62 or 63 and never beats band 2's 64 or 65
+    vmid[2], vmid[3] = 4.0e9 * (1 + 0.3 / 64), 4.0e9 * (1 - 1.9 / 64)
+    assert fit.search_picks(vmid, 16, 64) == [2]
+    # an estimated band may lie the map's margin either way
+    assert fit.search_picks(vmid, 16, 64, estimated={3}) == [2, 3]
+
+
+def test_search_picks_a_band_read_either_side():
+    # band 5 counts 64.0 exactly at N = 12, band 4 68 and band 6 60: band 5 alone
+    vmid = {band: 3.0e9 * (1 - 0.0625 * (band - 5)) for band in range(32)}
+    vmid.update({band: 3.0e9 / (1 + 0.07 * (band - 5)) for band in range(6, 32)})
+    assert fit.search_picks(vmid, 12, 64) == [5]
 
 
 def test_search_picks_need_every_band():
