@@ -562,18 +562,20 @@ def measure_lock_points(corner, preset, estimate, search_window, ns=N_RANGE, nam
             raise FitError("lock points still incomplete after %d passes (band: vctrl %s)"
                            % (LOCK_PASSES, wanted))
 
+        # Each fine point runs from its own start. After a step of vctrl within a run, the
+        # ring's 0.2 ns settling left up to 4.5 MHz on a 126 mV step at ss, a quarter of a
+        # 20 mV chord in the flat part of a band.
         jobs = []
         for band, todo in sorted(wanted.items()):
-            # an unmeasured band runs at up to 15 % off its estimate across vlo to vhi
             if band in measured:
                 v_known = sorted(measured[band])
                 t_known = [1 / measured[band][v] for v in v_known]
                 period_at = lambda v, x=v_known, y=t_known: 1.05 * float(np.interp(v, x, y))
-                fastest = min(float(np.interp(v, v_known, t_known)) for v in todo) / 1.05
+                jobs += [lock_schedule(band, [v], period_at, period_at(v) / 1.1) for v in todo]
             else:
+                # up to 15 % off the estimate across vlo to vhi
                 period_at = lambda v, t=1 / vmid_frequency[band]: 1.15 * t
-                fastest = 0.9 / vmid_frequency[band]
-            jobs.append(lock_schedule(band, todo, period_at, fastest))
+                jobs.append(lock_schedule(band, todo, period_at, 0.9 / vmid_frequency[band]))
         found, _ = ring.sweep(corner, "%s_pass%d" % (name, attempt + 1), jobs)
         for (band, v), f in found.items():
             measured.setdefault(band, {})[round(v, 4)] = float(f)

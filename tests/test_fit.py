@@ -262,7 +262,7 @@ def linear_ring(band, v, kvco=-2e9):
 
 def fake_sweep(ring_frequency, calls):
     def sweep(corner, name, jobs):
-        calls.append(name)
+        calls.append((name, [len(job["rows"]) for job in jobs]))
         found = {}
         for job in jobs:
             for band, v, *_ in job["rows"]:
@@ -287,7 +287,9 @@ def measured_fit(monkeypatch, kvco=-2e9, kpd_scale=1.0):
 
 def test_lock_points_of_a_linear_ring_at_every_n(monkeypatch):
     data, calls = measured_fit(monkeypatch)
-    assert calls == ["lock_pass1", "lock_pass2"]
+    assert [name for name, _ in calls] == ["lock_pass1", "lock_pass2"]
+    # vlo, vmid and vhi in one run for each band, then every fine point from its own start
+    assert set(calls[0][1]) == {3} and set(calls[1][1]) == {1}
     points = fit.lock_rows(data, (KVCO_WINDOW, GM_TARGET))
     assert sorted({point["n"] for point in points}) == list(range(12, 19))
     for point in points:
