@@ -562,9 +562,9 @@ def measure_lock_points(corner, preset, estimate, search_window, ns=N_RANGE, nam
             raise FitError("lock points still incomplete after %d passes (band: vctrl %s)"
                            % (LOCK_PASSES, wanted))
 
-        # Each fine point runs from its own start. After a step of vctrl within a run, the
-        # ring's 0.2 ns settling left up to 4.5 MHz on a 126 mV step at ss, a quarter of a
-        # 20 mV chord in the flat part of a band.
+        # Each fine point runs from its own start, so that it does not depend on the points
+        # run before it. At ss a point reached by a step of vctrl within a run read up to 6 MHz
+        # away from the same point run alone, a third of a 20 mV chord in a flat part of a band.
         jobs = []
         for band, todo in sorted(wanted.items()):
             if band in measured:
