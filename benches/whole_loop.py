@@ -112,7 +112,7 @@ def gm_codes(tuning, band, vlo, vhi, n=N_LOOP, rtl=None):
     """The gm codes that the logic's Kvco count can give in band at divide ratio n, and the count.
 
     The count is read on the fitted period model between the bias cell's preset levels vlo
-    and vhi. The logic's count may be off by COUNT_ERROR either way, so both ends are taken,
+    and vhi. The logic's count may be off by count_error(n) either way, so both ends are taken,
     and where they round apart the loop may run at any code between them.
     """
     fit = fit_module()
@@ -125,10 +125,11 @@ def gm_codes(tuning, band, vlo, vhi, n=N_LOOP, rtl=None):
             raise GmCodeError("preset level %s must be a finite number, got %r" % (name, level))
     window, gm_target = fit.rtl_constants() if rtl is None else fit.rtl_constants(rtl)
     count = float(fit.kvco_count(tuning, band, n, vlo, vhi, window))
-    if not np.isfinite(count) or count <= fit.COUNT_ERROR:
+    error = fit.count_error(n)
+    if not np.isfinite(count) or count <= error:
         raise GmCodeError("Kvco count %.3g in band %d gives no gm code" % (count, band))
-    low = fit.gm_code(count + fit.COUNT_ERROR, gm_target)
-    high = fit.gm_code(count - fit.COUNT_ERROR, gm_target)
+    low = fit.gm_code(count + error, gm_target)
+    high = fit.gm_code(count - error, gm_target)
     return tuple(range(low, high + 1)), count
 
 

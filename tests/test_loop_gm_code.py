@@ -46,7 +46,7 @@ def test_count_of_sixteen_gives_code_3(linear_ring):
     assert codes == (3,)
 
 
-@pytest.mark.parametrize("count, codes", [(14.6, (3, 4)), (20.5, (2, 3)), (12.0, (4,)),
+@pytest.mark.parametrize("count, codes", [(14.6, (3, 4)), (20.5, (2, 3)), (12.0, (4, 5)), (12.6, (4,)),
                                           (30.0, (2,)), (8.0, (6, 7)), (4.0, (7,))])
 def test_both_ends_of_the_count_error(linear_ring, count, codes):
     assert codes_of(count, linear_ring)[0] == codes
@@ -56,7 +56,7 @@ def test_code_follows_the_divide_ratio(linear_ring):
     # the same ring counts 16/12 as many divided edges at N = 12
     codes, count = codes_of(16.0, linear_ring, n=12)
     assert count == pytest.approx(16.0 * 16 / 12)
-    assert codes == (2,)
+    assert codes == (2, 3)
 
 
 def test_swapped_preset_levels_fail(linear_ring):
