@@ -17,7 +17,8 @@ Findings
 The last column says which runs cover a case today and which cases no run
 covers yet. Each of S1 to S4 gives its own status. The review of the first loop (F1 to F6) and the
 faults that the behavioural model found (M1 to M4) and the findings of the
-benches built after it (B1 to B5, W1, J1 to J3) have tables of their own below.
+benches built after it (B1 to B5, W1, J1 to J3), the review of the logic, the model and the
+corners (G1 to G7) and the logic's constraints (L1, L2) have tables of their own below.
 
 .. list-table::
    :header-rows: 1
@@ -455,6 +456,101 @@ Findings of the new benches and the jitter estimate
      - minor
      - The slope is interpolated between the chords' midpoints.
      - tests/test_measure.py; the ring and model benches.
+
+Review of the logic, the model and the corners
+----------------------------------------------
+
+Once the logic, the standby states, the fitted model and the block benches were
+in, the logic, the benches and the model were read again with one reviewer who
+had no part in them. The model bench's own fit was read over every N, and one
+ring run at ss checked a slope. The findings G1 to G7 are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Bandwidth and peaking were judged at N = 12, 16 and 18 on slopes read
+       off a three-point fit of each band. Over every N that fit gave
+       3.34 MHz at ss and N = 15, where the ring measured -1.04 GHz/V at
+       0.212 V against the fit's -0.63 GHz/V at 0.187 V.
+     - serious
+     - The rows are judged at every N from 12 to 18, in every band the
+       search can keep, at both ends of the Kvco count, on ring points
+       measured at each lock. The fit's 3.34 MHz was the fit's, not the
+       loop's. Measured, ss misses: the bands near 4 GHz are 7 to 8 % apart,
+       so a kept band can lock 60 to 75 mV above vmid at -2.4 to
+       -2.9 GHz/V against a counted chord of -1.7 to -1.9 GHz/V, and the
+       loop reaches 25.5 MHz and 2.6 dB at N = 14. A count on the lock's
+       side of vmid alone gives 21.5 MHz and 1.4 dB there; the band plan at
+       the fast end has to change as well. Neither is made yet.
+     - The loop-gain bench and the model bench at every corner (per-N
+       figures); listed as open (bandwidth_high and peaking at ss).
+   * - G2
+     - The loop bench and the model's settling run held gm code 4, where the
+       logic sets 3 at tt and ff.
+     - serious
+     - Both take the code from the logic's rule on the corner's own count at
+       N = 16, at both ends of its error, with Kpd and the lock delay
+       measured at that code, and run each code where the ends differ.
+       model_agreement at ff went from 42.9 to 23.5 %.
+     - The loop bench at every corner; model_agreement at ff listed as open.
+   * - G3
+     - A standby set in Preset or Acquire exited to Wake with the helper off,
+       so a healthy part raised wake_fail after 2 us and searched again,
+       overwriting a manual band.
+     - serious
+     - Wake follows only a standby entered in Locked. Otherwise the sequencer
+       presets the filter and acquires with the helper on, keeping the band
+       and gm code.
+     - The logic bench: standby in Preset and in Acquire with and without
+       the manual bit, and in Wake. The logic before the fix failed 3 to 6
+       checks in each.
+   * - G4
+     - The jitter documents said the kit gives no 1/f noise in .noise. It
+       does, with a corner near 1 MHz in a single device.
+     - moderate
+     - The documents now say what the estimate carries (the ring's 1/f
+       through the ISF's mean, the header's through the supply, the gm's at
+       its 1 MHz level) and what it leaves out. The estimate prints the
+       ring's 1/f corner and the 1/f^3 corner of the phase noise.
+     - The model bench at every corner; doc/jitter.md. The sources left out
+       are listed as open (jitter-sources-left-out).
+   * - G5
+     - Band search's first count started 8 cycles after a preset, before the
+       filter had settled.
+     - moderate
+     - Every count after a preset waits PRESET_SETTLE. The filter bench at
+       ss gives a preset time constant of 26 to 31 ns and 110 to 150 ns to
+       settle within 1 mV.
+     - The logic bench: every count after a preset starts within 1 mV of
+       its level, and a search from vctrl 0.45 V (55.1 mV left before the
+       fix, 0.05 mV now).
+   * - G6
+     - The stop-and-release runs drove the ring's header gate from an ideal
+       source, so the hold buffer's offset and the header's kick were not in
+       the relock start.
+     - moderate
+     - The runs take vtune from the filter cell in hold, with hold and run
+       switched on the same edges. The ring restarts 29.0, 28.8 and 24.7 ps
+       late at tt, ss and ff, against 36.5, 36.1 and 31.5 ps before.
+     - The model bench's wake runs at every corner. The vtune step at
+       release is listed as open (wake-release-step).
+   * - G7
+     - The quadrature row gives each transistor instance 15 mV, and the
+       ring's forward devices are split into 12 and 14 instances, so the row
+       rests on how the schematic counts devices.
+     - moderate
+     - The README states the mismatch model. make quad-device draws one
+       offset for each drawn device and gives 10.44 degrees at tt, against
+       the row's 3.56.
+     - The quad bench in CI; make quad-device outside it; listed as open
+       (quad-per-device).
 
 The logic's constraints
 -----------------------
