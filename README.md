@@ -159,7 +159,7 @@ make test               # the tests of the measurement code, the fit and the mod
 
 The CPU figures of the benches come from the sign-off run on 57f31c4, on the slowest machine met so far. Each bench's time-out in signoff/tether.toml is two to three times its CPU there, so that a loaded machine does not fail it.
 
-.ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test`, builds the routed logic (`make flow-build` on four threads, its CPU printed apart) and then runs `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
+.ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test`, builds the routed logic (`make flow-build` on two threads, its CPU printed apart) and then runs `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
 
 ## Modes
 
