@@ -75,3 +75,24 @@ The flow and its fault add about 21.5 CPU-minutes to the sum, against the 15 the
 3. The jitter estimate's ring runs at 100 steps a cycle (commit 0b38fee), about 3 CPU-minutes less in each of the six model bench runs. The run on 1e7317a took 315.4 minutes on a machine that ran the unchanged ring bench 1.65 times slower than the run on 6577bc8.
 
 Each attempt took out what could go without losing accuracy, and the sum is still over the budget. With the present benches the budget is out of reach: the model bench alone runs six times, and the locked rows print bandwidth, peaking, jitter, relock and cold start under the one bench name model, so the gm-tail fault cannot be aimed at a shorter bench that measures only what bandwidth needs. What remains is a change of structure rather than a cut. The fit's tuning, gain and stop-and-release runs could each be shortened only by measuring less, and the loop bench's settling run (12.6 to 14.2 minutes a corner) and ten-cycle check (10.6 to 16.2) are already at the step that the kit's flip-flops and the ring's loads allow. The CPU sum stays on the pending list (ci-cpu).
+
+## The run on ddc41bc, with the loop-gain bench
+
+The bandwidth and peaking rows are now judged at every N on ring points measured at each lock, and a short loop-gain bench prints the same figures under rows of the project's own, so the gm-tail fault reruns that bench instead of the whole model bench. The loop bench runs at the logic's gm code, and the wake runs take vtune from the filter cell. The sign-off run of .ci/run on a clean clone of ddc41bc took 370.9 CPU-minutes and 90 minutes of wall time (14 for the flow build on two threads, 56 for the spec check, 21 for the faults). The machine ran the unchanged ring bench 1.26 times faster than in the run on 57f31c4 (734 s at tt against 924 s).
+
+| Bench | 57f31c4 | ddc41bc |
+|---|---|---|
+| loop | 124.2 | 107.2 |
+| model | 72.5 | 73.1 |
+| loop-gain | not built | 28.1 |
+| ring | 45.5 | 36.9 |
+| quad | 44.2 | 36.9 |
+| spur | 18.6 | 15.7 |
+| slip margin | 10.5 | 9.4 |
+| standby | 5.1 | 4.4 |
+| gm fault | 59.6 (model bench at three corners) | 25.9 (loop-gain bench at three corners) |
+| slip-detector fault | 8.3 | 8.9 |
+| flow fault | 21.2 | about 20 |
+| whole run | 415.1 | 370.9 |
+
+This is the fourth attempt. Aiming the gm-tail fault at the loop-gain bench took about 34 CPU-minutes out of the faults and cut their wall time from 40 to 21 minutes, but the loop-gain bench itself runs at every corner in the spec check, so the sum fell by less. The model bench did not get longer overall: its lock-point ring runs (about 2 minutes a corner) were paid for by measuring Kpd only at the codes the rule can pick. Scaled by the ring bench to the speed of the run on 57f31c4, the sum would be about 465 minutes, the loop bench's settling run and ten-cycle check still the largest part. The budget stays out of reach with the present benches.
