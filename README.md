@@ -134,7 +134,7 @@ At ff:
 
 The quadrature rows give every transistor instance its own threshold offset of 15 mV sigma, whatever its size, which reads as Pelgrom's law with 15 mV at 4 to 6 fins. Devices of 1 and 2 fins carry the same 15 mV, which is less than that law would give them. The ring's forward devices are drawn as 12 instances of 6 fins and 14 of 4 fins, so each carries about 4 mV, and the row is met through that averaging. With one 15 mV draw for each drawn device instead, shared by its instances (`make quad-device`, commit 5801658, tt, schematic), the worst I-to-Q error over the same 20 draws is 10.44 degrees against the row's 3.56 (doc/notes/quad-per-device.md).
 
-The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error, and where the two ends give different codes it runs each and the rows take the worse. Kpd and the lock delay at that code come from a short detector sweep at the code. The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. At tt on commit 7fa553e (`signoff sim signoff/tether.toml loop_direct --corner tt`, at gm code 4 before the bench took the logic's code) the direct run locked: it settled to 2 ps in 48 ns after a 15.9 ps step, with 0.06 degrees of quadrature error and 2.35 mW, the model settled in 44 ns (8.3 % from it), and the run took 57.7 CPU-minutes. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png (each plot names the run it came from).
+The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error, and where the two ends give different codes it runs each and the rows take the worse. Kpd and the lock delay at that code come from a short detector sweep at the code. The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. At tt on commit 8a503f6 (`signoff sim signoff/tether.toml loop_direct --corner tt`, gm code 3 as the logic sets it) the direct run settled to 2 ps in 60 ns after a 16.0 ps step, against the model's 56 ns (6.7 %), with 0.06 degrees of quadrature error and 2.34 mW. It did not declare lock, because its last 20 cycles still drifted by -1.12 ps against the 1 ps of the lock test, with a spread of 0.77 ps. The run took 46.6 CPU-minutes. At gm code 4 on commit 7fa553e the same run locked, settling in 48 ns. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png (each plot names the run it came from).
 
 The standby total at tt is the logic 12.5 uW, bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's figure is the routed netlist from the flow, simulated in Icarus with the kit's cell models over 1024 reference cycles in standby, and openroad's power report at the kit's TT library with that activity and the extracted parasitics. In standby refb still reaches the reset synchroniser, the control register and the kit's clock gate, and 10.6 uW of the 12.5 go to their part of the clock tree. Before the gate, refb clocked every flip-flop in standby, and the logic alone came to more than the standby limit (doc/notes/logic-standby-clock.md).
 
@@ -190,7 +190,7 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make netlists` | netlists every cell in cells/ with xschem into build/netlist/ | seconds |
 | `make flow-build` | the control logic through the stock OpenROAD flow on asap7 into build/flow/, which the flow and standby benches read (`FLOW_CORES=` sets its threads, one by default) | about 20 min |
 | `make flow` | the flow bench on the routed logic: setup and hold slack at the slow and fast libraries with a 5 % derate, route violations, unconstrained endpoints, cell count and area | about 1 min |
-| `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step (the loop_direct bench, outside CI) | 58 min |
+| `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step at the logic's gm code (the loop_direct bench, outside CI) | 47 min |
 | `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison, at the gm code the logic sets | 33 to 41 min |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
 | `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor, then a plot of the spread | 11 to 15 min |
