@@ -203,6 +203,15 @@ def gm_code(count, gm_target):
     return int(min(max(math.floor(gm_target / count + 0.5), 1), 7))
 
 
+def code_range(count, n, gm_target):
+    """Lowest and highest gm code that a Kvco count at divide ratio n can give, one counter
+    error either way."""
+    error = count_error(n)
+    if not math.isfinite(count) or count <= error:
+        raise FitError("Kvco count %.2f cannot lose %.2f and stay positive" % (count, error))
+    return gm_code(count + error, gm_target), gm_code(count - error, gm_target)
+
+
 def kvco_count(tuning, band, n, vlo, vhi, window):
     """Divided-ring edges gained over window reference cycles from vhi down to vlo."""
     return window * T_REF * (frequency(tuning, band, vlo) - frequency(tuning, band, vhi)) / n
@@ -322,12 +331,10 @@ def lock_rows(fit, constants, ns=N_RANGE):
             if band not in bands:
                 raise FitError("N = %d: band %d has no measured points" % (n, band))
             point = lock_point(bands[band], n, preset, window)
-            error = count_error(n)
-            if point["count"] <= error:
-                raise FitError("N = %d, band %d: Kvco count %.2f cannot lose %.2f and stay positive"
-                               % (n, band, point["count"], error))
-            codes = (gm_code(point["count"] + error, gm_target),
-                     gm_code(point["count"] - error, gm_target))
+            try:
+                codes = code_range(point["count"], n, gm_target)
+            except FitError as err:
+                raise FitError("N = %d, band %d: %s" % (n, band, err)) from None
             rows.append({"n": n, "band": band, **point, "codes": codes})
     return rows
 

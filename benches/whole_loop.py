@@ -125,11 +125,10 @@ def gm_codes(tuning, band, vlo, vhi, n=N_LOOP, rtl=None):
             raise GmCodeError("preset level %s must be a finite number, got %r" % (name, level))
     window, gm_target = fit.rtl_constants() if rtl is None else fit.rtl_constants(rtl)
     count = float(fit.kvco_count(tuning, band, n, vlo, vhi, window))
-    error = fit.count_error(n)
-    if not np.isfinite(count) or count <= error:
-        raise GmCodeError("Kvco count %.3g in band %d gives no gm code" % (count, band))
-    low = fit.gm_code(count + error, gm_target)
-    high = fit.gm_code(count - error, gm_target)
+    try:
+        low, high = fit.code_range(count, n, gm_target)
+    except fit.FitError as err:
+        raise GmCodeError("band %d gives no gm code: %s" % (band, err)) from None
     return tuple(range(low, high + 1)), count
 
 
