@@ -212,6 +212,19 @@ def code_range(count, n, gm_target):
     return gm_code(count + error, gm_target), gm_code(count - error, gm_target)
 
 
+def lock_codes(fit, n=16):
+    """The gm codes that the logic can set in the fit's 4.0 GHz band at divide ratio n, from
+    the tuning fit's count between the preset levels, one counter error either way."""
+    try:
+        _, vlo, vhi = (float(v) for v in fit["preset_v"])
+        tuning, band = fit["tuning"], int(fit["band_4g"])
+    except (KeyError, TypeError, ValueError):
+        raise FitError("fit needs its tuning, band_4g and preset levels for the gm code") from None
+    window, gm_target = rtl_constants()
+    low, high = code_range(kvco_count(tuning, band, n, vlo, vhi, window), n, gm_target)
+    return range(low, high + 1)
+
+
 def kvco_count(tuning, band, n, vlo, vhi, window):
     """Divided-ring edges gained over window reference cycles from vhi down to vlo."""
     return window * T_REF * (frequency(tuning, band, vlo) - frequency(tuning, band, vhi)) / n
@@ -1132,10 +1145,10 @@ def measure(corner, settling=False):
     fit["bands"].setdefault(point["band_4g"], [])
     fit["bands"][point["band_4g"]] = sorted(fit["bands"][point["band_4g"]] + point["points"])
 
-    # the tuning fit stands in for the loop-gain bench's band map; it only picks the bands to run
+    # Kpd of the codes the logic sets at 4.0 GHz, for the jitter estimate and the behavioural
+    # runs; the loop-gain bench judges every other N
     if not settling:
-        vmid = fit["preset_v"][0]
-        measure_loop_gain(corner, fit, {band: frequency(tuning, band, vmid) for band in range(BANDS)})
+        fit.update(measure_kpd(corner, fit, list(lock_codes(fit))))
         if ACQUIRE_CODE not in fit["kpd"]:
             fit.update(measure_kpd(corner, fit, [ACQUIRE_CODE], "fit_gain_acquire", (detector.V_OUT,)))
 

@@ -1,10 +1,8 @@
-"""Model bench: block measurements, the fit, the linear loop rows and the behavioural runs."""
+"""Model bench: block measurements, the fit, the behavioural runs and the jitter estimate."""
 
 import json
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
@@ -31,50 +29,6 @@ def fit_figures(data):
     if "droop_v_per_s" in data:
         figures["droop_mv_per_100us"] = data["droop_v_per_s"] * 1e3 * 100e-6
     return figures
-
-
-PICK_NAMES = ("", "second_", "third_", "fourth_")
-
-
-def row_figures(rows):
-    """The three row figures and the table at each N.
-
-    Band, lock vctrl, slopes and count are printed for the band nearest at vmid, and under
-    second_ and third_ names for other bands that band search can also pick. Codes, bandwidth
-    and peaking take the extremes over all of them.
-    """
-    figures = {"bw_min_mhz": rows["bw_min_mhz"], "bw_max_mhz": rows["bw_max_mhz"],
-               "peaking_db": rows["peaking_db"]}
-    for n in sorted({row["n"] for row in rows["rows"]}):
-        at_n = [row for row in rows["rows"] if row["n"] == n]
-        bands = list(dict.fromkeys(row["band"] for row in at_n))
-        if len(bands) > len(PICK_NAMES):
-            raise ValueError("N = %d has %d bands, the table holds %d"
-                             % (n, len(bands), len(PICK_NAMES)))
-        for prefix, band in zip(PICK_NAMES, bands):
-            first = next(row for row in at_n if row["band"] == band)
-            figures["%sband_n%d" % (prefix, n)] = band
-            figures["%svctrl_v_n%d" % (prefix, n)] = first["vctrl"]
-            figures["%skvco_ghz_per_v_n%d" % (prefix, n)] = first["kvco"] * 1e-9
-            figures["%schord_ghz_per_v_n%d" % (prefix, n)] = first["chord"] * 1e-9
-            figures["%scount_n%d" % (prefix, n)] = first["count"]
-        figures["gm_low_n%d" % n] = min(row["code"] for row in at_n)
-        figures["gm_high_n%d" % n] = max(row["code"] for row in at_n)
-        figures["bw_low_mhz_n%d" % n] = min(row["bandwidth_hz"] for row in at_n) * 1e-6
-        figures["bw_high_mhz_n%d" % n] = max(row["bandwidth_hz"] for row in at_n) * 1e-6
-        figures["peaking_db_n%d" % n] = max(row["peaking_db"] for row in at_n)
-    return figures
-
-
-def print_rows(rows, stream=sys.stderr):
-    """The loop rows as a table for the log."""
-    print("   N band  vctrl V  local GHz/V  chord GHz/V  count  gm  Kpd uA/rad  bw MHz  peak dB",
-          file=stream)
-    for row in rows["rows"]:
-        print("  %2d  %3d  %7.3f  %11.3f  %11.3f  %5.2f  %2d  %10.3f  %6.2f  %7.2f"
-              % (row["n"], row["band"], row["vctrl"], row["kvco"] * 1e-9, row["chord"] * 1e-9,
-                 row["count"], row["code"], row["kpd"] * 1e6, row["bandwidth_hz"] * 1e-6,
-                 row["peaking_db"]), file=stream)
 
 
 def behavioural_runs(corner, data):
@@ -128,13 +82,6 @@ def main():
         fit.check(data)
     except fit.FitError as err:
         failures.append(str(err))
-
-    try:
-        rows = fit.loop_rows(data, fit.rtl_constants())
-        figures.update(row_figures(rows))
-        print_rows(rows)
-    except fit.FitError as err:
-        failures.append("linear rows: %s" % err)
 
     for name, value in figures.items():
         spice.emit(name, value)

@@ -86,7 +86,7 @@ def markdown(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a signoff run folder (build/signoff/tether)")
-    parser.add_argument("--bench", default="model")
+    parser.add_argument("--bench", default="loopgain")
     parser.add_argument("--corners", default="tt ss ff")
     args = parser.parse_args(argv)
     try:

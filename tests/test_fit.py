@@ -162,6 +162,33 @@ def test_kvco_count_of_a_linear_ring():
     assert fit.kvco_count(tuning, 0, 16, 0.35, 0.25, 256) == pytest.approx(-count)
 
 
+
+def linear_ring_fit(slope):
+    tuning = fit.fit_tuning({code: [[v, (4.6e9 + slope * (v - 0.30)) / (1 + 0.02 * code)]
+                                    for v in fit.FIT_VCTRL] for code in (0, 5, 20, 31)})
+    return {"tuning": tuning, "band_4g": 0, "preset_v": [0.30, 0.25, 0.35]}
+
+
+def test_lock_codes_follow_the_count_and_its_error():
+    # 2 GHz/V at N = 16: a count of 12.8 less or more one divided period, codes 4 and 4
+    assert list(fit.lock_codes(linear_ring_fit(-2e9))) == [4]
+    # 1 GHz/V halves the count to 6.4: 51 / 7.4 rounds to 7, 51 / 5.4 to 9, clamped to 7
+    assert list(fit.lock_codes(linear_ring_fit(-1e9))) == [7]
+    # 2.8 GHz/V: 17.92 periods, 51 / 18.92 gives 3 and 51 / 16.92 gives 3
+    assert list(fit.lock_codes(linear_ring_fit(-2.8e9))) == [3]
+    # 2.3 GHz/V: 14.72 periods, 51 / 15.72 gives 3 and 51 / 13.72 gives 4
+    assert list(fit.lock_codes(linear_ring_fit(-2.3e9))) == [3, 4]
+
+
+def test_lock_codes_fail_without_preset_levels_or_on_a_ring_that_does_not_tune():
+    broken = linear_ring_fit(-2e9)
+    del broken["preset_v"]
+    with pytest.raises(fit.FitError):
+        fit.lock_codes(broken)
+    with pytest.raises(fit.FitError):
+        fit.lock_codes(linear_ring_fit(1e9))
+
+
 # Kpd table
 
 KPD_TABLE = {1: [[0.15, 0.10e-6], [0.30, 0.15e-6], [0.45, 0.14e-6]],
