@@ -76,6 +76,7 @@ def test_missing_wrdata_fails(tmp_path):
     ("doAnalyses: TRAN:  Timestep too small; trouble with node x", True),
     ("run simulation(s) aborted", True),
     ("Error: no such vector v(x)", True),
+    ("Warning : IC on non-existent node - xclkbuf.mi, ignored", True),
     ("Warning: singular matrix:  check node n.x#t", False),
     ("Note: Source stepping completed", False),
 ])
