@@ -143,30 +143,94 @@ def drawn_devices(body, path):
     return leaders
 
 
+def split_count(words, path):
+    """The m of a device line as a whole count, and the line's words without it."""
+    count, rest = 1, []
+    for word in words:
+        key, equals, value = word.partition("=")
+        if not equals or key.lower() != "m":
+            rest.append(word)
+            continue
+        try:
+            count = float(value)
+        except ValueError:
+            raise NetlistError("%s.%s has m=%s" % (path, words[0], value)) from None
+        if count != int(count) or count < 1:
+            raise NetlistError("%s.%s has m=%s, which is no whole count" % (path, words[0], value))
+        count = int(count)
+    return count, rest
+
+
+def expanded(body, path):
+    """Body lines with every m = k transistor written as k instances, m removed.
+
+    The instances of an inverter's split pmos and nmos (consecutive lines with one gate and
+    drain) are interleaved row by row, pmos first, the order in which the flat ring placed its
+    split instances, so a seed gives the same instance the same offset as before the redraw.
+    """
+    rows, out = [], []
+
+    def flush():
+        depth = max((count for _, count in rows), default=0)
+        for row in range(depth):
+            for words, count in rows:
+                if row < count:
+                    out.append(" ".join(["%s_%d" % (words[0], row)] + words[1:]))
+        rows.clear()
+
+    for line in body:
+        drawn = line.split(" $")[0].split()
+        count, words = split_count(drawn, path)
+        kind = words[0][0].lower()
+        if kind == "x" and count > 1:
+            raise NetlistError("%s.%s places copies with m; draw them as instances" % (path, words[0]))
+        if kind != "n" or count == 1:
+            flush()
+            out.append(" ".join(words if kind == "n" else drawn))
+            continue
+        if len(words) < 6:
+            raise NetlistError("transistor line %s is short" % " ".join(words))
+        if rows and (rows[0][0][1], rows[0][0][2]) != (words[1], words[2]):
+            flush()
+        rows.append((words, count))
+    flush()
+    return out
+
+
 def drawn_copy(subckts, cell, suffix, rng, sigma, out, offsets, path, per_device=False):
     """Copy of cell and its children under new names, every transistor with its own delvtrand.
 
     Offsets are drawn in netlist order, depth first, so a seed always gives the same draw.
-    With per_device, the instances of one drawn device share the draw of its first instance,
-    and offsets holds one entry for each drawn device.
+    A device drawn with m = k stands for k instances: each draws its own offset, or with
+    per_device the device keeps its m and draws once, like the instances of a drawn device
+    split by name. offsets then holds one entry for each drawn device.
     """
     try:
         name, header, body = subckts[cell.lower()]
     except KeyError:
         raise NetlistError("no subcircuit %s in the netlist" % cell) from None
     copy = "%s_%s" % (name, suffix)
+    for line in body:
+        if line.split()[0][0].lower() == "n" and "delvtrand" in line.lower():
+            raise NetlistError("%s.%s already sets delvtrand" % (path, line.split()[0]))
+    if per_device:
+        body = [line.split(" $")[0] for line in body]
+        for line in body:
+            words = line.split()
+            # m stays on the line, but it must still be a whole count
+            if split_count(words, path)[0] > 1 and words[0][0].lower() == "x":
+                raise NetlistError("%s.%s places copies with m; draw them as instances" % (path, words[0]))
+    else:
+        body = expanded(body, path)
     leaders = drawn_devices(body, path) if per_device else {}
     shared = {}
     lines = [".subckt %s %s" % (copy, " ".join(header))]
     for line in body:
-        # the kit's lines carry $-comments of their layout positions
-        words = line.split(" $")[0].split()
+        words = line.split()
         kind = words[0][0].lower()
         if kind == "m":
             raise NetlistError("%s.%s is an M device; BSIM-CMG needs N" % (path, words[0]))
         if kind == "n":
-            if any(w.lower().startswith("delvtrand") for w in words):
-                raise NetlistError("%s.%s already sets delvtrand" % (path, words[0]))
             leader = leaders.get(words[0].lower())
             if leader in shared:
                 offset = shared[leader]

@@ -300,6 +300,95 @@ def test_unknown_mismatch_mode_fails(value):
         quad.mismatch_mode({"QUAD_MISMATCH": value})
 
 
+# devices drawn once with m
+
+DRAWN = """
+.subckt stage a ab y yb vdd vss
+Nrun x a vss vss nmos_lvt nfin=8 l=21n m=1
+Nfpb yb a vdd vdd pmos_lvt nfin=6 l=42n m=3
+Nfnb yb a x vss nmos_lvt nfin=4 l=42n m=4
+Nfp y ab vdd vdd pmos_lvt nfin=6 l=42n m=3
+Nfn y ab x vss nmos_lvt nfin=4 l=42n m=4
+Cw x vss {0.15f*wscale} m=1
+.ends
+.subckt chain a ab y yb vdd vss
+x1 a ab m mb vdd vss stage
+x2 m mb y yb vdd vss stage
+.ends
+"""
+
+# the same stage as split instances, placed pmos over nmos row by row
+SPLIT_ROWS = """
+.subckt stage a ab y yb vdd vss
+Nrun x a vss vss nmos_lvt nfin=8 l=21n
+%s
+Cw x vss {0.15f*wscale} m=1
+.ends
+""" % "\n".join(
+    ["Nfp%s%s %s vdd vdd pmos_lvt nfin=6 l=42n" % (out, letter, gate) if side == "p" else
+     "Nfn%s%s %s x vss nmos_lvt nfin=4 l=42n" % (out, letter, gate)
+     for out, gate in (("b", "yb a"), ("", "y ab")) for letter in "abcd" for side in "pn"
+     if not (side == "p" and letter == "d")])
+
+
+def test_m_expands_into_instances_with_their_own_offsets():
+    text, _, offsets = quad.drawn_library(DRAWN, ("stage",), seed=5, sigma=0.015)
+    values = delvtrand_by_instance(text)
+    assert len(offsets) == 1 + 2 * (3 + 4)
+    assert len({value for _, value in offsets}) == len(offsets)
+    assert sorted(name for name in values if name.startswith("Nfpb")) == ["Nfpb_0", "Nfpb_1", "Nfpb_2"]
+    assert sorted(name for name in values if name.startswith("Nfnb")) == ["Nfnb_%d" % k for k in range(4)]
+    assert all(len(found) == 1 for found in values.values())
+    body = quad.read_subckts(text)["stage_d5"][2]
+    assert not any(" m=" in line for line in body if line[0] == "N")
+    assert "Cw x vss {0.15f*wscale} m=1" in body
+    assert "Nfnb_3 yb a x vss nmos_lvt nfin=4 l=42n delvtrand=%.6g" % values["Nfnb_3"][0] in body
+
+
+def test_inverter_instances_draw_row_by_row():
+    offsets = quad.drawn_library(DRAWN, ("stage",), seed=5, sigma=0.015)[2]
+    assert [path.split(".")[1] for path, _ in offsets] == [
+        "Nrun", "Nfpb_0", "Nfnb_0", "Nfpb_1", "Nfnb_1", "Nfpb_2", "Nfnb_2", "Nfnb_3",
+        "Nfp_0", "Nfn_0", "Nfp_1", "Nfn_1", "Nfp_2", "Nfn_2", "Nfn_3"]
+
+
+def test_drawn_and_split_stages_get_the_same_offsets():
+    drawn = [value for _, value in quad.drawn_library(DRAWN, ("stage",), 7, 0.015)[2]]
+    split = [value for _, value in quad.drawn_library(SPLIT_ROWS, ("stage",), 7, 0.015)[2]]
+    assert drawn == split
+    drawn = [value for _, value in quad.drawn_library(DRAWN, ("stage",), 7, 0.015, per_device=True)[2]]
+    split = [value for _, value in quad.drawn_library(SPLIT_ROWS, ("stage",), 7, 0.015, per_device=True)[2]]
+    assert drawn == split and len(drawn) == 5
+
+
+def test_device_mode_keeps_m_and_draws_once():
+    text, _, offsets = quad.drawn_library(DRAWN, ("stage",), seed=5, sigma=0.015, per_device=True)
+    assert [path for path, _ in offsets] == ["xstage.Nrun", "xstage.Nfpb", "xstage.Nfnb", "xstage.Nfp", "xstage.Nfn"]
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("N")}
+    assert sorted(lines) == ["Nfn", "Nfnb", "Nfp", "Nfpb", "Nrun"]
+    assert " m=4 " in lines["Nfnb"] and lines["Nfnb"].count("delvtrand=") == 1
+
+
+def test_copies_of_a_drawn_stage_draw_apart():
+    offsets = quad.drawn_library(DRAWN, ("chain",), seed=9, sigma=0.015)[2]
+    assert len(offsets) == 30
+    assert offsets[1][0] == "xchain.x1.Nfpb_0" and offsets[16][0] == "xchain.x2.Nfpb_0"
+    assert len({value for _, value in offsets}) == 30
+
+
+@pytest.mark.parametrize("per_device", [False, True])
+@pytest.mark.parametrize("change, message", [
+    (("nfin=4 l=42n m=4\nNfp", "nfin=4 l=42n m=4 delvtrand=0.01\nNfp"), "already"),
+    (("nfin=4 l=42n m=4\nNfp", "nfin=4 l=42n delvtrand=0.01 m=4\nNfp"), "already"),
+    (("l=42n m=3\nNfnb", "l=42n m=2.5\nNfnb"), "whole count"),
+    (("l=42n m=3\nNfnb", "l=42n m=0\nNfnb"), "whole count"),
+    (("x2 m mb y yb vdd vss stage", "x2 m mb y yb vdd vss stage m=2"), "copies with m"),
+])
+def test_bad_m_devices_fail(per_device, change, message):
+    with pytest.raises(quad.NetlistError, match=message):
+        quad.drawn_library(DRAWN.replace(*change), ("chain",), 5, 0.015, per_device)
+
+
 # the project's own split devices
 
 def test_ring_and_buffer_netlists_group_as_drawn():
@@ -309,18 +398,18 @@ def test_ring_and_buffer_netlists_group_as_drawn():
         path = folder / ("%s.spice" % cell)
         assert path.is_file(), "%s is missing: run make netlists" % path
         texts.append(path.read_text())
-    subckts = quad.read_subckts("\n".join(texts))
-    ring_devices = quad.drawn_devices(subckts["ring"][2], "xring")
-    sizes = {}
-    for leader in ring_devices.values():
-        sizes[leader] = sizes.get(leader, 0) + 1
-    forward = {name: count for name, count in sizes.items() if name[:3] in ("Nfp", "Nfn")}
-    assert len(forward) == 16
-    assert sorted(set(forward.values())) == [12, 14]
-    assert all(forward["Nfp%da" % k] == 12 and forward["Nfn%da" % k] == 14 for k in range(8))
-    assert all(sizes["Nxp%da" % k] == 2 and sizes["Nxn%da" % k] == 2 for k in range(8))
-    assert len(sizes) == 84 and len(ring_devices) == 292
+    text = "\n".join(texts)
 
+    instances = quad.drawn_library(text, ("ring",), 4501, 0.015)[2]
+    devices = quad.drawn_library(text, ("ring",), 4501, 0.015, per_device=True)[2]
+    assert len(instances) == 292 and len(devices) == 84
+    forward = [path for path, _ in instances if path.split(".")[-1].startswith(("Nfp", "Nfn"))]
+    assert len(forward) == 4 * 2 * (12 + 14)
+    assert sum(path.endswith("xstage2.Nfnb_13") for path in forward) == 1
+    cross = [path for path, _ in instances if path.split(".")[-1].startswith(("Nxp", "Nxn"))]
+    assert len(cross) == 32
+
+    subckts = quad.read_subckts(text)
     buffer_devices = quad.drawn_devices(subckts["clkbuf"][2], "xclkbuf")
     assert len(set(buffer_devices.values())) == 21 and len(buffer_devices) == 117
     assert list(buffer_devices.values()).count("Nin_q_p0") == 8

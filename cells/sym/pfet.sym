@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist @model nfin=@nfin l=@l"
-template="name=Np1 model=pmos_lvt nfin=2 l=21n"
+format="@name @pinlist @model nfin=@nfin l=@l m=@m"
+template="name=Np1 model=pmos_lvt nfin=2 l=21n m=1"
 }
 V {}
 S {}
