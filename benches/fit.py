@@ -848,11 +848,8 @@ def wake_instance(corner, tag, band, vctrl, run_pairs, levels):
     high = 0.9 * vdd
     state = renamed(levels, tag)
     state.update({node("ph%d" % k): high if k < 4 else 0.0 for k in range(8)})
-    state.update({node("run"): vdd, node("hold"): 0.0,
-                  "xring_%s.vring" % tag: high, "xring_%s.runb" % tag: 0.0})
-    state.update({"xring_%s.xp%d" % (tag, k): high for k in range(4)})
-    state.update({"xring_%s.xn%d" % (tag, k): 0.0 for k in range(4)})
-    state.update({"xring_%s.cb%d_%d" % (tag, k, bit): 0.0 for k in range(8) for bit in range(5)})
+    state.update({node("run"): vdd, node("hold"): 0.0})
+    state.update(ring.running_snapshot("xring_%s" % tag, high))
     state.update({"xclkbuf_%s.%s" % (tag, name): level for name, level in
                   (("mi", 0.0), ("mib", vdd), ("mq", 0.0), ("mqb", vdd), ("foot", 0.0))})
     for clock in ring.CLOCKS:

@@ -190,10 +190,7 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
     for bit in range(5):
         state["band%d_src" % bit] = state["band%d" % bit] = vdd * ((band >> bit) & 1)
     state.update({"ph%d" % node: high if node < 4 else 0.0 for node in range(8)})
-    state.update({"xring.vring": high, "xring.runb": 0.0})
-    state.update({"xring.xp%d" % stage: high for stage in range(4)})
-    state.update({"xring.xn%d" % stage: 0.0 for stage in range(4)})
-    state.update({"xring.cb%d_%d" % (node, bit): 0.0 for node in range(8) for bit in range(5)})
+    state.update(running_snapshot("xring", high))
     state.update({"xclkbuf.mi": 0.0, "xclkbuf.mib": vdd, "xclkbuf.mq": 0.0, "xclkbuf.mqb": vdd,
                   "xclkbuf.foot": 0.0})
     for clock in CLOCKS:
@@ -201,6 +198,18 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
         state[clock] = state["xload_%s.far" % clock] = level
     lines.append(".ic " + " ".join("v(%s)=%.4g" % item for item in state.items()))
     return lines
+
+
+def running_snapshot(instance, high):
+    """Levels of the ring's inner nodes in the running snapshot, under the instance name."""
+    state = {"%s.vring" % instance: high, "%s.runb" % instance: 0.0}
+    for stage in range(4):
+        state["%s.xstage%d.xp" % (instance, stage)] = high
+        state["%s.xstage%d.xn" % (instance, stage)] = 0.0
+    for node in range(8):
+        for bit in range(5):
+            state["%s.xbank%d.plate%d" % (instance, node, bit)] = 0.0
+    return state
 
 
 def job(points, periods, fastest):

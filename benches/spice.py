@@ -13,10 +13,12 @@ OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg
 
 # ngspice can stop a transient early and still exit 0, so the log is read as well. A singular
 # matrix met during gmin or source stepping is only a warning: a failed operating point ends in
-# an error line of its own.
+# an error line of its own. An initial condition on a node that is gone (a renamed inner net)
+# is only warned about and ignored, so it fails here.
 FATAL = re.compile(
     r"(^|\s)error\b|timestep too small|simulation\(s\) aborted"
-    r"|no such vector|could not find|unknown subckt|unknown model|can't find",
+    r"|no such vector|could not find|unknown subckt|unknown model|can't find"
+    r"|ic on non-existent node",
     re.IGNORECASE)
 
 

@@ -205,3 +205,17 @@ def test_loaded_step_follows_the_corner():
 def test_unknown_corner_gets_the_smallest_loaded_step():
     assert ring.loaded_max_step(NamedCorner("nokit")) == min(ring.LOADED_MAX_STEP.values())
     assert ring.loaded_max_step(NamedCorner("")) == min(ring.LOADED_MAX_STEP.values())
+
+
+def test_running_snapshot_names_nodes_of_the_ring():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "cells"))
+    import netlist_diff
+    path = Path(__file__).resolve().parents[1] / "build/netlist/ring.spice"
+    assert path.is_file(), "%s is missing: run make netlists" % path
+    _, devices = netlist_diff.flatten(path.read_text(), "ring")
+    nets = {net for device in devices for net in device.nets}
+    state = ring.running_snapshot("xring", 0.63)
+    assert len(state) == 2 + 8 + 40
+    missing = [node for node in state if node[len("xring."):] not in nets]
+    assert missing == []
+    assert state["xring.xstage3.xp"] == 0.63 and state["xring.xbank7.plate4"] == 0.0

@@ -78,6 +78,7 @@ def test_missing_wrdata_fails(tmp_path):
     ("Error: no such vector v(x)", True),
     ("Warning: singular matrix:  check node n.x#t", False),
     ("Note: Source stepping completed", False),
+    ("Warning : IC on non-existent node - xring.xp0, ignored", True),
 ])
 def test_log_lines(line, fatal):
     assert bool(spice.FATAL.search(line)) == fatal
