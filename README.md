@@ -285,7 +285,7 @@ Every row of the specification that is not met, and every part that is not built
 
 | Folder | Contents |
 |---|---|
-| cells/ | one xschem schematic a leaf block, the project's nfet, pfet and kit flip-flop symbols in cells/sym/, netlist_diff.py, which compares a redrawn cell's netlist with the one before, and draw_ring.py and draw_ringload.py, which write those two schematics |
+| cells/ | one xschem schematic a leaf block, the project's nfet, pfet and kit flip-flop symbols in cells/sym/, netlist_diff.py, which compares a redrawn cell's netlist with the one before (--flat flattens subcircuits and expands m), and draw_ringload.py, which writes ringload.sch. The ring is drawn by hand as a hierarchy: ring.sch places four ring_stage and eight ring_bank cells, and its netlist carries both, so only ring is listed in signoff/tether.toml |
 | loop/ | tether.sp, the SPICE top that wires the leaf cells; the clock-tree load model; behavioural stand-ins used by the loop bench's settling run |
 | rtl/, tb/ | the control logic, its self-checking Verilator bench and the Icarus reset test |
 | benches/ | command benches run by signoff, the fit (fit.py), the jitter runs (jitter.py), the wire-load table (wireload.py) and the shared measurement code (measure.py, spice.py) |

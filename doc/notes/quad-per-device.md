@@ -4,7 +4,9 @@ The quad bench gives every transistor instance its own threshold offset of 15 mV
 
 ## How instances are grouped
 
-The netlist carries the rule. Transistors in one subcircuit of the same model and size, with gate and bulk on the same nets and drain and source on the same pair of nets in either order, are wired in parallel. When their names also differ only in a final index, a letter in the ring (Nfp5a to Nfp5l) or a number in the clock buffer (Nin_i_p0 to Nin_i_p7), they are one drawn device. Parallel instances of one size whose names share no stem could be a split device or two devices that happen to be parallel, so the bench stops on them with an error naming both. Every copy of a subcircuit draws its own offsets, as in the row's mode.
+The netlist carries the rule. Transistors in one subcircuit of the same model and size, with gate and bulk on the same nets and drain and source on the same pair of nets in either order, are wired in parallel. When their names also differ only in a final index, a number in the clock buffer (Nin_i_p0 to Nin_i_p7), they are one drawn device. Parallel instances of one size whose names share no stem could be a split device or two devices that happen to be parallel, so the bench stops on them with an error naming both. Every copy of a subcircuit draws its own offsets, as in the row's mode.
+
+The ring's split devices are drawn once with m (ring_stage's forward devices m = 12 and 14, the cross devices m = 2). In this mode such a device keeps its m and draws once. In the row's mode it is written out as its m instances, each with its own draw, and an inverter's pmos and nmos instances are drawn row by row (pmos first), the order of the flat ring that had the instances Nfp5a to Nfp5l. For every seed the redrawn ring therefore gets the same offsets on the same instances as the flat one, in both modes.
 
 | Cell | Instances | Drawn devices | Split devices |
 |---|---|---|---|
