@@ -179,7 +179,7 @@ def expanded(body, path):
         rows.clear()
 
     for line in body:
-        drawn = line.split(" $")[0].split()
+        drawn = line.split()
         count, words = split_count(drawn, path)
         kind = words[0][0].lower()
         if kind == "x" and count > 1:
@@ -210,14 +210,16 @@ def drawn_copy(subckts, cell, suffix, rng, sigma, out, offsets, path, per_device
     except KeyError:
         raise NetlistError("no subcircuit %s in the netlist" % cell) from None
     copy = "%s_%s" % (name, suffix)
+    # the kit's lines carry $-comments of their layout positions
+    body = [line.split(" $")[0] for line in body]
     for line in body:
-        if line.split()[0][0].lower() == "n" and "delvtrand" in line.lower():
-            raise NetlistError("%s.%s already sets delvtrand" % (path, line.split()[0]))
+        words = line.split()
+        if words[0][0].lower() == "n" and any(w.lower().startswith("delvtrand") for w in words):
+            raise NetlistError("%s.%s already sets delvtrand" % (path, words[0]))
     if per_device:
-        body = [line.split(" $")[0] for line in body]
+        # m stays on the line, but it must still be a whole count
         for line in body:
             words = line.split()
-            # m stays on the line, but it must still be a whole count
             if split_count(words, path)[0] > 1 and words[0][0].lower() == "x":
                 raise NetlistError("%s.%s places copies with m; draw them as instances" % (path, words[0]))
     else:
