@@ -52,7 +52,7 @@ N 320 0 400 0 {lab=inb}
 C {ipin.sym} 320 0 0 0 {name=p6 lab=inb}
 N 440 0 540 0 {lab=out}
 C {opin.sym} 540 0 0 0 {name=p7 lab=out}
-T {forward devices of 72 P and 56 N fins, drawn once as 12 x 6 and 14 x 4 fins so that threshold offsets average} -20 -200 0 0 0.25 0.25 {}
+T {forward devices of 72 P and 56 N fins split as m = 12 of 6 and m = 14 of 4 fins, each instance with its own threshold offset, so that offsets average} -20 -200 0 0 0.25 0.25 {}
 N -220 -220 -220 -140 {lab=xp}
 N -220 -140 -100 -140 {lab=xp}
 N -100 -140 40 -140 {lab=xp}
