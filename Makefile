@@ -24,6 +24,9 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/sym/*.sym) xschemrc
 	$(XSCHEM) -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# the clock buffer's netlist carries its chain subcircuit
+build/netlist/clkbuf.spice: cells/clkbuf_chain.sch cells/clkbuf_chain.sym
+
 # The control logic through the stock OpenROAD flow into build/flow, which the flow and standby
 # benches read; a rerun starts from an empty folder because the flow's own make can't see a
 # changed configuration.

@@ -867,7 +867,8 @@ def wake_instance(corner, tag, band, vctrl, run_pairs, levels):
     state.update({"xring_%s.xn%d" % (tag, k): 0.0 for k in range(4)})
     state.update({"xring_%s.cb%d_%d" % (tag, k, bit): 0.0 for k in range(8) for bit in range(5)})
     state.update({"xclkbuf_%s.%s" % (tag, name): level for name, level in
-                  (("mi", 0.0), ("mib", vdd), ("mq", 0.0), ("mqb", vdd), ("foot", 0.0))})
+                  (("xi.mid", 0.0), ("xib.mid", vdd), ("xq.mid", 0.0), ("xqb.mid", vdd),
+                   ("foot", 0.0))})
     for clock in ring.CLOCKS:
         level = vdd if clock in ("ck_i", "ck_q") else 0.0
         state[node(clock)] = state["xload_%s_%s.far" % (tag, clock)] = level

@@ -194,8 +194,8 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
     state.update({"xring.xp%d" % stage: high for stage in range(4)})
     state.update({"xring.xn%d" % stage: 0.0 for stage in range(4)})
     state.update({"xring.cb%d_%d" % (node, bit): 0.0 for node in range(8) for bit in range(5)})
-    state.update({"xclkbuf.mi": 0.0, "xclkbuf.mib": vdd, "xclkbuf.mq": 0.0, "xclkbuf.mqb": vdd,
-                  "xclkbuf.foot": 0.0})
+    state.update({"xclkbuf.xi.mid": 0.0, "xclkbuf.xib.mid": vdd, "xclkbuf.xq.mid": 0.0,
+                  "xclkbuf.xqb.mid": vdd, "xclkbuf.foot": 0.0})
     for clock in CLOCKS:
         level = vdd if clock in ("ck_i", "ck_q") else 0.0
         state[clock] = state["xload_%s.far" % clock] = level

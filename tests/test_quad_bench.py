@@ -321,7 +321,18 @@ def test_ring_and_buffer_netlists_group_as_drawn():
     assert all(sizes["Nxp%da" % k] == 2 and sizes["Nxn%da" % k] == 2 for k in range(8))
     assert len(sizes) == 84 and len(ring_devices) == 292
 
-    buffer_devices = quad.drawn_devices(subckts["clkbuf"][2], "xclkbuf")
-    assert len(set(buffer_devices.values())) == 21 and len(buffer_devices) == 117
-    assert list(buffer_devices.values()).count("Nin_q_p0") == 8
-    assert list(buffer_devices.values()).count("Ndrv_q_n0") == 6
+    # the buffer's split devices are drawn once with m, inside the chain placed four times
+    buffer_body = subckts["clkbuf"][2]
+    assert list(quad.drawn_devices(buffer_body, "xclkbuf").values()) == ["Nfoot"]
+    chains = [line.split() for line in buffer_body if line.lower().startswith("x")]
+    assert [quad.instance_cell(words) for words in chains] == ["clkbuf_chain"] * 4
+    chain_body = subckts["clkbuf_chain"][2]
+    assert len(quad.drawn_devices(chain_body, "xclkbuf.xi")) == 5
+    instances = {}
+    for line in chain_body:
+        words = line.split()
+        if words[0][0] in "Nn":
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            instances[words[0]] = int(sizes.get("m", 1))
+    assert instances == {"Nin_p": 8, "Nin_n": 8, "Nhold": 1, "Ndrv_p": 6, "Ndrv_n": 6}
+    assert 1 + 4 * len(instances) == 21 and 1 + 4 * sum(instances.values()) == 117
