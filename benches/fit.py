@@ -864,7 +864,8 @@ def wake_instance(corner, tag, band, vctrl, run_pairs, levels):
     state.update({node("run"): vdd, node("hold"): 0.0})
     state.update(ring.running_snapshot("xring_%s" % tag, high))
     state.update({"xclkbuf_%s.%s" % (tag, name): level for name, level in
-                  (("mi", 0.0), ("mib", vdd), ("mq", 0.0), ("mqb", vdd), ("foot", 0.0))})
+                  (("xi.mid", 0.0), ("xib.mid", vdd), ("xq.mid", 0.0), ("xqb.mid", vdd),
+                   ("foot", 0.0))})
     for clock in ring.CLOCKS:
         level = vdd if clock in ("ck_i", "ck_q") else 0.0
         state[node(clock)] = state["xload_%s_%s.far" % (tag, clock)] = level

@@ -191,8 +191,8 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
         state["band%d_src" % bit] = state["band%d" % bit] = vdd * ((band >> bit) & 1)
     state.update({"ph%d" % node: high if node < 4 else 0.0 for node in range(8)})
     state.update(running_snapshot("xring", high))
-    state.update({"xclkbuf.mi": 0.0, "xclkbuf.mib": vdd, "xclkbuf.mq": 0.0, "xclkbuf.mqb": vdd,
-                  "xclkbuf.foot": 0.0})
+    state.update({"xclkbuf.xi.mid": 0.0, "xclkbuf.xib.mid": vdd, "xclkbuf.xq.mid": 0.0,
+                  "xclkbuf.xqb.mid": vdd, "xclkbuf.foot": 0.0})
     for clock in CLOCKS:
         level = vdd if clock in ("ck_i", "ck_q") else 0.0
         state[clock] = state["xload_%s.far" % clock] = level

@@ -409,8 +409,9 @@ def test_ring_and_buffer_netlists_group_as_drawn():
     cross = [path for path, _ in instances if path.split(".")[-1].startswith(("Nxp", "Nxn"))]
     assert len(cross) == 32
 
-    subckts = quad.read_subckts(text)
-    buffer_devices = quad.drawn_devices(subckts["clkbuf"][2], "xclkbuf")
-    assert len(set(buffer_devices.values())) == 21 and len(buffer_devices) == 117
-    assert list(buffer_devices.values()).count("Nin_q_p0") == 8
-    assert list(buffer_devices.values()).count("Ndrv_q_n0") == 6
+    # the buffer's split devices are drawn once with m, in the chain placed four times
+    instances = quad.drawn_library(text, ("clkbuf",), 4501, 0.015)[2]
+    devices = quad.drawn_library(text, ("clkbuf",), 4501, 0.015, per_device=True)[2]
+    assert len(instances) == 117 and len(devices) == 21
+    assert sum(path.split(".")[-1].startswith("Nin_p") for path, _ in instances) == 32
+    assert sum(path.split(".")[-1].startswith("Ndrv_n") for path, _ in instances) == 24
