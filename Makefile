@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCK_BENCHES := ring detector divider helper bias filter standby buffer slipmargin
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
-.PHONY: all netlists flow-build flow loop loop-runs benches spur model loopgain model-case quad quad-device budget wireload datasheet test signoff clean cosim logic reset
+.PHONY: all netlists flow-build flow-from-cts flow loop loop-runs benches spur model loopgain model-case quad quad-device budget wireload datasheet test signoff clean cosim logic reset
 all: netlists flow-build
 
 netlists: $(NETLISTS)
@@ -38,6 +38,12 @@ build/flow/inputs.sha256: $(FLOW_INPUTS)
 	  { tail -n 20 build/flow.log; echo "make flow-build: the flow failed (build/flow.log)"; exit 1; }
 
 flow-build: build/flow/inputs.sha256
+
+# the routed logic again from the clock tree on, over a placed build/flow, for a change that
+# first acts in the timing repair after the tree
+flow-from-cts:
+	timeout 60m flow/run.sh build/flow --from-cts > build/flow.log 2>&1 || \
+	  { tail -n 20 build/flow.log; echo "make flow-from-cts: the flow failed (build/flow.log)"; exit 1; }
 
 # timing, route violations and constraints of the routed logic
 flow: flow-build
