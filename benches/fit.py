@@ -602,8 +602,12 @@ def measure_lock_points(corner, preset, estimate, search_window, ns=N_RANGE, nam
             measured.setdefault(band, {})[round(v, 4)] = float(f)
 
 
-def measure_band_map(corner, vmid, bands=FIT_BANDS):
-    """Ring frequency at vmid in a few bands, scheduled as the tuning runs are."""
+MAP_BANDS = (0, BANDS - 1) + tuple(range(1, BANDS - 1))
+
+
+def measure_band_map(corner, vmid, bands=MAP_BANDS):
+    """Ring frequency at vmid in every band, scheduled as the tuning runs are. The bank is
+    segmented, so no band's frequency is left to an interpolation."""
     outer, inner = list(bands[:2]), list(bands[2:])
     jobs = []
     for band in outer:
@@ -665,11 +669,13 @@ def tuning_points(band, vctrls=FIT_VCTRL):
     return [(band, float(v)) for v in levels]
 
 
-def measure_tuning(corner, bands=FIT_BANDS, vctrls=FIT_VCTRL):
-    """Frequencies of the fit bands at the fit vctrl points, and the period model.
+def measure_tuning(corner, bands=FIT_BANDS, vctrls=FIT_VCTRL, map_vctrl=VREF):
+    """Frequencies of the fit bands at the fit vctrl points and of every other band at
+    map_vctrl, and the period model with a code of each band's own.
 
     The outer two bands run first with the ring bench's generous schedule and schedule the
-    inner ones.
+    inner ones. The bank is segmented, so the code is not a smooth function of the band: the
+    other bands are each measured once, and the model's code table takes them in.
     """
     outer, inner = list(bands[:2]), list(bands[2:])
     jobs = []
@@ -691,12 +697,30 @@ def measure_tuning(corner, bands=FIT_BANDS, vctrls=FIT_VCTRL):
         jobs.append(ring.job(points, periods, min(periods) / ring.MARGIN))
     more, _ = ring.sweep(corner, "fit_inner", jobs)
     found.update(more)
-
     measured = {band: [[v, found[(band, v)]] for v in sorted(vctrls)] for band in bands}
-    tuning = fit_tuning(measured, vctrls)
+
+    # every other band once, scheduled from the smooth fit of the bands above
+    smooth = fit_tuning(measured, vctrls)
+    jobs = []
+    for band in sorted(set(range(BANDS)) - set(bands)):
+        guess = period(smooth, band, map_vctrl)
+        jobs.append(ring.job([(band, float(map_vctrl))], [ring.MARGIN * guess], guess / ring.MARGIN))
+    more, _ = ring.sweep(corner, "fit_map", jobs)
+    for (band, v), f in more.items():
+        measured[band] = [[v, f]]
+
+    tuning = code_table_tuning(measured, vctrls)
     if tuning["worst_error_pct"] > 100 * TUNING_TOL:
         raise FitError("period model misses a measured point by %.1f %%" % tuning["worst_error_pct"])
     return measured, tuning
+
+
+def code_table_tuning(measured, vctrls=FIT_VCTRL, vref=VREF):
+    """Period model with a code of each band's own (model/tuning.py's fit) over every band."""
+    try:
+        return tuning_model.fit(measured, order=2, vref=vref, vmin=min(vctrls), vmax=max(vctrls))
+    except tuning_model.TuningError as err:
+        raise FitError("period model: %s" % err) from None
 
 
 def measure_4g(corner, tuning, vmid):
@@ -1135,7 +1159,7 @@ def measure(corner, settling=False):
 
     fit.update(measure_detector(corner, ()))
 
-    bands, tuning = measure_tuning(corner)
+    bands, tuning = measure_tuning(corner, map_vctrl=fit["preset_v"][0])
     fit["bands"] = {band: points for band, points in bands.items()}
     fit["tuning"] = tuning
     point = measure_4g(corner, tuning, fit["preset_v"][0])

@@ -38,8 +38,8 @@ def _points(bands):
             pairs = np.asarray(pairs, dtype=float)
         except (TypeError, ValueError):
             raise TuningError("band %d: points are not numbers" % band) from None
-        if pairs.ndim != 2 or pairs.shape[1] != 2 or pairs.shape[0] < 2:
-            raise TuningError("band %d needs two or more [vctrl, f] pairs" % band)
+        if pairs.ndim != 2 or pairs.shape[1] != 2 or pairs.shape[0] < 1:
+            raise TuningError("band %d needs one [vctrl, f] pair or more" % band)
         if not np.all(np.isfinite(pairs)) or np.any(pairs[:, 1] <= 0):
             raise TuningError("band %d holds a frequency that is not a positive number" % band)
         rows += [(band, v, f) for v, f in pairs]
@@ -63,6 +63,12 @@ def fit(bands, order=ORDER, vref=VREF, vmin=VMIN, vmax=VMAX):
         raise TuningError("the code table needs all %d bands, got %d" % (BANDS, len(measured)))
     if np.unique(rows[:, 1]).size < order + 1:
         raise TuningError("an order-%d fit needs %d vctrl values" % (order, order + 1))
+    # a and b part only where a band is seen at several vctrl values
+    spread = [band for band in measured
+              if np.unique(rows[rows[:, 0] == band, 1]).size >= order + 1]
+    if len(spread) < 2:
+        raise TuningError("an order-%d fit needs two bands at %d vctrl values or more"
+                          % (order, order + 1))
     band = rows[:, 0].astype(int)
     dv = rows[:, 1] - vref
     period = 1 / rows[:, 2]

@@ -728,3 +728,8 @@ def test_wide_leads_reach_both_plateaus_of_a_wide_pulse():
     assert np.allclose(fit.wide_leads(105.7e-12)[3:-3], fit.SWEEP_LEADS[3:-3])
     with pytest.raises(measure.MeasureError):
         fit.wide_leads(0.0)
+
+
+def test_code_table_tuning_fails_as_a_fit_error():
+    with pytest.raises(fit.FitError, match="period model"):
+        fit.code_table_tuning({0: [[0.15, 5e9], [0.30, 4.8e9], [0.45, 4.5e9]]})

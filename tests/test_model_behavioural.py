@@ -59,6 +59,37 @@ def test_fit_recovers_known_model():
             tuning.frequency_hz(model, band, v), rel=1e-6)
 
 
+
+def segmented_model():
+    """Four segments of eight bands whose unit grows with the segment, as the ring's bank."""
+    code = []
+    for segment, (base, unit) in enumerate(((0.0, 0.6), (6.0, 0.9), (14.0, 1.1), (23.0, 1.3))):
+        code += [base + unit * k for k in range(8)]
+    return {"vref": 0.3, "vmin": 0.15, "vmax": 0.45,
+            "a": [150e-12, 80e-12, 300e-12, 0.0], "b": [12e-12, 9e-12, 30e-12, 0.0], "code": code}
+
+
+def test_fit_takes_bands_seen_once_into_the_code_table():
+    model = segmented_model()
+    table = table_of(model, vctrl=(0.28,))
+    for band in (0, 31, 2, 5, 9, 14, 20, 26):
+        table[str(band)] = [[v, tuning.frequency_hz(model, band, v)] for v in (0.15, 0.30, 0.45)]
+    fitted = tuning.fit(table, order=2)
+    assert fitted["worst_error_pct"] < 1e-4
+    # the kink between bands 7 and 8 is kept, which a smooth code in the band would round off
+    for band, v in ((7, 0.41), (8, 0.41), (17, 0.2), (30, 0.33)):
+        assert tuning.frequency_hz(fitted, band, v) == pytest.approx(
+            tuning.frequency_hz(model, band, v), rel=1e-6)
+
+
+def test_fit_refuses_a_table_with_one_band_over_vctrl():
+    model = segmented_model()
+    table = table_of(model, vctrl=(0.28,))
+    table["0"] = [[v, tuning.frequency_hz(model, 0, v)] for v in (0.15, 0.30, 0.45)]
+    with pytest.raises(tuning.TuningError, match="two bands"):
+        tuning.fit(table, order=2)
+
+
 def test_fit_of_measured_tt_table():
     fit = json.loads(CASE.read_text())
     fitted = tuning.fit(fit["bands"])
