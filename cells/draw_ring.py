@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes cells/ring.sch: the four-stage pseudo-differential ring, drawn stage by stage."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -15,6 +16,8 @@ PITCH = 260
 # draws its own threshold offset, so more of them average the stage delay's mismatch
 FORWARD = ((12, 6), (14, 4))
 CROSS = ((2, 22), (2, 15))
+FORWARD_LENGTH = "32n"
+CROSS_LENGTH = "32n"
 
 # forward outputs of each stage as (output, input) nodes; stage s feeds ph(s+5) and ph(s+1)
 STAGE_OUTPUTS = {s: [((s + 5) % 8, s), ((s + 1) % 8, (s + 4) % 8)] for s in range(STAGES)}
@@ -80,7 +83,7 @@ def supply(sheet):
     sheet.wire(x + 40, y + 30, x + 40, y + 80, "vring")
     sheet.wire(x + 40, y + 80, x + 420, y + 80, "vring")
     sheet.name(x + 120, y + 80, "vring")
-    sheet.text(x - 40, y - 110, "450-fin header tunes each band by 13 to 23 % over vctrl 0.15 to 0.45 V")
+    sheet.text(x - 40, y - 110, "450-fin header tunes each band by 16 to 24 % over vctrl 0.15 to 0.45 V")
 
     device(sheet, "p", x + 160, y, "Nfloor", 90, "42n")
     sheet.wire(x + 160, y, x + 130, y, "vss")
@@ -158,7 +161,7 @@ def stage(sheet, s):
 
     for column, (out, inp) in enumerate(STAGE_OUTPUTS[s]):
         stacked_pairs(sheet, x0 + column * 400, FORWARD_TOP, instance_names("f", out, FORWARD),
-                      FORWARD, "42n", "ph%d" % inp, "ph%d" % out, xp, xn)
+                      FORWARD, FORWARD_LENGTH, "ph%d" % inp, "ph%d" % out, xp, xn)
 
 
 def instance_names(group, out, sizes):
@@ -175,42 +178,118 @@ def cross(sheet):
     """Cross inverters: each node driven from its complement, two instances each."""
     for out in range(8):
         inp = (out + 4) % 8
-        stacked_pairs(sheet, out * 450, CROSS_TOP, instance_names("x", out, CROSS), CROSS, "42n",
+        stacked_pairs(sheet, out * 450, CROSS_TOP, instance_names("x", out, CROSS), CROSS, CROSS_LENGTH,
                       "ph%d" % inp, "ph%d" % out, "vring", "vss")
 
 
+# Band bank, a segmented ladder in fF: band3 and band4 pick one of four segments and band0 to
+# band2 add up to seven units, whose size grows with the segment so that the band steps stay
+# close to equal in frequency ratio. Each group returns to vss through its own rail, and group 34
+# through band3 and band4 in series, so no decoder is needed. A rail whose footer is off floats
+# and leaves only its junction and wire load in series with its caps.
+SEGMENT = {3: 9.7, 4: 39.5, 34: 26.9}
+UNIT = {0: 1.72, 3: 1.09, 4: 3.03, 34: 0.18}
+RAIL_BITS = {0: (), 3: (3,), 4: (4,), 34: (3, 4)}
+
+# one nmos_lvt fin at 21 nm has about 5.6 kohm at tt (7.5 to 8.3 at ss, 125 C), so 0.9 fF a fin
+# keeps Ron x C at 5 ps at tt and near 9 ps at ss. A path through a rail shares the 5 ps between
+# its unit switch and the rail's footer.
+CAP_PER_FIN = 0.9
+BANK_PITCH = 520
+
+
+def fins_for(cap, share):
+    """Fins of a switch whose Ron x cap stays within share x 5 ps at tt."""
+    return max(1, math.ceil(cap / (CAP_PER_FIN * share) - 1e-9))
+
+
+def wire_cap(sheet, name, x, y):
+    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=%s value=\\{0.15f*wscale\\} m=1}" % (x, y + 30, name))
+    sheet.pin(x, y + 60, "vss")
+
+
+def switch(sheet, x, y, name, fins, bit):
+    """nmos switch with its drain at (x + 40, y - 30) and source at (x + 40, y + 30)."""
+    device(sheet, "n", x, y, name, fins, "21n")
+    sheet.wire(x - 30, y, x, y, "band%d" % bit)
+    sheet.pin(x - 30, y, "band%d" % bit)
+    sheet.wire(x + 40, y, x + 70, y, "vss")
+    sheet.pin(x + 70, y, "vss", 1)
+
+
 def bank(sheet, k):
-    """Fixed capacitor and the binary band bank on node k, with their wire loads."""
-    x0, y0 = k * 450, BANK_TOP
+    """The segmented band bank on node k, with a wire load on every plate and rail."""
+    x0, y0 = k * BANK_PITCH, BANK_TOP
     node = "ph%d" % k
+    wires = 0
+
+    def load(x, y):
+        nonlocal wires
+        wires += 1
+        wire_cap(sheet, "Cw%d_%d" % (k, wires), x, y)
+
     sheet.pin(x0, y0 - 40, node)
-    sheet.wire(x0, y0 - 40, x0, y0 + 5 * 200 + 100, node)
-    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=Cfix%d value=\\{6f*cscale\\} m=1}" % (x0 + 60, y0 + 30, k))
-    sheet.wire(x0, y0, x0 + 60, y0, node)
-    sheet.pin(x0 + 60, y0 + 60, "vss")
-    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=Cw%d value=\\{0.15f*wscale\\} m=1}"
-                       % (x0 + 140, y0 + 30, 11 + 6 * k))
-    sheet.wire(x0 + 60, y0, x0 + 140, y0, node)
-    sheet.pin(x0 + 140, y0 + 60, "vss")
-    for bit in range(BANK_BITS):
-        y = y0 + 200 * (bit + 1)
-        plate = "cb%d_%d" % (k, bit)
-        sheet.wire(x0, y, x0 + 30, y, node)
-        sheet.lines.append("C {capa.sym} %d %d 3 0 {name=Cb%d_%d value=\\{%df*cscale\\} m=1}"
-                           % (x0 + 60, y, k, bit, 3 << bit))
-        sheet.wire(x0 + 90, y, x0 + 240, y, plate)
-        sheet.name(x0 + 150, y, plate)
-        sheet.lines.append("C {capa.sym} %d %d 0 0 {name=Cw%d value=\\{0.15f*wscale\\} m=1}"
-                           % (x0 + 120, y + 30, 12 + 6 * k + bit))
-        sheet.pin(x0 + 120, y + 60, "vss")
-        device(sheet, "n", x0 + 220, y + 30, "Nsw%d_%d" % (k, bit), 2 << bit, "21n")
-        sheet.wire(x0 + 240, y, x0 + 260, y, plate)
-        sheet.wire(x0 + 220, y + 30, x0 + 190, y + 30, "band%d" % bit)
-        sheet.pin(x0 + 190, y + 30, "band%d" % bit)
-        sheet.wire(x0 + 260, y + 30, x0 + 290, y + 30, "vss")
-        sheet.pin(x0 + 290, y + 30, "vss", 1)
-        sheet.wire(x0 + 260, y + 60, x0 + 260, y + 80, "vss")
-        sheet.pin(x0 + 260, y + 80, "vss", 1)
+    y = y0
+    load(x0 + 20, y0 - 20)
+    sheet.wire(x0, y0 - 20, x0 + 20, y0 - 20, node)
+    for group in (0, 3, 4, 34):
+        rail = "vss" if group == 0 else "cb%d_%d" % (k, group)
+        rail_total = SEGMENT.get(group, 0.0) + 7 * UNIT[group]
+        share = 0.5 if group else 1.0
+        top = y
+
+        # segment cap straight onto the rail
+        if group:
+            sheet.wire(x0, y, x0 + 30, y, node)
+            sheet.lines.append("C {capa.sym} %d %d 3 0 {name=Cs%d_%d value=\\{%gf*cscale\\} m=1}"
+                               % (x0 + 60, y, k, group, SEGMENT[group]))
+            sheet.wire(x0 + 90, y, x0 + 340, y, rail)
+            y += 160
+
+        # units of band0 to band2
+        for bit in range(3):
+            cap = UNIT[group] * (1 << bit)
+            plate = "cb%d_%d" % (k, bit) if group == 0 else "cb%d_%d_%d" % (k, group, bit)
+            sheet.wire(x0, y, x0 + 30, y, node)
+            sheet.lines.append("C {capa.sym} %d %d 3 0 {name=Cu%d_%d_%d value=\\{%gf*cscale\\} m=1}"
+                               % (x0 + 60, y, k, group, bit, cap))
+            sheet.wire(x0 + 90, y, x0 + 260, y, plate)
+            load(x0 + 130, y)
+            sheet.name(x0 + 180, y, plate)
+            switch(sheet, x0 + 220, y + 30, "Nu%d_%d_%d" % (k, group, bit), fins_for(cap, share), bit)
+            if group == 0:
+                sheet.wire(x0 + 260, y + 60, x0 + 260, y + 80, "vss")
+                sheet.pin(x0 + 260, y + 80, "vss", 1)
+            else:
+                sheet.wire(x0 + 260, y + 60, x0 + 340, y + 60, rail)
+            y += 160
+
+        if group == 0:
+            continue
+
+        # rail, its wire load and its footer
+        sheet.wire(x0 + 340, top, x0 + 340, y, rail)
+        load(x0 + 400, top)
+        sheet.wire(x0 + 340, top, x0 + 400, top, rail)
+        bits = RAIL_BITS[group]
+        sheet.name(x0 + 370, top, rail)
+        for position, bit in enumerate(bits):
+            last = position == len(bits) - 1
+            source = "vss" if last else "cb%d_%d_mid" % (k, group)
+            footer_share = 0.5 / len(bits)
+            switch(sheet, x0 + 300, y + 30, "Nf%d_%d_%d" % (k, group, bit),
+                   fins_for(rail_total, footer_share), bit)
+            sheet.wire(x0 + 340, y + 60, x0 + 340, y + 100, source)
+            if last:
+                sheet.pin(x0 + 340, y + 100, "vss", 1)
+            else:
+                load(x0 + 400, y + 80)
+                sheet.wire(x0 + 340, y + 80, x0 + 400, y + 80, source)
+                sheet.name(x0 + 370, y + 80, source)
+            y += 100
+        y += 60
+
+    sheet.wire(x0, y0 - 40, x0, y - 160, node)
 
 
 def main():
@@ -230,7 +309,7 @@ def main():
     sheet.text(0, CROSS_TOP - 200, "cross inverters at 0.6 of the forward drive, two instances each. Weaker ones let the ring latch with")
     sheet.text(0, CROSS_TOP - 180, "complementary nodes equal, and they hold each stage while run is low")
     cross(sheet)
-    sheet.text(0, BANK_TOP - 100, "fixed 6 fF and a 3 fF unit give 32 bands over about 4 to 1 in frequency, the switches keep Ron C under 5 ps")
+    sheet.text(0, BANK_TOP - 100, "segmented band bank: band3 and band4 pick the segment, band0 to band2 add units that grow with it")
     for k in range(8):
         bank(sheet, k)
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("ring.sch")
