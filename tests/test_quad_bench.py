@@ -319,7 +319,7 @@ def test_ring_and_buffer_netlists_group_as_drawn():
     assert sorted(set(forward.values())) == [12, 14]
     assert all(forward["Nfp%da" % k] == 12 and forward["Nfn%da" % k] == 14 for k in range(8))
     assert all(sizes["Nxp%da" % k] == 2 and sizes["Nxn%da" % k] == 2 for k in range(8))
-    assert len(sizes) == 84 and len(ring_devices) == 292
+    assert len(sizes) == 172 and len(ring_devices) == 380
 
     buffer_devices = quad.drawn_devices(subckts["clkbuf"][2], "xclkbuf")
     assert len(set(buffer_devices.values())) == 21 and len(buffer_devices) == 117
