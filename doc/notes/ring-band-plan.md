@@ -23,7 +23,7 @@ The forward and cross-coupled devices are at 32 nm. At 42 nm the first ladder (c
 
 ## Ring figures
 
-Ring bench on the schematic of commit a762b58. For these runs and the loop-gain runs below, the ring's forward and cross devices were each drawn as one device with m = k, which BSIM-CMG simulates exactly as the split instances. The committed schematic keeps the split instances, and its bank netlists identically.
+Ring bench on the schematic of commit a762b58. For these runs and the loop-gain runs below, the ring's forward and cross devices were each drawn as one device with m = k, which BSIM-CMG simulates exactly as the split instances. The committed schematic keeps the split instances, and its bank netlists identically. The committed schematic itself, split instances and all, gave the same figures to the last printed digit at ss with wscale 2 (0.83294 and 5.5883 GHz, 72 %) and at ff (2.4649 and 10.417 GHz, 226 %), at 529 and 638 s of CPU against 287 and 368 s.
 
 | Corner | Lowest band bottom | Top band top | Least overlap | Band at 4.0 GHz, Kvco | Ring power at 4.0 GHz | CPU |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every candidate ran on the ring bench at ss with wscale 2 and at ff with wscale 
 
 | Run | Lengths (forward, cross) | Bank | Switches | ss, wscale 2 | ff | Outcome |
 |---|---|---|---|---|---|---|
-| A | 42, 42 nm | 14.8, 34.0, 16.1; 1.82, 0.47, 1.85, 1.73 | 1.5 fF a fin | 0.839 to 4.969 GHz, overlap 25 % | 2.465 to 9.168 GHz | top short at ss, 15.7 % step at band 8 (ss), frequency rises from band 15 to 16 at ff (doc/notes/ring-bank-rail-junction.md) |
+| A | 42, 42 nm | 14.8, 34.0, 16.1; 1.82, 0.47, 1.85, 1.73 | 1.5 fF a fin | 0.839 to 4.969 GHz, overlap 25 % | 2.465 to 9.168 GHz | top short at ss, 15.7 % step at band 8 (ss), frequency rises from band 15 to 16 at ff (see the note Band steps broken at the segment edges by the rails' junctions) |
 | L | 42, 21 nm | as A | as A | 0.782 to 5.003 GHz, overlap 27 % | 2.394 to 9.717 GHz | stronger cross devices slow the ring, top still short |
 | M | 32, 32 nm | as A | as A | 0.926 to 5.950 GHz, overlap 28 % | 2.713 to 11.09 GHz | top met, bottom at ff missed; gave the 32 nm model |
 | B | 32, 32 nm | 9.7, 37.7, 26.9; 1.72, 1.09, 3.03, 0.18 | 0.9 fF a fin | 0.844 to 5.597 GHz, overlap 129 % | 2.495 to 10.43 GHz | frequency rises by 0.7 % from band 15 to 16 at ff |
@@ -69,7 +69,7 @@ Every candidate ran on the ring bench at ss with wscale 2 and at ff with wscale 
 
 Five candidates were tried and four failed. None has the 6 fF fixed capacitor. A, M and B also ran at tt (1.420 to 7.230, 1.561 to 8.705 and 1.428 to 8.131 GHz), and B ran the loop-gain bench at ss (8.36 to 18.52 MHz, 0.82 dB, locks 0.243 to 0.324 V inside 0.238 to 0.333 V, 269 s). The ring runs took 252 to 368 s of CPU each.
 
-The bank values came from a capacitive model of the ladder (doc/notes/ring-bank-rail-junction.md) fitted per corner to runs A and M, and optimised for the largest step against each band's tuning over vlo to vhi within 2.9 to 4.65 GHz at every corner, with the range ends as constraints. The fit and the optimiser were run outside the project and are not kept. On C the model's figures were within about 3 % of the bench's at the range ends.
+The bank values came from a capacitive model of the ladder (the note Band steps broken at the segment edges by the rails' junctions) fitted per corner to runs A and M, and optimised for the largest step against each band's tuning over vlo to vhi within 2.9 to 4.65 GHz at every corner, with the range ends as constraints. The fit and the optimiser were run outside the project and are not kept. On C the model's figures were within about 3 % of the bench's at the range ends.
 
 ## What is still short
 

@@ -1,6 +1,6 @@
 # Band steps broken at the segment edges by the rails' junctions
 
-The first segmented bank (run A in the band plan note) was sized on the bank's capacitors alone, with the rest of the node lumped into one fixed capacitance. On the ring bench it gave steps of 4 to 6 % inside each segment, as planned, but 15.7 % at ss, 12.9 % at tt and 9.0 % at ff between bands 7 and 8, where band3 first closes its rail. Between bands 15 and 16 the frequency rose by 1.9 % at ff, so the bank was not monotonic there.
+The first segmented bank (run A in Ring band plan: a segmented bank, Candidates) was sized on the bank's capacitors alone, with the rest of the node lumped into one fixed capacitance. On the ring bench it gave steps of 4 to 6 % inside each segment, as planned, but 15.7 % at ss, 12.9 % at tt and 9.0 % at ff between bands 7 and 8, where band3 first closes its rail. Between bands 15 and 16 the frequency rose by 1.9 % at ff, so the bank was not monotonic there.
 
 An open rail is not a floating node in the ring's eyes. It carries the drain junctions of its footer and of every unit switch on it, plus its wire load, and these sit in series with the segment capacitor and with every unit whose own switch is closed. With footers of 25 to 76 fins the rails held a few fF each, so a segment edge moved the node by several fF more or less than the capacitor values said. The junctions also differ by corner, so the error is not the same at ss and ff.
 
