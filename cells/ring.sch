@@ -36,7 +36,8 @@ N -600 -330 -600 -350 {lab=vdd}
 C {lab_pin.sym} -600 -350 0 1 {name=l5 lab=vdd}
 N -600 -300 -570 -300 {lab=vdd}
 C {lab_pin.sym} -570 -300 0 1 {name=l6 lab=vdd}
-T {450-fin header tunes each band by 13 to 23 % over vctrl 0.15 to 0.45 V} -900 -460 0 0 0.25 0.25 {}
+T {450-fin header tunes each band by 16 to 24 % over vctrl 0.15 to 0.45 V} -900 -460 0 0 0.25 0.25 {}
+T {header and floor at 42 nm, the stage devices at 32 nm} -900 -485 0 0 0.25 0.25 {}
 T {always-on floor device bounds Kvco and keeps vring above 0.5 V} -900 -435 0 0 0.25 0.25 {}
 T {decap smooths the ring supply} -900 -410 0 0 0.25 0.25 {}
 C {capa.sym} -480 -90 0 0 {name=Cdec value=\{0.3p*cscale\} m=1}
@@ -138,8 +139,8 @@ C {lab_pin.sym} 1020 -20 0 1 {name=l34 lab=ph4}
 N 980 20 1020 20 {lab=ph0}
 C {lab_pin.sym} 1020 20 0 1 {name=l35 lab=ph0}
 T {the last stage crosses over (ph4 to in, ph0 to inb of the first), so the ring oscillates} -120 -260 0 0 0.25 0.25 {}
-C {sym/pfet_split.sym} 20 600 2 1 {name=Nxp0 model=pmos_lvt nfin=22 l=42n m=2}
-C {sym/nfet_split.sym} 20 700 0 0 {name=Nxn0 model=nmos_lvt nfin=15 l=42n m=2}
+C {sym/pfet_split.sym} 20 600 2 1 {name=Nxp0 model=pmos_lvt nfin=22 l=32n m=2}
+C {sym/nfet_split.sym} 20 700 0 0 {name=Nxn0 model=nmos_lvt nfin=15 l=32n m=2}
 N 0 600 0 650 {lab=ph4}
 N 0 650 0 700 {lab=ph4}
 N 40 630 40 650 {lab=ph0}
@@ -156,8 +157,8 @@ N 40 570 40 550 {lab=vring}
 C {lab_pin.sym} 40 550 0 1 {name=l40 lab=vring}
 N 40 730 40 750 {lab=vss}
 C {lab_pin.sym} 40 750 0 1 {name=l41 lab=vss}
-C {sym/pfet_split.sym} 240 600 2 1 {name=Nxp1 model=pmos_lvt nfin=22 l=42n m=2}
-C {sym/nfet_split.sym} 240 700 0 0 {name=Nxn1 model=nmos_lvt nfin=15 l=42n m=2}
+C {sym/pfet_split.sym} 240 600 2 1 {name=Nxp1 model=pmos_lvt nfin=22 l=32n m=2}
+C {sym/nfet_split.sym} 240 700 0 0 {name=Nxn1 model=nmos_lvt nfin=15 l=32n m=2}
 N 220 600 220 650 {lab=ph5}
 N 220 650 220 700 {lab=ph5}
 N 260 630 260 650 {lab=ph1}
@@ -174,8 +175,8 @@ N 260 570 260 550 {lab=vring}
 C {lab_pin.sym} 260 550 0 1 {name=l46 lab=vring}
 N 260 730 260 750 {lab=vss}
 C {lab_pin.sym} 260 750 0 1 {name=l47 lab=vss}
-C {sym/pfet_split.sym} 460 600 2 1 {name=Nxp2 model=pmos_lvt nfin=22 l=42n m=2}
-C {sym/nfet_split.sym} 460 700 0 0 {name=Nxn2 model=nmos_lvt nfin=15 l=42n m=2}
+C {sym/pfet_split.sym} 460 600 2 1 {name=Nxp2 model=pmos_lvt nfin=22 l=32n m=2}
+C {sym/nfet_split.sym} 460 700 0 0 {name=Nxn2 model=nmos_lvt nfin=15 l=32n m=2}
 N 440 600 440 650 {lab=ph6}
 N 440 650 440 700 {lab=ph6}
 N 480 630 480 650 {lab=ph2}
@@ -192,8 +193,8 @@ N 480 570 480 550 {lab=vring}
 C {lab_pin.sym} 480 550 0 1 {name=l52 lab=vring}
 N 480 730 480 750 {lab=vss}
 C {lab_pin.sym} 480 750 0 1 {name=l53 lab=vss}
-C {sym/pfet_split.sym} 680 600 2 1 {name=Nxp3 model=pmos_lvt nfin=22 l=42n m=2}
-C {sym/nfet_split.sym} 680 700 0 0 {name=Nxn3 model=nmos_lvt nfin=15 l=42n m=2}
+C {sym/pfet_split.sym} 680 600 2 1 {name=Nxp3 model=pmos_lvt nfin=22 l=32n m=2}
+C {sym/nfet_split.sym} 680 700 0 0 {name=Nxn3 model=nmos_lvt nfin=15 l=32n m=2}
 N 660 600 660 650 {lab=ph7}
 N 660 650 660 700 {lab=ph7}
 N 700 630 700 650 {lab=ph3}
@@ -210,8 +211,8 @@ N 700 570 700 550 {lab=vring}
 C {lab_pin.sym} 700 550 0 1 {name=l58 lab=vring}
 N 700 730 700 750 {lab=vss}
 C {lab_pin.sym} 700 750 0 1 {name=l59 lab=vss}
-C {sym/pfet_split.sym} 900 600 2 1 {name=Nxp4 model=pmos_lvt nfin=22 l=42n m=2}
-C {sym/nfet_split.sym} 900 700 0 0 {name=Nxn4 model=nmos_lvt nfin=15 l=42n m=2}
+C {sym/pfet_split.sym} 900 600 2 1 {name=Nxp4 model=pmos_lvt nfin=22 l=32n m=2}
+C {sym/nfet_split.sym} 900 700 0 0 {name=Nxn4 model=nmos_lvt nfin=15 l=32n m=2}
 N 880 600 880 650 {lab=ph0}
 N 880 650 880 700 {lab=ph0}
 N 920 630 920 650 {lab=ph4}
@@ -228,8 +229,8 @@ N 920 570 920 550 {lab=vring}
 C {lab_pin.sym} 920 550 0 1 {name=l64 lab=vring}
 N 920 730 920 750 {lab=vss}
 C {lab_pin.sym} 920 750 0 1 {name=l65 lab=vss}
-C {sym/pfet_split.sym} 1120 600 2 1 {name=Nxp5 model=pmos_lvt nfin=22 l=42n m=2}
-C {sym/nfet_split.sym} 1120 700 0 0 {name=Nxn5 model=nmos_lvt nfin=15 l=42n m=2}
+C {sym/pfet_split.sym} 1120 600 2 1 {name=Nxp5 model=pmos_lvt nfin=22 l=32n m=2}
+C {sym/nfet_split.sym} 1120 700 0 0 {name=Nxn5 model=nmos_lvt nfin=15 l=32n m=2}
 N 1100 600 1100 650 {lab=ph1}
 N 1100 650 1100 700 {lab=ph1}
 N 1140 630 1140 650 {lab=ph5}
@@ -246,8 +247,8 @@ N 1140 570 1140 550 {lab=vring}
 C {lab_pin.sym} 1140 550 0 1 {name=l70 lab=vring}
 N 1140 730 1140 750 {lab=vss}
 C {lab_pin.sym} 1140 750 0 1 {name=l71 lab=vss}
-C {sym/pfet_split.sym} 1340 600 2 1 {name=Nxp6 model=pmos_lvt nfin=22 l=42n m=2}
-C {sym/nfet_split.sym} 1340 700 0 0 {name=Nxn6 model=nmos_lvt nfin=15 l=42n m=2}
+C {sym/pfet_split.sym} 1340 600 2 1 {name=Nxp6 model=pmos_lvt nfin=22 l=32n m=2}
+C {sym/nfet_split.sym} 1340 700 0 0 {name=Nxn6 model=nmos_lvt nfin=15 l=32n m=2}
 N 1320 600 1320 650 {lab=ph2}
 N 1320 650 1320 700 {lab=ph2}
 N 1360 630 1360 650 {lab=ph6}
@@ -264,8 +265,8 @@ N 1360 570 1360 550 {lab=vring}
 C {lab_pin.sym} 1360 550 0 1 {name=l76 lab=vring}
 N 1360 730 1360 750 {lab=vss}
 C {lab_pin.sym} 1360 750 0 1 {name=l77 lab=vss}
-C {sym/pfet_split.sym} 1560 600 2 1 {name=Nxp7 model=pmos_lvt nfin=22 l=42n m=2}
-C {sym/nfet_split.sym} 1560 700 0 0 {name=Nxn7 model=nmos_lvt nfin=15 l=42n m=2}
+C {sym/pfet_split.sym} 1560 600 2 1 {name=Nxp7 model=pmos_lvt nfin=22 l=32n m=2}
+C {sym/nfet_split.sym} 1560 700 0 0 {name=Nxn7 model=nmos_lvt nfin=15 l=32n m=2}
 N 1540 600 1540 650 {lab=ph3}
 N 1540 650 1540 700 {lab=ph3}
 N 1580 630 1580 650 {lab=ph7}
@@ -284,6 +285,7 @@ N 1580 730 1580 750 {lab=vss}
 C {lab_pin.sym} 1580 750 0 1 {name=l83 lab=vss}
 T {cross inverters at 0.6 of the forward drive, 2 x 22 P and 2 x 15 N fins: each node driven from its complement.} -120 470 0 0 0.25 0.25 {}
 T {Weaker ones let the ring latch with complementary nodes equal, and they hold each stage while run is low} -120 495 0 0 0.25 0.25 {}
+T {32 nm like the forward devices, so the 0.6 ratio holds} -120 520 0 0 0.25 0.25 {}
 C {ring_bank.sym} 0 950 0 0 {name=xbank0}
 N 0 870 0 850 {lab=ph0}
 C {lab_pin.sym} 0 850 0 1 {name=l84 lab=ph0}
@@ -404,4 +406,4 @@ N 1480 990 1460 990 {lab=band4}
 C {lab_pin.sym} 1460 990 0 0 {name=l138 lab=band4}
 N 1540 1030 1540 1050 {lab=vss}
 C {lab_pin.sym} 1540 1050 0 0 {name=l139 lab=vss}
-T {one band bank a node (ring_bank)} -120 800 0 0 0.25 0.25 {}
+T {one segmented band bank a node (ring_bank), no fixed capacitor} -120 800 0 0 0.25 0.25 {}

@@ -20,8 +20,8 @@ C {ipin.sym} -320 250 0 0 {name=p3 lab=run}
 N -220 250 -190 250 {lab=vss}
 C {lab_pin.sym} -190 250 0 1 {name=l3 lab=vss}
 T {run devices shared by the two inverters, wide so that they add little delay or mismatch} -320 -400 0 0 0.25 0.25 {}
-C {sym/pfet_split.sym} 20 -50 2 1 {name=Nfpb model=pmos_lvt nfin=6 l=42n m=12}
-C {sym/nfet_split.sym} 20 50 0 0 {name=Nfnb model=nmos_lvt nfin=4 l=42n m=14}
+C {sym/pfet_split.sym} 20 -50 2 1 {name=Nfpb model=pmos_lvt nfin=6 l=32n m=12}
+C {sym/nfet_split.sym} 20 50 0 0 {name=Nfnb model=nmos_lvt nfin=4 l=32n m=14}
 N 0 -50 0 0 {lab=in}
 N 0 0 0 50 {lab=in}
 N 40 -20 40 0 {lab=outb}
@@ -36,8 +36,8 @@ N -80 0 0 0 {lab=in}
 C {ipin.sym} -80 0 0 0 {name=p4 lab=in}
 N 40 0 140 0 {lab=outb}
 C {opin.sym} 140 0 0 0 {name=p5 lab=outb}
-C {sym/pfet_split.sym} 420 -50 2 1 {name=Nfp model=pmos_lvt nfin=6 l=42n m=12}
-C {sym/nfet_split.sym} 420 50 0 0 {name=Nfn model=nmos_lvt nfin=4 l=42n m=14}
+C {sym/pfet_split.sym} 420 -50 2 1 {name=Nfp model=pmos_lvt nfin=6 l=32n m=12}
+C {sym/nfet_split.sym} 420 50 0 0 {name=Nfn model=nmos_lvt nfin=4 l=32n m=14}
 N 400 -50 400 0 {lab=inb}
 N 400 0 400 50 {lab=inb}
 N 440 -20 440 0 {lab=out}
@@ -53,6 +53,7 @@ C {ipin.sym} 320 0 0 0 {name=p6 lab=inb}
 N 440 0 540 0 {lab=out}
 C {opin.sym} 540 0 0 0 {name=p7 lab=out}
 T {forward devices of 72 P and 56 N fins split as m = 12 of 6 and m = 14 of 4 fins, each instance with its own threshold offset, so that offsets average} -20 -200 0 0 0.25 0.25 {}
+T {32 nm: at 42 nm their own capacitance took so much of the node that the bank could not reach 5.2 GHz at ss with doubled wire load} -20 -175 0 0 0.25 0.25 {}
 N -220 -220 -220 -140 {lab=xp}
 N -220 -140 -100 -140 {lab=xp}
 N -100 -140 40 -140 {lab=xp}
