@@ -14,6 +14,10 @@ UNIT = {0: 1.72, 3: 1.09, 4: 3.03, 34: 0.18}
 FOOTERS = {0: (), 3: (3,), 4: (4,), 34: (3, 4)}
 UNIT_BITS = 3
 
+# The ring bench's start snapshot sets plate0 to plate4, the nets that band0 to band4 switch
+# straight to vss, so those keep their names: group 0's plates and the rails of groups 3 and 4.
+RAIL = {3: "plate3", 4: "plate4", 34: "rail34"}
+
 # One nmos_lvt fin at 21 nm is about 5.6 kohm at tt, so 0.9 fF a fin holds Ron x C to 5 ps there
 # (about 9 ps at ss). On a rail the unit switch and the footer get half of it each.
 CAP_PER_FIN = 0.9
@@ -75,12 +79,14 @@ def draw():
     sheet.text(460, -160, "They set the top band in place of a fixed cap, and move the segment edges by corner.", 0.2)
     sheet.text(460, -125, "switches: one 21 nm fin for each 0.9 fF closed, Ron C 5 ps at tt, about 9 ps at ss", 0.2)
     sheet.text(460, -105, "on a rail the unit switch and the footer share the 5 ps", 0.2)
+    sheet.text(460, -70, "plate0 to plate4 name the nets that band0 to band4 switch straight to vss,", 0.2)
+    sheet.text(460, -50, "because the ring bench's start snapshot sets them", 0.2)
 
     sheet.wire(0, -20, 20, -20, "node")
     sheet.wire_load(20, -20)
     y, last = 0, 0
     for group in (0, 3, 4, 34):
-        rail = "rail%d" % group
+        rail = RAIL.get(group)
         share = 0.5 if group else 1.0
         top = y
         for line, words in enumerate(NOTES[group]):
@@ -97,8 +103,11 @@ def draw():
             cap = UNIT[group] * (1 << bit)
             sheet.wire(0, y, 30, y, "node")
             sheet.capacitor(60, y, "Cu%d_%d" % (group, bit), cap)
-            sheet.wire(90, y, 260, y, "")
+            plate = "" if group else "plate%d" % bit
+            sheet.wire(90, y, 260, y, plate)
             sheet.wire_load(130, y)
+            if plate:
+                sheet.name(190, y, plate)
             sheet.switch(220, y + 30, "Nu%d_%d" % (group, bit), fins_for(cap, share), bit)
             if group:
                 sheet.wire(260, y + 60, 340, y + 60, rail)

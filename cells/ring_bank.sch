@@ -20,145 +20,150 @@ T {An open rail floats, and its junctions and wire load then sit in series with 
 T {They set the top band in place of a fixed cap, and move the segment edges by corner.} 460 -160 0 0 0.2 0.2 {}
 T {switches: one 21 nm fin for each 0.9 fF closed, Ron C 5 ps at tt, about 9 ps at ss} 460 -125 0 0 0.2 0.2 {}
 T {on a rail the unit switch and the footer share the 5 ps} 460 -105 0 0 0.2 0.2 {}
+T {plate0 to plate4 name the nets that band0 to band4 switch straight to vss,} 460 -70 0 0 0.2 0.2 {}
+T {because the ring bench's start snapshot sets them} 460 -50 0 0 0.2 0.2 {}
 N 0 -20 20 -20 {lab=node}
 C {capa.sym} 20 10 0 0 {name=Cw1 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 20 40 0 0 {name=l1 lab=vss}
 T {group 0: units of 1.72 fF, each switched straight to vss} 460 0 0 0 0.2 0.2 {}
 N 0 0 30 0 {lab=node}
 C {capa.sym} 60 0 3 0 {name=Cu0_0 value=\{1.72f*cscale\} m=1}
-N 90 0 260 0 {}
+N 90 0 260 0 {lab=plate0}
 C {capa.sym} 130 30 0 0 {name=Cw2 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 130 60 0 0 {name=l2 lab=vss}
+C {lab_wire.sym} 190 0 0 0 {name=l3 lab=plate0}
 C {sym/nfet.sym} 240 30 0 0 {name=Nu0_0 model=nmos_lvt nfin=2 l=21n m=1}
 N 190 30 220 30 {lab=band0}
-C {lab_pin.sym} 190 30 0 0 {name=l3 lab=band0}
+C {lab_pin.sym} 190 30 0 0 {name=l4 lab=band0}
 N 260 30 290 30 {lab=vss}
-C {lab_pin.sym} 290 30 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 290 30 0 1 {name=l5 lab=vss}
 N 260 60 260 80 {lab=vss}
-C {lab_pin.sym} 260 80 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 260 80 0 1 {name=l6 lab=vss}
 N 0 160 30 160 {lab=node}
 C {capa.sym} 60 160 3 0 {name=Cu0_1 value=\{3.44f*cscale\} m=1}
-N 90 160 260 160 {}
+N 90 160 260 160 {lab=plate1}
 C {capa.sym} 130 190 0 0 {name=Cw3 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 130 220 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 130 220 0 0 {name=l7 lab=vss}
+C {lab_wire.sym} 190 160 0 0 {name=l8 lab=plate1}
 C {sym/nfet.sym} 240 190 0 0 {name=Nu0_1 model=nmos_lvt nfin=4 l=21n m=1}
 N 190 190 220 190 {lab=band1}
-C {lab_pin.sym} 190 190 0 0 {name=l7 lab=band1}
+C {lab_pin.sym} 190 190 0 0 {name=l9 lab=band1}
 N 260 190 290 190 {lab=vss}
-C {lab_pin.sym} 290 190 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 290 190 0 1 {name=l10 lab=vss}
 N 260 220 260 240 {lab=vss}
-C {lab_pin.sym} 260 240 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 260 240 0 1 {name=l11 lab=vss}
 N 0 320 30 320 {lab=node}
 C {capa.sym} 60 320 3 0 {name=Cu0_2 value=\{6.88f*cscale\} m=1}
-N 90 320 260 320 {}
+N 90 320 260 320 {lab=plate2}
 C {capa.sym} 130 350 0 0 {name=Cw4 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 130 380 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 130 380 0 0 {name=l12 lab=vss}
+C {lab_wire.sym} 190 320 0 0 {name=l13 lab=plate2}
 C {sym/nfet.sym} 240 350 0 0 {name=Nu0_2 model=nmos_lvt nfin=8 l=21n m=1}
 N 190 350 220 350 {lab=band2}
-C {lab_pin.sym} 190 350 0 0 {name=l11 lab=band2}
+C {lab_pin.sym} 190 350 0 0 {name=l14 lab=band2}
 N 260 350 290 350 {lab=vss}
-C {lab_pin.sym} 290 350 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 290 350 0 1 {name=l15 lab=vss}
 N 260 380 260 400 {lab=vss}
-C {lab_pin.sym} 260 400 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 260 400 0 1 {name=l16 lab=vss}
 T {group 3: 9.7 fF segment and 1.09 fF units on a rail footed by band3} 460 480 0 0 0.2 0.2 {}
 N 0 480 30 480 {lab=node}
 C {capa.sym} 60 480 3 0 {name=Cs3 value=\{9.7f*cscale\} m=1}
-N 90 480 340 480 {lab=rail3}
+N 90 480 340 480 {lab=plate3}
 N 0 640 30 640 {lab=node}
 C {capa.sym} 60 640 3 0 {name=Cu3_0 value=\{1.09f*cscale\} m=1}
 N 90 640 260 640 {}
 C {capa.sym} 130 670 0 0 {name=Cw5 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 130 700 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 130 700 0 0 {name=l17 lab=vss}
 C {sym/nfet.sym} 240 670 0 0 {name=Nu3_0 model=nmos_lvt nfin=3 l=21n m=1}
 N 190 670 220 670 {lab=band0}
-C {lab_pin.sym} 190 670 0 0 {name=l15 lab=band0}
+C {lab_pin.sym} 190 670 0 0 {name=l18 lab=band0}
 N 260 670 290 670 {lab=vss}
-C {lab_pin.sym} 290 670 0 1 {name=l16 lab=vss}
-N 260 700 340 700 {lab=rail3}
+C {lab_pin.sym} 290 670 0 1 {name=l19 lab=vss}
+N 260 700 340 700 {lab=plate3}
 N 0 800 30 800 {lab=node}
 C {capa.sym} 60 800 3 0 {name=Cu3_1 value=\{2.18f*cscale\} m=1}
 N 90 800 260 800 {}
 C {capa.sym} 130 830 0 0 {name=Cw6 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 130 860 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 130 860 0 0 {name=l20 lab=vss}
 C {sym/nfet.sym} 240 830 0 0 {name=Nu3_1 model=nmos_lvt nfin=5 l=21n m=1}
 N 190 830 220 830 {lab=band1}
-C {lab_pin.sym} 190 830 0 0 {name=l18 lab=band1}
+C {lab_pin.sym} 190 830 0 0 {name=l21 lab=band1}
 N 260 830 290 830 {lab=vss}
-C {lab_pin.sym} 290 830 0 1 {name=l19 lab=vss}
-N 260 860 340 860 {lab=rail3}
+C {lab_pin.sym} 290 830 0 1 {name=l22 lab=vss}
+N 260 860 340 860 {lab=plate3}
 N 0 960 30 960 {lab=node}
 C {capa.sym} 60 960 3 0 {name=Cu3_2 value=\{4.36f*cscale\} m=1}
 N 90 960 260 960 {}
 C {capa.sym} 130 990 0 0 {name=Cw7 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 130 1020 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 130 1020 0 0 {name=l23 lab=vss}
 C {sym/nfet.sym} 240 990 0 0 {name=Nu3_2 model=nmos_lvt nfin=10 l=21n m=1}
 N 190 990 220 990 {lab=band2}
-C {lab_pin.sym} 190 990 0 0 {name=l21 lab=band2}
+C {lab_pin.sym} 190 990 0 0 {name=l24 lab=band2}
 N 260 990 290 990 {lab=vss}
-C {lab_pin.sym} 290 990 0 1 {name=l22 lab=vss}
-N 260 1020 340 1020 {lab=rail3}
-N 340 480 340 1120 {lab=rail3}
-N 340 480 400 480 {lab=rail3}
+C {lab_pin.sym} 290 990 0 1 {name=l25 lab=vss}
+N 260 1020 340 1020 {lab=plate3}
+N 340 480 340 1120 {lab=plate3}
+N 340 480 400 480 {lab=plate3}
 C {capa.sym} 400 510 0 0 {name=Cw8 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 400 540 0 0 {name=l23 lab=vss}
-C {lab_wire.sym} 370 480 0 0 {name=l24 lab=rail3}
+C {lab_pin.sym} 400 540 0 0 {name=l26 lab=vss}
+C {lab_wire.sym} 370 480 0 0 {name=l27 lab=plate3}
 C {sym/nfet.sym} 320 1150 0 0 {name=Nf3_3 model=nmos_lvt nfin=39 l=21n m=1}
 N 270 1150 300 1150 {lab=band3}
-C {lab_pin.sym} 270 1150 0 0 {name=l25 lab=band3}
+C {lab_pin.sym} 270 1150 0 0 {name=l28 lab=band3}
 N 340 1150 370 1150 {lab=vss}
-C {lab_pin.sym} 370 1150 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 370 1150 0 1 {name=l29 lab=vss}
 N 340 1180 340 1220 {}
-C {lab_pin.sym} 340 1220 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 340 1220 0 1 {name=l30 lab=vss}
 T {group 4: 39.5 fF segment and 3.03 fF units on a rail footed by band4} 460 1280 0 0 0.2 0.2 {}
 T {37.7 fF let band 16 run 0.7 % faster than band 15 at ff} 460 1300 0 0 0.2 0.2 {}
 N 0 1280 30 1280 {lab=node}
 C {capa.sym} 60 1280 3 0 {name=Cs4 value=\{39.5f*cscale\} m=1}
-N 90 1280 340 1280 {lab=rail4}
+N 90 1280 340 1280 {lab=plate4}
 N 0 1440 30 1440 {lab=node}
 C {capa.sym} 60 1440 3 0 {name=Cu4_0 value=\{3.03f*cscale\} m=1}
 N 90 1440 260 1440 {}
 C {capa.sym} 130 1470 0 0 {name=Cw9 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 130 1500 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 130 1500 0 0 {name=l31 lab=vss}
 C {sym/nfet.sym} 240 1470 0 0 {name=Nu4_0 model=nmos_lvt nfin=7 l=21n m=1}
 N 190 1470 220 1470 {lab=band0}
-C {lab_pin.sym} 190 1470 0 0 {name=l29 lab=band0}
+C {lab_pin.sym} 190 1470 0 0 {name=l32 lab=band0}
 N 260 1470 290 1470 {lab=vss}
-C {lab_pin.sym} 290 1470 0 1 {name=l30 lab=vss}
-N 260 1500 340 1500 {lab=rail4}
+C {lab_pin.sym} 290 1470 0 1 {name=l33 lab=vss}
+N 260 1500 340 1500 {lab=plate4}
 N 0 1600 30 1600 {lab=node}
 C {capa.sym} 60 1600 3 0 {name=Cu4_1 value=\{6.06f*cscale\} m=1}
 N 90 1600 260 1600 {}
 C {capa.sym} 130 1630 0 0 {name=Cw10 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 130 1660 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 130 1660 0 0 {name=l34 lab=vss}
 C {sym/nfet.sym} 240 1630 0 0 {name=Nu4_1 model=nmos_lvt nfin=14 l=21n m=1}
 N 190 1630 220 1630 {lab=band1}
-C {lab_pin.sym} 190 1630 0 0 {name=l32 lab=band1}
+C {lab_pin.sym} 190 1630 0 0 {name=l35 lab=band1}
 N 260 1630 290 1630 {lab=vss}
-C {lab_pin.sym} 290 1630 0 1 {name=l33 lab=vss}
-N 260 1660 340 1660 {lab=rail4}
+C {lab_pin.sym} 290 1630 0 1 {name=l36 lab=vss}
+N 260 1660 340 1660 {lab=plate4}
 N 0 1760 30 1760 {lab=node}
 C {capa.sym} 60 1760 3 0 {name=Cu4_2 value=\{12.12f*cscale\} m=1}
 N 90 1760 260 1760 {}
 C {capa.sym} 130 1790 0 0 {name=Cw11 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 130 1820 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 130 1820 0 0 {name=l37 lab=vss}
 C {sym/nfet.sym} 240 1790 0 0 {name=Nu4_2 model=nmos_lvt nfin=27 l=21n m=1}
 N 190 1790 220 1790 {lab=band2}
-C {lab_pin.sym} 190 1790 0 0 {name=l35 lab=band2}
+C {lab_pin.sym} 190 1790 0 0 {name=l38 lab=band2}
 N 260 1790 290 1790 {lab=vss}
-C {lab_pin.sym} 290 1790 0 1 {name=l36 lab=vss}
-N 260 1820 340 1820 {lab=rail4}
-N 340 1280 340 1920 {lab=rail4}
-N 340 1280 400 1280 {lab=rail4}
+C {lab_pin.sym} 290 1790 0 1 {name=l39 lab=vss}
+N 260 1820 340 1820 {lab=plate4}
+N 340 1280 340 1920 {lab=plate4}
+N 340 1280 400 1280 {lab=plate4}
 C {capa.sym} 400 1310 0 0 {name=Cw12 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 400 1340 0 0 {name=l37 lab=vss}
-C {lab_wire.sym} 370 1280 0 0 {name=l38 lab=rail4}
+C {lab_pin.sym} 400 1340 0 0 {name=l40 lab=vss}
+C {lab_wire.sym} 370 1280 0 0 {name=l41 lab=plate4}
 C {sym/nfet.sym} 320 1950 0 0 {name=Nf4_4 model=nmos_lvt nfin=135 l=21n m=1}
 N 270 1950 300 1950 {lab=band4}
-C {lab_pin.sym} 270 1950 0 0 {name=l39 lab=band4}
+C {lab_pin.sym} 270 1950 0 0 {name=l42 lab=band4}
 N 340 1950 370 1950 {lab=vss}
-C {lab_pin.sym} 370 1950 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 370 1950 0 1 {name=l43 lab=vss}
 N 340 1980 340 2020 {}
-C {lab_pin.sym} 340 2020 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 340 2020 0 1 {name=l44 lab=vss}
 T {group 34: 26.9 fF segment and 0.18 fF units, footed by band3 and band4 in series} 460 2080 0 0 0.2 0.2 {}
 T {each footer gets a quarter of the 5 ps, so 126 fins} 460 2100 0 0 0.2 0.2 {}
 N 0 2080 30 2080 {lab=node}
@@ -168,54 +173,54 @@ N 0 2240 30 2240 {lab=node}
 C {capa.sym} 60 2240 3 0 {name=Cu34_0 value=\{0.18f*cscale\} m=1}
 N 90 2240 260 2240 {}
 C {capa.sym} 130 2270 0 0 {name=Cw13 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 130 2300 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 130 2300 0 0 {name=l45 lab=vss}
 C {sym/nfet.sym} 240 2270 0 0 {name=Nu34_0 model=nmos_lvt nfin=1 l=21n m=1}
 N 190 2270 220 2270 {lab=band0}
-C {lab_pin.sym} 190 2270 0 0 {name=l43 lab=band0}
+C {lab_pin.sym} 190 2270 0 0 {name=l46 lab=band0}
 N 260 2270 290 2270 {lab=vss}
-C {lab_pin.sym} 290 2270 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 290 2270 0 1 {name=l47 lab=vss}
 N 260 2300 340 2300 {lab=rail34}
 N 0 2400 30 2400 {lab=node}
 C {capa.sym} 60 2400 3 0 {name=Cu34_1 value=\{0.36f*cscale\} m=1}
 N 90 2400 260 2400 {}
 C {capa.sym} 130 2430 0 0 {name=Cw14 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 130 2460 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 130 2460 0 0 {name=l48 lab=vss}
 C {sym/nfet.sym} 240 2430 0 0 {name=Nu34_1 model=nmos_lvt nfin=1 l=21n m=1}
 N 190 2430 220 2430 {lab=band1}
-C {lab_pin.sym} 190 2430 0 0 {name=l46 lab=band1}
+C {lab_pin.sym} 190 2430 0 0 {name=l49 lab=band1}
 N 260 2430 290 2430 {lab=vss}
-C {lab_pin.sym} 290 2430 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 290 2430 0 1 {name=l50 lab=vss}
 N 260 2460 340 2460 {lab=rail34}
 N 0 2560 30 2560 {lab=node}
 C {capa.sym} 60 2560 3 0 {name=Cu34_2 value=\{0.72f*cscale\} m=1}
 N 90 2560 260 2560 {}
 C {capa.sym} 130 2590 0 0 {name=Cw15 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 130 2620 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 130 2620 0 0 {name=l51 lab=vss}
 C {sym/nfet.sym} 240 2590 0 0 {name=Nu34_2 model=nmos_lvt nfin=2 l=21n m=1}
 N 190 2590 220 2590 {lab=band2}
-C {lab_pin.sym} 190 2590 0 0 {name=l49 lab=band2}
+C {lab_pin.sym} 190 2590 0 0 {name=l52 lab=band2}
 N 260 2590 290 2590 {lab=vss}
-C {lab_pin.sym} 290 2590 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 290 2590 0 1 {name=l53 lab=vss}
 N 260 2620 340 2620 {lab=rail34}
 N 340 2080 340 2720 {lab=rail34}
 N 340 2080 400 2080 {lab=rail34}
 C {capa.sym} 400 2110 0 0 {name=Cw16 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 400 2140 0 0 {name=l51 lab=vss}
-C {lab_wire.sym} 370 2080 0 0 {name=l52 lab=rail34}
+C {lab_pin.sym} 400 2140 0 0 {name=l54 lab=vss}
+C {lab_wire.sym} 370 2080 0 0 {name=l55 lab=rail34}
 C {sym/nfet.sym} 320 2750 0 0 {name=Nf34_3 model=nmos_lvt nfin=126 l=21n m=1}
 N 270 2750 300 2750 {lab=band3}
-C {lab_pin.sym} 270 2750 0 0 {name=l53 lab=band3}
+C {lab_pin.sym} 270 2750 0 0 {name=l56 lab=band3}
 N 340 2750 370 2750 {lab=vss}
-C {lab_pin.sym} 370 2750 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 370 2750 0 1 {name=l57 lab=vss}
 N 340 2780 340 2820 {}
 N 340 2800 400 2800 {}
 C {capa.sym} 400 2830 0 0 {name=Cw17 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 400 2860 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 400 2860 0 0 {name=l58 lab=vss}
 C {sym/nfet.sym} 320 2850 0 0 {name=Nf34_4 model=nmos_lvt nfin=126 l=21n m=1}
 N 270 2850 300 2850 {lab=band4}
-C {lab_pin.sym} 270 2850 0 0 {name=l56 lab=band4}
+C {lab_pin.sym} 270 2850 0 0 {name=l59 lab=band4}
 N 340 2850 370 2850 {lab=vss}
-C {lab_pin.sym} 370 2850 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 370 2850 0 1 {name=l60 lab=vss}
 N 340 2880 340 2920 {}
-C {lab_pin.sym} 340 2920 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 340 2920 0 1 {name=l61 lab=vss}
 N 0 -80 0 2560 {lab=node}
