@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {ring_bank: segmented band bank of one ring node} -400 -300 0 0 0.3 0.3 {}
-T {drawn by cells/draw_ring_bank.py} -400 -270 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -200 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -180 0 0 {name=p3 lab=band0}
 C {ipin.sym} -400 -160 0 0 {name=p4 lab=band1}
