@@ -214,20 +214,41 @@ def code_range(count, n, gm_target):
 
 def lock_codes(fit, n=16):
     """The gm codes that the logic can set in the fit's 4.0 GHz band at divide ratio n, from
-    the tuning fit's count between the preset levels, one counter error either way."""
+    the tuning fit's count on the lock's side of vmid, one counter error either way."""
+    preset = preset_levels(fit)
     try:
-        _, vlo, vhi = (float(v) for v in fit["preset_v"])
         tuning, band = fit["tuning"], int(fit["band_4g"])
     except (KeyError, TypeError, ValueError):
-        raise FitError("fit needs its tuning, band_4g and preset levels for the gm code") from None
+        raise FitError("fit needs its tuning and band_4g for the gm code") from None
     window, gm_target = rtl_constants()
-    low, high = code_range(kvco_count(tuning, band, n, vlo, vhi, window), n, gm_target)
+    low, high = code_range(kvco_count(tuning, band, n, preset, window), n, gm_target)
     return range(low, high + 1)
 
 
-def kvco_count(tuning, band, n, vlo, vhi, window):
-    """Divided-ring edges gained over window reference cycles from vhi down to vlo."""
-    return window * T_REF * (frequency(tuning, band, vlo) - frequency(tuning, band, vhi)) / n
+def count_levels(f_vmid, n, preset):
+    """The two preset levels of the Kvco count, lower first, for a band that runs at f_vmid.
+
+    A band at or above n F_REF at vmid locks above vmid, because Kvco is negative, so the logic
+    counts it at vmid and vhi. A slower band is counted at vlo and vmid.
+    """
+    preset = checked_preset(preset)
+    try:
+        f_vmid = float(f_vmid)
+    except (TypeError, ValueError):
+        raise FitError("frequency at vmid %r is not a number" % (f_vmid,)) from None
+    if not (math.isfinite(f_vmid) and f_vmid > 0):
+        raise FitError("frequency at vmid %r is not positive" % (f_vmid,))
+    if isinstance(n, bool) or n not in N_RANGE:
+        raise FitError("N must be from 12 to 18, got %r" % (n,))
+    if f_vmid >= n * F_REF:
+        return preset["vmid"], preset["vhi"]
+    return preset["vlo"], preset["vmid"]
+
+
+def kvco_count(tuning, band, n, preset, window):
+    """Divided-ring periods gained over window reference cycles across the counted side."""
+    lower, upper = count_levels(frequency(tuning, band, checked_preset(preset)["vmid"]), n, preset)
+    return window * T_REF * (frequency(tuning, band, lower) - frequency(tuning, band, upper)) / n
 
 
 # detector gain
@@ -388,12 +409,25 @@ def needed_codes(fit, constants, ns=N_RANGE):
 
 def preset_levels(fit):
     try:
-        vmid, vlo, vhi = (float(v) for v in fit["preset_v"])
+        vmid, vlo, vhi = fit["preset_v"]
     except (KeyError, TypeError, ValueError):
         raise FitError("fit needs the preset levels [vmid, vlo, vhi]") from None
-    if not (math.isfinite(vlo) and vlo < vmid < vhi and math.isfinite(vhi)):
-        raise FitError("preset levels %r are not vlo < vmid < vhi" % (fit["preset_v"],))
-    return {"vmid": vmid, "vlo": vlo, "vhi": vhi}
+    return checked_preset({"vmid": vmid, "vlo": vlo, "vhi": vhi})
+
+
+def checked_preset(preset):
+    """{vmid, vlo, vhi} as finite numbers with vlo < vmid < vhi."""
+    try:
+        levels = {key: preset[key] for key in ("vmid", "vlo", "vhi")}
+    except (KeyError, TypeError):
+        raise FitError("preset levels %r lack vmid, vlo or vhi" % (preset,)) from None
+    for key, value in levels.items():
+        if isinstance(value, (bool, str)) or not isinstance(value, (int, float, np.floating)) \
+                or not math.isfinite(value):
+            raise FitError("preset level %s is not a finite number: %r" % (key, value))
+    if not levels["vlo"] < levels["vmid"] < levels["vhi"]:
+        raise FitError("preset levels %r are not vlo < vmid < vhi" % (preset,))
+    return {key: float(value) for key, value in levels.items()}
 
 
 def _int_keys(table, name):
@@ -431,8 +465,8 @@ def lock_point(points, n, preset, window):
     """Lock vctrl, local slope, chord slope and Kvco count of a band from its measured points.
 
     The local slope interpolates the chords between neighbouring points, so the band must hold
-    a point within LOCK_SPAN on each side of the lock. The chord and the count are taken at the
-    preset levels vlo and vhi, as the logic counts them.
+    a point within LOCK_SPAN on each side of the lock. The chord and the count are taken on the
+    side of vmid that count_levels gives for the band's frequency at vmid, as the logic counts.
     """
     what = "ring points of the band for N = %d" % n
     v, f = _curve(points, what)
@@ -449,10 +483,10 @@ def lock_point(points, n, preset, window):
             or above.min() - vctrl > LOCK_SPAN + 1e-6:
         raise FitError("%s: no point within %.0f mV of the lock at %.3f V on each side"
                        % (what, LOCK_SPAN * 1e3, vctrl))
-    f_low, f_high = _at(v, f, preset["vlo"], what), _at(v, f, preset["vhi"], what)
-    return {"vctrl": vctrl, "kvco": slope,
-            "chord": (f_high - f_low) / (preset["vhi"] - preset["vlo"]),
-            "count": window * T_REF * (f_low - f_high) / n}
+    lower, upper = count_levels(_at(v, f, preset["vmid"], what), n, preset)
+    f_low, f_high = _at(v, f, lower, what), _at(v, f, upper, what)
+    return {"vctrl": vctrl, "kvco": slope, "chord": (f_high - f_low) / (upper - lower),
+            "count": window * T_REF * (f_low - f_high) / n, "count_from_v": lower}
 
 
 # bands that band search picks

@@ -465,8 +465,12 @@ def lock_point(data):
         raise JitterBenchError("fit lacks what the budget needs (%s)" % err) from None
     if not 0 < tau_p < T_REF:
         raise JitterBenchError("pulse width %g s is not inside a reference period" % tau_p)
-    count = fit.kvco_count(tuning, band, N_LOCK, vlo, vhi, window)
-    code = fit.gm_code(count, gm_target)
+    try:
+        count = fit.kvco_count(tuning, band, N_LOCK, {"vmid": vmid, "vlo": vlo, "vhi": vhi},
+                               window)
+        code = fit.gm_code(count, gm_target)
+    except fit.FitError as err:
+        raise JitterBenchError("no gm code at N = %d: %s" % (N_LOCK, err)) from None
     kpd = fit.kpd_at(data, code, vctrl, N_LOCK)
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "code": code, "kpd": kpd,
             "filter": filt, "tau_p": tau_p, "vmid": vmid}

@@ -25,9 +25,9 @@ PICK_NAMES = ("", "second_", "third_", "fourth_")
 def row_figures(rows):
     """The three row figures and the table at each N.
 
-    Band, lock vctrl, slopes and count are printed for the band nearest at vmid, and under
-    second_ and third_ names for other bands that band search can also pick. Codes, bandwidth
-    and peaking take the extremes over all of them.
+    Band, lock vctrl, slopes, the count and the lower level of its side are printed for the
+    band nearest at vmid, and under second_ and third_ names for other bands that band search
+    can also pick. Codes, bandwidth and peaking take the extremes over all of them.
     """
     figures = {"bw_min_mhz": rows["bw_min_mhz"], "bw_max_mhz": rows["bw_max_mhz"],
                "peaking_db": rows["peaking_db"]}
@@ -44,6 +44,7 @@ def row_figures(rows):
             figures["%skvco_ghz_per_v_n%d" % (prefix, n)] = first["kvco"] * 1e-9
             figures["%schord_ghz_per_v_n%d" % (prefix, n)] = first["chord"] * 1e-9
             figures["%scount_n%d" % (prefix, n)] = first["count"]
+            figures["%scount_from_v_n%d" % (prefix, n)] = first["count_from_v"]
         figures["gm_low_n%d" % n] = min(row["code"] for row in at_n)
         figures["gm_high_n%d" % n] = max(row["code"] for row in at_n)
         figures["bw_low_mhz_n%d" % n] = min(row["bandwidth_hz"] for row in at_n) * 1e-6
@@ -54,13 +55,13 @@ def row_figures(rows):
 
 def print_rows(rows, stream=sys.stderr):
     """The loop rows as a table for the log."""
-    print("   N band  vctrl V  local GHz/V  chord GHz/V  count  gm  Kpd uA/rad  bw MHz  peak dB",
-          file=stream)
+    print("   N band  vctrl V  local GHz/V  counted from V  counted chord GHz/V  count  gm"
+          "  Kpd uA/rad  bw MHz  peak dB", file=stream)
     for row in rows["rows"]:
-        print("  %2d  %3d  %7.3f  %11.3f  %11.3f  %5.2f  %2d  %10.3f  %6.2f  %7.2f"
-              % (row["n"], row["band"], row["vctrl"], row["kvco"] * 1e-9, row["chord"] * 1e-9,
-                 row["count"], row["code"], row["kpd"] * 1e6, row["bandwidth_hz"] * 1e-6,
-                 row["peaking_db"]), file=stream)
+        print("  %2d  %3d  %7.3f  %11.3f  %14.3f  %19.3f  %5.2f  %2d  %10.3f  %6.2f  %7.2f"
+              % (row["n"], row["band"], row["vctrl"], row["kvco"] * 1e-9, row["count_from_v"],
+                 row["chord"] * 1e-9, row["count"], row["code"], row["kpd"] * 1e6,
+                 row["bandwidth_hz"] * 1e-6, row["peaking_db"]), file=stream)
 
 
 

@@ -68,7 +68,7 @@ def bias_and_pulse(corner):
 
 def gm_code_for(tuning, band, levels):
     """The largest gm code that the logic's Kvco count can give, one count either way."""
-    codes, count = whole_loop.gm_codes(tuning, band, levels["vlo"], levels["vhi"])
+    codes, count = whole_loop.gm_codes(tuning, band, levels)
     return codes[-1], count
 
 

@@ -108,23 +108,25 @@ class GmCodeError(ValueError):
     pass
 
 
-def gm_codes(tuning, band, vlo, vhi, n=N_LOOP, rtl=None):
+def gm_codes(tuning, band, preset, n=N_LOOP, rtl=None):
     """The gm codes that the logic's Kvco count can give in band at divide ratio n, and the count.
 
-    The count is read on the fitted period model between the bias cell's preset levels vlo
-    and vhi. The logic's count may be off by count_error(n) either way, so both ends are taken,
-    and where they round apart the loop may run at any code between them.
+    preset: the bias cell's levels {vmid, vlo, vhi}. The count is read on the fitted period model
+    over the side of vmid where the band locks, as fit.count_levels gives it. The logic's count
+    may be off by count_error(n) either way, so both ends are taken, and where they round apart
+    the loop may run at any code between them.
     """
     fit = fit_module()
     if n not in fit.N_RANGE:
         raise GmCodeError("N must be from 12 to 18, got %r" % (n,))
     if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < fit.BANDS:
         raise GmCodeError("band must be a code from 0 to 31, got %r" % (band,))
-    for name, level in (("vlo", vlo), ("vhi", vhi)):
-        if isinstance(level, bool) or not isinstance(level, (int, float)) or not np.isfinite(level):
-            raise GmCodeError("preset level %s must be a finite number, got %r" % (name, level))
+    try:
+        preset = fit.checked_preset(preset)
+    except fit.FitError as err:
+        raise GmCodeError(str(err)) from None
     window, gm_target = fit.rtl_constants() if rtl is None else fit.rtl_constants(rtl)
-    count = float(fit.kvco_count(tuning, band, n, vlo, vhi, window))
+    count = float(fit.kvco_count(tuning, band, n, preset, window))
     try:
         low, high = fit.code_range(count, n, gm_target)
     except fit.FitError as err:
@@ -137,7 +139,8 @@ def fit_codes(fit):
     preset = fit.get("preset_v")
     if "tuning" not in fit or not isinstance(preset, (list, tuple)) or len(preset) != 3:
         raise MissingPiece("the fit has no tuning or no preset levels, so the gm code is unknown")
-    return gm_codes(fit["tuning"], fit["band_4g"], preset[1], preset[2])
+    return gm_codes(fit["tuning"], fit["band_4g"],
+                    {"vmid": preset[0], "vlo": preset[1], "vhi": preset[2]})
 
 
 def add_gains(corner, fit, codes):

@@ -65,7 +65,7 @@ def span(low, high, unit):
 
 
 def markdown(rows):
-    lines = ["| N | band | lock vctrl | local slope | chord, vlo to vhi | count | gm code "
+    lines = ["| N | band | lock vctrl | local slope | chord of the counted side | count | gm code "
              "| bandwidth | peaking |",
              "|---|---|---|---|---|---|---|---|---|"]
     shown = set()

@@ -710,22 +710,35 @@ def calibrated_gm(data, vdd):
     return code_at(data, "gm", 3, preset[-1] - T_REF / 4, vdd)
 
 
-def kvco_count(data, vdd, window):
-    """Edges of div, both ways, in the last window of the vmid - 50 mV span less those of the
-    vmid + 50 mV span: the logic's Kvco count E, twice the difference in periods."""
+def kvco_count(data, vdd, window, settle):
+    """The logic's Kvco count E from the edges of div, both ways: the count in the window at the
+    lower level less that in the window at the upper one.
+
+    The calibration leaves vmid once, for vlo or vhi, so the last such span tells the side. At vhi
+    the window at vmid ends where the span begins. At vlo the window at vmid begins settle cycles
+    after the span ends.
+    """
     t = data["time"]
-    low = (data["v(vsel0)"] > vdd / 2) & (data["v(vsel1)"] < vdd / 2)
-    high = data["v(vsel1)"] > vdd / 2
+    vsel0, vsel1 = data["v(vsel0)"] > vdd / 2, data["v(vsel1)"] > vdd / 2
     div_edges = np.sort(np.concatenate([measure.crossings(t, data["v(div)"], vdd / 2, edge)
                                         for edge in ("rise", "fall")]))
-    counts = []
-    for span in (low, high):
-        if not np.any(span):
-            raise ModelError("the logic never set the filter to both Kvco presets")
-        end = t[np.flatnonzero(span)[-1]]
-        inside = (div_edges > end - window * T_REF) & (div_edges <= end)
-        counts.append(int(np.count_nonzero(inside)))
-    return counts[0] - counts[1]
+
+    def edges_before(stop):
+        return int(np.count_nonzero((div_edges > stop - window * T_REF) & (div_edges <= stop)))
+
+    spans = [(np.flatnonzero(mask)[-1], mask, upper)
+             for mask, upper in ((vsel0 & ~vsel1, False), (vsel1 & ~vsel0, True)) if np.any(mask)]
+    if not spans:
+        raise ModelError("the logic never set the filter to vlo or vhi for a Kvco count")
+    last, mask, upper = max(spans, key=lambda span: span[0])
+    if upper:
+        outside = np.flatnonzero(~mask[:last])
+        begin = t[outside[-1] + 1] if outside.size else t[0]
+        return edges_before(begin) - edges_before(t[last])
+    after = t[last] + (settle + window) * T_REF
+    if after > t[-1]:
+        raise ModelError("the run ends before the Kvco window at vmid")
+    return edges_before(t[last]) - edges_before(after)
 
 
 def first_edge(model):
@@ -734,7 +747,7 @@ def first_edge(model):
     return 4 * sample - model["lock_delay_s"] % sample
 
 
-def cold_start(fit, folder=None, n=N_LOCK, limit_s=10e-6, keep_data=False):
+def cold_start(fit, folder=None, n=N_LOCK, limit_s=14e-6, keep_data=False):
     """Reset to the logic's locked bit, through bias wait, band search, neighbour check,
     Kvco count and acquire, from a ring held at rest and a filter at vmid.
 
@@ -774,7 +787,8 @@ def cold_start(fit, folder=None, n=N_LOCK, limit_s=10e-6, keep_data=False):
     result["band"] = code_at(data, "band", 5, t_end, vdd)
     result["gm_code"] = calibrated_gm(data, vdd)
     try:
-        result["kvco_count"] = kvco_count(data, vdd, rtl_constant("KVCO_WINDOW"))
+        result["kvco_count"] = kvco_count(data, vdd, rtl_constant("KVCO_WINDOW"),
+                                          rtl_constant("PRESET_SETTLE"))
     except ModelError:
         result["kvco_count"] = None
     if keep_data:
@@ -785,17 +799,23 @@ def cold_start(fit, folder=None, n=N_LOCK, limit_s=10e-6, keep_data=False):
 def gm_code_for(model, n, vctrl_mid):
     """The gm code that the logic's calibration gives, from the period model.
 
-    E is the count of divided-ring edges, both ways, over KVCO_WINDOW at vmid - 50 mV less
-    that at vmid + 50 mV, and fit.gm_code turns D = E / 2 into the code.
+    E is the count of divided-ring edges, both ways, over KVCO_WINDOW at the lower level of the
+    counted side less that at its upper level, the side being the one that fit.count_levels
+    gives for the band's frequency at vmid, and fit.gm_code turns D = E / 2 into the code.
     """
     window = rtl_constant("KVCO_WINDOW")
     target = rtl_constant("GM_TARGET")
-    _, vlo, vhi = model["preset_v"]
+    vmid, vlo, vhi = model["preset_v"]
     band = model["band_4g"]
-    edges = [2 * tuning.frequency_hz(model["tuning"], band, v) / n * window * T_REF for v in (vlo, vhi)]
+    try:
+        levels = fit_bench.count_levels(tuning.frequency_hz(model["tuning"], band, vmid), n,
+                                        {"vmid": vmid, "vlo": vlo, "vhi": vhi})
+    except fit_bench.FitError as err:
+        raise ModelError("no Kvco count in band %d: %s" % (band, err)) from None
+    edges = [2 * tuning.frequency_hz(model["tuning"], band, v) / n * window * T_REF for v in levels]
     difference = int(math.floor(edges[0]) - math.floor(edges[1]))
     if difference <= 0:
-        raise ModelError("band %d does not slow down from vlo to vhi" % band)
+        raise ModelError("band %d does not slow down from %.3f to %.3f V" % (band, *levels))
     return fit_bench.gm_code(difference / 2, target), difference
 
 
@@ -829,7 +849,7 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
     f_ring = n * F_REF
     vmid, vlo, _ = model["preset_v"]
     if limit_s is None:
-        limit_s = 14e-6 if from_reset else 8e-6
+        limit_s = 18e-6 if from_reset else 8e-6
 
     first = first_edge(model)
     count = int(math.ceil(limit_s / T_REF)) + RESET_CYCLES + 2
@@ -936,7 +956,8 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
         "errors_s": [float(e) for e in errors], "edges_s": [float(e - wake_at) for e in after],
     }
     if from_reset:
-        result["kvco_count"] = kvco_count(data, vdd, rtl_constant("KVCO_WINDOW"))
+        result["kvco_count"] = kvco_count(data, vdd, rtl_constant("KVCO_WINDOW"),
+                                          rtl_constant("PRESET_SETTLE"))
     else:
         result["preset_vctrl"] = model["preset_v"][0]
     if keep_data:

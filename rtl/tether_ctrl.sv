@@ -2,8 +2,8 @@
 //
 // tether_ctrl takes the PLL from reset to lock and through standby, clocked by refb. Once the
 // bias has settled it finds the band by a binary search that counts divided-ring edges against
-// refb, checks the neighbouring band, and counts Kvco at vmid - 50 mV and vmid + 50 mV to set the
-// gm code. The loop is then closed with the gm at its largest code and the helper charge pump on
+// refb, checks the neighbouring band, and counts Kvco on the side of vmid where the kept band
+// will lock to set the gm code. The loop is then closed with the gm at its largest code and the helper charge pump on
 // until the count has matched twice and quad has stayed constant, so that the sampling loop has
 // taken the ring over. Lock is declared once quad has stayed constant again with the helper off.
 // A slip, a count error, a write of N or a failed wake start band search again. Once the
@@ -56,7 +56,7 @@ module tether_ctrl (
 
   // timing, in refb cycles
   localparam int SEARCH_WINDOW = 64;
-  localparam int KVCO_WINDOW = 256;
+  localparam int KVCO_WINDOW = 512;
   localparam int GM_TARGET = 51;
   localparam int BIAS_SETTLE = 50;
   localparam int BAND_SETTLE = 8;
@@ -118,7 +118,8 @@ module tether_ctrl (
 
   // divided-ring counters in the div domain, one for each edge
   // They are released straight from rst_n, which is safe because rstb is still low then and the
-  // divider holds div static. The Kvco count adds both, to halve its quantisation error.
+  // divider holds div static. The Kvco count adds both, to halve its quantisation error. Twelve
+  // bits hold a Kvco window with room to spare: 4.5 GHz / 12 makes 768 periods in 512 cycles.
   logic [11:0] rise_binary, rise_gray, fall_binary, fall_gray;
 
   always_ff @(posedge div or negedge rst_n)
@@ -255,11 +256,18 @@ module tether_ctrl (
   assign first_distance = first_count >= TARGET ? first_count - TARGET : TARGET - first_count;
 
   // gm code from the Kvco count
-  // D is the count of divided-ring periods at vmid - 50 mV less that at vmid + 50 mV (Kvco is
-  // negative). It is counted on both edges, so E = 2 D is a whole number of half periods. The code
-  // is GM_TARGET / D rounded half up, found without a divider: code k is chosen when
-  // (2k - 1) E <= 4 GM_TARGET < (2k + 1) E, then clamped to 1 to 7. N is left out on purpose.
-  // D already carries 1/N, so the code rises with N and cancels the 1/N of Kpd in the loop gain.
+  // The loop locks on the side of vmid where the kept band reaches the target, and the ring's
+  // curve bends, so Kvco is counted over that half of the preset span only. A band whose last
+  // search count at vmid was at or above the target runs fast and locks above vmid (Kvco is
+  // negative), so it is counted at vmid and then vmid + 50 mV. A slow band is counted at
+  // vmid - 50 mV and then vmid. Over 50 mV the window of 512 cycles gives D the scale and the
+  // resolution that 256 cycles gave over the full 100 mV.
+  // D is the count of divided-ring periods at the lower level less that at the upper one. It is
+  // counted on both edges, so E = 2 D is a whole number of half periods. The code is GM_TARGET / D
+  // rounded half up, found without a divider: code k is chosen when (2k - 1) E <= 4 GM_TARGET <
+  // (2k + 1) E, then clamped to 1 to 7. N is left out on purpose. D already carries 1/N, so the
+  // code rises with N and cancels the 1/N of Kpd in the loop gain. E above 255 reads as 255 in
+  // KVCO and gives code 1 either way.
   logic signed [13:0] kvco_difference;
   logic [7:0]         kvco_clamped;
   logic [11:0]        gm_limit;
@@ -295,6 +303,10 @@ module tether_ctrl (
 
   // neighbour of the search result, on the far side of the target
   logic [4:0] neighbour;
+  logic       keep_result, kept_fast;
+
+  assign keep_result = distance >= first_distance;
+  assign kept_fast = keep_result ? first_count >= TARGET : fast;
 
   always_comb begin
     if (fast && band_code != 5'd31) neighbour = band_code + 5'd1;
@@ -429,20 +441,21 @@ module tether_ctrl (
             end else begin
               state <= KVCO;
               step <= 1'b0;
-              vsel_code <= VSEL_LOW;
-              if (distance >= first_distance) begin
+              vsel_code <= kept_fast ? VSEL_MID : VSEL_LOW;
+              if (keep_result) begin
                 band_code <= alt_band;
                 alt_band <= band_code;
               end
             end
           end
 
+          // lower level first, then the upper one; each waits PRESET_SETTLE
           KVCO: if (window_done) begin
             step_tick <= '0;
             if (!step) begin
               step <= 1'b1;
               first_edges <= measured_edges;
-              vsel_code <= VSEL_HIGH;
+              vsel_code <= vsel_code == VSEL_MID ? VSEL_HIGH : VSEL_MID;
             end else begin
               step <= 1'b0;
               vsel_code <= VSEL_MID;

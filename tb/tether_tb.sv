@@ -32,12 +32,13 @@ module tether_tb;
 
   // logic under test
   localparam int SEARCH_WINDOW = 64;
-  localparam int KVCO_WINDOW = 256;
+  localparam int KVCO_WINDOW = 512;
   localparam int GM_TARGET = 51;
   localparam int QUAD_QUIET = 64;
   localparam int KVCO_FLOOR = 2;
   localparam int OFF = 0, SEARCH = 1, NEIGHBOUR = 2, KVCO = 3, PRESET = 4, ACQUIRE = 5;
   localparam int LOCKED = 6, STANDBY = 7, WAKE = 8, FAIL = 9;
+  localparam int VSEL_MID = 0, VSEL_LOW = 1, VSEL_HIGH = 2;
 
   logic       refb = 1'b0, rst_n = 1'b0, div = 1'b0, lead = 1'b0, quad = 1'b0, reg_we = 1'b0;
   logic [2:0] reg_addr = 3'd4;
@@ -51,7 +52,8 @@ module tether_tb;
   tether_ctrl dut (.*);
 
   // ring table and faults
-  real f_top, f_bottom, kvco_per_volt, ring_scale, droop, broken_offset, start_vctrl;
+  // Above vmid the ring tunes bend times as steeply as below it.
+  real f_top, f_bottom, kvco_per_volt, bend, ring_scale, droop, broken_offset, start_vctrl;
   real helper_start, helper_residual;
   int  broken_band;
   bit  quad_frozen;
@@ -60,9 +62,13 @@ module tether_tb;
     return ring_scale * f_top * ((f_bottom / f_top) ** (real'(code) / 31.0));
   endfunction
 
+  function automatic real slope_at(real v);
+    return v > VMID ? bend * kvco_per_volt : kvco_per_volt;
+  endfunction
+
   function automatic real ring_frequency(int code, real v);
     real f;
-    f = band_frequency(code) * (1.0 + kvco_per_volt * (v - VMID));
+    f = band_frequency(code) * (1.0 + slope_at(v) * (v - VMID));
     if (code == broken_band && !preset) f = f * (1.0 + broken_offset);
     return f;
   endfunction
@@ -77,9 +83,15 @@ module tether_tb;
 
   // vctrl at which the band reaches the target, as the helper sees it
   function automatic real lock_voltage(int code, real target);
+    real offset, v;
     if (kvco_per_volt == 0.0) return vctrl;
-    return clamp(VMID + (target / band_frequency(code) - 1.0) / kvco_per_volt,
-                 V_LOW_RAIL, V_HIGH_RAIL);
+    offset = target / band_frequency(code) - 1.0;
+    v = VMID + offset / kvco_per_volt;
+    if (v > VMID) begin
+      if (bend == 0.0) return vctrl;
+      v = VMID + offset / (bend * kvco_per_volt);
+    end
+    return clamp(v, V_LOW_RAIL, V_HIGH_RAIL);
   endfunction
 
   function automatic real preset_level(logic [1:0] select);
@@ -104,6 +116,7 @@ module tether_tb;
   // ring, divider and filter, stepped; refb comes from the same loop
   real    vctrl = VMID, phase = 0.0, divider_phase = 0.0, last_error = 0.0;
   real    count_residual = 0.0, worst_count_residual = 0.0;
+  int     kvco_levels[$];
   bit     helper_parked = 1'b0;
   longint step_count = 0;
   int     cycle = 0, release_cycle = 0;
@@ -117,6 +130,10 @@ module tether_tb;
     lead = error > 0.0;
     if (preset) helper_residual = helper_start;
     if (counting_after_preset()) begin
+      if (int'(dut.state) == KVCO) begin
+        if (!dut.step) kvco_levels.delete();
+        kvco_levels.push_back(int'(vsel));
+      end
       count_residual = magnitude(vctrl - preset_level(vsel));
       if (count_residual > worst_count_residual) worst_count_residual = count_residual;
     end
@@ -266,6 +283,7 @@ module tether_tb;
     f_top = 6.0e9;
     f_bottom = 2.4e9;
     kvco_per_volt = -0.5;
+    bend = 1.0;
     helper_start = 0.0;
     helper_residual = 0.0;
     ring_scale = 1.0;
@@ -342,10 +360,33 @@ module tether_tb;
     return best;
   endfunction
 
-  // the KVCO register counts half periods of div (both edges)
-  function automatic real ideal_kvco_count(int code, int n_code);
-    return 2.0 * magnitude(kvco_per_volt) * band_frequency(code) * 2.0 * VSTEP / real'(n_code)
+  // A band at or above the target at vmid is counted from vmid up, a slower one up to vmid.
+  function automatic bit runs_fast(int code, int n_code);
+    return band_frequency(code) >= real'(n_code) * F_REF;
+  endfunction
+
+  // the KVCO register counts half periods of div (both edges) over one side of vmid
+  function automatic real ideal_kvco_count(int code, int n_code, bit upper);
+    real slope;
+    slope = upper ? bend * kvco_per_volt : kvco_per_volt;
+    return 2.0 * magnitude(slope) * band_frequency(code) * VSTEP / real'(n_code)
            * real'(KVCO_WINDOW) / F_REF;
+  endfunction
+
+  // the count over vlo to vhi in half the window, as the logic once took it
+  function automatic real span_kvco_count(int code, int n_code);
+    return (ideal_kvco_count(code, n_code, 1'b0) + ideal_kvco_count(code, n_code, 1'b1)) / 2.0;
+  endfunction
+
+  // vsel in the two Kvco windows
+  function automatic bit levels_are(int first, int second);
+    return kvco_levels.size() == 2 && kvco_levels[0] == first && kvco_levels[1] == second;
+  endfunction
+
+  function automatic string levels_seen();
+    string text = "";
+    foreach (kvco_levels[i]) text = {text, $sformatf(" %0d", kvco_levels[i])};
+    return text;
   endfunction
 
   function automatic int expected_gm(int half_periods);
@@ -357,7 +398,7 @@ module tether_tb;
 
   // a lock from reset, with every figure of the search checked
   task automatic cold_start(string name, int n_code, int lock_limit);
-    bit ok;
+    bit ok, upper;
     int best, chosen;
     real target, error_best, error_chosen, ideal;
     logic [7:0] value;
@@ -376,8 +417,16 @@ module tether_tb;
     check(was_visited(SEARCH) && was_visited(NEIGHBOUR) && was_visited(KVCO)
           && was_visited(PRESET) && was_visited(ACQUIRE), "search, neighbour, Kvco, acquire in turn");
     check(n == 5'(n_code), "n output follows N");
+    // The side is checked wherever the band is a count or more from the target at vmid.
+    upper = levels_are(VSEL_MID, VSEL_HIGH);
+    check(upper || levels_are(VSEL_LOW, VSEL_MID),
+          $sformatf("Kvco counted at vsel%s", levels_seen()));
+    if (magnitude(band_frequency(chosen) - target) / target > 1.0 / SEARCH_WINDOW)
+      check(upper == runs_fast(chosen, n_code),
+            $sformatf("band %0d %s at vmid counted at vsel%s", chosen,
+                      runs_fast(chosen, n_code) ? "fast" : "slow", levels_seen()));
     read_register(3'd5, value);
-    ideal = ideal_kvco_count(chosen, n_code);
+    ideal = ideal_kvco_count(chosen, n_code, upper);
     check(magnitude(real'(value) - ideal) <= 0.1 * ideal,
           $sformatf("Kvco count %0d against %.1f", value, ideal));
     check(int'(gm) == expected_gm(int'(value)),
@@ -405,7 +454,7 @@ module tether_tb;
   task automatic lock_at(int n_code);
     bit ok;
     power_up(n_code);
-    wait_locked(3000, ok);
+    wait_locked(3500, ok);
     check(ok, "locked before the case");
     visited = 0;
     acquire_cycle = -1;
@@ -420,6 +469,24 @@ module tether_tb;
     upper = f_top * ((f_bottom / f_top) ** (real'(code) / 31.0));
     return real'(n_code) * F_REF / (upper * (1.0 - share * (1.0 - ratio)));
   endfunction
+
+  // ring scale that puts band code offset above the target at vmid
+  function automatic real scale_for(int code, real offset, int n_code);
+    return real'(n_code) * F_REF * (1.0 + offset)
+           / (f_top * ((f_bottom / f_top) ** (real'(code) / 31.0)));
+  endfunction
+
+  // A cold start on a bent ring, where the counted side sets the gm code. The case is also
+  // checked to give another code over vlo to vhi, so that it tells the two rules apart.
+  task automatic kvco_side(string name, int code, int first, int second, int gm_expected);
+    cold_start(name, 16, 2600);
+    check(band == 5'(code), $sformatf("band %0d, %0d expected", band, code));
+    check(levels_are(first, second), $sformatf("Kvco counted at vsel%s, %0d %0d expected",
+                                               levels_seen(), first, second));
+    check(int'(gm) == gm_expected, $sformatf("gm %0d, %0d expected", gm, gm_expected));
+    check(expected_gm(int'($floor(span_kvco_count(code, 16) + 0.5))) != gm_expected,
+          "the count over vlo to vhi gives another code");
+  endtask
 
   // Standby set before lock, in Preset or Acquire. The target sits halfway between two bands, so
   // the ring at vmid is 1.5 % off, outside what the sampling loop pulls in alone.
@@ -442,7 +509,7 @@ module tether_tb;
       power_up(16);
     end
     // early in Acquire, with the helper just on; late in Preset, with the filter at vmid
-    wait_state(state, 2000, ok);
+    wait_state(state, 2600, ok);
     wait_cycles(state == ACQUIRE ? 4 : 40);
     check(ok && (state != ACQUIRE || cp_en), "state reached, helper on in Acquire");
     band_parked = dut.band_code;
@@ -479,41 +546,41 @@ module tether_tb;
     default_ring();
 
     // cold start over N and at both ends of the band range
-    cold_start("cold start N=12", 12, 2000);
+    cold_start("cold start N=12", 12, 2600);
     start_vctrl = 0.0;
-    cold_start("cold start N=12, filter discharged", 12, 2000);
+    cold_start("cold start N=12, filter discharged", 12, 2600);
     start_vctrl = VMID;
-    cold_start("cold start N=16", 16, 2000);
-    cold_start("cold start N=18", 18, 2000);
+    cold_start("cold start N=16", 16, 2600);
+    cold_start("cold start N=18", 18, 2600);
     default_ring();
     ring_scale = 4.5e9 / f_top;
-    cold_start("4.5 GHz on band 0", 18, 2000);
+    cold_start("4.5 GHz on band 0", 18, 2600);
     check(band <= 5'd1, $sformatf("band %0d at the top of the table", band));
     default_ring();
     ring_scale = 3.0e9 / f_bottom;
-    cold_start("3.0 GHz on band 31", 12, 2000);
+    cold_start("3.0 GHz on band 31", 12, 2600);
     check(band >= 5'd30, $sformatf("band %0d at the bottom of the table", band));
 
     // a helper that leaves the ring off by more than the sampling loop pulls in
     default_ring();
     helper_start = 0.012;
-    cold_start("helper residual 1.2 % fast", 16, 2000);
+    cold_start("helper residual 1.2 % fast", 16, 2600);
     default_ring();
     helper_start = -0.012;
-    cold_start("helper residual 1.2 % slow", 16, 2000);
+    cold_start("helper residual 1.2 % slow", 16, 2600);
 
     // Kvco count at N = 12 over the table
     default_ring();
     ring_scale = 0.8;
-    cold_start("Kvco count N=12, slow ring", 12, 2000);
+    cold_start("Kvco count N=12, slow ring", 12, 2600);
     default_ring();
     ring_scale = 1.2;
-    cold_start("Kvco count N=12, fast ring", 12, 2000);
+    cold_start("Kvco count N=12, fast ring", 12, 2600);
     for (int i = 0; i < 6; i++) begin
       default_ring();
       kvco_per_volt = -2.0e9 / 3.0e9;
       ring_scale = 0.95 + 0.02 * i;
-      cold_start($sformatf("Kvco count N=12, 2 GHz/V, ring scale %.2f", ring_scale), 12, 2000);
+      cold_start($sformatf("Kvco count N=12, 2 GHz/V, ring scale %.2f", ring_scale), 12, 2600);
     end
 
     // neighbour check on a table with 4.4 % steps
@@ -521,11 +588,36 @@ module tether_tb;
     f_top = 7.5e9;
     f_bottom = 2.0e9;
     ring_scale = scale_between(10, 0.75, 16);
-    cold_start("neighbour closer", 16, 2000);
+    cold_start("neighbour closer", 16, 2600);
     check(band == 5'd11, $sformatf("band %0d, neighbour 11 expected", band));
     ring_scale = scale_between(10, 0.25, 16);
-    cold_start("search result closer", 16, 2000);
+    cold_start("search result closer", 16, 2600);
     check(band == 5'd10, $sformatf("band %0d, search result 10 expected", band));
+
+    // Kvco counted on the side of the lock, on a ring twice as steep above vmid as below. The
+    // bands are 7 % apart, so the kept band runs a clear 2 % fast or slow at vmid.
+    default_ring();
+    f_top = 12.0e9;
+    f_bottom = 1.2e9;
+    bend = 2.0;
+    ring_scale = scale_for(15, 0.02, 16);
+    kvco_side("fast band, Kvco from vmid up", 15, VSEL_MID, VSEL_HIGH, 2);
+    ring_scale = scale_for(15, -0.02, 16);
+    kvco_side("slow band, Kvco up to vmid", 15, VSEL_LOW, VSEL_MID, 4);
+
+    // A ring that is flat above vmid fails on a fast band, though it tunes below vmid.
+    bend = 0.0;
+    ring_scale = scale_for(15, 0.02, 16);
+    start_case("fast band flat above vmid");
+    power_up(16);
+    wait_state(FAIL, 2500, ok);
+    wait_cycles(2);
+    check(ok && cal_fail, "cal_fail from the count above vmid");
+    check(!was_visited(ACQUIRE), "no acquire without a Kvco count");
+    check(levels_are(VSEL_MID, VSEL_HIGH), $sformatf("Kvco counted at vsel%s", levels_seen()));
+    read_register(3'd5, value);
+    check(value <= 8'(KVCO_FLOOR), $sformatf("Kvco count %0d", value));
+    end_case();
 
     // loss of lock on a slip seen by quad alone
     default_ring();
@@ -537,10 +629,10 @@ module tether_tb;
     check(int'(dut.state) == SEARCH || int'(dut.state) == NEIGHBOUR, "slip starts band search");
     acquire_cycle = -1;
     helper_off_cycle = -1;
-    wait_state(ACQUIRE, 2000, ok);
+    wait_state(ACQUIRE, 2600, ok);
     wait_cycles(2);
     check(ok && cp_en, "helper on again after the slip");
-    wait_locked(2000, ok);
+    wait_locked(2600, ok);
     check(ok, "relocked after the slip");
     end_case();
 
@@ -564,7 +656,7 @@ module tether_tb;
     wait_cycles(3);
     check(!locked && int'(dut.state) == SEARCH, "N write starts band search");
     lock_cycle = -1;
-    wait_locked(2500, ok);
+    wait_locked(3000, ok);
     check(ok && n == 5'd12, "locked at N 12");
     check(magnitude(band_frequency(int'(band)) - 3.0e9) / 3.0e9
           <= magnitude(band_frequency(best_band(12)) - 3.0e9) / 3.0e9 + 1.0 / SEARCH_WINDOW,
@@ -577,7 +669,7 @@ module tether_tb;
     broken_offset = 0.05;
     start_case("timeout, neighbour band");
     power_up(16);
-    wait_state(ACQUIRE, 2000, ok);
+    wait_state(ACQUIRE, 2600, ok);
     check(ok, "acquire reached");
     broken_band = int'(band);
     start = cycle;
@@ -596,7 +688,7 @@ module tether_tb;
     ring_scale = 0.5;
     start_case("no band reaches the target");
     power_up(16);
-    wait_state(FAIL, 4500, ok);
+    wait_state(FAIL, 5000, ok);
     wait_cycles(2);
     check(ok && cal_fail, "cal_fail raised");
     check(was_visited(ACQUIRE) && was_visited(PRESET), "acquire tried before cal_fail");
@@ -611,7 +703,7 @@ module tether_tb;
     write_register(3'd1, 8'd16);
     wait_cycles(3);
     check(!cal_fail, "N write clears cal_fail");
-    wait_locked(2500, ok);
+    wait_locked(3000, ok);
     check(ok, "locked after the ring is mended");
     end_case();
 
@@ -620,7 +712,7 @@ module tether_tb;
     kvco_per_volt = 0.0;
     start_case("ring that does not tune");
     power_up(16);
-    wait_state(FAIL, 1500, ok);
+    wait_state(FAIL, 2500, ok);
     wait_cycles(2);
     check(ok && cal_fail, "cal_fail from a zero Kvco count");
     check(!was_visited(ACQUIRE), "no acquire without a Kvco count");
@@ -632,7 +724,7 @@ module tether_tb;
     kvco_per_volt = 0.5;
     start_case("ring tuning the wrong way");
     power_up(16);
-    wait_state(FAIL, 1500, ok);
+    wait_state(FAIL, 2500, ok);
     wait_cycles(2);
     check(ok && cal_fail, "cal_fail from a negative Kvco count");
     end_case();
@@ -694,7 +786,7 @@ module tether_tb;
     check(ok && wake_fail, "wake_fail and band search");
     check(start - wake_start >= 495 && cycle - wake_start <= 505,
           $sformatf("wake given up after %0d cycles", start - wake_start));
-    wait_locked(2500, ok);
+    wait_locked(3000, ok);
     check(ok && wake_fail, "locked again with wake_fail kept");
     write_register(3'd0, 8'd1);
     wait_cycles(3);
@@ -713,7 +805,7 @@ module tether_tb;
     write_register(3'd0, 8'd0);
     wait_cycles(3);
     check(int'(dut.state) == SEARCH, "uncalibrated wake goes to band search");
-    wait_locked(2500, ok);
+    wait_locked(3000, ok);
     check(ok, "locked after the interrupted search");
     end_case();
 
@@ -761,7 +853,7 @@ module tether_tb;
     write_register(3'd1, 8'd16);
     wait_cycles(3);
     check(!locked && int'(dut.state) == SEARCH, "N write starts band search");
-    wait_locked(2500, ok);
+    wait_locked(3000, ok);
     check(ok, "locked after the search");
     check(magnitude(band_frequency(int'(band)) - 4.0e9) / 4.0e9
           <= magnitude(band_frequency(best_band(16)) - 4.0e9) / 4.0e9 + 1.0 / SEARCH_WINDOW,
@@ -777,7 +869,7 @@ module tether_tb;
     write_register(3'd2, 8'(band_before + 5'd2));
     wait_cycles(3);
     check(int'(dut.state) == SEARCH, "band write starts band search");
-    wait_locked(2500, ok);
+    wait_locked(3000, ok);
     check(ok && band == band_before, $sformatf("search owns the band (%0d, was %0d)", band,
                                                band_before));
     end_case();
@@ -819,7 +911,7 @@ module tether_tb;
     write_register(3'd1, 8'd14);
     wait_cycles(3);
     check(int'(dut.state) == SEARCH, "N write searches with manual set");
-    wait_locked(2500, ok);
+    wait_locked(3000, ok);
     check(ok && n == 5'd14, "locked at N 14");
     write_register(3'd0, 8'd0);
     end_case();

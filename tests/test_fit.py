@@ -119,7 +119,7 @@ def test_bad_coefficients_fail():
 # gm code as the logic sets it
 
 def test_rtl_constants_from_the_parameter_lines():
-    assert fit.rtl_constants(CASES / "tether_ctrl_params.sv") == (256, 51)
+    assert fit.rtl_constants(CASES / "tether_ctrl_params.sv") == (512, 51)
 
 
 def test_rtl_constants_missing_or_doubled(tmp_path):
@@ -153,13 +153,58 @@ def test_gm_code():
         fit.gm_code(-3.0, 51)
 
 
+PRESET_LEVELS = {"vmid": 0.30, "vlo": 0.25, "vhi": 0.35}
+
+
+@pytest.mark.parametrize("f_vmid, n, levels", [(4.1e9, 16, (0.30, 0.35)), (3.9e9, 16, (0.25, 0.30)),
+                                               (4.0e9, 16, (0.30, 0.35)), (3.0e9, 12, (0.30, 0.35)),
+                                               (4.4e9, 18, (0.25, 0.30))])
+def test_count_levels_on_the_side_of_the_lock(f_vmid, n, levels):
+    # a band at or above N x 250 MHz at vmid locks above vmid, because Kvco is negative
+    assert fit.count_levels(f_vmid, n, PRESET_LEVELS) == pytest.approx(levels)
+
+
+@pytest.mark.parametrize("preset", [{"vmid": 0.30, "vlo": 0.35, "vhi": 0.25},
+                                    {"vmid": 0.36, "vlo": 0.25, "vhi": 0.35},
+                                    {"vmid": 0.30, "vlo": 0.25},
+                                    {"vmid": 0.30, "vlo": float("nan"), "vhi": 0.35},
+                                    {"vmid": "0.30", "vlo": 0.25, "vhi": 0.35},
+                                    {"vmid": True, "vlo": 0.25, "vhi": 0.35},
+                                    [0.30, 0.25, 0.35], None])
+def test_count_levels_of_a_garbled_preset_fail(preset):
+    with pytest.raises(fit.FitError):
+        fit.count_levels(4.1e9, 16, preset)
+
+
+@pytest.mark.parametrize("f_vmid, n", [(0.0, 16), (float("inf"), 16), ("fast", 16), (None, 16),
+                                       (4e9, 11), (4e9, 19), (4e9, True)])
+def test_count_levels_of_a_garbled_band_fail(f_vmid, n):
+    with pytest.raises(fit.FitError):
+        fit.count_levels(f_vmid, n, PRESET_LEVELS)
+
+
 def test_kvco_count_of_a_linear_ring():
-    # 2 GHz/V and 100 mV at N = 16 over 256 cycles: 12.8 divided periods
+    # 2 GHz/V over 50 mV at N = 16 and 512 cycles: 12.8 divided periods, as 100 mV in 256 gave
     tuning = fit.fit_tuning({code: [[v, (4.6e9 - 2e9 * v) / (1 + 0.02 * code)] for v in fit.FIT_VCTRL]
                              for code in (0, 5, 20, 31)})
-    count = fit.kvco_count(tuning, 0, 16, 0.25, 0.35, 256)
+    count = fit.kvco_count(tuning, 0, 16, PRESET_LEVELS, 512)
     assert count == pytest.approx(12.8, rel=0.01)
-    assert fit.kvco_count(tuning, 0, 16, 0.35, 0.25, 256) == pytest.approx(-count)
+    # at N = 17 the same band runs slow at vmid and is counted below it
+    assert fit.kvco_count(tuning, 0, 17, PRESET_LEVELS, 512) == pytest.approx(12.8 * 16 / 17, rel=0.01)
+    with pytest.raises(fit.FitError):
+        fit.kvco_count(tuning, 0, 16, {"vmid": 0.30, "vlo": 0.35, "vhi": 0.25}, 512)
+
+
+@pytest.mark.parametrize("n, steeper", [(16, "above"), (16, "below"), (17, "above"), (17, "below")])
+def test_kvco_count_takes_the_side_of_the_lock(monkeypatch, n, steeper):
+    # 3 GHz/V on one side of vmid and 1 GHz/V on the other; 4.0 GHz at vmid is fast for N = 16
+    # and slow for N = 17
+    slopes = {"above": 3e9, "below": 1e9} if steeper == "above" else {"above": 1e9, "below": 3e9}
+    monkeypatch.setattr(fit, "frequency", lambda tuning, band, v: 4.0e9 - (v - 0.30)
+                        * slopes["above" if v > 0.30 else "below"])
+    side = "above" if n == 16 else "below"
+    count = fit.kvco_count({}, 0, n, PRESET_LEVELS, 512)
+    assert count == pytest.approx(512 * 4e-9 * slopes[side] * 0.05 / n)
 
 
 
@@ -278,7 +323,7 @@ def test_spice_numbers():
 
 # loop rows
 
-KVCO_WINDOW, GM_TARGET = 256, 51
+KVCO_WINDOW, GM_TARGET = 512, 51
 PRESET = {"vmid": 0.30, "vlo": 0.25, "vhi": 0.35}
 
 
@@ -325,7 +370,9 @@ def test_lock_points_of_a_linear_ring_at_every_n(monkeypatch):
         assert point["vctrl"] == pytest.approx(0.3 + (n * 250e6 * scale - 4.0e9) / -2e9, abs=1e-6)
         assert point["kvco"] == pytest.approx(-2e9 / scale, rel=1e-6)
         assert point["chord"] == pytest.approx(-2e9 / scale, rel=1e-6)
-        assert point["count"] == pytest.approx(256 * 4e-9 * 0.2e9 / scale / n, rel=1e-6)
+        assert point["count"] == pytest.approx(512 * 4e-9 * 0.1e9 / scale / n, rel=1e-6)
+        fast = linear_ring(band, 0.30) >= n * 250e6
+        assert point["count_from_v"] == (0.30 if fast else 0.25)
         # every pick lies within two search counts of the nearest band at vmid
         distances = [abs(linear_ring(b, 0.30) * 64 * 4e-9 / n - 64) for b in range(32)]
         assert distances[band] < min(distances) + 2
@@ -352,7 +399,7 @@ def test_loop_rows_at_every_n_on_a_known_ring(monkeypatch):
 def test_loop_rows_follow_the_local_slope(monkeypatch):
     low, _ = measured_fit(monkeypatch, kvco=-1.5e9)
     high, _ = measured_fit(monkeypatch, kvco=-3e9)
-    bandwidth = lambda data: fit.loop_rows(data, (256, 51), (16,))["bw_min_mhz"]
+    bandwidth = lambda data: fit.loop_rows(data, (KVCO_WINDOW, 51), (16,))["bw_min_mhz"]
     # the count halves with the slope, so the code rises; the gain still differs by far more
     # than the bench's tolerance
     assert bandwidth(low) != pytest.approx(bandwidth(high), rel=0.1)
@@ -368,37 +415,51 @@ def test_count_error_of_the_counter():
 def test_both_ends_of_the_count_give_both_codes(monkeypatch):
     data, _ = measured_fit(monkeypatch)
     # GM_TARGET set so that N = 16's count sits on a code boundary
-    point = fit.lock_rows(data, (256, 51), (16,))[0]
+    point = fit.lock_rows(data, (KVCO_WINDOW, 51), (16,))[0]
     target = int(round(3.5 * point["count"]))
-    row = fit.lock_rows(data, (256, target), (16,))[0]
+    row = fit.lock_rows(data, (KVCO_WINDOW, target), (16,))[0]
     assert row["band"] == point["band"]
     assert row["codes"] == (3, 4)
 
 
-def test_lock_point_on_a_bent_curve():
-    curve = lambda v: 4.0e9 - 2e9 * (v - 0.3) - 8e9 * (v - 0.3) ** 2
-    points = [[v, curve(v)] for v in (0.25, 0.27, 0.29, 0.30, 0.35)]
-    point = fit.lock_point(points, 16, PRESET, 256)
+@pytest.mark.parametrize("f_vmid, lower, upper, chord", [(4.05e9, 0.30, 0.35, -2.4e9),
+                                                          (3.95e9, 0.25, 0.30, -1.6e9)])
+def test_lock_point_on_a_bent_curve(f_vmid, lower, upper, chord):
+    # steeper above vmid: a fast band locks above it and takes the steeper chord
+    curve = lambda v: f_vmid - 2e9 * (v - 0.3) - 8e9 * (v - 0.3) ** 2
+    points = [[v, curve(v)] for v in (0.25, 0.26, 0.27, 0.28, 0.29, 0.30, 0.31, 0.32, 0.33, 0.35)]
+    point = fit.lock_point(points, 16, PRESET, 512)
     vctrl = point["vctrl"]
+    assert (vctrl > 0.30) == (lower == 0.30)
     assert curve(vctrl) == pytest.approx(4.0e9, rel=2e-4)
     assert point["kvco"] == pytest.approx(-2e9 - 16e9 * (vctrl - 0.3), rel=0.01)
-    assert point["chord"] == pytest.approx((curve(0.35) - curve(0.25)) / 0.1, rel=1e-9)
+    assert point["chord"] == pytest.approx(chord, rel=1e-9)
+    assert point["count"] == pytest.approx(512 * 4e-9 * (curve(lower) - curve(upper)) / 16, rel=1e-9)
+    assert point["count_from_v"] == lower
 
 
 def test_lock_point_with_slope_of_the_wrong_sign_fails():
     points = [[v, 4.0e9 + 2e9 * (v - 0.3)] for v in (0.25, 0.29, 0.31, 0.30, 0.35)]
     with pytest.raises(fit.FitError, match="rises"):
-        fit.lock_point(points, 16, PRESET, 256)
+        fit.lock_point(points, 16, PRESET, 512)
 
 
 def test_lock_point_needs_points_near_lock_and_at_the_presets():
     line = lambda v: 4.0e9 - 2e9 * (v - 0.3)
     with pytest.raises(fit.FitError, match="within 20 mV"):
-        fit.lock_point([[v, line(v)] for v in (0.25, 0.35)], 16, PRESET, 256)
+        fit.lock_point([[v, line(v)] for v in (0.25, 0.35)], 16, PRESET, 512)
+    with pytest.raises(fit.FitError, match="0.300"):
+        fit.lock_point([[v, line(v)] for v in (0.25, 0.29, 0.31, 0.35)], 16, PRESET, 512)
+    # the side needs its own preset level only: a slow band vlo, a fast one vhi
+    slow = lambda v: line(v) - 0.02e9
+    fast = lambda v: line(v) + 0.02e9
     with pytest.raises(fit.FitError, match="0.250"):
-        fit.lock_point([[v, line(v)] for v in (0.29, 0.31, 0.35)], 16, PRESET, 256)
+        fit.lock_point([[v, slow(v)] for v in (0.29, 0.30, 0.31, 0.35)], 16, PRESET, 512)
+    assert fit.lock_point([[v, fast(v)] for v in (0.29, 0.30, 0.31, 0.35)], 16, PRESET, 512)
+    with pytest.raises(fit.FitError, match="0.350"):
+        fit.lock_point([[v, fast(v)] for v in (0.25, 0.29, 0.30, 0.31)], 16, PRESET, 512)
     with pytest.raises(fit.FitError):
-        fit.lock_point([[0.29, "fast"], [0.31, 4e9]], 16, PRESET, 256)
+        fit.lock_point([[0.29, "fast"], [0.31, 4e9]], 16, PRESET, 512)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -11,7 +11,7 @@ import loop_gain  # noqa: E402
 
 def row(n, code, bandwidth_mhz, peaking_db, band=5, kvco=-2e9):
     return {"n": n, "band": band, "vctrl": 0.28, "kvco": kvco, "chord": -1.8e9, "count": 13.4,
-            "code": code, "kpd": 0.5e-6, "bandwidth_hz": bandwidth_mhz * 1e6,
+            "count_from_v": 0.25, "code": code, "kpd": 0.5e-6, "bandwidth_hz": bandwidth_mhz * 1e6,
             "peaking_db": peaking_db}
 
 
@@ -30,6 +30,7 @@ def test_row_figures_take_each_n_extremes_in_either_order(flip):
     assert figures["kvco_ghz_per_v_n16"] == pytest.approx(-2.0)
     assert figures["chord_ghz_per_v_n16"] == pytest.approx(-1.8)
     assert (figures["band_n16"], figures["vctrl_v_n16"], figures["count_n16"]) == (5, 0.28, 13.4)
+    assert figures["count_from_v_n16"] == 0.25
 
 
 @pytest.mark.parametrize("flip", [False, True])

@@ -28,16 +28,22 @@ def linear_ring(monkeypatch):
         return 4e9 - slope["kvco"] * (vctrl - V_MID)
 
     def set_count(count):
-        # the logic's window of 256 cycles of 4 ns at N = 16 sees 64 ns of divided edges a volt
-        slope["kvco"] = count / (256 * 4e-9 * V_SPAN / 16)
+        # The ring runs exactly 4.0 GHz at vmid, so at N = 16 it counts from vmid up, over half
+        # the span in the logic's window of 512 cycles of 4 ns.
+        slope["kvco"] = count / (512 * 4e-9 * V_SPAN / 2 / 16)
 
     monkeypatch.setattr(fit, "frequency", frequency)
     return set_count
 
 
-def codes_of(count, set_count, vlo=V_MID - V_SPAN / 2, vhi=V_MID + V_SPAN / 2, **options):
+def codes_of(count, set_count, vmid=V_MID, vlo=V_MID - V_SPAN / 2, vhi=V_MID + V_SPAN / 2,
+             **options):
     set_count(count)
-    return loop.gm_codes({}, 9, vlo, vhi, rtl=CASES / "tether_ctrl_params.sv", **options)
+    preset = {"vmid": vmid, "vlo": vlo, "vhi": vhi}
+    return loop.gm_codes({}, 9, preset, rtl=CASES / "tether_ctrl_params.sv", **options)
+
+
+PRESET = {"vmid": V_MID, "vlo": V_MID - V_SPAN / 2, "vhi": V_MID + V_SPAN / 2}
 
 
 def test_count_of_sixteen_gives_code_3(linear_ring):
@@ -59,13 +65,23 @@ def test_code_follows_the_divide_ratio(linear_ring):
     assert codes == (2, 3)
 
 
+@pytest.mark.parametrize("n, slope", [(16, 3e9), (17, 1e9)])
+def test_count_on_the_side_of_the_lock(monkeypatch, n, slope):
+    # 3 GHz/V above vmid and 1 GHz/V below: 4.0 GHz at vmid is fast for N = 16, slow for 17
+    fit = loop.fit_module()
+    monkeypatch.setattr(fit, "frequency", lambda tuning, band, v: 4e9 - (v - V_MID)
+                        * (3e9 if v > V_MID else 1e9))
+    _, count = loop.gm_codes({}, 9, PRESET, n=n, rtl=CASES / "tether_ctrl_params.sv")
+    assert count == pytest.approx(512 * 4e-9 * slope * V_SPAN / 2 / n)
+
+
 def test_swapped_preset_levels_fail(linear_ring):
     with pytest.raises(loop.GmCodeError):
         codes_of(16.0, linear_ring, vlo=V_MID + V_SPAN / 2, vhi=V_MID - V_SPAN / 2)
 
 
 @pytest.mark.parametrize("change", [{"vlo": None}, {"vhi": float("nan")}, {"vlo": "0.25"},
-                                    {"n": 11}, {"n": 19}])
+                                    {"vmid": 0.36}, {"vmid": None}, {"n": 11}, {"n": 19}])
 def test_garbled_inputs_fail(linear_ring, change):
     with pytest.raises(loop.GmCodeError):
         codes_of(16.0, linear_ring, **change)
@@ -75,23 +91,23 @@ def test_garbled_inputs_fail(linear_ring, change):
 def test_band_outside_the_range_fails(linear_ring, band):
     linear_ring(16.0)
     with pytest.raises(loop.GmCodeError):
-        loop.gm_codes({}, band, 0.25, 0.35, rtl=CASES / "tether_ctrl_params.sv")
+        loop.gm_codes({}, band, PRESET, rtl=CASES / "tether_ctrl_params.sv")
 
 
 def test_missing_logic_source_fails(linear_ring, tmp_path):
     linear_ring(16.0)
     with pytest.raises(ValueError, match="not found"):
-        loop.gm_codes({}, 9, 0.25, 0.35, rtl=tmp_path / "absent.sv")
+        loop.gm_codes({}, 9, PRESET, rtl=tmp_path / "absent.sv")
 
 
 def test_garbled_tuning_fails():
     with pytest.raises(ValueError):
-        loop.gm_codes({"a": "garbled"}, 9, 0.25, 0.35)
+        loop.gm_codes({"a": "garbled"}, 9, PRESET)
 
 
 def test_measured_tuning_gives_a_code_in_range():
     fit = json.loads((CASES / "fit_tt.json").read_text())
-    codes, count = loop.gm_codes(fit["tuning"], fit["band_4g"], 0.25, 0.35)
+    codes, count = loop.gm_codes(fit["tuning"], fit["band_4g"], PRESET)
     assert count > 0 and codes and all(1 <= code <= 7 for code in codes)
     assert list(codes) == list(range(codes[0], codes[-1] + 1))
 
@@ -104,9 +120,9 @@ def test_fit_without_preset_levels_fails():
 
 def test_spur_takes_the_highest_code(linear_ring):
     linear_ring(14.6)
-    assert spur.gm_code_for({}, 9, {"vlo": 0.25, "vhi": 0.35})[0] == 4
+    assert spur.gm_code_for({}, 9, PRESET)[0] == 4
     linear_ring(20.5)
-    assert spur.gm_code_for({}, 9, {"vlo": 0.25, "vhi": 0.35})[0] == 3
+    assert spur.gm_code_for({}, 9, PRESET)[0] == 3
 
 
 # Kpd and lock delay of the codes used

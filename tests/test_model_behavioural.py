@@ -247,22 +247,49 @@ def test_lock_test_tells_drift_from_hold():
 
 # Kvco count from the divided ring
 
-def test_kvco_count_from_div_edges():
+def divided_wave(vdd, t, faster, slower):
+    """div at 252 MHz in faster, 247 MHz in slower and 250 MHz elsewhere."""
+    f = np.where(faster, 252e6, np.where(slower, 247e6, 250e6))
+    return vdd * (np.sin(2 * np.pi * np.cumsum(f) * 0.05e-9) > 0)
+
+
+def test_kvco_count_from_vmid_up():
     vdd = 0.7
     t = np.arange(0, 3e-6, 0.05e-9)
-    low = (t > 0.2e-6) & (t < 1.3e-6)
-    high = (t > 1.5e-6) & (t < 2.6e-6)
-    # 252 MHz while low, 247 MHz while high, 250 MHz elsewhere
-    f = np.where(low, 252e6, np.where(high, 247e6, 250e6))
-    phase = np.cumsum(f) * 0.05e-9
-    div = vdd * (np.sin(2 * np.pi * phase) > 0)
-    data = {"time": t, "v(div)": div, "v(vsel0)": vdd * low, "v(vsel1)": vdd * high}
+    # vmid, then vhi from 1.3 us
+    lower = (t > 0.2e-6) & (t < 1.3e-6)
+    high = (t >= 1.3e-6) & (t < 2.6e-6)
+    data = {"time": t, "v(div)": divided_wave(vdd, t, lower, high), "v(vsel0)": 0 * t,
+            "v(vsel1)": vdd * high}
     # a window of 256 cycles is 1.024 us: 258.0 against 252.9 periods, counted on both edges
-    assert behavioural.kvco_count(data, vdd, 256) in (10, 11)
-    swapped = dict(data, **{"v(vsel0)": vdd * high, "v(vsel1)": vdd * low})
-    assert behavioural.kvco_count(swapped, vdd, 256) in (-11, -10)
+    assert behavioural.kvco_count(data, vdd, 256, 16) in (10, 11)
+    data["v(div)"] = divided_wave(vdd, t, high, lower)
+    assert behavioural.kvco_count(data, vdd, 256, 16) in (-11, -10)
+
+
+def test_kvco_count_up_to_vmid():
+    vdd = 0.7
+    t = np.arange(0, 3e-6, 0.05e-9)
+    # vlo until 1.3 us, then vmid; the window at vmid begins 16 cycles (64 ns) later
+    low = (t > 0.2e-6) & (t < 1.3e-6)
+    upper = (t >= 1.36e-6) & (t < 2.4e-6)
+    data = {"time": t, "v(div)": divided_wave(vdd, t, low, upper), "v(vsel0)": vdd * low,
+            "v(vsel1)": 0 * t}
+    assert behavioural.kvco_count(data, vdd, 256, 16) in (10, 11)
+    data["v(div)"] = divided_wave(vdd, t, upper, low)
+    assert behavioural.kvco_count(data, vdd, 256, 16) in (-11, -10)
+    # the window at vmid would run past the end of the run
     with pytest.raises(ModelError):
-        behavioural.kvco_count(dict(data, **{"v(vsel1)": 0 * t}), vdd, 256)
+        behavioural.kvco_count(data, vdd, 256, 300)
+
+
+def test_kvco_count_needs_a_level_off_vmid():
+    vdd = 0.7
+    t = np.arange(0, 3e-6, 0.05e-9)
+    data = {"time": t, "v(div)": divided_wave(vdd, t, t < 0, t < 0), "v(vsel0)": 0 * t,
+            "v(vsel1)": 0 * t}
+    with pytest.raises(ModelError):
+        behavioural.kvco_count(data, vdd, 256, 16)
 
 
 def test_calibrated_gm_is_read_before_acquire():
@@ -326,7 +353,7 @@ def test_check_fit_refuses_bad_fits(change):
 
 
 def test_rtl_constants_are_read_from_the_logic(tmp_path):
-    assert behavioural.rtl_constant("KVCO_WINDOW") == 256
+    assert behavioural.rtl_constant("KVCO_WINDOW") == 512
     assert behavioural.rtl_constant("GM_TARGET") == 51
     source = tmp_path / "ctrl.sv"
     source.write_text("localparam int OTHER = 3;\n")
@@ -341,13 +368,15 @@ def test_gm_code_matches_the_logic_rule():
     model = behavioural.check_fit(fit)
     code, edges = behavioural.gm_code_for(model, 16, 0.3)
     assert code == min(max(int(51 / (edges / 2) + 0.5), 1), 7)
-    # the anchored tt model runs band 9 at 4.038 GHz at 0.25 V and 3.807 GHz at 0.35 V:
-    # 14.8 divided periods in 256 cycles, 29 edges, and 51 / 14.5 rounds to 4
-    assert edges == 29
+    # The anchored tt model runs band 9 at 4.038, 3.943 and 3.807 GHz at 0.25, 0.30 and 0.35 V.
+    # Slow at vmid for N = 16, it is counted from 0.25 to 0.30 V: 1033 less 1009 edges in 512
+    # cycles, 24, and 51 / 12 rounds to 4.
+    assert edges == 24
     assert code == 4
-    # at N = 12 the same band gives 40 edges and code 3, at N = 18 26 edges and code 4
-    assert behavioural.gm_code_for(model, 12, 0.3) == (3, 40)
-    assert behavioural.gm_code_for(model, 18, 0.3) == (4, 26)
+    # fast for N = 12, so counted above vmid where the curve is steeper: 46 edges and code 2;
+    # slow for N = 18: 21 edges and code 5
+    assert behavioural.gm_code_for(model, 12, 0.3) == (2, 46)
+    assert behavioural.gm_code_for(model, 18, 0.3) == (5, 21)
 
 
 # deck sources

@@ -3,6 +3,6 @@ module tether_ctrl_params #(
     parameter int unsigned SPARE = 3
 ) ();
   // localparam int GM_TARGET = 512;  (an old value, commented out)
-  localparam int unsigned KVCO_WINDOW = 256;
+  localparam int unsigned KVCO_WINDOW = 512;
   localparam logic [9:0] GM_TARGET = 10'd51, OTHER = 4;
 endmodule
