@@ -1,0 +1,48 @@
+# Kvco counted on the side of the lock
+
+The logic now counts Kvco over the half of the preset span where the kept band will lock. The search's last count of that band at vmid tells the side. A band that counts at or above the target runs fast, so the loop will raise vctrl and lock above vmid (Kvco is negative), and a band below the target locks below vmid. A band exactly on target is counted as fast.
+
+| Kept band at vmid | First window | Second window |
+|---|---|---|
+| count at or above 64 (fast) | vmid | vhi |
+| count below 64 (slow) | vlo | vmid |
+
+E is still the count at the lower level less the count at the upper one, and the code is still GM_TARGET / D rounded half up and clamped to 1 to 7, with KVCO_FLOOR unchanged. KVCO_WINDOW is 512 cycles, so a linear ring gives the same D over 50 mV as it gave over 100 mV in 256 cycles. Both windows wait PRESET_SETTLE first.
+
+## Why
+
+The loop locks wherever the kept band reaches N x 250 MHz, anywhere from vlo to vhi, and the ring's curve bends. At ss it is steeper above vmid and at ff flatter below it. A chord over vlo to vhi therefore misjudges the slope at the lock, and the bandwidth and peaking rows came within 15 % of their limits (see the design note "Bandwidth and peaking at every N on measured slopes", section "Bandwidth and peaking missed at ss"). The chord of the counted side follows the lock much more closely.
+
+## Widths and timing
+
+The edge counters stay at 12 bits. At the fast end the divided ring runs at 4.5 GHz / 12, which makes 768 periods in 512 cycles, so each counter moves by 768 and their sum by 1536 in a window, well inside the 12-bit and 13-bit differences. The step counter reaches 64 + 512 = 576 of its 1023. KVCO still clamps E at 255, which gives code 1 either way.
+
+The Kvco step now takes 2 x (64 + 512) = 1152 cycles against 640, so every search grows by 512 cycles (2.05 us). The logic bench's cold starts lock 8.1 to 8.3 us after reset, and 9.3 us with the helper left 1.2 % slow. The model's cold start and relock runs were given 14 and 18 us of simulated time to leave room for this. The model bench was not run, so the cold_start figures of the README have not been measured again. They should be about 2 us longer.
+
+## Benches
+
+`fit.count_levels` turns a band's frequency at vmid, N and the preset levels into the two count levels, and every bench that emulates the count takes its side from it: the loop-gain and model benches' lock rows, the whole-loop bench's gm codes, the jitter bench and the spur bench. The per-N table's chord is now the chord of the counted side, and the loop-gain bench prints the lower level of that side.
+
+Note that the benches take the side from the true frequency at vmid, while the logic reads it through a count that may be one edge short or long. A band running slow by less than 1/64 (1.6 %) at vmid can count 64 and be counted from vmid up although it locks below vmid. The benches do not judge that case yet.
+
+## Results
+
+The logic bench (`signoff sim signoff/tether.toml logic`, Verilator, on 40259f5) gave 490 checks and 0 failures. Its new cases use a ring twice as steep above vmid as below, with bands 7 % apart. A band 2 % fast counts at vmid and vhi and sets gm code 2, a band 2 % slow counts at vlo and vmid and sets code 4, and the count over vlo to vhi would give code 3 in both. A band 2 % fast on a ring that is flat above vmid ends in cal_fail with a count at or below KVCO_FLOOR. The planted quad fault still fails three of the checks.
+
+The loop-gain bench at ff (`signoff sim signoff/tether.toml loopgain --corner ff`, schematic ring points and Kpd with the model loop, run from the tree committed as 40259f5) gave bw_min_mhz = 5.17, bw_max_mhz = 10.10 and peaking_db = 1.66, with vmid = 0.313 V, vlo = 0.261 V and vhi = 0.366 V. This ring is the one before the new band plan, so the figures differ from the emulation that proposed the change. Every fast band was counted from vmid up and set code 2, and every slow band locked within 17 mV of vmid and set code 4 or 5.
+
+| N | Band | Lock vctrl | Local slope | Counted side | Counted chord | Count | gm code | Bandwidth | Peaking |
+|---|---|---|---|---|---|---|---|---|---|
+| 12 | 31 | 0.323 V | -2.01 GHz/V | vmid to vhi | -2.49 GHz/V | 22.37 | 2 | 5.60 MHz | 1.56 dB |
+| 13 | 28 | 0.298 V | -1.62 GHz/V | vlo to vmid | -1.44 GHz/V | 11.97 | 4 to 5 | 6.07 to 9.75 MHz | 1.47 dB |
+| 13 | 27 | 0.338 V | -2.67 GHz/V | vmid to vhi | -2.71 GHz/V | 22.50 | 2 | 6.89 MHz | 1.35 dB |
+| 14 | 25 | 0.297 V | -1.73 GHz/V | vlo to vmid | -1.54 GHz/V | 11.84 | 4 to 5 | 6.01 to 9.61 MHz | 1.48 dB |
+| 14 | 24 | 0.337 V | -2.79 GHz/V | vmid to vhi | -2.91 GHz/V | 22.45 | 2 | 6.67 MHz | 1.38 dB |
+| 15 | 22 | 0.317 V | -2.31 GHz/V | vmid to vhi | -3.07 GHz/V | 22.11 | 2 | 5.17 MHz | 1.66 dB |
+| 16 | 20 | 0.298 V | -1.96 GHz/V | vlo to vmid | -1.75 GHz/V | 11.80 | 4 to 5 | 5.95 to 9.52 MHz | 1.49 dB |
+| 16 | 19 | 0.346 V | -3.54 GHz/V | vmid to vhi | -3.30 GHz/V | 22.26 | 2 | 7.46 MHz | 1.28 dB |
+| 17 | 18 | 0.296 V | -2.01 GHz/V | vlo to vmid | -1.83 GHz/V | 11.61 | 4 to 5 | 5.78 to 9.15 MHz | 1.53 dB |
+| 17 | 17 | 0.344 V | -3.64 GHz/V | vmid to vhi | -3.47 GHz/V | 22.06 | 2 | 7.20 MHz | 1.31 dB |
+| 18 | 16 | 0.303 V | -2.32 GHz/V | vlo to vmid | -1.92 GHz/V | 11.51 | 4 to 5 | 6.27 to 10.10 MHz | 1.44 dB |
+
+The model bench, tt and ss were not run here.
