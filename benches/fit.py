@@ -245,6 +245,22 @@ def count_levels(f_vmid, n, preset):
     return preset["vlo"], preset["vmid"]
 
 
+def count_sides(f_vmid, n, preset, search_window):
+    """Every pair of count levels that the logic can choose for a band running at f_vmid.
+
+    The side follows the search's count of rising div edges over search_window cycles at vmid,
+    fast at search_window or more. That count reads its true value rounded down or up, so a
+    band less than one count slow can read fast, and both sides are then possible.
+    """
+    levels = [count_levels(f_vmid, n, preset)]
+    true_count = float(f_vmid) * search_window * T_REF / n
+    if search_window - 1 < true_count < search_window:
+        other = count_levels(n * F_REF, n, preset)
+        if other != levels[0]:
+            levels.append(other)
+    return levels
+
+
 def kvco_count(tuning, band, n, preset, window):
     """Divided-ring periods gained over window reference cycles across the counted side."""
     lower, upper = count_levels(frequency(tuning, band, checked_preset(preset)["vmid"]), n, preset)
@@ -349,9 +365,11 @@ def lock_rows(fit, constants, ns=N_RANGE):
     """Lock point, count and gm codes at each N in every band that band search can pick there.
 
     constants: (KVCO_WINDOW, GM_TARGET) of the logic. The codes run from the one that the count
-    plus its error gives to the one that the count less its error gives.
+    plus its error gives to the one that the count less its error gives, over every side that
+    the logic can count the band on.
     """
     window, gm_target = constants
+    search_window = rtl_parameters(("SEARCH_WINDOW",))["SEARCH_WINDOW"]
     preset = preset_levels(fit)
     bands = _int_keys(fit.get("lock_bands"), "lock_bands")
     picks = _int_keys(fit.get("lock_picks"), "lock_picks")
@@ -364,11 +382,12 @@ def lock_rows(fit, constants, ns=N_RANGE):
         for band in picks[n]:
             if band not in bands:
                 raise FitError("N = %d: band %d has no measured points" % (n, band))
-            point = lock_point(bands[band], n, preset, window)
+            point = lock_point(bands[band], n, preset, window, search_window)
             try:
-                codes = code_range(point["count"], n, gm_target)
+                ranges = [code_range(count, n, gm_target) for count in point["counts"]]
             except FitError as err:
                 raise FitError("N = %d, band %d: %s" % (n, band, err)) from None
+            codes = (min(low for low, _ in ranges), max(high for _, high in ranges))
             rows.append({"n": n, "band": band, **point, "codes": codes})
     return rows
 
@@ -461,12 +480,14 @@ def _at(v, f, level, what):
     return float(f[np.argmax(near)])
 
 
-def lock_point(points, n, preset, window):
+def lock_point(points, n, preset, window, search_window=None):
     """Lock vctrl, local slope, chord slope and Kvco count of a band from its measured points.
 
     The local slope interpolates the chords between neighbouring points, so the band must hold
     a point within LOCK_SPAN on each side of the lock. The chord and the count are taken on the
     side of vmid that count_levels gives for the band's frequency at vmid, as the logic counts.
+    With search_window, "counts" also holds the count of the other side where the search's
+    count can read the band on either side (count_sides).
     """
     what = "ring points of the band for N = %d" % n
     v, f = _curve(points, what)
@@ -483,10 +504,15 @@ def lock_point(points, n, preset, window):
             or above.min() - vctrl > LOCK_SPAN + 1e-6:
         raise FitError("%s: no point within %.0f mV of the lock at %.3f V on each side"
                        % (what, LOCK_SPAN * 1e3, vctrl))
-    lower, upper = count_levels(_at(v, f, preset["vmid"], what), n, preset)
-    f_low, f_high = _at(v, f, lower, what), _at(v, f, upper, what)
-    return {"vctrl": vctrl, "kvco": slope, "chord": (f_high - f_low) / (upper - lower),
-            "count": window * T_REF * (f_low - f_high) / n, "count_from_v": lower}
+    f_vmid = _at(v, f, preset["vmid"], what)
+    sides = [count_levels(f_vmid, n, preset)]
+    if search_window is not None:
+        sides = count_sides(f_vmid, n, preset, search_window)
+    counts = [window * T_REF * (_at(v, f, lower, what) - _at(v, f, upper, what)) / n
+              for lower, upper in sides]
+    (lower, upper), count = sides[0], counts[0]
+    return {"vctrl": vctrl, "kvco": slope, "chord": count * n / (window * T_REF * (lower - upper)),
+            "count": count, "counts": counts, "count_from_v": lower}
 
 
 # bands that band search picks

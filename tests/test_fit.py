@@ -794,3 +794,27 @@ def test_wide_leads_reach_both_plateaus_of_a_wide_pulse():
 def test_code_table_tuning_fails_as_a_fit_error():
     with pytest.raises(fit.FitError, match="period model"):
         fit.code_table_tuning({0: [[0.15, 5e9], [0.30, 4.8e9], [0.45, 4.5e9]]})
+
+
+@pytest.mark.parametrize("f_vmid, sides", [
+    (4.0e9, [(0.30, 0.35)]),                       # on target: counted fast
+    (4.02e9, [(0.30, 0.35)]),
+    (3.96e9, [(0.25, 0.30), (0.30, 0.35)]),        # 1 % slow: 63.4 counts, read 63 or 64
+    (3.92e9, [(0.25, 0.30)]),                      # 2 % slow: 62.7 counts, read 62 or 63
+])
+def test_count_sides_follow_the_search_count_and_its_rounding(f_vmid, sides):
+    assert fit.count_sides(f_vmid, 16, PRESET, 64) == sides
+
+
+def test_a_band_read_on_either_side_gives_the_codes_of_both():
+    # steeper above vmid, 1 % slow at vmid: counted below, but the search may read it fast
+    curve = lambda v: 3.96e9 - 2e9 * (v - 0.3) - 16e9 * (v - 0.3) ** 2
+    points = [[v, curve(v)] for v in (0.25, 0.26, 0.27, 0.28, 0.29, 0.30, 0.31, 0.35)]
+    alone = fit.lock_point(points, 16, PRESET, 512)
+    both = fit.lock_point(points, 16, PRESET, 512, search_window=64)
+    assert alone["counts"] == [alone["count"]]
+    assert both["count"] == pytest.approx(alone["count"], rel=1e-12)
+    below = 512 * 4e-9 * (curve(0.25) - curve(0.30)) / 16
+    above = 512 * 4e-9 * (curve(0.30) - curve(0.35)) / 16
+    assert both["counts"] == pytest.approx([below, above], rel=1e-9)
+    assert above > 1.3 * below
