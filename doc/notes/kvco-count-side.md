@@ -23,7 +23,7 @@ The Kvco step now takes 2 x (64 + 512) = 1152 cycles against 640, so every searc
 
 `fit.count_levels` turns a band's frequency at vmid, N and the preset levels into the two count levels, and every bench that emulates the count takes its side from it: the loop-gain and model benches' lock rows, the whole-loop bench's gm codes, the jitter bench and the spur bench. The per-N table's chord is now the chord of the counted side, and the loop-gain bench prints the lower level of that side.
 
-Note that the benches take the side from the true frequency at vmid, while the logic reads it through a count that may be one edge short or long. A band running slow by less than 1/64 (1.6 %) at vmid can count 64 and be counted from vmid up although it locks below vmid. The benches do not judge that case yet.
+The logic reads the side through the search's count, which may be one edge short or long, so a band running slow by less than 1/64 (1.6 %) at vmid can count 64 and be counted from vmid up although it locks below vmid. The first version of the benches took the side from the true frequency alone and missed that case. The bandwidth rows now take both counts for such a band (`fit.count_sides`), and its codes span both. The jitter, whole-loop and spur benches, which run one code at 4.0 GHz, still take the side from the true frequency.
 
 ## Results
 
