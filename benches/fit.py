@@ -221,8 +221,15 @@ def lock_codes(fit, n=16):
     except (KeyError, TypeError, ValueError):
         raise FitError("fit needs its tuning and band_4g for the gm code") from None
     window, gm_target = rtl_constants()
-    low, high = code_range(kvco_count(tuning, band, n, preset, window), n, gm_target)
+    search_window = rtl_parameters(("SEARCH_WINDOW",))["SEARCH_WINDOW"]
+    low, high = code_span(kvco_counts(tuning, band, n, preset, window, search_window), n, gm_target)
     return range(low, high + 1)
+
+
+def code_span(counts, n, gm_target):
+    """Lowest and highest gm code over every count the logic can take, each with its error."""
+    ranges = [code_range(count, n, gm_target) for count in counts]
+    return min(low for low, _ in ranges), max(high for _, high in ranges)
 
 
 def count_levels(f_vmid, n, preset):
@@ -259,6 +266,15 @@ def count_sides(f_vmid, n, preset, search_window):
         if other != levels[0]:
             levels.append(other)
     return levels
+
+
+def kvco_counts(tuning, band, n, preset, window, search_window):
+    """kvco_count over every side that the logic can count band on (count_sides), the side
+    of the band's true frequency first."""
+    preset = checked_preset(preset)
+    sides = count_sides(frequency(tuning, band, preset["vmid"]), n, preset, search_window)
+    return [window * T_REF * (frequency(tuning, band, lower) - frequency(tuning, band, upper)) / n
+            for lower, upper in sides]
 
 
 def kvco_count(tuning, band, n, preset, window):
@@ -384,10 +400,9 @@ def lock_rows(fit, constants, ns=N_RANGE):
                 raise FitError("N = %d: band %d has no measured points" % (n, band))
             point = lock_point(bands[band], n, preset, window, search_window)
             try:
-                ranges = [code_range(count, n, gm_target) for count in point["counts"]]
+                codes = code_span(point["counts"], n, gm_target)
             except FitError as err:
                 raise FitError("N = %d, band %d: %s" % (n, band, err)) from None
-            codes = (min(low for low, _ in ranges), max(high for _, high in ranges))
             rows.append({"n": n, "band": band, **point, "codes": codes})
     return rows
 

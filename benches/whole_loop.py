@@ -114,7 +114,8 @@ def gm_codes(tuning, band, preset, n=N_LOOP, rtl=None):
     preset: the bias cell's levels {vmid, vlo, vhi}. The count is read on the fitted period model
     over the side of vmid where the band locks, as fit.count_levels gives it. The logic's count
     may be off by count_error(n) either way, so both ends are taken, and where they round apart
-    the loop may run at any code between them.
+    the loop may run at any code between them. A band that the search can read on either side
+    of vmid adds the other side's codes.
     """
     fit = fit_module()
     if n not in fit.N_RANGE:
@@ -126,12 +127,13 @@ def gm_codes(tuning, band, preset, n=N_LOOP, rtl=None):
     except fit.FitError as err:
         raise GmCodeError(str(err)) from None
     window, gm_target = fit.rtl_constants() if rtl is None else fit.rtl_constants(rtl)
-    count = float(fit.kvco_count(tuning, band, n, preset, window))
+    search_window = fit.rtl_parameters(("SEARCH_WINDOW",), *(() if rtl is None else (rtl,)))
+    counts = fit.kvco_counts(tuning, band, n, preset, window, search_window["SEARCH_WINDOW"])
     try:
-        low, high = fit.code_range(count, n, gm_target)
+        low, high = fit.code_span(counts, n, gm_target)
     except fit.FitError as err:
         raise GmCodeError("band %d gives no gm code: %s" % (band, err)) from None
-    return tuple(range(low, high + 1)), count
+    return tuple(range(low, high + 1)), float(counts[0])
 
 
 def fit_codes(fit):

@@ -75,6 +75,20 @@ def test_count_on_the_side_of_the_lock(monkeypatch, n, slope):
     assert count == pytest.approx(512 * 4e-9 * slope * V_SPAN / 2 / n)
 
 
+
+@pytest.mark.parametrize("f_vmid, codes", [(3.97e9, (3, 4, 5, 6)), (3.92e9, (5, 6))])
+def test_a_band_the_search_may_read_fast_takes_both_sides(monkeypatch, f_vmid, codes):
+    # 3 GHz/V above vmid and 1.5 GHz/V below, at N = 16. 0.75 % slow counts 63.5 edges in the
+    # search, so it may be read fast (count 19.2, code 3) or slow (9.6, codes 5 to 6); 2 % slow
+    # counts 62.7 and is read slow only
+    fit = loop.fit_module()
+    monkeypatch.setattr(fit, "frequency", lambda tuning, band, v: f_vmid - (v - V_MID)
+                        * (3e9 if v > V_MID else 1.5e9))
+    found, count = loop.gm_codes({}, 9, PRESET, n=16, rtl=CASES / "tether_ctrl_params.sv")
+    assert found == codes
+    assert count == pytest.approx(512 * 4e-9 * 1.5e9 * V_SPAN / 2 / 16)
+
+
 def test_swapped_preset_levels_fail(linear_ring):
     with pytest.raises(loop.GmCodeError):
         codes_of(16.0, linear_ring, vlo=V_MID + V_SPAN / 2, vhi=V_MID - V_SPAN / 2)
