@@ -197,8 +197,12 @@ def ring_isf(corner, band, vctrl, node="ph0"):
 
 
 def linearity(phases, shifts, check_phases, check_shifts, scales):
-    """Worst departure of scaled kicks from the unit kick nearest in phase, as a share of the
-    largest unit shift."""
+    """Worst departure of scaled kicks from the unit kicks' shift at their phase, as a share of
+    the largest unit shift.
+
+    The unit shift is interpolated around the cycle between the unit kicks either side, since
+    the nearest one lies up to half a kick spacing away, where the ISF has moved by itself.
+    """
     phases = measure._vector("phases", phases, 1)
     shifts = measure._vector("shifts", shifts, 1)
     check_phases = measure._vector("check phases", check_phases, 1)
@@ -209,10 +213,14 @@ def linearity(phases, shifts, check_phases, check_shifts, scales):
     largest = np.max(np.abs(shifts))
     if largest == 0 or np.any(scales == 0):
         raise measure.MeasureError("no shift to compare the scaled kicks with")
+    order = np.argsort(np.mod(phases, 1))
+    around = np.mod(phases, 1)[order]
+    around = np.concatenate((around[-1:] - 1, around, around[:1] + 1))
+    unit = np.concatenate((shifts[order][-1:], shifts[order], shifts[order][:1]))
     worst = 0.0
     for phase, shift, scale in zip(check_phases, check_shifts, scales):
-        match = int(np.argmin(np.abs(np.mod(phases - phase + 0.5, 1) - 0.5)))
-        worst = max(worst, abs(shift / scale - shifts[match]) / largest)
+        expected = float(np.interp(np.mod(phase, 1), around, unit))
+        worst = max(worst, abs(shift / scale - expected) / largest)
     return float(worst)
 
 

@@ -244,7 +244,19 @@ def test_linearity_takes_the_worst_scaled_kick_in_either_order():
 def test_linearity_matches_across_the_cycle_end():
     phases = np.array([0.0, 0.5])
     shifts = np.array([0.01, -0.01])
-    assert jitter.linearity(phases, shifts, [0.99], [0.02], [2.0]) == pytest.approx(0.0)
+    # 0.99 lies 2 % of the way back from 1.0 (0.01) towards 0.5 (-0.01)
+    assert jitter.linearity(phases, shifts, [0.99], [2 * 0.0096], [2.0]) == pytest.approx(0.0)
+    assert jitter.linearity(phases, shifts, [0.99], [0.02], [2.0]) == pytest.approx(0.04)
+
+
+def test_linearity_reads_the_unit_shift_at_the_check_phase():
+    # a straight ISF between kicks: a check kick halfway between them is linear, although
+    # either neighbour alone is 25 % of the largest shift away
+    phases = np.array([0.0, 0.25, 0.5, 0.75])
+    shifts = np.array([0.0, 0.01, 0.0, -0.01])
+    assert jitter.linearity(phases, shifts, [0.125], [2 * 0.005], [2.0]) == pytest.approx(0.0)
+    assert jitter.linearity(phases[::-1], shifts[::-1], [0.125], [2 * 0.006], [2.0]) == \
+        pytest.approx(0.1)
 
 
 def test_linearity_without_shifts_fails():
