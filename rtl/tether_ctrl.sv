@@ -3,7 +3,8 @@
 // tether_ctrl takes the PLL from reset to lock and through standby, clocked by refb. Once the
 // bias has settled it finds the band by a binary search that counts divided-ring edges against
 // refb, checks the neighbouring band, and counts Kvco on the side of vmid where the kept band
-// will lock to set the gm code. The loop is then closed with the gm at its largest code and the helper charge pump on
+// will lock (over the whole preset span for a band that reads exactly on target) to set the gm
+// code. The loop is then closed with the gm at its largest code and the helper charge pump on
 // until the count has matched twice and quad has stayed constant, so that the sampling loop has
 // taken the ring over. Lock is declared once quad has stayed constant again with the helper off.
 // A slip, a count error, a write of N or a failed wake start band search again. Once the
@@ -187,7 +188,7 @@ module tether_ctrl (
   logic [1:0]  vsel_code, match_count;
   logic [6:0]  quiet;
   logic        step, helper, calibrated, manual_acquire, tried_neighbour, manual_pending;
-  logic        standby_from_lock;
+  logic        standby_from_lock, kvco_full;
 
   // register writes
   logic write_ctrl, write_n, write_band, write_gm, frozen;
@@ -226,7 +227,7 @@ module tether_ctrl (
       end
       KVCO: begin
         settle_length = 10'(PRESET_SETTLE);
-        window_length = 10'(KVCO_WINDOW);
+        window_length = kvco_full ? 10'(KVCO_WINDOW / 2) : 10'(KVCO_WINDOW);
       end
       ACQUIRE, LOCKED, WAKE: begin
         settle_length = 10'd0;
@@ -258,10 +259,12 @@ module tether_ctrl (
   // gm code from the Kvco count
   // The loop locks on the side of vmid where the kept band reaches the target, and the ring's
   // curve bends, so Kvco is counted over that half of the preset span only. A band whose last
-  // search count at vmid was at or above the target runs fast and locks above vmid (Kvco is
-  // negative), so it is counted at vmid and then vmid + 50 mV. A slow band is counted at
-  // vmid - 50 mV and then vmid. Over 50 mV the window of 512 cycles gives D the scale and the
-  // resolution that 256 cycles gave over the full 100 mV.
+  // count at vmid read above the target runs fast and locks above vmid (Kvco is negative), so
+  // it is counted at vmid and then vmid + 50 mV. A band that read below is counted at
+  // vmid - 50 mV and then vmid. A read of exactly the target can be a count either side of it,
+  // so that band locks near vmid and is counted at vmid - 50 mV and then vmid + 50 mV instead,
+  // in windows of half the length. Every case thus gives D the same scale: 512 cycles over
+  // 50 mV or 256 cycles over 100 mV.
   // D is the count of divided-ring periods at the lower level less that at the upper one. It is
   // counted on both edges, so E = 2 D is a whole number of half periods. The code is GM_TARGET / D
   // rounded half up, found without a divider: code k is chosen when (2k - 1) E <= 4 GM_TARGET <
@@ -302,11 +305,12 @@ module tether_ctrl (
   end
 
   // neighbour of the search result, on the far side of the target
-  logic [4:0] neighbour;
-  logic       keep_result, kept_fast;
+  logic [4:0]  neighbour;
+  logic        keep_result;
+  logic [11:0] kept_count;
 
   assign keep_result = distance >= first_distance;
-  assign kept_fast = keep_result ? first_count >= TARGET : fast;
+  assign kept_count = keep_result ? first_count : measured;
 
   always_comb begin
     if (fast && band_code != 5'd31) neighbour = band_code + 5'd1;
@@ -358,6 +362,7 @@ module tether_ctrl (
       tried_neighbour <= 1'b0;
       manual_pending <= 1'b0;
       standby_from_lock <= 1'b0;
+      kvco_full <= 1'b0;
     end else begin
 
       // register block
@@ -441,7 +446,8 @@ module tether_ctrl (
             end else begin
               state <= KVCO;
               step <= 1'b0;
-              vsel_code <= kept_fast ? VSEL_MID : VSEL_LOW;
+              vsel_code <= kept_count > TARGET ? VSEL_MID : VSEL_LOW;
+              kvco_full <= kept_count == TARGET;
               if (keep_result) begin
                 band_code <= alt_band;
                 alt_band <= band_code;
@@ -455,7 +461,7 @@ module tether_ctrl (
             if (!step) begin
               step <= 1'b1;
               first_edges <= measured_edges;
-              vsel_code <= vsel_code == VSEL_MID ? VSEL_HIGH : VSEL_MID;
+              vsel_code <= vsel_code == VSEL_LOW && !kvco_full ? VSEL_MID : VSEL_HIGH;
             end else begin
               step <= 1'b0;
               vsel_code <= VSEL_MID;

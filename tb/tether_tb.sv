@@ -116,7 +116,8 @@ module tether_tb;
   // ring, divider and filter, stepped; refb comes from the same loop
   real    vctrl = VMID, phase = 0.0, divider_phase = 0.0, last_error = 0.0;
   real    count_residual = 0.0, worst_count_residual = 0.0;
-  int     kvco_levels[$];
+  int     kvco_levels[$], kvco_cycles[$];
+  int     kvco_start = 0, kept_read = -1;
   bit     helper_parked = 1'b0;
   longint step_count = 0;
   int     cycle = 0, release_cycle = 0;
@@ -131,12 +132,19 @@ module tether_tb;
     if (preset) helper_residual = helper_start;
     if (counting_after_preset()) begin
       if (int'(dut.state) == KVCO) begin
-        if (!dut.step) kvco_levels.delete();
+        if (!dut.step) begin
+          kvco_levels.delete();
+          kvco_cycles.delete();
+        end
         kvco_levels.push_back(int'(vsel));
+        kvco_start = cycle;
       end
       count_residual = magnitude(vctrl - preset_level(vsel));
       if (count_residual > worst_count_residual) worst_count_residual = count_residual;
     end
+    if (int'(dut.state) == KVCO && dut.window_done) kvco_cycles.push_back(cycle - kvco_start);
+    if (int'(dut.state) == NEIGHBOUR && dut.window_done && dut.step) kept_read = int'(dut.kept_count);
+
     if (magnitude(error - last_error) > 0.5) helper_parked = 1'b1;
     last_error = error;
     if (run && !preset && !hold) begin
@@ -360,9 +368,22 @@ module tether_tb;
     return best;
   endfunction
 
-  // A band at or above the target at vmid is counted from vmid up, a slower one up to vmid.
-  function automatic bit runs_fast(int code, int n_code);
-    return band_frequency(code) >= real'(n_code) * F_REF;
+  // The search reads its count at vmid rounded down or up. A read above the target is counted
+  // from vmid up, one below it up to vmid, and one of exactly the target from vlo to vhi.
+  function automatic real search_count(int code, int n_code);
+    return band_frequency(code) * real'(SEARCH_WINDOW) / (real'(n_code) * F_REF);
+  endfunction
+
+  function automatic bit read_can_be(int code, int n_code, int first, int second);
+    int reads[2];
+    reads[0] = int'($floor(search_count(code, n_code)));
+    reads[1] = int'($ceil(search_count(code, n_code)));
+    foreach (reads[i]) begin
+      if (reads[i] > SEARCH_WINDOW && first == VSEL_MID && second == VSEL_HIGH) return 1'b1;
+      if (reads[i] == SEARCH_WINDOW && first == VSEL_LOW && second == VSEL_HIGH) return 1'b1;
+      if (reads[i] < SEARCH_WINDOW && first == VSEL_LOW && second == VSEL_MID) return 1'b1;
+    end
+    return 1'b0;
   endfunction
 
   // the KVCO register counts half periods of div (both edges) over one side of vmid
@@ -373,7 +394,7 @@ module tether_tb;
            * real'(KVCO_WINDOW) / F_REF;
   endfunction
 
-  // the count over vlo to vhi in half the window, as the logic once took it
+  // the count over vlo to vhi in half the window
   function automatic real span_kvco_count(int code, int n_code);
     return (ideal_kvco_count(code, n_code, 1'b0) + ideal_kvco_count(code, n_code, 1'b1)) / 2.0;
   endfunction
@@ -398,7 +419,7 @@ module tether_tb;
 
   // a lock from reset, with every figure of the search checked
   task automatic cold_start(string name, int n_code, int lock_limit);
-    bit ok, upper;
+    bit ok, upper, full;
     int best, chosen;
     real target, error_best, error_chosen, ideal;
     logic [7:0] value;
@@ -417,16 +438,15 @@ module tether_tb;
     check(was_visited(SEARCH) && was_visited(NEIGHBOUR) && was_visited(KVCO)
           && was_visited(PRESET) && was_visited(ACQUIRE), "search, neighbour, Kvco, acquire in turn");
     check(n == 5'(n_code), "n output follows N");
-    // The side is checked wherever the band is a count or more from the target at vmid.
     upper = levels_are(VSEL_MID, VSEL_HIGH);
-    check(upper || levels_are(VSEL_LOW, VSEL_MID),
+    full = levels_are(VSEL_LOW, VSEL_HIGH);
+    check(upper || full || levels_are(VSEL_LOW, VSEL_MID),
           $sformatf("Kvco counted at vsel%s", levels_seen()));
-    if (magnitude(band_frequency(chosen) - target) / target > 1.0 / SEARCH_WINDOW)
-      check(upper == runs_fast(chosen, n_code),
-            $sformatf("band %0d %s at vmid counted at vsel%s", chosen,
-                      runs_fast(chosen, n_code) ? "fast" : "slow", levels_seen()));
+    check(kvco_levels.size() == 2 && read_can_be(chosen, n_code, kvco_levels[0], kvco_levels[1]),
+          $sformatf("band %0d, %.2f counts at vmid, counted at vsel%s", chosen,
+                    search_count(chosen, n_code), levels_seen()));
     read_register(3'd5, value);
-    ideal = ideal_kvco_count(chosen, n_code, upper);
+    ideal = full ? span_kvco_count(chosen, n_code) : ideal_kvco_count(chosen, n_code, upper);
     check(magnitude(real'(value) - ideal) <= 0.1 * ideal,
           $sformatf("Kvco count %0d against %.1f", value, ideal));
     check(int'(gm) == expected_gm(int'(value)),
@@ -476,16 +496,29 @@ module tether_tb;
            / (f_top * ((f_bottom / f_top) ** (real'(code) / 31.0)));
   endfunction
 
-  // A cold start on a bent ring, where the counted side sets the gm code. The case is also
-  // checked to give another code over vlo to vhi, so that it tells the two rules apart.
+  // A cold start on a bent ring, where the counted span sets the gm code. The case is also
+  // checked to give another code over the other spans, so that it tells the rules apart.
   task automatic kvco_side(string name, int code, int first, int second, int gm_expected);
+    int window_cycles;
     cold_start(name, 16, 2600);
     check(band == 5'(code), $sformatf("band %0d, %0d expected", band, code));
     check(levels_are(first, second), $sformatf("Kvco counted at vsel%s, %0d %0d expected",
                                                levels_seen(), first, second));
     check(int'(gm) == gm_expected, $sformatf("gm %0d, %0d expected", gm, gm_expected));
-    check(expected_gm(int'($floor(span_kvco_count(code, 16) + 0.5))) != gm_expected,
-          "the count over vlo to vhi gives another code");
+    if (first == VSEL_LOW && second == VSEL_HIGH) begin
+      check(kept_read == SEARCH_WINDOW,
+            $sformatf("search read %0d, %0d expected", kept_read, SEARCH_WINDOW));
+      check(expected_gm(int'($floor(ideal_kvco_count(code, 16, 1'b0) + 0.5))) != gm_expected
+            && expected_gm(int'($floor(ideal_kvco_count(code, 16, 1'b1) + 0.5))) != gm_expected,
+            "either half of the span gives another code");
+    end else begin
+      check(expected_gm(int'($floor(span_kvco_count(code, 16) + 0.5))) != gm_expected,
+            "the count over vlo to vhi gives another code");
+    end
+    window_cycles = first == VSEL_LOW && second == VSEL_HIGH ? KVCO_WINDOW / 2 : KVCO_WINDOW;
+    check(kvco_cycles.size() == 2 && kvco_cycles[0] == window_cycles
+          && kvco_cycles[1] == window_cycles,
+          $sformatf("Kvco windows of %0d cycles expected", window_cycles));
   endtask
 
   // Standby set before lock, in Preset or Acquire. The target sits halfway between two bands, so
@@ -604,6 +637,8 @@ module tether_tb;
     kvco_side("fast band, Kvco from vmid up", 15, VSEL_MID, VSEL_HIGH, 2);
     ring_scale = scale_for(15, -0.02, 16);
     kvco_side("slow band, Kvco up to vmid", 15, VSEL_LOW, VSEL_MID, 4);
+    ring_scale = scale_for(15, 0.0, 16);
+    kvco_side("band on target, Kvco from vlo to vhi", 15, VSEL_LOW, VSEL_HIGH, 3);
 
     // A ring that is flat above vmid fails on a fast band, though it tunes below vmid.
     bend = 0.0;
