@@ -232,13 +232,33 @@ def code_span(counts, n, gm_target):
     return min(low for low, _ in ranges), max(high for _, high in ranges)
 
 
-def count_levels(f_vmid, n, preset):
-    """The two preset levels of the Kvco count, lower first, for a band that runs at f_vmid.
+def count_case(read, preset, window, search_window):
+    """Lower level, upper level and window of the Kvco count after the search reads `read`.
 
-    A band at or above n F_REF at vmid locks above vmid, because Kvco is negative, so the logic
-    counts it at vmid and vhi. A slower band is counted at vlo and vmid.
+    A read above search_window is a fast band, which locks above vmid because Kvco is negative,
+    so it is counted at vmid and vhi. A read below is counted at vlo and vmid. A read of exactly
+    search_window may be a count just either side, so that band is counted from vlo to vhi in
+    half the window, which keeps the count's scale.
     """
     preset = checked_preset(preset)
+    if isinstance(read, bool) or not isinstance(read, (int, np.integer)):
+        raise FitError("search read %r is not a whole count" % (read,))
+    if isinstance(window, bool) or not isinstance(window, (int, np.integer)) or window < 2 \
+            or window % 2:
+        raise FitError("Kvco window %r is not an even count of cycles" % (window,))
+    if isinstance(search_window, bool) or not isinstance(search_window, (int, np.integer)) \
+            or search_window <= 0:
+        raise FitError("search window %r is not a positive count of cycles" % (search_window,))
+    if read > search_window:
+        return preset["vmid"], preset["vhi"], int(window)
+    if read == search_window:
+        return preset["vlo"], preset["vhi"], int(window) // 2
+    return preset["vlo"], preset["vmid"], int(window)
+
+
+def search_reads(f_vmid, n, search_window):
+    """The counts that the search can read for a band at f_vmid, the nearer one first (the
+    higher one on a tie). The true count of rising div edges reads rounded down or up."""
     try:
         f_vmid = float(f_vmid)
     except (TypeError, ValueError):
@@ -247,40 +267,48 @@ def count_levels(f_vmid, n, preset):
         raise FitError("frequency at vmid %r is not positive" % (f_vmid,))
     if isinstance(n, bool) or n not in N_RANGE:
         raise FitError("N must be from 12 to 18, got %r" % (n,))
-    if f_vmid >= n * F_REF:
-        return preset["vmid"], preset["vhi"]
-    return preset["vlo"], preset["vmid"]
+    # a frequency exactly on a count must not read one lower through rounding
+    true_count = round(f_vmid * search_window * T_REF / n, 9)
+    low, high = math.floor(true_count), math.ceil(true_count)
+    if low == high:
+        return [int(low)]
+    return [int(high), int(low)] if true_count - low >= 0.5 else [int(low), int(high)]
 
 
-def count_sides(f_vmid, n, preset, search_window):
-    """Every pair of count levels that the logic can choose for a band running at f_vmid.
+def count_sides(f_vmid, n, preset, window, search_window):
+    """(lower level, upper level, window) of the Kvco count for each read that the search can
+    make of a band running at f_vmid, the likelier read first (count_case)."""
+    sides = []
+    for read in search_reads(f_vmid, n, search_window):
+        side = count_case(read, preset, window, search_window)
+        if side not in sides:
+            sides.append(side)
+    return sides
 
-    The side follows the search's count of rising div edges over search_window cycles at vmid,
-    fast at search_window or more. That count reads its true value rounded down or up, so a
-    band less than one count slow can read fast, and both sides are then possible.
-    """
-    levels = [count_levels(f_vmid, n, preset)]
-    true_count = float(f_vmid) * search_window * T_REF / n
-    if search_window - 1 < true_count < search_window:
-        other = count_levels(n * F_REF, n, preset)
-        if other != levels[0]:
-            levels.append(other)
-    return levels
+
+def count_levels(f_vmid, n, preset, window, search_window):
+    """(lower level, upper level, window) of the Kvco count for the likelier read of a band at
+    f_vmid, for the benches that run one code."""
+    return count_sides(f_vmid, n, preset, window, search_window)[0]
+
+
+def side_count(f_lower, f_upper, n, window):
+    """Divided-ring periods gained over window reference cycles from f_upper to f_lower."""
+    return window * T_REF * (f_lower - f_upper) / n
 
 
 def kvco_counts(tuning, band, n, preset, window, search_window):
-    """kvco_count over every side that the logic can count band on (count_sides), the side
-    of the band's true frequency first."""
+    """kvco_count over every span that the logic can count band on (count_sides), the span of
+    the likelier read first."""
     preset = checked_preset(preset)
-    sides = count_sides(frequency(tuning, band, preset["vmid"]), n, preset, search_window)
-    return [window * T_REF * (frequency(tuning, band, lower) - frequency(tuning, band, upper)) / n
-            for lower, upper in sides]
+    sides = count_sides(frequency(tuning, band, preset["vmid"]), n, preset, window, search_window)
+    return [side_count(frequency(tuning, band, lower), frequency(tuning, band, upper), n, cycles)
+            for lower, upper, cycles in sides]
 
 
-def kvco_count(tuning, band, n, preset, window):
-    """Divided-ring periods gained over window reference cycles across the counted side."""
-    lower, upper = count_levels(frequency(tuning, band, checked_preset(preset)["vmid"]), n, preset)
-    return window * T_REF * (frequency(tuning, band, lower) - frequency(tuning, band, upper)) / n
+def kvco_count(tuning, band, n, preset, window, search_window):
+    """Divided-ring periods gained across the counted span for the likelier search read."""
+    return kvco_counts(tuning, band, n, preset, window, search_window)[0]
 
 
 # detector gain
@@ -495,14 +523,13 @@ def _at(v, f, level, what):
     return float(f[np.argmax(near)])
 
 
-def lock_point(points, n, preset, window, search_window=None):
+def lock_point(points, n, preset, window, search_window):
     """Lock vctrl, local slope, chord slope and Kvco count of a band from its measured points.
 
     The local slope interpolates the chords between neighbouring points, so the band must hold
-    a point within LOCK_SPAN on each side of the lock. The chord and the count are taken on the
-    side of vmid that count_levels gives for the band's frequency at vmid, as the logic counts.
-    With search_window, "counts" also holds the count of the other side where the search's
-    count can read the band on either side (count_sides).
+    a point within LOCK_SPAN on each side of the lock. "counts" holds the count of every span
+    that the search's read can pick (count_sides). The chord, the count and its levels are
+    those of the likelier read.
     """
     what = "ring points of the band for N = %d" % n
     v, f = _curve(points, what)
@@ -520,14 +547,12 @@ def lock_point(points, n, preset, window, search_window=None):
         raise FitError("%s: no point within %.0f mV of the lock at %.3f V on each side"
                        % (what, LOCK_SPAN * 1e3, vctrl))
     f_vmid = _at(v, f, preset["vmid"], what)
-    sides = [count_levels(f_vmid, n, preset)]
-    if search_window is not None:
-        sides = count_sides(f_vmid, n, preset, search_window)
-    counts = [window * T_REF * (_at(v, f, lower, what) - _at(v, f, upper, what)) / n
-              for lower, upper in sides]
-    (lower, upper), count = sides[0], counts[0]
-    return {"vctrl": vctrl, "kvco": slope, "chord": count * n / (window * T_REF * (lower - upper)),
-            "count": count, "counts": counts, "count_from_v": lower}
+    sides = count_sides(f_vmid, n, preset, window, search_window)
+    counts = [side_count(_at(v, f, lower, what), _at(v, f, upper, what), n, cycles)
+              for lower, upper, cycles in sides]
+    (lower, upper, cycles), count = sides[0], counts[0]
+    return {"vctrl": vctrl, "kvco": slope, "chord": count * n / (cycles * T_REF * (lower - upper)),
+            "count": count, "counts": counts, "count_from_v": lower, "count_to_v": upper}
 
 
 # bands that band search picks

@@ -112,7 +112,7 @@ def gm_codes(tuning, band, preset, n=N_LOOP, rtl=None):
     """The gm codes that the logic's Kvco count can give in band at divide ratio n, and the count.
 
     preset: the bias cell's levels {vmid, vlo, vhi}. The count is read on the fitted period model
-    over the side of vmid where the band locks, as fit.count_levels gives it. The logic's count
+    over the span that the search's read of the band picks, as fit.count_sides gives it. The logic's count
     may be off by count_error(n) either way, so both ends are taken, and where they round apart
     the loop may run at any code between them. A band that the search can read on either side
     of vmid adds the other side's codes.

@@ -714,9 +714,10 @@ def kvco_count(data, vdd, window, settle):
     """The logic's Kvco count E from the edges of div, both ways: the count in the window at the
     lower level less that in the window at the upper one.
 
-    The calibration leaves vmid once, for vlo or vhi, so the last such span tells the side. At vhi
-    the window at vmid ends where the span begins. At vlo the window at vmid begins settle cycles
-    after the span ends.
+    window is KVCO_WINDOW. The calibration leaves vmid for vlo, vhi or both, so the last such
+    span tells the case. At vhi the window below ends where the span begins, and below is vlo
+    when vsel went straight from vlo to vhi, both windows then being half as long. At vlo the
+    window at vmid begins settle cycles after the span ends.
     """
     t = data["time"]
     vsel0, vsel1 = data["v(vsel0)"] > vdd / 2, data["v(vsel1)"] > vdd / 2
@@ -734,6 +735,9 @@ def kvco_count(data, vdd, window, settle):
     if upper:
         outside = np.flatnonzero(~mask[:last])
         begin = t[outside[-1] + 1] if outside.size else t[0]
+        low = np.flatnonzero(vsel0 & ~vsel1 & (t < begin))
+        if low.size and begin - t[low[-1]] < T_REF / 2:
+            window //= 2
         return edges_before(begin) - edges_before(t[last])
     after = t[last] + (settle + window) * T_REF
     if after > t[-1]:
@@ -799,17 +803,18 @@ def cold_start(fit, folder=None, n=N_LOCK, limit_s=14e-6, keep_data=False):
 def gm_code_for(model, n, vctrl_mid):
     """The gm code that the logic's calibration gives, from the period model.
 
-    E is the count of divided-ring edges, both ways, over KVCO_WINDOW at the lower level of the
-    counted side less that at its upper level, the side being the one that fit.count_levels
-    gives for the band's frequency at vmid, and fit.gm_code turns D = E / 2 into the code.
+    E is the count of divided-ring edges, both ways, at the lower level of the counted span less
+    that at its upper level, span and window being those that fit.count_levels gives for the
+    band's frequency at vmid, and fit.gm_code turns D = E / 2 into the code.
     """
-    window = rtl_constant("KVCO_WINDOW")
+    search_window = rtl_constant("SEARCH_WINDOW")
     target = rtl_constant("GM_TARGET")
     vmid, vlo, vhi = model["preset_v"]
     band = model["band_4g"]
     try:
-        levels = fit_bench.count_levels(tuning.frequency_hz(model["tuning"], band, vmid), n,
-                                        {"vmid": vmid, "vlo": vlo, "vhi": vhi})
+        *levels, window = fit_bench.count_levels(tuning.frequency_hz(model["tuning"], band, vmid),
+                                                 n, {"vmid": vmid, "vlo": vlo, "vhi": vhi},
+                                                 rtl_constant("KVCO_WINDOW"), search_window)
     except fit_bench.FitError as err:
         raise ModelError("no Kvco count in band %d: %s" % (band, err)) from None
     edges = [2 * tuning.frequency_hz(model["tuning"], band, v) / n * window * T_REF for v in levels]

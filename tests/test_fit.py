@@ -156,12 +156,59 @@ def test_gm_code():
 PRESET_LEVELS = {"vmid": 0.30, "vlo": 0.25, "vhi": 0.35}
 
 
-@pytest.mark.parametrize("f_vmid, n, levels", [(4.1e9, 16, (0.30, 0.35)), (3.9e9, 16, (0.25, 0.30)),
-                                               (4.0e9, 16, (0.30, 0.35)), (3.0e9, 12, (0.30, 0.35)),
-                                               (4.4e9, 18, (0.25, 0.30))])
+@pytest.mark.parametrize("f_vmid, n, levels", [(4.1e9, 16, (0.30, 0.35, 512)),
+                                               (3.9e9, 16, (0.25, 0.30, 512)),
+                                               (4.0e9, 16, (0.25, 0.35, 256)),
+                                               (3.1e9, 12, (0.30, 0.35, 512)),
+                                               (4.4e9, 18, (0.25, 0.30, 512))])
 def test_count_levels_on_the_side_of_the_lock(f_vmid, n, levels):
-    # a band at or above N x 250 MHz at vmid locks above vmid, because Kvco is negative
-    assert fit.count_levels(f_vmid, n, PRESET_LEVELS) == pytest.approx(levels)
+    # a band above N x 250 MHz at vmid locks above vmid, because Kvco is negative; one exactly
+    # on target is counted over the whole span in half the window
+    assert fit.count_levels(f_vmid, n, PRESET_LEVELS, 512, 64) == pytest.approx(levels)
+
+
+@pytest.mark.parametrize("read, case", [(64, (0.25, 0.35, 256)), (65, (0.30, 0.35, 512)),
+                                        (63, (0.25, 0.30, 512)), (80, (0.30, 0.35, 512)),
+                                        (0, (0.25, 0.30, 512))])
+def test_count_case_of_each_read(read, case):
+    assert fit.count_case(read, PRESET_LEVELS, 512, 64) == case
+
+
+@pytest.mark.parametrize("read, window, search_window", [(64.0, 512, 64), ("64", 512, 64),
+                                                         (True, 512, 64), (None, 512, 64),
+                                                         (64, 511, 64), (64, 0, 64),
+                                                         (64, 512.0, 64), (64, 512, 0),
+                                                         (64, 512, None)])
+def test_count_case_of_a_garbled_read_fails(read, window, search_window):
+    with pytest.raises(fit.FitError):
+        fit.count_case(read, PRESET_LEVELS, window, search_window)
+
+
+@pytest.mark.parametrize("true_count, sides", [
+    (64.0, [(0.25, 0.35, 256)]),
+    (65.0, [(0.30, 0.35, 512)]),
+    (63.0, [(0.25, 0.30, 512)]),
+    (63.5, [(0.25, 0.35, 256), (0.25, 0.30, 512)]),
+    (63.3, [(0.25, 0.30, 512), (0.25, 0.35, 256)]),
+    (63.7, [(0.25, 0.35, 256), (0.25, 0.30, 512)]),
+    (64.5, [(0.30, 0.35, 512), (0.25, 0.35, 256)]),
+    (64.2, [(0.25, 0.35, 256), (0.30, 0.35, 512)]),
+    (66.5, [(0.30, 0.35, 512)]),
+    (61.5, [(0.25, 0.30, 512)]),
+])
+def test_count_sides_of_each_read_the_search_can_make(true_count, sides):
+    # the true count of rising div edges over 64 cycles reads rounded down or up, likelier first
+    f_vmid = true_count * 16 / (64 * 4e-9)
+    assert fit.count_sides(f_vmid, 16, PRESET_LEVELS, 512, 64) == sides
+
+
+def test_a_linear_ring_gives_one_count_in_every_case(monkeypatch):
+    # 2 GHz/V: 12.8 divided periods over 50 mV in 512 cycles and over 100 mV in 256
+    for f_vmid in (4.02e9, 4.0e9, 3.98e9, 4.1e9, 3.9e9):
+        monkeypatch.setattr(fit, "frequency", lambda tuning, band, v: f_vmid - 2e9 * (v - 0.30))
+        counts = fit.kvco_counts({}, 0, 16, PRESET_LEVELS, 512, 64)
+        assert counts == pytest.approx([12.8] * len(counts), rel=1e-9)
+        assert len(counts) == (1 if f_vmid in (4.0e9, 4.1e9, 3.9e9) else 2)
 
 
 @pytest.mark.parametrize("preset", [{"vmid": 0.30, "vlo": 0.35, "vhi": 0.25},
@@ -173,38 +220,42 @@ def test_count_levels_on_the_side_of_the_lock(f_vmid, n, levels):
                                     [0.30, 0.25, 0.35], None])
 def test_count_levels_of_a_garbled_preset_fail(preset):
     with pytest.raises(fit.FitError):
-        fit.count_levels(4.1e9, 16, preset)
+        fit.count_levels(4.1e9, 16, preset, 512, 64)
 
 
 @pytest.mark.parametrize("f_vmid, n", [(0.0, 16), (float("inf"), 16), ("fast", 16), (None, 16),
                                        (4e9, 11), (4e9, 19), (4e9, True)])
 def test_count_levels_of_a_garbled_band_fail(f_vmid, n):
     with pytest.raises(fit.FitError):
-        fit.count_levels(f_vmid, n, PRESET_LEVELS)
+        fit.count_levels(f_vmid, n, PRESET_LEVELS, 512, 64)
 
 
 def test_kvco_count_of_a_linear_ring():
     # 2 GHz/V over 50 mV at N = 16 and 512 cycles: 12.8 divided periods, as 100 mV in 256 gave
     tuning = fit.fit_tuning({code: [[v, (4.6e9 - 2e9 * v) / (1 + 0.02 * code)] for v in fit.FIT_VCTRL]
                              for code in (0, 5, 20, 31)})
-    count = fit.kvco_count(tuning, 0, 16, PRESET_LEVELS, 512)
+    count = fit.kvco_count(tuning, 0, 16, PRESET_LEVELS, 512, 64)
     assert count == pytest.approx(12.8, rel=0.01)
     # at N = 17 the same band runs slow at vmid and is counted below it
-    assert fit.kvco_count(tuning, 0, 17, PRESET_LEVELS, 512) == pytest.approx(12.8 * 16 / 17, rel=0.01)
+    assert fit.kvco_count(tuning, 0, 17, PRESET_LEVELS, 512, 64) == pytest.approx(12.8 * 16 / 17, rel=0.01)
     with pytest.raises(fit.FitError):
-        fit.kvco_count(tuning, 0, 16, {"vmid": 0.30, "vlo": 0.35, "vhi": 0.25}, 512)
+        fit.kvco_count(tuning, 0, 16, {"vmid": 0.30, "vlo": 0.35, "vhi": 0.25}, 512, 64)
 
 
-@pytest.mark.parametrize("n, steeper", [(16, "above"), (16, "below"), (17, "above"), (17, "below")])
+@pytest.mark.parametrize("n, steeper", [(15, "above"), (15, "below"), (16, "above"), (16, "below"),
+                                        (17, "above"), (17, "below")])
 def test_kvco_count_takes_the_side_of_the_lock(monkeypatch, n, steeper):
-    # 3 GHz/V on one side of vmid and 1 GHz/V on the other; 4.0 GHz at vmid is fast for N = 16
-    # and slow for N = 17
+    # 3 GHz/V on one side of vmid and 1 GHz/V on the other; 4.0 GHz at vmid is fast for N = 15,
+    # exactly on target for N = 16 and slow for N = 17
     slopes = {"above": 3e9, "below": 1e9} if steeper == "above" else {"above": 1e9, "below": 3e9}
     monkeypatch.setattr(fit, "frequency", lambda tuning, band, v: 4.0e9 - (v - 0.30)
                         * slopes["above" if v > 0.30 else "below"])
-    side = "above" if n == 16 else "below"
-    count = fit.kvco_count({}, 0, n, PRESET_LEVELS, 512)
-    assert count == pytest.approx(512 * 4e-9 * slopes[side] * 0.05 / n)
+    count = fit.kvco_count({}, 0, n, PRESET_LEVELS, 512, 64)
+    if n == 16:
+        expected = 256 * 4e-9 * (slopes["above"] + slopes["below"]) * 0.05 / n
+    else:
+        expected = 512 * 4e-9 * slopes["above" if n == 15 else "below"] * 0.05 / n
+    assert count == pytest.approx(expected)
 
 
 
@@ -371,8 +422,9 @@ def test_lock_points_of_a_linear_ring_at_every_n(monkeypatch):
         assert point["kvco"] == pytest.approx(-2e9 / scale, rel=1e-6)
         assert point["chord"] == pytest.approx(-2e9 / scale, rel=1e-6)
         assert point["count"] == pytest.approx(512 * 4e-9 * 0.1e9 / scale / n, rel=1e-6)
-        fast = linear_ring(band, 0.30) >= n * 250e6
-        assert point["count_from_v"] == (0.30 if fast else 0.25)
+        read = fit.search_reads(linear_ring(band, 0.30), n, 64)[0]
+        assert point["count_from_v"] == (0.30 if read > 64 else 0.25)
+        assert point["count_to_v"] == (0.30 if read < 64 else 0.35)
         # every pick lies within two search counts of the nearest band at vmid
         distances = [abs(linear_ring(b, 0.30) * 64 * 4e-9 / n - 64) for b in range(32)]
         assert distances[band] < min(distances) + 2
@@ -428,7 +480,7 @@ def test_lock_point_on_a_bent_curve(f_vmid, lower, upper, chord):
     # steeper above vmid: a fast band locks above it and takes the steeper chord
     curve = lambda v: f_vmid - 2e9 * (v - 0.3) - 8e9 * (v - 0.3) ** 2
     points = [[v, curve(v)] for v in (0.25, 0.26, 0.27, 0.28, 0.29, 0.30, 0.31, 0.32, 0.33, 0.35)]
-    point = fit.lock_point(points, 16, PRESET, 512)
+    point = fit.lock_point(points, 16, PRESET, 512, 64)
     vctrl = point["vctrl"]
     assert (vctrl > 0.30) == (lower == 0.30)
     assert curve(vctrl) == pytest.approx(4.0e9, rel=2e-4)
@@ -441,25 +493,28 @@ def test_lock_point_on_a_bent_curve(f_vmid, lower, upper, chord):
 def test_lock_point_with_slope_of_the_wrong_sign_fails():
     points = [[v, 4.0e9 + 2e9 * (v - 0.3)] for v in (0.25, 0.29, 0.31, 0.30, 0.35)]
     with pytest.raises(fit.FitError, match="rises"):
-        fit.lock_point(points, 16, PRESET, 512)
+        fit.lock_point(points, 16, PRESET, 512, 64)
 
 
 def test_lock_point_needs_points_near_lock_and_at_the_presets():
     line = lambda v: 4.0e9 - 2e9 * (v - 0.3)
     with pytest.raises(fit.FitError, match="within 20 mV"):
-        fit.lock_point([[v, line(v)] for v in (0.25, 0.35)], 16, PRESET, 512)
+        fit.lock_point([[v, line(v)] for v in (0.25, 0.35)], 16, PRESET, 512, 64)
     with pytest.raises(fit.FitError, match="0.300"):
-        fit.lock_point([[v, line(v)] for v in (0.25, 0.29, 0.31, 0.35)], 16, PRESET, 512)
-    # the side needs its own preset level only: a slow band vlo, a fast one vhi
-    slow = lambda v: line(v) - 0.02e9
-    fast = lambda v: line(v) + 0.02e9
+        fit.lock_point([[v, line(v)] for v in (0.25, 0.29, 0.31, 0.35)], 16, PRESET, 512, 64)
+    # a band read a clear count off target needs its own preset level only: a slow band vlo,
+    # a fast one vhi; one on target needs both
+    slow = lambda v: line(v) - 0.07e9
+    fast = lambda v: line(v) + 0.07e9
     with pytest.raises(fit.FitError, match="0.250"):
-        fit.lock_point([[v, slow(v)] for v in (0.29, 0.30, 0.31, 0.35)], 16, PRESET, 512)
-    assert fit.lock_point([[v, fast(v)] for v in (0.29, 0.30, 0.31, 0.35)], 16, PRESET, 512)
+        fit.lock_point([[v, slow(v)] for v in (0.26, 0.27, 0.30, 0.31, 0.35)], 16, PRESET, 512, 64)
+    assert fit.lock_point([[v, fast(v)] for v in (0.30, 0.33, 0.34, 0.35)], 16, PRESET, 512, 64)
     with pytest.raises(fit.FitError, match="0.350"):
-        fit.lock_point([[v, fast(v)] for v in (0.25, 0.29, 0.30, 0.31)], 16, PRESET, 512)
+        fit.lock_point([[v, fast(v)] for v in (0.25, 0.30, 0.33, 0.34)], 16, PRESET, 512, 64)
+    with pytest.raises(fit.FitError, match="0.250"):
+        fit.lock_point([[v, line(v)] for v in (0.29, 0.30, 0.31, 0.35)], 16, PRESET, 512, 64)
     with pytest.raises(fit.FitError):
-        fit.lock_point([[0.29, "fast"], [0.31, 4e9]], 16, PRESET, 512)
+        fit.lock_point([[0.29, "fast"], [0.31, 4e9]], 16, PRESET, 512, 64)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -797,24 +852,34 @@ def test_code_table_tuning_fails_as_a_fit_error():
 
 
 @pytest.mark.parametrize("f_vmid, sides", [
-    (4.0e9, [(0.30, 0.35)]),                       # on target: counted fast
-    (4.02e9, [(0.30, 0.35)]),
-    (3.96e9, [(0.25, 0.30), (0.30, 0.35)]),        # 1 % slow: 63.4 counts, read 63 or 64
-    (3.92e9, [(0.25, 0.30)]),                      # 2 % slow: 62.7 counts, read 62 or 63
+    (4.0e9, [(0.25, 0.35, 256)]),                        # on target: the whole span
+    (4.02e9, [(0.25, 0.35, 256), (0.30, 0.35, 512)]),    # 64.3 counts, read 64 or 65
+    (4.07e9, [(0.30, 0.35, 512)]),                       # 65.1 counts, read 65 or 66
+    (3.96e9, [(0.25, 0.30, 512), (0.25, 0.35, 256)]),    # 1 % slow: 63.4 counts, read 63 or 64
+    (3.92e9, [(0.25, 0.30, 512)]),                       # 2 % slow: 62.7 counts, read 62 or 63
 ])
 def test_count_sides_follow_the_search_count_and_its_rounding(f_vmid, sides):
-    assert fit.count_sides(f_vmid, 16, PRESET, 64) == sides
+    assert fit.count_sides(f_vmid, 16, PRESET, 512, 64) == sides
 
 
-def test_a_band_read_on_either_side_gives_the_codes_of_both():
-    # steeper above vmid, 1 % slow at vmid: counted below, but the search may read it fast
-    curve = lambda v: 3.96e9 - 2e9 * (v - 0.3) - 16e9 * (v - 0.3) ** 2
-    points = [[v, curve(v)] for v in (0.25, 0.26, 0.27, 0.28, 0.29, 0.30, 0.31, 0.35)]
-    alone = fit.lock_point(points, 16, PRESET, 512)
-    both = fit.lock_point(points, 16, PRESET, 512, search_window=64)
-    assert alone["counts"] == [alone["count"]]
-    assert both["count"] == pytest.approx(alone["count"], rel=1e-12)
-    below = 512 * 4e-9 * (curve(0.25) - curve(0.30)) / 16
-    above = 512 * 4e-9 * (curve(0.30) - curve(0.35)) / 16
-    assert both["counts"] == pytest.approx([below, above], rel=1e-9)
-    assert above > 1.3 * below
+@pytest.mark.parametrize("f_vmid", [0.0, -4e9, float("nan"), "fast", None])
+def test_count_sides_of_a_garbled_frequency_fail(f_vmid):
+    with pytest.raises(fit.FitError):
+        fit.count_sides(f_vmid, 16, PRESET, 512, 64)
+
+
+@pytest.mark.parametrize("offset, first, second", [(-0.04e9, "below", "span"),
+                                                   (0.02e9, "span", "above")])
+def test_a_band_read_on_either_side_gives_the_codes_of_both(offset, first, second):
+    # steeper above vmid, within one count of target: the likelier read comes first
+    curve = lambda v: 4.0e9 + offset - 2e9 * (v - 0.3) - 16e9 * (v - 0.3) ** 2
+    points = [[v, curve(v)] for v in (0.25, 0.26, 0.27, 0.28, 0.29, 0.30, 0.31, 0.32, 0.35)]
+    point = fit.lock_point(points, 16, PRESET, 512, 64)
+    counts = {"below": 512 * 4e-9 * (curve(0.25) - curve(0.30)) / 16,
+              "above": 512 * 4e-9 * (curve(0.30) - curve(0.35)) / 16,
+              "span": 256 * 4e-9 * (curve(0.25) - curve(0.35)) / 16}
+    assert point["counts"] == pytest.approx([counts[first], counts[second]], rel=1e-9)
+    assert point["count"] == pytest.approx(counts[first], rel=1e-12)
+    assert counts["above"] > 1.3 * counts["span"] > 1.3 ** 2 * counts["below"]
+    low, high = fit.code_span(point["counts"], 16, 51)
+    assert (low, high) == fit.code_span([counts[second], counts[first]], 16, 51)

@@ -65,9 +65,10 @@ def test_code_follows_the_divide_ratio(linear_ring):
     assert codes == (2, 3)
 
 
-@pytest.mark.parametrize("n, slope", [(16, 3e9), (17, 1e9)])
+@pytest.mark.parametrize("n, slope", [(15, 3e9), (16, 2e9), (17, 1e9)])
 def test_count_on_the_side_of_the_lock(monkeypatch, n, slope):
-    # 3 GHz/V above vmid and 1 GHz/V below: 4.0 GHz at vmid is fast for N = 16, slow for 17
+    # 3 GHz/V above vmid and 1 GHz/V below: 4.0 GHz at vmid is fast for N = 15 and slow for 17.
+    # At N = 16 it reads exactly the target and takes the mean slope over the whole span.
     fit = loop.fit_module()
     monkeypatch.setattr(fit, "frequency", lambda tuning, band, v: 4e9 - (v - V_MID)
                         * (3e9 if v > V_MID else 1e9))
@@ -76,17 +77,19 @@ def test_count_on_the_side_of_the_lock(monkeypatch, n, slope):
 
 
 
-@pytest.mark.parametrize("f_vmid, codes", [(3.97e9, (3, 4, 5, 6)), (3.92e9, (5, 6))])
-def test_a_band_the_search_may_read_fast_takes_both_sides(monkeypatch, f_vmid, codes):
+@pytest.mark.parametrize("f_vmid, codes, slope", [(3.97e9, (3, 4, 5, 6), 2.25e9),
+                                                  (4.03e9, (3, 4), 2.25e9),
+                                                  (3.92e9, (5, 6), 1.5e9)])
+def test_a_band_the_search_may_read_fast_takes_both_sides(monkeypatch, f_vmid, codes, slope):
     # 3 GHz/V above vmid and 1.5 GHz/V below, at N = 16. 0.75 % slow counts 63.5 edges in the
-    # search, so it may be read fast (count 19.2, code 3) or slow (9.6, codes 5 to 6); 2 % slow
-    # counts 62.7 and is read slow only
+    # search, so it may read 64 (whole span, count 14.4, codes 3 to 4) or 63 (9.6, codes 5 to 6).
+    # 0.75 % fast reads 64 or 65 (19.2, code 3). 2 % slow counts 62.7 and is read slow only.
     fit = loop.fit_module()
     monkeypatch.setattr(fit, "frequency", lambda tuning, band, v: f_vmid - (v - V_MID)
                         * (3e9 if v > V_MID else 1.5e9))
     found, count = loop.gm_codes({}, 9, PRESET, n=16, rtl=CASES / "tether_ctrl_params.sv")
     assert found == codes
-    assert count == pytest.approx(512 * 4e-9 * 1.5e9 * V_SPAN / 2 / 16)
+    assert count == pytest.approx(512 * 4e-9 * slope * V_SPAN / 2 / 16)
 
 
 def test_swapped_preset_levels_fail(linear_ring):

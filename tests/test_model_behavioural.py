@@ -283,6 +283,24 @@ def test_kvco_count_up_to_vmid():
         behavioural.kvco_count(data, vdd, 256, 300)
 
 
+def test_kvco_count_from_vlo_to_vhi_in_half_the_window():
+    vdd = 0.7
+    t = np.arange(0, 3e-6, 0.05e-9)
+    # vlo until 1.3 us, then straight to vhi until 2.4 us; each window is 128 cycles (0.512 us)
+    low = (t > 0.2e-6) & (t < 1.3e-6)
+    high = (t >= 1.3e-6) & (t < 2.4e-6)
+    data = {"time": t, "v(div)": divided_wave(vdd, t, low, high), "v(vsel0)": vdd * low,
+            "v(vsel1)": vdd * high}
+    # 129.0 against 126.5 periods in half of 256 cycles, on both edges
+    assert behavioural.kvco_count(data, vdd, 256, 16) in (5, 6)
+    data["v(div)"] = divided_wave(vdd, t, high, low)
+    assert behavioural.kvco_count(data, vdd, 256, 16) in (-6, -5)
+    # the same levels with vmid between them is the count from vmid up, in the whole window
+    data["v(div)"] = divided_wave(vdd, t, (t > 0.3e-6) & (t < 1.3e-6), high)
+    data["v(vsel0)"] = vdd * (t < 0.25e-6)
+    assert behavioural.kvco_count(data, vdd, 256, 16) in (10, 11)
+
+
 def test_kvco_count_needs_a_level_off_vmid():
     vdd = 0.7
     t = np.arange(0, 3e-6, 0.05e-9)
