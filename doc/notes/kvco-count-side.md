@@ -1,13 +1,18 @@
 # Kvco counted on the side of the lock
 
-The logic now counts Kvco over the half of the preset span where the kept band will lock. The search's last count of that band at vmid tells the side. A band that counts at or above the target runs fast, so the loop will raise vctrl and lock above vmid (Kvco is negative), and a band below the target locks below vmid. A band exactly on target is counted as fast.
+The logic counts Kvco over the half of the preset span where the kept band will lock. The search's last count of that band at vmid tells the side. A band that counts above the target runs fast, so the loop will raise vctrl and lock above vmid (Kvco is negative), and a band below the target locks below vmid. A band that reads exactly the target is counted over the whole span.
 
-| Kept band at vmid | First window | Second window |
-|---|---|---|
-| count at or above 64 (fast) | vmid | vhi |
-| count below 64 (slow) | vlo | vmid |
+| Kept band's read at vmid | First window | Second window | Each window |
+|---|---|---|---|
+| 65 or more (fast) | vmid | vhi | 512 cycles |
+| exactly 64 | vlo | vhi | 256 cycles |
+| 63 or less (slow) | vlo | vmid | 512 cycles |
 
-E is still the count at the lower level less the count at the upper one, and the code is still GM_TARGET / D rounded half up and clamped to 1 to 7, with KVCO_FLOOR unchanged. KVCO_WINDOW is 512 cycles, so a linear ring gives the same D over 50 mV as it gave over 100 mV in 256 cycles. Both windows wait PRESET_SETTLE first.
+E is still the count at the lower level less the count at the upper one, and the code is still GM_TARGET / D rounded half up and clamped to 1 to 7, with KVCO_FLOOR unchanged. KVCO_WINDOW is 512 cycles, and the whole span is counted in half of it, so a linear ring gives the same D in all three cases. Every window waits PRESET_SETTLE first.
+
+## A band read on target
+
+The search's count reads its true value rounded down or up, so a read of 64 means the band is within one count of the target either way. Such a band locks close to vmid, where neither half-span chord fits it. At ff, for example, a band that locked 13 mV below vmid on a local slope of -1.8 GHz/V could read fast and be counted over vmid to vhi at -3.1 GHz/V, which set gm code 2 and put the least bandwidth and the peaking at 4.40 MHz and 1.88 dB. The chord over vlo to vhi lies between the two halves and follows such a lock more closely. The Kvco step of this case takes 2 x (64 + 256) = 640 cycles, 512 fewer than a half-span count.
 
 ## Why
 
@@ -23,7 +28,9 @@ The Kvco step now takes 2 x (64 + 512) = 1152 cycles against 640, so every searc
 
 `fit.count_levels` turns a band's frequency at vmid, N and the preset levels into the two count levels, and every bench that emulates the count takes its side from it: the loop-gain and model benches' lock rows, the whole-loop bench's gm codes, the jitter bench and the spur bench. The per-N table's chord is now the chord of the counted side, and the loop-gain bench prints the lower level of that side.
 
-The logic reads the side through the search's count, which may be one edge short or long, so a band running slow by less than 1/64 (1.6 %) at vmid can count 64 and be counted from vmid up although it locks below vmid. The first version of the benches took the side from the true frequency alone and missed that case. The bandwidth rows now take both counts for such a band (`fit.count_sides`), and its codes span both. The jitter, whole-loop and spur benches, which run one code at 4.0 GHz, still take the side from the true frequency.
+The logic reads the side through the search's count, which may be one edge short or long. A band whose true count lies between two whole counts can read either, so it has two cases, and a band within one count of the target always has the whole span as one of them. `fit.count_case` turns a read into the two levels and the window, and `fit.count_sides` applies it to both reads of a band's true count, the nearer read first (the higher one on a tie). The bandwidth rows take every case, and their codes span all of them. The jitter bench and the model's gm code, which run one code at 4.0 GHz, take the nearer read (`fit.count_levels`), and the whole-loop and spur benches take the codes of both. The model's `kvco_count` reads the case from vsel: a step from vlo straight to vhi is the whole span, and its windows are half as long.
+
+For example, at N = 16 a band at 4.02 GHz counts 64.3 edges in the search. It reads 64 (whole span in 256 cycles) or 65 (vmid to vhi in 512 cycles), and the rows judge the codes of both.
 
 ## Results
 
