@@ -53,3 +53,18 @@ The loop-gain bench at ff (`signoff sim signoff/tether.toml loopgain --corner ff
 | 18 | 16 | 0.303 V | -2.32 GHz/V | vlo to vmid | -1.92 GHz/V | 11.51 | 4 to 5 | 6.27 to 10.10 MHz | 1.44 dB |
 
 The model bench, tt and ss were not run here.
+
+## Results with the whole-span case
+
+The logic bench (`signoff sim signoff/tether.toml logic`, Verilator, on the tree committed as a8575f0) gave 531 checks and 0 failures. Its new case puts band 15 exactly on target on the ring that is twice as steep above vmid. The search reads 64, Kvco is counted at vlo and then vhi in two windows of 256 cycles, KVCO reads 39 (38.4 ideal) and the gm code is 3, where either half of the span would give 2 or 4. The reset test passed, and the planted quad fault still fails three checks.
+
+The loop-gain bench at ff (`signoff sim signoff/tether.toml loopgain --corner ff`, schematic ring points and Kpd with the model loop, run from the tree committed as 58f4f20) gave bw_min_mhz = 4.71, bw_max_mhz = 11.06 and peaking_db = 1.78, with vmid = 0.313 V and vlo = 0.261 V. The bands at N = 14 and 17 read 64 or 65 and are now judged on the whole span as well as on the fast side. The least bandwidth now comes from N = 13, band 28, counted below vmid at code 4.
+
+| N | Band | Lock vctrl | Local slope | Counted span | Counted chord | Count | gm code | Bandwidth | Peaking |
+|---|---|---|---|---|---|---|---|---|---|
+| 13 | 28 | 0.269 V | -1.18 GHz/V | vlo to vmid | -1.46 GHz/V | 12.08 | 4 to 5 | 4.71 to 6.85 MHz | 1.78 dB |
+| 13 | 27 | 0.348 V | -3.08 GHz/V | vmid to vhi | -2.81 GHz/V | 23.36 | 2 | 8.03 MHz | 1.21 dB |
+| 14 | 26 | 0.300 V | -1.81 GHz/V | vlo to vhi | -2.24 GHz/V | 17.30 | 3 to 5 | 6.09 to 10.14 MHz | 1.47 dB |
+| 17 | 21 | 0.305 V | -2.37 GHz/V | vlo to vhi | -2.72 GHz/V | 17.28 | 3 to 5 | 6.55 to 11.06 MHz | 1.40 dB |
+
+The table gives the rows of N = 13, 14 and 17 only. The codes of each row span every case its band can read. The model bench, tt and ss were not run here.
