@@ -58,7 +58,7 @@ The model bench, tt and ss were not run here.
 
 The logic bench (`signoff sim signoff/tether.toml logic`, Verilator, on the tree committed as a8575f0) gave 531 checks and 0 failures. Its new case puts band 15 exactly on target on the ring that is twice as steep above vmid. The search reads 64, Kvco is counted at vlo and then vhi in two windows of 256 cycles, KVCO reads 39 (38.4 ideal) and the gm code is 3, where either half of the span would give 2 or 4. The reset test passed, and the planted quad fault still fails three checks.
 
-The loop-gain bench at ff (`signoff sim signoff/tether.toml loopgain --corner ff`, schematic ring points and Kpd with the model loop, run from the tree committed as 58f4f20) gave bw_min_mhz = 4.71, bw_max_mhz = 11.06 and peaking_db = 1.78, with vmid = 0.313 V and vlo = 0.261 V. The bands at N = 14 and 17 read 64 or 65 and are now judged on the whole span as well as on the fast side. The least bandwidth now comes from N = 13, band 28, counted below vmid at code 4.
+The loop-gain bench at ff (`signoff sim signoff/tether.toml loopgain --corner ff`, schematic ring points and Kpd with the model loop, run from the tree committed as 58f4f20) gave bw_min_mhz = 4.71, bw_max_mhz = 11.06 and peaking_db = 1.78, with vmid = 0.313 V and vlo = 0.261 V. The bands at N = 14 and 17 count 63.6 and 63.7 in the search, so they read 63 or 64. They are now judged on the whole span and the slow side, where a read of 64 was taken as fast before. The least bandwidth now comes from N = 13, band 28, counted below vmid at code 4.
 
 | N | Band | Lock vctrl | Local slope | Counted span | Counted chord | Count | gm code | Bandwidth | Peaking |
 |---|---|---|---|---|---|---|---|---|---|
