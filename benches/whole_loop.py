@@ -45,6 +45,9 @@ KICK_TOL = 1e-3
 PHASE_STEP = 15e-12
 PRE_CYCLES = 12
 POST_CYCLES = 40
+# A low gm code leaves R1 C1's tail still drifting after POST_CYCLES (at ff, gm code 2 drifted
+# 1.8 ps over the last 20 cycles), so a run that has not held lock by then runs again this long.
+POST_CYCLES_LONG = 90
 LOCK_WINDOW = 20
 SETTLE_TOL = 2e-12
 
@@ -604,9 +607,9 @@ def settling_runs(corner, stand_ins, fits, label):
     shared_cpu = start["cpu_s"] + cal["cpu_s"]
     shared_runs = cal["runs"]
 
-    def step_run(cal, fit, name):
+    def step_run(cal, fit, name, post=POST_CYCLES):
         t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], 0.0)
-        edges = ref_edges_for(t_first, PRE_CYCLES + POST_CYCLES, PRE_CYCLES, PHASE_STEP)
+        edges = ref_edges_for(t_first, PRE_CYCLES + post, PRE_CYCLES, PHASE_STEP)
         run = dict(setup, gm_code=fit["gm_code"], vctrl=cal["vctrl"], gm_on=True,
                    ref_edges=edges, t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
         return edges, simulate(corner, top, run, name, cal["steps"])
@@ -623,8 +626,16 @@ def settling_runs(corner, stand_ins, fits, label):
             cpu += cal["cpu_s"] + wave["cpu_s"]
             runs += cal["runs"]
         result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES)
+        post = POST_CYCLES
+        if not result["locked"]:
+            post = POST_CYCLES_LONG
+            print("%s: no lock %d cycles after the step, run again for %d"
+                  % (name, POST_CYCLES, post), file=sys.stderr)
+            edges, wave = step_run(cal, fit, name + "_long", post)
+            cpu += wave["cpu_s"]
+            result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES)
         result.update({"start_freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
-                       "cal_runs": shared_runs + runs, "cpu_s": cpu,
+                       "cal_runs": shared_runs + runs, "cpu_s": cpu, "post_cycles": post,
                        "max_step_ps": wave["max_step"] * 1e12})
         results[fit["gm_code"]] = result
     return results, shared_cpu
@@ -817,7 +828,7 @@ def settling_diff_pct(model_s, transistor_s):
 
 STEP_FIGURES = ("start_freq_error_ppm", "locked", "hold_error_ps", "drift_ps", "freq_error_ppm",
                 "pre_step_error_ps", "step_ps", "settle_ns", "settled", "quad_error_deg",
-                "quad_steady", "vctrl_v", "cal_runs", "max_step_ps", "cpu_s")
+                "quad_steady", "vctrl_v", "cal_runs", "max_step_ps", "post_cycles", "cpu_s")
 CHECK_FIGURES = ("freq_error_ppm", "div_edges", "ring_per_div", "count_ok",
                  "offset_first_ps", "offset_last_ps", "vctrl_move_mv", "pulse_step_mv", "sign_ok", "quad_error_deg",
                  "quad_steady", "vctrl_v", "cal_runs", "cpu_s")
