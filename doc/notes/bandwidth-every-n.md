@@ -36,6 +36,23 @@ At tt and ff no N comes within 15 % of a limit. At ss the check stays as it is, 
 - Take the Kvco count on the side of vmid where the loop will lock. The search's last count of the kept band tells whether it runs fast or slow at vmid. A fast band locks above vmid, so the logic would count at vmid and vhi, and a slow band at vlo and vmid. The count then spans half the voltage, so KVCO_WINDOW would double to 512 cycles to keep the count's resolution, and the rule stays GM_TARGET / D. On the points of the ss run above, with the bench's emulation of that rule, the greatest bandwidth falls to 21.5 MHz and the peaking to 1.4 dB, so at ss it is not enough alone. The bench would follow by taking the count at the two levels on the side that the kept band's vmid frequency gives, over the logic's window.
 - Keep the lock near vmid by the band plan at the fast end. A lock within vlo to vhi at ss needs bands about 3 % apart near 3.0 to 4.5 GHz, where the bank's equal steps in period give 7 to 8 %. Smaller band capacitors for the lowest codes, or a sixth band bit, would do it.
 
+## Three design changes
+
+Both changes proposed above were made, and a third followed from the second. The table gives the loop-gain bench's figures after each (schematic ring points and Kpd at every lock, model loop). The limits are 4 to 20 MHz and 2 dB, and we aim to stay 15 % inside them, at 4.6 to 17 MHz and 1.7 dB.
+
+| Attempt | Run | tt | ss | ff |
+|---|---|---|---|---|
+| none (the measurement above) | ddc41bc, sign-off run | 5.44 to 11.75 MHz, 1.12 dB | 5.09 to 25.47 MHz, 2.56 dB | 5.61 to 10.89 MHz, 1.56 dB |
+| 1. segmented band bank, forward and cross devices at 32 nm | a762b58 (band-plan branch) | 6.38 to 12.83 MHz, 1.01 dB | 7.83 to 18.30 MHz, 0.79 dB | 4.37 to 12.58 MHz, 1.89 dB |
+| 2. and the Kvco count on the lock's side of vmid | a5c706b | 4.87 to 15.44 MHz, 1.21 dB | 7.73 to 16.42 MHz, 0.69 dB | 4.40 to 11.06 MHz, 1.88 dB |
+| 3. and the whole span for a band read on target | a31bd58 (ff on 4a850bd, before its merge) | 6.39 to 15.44 MHz, 1.00 dB | 10.35 to 16.42 MHz, 0.59 dB | 4.71 to 11.06 MHz, 1.78 dB |
+
+1. The ring's bank became a segmented ladder whose steps are close to equal in frequency ratio, and its forward and cross devices went to 32 nm for the range (note "Ring band plan: a segmented bank"). At ss the steps near 4 GHz fell from 7 to 8 % to 4.7 to 6.5 %, and every lock at every corner now lies inside vlo to vhi. The ss peak at N = 14 was gone, but N = 15 at ss reached 18.3 MHz, and at ff a lock 8 mV above vlo, where the ff curve is flat, gave 4.37 MHz and 1.89 dB.
+2. The Kvco count moved to the side of vmid where the band locks, over 512 cycles (note "Kvco counted on the side of the lock"). Emulated on the points of attempt 1 it gave 5.68 to 11.54 MHz and 1.55 dB at ff. Measured, a band that the search reads within one count of its target can be counted on either side, and read fast a band that locks 13 mV below vmid took the steep chord above vmid, gm code 2, 4.40 MHz and 1.88 dB at ff (N = 14, band 26).
+3. A band whose search count reads exactly the target is now counted over the whole span in two windows of 256 cycles. Such a band locks within about 20 mV of vmid, where neither half of the span fits its slope. The least bandwidth is now 4.71 MHz at ff (N = 13, band 28, a slow band locking 8 mV above vlo, counted over vlo to vmid at code 4), and the greatest peaking 1.78 dB at the same lock.
+
+Every row is met at every corner. The peaking at ff, 1.78 dB, stays within 15 % of its limit. It comes from the ff tuning curve, which flattens towards vlo (-1.18 GHz/V at the N = 13 lock against -1.46 GHz/V over vlo to vmid), and from the count's error, which can round the code down to 4 there. A fourth change would have to flatten the slope spread within a band at ff or refine the gm step, and none is tried yet.
+
 ## The first pick rule took in bands the search never keeps
 
 The first version kept every band whose count lay within two counts of the nearest band's. At ff, where the bands are 2 to 3 % apart, that took in a third band at N = 13 to 18, and the loop-gain bench on eba8270 gave 2.58 MHz and 2.94 dB there (N = 17, band 19, lock at 0.200 V). A count reads its true value rounded down or up, the binary search ends on a band that can read fast above one that can read slow, and the neighbour replaces it only when it reads strictly nearer. The picks now follow those reads (05fc812), and the same ff points give at most two bands.
