@@ -216,7 +216,7 @@ The CPU figures of the benches come from the sign-off run on ddc41bc. The machin
 | Mode | Ring | Filter | Helper pump | gm | Entered by |
 |---|---|---|---|---|---|
 | Off | held | preset to vmid | off | off | reset |
-| Band search, Kvco count | running | preset (vmid, then vmid ± 50 mV) | off | off | bias settled (50 cycles) |
+| Band search, Kvco count | running | preset (vmid, then two of vmid and vmid ± 50 mV) | off | off | bias settled (50 cycles) |
 | Acquire | running | closed | on until the count has matched twice and quad has been quiet for 64 cycles | code 7 | band found, or a manual band or gm write |
 | Locked | running | closed | off | calibrated code | 64 more quiet cycles with the helper off |
 | Standby | latched (run low) | held, isolated | off, PFD and divider in reset | off | CTRL.standby set |
@@ -224,7 +224,15 @@ The CPU figures of the benches come from the sign-off run on ddc41bc. The machin
 
 In standby the sampler's buffers are disabled (samp_en), the bias's preset string is off (pre_en) while its core and ibhold stay on, and the pulser keeps running because refb clocks the logic's control register. One refb edge after the standby outputs are set, the logic gates refb off everywhere else with the kit's clock gate, and a write that clears CTRL.standby opens the gate before the next edge, so wake starts on the same edge as it would with a free-running clock. A loss of lock, a write of N, a band write with the manual bit clear, or a wake not locked within 2 us sends the sequencer back to band search. Only a standby entered in Locked ends in Wake. A standby entered earlier presets the filter and resumes at Acquire with the helper on, keeping the band and gm code, written or calibrated, and one entered during band search starts the search again. Every count that follows a preset of the filter, the first search step included, waits 64 reference cycles. Acquire times out after 4 us, tries the neighbour band once and then raises cal_fail.
 
-The gm code is set from the Kvco count alone: E is the count of divided-ring half periods gained over two windows of 256 reference cycles at vmid - 50 mV and vmid + 50 mV, and the code is GM_TARGET / (E / 2) rounded half up, with GM_TARGET = 51, clamped to 1 to 7. The count already carries 1/N, which cancels the 1/N of the detector gain (doc/notes/model-bandwidth-ss.md).
+The gm code is set from the Kvco count alone, taken on the side of vmid where the kept band will lock. The search's last count of that band at vmid (rising div edges over 64 reference cycles, target 64) picks the levels:
+
+| Search count at vmid | Kvco windows |
+|---|---|
+| 65 or more (the band runs fast and locks above vmid) | vmid, then vmid + 50 mV, 512 cycles each |
+| 64 (within one count of target) | vmid - 50 mV, then vmid + 50 mV, 256 cycles each |
+| 63 or less (the band locks below vmid) | vmid - 50 mV, then vmid, 512 cycles each |
+
+E is the count of divided-ring half periods at the lower level less the count at the upper one, and the code is GM_TARGET / (E / 2) rounded half up, with GM_TARGET = 51, clamped to 1 to 7. The count already carries 1/N, which cancels the 1/N of the detector gain (doc/notes/model-bandwidth-ss.md). The tuning curves bend, steeper above vmid at ss and flatter below it at ff, so a chord over the whole span misjudged the slope at the lock (doc/notes/kvco-count-side.md).
 
 ## Logic ports
 
@@ -254,7 +262,7 @@ The gm code is set from the Kvco count alone: E is the count of divided-ring hal
 | 2 | BAND | RW | band in use; with manual clear a write starts a search, with manual set it keeps the code, presets the filter and goes to Acquire | 16 | above 31: ignored, err set |
 | 3 | GM | RW | gm code in use; with manual clear it applies at once until the next calibration, with manual set it is kept and the loop goes to Acquire | 4 | 0 or above 7: ignored, err set |
 | 4 | STATUS | RO | bit 0 locked, 1 cal_fail, 2 wake_fail, 3 err, 7:4 state | | write ignored, err set |
-| 5 | KVCO | RO | count at vmid - 50 mV less count at vmid + 50 mV, in half periods of div, clamped to 0 to 255 | 0 | write ignored, err set |
+| 5 | KVCO | RO | E of the last Kvco count (the lower level's count less the upper one's, in half periods of div, over the windows of the table in Modes), clamped to 0 to 255 | 0 | write ignored, err set |
 | 6 | PHASE | RO | bit 0 lead, bit 1 quad (synchronised; in standby, as they were when the clock was gated) | | write ignored, err set |
 | 7 | none | RO | reads 0 | | write ignored, err set |
 
