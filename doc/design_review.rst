@@ -486,11 +486,9 @@ ring run at ss checked a slope. The findings G1 to G7 are below.
        loop's. Measured, ss misses: the bands near 4 GHz are 7 to 8 % apart,
        so a kept band can lock 60 to 75 mV above vmid at -2.4 to
        -2.9 GHz/V against a counted chord of -1.7 to -1.9 GHz/V, and the
-       loop reaches 25.5 MHz and 2.6 dB at N = 14. A count on the lock's
-       side of vmid alone gives 21.5 MHz and 1.4 dB there; the band plan at
-       the fast end has to change as well. Neither is made yet.
-     - The loop-gain bench and the model bench at every corner (per-N
-       figures); listed as open (bandwidth_high and peaking at ss).
+       loop reaches 25.5 MHz and 2.6 dB at N = 14. The band plan and the
+       count's side were then changed (H1 below).
+     - The loop-gain bench at every corner (per-N figures).
    * - G2
      - The loop bench and the model's settling run held gm code 4, where the
        logic sets 3 at tt and ff.
@@ -551,6 +549,98 @@ ring run at ss checked a slope. The findings G1 to G7 are below.
        the row's 3.56.
      - The quad bench in CI; make quad-device outside it; listed as open
        (quad-per-device).
+
+Review of the loop at every N and of the loop bench's evidence
+--------------------------------------------------------------
+
+After bandwidth and peaking were judged at every N and the loop bench ran at
+the logic's gm code, the netlists, benches, logic and plots were read again
+with one reviewer who had no part in them, who checked the loop figures with
+small loop models of their own. The findings H1 to H9 are below. H1 and H8
+are fixed. The others are not fixed yet, and the table says where each
+stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ss only bands 0 to 6 served 3.0 to 4.5 GHz, 7 to 8 % apart, so the
+       locks of N = 13 to 16 fell outside vlo to vhi and the loop reached
+       25.5 MHz and 2.6 dB at N = 14. The top band reached 4.56 GHz at ss
+       with every wire load doubled.
+     - serious
+     - A segmented band bank with steps close to equal in frequency ratio,
+       the forward and cross devices at 32 nm, and the Kvco count on the
+       side of vmid where the band locks (the whole span for a band read on
+       target). The top band reaches 5.59 GHz at ss with every wire load
+       doubled and the bottom 2.46 GHz at ff, every lock lies inside vlo to
+       vhi, and the loop-gain bench gives 4.71 to 16.42 MHz and at most
+       1.78 dB over the corners.
+     - The ring and loop-gain benches at every corner; peaking at ff stays
+       within 15 % of its limit and is listed as open (peaking-ff-margin).
+   * - H2
+     - The pulse width is set by the pulser's wire loads, so with every wire
+       load doubled it widens from 44 to 73 ps at tt and 63 to 106 ps at ss.
+     - serious
+     - Not made yet.
+     - Listed as open (wireload-pulse-width).
+   * - H3
+     - The fit places the detector's zero 4 to 9 ps early, so the settling
+       run's step and the ten-cycle check start away from the lock the
+       transistors hold, and the check cannot show the loop gain.
+     - serious
+     - Not made yet.
+     - Listed as open (loop-check-drift).
+   * - H4
+     - Settling is read against the mean of the last cycles while the loop
+       is still in R1 C1's tail, most at ff.
+     - serious
+     - Not made yet. A settling run that has not held lock 40 cycles after
+       the step now runs again for 90, which the gm code 2 that the logic
+       sets at ff needs; that lengthens the run but does not change the
+       reference of the settling time.
+     - The loop bench at ff.
+   * - H5
+     - The settling run's fitted ring drops the 4.0 GHz band's own anchor
+       that the model applies.
+     - moderate
+     - Not made yet.
+     - The loop bench.
+   * - H6
+     - Kpd of the gm codes is measured by two sweeps that disagree at ff.
+     - moderate
+     - Not made yet.
+     - Listed as open (detector-fit-ff).
+   * - H7
+     - The first wake window takes its snapshot before the divider runs, so
+       locked rises after about 196 cycles instead of 131.
+     - moderate
+     - Not made yet.
+     - The logic bench.
+   * - H8
+     - The sign-off run took 370.9 CPU-minutes, about 200 minutes of wall on
+       two cores against CI's 120.
+     - serious
+     - The bandwidth rows come from the loop-gain bench alone and the model
+       bench measures only the codes at 4.0 GHz; the ring's and the clock
+       buffer's split devices are drawn once with m = k, which the quad
+       bench expands into their instances; the flow fault rebuilds from the
+       clock tree on.
+     - The CPU sum that .ci/run prints.
+   * - H9
+     - The linear loop takes R3 C3 as an unloaded low-pass and reads peaking
+       low where the gain is high (2.98 against 2.57 dB at ss, N = 14, on
+       the old band plan).
+     - moderate
+     - Not made yet. On the present band plan the highest gain is at ss,
+       where the peaking is 0.59 dB.
+     - The loop-gain bench.
 
 The logic's constraints
 -----------------------
