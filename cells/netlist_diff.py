@@ -12,20 +12,8 @@ class NetlistError(ValueError):
 
 def parse(text):
     """Ports and devices of the one .subckt in text: (ports, {name: tokens after the name})."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation line before any statement")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-
     ports, devices, inside = None, {}, False
-    for line in lines:
+    for line in statements(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
