@@ -189,6 +189,7 @@ make test               # the tests of the measurement code, the fit and the mod
 |---|---|---|
 | `make netlists` | netlists every cell in cells/ with xschem into build/netlist/ | seconds |
 | `make flow-build` | the control logic through the stock OpenROAD flow on asap7 into build/flow/, which the flow and standby benches read (`FLOW_CORES=` sets its threads, one by default) | about 20 min |
+| `make flow-from-cts` | the flow again over a placed build/flow from the clock tree on (the flow fault's rebuild, whose hold margin first acts there) | about 10 min |
 | `make flow` | the flow bench on the routed logic: setup and hold slack at the slow and fast libraries with a 5 % derate, route violations, unconstrained endpoints, cell count and area | about 1 min |
 | `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step at the logic's gm code (the loop_direct bench, outside CI) | 47 min |
 | `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison, at the gm code the logic sets | 33 to 41 min |
@@ -198,8 +199,8 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | 16 min |
 | `make budget CORNER=tt` | the random-jitter estimate on the stored fit in tests/cases/budget_CORNER.json: the ring's ISF from charge kicks, .noise of the ring at its cycle points and of the sampler, gm, filter and bias, shaped by the fitted loop | 3 to 4 min |
 | `make wireload` | every bench that a row names and a wire load reaches, at each row's own corners with every wire load at 1 and 2 times, then build/wireload/table.md with each row's figure, limit and margin at both; `BENCHES=`, `CORNERS=` and `JOBS=` narrow it | about 300 min |
-| `make loopgain CORNER=ss` | the loop-gain bench: ring points at each N's lock in every band band search can keep, the Kvco count and gm codes there, Kpd of those codes, and bandwidth and peaking at every N (the bench the gm-tail fault reruns) | 7 to 12 min |
-| `make model CORNER=ff` | the model bench: block measurements, fit, the ring points at each N's lock, bandwidth and peaking at every N, cold start with band search, standby and wake on the hold path, and the jitter estimate | 22 to 28 min |
+| `make loopgain CORNER=ss` | the loop-gain bench of the bandwidth and peaking rows: the band map over all 32 bands, ring points at each N's lock in every band band search can keep, the Kvco count on the side the logic counts and the gm codes there, Kpd of those codes, and bandwidth and peaking at every N (the bench the gm-tail fault reruns) | LG_CPU |
+| `make model CORNER=ff` | the model bench: block measurements, the fit (tuning of eight bands over vctrl and the other 24 once at vmid, Kpd of the gm codes at 4.0 GHz), cold start with band search, standby and wake on the hold path, and the jitter estimate | MB_CPU |
 | `make model-case CORNER=tt` | the model's runs on a stored fit in tests/cases/, without the block benches | 2 to 3 min |
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus | 40 s, 2 s |
 | `make cosim` | builds the logic's d_cosim library and checks that it loads | 11 s |
@@ -293,7 +294,7 @@ Every row of the specification that is not met, and every part that is not built
 
 | Folder | Contents |
 |---|---|
-| cells/ | one xschem schematic a leaf block, the project's nfet, pfet and kit flip-flop symbols in cells/sym/, netlist_diff.py, which compares a redrawn cell's netlist with the one before (--flat flattens subcircuits and expands m), and draw_ringload.py, which writes ringload.sch. The ring is drawn by hand as a hierarchy: ring.sch places four ring_stage and eight ring_bank cells, and its netlist carries both, so only ring is listed in signoff/tether.toml |
+| cells/ | one xschem schematic a leaf block, and the child cells of the ring (ring_stage, ring_bank) and the clock buffer (clkbuf_chain), whose netlists their parents carry, so only the parents are listed in signoff/tether.toml; the project's nfet and pfet symbols (the split ones show m) and kit flip-flop symbols in cells/sym/; netlist_diff.py, which compares a redrawn cell's netlist with the one before (--flat flattens subcircuits and expands m); and draw_ringload.py, which writes ringload.sch |
 | loop/ | tether.sp, the SPICE top that wires the leaf cells; the clock-tree load model; behavioural stand-ins used by the loop bench's settling run |
 | rtl/, tb/ | the control logic, its self-checking Verilator bench and the Icarus reset test |
 | benches/ | command benches run by signoff, the fit (fit.py), the jitter runs (jitter.py), the wire-load table (wireload.py) and the shared measurement code (measure.py, spice.py) |

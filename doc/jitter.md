@@ -8,7 +8,7 @@ The loop is taken at N = 16 in the band and at the vctrl where the fit puts 4.0 
 
 The transistor ring runs with its clock buffer, clock-tree loads and node loads as in the ring bench, under trap at 100 steps a cycle. At tt that gave the ISF's rms within 0.1 % and its cycle mean within 1.5 % of a run at 200 steps, for half the CPU. A reference run without kicks settles for 1 ns and gives the ring's own period. A second run then injects 24 charge kicks of 1 fC (2 ps triangles) into ph0, spaced 1.5 cycles and a twenty-fourth apart on that period, so that they fall at evenly spread phases of the cycle. The phase offset between the two runs is read from all eight differential crossings (ph_k - ph_k+4, both edges) over the last full cycle before each kick, and each kick's phase shift is the step in that offset. The ISF is the shift per unit of charge, h(x) = delta phi / delta q in rad/C. The offset settles within half a cycle after a kick. Eight more kicks of 0.5 and 2 fC at four phases check that the shift scales with the charge. The bench fails when they depart from the 1 fC kicks by more than 10 % of the largest shift.
 
-We kick one node. The four stages are the same devices, so at any instant the ring's state seen from ph_k is the state seen from ph0 k eighths of a cycle earlier, and ph_k+4 is the complement of ph_k. Each node's ISF and its cyclostationary noise are then ph0's shifted by k eighths, and the eight nodes add eight equal, uncorrelated contributions. The nodes' loads are not quite equal (3 fF for the sampler on ph0 and ph4, 1 fF on ph2 and ph6, the clock buffer's inputs on the odd nodes), which moves a node's share by the square of its capacitance ratio. These loads are a few femtofarads on nodes that carry 6 fF of fixed capacitance, the band bank and the stage devices, so the error stays within some ten percent of the ring's share. A design run at tt outside CI (ring_isf and ring_noise of benches/jitter.py with the odd, clock-buffer node ph1 in place of ph0, commit b071d67) gave ph0's ISF shifted by one eighth of a cycle, an ISF rms 0.9 % lower and a mean of h^2 S 2.0 % lower than ph0's.
+We kick one node. The four stages are the same devices, so at any instant the ring's state seen from ph_k is the state seen from ph0 k eighths of a cycle earlier, and ph_k+4 is the complement of ph_k. Each node's ISF and its cyclostationary noise are then ph0's shifted by k eighths, and the eight nodes add eight equal, uncorrelated contributions. The nodes' loads are not quite equal (3 fF for the sampler on ph0 and ph4, 1 fF on ph2 and ph6, the clock buffer's inputs on the odd nodes), which moves a node's share by the square of its capacitance ratio. These loads are a few femtofarads on nodes that carry the band bank and the stage devices, so the error stays within some ten percent of the ring's share (the ph1 run below predates the segmented bank, which took away the 6 fF fixed capacitor). A design run at tt outside CI (ring_isf and ring_noise of benches/jitter.py with the odd, clock-buffer node ph1 in place of ph0, commit b071d67) gave ph0's ISF shifted by one eighth of a cycle, an ISF rms 0.9 % lower and a mean of h^2 S 2.0 % lower than ph0's.
 
 For the device noise, the reference run's voltages of ph0 to ph7 and of the ring supply (vring) at each of the 24 kick phases are held by DC sources, and `.noise` from 100 Hz to 10 GHz, five points a decade, gives the short-circuit noise current into ph0 (S_i(x) in A^2/Hz). The kit's devices carry 1/f noise in `.noise`, so each point's density has a white floor and a 1/f part. With the white part taken at 1 GHz and the excess at lower frequencies as noise that changes slowly against the cycle, the free ring's phase noise is
 
