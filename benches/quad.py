@@ -337,6 +337,47 @@ def nearest_band(calibration, f_target):
     return best[0]
 
 
+def band_nearest_mid(start, curve, f_target, tries=TUNE_TRIES):
+    """The band that holds f_target nearest the middle of vctrl, as band search keeps it, and its
+    curve, walking from start.
+
+    curve(band) gives (vctrl, freq) of one band. The bank is segmented, so start, which is
+    interpolated between bands 0 and 31, may hold f_target only at the end of its range;
+    the neighbour on the side of the middle is measured as well, and the nearer one kept.
+    """
+    curves = {}
+
+    def measured(band):
+        if not 0 <= band < ring.BANDS:
+            raise measure.MeasureError("no band reaches %.3g GHz" % (f_target * 1e-9))
+        if band not in curves:
+            curves[band] = curve(band)
+        return curves[band]
+
+    band = start
+    for _ in range(2 * tries):
+        vctrl, freq = measured(band)
+        if max(freq) < f_target:
+            band -= 1
+            continue
+        if min(freq) > f_target:
+            band += 1
+            continue
+        # a higher code is a slower ring, which reaches f_target at a lower vctrl
+        v = ring.vctrl_at(vctrl, freq, f_target)
+        other = band + 1 if v > ring.VCTRL_MID else band - 1
+        if 0 <= other < ring.BANDS:
+            measured(other)
+        holding = {code: ring.vctrl_at(*points, f_target) for code, points in curves.items()
+                   if min(points[1]) <= f_target <= max(points[1])}
+        best = min(holding, key=lambda code: (abs(holding[code] - ring.VCTRL_MID), code))
+        if best == band:
+            return band, curves[band]
+        band = best
+    raise measure.MeasureError("no band holds %.3g GHz near mid vctrl after %d bands"
+                               % (f_target * 1e-9, len(curves)))
+
+
 def tune(corner):
     """Band, vctrl and Kvco that put the mismatch-free ring near F_TARGET."""
     jobs = []
@@ -347,22 +388,13 @@ def tune(corner):
     calibration = {band: {v: 1 / found[(band, v)] for v in (ring.VCTRL[0], ring.VCTRL[-1])}
                    for band in CALIBRATION}
 
-    band = nearest_band(calibration, F_TARGET)
-    for _ in range(TUNE_TRIES):
+    def curve(band):
         periods, fastest = ring.estimate_periods(calibration, band)
         found, _ = ring.sweep(corner, "quad_band%d" % band,
                               [ring.job(ring.band_points(band), periods, fastest)], **DECK)
-        freq = np.array([found[(band, v)] for v in ring.VCTRL])
-        if freq.max() < F_TARGET:
-            band -= 1
-        elif freq.min() > F_TARGET:
-            band += 1
-        else:
-            break
-        if not 0 <= band < ring.BANDS:
-            raise measure.MeasureError("no band reaches %.3g GHz" % (F_TARGET * 1e-9))
-    else:
-        raise measure.MeasureError("no band holds %.3g GHz after %d tries" % (F_TARGET * 1e-9, TUNE_TRIES))
+        return np.array(ring.VCTRL), np.array([found[(band, v)] for v in ring.VCTRL])
+
+    band, (_, freq) = band_nearest_mid(nearest_band(calibration, F_TARGET), curve, F_TARGET)
 
     # cubic through the band's points, with the secant step on the draw deck in main
     vctrl = ring.cubic_root(np.array(ring.VCTRL), freq, F_TARGET)

@@ -417,3 +417,36 @@ def test_ring_and_buffer_netlists_group_as_drawn():
     assert len(instances) == 117 and len(devices) == 21
     assert sum(path.split(".")[-1].startswith("Nin_p") for path, _ in instances) == 32
     assert sum(path.split(".")[-1].startswith("Ndrv_n") for path, _ in instances) == 24
+
+
+def step_ring(step_pct, at_mid):
+    """Bands whose frequency at 0.30 V falls step_pct a code from at_mid(0), -3 GHz/V each."""
+    def curve(band):
+        vctrl = np.array(quad.ring.VCTRL)
+        return vctrl, at_mid * (1 - step_pct / 100) ** band - 3e9 * (vctrl - 0.30)
+    return curve
+
+
+@pytest.mark.parametrize("start", [0, 3, 4, 5, 7])
+def test_band_nearest_mid_is_the_one_band_search_keeps(start):
+    # 6 % steps from 6 GHz: band 5 runs 4.43 GHz at 0.30 V, the nearest to 4.5 GHz; band 4
+    # (4.72 GHz) and band 6 (4.17 GHz) also hold 4.5 GHz, away from the middle
+    calls = []
+    curve = step_ring(6.0, 6.0e9)
+    band, (vctrl, freq) = quad.band_nearest_mid(start, lambda b: calls.append(b) or curve(b), 4.5e9)
+    assert band == 5
+    assert np.allclose(freq, curve(5)[1])
+    assert len(calls) == len(set(calls))
+
+
+def test_band_nearest_mid_on_a_tie_takes_the_lower_code():
+    # 4.5 GHz exactly between the 0.30 V frequencies of bands 2 and 3
+    curve = lambda band: (np.array(quad.ring.VCTRL),
+                          (4.5e9 + (2.5 - band) * 0.2e9) - 3e9 * (np.array(quad.ring.VCTRL) - 0.30))
+    assert quad.band_nearest_mid(3, curve, 4.5e9)[0] == 2
+    assert quad.band_nearest_mid(2, curve, 4.5e9)[0] == 2
+
+
+def test_band_nearest_mid_fails_when_no_band_reaches():
+    with pytest.raises(MeasureError):
+        quad.band_nearest_mid(2, step_ring(6.0, 3.0e9), 4.5e9)
