@@ -403,6 +403,55 @@ def gain_blocks(corner, centre_delay, blocks, half_span, name="detector_gain", s
     return results
 
 
+def recentred_leads(lead, charge, leads):
+    """The leads of a block moved onto its own lock point, or None where no move is told.
+
+    A crossing inside the sweep centres the leads on it; charge of one sign everywhere moves
+    them a whole span towards the side where the sign must change (sourcing charge means the
+    ring is early, so its lock lies at a smaller lead).
+    """
+    lead = np.asarray(lead, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    leads = np.asarray(leads, dtype=float)
+    if lead.size < 2 or lead.size != charge.size or not np.all(np.isfinite(charge)):
+        return None
+    try:
+        crossing = -zero_crossing(-lead, charge)
+    except measure.MeasureError:
+        span = float(leads.max() - leads.min())
+        if np.all(charge > 0):
+            return leads - span
+        if np.all(charge <= 0):
+            return leads + span
+        return None
+    return crossing + (leads - 0.5 * (leads.max() + leads.min()))
+
+
+def gain_blocks_following(corner, centre_delay, blocks, half_span, name="detector_gain",
+                          settle=1, max_step=MAX_STEP):
+    """gain_blocks, with every block whose lock point fell outside its leads run once more on
+    leads moved onto that lock point. Each code and output voltage locks at a lead of its own,
+    so leads placed around another code's lock can miss it. A block that misses again keeps
+    its reason."""
+    results = gain_blocks(corner, centre_delay, blocks, half_span, name, settle=settle,
+                          max_step=max_step)
+    again, where = [], []
+    for k, ((code, v_out, leads), result) in enumerate(zip(blocks, results)):
+        if result["kpd_a_per_rad"] is not None:
+            continue
+        moved = recentred_leads(result.get("lead", []), result.get("charge", []), leads)
+        if moved is not None:
+            again.append((code, v_out, moved))
+            where.append(k)
+    if again:
+        print("%s: %d block(s) off their lock point, run again on moved leads" % (name, len(again)))
+        for k, result in zip(where, gain_blocks(corner, centre_delay, again, half_span,
+                                                name + "_again", settle=settle,
+                                                max_step=max_step)):
+            results[k] = result
+    return results
+
+
 def main():
     corner = spice.Corner()
     offsets, charges, extra = charge_sweep(corner)

@@ -739,8 +739,8 @@ def measure_kpd(corner, fit, codes, name="fit_gain_loop", outputs=detector.V_OUT
               for code in codes for v_out in outputs
               if not any(abs(v - v_out) < 1e-9 for v, _ in table.get(code, []))]
     unmeasured = dict(fit.get("kpd_unmeasured", {}))
-    gains = detector.gain_blocks(corner, lock["centre_delay_s"], blocks, GAIN_SPAN, name,
-                                 max_step=GAIN_STEP) if blocks else []
+    gains = detector.gain_blocks_following(corner, lock["centre_delay_s"], blocks, GAIN_SPAN,
+                                           name, max_step=GAIN_STEP) if blocks else []
     for result in gains:
         table.setdefault(result["code"], []).append([result["v_out"], result["kpd_a_per_rad"]])
         if result["kpd_a_per_rad"] is None:
@@ -1201,8 +1201,8 @@ def measure_detector(corner, codes=GAIN_CODES):
               for code in codes for v_out in detector.V_OUTS
               if (code, v_out) != (4, detector.V_OUT)]
     unmeasured = {}
-    gains = detector.gain_blocks(corner, extra["centre_delay_s"], blocks, GAIN_SPAN,
-                                 "fit_gain", max_step=GAIN_STEP) if blocks else []
+    gains = detector.gain_blocks_following(corner, extra["centre_delay_s"], blocks, GAIN_SPAN,
+                                           "fit_gain", max_step=GAIN_STEP) if blocks else []
     for result in gains:
         table.setdefault(result["code"], []).append([result["v_out"], result["kpd_a_per_rad"]])
         if result["kpd_a_per_rad"] is None:

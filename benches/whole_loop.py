@@ -170,9 +170,9 @@ def add_gains(corner, fit, codes):
     blocks = [(code, detector.V_OUT, lead_4 + (fit_bench.SHORT_LEADS_CODE1 if code == 1
                                                 else fit_bench.SHORT_LEADS))
               for code in others]
-    gains = detector.gain_blocks(corner, float(sweep["centre_delay_s"]), blocks,
-                                 fit_bench.GAIN_SPAN, "loop_gain",
-                                 max_step=fit_bench.GAIN_STEP) if blocks else []
+    gains = detector.gain_blocks_following(corner, float(sweep["centre_delay_s"]), blocks,
+                                           fit_bench.GAIN_SPAN, "loop_gain",
+                                           max_step=fit_bench.GAIN_STEP) if blocks else []
     for result in gains:
         code = result["code"]
         if result["kpd_a_per_rad"] is None:

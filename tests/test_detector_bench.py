@@ -262,3 +262,75 @@ def test_deck_refuses_bad_settings():
         detector.deck(corner, [(0.0, 4, 0.9)], edges, 6e-9, "x")
     with pytest.raises(ValueError):
         detector.deck(corner, [(0.0, 0, 0.3)], edges, 6e-9, "x")
+
+
+# leads that follow each block's own lock point
+
+def test_recentred_leads_centre_on_the_crossing():
+    leads = 1e-12 * np.array([20.0, 25.0, 30.0, 35.0, 40.0])
+    charge = 1e-15 * (leads * 1e12 - 23.0)
+    moved = detector.recentred_leads(leads, charge, leads)
+    assert moved == pytest.approx(1e-12 * np.array([13.0, 18.0, 23.0, 28.0, 33.0]))
+
+
+@pytest.mark.parametrize("sign, shift", [(1.0, -20.0), (-1.0, 20.0)])
+def test_recentred_leads_move_a_span_towards_the_sign_change(sign, shift):
+    """Sourcing everywhere means the ring is early everywhere: the lock lies at smaller leads."""
+    leads = 1e-12 * np.array([20.0, 25.0, 30.0, 35.0, 40.0])
+    charge = sign * 1e-15 * np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    moved = detector.recentred_leads(leads, charge, leads)
+    assert moved == pytest.approx(leads + 1e-12 * shift)
+
+
+def test_recentred_leads_refuse_garbled_charge():
+    leads = 1e-12 * np.array([20.0, 25.0, 30.0])
+    assert detector.recentred_leads(leads, [1e-15, np.nan, -1e-15], leads) is None
+    assert detector.recentred_leads(leads[:2], [1e-15], leads) is None
+    # falling through zero as the lead grows: the wrong sign, nothing to move on
+    assert detector.recentred_leads(leads, [1e-15, 0.5e-15, -1e-15], leads) is None
+
+
+def test_gain_blocks_following_runs_only_the_missed_block_again(monkeypatch):
+    """Code 3 locks at 23 ps, outside 5 ps of its first leads (20 to 40 ps); code 4 at 30 ps."""
+    locks = {3: 23e-12, 4: 30e-12}
+    runs = []
+
+    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None):
+        runs.append((name, [(code, list(np.round(np.asarray(leads) * 1e12, 3)))
+                            for code, _, leads in blocks]))
+        out = []
+        for code, v_out, leads in blocks:
+            lead = np.asarray(leads, dtype=float)
+            charge = 2e-3 * (lead - locks[code])
+            try:
+                lock, slope = detector.local_gain(lead, charge, half_span)
+                out.append({"code": code, "v_out": v_out, "lead": lead, "charge": charge,
+                            "lead_lock_s": lock, "kpd_a_per_rad": slope})
+            except measure.MeasureError as err:
+                out.append({"code": code, "v_out": v_out, "lead": lead, "charge": charge,
+                            "lead_lock_s": None, "kpd_a_per_rad": None, "error": str(err)})
+        return out
+
+    monkeypatch.setattr(detector, "gain_blocks", run)
+    leads = 1e-12 * np.array([20.0, 25.0, 30.0, 35.0, 40.0])
+    found = detector.gain_blocks_following(None, 0.0, [(3, 0.15, leads), (4, 0.30, leads)],
+                                           5e-12, "gain")
+    assert [name for name, _ in runs] == ["gain", "gain_again"]
+    assert runs[1][1] == [(3, [13.0, 18.0, 23.0, 28.0, 33.0])]
+    assert [r["code"] for r in found] == [3, 4]
+    assert found[0]["lead_lock_s"] == pytest.approx(23e-12)
+    assert found[1]["lead_lock_s"] == pytest.approx(30e-12)
+
+
+def test_gain_blocks_following_keeps_the_reason_of_a_second_miss(monkeypatch):
+    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None):
+        return [{"code": code, "v_out": v_out, "lead": np.asarray(leads),
+                 "charge": np.full(len(leads), 1e-15), "lead_lock_s": None,
+                 "kpd_a_per_rad": None, "error": "miss in %s" % name}
+                for code, v_out, leads in blocks]
+
+    monkeypatch.setattr(detector, "gain_blocks", run)
+    leads = 1e-12 * np.array([20.0, 25.0, 30.0])
+    found = detector.gain_blocks_following(None, 0.0, [(3, 0.15, leads)], 5e-12, "gain")
+    assert found[0]["kpd_a_per_rad"] is None
+    assert found[0]["error"] == "miss in gain_again"

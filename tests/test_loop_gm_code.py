@@ -156,7 +156,7 @@ def gain_blocks(monkeypatch):
     calls = []
     locks = {2: 26e-12, 3: 16e-12}
 
-    def run(corner, centre_delay, blocks, half_span, name, max_step):
+    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None):
         calls.append([code for code, _, _ in blocks])
         return [{"code": code, "v_out": v_out, "kpd_a_per_rad": 0.15e-6 * code,
                  "lead_lock_s": locks[code]} for code, v_out, _ in blocks]
@@ -197,7 +197,7 @@ def test_fit_read_back_from_json_keeps_its_codes(gain_blocks):
 
 
 def test_code_whose_gain_was_not_found_fails(monkeypatch):
-    def run(corner, centre_delay, blocks, half_span, name, max_step):
+    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None):
         return [{"code": code, "v_out": v_out, "kpd_a_per_rad": None, "lead_lock_s": None,
                  "error": "lock point outside the sweep"} for code, v_out, _ in blocks]
 
