@@ -496,7 +496,10 @@ ring run at ss checked a slope. The findings G1 to G7 are below.
      - Both take the code from the logic's rule on the corner's own count at
        N = 16, at both ends of its error, with Kpd and the lock delay
        measured at that code, and run each code where the ends differ.
-       model_agreement at ff went from 42.9 to 23.5 %.
+       model_agreement at ff went from 42.9 to 23.5 % (sign-off run on
+       ddc41bc); on the present ring the logic can set code 2 or 3 at every
+       corner but ss (3 or 4), and at ff code 3 gives 26.7 % (sign-off run
+       on 7498720).
      - The loop bench at every corner; model_agreement at ff listed as open.
    * - G3
      - A standby set in Preset or Acquire exited to Wake with the helper off,
@@ -545,8 +548,10 @@ ring run at ss checked a slope. The findings G1 to G7 are below.
        rests on how the schematic counts devices.
      - moderate
      - The README states the mismatch model. make quad-device draws one
-       offset for each drawn device and gives 10.44 degrees at tt, against
-       the row's 3.56.
+       offset for each drawn device and gave 10.44 degrees at tt on
+       5801658, against the row's 3.56; on the ring with the segmented bank
+       it gives 8.22 degrees (ca0ec19), against the row's 2.84 (sign-off
+       run on 7498720).
      - The quad bench in CI; make quad-device outside it; listed as open
        (quad-per-device).
 
@@ -631,7 +636,7 @@ stands.
        bench measures only the codes at 4.0 GHz; the ring's and the clock
        buffer's split devices are drawn once with m = k, which the quad
        bench expands into their instances; the flow fault rebuilds from the
-       clock tree on.
+       clock tree on. The sign-off run on 7498720 took 155.7 CPU-minutes.
      - The CPU sum that .ci/run prints.
    * - H9
      - The linear loop takes R3 C3 as an unloaded low-pass and reads peaking

@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -13,6 +14,23 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 RUNS = {"s_run": "settling run (fitted ring and divider)", "d_run": "direct run (transistors)"}
+# a bench that runs more than one gm code keeps one run a code, as s_run_gm3
+RUN_KEY = re.compile(r"^(s_run|d_run)(?:_gm(\d+))?$")
+
+
+def runs_of(result):
+    """(label, run) of every settling and direct run in a loop result, in code order."""
+    found = []
+    for key, run in result.items():
+        match = RUN_KEY.match(key)
+        if not match:
+            continue
+        if not isinstance(run, dict):
+            raise ValueError("%s is not a run" % key)
+        kind, code = match.groups()
+        label = RUNS[kind] + ("" if code is None else ", gm code %s" % code)
+        found.append(((kind, -1 if code is None else int(code)), label, run))
+    return [(label, run) for _, label, run in sorted(found, key=lambda item: item[0])]
 
 
 def main():
@@ -24,22 +42,24 @@ def main():
     if not args.result.is_file():
         sys.exit("no loop result at %s" % args.result)
     result = json.loads(args.result.read_text())
-    found = [key for key in RUNS if key in result]
-    if not found:
+    try:
+        runs = runs_of(result)
+    except ValueError as err:
+        sys.exit("%s: %s" % (args.result, err))
+    if not runs:
         sys.exit("%s holds neither a settling run nor a direct run" % args.result)
-    run = result[found[0]]
-    offsets = np.asarray(run["offsets_ps"], dtype=float)
-    step = int(run["step_at"])
-    if offsets.size < step + 20:
-        sys.exit("%s holds %d phase samples, fewer than a lock window after the step"
-                 % (args.result, offsets.size))
-
-    error = offsets - offsets[-20:].mean()
-    time_ns = (np.arange(offsets.size) - step) * 4.0
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
-    axis.plot(time_ns, error, marker=".", linewidth=1, label=RUNS[found[0]])
+    for label, run in runs:
+        offsets = np.asarray(run["offsets_ps"], dtype=float)
+        step = int(run["step_at"])
+        if offsets.size < step + 20:
+            sys.exit("%s holds %d phase samples in its %s, fewer than a lock window after the step"
+                     % (args.result, offsets.size, label))
+        error = offsets - offsets[-20:].mean()
+        time_ns = (np.arange(offsets.size) - step) * 4.0
+        lines = axis.plot(time_ns, error, marker=".", linewidth=1, label=label)
+        axis.axvline(run["settle_ns"], color=lines[0].get_color(), linewidth=0.8, linestyle="--")
     axis.axhspan(-2, 2, color="0.9", zorder=0)
-    axis.axvline(run["settle_ns"], color="0.5", linewidth=0.8, linestyle="--")
     axis.set_xlabel("time from the 15 ps reference step (ns)")
     axis.set_ylabel("sampled phase error (ps)")
     axis.set_title(args.title, fontsize=9)

@@ -24,127 +24,124 @@ Every analog block is a transistor schematic in cells/ on the kit's low-threshol
 
 ## Results
 
-The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit ddc41bc. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The kit's devices give 1/f noise in .noise, and the estimate carries it: the ring's through the ISF's mean, the ring header's through the ring supply, and the gm's at its 1 MHz level. With `make budget` on commit 4e9a51d the ring's 1/f corner is 0.18 to 0.46 MHz and the free ring's phase noise turns to 1/f^3 only below 4 to 13 kHz, far under the 1 MHz where the jitter band starts. The pulser, the reference, the clock buffer, the loads on the ring nodes and the sampler's 1/f noise below 1 MHz are not in the estimate (doc/jitter.md, What the estimate leaves out). Rows marked own row are the design's own, in signoff/tether.toml.
+The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 7498720, which ended in SIGNOFF OPEN. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The kit's devices give 1/f noise in .noise, and the estimate carries it: the ring's through the ISF's mean, the ring header's through the ring supply, and the gm's at its 1 MHz level. In this run the ring's 1/f corner is 0.22 to 0.58 MHz over the corners, and the free ring's phase noise turns to 1/f^3 only below 12 to 29 kHz, far under the 1 MHz where the jitter band starts. The pulser, the reference, the clock buffer, the loads on the ring nodes and the sampler's 1/f noise below 1 MHz are not in the estimate (doc/jitter.md, What the estimate leaves out). Rows marked own row are the design's own, in signoff/tether.toml.
 
 | Row or figure | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) | Limit | Source, run |
 |---|---|---|---|---|---|
-| lowest ring frequency (range_low) | 1.52 GHz | 0.90 GHz | 2.62 GHz | at most 3.0 GHz | schematic, ring bench |
-| highest ring frequency (range_high) | 6.66 GHz | 4.70 GHz | 8.84 GHz | at least 4.5 GHz | schematic, ring bench |
-| least band overlap (band_overlap) | 154 % | 106 % | 183 % | at least 30 % of a step | schematic, ring bench |
-| band and Kvco at 4.0 GHz | 8, -2.35 GHz/V | 1, -3.37 GHz/V | 20, -1.94 GHz/V |  | schematic, ring bench |
-| ring and clock buffer power at 4.0 GHz | 1.79 mW | 1.28 mW | 2.54 mW |  | schematic, ring bench |
-| worst I-to-Q error over 20 mismatch draws at 4.5 GHz (quadrature) | 3.56 deg | 3.30 deg | 3.05 deg | at most 4 deg | schematic, quad bench |
+| lowest ring frequency (range_low) | 1.41 GHz | 0.83 GHz | 2.46 GHz | at most 3.0 GHz | schematic, ring bench |
+| highest ring frequency (range_high) | 8.12 GHz | 6.01 GHz | 10.42 GHz | at least 4.5 GHz | schematic, ring bench |
+| least band overlap (band_overlap) | 210 % | 82 % | 226 % | at least 30 % of a step | schematic, ring bench |
+| band and Kvco at 4.0 GHz | 13, -2.58 GHz/V | 6, -2.43 GHz/V | 22, -3.06 GHz/V |  | schematic, ring bench |
+| ring and clock buffer power at 4.0 GHz | 1.82 mW | 1.42 mW | 2.55 mW |  | schematic, ring bench |
+| worst I-to-Q error over 20 mismatch draws at 4.5 GHz (quadrature) | 2.84 deg | 3.53 deg | 2.71 deg | at most 4 deg | schematic, quad bench |
 | draws (quadrature_draws) | 20 | 20 | 20 | at least 20 | quad bench |
-| threshold-offset sigma of every transistor (quadrature_sigma) | 15 mV | 15 mV | 15 mV | at least 15 mV | quad bench |
-| quadrature error, nominal devices, 4.5 GHz | 0.40 deg | 0.49 deg | 0.20 deg |  | schematic, quad bench |
-| sigma of one I-to-Q spacing over the draws | 1.35 deg | 1.45 deg | 1.18 deg |  | schematic, quad bench |
-| worst I-to-Q error with one offset for each drawn device, same 20 draws, 4.5 GHz | 10.44 deg | not run | not run |  | schematic, `make quad-device` on 5801658 (outside CI, no row reads it) |
-| least -3 dB bandwidth over N = 12 to 18, every band the search can keep, both ends of the Kvco count (bandwidth_low) | 5.44 MHz | 5.09 MHz | 5.61 MHz | at least 4 MHz | model on ring points measured at each lock, model bench |
-| greatest -3 dB bandwidth (bandwidth_high) | 11.75 MHz | 25.47 MHz (missed) | 10.89 MHz | at most 20 MHz | model on measured ring points, model bench |
-| greatest peaking (peaking) | 1.12 dB | 2.56 dB (missed) | 1.56 dB | at most 2 dB | model on measured ring points, model bench |
-| the same three in the loop-gain bench (loopgain_bandwidth_low, loopgain_bandwidth_high, loopgain_peaking, own rows) | 5.43, 11.75 MHz, 1.12 dB | 5.09, 25.52 MHz, 2.57 dB (missed) | 5.59, 10.89 MHz, 1.56 dB | 4 to 20 MHz, 2 dB | model on measured ring points, loop-gain bench |
-| gm code at N = 16 (both ends of the Kvco count), the per-N codes in the table below | 3 | 4 to 5 | 3 |  | model bench, the logic's rule on measured ring points |
+| threshold-offset sigma of every transistor instance (quadrature_sigma) | 15 mV | 15 mV | 15 mV | at least 15 mV | quad bench |
+| band of the quad bench at 4.5 GHz (the one nearest mid vctrl, as band search keeps it) | 11 | 4 | 20 |  | quad bench |
+| quadrature error, nominal devices, 4.5 GHz | 0.37 deg | 0.36 deg | 0.13 deg |  | schematic, quad bench |
+| sigma of one I-to-Q spacing over the draws | 1.24 deg | 1.52 deg | 1.13 deg |  | schematic, quad bench |
+| worst I-to-Q error with one offset for each drawn device, same 20 draws, 4.5 GHz | 8.22 deg | not run | not run |  | schematic, `make quad-device` on ca0ec19 (outside CI, no row reads it) |
+| least -3 dB bandwidth over N = 12 to 18, every band the search can keep, both ends of the Kvco count (bandwidth_low) | 6.39 MHz | 10.35 MHz | 4.71 MHz | at least 4 MHz | model on ring points measured at each lock, loop-gain bench |
+| greatest -3 dB bandwidth (bandwidth_high) | 15.44 MHz | 16.42 MHz | 11.06 MHz | at most 20 MHz | model on measured ring points, loop-gain bench |
+| greatest peaking (peaking) | 1.00 dB | 0.59 dB | 1.78 dB | at most 2 dB | model on measured ring points, loop-gain bench |
+| gm codes at N = 16 (both ends of the Kvco count), the per-N codes in the tables below | 2 to 3 | 3 to 4 | 2 to 3 |  | loop-gain bench, the logic's rule on measured ring points |
 | Kpd at gm code 4, output 0.30 V | 0.589 uA/rad | 0.654 uA/rad | 0.530 uA/rad |  | schematic, model bench (gm fed from the bias cell) |
-| random jitter, 1 to 100 MHz at 4.0 GHz (jitter, jitter_stretch) | 1.21 ps | 1.58 ps | 0.91 ps | at most 5 ps (stretch 4 ps) | model estimate from the ring's ISF and device noise, model bench |
-| jitter by source: ring, detector and gm, filter, bias | 0.98, 0.18, 0.69, 0.01 ps | 1.49, 0.17, 0.49, 0.02 ps | 0.74, 0.12, 0.52, 0.01 ps | budget 1.2, 0.4, 0.4 ps | model estimate, model bench |
-| phase error 0.5 us after a 100 us standby (relock) | 0.65 ps | 0.47 ps | 1.58 ps | at most 10 ps | model, model bench |
-| cold start to lock, band search included (cold_start, stretch) | 6.45 us | 7.98 us | 6.97 us | 4 us, gates nothing | model, model bench |
-| ring's phase error after stop and release | 29.0 ps late | 28.8 ps late | 24.7 ps late |  | schematic, ring on its filter cell in hold, model bench |
-| 1/f corners: ring, ring header, and 1/f^3 of the free ring's phase noise | 0.28 MHz, 0.20 MHz, 12.0 kHz | 0.18 MHz, 0.11 MHz, 4.1 kHz | 0.46 MHz, 0.30 MHz, 13.3 kHz |  | model estimate from device noise, model bench |
-| droop of the held filter in 100 us at 125 C, worst over 0.20 to 0.40 V | 0.50 mV | 0.33 mV | 0.85 mV |  | schematic, model bench (standby leakage run) |
-| reference spur at 4.0 GHz (ref_spur) |  | -55.7 dBc |  | at most -35 dBc at ss | schematic, spur bench |
-| vctrl ripple at 250 MHz |  | 0.023 mV |  | budget 1.5 mV | schematic, spur bench |
-| supply power in lock with clock-tree loads (power) | 2.34 mW |  |  | at most 12 mW at tt | schematic, ten-cycle check of the loop bench |
-| standby power, logic included (standby_power) | 29.2 uW |  |  | at most 100 uW at tt | schematic and routed logic, standby bench |
-| the logic's share of standby power | 12.5 uW, 43.0 % |  |  |  | routed logic (TT library, 0.7 V, 25 C) in a gate-level standby run, standby bench |
+| random jitter, 1 to 100 MHz at 4.0 GHz (jitter, jitter_stretch) | 1.31 ps | 1.60 ps | 1.06 ps | at most 5 ps (stretch 4 ps) | model estimate from the ring's ISF and device noise, model bench |
+| jitter by source: ring, detector and gm, filter, bias | 1.01, 0.17, 0.81, 0.01 ps | 1.34, 0.25, 0.83, 0.01 ps | 0.70, 0.15, 0.78, 0.01 ps | budget: ring 1.2, detector and gm 0.4, filter and bias 0.4 ps (the filter's share is over it at every corner, the ring's at ss) | model estimate, model bench |
+| phase error 0.5 us after a 100 us standby (relock) | 0.66 ps | 0.57 ps | 1.59 ps | at most 10 ps | model, model bench |
+| cold start to lock, band search included (cold_start, stretch) | 6.75 us | 8.76 us | 9.29 us | 4 us, gates nothing | model, model bench |
+| ring's phase error after stop and release, worst of three stops | 26.1 ps late | 26.4 ps late | 29.6 ps late |  | schematic, ring on its filter cell in hold, model bench |
+| 1/f corners: ring, ring header, and 1/f^3 of the free ring's phase noise | 0.38 MHz, 0.26 MHz, 17.6 kHz | 0.22 MHz, 0.16 MHz, 11.6 kHz | 0.58 MHz, 0.40 MHz, 28.5 kHz |  | model estimate from device noise, model bench |
+| droop of the held filter in 100 us, worst over 0.20 to 0.40 V | 0.50 mV | 0.33 mV | 0.85 mV |  | schematic, model bench (standby leakage run) |
+| reference spur at 4.0 GHz (ref_spur) |  | -53.2 dBc |  | at most -35 dBc at ss | schematic, spur bench |
+| vctrl ripple at 250 MHz |  | 0.137 mV |  | budget 1.5 mV | schematic, spur bench |
+| supply power in lock with clock-tree loads (power) | 2.37 mW |  |  | at most 12 mW at tt | schematic, ten-cycle check of the loop bench |
+| standby power, logic included (standby_power) | 29.3 uW |  |  | at most 100 uW at tt | schematic and routed logic, standby bench |
+| the logic's share of standby power | 12.6 uW, 43.0 % |  |  |  | routed logic (TT library, 0.7 V, 25 C) in a gate-level standby run, standby bench |
 | loop locked after a 15 ps phase step (lock_typical, lock_corners) | yes | yes | yes | locked | settling run and ten-cycle check, loop bench |
-| gm code of the loop bench's runs, from the logic's rule at N = 16 | 3 | 4 | 3 |  | loop bench (the fit's count) |
-| settling to 2 ps after the 15 ps step, settling run and model | 48, 56 ns | 64, 64 ns | 68, 84 ns |  | settling run and model, loop bench |
-| spread and drift over the last 20 cycles | 0.19, 0.28 ps | 0.65, -0.63 ps | 0.93, -0.76 ps | 2 ps, 1 ps | settling run, loop bench |
-| frequency error at the first edge | 6.2 ppm | -5.6 ppm | 1.4 ppm | 10 ppm | settling run, loop bench |
+| gm codes of the loop bench's runs, from the logic's rule at N = 16 on the fit's count | 2 and 3 | 3 and 4 | 2 and 3 |  | loop bench |
+| settling to 2 ps after the 15 ps step, settling run and model, at each code | code 2: 56, 64 ns; code 3: 44, 48 ns | code 3: 40, 40 ns; code 4: 32, 28 ns | code 2: 76, 72 ns (90-cycle rerun); code 3: 60, 44 ns |  | settling run and model, loop bench |
+| spread and drift over the last 20 cycles, at each code | 0.41, -0.24 ps; 0.26, 0.45 ps | 0.48, 0.87 ps; 0.42, 0.59 ps | 0.39, 0.87 ps; 0.20, 0.31 ps | 2 ps, 1 ps | settling run, loop bench |
+| frequency error at the settling run's first edge | 6.6 ppm | -7.4 ppm | -6.9 ppm | 10 ppm | settling run, loop bench |
 | divided edges in ten cycles, sign of the first corrections | 10, right | 10, right | 10, right |  | schematic, ten-cycle check of the loop bench |
-| settling time, model against the settling run (model_agreement) | 16.7 % | 0.0 % | 23.5 % (missed) | at most 20 % | model against the settling run, loop bench |
+| settling time, model against the settling run, worse code (model_agreement) | 14.3 % | 12.5 % | 26.7 % (missed) | at most 20 % | model against the settling run, loop bench |
 | worst duty error of the buffer outputs (buffer_duty, own row) | 1.50 % | 2.31 % | 1.32 % | at most 3 % | schematic, buffer bench |
 | I-to-Q error the buffer adds (buffer_quadrature, own row) | 0.0002 deg | 0.0001 deg | 0.0002 deg | at most 0.5 deg | schematic, buffer bench |
 | buffer and clock-tree loads at 4.0 GHz (buffer_power, own row) | 0.56 mW |  |  | at most 2.0 mW at tt | schematic, buffer bench |
 | slip detector setup margin, least of N = 12 and 18 (slipmargin_setup, own row) | 59.6 ps | 65.4 ps | 56.1 ps | at least 40 ps | schematic, slip-margin bench |
 | slip detector hold margin (slipmargin_hold, own row) | 68.9 ps | 68.9 ps | 68.9 ps | at least 45 ps | schematic, slip-margin bench |
-| worst setup slack of the routed logic, 5 % derate (setup_slack) | 0.390 ns at the slow library, 0.588 ns at the fast |  |  | at least 0 | routed logic, flow bench |
-| worst hold slack, 5 % derate (hold_slack) | 0.017 ns at the fast library, 0.062 ns at the slow |  |  | at least 0 | routed logic, flow bench |
+| worst setup slack of the routed logic, 5 % derate (setup_slack) | 0.394 ns at the slow library, 0.593 ns at the fast |  |  | at least 0 | routed logic, flow bench |
+| worst hold slack, 5 % derate (hold_slack) | 0.018 ns at the fast library, 0.062 ns at the slow |  |  | at least 0 | routed logic, flow bench |
 | on-chip derate in the slack rows (flow_derate) | 5 % |  |  | at least 5 % | flow bench (the SDC) |
 | detailed-route violations (route_violations) | 0 |  |  | 0 | routed logic, flow bench |
-| unconstrained endpoints of 870 (unconstrained) | 0 |  |  | 0 | routed logic, flow bench |
-| cells and cell area of the routed logic (without fill and taps) | 2462, 296.5 um2 |  |  |  | routed logic, flow bench |
+| unconstrained endpoints of 876 (unconstrained) | 0 |  |  | 0 | routed logic, flow bench |
+| cells and cell area of the routed logic (without fill and taps) | 2450, 296.5 um2 |  |  |  | routed logic, flow bench |
 | logic bench failures (logic_failures) | 0 |  |  | 0 | RTL, logic bench (Verilator) |
-| logic bench checks (logic_checks) | 428 |  |  | at least 100 | RTL, logic bench |
+| logic bench checks (logic_checks) | 531 |  |  | at least 100 | RTL, logic bench |
 | outputs unknown after reset (reset_unknown) | 0 |  |  | 0 | RTL, reset test (Icarus) |
 | outputs checked (reset_outputs) | 35 |  |  | at least 1 | RTL, reset test |
-| CPU of the loop bench, fit and model included | 34.1 min | 32.6 min | 40.5 min |  | loop bench |
-| CPU of the model bench, jitter estimate included | 22.3 min | 23.3 min | 27.6 min |
-| CPU of the loop-gain bench | 7.3 min | 9.0 min | 11.8 min |  | loop-gain bench |  | model bench |
-| CPU of the ring and quad benches | 12.2, 10.9 min | 10.9, 10.8 min | 13.7, 15.2 min |  | ring and quad benches |
-| CPU of the spur bench |  | 15.7 min |  |  | spur bench |
-| CPU of the flow bench (the flow itself runs before the sign-off) | 0.2 min |  |  |  | flow bench |
+| CPU of the loop bench, fit and model included | 18.3 min | 17.0 min | 27.7 min |  | loop bench |
+| CPU of the model bench, jitter estimate included | 6.7 min | 6.7 min | 7.5 min |  | model bench |
+| CPU of the loop-gain bench | 4.3 min | 3.8 min | 4.7 min |  | loop-gain bench |
+| CPU of the ring and quad benches | 2.8, 5.0 min | 2.5, 4.1 min | 3.0, 6.3 min |  | ring and quad benches |
+| CPU of the spur bench |  | 4.6 min |  |  | spur bench |
+| CPU of the flow bench (the flow itself runs before the sign-off) | 0.1 min |  |  |  | flow bench |
 
-The bandwidth and peaking rows are judged at every N from 12 to 18, in every band that band search can keep, at the gm codes of both ends of the Kvco count. For each such band the ring runs on the schematic at vlo, vmid and vhi and at fine points around each lock, and the lock vctrl, the local slope, the chord and the count come from those points. The closed-loop figures then come from the linear loop model with the measured Kpd of each code. The locked rows' own wording still says N = 12, 16 and 18; the bench judges every N. The tables below are the model bench's figures in the sign-off run on ddc41bc, printed by `python3 doc/per_n_table.py build/signoff/tether`. A second line at an N is the other band that the search can keep there, and the codes, bandwidth and peaking on the first line span both. At ss the bands near 4 GHz are 7 to 8 % apart, so at N = 13 to 15 the search can keep a band that locks 60 to 75 mV above vmid, where the local slope is up to 1.7 times the counted chord, and bandwidth_high and peaking are missed (doc/notes/bandwidth-every-n.md).
+The bandwidth and peaking rows are judged at every N from 12 to 18, in every band that band search can keep, at the gm codes of both ends of the Kvco count. The loop-gain bench maps all 32 bands at vmid on the schematic, runs each band that the search can keep at fine points around each N's lock, and takes the lock vctrl, the local slope and the count from those points. The count is taken on the side of vmid where the band will lock, as the logic takes it from band search's last count, and over the whole span for a band read on target. The closed-loop figures come from the linear loop model with the measured Kpd of each code the rule can set. The locked rows' own wording still says N = 12, 16 and 18; the bench judges every N. The tables below are the loop-gain bench's figures in the sign-off run on 7498720, printed by `python3 doc/per_n_table.py build/signoff/tether`. A second line at an N is the other band that the search can keep there, and the codes, bandwidth and peaking on the first line span both. Every lock lies between vlo and vhi. The least margin is peaking at ff, 1.78 dB at N = 13, within 15 % of its limit after three design changes (doc/notes/bandwidth-every-n.md).
 
 At tt:
 
-| N | band | lock vctrl | local slope | chord, vlo to vhi | count | gm code | bandwidth | peaking |
+| N | band | lock vctrl | local slope | chord of the counted side | count | gm code | bandwidth | peaking |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 14 | 0.318 V | -2.20 GHz/V | -1.93 GHz/V | 16.50 | 3 | 10.96 MHz | 0.73 dB |
-| 13 | 12 | 0.323 V | -2.51 GHz/V | -2.09 GHz/V | 16.52 | 3 to 4 | 5.44 to 11.75 MHz | 1.12 dB |
-|  | 13 | 0.246 V | -1.34 GHz/V | -1.98 GHz/V | 15.62 |  |  |  |
-| 14 | 11 | 0.281 V | -1.82 GHz/V | -2.14 GHz/V | 15.73 | 3 | 7.14 MHz | 0.94 dB |
-| 15 | 9 | 0.323 V | -2.85 GHz/V | -2.33 GHz/V | 15.97 | 3 | 11.50 MHz | 0.71 dB |
-| 16 | 8 | 0.300 V | -2.34 GHz/V | -2.47 GHz/V | 15.87 | 3 | 8.28 MHz | 0.85 dB |
-| 17 | 7 | 0.299 V | -2.67 GHz/V | -2.53 GHz/V | 15.30 | 3 to 4 | 9.06 to 11.62 MHz | 0.81 dB |
-| 18 | 6 | 0.291 V | -2.45 GHz/V | -2.69 GHz/V | 15.35 | 3 to 4 | 7.56 to 9.63 MHz | 0.90 dB |
+| 12 | 18 | 0.326 V | -2.41 GHz/V | -2.36 GHz/V | 20.18 | 2 to 3 | 8.42 to 12.35 MHz | 0.85 dB |
+| 13 | 17 | 0.299 V | -2.01 GHz/V | -2.00 GHz/V | 15.81 | 3 to 5 | 8.88 to 15.44 MHz | 0.82 dB |
+| 14 | 16 | 0.276 V | -1.65 GHz/V | -1.63 GHz/V | 11.98 | 3 to 5 | 6.39 to 10.81 MHz | 1.00 dB |
+| 15 | 15 | 0.257 V | -1.79 GHz/V | -1.85 GHz/V | 12.64 | 2 to 4 | 8.17 to 12.81 MHz | 0.86 dB |
+|  | 14 | 0.327 V | -3.10 GHz/V | -3.02 GHz/V | 20.65 |  |  |  |
+| 16 | 13 | 0.305 V | -2.87 GHz/V | -2.57 GHz/V | 16.51 | 2 to 3 | 7.39 to 10.70 MHz | 0.92 dB |
+| 17 | 12 | 0.279 V | -2.10 GHz/V | -2.03 GHz/V | 12.25 | 3 to 5 | 6.73 to 11.46 MHz | 0.97 dB |
+| 18 | 11 | 0.277 V | -2.15 GHz/V | -2.15 GHz/V | 12.24 | 3 to 5 | 6.48 to 10.98 MHz | 1.00 dB |
 
 At ss:
 
-| N | band | lock vctrl | local slope | chord, vlo to vhi | count | gm code | bandwidth | peaking |
+| N | band | lock vctrl | local slope | chord of the counted side | count | gm code | bandwidth | peaking |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 6 | 0.242 V | -1.20 GHz/V | -1.57 GHz/V | 12.73 | 4 | 9.45 MHz | 0.62 dB |
-| 13 | 5 | 0.208 V | -0.96 GHz/V | -1.56 GHz/V | 11.67 | 4 to 5 | 6.33 to 19.48 MHz | 0.99 dB |
-|  | 4 | 0.345 V | -2.37 GHz/V | -1.74 GHz/V | 13.00 |  |  |  |
-| 14 | 4 | 0.183 V | -0.88 GHz/V | -1.74 GHz/V | 12.08 | 4 to 5 | 5.09 to 25.47 MHz | 2.56 dB |
-|  | 3 | 0.354 V | -2.84 GHz/V | -1.68 GHz/V | 11.68 |  |  |  |
-| 15 | 3 | 0.212 V | -1.04 GHz/V | -1.68 GHz/V | 10.90 | 4 to 5 | 5.89 to 24.84 MHz | 2.35 dB |
-|  | 2 | 0.360 V | -2.94 GHz/V | -1.86 GHz/V | 12.03 |  |  |  |
-| 16 | 2 | 0.233 V | -1.11 GHz/V | -1.86 GHz/V | 11.28 | 4 to 5 | 5.96 to 7.82 MHz | 0.81 dB |
-| 17 | 1 | 0.274 V | -1.82 GHz/V | -1.71 GHz/V | 9.77 | 5 to 6 | 13.76 to 16.51 MHz | 0.58 dB |
-| 18 | 0 | 0.311 V | -2.14 GHz/V | -1.83 GHz/V | 9.87 | 5 to 6 | 15.75 to 18.61 MHz | 0.84 dB |
+| 12 | 11 | 0.305 V | -1.79 GHz/V | -1.82 GHz/V | 14.77 | 3 to 4 | 11.21 to 15.85 MHz | 0.56 dB |
+| 13 | 10 | 0.267 V | -1.48 GHz/V | -1.44 GHz/V | 10.76 | 4 to 5 | 11.29 to 14.64 MHz | 0.56 dB |
+| 14 | 9 | 0.249 V | -1.21 GHz/V | -1.44 GHz/V | 9.96 | 5 to 6 | 10.42 to 12.78 MHz | 0.59 dB |
+| 15 | 8 | 0.241 V | -1.47 GHz/V | -1.57 GHz/V | 10.16 | 3 to 6 | 12.08 to 14.68 MHz | 0.54 dB |
+|  | 7 | 0.323 V | -2.59 GHz/V | -2.47 GHz/V | 15.98 |  |  |  |
+| 16 | 6 | 0.304 V | -2.47 GHz/V | -2.52 GHz/V | 15.27 | 3 to 4 | 11.68 to 16.42 MHz | 0.57 dB |
+| 17 | 5 | 0.294 V | -2.47 GHz/V | -2.28 GHz/V | 13.03 | 3 to 4 | 10.80 to 15.37 MHz | 0.57 dB |
+| 18 | 4 | 0.293 V | -2.53 GHz/V | -2.32 GHz/V | 12.52 | 3 to 4 | 10.35 to 14.80 MHz | 0.59 dB |
 
 At ff:
 
-| N | band | lock vctrl | local slope | chord, vlo to vhi | count | gm code | bandwidth | peaking |
+| N | band | lock vctrl | local slope | chord of the counted side | count | gm code | bandwidth | peaking |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 31 | 0.323 V | -2.02 GHz/V | -1.92 GHz/V | 17.25 | 3 | 7.97 MHz | 1.22 dB |
-| 13 | 28 | 0.298 V | -1.62 GHz/V | -2.05 GHz/V | 17.01 | 3 | 5.86 to 9.98 MHz | 1.51 dB |
-|  | 27 | 0.338 V | -2.67 GHz/V | -2.09 GHz/V | 17.36 |  |  |  |
-| 14 | 25 | 0.297 V | -1.73 GHz/V | -2.19 GHz/V | 16.88 | 3 | 5.83 to 9.63 MHz | 1.52 dB |
-|  | 24 | 0.337 V | -2.79 GHz/V | -2.25 GHz/V | 17.31 |  |  |  |
-| 15 | 22 | 0.317 V | -2.33 GHz/V | -2.37 GHz/V | 17.03 | 3 | 7.33 MHz | 1.29 dB |
-| 16 | 20 | 0.298 V | -1.95 GHz/V | -2.49 GHz/V | 16.79 | 3 | 5.75 to 10.89 MHz | 1.53 dB |
-|  | 19 | 0.346 V | -3.54 GHz/V | -2.54 GHz/V | 17.14 |  |  |  |
-| 17 | 18 | 0.296 V | -2.02 GHz/V | -2.62 GHz/V | 16.63 | 3 | 5.61 to 10.47 MHz | 1.56 dB |
-|  | 17 | 0.344 V | -3.64 GHz/V | -2.67 GHz/V | 16.97 |  |  |  |
-| 18 | 16 | 0.303 V | -2.32 GHz/V | -2.75 GHz/V | 16.48 | 3 | 6.06 MHz | 1.48 dB |
+| 12 | 30 | 0.278 V | -1.22 GHz/V | -1.36 GHz/V | 12.27 | 2 to 5 | 5.17 to 7.74 MHz | 1.66 dB |
+|  | 29 | 0.342 V | -2.69 GHz/V | -2.61 GHz/V | 23.52 |  |  |  |
+| 13 | 28 | 0.269 V | -1.18 GHz/V | -1.45 GHz/V | 12.08 | 2 to 5 | 4.71 to 8.03 MHz | 1.78 dB |
+|  | 27 | 0.348 V | -3.08 GHz/V | -2.81 GHz/V | 23.36 |  |  |  |
+| 14 | 26 | 0.300 V | -1.81 GHz/V | -2.24 GHz/V | 17.30 | 3 to 5 | 6.09 to 10.14 MHz | 1.47 dB |
+| 15 | 24 | 0.335 V | -2.94 GHz/V | -3.14 GHz/V | 22.59 | 2 to 3 | 6.58 to 9.48 MHz | 1.39 dB |
+| 16 | 22 | 0.331 V | -3.10 GHz/V | -3.43 GHz/V | 23.11 | 2 to 3 | 6.49 to 9.34 MHz | 1.40 dB |
+| 17 | 21 | 0.305 V | -2.37 GHz/V | -2.72 GHz/V | 17.28 | 3 to 5 | 6.55 to 11.06 MHz | 1.40 dB |
+| 18 | 20 | 0.276 V | -1.71 GHz/V | -1.94 GHz/V | 11.65 | 2 to 5 | 4.86 to 8.49 MHz | 1.74 dB |
+|  | 19 | 0.355 V | -4.48 GHz/V | -3.78 GHz/V | 22.69 |  |  |  |
 
-The quadrature rows give every transistor instance its own threshold offset of 15 mV sigma, whatever its size, which reads as Pelgrom's law with 15 mV at 4 to 6 fins. Devices of 1 and 2 fins carry the same 15 mV, which is less than that law would give them. The ring's forward devices are drawn as 12 instances of 6 fins and 14 of 4 fins, so each carries about 4 mV, and the row is met through that averaging. With one 15 mV draw for each drawn device instead, shared by its instances (`make quad-device`, commit 5801658, tt, schematic), the worst I-to-Q error over the same 20 draws is 10.44 degrees against the row's 3.56 (doc/notes/quad-per-device.md).
+The quadrature rows give every transistor instance its own threshold offset of 15 mV sigma, whatever its size, which reads as Pelgrom's law with 15 mV at 4 to 6 fins. Devices of 1 and 2 fins carry the same 15 mV, which is less than that law would give them. The ring's forward devices are drawn once with m = 12 (pmos, 6 fins) and m = 14 (nmos, 4 fins), and the quad bench writes each out as its instances, each with its own draw, so each forward device carries about 4 mV, and the row is met through that averaging. With one 15 mV draw for each drawn device instead, shared by its instances (`make quad-device`, commit ca0ec19, tt, schematic), the worst I-to-Q error over the same 20 draws is 8.22 degrees, with 12 of the 20 draws over the limit, against the row's 2.84 (doc/notes/quad-per-device.md).
 
-The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error, and where the two ends give different codes it runs each and the rows take the worse. Kpd and the lock delay at that code come from a short detector sweep at the code. The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. At tt on commit 8a503f6 (`signoff sim signoff/tether.toml loop_direct --corner tt`, gm code 3 as the logic sets it) the direct run settled to 2 ps in 60 ns after a 16.0 ps step, against the model's 56 ns (6.7 %), with 0.06 degrees of quadrature error and 2.34 mW. It did not declare lock, because its last 20 cycles still drifted by -1.12 ps against the 1 ps of the lock test, with a spread of 0.77 ps. The run took 46.6 CPU-minutes. At gm code 4 on commit 7fa553e the same run locked, settling in 48 ns. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png (each plot names the run it came from).
+The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error; at every corner the two ends give two codes, and the bench runs each and the rows take the worse. Kpd and the lock delay at each code come from a short detector sweep at the code. At ff gm code 2 has not held lock 40 cycles after the step, so its settling run goes on for 90 (doc/notes/loop-ff-low-code-tail.md). The settling run starts its step up to 2.4 ps from the lock it holds, and the ten-cycle check starts 287 to 619 ppm off frequency, which its calibration accepts, so it judges only the divided count and the sign of the first corrections (loop-check-drift in signoff/pending). The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. At tt on commit 8a503f6 (`signoff sim signoff/tether.toml loop_direct --corner tt`, gm code 3 as the logic set it then) the direct run settled to 2 ps in 60 ns after a 16.0 ps step, against the model's 56 ns (6.7 %), with 0.06 degrees of quadrature error and 2.34 mW. It did not declare lock, because its last 20 cycles still drifted by -1.12 ps against the 1 ps of the lock test, with a spread of 0.77 ps. The run took 46.6 CPU-minutes. That run predates the ring's segmented bank and 32 nm devices, and has not been repeated on them. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png, all from the run on 7498720 (each plot names it).
 
-The standby total at tt is the logic 12.5 uW, bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's figure is the routed netlist from the flow, simulated in Icarus with the kit's cell models over 1024 reference cycles in standby, and openroad's power report at the kit's TT library with that activity and the extracted parasitics. In standby refb still reaches the reset synchroniser, the control register and the kit's clock gate, and 10.6 uW of the 12.5 go to their part of the clock tree. Before the gate, refb clocked every flip-flop in standby, and the logic alone came to more than the standby limit (doc/notes/logic-standby-clock.md).
+The standby total at tt is the logic 12.6 uW, bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's figure is the routed netlist from the flow, simulated in Icarus with the kit's cell models over 1024 reference cycles in standby, and openroad's power report at the kit's TT library with that activity and the extracted parasitics. In standby refb still reaches the reset synchroniser, the control register and the kit's clock gate, and 10.7 uW of the 12.6 go to their part of the clock tree. Before the gate, refb clocked every flip-flop in standby, and the logic alone came to more than the standby limit (doc/notes/logic-standby-clock.md).
 
-The routed logic comes from the stock OpenROAD-flow-scripts flow on asap7 (flow/, `make flow-build`), synthesised at the slow library and repaired at the slow and fast ones. The flow bench times it with the committed SDC (refb at 4 ns, div at 1.25 ns for the fastest band over N = 12, the div-to-refb crossing bounded by one div period, every port against refb) and a 5 % derate on cells and nets. The kit's libraries stand at their own conditions: slow 0.63 V and 100 C, fast 0.77 V and 0 C. In the run above the flow took 13.6 minutes of wall time and 22.1 CPU-minutes on two threads before the sign-off began, and the flow fault rebuilt it on one thread inside the sign-off in about 20 CPU-minutes.
+The routed logic comes from the stock OpenROAD-flow-scripts flow on asap7 (flow/, `make flow-build`), synthesised at the slow library and repaired at the slow and fast ones. The flow bench times it with the committed SDC (refb at 4 ns, div at 1.25 ns for the fastest band over N = 12, the div-to-refb crossing bounded by one div period, every port against refb) and a 5 % derate on cells and nets. The kit's libraries stand at their own conditions: slow 0.63 V and 100 C, fast 0.77 V and 0 C. In the run above the flow took 7.5 minutes of wall time and 8.2 CPU-minutes on two threads before the sign-off began, and the flow fault rebuilt it from the clock tree on inside the sign-off in about 8 CPU-minutes.
 
-The whole sign-off run took 370.9 CPU-minutes summed over every process, faults included, against a budget of about 200, and .ci/run took 90 minutes of wall time on eight cores (14 for the flow build, 56 for the spec check, 21 for the faults). It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 29 of 34 items, and the five that failed (bandwidth_high and peaking at ss, their loop-gain views, and model_agreement at ff) are on the pending list. The faults check caught all four planted faults: the gm-tail fault took loopgain_bandwidth_low to 3.17, 2.24 and 3.30 MHz at tt, ss and ff, the slip-detector fault took slipmargin_setup to 23.7, 14.5 and 28.4 ps, the logic fault failed 3 checks of the logic bench, and the flow's hold margin written as -20 ps left the routed logic with -19.4 ps of hold slack at the fast library. The gm-tail fault now reruns only the loop-gain bench, 25.9 CPU-minutes for its three corners against 59.6 for the model bench's reruns in the run on 57f31c4. The faults took about 56 CPU-minutes of the sum (gm fault 25.9, flow fault about 20, slip-detector fault 8.9, logic fault about 1). The loop bench took 107.2 CPU-minutes over its three corners, the model bench 73.1, the ring and quad benches 36.9 each, the loop-gain bench 28.1 and the spur bench 15.7. doc/notes/ci-cpu-budget.md has the figures of each run, the attempts made, and why the budget is out of reach with the present benches.
+The whole sign-off run took 155.7 CPU-minutes summed over every process, faults included, within the budget of about 200, and .ci/run took 48 minutes of wall time on eight cores (7.5 for the flow build, 34 for the spec check, 9 for the faults). It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 30 of 31 items, and the one that failed, model_agreement at ff, is on the pending list. The faults check caught all four planted faults: the gm-tail fault took bandwidth_low to 3.63, 3.91 and 2.63 MHz at tt, ss and ff (at ss one gain block ran again on leads moved onto its own lock point, doc/notes/gain-block-own-lock.md), the slip-detector fault took slipmargin_setup to 23.7, 14.5 and 28.4 ps, the logic fault failed 3 checks of the logic bench, and the flow's hold margin written as -20 ps left the routed logic with -15.9 ps of hold slack at the fast library. The gm-tail fault reruns only the loop-gain bench (13.4 CPU-minutes for its three corners). The loop bench took 62.9 CPU-minutes over its three corners, the model bench 20.9, the quad bench 15.4, the loop-gain bench 12.8, the ring bench 8.4 and the spur bench 4.6. doc/notes/ci-cpu-budget.md has the figures of each run and the attempts made.
 
 ## Wire loads
 
-Nothing analog is drawn on ASAP7, so the layout step is every estimated wire load doubled (wscale = 2, 0.30 fF a local net). `make wireload` runs every bench that a row names at both wire loads and writes the margins of each row. The table below comes from `make wireload` on commit 6c5727d, with the quad bench run the same way (`signoff sim signoff/tether.toml quad --at wscale=1,2`) on the same code, all on the schematic. A margin is the distance to the limit, positive inside it.
+Nothing analog is drawn on ASAP7, so the layout step is every estimated wire load doubled (wscale = 2, 0.30 fF a local net). The tables in this section predate the ring's segmented bank and 32 nm devices, the Kvco count on the lock's side and the bandwidth rows from the loop-gain bench, and `make wireload` has not been run on the present design (wireload-table-stale in signoff/pending). `make wireload` runs every bench that a row names at both wire loads and writes the margins of each row. The table below comes from `make wireload` on commit 6c5727d, with the quad bench run the same way (`signoff sim signoff/tether.toml quad --at wscale=1,2`) on the same code, all on the schematic. A margin is the distance to the limit, positive inside it.
 
 | Row | Corner | Limit | wscale 1 | wscale 2 | Margin at 1 | Margin at 2 |
 |---|---|---|---|---|---|---|
@@ -188,27 +185,27 @@ make test               # the tests of the measurement code, the fit and the mod
 | Target | What it does | CPU on one core |
 |---|---|---|
 | `make netlists` | netlists every cell in cells/ with xschem into build/netlist/ | seconds |
-| `make flow-build` | the control logic through the stock OpenROAD flow on asap7 into build/flow/, which the flow and standby benches read (`FLOW_CORES=` sets its threads, one by default) | about 20 min |
-| `make flow-from-cts` | the flow again over a placed build/flow from the clock tree on (the flow fault's rebuild, whose hold margin first acts there) | about 10 min |
+| `make flow-build` | the control logic through the stock OpenROAD flow on asap7 into build/flow/, which the flow and standby benches read (`FLOW_CORES=` sets its threads, one by default) | about 8 min |
+| `make flow-from-cts` | the flow again over a placed build/flow from the clock tree on (the flow fault's rebuild, whose hold margin first acts there) | about 8 min |
 | `make flow` | the flow bench on the routed logic: setup and hold slack at the slow and fast libraries with a 5 % derate, route violations, unconstrained endpoints, cell count and area | about 1 min |
-| `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step at the logic's gm code (the loop_direct bench, outside CI) | 47 min |
-| `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison, at the gm code the logic sets | 33 to 41 min |
+| `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step at the logic's gm code (the loop_direct bench, outside CI) | 47 min (on 8a503f6) |
+| `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison, at each gm code the logic can set | 17 to 28 min |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
-| `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor, then a plot of the spread | 11 to 15 min |
-| `make quad-device CORNER=tt` | the quad bench over the same 20 seeds with one 15 mV offset for each drawn device, shared by its split instances (outside CI, no row reads it) | 11 min |
-| `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | 16 min |
+| `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor instance, then a plot of the spread | 4 to 6 min |
+| `make quad-device CORNER=tt` | the quad bench over the same 20 seeds with one 15 mV offset for each drawn device, shared by its split instances (outside CI, no row reads it) | 4 min (on ca0ec19) |
+| `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | 5 min |
 | `make budget CORNER=tt` | the random-jitter estimate on the stored fit in tests/cases/budget_CORNER.json: the ring's ISF from charge kicks, .noise of the ring at its cycle points and of the sampler, gm, filter and bias, shaped by the fitted loop | 3 to 4 min |
 | `make wireload` | every bench that a row names and a wire load reaches, at each row's own corners with every wire load at 1 and 2 times, then build/wireload/table.md with each row's figure, limit and margin at both; `BENCHES=`, `CORNERS=` and `JOBS=` narrow it | about 300 min |
-| `make loopgain CORNER=ss` | the loop-gain bench of the bandwidth and peaking rows: the band map over all 32 bands, ring points at each N's lock in every band band search can keep, the Kvco count on the side the logic counts and the gm codes there, Kpd of those codes, and bandwidth and peaking at every N (the bench the gm-tail fault reruns) | LG_CPU |
-| `make model CORNER=ff` | the model bench: block measurements, the fit (tuning of eight bands over vctrl and the other 24 once at vmid, Kpd of the gm codes at 4.0 GHz), cold start with band search, standby and wake on the hold path, and the jitter estimate | MB_CPU |
+| `make loopgain CORNER=ss` | the loop-gain bench of the bandwidth and peaking rows: the band map over all 32 bands, ring points at each N's lock in every band band search can keep, the Kvco count on the side the logic counts and the gm codes there, Kpd of those codes, and bandwidth and peaking at every N (the bench the gm-tail fault reruns) | 4 to 5 min |
+| `make model CORNER=ff` | the model bench: block measurements, the fit (tuning of eight bands over vctrl and the other 24 once at vmid, Kpd of the gm codes at 4.0 GHz), cold start with band search, standby and wake on the hold path, and the jitter estimate | 7 to 8 min |
 | `make model-case CORNER=tt` | the model's runs on a stored fit in tests/cases/, without the block benches | 2 to 3 min |
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus | 40 s, 2 s |
 | `make cosim` | builds the logic's d_cosim library and checks that it loads | 11 s |
 | `make test` | pytest over tests/ | 5 s |
-| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 370 min |
+| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 156 min |
 | `make datasheet` | not built yet; it exits with an error that says so | |
 
-The CPU figures of the benches come from the sign-off run on ddc41bc. The machine ran the unchanged ring bench 1.26 times faster than in the run on 57f31c4, the slowest met so far. Each bench's time-out in signoff/tether.toml is two to three times its CPU on that slowest machine, so that a loaded machine does not fail it.
+The CPU figures of the benches come from the sign-off run on 7498720, except where the table names another run; `make benches`, `make budget`, `make model-case`, the logic, cosim and test targets keep figures from earlier runs and have not been timed on the present design. Each bench's time-out in signoff/tether.toml is two to three times its CPU in that run scaled by 1.65, the most that one machine has run an unchanged bench slower than another here, so that a loaded or slower machine does not fail it; the logic, reset, flow and buffer benches, which take seconds, keep time-outs of 5 to 10 minutes.
 
 .ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test`, builds the routed logic (`make flow-build` on two threads, its CPU printed apart) and then runs `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
 
@@ -288,7 +285,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason. The main ones are bandwidth_high and peaking at ss, model_agreement at ff and the datasheet. Judged at every N on measured lock points, the loop at ss reaches 25.5 MHz and 2.6 dB at N = 14, because its bands near 4 GHz are 7 to 8 % apart and the count that sets the gm code is a chord at vmid that the lock can sit 60 to 75 mV away from. Counting Kvco on the lock's side of vmid and a finer band plan at the fast end are the two changes proposed, and neither is made yet (doc/notes/bandwidth-every-n.md). The loop bench still takes its Kvco count from the three-point fit, which at ss gives code 4 alone where the measured points allow 4 or 5. The sign-off run's CPU sum is over the budget of about 200 minutes, and the recorded attempts show it out of reach with the present benches (doc/notes/ci-cpu-budget.md). With one offset for each drawn device the quadrature is 10.44 degrees at tt (make quad-device). With every wire load doubled the pulse widens enough to stop the fit at ss (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes. The cells are still drawn as grids of devices joined by labels, except the ring, ringload, sampler, bias and filter, which are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. In the sign-off run on 7498720 one locked row is missed: model_agreement at ff, 26.7 % at gm code 3, where the settling time is still read against the mean of the last 20 cycles rather than the lock held before the step. Cold start (9.29 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.78 dB) is met but within 15 % of its limit. The loop bench's ten-cycle check starts up to 619 ppm off frequency and judges only a count and a sign, so it cannot show the loop gain; the settling run steps from up to 2.4 ps off its lock; and the direct run on transistors (`make loop`) was last run at tt before the present ring. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). With every wire load doubled the sampling pulse widens enough to stop the fit at ss, and the wire-load table below predates the present ring (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.6 ps. The datasheet is not built, and the cp, divider, gm, pfd, pulser and slipdet cells are still drawn as grids of devices joined by labels; the ring, clock buffer, ringload, sampler, bias and filter are wired schematics.
 
 ## Layout of the repository
 

@@ -51,7 +51,7 @@ Both changes proposed above were made, and a third followed from the second. The
 2. The Kvco count moved to the side of vmid where the band locks, over 512 cycles (note "Kvco counted on the side of the lock"). Emulated on the points of attempt 1 it gave 5.68 to 11.54 MHz and 1.55 dB at ff. Measured, a band that the search reads within one count of its target can be counted on either side, and read fast a band that locks 13 mV below vmid took the steep chord above vmid, gm code 2, 4.40 MHz and 1.88 dB at ff (N = 14, band 26).
 3. A band whose search count reads exactly the target is now counted over the whole span in two windows of 256 cycles. Such a band locks within about 20 mV of vmid, where neither half of the span fits its slope. The least bandwidth is now 4.71 MHz at ff (N = 13, band 28, a slow band locking 8 mV above vlo, counted over vlo to vmid at code 4), and the greatest peaking 1.78 dB at the same lock.
 
-Every row is met at every corner. The peaking at ff, 1.78 dB, stays within 15 % of its limit. It comes from the ff tuning curve, which flattens towards vlo (-1.18 GHz/V at the N = 13 lock against -1.46 GHz/V over vlo to vmid), and from the count's error, which can round the code down to 4 there. A fourth change would have to flatten the slope spread within a band at ff or refine the gm step, and none is tried yet.
+The sign-off runs of .ci/run on c8167c7 and 7498720 gave the same figures as attempt 3 at every corner. Every row is met at every corner. The peaking at ff, 1.78 dB, stays within 15 % of its limit. It comes from the ff tuning curve, which flattens towards vlo (-1.18 GHz/V at the N = 13 lock against -1.46 GHz/V over vlo to vmid), and from the count's error, which can round the code down to 4 there. A fourth change would have to flatten the slope spread within a band at ff or refine the gm step, and none is tried yet.
 
 ## The first pick rule took in bands the search never keeps
 

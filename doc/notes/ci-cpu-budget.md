@@ -96,3 +96,30 @@ The bandwidth and peaking rows are now judged at every N on ring points measured
 | whole run | 415.1 | 370.9 |
 
 This is the fourth attempt. Aiming the gm-tail fault at the loop-gain bench took about 34 CPU-minutes out of the faults and cut their wall time from 40 to 21 minutes, but the loop-gain bench itself runs at every corner in the spec check, so the sum fell by less. The model bench did not get longer overall: its lock-point ring runs (about 2 minutes a corner) were paid for by measuring Kpd only at the codes the rule can pick. Scaled by the ring bench to the speed of the run on 57f31c4, the sum would be about 465 minutes, the loop bench's settling run and ten-cycle check still the largest part. The budget stays out of reach with the present benches.
+
+## Within the budget: the runs on c8167c7 and 7498720
+
+Three more changes went in after ddc41bc (the fourth review's H8):
+
+- the locked bandwidth and peaking rows read the loop-gain bench, so the project's own duplicate rows went, and the model bench measures Kpd only at the gm codes at 4.0 GHz that jitter, relock and cold start need;
+- the ring's and the clock buffer's split devices are drawn once with m = k; the quad bench writes them out as their instances, and the other benches simulate one device line with m in place of m lines;
+- the flow fault rebuilds the routed logic from the clock tree on (`make flow-from-cts`) over the placement that the build before the sign-off left, instead of running the whole flow again.
+
+The sign-off run of .ci/run on a clean clone of c8167c7 took 177.4 CPU-minutes. It failed on two stale pending rows, and the gm-tail fault stopped at ss (doc/notes/gain-block-own-lock.md). The run on 7498720 passed (SIGNOFF OPEN, faults 4 of 4) in 155.7 CPU-minutes and 48 minutes of wall time on eight cores: 7.5 for the flow build on two threads (8.2 CPU-minutes, outside the sum), 34 for the spec check and 9 for the faults. Summed over each bench's corners, from the cpu_s that each bench prints:
+
+| Bench | ddc41bc | 7498720 |
+|---|---|---|
+| loop | 107.2 | 62.9 |
+| model | 73.1 | 20.9 |
+| loop-gain | 28.1 | 12.8 |
+| ring | 36.9 | 8.4 |
+| quad | 36.9 | 15.4 |
+| spur | 15.7 | 4.6 |
+| slip margin | 9.4 | 3.5 |
+| standby | 4.4 | 1.3 |
+| gm fault (loop-gain bench at three corners) | 25.9 | 13.4 |
+| slip-detector fault | 8.9 | 3.7 |
+| flow fault | about 20 | about 8 (the flow's own count, 8.1) |
+| whole run | 370.9 | 155.7 |
+
+The loop bench at ff is the largest single part (27.7 minutes), because gm code 2 needs its 90-cycle rerun (14.5 minutes). The ring bench's own code changed between the runs (the segmented bank and the m = k drawing), so it cannot serve as the yardstick of machine speed used above, and part of the fall may be the machine. No bench was rerun on one machine to split the two. Scaled, not run: on a machine 1.65 times slower, as the run on 1e7317a was against 6577bc8, the sum would be about 257 minutes, and CI's 120 minutes on two cores would hold about 240 of them.
