@@ -286,7 +286,7 @@ def test_recentred_leads_refuse_garbled_charge():
     leads = 1e-12 * np.array([20.0, 25.0, 30.0])
     assert detector.recentred_leads(leads, [1e-15, np.nan, -1e-15], leads) is None
     assert detector.recentred_leads(leads[:2], [1e-15], leads) is None
-    # falling through zero as the lead grows: the wrong sign, nothing to move on
+    # charge falling through zero as the ring moves earlier: the wrong sign, nothing to move on
     assert detector.recentred_leads(leads, [1e-15, 0.5e-15, -1e-15], leads) is None
 
 
