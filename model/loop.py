@@ -55,22 +55,36 @@ class Filter:
     def tau_zero(self):
         return self.r1 * self.c1
 
-    @property
-    def tau_pole(self):
-        return self.r1 * self.c1 * self.c2 / (self.c1 + self.c2)
+    def polynomials(self):
+        """Numerator and denominator of vctrl / iin in s, highest power first.
 
-    @property
-    def tau_ripple(self):
-        return self.r3 * self.c3
+        This is the whole ladder, so C3 loads iin through R3.
+        """
+        c12 = self.c1 + self.c2
+        tau_one = self.r1 * self.c1
+        tau_three = self.r3 * self.c3
+        numerator = np.array([tau_one, 1.0])
+        denominator = np.array([tau_one * tau_three * self.c2,
+                                tau_one * (self.c2 + self.c3) + tau_three * c12,
+                                c12 + self.c3, 0.0])
+        return numerator, denominator
 
     def transimpedance(self, f):
         """vctrl over the current into iin, in ohms."""
-        # R3 C3 is taken as a low-pass after iin that does not load it. With the
-        # load (about C3 added to C2) the nominal bandwidth comes out 2 % higher,
-        # and at twice nominal gain with R and C 20 % high the peaking 0.35 dB higher.
+        numerator, denominator = self.polynomials()
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return ((1 + s * self.tau_zero)
-                / (s * (self.c1 + self.c2) * (1 + s * self.tau_pole) * (1 + s * self.tau_ripple)))
+        return np.polyval(numerator, s) / np.polyval(denominator, s)
+
+    def phase_deg(self, f):
+        """Unwrapped phase of the transimpedance, from -90 degrees at low frequency."""
+        # The quadratic left after the integrator has positive coefficients, so its imaginary
+        # part stays positive and atan2 of it runs from 0 to 180 degrees without a wrap.
+        numerator, denominator = self.polynomials()
+        w = 2 * np.pi * np.asarray(f, dtype=float)
+        a2, a1, a0 = denominator[:3]
+        radians = (np.arctan(w * numerator[0]) - np.pi / 2
+                   - np.arctan2(a1 * w, a0 - a2 * w ** 2))
+        return np.degrees(radians)
 
 
 def _check_gains(kpd, kvco, tref):
@@ -97,11 +111,9 @@ def open_loop(f, kpd, kvco, filt=Filter(), tref=TREF):
 
 
 def _phase_deg(f, filt, tref):
-    """Unwrapped phase of G: two integrators, the zero, two poles and the sampling delay."""
+    """Unwrapped phase of G: the filter, the ring's integrator and the sampling delay."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
-    radians = (-np.pi + np.arctan(w * filt.tau_zero) - np.arctan(w * filt.tau_pole)
-               - np.arctan(w * filt.tau_ripple) - w * tref / 2)
-    return np.degrees(radians)
+    return filt.phase_deg(f) - 90 - np.degrees(w * tref / 2)
 
 
 def _pade(delay, order):
@@ -117,14 +129,17 @@ def closed_loop_poles(kpd, kvco, filt=Filter(), tref=TREF, scale_hz=1e6, order=6
     """Poles of G/(1+G) in Hz (s / 2 pi), with a Pade delay of the given order."""
     _check_gains(kpd, kvco, tref)
     w0 = 2 * np.pi * scale_hz
-    gain = kpd * 2 * np.pi * abs(kvco) / (filt.c1 + filt.c2) / w0 ** 2
+    numerator, denominator = filt.polynomials()
 
-    # polynomials in s / w0 keep the coefficients near one
+    # polynomials in x = s / w0, scaled by their x^2 term, keep the coefficients near one
+    def in_x(poly):
+        return poly * w0 ** np.arange(poly.size - 1, -1, -1)
+
+    plant_den = in_x(np.polymul([1, 0], denominator))
+    plant_num = kpd * 2 * np.pi * abs(kvco) * in_x(numerator)
     delay_num, delay_den = _pade(tref / 2 * w0, order)
-    plant_den = np.polymul(np.polymul([1, 0, 0], [filt.tau_pole * w0, 1]),
-                           [filt.tau_ripple * w0, 1])
     characteristic = np.polyadd(np.polymul(plant_den, delay_den),
-                                gain * np.polymul([filt.tau_zero * w0, 1], delay_num))
+                                np.polymul(plant_num, delay_num)) / plant_den[-3]
     return np.roots(np.trim_zeros(characteristic, "f")) * scale_hz
 
 

@@ -2,6 +2,7 @@ import json
 import math
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -74,7 +75,8 @@ THIRD = Filter(r3=0.0, c3=0.0)
 def test_third_order_margin_relation():
     metrics = loop.closed_loop_metrics(KPD, KVCO, THIRD, tref=0.0)
     w = 2 * np.pi * metrics["crossover_hz"]
-    expected = math.degrees(math.atan(w * THIRD.tau_zero) - math.atan(w * THIRD.tau_pole))
+    tau_pole = THIRD.r1 * THIRD.c1 * THIRD.c2 / (THIRD.c1 + THIRD.c2)
+    expected = math.degrees(math.atan(w * THIRD.tau_zero) - math.atan(w * tau_pole))
     assert metrics["phase_margin_deg"] == pytest.approx(expected, abs=1e-6)
 
 
@@ -115,10 +117,10 @@ def test_margin_agrees_with_complex_gain():
 
 def test_plan_nominal():
     metrics = loop.closed_loop_metrics(KPD, KVCO)
-    assert metrics["crossover_hz"] == pytest.approx(4.91e6, rel=0.01)
-    assert metrics["bandwidth_hz"] == pytest.approx(7.17e6, rel=0.01)
+    assert metrics["crossover_hz"] == pytest.approx(4.87e6, rel=0.01)
+    assert metrics["bandwidth_hz"] == pytest.approx(7.30e6, rel=0.01)
     assert 0.5 < metrics["peaking_db"] < 2
-    assert metrics["phase_margin_deg"] == pytest.approx(69.2, abs=0.3)
+    assert metrics["phase_margin_deg"] == pytest.approx(68.0, abs=0.3)
     # the -3 dB bandwidth is well above the crossover
     assert metrics["bandwidth_hz"] > 1.3 * metrics["crossover_hz"]
 
@@ -126,9 +128,10 @@ def test_plan_nominal():
 def test_plan_gain_window_ends():
     low = loop.closed_loop_metrics(0.7 * KPD, KVCO, Filter().scaled(0.8, 0.8))
     high = loop.closed_loop_metrics(2.0 * KPD, KVCO, Filter().scaled(1.2, 1.2))
-    assert low["bandwidth_hz"] == pytest.approx(4.14e6, rel=0.01)
-    assert low["peaking_db"] == pytest.approx(1.97, abs=0.02)
-    assert high["bandwidth_hz"] == pytest.approx(20.2e6, rel=0.01)
+    assert low["bandwidth_hz"] == pytest.approx(4.16e6, rel=0.01)
+    assert low["peaking_db"] == pytest.approx(1.99, abs=0.02)
+    assert high["bandwidth_hz"] == pytest.approx(19.3e6, rel=0.01)
+    assert high["peaking_db"] == pytest.approx(1.48, abs=0.02)
 
 
 def test_larger_c2_lowers_margin():
@@ -154,6 +157,128 @@ def test_long_delay_is_unstable():
     assert np.any(loop.closed_loop_poles(KPD, KVCO, tref=200e-9).real > 0)
     with pytest.raises(LoopError):
         loop.closed_loop_metrics(KPD, KVCO, tref=200e-9)
+
+
+# the loaded ladder
+
+def nodal(filt, s):
+    """vctrl / iin from the node equations of iin and vctrl, R1 + C1 taken as one branch."""
+    branch = s * filt.c1 / (1 + s * filt.r1 * filt.c1)
+    g3 = 1 / filt.r3
+    matrix = np.array([[s * filt.c2 + branch + g3, -g3],
+                       [-g3, g3 + s * filt.c3]])
+    return np.linalg.solve(matrix, np.array([1.0, 0.0]))[1]
+
+
+class Unloaded(Filter):
+    """The product form that leaves out the R3 C3 load on iin."""
+
+    def polynomials(self):
+        c12 = self.c1 + self.c2
+        tau_pole = self.r1 * self.c1 * self.c2 / c12
+        denominator = np.polymul(np.polymul([c12, 0.0], [tau_pole, 1.0]),
+                                 [self.r3 * self.c3, 1.0])
+        return np.array([self.r1 * self.c1, 1.0]), denominator
+
+
+ONES = Filter(r1=1.0, c1=1.0, c2=1.0, r3=1.0, c3=1.0)
+SPLIT = Filter(r1=1.0, c1=1.0, c2=1.0, r3=2.0, c3=1.0)
+
+
+def at_omega(w):
+    return np.asarray(w, dtype=float) / (2 * np.pi)
+
+
+def test_ladder_by_hand():
+    # Z = (1 + s R1 C1) / (s [(C1 + C2 + C3) + s (R1 C1 (C2 + C3) + R3 C3 (C1 + C2))
+    #                          + s^2 R1 R3 C1 C2 C3])
+    # With every part at 1 the zero cancels a pole: Z = 1 / (s (s + 3)).
+    for w, expected in ((1.0, -0.1 - 0.3j), (2.0, (-1 - 1.5j) / 13), (3.0, (-1 - 1j) / 18)):
+        assert complex(ONES.transimpedance(at_omega(w))) == pytest.approx(expected, rel=1e-12)
+
+    # R3 = 2: Z(j) = (1 + j) / (j (3 - 2 + 6j)) = (-5 - 7j) / 37, and with R1 and R3
+    # swapped (1 + 2j) / (-6 + j) = (-4 - 13j) / 37
+    assert complex(SPLIT.transimpedance(at_omega(1.0))) == pytest.approx((-5 - 7j) / 37,
+                                                                          rel=1e-12)
+    swapped = Filter(r1=2.0, c1=1.0, c2=1.0, r3=1.0, c3=1.0)
+    assert complex(swapped.transimpedance(at_omega(1.0))) == pytest.approx((-4 - 13j) / 37,
+                                                                            rel=1e-12)
+
+    # without the load the same parts give 1 / (s (s + 2)), -0.2 - 0.4j at s = j
+    assert complex(Unloaded(**vars(ONES)).transimpedance(at_omega(1.0))) == pytest.approx(
+        -0.2 - 0.4j, rel=1e-12)
+
+
+@pytest.mark.parametrize("filt", [Filter(), Filter().scaled(1.2, 1.2), SPLIT,
+                                  Filter(r1=4e3, c1=30e-12, c2=2e-12, r3=9e3, c3=0.6e-12)])
+def test_ladder_matches_nodal_solve(filt):
+    for f in (1e3, 1e5, 1e6, 5e6, 2e7, 1e8, 1e9):
+        s = 2j * np.pi * f
+        assert complex(filt.transimpedance(f)) == pytest.approx(nodal(filt, s), rel=1e-9)
+
+
+def test_ladder_solve_sees_swapped_resistors():
+    filt = Filter(r1=4e3, c1=30e-12, c2=2e-12, r3=9e3, c3=0.6e-12)
+    swapped = replace(filt, r1=filt.r3, r3=filt.r1)
+    f = 2e7
+    error = abs(swapped.transimpedance(f) / nodal(filt, 2j * np.pi * f) - 1)
+    assert error > 0.1
+
+
+def test_filter_phase_is_that_of_the_ladder():
+    f = np.logspace(0, 11, 221)
+    for filt in (Filter(), Filter().scaled(1.2, 1.2), SPLIT):
+        expected = np.degrees(np.unwrap(np.angle(filt.transimpedance(f))))
+        np.testing.assert_allclose(filt.phase_deg(f), expected, atol=1e-9)
+    # 1 / (s (s + 3)) at s = 3j
+    assert float(ONES.phase_deg(at_omega(3.0))) == pytest.approx(-135.0, abs=1e-12)
+
+
+def test_loop_phase_is_that_of_the_complex_gain():
+    f = np.logspace(3, 9, 121)
+    for filt in (Filter(), Filter().scaled(1.2, 1.2)):
+        gain = loop.open_loop(f, 2 * KPD, KVCO, filt)
+        expected = np.degrees(np.unwrap(np.angle(gain)))
+        np.testing.assert_allclose(loop._phase_deg(f, filt, loop.TREF), expected, atol=1e-9)
+
+
+def test_small_c3_reduces_to_unloaded_form():
+    f = np.logspace(3, 10, 29)
+    for c3 in (0.0, 1e-20):
+        filt = Filter(c3=c3)
+        np.testing.assert_allclose(filt.transimpedance(f),
+                                   Unloaded(**vars(filt)).transimpedance(f), rtol=1e-6)
+    third = Filter(c3=0.0)
+    tau_pole = third.r1 * third.c1 * third.c2 / (third.c1 + third.c2)
+    s = 2j * np.pi * f
+    expected = (1 + s * third.tau_zero) / (s * (third.c1 + third.c2) * (1 + s * tau_pole))
+    np.testing.assert_allclose(third.transimpedance(f), expected, rtol=1e-12)
+
+
+def test_poles_are_roots_of_the_ladder_loop():
+    filt = Filter().scaled(1.2, 1.2)
+    gain = 2 * KPD * 2 * np.pi * abs(KVCO)
+    poles = loop.closed_loop_poles(2 * KPD, KVCO, filt, tref=0.0)
+    assert poles.size == 4
+    for pole in poles:
+        s = 2 * np.pi * pole
+        assert abs(1 + gain * nodal(filt, s) / s) < 1e-6
+
+    # every part at 1 and K = 2: (s + 1) (s^2 (s + 3) + 2) = 0, the cancelled pair kept
+    kpd = 2 / (2 * np.pi * abs(KVCO))
+    expected = np.roots(np.polymul([1, 1], [1, 3, 0, 2])) / (2 * np.pi)
+    poles = loop.closed_loop_poles(kpd, KVCO, ONES, tref=0.0, scale_hz=1 / (2 * np.pi))
+    np.testing.assert_allclose(np.sort_complex(poles), np.sort_complex(expected), rtol=1e-9)
+
+
+def test_load_raises_peaking_at_high_gain():
+    # twice the nominal gain with R and C 20 % high, the top of the loop's gain window
+    filt = Filter().scaled(1.2, 1.2)
+    loaded = loop.closed_loop_metrics(2 * KPD, KVCO, filt)
+    unloaded = loop.closed_loop_metrics(2 * KPD, KVCO, Unloaded(**vars(filt)))
+    assert loaded["peaking_db"] == pytest.approx(1.48, abs=0.02)
+    assert unloaded["peaking_db"] == pytest.approx(1.13, abs=0.02)
+    assert loaded["phase_margin_deg"] < unloaded["phase_margin_deg"] - 2
 
 
 # N scaling
@@ -218,8 +343,8 @@ def run_main(argv, capsys):
 def test_cli_figures(capsys):
     code, values = run_main(["--kpd", "0.5e-6", "--kvco", "-2e9"], capsys)
     assert code == 0
-    assert values["crossover_mhz_n16"] == pytest.approx(4.91, rel=0.01)
-    assert values["bandwidth_mhz_n16"] == pytest.approx(7.17, rel=0.01)
+    assert values["crossover_mhz_n16"] == pytest.approx(4.87, rel=0.01)
+    assert values["bandwidth_mhz_n16"] == pytest.approx(7.30, rel=0.01)
     assert values["bw_min_mhz"] == values["bandwidth_mhz_n18"]
     assert values["bw_max_mhz"] == values["bandwidth_mhz_n12"]
     assert values["peaking_db"] == max(values["peaking_db_n%d" % n] for n in (12, 16, 18))
@@ -288,7 +413,7 @@ def test_script_runs_as_command():
                              "--kvco", "-2e9", "--n", "16"],
                             capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["bandwidth_mhz_n16"] == pytest.approx(7.17, rel=0.01)
+    assert figures(result.stdout)["bandwidth_mhz_n16"] == pytest.approx(7.30, rel=0.01)
     bad = subprocess.run([sys.executable, str(MODEL / "loop.py"), "--kpd", "0.5e-6",
                           "--kvco", "-2e9", "--n", "20"],
                          capture_output=True, text=True, check=False)
