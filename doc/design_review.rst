@@ -639,13 +639,16 @@ stands.
        clock tree on. The sign-off run on 7498720 took 155.7 CPU-minutes.
      - The CPU sum that .ci/run prints.
    * - H9
-     - The linear loop takes R3 C3 as an unloaded low-pass and reads peaking
+     - The linear loop took R3 C3 as an unloaded low-pass and read peaking
        low where the gain is high (2.98 against 2.57 dB at ss, N = 14, on
        the old band plan).
      - moderate
-     - Not made yet. On the present band plan the highest gain is at ss,
-       where the peaking is 0.59 dB.
-     - The loop-gain bench.
+     - The model solves the filter as the loaded ladder. On the loop-gain
+       bench's data from the sign-off run on 7498720 the peaking at ss rises
+       from 0.59 to 0.79 dB and every row still meets its limit (note "Loop
+       filter solved as the loaded ladder").
+     - The loop-gain bench; the loop model's tests against hand values and
+       a nodal solve of the ladder.
 
 The logic's constraints
 -----------------------
