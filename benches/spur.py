@@ -111,7 +111,7 @@ def closed_run(corner, point, cycles):
              "library": ".include %s" % STAND_IN_LIBRARY}
     top = whole_loop.top_netlist(corner, STAND_INS)
     start = whole_loop.coarse_start(corner, top, setup, point, "spur")
-    cal = whole_loop.calibrate(corner, top, setup, point, whole_loop.CHECK_CAL_TOL, "spur", start)
+    cal = whole_loop.calibrate(corner, top, setup, point, whole_loop.COARSE_CAL_TOL, "spur", start)
 
     def run(cal):
         t_ref = N_LOOP / cal["freq"]
@@ -124,7 +124,7 @@ def closed_run(corner, point, cycles):
     edges, t_ref, wave = run(cal)
     runs = cal["runs"]
     if wave["max_step"] != cal["steps"][0]:
-        cal = whole_loop.calibrate(corner, top, setup, point, whole_loop.CHECK_CAL_TOL, "spur",
+        cal = whole_loop.calibrate(corner, top, setup, point, whole_loop.COARSE_CAL_TOL, "spur",
                                    dict(cal, steps=(wave["max_step"],)))
         edges, t_ref, wave = run(cal)
         runs += cal["runs"]

@@ -25,13 +25,17 @@ GM_CODES = range(1, 8)
 # run schedule
 RING_SETTLE = 6e-9
 MAX_STEPS = (4e-12, 3e-12)
+# The direct run has stopped on a time step too small at a reference edge at 3 ps (ff), so it
+# may fall back once more.
+DIRECT_STEPS = (4e-12, 3e-12, 2e-12)
 EDGE = 20e-12
 
 # calibration in the closed run's own deck with the gm disabled
 CAL_CYCLES = 2
 CAL_TOL = 10e-6
-CHECK_CAL_TOL = 1e-3
 CAL_RUNS = 6
+# the spur bench's loop pulls in from its start, so it needs only the neighbourhood of lock
+COARSE_CAL_TOL = 1e-3
 
 # The 450-fin ring header couples its gate (vtune, and vctrl through the tuning switch) to
 # nodes that start at zero, so vtune jumps by about 50 mV in the first picoseconds of a run
@@ -44,12 +48,29 @@ KICK_TOL = 1e-3
 # phase step and lock
 PHASE_STEP = 15e-12
 PRE_CYCLES = 12
+PRE_MEAN = 4
 POST_CYCLES = 40
-# A low gm code leaves R1 C1's tail still drifting after POST_CYCLES (at ff, gm code 2 drifted
-# 1.8 ps over the last 20 cycles), so a run that has not held lock by then runs again this long.
+# The run after the step lasts POST_CYCLES, or POST_CYCLES_LONG where the model takes so long
+# to settle against its own lock point that the lock window and POST_MARGIN cycles do not fit
+# after it; R1 C1's tail then still drifts by about the lock test's 1 ps (at ff, gm code 2
+# drifted 1.13 ps over cycles 52 to 72 after the step). A run that has not held lock by its
+# end runs again for POST_CYCLES_LONG.
 POST_CYCLES_LONG = 90
+POST_MARGIN = 4
 LOCK_WINDOW = 20
 SETTLE_TOL = 2e-12
+
+# The model runs after the step for as long as the longest settling run may.
+MODEL_RUN = POST_CYCLES_LONG * T_REF
+
+# Lock point in the run's own deck. The ring is held at each level of offset about the
+# fitted lock for two cycles and the second pulse of each pair is read, so that the sampler's
+# memory of the previous level stays out of the line through the pulse steps. A zero beyond
+# ZERO_SPAN from the middle of the levels is swept again about itself.
+ZERO_LEVELS = 1e-12 * np.array([-6.0, -2.0, 2.0, 6.0])
+ZERO_HOLD = 2
+ZERO_SPAN = 10e-12
+ZERO_SWEEPS = 2
 
 # The settling run swaps the ring and divider for their fitted models. The clock buffers sit
 # outside the loop and their load on the ring, with the ring's dummy loads, is in its fitted
@@ -59,14 +80,16 @@ SETTLE_TOL = 2e-12
 # transistors in the ten-cycle check.
 SETTLING_STAND_INS = ["ring", "ringload", "divider", "clkbuf", "pfd", "cp", "slipdet"]
 
-# transistor check, started in lock with the ring late
+# Transistor check: the loop holds lock at its own charge zero for CHECK_PRE cycles, which
+# lets the filter's start-up transient pass, and then the reference steps CHECK_OFFSET early.
+CHECK_PRE = 8
 CHECK_CYCLES = 10
 CHECK_OFFSET = 10e-12
 
-# sign of the correction from the first pulses' steps on C2
+# sign of the correction from the first pulses' steps on C2, read from PULSE_BEFORE ahead of
+# each reference edge
 SIGN_PULSES = 3
 PULSE_BEFORE = 50e-12
-PULSE_AFTER = 250e-12
 
 # the logic waits BIAS_SETTLE cycles after reset, and its lock needs two count windows of
 # 64 cycles and 64 cycles of steady quad
@@ -236,12 +259,14 @@ def control_levels(ports, band, gm_on, gm_code):
     return {p: levels[p] for p in controls}
 
 
-RING_TEMPLATE = """* ring_b on the period model of band {band} fitted at {corner}, written by benches/whole_loop.py
+RING_TEMPLATE = """* ring_b on the period model of band {band} fitted at {corner}, anchored on its own points, written by benches/whole_loop.py
 .subckt ring_b vdd vss vctrl band0 band1 band2 band3 band4 run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 .param p0={p0:.10g} p1={p1:.10g} p2={p2:.10g} p3={p3:.10g} vref={vref:.6g} vmin={vmin:.6g} vmax={vmax:.6g}
+.param q0={q0:.10g} q1={q1:.10g} vq={vq:.8g} wq={wq:.6g}
 bu u vss v = min(max(v(vctrl,vss), vmin), vmax) - vref
 bf f vss v = 1 / (p0 + v(u)*(p1 + v(u)*(p2 + v(u)*p3))
-+ + (v(vctrl,vss) - vref - v(u))*(p1 + v(u)*(2*p2 + v(u)*3*p3)))
++ + (v(vctrl,vss) - vref - v(u))*(p1 + v(u)*(2*p2 + v(u)*3*p3))
++ + q0 + q1*min(max(v(vctrl,vss) - vq, -wq), wq))
 cx x vss 1p
 cy y vss 1p
 bx vss x i = 1p*(-6.2832e9*v(f)*v(y) + 2e9*(1 - v(x)*v(x) - v(y)*v(y))*v(x))
@@ -267,22 +292,32 @@ r7 o7 ph7 300
 
 
 def ring_subckt(fit):
-    """The behavioural ring in B sources, on the fit's period model for its 4.0 GHz band.
+    """The behavioural ring in B sources, on the model's anchored period model of the 4.0 GHz band.
 
-    It carries the period model and output stages of model/ring_b.sp. The Verilog-A ring
-    itself ran more than four times slower in this Gear deck with the kit flip-flops, so the
-    settling run uses this form. The frequency node f is in GHz.
+    It carries the period model and output stages of model/ring_b.sp, with the band put on
+    its own measured points as model/behavioural.py puts it, so that the stand-in and the
+    model run the same ring. The Verilog-A ring itself ran more than four times slower in
+    this Gear deck with the kit flip-flops, so the settling run uses this form. The frequency
+    node f is in GHz.
     """
     tuning = load_module("tuning", ROOT / "model/tuning.py")
+    model = load_module("behavioural", ROOT / "model/behavioural.py")
+    band = fit["band_4g"]
     try:
-        c = tuning._coefficients(fit["tuning"])
-    except tuning.TuningError as err:
+        anchored, anchor = model.anchored_tuning(fit)
+        c = tuning._coefficients(anchored)
+    except (model.ModelError, tuning.TuningError) as err:
         raise MissingPiece("fit tuning: %s" % err) from None
-    code = c["code"][fit["band_4g"]]
+    if anchor is None or c["anchor"] is None or c["anchor"]["band"] != band:
+        raise MissingPiece("the fit holds no measured points of band %d at vctrl_4g, so the"
+                           " stand-in ring cannot be anchored as the model's is" % band)
+    code = c["code"][band]
     p = [(a + b * code) * 1e9 for a, b in zip(c["a"], c["b"])]
-    return RING_TEMPLATE.format(band=fit["band_4g"], corner=fit.get("corner", ""),
+    return RING_TEMPLATE.format(band=band, corner=fit.get("corner", ""),
                                 p0=p[0], p1=p[1], p2=p[2], p3=p[3],
-                                vref=c["vref"], vmin=c["vmin"], vmax=c["vmax"])
+                                vref=c["vref"], vmin=c["vmin"], vmax=c["vmax"],
+                                q0=c["anchor"]["p0"] * 1e9, q1=c["anchor"]["p1"] * 1e9,
+                                vq=c["anchor"]["vctrl"], wq=c["anchor"]["w"])
 
 
 def stand_in_library(corner, stand_ins, fit):
@@ -364,7 +399,7 @@ def deck(corner, top, setup, name, max_step):
     filter_ic = " ".join("v(%s)=%.6f" % item for item in sorted(levels_ic.items()))
     vectors = ("v(ref) v(xtop.ph0) v(xtop.ph4) v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(xtop.vctrl) "
                "i(vsupply) v(quad) v(lead) v(div)")
-    vectors += " v(xtop.xfilter.c2) v(xtop.iin) v(xtop.vtune)"
+    vectors += " v(xtop.xfilter.c2) v(xtop.xfilter.c1) v(xtop.iin) v(xtop.vtune)"
     t_stop = setup["t_stop"]
     # the reference runs through 100 ohm into 20 fF of routing; without the capacitor the
     # node is so stiff that the integration rings on it
@@ -391,6 +426,7 @@ xload_qb ck_qb 0 clock_tree_load
 run
 set wr_singlescale
 set wr_vecnames
+option numdgt=15
 wrdata {name}.dat {vectors}
 .endc
 """
@@ -590,13 +626,81 @@ def coarse_start(corner, top, setup, point, label):
 
 # runs
 
-def settling_runs(corner, stand_ins, fits, label):
-    """Calibrate, start in lock, step the reference 15 ps early, and run until lock has held.
+def zero_run(corner, top, setup, cal, fit, label):
+    """The lock delay of fit's gm code in this deck, from the charge per cycle into the filter.
+
+    The run starts from the calibration with the gm on and holds the ring at each of
+    ZERO_LEVELS about the fit's lock delay in turn. The measured offset at the second edge of
+    each level and the charge of the cycle that follows give a line, whose zero is where the
+    loop holds lock. A run that fell back to the shorter step returns at once with its step,
+    and the caller calibrates at that step and tries again.
+    """
+    centre = fit["lock_delay_s"]
+    t_ref = N_LOOP / cal["freq"]
+    levels = np.repeat(ZERO_LEVELS, ZERO_HOLD)
+    caps = fit_module().filter_values(corner.netlist.read_text(), corner.params)
+    cpu, found = 0.0, None
+    for sweep in range(ZERO_SWEEPS):
+        t_first = aligned_first_edge(cal["wave"], cal["freq"], centre, 0.0)
+        # an edge earlier by a level leaves the ring late by it; the last edge closes the cycle
+        edges = t_first + t_ref * np.arange(levels.size + 1) - np.append(levels, levels[-1])
+        run = dict(setup, gm_code=fit["gm_code"], vctrl=cal["vctrl"], gm_on=True, ref_edges=edges,
+                   t_ref=t_ref, t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
+        name = "%s_zero_gm%d_%d" % (label, fit["gm_code"], sweep)
+        wave = simulate(corner, top, run, name, cal["steps"])
+        cpu += wave["cpu_s"]
+        if wave["max_step"] != cal["steps"][0]:
+            return {"max_step": wave["max_step"], "cpu_s": cpu}
+        ref_edges = measured_ref_edges(corner.vdd, wave, edges)
+        offsets = measure.phase_offsets(ref_edges, wave["ring_edges"], T_RING) - centre
+        charges = cycle_charges(wave, ref_edges, caps)
+        read = slice(ZERO_HOLD - 1, levels.size, ZERO_HOLD)
+        found = zero_from_steps(offsets[read], charges[read], fit["kvco_4g"])
+        print("%s: charge zero %+.2f ps from %.2f ps, %.1f aC per ps there, %+.2f ps on a line"
+              " %.2f ps rms off it" % (name, found["zero_s"] * 1e12, centre * 1e12,
+                                       found["slope_per_s"] * 1e6, found["line_zero_s"] * 1e12,
+                                       found["residual_s"] * 1e12), file=sys.stderr, flush=True)
+        centre += found["zero_s"]
+        if abs(found["zero_s"]) <= ZERO_SPAN:
+            return {"lock_delay_s": centre, "slope_c_per_s": found["slope_per_s"],
+                    "residual_s": found["residual_s"], "sweeps": sweep + 1, "cpu_s": cpu,
+                    "max_step": wave["max_step"]}
+    raise measure.MeasureError("%s: the charge zero still lay %.1f ps beyond the swept levels"
+                               " after %d sweeps" % (label, found["zero_s"] * 1e12, ZERO_SWEEPS))
+
+
+def zero_calibrated(corner, top, setup, cal, fit, label):
+    """zero_run, calibrated again at the shorter step if the run fell back to it."""
+    zero = zero_run(corner, top, setup, cal, fit, label)
+    runs, cpu = 0, zero["cpu_s"]
+    if "lock_delay_s" not in zero:
+        cal = calibrate(corner, top, setup, fit, CAL_TOL, label, dict(cal, steps=(zero["max_step"],)))
+        zero = zero_run(corner, top, setup, cal, fit, label)
+        runs, cpu = cal["runs"], cpu + cal["cpu_s"] + zero["cpu_s"]
+        if "lock_delay_s" not in zero:
+            raise spice.SimError("%s: the lock-point run fell back to a %.0f ps step after its"
+                                 " calibration there" % (label, zero["max_step"] * 1e12))
+    return cal, dict(zero, cpu_s=cpu, cal_runs=runs)
+
+
+def post_cycles_for(model_settle_s):
+    """Cycles to run after the step, from the model's settling time (None: POST_CYCLES)."""
+    if model_settle_s is None:
+        return POST_CYCLES
+    cycles = int(np.ceil(model_settle_s / T_REF)) + LOCK_WINDOW + POST_MARGIN
+    return POST_CYCLES if cycles <= POST_CYCLES else POST_CYCLES_LONG
+
+
+def settling_runs(corner, stand_ins, fits, label, model_settle=None):
+    """Calibrate, find each code's lock point, step the reference 15 ps early from it, and run
+    until lock has held.
 
     fits holds one fit for each gm code to run, as at_code gives it. The calibration runs
     with the gm off, so one serves every code, and only a run that falls back to the shorter
-    step calibrates again.
+    step calibrates again. model_settle maps a code to the model's settling time, which sets
+    how long the run goes on after the step.
     """
+    model_settle = model_settle or {}
     first = fits[0]
     library = stand_in_library(corner, stand_ins, first)
     setup = {"band": first["band_4g"], "gm_code": first["gm_code"], "stand_ins": stand_ins,
@@ -607,72 +711,86 @@ def settling_runs(corner, stand_ins, fits, label):
     shared_cpu = start["cpu_s"] + cal["cpu_s"]
     shared_runs = cal["runs"]
 
-    def step_run(cal, fit, name, post=POST_CYCLES):
-        t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], 0.0)
+    def step_run(cal, delay, code, name, post):
+        t_first = aligned_first_edge(cal["wave"], cal["freq"], delay, 0.0)
         edges = ref_edges_for(t_first, PRE_CYCLES + post, PRE_CYCLES, PHASE_STEP)
-        run = dict(setup, gm_code=fit["gm_code"], vctrl=cal["vctrl"], gm_on=True,
+        run = dict(setup, gm_code=code, vctrl=cal["vctrl"], gm_on=True,
                    ref_edges=edges, t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
         return edges, simulate(corner, top, run, name, cal["steps"])
 
     results = {}
     for fit in fits:
-        name = "%s_step_gm%d" % (label, fit["gm_code"])
-        edges, wave = step_run(cal, fit, name)
-        cpu, runs = wave["cpu_s"], 0
+        code = fit["gm_code"]
+        name = "%s_step_gm%d" % (label, code)
+        cal, zero = zero_calibrated(corner, top, setup, cal, fit, label)
+        post = post_cycles_for(model_settle.get(code))
+        edges, wave = step_run(cal, zero["lock_delay_s"], code, name, post)
+        cpu, runs = zero["cpu_s"] + wave["cpu_s"], zero["cal_runs"]
         if wave["max_step"] != cal["steps"][0]:
             cal = calibrate(corner, top, setup, fit, CAL_TOL, label,
                             dict(cal, steps=(wave["max_step"],)))
-            edges, wave = step_run(cal, fit, name)
-            cpu += cal["cpu_s"] + wave["cpu_s"]
-            runs += cal["runs"]
-        result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES)
-        post = POST_CYCLES
-        if not result["locked"]:
-            post = POST_CYCLES_LONG
+            cal, zero = zero_calibrated(corner, top, setup, cal, fit, label)
+            edges, wave = step_run(cal, zero["lock_delay_s"], code, name, post)
+            cpu += cal["cpu_s"] + zero["cpu_s"] + wave["cpu_s"]
+            runs += cal["runs"] + zero["cal_runs"]
+        result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES, zero["lock_delay_s"])
+        if not result["locked"] and post < POST_CYCLES_LONG:
             print("%s: no lock %d cycles after the step, run again for %d"
-                  % (name, POST_CYCLES, post), file=sys.stderr)
-            edges, wave = step_run(cal, fit, name + "_long", post)
+                  % (name, post, POST_CYCLES_LONG), file=sys.stderr)
+            post = POST_CYCLES_LONG
+            edges, wave = step_run(cal, zero["lock_delay_s"], code, name + "_long", post)
             cpu += wave["cpu_s"]
-            result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES)
+            result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES, zero["lock_delay_s"])
         result.update({"start_freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
                        "cal_runs": shared_runs + runs, "cpu_s": cpu, "post_cycles": post,
-                       "max_step_ps": wave["max_step"] * 1e12})
-        results[fit["gm_code"]] = result
+                       "max_step_ps": wave["max_step"] * 1e12,
+                       "zero_delay_ps": zero["lock_delay_s"] * 1e12,
+                       "zero_shift_ps": (zero["lock_delay_s"] - fit["lock_delay_s"]) * 1e12,
+                       "zero_slope_ac_per_ps": zero["slope_c_per_s"] * 1e6,
+                       "zero_sweeps": zero["sweeps"]})
+        results[code] = result
     return results, shared_cpu
 
 
 def check_run(corner, fit):
-    """Ten reference cycles on transistors, started in lock with the ring CHECK_OFFSET late.
+    """Ten reference cycles on transistors after a CHECK_OFFSET step from the lock they hold.
 
-    The ring is calibrated to within 0.1 % of 4.0 GHz under the closed run's conditions,
-    and the reference then runs at the calibrated ring frequency over N, so the run starts
-    in lock.
+    The ring is calibrated to within CAL_TOL of 4.0 GHz under the closed run's conditions, as
+    the settling run is, and the reference then runs at the calibrated ring frequency over N.
+    The run starts at the charge zero that the transistor ring gives the sampler in this deck
+    and holds it for CHECK_PRE cycles before the step.
     """
     setup = {"band": fit["band_4g"], "gm_code": fit["gm_code"], "stand_ins": []}
     top = top_netlist(corner, [])
     start = coarse_start(corner, top, setup, fit, "check")
-    cal = calibrate(corner, top, setup, fit, CHECK_CAL_TOL, "check", start)
+    cal = calibrate(corner, top, setup, fit, CAL_TOL, "check", start)
 
-    def ten_cycles(cal):
+    def ten_cycles(cal, delay):
         t_ref = N_LOOP / cal["freq"]
-        t_first = aligned_first_edge(cal["wave"], cal["freq"], fit["lock_delay_s"], CHECK_OFFSET)
-        edges = ref_edges_for(t_first, CHECK_CYCLES + 1, t_ref=t_ref)
+        t_first = aligned_first_edge(cal["wave"], cal["freq"], delay, 0.0)
+        edges = ref_edges_for(t_first, CHECK_PRE + CHECK_CYCLES + 1, CHECK_PRE, CHECK_OFFSET, t_ref)
         run = dict(setup, vctrl=cal["vctrl"], gm_on=True, ref_edges=edges, t_ref=t_ref,
                    t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
         return edges, simulate(corner, top, run, "check", cal["steps"])
 
-    edges, wave = ten_cycles(cal)
-    cpu = start["cpu_s"] + cal["cpu_s"] + wave["cpu_s"]
-    runs = cal["runs"]
+    cpu, runs = start["cpu_s"] + cal["cpu_s"], cal["runs"]
+    cal, zero = zero_calibrated(corner, top, setup, cal, fit, "check")
+    edges, wave = ten_cycles(cal, zero["lock_delay_s"])
+    cpu += zero["cpu_s"] + wave["cpu_s"]
+    runs += zero["cal_runs"]
     if wave["max_step"] != cal["steps"][0]:
-        cal = calibrate(corner, top, setup, fit, CHECK_CAL_TOL, "check",
+        cal = calibrate(corner, top, setup, fit, CAL_TOL, "check",
                         dict(cal, steps=(wave["max_step"],)))
-        edges, wave = ten_cycles(cal)
-        cpu += cal["cpu_s"] + wave["cpu_s"]
-        runs += cal["runs"]
-    result = analyse_check(corner.vdd, wave, edges, fit["kvco_4g"], fit["lock_delay_s"])
+        cal, zero = zero_calibrated(corner, top, setup, cal, fit, "check")
+        edges, wave = ten_cycles(cal, zero["lock_delay_s"])
+        cpu += cal["cpu_s"] + zero["cpu_s"] + wave["cpu_s"]
+        runs += cal["runs"] + zero["cal_runs"]
+    result = analyse_check(corner.vdd, wave, edges, fit["kvco_4g"], zero["lock_delay_s"], CHECK_PRE)
     result.update({"freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
-                   "cal_runs": runs, "cpu_s": cpu})
+                   "cal_runs": runs, "cpu_s": cpu,
+                   "zero_delay_ps": zero["lock_delay_s"] * 1e12,
+                   "zero_shift_ps": (zero["lock_delay_s"] - fit["lock_delay_s"]) * 1e12,
+                   "zero_slope_ac_per_ps": zero["slope_c_per_s"] * 1e6})
     return result
 
 
@@ -698,18 +816,100 @@ def power_and_quadrature(vdd, wave, t0, t1):
             "quad_steady": int(np.ptp(quad) < vdd / 2)}
 
 
-def analyse_step(vdd, wave, placed, step_at):
-    """Lock, settling and power of a run whose reference steps earlier at edge step_at."""
+def pulse_steps(t, c2, ref_edges, period=T_RING):
+    """C2's step across each detector pulse, less the slope it had just before.
+
+    The step is read over one ring period from PULSE_BEFORE ahead of each reference edge, and
+    the period before it is taken off, so that the ring's ripple and the filter's slow
+    relaxation from its start leave no trace.
+    """
+    t, c2 = measure._waveform(t, c2, "c2")
+    ref_edges = measure._vector("ref_edges", ref_edges, 1)
+    start = ref_edges - PULSE_BEFORE
+    if start[0] - period < t[0] or start[-1] + period > t[-1]:
+        raise measure.MeasureError("C2 is not recorded a ring period either side of every pulse")
+    v0, v1, before = (np.interp(start + shift, t, c2) for shift in (0.0, period, -period))
+    return (v1 - v0) - (v0 - before)
+
+
+FILTER_CHARGE_NODES = {"c1": "v(xtop.xfilter.c1)", "c2": "v(xtop.xfilter.c2)",
+                       "c3": "v(xtop.vctrl)"}
+
+
+def cycle_charges(wave, ref_edges, caps):
+    """Charge that enters the filter in each reference cycle, from PULSE_BEFORE ahead of one
+    edge to PULSE_BEFORE ahead of the next.
+
+    The sum of C1, C2 and C3 times their voltages moves only with current from outside the
+    filter, so the charge moving from C2 into C1 after each pulse leaves no trace. The lock
+    point is where this charge vanishes: the gm's pulse, whatever it draws between pulses, and
+    the leakage of the switches and the ring header on the filter.
+    """
+    ref_edges = measure._vector("ref_edges", ref_edges, 2)
+    times = ref_edges - PULSE_BEFORE
+    t = wave["time"]
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise measure.MeasureError("the filter is not recorded over every cycle")
+    charge = 0.0
+    for name, vector in FILTER_CHARGE_NODES.items():
+        t, v = measure._waveform(t, wave[vector], vector)
+        charge = charge + measure._scalar(name, caps[name], positive=True) * np.interp(times, t, v)
+    return np.diff(charge)
+
+
+def zero_from_steps(offsets, steps, kvco):
+    """Offset at which the charge per cycle is zero, between the two readings that bracket it.
+
+    The charge levels off on the early side within the swept levels at ff, so the zero is
+    taken between its neighbours rather than off a line through all of them; without a
+    bracket the two readings nearest zero charge are carried on. A ring late by a positive
+    offset needs a faster ring, so with kvco negative the charge must fall as the offset
+    grows; a line through the readings that rises means a detector of the wrong sign.
+    """
+    offsets = measure._vector("offsets", offsets, 3)
+    steps = measure._vector("steps", steps, 3)
+    measure._same_length(offsets=offsets, steps=steps)
+    if np.ptp(offsets) < 2e-12:
+        raise measure.MeasureError("the offsets span %.2f ps, too little for a line" % (np.ptp(offsets) * 1e12))
+    slope, intercept = np.polyfit(offsets, steps, 1)
+    if not slope * kvco > 0:
+        raise measure.MeasureError("the pulse step %s with a later ring, the wrong sense for a"
+                                   " Kvco of %.3g Hz/V" % ("rises" if slope > 0 else "stays", kvco))
+    order = np.argsort(offsets)
+    x, y = offsets[order], steps[order]
+    crossing = np.flatnonzero(np.sign(y[:-1]) != np.sign(y[1:]))
+    if crossing.size:
+        pair = [crossing[0], crossing[0] + 1]
+    else:
+        pair = sorted(np.argsort(np.abs(y))[:2])
+    (x0, x1), (y0, y1) = x[pair], y[pair]
+    if x1 - x0 < 0.5e-12 or y1 == y0:
+        raise measure.MeasureError("the readings nearest the zero are too close to carry on")
+    local = (y1 - y0) / (x1 - x0)
+    residual = steps - (slope * offsets + intercept)
+    return {"zero_s": float(x0 - y0 / local), "slope_per_s": float(local),
+            "line_zero_s": float(-intercept / slope),
+            "residual_s": float(np.sqrt(np.mean(residual ** 2)) / abs(slope))}
+
+
+def analyse_step(vdd, wave, placed, step_at, delay):
+    """Lock, settling and power of a run whose reference steps earlier at edge step_at.
+
+    delay is the lock delay the run was started at. The lock point is the mean offset of the
+    last PRE_MEAN cycles before the step, and settling is read against it.
+    """
     ref_edges = measured_ref_edges(vdd, wave, placed)
-    offsets = measure.phase_offsets(ref_edges, wave["ring_edges"], T_RING)
+    offsets = measure.phase_offsets(ref_edges, wave["ring_edges"], T_RING) - delay
+    if step_at < PRE_MEAN + 2:
+        raise measure.MeasureError("%d cycles before the step hold no lock point" % step_at)
     status = measure.lock_status(offsets, window=LOCK_WINDOW, tol=SETTLE_TOL)
-    final = status["mean"]
     before = offsets[:step_at]
     after = offsets[step_at:]
+    lock = float(np.mean(before[-PRE_MEAN:]))
     # an unsettled run reports its whole length after the step and settled = 0
     since_step = ref_edges[step_at:] - ref_edges[step_at]
     try:
-        settle, settled = measure.settle_time(since_step, after, final, SETTLE_TOL), 1
+        settle, settled = measure.settle_time(since_step, after, lock, SETTLE_TOL), 1
     except measure.MeasureError:
         settle, settled = since_step[-1], 0
     t_stop = ref_edges[-1]
@@ -720,57 +920,73 @@ def analyse_step(vdd, wave, placed, step_at):
         "hold_error_ps": status["hold_error"] * 1e12,
         "drift_ps": status["drift"] * 1e12,
         "freq_error_ppm": (freq / F_TARGET - 1) * 1e6,
-        "pre_step_error_ps": (np.mean(before[-5:]) - final) * 1e12,
-        "step_ps": (after[0] - np.mean(before[-3:])) * 1e12,
+        "lock_error_ps": lock * 1e12,
+        "pre_step_move_ps": (lock - np.mean(before[2:2 + PRE_MEAN // 2])) * 1e12,
+        "final_from_lock_ps": (status["mean"] - lock) * 1e12,
+        "step_ps": (after[0] - lock) * 1e12,
         "settle_ns": settle * 1e9,
         "settled": settled,
         "offsets_ps": [float(x) * 1e12 for x in offsets],
+        "trajectory_ps": [float(x - lock) * 1e12 for x in after],
         "step_at": step_at,
     }
     result.update(power_and_quadrature(vdd, wave, ref_edges[-LOCK_WINDOW // 2], ref_edges[-1]))
     return result
 
 
-def analyse_check(vdd, wave, placed, kvco, d_lock):
-    """Count and correction sign of a short run started in lock with a phase offset."""
+def analyse_check(vdd, wave, placed, kvco, d_lock, step_at):
+    """Count, correction and its sign after a step from the lock held before edge step_at.
+
+    The lock point is the mean offset of the last PRE_MEAN cycles before the step, and the
+    correction is how far the ring came back towards it over the cycles after the step.
+    """
     t = wave["time"]
     ref_edges = measured_ref_edges(vdd, wave, placed)
-    cycles = ref_edges.size - 1
+    if step_at < PRE_MEAN or ref_edges.size - step_at < 3:
+        raise measure.MeasureError("a check needs %d cycles before its step and two after it" % PRE_MEAN)
     offsets = measure.phase_offsets(ref_edges, wave["ring_edges"], T_RING) - d_lock
+    lock = float(np.mean(offsets[step_at - PRE_MEAN:step_at]))
+    after = offsets[step_at:] - lock
+    cycles = after.size - 1
+    edges = ref_edges[step_at:]
 
-    # divided edges in the cycles, and ring edges a divided period
+    # divided edges in the cycles after the step, and ring edges a divided period
     div_edges = measure.crossings(t, wave["v(div)"], vdd / 2, "rise")
-    inside = div_edges[(div_edges >= ref_edges[0]) & (div_edges < ref_edges[-1])]
+    inside = div_edges[(div_edges >= edges[0]) & (div_edges < edges[-1])]
     ring = wave["ring_edges"]
     ring_per_div = [np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(inside[:-1], inside[1:])]
     if not ring_per_div:
         raise measure.MeasureError("fewer than two divided edges in %d reference cycles" % cycles)
 
     # vctrl just before the first and the last pulse
-    vctrl = np.interp(ref_edges - 2e-12, t, wave["v(xtop.vctrl)"])
+    vctrl = np.interp(edges - 2e-12, t, wave["v(xtop.vctrl)"])
     move = vctrl[-1] - vctrl[0]
 
-    # The filter relaxes from its start-up kick for the whole run, so the sign is judged on
-    # the step that each pulse puts on C2, which is over within a few tens of picoseconds.
-    c2 = wave["v(xtop.xfilter.c2)"]
-    steps = (np.interp(ref_edges[:SIGN_PULSES] + PULSE_AFTER, t, c2)
-             - np.interp(ref_edges[:SIGN_PULSES] - PULSE_BEFORE, t, c2))
-    step = float(np.mean(steps))
     # ring late (positive offset) needs a faster ring: kvco times the step must be positive
-    sign_ok = int(offsets[0] != 0 and np.all(np.sign(kvco * steps) == np.sign(offsets[0])))
+    steps = pulse_steps(t, wave["v(xtop.xfilter.c2)"], edges[:SIGN_PULSES])
+    step = float(np.mean(steps))
+    sign_ok = int(after[0] != 0 and np.all(np.sign(kvco * steps) == np.sign(after[0])))
+    # whatever the loop was still following before the step goes on after it, so its trend
+    # over the held cycles is taken out of the correction
+    held = offsets[step_at - PRE_MEAN:step_at]
+    trend = float(np.polyfit(np.arange(PRE_MEAN), held, 1)[0])
     result = {
         "cycles": cycles,
         "div_edges": int(inside.size),
         "ring_per_div": float(np.mean(ring_per_div)),
         "count_ok": int(inside.size == cycles and all(n == N_LOOP for n in ring_per_div)),
-        "offset_first_ps": offsets[0] * 1e12,
-        "offset_last_ps": offsets[-1] * 1e12,
+        "lock_error_ps": lock * 1e12,
+        "pre_step_move_ps": float(held[-1] - held[0]) * 1e12,
+        "offset_first_ps": after[0] * 1e12,
+        "offset_last_ps": after[-1] * 1e12,
+        "pre_step_trend_ps": trend * 1e12,
+        "correction_ps": (after[0] - after[-1] + trend * cycles) * 1e12,
         "vctrl_move_mv": move * 1e3,
         "pulse_step_mv": step * 1e3,
         "sign_ok": sign_ok,
         "offsets_ps": [float(x) * 1e12 for x in offsets],
     }
-    result.update(power_and_quadrature(vdd, wave, ref_edges[2], ref_edges[-1]))
+    result.update(power_and_quadrature(vdd, wave, edges[2], edges[-1]))
     return result
 
 
@@ -806,16 +1022,36 @@ def check_fit(fit):
     fit["band_4g"] = int(fit["band_4g"])
 
 
-def model_settle(corner, fit):
-    """The behavioural model's settling time after the same 15 ps phase step, at the fit's gm code."""
+def behavioural_model():
     model = load_module("behavioural", ROOT / "model/behavioural.py")
     if not hasattr(model, "settle_after_step"):
         raise MissingPiece("model/behavioural.py has no settle_after_step")
+    return model
+
+
+def model_settle(corner, fit):
+    """The behavioural model after the same 15 ps phase step at the fit's gm code, run for MODEL_RUN."""
+    model = behavioural_model()
     folder = corner.folder / ("model_gm%d" % fit["gm_code"])
-    run = model.settle_after_step(fit, fit["gm_code"], PHASE_STEP, folder=folder)
-    if not run["locked"]:
-        raise spice.SimError("the model did not hold lock after the phase step")
-    return float(run["settle_s"])
+    run = model.settle_after_step(fit, fit["gm_code"], PHASE_STEP, folder=folder, run_s=MODEL_RUN)
+    if not run["locked"] or not run["settled"]:
+        raise spice.SimError("the model did not settle and hold lock after the phase step")
+    return run
+
+
+def model_correction(corner, fit, start_s):
+    """How far the model's loop pulls a ring start_s late back towards lock in CHECK_CYCLES."""
+    model = behavioural_model()
+    folder = corner.folder / ("model_check_gm%d" % fit["gm_code"])
+    run = model.settle_after_step(fit, fit["gm_code"], start_s, folder=folder,
+                                  run_s=LOCK_WINDOW * T_REF)
+    errors, at = run["errors_s"], run["step_at"]
+    return errors[at] - errors[at + CHECK_CYCLES]
+
+
+def model_trajectory(run):
+    """The model's errors from the step on, against the lock point it held before it."""
+    return [e - run["lock_error_s"] for e in run["errors_s"][run["step_at"]:]]
 
 
 def settling_diff_pct(model_s, transistor_s):
@@ -824,14 +1060,35 @@ def settling_diff_pct(model_s, transistor_s):
     return abs(model_s - transistor_s) / transistor_s * 100
 
 
+def trajectory_rms_pct(model_s, transistor_s, step=PHASE_STEP):
+    """The rms difference of two error trajectories over their common cycles, in % of the step."""
+    model_s = measure._vector("model trajectory", model_s, LOCK_WINDOW)
+    transistor_s = measure._vector("transistor trajectory", transistor_s, LOCK_WINDOW)
+    count = min(model_s.size, transistor_s.size)
+    difference = model_s[:count] - transistor_s[:count]
+    return float(np.sqrt(np.mean(difference ** 2)) / measure._scalar("step", step, positive=True) * 100)
+
+
+def correction_ratio(transistor_s, model_s):
+    """The transistors' correction over the check's cycles over the model's from the same start."""
+    transistor_s = measure._scalar("transistor correction", transistor_s)
+    model_s = measure._scalar("model correction", model_s)
+    if model_s <= 0:
+        raise measure.MeasureError("the model moved the ring %.2f ps away from lock" % (-model_s * 1e12))
+    return transistor_s / model_s
+
+
 # figures
 
 STEP_FIGURES = ("start_freq_error_ppm", "locked", "hold_error_ps", "drift_ps", "freq_error_ppm",
-                "pre_step_error_ps", "step_ps", "settle_ns", "settled", "quad_error_deg",
-                "quad_steady", "vctrl_v", "cal_runs", "max_step_ps", "post_cycles", "cpu_s")
-CHECK_FIGURES = ("freq_error_ppm", "div_edges", "ring_per_div", "count_ok",
-                 "offset_first_ps", "offset_last_ps", "vctrl_move_mv", "pulse_step_mv", "sign_ok", "quad_error_deg",
-                 "quad_steady", "vctrl_v", "cal_runs", "cpu_s")
+                "lock_error_ps", "pre_step_move_ps", "final_from_lock_ps", "step_ps", "settle_ns",
+                "settled", "quad_error_deg", "quad_steady", "vctrl_v", "cal_runs", "max_step_ps",
+                "post_cycles", "zero_delay_ps", "zero_shift_ps", "zero_slope_ac_per_ps",
+                "zero_sweeps", "cpu_s")
+CHECK_FIGURES = ("freq_error_ppm", "div_edges", "ring_per_div", "count_ok", "lock_error_ps",
+                 "pre_step_move_ps", "pre_step_trend_ps", "offset_first_ps", "offset_last_ps", "correction_ps", "vctrl_move_mv",
+                 "pulse_step_mv", "sign_ok", "quad_error_deg", "quad_steady", "vctrl_v", "cal_runs",
+                 "zero_delay_ps", "zero_shift_ps", "zero_slope_ac_per_ps", "cpu_s")
 
 
 def main():
@@ -843,7 +1100,8 @@ def main():
     parser.add_argument("--vctrl", type=float, help="vctrl for 4.0 GHz with --band")
     parser.add_argument("--kvco", type=float, help="Kvco at 4.0 GHz in Hz/V with --band")
     parser.add_argument("--d-lock", type=float, help="ref edge to lock crossing, seconds, with --band")
-    parser.add_argument("--gm-code", type=int, help="gm code, with --band")
+    parser.add_argument("--gm-code", type=int, help="gm code, with --band; with a fit, one of the"
+                        " codes the logic sets, run alone")
     parser.add_argument("--runs", help="runs to make, step and check (default both, and step "
                         "alone with --direct); leaving one out gives no lock figure")
     args = parser.parse_args()
@@ -873,9 +1131,12 @@ def main():
         codes = (args.gm_code,)
         fit["lock_delays"] = {args.gm_code: fit["lock_delay_s"]}
     else:
-        if args.gm_code is not None:
-            parser.error("--gm-code goes with --band; a fit sets its codes by the logic's rule")
         codes, count = fit_codes(fit)
+        if args.gm_code is not None:
+            if args.gm_code not in codes:
+                raise ValueError("gm code %d is not one that the logic sets here (%s)"
+                                 % (args.gm_code, ", ".join(map(str, codes))))
+            codes = (args.gm_code,)
         figures["kvco_count"] = count
         started_gain = spice.cpu_seconds()
         add_gains(corner, fit, codes)
@@ -893,14 +1154,31 @@ def main():
     (corner.folder / "fit_codes.json").write_text(json.dumps(fit, indent=1, default=float))
     results = {"fit_source": source, "gm_codes": list(codes)}
 
+    # the model first, whose settling sets how long each settling run goes on
+    models = {}
+    started_model = spice.cpu_seconds()
+    for each in fits:
+        # the model's own errors are RuntimeErrors, as the simulator's are
+        try:
+            models[each["gm_code"]] = model_settle(corner, each)
+        except RuntimeError as err:
+            missing.append("model at gm code %d: %s" % (each["gm_code"], err))
+    model_cpu = spice.cpu_seconds() - started_model
+    for code, run in models.items():
+        figures["m_gm%d_settle_ns" % code] = run["settle_s"] * 1e9
+        figures["m_gm%d_final_from_lock_ps" % code] = (run["final_error_s"] - run["lock_error_s"]) * 1e12
+
     # phase step: direct on transistors, or with behavioural ring and divider
     if args.direct:
+        global MAX_STEPS
+        MAX_STEPS = DIRECT_STEPS
         prefix, stand_ins = "d_", []
     else:
         prefix, stand_ins = "s_", SETTLING_STAND_INS
     steps = {}
     if "step" in runs:
-        steps, shared_cpu = settling_runs(corner, stand_ins, fits, prefix.rstrip("_"))
+        steps, shared_cpu = settling_runs(corner, stand_ins, fits, prefix.rstrip("_"),
+                                          {code: run["settle_s"] for code, run in models.items()})
         figures[prefix + "cal_cpu_s"] = shared_cpu
         for code, step in steps.items():
             results["%srun_gm%d" % (prefix, code)] = step
@@ -915,6 +1193,14 @@ def main():
         results["t_run"] = check
         figures["t_gm_code"] = fits[-1]["gm_code"]
         figures.update({"t_" + key: check[key] for key in CHECK_FIGURES})
+        started_model = spice.cpu_seconds()
+        try:
+            fitted = model_correction(corner, fits[-1], check["offset_first_ps"] * 1e-12)
+            figures["m_check_correction_ps"] = fitted * 1e12
+            figures["check_ratio"] = correction_ratio(check["correction_ps"] * 1e-12, fitted)
+        except RuntimeError as err:
+            missing.append("model correction of the check: %s" % err)
+        model_cpu += spice.cpu_seconds() - started_model
 
     # lock rows and power, the worse over the codes
     if args.direct and steps:
@@ -931,28 +1217,32 @@ def main():
           " loop.logic_locked figure is printed and the logic is not in these runs"
           % (LOGIC_BIAS_CYCLES, LOGIC_LOCK_CYCLES, CHECK_CYCLES), file=sys.stderr)
 
-    # model against the settling run at each code
+    # model against the settling run at each code, both against their own pre-step lock
     differences = []
-    try:
-        started_model = spice.cpu_seconds()
-        for each in fits:
-            code = each["gm_code"]
-            model_s = model_settle(corner, each)
-            figures["m_gm%d_settle_ns" % code] = model_s * 1e9
-            if code not in steps:
-                missing.append("no settling run at gm code %d to compare with the model" % code)
-            elif steps[code]["settled"]:
-                difference = settling_diff_pct(model_s, steps[code]["settle_ns"] * 1e-9)
-                figures["settling_diff_pct_gm%d" % code] = difference
-                differences.append(difference)
-            else:
-                missing.append("the settling run at gm code %d never settled, so there is no"
-                               " settling time to compare" % code)
-        figures["m_cpu_s"] = spice.cpu_seconds() - started_model
-    except MissingPiece as err:
-        missing.append("model: %s" % err)
+    for each in fits:
+        code = each["gm_code"]
+        if code not in models:
+            continue
+        if code not in steps:
+            missing.append("no settling run at gm code %d to compare with the model" % code)
+            continue
+        step = steps[code]
+        figures["trajectory_rms_pct_gm%d" % code] = trajectory_rms_pct(
+            model_trajectory(models[code]), [x * 1e-12 for x in step["trajectory_ps"]])
+        if step["settled"]:
+            difference = settling_diff_pct(models[code]["settle_s"], step["settle_ns"] * 1e-9)
+            figures["settling_diff_pct_gm%d" % code] = difference
+            differences.append(difference)
+        else:
+            missing.append("the settling run at gm code %d never settled, so there is no"
+                           " settling time to compare" % code)
+    figures["m_cpu_s"] = model_cpu
     if differences and len(differences) == len(fits):
         figures["settling_diff_pct"] = max(differences)
+    rms = [figures["trajectory_rms_pct_gm%d" % each["gm_code"]] for each in fits
+           if "trajectory_rms_pct_gm%d" % each["gm_code"] in figures]
+    if rms and len(rms) == len(fits):
+        figures["trajectory_rms_pct"] = max(rms)
 
     (corner.folder / "loop_result.json").write_text(json.dumps(results, indent=1, default=float))
     figures["cpu_s"] = spice.cpu_seconds()

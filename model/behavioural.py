@@ -89,23 +89,7 @@ def check_fit(fit, wake=True):
         raise ModelError("fit band_4g must be a band code from 0 to 31, got %r" % (band,))
     model["band_4g"] = band
 
-    # The 4.0 GHz band is put on the frequency and slope that its own measured points give
-    # at vctrl_4g, from a quadratic through those within 35 mV. kvco_4g is a chord over the
-    # bench's fine step, which on the bending curve lies a few percent off the slope there.
-    try:
-        tuning.period_s(fit["tuning"], 0, 0.3)
-    except tuning.TuningError as err:
-        raise ModelError("fit tuning: %s" % err) from None
-    model["tuning"] = fit["tuning"]
-    model["anchor"] = None
-    points = fit.get("bands", {}).get(str(band), fit.get("bands", {}).get(band))
-    if points is not None and "vctrl_4g" in fit:
-        try:
-            f_local, slope = tuning.local_point(points, _real("vctrl_4g", fit["vctrl_4g"]))
-            model["tuning"] = tuning.anchored(fit["tuning"], band, fit["vctrl_4g"], f_local, slope)
-            model["anchor"] = {"f_hz": f_local, "kvco_hz_per_v": slope}
-        except tuning.TuningError as err:
-            raise ModelError("fit band_4g points: %s" % err) from None
+    model["tuning"], model["anchor"] = anchored_tuning(fit)
 
     # Kpd per code; the tail is a binary array of equal units, so an unmeasured code
     # takes the measured Kpd per unit of the nearest measured code
@@ -171,6 +155,30 @@ def check_fit(fit, wake=True):
     return model
 
 
+def anchored_tuning(fit):
+    """The fit's period model with band_4g put on its own measured points, and that anchor.
+
+    The 4.0 GHz band is put on the frequency and slope that its own measured points give at
+    vctrl_4g, from a quadratic through those within 35 mV. kvco_4g is a chord over the bench's
+    fine step, which on the bending curve lies a few percent off the slope there. A fit
+    without the band's points keeps the global form, and the anchor is None.
+    """
+    band = fit["band_4g"]
+    try:
+        tuning.period_s(fit["tuning"], 0, 0.3)
+    except tuning.TuningError as err:
+        raise ModelError("fit tuning: %s" % err) from None
+    points = fit.get("bands", {}).get(str(band), fit.get("bands", {}).get(band))
+    if points is None or "vctrl_4g" not in fit:
+        return fit["tuning"], None
+    try:
+        f_local, slope = tuning.local_point(points, _real("vctrl_4g", fit["vctrl_4g"]))
+        anchored = tuning.anchored(fit["tuning"], band, fit["vctrl_4g"], f_local, slope)
+    except tuning.TuningError as err:
+        raise ModelError("fit band_4g points: %s" % err) from None
+    return anchored, {"f_hz": f_local, "kvco_hz_per_v": slope}
+
+
 def tail_currents(model, n_measured=N_LOCK):
     """Tail per gm code that gives the measured Kpd: Kpd = 2 itail / (w_ring Tref)."""
     w_ring = 2 * math.pi * n_measured * F_REF
@@ -213,16 +221,20 @@ def ring_errors(t, x, y, ref_edges, lock_delay, f_ring):
     return wrap(crossing - lock, period)
 
 
-def settle_after(times, errors, t_step, tol=SETTLE_TOL, window=LOCK_WINDOW):
-    """Time from t_step until the error stays within tol of the mean of the last window."""
+def settle_after(times, errors, t_step, tol=SETTLE_TOL, window=LOCK_WINDOW, lock=None):
+    """Time from t_step until the error stays within tol of the lock point, and that point.
+
+    lock is the error that the loop held before the step; without it the mean of the last
+    window stands in, which reads a loop still in its slow tail as settled early.
+    """
     times = measure._vector("times", times, window)
     errors = measure._vector("errors", errors, window)
     measure._same_length(times=times, errors=errors)
     after = times >= t_step
     if np.count_nonzero(after) < window:
         raise measure.MeasureError("fewer than %d errors after the step" % window)
-    final = float(np.mean(errors[after][-window:]))
-    return measure.settle_time(times[after] - t_step, errors[after], final, tol), final
+    reference = float(np.mean(errors[after][-window:])) if lock is None else measure._scalar("lock", lock)
+    return measure.settle_time(times[after] - t_step, errors[after], reference, tol), reference
 
 
 def lock_test(errors):
@@ -510,19 +522,22 @@ def model_band(levels):
 
 # phase step from lock
 
-def settle_after_step(fit, gm_code, step_s=15e-12, folder=None, n=N_LOCK):
-    """Settling time of the model after a reference phase step, from lock.
+def settle_after_step(fit, gm_code, step_s=15e-12, folder=None, n=N_LOCK, run_s=SETTLE_RUN):
+    """Settling of the model after a reference phase step, from lock.
 
     The loop starts in lock in band_4g at gm_code with the helper's pump off, as the
-    transistor loop runs. After PRE_STEP_CYCLES reference edges the reference moves step_s earlier, so the
-    ring is step_s late, and the run goes on for SETTLE_RUN. Returns the time from the step
-    until the error stays within 2 ps of its final mean, and the run's figures.
+    transistor loop runs. After PRE_STEP_CYCLES reference edges the reference moves step_s
+    earlier, so the ring is step_s late, and the run goes on for run_s. The settling time runs
+    from the step until the error stays within 2 ps of the lock point held before the step.
     """
     model = check_fit(fit, wake=False)
     if isinstance(gm_code, bool) or gm_code not in GM_CODES:
         raise ModelError("gm code %r is outside 1 to 7" % (gm_code,))
     if n not in range(12, 19):
         raise ModelError("N must be 12 to 18, got %r" % (n,))
+    run_s = _real("run length", run_s, positive=True)
+    if run_s < LOCK_WINDOW * T_REF:
+        raise ModelError("a run of %.0f ns after the step holds no lock window" % (run_s * 1e9))
     folder = run_folder(model, folder)
     osdi = build_osdi(folder)
     band = model["band_4g"]
@@ -535,7 +550,7 @@ def settle_after_step(fit, gm_code, step_s=15e-12, folder=None, n=N_LOCK):
     # reference edges on a grid aligned with the samples, moved by the step
     sample = T_REF / SAMPLES_PER_REF
     first = 4 * sample - model["lock_delay_s"] % sample
-    count = PRE_STEP_CYCLES + int(math.ceil(SETTLE_RUN / T_REF)) + 1
+    count = PRE_STEP_CYCLES + int(math.ceil(run_s / T_REF)) + 1
     nominal = first + T_REF * np.arange(count)
     edges = nominal - np.where(np.arange(count) >= PRE_STEP_CYCLES, step_s, 0.0)
     t_step = edges[PRE_STEP_CYCLES]
@@ -547,12 +562,18 @@ def settle_after_step(fit, gm_code, step_s=15e-12, folder=None, n=N_LOCK):
     errors = ring_errors(data["time"], data["v(x)"], data["v(y)"], edges[:-1],
                          model["lock_delay_s"], f_ring)
     before = errors[:PRE_STEP_CYCLES]
-    settle, final = settle_after(edges[:-1], errors, t_step)
+    lock = float(np.mean(before))
     status = lock_test(errors)
-    return {"settle_s": settle, "final_error_s": final, "start_error_s": float(errors[PRE_STEP_CYCLES] - final),
-            "locked_before_s": float(np.max(np.abs(before))), "locked": int(status["locked"]),
+    try:
+        settle, _ = settle_after(edges[:-1], errors, t_step, lock=lock)
+        settled = 1
+    except measure.MeasureError:
+        settle, settled = edges[-2] - t_step, 0
+    return {"settle_s": settle, "settled": settled, "lock_error_s": lock,
+            "final_error_s": status["mean"], "start_error_s": float(errors[PRE_STEP_CYCLES] - lock),
+            "locked_before_s": float(np.max(np.abs(before - lock))), "locked": int(status["locked"]),
             "held_s": status["hold_error"], "vctrl_start": vctrl, "vctrl_end": float(data["v(vctrl)"][-1]),
-            "band": band, "gm_code": gm_code, "n": n,
+            "band": band, "gm_code": gm_code, "n": n, "step_at": PRE_STEP_CYCLES,
             "errors_s": [float(e) for e in errors], "edges_s": [float(e) for e in edges[:-1]]}
 
 
@@ -1009,7 +1030,8 @@ def report(fit, runs, folder=None):
         step = settle_after_step(fit, code, folder=folder)
         figures.update(emitted(settle_ns=step["settle_s"] * 1e9, step_gm_code=code,
                                step_start_ps=step["start_error_s"] * 1e12,
-                               step_locked=step["locked"], step_cpu_s=cpu_seconds() - start))
+                               step_settled=step["settled"], step_locked=step["locked"],
+                               step_cpu_s=cpu_seconds() - start))
 
     if "cold" in runs:
         start = cpu_seconds()

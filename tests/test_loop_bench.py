@@ -45,8 +45,11 @@ def waves(retard, t_stop, quad_skew_deg=0.0, current=5e-3, ring_per_div=16, vctr
     return wave, placed
 
 
-def step_waves(tau=19 * NS, after=None, drift_ppm=0.0, **options):
-    """A 15 ps reference step at edge PRE_CYCLES, answered by an exponential recovery."""
+def step_waves(tau=19 * NS, after=None, drift_ppm=0.0, held=0.0, **options):
+    """A 15 ps reference step at edge PRE_CYCLES, answered by an exponential recovery.
+
+    held: the ring's offset from LOCK_DELAY that the loop holds before the step.
+    """
     placed = loop.ref_edges_for(T_FIRST, loop.PRE_CYCLES + loop.POST_CYCLES,
                                 loop.PRE_CYCLES, loop.PHASE_STEP)
     t_step = placed[loop.PRE_CYCLES]
@@ -54,14 +57,14 @@ def step_waves(tau=19 * NS, after=None, drift_ppm=0.0, **options):
     def retard(t):
         since = np.clip(t - t_step, 0, None)
         recovery = after(since) if after else -loop.PHASE_STEP * (1 - np.exp(-since / tau))
-        return np.where(t > t_step, recovery, 0.0) + drift_ppm * 1e-6 * since
+        return np.where(t > t_step, recovery, 0.0) + drift_ppm * 1e-6 * since - held
 
     wave, _ = waves(retard, placed[-1] + loop.T_RING, placed=placed, **options)
     return wave, placed
 
 
 def analyse_step(wave, placed):
-    return loop.analyse_step(VDD, wave, placed, loop.PRE_CYCLES)
+    return loop.analyse_step(VDD, wave, placed, loop.PRE_CYCLES, LOCK_DELAY)
 
 
 def test_step_settles_and_locks_with_known_figures():
@@ -71,10 +74,33 @@ def test_step_settles_and_locks_with_known_figures():
     assert result["settle_ns"] == pytest.approx(40, abs=0.01)
     assert result["settled"] == 1
     assert result["locked"] == 1
+    assert abs(result["lock_error_ps"]) < 0.01
+    assert abs(result["pre_step_move_ps"]) < 0.01
     # the lock window still holds 0.2 ps of the 19 ns tail, falling
-    assert abs(result["pre_step_error_ps"]) < 0.3
+    assert 0 < result["final_from_lock_ps"] < 0.3
     assert -0.3 < result["drift_ps"] < 0
     assert abs(result["freq_error_ppm"]) < 5
+    assert result["trajectory_ps"][0] == pytest.approx(15, abs=0.1)
+    assert len(result["trajectory_ps"]) == loop.POST_CYCLES
+
+
+def test_step_settles_against_the_lock_held_before_it():
+    # a loop held 1.5 ps early: the step and the settling are read from there
+    result = analyse_step(*step_waves(held=1.5 * PS))
+    assert result["lock_error_ps"] == pytest.approx(-1.5, abs=0.01)
+    assert result["step_ps"] == pytest.approx(15, abs=0.1)
+    assert result["settle_ns"] == pytest.approx(40, abs=0.01)
+
+
+def test_step_tail_is_not_read_as_settled():
+    # 12 ps fall fast and 3 ps with a 200 ns tail: against the lock the error is within 2 ps only
+    # once 3 exp(-t / 200 ns) < 2, at 81.1 ns, edge 84 ns; the last 20 cycles' mean, 1.5 ps
+    # from the lock, would read the run settled from 8 ns
+    def after(since):
+        return -12 * PS * (1 - np.exp(-since / (2 * NS))) - 3 * PS * (1 - np.exp(-since / (200 * NS)))
+    result = analyse_step(*step_waves(after=after))
+    assert result["settle_ns"] == pytest.approx(84, abs=0.01)
+    assert result["final_from_lock_ps"] == pytest.approx(1.6, abs=0.15)
 
 
 def test_step_settling_scales_with_the_time_constant():
@@ -134,19 +160,23 @@ def test_reference_that_misses_its_edges_fails():
 
 # transistor check
 
-def check_waves(vctrl_slope=-5.0, offset=10 * PS, ring_per_div=16, pulse_mv=-1.0, drift=5.0):
-    """Ten cycles with the ring offset late; each pulse steps C2 by pulse_mv on a drift in mV/us."""
-    placed = loop.ref_edges_for(T_FIRST, loop.CHECK_CYCLES + 1)
+def check_waves(vctrl_slope=-5.0, offset=10 * PS, ring_per_div=16, pulse_mv=-1.0, drift=5.0,
+                held=0.0):
+    """The loop held at held from LOCK_DELAY for CHECK_PRE cycles, then a step that leaves the
+    ring offset late, taken back with a 30 ns time constant; each pulse after the step steps
+    C2 by pulse_mv on a drift in mV/us."""
+    placed = loop.ref_edges_for(T_FIRST, loop.CHECK_PRE + loop.CHECK_CYCLES + 1, loop.CHECK_PRE, offset)
+    t_step = placed[loop.CHECK_PRE]
 
     def retard(t):
-        since = np.clip(t - T_FIRST, 0, None)
-        return offset * np.exp(-since / (30 * NS))
+        since = np.clip(t - t_step, 0, None)
+        return -held - np.where(t > t_step, offset * (1 - np.exp(-since / (30 * NS))), 0.0)
 
     def vctrl(t):
-        return 0.3 + vctrl_slope * np.clip(t - T_FIRST, 0, None) * 1e3
+        return 0.3 + vctrl_slope * np.clip(t - t_step, 0, None) * 1e3
 
     def c2(t):
-        pulses = np.sum([(t > edge + 40 * PS) for edge in placed], axis=0)
+        pulses = np.sum([(t > edge + 40 * PS) for edge in placed[loop.CHECK_PRE:]], axis=0)
         return 0.3 + drift * t * 1e3 + pulse_mv * 1e-3 * pulses
 
     wave, _ = waves(retard, placed[-1] + loop.T_RING, placed=placed, ring_per_div=ring_per_div,
@@ -155,11 +185,13 @@ def check_waves(vctrl_slope=-5.0, offset=10 * PS, ring_per_div=16, pulse_mv=-1.0
 
 
 def analyse_check(wave, placed, kvco=-2e9):
-    return loop.analyse_check(VDD, wave, placed, kvco, LOCK_DELAY)
+    return loop.analyse_check(VDD, wave, placed, kvco, LOCK_DELAY, loop.CHECK_PRE)
 
 
 def test_check_counts_and_sign():
-    result = analyse_check(*check_waves())
+    result = analyse_check(*check_waves(held=0.7 * PS))
+    assert result["lock_error_ps"] == pytest.approx(-0.7, abs=0.01)
+    assert abs(result["pre_step_move_ps"]) < 0.01
     assert result["div_edges"] == 10
     assert result["ring_per_div"] == pytest.approx(16)
     assert result["count_ok"] == 1
@@ -167,9 +199,27 @@ def test_check_counts_and_sign():
     assert result["offset_last_ps"] == pytest.approx(10 * np.exp(-40 / 30), abs=0.05)
     # -5 mV/us over 40 ns
     assert result["vctrl_move_mv"] == pytest.approx(-0.2, abs=1e-3)
-    # a -1 mV step on a drift of 5 mV/us over the 300 ps around each pulse
-    assert result["pulse_step_mv"] == pytest.approx(-1.0 + 0.0015, abs=1e-4)
+    # the drift of 5 mV/us is taken off each step
+    assert result["pulse_step_mv"] == pytest.approx(-1.0, abs=1e-6)
+    assert result["correction_ps"] == pytest.approx(10 * (1 - np.exp(-40 / 30)), abs=0.05)
     assert result["sign_ok"] == 1
+
+
+def test_check_takes_the_held_trend_out_of_the_correction():
+    # a loop that was still moving 0.1 ps a cycle before the step: that motion is not the
+    # step's correction
+    wave, placed = check_waves()
+    t_step = placed[loop.CHECK_PRE]
+    base = analyse_check(wave, placed)
+    def retard(t):
+        since = np.clip(t - t_step, 0, None)
+        return (-0.1 * PS * (t - T_FIRST) / loop.T_REF
+                - np.where(t > t_step, 10 * PS * (1 - np.exp(-since / (30 * NS))), 0.0))
+    moving, _ = waves(retard, placed[-1] + loop.T_RING, placed=placed)
+    moving["v(xtop.vctrl)"], moving["v(xtop.xfilter.c2)"] = wave["v(xtop.vctrl)"], wave["v(xtop.xfilter.c2)"]
+    result = analyse_check(moving, placed)
+    assert result["pre_step_trend_ps"] == pytest.approx(-0.1, abs=0.005)
+    assert result["correction_ps"] == pytest.approx(base["correction_ps"], abs=0.05)
 
 
 @pytest.mark.parametrize("pulse, offset, kvco, ok", [
@@ -263,29 +313,55 @@ def test_fit_check_rejects_bad_values():
 
 def ring_frequency_of(text, v):
     """Evaluate the generated ring's frequency node the way its B sources do."""
-    line = next(l for l in text.splitlines() if l.startswith(".param p0"))
-    p = {k: float(x) for k, x in (word.split("=") for word in line.split()[1:])}
+    p = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            p.update({k: float(x) for k, x in (word.split("=") for word in line.split()[1:])})
     u = min(max(v, p["vmin"]), p["vmax"]) - p["vref"]
     period = (p["p0"] + u * (p["p1"] + u * (p["p2"] + u * p["p3"]))
-              + (v - p["vref"] - u) * (p["p1"] + u * (2 * p["p2"] + u * 3 * p["p3"])))
+              + (v - p["vref"] - u) * (p["p1"] + u * (2 * p["p2"] + u * 3 * p["p3"]))
+              + p["q0"] + p["q1"] * min(max(v - p["vq"], -p["wq"]), p["wq"]))
     return 1e9 / period
 
 
-@pytest.mark.parametrize("band, vctrl", [(9, 0.2721), (9, 0.15), (3, 0.40), (20, 0.50)])
-def test_ring_subckt_follows_the_period_model(band, vctrl):
+def case_fit():
     import json
+    return json.loads((Path(__file__).resolve().parent / "cases/fit_tt.json").read_text())
+
+
+@pytest.mark.parametrize("vctrl", [0.2721, 0.25, 0.30, 0.15, 0.50])
+def test_ring_subckt_runs_the_model_ring(vctrl):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    import behavioural
+    import tuning
+    fit = case_fit()
+    text = loop.ring_subckt(fit)
+    anchored, _ = behavioural.anchored_tuning(fit)
+    assert ring_frequency_of(text, vctrl) == pytest.approx(
+        tuning.frequency_hz(anchored, fit["band_4g"], vctrl), rel=1e-7)
+
+
+def test_ring_subckt_lies_on_the_bands_own_points():
+    # the global form misses the band's points by a few tenths of a percent; the stand-in
+    # must pass the measured point nearest vctrl_4g much closer than that
+    fit = case_fit()
+    text = loop.ring_subckt(fit)
+    v, f = min(fit["bands"][str(fit["band_4g"])], key=lambda point: abs(point[0] - fit["vctrl_4g"]))
+    assert ring_frequency_of(text, v) == pytest.approx(f, rel=5e-4)
+    local = (ring_frequency_of(text, 0.2771) - ring_frequency_of(text, 0.2671)) / 0.01
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
     import tuning
-    fit = json.loads((Path(__file__).resolve().parent / "cases/fit_tt.json").read_text())
-    fit["band_4g"] = band
-    text = loop.ring_subckt(fit)
-    assert ring_frequency_of(text, vctrl) == pytest.approx(
-        tuning.frequency_hz(fit["tuning"], band, vctrl), rel=1e-7)
+    f_local, slope = tuning.local_point(fit["bands"][str(fit["band_4g"])], fit["vctrl_4g"])
+    assert local == pytest.approx(slope, rel=0.02)
 
 
-def test_ring_subckt_needs_a_tuning():
+def test_ring_subckt_needs_a_tuning_and_the_bands_points():
     with pytest.raises(loop.MissingPiece):
         loop.ring_subckt({"band_4g": 9, "tuning": {"a": "garbled"}})
+    fit = case_fit()
+    del fit["bands"][str(fit["band_4g"])]
+    with pytest.raises(loop.MissingPiece, match="measured points"):
+        loop.ring_subckt(fit)
 
 
 def fake_runs(monkeypatch, fail=lambda calls: False, flat=False):
@@ -394,7 +470,7 @@ def test_coarse_start_then_calibration_of_a_flat_ring_fails(monkeypatch):
     fake_ring(monkeypatch, flat=True)
     with pytest.raises(loop.spice.SimError):
         start = loop.coarse_start(None, None, {"band": 2}, POINT, "spur")
-        loop.calibrate(None, None, {"band": 2}, POINT, loop.CHECK_CAL_TOL, "x", start)
+        loop.calibrate(None, None, {"band": 2}, POINT, loop.COARSE_CAL_TOL, "x", start)
 
 
 def test_kick_that_never_settles_fails(monkeypatch):
@@ -416,3 +492,119 @@ def test_offset_step_follows_the_secant_of_the_kicks():
     # a gain under 0.3, or two tries at one offset, do not blow the step up
     assert loop.offset_step([(0.0, 0.05), (-0.05, 0.049)]) == pytest.approx(-0.049 / 0.3)
     assert loop.offset_step([(0.0, 0.05), (0.0, 0.04)]) == pytest.approx(-0.04)
+
+
+# lock point from the pulse steps
+
+def test_pulse_steps_take_off_ripple_and_drift():
+    t = np.arange(0, 20e-9, 0.5e-12)
+    edges = np.array([5e-9, 9e-9, 13e-9])
+    steps = np.array([-0.4e-3, 0.1e-3, 0.3e-3])
+    c2 = 0.3 + 2e3 * t + 5e-6 * np.sin(2 * np.pi * loop.F_TARGET * t)
+    for edge, step in zip(edges, steps):
+        c2 = c2 + step * (t > edge + 40e-12)
+    assert loop.pulse_steps(t, c2, edges) == pytest.approx(steps, abs=1e-8)
+
+
+def test_pulse_steps_need_the_waveform_around_each_pulse():
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.pulse_steps(t, 0.3 + 0 * t, np.array([5e-9, 9.9e-9]))
+    with pytest.raises(measure.MeasureError):
+        loop.pulse_steps(t, np.where(t > 5e-9, np.nan, 0.3), np.array([5e-9]))
+
+
+@pytest.mark.parametrize("zero", [-7 * PS, 0.0, 3.3 * PS])
+def test_zero_from_steps_finds_a_known_zero(zero):
+    offsets = loop.ZERO_LEVELS + 0.2 * PS
+    steps = -30e6 * (offsets - zero)
+    found = loop.zero_from_steps(offsets, steps, -2e9)
+    assert found["zero_s"] == pytest.approx(zero, abs=1e-15)
+    assert found["slope_per_s"] == pytest.approx(-30e6)
+    assert found["residual_s"] < 1e-15
+
+
+def test_cycle_charges_follow_the_filter_sum():
+    # 1 pF on c1, 0.1 pF on c2, 0.01 pF on c3; charge moving from c2 into c1 leaves no trace
+    t = np.arange(0, 20e-9, 1e-12)
+    edges = np.array([5e-9, 9e-9, 13e-9, 17e-9])
+    caps = {"c1": 1e-12, "c2": 0.1e-12, "c3": 0.01e-12}
+    moved = 1e-3 * np.clip((t - 6e-9) / 4e-9, 0, 1)
+    wave = {"time": t, "v(xtop.xfilter.c1)": 0.3 + moved * 0.1 + 2e-3 * (t > 14e-9),
+            "v(xtop.xfilter.c2)": 0.3 - moved + 1e-3 * (t > 9.02e-9),
+            "v(xtop.vctrl)": 0.3 + 0 * t}
+    charges = loop.cycle_charges(wave, edges, caps)
+    assert charges == pytest.approx([0.0, 0.1e-15, 2e-15], abs=1e-21)
+    with pytest.raises(measure.MeasureError):
+        loop.cycle_charges(wave, np.array([5e-9, 25e-9]), caps)
+    with pytest.raises(KeyError):
+        loop.cycle_charges({k: v for k, v in wave.items() if k != "v(xtop.xfilter.c1)"}, edges, caps)
+    with pytest.raises(measure.MeasureError):
+        loop.cycle_charges(wave, edges, dict(caps, c1=-1e-12))
+
+
+def test_zero_from_steps_between_the_readings_that_bracket_it():
+    # a charge curve that levels off early of 3 ps: the line through all four puts the zero
+    # at 5.2 ps, the bracketing pair at the true 6 ps
+    offsets = 1e-12 * np.array([-6.7, -1.1, 4.2, 8.5])
+    steps = -35e6 * np.maximum(offsets - 6 * PS, -3 * PS)
+    found = loop.zero_from_steps(offsets, steps, -2e9)
+    assert found["zero_s"] == pytest.approx(6 * PS, abs=0.01 * PS)
+    assert found["slope_per_s"] == pytest.approx(-35e6)
+    assert found["line_zero_s"] == pytest.approx(5.18 * PS, abs=0.01 * PS)
+    # the order of the readings does not matter
+    assert loop.zero_from_steps(offsets[::-1], steps[::-1], -2e9)["zero_s"] == pytest.approx(found["zero_s"])
+    # without a bracket the two readings nearest zero are carried on
+    late = loop.zero_from_steps(offsets, steps + 200e-18, -2e9)
+    assert late["zero_s"] == pytest.approx(6 * PS + 200e-18 / 35e6, abs=0.01 * PS)
+
+
+def test_zero_from_steps_rejects_the_wrong_sense_and_too_little():
+    offsets = loop.ZERO_LEVELS
+    with pytest.raises(measure.MeasureError, match="wrong sense"):
+        loop.zero_from_steps(offsets, 30e6 * offsets, -2e9)
+    assert loop.zero_from_steps(offsets, 30e6 * (offsets - 1 * PS), 2e9)["zero_s"] == pytest.approx(1 * PS)
+    with pytest.raises(measure.MeasureError):
+        loop.zero_from_steps(offsets[:2], offsets[:2], -2e9)
+    with pytest.raises(measure.MeasureError, match="span"):
+        loop.zero_from_steps(np.full(4, 1 * PS), np.arange(4.0), -2e9)
+    with pytest.raises(measure.MeasureError):
+        loop.zero_from_steps(offsets, np.array([0.0, np.nan, 1.0, 2.0]), -2e9)
+
+
+def test_post_cycles_follow_the_model():
+    assert loop.post_cycles_for(None) == loop.POST_CYCLES
+    assert loop.post_cycles_for(40e-9) == loop.POST_CYCLES
+    # 64 ns is 16 cycles, and with the lock window and the margin the run still fits in 40
+    assert loop.post_cycles_for(64e-9) == loop.POST_CYCLES
+    assert loop.post_cycles_for(68e-9) == loop.POST_CYCLES_LONG
+    assert loop.post_cycles_for(196e-9) == loop.POST_CYCLES_LONG
+    assert loop.post_cycles_for(1e-6) == loop.POST_CYCLES_LONG
+
+
+# model against transistors
+
+def test_trajectory_rms_in_percent_of_the_step():
+    model = 15 * PS * np.exp(-np.arange(40) / 5.0)
+    assert loop.trajectory_rms_pct(model, model) == 0
+    shifted = model + 1.5 * PS
+    assert loop.trajectory_rms_pct(model, shifted) == pytest.approx(10)
+    assert loop.trajectory_rms_pct(shifted, model) == pytest.approx(10)
+    # a run twice as long is compared over the cycles both hold
+    longer = np.concatenate((shifted, np.full(40, 30 * PS)))
+    assert loop.trajectory_rms_pct(model, longer) == pytest.approx(10)
+    with pytest.raises(measure.MeasureError):
+        loop.trajectory_rms_pct(model[:5], model[:5])
+    with pytest.raises(measure.MeasureError):
+        loop.trajectory_rms_pct(model, np.where(model > 1 * PS, np.nan, model))
+
+
+def test_correction_ratio_both_ways():
+    assert loop.correction_ratio(6 * PS, 3 * PS) == pytest.approx(2)
+    assert loop.correction_ratio(3 * PS, 6 * PS) == pytest.approx(0.5)
+    # a transistor loop that moved the ring away from lock gives a negative ratio
+    assert loop.correction_ratio(-1 * PS, 4 * PS) == pytest.approx(-0.25)
+    with pytest.raises(measure.MeasureError):
+        loop.correction_ratio(3 * PS, -1 * PS)
+    with pytest.raises(measure.MeasureError):
+        loop.correction_ratio(None, 3 * PS)

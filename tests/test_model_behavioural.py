@@ -225,6 +225,22 @@ def test_settle_after_known_exponential():
     assert behavioural.settle_after(edges, late, step)[0] == pytest.approx(84e-9, abs=1e-12)
 
 
+def test_settle_after_reads_against_the_lock_point():
+    # a fast 12 ps and a slow 3 ps part: only the lock point sees the slow tail
+    edges = 4e-9 * np.arange(60)
+    step = edges[4]
+    since = np.clip(edges - step, 0, None)
+    errors = np.where(edges >= step, 12 * PS * np.exp(-since / 2e-9)
+                      + 3 * PS * np.exp(-since / 200e-9), 0.0)
+    settle, reference = behavioural.settle_after(edges, errors, step, lock=0.0)
+    # 3 exp(-t / 200 ns) falls under 2 ps at 81.1 ns, edge 84 ns
+    assert settle == pytest.approx(84e-9, abs=1e-12)
+    assert reference == 0.0
+    assert behavioural.settle_after(edges, errors, step)[0] < 20e-9
+    with pytest.raises(MeasureError):
+        behavioural.settle_after(edges, errors, step, lock=float("nan"))
+
+
 def test_settle_after_fails_when_still_moving():
     edges = 4e-9 * np.arange(80)
     errors = 1 * PS * np.sin(2 * np.pi * edges / 40e-9) * 5
