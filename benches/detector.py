@@ -34,6 +34,10 @@ T_FIRST = 2e-9
 TIMING_CYCLES = 3
 LINEAR_TOL = 0.05
 PLATEAU = 0.75
+# The gm's mirror diodes start each pulse from where the last pulse left them, so the first
+# cycle at a new lead still carries part of the previous lead's charge (8 to 19 % of Kpd at ff,
+# up to 5 % at tt, none at ss). The gain blocks hold each lead for two cycles and read the second.
+DWELL = 2
 
 
 def code_bits(code):
@@ -355,13 +359,15 @@ def local_gain(lead, charge, half_span):
     return lead_lock, slope
 
 
-def block_plan(blocks, settle=1):
+def block_plan(blocks, settle=1, dwell=1):
     """Leads of every cycle and the cycle at which each block's settings take over.
 
     blocks: (code, v_out, leads) in run order. Each block opens with settle cycles at its
     first lead, during which the code and output voltage move; the first block also waits
-    for the bias to start.
+    for the bias to start. Each lead is then held for dwell cycles.
     """
+    if isinstance(dwell, bool) or not isinstance(dwell, (int, np.integer)) or dwell < 1:
+        raise ValueError("dwell %r is not a whole number of cycles" % (dwell,))
     wanted, first = [], []
     for k, (code, v_out, leads) in enumerate(blocks):
         leads = list(np.asarray(leads, dtype=float))
@@ -369,20 +375,26 @@ def block_plan(blocks, settle=1):
             raise ValueError("a block of gm code %s has no leads" % code)
         wait = settle + (SETTLE_CYCLES if k == 0 else 0)
         first.append(len(wanted) + wait - settle)
-        wanted += [leads[0]] * wait + leads
+        wanted += [leads[0]] * wait + list(np.repeat(leads, dwell))
     return np.array(wanted), first
 
 
+def read_cycles(first, count, settle=1, dwell=1):
+    """Cycle of each of count leads that a block starting at first reads: the last of its dwell."""
+    return first + settle + dwell * np.arange(1, count + 1) - 1
+
+
 def gain_blocks(corner, centre_delay, blocks, half_span, name="detector_gain", settle=1,
-                max_step=MAX_STEP):
+                max_step=MAX_STEP, dwell=DWELL):
     """Lock point and gain of every (code, v_out, leads) block, from one transient.
 
     The settings of a block switch 1 ns after the reference edge of its first settle cycle,
-    after that cycle's pulse, so its charge is not counted.
+    after that cycle's pulse, so its charge is not counted. Each lead is held for dwell
+    cycles and only the last is read.
     """
     if settle < 1:
         raise ValueError("each block needs a settle cycle for its switch")
-    wanted, first = block_plan(blocks, settle)
+    wanted, first = block_plan(blocks, settle, dwell)
     edges = place_edges(centre_delay, wanted)
     settings = [(0.0 if k == 0 else edges[first[k]] + 1e-9, code, v_out)
                 for k, (code, v_out, _) in enumerate(blocks)]
@@ -390,7 +402,7 @@ def gain_blocks(corner, centre_delay, blocks, half_span, name="detector_gain", s
     found = cycles(wave, corner.vdd, edges.size)
     results = []
     for k, (code, v_out, leads) in enumerate(blocks):
-        taken = slice(first[k] + settle, first[k] + settle + len(leads))
+        taken = read_cycles(first[k], len(leads), settle, dwell)
         lead, charge = found["lead"][taken], found["charge"][taken]
         result = {"code": code, "v_out": v_out, "lead": lead, "charge": charge}
         # a setting whose lock point lies outside its sweep keeps its reason, not a gain
@@ -428,13 +440,13 @@ def recentred_leads(lead, charge, leads):
 
 
 def gain_blocks_following(corner, centre_delay, blocks, half_span, name="detector_gain",
-                          settle=1, max_step=MAX_STEP):
+                          settle=1, max_step=MAX_STEP, dwell=DWELL):
     """gain_blocks, with every block whose lock point fell outside its leads run once more on
     leads moved onto that lock point. Each code and output voltage locks at a lead of its own,
     so leads placed around another code's lock can miss it. A block that misses again keeps
     its reason."""
     results = gain_blocks(corner, centre_delay, blocks, half_span, name, settle=settle,
-                          max_step=max_step)
+                          max_step=max_step, dwell=dwell)
     again, where = [], []
     for k, ((code, v_out, leads), result) in enumerate(zip(blocks, results)):
         if result["kpd_a_per_rad"] is not None:
@@ -447,7 +459,7 @@ def gain_blocks_following(corner, centre_delay, blocks, half_span, name="detecto
         print("%s: %d block(s) off their lock point, run again on moved leads" % (name, len(again)))
         for k, result in zip(where, gain_blocks(corner, centre_delay, again, half_span,
                                                 name + "_again", settle=settle,
-                                                max_step=max_step)):
+                                                max_step=max_step, dwell=dwell)):
             results[k] = result
     return results
 

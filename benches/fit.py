@@ -47,9 +47,10 @@ TUNING_TOL = 0.03
 # acquire and wake run at the largest gm code, which the behavioural loop needs at the middle output
 ACQUIRE_CODE = 7
 
-# detector: one sweep at code 4 and the middle output voltage, fine near lock and coarse on
-# the plateaus, then short sweeps across lock for every other code and output voltage
-GAIN_CODES = (1, 4, 7)
+# detector: one wide sweep at code 4 and the middle output voltage, fine near lock and coarse on
+# the plateaus, then gain blocks across lock for every code and output voltage that is read,
+# code 4 included. The wide sweep's own Kpd of code 4 is kept only to check the blocks against.
+CHECK_CODE = 4
 SWEEP_LEADS = detector.CENTRE + 1e-12 * np.concatenate((
     [95, 80, 65], np.arange(20, -20.5, -5), [-45, -65, -85]))
 SHORT_LEADS = 1e-12 * np.array([-10.0, -5.0, 0.0, 5.0, 10.0])
@@ -57,7 +58,8 @@ SHORT_LEADS = 1e-12 * np.array([-10.0, -5.0, 0.0, 5.0, 10.0])
 SHORT_LEADS_CODE1 = 1e-12 * np.array([-20.0, -15.0, -10.0, -5.0, 0.0, 5.0, 10.0, 15.0])
 GAIN_SPAN = 5e-12
 # 3 ps moved the gains of codes 4 and 7 by under 2 % against the detector bench's 2 ps at tt,
-# and code 1 by under 5 %, for a quarter less CPU
+# and code 1 by under 5 %, for a quarter less CPU. At ff, with its 29 ps pulse, it reads Kpd
+# of code 4 5 % above a 1 ps step; tt and ss agree with 1 ps within 0.3 %.
 GAIN_STEP = 3e-12
 
 FILTER_PARTS = ("r1", "c1", "c2", "r3", "c3")
@@ -313,12 +315,13 @@ def kvco_count(tuning, band, n, preset, window, search_window):
 
 # detector gain
 
-def kpd_at(fit, code, vctrl, n):
+def kpd_at(fit, code, vctrl, n, measured_only=False):
     """Kpd in A/rad at ring divide ratio n, from the gains measured at N = 16.
 
     The output voltage is interpolated linearly. A code that was not measured takes the
     Kpd per tail unit of the nearest measured code (the lower one on a tie), as the
-    behavioural model does, because the tail is a binary array of equal units.
+    behavioural model does, because the tail is a binary array of equal units; with
+    measured_only it fails instead.
     """
     table = fit.get("kpd_vout")
     if not isinstance(table, dict) or not table:
@@ -328,6 +331,9 @@ def kpd_at(fit, code, vctrl, n):
     if code not in CODES:
         raise FitError("gm code must be from 1 to 7, got %r" % (code,))
     codes = {int(c): c for c in table}
+    if measured_only and code not in codes:
+        raise FitError("Kpd of gm code %d is needed but was not measured (measured: %s)"
+                       % (code, ", ".join(map(str, sorted(codes)))))
     nearest = min(codes, key=lambda known: (abs(known - code), known))
     try:
         points = sorted((float(v), kpd) for v, kpd in table[codes[nearest]])
@@ -446,7 +452,7 @@ def loop_rows(fit, constants, ns=N_RANGE):
     for point in lock_rows(fit, constants, ns):
         low, high = point["codes"]
         for code in range(low, high + 1):
-            kpd = kpd_at(fit, code, point["vctrl"], point["n"])
+            kpd = kpd_at(fit, code, point["vctrl"], point["n"], measured_only=True)
             try:
                 metrics = model.closed_loop_metrics(kpd, point["kvco"], filt, T_REF)
             except model.LoopError as err:
@@ -461,12 +467,23 @@ def loop_rows(fit, constants, ns=N_RANGE):
             "peaking_db": max(row["peaking_db"] for row in rows)}
 
 
-def needed_codes(fit, constants, ns=N_RANGE):
-    """Every gm code that the logic can set at some N, from the measured lock points."""
-    codes = set()
+def bracket(vctrl, outputs=detector.V_OUTS):
+    """The two output voltages that kpd_at interpolates between at vctrl."""
+    outputs = sorted(float(v) for v in outputs)
+    if len(outputs) < 2 or not outputs[0] - 1e-9 <= vctrl <= outputs[-1] + 1e-9:
+        raise FitError("vctrl %.3f V lies outside the outputs %s" % (vctrl, outputs))
+    k = min(max(int(np.searchsorted(outputs, vctrl)), 1), len(outputs) - 1)
+    return outputs[k - 1], outputs[k]
+
+
+def needed_settings(fit, constants, ns=N_RANGE):
+    """{gm code: output voltages} that the loop rows read: for every code that the logic can set
+    at some N, the outputs either side of each lock vctrl at which it is set."""
+    settings = {}
     for point in lock_rows(fit, constants, ns):
-        codes.update(range(point["codes"][0], point["codes"][1] + 1))
-    return sorted(codes)
+        for code in range(point["codes"][0], point["codes"][1] + 1):
+            settings.setdefault(code, set()).update(bracket(point["vctrl"]))
+    return {code: tuple(sorted(outputs)) for code, outputs in sorted(settings.items())}
 
 
 def preset_levels(fit):
@@ -724,31 +741,68 @@ def measure_band_map(corner, vmid, bands=MAP_BANDS):
     return {band: found[(band, float(vmid))] for band in bands}
 
 
-def measure_kpd(corner, fit, codes, name="fit_gain_loop", outputs=detector.V_OUTS):
-    """Kpd of the given codes at every output voltage, added to the fit's table.
+def measure_kpd(corner, fit, settings, name="fit_gain_loop"):
+    """Kpd of every {code: output voltages} in settings, and of the check code at the middle
+    output, from gain blocks in one transient, added to the fit's table.
 
-    Code 4 at the middle output comes from the wide sweep. Codes 1 and 2 sweep wider, because
-    at low codes the output leakage moves the lock point further from code 4's.
+    Code 1 sweeps wider, because the output leakage moves its lock point further from code 4's.
     """
     lock = fit.get("sweep_lock")
     if not isinstance(lock, dict) or not {"lead_lock_s", "centre_delay_s"} <= set(lock):
         raise FitError("fit holds no lock point of the detector sweep")
+    wanted = {int(code): set(outputs) for code, outputs in settings.items()}
+    wanted.setdefault(CHECK_CODE, set()).add(detector.V_OUT)
     table = {int(code): [list(point) for point in points]
-             for code, points in fit["kpd_vout"].items()}
-    blocks = [(code, v_out, lock["lead_lock_s"] + (SHORT_LEADS_CODE1 if code <= 2 else SHORT_LEADS))
-              for code in codes for v_out in outputs
+             for code, points in fit.get("kpd_vout", {}).items()}
+    blocks = [(code, v_out, lock["lead_lock_s"] + (SHORT_LEADS_CODE1 if code == 1 else SHORT_LEADS))
+              for code in sorted(wanted) for v_out in sorted(wanted[code])
               if not any(abs(v - v_out) < 1e-9 for v, _ in table.get(code, []))]
     unmeasured = dict(fit.get("kpd_unmeasured", {}))
+    locks = dict(fit.get("kpd_lock_s", {}))
     gains = detector.gain_blocks_following(corner, lock["centre_delay_s"], blocks, GAIN_SPAN,
                                            name, max_step=GAIN_STEP) if blocks else []
     for result in gains:
+        key = "%d@%.2f" % (result["code"], result["v_out"])
         table.setdefault(result["code"], []).append([result["v_out"], result["kpd_a_per_rad"]])
         if result["kpd_a_per_rad"] is None:
-            unmeasured["%d@%.2f" % (result["code"], result["v_out"])] = result["error"]
+            unmeasured[key] = result["error"]
+        else:
+            locks[key] = result["lead_lock_s"]
     table = {code: sorted(points) for code, points in sorted(table.items())}
-    return {"kpd_vout": table, "kpd_unmeasured": unmeasured,
+    return {"kpd_vout": table, "kpd_unmeasured": unmeasured, "kpd_lock_s": locks,
             "kpd": {code: dict(points)[detector.V_OUT] for code, points in table.items()
                     if dict(points).get(detector.V_OUT) is not None}}
+
+
+def kpd_check(block, wide):
+    """The check of the gain blocks against the wide sweep at one code: both Kpd and their
+    ratio, block over wide."""
+    values = {}
+    for label, value in (("gain block", block), ("wide sweep", wide)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not math.isfinite(value) or not value > 0:
+            raise FitError("Kpd check: the %s gave no positive Kpd of gm code %d (%r)"
+                           % (label, CHECK_CODE, value))
+        values[label] = float(value)
+    return {"block": values["gain block"], "wide": values["wide sweep"],
+            "ratio": values["gain block"] / values["wide sweep"]}
+
+
+def kpd_figures(fit):
+    """Kpd of every measured code at the middle output, each against the check code's, and the
+    check of the gain blocks against the wide sweep."""
+    kpd = {int(code): value for code, value in fit.get("kpd", {}).items()}
+    wide = {int(code): value for code, value in fit.get("kpd_wide", {}).items()}
+    check = kpd_check(kpd.get(CHECK_CODE), wide.get(CHECK_CODE))
+    figures = {}
+    for code, value in sorted(kpd.items()):
+        figures["kpd_gm%d_ua_per_rad" % code] = value * 1e6
+        if code != CHECK_CODE:
+            figures["kpd_gm%d_to_gm%d" % (code, CHECK_CODE)] = value / check["block"]
+    figures["kpd_gm%d_block_ua_per_rad" % CHECK_CODE] = check["block"] * 1e6
+    figures["kpd_gm%d_wide_ua_per_rad" % CHECK_CODE] = check["wide"] * 1e6
+    figures["kpd_check_ratio"] = check["ratio"]
+    return figures
 
 
 def measure_loop_gain(corner, fit, estimate, name="lock"):
@@ -757,7 +811,7 @@ def measure_loop_gain(corner, fit, estimate, name="lock"):
     constants = rtl_constants()
     fit.update(measure_lock_points(corner, preset_levels(fit), estimate, search_window,
                                    name=name))
-    fit.update(measure_kpd(corner, fit, needed_codes(fit, constants)))
+    fit.update(measure_kpd(corner, fit, needed_settings(fit, constants)))
     return fit
 
 
@@ -1177,41 +1231,26 @@ def wide_leads(tau_p, leads=SWEEP_LEADS):
     late = detector.CENTRE - detector.PLATEAU * tau_p - beyond
     return np.concatenate((np.maximum(early, leads[:3]), leads[3:-3], np.minimum(late, leads[-3:])))
 
-def measure_detector(corner, codes=GAIN_CODES):
-    """Kpd of each gain code in codes at each output voltage, lock delay, and the bias levels.
+def measure_detector(corner):
+    """The wide sweep at code 4 and the middle output: lock point, lock delay, pulse, bias
+    levels, and the sweep's own Kpd of code 4 (kpd_wide) for the check of the gain blocks.
 
     Kpd is per radian of ring phase at N = 16, from the chord of charge per cycle against lead
-    through GAIN_SPAN either side of each setting's own lock point. Code 4 at the middle
-    output voltage comes from the wide sweep, which with codes = () is all that is run.
+    through GAIN_SPAN either side of the lock point. No Kpd that a bench reads comes from here:
+    measure_kpd measures every code, code 4 included, by gain blocks.
     """
     try:
-        lead, charge, extra = detector.charge_sweep(corner, 4, detector.V_OUT, SWEEP_LEADS,
+        lead, charge, extra = detector.charge_sweep(corner, CHECK_CODE, detector.V_OUT, SWEEP_LEADS,
                                                     "fit_sweep", GAIN_STEP)
     except measures.MeasureError as err:
         if "plateaus" not in str(err):
             raise
-        _, tau_p = detector.timing(corner, 4, GAIN_STEP)
+        _, tau_p = detector.timing(corner, CHECK_CODE, GAIN_STEP)
         print("fit_sweep: %s with a %.1f ps pulse, swept again wider" % (err, tau_p * 1e12))
-        lead, charge, extra = detector.charge_sweep(corner, 4, detector.V_OUT,
+        lead, charge, extra = detector.charge_sweep(corner, CHECK_CODE, detector.V_OUT,
                                                     wide_leads(tau_p), "fit_sweep_wide", GAIN_STEP)
-    lead_lock, slope = detector.local_gain(lead + extra["lead_lock_s"], charge, GAIN_SPAN)
-    table = {4: [[detector.V_OUT, slope / T_REF / detector.W_RING]]}
-
-    blocks = [(code, v_out, extra["lead_lock_s"] + (SHORT_LEADS_CODE1 if code == 1 else SHORT_LEADS))
-              for code in codes for v_out in detector.V_OUTS
-              if (code, v_out) != (4, detector.V_OUT)]
-    unmeasured = {}
-    gains = detector.gain_blocks_following(corner, extra["centre_delay_s"], blocks, GAIN_SPAN,
-                                           "fit_gain", max_step=GAIN_STEP) if blocks else []
-    for result in gains:
-        table.setdefault(result["code"], []).append([result["v_out"], result["kpd_a_per_rad"]])
-        if result["kpd_a_per_rad"] is None:
-            unmeasured["%d@%.2f" % (result["code"], result["v_out"])] = result["error"]
-    table = {code: sorted(points) for code, points in sorted(table.items())}
-    return {"kpd_vout": table,
-            "kpd_unmeasured": unmeasured,
-            "kpd": {code: dict(points)[detector.V_OUT] for code, points in table.items()
-                    if dict(points)[detector.V_OUT] is not None},
+    _, slope = detector.local_gain(lead + extra["lead_lock_s"], charge, GAIN_SPAN)
+    return {"kpd_wide": {CHECK_CODE: slope / T_REF / detector.W_RING},
             "kpd_n": detector.N_RING,
             "lock_delay_s": extra["lock_delay_s"],
             "detector": {"lead_s": [float(x) for x in lead], "charge_c": [float(q) for q in charge],
@@ -1244,7 +1283,7 @@ def standby_droop(corner):
 # logic sets, reads Kpd at the middle output voltage only and never stops the ring, so the gain
 # runs and the wake runs are left out
 SETTLING_LEFT_OUT = {
-    "kpd_vout beyond code 4 at the middle output": "not measured here: the loop bench measures the codes the logic sets at the middle output",
+    "kpd": "not measured here: the loop bench measures gm code 4 and the codes the logic sets at the middle output, by gain blocks",
     "lock_bands": "not measured: the settling run holds one N",
     "wake_error_s": "not measured: the settling run never stops the ring"}
 
@@ -1257,7 +1296,7 @@ def measure(corner, settling=False):
     """
     fit = {"corner": corner.name, "vdd": corner.vdd, "missing": {}}
 
-    fit.update(measure_detector(corner, ()))
+    fit.update(measure_detector(corner))
 
     bands, tuning = measure_tuning(corner, map_vctrl=fit["preset_v"][0])
     fit["bands"] = {band: points for band, points in bands.items()}
@@ -1267,12 +1306,13 @@ def measure(corner, settling=False):
     fit["bands"].setdefault(point["band_4g"], [])
     fit["bands"][point["band_4g"]] = sorted(fit["bands"][point["band_4g"]] + point["points"])
 
-    # Kpd of the codes the logic sets at 4.0 GHz, for the jitter estimate and the behavioural
-    # runs; the loop-gain bench judges every other N
+    # Kpd of the codes the logic sets at 4.0 GHz, at the outputs either side of its lock for the
+    # jitter estimate and at the middle one for the behavioural runs, and of the acquire code;
+    # the loop-gain bench judges every other N
     if not settling:
-        fit.update(measure_kpd(corner, fit, list(lock_codes(fit))))
-        if ACQUIRE_CODE not in fit["kpd"]:
-            fit.update(measure_kpd(corner, fit, [ACQUIRE_CODE], "fit_gain_acquire", (detector.V_OUT,)))
+        settings = {code: bracket(fit["vctrl_4g"]) for code in lock_codes(fit)}
+        settings.setdefault(ACQUIRE_CODE, (detector.V_OUT,))
+        fit.update(measure_kpd(corner, fit, settings))
 
     if settling:
         fit["missing"].update(SETTLING_LEFT_OUT)

@@ -12,7 +12,7 @@ import spice  # noqa: E402
 def measure_blocks(corner):
     """Detector sweep, band map, lock points at every N and Kpd of the codes the logic can set."""
     data = {"corner": corner.name, "vdd": corner.vdd}
-    data.update(fit.measure_detector(corner, ()))
+    data.update(fit.measure_detector(corner))
     data["filter"] = fit.filter_values(corner.netlist.read_text(), corner.params)
     data["band_map"] = fit.measure_band_map(corner, data["preset_v"][0])
     fit.measure_loop_gain(corner, data, fit.map_estimate(data["band_map"]))
@@ -65,6 +65,18 @@ def print_rows(rows, stream=sys.stderr):
 
 
 
+def print_kpd(data, stream=sys.stderr):
+    """Kpd of every measured code and output voltage, and the lead of each one's own lock point."""
+    print("  gm  output V  Kpd uA/rad  lock lead ps", file=stream)
+    locks = data.get("kpd_lock_s", {})
+    for code, points in sorted(data["kpd_vout"].items(), key=lambda item: int(item[0])):
+        for v_out, kpd in points:
+            key = "%d@%.2f" % (int(code), v_out)
+            print("  %2d  %8.2f  %10s  %12s"
+                  % (int(code), v_out, "-" if kpd is None else "%.4f" % (kpd * 1e6),
+                     "%.2f" % (locks[key] * 1e12) if key in locks else "-"), file=stream)
+
+
 def main():
     corner = spice.Corner()
     data = measure_blocks(corner)
@@ -73,11 +85,14 @@ def main():
     rows = fit.loop_rows(data, fit.rtl_constants())
     for name, value in row_figures(rows).items():
         spice.emit(name, value)
+    for name, value in fit.kpd_figures(data).items():
+        spice.emit(name, value)
     vmid, vlo, vhi = data["preset_v"]
     spice.emit("vmid_v", vmid)
     spice.emit("vlo_v", vlo)
     spice.emit("vhi_v", vhi)
     print_rows(rows)
+    print_kpd(data)
     for band, points in sorted(data["lock_bands"].items()):
         print("band %2d  %s" % (band, "  ".join("%.3f V %.4f GHz" % (v, f * 1e-9)
                                                 for v, f in points)), file=sys.stderr)

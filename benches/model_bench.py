@@ -26,6 +26,7 @@ def fit_figures(data):
         for v_out, kpd in points:
             if kpd is not None:
                 figures["kpd_ua_code%d_%dmv" % (int(code), round(v_out * 1e3))] = kpd * 1e6
+    figures.update(fit.kpd_figures(data))
     if "droop_v_per_s" in data:
         figures["droop_mv_per_100us"] = data["droop_v_per_s"] * 1e3 * 100e-6
     return figures

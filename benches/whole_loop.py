@@ -149,46 +149,59 @@ def fit_codes(fit):
 
 
 def add_gains(corner, fit, codes):
-    """Kpd and lock delay at the middle output of every code in codes, into the fit.
+    """Kpd and lock delay at the middle output of every code in codes, into the fit, and the
+    check of gm code 4's gain block against the fit's wide sweep, printed.
 
-    The fit's wide sweep is at code 4. Every other code gets a short sweep across code 4's
-    lock point, all in one transient as the fit's gain blocks run. The pulse timing does not
-    depend on the code, so a code's lock delay differs from code 4's by the shift of its lock
-    point.
+    Every code, and code 4 whether the logic sets it or not, gets a short sweep across the wide
+    sweep's lock point, all in one transient as the fit's gain blocks run, so no Kpd that a run
+    reads comes from the wide sweep. The pulse timing does not depend on the code, so a code's
+    lock delay differs from the wide sweep's by the shift of its lock point.
     """
     fit_bench = fit_module()
     detector = fit_bench.detector
     sweep = fit.get("detector", {})
     if "lead_lock_s" not in sweep or "centre_delay_s" not in sweep:
-        raise MissingPiece("the fit has no code 4 lock point, so no other code can be measured")
-    lead_4 = float(sweep["lead_lock_s"])
-    delays = {4: float(fit["lock_delay_s"])} if 4 in codes else {}
-    kpd = {int(code): value for code, value in fit.get("kpd", {}).items()}
-    table = {int(code): points for code, points in fit.get("kpd_vout", {}).items()}
+        raise MissingPiece("the fit has no code 4 lock point, so no code can be measured")
+    wide = {int(code): value for code, value in fit.get("kpd_wide", {}).items()}
+    if fit_bench.CHECK_CODE not in wide:
+        raise MissingPiece("the fit has no wide-sweep Kpd of gm code %d to check the gain blocks"
+                           " against" % fit_bench.CHECK_CODE)
+    lead_wide = float(sweep["lead_lock_s"])
 
-    others = [code for code in codes if code != 4]
-    blocks = [(code, detector.V_OUT, lead_4 + (fit_bench.SHORT_LEADS_CODE1 if code == 1
-                                                else fit_bench.SHORT_LEADS))
-              for code in others]
+    measured = sorted(set(codes) | {fit_bench.CHECK_CODE})
+    blocks = [(code, detector.V_OUT, lead_wide + (fit_bench.SHORT_LEADS_CODE1 if code == 1
+                                                   else fit_bench.SHORT_LEADS))
+              for code in measured]
     gains = detector.gain_blocks_following(corner, float(sweep["centre_delay_s"]), blocks,
                                            fit_bench.GAIN_SPAN, "loop_gain",
-                                           max_step=fit_bench.GAIN_STEP) if blocks else []
+                                           max_step=fit_bench.GAIN_STEP)
+    kpd, delays = {}, {}
     for result in gains:
         code = result["code"]
         if result["kpd_a_per_rad"] is None:
             raise MissingPiece("Kpd of gm code %d: %s" % (code, result["error"]))
         kpd[code] = result["kpd_a_per_rad"]
-        table[code] = [[detector.V_OUT, result["kpd_a_per_rad"]]]
-        delays[code] = float(fit["lock_delay_s"]) - (result["lead_lock_s"] - lead_4)
+        delays[code] = float(fit["lock_delay_s"]) - (result["lead_lock_s"] - lead_wide)
+    absent = [code for code in measured if code not in kpd]
+    if absent:
+        raise MissingPiece("no gain block gave Kpd of gm code %s" % ", ".join(map(str, absent)))
 
-    fit["kpd"] = dict(sorted(kpd.items()))
-    fit["kpd_vout"] = dict(sorted(table.items()))
-    fit["lock_delays"] = delays
-    for key in [key for key in fit.get("missing", {}) if key.startswith("kpd_vout")]:
+    fit["kpd"] = {code: kpd[code] for code in measured}
+    fit["kpd_vout"] = {code: [[detector.V_OUT, kpd[code]]] for code in measured}
+    fit["lock_delays"] = {code: delays[code] for code in codes}
+    for key in [key for key in fit.get("missing", {}) if key.startswith("kpd")]:
         del fit["missing"][key]
     fit.setdefault("missing", {})["kpd_vout at other codes and outputs"] = (
         "not measured: the loop bench reads Kpd at the middle output only, of gm code 4 and"
         " of the codes the logic sets (%s)" % ", ".join(map(str, codes)))
+    try:
+        figures = fit_bench.kpd_figures(fit)
+    except fit_bench.FitError as err:
+        raise MissingPiece(str(err)) from None
+    # main prints the Kpd of the codes the logic sets
+    for name, value in figures.items():
+        if name not in {"kpd_gm%d_ua_per_rad" % code for code in codes}:
+            spice.emit(name, value)
 
 
 def at_code(fit, code):

@@ -245,6 +245,64 @@ def test_block_plan_opens_each_block_with_its_settle_cycles():
         detector.block_plan([(1, 0.15, [])])
 
 
+def test_block_plan_holds_each_lead_and_reads_the_last_cycle():
+    blocks = [(1, 0.15, [3.0, 2.0]), (7, 0.45, [5.0, 4.0, 1.0])]
+    wanted, first = detector.block_plan(blocks, 1, dwell=2)
+    wait = detector.SETTLE_CYCLES
+    assert list(wanted) == [3.0] * wait + [3.0, 3.0, 3.0, 2.0, 2.0, 5.0, 5.0, 5.0, 4.0, 4.0, 1.0, 1.0]
+    assert first == [wait, wait + 5]
+    read = [list(detector.read_cycles(first[k], len(leads), 1, 2)) for k, (_, _, leads) in enumerate(blocks)]
+    assert read == [[wait + 2, wait + 4], [wait + 7, wait + 9, wait + 11]]
+    assert [wanted[i] for i in read[1]] == [5.0, 4.0, 1.0]
+    for dwell in (0, 1.5, True):
+        with pytest.raises(ValueError):
+            detector.block_plan(blocks, 1, dwell=dwell)
+
+
+@pytest.fixture
+def knee_detector(monkeypatch):
+    """gain_blocks on a stand-in detector with a knee at its lock point, twice as steep on the
+    early side as on the late side, whose first cycle at a new lead carries memory times the
+    previous cycle's charge less its own, as the gm's mirror diodes give it."""
+    plan = {"lock": 21e-12, "early": 6e-5, "late": 3e-5, "memory": 0.0}
+
+    def place_edges(centre_delay, wanted):
+        plan["lead"] = np.asarray(wanted, dtype=float)
+        return detector.T_REF * np.arange(plan["lead"].size + 1)
+
+    def simulate(corner, settings, edges, t_stop, name, max_step):
+        return {"edges": edges}
+
+    def cycles(wave, vdd, count):
+        x = plan["lead"] - plan["lock"]
+        steady = np.where(x > 0, plan["early"], plan["late"]) * x
+        previous = np.concatenate((steady[:1], steady[:-1]))
+        return {"lead": plan["lead"], "charge": steady + plan["memory"] * (previous - steady)}
+
+    monkeypatch.setattr(detector, "place_edges", place_edges)
+    monkeypatch.setattr(detector, "simulate", simulate)
+    monkeypatch.setattr(detector, "cycles", cycles)
+    return plan
+
+
+@pytest.mark.parametrize("memory", [0.0, 0.3])
+def test_gain_blocks_read_the_steady_charge_after_a_lead_step(knee_detector, memory):
+    knee_detector["memory"] = memory
+    blocks = [(3, 0.30, 1e-12 * np.array([11.0, 16.0, 21.0, 26.0, 31.0])),
+              (4, 0.30, 1e-12 * np.array([16.0, 21.0, 26.0, 31.0, 36.0]))]
+    chord = (6e-5 + 3e-5) / 2 / detector.T_REF / detector.W_RING
+    corner = SimpleNamespace(vdd=VDD)
+    for result in detector.gain_blocks(corner, 0.0, blocks, 5e-12, "gain"):
+        assert result["kpd_a_per_rad"] == pytest.approx(chord, rel=1e-9)
+        assert result["lead_lock_s"] == pytest.approx(21e-12, abs=1e-15)
+    # read on the first cycle at each lead, the memory shows
+    first = detector.gain_blocks(corner, 0.0, blocks, 5e-12, "gain", dwell=1)
+    if memory:
+        assert first[0]["kpd_a_per_rad"] != pytest.approx(chord, rel=0.03)
+    else:
+        assert first[0]["kpd_a_per_rad"] == pytest.approx(chord, rel=1e-9)
+
+
 def test_steps_pwl_holds_then_moves():
     text = detector.steps_pwl([0.0, 0.7], [0.0, 5e-9], 20e-12)
     pairs = np.array(text.split(), dtype=float).reshape(-1, 2)
@@ -295,7 +353,7 @@ def test_gain_blocks_following_runs_only_the_missed_block_again(monkeypatch):
     locks = {3: 23e-12, 4: 30e-12}
     runs = []
 
-    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None):
+    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None, dwell=None):
         runs.append((name, [(code, list(np.round(np.asarray(leads) * 1e12, 3)))
                             for code, _, leads in blocks]))
         out = []
@@ -323,7 +381,7 @@ def test_gain_blocks_following_runs_only_the_missed_block_again(monkeypatch):
 
 
 def test_gain_blocks_following_keeps_the_reason_of_a_second_miss(monkeypatch):
-    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None):
+    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None, dwell=None):
         return [{"code": code, "v_out": v_out, "lead": np.asarray(leads),
                  "charge": np.full(len(leads), 1e-15), "lead_lock_s": None,
                  "kpd_a_per_rad": None, "error": "miss in %s" % name}

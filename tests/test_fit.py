@@ -334,6 +334,139 @@ def test_kpd_at_without_a_table_fails():
         fit.kpd_at({"kpd": {4: 0.6e-6}}, 4, 0.3, 16)
 
 
+def test_kpd_at_of_an_unmeasured_code_fails_where_only_measured_codes_may_be_read():
+    table = {"kpd_vout": KPD_TABLE, "kpd_n": 16}
+    assert fit.kpd_at(table, 4, 0.30, 16, measured_only=True) == pytest.approx(0.60e-6)
+    with pytest.raises(fit.FitError, match="gm code 3 is needed but was not measured"):
+        fit.kpd_at(table, 3, 0.30, 16, measured_only=True)
+
+
+# Kpd of every code from gain blocks, checked against the wide sweep at code 4
+
+def blocks_stand_in(monkeypatch, gain, missed=()):
+    """gain_blocks_following stand-in: Kpd gain(code, v_out), and no gain for the settings in
+    missed. Returns the list of the settings that each call ran."""
+    calls = []
+
+    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None, dwell=None):
+        calls.append([(code, v_out) for code, v_out, _ in blocks])
+        results = []
+        for code, v_out, _ in blocks:
+            if (code, v_out) in missed:
+                results.append({"code": code, "v_out": v_out, "kpd_a_per_rad": None,
+                                "lead_lock_s": None, "error": "lock point outside the sweep"})
+            else:
+                results.append({"code": code, "v_out": v_out, "kpd_a_per_rad": gain(code, v_out),
+                                "lead_lock_s": 22e-12})
+        return results
+
+    monkeypatch.setattr(fit.detector, "gain_blocks_following", run)
+    return calls
+
+
+def swept_fit(wide=0.30e-6):
+    return {"sweep_lock": {"lead_lock_s": 21e-12, "centre_delay_s": 56e-12}, "kpd_wide": {4: wide}}
+
+
+def test_kpd_table_carries_code_4_from_its_gain_block(monkeypatch):
+    calls = blocks_stand_in(monkeypatch, lambda code, v_out: 0.15e-6 * code)
+    # the wide sweep reads half of what the gain block reads
+    data = swept_fit(0.30e-6)
+    data.update(fit.measure_kpd(None, data, {3: (0.30, 0.45), 5: (0.15, 0.30)}))
+    assert calls == [[(3, 0.30), (3, 0.45), (4, 0.30), (5, 0.15), (5, 0.30)]]
+    assert data["kpd"] == pytest.approx({3: 0.45e-6, 4: 0.60e-6, 5: 0.75e-6})
+    assert data["kpd_vout"][4] == [[0.30, pytest.approx(0.60e-6)]]
+    assert fit.kpd_figures(data)["kpd_check_ratio"] == pytest.approx(2.0)
+    assert data["kpd_lock_s"]["4@0.30"] == pytest.approx(22e-12)
+    # a setting already in the table is not run again
+    assert fit.measure_kpd(None, data, {3: (0.30,)})["kpd"][4] == pytest.approx(0.60e-6)
+    assert len(calls) == 1
+
+
+def test_a_missing_code_4_block_fails_and_never_takes_the_wide_sweep(monkeypatch):
+    blocks_stand_in(monkeypatch, lambda code, v_out: 0.15e-6 * code, missed={(4, 0.30)})
+    data = swept_fit()
+    data.update(fit.measure_kpd(None, data, {3: (0.30,)}))
+    assert 4 not in data["kpd"]
+    assert "outside the sweep" in data["kpd_unmeasured"]["4@0.30"]
+    assert data["kpd_vout"][4] == [[0.30, None]]
+    with pytest.raises(fit.FitError, match="gain block gave no positive Kpd of gm code 4"):
+        fit.kpd_figures(data)
+
+
+def test_loop_rows_fail_on_a_code_whose_gain_is_missing(monkeypatch):
+    data, _ = measured_fit(monkeypatch)
+    codes = {row["code"] for row in fit.loop_rows(data, (KVCO_WINDOW, GM_TARGET))["rows"]}
+    del data["kpd_vout"][str(min(codes))]
+    with pytest.raises(fit.FitError, match="gm code %d is needed but was not measured" % min(codes)):
+        fit.loop_rows(data, (KVCO_WINDOW, GM_TARGET))
+
+
+@pytest.mark.parametrize("block, wide, ratio", [(0.6e-6, 0.3e-6, 2.0), (0.3e-6, 0.6e-6, 0.5),
+                                                (0.53e-6, 0.53e-6, 1.0)])
+def test_check_ratio_is_block_over_wide_in_either_order(block, wide, ratio):
+    check = fit.kpd_check(block, wide)
+    assert check == {"block": pytest.approx(block), "wide": pytest.approx(wide),
+                     "ratio": pytest.approx(ratio, rel=1e-12)}
+
+
+@pytest.mark.parametrize("block, wide", [(None, 0.5e-6), (0.5e-6, None), (0.0, 0.5e-6),
+                                         (0.5e-6, -0.5e-6), (float("nan"), 0.5e-6), (True, 0.5e-6)])
+def test_check_of_a_missing_or_garbled_gain_fails(block, wide):
+    with pytest.raises(fit.FitError):
+        fit.kpd_check(block, wide)
+
+
+def test_kpd_figures_name_every_code_against_code_4_and_the_check():
+    data = json.loads(json.dumps({"kpd": {2: 0.31e-6, 3: 0.465e-6, 4: 0.62e-6},
+                                  "kpd_wide": {4: 0.31e-6}}))
+    figures = fit.kpd_figures(data)
+    assert figures["kpd_gm3_ua_per_rad"] == pytest.approx(0.465)
+    assert figures["kpd_gm2_to_gm4"] == pytest.approx(0.5)
+    assert figures["kpd_gm3_to_gm4"] == pytest.approx(0.75)
+    assert figures["kpd_gm4_block_ua_per_rad"] == pytest.approx(0.62)
+    assert figures["kpd_gm4_wide_ua_per_rad"] == pytest.approx(0.31)
+    assert figures["kpd_check_ratio"] == pytest.approx(2.0)
+    del data["kpd_wide"]
+    with pytest.raises(fit.FitError, match="wide sweep"):
+        fit.kpd_figures(data)
+
+
+@pytest.mark.parametrize("vctrl, outputs", [(0.15, (0.15, 0.30)), (0.25, (0.15, 0.30)),
+                                            (0.30, (0.15, 0.30)), (0.31, (0.30, 0.45)),
+                                            (0.45, (0.30, 0.45))])
+def test_bracket_is_the_pair_that_kpd_at_interpolates(vctrl, outputs):
+    assert fit.bracket(vctrl) == outputs
+    table = {"kpd_vout": {4: [[v, 0.6e-6 + v * 1e-6] for v in outputs]}}
+    assert fit.kpd_at(table, 4, vctrl, 16) == pytest.approx(0.6e-6 + vctrl * 1e-6)
+
+
+@pytest.mark.parametrize("vctrl", [0.10, 0.50])
+def test_bracket_outside_the_outputs_fails(vctrl):
+    with pytest.raises(fit.FitError):
+        fit.bracket(vctrl)
+
+
+def test_needed_settings_hold_every_row_code_at_the_outputs_either_side(monkeypatch):
+    data, _ = measured_fit(monkeypatch)
+    settings = fit.needed_settings(data, (KVCO_WINDOW, GM_TARGET))
+    for row in fit.loop_rows(data, (KVCO_WINDOW, GM_TARGET))["rows"]:
+        assert set(fit.bracket(row["vctrl"])) <= set(settings[row["code"]])
+    assert all(0.30 in outputs for outputs in settings.values())
+
+
+def test_wide_sweep_gives_no_kpd_that_a_bench_reads(monkeypatch):
+    lead = 1e-12 * np.arange(-20.0, 20.5, 5.0)
+    extra = {"lead_lock_s": 21e-12, "centre_delay_s": 56e-12, "lock_delay_s": 35e-12,
+             "qsat_c": 0.5e-15, "tau_p_s": 30e-12, "linear_s": 7e-12, "leak_a": 2e-8,
+             "ibgm_a": 6e-6, "vmid_v": 0.31, "vlo_v": 0.26, "vhi_v": 0.37}
+    monkeypatch.setattr(fit.detector, "charge_sweep",
+                        lambda corner, code, v_out, leads, name, step: (lead, 3e-5 * lead, extra))
+    data = fit.measure_detector(None)
+    assert data["kpd_wide"] == {4: pytest.approx(3e-5 / fit.T_REF / fit.detector.W_RING)}
+    assert "kpd" not in data and "kpd_vout" not in data
+
+
 # filter values from the netlist
 
 FILTER = """
@@ -401,7 +534,7 @@ def measured_fit(monkeypatch, kvco=-2e9, kpd_scale=1.0):
     estimate = {band: linear_ring(band, PRESET["vmid"], kvco) for band in range(32)}
     data = fit.measure_lock_points(None, PRESET, estimate, 64)
     data.update({"kpd_vout": {code: [[v, kpd_scale * 0.15e-6 * code] for v in (0.15, 0.30, 0.45)]
-                              for code in (3, 4, 5)},
+                              for code in range(1, 8)},
                  "kpd_n": 16,
                  "filter": {"r1": 5e3, "c1": 45e-12, "c2": 0.9e-12, "r3": 5e3, "c3": 0.15e-12},
                  "preset_v": [PRESET["vmid"], PRESET["vlo"], PRESET["vhi"]]})

@@ -145,18 +145,19 @@ def test_spur_takes_the_highest_code(linear_ring):
 # Kpd and lock delay of the codes used
 
 def settling_fit():
-    return {"lock_delay_s": 40e-12, "kpd": {4: 0.6e-6}, "kpd_vout": {4: [[0.30, 0.6e-6]]},
+    return {"lock_delay_s": 40e-12, "kpd_wide": {4: 0.3e-6},
             "detector": {"lead_lock_s": 20e-12, "centre_delay_s": 100e-12},
-            "missing": {"kpd_vout beyond code 4 at the middle output": "not measured here"}}
+            "missing": {"kpd": "not measured here"}}
 
 
 @pytest.fixture
 def gain_blocks(monkeypatch):
-    """gain_blocks stand-in: code 3's lock point 4 ps later than code 4's, code 2's 6 ps earlier."""
+    """gain_blocks stand-in: Kpd 0.15 uA/rad a tail unit; code 3's lock point 4 ps later than
+    the wide sweep's, code 2's 6 ps earlier and code 4's on it."""
     calls = []
-    locks = {2: 26e-12, 3: 16e-12}
+    locks = {2: 26e-12, 3: 16e-12, 4: 20e-12}
 
-    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None):
+    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None, dwell=None):
         calls.append([code for code, _, _ in blocks])
         return [{"code": code, "v_out": v_out, "kpd_a_per_rad": 0.15e-6 * code,
                  "lead_lock_s": locks[code]} for code, v_out, _ in blocks]
@@ -165,10 +166,16 @@ def gain_blocks(monkeypatch):
     return calls
 
 
-def test_other_codes_get_their_own_gain_and_lock_delay(gain_blocks):
+def printed(text):
+    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in text.splitlines()
+            if "=" in line}
+
+
+def test_every_code_and_code_4_get_their_own_gain_and_lock_delay(gain_blocks, capsys):
     fit = settling_fit()
     loop.add_gains(None, fit, (2, 3))
-    assert gain_blocks == [[2, 3]]
+    assert gain_blocks == [[2, 3, 4]]
+    # code 4 comes from its gain block, not from the wide sweep's half as large a gain
     assert fit["kpd"] == pytest.approx({2: 0.3e-6, 3: 0.45e-6, 4: 0.6e-6})
     # a lock point further ahead of the pulse centre needs an earlier ring crossing
     assert fit["lock_delays"][2] == pytest.approx(34e-12)
@@ -177,14 +184,30 @@ def test_other_codes_get_their_own_gain_and_lock_delay(gain_blocks):
     assert loop.at_code(fit, 3)["gm_code"] == 3
     with pytest.raises(loop.MissingPiece):
         loop.at_code(fit, 4)
-    assert not any("beyond code 4" in key for key in fit["missing"])
+    assert "kpd" not in fit["missing"]
     assert "(2, 3)" in fit["missing"]["kpd_vout at other codes and outputs"]
+    figures = printed(capsys.readouterr().out)
+    assert figures["kpd_gm4_block_ua_per_rad"] == pytest.approx(0.6)
+    assert figures["kpd_gm4_wide_ua_per_rad"] == pytest.approx(0.3)
+    assert figures["kpd_check_ratio"] == pytest.approx(2.0)
+    assert figures["kpd_gm3_to_gm4"] == pytest.approx(0.75)
+    assert figures["kpd_gm4_ua_per_rad"] == pytest.approx(0.6)
+    # main prints the Kpd of the codes the logic sets
+    assert "kpd_gm3_ua_per_rad" not in figures
 
 
-def test_code_4_alone_runs_no_gain_block(gain_blocks):
+def test_check_ratio_shows_a_wide_sweep_twice_the_block(gain_blocks, capsys):
+    fit = settling_fit()
+    fit["kpd_wide"] = {4: 1.2e-6}
+    loop.add_gains(None, fit, (4,))
+    assert printed(capsys.readouterr().out)["kpd_check_ratio"] == pytest.approx(0.5)
+
+
+def test_code_4_alone_runs_its_own_gain_block(gain_blocks):
     fit = settling_fit()
     loop.add_gains(None, fit, (4,))
-    assert gain_blocks == []
+    assert gain_blocks == [[4]]
+    assert fit["kpd"] == pytest.approx({4: 0.6e-6})
     assert loop.at_code(fit, 4)["lock_delay_s"] == pytest.approx(40e-12)
 
 
@@ -196,13 +219,16 @@ def test_fit_read_back_from_json_keeps_its_codes(gain_blocks):
     assert loop.at_code(back, 3)["lock_delay_s"] == pytest.approx(44e-12)
 
 
-def test_code_whose_gain_was_not_found_fails(monkeypatch):
-    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None):
+@pytest.mark.parametrize("missed", [3, 4])
+def test_code_whose_gain_was_not_found_fails(monkeypatch, missed):
+    def run(corner, centre_delay, blocks, half_span, name, settle=1, max_step=None, dwell=None):
         return [{"code": code, "v_out": v_out, "kpd_a_per_rad": None, "lead_lock_s": None,
-                 "error": "lock point outside the sweep"} for code, v_out, _ in blocks]
+                 "error": "lock point outside the sweep"} if code == missed else
+                {"code": code, "v_out": v_out, "kpd_a_per_rad": 0.15e-6 * code, "lead_lock_s": 20e-12}
+                for code, v_out, _ in blocks]
 
     monkeypatch.setattr(loop.fit_module().detector, "gain_blocks", run)
-    with pytest.raises(loop.MissingPiece, match="gm code 3"):
+    with pytest.raises(loop.MissingPiece, match="gm code %d" % missed):
         loop.add_gains(None, settling_fit(), (3,))
 
 
@@ -211,6 +237,14 @@ def test_fit_without_code_4_lock_point_fails(gain_blocks):
     del fit["detector"]["lead_lock_s"]
     with pytest.raises(loop.MissingPiece):
         loop.add_gains(None, fit, (3,))
+
+
+def test_fit_without_the_wide_sweep_gain_fails(gain_blocks):
+    fit = settling_fit()
+    del fit["kpd_wide"]
+    with pytest.raises(loop.MissingPiece, match="wide-sweep Kpd"):
+        loop.add_gains(None, fit, (3,))
+    assert gain_blocks == []
 
 
 @pytest.mark.parametrize("code", [0, 8, None, True])

@@ -13,9 +13,11 @@ def test_fit_figures_units_and_a_missing_droop():
     data = {"band_4g": 9, "vctrl_4g": 0.27, "kvco_4g": -1.8e9,
             "tuning": {"worst_error_pct": 0.9}, "lock_delay_s": 42e-12, "wake_error_s": 31e-12,
             "bias": {"ibgm_a": 6.0e-6}, "detector": {"qsat_c": 0.8e-15, "tau_p_s": 43e-12},
-            "kpd_vout": {4: [[0.30, 0.6e-6]], 1: [[0.15, None]]}}
+            "kpd_vout": {4: [[0.30, 0.6e-6]], 1: [[0.15, None]]}, "kpd": {4: 0.6e-6},
+            "kpd_wide": {4: 0.5e-6}}
     figures = model_bench.fit_figures(data)
     assert figures["kvco_4g_ghz_per_v"] == pytest.approx(-1.8)
+    assert figures["kpd_check_ratio"] == pytest.approx(1.2)
     assert figures["wake_error_ps"] == pytest.approx(31)
     assert figures["kpd_ua_code4_300mv"] == pytest.approx(0.6)
     # an unmeasured gain prints nothing, and so does a missing droop
@@ -23,6 +25,15 @@ def test_fit_figures_units_and_a_missing_droop():
     assert "droop_mv_per_100us" not in figures
     data["droop_v_per_s"] = -2.0
     assert model_bench.fit_figures(data)["droop_mv_per_100us"] == pytest.approx(-0.2)
+
+
+def test_fit_figures_fail_without_the_check_of_code_4():
+    data = {"band_4g": 9, "vctrl_4g": 0.27, "kvco_4g": -1.8e9,
+            "tuning": {"worst_error_pct": 0.9}, "lock_delay_s": 42e-12, "wake_error_s": 31e-12,
+            "bias": {"ibgm_a": 6.0e-6}, "detector": {"qsat_c": 0.8e-15, "tau_p_s": 43e-12},
+            "kpd_vout": {3: [[0.30, 0.45e-6]]}, "kpd": {3: 0.45e-6}, "kpd_wide": {4: 0.5e-6}}
+    with pytest.raises(model_bench.fit.FitError, match="gain block"):
+        model_bench.fit_figures(data)
 
 
 def test_jitter_budget_reports_a_fit_it_cannot_use(tmp_path):
