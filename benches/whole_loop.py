@@ -47,7 +47,7 @@ KICK_TOL = 1e-3
 
 # phase step and lock
 PHASE_STEP = 15e-12
-PRE_CYCLES = 12
+PRE_CYCLES = 10
 PRE_MEAN = 4
 POST_CYCLES = 40
 # The run after the step lasts POST_CYCLES, or POST_CYCLES_LONG where the model takes so long
@@ -82,7 +82,7 @@ SETTLING_STAND_INS = ["ring", "ringload", "divider", "clkbuf", "pfd", "cp", "sli
 
 # Transistor check: the loop holds lock at its own charge zero for CHECK_PRE cycles, which
 # lets the filter's start-up transient pass, and then the reference steps CHECK_OFFSET early.
-CHECK_PRE = 8
+CHECK_PRE = 6
 CHECK_CYCLES = 10
 CHECK_OFFSET = 10e-12
 
