@@ -561,9 +561,9 @@ Review of the loop at every N and of the loop bench's evidence
 After bandwidth and peaking were judged at every N and the loop bench ran at
 the logic's gm code, the netlists, benches, logic and plots were read again
 with one reviewer who had no part in them, who checked the loop figures with
-small loop models of their own. The findings H1 to H9 are below. H1 and H8
-are fixed. The others are not fixed yet, and the table says where each
-stands.
+small loop models of their own. The findings H1 to H9 are below. H1, H5, H6,
+H8 and H9 are fixed, H3 and H4 are built and partly open, and H2 and H7 are
+not made yet. The table says where each stands.
 
 .. list-table::
    :header-rows: 1
@@ -600,28 +600,46 @@ stands.
        run's step and the ten-cycle check start away from the lock the
        transistors hold, and the check cannot show the loop gain.
      - serious
-     - Not made yet.
-     - Listed as open (loop-check-drift).
+     - Each run finds its lock point in its own deck from the charge per
+       cycle into the filter over held ring offsets (6 to 9 ps after the
+       fit's lock delay). The settling run and the check start there and
+       hold it before their steps; the check is calibrated to 10 ppm, and its
+       correction over ten cycles is divided by the model's from the same
+       step (own row loop_check_ratio, 0.7 to 1.3). At ff the ratio is 0.97.
+       At tt the transistor ring slows after its start faster than the loop
+       can follow, so the ratio is missed there (note "Loop bench: starting
+       from the lock the transistors hold").
+     - The loop bench; listed as open (tether:spec:loop_check_ratio,
+       ring-start-drift, loop-direct-drift).
    * - H4
      - Settling is read against the mean of the last cycles while the loop
        is still in R1 C1's tail, most at ff.
      - serious
-     - Not made yet. A settling run that has not held lock 40 cycles after
-       the step now runs again for 90, which the gm code 2 that the logic
-       sets at ff needs; that lengthens the run but does not change the
-       reference of the settling time.
-     - The loop bench at ff.
+     - The settling run and the model are both read against the lock each
+       held before the step, the model over 90 cycles, and the bench prints
+       the rms difference of the two error trajectories. A run whose model
+       needs more than 40 cycles runs 90 at once. At ff code 2 the model
+       overshoots by 2.4 ps against the transistors' 1.3 ps and settles in
+       192 ns against 68 ns, while the trajectories differ by 9.6 % of the
+       step rms.
+     - The loop bench; model_agreement at ff is listed as open.
    * - H5
      - The settling run's fitted ring drops the 4.0 GHz band's own anchor
        that the model applies.
      - moderate
-     - Not made yet.
-     - The loop bench.
+     - The stand-in ring is built from the model's own anchored tuning
+       (model/behavioural.py, anchored_tuning).
+     - The loop bench's tests: the stand-in's frequency against the model's
+       ring and against the band's measured points.
    * - H6
      - Kpd of the gm codes is measured by two sweeps that disagree at ff.
      - moderate
-     - Not made yet.
-     - Listed as open (detector-fit-ff).
+     - Every code a row reads comes from gain blocks that hold each lead for
+       two cycles and read the second, code 4 included; the wide sweep's
+       code 4 is printed beside it as a check (note "Kpd of every gm code by
+       one method"). Code 3 is 75, 77 and 74 % of code 4 at ff, tt and ss.
+     - The loop-gain, model and loop benches; the 3 ps step's 5 % at ff is
+       listed as open (detector-fit-ff).
    * - H7
      - The first wake window takes its snapshot before the divider runs, so
        locked rises after about 196 cycles instead of 131.

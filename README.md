@@ -24,7 +24,7 @@ Every analog block is a transistor schematic in cells/ on the kit's low-threshol
 
 ## Results
 
-The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 7498720, which ended in SIGNOFF OPEN. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The kit's devices give 1/f noise in .noise, and the estimate carries it: the ring's through the ISF's mean, the ring header's through the ring supply, and the gm's at its 1 MHz level. In this run the ring's 1/f corner is 0.22 to 0.58 MHz over the corners, and the free ring's phase noise turns to 1/f^3 only below 12 to 29 kHz, far under the 1 MHz where the jitter band starts. The pulser, the reference, the clock buffer, the loads on the ring nodes and the sampler's 1/f noise below 1 MHz are not in the estimate (doc/jitter.md, What the estimate leaves out). Rows marked own row are the design's own, in signoff/tether.toml.
+The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 1435e9f, which ended in SIGNOFF OPEN. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The kit's devices give 1/f noise in .noise, and the estimate carries it: the ring's through the ISF's mean, the ring header's through the ring supply, and the gm's at its 1 MHz level. In this run the ring's 1/f corner is 0.22 to 0.58 MHz over the corners, and the free ring's phase noise turns to 1/f^3 only below 12 to 29 kHz, far under the 1 MHz where the jitter band starts. The pulser, the reference, the clock buffer, the loads on the ring nodes and the sampler's 1/f noise below 1 MHz are not in the estimate (doc/jitter.md, What the estimate leaves out). Rows marked own row are the design's own, in signoff/tether.toml.
 
 | Row or figure | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -40,30 +40,34 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | quadrature error, nominal devices, 4.5 GHz | 0.37 deg | 0.36 deg | 0.13 deg |  | schematic, quad bench |
 | sigma of one I-to-Q spacing over the draws | 1.24 deg | 1.52 deg | 1.13 deg |  | schematic, quad bench |
 | worst I-to-Q error with one offset for each drawn device, same 20 draws, 4.5 GHz | 8.22 deg | not run | not run |  | schematic, `make quad-device` on ca0ec19 (outside CI, no row reads it) |
-| least -3 dB bandwidth over N = 12 to 18, every band the search can keep, both ends of the Kvco count (bandwidth_low) | 6.39 MHz | 10.35 MHz | 4.71 MHz | at least 4 MHz | model on ring points measured at each lock, loop-gain bench |
-| greatest -3 dB bandwidth (bandwidth_high) | 15.44 MHz | 16.42 MHz | 11.06 MHz | at most 20 MHz | model on measured ring points, loop-gain bench |
-| greatest peaking (peaking) | 1.00 dB | 0.59 dB | 1.78 dB | at most 2 dB | model on measured ring points, loop-gain bench |
+| least -3 dB bandwidth over N = 12 to 18, every band the search can keep, both ends of the Kvco count (bandwidth_low) | 6.17 MHz | 10.40 MHz | 5.13 MHz | at least 4 MHz | model on ring points measured at each lock, loop-gain bench |
+| greatest -3 dB bandwidth (bandwidth_high) | 15.21 MHz | 15.96 MHz | 10.02 MHz | at most 20 MHz | model on measured ring points, loop-gain bench |
+| greatest peaking (peaking) | 1.06 dB | 0.79 dB | 1.70 dB | at most 2 dB | model on measured ring points, loop-gain bench |
 | gm codes at N = 16 (both ends of the Kvco count), the per-N codes in the tables below | 2 to 3 | 3 to 4 | 2 to 3 |  | loop-gain bench, the logic's rule on measured ring points |
-| Kpd at gm code 4, output 0.30 V | 0.589 uA/rad | 0.654 uA/rad | 0.530 uA/rad |  | schematic, model bench (gm fed from the bias cell) |
-| random jitter, 1 to 100 MHz at 4.0 GHz (jitter, jitter_stretch) | 1.31 ps | 1.60 ps | 1.06 ps | at most 5 ps (stretch 4 ps) | model estimate from the ring's ISF and device noise, model bench |
-| jitter by source: ring, detector and gm, filter, bias | 1.01, 0.17, 0.81, 0.01 ps | 1.34, 0.25, 0.83, 0.01 ps | 0.70, 0.15, 0.78, 0.01 ps | budget: ring 1.2, detector and gm 0.4, filter and bias 0.4 ps (the filter's share is over it at every corner, the ring's at ss) | model estimate, model bench |
-| phase error 0.5 us after a 100 us standby (relock) | 0.66 ps | 0.57 ps | 1.59 ps | at most 10 ps | model, model bench |
-| cold start to lock, band search included (cold_start, stretch) | 6.75 us | 8.76 us | 9.29 us | 4 us, gates nothing | model, model bench |
+| Kpd at gm code 4, output 0.30 V, from its gain block (and from the wide sweep) | 0.598 (0.589) uA/rad | 0.655 (0.654) uA/rad | 0.619 (0.530) uA/rad |  | schematic, loop bench (gm fed from the bias cell) |
+| random jitter, 1 to 100 MHz at 4.0 GHz (jitter, jitter_stretch) | 1.38 ps | 1.63 ps | 1.15 ps | at most 5 ps (stretch 4 ps) | model estimate from the ring's ISF and device noise, model bench |
+| jitter by source: ring, detector and gm, filter, bias | 1.06, 0.18, 0.86, 0.01 ps | 1.37, 0.24, 0.85, 0.01 ps | 0.76, 0.16, 0.85, 0.01 ps | budget: ring 1.2, detector and gm 0.4, filter and bias 0.4 ps (the filter's share is over it at every corner, the ring's at ss) | model estimate, model bench |
+| phase error 0.5 us after a 100 us standby (relock) | 0.64 ps | 0.47 ps | 0.48 ps | at most 10 ps | model, model bench |
+| cold start to lock, band search included (cold_start, stretch) | 6.77 us | 8.75 us | 9.31 us | 4 us, gates nothing | model, model bench |
 | ring's phase error after stop and release, worst of three stops | 26.1 ps late | 26.4 ps late | 29.6 ps late |  | schematic, ring on its filter cell in hold, model bench |
 | 1/f corners: ring, ring header, and 1/f^3 of the free ring's phase noise | 0.38 MHz, 0.26 MHz, 17.6 kHz | 0.22 MHz, 0.16 MHz, 11.6 kHz | 0.58 MHz, 0.40 MHz, 28.5 kHz |  | model estimate from device noise, model bench |
 | droop of the held filter in 100 us, worst over 0.20 to 0.40 V | 0.50 mV | 0.33 mV | 0.85 mV |  | schematic, model bench (standby leakage run) |
 | reference spur at 4.0 GHz (ref_spur) |  | -53.2 dBc |  | at most -35 dBc at ss | schematic, spur bench |
 | vctrl ripple at 250 MHz |  | 0.137 mV |  | budget 1.5 mV | schematic, spur bench |
-| supply power in lock with clock-tree loads (power) | 2.37 mW |  |  | at most 12 mW at tt | schematic, ten-cycle check of the loop bench |
+| supply power in lock with clock-tree loads (power) | 2.36 mW |  |  | at most 12 mW at tt | schematic, ten-cycle check of the loop bench |
 | standby power, logic included (standby_power) | 29.3 uW |  |  | at most 100 uW at tt | schematic and routed logic, standby bench |
 | the logic's share of standby power | 12.6 uW, 43.0 % |  |  |  | routed logic (TT library, 0.7 V, 25 C) in a gate-level standby run, standby bench |
 | loop locked after a 15 ps phase step (lock_typical, lock_corners) | yes | yes | yes | locked | settling run and ten-cycle check, loop bench |
 | gm codes of the loop bench's runs, from the logic's rule at N = 16 on the fit's count | 2 and 3 | 3 and 4 | 2 and 3 |  | loop bench |
-| settling to 2 ps after the 15 ps step, settling run and model, at each code | code 2: 56, 64 ns; code 3: 44, 48 ns | code 3: 40, 40 ns; code 4: 32, 28 ns | code 2: 76, 72 ns (90-cycle rerun); code 3: 60, 44 ns |  | settling run and model, loop bench |
-| spread and drift over the last 20 cycles, at each code | 0.41, -0.24 ps; 0.26, 0.45 ps | 0.48, 0.87 ps; 0.42, 0.59 ps | 0.39, 0.87 ps; 0.20, 0.31 ps | 2 ps, 1 ps | settling run, loop bench |
-| frequency error at the settling run's first edge | 6.6 ppm | -7.4 ppm | -6.9 ppm | 10 ppm | settling run, loop bench |
+| lock point from the charge zero, after the fit's lock delay, settling run at each code and ten-cycle check | 8.4, 8.7; 8.1 ps | 11.3, 11.3; 9.4 ps | 5.4, 5.4; 4.8 ps |  | schematic detector with the settling run's stand-ins, and transistors, loop bench |
+| settling to 2 ps of the lock held before the 15 ps step, settling run and model, at each code | code 2: 60, 56 ns; code 3: 44, 40 ns | code 3: 40, 36 ns (90 cycles); code 4: 32, 28 ns | code 2: 72, 244 ns (90 cycles); code 3: 52, 48 ns |  | settling run and model, loop bench |
+| rms difference of the two error trajectories, % of the step, at each code | 3.3; 4.2 | 6.0; 4.5 | 9.9; 6.3 |  | settling run and model, loop bench |
+| spread and drift over the last 20 cycles, at each code | 0.73, -0.60 ps; 0.26, 0.44 ps | 0.22, 0.44 ps; 0.49, 0.79 ps | 0.27, 0.47 ps; 0.30, 0.31 ps | 2 ps, 1 ps | settling run, loop bench |
+| frequency error at the settling run's first edge | 0.2 ppm | 0.1 ppm | 9.5 ppm | 10 ppm | settling run, loop bench |
 | divided edges in ten cycles, sign of the first corrections | 10, right | 10, right | 10, right |  | schematic, ten-cycle check of the loop bench |
-| settling time, model against the settling run, worse code (model_agreement) | 14.3 % | 12.5 % | 26.7 % (missed) | at most 20 % | model against the settling run, loop bench |
+| settling time, model against the settling run, worse code (model_agreement) | 9.1 % | 12.5 % | 238.9 % (missed) | at most 20 % | model against the settling run, loop bench |
+| ten-cycle check: the ring's move over its six held cycles' last four, correction after the 10 ps step against the model's | 3.6 ps; -19.6 against 12.2 ps | 13.0 ps; -9.5 against 24.3 ps | 0.4 ps; 10.2 against 9.0 ps |  | schematic, ten-cycle check and model, loop bench |
+| correction over ten cycles, transistors over model (loop_check_ratio, own row) | -1.61 (missed) | -0.39 (missed) | 1.13 | 0.7 to 1.3 | schematic and model, loop bench |
 | worst duty error of the buffer outputs (buffer_duty, own row) | 1.50 % | 2.31 % | 1.32 % | at most 3 % | schematic, buffer bench |
 | I-to-Q error the buffer adds (buffer_quadrature, own row) | 0.0002 deg | 0.0001 deg | 0.0002 deg | at most 0.5 deg | schematic, buffer bench |
 | buffer and clock-tree loads at 4.0 GHz (buffer_power, own row) | 0.56 mW |  |  | at most 2.0 mW at tt | schematic, buffer bench |
@@ -79,65 +83,67 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | logic bench checks (logic_checks) | 531 |  |  | at least 100 | RTL, logic bench |
 | outputs unknown after reset (reset_unknown) | 0 |  |  | 0 | RTL, reset test (Icarus) |
 | outputs checked (reset_outputs) | 35 |  |  | at least 1 | RTL, reset test |
-| CPU of the loop bench, fit and model included | 18.3 min | 17.0 min | 27.7 min |  | loop bench |
-| CPU of the model bench, jitter estimate included | 6.7 min | 6.7 min | 7.5 min |  | model bench |
-| CPU of the loop-gain bench | 4.3 min | 3.8 min | 4.7 min |  | loop-gain bench |
-| CPU of the ring and quad benches | 2.8, 5.0 min | 2.5, 4.1 min | 3.0, 6.3 min |  | ring and quad benches |
-| CPU of the spur bench |  | 4.6 min |  |  | spur bench |
+| CPU of the loop bench, fit and model included | 30.1 min | 44.3 min | 41.0 min |  | loop bench |
+| CPU of the model bench, jitter estimate included | 8.2 min | 8.1 min | 9.2 min |  | model bench |
+| CPU of the loop-gain bench | 5.6 min | 5.6 min | 6.5 min |  | loop-gain bench |
+| CPU of the ring and quad benches | 3.3, 6.3 min | 3.0, 5.2 min | 3.7, 7.7 min |  | ring and quad benches |
+| CPU of the spur bench |  | 5.6 min |  |  | spur bench |
 | CPU of the flow bench (the flow itself runs before the sign-off) | 0.1 min |  |  |  | flow bench |
 
-The bandwidth and peaking rows are judged at every N from 12 to 18, in every band that band search can keep, at the gm codes of both ends of the Kvco count. The loop-gain bench maps all 32 bands at vmid on the schematic, runs each band that the search can keep at fine points around each N's lock, and takes the lock vctrl, the local slope and the count from those points. The count is taken on the side of vmid where the band will lock, as the logic takes it from band search's last count, and over the whole span for a band read on target. The closed-loop figures come from the linear loop model with the measured Kpd of each code the rule can set. The locked rows' own wording still says N = 12, 16 and 18; the bench judges every N. The tables below are the loop-gain bench's figures in the sign-off run on 7498720, printed by `python3 doc/per_n_table.py build/signoff/tether`. A second line at an N is the other band that the search can keep there, and the codes, bandwidth and peaking on the first line span both. Every lock lies between vlo and vhi. The least margin is peaking at ff, 1.78 dB at N = 13, within 15 % of its limit after three design changes (doc/notes/bandwidth-every-n.md).
+The bandwidth and peaking rows are judged at every N from 12 to 18, in every band that band search can keep, at the gm codes of both ends of the Kvco count. The loop-gain bench maps all 32 bands at vmid on the schematic, runs each band that the search can keep at fine points around each N's lock, and takes the lock vctrl, the local slope and the count from those points. The count is taken on the side of vmid where the band will lock, as the logic takes it from band search's last count, and over the whole span for a band read on target. The closed-loop figures come from the linear loop model, with its filter solved as the loaded ladder, and the measured Kpd of each code the rule can set. The locked rows' own wording still says N = 12, 16 and 18; the bench judges every N. The tables below are the loop-gain bench's figures in the sign-off run on 1435e9f, printed by `python3 doc/per_n_table.py build/signoff/tether`. A second line at an N is the other band that the search can keep there, and the codes, bandwidth and peaking on the first line span both. Every lock lies between vlo and vhi. The least margin is peaking at ff, 1.70 dB at N = 13, within 15 % of its limit after three design changes (doc/notes/bandwidth-every-n.md).
 
 At tt:
 
 | N | band | lock vctrl | local slope | chord of the counted side | count | gm code | bandwidth | peaking |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 18 | 0.326 V | -2.41 GHz/V | -2.36 GHz/V | 20.18 | 2 to 3 | 8.42 to 12.35 MHz | 0.85 dB |
-| 13 | 17 | 0.299 V | -2.01 GHz/V | -2.00 GHz/V | 15.81 | 3 to 5 | 8.88 to 15.44 MHz | 0.82 dB |
-| 14 | 16 | 0.276 V | -1.65 GHz/V | -1.63 GHz/V | 11.98 | 3 to 5 | 6.39 to 10.81 MHz | 1.00 dB |
-| 15 | 15 | 0.257 V | -1.79 GHz/V | -1.85 GHz/V | 12.64 | 2 to 4 | 8.17 to 12.81 MHz | 0.86 dB |
+| 12 | 18 | 0.326 V | -2.41 GHz/V | -2.36 GHz/V | 20.18 | 2 to 3 | 7.61 to 11.83 MHz | 0.93 dB |
+| 13 | 17 | 0.299 V | -2.01 GHz/V | -2.00 GHz/V | 15.81 | 3 to 5 | 8.54 to 15.21 MHz | 0.87 dB |
+| 14 | 16 | 0.276 V | -1.65 GHz/V | -1.63 GHz/V | 11.98 | 3 to 5 | 6.17 to 10.83 MHz | 1.06 dB |
+| 15 | 15 | 0.257 V | -1.79 GHz/V | -1.85 GHz/V | 12.64 | 2 to 4 | 7.87 to 12.25 MHz | 0.91 dB |
 |  | 14 | 0.327 V | -3.10 GHz/V | -3.02 GHz/V | 20.65 |  |  |  |
-| 16 | 13 | 0.305 V | -2.87 GHz/V | -2.57 GHz/V | 16.51 | 2 to 3 | 7.39 to 10.70 MHz | 0.92 dB |
-| 17 | 12 | 0.279 V | -2.10 GHz/V | -2.03 GHz/V | 12.25 | 3 to 5 | 6.73 to 11.46 MHz | 0.97 dB |
-| 18 | 11 | 0.277 V | -2.15 GHz/V | -2.15 GHz/V | 12.24 | 3 to 5 | 6.48 to 10.98 MHz | 1.00 dB |
+| 16 | 13 | 0.305 V | -2.87 GHz/V | -2.57 GHz/V | 16.51 | 2 to 3 | 6.67 to 10.27 MHz | 1.01 dB |
+| 17 | 12 | 0.279 V | -2.10 GHz/V | -2.03 GHz/V | 12.25 | 3 to 5 | 6.50 to 11.46 MHz | 1.02 dB |
+| 18 | 11 | 0.277 V | -2.15 GHz/V | -2.15 GHz/V | 12.24 | 3 to 5 | 6.25 to 10.99 MHz | 1.05 dB |
 
 At ss:
 
 | N | band | lock vctrl | local slope | chord of the counted side | count | gm code | bandwidth | peaking |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 11 | 0.305 V | -1.79 GHz/V | -1.82 GHz/V | 14.77 | 3 to 4 | 11.21 to 15.85 MHz | 0.56 dB |
-| 13 | 10 | 0.267 V | -1.48 GHz/V | -1.44 GHz/V | 10.76 | 4 to 5 | 11.29 to 14.64 MHz | 0.56 dB |
-| 14 | 9 | 0.249 V | -1.21 GHz/V | -1.44 GHz/V | 9.96 | 5 to 6 | 10.42 to 12.78 MHz | 0.59 dB |
-| 15 | 8 | 0.241 V | -1.47 GHz/V | -1.57 GHz/V | 10.16 | 3 to 6 | 12.08 to 14.68 MHz | 0.54 dB |
+| 12 | 11 | 0.305 V | -1.79 GHz/V | -1.82 GHz/V | 14.77 | 3 to 4 | 11.20 to 15.45 MHz | 0.72 dB |
+| 13 | 10 | 0.267 V | -1.48 GHz/V | -1.44 GHz/V | 10.76 | 4 to 5 | 11.30 to 14.35 MHz | 0.61 dB |
+| 14 | 9 | 0.249 V | -1.21 GHz/V | -1.44 GHz/V | 9.96 | 5 to 6 | 10.47 to 12.66 MHz | 0.61 dB |
+| 15 | 8 | 0.241 V | -1.47 GHz/V | -1.57 GHz/V | 10.16 | 3 to 6 | 12.02 to 14.38 MHz | 0.61 dB |
 |  | 7 | 0.323 V | -2.59 GHz/V | -2.47 GHz/V | 15.98 |  |  |  |
-| 16 | 6 | 0.304 V | -2.47 GHz/V | -2.52 GHz/V | 15.27 | 3 to 4 | 11.68 to 16.42 MHz | 0.57 dB |
-| 17 | 5 | 0.294 V | -2.47 GHz/V | -2.28 GHz/V | 13.03 | 3 to 4 | 10.80 to 15.37 MHz | 0.57 dB |
-| 18 | 4 | 0.293 V | -2.53 GHz/V | -2.32 GHz/V | 12.52 | 3 to 4 | 10.35 to 14.80 MHz | 0.59 dB |
+| 16 | 6 | 0.304 V | -2.47 GHz/V | -2.52 GHz/V | 15.27 | 3 to 4 | 11.64 to 15.96 MHz | 0.79 dB |
+| 17 | 5 | 0.294 V | -2.47 GHz/V | -2.28 GHz/V | 13.03 | 3 to 4 | 10.82 to 15.02 MHz | 0.67 dB |
+| 18 | 4 | 0.293 V | -2.53 GHz/V | -2.32 GHz/V | 12.52 | 3 to 4 | 10.40 to 14.51 MHz | 0.62 dB |
 
 At ff:
 
 | N | band | lock vctrl | local slope | chord of the counted side | count | gm code | bandwidth | peaking |
 |---|---|---|---|---|---|---|---|---|
-| 12 | 30 | 0.278 V | -1.22 GHz/V | -1.36 GHz/V | 12.27 | 2 to 5 | 5.17 to 7.74 MHz | 1.66 dB |
+| 12 | 30 | 0.278 V | -1.22 GHz/V | -1.36 GHz/V | 12.27 | 2 to 5 | 5.75 to 7.02 MHz | 1.56 dB |
 |  | 29 | 0.342 V | -2.69 GHz/V | -2.61 GHz/V | 23.52 |  |  |  |
-| 13 | 28 | 0.269 V | -1.18 GHz/V | -1.45 GHz/V | 12.08 | 2 to 5 | 4.71 to 8.03 MHz | 1.78 dB |
+| 13 | 28 | 0.269 V | -1.18 GHz/V | -1.45 GHz/V | 12.08 | 2 to 5 | 5.13 to 6.81 MHz | 1.70 dB |
 |  | 27 | 0.348 V | -3.08 GHz/V | -2.81 GHz/V | 23.36 |  |  |  |
-| 14 | 26 | 0.300 V | -1.81 GHz/V | -2.24 GHz/V | 17.30 | 3 to 5 | 6.09 to 10.14 MHz | 1.47 dB |
-| 15 | 24 | 0.335 V | -2.94 GHz/V | -3.14 GHz/V | 22.59 | 2 to 3 | 6.58 to 9.48 MHz | 1.39 dB |
-| 16 | 22 | 0.331 V | -3.10 GHz/V | -3.43 GHz/V | 23.11 | 2 to 3 | 6.49 to 9.34 MHz | 1.40 dB |
-| 17 | 21 | 0.305 V | -2.37 GHz/V | -2.72 GHz/V | 17.28 | 3 to 5 | 6.55 to 11.06 MHz | 1.40 dB |
-| 18 | 20 | 0.276 V | -1.71 GHz/V | -1.94 GHz/V | 11.65 | 2 to 5 | 4.86 to 8.49 MHz | 1.74 dB |
+| 14 | 26 | 0.300 V | -1.81 GHz/V | -2.24 GHz/V | 17.30 | 3 to 5 | 5.54 to 9.21 MHz | 1.61 dB |
+| 15 | 24 | 0.335 V | -2.94 GHz/V | -3.14 GHz/V | 22.59 | 2 to 3 | 5.63 to 8.50 MHz | 1.59 dB |
+| 16 | 22 | 0.331 V | -3.10 GHz/V | -3.43 GHz/V | 23.11 | 2 to 3 | 5.56 to 8.39 MHz | 1.60 dB |
+| 17 | 21 | 0.305 V | -2.37 GHz/V | -2.72 GHz/V | 17.28 | 3 to 5 | 5.95 to 10.02 MHz | 1.53 dB |
+| 18 | 20 | 0.276 V | -1.71 GHz/V | -1.94 GHz/V | 11.65 | 2 to 5 | 5.37 to 7.18 MHz | 1.64 dB |
 |  | 19 | 0.355 V | -4.48 GHz/V | -3.78 GHz/V | 22.69 |  |  |  |
 
 The quadrature rows give every transistor instance its own threshold offset of 15 mV sigma, whatever its size, which reads as Pelgrom's law with 15 mV at 4 to 6 fins. Devices of 1 and 2 fins carry the same 15 mV, which is less than that law would give them. The ring's forward devices are drawn once with m = 12 (pmos, 6 fins) and m = 14 (nmos, 4 fins), and the quad bench writes each out as its instances, each with its own draw, so each forward device carries about 4 mV, and the row is met through that averaging. With one 15 mV draw for each drawn device instead, shared by its instances (`make quad-device`, commit ca0ec19, tt, schematic), the worst I-to-Q error over the same 20 draws is 8.22 degrees, with 12 of the 20 draws over the limit, against the row's 2.84 (doc/notes/quad-per-device.md).
 
-The loop bench calibrates the closed deck with only the gm off to within 10 ppm, holds lock for 12 reference cycles and then moves every later reference edge 15 ps earlier. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean and a straight line fitted to them moves less than 1 ps over those cycles. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error; at every corner the two ends give two codes, and the bench runs each and the rows take the worse. Kpd and the lock delay at each code come from a short detector sweep at the code. At ff gm code 2 has not held lock 40 cycles after the step, so its settling run goes on for 90 (doc/notes/loop-ff-low-code-tail.md). The settling run starts its step up to 2.4 ps from the lock it holds, and the ten-cycle check starts 287 to 619 ppm off frequency, which its calibration accepts, so it judges only the divided count and the sign of the first corrections (loop-check-drift in signoff/pending). The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. At tt on commit 8a503f6 (`signoff sim signoff/tether.toml loop_direct --corner tt`, gm code 3 as the logic set it then) the direct run settled to 2 ps in 60 ns after a 16.0 ps step, against the model's 56 ns (6.7 %), with 0.06 degrees of quadrature error and 2.34 mW. It did not declare lock, because its last 20 cycles still drifted by -1.12 ps against the 1 ps of the lock test, with a spread of 0.77 ps. The run took 46.6 CPU-minutes. That run predates the ring's segmented bank and 32 nm devices, and has not been repeated on them. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png, all from the run on 7498720 (each plot names it).
+The loop bench calibrates the closed deck with only the gm off to within 10 ppm. It then finds the lock point of each run in that run's own deck: with the gm on, the ring is held at four offsets about the fit's lock delay, two reference cycles each, and the zero of the charge that enters the filter over the second cycle at each offset is where the loop holds lock (doc/notes/loop-lock-point.md). It lies 5 to 10 ps after the fit's lock delay. The settling run starts there, holds lock for 10 reference cycles and then moves every later reference edge 15 ps earlier. Its settling time, and the model's, run until the error stays within 2 ps of the lock each held before the step, and the bench prints the rms difference of the two error trajectories as a share of the step. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean, a straight line fitted to them moves less than 1 ps over those cycles, and the run has settled. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error; at every corner the two ends give two codes, and the bench runs each and the rows take the worse. Kpd at each code comes from its own gain block (doc/notes/kpd-one-method.md). A code whose model needs more than 40 cycles to settle runs 90 after the step, and so does a run that has not held lock by 40. The ten-cycle check on transistors is calibrated in the same way, started on its own charge zero, held there for six cycles and then stepped 10 ps. Its correction over the next ten cycles, less the trend of the held cycles, is divided by the model's from the same step (loop_check_ratio, own row, 0.7 to 1.3). With every block on transistors the ring slows steadily after the deck starts from zero, most at tt and ss (ring-start-drift in signoff/pending), so at tt and ss the check's ring leaves its lock while it is held and the ratio is missed.
+
+The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. It was run on the present ring, one gm code at a time (`benches/whole_loop.py --direct --gm-code C` in a signoff corner folder, on the code of 997ae43 and 1bc1419). At tt (code 3) and ss (code 4) the ring slid later every cycle from its lock, 1 to 20 ps a cycle, and slipped ring cycles, so neither locked. At ff (code 3) the run held its charge zero within 1.7 ps before the step and settled after the 15 ps step, and 40 cycles after it the error stayed within 0.47 ps with a drift of -0.06 ps, but 2.5 ps from the lock held before the step, so it was run again for 90 cycles, which had not finished when this was written. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png, all from the run on 7498720 (each plot names it); they were not redrawn from the run on 1435e9f, so the lock plot shows the settling run before it started from its charge zero.
 
 The standby total at tt is the logic 12.6 uW, bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's figure is the routed netlist from the flow, simulated in Icarus with the kit's cell models over 1024 reference cycles in standby, and openroad's power report at the kit's TT library with that activity and the extracted parasitics. In standby refb still reaches the reset synchroniser, the control register and the kit's clock gate, and 10.7 uW of the 12.6 go to their part of the clock tree. Before the gate, refb clocked every flip-flop in standby, and the logic alone came to more than the standby limit (doc/notes/logic-standby-clock.md).
 
 The routed logic comes from the stock OpenROAD-flow-scripts flow on asap7 (flow/, `make flow-build`), synthesised at the slow library and repaired at the slow and fast ones. The flow bench times it with the committed SDC (refb at 4 ns, div at 1.25 ns for the fastest band over N = 12, the div-to-refb crossing bounded by one div period, every port against refb) and a 5 % derate on cells and nets. The kit's libraries stand at their own conditions: slow 0.63 V and 100 C, fast 0.77 V and 0 C. In the run above the flow took 7.5 minutes of wall time and 8.2 CPU-minutes on two threads before the sign-off began, and the flow fault rebuilt it from the clock tree on inside the sign-off in about 8 CPU-minutes.
 
-The whole sign-off run took 155.7 CPU-minutes summed over every process, faults included, within the budget of about 200, and .ci/run took 48 minutes of wall time on eight cores (7.5 for the flow build, 34 for the spec check, 9 for the faults). It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 30 of 31 items, and the one that failed, model_agreement at ff, is on the pending list. The faults check caught all four planted faults: the gm-tail fault took bandwidth_low to 3.63, 3.91 and 2.63 MHz at tt, ss and ff (at ss one gain block ran again on leads moved onto its own lock point, doc/notes/gain-block-own-lock.md), the slip-detector fault took slipmargin_setup to 23.7, 14.5 and 28.4 ps, the logic fault failed 3 checks of the logic bench, and the flow's hold margin written as -20 ps left the routed logic with -15.9 ps of hold slack at the fast library. The gm-tail fault reruns only the loop-gain bench (13.4 CPU-minutes for its three corners). The loop bench took 62.9 CPU-minutes over its three corners, the model bench 20.9, the quad bench 15.4, the loop-gain bench 12.8, the ring bench 8.4 and the spur bench 4.6. doc/notes/ci-cpu-budget.md has the figures of each run and the attempts made.
+The whole sign-off run took 233.0 CPU-minutes summed over every process, faults included, over the budget of about 200 (ci-cpu-budget in signoff/pending), and .ci/run took 75 minutes of wall time on eight cores while three direct runs of the loop bench ran beside it. Those runs slowed the unchanged benches as well: the ring bench took 10.0 CPU-minutes against 8.4 in the run on 7498720 and the quad bench 19.2 against 15.4. It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 30 of 32 items, and the two that failed, model_agreement at ff and loop_check_ratio at tt and ss, are on the pending list. The faults check caught all four planted faults: the gm-tail fault took bandwidth_low to between 2.89 and 3.97 MHz over the corners (2.89 MHz at ff), the slip-detector fault took slipmargin_setup to between 14.5 and 28.4 ps, the logic fault failed 3 checks of the logic bench, and the flow's hold margin written as -20 ps left the routed logic with -15.9 ps of hold slack at the fast library. The loop bench took 115.4 CPU-minutes over its three corners (62.9 on 7498720), the model bench 25.6, the quad bench 19.2, the loop-gain bench 17.7, the ring bench 10.0 and the spur bench 5.6. The loop bench's lock-point sweeps, its check held on lock and calibrated to 10 ppm, and the 90-cycle settling runs that ss and ff now need account for most of the increase. doc/notes/ci-cpu-budget.md has the figures of each run and the attempts made.
 
 ## Wire loads
 
@@ -188,8 +194,8 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make flow-build` | the control logic through the stock OpenROAD flow on asap7 into build/flow/, which the flow and standby benches read (`FLOW_CORES=` sets its threads, one by default) | about 8 min |
 | `make flow-from-cts` | the flow again over a placed build/flow from the clock tree on (the flow fault's rebuild, whose hold margin first acts there) | about 8 min |
 | `make flow` | the flow bench on the routed logic: setup and hold slack at the slow and fast libraries with a 5 % derate, route violations, unconstrained endpoints, cell count and area | about 1 min |
-| `make loop CORNER=tt` | the whole loop on transistors, calibrated in lock and then given a 15 ps phase step at the logic's gm code (the loop_direct bench, outside CI) | 47 min (on 8a503f6) |
-| `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison, at each gm code the logic can set | 17 to 28 min |
+| `make loop CORNER=tt` | the whole loop on transistors, calibrated, started on its charge zero and then given a 15 ps phase step at each gm code the logic can set (the loop_direct bench, outside CI) | 47 min for one code on 8a503f6; on the present ring it does not lock at tt and ss (ring-start-drift) |
+| `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison, at each gm code the logic can set | 30 to 44 min (on 1435e9f) |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
 | `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor instance, then a plot of the spread | 4 to 6 min |
 | `make quad-device CORNER=tt` | the quad bench over the same 20 seeds with one 15 mV offset for each drawn device, shared by its split instances (outside CI, no row reads it) | 4 min (on ca0ec19) |
@@ -205,7 +211,7 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 156 min |
 | `make datasheet` | not built yet; it exits with an error that says so | |
 
-The CPU figures of the benches come from the sign-off run on 7498720, except where the table names another run; `make benches`, `make budget`, `make model-case`, the logic, cosim and test targets keep figures from earlier runs and have not been timed on the present design. Each bench's time-out in signoff/tether.toml is two to three times its CPU in that run scaled by 1.65, the most that one machine has run an unchanged bench slower than another here, so that a loaded or slower machine does not fail it; the logic, reset, flow and buffer benches, which take seconds, keep time-outs of 5 to 10 minutes.
+The CPU figures of the benches come from the sign-off run on 1435e9f, except where the table names another run; `make benches`, `make budget`, `make model-case`, the logic, cosim and test targets keep figures from earlier runs and have not been timed on the present design. Each bench's time-out in signoff/tether.toml is two to three times its CPU in that run scaled by 1.65, the most that one machine has run an unchanged bench slower than another here, so that a loaded or slower machine does not fail it; the logic, reset, flow and buffer benches, which take seconds, keep time-outs of 5 to 10 minutes.
 
 .ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test`, builds the routed logic (`make flow-build` on two threads, its CPU printed apart) and then runs `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
 
@@ -285,7 +291,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. In the sign-off run on 7498720 one locked row is missed: model_agreement at ff, 26.7 % at gm code 3, where the settling time is still read against the mean of the last 20 cycles rather than the lock held before the step. Cold start (9.29 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.78 dB) is met but within 15 % of its limit. The loop bench's ten-cycle check starts up to 619 ppm off frequency and judges only a count and a sign, so it cannot show the loop gain; the settling run steps from up to 2.4 ps off its lock; and the direct run on transistors (`make loop`) was last run at tt before the present ring. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). With every wire load doubled the sampling pulse widens enough to stop the fit at ss, and the wire-load table below predates the present ring (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.6 ps. The datasheet is not built, and the cp, divider, gm, pfd, pulser and slipdet cells are still drawn as grids of devices joined by labels; the ring, clock buffer, ringload, sampler, bias and filter are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. In the sign-off run on 1435e9f one locked row and one own row are missed. model_agreement misses at ff, 238.9 % at gm code 2, where both settling times are read against the lock each loop held before the step and the model's overshoot of just over 2 ps leaves the 2 ps band only in its slow tail, while the two error trajectories differ by 9.9 % of the step rms. loop_check_ratio misses at tt and ss, because the transistor ring in the closed deck slows steadily after its start from zero and leaves its lock while the check holds it (ring-start-drift); the same drift keeps the direct run from locking at tt and ss. The sign-off run took 233.0 CPU-minutes, over the budget of about 200. Cold start (9.31 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.70 dB) is met but within 15 % of its limit. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). With every wire load doubled the sampling pulse widens enough to stop the fit at ss, and the wire-load table below predates the present ring (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.7 ps. The datasheet is not built, and the cp, divider, gm, pfd, pulser and slipdet cells are still drawn as grids of devices joined by labels; the ring, clock buffer, ringload, sampler, bias and filter are wired schematics.
 
 ## Layout of the repository
 

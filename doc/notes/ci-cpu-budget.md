@@ -123,3 +123,19 @@ The sign-off run of .ci/run on a clean clone of c8167c7 took 177.4 CPU-minutes. 
 | whole run | 370.9 | 155.7 |
 
 The loop bench at ff is the largest single part (27.7 minutes), because gm code 2 needs its 90-cycle rerun (14.5 minutes). The ring bench's own code changed between the runs (the segmented bank and the m = k drawing), so it cannot serve as the yardstick of machine speed used above, and part of the fall may be the machine. No bench was rerun on one machine to split the two. Scaled, not run: on a machine 1.65 times slower, as the run on 1e7317a was against 6577bc8, the sum would be about 257 minutes, and CI's 120 minutes on two cores would hold about 240 of them.
+
+## Over again: the run on 1435e9f
+
+The loop bench now finds each run's lock point from the charge per cycle, holds the check on its lock after calibrating it to 10 ppm, and runs 90 cycles after the step wherever the model needs more than 40 to settle (doc/notes/loop-lock-point.md). The gain blocks also hold each lead for two cycles (doc/notes/kpd-one-method.md). The .ci/run on 1435e9f took 233.0 CPU-minutes against the budget of about 200, with 75 minutes of wall time. Three direct runs of the loop bench ran on the same eight cores during it, and the unchanged benches came out slower than in the run on 7498720 (ring 10.0 against 8.4 minutes, quad 19.2 against 15.4), so part of the rise is the shared machine.
+
+| Bench | 7498720 (min) | 1435e9f (min) |
+|---|---|---|
+| loop, tt / ss / ff | 18.3 / 17.0 / 27.7 | 30.1 / 44.3 / 41.0 |
+| model | 20.9 | 25.6 |
+| quad | 15.4 | 19.2 |
+| loop-gain | 12.8 | 17.7 |
+| ring | 8.4 | 10.0 |
+| spur | 4.6 | 5.6 |
+| whole run | 155.7 | 233.0 |
+
+At ss the loop bench's check alone ran two lock-point sweeps and four calibration runs on transistors, and the settling run at gm code 3 needed its 90-cycle rerun. No cut has been made yet, and the run stays over its budget (ci-cpu-budget in signoff/pending). The cheapest cuts not yet tried are one sweep of three offsets in place of four, the check's calibration started from the settling run's slope, and the check at ss and tt dropped while the transistor ring's slowing after its start keeps it from holding lock there, which would leave those corners without the ratio.

@@ -10,37 +10,38 @@ Each run now finds its own lock point in its own deck. With the gm on, the ring 
 
 A first version read the step on C2 over 250 ps around each pulse. That step is about a thousand times the net charge of the cycle and most of it flows back later in the cycle, so it put the lock 6 to 7 ps early at tt. The charge over the whole cycle is what the integrator sees.
 
-In the runs on 997ae43 (`benches/whole_loop.py` on the fits of the loop bench at tt and ff, schematic with the settling run's stand-ins where named) the lock points lie after the fit's lock delay by:
+In the sign-off run on 1435e9f (.ci/run on a clean clone, schematic, with the settling run's stand-ins where named) the lock points lie after the fit's lock delay by:
 
-| Deck | tt | ff |
-|---|---|---|
-| settling run, gm code 2 | 8.9 ps | 7.1 ps |
-| settling run, gm code 3 | 8.8 ps | 6.6 ps |
-| transistor check, gm code 3 | 8.3 ps | 6.0 ps |
+| Deck | tt | ss | ff |
+|---|---|---|---|
+| settling run, lower gm code | 8.4 ps (code 2) | 11.3 ps (code 3) | 5.4 ps (code 2) |
+| settling run, higher gm code | 8.7 ps (code 3) | 11.3 ps (code 4) | 5.4 ps (code 3) |
+| transistor check, higher code | 8.1 ps | 9.4 ps | 4.8 ps |
 
-The slope there is 33 to 53 aC per ps of offset and cycle, which is the gain blocks' Kpd at N = 16 within the readings' spread.
+The slope there is 33 to 60 aC per ps of offset and cycle, close to what the gain blocks' Kpd gives at N = 16 (32 aC for code 2 and 46 aC for code 3 at tt).
 
 ## Settling against the lock held before the step
 
 The settling run starts on its lock point, holds it for ten cycles and steps the reference 15 ps early. The lock point is the mean offset of the last four cycles before the step, and the settling time runs until the error stays within 2 ps of it. The model's settling time is read the same way against its own pre-step lock, over a run of 90 cycles after the step, and the bench prints the rms difference of the two error trajectories over their common cycles as a percentage of the step. A run whose model needs more cycles than 40 leave for the lock window goes on for 90 cycles at once. The settling run's stand-in ring now carries the model's anchor to the 4.0 GHz band's own points.
 
-| Run on 997ae43 | tt code 2 | tt code 3 | ff code 2 | ff code 3 |
-|---|---|---|---|---|
-| lock held before the step, from the charge zero | -2.3 ps | -1.9 ps | -1.5 ps | -0.9 ps |
-| settling run, against that lock | 60 ns | 44 ns | 68 ns | 52 ns |
-| model, against its own lock | 52 ns | 40 ns | 192 ns | 40 ns |
-| difference (model_agreement) | 13.3 % | 9.1 % | 182 % | 23 % |
-| rms trajectory difference, % of the step | 6.8 | 6.9 | 9.6 | 11.1 |
+| Sign-off run on 1435e9f | tt code 2 | tt code 3 | ss code 3 | ss code 4 | ff code 2 | ff code 3 |
+|---|---|---|---|---|---|---|
+| lock held before the step, from the charge zero | -2.0 ps | -1.7 ps | -3.1 ps | -2.6 ps | -1.2 ps | -0.9 ps |
+| cycles after the step | 40 | 40 | 90 | 40 | 90 | 40 |
+| settling run, against that lock | 60 ns | 44 ns | 40 ns | 32 ns | 72 ns | 52 ns |
+| model, against its own lock | 56 ns | 40 ns | 36 ns | 28 ns | 244 ns | 48 ns |
+| difference (model_agreement) | 6.7 % | 9.1 % | 10 % | 12.5 % | 238.9 % | 7.7 % |
+| rms trajectory difference, % of the step | 3.3 | 4.2 | 6.0 | 4.5 | 9.9 | 6.3 |
 
-The held lock sits 1 to 2.3 ps early of the charge zero because the reference edges are placed from the calibration run's ring edges, and that placement is about 1.5 ps off. At ff code 2 the model overshoots its lock by about 2.4 ps and comes back inside the 2 ps band only after 190 ns, where the settling run overshoots by 1.3 ps. The trajectories agree within about 1.5 ps rms, but the settling time turns that 1 ps of overshoot into a factor of three, so model_agreement stays missed at ff.
+The held lock sits 0.9 to 3.1 ps early of the charge zero because the reference edges are placed from the calibration run's ring edges, and that placement is about 1.5 ps off. At ff code 2 the model overshoots its lock by more than 2 ps and comes back inside the 2 ps band only in its slow tail, where the settling run overshoots by about 1.3 ps (in a loop bench run on 997ae43 the model took 192 ns and the settling run 68 ns). The trajectories agree within about 1.5 ps rms, but the settling time turns that 1 ps of overshoot into a factor of three, so model_agreement stays missed at ff.
 
 ## The ten-cycle check
 
-The check is calibrated to 10 ppm as the settling run is, started on its own charge zero, held there for six cycles, and then stepped 10 ps. Its correction over the next ten cycles, less the trend of the held cycles, is divided by the model's correction from the same step (loop_check_ratio, 0.7 to 1.3). At ff on 997ae43 the transistors corrected 9.06 ps against the model's 9.33 ps (0.97), with the held cycles within 0.2 ps. At tt the ring left its lock by 5.6 ps over the last four held cycles, and the ratio came out -1.77.
+The check is calibrated to 10 ppm as the settling run is, started on its own charge zero, held there for six cycles, and then stepped 10 ps. Its correction over the next ten cycles, less the trend of the held cycles, is divided by the model's correction from the same step (loop_check_ratio, 0.7 to 1.3). In the sign-off run on 1435e9f the ratio is 1.13 at ff (10.2 against 9.0 ps), with the held cycles within 0.4 ps. At tt and ss the ring left its lock by 3.6 and 13.0 ps over the last four held cycles, and the ratio came out -1.61 and -0.39. A loop bench run on 997ae43 with eight held cycles gave 0.97 at ff.
 
 ## The transistor ring slows after its start
 
-With every block on transistors, the ring slows steadily after the deck starts from zero. At tt with the gm off and vtune within 40 uV of its start, it ran 32 ppm slow against its calibration in the second cycle and 2650 ppm slow 80 ns later, and the same trend showed at a 2 ps step from 3600 ppm fast. At ff the drift is small, which is why the check held lock there. The band bank's off plates stayed within 4 mV over 40 ns, so they are not the cause. The cause has not been found (ring-start-drift in signoff/pending). It is also why the check moved so far in the earlier runs, and why the direct run at ss on 997ae43 (gm code 4) slid 1 to 5 ps a cycle from its lock and slipped ring cycles without locking.
+With every block on transistors, the ring slows steadily after the deck starts from zero. At tt with the gm off and vtune within 40 uV of its start, it ran 32 ppm slow against its calibration in the second cycle and 2650 ppm slow 80 ns later, and the same trend showed at a 2 ps step from 3600 ppm fast. At ff the drift is small, which is why the check held lock there. The band bank's off plates stayed within 4 mV over 40 ns, so they are not the cause. The cause has not been found (ring-start-drift in signoff/pending). It is also why the check moved so far in the earlier runs, and why the direct runs at tt (gm code 3) and ss (gm code 4) slid 1 to 20 ps a cycle from their lock and slipped ring cycles without locking. The direct run at ff (gm code 3) held its lock within 1.7 ps before the step, settled after it and held a spread of 0.47 ps and a drift of -0.06 ps over the last 20 of its 40 cycles, but it ended 2.5 ps from the lock held before the step, so it was run again for 90 cycles. These direct runs were made with `benches/whole_loop.py --direct --gm-code C` in a signoff corner folder on 997ae43.
 
 ## Slip margins and wake error
 
