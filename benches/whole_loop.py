@@ -64,9 +64,9 @@ SETTLE_TOL = 2e-12
 MODEL_RUN = POST_CYCLES_LONG * T_REF
 
 # Lock point in the run's own deck. The ring is held at each level of offset about the
-# fitted lock for two cycles and the second pulse of each pair is read, so that the sampler's
-# memory of the previous level stays out of the line through the pulse steps. A zero beyond
-# ZERO_SPAN from the middle of the levels is swept again about itself.
+# fitted lock for two cycles and the second cycle of each pair is read, so that the gm's
+# memory of the previous level stays out of the charge. A zero beyond ZERO_SPAN from the
+# middle of the levels is swept again about itself.
 ZERO_LEVELS = 1e-12 * np.array([-6.0, -2.0, 2.0, 6.0])
 ZERO_HOLD = 2
 ZERO_SPAN = 10e-12
@@ -644,8 +644,8 @@ def zero_run(corner, top, setup, cal, fit, label):
 
     The run starts from the calibration with the gm on and holds the ring at each of
     ZERO_LEVELS about the fit's lock delay in turn. The measured offset at the second edge of
-    each level and the charge of the cycle that follows give a line, whose zero is where the
-    loop holds lock. A run that fell back to the shorter step returns at once with its step,
+    each level and the charge of the cycle that follows give the zero (zero_from_steps), where
+    the loop holds lock. A run that fell back to the shorter step returns at once with its step,
     and the caller calibrates at that step and tries again.
     """
     centre = fit["lock_delay_s"]
@@ -696,6 +696,22 @@ def zero_calibrated(corner, top, setup, cal, fit, label):
     return cal, dict(zero, cpu_s=cpu, cal_runs=runs)
 
 
+def run_from_zero(corner, top, setup, cal, fit, label, run):
+    """The lock point, then run(cal, lock_delay) from it, once more at the shorter step if the
+    run fell back to it. Returns the calibration, the lock point, the run's placed edges and
+    wave, and the CPU and calibration runs that this took."""
+    cal, zero = zero_calibrated(corner, top, setup, cal, fit, label)
+    edges, wave = run(cal, zero["lock_delay_s"])
+    cpu, runs = zero["cpu_s"] + wave["cpu_s"], zero["cal_runs"]
+    if wave["max_step"] != cal["steps"][0]:
+        cal = calibrate(corner, top, setup, fit, CAL_TOL, label, dict(cal, steps=(wave["max_step"],)))
+        cpu, runs = cpu + cal["cpu_s"], runs + cal["runs"]
+        cal, zero = zero_calibrated(corner, top, setup, cal, fit, label)
+        edges, wave = run(cal, zero["lock_delay_s"])
+        cpu, runs = cpu + zero["cpu_s"] + wave["cpu_s"], runs + zero["cal_runs"]
+    return cal, zero, edges, wave, cpu, runs
+
+
 def post_cycles_for(model_settle_s):
     """Cycles to run after the step, from the model's settling time (None: POST_CYCLES)."""
     if model_settle_s is None:
@@ -735,17 +751,10 @@ def settling_runs(corner, stand_ins, fits, label, model_settle=None):
     for fit in fits:
         code = fit["gm_code"]
         name = "%s_step_gm%d" % (label, code)
-        cal, zero = zero_calibrated(corner, top, setup, cal, fit, label)
         post = post_cycles_for(model_settle.get(code))
-        edges, wave = step_run(cal, zero["lock_delay_s"], code, name, post)
-        cpu, runs = zero["cpu_s"] + wave["cpu_s"], zero["cal_runs"]
-        if wave["max_step"] != cal["steps"][0]:
-            cal = calibrate(corner, top, setup, fit, CAL_TOL, label,
-                            dict(cal, steps=(wave["max_step"],)))
-            cal, zero = zero_calibrated(corner, top, setup, cal, fit, label)
-            edges, wave = step_run(cal, zero["lock_delay_s"], code, name, post)
-            cpu += cal["cpu_s"] + zero["cpu_s"] + wave["cpu_s"]
-            runs += cal["runs"] + zero["cal_runs"]
+        cal, zero, edges, wave, cpu, runs = run_from_zero(
+            corner, top, setup, cal, fit, label,
+            lambda cal, delay: step_run(cal, delay, code, name, post))
         result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES, zero["lock_delay_s"])
         if not result["locked"] and post < POST_CYCLES_LONG:
             print("%s: no lock %d cycles after the step, run again for %d"
@@ -787,17 +796,9 @@ def check_run(corner, fit):
         return edges, simulate(corner, top, run, "check", cal["steps"])
 
     cpu, runs = start["cpu_s"] + cal["cpu_s"], cal["runs"]
-    cal, zero = zero_calibrated(corner, top, setup, cal, fit, "check")
-    edges, wave = ten_cycles(cal, zero["lock_delay_s"])
-    cpu += zero["cpu_s"] + wave["cpu_s"]
-    runs += zero["cal_runs"]
-    if wave["max_step"] != cal["steps"][0]:
-        cal = calibrate(corner, top, setup, fit, CAL_TOL, "check",
-                        dict(cal, steps=(wave["max_step"],)))
-        cal, zero = zero_calibrated(corner, top, setup, cal, fit, "check")
-        edges, wave = ten_cycles(cal, zero["lock_delay_s"])
-        cpu += cal["cpu_s"] + zero["cpu_s"] + wave["cpu_s"]
-        runs += cal["runs"] + zero["cal_runs"]
+    cal, zero, edges, wave, more_cpu, more_runs = run_from_zero(
+        corner, top, setup, cal, fit, "check", ten_cycles)
+    cpu, runs = cpu + more_cpu, runs + more_runs
     result = analyse_check(corner.vdd, wave, edges, fit["kvco_4g"], zero["lock_delay_s"], CHECK_PRE)
     result.update({"freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
                    "cal_runs": runs, "cpu_s": cpu,

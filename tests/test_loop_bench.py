@@ -608,3 +608,29 @@ def test_correction_ratio_both_ways():
         loop.correction_ratio(3 * PS, -1 * PS)
     with pytest.raises(measure.MeasureError):
         loop.correction_ratio(None, 3 * PS)
+
+
+def test_run_from_zero_calibrates_again_at_the_shorter_step(monkeypatch):
+    calls = []
+
+    def zero_calibrated(corner, top, setup, cal, fit, label):
+        calls.append(("zero", cal["steps"]))
+        return cal, {"lock_delay_s": 48e-12, "cpu_s": 2.0, "cal_runs": 0}
+
+    def calibrate(corner, top, setup, fit, tol, label, start):
+        calls.append(("cal", start["steps"]))
+        return dict(start, cpu_s=5.0, runs=2)
+
+    def run(cal, delay):
+        calls.append(("run", cal["steps"], delay))
+        return [], {"max_step": 3e-12 if cal["steps"][0] == 4e-12 else cal["steps"][0], "cpu_s": 10.0}
+
+    monkeypatch.setattr(loop, "zero_calibrated", zero_calibrated)
+    monkeypatch.setattr(loop, "calibrate", calibrate)
+    cal, zero, edges, wave, cpu, runs = loop.run_from_zero(None, None, {}, {"steps": (4e-12, 3e-12)},
+                                                           {}, "x", run)
+    assert [c[0] for c in calls] == ["zero", "run", "cal", "zero", "run"]
+    assert cal["steps"] == (3e-12,) and wave["max_step"] == 3e-12
+    # two lock-point searches, two runs and the calibration between them
+    assert cpu == pytest.approx(2 * 2.0 + 2 * 10.0 + 5.0)
+    assert runs == 2
