@@ -35,8 +35,8 @@ TIMING_CYCLES = 3
 LINEAR_TOL = 0.05
 PLATEAU = 0.75
 # The gm's mirror diodes start each pulse from where the last pulse left them, so the first
-# cycle at a new lead still carries part of the previous lead's charge (8 to 19 % of Kpd at ff,
-# up to 5 % at tt, none at ss). The gain blocks hold each lead for two cycles and read the second.
+# cycle at a new ring advance still carries part of the previous one's charge (8 to 19 % of Kpd at ff,
+# up to 5 % at tt, none at ss). The gain blocks hold each ring advance for two cycles and read the second.
 DWELL = 2
 
 
@@ -364,7 +364,7 @@ def block_plan(blocks, settle=1, dwell=1):
 
     blocks: (code, v_out, leads) in run order. Each block opens with settle cycles at its
     first lead, during which the code and output voltage move; the first block also waits
-    for the bias to start. Each lead is then held for dwell cycles.
+    for the bias to start. Each ring advance is then held for dwell cycles.
     """
     if isinstance(dwell, bool) or not isinstance(dwell, (int, np.integer)) or dwell < 1:
         raise ValueError("dwell %r is not a whole number of cycles" % (dwell,))
@@ -380,7 +380,7 @@ def block_plan(blocks, settle=1, dwell=1):
 
 
 def read_cycles(first, count, settle=1, dwell=1):
-    """Cycle of each of count leads that a block starting at first reads: the last of its dwell."""
+    """Cycle of each of count ring advances that a block starting at first reads: the last of its dwell."""
     return first + settle + dwell * np.arange(1, count + 1) - 1
 
 
@@ -389,7 +389,7 @@ def gain_blocks(corner, centre_delay, blocks, half_span, name="detector_gain", s
     """Lock point and gain of every (code, v_out, leads) block, from one transient.
 
     The settings of a block switch 1 ns after the reference edge of its first settle cycle,
-    after that cycle's pulse, so its charge is not counted. Each lead is held for dwell
+    after that cycle's pulse, so its charge is not counted. Each ring advance is held for dwell
     cycles and only the last is read.
     """
     if settle < 1:

@@ -66,8 +66,8 @@ def print_rows(rows, stream=sys.stderr):
 
 
 def print_kpd(data, stream=sys.stderr):
-    """Kpd of every measured code and output voltage, and the lead of each one's own lock point."""
-    print("  gm  output V  Kpd uA/rad  lock lead ps", file=stream)
+    """Kpd of every measured code and output voltage, and the ring advance at each one's own lock point."""
+    print("  gm  output V  Kpd uA/rad  lock advance ps", file=stream)
     locks = data.get("kpd_lock_s", {})
     for code, points in sorted(data["kpd_vout"].items(), key=lambda item: int(item[0])):
         for v_out, kpd in points:

@@ -634,7 +634,7 @@ not made yet. The table says where each stands.
    * - H6
      - Kpd of the gm codes is measured by two sweeps that disagree at ff.
      - moderate
-     - Every code a row reads comes from gain blocks that hold each lead for
+     - Every code a row reads comes from gain blocks that hold each ring advance for
        two cycles and read the second, code 4 included; the wide sweep's
        code 4 is printed beside it as a check (note "Kpd of every gm code by
        one method"). Code 3 is 75, 77 and 74 % of code 4 at ff, tt and ss.

@@ -262,7 +262,7 @@ def test_block_plan_holds_each_lead_and_reads_the_last_cycle():
 @pytest.fixture
 def knee_detector(monkeypatch):
     """gain_blocks on a stand-in detector with a knee at its lock point, twice as steep on the
-    early side as on the late side, whose first cycle at a new lead carries memory times the
+    early side as on the late side, whose first cycle at a new ring advance carries memory times the
     previous cycle's charge less its own, as the gm's mirror diodes give it."""
     plan = {"lock": 21e-12, "early": 6e-5, "late": 3e-5, "memory": 0.0}
 

@@ -137,7 +137,7 @@ The quadrature rows give every transistor instance its own threshold offset of 1
 
 The loop bench calibrates the closed deck with only the gm off to within 10 ppm. It then finds the lock point of each run in that run's own deck: with the gm on, the ring is held at four offsets about the fit's lock delay, two reference cycles each, and the zero of the charge that enters the filter over the second cycle at each offset is where the loop holds lock (doc/notes/loop-lock-point.md). It lies 5 to 10 ps after the fit's lock delay. The settling run starts there, holds lock for 10 reference cycles and then moves every later reference edge 15 ps earlier. Its settling time, and the model's, run until the error stays within 2 ps of the lock each held before the step, and the bench prints the rms difference of the two error trajectories as a share of the step. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean, a straight line fitted to them moves less than 1 ps over those cycles, and the run has settled. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error; at every corner the two ends give two codes, and the bench runs each and the rows take the worse. Kpd at each code comes from its own gain block (doc/notes/kpd-one-method.md). A code whose model needs more than 40 cycles to settle runs 90 after the step, and so does a run that has not held lock by 40. The ten-cycle check on transistors is calibrated in the same way, started on its own charge zero, held there for six cycles and then stepped 10 ps. Its correction over the next ten cycles, less the trend of the held cycles, is divided by the model's from the same step (loop_check_ratio, own row, 0.7 to 1.3). With every block on transistors the ring slows steadily after the deck starts from zero, most at tt and ss (ring-start-drift in signoff/pending), so at tt and ss the check's ring leaves its lock while it is held and the ratio is missed.
 
-The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. It was run on the present ring, one gm code at a time (`benches/whole_loop.py --direct --gm-code C` in a signoff corner folder, on the code of 997ae43 and 1bc1419). At tt (code 3) and ss (code 4) the ring slid later every cycle from its lock, 1 to 20 ps a cycle, and slipped ring cycles, so neither locked. At ff (code 3) the run held its charge zero within 1.7 ps before the step and settled after the 15 ps step, and 40 cycles after it the error stayed within 0.47 ps with a drift of -0.06 ps, but 2.5 ps from the lock held before the step, so it was run again for 90 cycles, which had not finished when this was written. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png, all from the run on 7498720 (each plot names it); they were not redrawn from the run on 1435e9f, so the lock plot shows the settling run before it started from its charge zero.
+The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. It was run on the present ring, one gm code at a time (`benches/whole_loop.py --direct --gm-code C` in a signoff corner folder, on the code of 997ae43 and 1bc1419). At tt (code 3) and ss (code 4) the ring slid later every cycle from its lock, 1 to 20 ps a cycle, and slipped ring cycles, so neither locked. At ff (code 3) the run held its charge zero within 1.7 ps before the step and settled after the 15 ps step, and 40 cycles after it the error stayed within 0.47 ps with a drift of -0.06 ps, but 2.5 ps from the lock held before the step, so it was run again for 90 cycles, and that rerun was stopped before it finished. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png, all from the run on 7498720 (each plot names it); they were not redrawn from the run on 1435e9f, so the lock plot shows the settling run before it started from its charge zero.
 
 The standby total at tt is the logic 12.6 uW, bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's figure is the routed netlist from the flow, simulated in Icarus with the kit's cell models over 1024 reference cycles in standby, and openroad's power report at the kit's TT library with that activity and the extracted parasitics. In standby refb still reaches the reset synchroniser, the control register and the kit's clock gate, and 10.7 uW of the 12.6 go to their part of the clock tree. Before the gate, refb clocked every flip-flop in standby, and the logic alone came to more than the standby limit (doc/notes/logic-standby-clock.md).
 
