@@ -639,16 +639,18 @@ def coarse_start(corner, top, setup, point, label):
 
 # runs
 
-def zero_run(corner, top, setup, cal, fit, label):
+def zero_run(corner, top, setup, cal, fit, label, shift=0.0):
     """The lock delay of fit's gm code in this deck, from the charge per cycle into the filter.
 
     The run starts from the calibration with the gm on and holds the ring at each of
-    ZERO_LEVELS about the fit's lock delay in turn. The measured offset at the second edge of
+    ZERO_LEVELS about the fit's lock delay plus shift in turn. shift is where an earlier run on
+    the same transistor detector found its zero against its own fit, so that a later code or
+    deck sweeps about it and its zero falls between the levels. The measured offset at the second edge of
     each level and the charge of the cycle that follows give the zero (zero_from_steps), where
     the loop holds lock. A run that fell back to the shorter step returns at once with its step,
     and the caller calibrates at that step and tries again.
     """
-    centre = fit["lock_delay_s"]
+    centre = fit["lock_delay_s"] + measure._scalar("shift", shift)
     t_ref = N_LOOP / cal["freq"]
     levels = np.repeat(ZERO_LEVELS, ZERO_HOLD)
     caps = fit_module().filter_values(corner.netlist.read_text(), corner.params)
@@ -682,13 +684,13 @@ def zero_run(corner, top, setup, cal, fit, label):
                                " after %d sweeps" % (label, found["zero_s"] * 1e12, ZERO_SWEEPS))
 
 
-def zero_calibrated(corner, top, setup, cal, fit, label):
+def zero_calibrated(corner, top, setup, cal, fit, label, shift=0.0):
     """zero_run, calibrated again at the shorter step if the run fell back to it."""
-    zero = zero_run(corner, top, setup, cal, fit, label)
+    zero = zero_run(corner, top, setup, cal, fit, label, shift)
     runs, cpu = 0, zero["cpu_s"]
     if "lock_delay_s" not in zero:
         cal = calibrate(corner, top, setup, fit, CAL_TOL, label, dict(cal, steps=(zero["max_step"],)))
-        zero = zero_run(corner, top, setup, cal, fit, label)
+        zero = zero_run(corner, top, setup, cal, fit, label, shift)
         runs, cpu = cal["runs"], cpu + cal["cpu_s"] + zero["cpu_s"]
         if "lock_delay_s" not in zero:
             raise spice.SimError("%s: the lock-point run fell back to a %.0f ps step after its"
@@ -696,17 +698,19 @@ def zero_calibrated(corner, top, setup, cal, fit, label):
     return cal, dict(zero, cpu_s=cpu, cal_runs=runs)
 
 
-def run_from_zero(corner, top, setup, cal, fit, label, run):
-    """The lock point, then run(cal, lock_delay) from it, once more at the shorter step if the
-    run fell back to it. Returns the calibration, the lock point, the run's placed edges and
-    wave, and the CPU and calibration runs that this took."""
-    cal, zero = zero_calibrated(corner, top, setup, cal, fit, label)
+def run_from_zero(corner, top, setup, cal, fit, label, run, shift=0.0):
+    """The lock point, swept about the fit's lock delay plus shift, then run(cal, lock_delay)
+    from it, once more at the shorter step if the run fell back to it. Returns the
+    calibration, the lock point, the run's placed edges and wave, and the CPU and calibration
+    runs that this took."""
+    cal, zero = zero_calibrated(corner, top, setup, cal, fit, label, shift)
     edges, wave = run(cal, zero["lock_delay_s"])
     cpu, runs = zero["cpu_s"] + wave["cpu_s"], zero["cal_runs"]
     if wave["max_step"] != cal["steps"][0]:
         cal = calibrate(corner, top, setup, fit, CAL_TOL, label, dict(cal, steps=(wave["max_step"],)))
         cpu, runs = cpu + cal["cpu_s"], runs + cal["runs"]
-        cal, zero = zero_calibrated(corner, top, setup, cal, fit, label)
+        shift = zero["lock_delay_s"] - fit["lock_delay_s"]
+        cal, zero = zero_calibrated(corner, top, setup, cal, fit, label, shift)
         edges, wave = run(cal, zero["lock_delay_s"])
         cpu, runs = cpu + zero["cpu_s"] + wave["cpu_s"], runs + zero["cal_runs"]
     return cal, zero, edges, wave, cpu, runs
@@ -747,14 +751,16 @@ def settling_runs(corner, stand_ins, fits, label, model_settle=None):
                    ref_edges=edges, t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
         return edges, simulate(corner, top, run, name, cal["steps"])
 
-    results = {}
+    results, shift = {}, 0.0
     for fit in fits:
         code = fit["gm_code"]
         name = "%s_step_gm%d" % (label, code)
         post = post_cycles_for(model_settle.get(code))
         cal, zero, edges, wave, cpu, runs = run_from_zero(
             corner, top, setup, cal, fit, label,
-            lambda cal, delay: step_run(cal, delay, code, name, post))
+            lambda cal, delay: step_run(cal, delay, code, name, post), shift)
+        # the next code sweeps about this code's zero, taken against its own fit
+        shift = zero["lock_delay_s"] - fit["lock_delay_s"]
         result = analyse_step(corner.vdd, wave, edges, PRE_CYCLES, zero["lock_delay_s"])
         if not result["locked"] and post < POST_CYCLES_LONG:
             print("%s: no lock %d cycles after the step, run again for %d"
@@ -774,13 +780,15 @@ def settling_runs(corner, stand_ins, fits, label, model_settle=None):
     return results, shared_cpu
 
 
-def check_run(corner, fit):
+def check_run(corner, fit, shift=0.0):
     """Ten reference cycles on transistors after a CHECK_OFFSET step from the lock they hold.
 
     The ring is calibrated to within CAL_TOL of 4.0 GHz under the closed run's conditions, as
     the settling run is, and the reference then runs at the calibrated ring frequency over N.
     The run starts at the charge zero that the transistor ring gives the sampler in this deck
-    and holds it for CHECK_PRE cycles before the step.
+    and holds it for CHECK_PRE cycles before the step. Its lock point is swept about the
+    fit's lock delay plus shift, the zero that the settling run found at the same code on the
+    same transistor detector.
     """
     setup = {"band": fit["band_4g"], "gm_code": fit["gm_code"], "stand_ins": []}
     top = top_netlist(corner, [])
@@ -797,7 +805,7 @@ def check_run(corner, fit):
 
     cpu, runs = start["cpu_s"] + cal["cpu_s"], cal["runs"]
     cal, zero, edges, wave, more_cpu, more_runs = run_from_zero(
-        corner, top, setup, cal, fit, "check", ten_cycles)
+        corner, top, setup, cal, fit, "check", ten_cycles, shift)
     cpu, runs = cpu + more_cpu, runs + more_runs
     result = analyse_check(corner.vdd, wave, edges, fit["kvco_4g"], zero["lock_delay_s"], CHECK_PRE)
     result.update({"freq_error_ppm": cal["error_ppm"], "vctrl_v": cal["vctrl"],
@@ -1203,7 +1211,9 @@ def main():
     # ten cycles on transistors at the highest code, whose tail draws the most power
     check = None
     if "check" in runs:
-        check = check_run(corner, fits[-1])
+        # the settling run's zero at the same code centres the check's sweep
+        last = steps.get(fits[-1]["gm_code"])
+        check = check_run(corner, fits[-1], last["zero_shift_ps"] * 1e-12 if last else 0.0)
         results["t_run"] = check
         figures["t_gm_code"] = fits[-1]["gm_code"]
         figures.update({"t_" + key: check[key] for key in CHECK_FIGURES})

@@ -561,8 +561,8 @@ Review of the loop at every N and of the loop bench's evidence
 After bandwidth and peaking were judged at every N and the loop bench ran at
 the logic's gm code, the netlists, benches, logic and plots were read again
 with one reviewer who had no part in them, who checked the loop figures with
-small loop models of their own. The findings H1 to H9 are below. H1, H5, H6,
-H8 and H9 are fixed, H3 and H4 are built and partly open, and H2 and H7 are
+small loop models of their own. The findings H1 to H9 are below. H1, H5, H6
+and H9 are fixed, H3, H4 and H8 are built and partly open, and H2 and H7 are
 not made yet. The table says where each stands.
 
 .. list-table::
@@ -605,10 +605,15 @@ not made yet. The table says where each stands.
        fit's lock delay). The settling run and the check start there and
        hold it before their steps; the check is calibrated to 10 ppm, and its
        correction over ten cycles is divided by the model's from the same
-       step (own row loop_check_ratio, 0.7 to 1.3). At ff the ratio is 0.97.
-       At tt the transistor ring slows after its start faster than the loop
-       can follow, so the ratio is missed there (note "Loop bench: starting
-       from the lock the transistors hold").
+       step (own row loop_check_ratio, 0.7 to 1.3). In the sign-off run on
+       1435e9f the ratio is 1.13 at ff. At tt and ss the transistor ring
+       slows after its start faster than the loop can follow, so the ratio
+       is missed there (note "Loop bench: starting from the lock the
+       transistors hold"). The cause is the band bank's bottom plates behind
+       off switches, which have no DC level of their own and settle over
+       about 155 ns at tt (note "The band bank's off plates float"); the fix
+       waits for the ring's revision. A later code and the check sweep
+       about the zero that the first settling run found.
      - The loop bench; listed as open (tether:spec:loop_check_ratio,
        ring-start-drift, loop-direct-drift).
    * - H4
@@ -654,8 +659,11 @@ not made yet. The table says where each stands.
        bench measures only the codes at 4.0 GHz; the ring's and the clock
        buffer's split devices are drawn once with m = k, which the quad
        bench expands into their instances; the flow fault rebuilds from the
-       clock tree on. The sign-off run on 7498720 took 155.7 CPU-minutes.
-     - The CPU sum that .ci/run prints.
+       clock tree on. The sign-off run on 7498720 took 155.7 CPU-minutes,
+       and the one on 1435e9f, with the lock-point sweeps and the check
+       calibrated to 10 ppm, took 233.0.
+     - The CPU sum that .ci/run prints; over the budget again and listed as
+       open (ci-cpu-budget).
    * - H9
      - The linear loop took R3 C3 as an unloaded low-pass and read peaking
        low where the gain is high (2.98 against 2.57 dB at ss, N = 14, on

@@ -1,6 +1,7 @@
 """Loop bench analysis on synthetic waveforms with known answers."""
 
 import sys
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -613,9 +614,9 @@ def test_correction_ratio_both_ways():
 def test_run_from_zero_calibrates_again_at_the_shorter_step(monkeypatch):
     calls = []
 
-    def zero_calibrated(corner, top, setup, cal, fit, label):
-        calls.append(("zero", cal["steps"]))
-        return cal, {"lock_delay_s": 48e-12, "cpu_s": 2.0, "cal_runs": 0}
+    def zero_calibrated(corner, top, setup, cal, fit, label, shift):
+        calls.append(("zero", cal["steps"], shift))
+        return cal, {"lock_delay_s": 48e-12 + shift, "cpu_s": 2.0, "cal_runs": 0}
 
     def calibrate(corner, top, setup, fit, tol, label, start):
         calls.append(("cal", start["steps"]))
@@ -628,9 +629,40 @@ def test_run_from_zero_calibrates_again_at_the_shorter_step(monkeypatch):
     monkeypatch.setattr(loop, "zero_calibrated", zero_calibrated)
     monkeypatch.setattr(loop, "calibrate", calibrate)
     cal, zero, edges, wave, cpu, runs = loop.run_from_zero(None, None, {}, {"steps": (4e-12, 3e-12)},
-                                                           {}, "x", run)
+                                                           {"lock_delay_s": 40e-12}, "x", run, 2e-12)
     assert [c[0] for c in calls] == ["zero", "run", "cal", "zero", "run"]
+    # the first sweep about the shift it was given, the second about the zero the first found
+    # (50 ps, 10 ps after the fit's 40 ps)
+    assert calls[0][2] == pytest.approx(2e-12) and calls[3][2] == pytest.approx(10e-12)
+    assert calls[1][2] == pytest.approx(50e-12)
     assert cal["steps"] == (3e-12,) and wave["max_step"] == 3e-12
     # two lock-point searches, two runs and the calibration between them
     assert cpu == pytest.approx(2 * 2.0 + 2 * 10.0 + 5.0)
     assert runs == 2
+
+
+def test_settling_runs_sweep_each_later_code_about_the_last_zero(monkeypatch):
+    """The first code sweeps about its fit; the next about the first code's zero, each against
+    its own fitted lock delay, so that unequal fitted delays are not mixed up."""
+    shifts = []
+    monkeypatch.setattr(loop, "stand_in_library", lambda *a: "")
+    monkeypatch.setattr(loop, "top_netlist", lambda *a: "top")
+    monkeypatch.setattr(loop, "coarse_start", lambda *a: {"cpu_s": 1.0})
+    monkeypatch.setattr(loop, "calibrate", lambda *a: {"cpu_s": 1.0, "runs": 1, "error_ppm": 0.0,
+                                                        "vctrl": 0.3})
+    found = {3: 51e-12, 4: 47e-12}
+
+    def run_from_zero(corner, top, setup, cal, fit, label, run, shift):
+        shifts.append((fit["gm_code"], shift))
+        zero = {"lock_delay_s": found[fit["gm_code"]], "slope_c_per_s": 1.0, "sweeps": 1}
+        return cal, zero, [], {"max_step": 4e-12, "cpu_s": 1.0}, 1.0, 0
+
+    monkeypatch.setattr(loop, "run_from_zero", run_from_zero)
+    monkeypatch.setattr(loop, "analyse_step", lambda *a: {"locked": 1})
+    fits = [{"gm_code": 3, "band_4g": 13, "lock_delay_s": 42e-12},
+            {"gm_code": 4, "band_4g": 13, "lock_delay_s": 40e-12}]
+    results, _ = loop.settling_runs(SimpleNamespace(vdd=VDD), [], fits, "s")
+    assert shifts[0] == (3, 0.0)
+    assert shifts[1][0] == 4 and shifts[1][1] == pytest.approx(9e-12)
+    assert results[3]["zero_shift_ps"] == pytest.approx(9.0)
+    assert results[4]["zero_shift_ps"] == pytest.approx(7.0)

@@ -135,7 +135,7 @@ At ff:
 
 The quadrature rows give every transistor instance its own threshold offset of 15 mV sigma, whatever its size, which reads as Pelgrom's law with 15 mV at 4 to 6 fins. Devices of 1 and 2 fins carry the same 15 mV, which is less than that law would give them. The ring's forward devices are drawn once with m = 12 (pmos, 6 fins) and m = 14 (nmos, 4 fins), and the quad bench writes each out as its instances, each with its own draw, so each forward device carries about 4 mV, and the row is met through that averaging. With one 15 mV draw for each drawn device instead, shared by its instances (`make quad-device`, commit ca0ec19, tt, schematic), the worst I-to-Q error over the same 20 draws is 8.22 degrees, with 12 of the 20 draws over the limit, against the row's 2.84 (doc/notes/quad-per-device.md).
 
-The loop bench calibrates the closed deck with only the gm off to within 10 ppm. It then finds the lock point of each run in that run's own deck: with the gm on, the ring is held at four offsets about the fit's lock delay, two reference cycles each, and the zero of the charge that enters the filter over the second cycle at each offset is where the loop holds lock (doc/notes/loop-lock-point.md). It lies 5 to 10 ps after the fit's lock delay. The settling run starts there, holds lock for 10 reference cycles and then moves every later reference edge 15 ps earlier. Its settling time, and the model's, run until the error stays within 2 ps of the lock each held before the step, and the bench prints the rms difference of the two error trajectories as a share of the step. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean, a straight line fitted to them moves less than 1 ps over those cycles, and the run has settled. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error; at every corner the two ends give two codes, and the bench runs each and the rows take the worse. Kpd at each code comes from its own gain block (doc/notes/kpd-one-method.md). A code whose model needs more than 40 cycles to settle runs 90 after the step, and so does a run that has not held lock by 40. The ten-cycle check on transistors is calibrated in the same way, started on its own charge zero, held there for six cycles and then stepped 10 ps. Its correction over the next ten cycles, less the trend of the held cycles, is divided by the model's from the same step (loop_check_ratio, own row, 0.7 to 1.3). With every block on transistors the ring slows steadily after the deck starts from zero, most at tt and ss (ring-start-drift in signoff/pending), so at tt and ss the check's ring leaves its lock while it is held and the ratio is missed.
+The loop bench calibrates the closed deck with only the gm off to within 10 ppm. It then finds the lock point of each run in that run's own deck: with the gm on, the ring is held at four offsets about the fit's lock delay, two reference cycles each, and the zero of the charge that enters the filter over the second cycle at each offset is where the loop holds lock (doc/notes/loop-lock-point.md). It lies 5 to 10 ps after the fit's lock delay. The settling run starts there, holds lock for 10 reference cycles and then moves every later reference edge 15 ps earlier. Its settling time, and the model's, run until the error stays within 2 ps of the lock each held before the step, and the bench prints the rms difference of the two error trajectories as a share of the step. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean, a straight line fitted to them moves less than 1 ps over those cycles, and the run has settled. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error; at every corner the two ends give two codes, and the bench runs each and the rows take the worse. Kpd at each code comes from its own gain block (doc/notes/kpd-one-method.md). A code whose model needs more than 40 cycles to settle runs 90 after the step, and so does a run that has not held lock by 40. The ten-cycle check on transistors is calibrated in the same way, started on its own charge zero, held there for six cycles and then stepped 10 ps. Its correction over the next ten cycles, less the trend of the held cycles, is divided by the model's from the same step (loop_check_ratio, own row, 0.7 to 1.3). With every block on transistors the ring slows steadily after the deck starts from zero, most at tt and ss, because the band bank's bottom plates behind off switches have no DC level of their own and settle over about 155 ns at tt (doc/notes/ring-bank-floating-plates.md; ring-start-drift in signoff/pending). So at tt and ss the check's ring leaves its lock while it is held, and the ratio is missed.
 
 The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. It was run on the present ring, one gm code at a time (`benches/whole_loop.py --direct --gm-code C` in a signoff corner folder, on the code of 997ae43 and 1bc1419). At tt (code 3) and ss (code 4) the ring slid later every cycle from its lock, 1 to 20 ps a cycle, and slipped ring cycles, so neither locked. At ff (code 3) the run held its charge zero within 1.7 ps before the step and settled after the 15 ps step, and 40 cycles after it the error stayed within 0.47 ps with a drift of -0.06 ps, but 2.5 ps from the lock held before the step, so it was run again for 90 cycles, and that rerun was stopped before it finished. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png, all from the run on 7498720 (each plot names it); they were not redrawn from the run on 1435e9f, so the lock plot shows the settling run before it started from its charge zero.
 
@@ -194,7 +194,7 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make flow-build` | the control logic through the stock OpenROAD flow on asap7 into build/flow/, which the flow and standby benches read (`FLOW_CORES=` sets its threads, one by default) | about 8 min |
 | `make flow-from-cts` | the flow again over a placed build/flow from the clock tree on (the flow fault's rebuild, whose hold margin first acts there) | about 8 min |
 | `make flow` | the flow bench on the routed logic: setup and hold slack at the slow and fast libraries with a 5 % derate, route violations, unconstrained endpoints, cell count and area | about 1 min |
-| `make loop CORNER=tt` | the whole loop on transistors, calibrated, started on its charge zero and then given a 15 ps phase step at each gm code the logic can set (the loop_direct bench, outside CI) | 47 min for one code on 8a503f6; on the present ring it does not lock at tt and ss (ring-start-drift) |
+| `make loop CORNER=tt` | the whole loop on transistors, calibrated, started on its charge zero and then given a 15 ps phase step at each gm code the logic can set (the loop_direct bench, outside CI) | 47 min for one code on 8a503f6; on the present ring it does not lock at tt and ss (ring-start-drift: the band bank's off plates settle after the start) |
 | `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison, at each gm code the logic can set | 30 to 44 min (on 1435e9f) |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
 | `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor instance, then a plot of the spread | 4 to 6 min |
@@ -291,7 +291,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. In the sign-off run on 1435e9f one locked row and one own row are missed. model_agreement misses at ff, 238.9 % at gm code 2, where both settling times are read against the lock each loop held before the step and the model's overshoot of just over 2 ps leaves the 2 ps band only in its slow tail, while the two error trajectories differ by 9.9 % of the step rms. loop_check_ratio misses at tt and ss, because the transistor ring in the closed deck slows steadily after its start from zero and leaves its lock while the check holds it (ring-start-drift); the same drift keeps the direct run from locking at tt and ss. The sign-off run took 233.0 CPU-minutes, over the budget of about 200. Cold start (9.31 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.70 dB) is met but within 15 % of its limit. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). With every wire load doubled the sampling pulse widens enough to stop the fit at ss, and the wire-load table below predates the present ring (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.7 ps. The datasheet is not built, and the cp, divider, gm, pfd, pulser and slipdet cells are still drawn as grids of devices joined by labels; the ring, clock buffer, ringload, sampler, bias and filter are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. In the sign-off run on 1435e9f one locked row and one own row are missed. model_agreement misses at ff, 238.9 % at gm code 2, where both settling times are read against the lock each loop held before the step and the model's overshoot of just over 2 ps leaves the 2 ps band only in its slow tail, while the two error trajectories differ by 9.9 % of the step rms. loop_check_ratio misses at tt and ss, because the transistor ring in the closed deck slows steadily after its start from zero and leaves its lock while the check holds it. The cause is the band bank's off plates, which have no DC level of their own and settle over about 155 ns at tt (ring-start-drift). The same drift keeps the direct run from locking at tt and ss, and the fix, a DC level for every node behind an off switch, waits for the ring's revision. The sign-off run took 233.0 CPU-minutes, over the budget of about 200. Cold start (9.31 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.70 dB) is met but within 15 % of its limit. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). With every wire load doubled the sampling pulse widens enough to stop the fit at ss, and the wire-load table below predates the present ring (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.7 ps. The datasheet is not built, and the cp, divider, gm, pfd, pulser and slipdet cells are still drawn as grids of devices joined by labels; the ring, clock buffer, ringload, sampler, bias and filter are wired schematics.
 
 ## Layout of the repository
 

@@ -139,3 +139,12 @@ The loop bench now finds each run's lock point from the charge per cycle, holds 
 | whole run | 155.7 | 233.0 |
 
 At ss the loop bench's check alone ran two lock-point sweeps and four calibration runs on transistors, and the settling run at gm code 3 needed its 90-cycle rerun. No cut has been made yet, and the run stays over its budget (ci-cpu-budget in signoff/pending). The cheapest cuts not yet tried are one sweep of three offsets in place of four, the check's calibration started from the settling run's slope, and the check at ss and tt dropped while the transistor ring's slowing after its start keeps it from holding lock there, which would leave those corners without the ratio.
+
+## The fifth attempt: sweeps centred on the zero already found
+
+In the run on 1435e9f the lock-point sweeps at ss needed a second sweep at every code and in the check, because the first sweep, centred on the fit's lock delay, found the zero 11.3 ps after it, outside the 10 ps that a sweep accepts. Each sweep after the first one now starts from the zero already found:
+
+- a later gm code, and the check at the same code, sweep about the fit's lock delay plus the shift that the first settling run found;
+- a rerun after a fall-back to the shorter step sweeps about the zero that its first run found.
+
+The sweep measures the same charges at the same four offsets, only about a better centre. In a loop bench run at ss on the working tree (make loop-runs CORNER=ss), gm code 4's zero fell 0.05 ps from its centre, so one sweep of 86 s did where two of 125 s had been needed. The 40-cycle settling run at gm code 3 missed lock there again and ran for 90 cycles (346 s spent before the rerun), as in the run on 1435e9f. The model does not tell that case in advance: its own lock test holds at 40 cycles at ss code 3 and fails at tt code 2, while the transistors do the opposite.

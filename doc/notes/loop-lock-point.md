@@ -41,7 +41,7 @@ The check is calibrated to 10 ppm as the settling run is, started on its own cha
 
 ## The transistor ring slows after its start
 
-With every block on transistors, the ring slows steadily after the deck starts from zero. At tt with the gm off and vtune within 40 uV of its start, it ran 32 ppm slow against its calibration in the second cycle and 2650 ppm slow 80 ns later, and the same trend showed at a 2 ps step from 3600 ppm fast. At ff the drift is small, which is why the check held lock there. The band bank's off plates stayed within 4 mV over 40 ns, so they are not the cause. The cause has not been found (ring-start-drift in signoff/pending). It is also why the check moved so far in the earlier runs, and why the direct runs at tt (gm code 3) and ss (gm code 4) slid 1 to 20 ps a cycle from their lock and slipped ring cycles without locking. The direct run at ff (gm code 3) held its lock within 1.7 ps before the step, settled after it and held a spread of 0.47 ps and a drift of -0.06 ps over the last 20 of its 40 cycles, but it ended 2.5 ps from the lock held before the step. Its 90-cycle rerun was stopped before it finished. These direct runs were made with `benches/whole_loop.py --direct --gm-code C` in a signoff corner folder on 997ae43.
+With every block on transistors, the ring slows steadily after the deck starts from zero. At tt with the gm off and vtune within 40 uV of its start, it ran 32 ppm slow against its calibration in the second cycle and 2650 ppm slow 80 ns later, and the same trend showed at a 2 ps step from 3600 ppm fast. At ff the drift is small, which is why the check held lock there. A first reading of bank 0's plates alone, which moved by under 4 mV in 40 ns, had ruled out the band bank. Every node of the deck read over 8 ns windows then showed that the cause is the bank after all. The bottom plates, rails and unit nets behind off switches have no DC level of their own, and they settle over about 155 ns at tt. Those of ph2 and ph4, which the start kick sets high, move by about 30 mV in 40 ns, and the ring's frequency is steep in their level (doc/notes/ring-bank-floating-plates.md; ring-start-drift in signoff/pending). It is also why the check moved so far in the earlier runs, and why the direct runs at tt (gm code 3) and ss (gm code 4) slid 1 to 20 ps a cycle from their lock and slipped ring cycles without locking. The direct run at ff (gm code 3) held its lock within 1.7 ps before the step, settled after it and held a spread of 0.47 ps and a drift of -0.06 ps over the last 20 of its 40 cycles, but it ended 2.5 ps from the lock held before the step. Its 90-cycle rerun was stopped before it finished. These direct runs were made with `benches/whole_loop.py --direct --gm-code C` in a signoff corner folder on 997ae43.
 
 ## Slip margins and wake error
 

@@ -1,0 +1,58 @@
+# The band bank's off plates float, and the ring's frequency follows them
+
+## What was seen
+
+With every block on transistors, the ring in the closed deck slows steadily after the deck starts from zero. It is strongest at tt and ss. It keeps the ten-cycle check from holding lock there and the direct run from locking there (Loop bench: starting from the lock the transistors hold).
+
+## Runs
+
+All the runs below were made at tt on 3698a22, in a scratch folder, with `whole_loop.deck` patched from a script. Unless a row says otherwise, they used:
+
+- band 13, the fit's 4.0 GHz band, where band1 and band4 are off;
+- the gm and the charge pump off, and vtune held at 0.325 V by the filter;
+- the deck's usual start, from zero with the ring's start kick.
+
+| Run | What was changed | Ring period |
+|---|---|---|
+| closed deck, every node saved on a 37 ps grid | nothing | 250.03 ps at 8 ns, 250.34 ps at 44 ns |
+| closed deck | samp_en low: sampler and dummy loads off | 249.35 ps at 8 ns, 249.66 ps at 44 ns |
+| closed deck | ringload, clock buffer, divider, PFD, charge pump and slip detector as their stand-ins | 232.87 ps at 2 ns, 233.20 ps at 44 ns |
+| closed deck | the bank's switch devices replaced by resistors: 1 ohm for a switch that is on, 1 Tohm for one that is off | 214.30 ps at 2 ns and at 44 ns, within 0.01 ps, with no trend |
+| the ring bench's deck (ring and the loop's loads), vctrl 0.3045 V, 1.2 us | nothing | 4.0009 GHz at 2 ns, 4.0062 GHz at 100 ns, 4.0042 GHz from 600 ns on |
+
+The ring runs faster with resistors in place of the switches because their junctions are gone. The drift went with the switch devices and with nothing else that was taken out.
+
+In the first run every node was saved and averaged over 8 ns windows. The only nodes that sit still within a window and move between windows are the band bank's floating nodes: the bottom plates, segment rails and unit nets behind switches that are off (plate1, plate4, rail34 and the unit nets on them).
+
+- In the banks of ph2 and ph4, which the deck's start kick sets high while the plates start at 0 V, they sat at 0.13 to 0.21 V and rose by about 0.8 mV/ns.
+- In the other six banks they sat at 0.29 to 0.33 V and fell by 0.2 to 0.3 mV/ns.
+- Read as a relaxation from both sides towards one level, both populations give about 0.28 V and a time constant of about 155 ns (157 and 155 ns on rail34).
+
+In the ring bench's deck, which starts every ring node at a running level and the plates at 0 V, the same nodes settled over about 400 ns. Plate4 went from 0.18 to 0.25 V and rail34 from 0.13 to 0.19 V, and the frequency moved with them.
+
+Runs that started the floating nodes at chosen levels through initial conditions did not hold those levels: at the first time point plate4 sat at 0.49 V against the 0.24 V asked. No run has therefore started with the bank already settled, and those runs are not used here.
+
+## Cause
+
+A unit capacitor whose switch is off has nothing that sets the DC level of its bottom plate. The same holds for a segment rail whose footer is off. The level is set only by the switch devices themselves:
+
+- their forward conduction when the ring's swing pushes the plate below ground;
+- their off leakage while the plate is above ground.
+
+Both currents are small, so after a start or a band change the level settles over hundreds of ns, and the ring's load, and with it its frequency, moves until it has. With the switches replaced by linear resistors the drift is gone.
+
+At ff the switches leak more, which is consistent with the smaller drift seen there. No run at ff or ss was made for this note.
+
+## What it touches
+
+- The ring bench reads each band a few periods after its start, with the plates at 0 V. In the run above, the 4.0 GHz band ran 1300 ppm faster 100 ns later and ended 820 ppm faster. The tuning fit's errors (about 0.6 %) are larger than this, but the closed deck and the check see the drift while they run.
+- In the closed deck the start kick leaves the banks of ph2 and ph4 at other levels than the rest. Their drift is larger there, 1250 ppm in 36 ns, and it slows the ring rather than speeding it.
+- In the product, every band change during band search leaves the off plates to settle over hundreds of ns. That is inside the count windows (256 ns and more), so a band's count depends on how long ago the band was switched in.
+
+## Fix, not made yet
+
+Every node behind an off switch needs a DC level of its own. One way is a weak pull-up to the supply that is on while the switch is off. Its impedance at 4 GHz must stay far above the unit's reactance, so that an off unit still leaves the node alone. It also reverse-biases the off switch's junction, which lowers the off capacitance.
+
+The bank then has to be fitted again, and the band plan, the ring bench and every row after it rerun. This belongs with the ring's revision against the revised ring row of the plan, together with the headroom at ss and ff.
+
+Until then, the check's ratio at tt and ss and the direct runs at tt and ss stay open (ring-start-drift in signoff/pending).
