@@ -606,7 +606,7 @@ not made yet. The table says where each stands.
        hold it before their steps; the check is calibrated to 10 ppm, and its
        correction over ten cycles is divided by the model's from the same
        step (own row loop_check_ratio, 0.7 to 1.3). In the sign-off run on
-       1435e9f the ratio is 1.13 at ff. At tt and ss the transistor ring
+       426bbe8 the ratio is 1.13 at ff. At tt and ss the transistor ring
        slows after its start faster than the loop can follow, so the ratio
        is missed there (note "Loop bench: starting from the lock the
        transistors hold"). The cause is the band bank's bottom plates behind
@@ -660,8 +660,9 @@ not made yet. The table says where each stands.
        buffer's split devices are drawn once with m = k, which the quad
        bench expands into their instances; the flow fault rebuilds from the
        clock tree on. The sign-off run on 7498720 took 155.7 CPU-minutes,
-       and the one on 1435e9f, with the lock-point sweeps and the check
-       calibrated to 10 ppm, took 233.0.
+       the one on 1435e9f, with the lock-point sweeps and the check
+       calibrated to 10 ppm, took 233.0, and the one on 426bbe8 254.5 on a
+       slower machine, with later sweeps centred on the zero already found.
      - The CPU sum that .ci/run prints; over the budget again and listed as
        open (ci-cpu-budget).
    * - H9

@@ -147,4 +147,23 @@ In the run on 1435e9f the lock-point sweeps at ss needed a second sweep at every
 - a later gm code, and the check at the same code, sweep about the fit's lock delay plus the shift that the first settling run found;
 - a rerun after a fall-back to the shorter step sweeps about the zero that its first run found.
 
-The sweep measures the same charges at the same four offsets, only about a better centre. In a loop bench run at ss on the working tree (make loop-runs CORNER=ss), gm code 4's zero fell 0.05 ps from its centre, so one sweep of 86 s did where two of 125 s had been needed. The 40-cycle settling run at gm code 3 missed lock there again and ran for 90 cycles (346 s spent before the rerun), as in the run on 1435e9f. The model does not tell that case in advance: its own lock test holds at 40 cycles at ss code 3 and fails at tt code 2, while the transistors do the opposite.
+The sweep measures the same charges at the same four offsets, only about a better centre. In a loop bench run at ss before the commit (make loop-runs CORNER=ss), gm code 4's zero fell 0.05 ps from its centre, so one sweep of 86 s did where two of 125 s had been needed, and the check's zero fell 1.9 ps from its centre, one sweep where two had been. The 40-cycle settling run at gm code 3 missed lock there again and ran for 90 cycles (346 s spent before the rerun), as in the run on 1435e9f. The model does not tell that case in advance: its own lock test holds at 40 cycles at ss code 3 and fails at tt code 2, while the transistors do the opposite.
+
+The .ci/run on a clean clone of 426bbe8, with nothing else running on the eight cores, took 254.5 CPU-minutes and 74 minutes of wall time, and the flow build 9.5 CPU-minutes outside the sum. Every row's figure came out as on 1435e9f except the check ratio at tt and ss, but the unchanged benches took more CPU than there, so the machine ran slower and the sum rose although two sweeps fewer were made:
+
+| Bench | 1435e9f (min) | 426bbe8 (min) |
+|---|---|---|
+| loop, tt / ss / ff | 30.1 / 44.3 / 41.0 | 34.6 / 45.1 / 46.5 |
+| model | 25.6 | 29.0 |
+| quad | 19.2 | 22.4 |
+| loop-gain | 17.7 | 20.8 |
+| ring | 10.0 | 10.2 |
+| spur | 5.6 | 5.8 |
+| gm fault (loop-gain bench at three corners) | not read | 18.9 |
+| whole run | 233.0 | 254.5 |
+
+The run stays over its budget (ci-cpu-budget in signoff/pending). What is left to cut, by structure:
+
+- The 40-cycle settling run at ss gm code 3 misses lock and is run again for 90 cycles (5.7 CPU-minutes spent before the rerun). The model does not foresee it.
+- The check's four calibration runs on transistors at each corner take 4 to 6 CPU-minutes a corner.
+- The band bank's off plates settle over hundreds of ns after every start (doc/notes/ring-bank-floating-plates.md). A bank with a DC level on every node behind an off switch would let the check hold its lock at tt and ss, and it may need fewer calibration runs.
