@@ -663,6 +663,8 @@ not made yet. The table says where each stands.
        the one on 1435e9f, with the lock-point sweeps and the check
        calibrated to 10 ppm, took 233.0, and the one on 426bbe8 254.5 on a
        slower machine, with later sweeps centred on the zero already found.
+       The one on fc09052, the same design with documents changed, took
+       226.2 on a faster machine.
      - The CPU sum that .ci/run prints; over the budget again and listed as
        open (ci-cpu-budget).
    * - H9

@@ -24,7 +24,7 @@ Every analog block is a transistor schematic in cells/ on the kit's low-threshol
 
 ## Results
 
-The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit 426bbe8, which ended in SIGNOFF OPEN. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The kit's devices give 1/f noise in .noise, and the estimate carries it: the ring's through the ISF's mean, the ring header's through the ring supply, and the gm's at its 1 MHz level. In this run the ring's 1/f corner is 0.22 to 0.58 MHz over the corners, and the free ring's phase noise turns to 1/f^3 only below 12 to 29 kHz, far under the 1 MHz where the jitter band starts. The pulser, the reference, the clock buffer, the loads on the ring nodes and the sampler's 1/f noise below 1 MHz are not in the estimate (doc/jitter.md, What the estimate leaves out). Rows marked own row are the design's own, in signoff/tether.toml.
+The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit fc09052, which ended in SIGNOFF OPEN. fc09052 changed only documents after 426bbe8, and every row's figure came out as in the run on 426bbe8; only the CPU figures differ. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The kit's devices give 1/f noise in .noise, and the estimate carries it: the ring's through the ISF's mean, the ring header's through the ring supply, and the gm's at its 1 MHz level. In this run the ring's 1/f corner is 0.22 to 0.58 MHz over the corners, and the free ring's phase noise turns to 1/f^3 only below 12 to 29 kHz, far under the 1 MHz where the jitter band starts. The pulser, the reference, the clock buffer, the loads on the ring nodes and the sampler's 1/f noise below 1 MHz are not in the estimate (doc/jitter.md, What the estimate leaves out). Rows marked own row are the design's own, in signoff/tether.toml.
 
 | Row or figure | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -83,14 +83,14 @@ The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a
 | logic bench checks (logic_checks) | 531 |  |  | at least 100 | RTL, logic bench |
 | outputs unknown after reset (reset_unknown) | 0 |  |  | 0 | RTL, reset test (Icarus) |
 | outputs checked (reset_outputs) | 35 |  |  | at least 1 | RTL, reset test |
-| CPU of the loop bench, fit and model included | 30.1 min | 44.3 min | 41.0 min |  | loop bench |
-| CPU of the model bench, jitter estimate included | 8.2 min | 8.1 min | 9.2 min |  | model bench |
-| CPU of the loop-gain bench | 5.6 min | 5.6 min | 6.5 min |  | loop-gain bench |
-| CPU of the ring and quad benches | 3.3, 6.3 min | 3.0, 5.2 min | 3.7, 7.7 min |  | ring and quad benches |
-| CPU of the spur bench |  | 5.6 min |  |  | spur bench |
+| CPU of the loop bench, fit and model included | 30.2 min | 42.3 min | 42.4 min |  | loop bench |
+| CPU of the model bench, jitter estimate included | 7.6 min | 7.6 min | 8.7 min |  | model bench |
+| CPU of the loop-gain bench | 5.2 min | 5.3 min | 6.1 min |  | loop-gain bench |
+| CPU of the ring and quad benches | 3.0, 5.7 min | 2.6, 4.6 min | 3.2, 7.1 min |  | ring and quad benches |
+| CPU of the spur bench |  | 4.9 min |  |  | spur bench |
 | CPU of the flow bench (the flow itself runs before the sign-off) | 0.1 min |  |  |  | flow bench |
 
-The bandwidth and peaking rows are judged at every N from 12 to 18, in every band that band search can keep, at the gm codes of both ends of the Kvco count. The loop-gain bench maps all 32 bands at vmid on the schematic, runs each band that the search can keep at fine points around each N's lock, and takes the lock vctrl, the local slope and the count from those points. The count is taken on the side of vmid where the band will lock, as the logic takes it from band search's last count, and over the whole span for a band read on target. The closed-loop figures come from the linear loop model, with its filter solved as the loaded ladder, and the measured Kpd of each code the rule can set. The locked rows' own wording still says N = 12, 16 and 18; the bench judges every N. The tables below are the loop-gain bench's figures in the sign-off run on 426bbe8, printed by `python3 doc/per_n_table.py build/signoff/tether`. A second line at an N is the other band that the search can keep there, and the codes, bandwidth and peaking on the first line span both. Every lock lies between vlo and vhi. The least margin is peaking at ff, 1.70 dB at N = 13, within 15 % of its limit after three design changes (doc/notes/bandwidth-every-n.md).
+The bandwidth and peaking rows are judged at every N from 12 to 18, in every band that band search can keep, at the gm codes of both ends of the Kvco count. The loop-gain bench maps all 32 bands at vmid on the schematic, runs each band that the search can keep at fine points around each N's lock, and takes the lock vctrl, the local slope and the count from those points. The count is taken on the side of vmid where the band will lock, as the logic takes it from band search's last count, and over the whole span for a band read on target. The closed-loop figures come from the linear loop model, with its filter solved as the loaded ladder, and the measured Kpd of each code the rule can set. The locked rows' own wording still says N = 12, 16 and 18; the bench judges every N. The tables below are the loop-gain bench's figures in the sign-off run on fc09052 (the same as on 426bbe8), printed by `python3 doc/per_n_table.py build/signoff/tether`. A second line at an N is the other band that the search can keep there, and the codes, bandwidth and peaking on the first line span both. Every lock lies between vlo and vhi. The least margin is peaking at ff, 1.70 dB at N = 13, within 15 % of its limit after three design changes (doc/notes/bandwidth-every-n.md).
 
 At tt:
 
@@ -137,13 +137,13 @@ The quadrature rows give every transistor instance its own threshold offset of 1
 
 The loop bench calibrates the closed deck with only the gm off to within 10 ppm. It then finds the lock point of each run in that run's own deck: with the gm on, the ring is held at four offsets about the fit's lock delay (for a later gm code and for the check, about the zero that the first settling run found), two reference cycles each, and the zero of the charge that enters the filter over the second cycle at each offset is where the loop holds lock (doc/notes/loop-lock-point.md). It lies 4.7 to 11.3 ps after the fit's lock delay. The settling run starts there, holds lock for 10 reference cycles and then moves every later reference edge 15 ps earlier. Its settling time, and the model's, run until the error stays within 2 ps of the lock each held before the step, and the bench prints the rms difference of the two error trajectories as a share of the step. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean, a straight line fitted to them moves less than 1 ps over those cycles, and the run has settled. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error; at every corner the two ends give two codes, and the bench runs each and the rows take the worse. Kpd at each code comes from its own gain block (doc/notes/kpd-one-method.md). A code whose model needs more than 40 cycles to settle runs 90 after the step, and so does a run that has not held lock by 40. The ten-cycle check on transistors is calibrated in the same way, started on its own charge zero, held there for six cycles and then stepped 10 ps. Its correction over the next ten cycles, less the trend of the held cycles, is divided by the model's from the same step (loop_check_ratio, own row, 0.7 to 1.3). With every block on transistors the ring slows steadily after the deck starts from zero, most at tt and ss, because the band bank's bottom plates behind off switches have no DC level of their own and settle over about 155 ns at tt (doc/notes/ring-bank-floating-plates.md; ring-start-drift in signoff/pending). So at tt and ss the check's ring leaves its lock while it is held, and the ratio is missed.
 
-The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. It was run on the present ring, one gm code at a time (`benches/whole_loop.py --direct --gm-code C` in a signoff corner folder, on the code of 997ae43 and 1bc1419). At tt (code 3) and ss (code 4) the ring slid later every cycle from its lock, 1 to 20 ps a cycle, and slipped ring cycles, so neither locked; the band bank's off plates settling after the start move the ring's load under it (ring-start-drift). At ff (code 3) the run held its charge zero within 1.7 ps before the step and settled after the 15 ps step, and 40 cycles after it the error stayed within 0.47 ps with a drift of -0.06 ps, but 2.5 ps from the lock held before the step, so it was run again for 90 cycles, and that rerun was stopped before it finished. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png, all from the run on 7498720 (each plot names it); they were not redrawn from the run on 426bbe8, so the lock plot shows the settling run before it started from its charge zero.
+The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. It was run on the present ring, one gm code at a time (`benches/whole_loop.py --direct --gm-code C` in a signoff corner folder, on the code of 997ae43 and 1bc1419). At tt (code 3) and ss (code 4) the ring slid later every cycle from its lock, 1 to 20 ps a cycle, and slipped ring cycles, so neither locked; the band bank's off plates settling after the start move the ring's load under it (ring-start-drift). At ff (code 3) the run held its charge zero within 1.7 ps before the step and settled after the 15 ps step, and 40 cycles after it the error stayed within 0.47 ps with a drift of -0.06 ps, but 2.5 ps from the lock held before the step, so it was run again for 90 cycles, and that rerun was stopped before it finished. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png, all from the run on 7498720 (each plot names it); they were not redrawn from the runs on 426bbe8 and fc09052, so the lock plot shows the settling run before it started from its charge zero.
 
 The standby total at tt is the logic 12.6 uW, bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's figure is the routed netlist from the flow, simulated in Icarus with the kit's cell models over 1024 reference cycles in standby, and openroad's power report at the kit's TT library with that activity and the extracted parasitics. In standby refb still reaches the reset synchroniser, the control register and the kit's clock gate, and 10.7 uW of the 12.6 go to their part of the clock tree. Before the gate, refb clocked every flip-flop in standby, and the logic alone came to more than the standby limit (doc/notes/logic-standby-clock.md).
 
-The routed logic comes from the stock OpenROAD-flow-scripts flow on asap7 (flow/, `make flow-build`), synthesised at the slow library and repaired at the slow and fast ones. The flow bench times it with the committed SDC (refb at 4 ns, div at 1.25 ns for the fastest band over N = 12, the div-to-refb crossing bounded by one div period, every port against refb) and a 5 % derate on cells and nets. The kit's libraries stand at their own conditions: slow 0.63 V and 100 C, fast 0.77 V and 0 C. In the run above the flow took 9.5 CPU-minutes on two threads before the sign-off began, and the flow fault rebuilt it from the clock tree on inside the sign-off.
+The routed logic comes from the stock OpenROAD-flow-scripts flow on asap7 (flow/, `make flow-build`), synthesised at the slow library and repaired at the slow and fast ones. The flow bench times it with the committed SDC (refb at 4 ns, div at 1.25 ns for the fastest band over N = 12, the div-to-refb crossing bounded by one div period, every port against refb) and a 5 % derate on cells and nets. The kit's libraries stand at their own conditions: slow 0.63 V and 100 C, fast 0.77 V and 0 C. In the run above the flow took 8.5 CPU-minutes on two threads before the sign-off began, and the flow fault rebuilt it from the clock tree on inside the sign-off.
 
-The whole sign-off run took 254.5 CPU-minutes summed over every process, faults included, over the budget of about 200 (ci-cpu-budget in signoff/pending), and .ci/run took 74 minutes of wall time on eight cores with nothing else running. It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 30 of 32 items, and the two that failed, model_agreement at ff and loop_check_ratio at tt and ss, are on the pending list. The faults check caught all four planted faults: the gm-tail fault took bandwidth_low to between 2.89 and 3.97 MHz over the corners (2.89 MHz at ff), the slip-detector fault took slipmargin_setup to between 14.5 and 28.4 ps, the logic fault failed 3 checks of the logic bench, and the flow's hold margin written as -20 ps left the routed logic with -15.9 ps of hold slack at the fast library. The loop bench took 126.2 CPU-minutes over its three corners (115.4 on 1435e9f, 62.9 on 7498720), the model bench 29.0, the quad bench 22.4, the loop-gain bench 20.8, the ring bench 10.2 and the spur bench 5.8. Every row's figure but the loop bench's check ratio came out as on 1435e9f (the loop bench's lock points, trajectories and check moved by up to 0.4 ps or 0.4 points with the sweeps' new centres), and the unchanged benches took 2 to 18 % more CPU than there (quad 22.4 against 19.2, loop-gain 20.8 against 17.7), so this machine ran slower than on that run. The sweeps centred on the zero already found saved one lock-point sweep in the settling run and one in the check at ss. The loop bench's lock-point sweeps, its check held on lock and calibrated to 10 ppm, and the 90-cycle settling runs that ss and ff need account for most of the rise over 7498720. doc/notes/ci-cpu-budget.md has the figures of each run and the attempts made.
+The whole sign-off run took 226.2 CPU-minutes summed over every process, faults included, over the budget of about 200 (ci-cpu-budget in signoff/pending), and .ci/run took 71 minutes of wall time on eight cores with nothing else running. It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 30 of 32 items, and the two that failed, model_agreement at ff and loop_check_ratio at tt and ss, are on the pending list. The faults check caught all four planted faults: the gm-tail fault took bandwidth_low to between 2.89 and 3.97 MHz over the corners (2.89 MHz at ff), the slip-detector fault took slipmargin_setup to between 14.5 and 28.4 ps, the logic fault failed 3 checks of the logic bench, and the flow's hold margin written as -20 ps left the routed logic with -15.9 ps of hold slack at the fast library. The loop bench took 115.0 CPU-minutes over its three corners (126.2 on 426bbe8, 115.4 on 1435e9f, 62.9 on 7498720), the model bench 23.9, the gm-tail fault's three loop-gain runs 19.6, the quad bench 17.3, the loop-gain bench 16.5, the ring bench 8.8 and the spur bench 4.9. Every bench took 9 to 23 % less CPU than in the run on 426bbe8 (ring 8.8 against 10.2, quad 17.3 against 22.4) with the same design and the same figures, so the 28 CPU-minutes less come from the machine, not from a cut. doc/notes/ci-cpu-budget.md has the figures of each run and the attempts made.
 
 ## Wire loads
 
@@ -195,23 +195,23 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make flow-from-cts` | the flow again over a placed build/flow from the clock tree on (the flow fault's rebuild, whose hold margin first acts there) | about 8 min |
 | `make flow` | the flow bench on the routed logic: setup and hold slack at the slow and fast libraries with a 5 % derate, route violations, unconstrained endpoints, cell count and area | about 1 min |
 | `make loop CORNER=tt` | the whole loop on transistors, calibrated, started on its charge zero and then given a 15 ps phase step at each gm code the logic can set (the loop_direct bench, outside CI) | 47 min for one code on 8a503f6; on the present ring it settles at ff and does not lock at tt and ss (ring-start-drift: the band bank's off plates settle after the start) |
-| `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison, at each gm code the logic can set | 35 to 47 min (on 426bbe8) |
+| `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison, at each gm code the logic can set | 30 to 43 min (on fc09052) |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
-| `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor instance, then a plot of the spread | 6 to 9 min |
+| `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor instance, then a plot of the spread | 5 to 7 min |
 | `make quad-device CORNER=tt` | the quad bench over the same 20 seeds with one 15 mV offset for each drawn device, shared by its split instances (outside CI, no row reads it) | 4 min (on ca0ec19) |
-| `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | 6 min |
+| `make spur CORNER=ss` | the reference spur of the closed transistor loop at 4.0 GHz, read from the ring's edge times | 5 min |
 | `make budget CORNER=tt` | the random-jitter estimate on the stored fit in tests/cases/budget_CORNER.json: the ring's ISF from charge kicks, .noise of the ring at its cycle points and of the sampler, gm, filter and bias, shaped by the fitted loop | 3 to 4 min |
 | `make wireload` | every bench that a row names and a wire load reaches, at each row's own corners with every wire load at 1 and 2 times, then build/wireload/table.md with each row's figure, limit and margin at both; `BENCHES=`, `CORNERS=` and `JOBS=` narrow it | about 300 min |
-| `make loopgain CORNER=ss` | the loop-gain bench of the bandwidth and peaking rows: the band map over all 32 bands, ring points at each N's lock in every band band search can keep, the Kvco count on the side the logic counts and the gm codes there, Kpd of those codes, and bandwidth and peaking at every N (the bench the gm-tail fault reruns) | 7 to 8 min |
-| `make model CORNER=ff` | the model bench: block measurements, the fit (tuning of eight bands over vctrl and the other 24 once at vmid, Kpd of the gm codes at 4.0 GHz), cold start with band search, standby and wake on the hold path, and the jitter estimate | 9 to 10 min |
+| `make loopgain CORNER=ss` | the loop-gain bench of the bandwidth and peaking rows: the band map over all 32 bands, ring points at each N's lock in every band band search can keep, the Kvco count on the side the logic counts and the gm codes there, Kpd of those codes, and bandwidth and peaking at every N (the bench the gm-tail fault reruns) | 5 to 6 min |
+| `make model CORNER=ff` | the model bench: block measurements, the fit (tuning of eight bands over vctrl and the other 24 once at vmid, Kpd of the gm codes at 4.0 GHz), cold start with band search, standby and wake on the hold path, and the jitter estimate | 8 to 9 min |
 | `make model-case CORNER=tt` | the model's runs on a stored fit in tests/cases/, without the block benches | 2 to 3 min |
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus | 40 s, 2 s |
 | `make cosim` | builds the logic's d_cosim library and checks that it loads | 11 s |
 | `make test` | pytest over tests/ | 5 s |
-| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 255 min (on 426bbe8) |
+| `make signoff` | `signoff run signoff/tether.toml`, every bench that a row names, at tt, ss and ff, and the planted faults | about 226 min (on fc09052) |
 | `make datasheet` | not built yet; it exits with an error that says so | |
 
-The CPU figures of the benches come from the sign-off run on 426bbe8, except where the table names another run; `make benches`, `make budget`, `make model-case`, the logic, cosim and test targets keep figures from earlier runs and have not been timed on the present design. Each bench's time-out in signoff/tether.toml was set at two to three times its CPU in the run on 7498720 scaled by 1.65, the most that one machine has run an unchanged bench slower than another here, so that a loaded or slower machine does not fail it. In the run on 426bbe8 the time-outs are 2.4 (loop bench) to 3.9 (ring bench) times the CPU of each bench's slowest corner; the logic, reset, flow and buffer benches, which take seconds, keep time-outs of 5 to 10 minutes.
+The CPU figures of the benches come from the sign-off run on fc09052, except where the table names another run; `make benches`, `make budget`, `make model-case`, the logic, cosim and test targets keep figures from earlier runs and have not been timed on the present design. Each bench's time-out in signoff/tether.toml was set at two to three times its CPU in the run on 7498720 scaled by 1.65, the most that one machine has run an unchanged bench slower than another here, so that a loaded or slower machine does not fail it. In the run on fc09052 the time-outs are 2.6 (loop bench) to 4.7 (ring bench) times the CPU of each bench's slowest corner, more than three times where the machine ran fast; the logic, reset, flow and buffer benches, which take seconds, keep time-outs of 5 to 10 minutes.
 
 .ci/run installs the Python packages, checks the tools, netlists the cells, runs `make test`, builds the routed logic (`make flow-build` on two threads, its CPU printed apart) and then runs `signoff run signoff/tether.toml` whole. It prints the CPU time of the sign-off run summed over every process, and signoff/pending, and fails on SIGNOFF FAIL.
 
@@ -291,7 +291,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. In the sign-off run on 426bbe8 one locked row and one own row are missed. model_agreement misses at ff, 238.9 % at gm code 2, where both settling times are read against the lock each loop held before the step and the model's overshoot of just over 2 ps leaves the 2 ps band only in its slow tail, while the two error trajectories differ by 9.9 % of the step rms. loop_check_ratio misses at tt and ss, because the transistor ring in the closed deck slows steadily after its start from zero and leaves its lock while the check holds it. The cause is the band bank's off plates, which have no DC level of their own and settle over about 155 ns at tt (ring-start-drift). The same drift keeps the direct run from locking at tt and ss, and the fix, a DC level for every node behind an off switch, waits for the ring's revision. The sign-off run took 254.5 CPU-minutes, over the budget of about 200. Cold start (9.31 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.70 dB) is met but within 15 % of its limit. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). With every wire load doubled the sampling pulse widens enough to stop the fit at ss, and the wire-load table below predates the present ring (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.7 ps. The datasheet is not built, and the cp, divider, gm, pfd, pulser and slipdet cells are still drawn as grids of devices joined by labels; the ring, clock buffer, ringload, sampler, bias and filter are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. In the sign-off run on fc09052, as on 426bbe8, one locked row and one own row are missed. model_agreement misses at ff, 238.9 % at gm code 2, where both settling times are read against the lock each loop held before the step and the model's overshoot of just over 2 ps leaves the 2 ps band only in its slow tail, while the two error trajectories differ by 9.9 % of the step rms. loop_check_ratio misses at tt and ss, because the transistor ring in the closed deck slows steadily after its start from zero and leaves its lock while the check holds it. The cause is the band bank's off plates, which have no DC level of their own and settle over about 155 ns at tt (ring-start-drift). The same drift keeps the direct run from locking at tt and ss, and the fix, a DC level for every node behind an off switch, waits for the ring's revision. The sign-off run took 226.2 CPU-minutes, over the budget of about 200. Cold start (9.31 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.70 dB) is met but within 15 % of its limit. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). With every wire load doubled the sampling pulse widens enough to stop the fit at ss, and the wire-load table below predates the present ring (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.7 ps. The datasheet is not built, and the cp, divider, gm, pfd, pulser and slipdet cells are still drawn as grids of devices joined by labels; the ring, clock buffer, ringload, sampler, bias and filter are wired schematics.
 
 ## Layout of the repository
 

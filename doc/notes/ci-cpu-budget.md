@@ -167,3 +167,20 @@ The run stays over its budget (ci-cpu-budget in signoff/pending). What is left t
 - The 40-cycle settling run at ss gm code 3 misses lock and is run again for 90 cycles (5.7 CPU-minutes spent before the rerun). The model does not foresee it.
 - The check's four calibration runs on transistors at each corner take 4 to 6 CPU-minutes a corner.
 - The band bank's off plates settle over hundreds of ns after every start (doc/notes/ring-bank-floating-plates.md). A bank with a DC level on every node behind an off switch would let the check hold its lock at tt and ss, and it may need fewer calibration runs.
+
+## The run on fc09052, the same design on a faster machine
+
+fc09052 changed only documents after 426bbe8. The .ci/run on a clean clone of it, with nothing else running on the eight cores, took 226.2 CPU-minutes and 71 minutes of wall time, and the flow build 8.5 CPU-minutes outside the sum. Every row's figure came out as on 426bbe8, and every bench took 9 to 23 % less CPU, so the 28 CPU-minutes less are the machine's, not a cut:
+
+| Bench | 426bbe8 (min) | fc09052 (min) |
+|---|---|---|
+| loop, tt / ss / ff | 34.6 / 45.1 / 46.5 | 30.2 / 42.3 / 42.4 |
+| model | 29.0 | 23.9 |
+| quad | 22.4 | 17.3 |
+| loop-gain | 20.8 | 16.5 |
+| ring | 10.2 | 8.8 |
+| spur | 5.8 | 4.9 |
+| gm fault (loop-gain bench at three corners) | 18.9 | 19.6 |
+| whole run | 254.5 | 226.2 |
+
+At ss the first settling run (gm code 3) again swept twice for its lock point, 11.3 ps after the fit's lock delay, and ran for 90 cycles after missing lock at 40 (1084.8 CPU-s in all). The run stays over its budget, and what is left to cut is as listed above.
