@@ -143,7 +143,7 @@ The standby total at tt is the logic 12.6 uW, bias 10.1 uW (its core and ibhold,
 
 The routed logic comes from the stock OpenROAD-flow-scripts flow on asap7 (flow/, `make flow-build`), synthesised at the slow library and repaired at the slow and fast ones. The flow bench times it with the committed SDC (refb at 4 ns, div at 1.25 ns for the fastest band over N = 12, the div-to-refb crossing bounded by one div period, every port against refb) and a 5 % derate on cells and nets. The kit's libraries stand at their own conditions: slow 0.63 V and 100 C, fast 0.77 V and 0 C. In the run above the flow took 8.5 CPU-minutes on two threads before the sign-off began, and the flow fault rebuilt it from the clock tree on inside the sign-off.
 
-The whole sign-off run took 226.2 CPU-minutes summed over every process, faults included, over the budget of about 200 (ci-cpu-budget in signoff/pending), and .ci/run took 71 minutes of wall time on eight cores with nothing else running. It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 30 of 32 items, and the two that failed, model_agreement at ff and loop_check_ratio at tt and ss, are on the pending list. The faults check caught all four planted faults: the gm-tail fault took bandwidth_low to between 2.89 and 3.97 MHz over the corners (2.89 MHz at ff), the slip-detector fault took slipmargin_setup to between 14.5 and 28.4 ps, the logic fault failed 3 checks of the logic bench, and the flow's hold margin written as -20 ps left the routed logic with -15.9 ps of hold slack at the fast library. The loop bench took 115.0 CPU-minutes over its three corners (126.2 on 426bbe8, 115.4 on 1435e9f, 62.9 on 7498720), the model bench 23.9, the gm-tail fault's three loop-gain runs 19.6, the quad bench 17.3, the loop-gain bench 16.5, the ring bench 8.8 and the spur bench 4.9. Every bench took 9 to 23 % less CPU than in the run on 426bbe8 (ring 8.8 against 10.2, quad 17.3 against 22.4) with the same design and the same figures, so the 28 CPU-minutes less come from the machine, not from a cut. doc/notes/ci-cpu-budget.md has the figures of each run and the attempts made.
+The whole sign-off run took 226.2 CPU-minutes summed over every process, faults included, over the budget of about 200 (ci-cpu-budget in signoff/pending), and .ci/run took 71 minutes of wall time on eight cores with nothing else running. It ended in SIGNOFF OPEN, so it is not a sign-off: the spec check passed 30 of 32 items, and the two that failed, model_agreement at ff and loop_check_ratio at tt and ss, are on the pending list. The faults check caught all four planted faults: the gm-tail fault took bandwidth_low to between 2.89 and 3.97 MHz over the corners (2.89 MHz at ff), the slip-detector fault took slipmargin_setup to between 14.5 and 28.4 ps, the logic fault failed 3 checks of the logic bench, and the flow's hold margin written as -20 ps left the routed logic with -15.9 ps of hold slack at the fast library. The loop bench took 115.0 CPU-minutes over its three corners (126.2 on 426bbe8, 115.4 on 1435e9f, 62.9 on 7498720), the model bench 23.9, the gm-tail fault's three loop-gain runs 19.6, the quad bench 17.3, the loop-gain bench 16.5, the ring bench 8.8 and the spur bench 4.9. Every bench of the spec check took 9 to 23 % less CPU than in the run on 426bbe8 (ring 8.8 against 10.2, quad 17.3 against 22.4) with the same design and the same figures, while the gm-tail fault's loop-gain runs took 4 % more (19.6 against 18.9), so the 28 CPU-minutes less come from the machine, not from a cut. doc/notes/ci-cpu-budget.md has the figures of each run and the attempts made.
 
 ## Wire loads
 

@@ -170,7 +170,7 @@ The run stays over its budget (ci-cpu-budget in signoff/pending). What is left t
 
 ## The run on fc09052, the same design on a faster machine
 
-fc09052 changed only documents after 426bbe8. The .ci/run on a clean clone of it, with nothing else running on the eight cores, took 226.2 CPU-minutes and 71 minutes of wall time, and the flow build 8.5 CPU-minutes outside the sum. Every row's figure came out as on 426bbe8, and every bench took 9 to 23 % less CPU, so the 28 CPU-minutes less are the machine's, not a cut:
+fc09052 changed only documents after 426bbe8. The .ci/run on a clean clone of it, with nothing else running on the eight cores, took 226.2 CPU-minutes and 71 minutes of wall time, and the flow build 8.5 CPU-minutes outside the sum. Every row's figure came out as on 426bbe8, and every bench of the spec check took 9 to 23 % less CPU, while the gm fault's loop-gain runs took 4 % more, so the 28 CPU-minutes less are the machine's, not a cut:
 
 | Bench | 426bbe8 (min) | fc09052 (min) |
 |---|---|---|
