@@ -25,7 +25,8 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/sym/*.sym) xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # the ring's and the clock buffer's netlists carry their child subcircuits
-build/netlist/ring.spice: cells/ring_stage.sch cells/ring_stage.sym cells/ring_bank.sch cells/ring_bank.sym
+build/netlist/ring.spice: cells/ring_stage.sch cells/ring_stage.sym cells/ring_bank.sch cells/ring_bank.sym \
+  cells/bank_level.sch cells/bank_level.sym
 build/netlist/clkbuf.spice: cells/clkbuf_chain.sch cells/clkbuf_chain.sym
 
 # The control logic through the stock OpenROAD flow into build/flow, which the flow and standby

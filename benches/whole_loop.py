@@ -5,6 +5,7 @@ import importlib.util
 import json
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -999,6 +1000,7 @@ def analyse_check(vdd, wave, placed, kvco, d_lock, step_at):
         "count_ok": int(inside.size == cycles and all(n == N_LOOP for n in ring_per_div)),
         "lock_error_ps": lock * 1e12,
         "pre_step_move_ps": float(held[-1] - held[0]) * 1e12,
+        "hold_span_ps": float(np.max(held) - np.min(held)) * 1e12,
         "offset_first_ps": after[0] * 1e12,
         "offset_last_ps": after[-1] * 1e12,
         "pre_step_trend_ps": trend * 1e12,
@@ -1091,6 +1093,25 @@ def trajectory_rms_pct(model_s, transistor_s, step=PHASE_STEP):
     return float(np.sqrt(np.mean(difference ** 2)) / measure._scalar("step", step, positive=True) * 100)
 
 
+def check_ratio_limits(path=ROOT / "signoff/tether.toml", row="loop_check_ratio"):
+    """Limits of the check's correction ratio, from its own row in the sign-off configuration.
+
+    The transistor loop holds lock only where its correction lies within them (design review
+    K1), so the lock rows read the same limits that the ratio's row judges.
+    """
+    try:
+        config = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise MissingPiece("cannot read %s: %s" % (path, err)) from None
+    rows = [spec for spec in config.get("spec", []) if spec.get("name") == row]
+    if len(rows) != 1 or not {"min", "max"} <= set(rows[0]):
+        raise MissingPiece("%s holds no single row %s with min and max" % (path, row))
+    low, high = float(rows[0]["min"]), float(rows[0]["max"])
+    if not low < high:
+        raise MissingPiece("row %s has min %g not below max %g" % (row, low, high))
+    return low, high
+
+
 def correction_ratio(transistor_s, model_s):
     """The transistors' correction over the check's cycles over the model's from the same start."""
     transistor_s = measure._scalar("transistor correction", transistor_s)
@@ -1108,7 +1129,7 @@ STEP_FIGURES = ("start_freq_error_ppm", "locked", "hold_error_ps", "drift_ps", "
                 "post_cycles", "zero_delay_ps", "zero_shift_ps", "zero_slope_ac_per_ps",
                 "zero_sweeps", "cpu_s")
 CHECK_FIGURES = ("freq_error_ppm", "div_edges", "ring_per_div", "count_ok", "lock_error_ps",
-                 "pre_step_move_ps", "pre_step_trend_ps", "offset_first_ps", "offset_last_ps", "correction_ps", "vctrl_move_mv",
+                 "pre_step_move_ps", "hold_span_ps", "pre_step_trend_ps", "offset_first_ps", "offset_last_ps", "correction_ps", "vctrl_move_mv",
                  "pulse_step_mv", "sign_ok", "quad_error_deg", "quad_steady", "vctrl_v", "cal_runs",
                  "zero_delay_ps", "zero_shift_ps", "zero_slope_ac_per_ps", "cpu_s")
 
@@ -1135,6 +1156,7 @@ def main():
 
     started = time.time()
     corner = spice.Corner()
+    ratio_low, ratio_high = check_ratio_limits()
     missing = []
     figures = {}
 
@@ -1233,8 +1255,14 @@ def main():
     elif not steps or check is None:
         missing.append("only the %s run was made, so there is no lock figure" % args.runs)
     else:
-        figures["locked"] = int(all(step["locked"] for step in steps.values())
-                                and check["count_ok"] and check["sign_ok"])
+        if "check_ratio" not in figures:
+            missing.append("no correction ratio of the check, so its lock cannot be judged")
+        else:
+            figures["t_held"] = int(check["hold_span_ps"] <= SETTLE_TOL * 1e12)
+            figures["t_ratio_ok"] = int(ratio_low <= figures["check_ratio"] <= ratio_high)
+            figures["locked"] = int(all(step["locked"] for step in steps.values())
+                                    and check["count_ok"] and figures["t_held"]
+                                    and figures["t_ratio_ok"])
         figures["power_mw"] = check["power_mw"]
     print("logic lock: not judged here. The logic waits %d reference cycles for the bias after"
           " reset and then needs %d more to declare lock, while the transistor run has %d, so no"

@@ -287,123 +287,306 @@ T {cross inverters at 0.6 of the forward drive, 2 x 22 P and 2 x 15 N fins: each
 T {Weaker ones let the ring latch with complementary nodes equal, and they hold each stage while run is low} -120 495 0 0 0.25 0.25 {}
 T {32 nm like the forward devices, so the 0.6 ratio holds} -120 520 0 0 0.25 0.25 {}
 C {ring_bank.sym} 0 950 0 0 {name=xbank0}
-N 0 870 0 850 {lab=ph0}
-C {lab_pin.sym} 0 850 0 1 {name=l84 lab=ph0}
-N -60 910 -80 910 {lab=band0}
-C {lab_pin.sym} -80 910 0 0 {name=l85 lab=band0}
-N -60 930 -80 930 {lab=band1}
-C {lab_pin.sym} -80 930 0 0 {name=l86 lab=band1}
-N -60 950 -80 950 {lab=band2}
-C {lab_pin.sym} -80 950 0 0 {name=l87 lab=band2}
-N -60 970 -80 970 {lab=band3}
-C {lab_pin.sym} -80 970 0 0 {name=l88 lab=band3}
-N -60 990 -80 990 {lab=band4}
-C {lab_pin.sym} -80 990 0 0 {name=l89 lab=band4}
-N 0 1030 0 1050 {lab=vss}
-C {lab_pin.sym} 0 1050 0 0 {name=l90 lab=vss}
-C {ring_bank.sym} 220 950 0 0 {name=xbank1}
-N 220 870 220 850 {lab=ph1}
-C {lab_pin.sym} 220 850 0 1 {name=l91 lab=ph1}
-N 160 910 140 910 {lab=band0}
-C {lab_pin.sym} 140 910 0 0 {name=l92 lab=band0}
-N 160 930 140 930 {lab=band1}
-C {lab_pin.sym} 140 930 0 0 {name=l93 lab=band1}
-N 160 950 140 950 {lab=band2}
-C {lab_pin.sym} 140 950 0 0 {name=l94 lab=band2}
-N 160 970 140 970 {lab=band3}
-C {lab_pin.sym} 140 970 0 0 {name=l95 lab=band3}
-N 160 990 140 990 {lab=band4}
-C {lab_pin.sym} 140 990 0 0 {name=l96 lab=band4}
-N 220 1030 220 1050 {lab=vss}
-C {lab_pin.sym} 220 1050 0 0 {name=l97 lab=vss}
-C {ring_bank.sym} 440 950 0 0 {name=xbank2}
-N 440 870 440 850 {lab=ph2}
-C {lab_pin.sym} 440 850 0 1 {name=l98 lab=ph2}
-N 380 910 360 910 {lab=band0}
-C {lab_pin.sym} 360 910 0 0 {name=l99 lab=band0}
-N 380 930 360 930 {lab=band1}
-C {lab_pin.sym} 360 930 0 0 {name=l100 lab=band1}
-N 380 950 360 950 {lab=band2}
-C {lab_pin.sym} 360 950 0 0 {name=l101 lab=band2}
-N 380 970 360 970 {lab=band3}
-C {lab_pin.sym} 360 970 0 0 {name=l102 lab=band3}
-N 380 990 360 990 {lab=band4}
-C {lab_pin.sym} 360 990 0 0 {name=l103 lab=band4}
-N 440 1030 440 1050 {lab=vss}
-C {lab_pin.sym} 440 1050 0 0 {name=l104 lab=vss}
-C {ring_bank.sym} 660 950 0 0 {name=xbank3}
-N 660 870 660 850 {lab=ph3}
-C {lab_pin.sym} 660 850 0 1 {name=l105 lab=ph3}
-N 600 910 580 910 {lab=band0}
-C {lab_pin.sym} 580 910 0 0 {name=l106 lab=band0}
-N 600 930 580 930 {lab=band1}
-C {lab_pin.sym} 580 930 0 0 {name=l107 lab=band1}
-N 600 950 580 950 {lab=band2}
-C {lab_pin.sym} 580 950 0 0 {name=l108 lab=band2}
-N 600 970 580 970 {lab=band3}
-C {lab_pin.sym} 580 970 0 0 {name=l109 lab=band3}
-N 600 990 580 990 {lab=band4}
-C {lab_pin.sym} 580 990 0 0 {name=l110 lab=band4}
-N 660 1030 660 1050 {lab=vss}
-C {lab_pin.sym} 660 1050 0 0 {name=l111 lab=vss}
-C {ring_bank.sym} 880 950 0 0 {name=xbank4}
-N 880 870 880 850 {lab=ph4}
-C {lab_pin.sym} 880 850 0 1 {name=l112 lab=ph4}
-N 820 910 800 910 {lab=band0}
-C {lab_pin.sym} 800 910 0 0 {name=l113 lab=band0}
-N 820 930 800 930 {lab=band1}
-C {lab_pin.sym} 800 930 0 0 {name=l114 lab=band1}
-N 820 950 800 950 {lab=band2}
-C {lab_pin.sym} 800 950 0 0 {name=l115 lab=band2}
-N 820 970 800 970 {lab=band3}
-C {lab_pin.sym} 800 970 0 0 {name=l116 lab=band3}
-N 820 990 800 990 {lab=band4}
-C {lab_pin.sym} 800 990 0 0 {name=l117 lab=band4}
-N 880 1030 880 1050 {lab=vss}
-C {lab_pin.sym} 880 1050 0 0 {name=l118 lab=vss}
-C {ring_bank.sym} 1100 950 0 0 {name=xbank5}
-N 1100 870 1100 850 {lab=ph5}
-C {lab_pin.sym} 1100 850 0 1 {name=l119 lab=ph5}
-N 1040 910 1020 910 {lab=band0}
-C {lab_pin.sym} 1020 910 0 0 {name=l120 lab=band0}
-N 1040 930 1020 930 {lab=band1}
-C {lab_pin.sym} 1020 930 0 0 {name=l121 lab=band1}
-N 1040 950 1020 950 {lab=band2}
-C {lab_pin.sym} 1020 950 0 0 {name=l122 lab=band2}
-N 1040 970 1020 970 {lab=band3}
-C {lab_pin.sym} 1020 970 0 0 {name=l123 lab=band3}
-N 1040 990 1020 990 {lab=band4}
-C {lab_pin.sym} 1020 990 0 0 {name=l124 lab=band4}
-N 1100 1030 1100 1050 {lab=vss}
-C {lab_pin.sym} 1100 1050 0 0 {name=l125 lab=vss}
-C {ring_bank.sym} 1320 950 0 0 {name=xbank6}
-N 1320 870 1320 850 {lab=ph6}
-C {lab_pin.sym} 1320 850 0 1 {name=l126 lab=ph6}
-N 1260 910 1240 910 {lab=band0}
-C {lab_pin.sym} 1240 910 0 0 {name=l127 lab=band0}
-N 1260 930 1240 930 {lab=band1}
-C {lab_pin.sym} 1240 930 0 0 {name=l128 lab=band1}
-N 1260 950 1240 950 {lab=band2}
-C {lab_pin.sym} 1240 950 0 0 {name=l129 lab=band2}
-N 1260 970 1240 970 {lab=band3}
-C {lab_pin.sym} 1240 970 0 0 {name=l130 lab=band3}
-N 1260 990 1240 990 {lab=band4}
-C {lab_pin.sym} 1240 990 0 0 {name=l131 lab=band4}
-N 1320 1030 1320 1050 {lab=vss}
-C {lab_pin.sym} 1320 1050 0 0 {name=l132 lab=vss}
-C {ring_bank.sym} 1540 950 0 0 {name=xbank7}
-N 1540 870 1540 850 {lab=ph7}
-C {lab_pin.sym} 1540 850 0 1 {name=l133 lab=ph7}
-N 1480 910 1460 910 {lab=band0}
-C {lab_pin.sym} 1460 910 0 0 {name=l134 lab=band0}
-N 1480 930 1460 930 {lab=band1}
-C {lab_pin.sym} 1460 930 0 0 {name=l135 lab=band1}
-N 1480 950 1460 950 {lab=band2}
-C {lab_pin.sym} 1460 950 0 0 {name=l136 lab=band2}
-N 1480 970 1460 970 {lab=band3}
-C {lab_pin.sym} 1460 970 0 0 {name=l137 lab=band3}
-N 1480 990 1460 990 {lab=band4}
-C {lab_pin.sym} 1460 990 0 0 {name=l138 lab=band4}
-N 1540 1030 1540 1050 {lab=vss}
-C {lab_pin.sym} 1540 1050 0 0 {name=l139 lab=vss}
+N 0 850 0 830 {lab=ph0}
+C {lab_pin.sym} 0 830 0 1 {name=l140 lab=ph0}
+N -180 910 -200 910 {lab=band0}
+C {lab_pin.sym} -200 910 0 0 {name=l141 lab=band0}
+N -180 930 -200 930 {lab=band1}
+C {lab_pin.sym} -200 930 0 0 {name=l142 lab=band1}
+N -180 950 -200 950 {lab=band2}
+C {lab_pin.sym} -200 950 0 0 {name=l143 lab=band2}
+N -180 970 -200 970 {lab=band3}
+C {lab_pin.sym} -200 970 0 0 {name=l144 lab=band3}
+N -180 990 -200 990 {lab=band4}
+C {lab_pin.sym} -200 990 0 0 {name=l145 lab=band4}
+N 180 950 200 950 {lab=vss}
+C {lab_pin.sym} 200 950 0 1 {name=l146 lab=vss}
+N -140 1050 -140 1400 {lab=level0}
+N -120 1050 -120 1400 {lab=level1}
+N -100 1050 -100 1400 {lab=level2}
+N -80 1050 -80 1400 {lab=level3}
+N -60 1050 -60 1400 {lab=level4}
+N -40 1050 -40 1400 {lab=level34}
+N -20 1050 -20 1400 {lab=level3_0}
+N 0 1050 0 1400 {lab=level3_1}
+N 20 1050 20 1400 {lab=level3_2}
+N 40 1050 40 1400 {lab=level4_0}
+N 60 1050 60 1400 {lab=level4_1}
+N 80 1050 80 1400 {lab=level4_2}
+N 100 1050 100 1400 {lab=level34_0}
+N 120 1050 120 1400 {lab=level34_1}
+N 140 1050 140 1400 {lab=level34_2}
+C {ring_bank.sym} 440 950 0 0 {name=xbank1}
+N 440 850 440 830 {lab=ph1}
+C {lab_pin.sym} 440 830 0 1 {name=l147 lab=ph1}
+N 260 910 240 910 {lab=band0}
+C {lab_pin.sym} 240 910 0 0 {name=l148 lab=band0}
+N 260 930 240 930 {lab=band1}
+C {lab_pin.sym} 240 930 0 0 {name=l149 lab=band1}
+N 260 950 240 950 {lab=band2}
+C {lab_pin.sym} 240 950 0 0 {name=l150 lab=band2}
+N 260 970 240 970 {lab=band3}
+C {lab_pin.sym} 240 970 0 0 {name=l151 lab=band3}
+N 260 990 240 990 {lab=band4}
+C {lab_pin.sym} 240 990 0 0 {name=l152 lab=band4}
+N 620 950 640 950 {lab=vss}
+C {lab_pin.sym} 640 950 0 1 {name=l153 lab=vss}
+N 300 1050 300 1080 {lab=level0}
+N 320 1050 320 1100 {lab=level1}
+N 340 1050 340 1120 {lab=level2}
+N 360 1050 360 1140 {lab=level3}
+N 380 1050 380 1160 {lab=level4}
+N 400 1050 400 1180 {lab=level34}
+N 420 1050 420 1200 {lab=level3_0}
+N 440 1050 440 1220 {lab=level3_1}
+N 460 1050 460 1240 {lab=level3_2}
+N 480 1050 480 1260 {lab=level4_0}
+N 500 1050 500 1280 {lab=level4_1}
+N 520 1050 520 1300 {lab=level4_2}
+N 540 1050 540 1320 {lab=level34_0}
+N 560 1050 560 1340 {lab=level34_1}
+N 580 1050 580 1360 {lab=level34_2}
+C {ring_bank.sym} 880 950 0 0 {name=xbank2}
+N 880 850 880 830 {lab=ph2}
+C {lab_pin.sym} 880 830 0 1 {name=l154 lab=ph2}
+N 700 910 680 910 {lab=band0}
+C {lab_pin.sym} 680 910 0 0 {name=l155 lab=band0}
+N 700 930 680 930 {lab=band1}
+C {lab_pin.sym} 680 930 0 0 {name=l156 lab=band1}
+N 700 950 680 950 {lab=band2}
+C {lab_pin.sym} 680 950 0 0 {name=l157 lab=band2}
+N 700 970 680 970 {lab=band3}
+C {lab_pin.sym} 680 970 0 0 {name=l158 lab=band3}
+N 700 990 680 990 {lab=band4}
+C {lab_pin.sym} 680 990 0 0 {name=l159 lab=band4}
+N 1060 950 1080 950 {lab=vss}
+C {lab_pin.sym} 1080 950 0 1 {name=l160 lab=vss}
+N 740 1050 740 1080 {lab=level0}
+N 760 1050 760 1100 {lab=level1}
+N 780 1050 780 1120 {lab=level2}
+N 800 1050 800 1140 {lab=level3}
+N 820 1050 820 1160 {lab=level4}
+N 840 1050 840 1180 {lab=level34}
+N 860 1050 860 1200 {lab=level3_0}
+N 880 1050 880 1220 {lab=level3_1}
+N 900 1050 900 1240 {lab=level3_2}
+N 920 1050 920 1260 {lab=level4_0}
+N 940 1050 940 1280 {lab=level4_1}
+N 960 1050 960 1300 {lab=level4_2}
+N 980 1050 980 1320 {lab=level34_0}
+N 1000 1050 1000 1340 {lab=level34_1}
+N 1020 1050 1020 1360 {lab=level34_2}
+C {ring_bank.sym} 1320 950 0 0 {name=xbank3}
+N 1320 850 1320 830 {lab=ph3}
+C {lab_pin.sym} 1320 830 0 1 {name=l161 lab=ph3}
+N 1140 910 1120 910 {lab=band0}
+C {lab_pin.sym} 1120 910 0 0 {name=l162 lab=band0}
+N 1140 930 1120 930 {lab=band1}
+C {lab_pin.sym} 1120 930 0 0 {name=l163 lab=band1}
+N 1140 950 1120 950 {lab=band2}
+C {lab_pin.sym} 1120 950 0 0 {name=l164 lab=band2}
+N 1140 970 1120 970 {lab=band3}
+C {lab_pin.sym} 1120 970 0 0 {name=l165 lab=band3}
+N 1140 990 1120 990 {lab=band4}
+C {lab_pin.sym} 1120 990 0 0 {name=l166 lab=band4}
+N 1500 950 1520 950 {lab=vss}
+C {lab_pin.sym} 1520 950 0 1 {name=l167 lab=vss}
+N 1180 1050 1180 1080 {lab=level0}
+N 1200 1050 1200 1100 {lab=level1}
+N 1220 1050 1220 1120 {lab=level2}
+N 1240 1050 1240 1140 {lab=level3}
+N 1260 1050 1260 1160 {lab=level4}
+N 1280 1050 1280 1180 {lab=level34}
+N 1300 1050 1300 1200 {lab=level3_0}
+N 1320 1050 1320 1220 {lab=level3_1}
+N 1340 1050 1340 1240 {lab=level3_2}
+N 1360 1050 1360 1260 {lab=level4_0}
+N 1380 1050 1380 1280 {lab=level4_1}
+N 1400 1050 1400 1300 {lab=level4_2}
+N 1420 1050 1420 1320 {lab=level34_0}
+N 1440 1050 1440 1340 {lab=level34_1}
+N 1460 1050 1460 1360 {lab=level34_2}
+C {ring_bank.sym} 1760 950 0 0 {name=xbank4}
+N 1760 850 1760 830 {lab=ph4}
+C {lab_pin.sym} 1760 830 0 1 {name=l168 lab=ph4}
+N 1580 910 1560 910 {lab=band0}
+C {lab_pin.sym} 1560 910 0 0 {name=l169 lab=band0}
+N 1580 930 1560 930 {lab=band1}
+C {lab_pin.sym} 1560 930 0 0 {name=l170 lab=band1}
+N 1580 950 1560 950 {lab=band2}
+C {lab_pin.sym} 1560 950 0 0 {name=l171 lab=band2}
+N 1580 970 1560 970 {lab=band3}
+C {lab_pin.sym} 1560 970 0 0 {name=l172 lab=band3}
+N 1580 990 1560 990 {lab=band4}
+C {lab_pin.sym} 1560 990 0 0 {name=l173 lab=band4}
+N 1940 950 1960 950 {lab=vss}
+C {lab_pin.sym} 1960 950 0 1 {name=l174 lab=vss}
+N 1620 1050 1620 1080 {lab=level0}
+N 1640 1050 1640 1100 {lab=level1}
+N 1660 1050 1660 1120 {lab=level2}
+N 1680 1050 1680 1140 {lab=level3}
+N 1700 1050 1700 1160 {lab=level4}
+N 1720 1050 1720 1180 {lab=level34}
+N 1740 1050 1740 1200 {lab=level3_0}
+N 1760 1050 1760 1220 {lab=level3_1}
+N 1780 1050 1780 1240 {lab=level3_2}
+N 1800 1050 1800 1260 {lab=level4_0}
+N 1820 1050 1820 1280 {lab=level4_1}
+N 1840 1050 1840 1300 {lab=level4_2}
+N 1860 1050 1860 1320 {lab=level34_0}
+N 1880 1050 1880 1340 {lab=level34_1}
+N 1900 1050 1900 1360 {lab=level34_2}
+C {ring_bank.sym} 2200 950 0 0 {name=xbank5}
+N 2200 850 2200 830 {lab=ph5}
+C {lab_pin.sym} 2200 830 0 1 {name=l175 lab=ph5}
+N 2020 910 2000 910 {lab=band0}
+C {lab_pin.sym} 2000 910 0 0 {name=l176 lab=band0}
+N 2020 930 2000 930 {lab=band1}
+C {lab_pin.sym} 2000 930 0 0 {name=l177 lab=band1}
+N 2020 950 2000 950 {lab=band2}
+C {lab_pin.sym} 2000 950 0 0 {name=l178 lab=band2}
+N 2020 970 2000 970 {lab=band3}
+C {lab_pin.sym} 2000 970 0 0 {name=l179 lab=band3}
+N 2020 990 2000 990 {lab=band4}
+C {lab_pin.sym} 2000 990 0 0 {name=l180 lab=band4}
+N 2380 950 2400 950 {lab=vss}
+C {lab_pin.sym} 2400 950 0 1 {name=l181 lab=vss}
+N 2060 1050 2060 1080 {lab=level0}
+N 2080 1050 2080 1100 {lab=level1}
+N 2100 1050 2100 1120 {lab=level2}
+N 2120 1050 2120 1140 {lab=level3}
+N 2140 1050 2140 1160 {lab=level4}
+N 2160 1050 2160 1180 {lab=level34}
+N 2180 1050 2180 1200 {lab=level3_0}
+N 2200 1050 2200 1220 {lab=level3_1}
+N 2220 1050 2220 1240 {lab=level3_2}
+N 2240 1050 2240 1260 {lab=level4_0}
+N 2260 1050 2260 1280 {lab=level4_1}
+N 2280 1050 2280 1300 {lab=level4_2}
+N 2300 1050 2300 1320 {lab=level34_0}
+N 2320 1050 2320 1340 {lab=level34_1}
+N 2340 1050 2340 1360 {lab=level34_2}
+C {ring_bank.sym} 2640 950 0 0 {name=xbank6}
+N 2640 850 2640 830 {lab=ph6}
+C {lab_pin.sym} 2640 830 0 1 {name=l182 lab=ph6}
+N 2460 910 2440 910 {lab=band0}
+C {lab_pin.sym} 2440 910 0 0 {name=l183 lab=band0}
+N 2460 930 2440 930 {lab=band1}
+C {lab_pin.sym} 2440 930 0 0 {name=l184 lab=band1}
+N 2460 950 2440 950 {lab=band2}
+C {lab_pin.sym} 2440 950 0 0 {name=l185 lab=band2}
+N 2460 970 2440 970 {lab=band3}
+C {lab_pin.sym} 2440 970 0 0 {name=l186 lab=band3}
+N 2460 990 2440 990 {lab=band4}
+C {lab_pin.sym} 2440 990 0 0 {name=l187 lab=band4}
+N 2820 950 2840 950 {lab=vss}
+C {lab_pin.sym} 2840 950 0 1 {name=l188 lab=vss}
+N 2500 1050 2500 1080 {lab=level0}
+N 2520 1050 2520 1100 {lab=level1}
+N 2540 1050 2540 1120 {lab=level2}
+N 2560 1050 2560 1140 {lab=level3}
+N 2580 1050 2580 1160 {lab=level4}
+N 2600 1050 2600 1180 {lab=level34}
+N 2620 1050 2620 1200 {lab=level3_0}
+N 2640 1050 2640 1220 {lab=level3_1}
+N 2660 1050 2660 1240 {lab=level3_2}
+N 2680 1050 2680 1260 {lab=level4_0}
+N 2700 1050 2700 1280 {lab=level4_1}
+N 2720 1050 2720 1300 {lab=level4_2}
+N 2740 1050 2740 1320 {lab=level34_0}
+N 2760 1050 2760 1340 {lab=level34_1}
+N 2780 1050 2780 1360 {lab=level34_2}
+C {ring_bank.sym} 3080 950 0 0 {name=xbank7}
+N 3080 850 3080 830 {lab=ph7}
+C {lab_pin.sym} 3080 830 0 1 {name=l189 lab=ph7}
+N 2900 910 2880 910 {lab=band0}
+C {lab_pin.sym} 2880 910 0 0 {name=l190 lab=band0}
+N 2900 930 2880 930 {lab=band1}
+C {lab_pin.sym} 2880 930 0 0 {name=l191 lab=band1}
+N 2900 950 2880 950 {lab=band2}
+C {lab_pin.sym} 2880 950 0 0 {name=l192 lab=band2}
+N 2900 970 2880 970 {lab=band3}
+C {lab_pin.sym} 2880 970 0 0 {name=l193 lab=band3}
+N 2900 990 2880 990 {lab=band4}
+C {lab_pin.sym} 2880 990 0 0 {name=l194 lab=band4}
+N 3260 950 3280 950 {lab=vss}
+C {lab_pin.sym} 3280 950 0 1 {name=l195 lab=vss}
+N 2940 1050 2940 1080 {lab=level0}
+N 2960 1050 2960 1100 {lab=level1}
+N 2980 1050 2980 1120 {lab=level2}
+N 3000 1050 3000 1140 {lab=level3}
+N 3020 1050 3020 1160 {lab=level4}
+N 3040 1050 3040 1180 {lab=level34}
+N 3060 1050 3060 1200 {lab=level3_0}
+N 3080 1050 3080 1220 {lab=level3_1}
+N 3100 1050 3100 1240 {lab=level3_2}
+N 3120 1050 3120 1260 {lab=level4_0}
+N 3140 1050 3140 1280 {lab=level4_1}
+N 3160 1050 3160 1300 {lab=level4_2}
+N 3180 1050 3180 1320 {lab=level34_0}
+N 3200 1050 3200 1340 {lab=level34_1}
+N 3220 1050 3220 1360 {lab=level34_2}
+N -140 1080 2940 1080 {lab=level0}
+N 2940 1080 3280 1080 {lab=level0}
+C {lab_pin.sym} 3280 1080 0 1 {name=l196 lab=level0}
+N -120 1100 2960 1100 {lab=level1}
+N 2960 1100 3280 1100 {lab=level1}
+C {lab_pin.sym} 3280 1100 0 1 {name=l197 lab=level1}
+N -100 1120 2980 1120 {lab=level2}
+N 2980 1120 3280 1120 {lab=level2}
+C {lab_pin.sym} 3280 1120 0 1 {name=l198 lab=level2}
+N -80 1140 3000 1140 {lab=level3}
+N 3000 1140 3280 1140 {lab=level3}
+C {lab_pin.sym} 3280 1140 0 1 {name=l199 lab=level3}
+N -60 1160 3020 1160 {lab=level4}
+N 3020 1160 3280 1160 {lab=level4}
+C {lab_pin.sym} 3280 1160 0 1 {name=l200 lab=level4}
+N -40 1180 3040 1180 {lab=level34}
+N 3040 1180 3280 1180 {lab=level34}
+C {lab_pin.sym} 3280 1180 0 1 {name=l201 lab=level34}
+N -20 1200 3060 1200 {lab=level3_0}
+N 3060 1200 3280 1200 {lab=level3_0}
+C {lab_pin.sym} 3280 1200 0 1 {name=l202 lab=level3_0}
+N 0 1220 3080 1220 {lab=level3_1}
+N 3080 1220 3280 1220 {lab=level3_1}
+C {lab_pin.sym} 3280 1220 0 1 {name=l203 lab=level3_1}
+N 20 1240 3100 1240 {lab=level3_2}
+N 3100 1240 3280 1240 {lab=level3_2}
+C {lab_pin.sym} 3280 1240 0 1 {name=l204 lab=level3_2}
+N 40 1260 3120 1260 {lab=level4_0}
+N 3120 1260 3280 1260 {lab=level4_0}
+C {lab_pin.sym} 3280 1260 0 1 {name=l205 lab=level4_0}
+N 60 1280 3140 1280 {lab=level4_1}
+N 3140 1280 3280 1280 {lab=level4_1}
+C {lab_pin.sym} 3280 1280 0 1 {name=l206 lab=level4_1}
+N 80 1300 3160 1300 {lab=level4_2}
+N 3160 1300 3280 1300 {lab=level4_2}
+C {lab_pin.sym} 3280 1300 0 1 {name=l207 lab=level4_2}
+N 100 1320 3180 1320 {lab=level34_0}
+N 3180 1320 3280 1320 {lab=level34_0}
+C {lab_pin.sym} 3280 1320 0 1 {name=l208 lab=level34_0}
+N 120 1340 3200 1340 {lab=level34_1}
+N 3200 1340 3280 1340 {lab=level34_1}
+C {lab_pin.sym} 3280 1340 0 1 {name=l209 lab=level34_1}
+N 140 1360 3220 1360 {lab=level34_2}
+N 3220 1360 3280 1360 {lab=level34_2}
+C {lab_pin.sym} 3280 1360 0 1 {name=l210 lab=level34_2}
+C {bank_level.sym} 0 1500 0 0 {name=xlevel}
+N -180 1450 -200 1450 {lab=run}
+C {lab_pin.sym} -200 1450 0 0 {name=l211 lab=run}
+N -180 1470 -200 1470 {lab=band0}
+C {lab_pin.sym} -200 1470 0 0 {name=l212 lab=band0}
+N -180 1490 -200 1490 {lab=band1}
+C {lab_pin.sym} -200 1490 0 0 {name=l213 lab=band1}
+N -180 1510 -200 1510 {lab=band2}
+C {lab_pin.sym} -200 1510 0 0 {name=l214 lab=band2}
+N -180 1530 -200 1530 {lab=band3}
+C {lab_pin.sym} -200 1530 0 0 {name=l215 lab=band3}
+N -180 1550 -200 1550 {lab=band4}
+C {lab_pin.sym} -200 1550 0 0 {name=l216 lab=band4}
+N 180 1460 200 1460 {lab=vdd}
+C {lab_pin.sym} 200 1460 0 1 {name=l217 lab=vdd}
+N 180 1540 200 1540 {lab=vss}
+C {lab_pin.sym} 200 1540 0 1 {name=l218 lab=vss}
+T {level lines: each sits at vbank while any bit it follows is clear, and at vss when all are set} 260 1400 0 0 0.25 0.25 {}
 T {one segmented band bank a node (ring_bank), no fixed capacitor} -120 800 0 0 0.25 0.25 {}

@@ -223,3 +223,73 @@ C {lab_pin.sym} 370 2850 0 1 {name=l60 lab=vss}
 N 340 2880 340 2920 {}
 C {lab_pin.sym} 340 2920 0 1 {name=l61 lab=vss}
 N 0 -80 0 2560 {lab=node}
+C {ipin.sym} -400 160 0 0 {name=p20 lab=level0}
+C {ipin.sym} -400 180 0 0 {name=p21 lab=level1}
+C {ipin.sym} -400 200 0 0 {name=p22 lab=level2}
+C {ipin.sym} -400 220 0 0 {name=p23 lab=level3}
+C {ipin.sym} -400 240 0 0 {name=p24 lab=level4}
+C {ipin.sym} -400 260 0 0 {name=p25 lab=level34}
+C {ipin.sym} -400 280 0 0 {name=p26 lab=level3_0}
+C {ipin.sym} -400 300 0 0 {name=p27 lab=level3_1}
+C {ipin.sym} -400 320 0 0 {name=p28 lab=level3_2}
+C {ipin.sym} -400 340 0 0 {name=p29 lab=level4_0}
+C {ipin.sym} -400 360 0 0 {name=p30 lab=level4_1}
+C {ipin.sym} -400 380 0 0 {name=p31 lab=level4_2}
+C {ipin.sym} -400 400 0 0 {name=p32 lab=level34_0}
+C {ipin.sym} -400 420 0 0 {name=p33 lab=level34_1}
+C {ipin.sym} -400 440 0 0 {name=p34 lab=level34_2}
+T {hold resistors: each node behind an off switch returns through one to its level line, which sits at} -400 -560 0 0 0.2 0.2 {}
+T {vbank (0.47 vdd) while the switch is off. About 1 ns with the node's own capacitance, so a start, a band} -400 -540 0 0 0.2 0.2 {}
+T {change or a wake settles well within 20 ns, and 12 to 22 times the unit's reactance at 4 GHz} -400 -520 0 0 0.2 0.2 {}
+C {res.sym} 160 -30 0 0 {name=Rh0_0 value=\{500k*rscale\} m=1}
+N 160 -60 180 -60 {lab=level0}
+C {lab_pin.sym} 180 -60 0 1 {name=lhRh0_0 lab=level0}
+C {res.sym} 160 130 0 0 {name=Rh0_1 value=\{260k*rscale\} m=1}
+N 160 100 180 100 {lab=level1}
+C {lab_pin.sym} 180 100 0 1 {name=lhRh0_1 lab=level1}
+C {res.sym} 160 290 0 0 {name=Rh0_2 value=\{130k*rscale\} m=1}
+N 160 260 180 260 {lab=level2}
+C {lab_pin.sym} 180 260 0 1 {name=lhRh0_2 lab=level2}
+C {res.sym} 160 610 0 0 {name=Rh3_0 value=\{690k*rscale\} m=1}
+N 160 580 180 580 {lab=level3_0}
+C {lab_pin.sym} 180 580 0 1 {name=lhRh3_0 lab=level3_0}
+C {res.sym} 160 770 0 0 {name=Rh3_1 value=\{380k*rscale\} m=1}
+N 160 740 180 740 {lab=level3_1}
+C {lab_pin.sym} 180 740 0 1 {name=lhRh3_1 lab=level3_1}
+C {res.sym} 160 930 0 0 {name=Rh3_2 value=\{200k*rscale\} m=1}
+N 160 900 180 900 {lab=level3_2}
+C {lab_pin.sym} 180 900 0 1 {name=lhRh3_2 lab=level3_2}
+C {res.sym} 160 1410 0 0 {name=Rh4_0 value=\{280k*rscale\} m=1}
+N 160 1380 180 1380 {lab=level4_0}
+C {lab_pin.sym} 180 1380 0 1 {name=lhRh4_0 lab=level4_0}
+C {res.sym} 160 1570 0 0 {name=Rh4_1 value=\{140k*rscale\} m=1}
+N 160 1540 180 1540 {lab=level4_1}
+C {lab_pin.sym} 180 1540 0 1 {name=lhRh4_1 lab=level4_1}
+C {res.sym} 160 1730 0 0 {name=Rh4_2 value=\{73k*rscale\} m=1}
+N 160 1700 180 1700 {lab=level4_2}
+C {lab_pin.sym} 180 1700 0 1 {name=lhRh4_2 lab=level4_2}
+C {res.sym} 160 2210 0 0 {name=Rh34_0 value=\{2.6Meg*rscale\} m=1}
+N 160 2180 180 2180 {lab=level34_0}
+C {lab_pin.sym} 180 2180 0 1 {name=lhRh34_0 lab=level34_0}
+C {res.sym} 160 2370 0 0 {name=Rh34_1 value=\{1.8Meg*rscale\} m=1}
+N 160 2340 180 2340 {lab=level34_1}
+C {lab_pin.sym} 180 2340 0 1 {name=lhRh34_1 lab=level34_1}
+C {res.sym} 160 2530 0 0 {name=Rh34_2 value=\{1Meg*rscale\} m=1}
+N 160 2500 180 2500 {lab=level34_2}
+C {lab_pin.sym} 180 2500 0 1 {name=lhRh34_2 lab=level34_2}
+N 400 480 480 480 {}
+C {res.sym} 480 450 0 0 {name=Rh3 value=\{78k*rscale\} m=1}
+N 480 420 500 420 {lab=level3}
+C {lab_pin.sym} 500 420 0 1 {name=lhRh3 lab=level3}
+N 400 1280 480 1280 {}
+C {res.sym} 480 1250 0 0 {name=Rh4 value=\{20k*rscale\} m=1}
+N 480 1220 500 1220 {lab=level4}
+C {lab_pin.sym} 500 1220 0 1 {name=lhRh4 lab=level4}
+N 400 2080 480 2080 {}
+C {res.sym} 480 2050 0 0 {name=Rh34 value=\{30k*rscale\} m=1}
+N 480 2020 500 2020 {lab=level34}
+C {lab_pin.sym} 500 2020 0 1 {name=lhRh34 lab=level34}
+N 400 2800 480 2800 {}
+C {res.sym} 480 2770 0 0 {name=Rh34_4 value=\{82k*rscale\} m=1}
+N 480 2740 500 2740 {lab=level4}
+C {lab_pin.sym} 500 2740 0 1 {name=lhRh34_4 lab=level4}

@@ -666,3 +666,41 @@ def test_settling_runs_sweep_each_later_code_about_the_last_zero(monkeypatch):
     assert shifts[1][0] == 4 and shifts[1][1] == pytest.approx(9e-12)
     assert results[3]["zero_shift_ps"] == pytest.approx(9.0)
     assert results[4]["zero_shift_ps"] == pytest.approx(7.0)
+
+
+# lock of the transistor check (design review K1)
+
+@pytest.mark.parametrize("slide_ps, span_ps", [(0.0, 0.0), (1.0, 3.0), (-1.0, 3.0), (0.5, 1.5)])
+def test_check_hold_span_reads_a_ring_moving_while_held(slide_ps, span_ps):
+    # a ring sliding a fixed amount each cycle spans three slides over the last four held cycles
+    wave, placed = check_waves()
+    t_step = placed[loop.CHECK_PRE]
+    def retard(t):
+        since = np.clip(t - t_step, 0, None)
+        return (-slide_ps * PS * (np.minimum(t, t_step) - T_FIRST) / loop.T_REF
+                - np.where(t > t_step, 10 * PS * (1 - np.exp(-since / (30 * NS))), 0.0))
+    moving, _ = waves(retard, placed[-1] + loop.T_RING, placed=placed)
+    moving["v(xtop.vctrl)"], moving["v(xtop.xfilter.c2)"] = wave["v(xtop.vctrl)"], wave["v(xtop.xfilter.c2)"]
+    result = analyse_check(moving, placed)
+    assert result["hold_span_ps"] == pytest.approx(span_ps, abs=0.05)
+    assert result["hold_span_ps"] >= 0
+
+
+def test_check_ratio_limits_come_from_the_own_row(tmp_path):
+    assert loop.check_ratio_limits() == (0.7, 1.3)
+    good = tmp_path / "good.toml"
+    good.write_text('[[spec]]\nname = "other"\nmin = 0\nmax = 9\n\n'
+                    '[[spec]]\nname = "loop_check_ratio"\nmin = 0.8\nmax = 1.1\n')
+    assert loop.check_ratio_limits(good) == (0.8, 1.1)
+
+
+@pytest.mark.parametrize("text", ["", '[[spec]]\nname = "loop_check_ratio"\nmin = 0.7\n',
+                                  '[[spec]]\nname = "loop_check_ratio"\nmin = 1.3\nmax = 0.7\n',
+                                  "[[spec]\nname = broken"])
+def test_check_ratio_limits_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(loop.MissingPiece):
+        loop.check_ratio_limits(path)
+    with pytest.raises(loop.MissingPiece):
+        loop.check_ratio_limits(tmp_path / "absent.toml")

@@ -402,9 +402,11 @@ def test_ring_and_buffer_netlists_group_as_drawn():
 
     instances = quad.drawn_library(text, ("ring",), 4501, 0.015)[2]
     devices = quad.drawn_library(text, ("ring",), 4501, 0.015, per_device=True)[2]
-    assert len(instances) == 380 and len(devices) == 172
+    assert len(instances) == 452 and len(devices) == 244
     bank = [path for path, _ in instances if ".xbank" in path]
     assert len(bank) == 8 * 16
+    # the bank's level cell: two dividers, the run and band inverters, and the line drivers
+    assert sum(".xlevel." in path for path, _ in instances) == 72
     forward = [path for path, _ in instances if path.split(".")[-1].startswith(("Nfp", "Nfn"))]
     assert len(forward) == 4 * 2 * (12 + 14)
     assert sum(path.endswith("xstage2.Nfnb_13") for path in forward) == 1
