@@ -1040,7 +1040,7 @@ def wake_instance(corner, tag, band, vctrl, run_pairs, levels):
     state = renamed(levels, tag)
     state.update({node("ph%d" % k): high if k < 4 else 0.0 for k in range(8)})
     state.update({node("run"): vdd, node("hold"): 0.0})
-    state.update(ring.running_snapshot("xring_%s" % tag, high))
+    state.update(ring.running_snapshot("xring_%s" % tag, high, ring.BANK_SHARE * vdd))
     state.update({"xclkbuf_%s.%s" % (tag, name): level for name, level in
                   (("xi.mid", 0.0), ("xib.mid", vdd), ("xq.mid", 0.0), ("xqb.mid", vdd),
                    ("foot", 0.0))})

@@ -190,7 +190,7 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
     for bit in range(5):
         state["band%d_src" % bit] = state["band%d" % bit] = vdd * ((band >> bit) & 1)
     state.update({"ph%d" % node: high if node < 4 else 0.0 for node in range(8)})
-    state.update(running_snapshot("xring", high))
+    state.update(running_snapshot("xring", high, BANK_SHARE * vdd))
     state.update({"xclkbuf.xi.mid": 0.0, "xclkbuf.xib.mid": vdd, "xclkbuf.xq.mid": 0.0,
                   "xclkbuf.xqb.mid": vdd, "xclkbuf.foot": 0.0})
     for clock in CLOCKS:
@@ -200,15 +200,32 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
     return lines
 
 
-def running_snapshot(instance, high):
-    """Levels of the ring's inner nodes in the running snapshot, under the instance name."""
-    state = {"%s.vring" % instance: high, "%s.runb" % instance: 0.0}
+# the band bank's off nodes, held at BANK_SHARE of the supply by the level cell's dividers
+BANK_SHARE = 0.47
+BANK_NODES = (["plate%d" % bit for bit in range(5)] + ["rail34", "foot34"]
+              + ["unit%s_%d" % (segment, bit) for segment in ("3", "4", "34") for bit in range(3)])
+BANK_LINES = (["level%d" % bit for bit in range(5)] + ["level34"]
+              + ["level%s_%d" % (segment, bit) for segment in ("3", "4", "34") for bit in range(3)])
+
+
+def running_snapshot(instance, high, bank=0.0):
+    """Levels of the ring's inner nodes in the running snapshot, under the instance name.
+
+    bank is the level of the band bank's inner nodes, its level lines and vbank: 0 for a start
+    with the bank discharged, or the held level, so that a tuning run reads the ring on the
+    settled bank from its first periods. A node whose switch is on is pulled to vss within a
+    few ps either way.
+    """
+    state = {"%s.vring" % instance: high, "%s.runb" % instance: 0.0,
+             "%s.xlevel.vbank" % instance: bank}
     for stage in range(4):
         state["%s.xstage%d.xp" % (instance, stage)] = high
         state["%s.xstage%d.xn" % (instance, stage)] = 0.0
+    for line in BANK_LINES:
+        state["%s.%s" % (instance, line)] = bank
     for node in range(8):
-        for bit in range(5):
-            state["%s.xbank%d.plate%d" % (instance, node, bit)] = 0.0
+        for net in BANK_NODES:
+            state["%s.xbank%d.%s" % (instance, node, net)] = bank
     return state
 
 

@@ -70,7 +70,7 @@ C {capa.sym} 60 480 3 0 {name=Cs3 value=\{9.7f*cscale\} m=1}
 N 90 480 340 480 {lab=plate3}
 N 0 640 30 640 {lab=node}
 C {capa.sym} 60 640 3 0 {name=Cu3_0 value=\{1.09f*cscale\} m=1}
-N 90 640 260 640 {}
+N 90 640 260 640 {lab=unit3_0}
 C {capa.sym} 130 670 0 0 {name=Cw5 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 130 700 0 0 {name=l17 lab=vss}
 C {sym/nfet.sym} 240 670 0 0 {name=Nu3_0 model=nmos_lvt nfin=3 l=21n m=1}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 290 670 0 1 {name=l19 lab=vss}
 N 260 700 340 700 {lab=plate3}
 N 0 800 30 800 {lab=node}
 C {capa.sym} 60 800 3 0 {name=Cu3_1 value=\{2.18f*cscale\} m=1}
-N 90 800 260 800 {}
+N 90 800 260 800 {lab=unit3_1}
 C {capa.sym} 130 830 0 0 {name=Cw6 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 130 860 0 0 {name=l20 lab=vss}
 C {sym/nfet.sym} 240 830 0 0 {name=Nu3_1 model=nmos_lvt nfin=5 l=21n m=1}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 290 830 0 1 {name=l22 lab=vss}
 N 260 860 340 860 {lab=plate3}
 N 0 960 30 960 {lab=node}
 C {capa.sym} 60 960 3 0 {name=Cu3_2 value=\{4.36f*cscale\} m=1}
-N 90 960 260 960 {}
+N 90 960 260 960 {lab=unit3_2}
 C {capa.sym} 130 990 0 0 {name=Cw7 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 130 1020 0 0 {name=l23 lab=vss}
 C {sym/nfet.sym} 240 990 0 0 {name=Nu3_2 model=nmos_lvt nfin=10 l=21n m=1}
@@ -120,7 +120,7 @@ C {capa.sym} 60 1280 3 0 {name=Cs4 value=\{39.5f*cscale\} m=1}
 N 90 1280 340 1280 {lab=plate4}
 N 0 1440 30 1440 {lab=node}
 C {capa.sym} 60 1440 3 0 {name=Cu4_0 value=\{3.03f*cscale\} m=1}
-N 90 1440 260 1440 {}
+N 90 1440 260 1440 {lab=unit4_0}
 C {capa.sym} 130 1470 0 0 {name=Cw9 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 130 1500 0 0 {name=l31 lab=vss}
 C {sym/nfet.sym} 240 1470 0 0 {name=Nu4_0 model=nmos_lvt nfin=7 l=21n m=1}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 290 1470 0 1 {name=l33 lab=vss}
 N 260 1500 340 1500 {lab=plate4}
 N 0 1600 30 1600 {lab=node}
 C {capa.sym} 60 1600 3 0 {name=Cu4_1 value=\{6.06f*cscale\} m=1}
-N 90 1600 260 1600 {}
+N 90 1600 260 1600 {lab=unit4_1}
 C {capa.sym} 130 1630 0 0 {name=Cw10 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 130 1660 0 0 {name=l34 lab=vss}
 C {sym/nfet.sym} 240 1630 0 0 {name=Nu4_1 model=nmos_lvt nfin=14 l=21n m=1}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 290 1630 0 1 {name=l36 lab=vss}
 N 260 1660 340 1660 {lab=plate4}
 N 0 1760 30 1760 {lab=node}
 C {capa.sym} 60 1760 3 0 {name=Cu4_2 value=\{12.12f*cscale\} m=1}
-N 90 1760 260 1760 {}
+N 90 1760 260 1760 {lab=unit4_2}
 C {capa.sym} 130 1790 0 0 {name=Cw11 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 130 1820 0 0 {name=l37 lab=vss}
 C {sym/nfet.sym} 240 1790 0 0 {name=Nu4_2 model=nmos_lvt nfin=27 l=21n m=1}
@@ -170,7 +170,7 @@ C {capa.sym} 60 2080 3 0 {name=Cs34 value=\{26.9f*cscale\} m=1}
 N 90 2080 340 2080 {lab=rail34}
 N 0 2240 30 2240 {lab=node}
 C {capa.sym} 60 2240 3 0 {name=Cu34_0 value=\{0.18f*cscale\} m=1}
-N 90 2240 260 2240 {}
+N 90 2240 260 2240 {lab=unit34_0}
 C {capa.sym} 130 2270 0 0 {name=Cw13 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 130 2300 0 0 {name=l45 lab=vss}
 C {sym/nfet.sym} 240 2270 0 0 {name=Nu34_0 model=nmos_lvt nfin=1 l=21n m=1}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 290 2270 0 1 {name=l47 lab=vss}
 N 260 2300 340 2300 {lab=rail34}
 N 0 2400 30 2400 {lab=node}
 C {capa.sym} 60 2400 3 0 {name=Cu34_1 value=\{0.36f*cscale\} m=1}
-N 90 2400 260 2400 {}
+N 90 2400 260 2400 {lab=unit34_1}
 C {capa.sym} 130 2430 0 0 {name=Cw14 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 130 2460 0 0 {name=l48 lab=vss}
 C {sym/nfet.sym} 240 2430 0 0 {name=Nu34_1 model=nmos_lvt nfin=1 l=21n m=1}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 290 2430 0 1 {name=l50 lab=vss}
 N 260 2460 340 2460 {lab=rail34}
 N 0 2560 30 2560 {lab=node}
 C {capa.sym} 60 2560 3 0 {name=Cu34_2 value=\{0.72f*cscale\} m=1}
-N 90 2560 260 2560 {}
+N 90 2560 260 2560 {lab=unit34_2}
 C {capa.sym} 130 2590 0 0 {name=Cw15 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 130 2620 0 0 {name=l51 lab=vss}
 C {sym/nfet.sym} 240 2590 0 0 {name=Nu34_2 model=nmos_lvt nfin=2 l=21n m=1}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 270 2750 0 0 {name=l56 lab=band3}
 N 340 2750 370 2750 {lab=vss}
 C {lab_pin.sym} 370 2750 0 1 {name=l57 lab=vss}
 N 340 2780 340 2820 {}
-N 340 2800 400 2800 {}
+N 340 2800 400 2800 {lab=foot34}
 C {capa.sym} 400 2830 0 0 {name=Cw17 value=\{0.15f*wscale\} m=1}
 C {lab_pin.sym} 400 2860 0 0 {name=l58 lab=vss}
 C {sym/nfet.sym} 320 2850 0 0 {name=Nf34_4 model=nmos_lvt nfin=126 l=21n m=1}
@@ -289,7 +289,19 @@ N 400 2080 480 2080 {}
 C {res.sym} 480 2050 0 0 {name=Rh34 value=\{30k*rscale\} m=1}
 N 480 2020 500 2020 {lab=level34}
 C {lab_pin.sym} 500 2020 0 1 {name=lhRh34 lab=level34}
-N 400 2800 480 2800 {}
+N 400 2800 480 2800 {lab=foot34}
 C {res.sym} 480 2770 0 0 {name=Rh34_4 value=\{82k*rscale\} m=1}
 N 480 2740 500 2740 {lab=level4}
 C {lab_pin.sym} 500 2740 0 1 {name=lhRh34_4 lab=level4}
+C {lab_wire.sym} 190 640 0 0 {name=lu3_0 lab=unit3_0}
+C {lab_wire.sym} 190 800 0 0 {name=lu3_1 lab=unit3_1}
+C {lab_wire.sym} 190 960 0 0 {name=lu3_2 lab=unit3_2}
+C {lab_wire.sym} 190 1440 0 0 {name=lu4_0 lab=unit4_0}
+C {lab_wire.sym} 190 1600 0 0 {name=lu4_1 lab=unit4_1}
+C {lab_wire.sym} 190 1760 0 0 {name=lu4_2 lab=unit4_2}
+C {lab_wire.sym} 190 2240 0 0 {name=lu34_0 lab=unit34_0}
+C {lab_wire.sym} 190 2400 0 0 {name=lu34_1 lab=unit34_1}
+C {lab_wire.sym} 190 2560 0 0 {name=lu34_2 lab=unit34_2}
+C {lab_wire.sym} 370 2800 0 0 {name=lfoot34 lab=foot34}
+T {unit3_0 to unit34_2 name the unit nets on the segment rails, and foot34 the middle of the footer stack,} 460 -30 0 0 0.2 0.2 {}
+T {so that the ring bench's snapshot can start them at the held level} 460 -10 0 0 0.2 0.2 {}

@@ -215,7 +215,11 @@ def test_running_snapshot_names_nodes_of_the_ring():
     _, devices = netlist_diff.flatten(path.read_text(), "ring")
     nets = {net for device in devices for net in device.nets}
     state = ring.running_snapshot("xring", 0.63)
-    assert len(state) == 2 + 8 + 40
+    # supply, run, vbank, the stages' run nodes, 15 level lines and 16 inner nodes a bank
+    assert len(state) == 3 + 8 + 15 + 8 * 16
     missing = [node for node in state if node[len("xring."):] not in nets]
     assert missing == []
     assert state["xring.xstage3.xp"] == 0.63 and state["xring.xbank7.plate4"] == 0.0
+    held = ring.running_snapshot("xring", 0.63, 0.33)
+    assert held["xring.xbank7.unit34_2"] == 0.33 and held["xring.level4"] == 0.33
+    assert held["xring.xlevel.vbank"] == 0.33 and held["xring.xstage0.xn"] == 0.0
