@@ -703,17 +703,22 @@ def measure_lock_points(corner, preset, estimate, search_window, ns=N_RANGE, nam
         # Each fine point runs from its own start, so that it does not depend on the points
         # run before it. At ss a point reached by a step of vctrl within a run read up to 6 MHz
         # away from the same point run alone, a third of a 20 mV chord in a flat part of a band.
+        #
+        # Every run of a band takes its largest step from the band's estimate at vmid. The
+        # trapezoidal error moves with the step squared, so runs of one band at steps 15 %
+        # apart read about 0.2 % apart, as much as 3 mV of vctrl moves a band at ss.
         jobs = []
         for band, todo in sorted(wanted.items()):
+            fastest = 0.9 / estimate[band]
             if band in measured:
                 v_known = sorted(measured[band])
                 t_known = [1 / measured[band][v] for v in v_known]
                 period_at = lambda v, x=v_known, y=t_known: 1.05 * float(np.interp(v, x, y))
-                jobs += [lock_schedule(band, [v], period_at, period_at(v) / 1.1) for v in todo]
+                jobs += [lock_schedule(band, [v], period_at, fastest) for v in todo]
             else:
                 # up to 15 % off the estimate across vlo to vhi
                 period_at = lambda v, t=1 / vmid_frequency[band]: 1.15 * t
-                jobs.append(lock_schedule(band, todo, period_at, 0.9 / vmid_frequency[band]))
+                jobs.append(lock_schedule(band, todo, period_at, fastest))
         found, _ = ring.sweep(corner, "%s_pass%d" % (name, attempt + 1), jobs)
         for (band, v), f in found.items():
             measured.setdefault(band, {})[round(v, 4)] = float(f)

@@ -216,16 +216,22 @@ def running_snapshot(instance, high, bank=0.0):
     settled bank from its first periods. A node whose switch is on is pulled to vss within a
     few ps either way.
     """
-    state = {"%s.vring" % instance: high, "%s.runb" % instance: 0.0,
-             "%s.xlevel.vbank" % instance: bank}
+    state = {"%s.vring" % instance: high, "%s.runb" % instance: 0.0}
     for stage in range(4):
         state["%s.xstage%d.xp" % (instance, stage)] = high
         state["%s.xstage%d.xn" % (instance, stage)] = 0.0
+    state.update(bank_levels(instance, bank))
+    return state
+
+
+def bank_levels(instance, level):
+    """The band bank's inner nodes, its level lines and vbank, each at level."""
+    state = {"%s.xlevel.vbank" % instance: level}
     for line in BANK_LINES:
-        state["%s.%s" % (instance, line)] = bank
+        state["%s.%s" % (instance, line)] = level
     for node in range(8):
         for net in BANK_NODES:
-            state["%s.xbank%d.%s" % (instance, node, net)] = bank
+            state["%s.xbank%d.%s" % (instance, node, net)] = level
     return state
 
 

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -406,6 +407,10 @@ def deck(corner, top, setup, name, max_step):
     behavioural = setup.get("library", "")
     kick = ("v(xtop.ph0)=0 v(xtop.ph4)={vdd} v(xtop.ph2)={vdd} v(xtop.ph6)=0"
             if "ring" not in stand_ins else "v(xtop.xring.x)=1 v(xtop.xring.y)=0")
+    # the transistor ring's band bank starts at its held level, as in the ring bench's tuning
+    if "ring" not in stand_ins:
+        kick += "".join(" v(%s)={%g*vdd}" % (node, ring.BANK_SHARE)
+                        for node in ring.bank_levels("xtop.xring", 0.0))
     vctrl = setup["vctrl"]
     levels_ic = {node: vctrl for node in ["xtop.vctrl", "xtop.vtune", "xtop.iin"] + FILTER_NODES}
     for node, offset in setup.get("ic_offsets", {}).items():

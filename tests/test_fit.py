@@ -563,6 +563,24 @@ def test_lock_points_of_a_linear_ring_at_every_n(monkeypatch):
         assert distances[band] < min(distances) + 2
 
 
+def test_every_run_of_a_band_takes_one_largest_step(monkeypatch):
+    steps = {}
+    def sweep(corner, name, jobs):
+        found = {}
+        for job in jobs:
+            for band, v, *_ in job["rows"]:
+                steps.setdefault(band, set()).add(job["t_max"])
+                found[(band, v)] = linear_ring(band, v)
+        return found, None
+    monkeypatch.setattr(fit.ring, "sweep", sweep)
+    # the estimate runs 10 % fast, so a step taken from the measured points would differ
+    estimate = {band: 1.1 * linear_ring(band, PRESET["vmid"]) for band in range(32)}
+    fit.measure_lock_points(None, PRESET, estimate, 64)
+    assert steps and all(len(found) == 1 for found in steps.values())
+    band = min(steps)
+    assert steps[band].pop() == pytest.approx(0.9 / estimate[band] / fit.ring.STEPS_PER_PERIOD)
+
+
 def test_loop_rows_at_every_n_on_a_known_ring(monkeypatch):
     data, _ = measured_fit(monkeypatch)
     rows = fit.loop_rows(data, (KVCO_WINDOW, GM_TARGET))
