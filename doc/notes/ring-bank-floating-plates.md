@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With every block on transistors, the ring in the closed deck drifts after the deck starts from zero. At tt and ss it slows, and ss moves most. This keeps the ten-cycle check from holding lock at tt and ss (the ring left its lock by 3.6 ps at tt and 13.0 ps at ss over the check's last four held cycles, against 0.4 ps at ff) and the direct run from locking there (Loop bench: starting from the lock the transistors hold).
+With every block on transistors, the ring in the closed deck drifts after the deck starts from zero. At tt and ss it slows, and at ss it slows fastest in the first 40 ns. This keeps the ten-cycle check from holding lock at tt and ss (the ring left its lock by 3.6 ps at tt and 13.0 ps at ss over the check's last four held cycles, against 0.4 ps at ff) and the direct run from locking there (Loop bench: starting from the lock the transistors hold).
 
 ## How an off plate finds its level
 
@@ -19,7 +19,7 @@ The second current grows exponentially with the depth of the dip, so the pair re
 | -0.05 V (conduction on a dip) | -4.53 nA | -0.40 nA | -0.030 nA |
 | ratio of the two | 2.7 | 4.6 | 7.4 |
 
-(DC sweep of one device in each corner's models at its temperature.) At ss a dip of 50 mV conducts only 2.7 times the off leakage, so the balance needs deeper and longer dips, and the plates settle lower than at tt. At ff the leakage is twenty times smaller than at tt, so a plate above ground barely moves at all, and a plate that starts below its level is pumped up by its dips alone.
+(DC sweep of one device in each corner's models at its temperature.) At ss a dip of 50 mV conducts only 2.7 times the off leakage, so the balance needs deeper and longer dips than at tt, and for the same swing it lies lower. At ff the leakage is twenty times smaller than at tt, so a plate above ground barely moves at all, and a plate that starts below its level is pumped up by its dips alone.
 
 ## Runs at tt
 
@@ -45,42 +45,45 @@ In the first run every node was saved and averaged over 8 ns windows. The only n
 - In the other six banks they sat at 0.29 to 0.33 V and fell by 0.2 to 0.3 mV/ns.
 - Read as a relaxation from both sides towards one level, both populations give about 0.28 V and a time constant of about 155 ns (157 and 155 ns on rail34).
 
+The longer run at tt on e412e72 below does not bear this reading out. The banks not kicked only leak down there, at a steady rate, and the kicked banks rise by conduction on their dips, which is not one exponential. Neither population had reached its level after 88 ns.
+
 In the ring bench's deck, which starts every ring node at a running level and the plates at 0 V, the same nodes settled over about 400 ns. Plate4 went from 0.18 to 0.25 V and rail34 from 0.13 to 0.19 V, and the frequency moved with them.
 
 Runs that started the floating nodes at chosen levels through initial conditions did not hold those levels: at the first time point plate4 sat at 0.49 V against the 0.24 V asked. No run has therefore started with the bank already settled, and those runs are not used here.
 
-## Runs at ss and ff
+## Runs at every corner on e412e72
 
-The same deck was run at ss and ff on e412e72, on the schematic, in corner folders that `signoff sim` wrote, with `whole_loop.deck` patched from a script in a scratch folder. Each corner ran at the fit's 4.0 GHz band, with the gm and the charge pump off, the reference running from 6 ns, and the usual start from zero with the start kick. vctrl and the filter's start offsets came from the loop bench's coarse start in the same deck (three 5 ns runs and the kick probes), so vtune stayed within 0.4 mV of its start. Each corner ran twice, with the switch devices and with the resistors of the tt run. The device runs carried a 0 V source at each bank switch's terminals to read its current, which changes nothing in the circuit.
+The same deck was run at ss, tt and ff on e412e72, on the schematic, in corner folders that `signoff sim` wrote, with `whole_loop.deck` patched from a script in a scratch folder. Each corner ran at the fit's 4.0 GHz band, with the gm and the charge pump off, the reference running from 6 ns, and the usual start from zero with the start kick. vctrl and the filter's start offsets came from the loop bench's coarse start in the same deck (three 5 ns runs and the kick probes), so vtune stayed within 0.4 mV of that vctrl from 2 ns on. Each corner ran twice, with the switch devices and with the resistors of the tt run above. The device runs carried a 0 V source at each bank switch's terminals to read its current, which changes nothing in the circuit.
 
 | Corner | Band | Off switches | vctrl | Step | Length | CPU, devices | CPU, resistors |
 |---|---|---|---|---|---|---|---|
 | ss (0.665 V, 125 C) | 6 | band0, band3, band4 | 0.3064 V | 4 ps | 88 ns | 555 s | 433 s |
+| tt (0.70 V, 25 C) | 13 | band1, band4 | 0.3245 V | 4 ps | 88 ns | 691 s | 561 s |
 | ff (0.735 V, -40 C) | 22 | band0, band3 | 0.3313 V | 3 ps | 76 ns | 735 s | 582 s |
 
-Finding vctrl and the start offsets took another 129 s at ss and 173 s at ff. At ff the 4 ps step stopped on a time step too small in the coarse runs, so every ff run used 3 ps.
+Finding vctrl and the start offsets took another 129 s at ss, 113 s at tt and 173 s at ff. At ff the 4 ps step stopped on a time step too small in the coarse runs, so every ff run used 3 ps.
 
-Ring period, mean over 8 ns windows (the last ff window is 4 ns):
+Ring period, mean over 8 ns windows (the last ff window is 72 to 76 ns):
 
-| Window | ss, devices | ss, resistors | ff, devices | ff, resistors |
-|---|---|---|---|---|
-| 0 to 8 ns | 250.176 ps | 225.603 ps | 250.040 ps | 246.497 ps |
-| 8 to 16 ns | 250.192 ps | 225.576 ps | 250.030 ps | 246.553 ps |
-| 16 to 24 ns | 250.423 ps | 225.604 ps | 250.023 ps | 246.543 ps |
-| 24 to 32 ns | 250.568 ps | 225.630 ps | 250.017 ps | 246.550 ps |
-| 32 to 40 ns | 250.670 ps | 225.606 ps | 250.012 ps | 246.549 ps |
-| 40 to 48 ns | 250.705 ps | 225.615 ps | 250.010 ps | 246.541 ps |
-| 48 to 56 ns | 250.741 ps | 225.636 ps | 250.008 ps | 246.554 ps |
-| 56 to 64 ns | 250.769 ps | 225.611 ps | 250.006 ps | 246.543 ps |
-| 64 to 72 ns | 250.790 ps | 225.611 ps | 250.005 ps | 246.553 ps |
-| 72 to 80 ns | 250.796 ps | 225.641 ps | 250.007 ps (72 to 76 ns) | 246.553 ps (72 to 76 ns) |
-| 80 to 88 ns | 250.797 ps | 225.610 ps | | |
+| Window | ss, devices | ss, resistors | tt, devices | tt, resistors | ff, devices | ff, resistors |
+|---|---|---|---|---|---|---|
+| 0 to 8 ns | 250.176 ps | 225.603 ps | 250.074 ps | 214.253 ps | 250.040 ps | 246.497 ps |
+| 8 to 16 ns | 250.192 ps | 225.576 ps | 249.938 ps | 214.233 ps | 250.030 ps | 246.553 ps |
+| 16 to 24 ns | 250.423 ps | 225.604 ps | 249.986 ps | 214.230 ps | 250.023 ps | 246.543 ps |
+| 24 to 32 ns | 250.568 ps | 225.630 ps | 250.047 ps | 214.231 ps | 250.017 ps | 246.550 ps |
+| 32 to 40 ns | 250.670 ps | 225.606 ps | 250.113 ps | 214.231 ps | 250.012 ps | 246.549 ps |
+| 40 to 48 ns | 250.705 ps | 225.615 ps | 250.185 ps | 214.228 ps | 250.010 ps | 246.541 ps |
+| 48 to 56 ns | 250.741 ps | 225.636 ps | 250.263 ps | 214.226 ps | 250.008 ps | 246.554 ps |
+| 56 to 64 ns | 250.769 ps | 225.611 ps | 250.365 ps | 214.227 ps | 250.006 ps | 246.543 ps |
+| 64 to 72 ns | 250.790 ps | 225.611 ps | 250.427 ps | 214.229 ps | 250.005 ps | 246.553 ps |
+| 72 to 80 ns | 250.796 ps | 225.641 ps | 250.514 ps | 214.228 ps | 250.007 ps | 246.553 ps |
+| 80 to 88 ns | 250.797 ps | 225.610 ps | 250.583 ps | 214.227 ps | | |
 
-With the devices, the ring at ss slowed by 0.62 ps (2480 ppm) and had settled by about 70 ns. At ff it sped up by 0.035 ps (140 ppm) over 70 ns and was still moving. With resistors neither corner has a trend (within 0.07 ps at ss and 0.02 ps at ff after the first window). At ss vtune rose by 0.37 mV over the run in both decks, which is worth about 220 ppm of the 2480.
+With the devices, the ring at ss slowed by 0.62 ps (2480 ppm) and had settled by about 70 ns. At tt it slowed by 0.65 ps (2580 ppm) from 12 ns on, at a steady 0.008 ps/ns that had not eased by 88 ns. At ff it sped up by 0.035 ps (140 ppm) over 70 ns and was still moving. With resistors no corner has a trend (within 0.07 ps at ss and 0.03 ps at tt and ff after the first window). At ss vtune rose by 0.37 mV over the run in both decks, which is worth about 220 ppm of the 2480; at tt and ff it moved by less than 0.1 mV after 8 ns.
 
-Read as the check's held cycles would read it, the ring's edges at ss left the period of their first reference cycle by 11.0, 10.3 and 8.9 ps over the four reference cycles that start at 6, 10 and 14 ns, against 13.0 ps in the check. At ff the same reading gave -0.2 to -0.6 ps. The resistor runs give 0.4 to 1.2 ps here, from the reference's kicks alone.
+Read as the check's held cycles would read it, the ring's edges left the period of their first reference cycle over four reference cycles starting at 6 to 18 ns by 6.6 to 11.0 ps at ss, 1.7 to 3.1 ps at tt and -0.2 to -0.6 ps at ff. The check saw 13.0, 3.6 and 0.4 ps with the gm on. The resistor runs give 0.4 to 1.2 ps here, from the reference's kicks alone.
 
-Node levels, mean over whole ring cycles in each 8 ns window, in bank 0 (like the other five banks not kicked) and in bank 2 (ph2, kicked high, like bank 4). A segment rail is given for the group that its on units join to it. The time constant is a fit of one exponential to the windows after 8 ns.
+Node levels, mean over whole ring cycles in each 8 ns window, in bank 0 (like the other five banks not kicked) and in bank 2 (ph2, kicked high, like bank 4). A segment rail stands for the group that its on units join to it. The time constant is a fit of one exponential to the windows after 8 ns.
 
 | Corner, node | 4 ns | 12 ns | 28 ns | 44 ns | 68 ns | last window | Time constant |
 |---|---|---|---|---|---|---|---|
@@ -93,38 +96,47 @@ Node levels, mean over whole ring cycles in each 8 ns window, in bank 0 (like th
 | ss, bank 0, net10 | 0.016 V | 0.013 V | 0.006 V | 0.002 V | 0.001 V | 0.000 V | 20 ns |
 | ss, bank 2, plate3, plate4, rail34 | 0.16 V | 0.21 V | 0.22 V | 0.22 V | 0.22 V | 0.22 to 0.23 V | 11 ns |
 | ss, bank 2, plate0, net1, net4 | 0.13 to 0.14 V | 0.18 to 0.19 V | 0.20 to 0.21 V | 0.21 to 0.22 V | 0.21 to 0.22 V | 0.21 to 0.23 V | 14 to 17 ns |
+| tt, bank 0, rail34 (with net7, net9, net10) | 0.346 V | 0.343 V | 0.338 V | 0.332 V | 0.325 V | 0.319 V | still linear |
+| tt, bank 0, plate4 (with net4, net6) | 0.306 V | 0.304 V | 0.301 V | 0.298 V | 0.294 V | 0.292 V | still linear |
+| tt, bank 0, plate1, net2 | 0.292, 0.281 V | 0.291, 0.280 V | 0.290, 0.277 V | 0.289, 0.274 V | 0.287, 0.270 V | 0.286, 0.268 V | still linear |
+| tt, bank 2, plate4 | 0.145 V | 0.181 V | 0.203 V | 0.213 V | 0.223 V | 0.227 V | not one exponential |
+| tt, bank 2, rail34 | 0.095 V | 0.131 V | 0.153 V | 0.163 V | 0.171 V | 0.175 V | not one exponential |
 | ff, bank 0, plate3 | 0.328 V | 0.328 V | 0.327 V | 0.327 V | 0.327 V | 0.327 V | about 2 us |
 | ff, bank 0, rail34 | 0.306 V | 0.306 V | 0.306 V | 0.305 V | 0.305 V | 0.304 V | about 2 us |
-| ff, bank 0, plate0, net1, net4 | 0.27 to 0.30 V | | | | | no change beyond 1 mV | 0.3 to 2 us |
-| ff, bank 2, plate3 | 0.116 V | 0.144 V | 0.162 V | 0.171 V | 0.180 V | 0.182 V | see below |
-| ff, bank 2, rail34 | 0.149 V | 0.177 V | 0.194 V | 0.203 V | 0.212 V | 0.214 V | see below |
+| ff, bank 0, plate0, net1, net4 | 0.27 to 0.30 V | | | | | within 1 mV of 4 ns | 0.3 to 2 us |
+| ff, bank 2, plate3 | 0.116 V | 0.144 V | 0.162 V | 0.171 V | 0.180 V | 0.182 V | not one exponential |
+| ff, bank 2, rail34 | 0.149 V | 0.177 V | 0.194 V | 0.203 V | 0.212 V | 0.214 V | not one exponential |
 
 At ss every node of bank 0 fell from where the start left it to a level 40 to 60 mV lower, and every node of bank 2 rose to the level its counterpart in bank 0 reached. The segment rails took 11 to 18 ns. Plate0 and the unit nets net1, net4 and net7, which hang behind switches of 1 to 3 fins on a rail that floats itself, took 34 to 70 ns in the banks not kicked. In the last window the plates and rails of every bank swung from about -0.05 to 0.51 V. Plate4 of bank 0 spent 34 % of each cycle below ground there, against 3 % in the first 8 ns. The resistor run held every floating node where the start left it (0.17 to 0.29 V in bank 0, -0.22 to -0.37 V in bank 2), because 1 Tohm on some fF holds a charge for milliseconds.
 
-At ff the nodes of bank 0 stayed within 2 mV of where the start left them (0.29 to 0.33 V on the rails and plate0), drifting down by 0.006 to 0.027 mV/ns. Their plates dip to 0 V at most, so only the off leakage moves them, and a one-exponential fit gives 0.3 to 2 us. The nodes of bank 2 started 0.16 to 0.21 V below them and rose by about 65 mV. At 72 ns their plates still dipped to -0.09 to -0.10 V and spent 38 to 40 % of each cycle below ground, and they were still rising by 0.4 mV/ns, 0.09 to 0.15 V short of bank 0. Their rise is not one exponential: a fit from 8 ns gives 32 ns and one from 28 ns gives 47 ns, because the charge pumped in on the dips falls off exponentially as the dips shrink. The level they tend to is where the other banks already sit, and from the rate seen that takes hundreds of nanoseconds at least and more as the rise slows.
+At tt the nodes of bank 0 fell steadily by 0.1 to 0.4 mV/ns. Their dips reached at most 10 mV below ground (plate1 and net2) and stayed 3 to 90 mV above it on plate4 and rail34, so they fell by leakage alone and had not slowed by 88 ns, which leaves their time constant and their level undetermined. The nodes of bank 2 rose from 0.10 to 0.15 V by about 80 mV, fast at first and at 0.25 mV/ns at the end, while their dips shrank from -0.10 to about -0.07 V.
 
-The switch currents fit these rates, though their window means are good only to about 10 nA, because the displacement currents through the junctions are large. At ss the band4 footer of bank 0 (135 fins) passed 170 nA net out of plate4 in the first 8 ns and nothing beyond that error from 48 ns on. At 1.66 nA a fin its leakage alone would move the roughly 70 fF on plate4 by about 3 mV/ns, against 2.3 mV/ns seen in the first 8 ns. At ff the footer of rail34 in bank 2 (126 fins) passed 6 to 7 nA into the rail at the end, which is the size that the 0.4 mV/ns on its roughly 25 fF needs and below what the method resolves.
+At ff the nodes of bank 0 stayed within 2 mV of where the start left them (0.29 to 0.33 V on the rails and plate0), drifting down by 0.006 to 0.027 mV/ns. Their plates dip to 0 V at most, so only the off leakage moves them, and a one-exponential fit gives 0.3 to 2 us. The nodes of bank 2 started 0.16 to 0.21 V below them and rose by about 65 mV. At 72 ns their plates still dipped to -0.09 to -0.10 V and spent 38 to 40 % of each cycle below ground, and they were still rising by 0.4 mV/ns, 0.09 to 0.15 V short of bank 0.
+
+The rise of the kicked banks at tt and ff is not one exponential: at ff a fit from 8 ns gives 32 ns and one from 28 ns gives 47 ns, because the charge pumped in on the dips falls off exponentially as the dips shrink. From the rates seen, the kicked banks need hundreds of nanoseconds at least to meet the others at tt and ff, and more as their rise slows.
+
+The switch currents fit these rates, though their window means are good only to about 10 nA, because the displacement currents through the junctions are large. At ss the band4 footer of bank 0 (135 fins) passed 170 nA net out of plate4 in the first 8 ns and nothing beyond that error from 48 ns on. At 1.66 nA a fin its leakage alone would move the roughly 70 fF on plate4 by about 3 mV/ns, against 2.3 mV/ns seen in the first 8 ns. At tt and ff the currents are below what the method resolves.
 
 ## Cause
 
-At every corner the drift is the bank's floating nodes settling, through their own switch devices, from the level at which the start leaves them to the level at which leakage and conduction on the dips balance. With the switches replaced by linear resistors the drift is gone at all three corners. What differs between corners is how far the nodes have to go and how fast they get there.
+At every corner the drift is the bank's floating nodes moving, through their own switch devices, from the level at which the start leaves them towards the level at which leakage and conduction on the dips balance. In the six banks not kicked the start leaves the nodes above that level, with dips that barely reach ground, so leakage pulls them down. In the banks of ph2 and ph4 the start leaves them well below it, and conduction on their deep dips pumps them up. With the switches replaced by linear resistors the drift is gone at every corner. What differs between corners is how fast the two populations move.
 
-The ring is slower when more of the plates' swing lies below ground. At ss plate4 of bank 0 went from 3 to 34 % of each cycle below ground while the ring slowed, and at ff the plates and rail of bank 2 went from about 44 % to about 39 % while it sped up. We read this as the off switch conducting on the dip, so that the capacitor behind it loads the node for that part of the cycle. A lower level also lowers the reverse bias on the switch junctions and adds to their capacitance, and these runs do not separate the two. At ss a fifth of the slowing came after 36 ns, when the segment rails had made about 85 % of their move and the unit nets only about half of theirs, so the small nodes carry part of the drift.
+The ring slows as the nodes of the banks not kicked fall and speeds up as those of the kicked banks rise, and every corner follows this sign: at ss and tt both populations move and the first wins, and at ff only the kicked banks move. The runs do not isolate how the level sets the load. Conduction on the dips cannot be all of it, because at tt the ring slowed while the share of the cycle that the rails spent below ground fell. The off switches' junction capacitance, which grows as their reverse bias falls and sits in series with each off unit, fits every corner, but no run measured it.
 
-At tt the balance lies near 0.28 V, close to where the start leaves six of the eight banks. Mainly the banks of ph2 and ph4 move, whose plates the start kick leaves low, and they take about 155 ns.
+At ss the leakage is about 19 times that at tt, so the banks not kicked fall fast, by 40 to 60 mV to a balance where their plates spend a third of each cycle below ground (at 125 C a 50 mV dip conducts only 2.7 times the off leakage). A reading in which the fast leakage ends the drift before the check's held cycles misses how long the fall still takes: 11 to 18 ns on the segment rails and 34 to 70 ns on plate0 and the unit nets behind small switches on floating rails. So the ring's period moves most steeply from 8 to 40 ns after the start, which is where the check holds its lock (0.024 ps/ns from 8 to 32 ns, three times the tt rate). With about 220 ppm from vtune, the ring slows by 2480 ppm in all and then stops. With the gm off this gave 7 to 11 ps over four reference cycles, against the check's 13.0 ps.
 
-At ss the leakage is about 19 times that at tt, so the nodes do settle fast. The review's reading that fast leakage ends the drift before the check's held cycles misses two things. First, the balance lies 40 to 60 mV below the start level, because at 125 C a dip conducts only 2.7 times the off leakage, so the plates must spend a third of each cycle below ground to hold their charge. All eight banks therefore move, and the six banks not kicked move towards more conduction on the dips, which slows the ring by 2480 ppm in all. Second, the move takes 11 to 18 ns on the segment rails and 34 to 70 ns on plate0 and the unit nets behind small switches on floating rails, so it spans 8 to 70 ns after the start, which is exactly where the check holds its lock. This gave about 11 ps over four reference cycles with the gm off, against the check's 13.0 ps.
+At tt the same fall runs about ten times slower, at 0.1 to 0.4 mV/ns, and had not eased after 88 ns, while the kicked banks rose. The ring slowed at a steady 0.008 ps/ns, which gave 2 to 3 ps over four reference cycles against the check's 3.6 ps, and it will go on for hundreds of nanoseconds.
 
-At ff the leakage is about 20 times smaller than at tt, and a dip conducts 7.4 times the leakage. The six banks not kicked start near their balance and stay there, drifting on leakage alone with time constants of microseconds. The banks of ph2 and ph4, started 0.16 to 0.21 V low, are pumped up by their dips. They rose about 65 mV in 76 ns and were still 0.09 to 0.15 V short, slowing as they went. The ring moves only 140 ppm over the run, faster as the dips shrink, because only two banks move. That is why the check held its lock at ff. The settling itself is slow, lasting hundreds of nanoseconds to microseconds, so it reaches into windows that are longer than the check.
+At ff the leakage is about 20 times smaller than at tt, so the banks not kicked hardly move, with time constants of microseconds. Only the kicked banks move, pumped up by their dips, and the ring speeds up by 140 ppm over the run. That is why the check held its lock at ff. The settling itself is the slowest of the three: the banks not kicked take microseconds, and the kicked banks were still 0.09 to 0.15 V short after 76 ns.
 
 ## What it touches
 
-- The ring bench reads each band a few periods after its start, with the plates at 0 V. In the tt run above, the 4.0 GHz band ran 1300 ppm faster 100 ns later and ended 820 ppm faster. The tuning fit's errors (about 0.6 %) are larger than this, but the closed deck and the check see the drift while they run.
-- In the closed deck the start kick leaves the banks of ph2 and ph4 at other levels than the rest. At tt and ff these two banks carry the drift. At ss every bank moves.
-- In the product, a switch that opens during band search leaves its plate at 0 V, as the kicked banks' plates start here. At ss it would settle within about 70 ns. At tt it would take hundreds of nanoseconds, and at ff microseconds, which is inside the count windows (256 ns and more) and the relock and Kvco windows. This is read from the runs above, and no band change was run.
+- The ring bench reads each band a few periods after its start, with the plates at 0 V. In the ring bench's deck at tt above, the 4.0 GHz band ran 1300 ppm faster 100 ns later and ended 820 ppm faster. The tuning fit's errors (about 0.6 %) are larger than this, but the closed deck and the check see the drift while they run.
+- In the closed deck the start kick leaves the banks of ph2 and ph4 far below the rest, and the other six banks start above their balance. At ss the drift is over within about 70 ns, at tt it lasts hundreds of nanoseconds, and at ff microseconds.
+- In the product, a switch that opens during band search leaves its plate at 0 V, as the kicked banks' plates start here. From the rates above it would settle within about 70 ns at ss, over hundreds of nanoseconds at tt and over microseconds at ff, which is inside the count windows (256 ns and more) and the relock and Kvco windows. No band change was run.
 
 ## Fix, not made yet
 
 The bank must be fitted again once the fix is in, and the band plan, the ring bench and every row after it rerun. This belongs with the ring's revision against the revised ring row of the plan, together with the headroom at ss and ff. Until then, the check's ratio at tt and ss and the direct runs at tt and ss stay open.
 
-The fix must give every node behind an off switch (plate0 to plate4, rail34, net1 to net9 and net10) a DC path of its own that holds it near 0.3 V while its switch is off, and the node must settle there within 20 ns at every corner. The path's impedance at 4 GHz must stay far above the unit's reactance, so that an off unit still leaves the ring node alone, and holding the node at 0.3 V keeps its swing above ground so that the off switch never conducts on a dip.
+The fix must give every node behind an off switch (plate0 to plate4, rail34, net1 to net9 and net10) a DC path of its own that holds it near 0.3 V while its switch is off, and the node must settle there within 20 ns at every corner. The path's impedance at 4 GHz must stay far above the unit's reactance, so that an off unit still leaves the ring node alone. A node held at 0.3 V keeps its dips at or above ground (the plates swing by 0.56 V at ss and 0.61 V at ff), so the off switch no longer rectifies.
