@@ -121,11 +121,11 @@ The switch currents fit these rates, though their window means are good only to 
 
 At every corner the drift is the bank's floating nodes moving, through their own switch devices, from the level at which the start leaves them towards the level at which leakage and conduction on the dips balance. In the six banks not kicked the start leaves the nodes above that level, with dips that barely reach ground, so leakage pulls them down. In the banks of ph2 and ph4 the start leaves them well below it, and conduction on their deep dips pumps them up. With the switches replaced by linear resistors the drift is gone at every corner. What differs between corners is how fast the two populations move.
 
-The ring slows as the nodes of the banks not kicked fall and speeds up as those of the kicked banks rise, and every corner follows this sign: at ss and tt both populations move and the first wins, and at ff only the kicked banks move. The runs do not isolate how the level sets the load. Conduction on the dips cannot be all of it, because at tt the ring slowed while the share of the cycle that the rails spent below ground fell. The off switches' junction capacitance, which grows as their reverse bias falls and sits in series with each off unit, fits every corner, but no run measured it.
+The ring slows as the nodes of the banks not kicked fall and speeds up as those of the kicked banks rise, and every corner follows this sign: at ss and tt both populations move and the fall of the six banks outweighs the rise of the two, and at ff only the kicked banks move. The runs do not isolate how the level sets the load. Conduction on the dips cannot be all of it, because at tt the ring slowed while the share of the cycle that the rails spent below ground fell. The off switches' junction capacitance, which grows as their reverse bias falls and sits in series with each off unit, fits every corner, but no run measured it.
 
 At ss the leakage is about 19 times that at tt, so the banks not kicked fall fast, by 40 to 60 mV to a balance where their plates spend a third of each cycle below ground (at 125 C a 50 mV dip conducts only 2.7 times the off leakage). A reading in which the fast leakage ends the drift before the check's held cycles misses how long the fall still takes: 11 to 18 ns on the segment rails and 34 to 70 ns on plate0 and the unit nets behind small switches on floating rails. So the ring's period moves most steeply from 8 to 40 ns after the start, which is where the check holds its lock (0.024 ps/ns from 8 to 32 ns, three times the tt rate). With about 220 ppm from vtune, the ring slows by 2480 ppm in all and then stops. With the gm off this gave 7 to 11 ps over four reference cycles, against the check's 13.0 ps.
 
-At tt the same fall runs about ten times slower, at 0.1 to 0.4 mV/ns, and had not eased after 88 ns, while the kicked banks rose. The ring slowed at a steady 0.008 ps/ns, which gave 2 to 3 ps over four reference cycles against the check's 3.6 ps, and it will go on for hundreds of nanoseconds.
+At tt the same fall runs about ten times slower, at 0.1 to 0.4 mV/ns, and had not eased after 88 ns, while the kicked banks rose. The ring slowed at a steady 0.008 ps/ns, which gave 2 to 3 ps over four reference cycles against the check's 3.6 ps. The dips on plate4 and rail34 had not yet reached ground, so we expect the fall, and the drift, to go on for hundreds of nanoseconds.
 
 At ff the leakage is about 20 times smaller than at tt, so the banks not kicked hardly move, with time constants of microseconds. Only the kicked banks move, pumped up by their dips, and the ring speeds up by 140 ppm over the run. That is why the check held its lock at ff. The settling itself is the slowest of the three: the banks not kicked take microseconds, and the kicked banks were still 0.09 to 0.15 V short after 76 ns.
 
@@ -139,4 +139,4 @@ At ff the leakage is about 20 times smaller than at tt, so the banks not kicked 
 
 The bank must be fitted again once the fix is in, and the band plan, the ring bench and every row after it rerun. This belongs with the ring's revision against the revised ring row of the plan, together with the headroom at ss and ff. Until then, the check's ratio at tt and ss and the direct runs at tt and ss stay open.
 
-The fix must give every node behind an off switch (plate0 to plate4, rail34, net1 to net9 and net10) a DC path of its own that holds it near 0.3 V while its switch is off, and the node must settle there within 20 ns at every corner. The path's impedance at 4 GHz must stay far above the unit's reactance, so that an off unit still leaves the ring node alone. A node held at 0.3 V keeps its dips at or above ground (the plates swing by 0.56 V at ss and 0.61 V at ff), so the off switch no longer rectifies.
+The fix must give every node behind an off switch (plate0 to plate4, rail34, net1 to net9 and net10) a DC path of its own that holds it near 0.3 V while its switch is off, and the node must settle there within 20 ns at every corner. The path's impedance at 4 GHz must stay far above the unit's reactance, so that an off unit still leaves the ring node alone. A node held at 0.3 V keeps its dips near or above ground (the plates swing by 0.56 V at ss and 0.61 V at ff), so the off switch hardly conducts on them and no longer rectifies.
