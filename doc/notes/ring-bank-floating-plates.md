@@ -135,8 +135,8 @@ At ff the leakage is about 20 times smaller than at tt, so the banks not kicked 
 - In the closed deck the start kick leaves the banks of ph2 and ph4 far below the rest, and the other six banks start above their balance. At ss the drift is over within about 70 ns, at tt it lasts hundreds of nanoseconds, and at ff microseconds.
 - In the product, a switch that opens during band search leaves its plate at 0 V, as the kicked banks' plates start here. From the rates above it would settle within about 70 ns at ss, over hundreds of nanoseconds at tt and over microseconds at ff, which is inside the count windows (256 ns and more) and the relock and Kvco windows. No band change was run.
 
-## Fix, not made yet
-
-The bank must be fitted again once the fix is in, and the band plan, the ring bench and every row after it rerun. This belongs with the ring's revision against the revised ring row of the plan, together with the headroom at ss and ff. Until then, the check's ratio at tt and ss and the direct runs at tt and ss stay open.
+## Fix
 
 The fix must give every node behind an off switch (plate0 to plate4, rail34, net1 to net9 and net10) a DC path of its own that holds it near 0.3 V while its switch is off, and the node must settle there within 20 ns at every corner. The path's impedance at 4 GHz must stay far above the unit's reactance, so that an off unit still leaves the ring node alone. A node held at 0.3 V keeps its dips near or above ground (the plates swing by 0.56 V at ss and 0.61 V at ff), so the off switch hardly conducts on them and no longer rectifies.
+
+The fix is now made (note "Holding the band bank's off nodes at a level"): every such node returns through a hold resistor to a level line at 0.47 vdd while its switch is off. The unit nets are now named unit3_0 to unit34_2 and the middle of the footer stack foot34, in place of net1 to net10.
