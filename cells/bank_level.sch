@@ -15,20 +15,20 @@ C {ipin.sym} -900 -700 0 0 {name=p7 lab=band3}
 C {ipin.sym} -900 -680 0 0 {name=p8 lab=band4}
 T {vbank sits at 0.47 vdd, near the ring nodes' mean, so an off plate never swings below vss} -900 -620 0 0 0.2 0.2 {}
 T {and the off switch stays off. The 4 k divider (20 ps per fF of plate) runs with the ring,} -900 -600 0 0 0.2 0.2 {}
-T {the 60 k one alone holds the level against leakage in standby. Both have the same ratio,} -900 -580 0 0 0.2 0.2 {}
-T {resistors and switch fins scaled by 15, so the level does not step at wake.} -900 -560 0 0 0.2 0.2 {}
-C {sym/pfet.sym} -800 -460 2 1 {name=Nweak_p model=pmos_lvt nfin=4 l=21n m=1}
+T {the 20 k one alone holds the level against leakage in standby. Both have the same ratio,} -900 -580 0 0 0.2 0.2 {}
+T {resistors and switch fins scaled by 5, so the level does not step at wake.} -900 -560 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -800 -460 2 1 {name=Nweak_p model=pmos_lvt nfin=12 l=21n m=1}
 N -780 -520 -780 -490 {lab=vdd}
 C {lab_pin.sym} -780 -520 0 1 {name=l1 lab=vdd}
 N -850 -460 -820 -460 {lab=vss}
 C {lab_pin.sym} -850 -460 0 0 {name=l2 lab=vss}
 N -780 -460 -750 -460 {lab=vdd}
 C {lab_pin.sym} -750 -460 0 1 {name=l3 lab=vdd}
-C {res.sym} -780 -370 0 0 {name=Rweak_top value=\{31.8k*rscale\} m=1}
+C {res.sym} -780 -370 0 0 {name=Rweak_top value=\{10.6k*rscale\} m=1}
 N -780 -430 -780 -400 {}
-C {res.sym} -780 -280 0 0 {name=Rweak_bot value=\{28.2k*rscale\} m=1}
+C {res.sym} -780 -280 0 0 {name=Rweak_bot value=\{9.4k*rscale\} m=1}
 N -780 -340 -780 -310 {lab=vbank}
-C {sym/nfet.sym} -800 -190 0 0 {name=Nweak_n model=nmos_lvt nfin=3 l=21n m=1}
+C {sym/nfet.sym} -800 -190 0 0 {name=Nweak_n model=nmos_lvt nfin=9 l=21n m=1}
 N -780 -250 -780 -220 {}
 N -850 -190 -820 -190 {lab=vdd}
 C {lab_pin.sym} -850 -190 0 0 {name=l4 lab=vdd}
