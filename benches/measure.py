@@ -97,6 +97,63 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def window_frequencies(edges, start, end, periods):
+    """Frequency over consecutive windows of whole periods between start and end.
+
+    The windows begin at the first edge at or after start and each spans periods ring
+    periods; a part window at the end is dropped. Returns their begin and end times and
+    their frequencies.
+    """
+    edges = _increasing("edges", _vector("edges", edges, 2))
+    start = _scalar("start", start)
+    end = _scalar("end", end)
+    periods = _count("periods", periods, 1)
+    if end <= start:
+        raise MeasureError("segment end %.6g s is not after its start %.6g s" % (end, start))
+
+    inside = edges[(edges >= start) & (edges <= end)]
+    count = (inside.size - 1) // periods
+    if count < 1:
+        raise MeasureError("%d edges from %.6g to %.6g s fill no window of %d periods"
+                           % (inside.size, start, end, periods))
+    bounds = inside[:count * periods + 1:periods]
+    return bounds[:-1], bounds[1:], periods / np.diff(bounds)
+
+
+def settle_move(edges, start, end, periods, settle_after, final_span):
+    """Worst frequency move in ppm of a segment, over windows that begin settle_after or more
+    after its start, against the frequency over its last final_span.
+
+    ppm is the magnitude and signed_ppm keeps the sign (positive: faster than the final
+    frequency); the table (begin, end, freq, move_ppm, judged) covers every window.
+    """
+    start = _scalar("start", start)
+    end = _scalar("end", end)
+    settle_after = _scalar("settle_after", settle_after, positive=True)
+    final_span = _scalar("final_span", final_span, positive=True)
+    if end - start < settle_after + final_span:
+        raise MeasureError("segment of %.6g s is shorter than %.6g s settling and %.6g s final span"
+                           % (end - start, settle_after, final_span))
+    begin, finish, freq = window_frequencies(edges, start, end, periods)
+
+    edges = np.asarray(edges, dtype=float)
+    tail = edges[(edges >= end - final_span) & (edges <= end)]
+    if tail.size < periods + 1:
+        raise MeasureError("%d edges in the last %.6g s, a final frequency needs %d"
+                           % (tail.size, final_span, periods + 1))
+    f_final = (tail.size - 1) / (tail[-1] - tail[0])
+
+    move = 1e6 * (freq / f_final - 1)
+    judged = begin >= start + settle_after
+    if not np.any(judged):
+        raise MeasureError("no window of %d periods begins %.6g s or more after %.6g s"
+                           % (periods, settle_after, start))
+    worst = np.flatnonzero(judged)[np.argmax(np.abs(move[judged]))]
+    return {"ppm": float(abs(move[worst])), "signed_ppm": float(move[worst]),
+            "at": float(begin[worst]), "f_final": float(f_final),
+            "begin": begin, "end": finish, "freq": freq, "move_ppm": move, "judged": judged}
+
+
 def band_overlap_pct(fmin, fmax):
     """Least overlap of adjacent bands as a percent of the step between their centres.
 

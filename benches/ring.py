@@ -52,6 +52,15 @@ STALL = re.compile(r"timestep too small|simulation\(s\) aborted|incomplete or em
                    re.IGNORECASE)
 R_CONTROL = 100
 
+# settling after a start with the bank's nodes at 0 V and after a band change, both in the
+# band at 4.0 GHz and at its vctrl
+T_START = 50e-9
+T_BAND = 50e-9
+SETTLE_AFTER = 20e-9
+SETTLE_PERIODS = 12
+FINAL_SPAN = 5e-9
+SETTLE_NODES = ("xring.xbank0.plate1", "xring.xbank0.plate4", "xring.xbank0.rail34")
+
 CLOCKS = ("ck_i", "ck_q", "ck_ib", "ck_qb")
 
 # the loop's loads on the ring nodes, wired as in loop/tether.sp, and their quiet controls:
@@ -159,7 +168,9 @@ def pwl_pairs(values, starts):
 
 # simulation
 
-def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include=None):
+def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include=None,
+            band_changes=()):
+    """The ring deck, starting in band; band_changes lists (time, band) steps after the start."""
     vdd = corner.vdd
     lines = [".include %s" % path for path in ([include] if include else [])]
     lines += [".include %s" % (ROOT / "loop/clock_tree_load.sp"),
@@ -171,8 +182,17 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
              "ven en 0 %.6g" % vdd,
              "vvctrl vctrl_src 0 PWL(%s)" % " ".join("%.6e %.6g" % pair for pair in pairs),
              "rvctrl vctrl_src vctrl %g" % R_VCTRL]
+
+    # DC band sources unless the band steps, so that the sweep's alter of vband still works
+    codes = [band] + [code for _, code in band_changes]
+    starts = [0.0] + [time for time, _ in band_changes]
     for bit in range(5):
-        lines.append("vband%d band%d_src 0 %.6g" % (bit, bit, vdd * ((band >> bit) & 1)))
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        if len(codes) == 1:
+            lines.append("vband%d band%d_src 0 %.6g" % (bit, bit, levels[0]))
+        else:
+            lines.append("vband%d band%d_src 0 PWL(%s)" % (bit, bit, " ".join(
+                "%.6e %.6g" % pair for pair in pwl_pairs(levels, starts))))
         lines.append("rband%d band%d_src band%d %g" % (bit, bit, bit, R_CONTROL))
     cells = dict(cells or {})
     lines += ["xring vdd vss vctrl band0 band1 band2 band3 band4 run "
@@ -426,6 +446,72 @@ def tuning(corner, power_point=False):
     return result
 
 
+# settling after a start and a band change
+
+def neighbour_band(band):
+    """The adjacent band code that differs from band in the most bits."""
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+        raise measure.MeasureError("band must be a code from 0 to %d, got %r" % (BANDS - 1, band))
+    neighbours = [code for code in (band + 1, band - 1) if 0 <= code < BANDS]
+    return max(neighbours, key=lambda code: bin(code ^ band).count("1"))
+
+
+def settle_figures(edges, t_start, t_band):
+    """Worst moves after the start (0 to t_start) and after the band change (to t_start + t_band)."""
+    segments = {"start": (0.0, t_start), "band": (t_start, t_start + t_band)}
+    found = {name: measure.settle_move(edges, begin, end, SETTLE_PERIODS, SETTLE_AFTER, FINAL_SPAN)
+             for name, (begin, end) in segments.items()}
+    found["worst"] = max(("start", "band"), key=lambda name: found[name]["ppm"])
+    return found
+
+
+def settle_table(found):
+    """Rows of the frequency-against-time table of both segments."""
+    rows = []
+    for name in ("start", "band"):
+        item = found[name]
+        for begin, end, freq, move, judged in zip(item["begin"], item["end"], item["freq"],
+                                                  item["move_ppm"], item["judged"]):
+            rows.append((name, begin, end, freq, move, bool(judged)))
+    return rows
+
+
+def settling(corner, result):
+    """Start in the band at 4.0 GHz, change to its neighbour after T_START, run T_BAND more."""
+    band, vctrl = result["band_4g"], result["vctrl_4g"]
+    target = neighbour_band(band)
+    fastest = max(float(np.interp(vctrl, *result["bands"][code])) for code in (band, target))
+    t_stop = T_START + T_BAND
+    item = {"band": band, "rows": [], "pairs": [(0.0, vctrl), (t_stop, vctrl)],
+            "t_stop": t_stop, "t_max": 1 / (fastest * STEPS_PER_PERIOD)}
+    vectors = ["v(ph0)", "v(ph4)"] + ["v(%s)" % node for node in SETTLE_NODES]
+    wave, = simulate(corner, "ring_settle", [item], vectors, band_changes=[(T_START, target)])
+    found = settle_figures(ring_edges(wave), T_START, T_BAND)
+    found.update({"band_from": band, "band_to": target, "wave": wave})
+    return found
+
+
+def report_settling(corner, found):
+    rows = settle_table(found)
+    lines = ["segment,begin_ns,end_ns,freq_ghz,move_ppm,judged"]
+    lines += ["%s,%.4f,%.4f,%.7f,%.2f,%d" % (name, begin * 1e9, end * 1e9, freq * 1e-9, move, judged)
+              for name, begin, end, freq, move, judged in rows]
+    (corner.folder / "ring_settle.csv").write_text("\n".join(lines) + "\n")
+
+    print("settling: band %d to %d at %.1f ns, windows of %d periods, %.1f CPU-s"
+          % (found["band_from"], found["band_to"], T_START * 1e9, SETTLE_PERIODS, found["cpu_s"]),
+          file=sys.stderr)
+    for name, begin, end, freq, move, judged in rows:
+        print("%-5s %8.3f to %8.3f ns  %.6f GHz  %+9.1f ppm%s"
+              % (name, begin * 1e9, end * 1e9, freq * 1e-9, move, "" if judged else "  (settling)"),
+              file=sys.stderr)
+    wave = found["wave"]
+    for t in (0.5e-9, SETTLE_AFTER, T_START, T_START + SETTLE_AFTER, T_START + T_BAND):
+        levels = ["%s %.4f V" % (node.split(".")[-1], np.interp(t, wave["time"], wave["v(%s)" % node]))
+                  for node in SETTLE_NODES]
+        print("bank 0 at %6.1f ns: %s" % (t * 1e9, ", ".join(levels)), file=sys.stderr)
+
+
 # power and quadrature
 
 def quad_and_power(corner, wave, row):
@@ -456,6 +542,9 @@ def main():
     fmin = np.array([freq.min() for _, freq in curves])
     fmax = np.array([freq.max() for _, freq in curves])
     point = result["power_point"]
+    before = spice.cpu_seconds()
+    settled = settling(corner, result)
+    settled["cpu_s"] = spice.cpu_seconds() - before
 
     spice.emit("fmin_ghz", fmin.min() * 1e-9)
     spice.emit("fmax_ghz", fmax.max() * 1e-9)
@@ -465,6 +554,10 @@ def main():
     spice.emit("kvco_ghz_per_v", result["kvco_4g"] * 1e-9)
     spice.emit("power_mw_4g", point["power"] * 1e3)
     spice.emit("quad_error_deg", point["quad_error_deg"])
+    spice.emit("settle_start_ppm", settled["start"]["ppm"])
+    spice.emit("settle_band_ppm", settled["band"]["ppm"])
+    spice.emit("settle_ppm", settled[settled["worst"]]["ppm"])
+    spice.emit("settle_band_to", settled["band_to"])
     spice.emit("cpu_s", spice.cpu_seconds())
 
     # tuning table for the log, kept off stdout
@@ -474,6 +567,7 @@ def main():
     print("at %.4f GHz (vctrl %.4f V): ring %.3f mW, clkbuf with loads %.3f mW, ring supply %.3f V"
           % (point["freq"] * 1e-9, point["vctrl"], point["ring_power"] * 1e3,
              point["buffer_power"] * 1e3, point["ring_supply"]), file=sys.stderr)
+    report_settling(corner, settled)
 
 
 if __name__ == "__main__":

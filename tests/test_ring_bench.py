@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import ring  # noqa: E402
 import spice  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PS = 1e-12
@@ -219,3 +220,173 @@ def test_running_snapshot_names_nodes_of_the_ring():
     missing = [node for node in state if node[len("xring."):] not in nets]
     assert missing == []
     assert state["xring.xstage3.xp"] == 0.63 and state["xring.xbank7.plate4"] == 0.0
+
+
+def test_settle_nodes_are_nodes_of_the_ring():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "cells"))
+    import netlist_diff
+    path = Path(__file__).resolve().parents[1] / "build/netlist/ring.spice"
+    assert path.is_file(), "%s is missing: run make netlists" % path
+    _, devices = netlist_diff.flatten(path.read_text(), "ring")
+    nets = {net for device in devices for net in device.nets}
+    assert [node for node in ring.SETTLE_NODES if node[len("xring."):] not in nets] == []
+
+
+# settling after a start and a band change
+
+F0 = 4e9
+
+
+def edge_train(freq, t_end, dt=1 * PS):
+    """Rising-edge times of a ring whose frequency follows freq(t), its phase starting at 0."""
+    t = np.arange(0.0, t_end + dt / 2, dt)
+    f = freq(t)
+    phase = np.concatenate(([0.0], np.cumsum(dt * (f[1:] + f[:-1]) / 2)))
+    return np.interp(np.arange(0, np.floor(phase[-1]) + 1), phase, t)
+
+
+def decaying(amount, tau, start=0.0, f0=F0):
+    """Frequency f0 (1 + amount exp(-(t - start)/tau)) from start on."""
+    return lambda t: f0 * (1 + amount * np.exp(-(t - start) / tau))
+
+
+def window_mean_ppm(amount, tau, begin, end):
+    return 1e6 * amount * tau / (end - begin) * (np.exp(-begin / tau) - np.exp(-end / tau))
+
+
+@pytest.mark.parametrize("tau", [5 * NS, 10 * NS])
+def test_settle_reads_an_exponential_move_after_20_ns(tau):
+    edges = edge_train(decaying(1000e-6, tau), 50 * NS)
+    found = measure.settle_move(edges, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)
+    assert 20 * NS <= found["at"] < 20 * NS + 12 / F0 + PS
+    assert found["at"] == found["begin"][found["judged"]][0]
+    end = found["end"][found["judged"]][0]
+    window = window_mean_ppm(1000e-6, tau, found["at"], end)
+    final = window_mean_ppm(1000e-6, tau, 45 * NS, 50 * NS)
+    assert found["ppm"] == pytest.approx(1e6 * ((1 + window * 1e-6) / (1 + final * 1e-6) - 1), rel=0.01)
+    assert found["signed_ppm"] > 0
+    assert found["f_final"] == pytest.approx(F0 * (1 + final * 1e-6), rel=1e-6)
+
+
+def test_settle_of_5_ns_reads_about_1000_exp_minus_4_and_10_ns_several_times_more():
+    fast = measure.settle_move(edge_train(decaying(1000e-6, 5 * NS), 50 * NS),
+                               0.0, 50 * NS, 12, 20 * NS, 5 * NS)["ppm"]
+    slow = measure.settle_move(edge_train(decaying(1000e-6, 10 * NS), 50 * NS),
+                               0.0, 50 * NS, 12, 20 * NS, 5 * NS)["ppm"]
+    assert 0.6 * 1000 * np.exp(-4) < fast < 1000 * np.exp(-4)
+    assert 5 < slow / fast < 9
+
+
+def test_settle_keeps_the_sign_of_a_slow_start():
+    edges = edge_train(decaying(-1000e-6, 10 * NS), 50 * NS)
+    found = measure.settle_move(edges, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)
+    assert found["signed_ppm"] < 0
+    assert found["ppm"] == pytest.approx(-found["signed_ppm"])
+    end = found["end"][found["judged"]][0]
+    window = window_mean_ppm(1000e-6, 10 * NS, found["at"], end)
+    final = window_mean_ppm(1000e-6, 10 * NS, 45 * NS, 50 * NS)
+    assert found["ppm"] == pytest.approx(window - final, rel=0.02)
+
+
+def test_a_step_after_20_ns_is_caught_and_one_before_is_not():
+    late = edge_train(lambda t: F0 * (1 + 300e-6 * (t >= 30 * NS)), 50 * NS)
+    found = measure.settle_move(late, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)
+    assert found["ppm"] == pytest.approx(300, rel=0.01)
+    assert found["signed_ppm"] < 0 and found["at"] < 30 * NS
+
+    early = edge_train(lambda t: F0 * (1 + 300e-6 * (t >= 10 * NS)), 50 * NS)
+    assert measure.settle_move(early, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)["ppm"] < 1
+
+
+def test_windows_span_whole_periods_from_the_segment_start():
+    edges = np.arange(101) * 250 * PS + 10 * PS
+    begin, end, freq = measure.window_frequencies(edges, 0.0, 25 * NS, 12)
+    assert begin.size == 8
+    np.testing.assert_allclose(begin, edges[0:96:12])
+    np.testing.assert_allclose(freq, F0, rtol=1e-9)
+
+
+def two_segments(tau_start, tau_band):
+    """A start and a band change to a ring 3 % faster, each moving 1000 ppm."""
+    before = decaying(1000e-6, tau_start)
+    after = decaying(1000e-6, tau_band, 50 * NS, 1.03 * F0)
+    return edge_train(lambda t: np.where(t < 50 * NS, before(t), after(t)), 100 * NS)
+
+
+@pytest.mark.parametrize("taus, worst", [((10 * NS, 5 * NS), "start"), ((5 * NS, 10 * NS), "band")])
+def test_settle_figures_pick_the_worse_segment_in_either_order(taus, worst):
+    found = ring.settle_figures(two_segments(*taus), 50 * NS, 50 * NS)
+    assert found["worst"] == worst
+    other = "band" if worst == "start" else "start"
+    assert found[worst]["ppm"] > 5 * found[other]["ppm"]
+    assert found["band"]["f_final"] == pytest.approx(1.03 * F0, rel=1e-4)
+    assert found["start"]["f_final"] == pytest.approx(F0, rel=1e-4)
+
+
+def test_settle_table_lists_both_segments():
+    found = ring.settle_figures(two_segments(5 * NS, 10 * NS), 50 * NS, 50 * NS)
+    rows = ring.settle_table(found)
+    assert {row[0] for row in rows} == {"start", "band"}
+    assert all(row[1] >= 50 * NS for row in rows if row[0] == "band")
+    assert all(row[2] <= 50 * NS for row in rows if row[0] == "start")
+
+
+def test_a_segment_too_short_fails():
+    edges = edge_train(lambda t: F0 + 0 * t, 50 * NS)
+    with pytest.raises(MeasureError, match="shorter"):
+        measure.settle_move(edges, 0.0, 24 * NS, 12, 20 * NS, 5 * NS)
+    with pytest.raises(MeasureError):
+        measure.settle_move(edges, 30 * NS, 20 * NS, 12, 20 * NS, 5 * NS)
+
+
+@pytest.mark.parametrize("edges", [
+    np.arange(40) * 250 * PS,
+    np.arange(40) * 1.6 * NS,
+])
+def test_too_few_edges_fail(edges):
+    with pytest.raises(MeasureError):
+        measure.settle_move(edges, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)
+
+
+@pytest.mark.parametrize("edges", [None, "edges", [1e-9, np.nan, 3e-9], [3e-9, 2e-9, 1e-9]])
+def test_missing_or_garbled_edges_fail(edges):
+    with pytest.raises(MeasureError):
+        measure.settle_move(edges, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)
+
+
+def test_missing_segment_bounds_fail():
+    edges = edge_train(lambda t: F0 + 0 * t, 50 * NS)
+    with pytest.raises(MeasureError):
+        measure.settle_move(edges, None, 50 * NS, 12, 20 * NS, 5 * NS)
+    with pytest.raises(MeasureError):
+        measure.settle_move(edges, 0.0, 50 * NS, 0, 20 * NS, 5 * NS)
+
+
+@pytest.mark.parametrize("band, neighbour", [(13, 14), (12, 11), (7, 8), (8, 7), (0, 1), (31, 30)])
+def test_band_change_goes_to_the_neighbour_with_most_bits_changed(band, neighbour):
+    assert ring.neighbour_band(band) == neighbour
+
+
+@pytest.mark.parametrize("band", [-1, 32, 3.0, None, True])
+def test_band_change_refuses_a_bad_code(band):
+    with pytest.raises(MeasureError):
+        ring.neighbour_band(band)
+
+
+class VddCorner:
+    vdd = 0.7
+
+
+def test_band_sources_stay_dc_for_the_sweep_and_step_for_the_settling_run():
+    pairs = [(0.0, 0.3)]
+    steady = [line for line in ring.circuit(VddCorner(), 13, pairs) if line.startswith("vband")]
+    assert steady == ["vband%d band%d_src 0 %.6g" % (bit, bit, 0.7 * ((13 >> bit) & 1))
+                      for bit in range(5)]
+
+    stepped = [line for line in ring.circuit(VddCorner(), 13, pairs, band_changes=[(50 * NS, 14)])
+               if line.startswith("vband")]
+    edge = ring.T_EDGE
+    # 13 = 01101 to 14 = 01110: bit 0 falls, bit 1 rises, the rest hold
+    assert stepped[0] == "vband0 band0_src 0 PWL(%.6e 0.7 %.6e 0.7 %.6e 0)" % (0.0, 50 * NS, 50 * NS + edge)
+    assert stepped[1] == "vband1 band1_src 0 PWL(%.6e 0 %.6e 0 %.6e 0.7)" % (0.0, 50 * NS, 50 * NS + edge)
+    assert stepped[4] == "vband4 band4_src 0 PWL(%.6e 0 %.6e 0 %.6e 0)" % (0.0, 50 * NS, 50 * NS + edge)
