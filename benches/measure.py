@@ -97,17 +97,35 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def window_frequencies(edges, start, end, periods):
+def _fitted_frequency(sequences, t0, t1):
+    """Mean over the crossing sequences of the least-squares frequency of each between t0 and t1."""
+    found = []
+    for edges in sequences:
+        inside = edges[(edges >= t0) & (edges <= t1)]
+        if inside.size < 3:
+            raise MeasureError("%d crossings from %.6g to %.6g s, a fit needs 3" % (inside.size, t0, t1))
+        index = np.arange(inside.size) - (inside.size - 1) / 2
+        found.append(np.sum(index * index) / np.sum(index * (inside - inside.mean())))
+    return float(np.mean(found))
+
+
+def window_frequencies(edges, start, end, periods, more=()):
     """Frequency over consecutive windows of whole periods between start and end.
 
-    The windows begin at the first edge at or after start and each spans periods ring
-    periods; a part window at the end is dropped. Returns their begin and end times and
+    The windows begin at the first edge at or after start and each spans periods periods of
+    edges; a part window at the end is dropped. A window's frequency is the least-squares
+    slope of its crossing times against their count, averaged over edges and the sequences in
+    more (other crossings of the same ring). Returns the windows' begin and end times and
     their frequencies.
     """
     edges = _increasing("edges", _vector("edges", edges, 2))
+    if more is None:
+        raise MeasureError("more is missing")
+    sequences = [edges] + [_increasing("more[%d]" % k, _vector("more[%d]" % k, values, 2))
+                           for k, values in enumerate(more)]
     start = _scalar("start", start)
     end = _scalar("end", end)
-    periods = _count("periods", periods, 1)
+    periods = _count("periods", periods, 2)
     if end <= start:
         raise MeasureError("segment end %.6g s is not after its start %.6g s" % (end, start))
 
@@ -117,12 +135,13 @@ def window_frequencies(edges, start, end, periods):
         raise MeasureError("%d edges from %.6g to %.6g s fill no window of %d periods"
                            % (inside.size, start, end, periods))
     bounds = inside[:count * periods + 1:periods]
-    return bounds[:-1], bounds[1:], periods / np.diff(bounds)
+    freq = np.array([_fitted_frequency(sequences, t0, t1) for t0, t1 in zip(bounds[:-1], bounds[1:])])
+    return bounds[:-1], bounds[1:], freq
 
 
-def settle_move(edges, start, end, periods, settle_after, final_span):
+def settle_move(edges, start, end, periods, settle_after, final_periods, more=()):
     """Worst frequency move in ppm of a segment, over windows that begin settle_after or more
-    after its start, against the frequency over its last final_span.
+    after its start, against the frequency over its last final_periods periods.
 
     ppm is the magnitude and signed_ppm keeps the sign (positive: faster than the final
     frequency); the table (begin, end, freq, move_ppm, judged) covers every window.
@@ -130,18 +149,20 @@ def settle_move(edges, start, end, periods, settle_after, final_span):
     start = _scalar("start", start)
     end = _scalar("end", end)
     settle_after = _scalar("settle_after", settle_after, positive=True)
-    final_span = _scalar("final_span", final_span, positive=True)
-    if end - start < settle_after + final_span:
-        raise MeasureError("segment of %.6g s is shorter than %.6g s settling and %.6g s final span"
-                           % (end - start, settle_after, final_span))
-    begin, finish, freq = window_frequencies(edges, start, end, periods)
+    final_periods = _count("final_periods", final_periods, 2)
+    begin, finish, freq = window_frequencies(edges, start, end, periods, more)
 
     edges = np.asarray(edges, dtype=float)
-    tail = edges[(edges >= end - final_span) & (edges <= end)]
-    if tail.size < periods + 1:
-        raise MeasureError("%d edges in the last %.6g s, a final frequency needs %d"
-                           % (tail.size, final_span, periods + 1))
-    f_final = (tail.size - 1) / (tail[-1] - tail[0])
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < final_periods + 1:
+        raise MeasureError("%d edges in the segment, its final frequency needs %d"
+                           % (inside.size, final_periods + 1))
+    tail = inside[-final_periods - 1:]
+    if tail[0] < start + settle_after:
+        raise MeasureError("segment of %.6g s is shorter than %.6g s of settling and %d final periods"
+                           % (end - start, settle_after, final_periods))
+    sequences = [edges] + [np.asarray(values, dtype=float) for values in more]
+    f_final = _fitted_frequency(sequences, tail[0], tail[-1])
 
     move = 1e6 * (freq / f_final - 1)
     judged = begin >= start + settle_after

@@ -57,8 +57,16 @@ R_CONTROL = 100
 T_START = 50e-9
 T_BAND = 50e-9
 SETTLE_AFTER = 20e-9
-SETTLE_PERIODS = 12
-FINAL_SPAN = 5e-9
+
+# Windows of 20 periods, each read as the least-squares slope of its crossing times, averaged
+# over both crossings of all four complementary pairs. At 35 steps a period the error of an
+# edge depends on where it falls between time points, so ph0 over ph4 alone read from its end
+# edges scattered by up to 60 ppm between 12-period windows. We measured the floor with every
+# switch device of the bank replaced by an ideal switch (1 ohm on, 1 Tohm off) in a copy of the
+# tt netlist, band 13 to 14 at vctrl 0.305 V, at 35 steps a period: 0.7 ppm after the start and
+# 1.7 ppm after the band change, against 12 and 61 ppm for end edges of ph0 over ph4.
+SETTLE_PERIODS = 20
+FINAL_PERIODS = 20
 SETTLE_NODES = ("xring.xbank0.plate1", "xring.xbank0.plate4", "xring.xbank0.rail34")
 
 CLOCKS = ("ck_i", "ck_q", "ck_ib", "ck_qb")
@@ -456,10 +464,19 @@ def neighbour_band(band):
     return max(neighbours, key=lambda code: bin(code ^ band).count("1"))
 
 
-def settle_figures(edges, t_start, t_band):
+def ring_crossings(wave):
+    """Rising crossings of ph0 over ph4, then both crossings of every complementary pair."""
+    t = wave["time"]
+    pairs = [wave["v(ph%d)" % k] - wave["v(ph%d)" % (k + 4)] for k in range(4)]
+    more = [measure.crossings(t, pair, 0.0, edge) for pair in pairs for edge in ("rise", "fall")]
+    return more[0], more[1:]
+
+
+def settle_figures(edges, t_start, t_band, more=()):
     """Worst moves after the start (0 to t_start) and after the band change (to t_start + t_band)."""
     segments = {"start": (0.0, t_start), "band": (t_start, t_start + t_band)}
-    found = {name: measure.settle_move(edges, begin, end, SETTLE_PERIODS, SETTLE_AFTER, FINAL_SPAN)
+    found = {name: measure.settle_move(edges, begin, end, SETTLE_PERIODS, SETTLE_AFTER,
+                                       FINAL_PERIODS, more)
              for name, (begin, end) in segments.items()}
     found["worst"] = max(("start", "band"), key=lambda name: found[name]["ppm"])
     return found
@@ -484,9 +501,10 @@ def settling(corner, result):
     t_stop = T_START + T_BAND
     item = {"band": band, "rows": [], "pairs": [(0.0, vctrl), (t_stop, vctrl)],
             "t_stop": t_stop, "t_max": 1 / (fastest * STEPS_PER_PERIOD)}
-    vectors = ["v(ph0)", "v(ph4)"] + ["v(%s)" % node for node in SETTLE_NODES]
+    vectors = ["v(ph%d)" % k for k in range(8)] + ["v(%s)" % node for node in SETTLE_NODES]
     wave, = simulate(corner, "ring_settle", [item], vectors, band_changes=[(T_START, target)])
-    found = settle_figures(ring_edges(wave), T_START, T_BAND)
+    edges, more = ring_crossings(wave)
+    found = settle_figures(edges, T_START, T_BAND, more)
     found.update({"band_from": band, "band_to": target, "wave": wave})
     return found
 

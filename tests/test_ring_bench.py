@@ -237,12 +237,12 @@ def test_settle_nodes_are_nodes_of_the_ring():
 F0 = 4e9
 
 
-def edge_train(freq, t_end, dt=1 * PS):
-    """Rising-edge times of a ring whose frequency follows freq(t), its phase starting at 0."""
+def edge_train(freq, t_end, dt=1 * PS, offset=0.0):
+    """Crossing times of a ring whose frequency follows freq(t), at phase offset (cycles) and on."""
     t = np.arange(0.0, t_end + dt / 2, dt)
     f = freq(t)
     phase = np.concatenate(([0.0], np.cumsum(dt * (f[1:] + f[:-1]) / 2)))
-    return np.interp(np.arange(0, np.floor(phase[-1]) + 1), phase, t)
+    return np.interp(np.arange(offset, np.floor(phase[-1] - offset) + offset + 1e-9), phase, t)
 
 
 def decaying(amount, tau, start=0.0, f0=F0):
@@ -254,48 +254,58 @@ def window_mean_ppm(amount, tau, begin, end):
     return 1e6 * amount * tau / (end - begin) * (np.exp(-begin / tau) - np.exp(-end / tau))
 
 
+def settle(edges, start=0.0, end=50 * NS, more=()):
+    return measure.settle_move(edges, start, end, 20, 20 * NS, 20, more)
+
+
+def expected_ppm(edges, found, amount, tau, end=50 * NS):
+    """Mean move of the first judged window against the mean over the last 20 periods."""
+    tail = edges[edges <= end][-21:]
+    window = window_mean_ppm(amount, tau, found["at"], found["end"][found["judged"]][0])
+    final = window_mean_ppm(amount, tau, tail[0], tail[-1])
+    return window - final, final
+
+
 @pytest.mark.parametrize("tau", [5 * NS, 10 * NS])
 def test_settle_reads_an_exponential_move_after_20_ns(tau):
     edges = edge_train(decaying(1000e-6, tau), 50 * NS)
-    found = measure.settle_move(edges, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)
-    assert 20 * NS <= found["at"] < 20 * NS + 12 / F0 + PS
+    found = settle(edges)
+    assert 20 * NS <= found["at"] < 20 * NS + 20 / F0 + PS
     assert found["at"] == found["begin"][found["judged"]][0]
-    end = found["end"][found["judged"]][0]
-    window = window_mean_ppm(1000e-6, tau, found["at"], end)
-    final = window_mean_ppm(1000e-6, tau, 45 * NS, 50 * NS)
-    assert found["ppm"] == pytest.approx(1e6 * ((1 + window * 1e-6) / (1 + final * 1e-6) - 1), rel=0.01)
+    move, final = expected_ppm(edges, found, 1000e-6, tau)
+    # the least-squares slope weights a window's middle, a little under the plain mean here
+    assert found["ppm"] == pytest.approx(move, rel=0.03)
     assert found["signed_ppm"] > 0
     assert found["f_final"] == pytest.approx(F0 * (1 + final * 1e-6), rel=1e-6)
 
 
 def test_settle_of_5_ns_reads_about_1000_exp_minus_4_and_10_ns_several_times_more():
+    # the segment starts just before the first edge, so that a window begins right at 20 ns
+    # and reads the mean of 20 to 25 ns, 0.63 of the move at 20 ns
     fast = measure.settle_move(edge_train(decaying(1000e-6, 5 * NS), 50 * NS),
-                               0.0, 50 * NS, 12, 20 * NS, 5 * NS)["ppm"]
+                               -0.1 * NS, 50 * NS, 20, 20 * NS, 20)
     slow = measure.settle_move(edge_train(decaying(1000e-6, 10 * NS), 50 * NS),
-                               0.0, 50 * NS, 12, 20 * NS, 5 * NS)["ppm"]
-    assert 0.6 * 1000 * np.exp(-4) < fast < 1000 * np.exp(-4)
-    assert 5 < slow / fast < 9
+                               -0.1 * NS, 50 * NS, 20, 20 * NS, 20)
+    assert fast["at"] == pytest.approx(20 * NS, abs=0.1 * NS)
+    assert 0.55 * 1000 * np.exp(-4) < fast["ppm"] < 0.75 * 1000 * np.exp(-4)
+    assert 5 < slow["ppm"] / fast["ppm"] < 12
 
 
 def test_settle_keeps_the_sign_of_a_slow_start():
     edges = edge_train(decaying(-1000e-6, 10 * NS), 50 * NS)
-    found = measure.settle_move(edges, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)
+    found = settle(edges)
     assert found["signed_ppm"] < 0
     assert found["ppm"] == pytest.approx(-found["signed_ppm"])
-    end = found["end"][found["judged"]][0]
-    window = window_mean_ppm(1000e-6, 10 * NS, found["at"], end)
-    final = window_mean_ppm(1000e-6, 10 * NS, 45 * NS, 50 * NS)
-    assert found["ppm"] == pytest.approx(window - final, rel=0.02)
+    assert found["signed_ppm"] == pytest.approx(expected_ppm(edges, found, -1000e-6, 10 * NS)[0], rel=0.03)
 
 
 def test_a_step_after_20_ns_is_caught_and_one_before_is_not():
-    late = edge_train(lambda t: F0 * (1 + 300e-6 * (t >= 30 * NS)), 50 * NS)
-    found = measure.settle_move(late, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)
+    found = settle(edge_train(lambda t: F0 * (1 + 300e-6 * (t >= 30 * NS)), 50 * NS))
     assert found["ppm"] == pytest.approx(300, rel=0.01)
     assert found["signed_ppm"] < 0 and found["at"] < 30 * NS
 
     early = edge_train(lambda t: F0 * (1 + 300e-6 * (t >= 10 * NS)), 50 * NS)
-    assert measure.settle_move(early, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)["ppm"] < 1
+    assert settle(early)["ppm"] < 1
 
 
 def test_windows_span_whole_periods_from_the_segment_start():
@@ -303,14 +313,35 @@ def test_windows_span_whole_periods_from_the_segment_start():
     begin, end, freq = measure.window_frequencies(edges, 0.0, 25 * NS, 12)
     assert begin.size == 8
     np.testing.assert_allclose(begin, edges[0:96:12])
+    np.testing.assert_allclose(end, edges[12:97:12])
     np.testing.assert_allclose(freq, F0, rtol=1e-9)
 
 
-def two_segments(tau_start, tau_band):
-    """A start and a band change to a ring 3 % faster, each moving 1000 ppm."""
-    before = decaying(1000e-6, tau_start)
-    after = decaying(1000e-6, tau_band, 50 * NS, 1.03 * F0)
-    return edge_train(lambda t: np.where(t < 50 * NS, before(t), after(t)), 100 * NS)
+def test_other_crossings_are_averaged_in():
+    edges = np.arange(201) * 250 * PS
+    faster = np.arange(201) * 250 * PS / (1 + 100e-6) + 125 * PS
+    _, _, alone = measure.window_frequencies(edges, 0.0, 50 * NS, 20)
+    _, _, both = measure.window_frequencies(edges, 0.0, 50 * NS, 20, [faster])
+    np.testing.assert_allclose(alone, F0, rtol=1e-9)
+    np.testing.assert_allclose(both / alone - 1, 50e-6, rtol=1e-3)
+
+
+def sine_wave(f, t_end, dt=1 * PS):
+    t = np.arange(0.0, t_end, dt)
+    wave = {"time": t}
+    for k in range(8):
+        wave["v(ph%d)" % k] = 0.35 + 0.3 * np.sin(2 * np.pi * (f * t - k / 8))
+    return wave
+
+
+def test_ring_crossings_take_ph0_over_ph4_rising_first_and_seven_more():
+    edges, more = ring.ring_crossings(sine_wave(F0, 5 * NS))
+    assert len(more) == 7
+    # the wave starts on a rising crossing of ph0 over ph4, which has no sample before it
+    np.testing.assert_allclose(edges, np.arange(1, 20) / F0, atol=0.01 * PS)
+    # ph0 over ph4 falls half a period later, ph1 over ph5 rises an eighth later
+    np.testing.assert_allclose(more[0], np.arange(20) / F0 + 0.5 / F0, atol=0.01 * PS)
+    np.testing.assert_allclose(more[1][:5], np.arange(5) / F0 + 0.125 / F0, atol=0.01 * PS)
 
 
 @pytest.mark.parametrize("taus, worst", [((10 * NS, 5 * NS), "start"), ((5 * NS, 10 * NS), "band")])
@@ -321,6 +352,13 @@ def test_settle_figures_pick_the_worse_segment_in_either_order(taus, worst):
     assert found[worst]["ppm"] > 5 * found[other]["ppm"]
     assert found["band"]["f_final"] == pytest.approx(1.03 * F0, rel=1e-4)
     assert found["start"]["f_final"] == pytest.approx(F0, rel=1e-4)
+
+
+def two_segments(tau_start, tau_band):
+    """A start and a band change to a ring 3 % faster, each moving 1000 ppm."""
+    before = decaying(1000e-6, tau_start)
+    after = decaying(1000e-6, tau_band, 50 * NS, 1.03 * F0)
+    return edge_train(lambda t: np.where(t < 50 * NS, before(t), after(t)), 100 * NS)
 
 
 def test_settle_table_lists_both_segments():
@@ -334,9 +372,9 @@ def test_settle_table_lists_both_segments():
 def test_a_segment_too_short_fails():
     edges = edge_train(lambda t: F0 + 0 * t, 50 * NS)
     with pytest.raises(MeasureError, match="shorter"):
-        measure.settle_move(edges, 0.0, 24 * NS, 12, 20 * NS, 5 * NS)
+        settle(edges, end=24 * NS)
     with pytest.raises(MeasureError):
-        measure.settle_move(edges, 30 * NS, 20 * NS, 12, 20 * NS, 5 * NS)
+        settle(edges, start=30 * NS, end=20 * NS)
 
 
 @pytest.mark.parametrize("edges", [
@@ -345,21 +383,29 @@ def test_a_segment_too_short_fails():
 ])
 def test_too_few_edges_fail(edges):
     with pytest.raises(MeasureError):
-        measure.settle_move(edges, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)
+        settle(edges)
 
 
 @pytest.mark.parametrize("edges", [None, "edges", [1e-9, np.nan, 3e-9], [3e-9, 2e-9, 1e-9]])
 def test_missing_or_garbled_edges_fail(edges):
     with pytest.raises(MeasureError):
-        measure.settle_move(edges, 0.0, 50 * NS, 12, 20 * NS, 5 * NS)
+        settle(edges)
+
+
+@pytest.mark.parametrize("more", [None, [None], [[1e-9, np.nan, 3e-9]], [np.arange(3) * 250 * PS]])
+def test_missing_or_short_other_crossings_fail(more):
+    with pytest.raises(MeasureError):
+        settle(edge_train(lambda t: F0 + 0 * t, 50 * NS), more=more)
 
 
 def test_missing_segment_bounds_fail():
     edges = edge_train(lambda t: F0 + 0 * t, 50 * NS)
     with pytest.raises(MeasureError):
-        measure.settle_move(edges, None, 50 * NS, 12, 20 * NS, 5 * NS)
+        measure.settle_move(edges, None, 50 * NS, 20, 20 * NS, 20)
     with pytest.raises(MeasureError):
-        measure.settle_move(edges, 0.0, 50 * NS, 0, 20 * NS, 5 * NS)
+        measure.settle_move(edges, 0.0, 50 * NS, 1, 20 * NS, 20)
+    with pytest.raises(MeasureError):
+        measure.settle_move(edges, 0.0, 50 * NS, 20, None, 20)
 
 
 @pytest.mark.parametrize("band, neighbour", [(13, 14), (12, 11), (7, 8), (8, 7), (0, 1), (31, 30)])
