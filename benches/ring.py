@@ -523,11 +523,15 @@ def report_settling(corner, found):
         print("%-5s %8.3f to %8.3f ns  %.6f GHz  %+9.1f ppm%s"
               % (name, begin * 1e9, end * 1e9, freq * 1e-9, move, "" if judged else "  (settling)"),
               file=sys.stderr)
+
+    # the bank's nodes swing with the ring, so their levels are means over the ns before
     wave = found["wave"]
-    for t in (0.5e-9, SETTLE_AFTER, T_START, T_START + SETTLE_AFTER, T_START + T_BAND):
-        levels = ["%s %.4f V" % (node.split(".")[-1], np.interp(t, wave["time"], wave["v(%s)" % node]))
+    for t in (1e-9, SETTLE_AFTER, T_START, T_START + SETTLE_AFTER, T_START + T_BAND):
+        grid = np.linspace(t - 1e-9, t, 1001)
+        levels = ["%s %.4f V" % (node.split(".")[-1], np.mean(np.interp(grid, wave["time"],
+                                                                         wave["v(%s)" % node])))
                   for node in SETTLE_NODES]
-        print("bank 0 at %6.1f ns: %s" % (t * 1e9, ", ".join(levels)), file=sys.stderr)
+        print("bank 0 over the ns to %5.1f ns: %s" % (t * 1e9, ", ".join(levels)), file=sys.stderr)
 
 
 # power and quadrature
