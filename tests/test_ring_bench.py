@@ -237,12 +237,12 @@ def test_settle_nodes_are_nodes_of_the_ring():
 F0 = 4e9
 
 
-def edge_train(freq, t_end, dt=1 * PS, offset=0.0):
-    """Crossing times of a ring whose frequency follows freq(t), at phase offset (cycles) and on."""
+def edge_train(freq, t_end, dt=1 * PS):
+    """Rising-edge times of a ring whose frequency follows freq(t), its phase starting at 0."""
     t = np.arange(0.0, t_end + dt / 2, dt)
     f = freq(t)
     phase = np.concatenate(([0.0], np.cumsum(dt * (f[1:] + f[:-1]) / 2)))
-    return np.interp(np.arange(offset, np.floor(phase[-1] - offset) + offset + 1e-9), phase, t)
+    return np.interp(np.arange(0, np.floor(phase[-1]) + 1), phase, t)
 
 
 def decaying(amount, tau, start=0.0, f0=F0):
