@@ -61,18 +61,21 @@ Until then, the check's ratio at tt and ss and the direct runs at tt and ss stay
 
 The ring bench now measures the drift itself. After the tuning sweep it runs the band at 4.0 GHz at its vctrl for 50 ns from the running snapshot with the bank's nodes at 0 V. It then switches the band bits, through the deck's 100 ohm with 20 ps edges, to the neighbour whose code differs in the most bits, and runs 50 ns more. The frequency is read in windows of 20 ring periods, and the ring_settle row takes the worst move more than 20 ns after the start or the band change against the last 20 periods before the segment ends.
 
-These runs were made on the schematic, on 8281a0f, with `signoff sim signoff/tether.toml ring --corner tt` (and `--corner ss`). A rerun at tt on 3fdf9c7, which changed only the log, gave the same figures in 121 CPU-seconds:
+The tt and ss runs were made on the schematic, on 8281a0f, with `signoff sim signoff/tether.toml ring --corner tt` (and `--corner ss`). A rerun at tt on 3fdf9c7, which changed only the log, gave the same figures in 121 CPU-seconds, and the ff run was made on 4e110cf:
 
 | Corner | Band change | Worst move after the start | Worst move after the band change | CPU of the settling run |
 |---|---|---|---|---|
 | tt | 13 to 14 | 482 ppm (slow) | 23 ppm (slow) | 117 s |
 | ss | 6 to 5 | 243 ppm (fast) | 20 ppm (slow) | 113 s |
+| ff | 22 to 21 | 80 ppm (slow) | 30 ppm (slow) | 166 s |
 
 At tt the ring starts 2170 ppm slow and speeds up through the whole 50 ns, from 482 ppm slow at 20 ns to 56 ppm slow at 40 ns. Over the same time the mean of bank 0's plate4 rose from 0.05 V (first ns) to 0.20 V (20 ns) and 0.22 V (50 ns). The segment's own end is still moving, so the figure is smaller than the move against the settled ring.
 
 At ss the ring starts 460 ppm slow, runs 370 ppm fast at 10 to 15 ns and then falls back towards the segment's end (243 ppm fast at 20 ns, 24 ppm at 40 ns). Bank 0's plate4 and rail34 reached 0.22 V by 20 ns and moved by less than 10 mV after that, as the switches' larger off leakage at ss (about 19 times that at tt) would give, while the frequency still moved by 243 ppm. Only bank 0's nodes were saved, so which nodes carry the rest of the move at ss is still open.
 
-After the band change both corners move by about 20 ppm, from the nodes that the change leaves floating (at ss, plate1 went from 0 to 0.21 V within 20 ns and to 0.24 V by 50 ns). No run was made at ff. There the relaxation is about 20 times slower than at tt, so over a 50 ns segment the row reads only the slope of the drift and can read small on this bank.
+After the band change tt and ss move by about 20 ppm, from the nodes that the change leaves floating (at ss, plate1 went from 0 to 0.21 V within 20 ns and to 0.24 V by 50 ns).
+
+At ff the row is met on this bank, and that is not evidence that the bank settles there. The ring speeds up steadily through both segments, by 226 ppm over the start segment and still by about 3 ppm/ns at its end, and rail34 of bank 0 was still rising at 50 ns. The row compares each window with the segment's own last 20 periods, so a drift much slower than the 50 ns segment reads only as its slope over the last 25 ns. The fixed bank should be judged at ff with that in mind, for example by a longer segment there.
 
 The first version of the measurement read ph0 over ph4 from the end edges of 12-period windows. With every switch device of the bank replaced by an ideal switch (1 ohm on, 1 Tohm off), where nothing should move, it scattered by up to 61 ppm from window to window, because at 35 steps a period an edge's error depends on where it falls between time points. Reading each window as the least-squares slope of its crossing times, averaged over both crossings of all four complementary pairs, brought that floor to 0.7 ppm after the start and 1.7 ppm after the band change at the same step (0.3 and 0.2 ppm at 70 steps a period).
 
