@@ -97,6 +97,84 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def _fitted_frequency(sequences, t0, t1):
+    """Mean over the crossing sequences of the least-squares frequency of each between t0 and t1."""
+    found = []
+    for edges in sequences:
+        inside = edges[(edges >= t0) & (edges <= t1)]
+        if inside.size < 3:
+            raise MeasureError("%d crossings from %.6g to %.6g s, a fit needs 3" % (inside.size, t0, t1))
+        index = np.arange(inside.size) - (inside.size - 1) / 2
+        found.append(np.sum(index * index) / np.sum(index * (inside - inside.mean())))
+    return float(np.mean(found))
+
+
+def window_frequencies(edges, start, end, periods, more=()):
+    """Frequency over consecutive windows of whole periods between start and end.
+
+    The windows begin at the first edge at or after start and each spans periods periods of
+    edges; a part window at the end is dropped. A window's frequency is the least-squares
+    slope of its crossing times against their count, averaged over edges and the sequences in
+    more (other crossings of the same ring). Returns the windows' begin and end times and
+    their frequencies.
+    """
+    edges = _increasing("edges", _vector("edges", edges, 2))
+    if more is None:
+        raise MeasureError("more is missing")
+    sequences = [edges] + [_increasing("more[%d]" % k, _vector("more[%d]" % k, values, 2))
+                           for k, values in enumerate(more)]
+    start = _scalar("start", start)
+    end = _scalar("end", end)
+    periods = _count("periods", periods, 2)
+    if end <= start:
+        raise MeasureError("segment end %.6g s is not after its start %.6g s" % (end, start))
+
+    inside = edges[(edges >= start) & (edges <= end)]
+    count = (inside.size - 1) // periods
+    if count < 1:
+        raise MeasureError("%d edges from %.6g to %.6g s fill no window of %d periods"
+                           % (inside.size, start, end, periods))
+    bounds = inside[:count * periods + 1:periods]
+    freq = np.array([_fitted_frequency(sequences, t0, t1) for t0, t1 in zip(bounds[:-1], bounds[1:])])
+    return bounds[:-1], bounds[1:], freq
+
+
+def settle_move(edges, start, end, periods, settle_after, final_periods, more=()):
+    """Worst frequency move in ppm of a segment, over windows that begin settle_after or more
+    after its start, against the frequency over its last final_periods periods.
+
+    ppm is the magnitude and signed_ppm keeps the sign (positive: faster than the final
+    frequency); the table (begin, end, freq, move_ppm, judged) covers every window.
+    """
+    start = _scalar("start", start)
+    end = _scalar("end", end)
+    settle_after = _scalar("settle_after", settle_after, positive=True)
+    final_periods = _count("final_periods", final_periods, 2)
+    begin, finish, freq = window_frequencies(edges, start, end, periods, more)
+
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < final_periods + 1:
+        raise MeasureError("%d edges in the segment, its final frequency needs %d"
+                           % (inside.size, final_periods + 1))
+    tail = inside[-final_periods - 1:]
+    if tail[0] < start + settle_after:
+        raise MeasureError("segment of %.6g s is shorter than %.6g s of settling and %d final periods"
+                           % (end - start, settle_after, final_periods))
+    sequences = [edges] + [np.asarray(values, dtype=float) for values in more]
+    f_final = _fitted_frequency(sequences, tail[0], tail[-1])
+
+    move = 1e6 * (freq / f_final - 1)
+    judged = begin >= start + settle_after
+    if not np.any(judged):
+        raise MeasureError("no window of %d periods begins %.6g s or more after %.6g s"
+                           % (periods, settle_after, start))
+    worst = np.flatnonzero(judged)[np.argmax(np.abs(move[judged]))]
+    return {"ppm": float(abs(move[worst])), "signed_ppm": float(move[worst]),
+            "at": float(begin[worst]), "f_final": float(f_final),
+            "begin": begin, "end": finish, "freq": freq, "move_ppm": move, "judged": judged}
+
+
 def band_overlap_pct(fmin, fmax):
     """Least overlap of adjacent bands as a percent of the step between their centres.
 

@@ -52,6 +52,23 @@ STALL = re.compile(r"timestep too small|simulation\(s\) aborted|incomplete or em
                    re.IGNORECASE)
 R_CONTROL = 100
 
+# settling after a start with the bank's nodes at 0 V and after a band change, both in the
+# band at 4.0 GHz and at its vctrl
+T_START = 50e-9
+T_BAND = 50e-9
+SETTLE_AFTER = 20e-9
+
+# Windows of 20 periods, each read as the least-squares slope of its crossing times, averaged
+# over both crossings of all four complementary pairs. At 35 steps a period the error of an
+# edge depends on where it falls between time points, so ph0 over ph4 alone read from its end
+# edges scattered by up to 60 ppm between 12-period windows. We measured the floor with every
+# switch device of the bank replaced by an ideal switch (1 ohm on, 1 Tohm off) in a copy of the
+# tt netlist, band 13 to 14 at vctrl 0.305 V, at 35 steps a period: 0.7 ppm after the start and
+# 1.7 ppm after the band change, against 12 and 61 ppm for end edges of ph0 over ph4.
+SETTLE_PERIODS = 20
+FINAL_PERIODS = 20
+SETTLE_NODES = ("xring.xbank0.plate1", "xring.xbank0.plate4", "xring.xbank0.rail34")
+
 CLOCKS = ("ck_i", "ck_q", "ck_ib", "ck_qb")
 
 # the loop's loads on the ring nodes, wired as in loop/tether.sp, and their quiet controls:
@@ -159,7 +176,12 @@ def pwl_pairs(values, starts):
 
 # simulation
 
-def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include=None):
+def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include=None,
+            band_changes=(), bank=None):
+    """The ring deck, starting in band; band_changes lists (time, band) steps after the start.
+
+    bank is the start level of the band bank's inner nodes, its held level unless given.
+    """
     vdd = corner.vdd
     lines = [".include %s" % path for path in ([include] if include else [])]
     lines += [".include %s" % (ROOT / "loop/clock_tree_load.sp"),
@@ -171,8 +193,17 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
              "ven en 0 %.6g" % vdd,
              "vvctrl vctrl_src 0 PWL(%s)" % " ".join("%.6e %.6g" % pair for pair in pairs),
              "rvctrl vctrl_src vctrl %g" % R_VCTRL]
+
+    # DC band sources unless the band steps, so that the sweep's alter of vband still works
+    codes = [band] + [code for _, code in band_changes]
+    starts = [0.0] + [time for time, _ in band_changes]
     for bit in range(5):
-        lines.append("vband%d band%d_src 0 %.6g" % (bit, bit, vdd * ((band >> bit) & 1)))
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        if len(codes) == 1:
+            lines.append("vband%d band%d_src 0 %.6g" % (bit, bit, levels[0]))
+        else:
+            lines.append("vband%d band%d_src 0 PWL(%s)" % (bit, bit, " ".join(
+                "%.6e %.6g" % pair for pair in pwl_pairs(levels, starts))))
         lines.append("rband%d band%d_src band%d %g" % (bit, bit, bit, R_CONTROL))
     cells = dict(cells or {})
     lines += ["xring vdd vss vctrl band0 band1 band2 band3 band4 run "
@@ -190,7 +221,7 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
     for bit in range(5):
         state["band%d_src" % bit] = state["band%d" % bit] = vdd * ((band >> bit) & 1)
     state.update({"ph%d" % node: high if node < 4 else 0.0 for node in range(8)})
-    state.update(running_snapshot("xring", high, BANK_SHARE * vdd))
+    state.update(running_snapshot("xring", high, BANK_SHARE * vdd if bank is None else bank))
     state.update({"xclkbuf.xi.mid": 0.0, "xclkbuf.xib.mid": vdd, "xclkbuf.xq.mid": 0.0,
                   "xclkbuf.xqb.mid": vdd, "xclkbuf.foot": 0.0})
     for clock in CLOCKS:
@@ -449,6 +480,87 @@ def tuning(corner, power_point=False):
     return result
 
 
+# settling after a start and a band change
+
+def neighbour_band(band):
+    """The adjacent band code that differs from band in the most bits."""
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+        raise measure.MeasureError("band must be a code from 0 to %d, got %r" % (BANDS - 1, band))
+    neighbours = [code for code in (band + 1, band - 1) if 0 <= code < BANDS]
+    return max(neighbours, key=lambda code: bin(code ^ band).count("1"))
+
+
+def ring_crossings(wave):
+    """Rising crossings of ph0 over ph4, then both crossings of every complementary pair."""
+    t = wave["time"]
+    pairs = [wave["v(ph%d)" % k] - wave["v(ph%d)" % (k + 4)] for k in range(4)]
+    more = [measure.crossings(t, pair, 0.0, edge) for pair in pairs for edge in ("rise", "fall")]
+    return more[0], more[1:]
+
+
+def settle_figures(edges, t_start, t_band, more=()):
+    """Worst moves after the start (0 to t_start) and after the band change (to t_start + t_band)."""
+    segments = {"start": (0.0, t_start), "band": (t_start, t_start + t_band)}
+    found = {name: measure.settle_move(edges, begin, end, SETTLE_PERIODS, SETTLE_AFTER,
+                                       FINAL_PERIODS, more)
+             for name, (begin, end) in segments.items()}
+    found["worst"] = max(("start", "band"), key=lambda name: found[name]["ppm"])
+    return found
+
+
+def settle_table(found):
+    """Rows of the frequency-against-time table of both segments."""
+    rows = []
+    for name in ("start", "band"):
+        item = found[name]
+        for begin, end, freq, move, judged in zip(item["begin"], item["end"], item["freq"],
+                                                  item["move_ppm"], item["judged"]):
+            rows.append((name, begin, end, freq, move, bool(judged)))
+    return rows
+
+
+def settling(corner, result):
+    """Start in the band at 4.0 GHz, change to its neighbour after T_START, run T_BAND more."""
+    band, vctrl = result["band_4g"], result["vctrl_4g"]
+    target = neighbour_band(band)
+    fastest = max(float(np.interp(vctrl, *result["bands"][code])) for code in (band, target))
+    t_stop = T_START + T_BAND
+    item = {"band": band, "rows": [], "pairs": [(0.0, vctrl), (t_stop, vctrl)],
+            "t_stop": t_stop, "t_max": 1 / (fastest * STEPS_PER_PERIOD)}
+    vectors = ["v(ph%d)" % k for k in range(8)] + ["v(%s)" % node for node in SETTLE_NODES]
+    wave, = simulate(corner, "ring_settle", [item], vectors, band_changes=[(T_START, target)],
+                     bank=0.0)
+    edges, more = ring_crossings(wave)
+    found = settle_figures(edges, T_START, T_BAND, more)
+    found.update({"band_from": band, "band_to": target, "wave": wave})
+    return found
+
+
+def report_settling(corner, found):
+    rows = settle_table(found)
+    lines = ["segment,begin_ns,end_ns,freq_ghz,move_ppm,judged"]
+    lines += ["%s,%.4f,%.4f,%.7f,%.2f,%d" % (name, begin * 1e9, end * 1e9, freq * 1e-9, move, judged)
+              for name, begin, end, freq, move, judged in rows]
+    (corner.folder / "ring_settle.csv").write_text("\n".join(lines) + "\n")
+
+    print("settling: band %d to %d at %.1f ns, windows of %d periods, %.1f CPU-s"
+          % (found["band_from"], found["band_to"], T_START * 1e9, SETTLE_PERIODS, found["cpu_s"]),
+          file=sys.stderr)
+    for name, begin, end, freq, move, judged in rows:
+        print("%-5s %8.3f to %8.3f ns  %.6f GHz  %+9.1f ppm%s"
+              % (name, begin * 1e9, end * 1e9, freq * 1e-9, move, "" if judged else "  (settling)"),
+              file=sys.stderr)
+
+    # the bank's nodes swing with the ring, so their levels are means over the ns before
+    wave = found["wave"]
+    for t in (1e-9, SETTLE_AFTER, T_START, T_START + SETTLE_AFTER, T_START + T_BAND):
+        grid = np.linspace(t - 1e-9, t, 1001)
+        levels = ["%s %.4f V" % (node.split(".")[-1], np.mean(np.interp(grid, wave["time"],
+                                                                         wave["v(%s)" % node])))
+                  for node in SETTLE_NODES]
+        print("bank 0 over the ns to %5.1f ns: %s" % (t * 1e9, ", ".join(levels)), file=sys.stderr)
+
+
 # power and quadrature
 
 def quad_and_power(corner, wave, row):
@@ -479,6 +591,9 @@ def main():
     fmin = np.array([freq.min() for _, freq in curves])
     fmax = np.array([freq.max() for _, freq in curves])
     point = result["power_point"]
+    before = spice.cpu_seconds()
+    settled = settling(corner, result)
+    settled["cpu_s"] = spice.cpu_seconds() - before
 
     spice.emit("fmin_ghz", fmin.min() * 1e-9)
     spice.emit("fmax_ghz", fmax.max() * 1e-9)
@@ -488,6 +603,10 @@ def main():
     spice.emit("kvco_ghz_per_v", result["kvco_4g"] * 1e-9)
     spice.emit("power_mw_4g", point["power"] * 1e3)
     spice.emit("quad_error_deg", point["quad_error_deg"])
+    spice.emit("settle_start_ppm", settled["start"]["ppm"])
+    spice.emit("settle_band_ppm", settled["band"]["ppm"])
+    spice.emit("settle_ppm", settled[settled["worst"]]["ppm"])
+    spice.emit("settle_band_to", settled["band_to"])
     spice.emit("cpu_s", spice.cpu_seconds())
 
     # tuning table for the log, kept off stdout
@@ -497,6 +616,7 @@ def main():
     print("at %.4f GHz (vctrl %.4f V): ring %.3f mW, clkbuf with loads %.3f mW, ring supply %.3f V"
           % (point["freq"] * 1e-9, point["vctrl"], point["ring_power"] * 1e3,
              point["buffer_power"] * 1e3, point["ring_supply"]), file=sys.stderr)
+    report_settling(corner, settled)
 
 
 if __name__ == "__main__":
