@@ -640,7 +640,8 @@ def lock_guess(points, f_target):
         slope = (f[ends][1] - f[ends][0]) / (v[ends][1] - v[ends][0])
         if slope < 0:
             return float(v[ends][0] + (f_target - f[ends][0]) / slope)
-    raise FitError("band points do not fall with vctrl")
+    raise FitError("band points do not fall with vctrl (%s)"
+                   % ", ".join("%.4f V %.5f GHz" % (a, b * 1e-9) for a, b in zip(v, f)))
 
 
 def fine_points(points, f_target, vmin=FIT_VCTRL[0], vmax=FIT_VCTRL[-1]):
@@ -700,13 +701,14 @@ def measure_lock_points(corner, preset, estimate, search_window, ns=N_RANGE, nam
             raise FitError("lock points still incomplete after %d passes (band: vctrl %s)"
                            % (LOCK_PASSES, wanted))
 
-        # Each fine point runs from its own start, so that it does not depend on the points
-        # run before it. At ss a point reached by a step of vctrl within a run read up to 6 MHz
-        # away from the same point run alone, a third of a 20 mV chord in a flat part of a band.
+        # Every point runs from its own start, so that all points of a band read alike and
+        # none depends on the points run before it. A point reached by a step of vctrl within
+        # a run read up to 0.8 % away from the same point run alone at ss, more than 10 mV of
+        # vctrl moves the band there.
         #
         # Every run of a band takes its largest step from the band's estimate at vmid. The
         # trapezoidal error moves with the step squared, so runs of one band at steps 15 %
-        # apart read about 0.2 % apart, as much as 3 mV of vctrl moves a band at ss.
+        # apart read about 0.2 % apart.
         jobs = []
         for band, todo in sorted(wanted.items()):
             fastest = 0.9 / estimate[band]
@@ -714,11 +716,10 @@ def measure_lock_points(corner, preset, estimate, search_window, ns=N_RANGE, nam
                 v_known = sorted(measured[band])
                 t_known = [1 / measured[band][v] for v in v_known]
                 period_at = lambda v, x=v_known, y=t_known: 1.05 * float(np.interp(v, x, y))
-                jobs += [lock_schedule(band, [v], period_at, fastest) for v in todo]
             else:
                 # up to 15 % off the estimate across vlo to vhi
                 period_at = lambda v, t=1 / vmid_frequency[band]: 1.15 * t
-                jobs.append(lock_schedule(band, todo, period_at, fastest))
+            jobs += [lock_schedule(band, [v], period_at, fastest) for v in todo]
         found, _ = ring.sweep(corner, "%s_pass%d" % (name, attempt + 1), jobs)
         for (band, v), f in found.items():
             measured.setdefault(band, {})[round(v, 4)] = float(f)

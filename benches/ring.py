@@ -221,7 +221,8 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
     for bit in range(5):
         state["band%d_src" % bit] = state["band%d" % bit] = vdd * ((band >> bit) & 1)
     state.update({"ph%d" % node: high if node < 4 else 0.0 for node in range(8)})
-    state.update(running_snapshot("xring", high, BANK_SHARE * vdd if bank is None else bank))
+    state.update(running_snapshot("xring", high, BANK_SHARE * vdd if bank is None else bank,
+                                  None if bank is not None else band))
     state.update({"xclkbuf.xi.mid": 0.0, "xclkbuf.xib.mid": vdd, "xclkbuf.xq.mid": 0.0,
                   "xclkbuf.xqb.mid": vdd, "xclkbuf.foot": 0.0})
     for clock in CLOCKS:
@@ -239,30 +240,54 @@ BANK_LINES = (["level%d" % bit for bit in range(5)] + ["level34"]
               + ["level%s_%d" % (segment, bit) for segment in ("3", "4", "34") for bit in range(3)])
 
 
-def running_snapshot(instance, high, bank=0.0):
+def running_snapshot(instance, high, bank=0.0, band=None):
     """Levels of the ring's inner nodes in the running snapshot, under the instance name.
 
     bank is the level of the band bank's inner nodes, its level lines and vbank: 0 for a start
-    with the bank discharged, or the held level, so that a tuning run reads the ring on the
-    settled bank from its first periods. A node whose switch is on is pulled to vss within a
-    few ps either way.
+    with the bank discharged, or the held level. With band given, a node that the band
+    switches to vss starts there and only the held nodes start at bank.
     """
     state = {"%s.vring" % instance: high, "%s.runb" % instance: 0.0}
     for stage in range(4):
         state["%s.xstage%d.xp" % (instance, stage)] = high
         state["%s.xstage%d.xn" % (instance, stage)] = 0.0
-    state.update(bank_levels(instance, bank))
+    state.update(bank_levels(instance, bank, band))
     return state
 
 
-def bank_levels(instance, level):
-    """The band bank's inner nodes, its level lines and vbank, each at level."""
+def held_nodes(band):
+    """The bank's inner nodes and level lines that band leaves off their switches' vss."""
+    bit = lambda k: (band >> k) & 1
+    segment = {"3": bit(3), "4": bit(4), "34": bit(3) & bit(4)}
+    held = {"plate%d" % k: not bit(k) for k in range(3)}
+    held.update({"plate3": not bit(3), "plate4": not bit(4), "rail34": not segment["34"],
+                 "foot34": not bit(4)})
+    held.update({"unit%s_%d" % (name, k): not (bit(k) and on) for name, on in segment.items()
+                 for k in range(3)})
+    lines = {"level%d" % k: not bit(k) for k in range(5)}
+    lines["level34"] = not segment["34"]
+    lines.update({"level%s_%d" % (name, k): not (bit(k) and on) for name, on in segment.items()
+                  for k in range(3)})
+    return held, lines
+
+
+def bank_levels(instance, level, band=None):
+    """The band bank's inner nodes, its level lines and vbank.
+
+    Without band every one sits at level. With band, the nodes and lines that band switches
+    to vss sit there and the held ones at level.
+    """
     state = {"%s.xlevel.vbank" % instance: level}
+    if band is None:
+        held = dict.fromkeys(BANK_NODES, True)
+        lines = dict.fromkeys(BANK_LINES, True)
+    else:
+        held, lines = held_nodes(band)
     for line in BANK_LINES:
-        state["%s.%s" % (instance, line)] = level
+        state["%s.%s" % (instance, line)] = level if lines[line] else 0.0
     for node in range(8):
         for net in BANK_NODES:
-            state["%s.xbank%d.%s" % (instance, node, net)] = level
+            state["%s.xbank%d.%s" % (instance, node, net)] = level if held[net] else 0.0
     return state
 
 

@@ -544,8 +544,8 @@ def measured_fit(monkeypatch, kvco=-2e9, kpd_scale=1.0):
 def test_lock_points_of_a_linear_ring_at_every_n(monkeypatch):
     data, calls = measured_fit(monkeypatch)
     assert [name for name, _ in calls] == ["lock_pass1", "lock_pass2"]
-    # vlo, vmid and vhi in one run for each band, then every fine point from its own start
-    assert set(calls[0][1]) == {3} and set(calls[1][1]) == {1}
+    # vlo, vmid and vhi of each band, then every fine point, each from its own start
+    assert set(calls[0][1]) == {1} and set(calls[1][1]) == {1}
     points = fit.lock_rows(data, (KVCO_WINDOW, GM_TARGET))
     assert sorted({point["n"] for point in points}) == list(range(12, 19))
     for point in points:

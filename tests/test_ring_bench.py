@@ -450,3 +450,21 @@ def test_tuning_decks_start_the_bank_held_and_the_settling_run_discharged():
     assert "v(xring.xlevel.vbank)=%.4g" % (0.7 * ring.BANK_SHARE) in held
     discharged = ic(ring.circuit(VddCorner(), 13, pairs, bank=0.0))
     assert "v(xring.xbank5.unit4_1)=0 " in discharged and "v(xring.level34_2)=0 " in discharged
+
+
+@pytest.mark.parametrize("band, switched", [
+    (0, set()),
+    (31, set(ring.BANK_NODES)),
+    # 13 = 01101: bits 0, 2 and 3 set, so plate0, plate2 and the third segment's rail are switched
+    # to vss, with the units of bits 0 and 2 on that rail; the band3/band4 stack is open
+    (13, {"plate0", "plate2", "plate3", "unit3_0", "unit3_2"}),
+    # 24 = 11000: both footers of the stack close, so its rail and middle go to vss, but no unit
+    (24, {"plate3", "plate4", "rail34", "foot34"}),
+])
+def test_held_nodes_follow_the_band(band, switched):
+    held, lines = ring.held_nodes(band)
+    assert {net for net, on in held.items() if not on} == switched
+    # a line sits at vss exactly where its nodes are switched
+    assert lines["level4"] == held["plate4"] == held["foot34"]
+    assert lines["level34"] == held["rail34"]
+    assert all(lines["level%s" % net[4:]] == held[net] for net in held if net.startswith("unit"))
