@@ -194,7 +194,7 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
              "vvctrl vctrl_src 0 PWL(%s)" % " ".join("%.6e %.6g" % pair for pair in pairs),
              "rvctrl vctrl_src vctrl %g" % R_VCTRL]
 
-    # DC band sources unless the band steps, so that the sweep's alter of vband still works
+    # DC band sources unless the band steps
     codes = [band] + [code for _, code in band_changes]
     starts = [0.0] + [time for time, _ in band_changes]
     for bit in range(5):
@@ -317,57 +317,41 @@ def stalled(corner, label):
 
 
 def simulate(corner, name, jobs, vectors, **options):
-    """Run the jobs one after another in one ngspice process; a waveform per job.
+    """Run each job in an ngspice process of its own; a waveform per job.
 
-    options go to circuit (the subcircuits to place, whole loads, integration method). A job's
-    largest step is at most the corner's LOADED_MAX_STEP, and a job whose time step collapses
-    all the same is run again at a shorter largest step, as in STEP_SCALES.
+    Each deck starts its bank for its own band (circuit), which one deck altered from band to
+    band could not do. options go to circuit (the subcircuits to place, whole loads,
+    integration method). A job's largest step is at most the corner's LOADED_MAX_STEP, and a
+    job whose time step collapses all the same is run again at a shorter largest step, as in
+    STEP_SCALES.
     """
-
-    # every vctrl PWL gets the same length, padded beyond the longest run, for alter
-    count = max(len(item["pairs"]) for item in jobs)
-    end = max(item["t_stop"] for item in jobs)
-    for item in jobs:
-        last = item["pairs"][-1][1]
-        item["pairs"] = item["pairs"] + [(end + (k + 1) * T_EDGE, last)
-                                         for k in range(count - len(item["pairs"]))]
-
     waves, pending = {}, list(range(len(jobs)))
     ceiling = loaded_max_step(corner)
     for attempt, scale in enumerate(STEP_SCALES):
         label = name if attempt == 0 else "%s_step%d" % (name, attempt)
-        outputs = [corner.folder / ("%s_%d.txt" % (label, slot)) for slot in range(len(pending))]
-        for path in outputs:
-            path.unlink(missing_ok=True)
-        first = jobs[pending[0]]
-        lines = circuit(corner, first["band"], first["pairs"], **options)
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                  "save %s" % " ".join(vectors)]
-        for slot, number in enumerate(pending):
-            item = jobs[number]
-            if slot:
-                for bit in range(5):
-                    lines.append("alter vband%d dc = %.6g" % (bit, corner.vdd * ((item["band"] >> bit) & 1)))
-                lines.append("alter @vvctrl[pwl] = [ %s ]" % " ".join("%.6e %.6g" % pair for pair in item["pairs"]))
-            t_max = min(item["t_max"], ceiling)
-            lines += ["tran 1p %.6e 0 %.6e uic" % (item["t_stop"], scale * t_max),
-                      "wrdata %s %s" % (outputs[slot].name, " ".join(vectors)),
-                      "destroy all"]
-        lines.append(".endc")
-        try:
-            spice.run(corner, label, "\n".join(lines))
-        except spice.SimError:
-            if not stalled(corner, label):
-                raise
-
         failed = []
         for slot, number in enumerate(pending):
+            item = jobs[number]
+            deck = "%s_%d" % (label, slot)
+            output = corner.folder / (deck + ".txt")
+            output.unlink(missing_ok=True)
+            lines = circuit(corner, item["band"], item["pairs"], **options)
+            t_max = min(item["t_max"], ceiling)
+            lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                      "save %s" % " ".join(vectors),
+                      "tran 1p %.6e 0 %.6e uic" % (item["t_stop"], scale * t_max),
+                      "wrdata %s %s" % (output.name, " ".join(vectors)), ".endc"]
             try:
-                wave = spice.read_wrdata(outputs[slot])
+                spice.run(corner, deck, "\n".join(lines))
+            except spice.SimError:
+                if not stalled(corner, deck):
+                    raise
+            try:
+                wave = spice.read_wrdata(output)
             except spice.SimError:
                 failed.append(number)
                 continue
-            if wave["time"][-1] < jobs[number]["t_stop"] * (1 - 1e-6):
+            if wave["time"][-1] < item["t_stop"] * (1 - 1e-6):
                 failed.append(number)
                 continue
             waves[number] = wave
