@@ -24,9 +24,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/sym/*.sym) xschemrc
 	$(XSCHEM) -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# the ring's and the clock buffer's netlists carry their child subcircuits
+# the ring's, the clock buffer's and the pulser's netlists carry their child subcircuits
 build/netlist/ring.spice: cells/ring_stage.sch cells/ring_stage.sym cells/ring_bank.sch cells/ring_bank.sym
 build/netlist/clkbuf.spice: cells/clkbuf_chain.sch cells/clkbuf_chain.sym
+build/netlist/pulser.spice: cells/pulser_stage.sch cells/pulser_stage.sym
 
 # The control logic through the stock OpenROAD flow into build/flow, which the flow and standby
 # benches read; a rerun starts from an empty folder because the flow's own make can't see a
