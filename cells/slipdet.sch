@@ -11,23 +11,23 @@ C {ipin.sym} -400 -240 0 0 {name=p4 lab=ph0}
 C {ipin.sym} -400 -220 0 0 {name=p5 lab=ph2}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=lead}
 C {opin.sym} -400 -180 0 0 {name=p7 lab=quad}
-T {two delay-chain stages: the flip-flops decide 3 to 10 ps before their clock edge} -40 -75 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 0 0 0 {name=Npd1 model=pmos_lvt nfin=1 l=21n}
+T {two delay-chain stages, 2-fin as the pulser stage's driver: the flip-flops decide 3 to 10 ps before their clock edge} -40 -75 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 0 0 0 {name=Npd1 model=pmos_lvt nfin=2 l=21n}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=cdly1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=refb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sym/nfet.sym} 260 0 0 0 {name=Nnd1 model=nmos_lvt nfin=1 l=21n}
+C {sym/nfet.sym} 260 0 0 0 {name=Nnd1 model=nmos_lvt nfin=2 l=21n}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=cdly1}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=refb}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-C {sym/pfet.sym} 520 0 0 0 {name=Npd2 model=pmos_lvt nfin=1 l=21n}
+C {sym/pfet.sym} 520 0 0 0 {name=Npd2 model=pmos_lvt nfin=2 l=21n}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=cdly2}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=cdly1}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
-C {sym/nfet.sym} 780 0 0 0 {name=Nnd2 model=nmos_lvt nfin=1 l=21n}
+C {sym/nfet.sym} 780 0 0 0 {name=Nnd2 model=nmos_lvt nfin=2 l=21n}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=cdly2}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=cdly1}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
