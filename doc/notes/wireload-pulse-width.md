@@ -6,4 +6,6 @@ The pulse had widened. The pulser's pulse width went from 44 to 73 ps at tt and 
 
 We first made the fit sweep again with its three outer points each side moved beyond the plateau edge when the standard sweep misses it (fit.wide_leads). At ss this could not help. A 106 ps pulse is 0.42 of a ring period at 4.0 GHz, so the charge curve turns back towards the next crossing before it flattens: the late side went from -1.75 fC back up to +1.0 fC within 30 ps. A lead beyond half a ring period also reads as a late one, so the wider sweep stays inside 125 ps. At tt the wider sweep reaches both plateaus.
 
-The cause is in the pulser. Its delay chain is sized so small that the 0.15 fF wire load on each of its nets is a large part of each stage's load, so doubling the wire load nearly doubles the pulse. The fix is to size the chain so that the gate load dominates, and to keep the pulse width inside the detector bench's 25 to 70 ps at ss with doubled wire loads. It is not made yet, and the case stays in signoff/pending (wireload-pulse-width).
+The cause is in the pulser. Its delay chain was sized so small that the 0.15 fF wire load on each of its nets was a large part of each stage's load, so doubling the wire load nearly doubled the pulse.
+
+The fix is made on commit 8ca82e3. The chain is now three 2-fin stages, each node loaded by the gates of 20 + 20 fins of dummy devices (about 2 fF), and the detector bench gives 38.9, 51.3 and 30.6 ps at tt, ss and ff with wscale 1 and 42.0, 56.0 and 32.7 ps with wscale 2, at most 9.2 % wider. The design, its figures at both wire loads, the slip margins and the CPU of each run are in the note "The pulser's width set by its own load". The model and loop benches have not been run again with wscale 2 on it.
