@@ -70,4 +70,4 @@ The pulse centre no longer moves with the wire load, but the slip detector's cop
 
 ## Not run
 
-The model, loop and loop-gain benches have not been run on the new pulser, at either wire load, so the ss case with wscale 2 that stopped the fit has not been seen to run through, and the loop's figures (bandwidth, lock point, model_agreement) are those of the old pulser. The detector bench's sweep reached both plateaus at every corner and wire load above, and a 56 ps pulse lies inside the 60 ps that the fit's standard sweep covers. The standby bench was not run either. The three stages switch about 7 fF at 250 MHz, against about 3.5 fF for the eleven 1-fin stages, which adds well under 1 uW to the pulser's 3.4 uW in standby. `make wireload` and the crossings of the corner parameters have not been run on it.
+The model, loop and loop-gain benches have not been run on the new pulser, at either wire load, so the ss case with wscale 2 that stopped the fit has not been seen to run through, and the loop's figures (bandwidth, lock point, model_agreement) are those of the old pulser. The detector bench's sweep reached both plateaus at every corner and wire load above, and a 56 ps pulse lies inside the 60 ps that the fit's standard sweep covers. The standby bench was not run either. The three stages switch about 7 fF at 250 MHz, against about 4 fF for the eleven 1-fin stages, which adds well under 1 uW to the pulser's 3.4 uW in standby. `make wireload` and the crossings of the corner parameters have not been run on it.
