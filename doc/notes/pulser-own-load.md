@@ -70,4 +70,6 @@ The pulse centre no longer moves with the wire load, but the slip detector's cop
 
 ## Not run
 
-The model, loop and loop-gain benches have not been run on the new pulser, at either wire load, so the ss case with wscale 2 that stopped the fit has not been seen to run through, and the loop's figures (bandwidth, lock point, model_agreement) are those of the old pulser. The detector bench's sweep reached both plateaus at every corner and wire load above, and a 56 ps pulse lies inside the 60 ps that the fit's standard sweep covers. The standby bench was not run either. The three stages switch about 7 fF at 250 MHz, against about 4 fF for the eleven 1-fin stages, which adds well under 1 uW to the pulser's 3.4 uW in standby. `make wireload` and the crossings of the corner parameters have not been run on it.
+The model bench ran once on the new pulser, at ss with wscale 2 (commit dcf226c, `signoff sim signoff/tether.toml model --corner ss --at wscale=2 --out build/pulser/model-ss-w2`, 879 s of CPU), the case that had stopped in the fit. The fit now runs through on its standard sweep: tau_p 56.0 ps, Kpd of gm code 4 0.659 uA/rad from its gain block and 0.652 from the wide sweep (ratio 1.01), lock delay 63.4 ps. Cold start locked in 8.91 us in band 5 at gm code 4, and the wake run relocked to 1.50 ps. The bench then failed in the jitter estimate, whose kicked ring run had 474 crossings against 473 in its reference run. That run holds the ring alone, without the pulser, and the failure has not been looked into. So the model bench at ss with wscale 2 still prints no row figure.
+
+The loop and loop-gain benches have not been run on the new pulser at either wire load, and neither has the model bench at tt or ff, so the loop's figures (bandwidth, lock point, model_agreement) are those of the old pulser. The standby bench was not run either. The three stages switch about 7 fF at 250 MHz, against about 4 fF for the eleven 1-fin stages, which adds well under 1 uW to the pulser's 3.4 uW in standby. `make wireload` and the crossings of the corner parameters have not been run on it.
