@@ -8,4 +8,4 @@ We first made the fit sweep again with its three outer points each side moved be
 
 The cause is in the pulser. Its delay chain was sized so small that the 0.15 fF wire load on each of its nets was a large part of each stage's load, so doubling the wire load nearly doubled the pulse.
 
-The fix is made on commit 8ca82e3. The chain is now three 2-fin stages, each node loaded by the gates of 20 + 20 fins of dummy devices (about 2 fF), and the detector bench gives 38.9, 51.3 and 30.6 ps at tt, ss and ff with wscale 1 and 42.0, 56.0 and 32.7 ps with wscale 2, at most 9.2 % wider. The design, its figures at both wire loads, the slip margins and the CPU of each run are in the note "The pulser's width set by its own load". The model and loop benches have not been run again with wscale 2 on it.
+The fix is made on commit 8ca82e3. The chain is now three 2-fin stages, each node loaded by the gates of 20 + 20 fins of dummy devices (about 2 fF), and the detector bench gives 38.9, 51.3 and 30.6 ps at tt, ss and ff with wscale 1 and 42.0, 56.0 and 32.7 ps with wscale 2, at most 9.2 % wider. The design, its figures at both wire loads, the slip margins and the CPU of each run are in the note "The pulser's width set by its own load". On it the model bench at ss with wscale 2 got through the fit, cold start and wake, and then stopped in the jitter estimate on a crossing count of the ring's kicked run. The loop bench has not been run again with wscale 2.
