@@ -562,8 +562,8 @@ After bandwidth and peaking were judged at every N and the loop bench ran at
 the logic's gm code, the netlists, benches, logic and plots were read again
 with one reviewer who had no part in them, who checked the loop figures with
 small loop models of their own. The findings H1 to H9 are below. H1, H5, H6
-and H9 are fixed, H3, H4 and H8 are built and partly open, and H2 and H7 are
-not made yet. The table says where each stands.
+and H9 are fixed, H3, H4 and H8 are built and partly open, H2 is fixed on the
+review of the band bank below, and H7 is not made yet. The table says where each stands.
 
 .. list-table::
    :header-rows: 1
@@ -593,8 +593,12 @@ not made yet. The table says where each stands.
      - The pulse width is set by the pulser's wire loads, so with every wire
        load doubled it widens from 44 to 73 ps at tt and 63 to 106 ps at ss.
      - serious
-     - Not made yet.
-     - Listed as open (wireload-pulse-width).
+     - Three delay stages of 2-fin inverters, each loading its node with the
+       gates of 20 + 20 fins of dummy devices, about 13 times its wire. The
+       detector bench on 8ca82e3 gives 38.9, 51.3 and 30.6 ps at tt, ss and
+       ff, and 6.9 to 9.2 % more with every wire load doubled (note "The
+       pulser's width set by its own load").
+     - The detector bench (tau_p_ps) at every corner, make wireload.
    * - H3
      - The fit places the detector's zero 4 to 9 ps early, so the settling
        run's step and the ten-cycle check start away from the lock the
@@ -678,6 +682,75 @@ not made yet. The table says where each stands.
        filter solved as the loaded ladder").
      - The loop-gain bench; the loop model's tests against hand values and
        a nodal solve of the ladder.
+
+Review of the lock evidence and of the ring's band bank
+-------------------------------------------------------
+
+The loop bench's lock evidence, the ring's stage and bank, the model's settling
+run and the notes on the lock point and the bank were read again with one
+reviewer who had no part in them, on a clean clone of e412e72, and the off
+current of a one-fin nmos_lvt at 0.3 V drain was simulated at each corner. The
+findings K1 to K4 are below. K1, K2 and K4 are fixed; K3 belongs with the
+whole-loop runs at every corner and is not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The lock rows read loop.locked, which the settling run (whose ring is
+       a stand-in) and the ten-cycle check's count and detector sign set. In
+       the sign-off runs on 426bbe8 and fc09052 the check's ring moved 3.6 and
+       13.0 ps over its last four held cycles at tt and ss and then went 19.4
+       and 9.4 ps further from lock after its step, and both lock rows still
+       read locked.
+     - serious
+     - loop.locked is 1 only where, beside the settling run's lock, the
+       transistor check's held cycles span at most 2 ps (hold_span_ps) and
+       its correction ratio lies within loop_check_ratio's limits, which the
+       bench reads from that row. The detector's sign is still printed but
+       no longer decides lock.
+     - The loop bench (t_held, t_ratio_ok, locked) and its tests.
+   * - K2
+     - The band bank's nodes behind off switches had no DC level, so the
+       ring's frequency moved by 1300 to 1800 ppm over hundreds of ns after
+       every start, band change and wake.
+     - serious
+     - Every such node returns through a hold resistor (about 1 ns with its
+       own capacitance, 12 to 22 times the unit's reactance at 4 GHz) to a
+       level line at vbank, 0.47 vdd, while its switch is off. bank_level
+       makes vbank from a 4 kohm divider while the ring runs and a 20 kohm
+       divider of the same ratio in standby, and drives fifteen lines from
+       the band bits (note "Holding the band bank's off nodes at a level").
+       Every ring deck starts the bank at its held level for its own band;
+       the ring bench's settling run starts it at 0 V.
+     - The ring bench's own row ring_settle (worst move more than 20 ns
+       after a start from 0 V and after a band change, at most 100 ppm) at
+       every corner; the wake run of the model bench for release from
+       standby.
+   * - K3
+     - model_agreement at ff compares a model read against a lock it had
+       not reached: the model holds 4 cycles before its step and reads its
+       lock as their mean, the settling run holds 10 and reads the last 4.
+     - serious
+     - Not made yet.
+     - Listed as open (tether:spec:model_agreement).
+   * - K4
+     - The note on the floating plates read the corners backwards: leakage
+       follows temperature, least at ff (-40 C) and most at ss (125 C).
+     - moderate
+     - The note's gm-off deck was run at ss, tt and ff with the switches as
+       devices and as resistors (note "The band bank's off plates float"). At
+       ss the plates fall 40 to 60 mV to a balance of leakage and conduction
+       on their dips within 11 to 70 ns, which lands on the check's held
+       cycles; at tt the same fall is about ten times slower; at ff only the
+       kicked banks move, over microseconds.
+     - The note; the runs were made on the bank as it was, before its fix.
 
 The logic's constraints
 -----------------------
