@@ -562,8 +562,8 @@ After bandwidth and peaking were judged at every N and the loop bench ran at
 the logic's gm code, the netlists, benches, logic and plots were read again
 with one reviewer who had no part in them, who checked the loop figures with
 small loop models of their own. The findings H1 to H9 are below. H1, H5, H6
-and H9 are fixed, H3, H4 and H8 are built and partly open, H2 is fixed on the
-review of the band bank below, and H7 is not made yet. The table says where each stands.
+and H9 are fixed, H3, H4 and H8 are built and partly open, H2 is fixed with
+the pulser's revision, and H7 is not made yet. The table says where each stands.
 
 .. list-table::
    :header-rows: 1
