@@ -24,7 +24,24 @@ Every analog block is a transistor schematic in cells/ on the kit's low-threshol
 
 ## Results
 
-The figures come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit fc09052, which ended in SIGNOFF OPEN. fc09052 changed only documents after 426bbe8, and every row's figure came out as in the run on 426bbe8; only the CPU figures differ. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The kit's devices give 1/f noise in .noise, and the estimate carries it: the ring's through the ISF's mean, the ring header's through the ring supply, and the gm's at its 1 MHz level. In this run the ring's 1/f corner is 0.22 to 0.58 MHz over the corners, and the free ring's phase noise turns to 1/f^3 only below 12 to 29 kHz, far under the 1 MHz where the jitter band starts. The pulser, the reference, the clock buffer, the loads on the ring nodes and the sampler's 1/f noise below 1 MHz are not in the estimate (doc/jitter.md, What the estimate leaves out). Rows marked own row are the design's own, in signoff/tether.toml.
+The ring's band bank and the pulser were revised after the run that the table below comes from, so its ring, detector, loop-gain, loop and slip-margin rows describe the design before the revision. Every node of the bank behind an off switch now returns through a hold resistor to a level line at 0.47 vdd (doc/notes/ring-bank-hold-level.md), and the pulser's width is set by its own load (doc/notes/pulser-own-load.md). No `signoff run` has been made on the revised design yet. The single bench runs made on it (`signoff sim`, schematic, outside CI) gave these figures:
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| range_low, range_high | 1.41, 8.21 GHz | 0.83, 6.09 GHz | 2.46, 10.53 GHz | ring bench on ca46a4e |
+| range_high and range_low with every wire load doubled |  | 5.67 GHz (top) | 2.46 GHz (bottom) | ring bench on 6fbdff8 |
+| band_overlap | 172 % | 75 % | 244 % | ring bench on ca46a4e |
+| band and Kvco at 4.0 GHz | 13, -3.76 GHz/V | 6, -3.09 GHz/V | 22, -3.33 GHz/V | ring bench on ca46a4e |
+| worst move of the ring more than 20 ns after a start from 0 V and after a band change (ring_settle, own row, at most 100 ppm) | 0.42 ppm | 2.22 ppm | 0.28 ppm | ring bench on ca46a4e |
+| pulse width, wscale 1 and 2 | 38.9, 42.0 ps | 51.3, 56.0 ps | 30.6, 32.7 ps | detector bench on 8ca82e3 |
+| slipmargin_setup, slipmargin_hold | 56.1, 70.0 ps | 65.4, 68.9 ps | 52.7, 72.3 ps | slip-margin bench on 5bfc273 |
+| bandwidth_low, bandwidth_high, peaking | 5.78, 13.07 MHz, 1.10 dB | 9.53, 16.06 MHz, 0.81 dB |  | loop-gain bench on 212640a (tt) and ca46a4e (ss) |
+| loop bench: settling runs locked at gm codes 3 and 4; model_agreement | yes; 7.7 % |  |  | loop bench on c56c9d8 |
+| ten-cycle check: span of its held cycles, correction ratio (loop_check_ratio), lock rows | 5.35 ps; 1.50 (missed); not locked |  |  | loop bench on c56c9d8 |
+
+The lock rows now read the transistor check holding lock: held within 2 ps over its held cycles and its correction ratio within loop_check_ratio's limits (design review K1). At tt the check corrects the right way on the held bank, where it ran the wrong way on the floating one, but it had not reached its lock before its step, so both lock rows are missed there and stand in signoff/pending.
+
+The figures below come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit fc09052, which ended in SIGNOFF OPEN. fc09052 changed only documents after 426bbe8, and every row's figure came out as in the run on 426bbe8; only the CPU figures differ. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The kit's devices give 1/f noise in .noise, and the estimate carries it: the ring's through the ISF's mean, the ring header's through the ring supply, and the gm's at its 1 MHz level. In this run the ring's 1/f corner is 0.22 to 0.58 MHz over the corners, and the free ring's phase noise turns to 1/f^3 only below 12 to 29 kHz, far under the 1 MHz where the jitter band starts. The pulser, the reference, the clock buffer, the loads on the ring nodes and the sampler's 1/f noise below 1 MHz are not in the estimate (doc/jitter.md, What the estimate leaves out). Rows marked own row are the design's own, in signoff/tether.toml.
 
 | Row or figure | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -135,9 +152,9 @@ At ff:
 
 The quadrature rows give every transistor instance its own threshold offset of 15 mV sigma, whatever its size, which reads as Pelgrom's law with 15 mV at 4 to 6 fins. Devices of 1 and 2 fins carry the same 15 mV, which is less than that law would give them. The ring's forward devices are drawn once with m = 12 (pmos, 6 fins) and m = 14 (nmos, 4 fins), and the quad bench writes each out as its instances, each with its own draw, so each forward device carries about 4 mV, and the row is met through that averaging. With one 15 mV draw for each drawn device instead, shared by its instances (`make quad-device`, commit ca0ec19, tt, schematic), the worst I-to-Q error over the same 20 draws is 8.22 degrees, with 12 of the 20 draws over the limit, against the row's 2.84 (doc/notes/quad-per-device.md).
 
-The loop bench calibrates the closed deck with only the gm off to within 10 ppm. It then finds the lock point of each run in that run's own deck: with the gm on, the ring is held at four offsets about the fit's lock delay (for a later gm code and for the check, about the zero that the first settling run found), two reference cycles each, and the zero of the charge that enters the filter over the second cycle at each offset is where the loop holds lock (doc/notes/loop-lock-point.md). It lies 4.7 to 11.3 ps after the fit's lock delay. The settling run starts there, holds lock for 10 reference cycles and then moves every later reference edge 15 ps earlier. Its settling time, and the model's, run until the error stays within 2 ps of the lock each held before the step, and the bench prints the rms difference of the two error trajectories as a share of the step. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean, a straight line fitted to them moves less than 1 ps over those cycles, and the run has settled. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error; at every corner the two ends give two codes, and the bench runs each and the rows take the worse. Kpd at each code comes from its own gain block (doc/notes/kpd-one-method.md). A code whose model needs more than 40 cycles to settle runs 90 after the step, and so does a run that has not held lock by 40. The ten-cycle check on transistors is calibrated in the same way, started on its own charge zero, held there for six cycles and then stepped 10 ps. Its correction over the next ten cycles, less the trend of the held cycles, is divided by the model's from the same step (loop_check_ratio, own row, 0.7 to 1.3). With every block on transistors the ring slows steadily after the deck starts from zero, most at tt and ss, because the band bank's bottom plates behind off switches have no DC level of their own and settle over about 155 ns at tt (doc/notes/ring-bank-floating-plates.md; ring-start-drift in signoff/pending). So at tt and ss the check's ring leaves its lock while it is held, and the ratio is missed.
+The loop bench calibrates the closed deck with only the gm off to within 10 ppm. It then finds the lock point of each run in that run's own deck: with the gm on, the ring is held at four offsets about the fit's lock delay (for a later gm code and for the check, about the zero that the first settling run found), two reference cycles each, and the zero of the charge that enters the filter over the second cycle at each offset is where the loop holds lock (doc/notes/loop-lock-point.md). It lies 4.7 to 11.3 ps after the fit's lock delay. The settling run starts there, holds lock for 10 reference cycles and then moves every later reference edge 15 ps earlier. Its settling time, and the model's, run until the error stays within 2 ps of the lock each held before the step, and the bench prints the rms difference of the two error trajectories as a share of the step. Locked means the sampled phase errors of the last 20 reference cycles lie within 2 ps of their mean, a straight line fitted to them moves less than 1 ps over those cycles, and the run has settled. The loop bench runs at the gm code the logic sets at N = 16, from the corner's own Kvco count at both ends of its error; at every corner the two ends give two codes, and the bench runs each and the rows take the worse. Kpd at each code comes from its own gain block (doc/notes/kpd-one-method.md). A code whose model needs more than 40 cycles to settle runs 90 after the step, and so does a run that has not held lock by 40. The ten-cycle check on transistors is calibrated in the same way, started on its own charge zero, held there for six cycles and then stepped 10 ps. Its correction over the next ten cycles, less the trend of the held cycles, is divided by the model's from the same step (loop_check_ratio, own row, 0.7 to 1.3). On the bank as it was, with every block on transistors the ring slowed steadily after the deck started from zero, most at tt and ss, because the band bank's nodes behind off switches had no DC level of their own (doc/notes/ring-bank-floating-plates.md), so at tt and ss the check's ring left its lock while it was held and the ratio was missed. The bank now holds those nodes, and every loop deck starts them at their held level.
 
-The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. It was run on the present ring, one gm code at a time (`benches/whole_loop.py --direct --gm-code C` in a signoff corner folder, on the code of 997ae43 and 1bc1419). At tt (code 3) and ss (code 4) the ring slid later every cycle from its lock, 1 to 20 ps a cycle, and slipped ring cycles, so neither locked; the band bank's off plates settling after the start move the ring's load under it (ring-start-drift). At ff (code 3) the run held its charge zero within 1.7 ps before the step and settled after the 15 ps step, and 40 cycles after it the error stayed within 0.47 ps with a drift of -0.06 ps, but 2.5 ps from the lock held before the step, so it was run again for 90 cycles, and that rerun was stopped before it finished. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png, all from the run on 7498720 (each plot names it); they were not redrawn from the runs on 426bbe8 and fc09052, so the lock plot shows the settling run before it started from its charge zero.
+The direct run with every block on transistors costs more than 30 CPU-minutes a corner, so the specification's two runs stand in for it at every corner, and `make loop` keeps the direct run outside CI. It was run on the present ring, one gm code at a time (`benches/whole_loop.py --direct --gm-code C` in a signoff corner folder, on the code of 997ae43 and 1bc1419). At tt (code 3) and ss (code 4) the ring slid later every cycle from its lock, 1 to 20 ps a cycle, and slipped ring cycles, so neither locked; the band bank's off plates settling after the start moved the ring's load under it. It has not been run on the held bank. At ff (code 3) the run held its charge zero within 1.7 ps before the step and settled after the 15 ps step, and 40 cycles after it the error stayed within 0.47 ps with a drift of -0.06 ps, but 2.5 ps from the lock held before the step, so it was run again for 90 cycles, and that rerun was stopped before it finished. The settling run at tt is plotted in doc/plots/lock_tt.png, the tt tuning curves in doc/plots/tuning_tt.png, the quadrature spread in doc/plots/quadrature_tt.png, the phase noise by source in doc/plots/phase_noise_tt.png and the spur run in doc/plots/spur_ss.png, all from the run on 7498720 (each plot names it); they were not redrawn from the runs on 426bbe8 and fc09052, so the lock plot shows the settling run before it started from its charge zero.
 
 The standby total at tt is the logic 12.6 uW, bias 10.1 uW (its core and ibhold, and the gm and charge-pump copies), pulser 3.4 uW (it keeps making refb), filter 1.1 uW, slip detector 1.0 uW, PFD 0.5 uW, sampler 0.2 uW and the rest under 0.2 uW together. The logic's figure is the routed netlist from the flow, simulated in Icarus with the kit's cell models over 1024 reference cycles in standby, and openroad's power report at the kit's TT library with that activity and the extracted parasitics. In standby refb still reaches the reset synchroniser, the control register and the kit's clock gate, and 10.7 uW of the 12.6 go to their part of the clock tree. Before the gate, refb clocked every flip-flop in standby, and the logic alone came to more than the standby limit (doc/notes/logic-standby-clock.md).
 
@@ -194,7 +211,7 @@ make test               # the tests of the measurement code, the fit and the mod
 | `make flow-build` | the control logic through the stock OpenROAD flow on asap7 into build/flow/, which the flow and standby benches read (`FLOW_CORES=` sets its threads, one by default) | about 8 min |
 | `make flow-from-cts` | the flow again over a placed build/flow from the clock tree on (the flow fault's rebuild, whose hold margin first acts there) | about 8 min |
 | `make flow` | the flow bench on the routed logic: setup and hold slack at the slow and fast libraries with a 5 % derate, route violations, unconstrained endpoints, cell count and area | about 1 min |
-| `make loop CORNER=tt` | the whole loop on transistors, calibrated, started on its charge zero and then given a 15 ps phase step at each gm code the logic can set (the loop_direct bench, outside CI) | 47 min for one code on 8a503f6; on the present ring it settles at ff and does not lock at tt and ss (ring-start-drift: the band bank's off plates settle after the start) |
+| `make loop CORNER=tt` | the whole loop on transistors, calibrated, started on its charge zero and then given a 15 ps phase step at each gm code the logic can set (the loop_direct bench, outside CI) | 47 min for one code on 8a503f6; on the floating bank it settled at ff and did not lock at tt and ss; not run on the held bank |
 | `make loop-runs CORNER=tt` | the loop bench of the sign-off: the fit that the settling model reads, the settling run with the fitted ring and dividers, ten cycles on transistors, and the model comparison, at each gm code the logic can set | 30 to 43 min (on fc09052) |
 | `make benches CORNER=ss` | the block benches: ring, detector, divider, helper, bias, filter, standby, the clock buffer alone into the clock-tree loads, and the slip detector's margin | about 35 min |
 | `make quad CORNER=tt` | ring and clock buffer at 4.5 GHz over 20 fixed-seed draws of a 15 mV threshold offset on every transistor instance, then a plot of the spread | 5 to 7 min |
@@ -291,7 +308,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. In the sign-off run on fc09052, as on 426bbe8, one locked row and one own row are missed. model_agreement misses at ff, 238.9 % at gm code 2, where both settling times are read against the lock each loop held before the step and the model's overshoot of just over 2 ps leaves the 2 ps band only in its slow tail, while the two error trajectories differ by 9.9 % of the step rms. loop_check_ratio misses at tt and ss, because the transistor ring in the closed deck slows steadily after its start from zero and leaves its lock while the check holds it. The cause is the band bank's off plates, which have no DC level of their own and settle over about 155 ns at tt (ring-start-drift). The same drift keeps the direct run from locking at tt and ss, and the fix, a DC level for every node behind an off switch, waits for the ring's revision. The sign-off run took 226.2 CPU-minutes, over the budget of about 200. Cold start (9.31 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.70 dB) is met but within 15 % of its limit. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). With every wire load doubled the sampling pulse widens enough to stop the fit at ss, and the wire-load table below predates the present ring (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.7 ps. The datasheet is not built, and the cp, divider, gm, pfd, pulser and slipdet cells are still drawn as grids of devices joined by labels; the ring, clock buffer, ringload, sampler, bias and filter are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. The band bank now holds its off nodes, so the ring settles within a few ppm after a start, a band change or a release, and the pulse width no longer follows the wire load. On the revised design the ten-cycle check at tt corrects the right way but too far (ratio 1.50) and had not reached its lock before its step, so loop_check_ratio and both lock rows are open there; model_agreement at ff (238.9 % in the run on fc09052) is open; and the CPU of the sign-off has grown with the ring and is not yet measured. The wake run does not yet start from the held bank's standby level, and the direct run has not been run on the held bank. Cold start (9.31 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.70 dB) is met but within 15 % of its limit. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). The wire-load table below predates the present ring and pulser (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.7 ps. The datasheet is not built, and the cp, divider, gm, pfd and slipdet cells are still drawn as grids of devices joined by labels; the ring, its bank and level cell, the clock buffer, ringload, sampler, bias, filter and pulser are wired schematics.
 
 ## Layout of the repository
 
