@@ -38,7 +38,7 @@ The ring's band bank and the pulser were revised after the run that the table be
 | bandwidth_low, bandwidth_high, peaking | 5.78, 13.07 MHz, 1.10 dB | 9.53, 16.06 MHz, 0.81 dB |  | loop-gain bench on 212640a (tt) and ca46a4e (ss) |
 | loop bench: settling runs locked at gm codes 3 and 4; model_agreement | yes; 7.7 % |  |  | loop bench on c56c9d8 |
 | ten-cycle check: span of its held cycles, correction ratio (loop_check_ratio), lock rows | 5.35 ps; 1.50 (missed); not locked |  |  | loop bench on c56c9d8 |
-| worst I-to-Q error over 20 mismatch draws at 4.5 GHz (quadrature) | 3.81 deg |  |  | quad bench on 2dbd759 |
+| worst I-to-Q error over 20 mismatch draws at 4.5 GHz (quadrature), and with nominal devices | 3.81 deg, 1.32 deg | 5.48 deg (missed), 3.13 deg |  | quad bench on 2dbd759 |
 | reference spur at 4.0 GHz (ref_spur) |  | -55.7 dBc |  | spur bench on 2dbd759 |
 | standby power, logic included (standby_power) | 52.9 uW |  |  | standby bench on 2dbd759 |
 | jitter estimate; relock; cold start (stretch) | 1.22 ps; 2.52 ps; 10.0 us |  | 1.18 ps; 0.54 ps; 9.20 us | model bench on 2dbd759 (model estimate for the jitter) |
@@ -313,7 +313,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. The band bank now holds its off nodes, so the ring settles within a few ppm after a start, a band change or a release, and the pulse width no longer follows the wire load. On the revised design the ten-cycle check at tt corrects the right way but too far (ratio 1.50) and had not reached its lock before its step, so loop_check_ratio and both lock rows are open there; model_agreement at ff (238.9 % in the run on fc09052) is open; and the CPU of the sign-off has grown with the ring and is not yet measured. The wake run does not yet start from the held bank's standby level, and the direct run has not been run on the held bank. Cold start (9.31 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.70 dB) is met but within 15 % of its limit. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). The wire-load table below predates the present ring and pulser (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.7 ps. The datasheet is not built, and the cp, divider, gm, pfd and slipdet cells are still drawn as grids of devices joined by labels; the ring, its bank and level cell, the clock buffer, ringload, sampler, bias, filter and pulser are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. The band bank now holds its off nodes, so the ring settles within a few ppm after a start, a band change or a release, and the pulse width no longer follows the wire load. On the revised design the ten-cycle check at tt corrects the right way but too far (ratio 1.50) and had not reached its lock before its step, so loop_check_ratio and both lock rows are open there; model_agreement at ff (238.9 % in the run on fc09052) is open; the quadrature row misses at ss (5.48 deg), mostly from a systematic error that the revision brought (3.13 deg with nominal devices, cause not found yet); and the CPU of the sign-off has grown with the ring and is not yet measured. The wake run does not yet start from the held bank's standby level, and the direct run has not been run on the held bank. Cold start (9.31 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.70 dB) is met but within 15 % of its limit. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). The wire-load table below predates the present ring and pulser (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.7 ps. The datasheet is not built, and the cp, divider, gm, pfd and slipdet cells are still drawn as grids of devices joined by labels; the ring, its bank and level cell, the clock buffer, ringload, sampler, bias, filter and pulser are wired schematics.
 
 ## Layout of the repository
 
