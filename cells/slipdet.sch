@@ -4,151 +4,211 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -260 0 0 {name=p3 lab=refb}
-C {ipin.sym} -400 -240 0 0 {name=p4 lab=ph0}
-C {ipin.sym} -400 -220 0 0 {name=p5 lab=ph2}
-C {opin.sym} -400 -200 0 0 {name=p6 lab=lead}
-C {opin.sym} -400 -180 0 0 {name=p7 lab=quad}
-T {two delay-chain stages, 2-fin as the pulser stage's driver: the flip-flops decide 3 to 10 ps before their clock edge} -40 -75 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 0 0 0 {name=Npd1 model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=cdly1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=refb}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sym/nfet.sym} 260 0 0 0 {name=Nnd1 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=cdly1}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=refb}
-C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-C {sym/pfet.sym} 520 0 0 0 {name=Npd2 model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=cdly2}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=cdly1}
-C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
-C {sym/nfet.sym} 780 0 0 0 {name=Nnd2 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=cdly2}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=cdly1}
-C {lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-T {nand3 copy at a third of the pulser's: same effort} 1000 -75 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1040 0 0 0 {name=Npg1 model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=cgate}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=cdly2}
-C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd}
-C {sym/pfet.sym} 1300 0 0 0 {name=Npg2 model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=cgate}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=vdd}
-C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vdd}
-C {sym/pfet.sym} 0 220 0 0 {name=Npg3 model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 20 190 0 0 {name=l25 lab=cgate}
-C {lab_pin.sym} -20 220 0 0 {name=l26 lab=vdd}
-C {lab_pin.sym} 20 250 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 20 220 0 0 {name=l28 lab=vdd}
-C {sym/nfet.sym} 260 220 0 0 {name=Nng1 model=nmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 280 190 0 0 {name=l29 lab=cgate}
-C {lab_pin.sym} 240 220 0 0 {name=l30 lab=cdly2}
-C {lab_pin.sym} 280 250 0 0 {name=l31 lab=cs1}
-C {lab_pin.sym} 280 220 0 0 {name=l32 lab=vss}
-C {sym/nfet.sym} 520 220 0 0 {name=Nng2 model=nmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 540 190 0 0 {name=l33 lab=cs1}
-C {lab_pin.sym} 500 220 0 0 {name=l34 lab=vdd}
-C {lab_pin.sym} 540 250 0 0 {name=l35 lab=cs2}
-C {lab_pin.sym} 540 220 0 0 {name=l36 lab=vss}
-C {sym/nfet.sym} 780 220 0 0 {name=Nng3 model=nmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 800 190 0 0 {name=l37 lab=cs2}
-C {lab_pin.sym} 760 220 0 0 {name=l38 lab=vdd}
-C {lab_pin.sym} 800 250 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 800 220 0 0 {name=l40 lab=vss}
-T {pass gate copy} 1000 145 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1040 220 0 0 {name=Nnt model=nmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 1060 190 0 0 {name=l41 lab=cgate}
-C {lab_pin.sym} 1020 220 0 0 {name=l42 lab=vdd}
-C {lab_pin.sym} 1060 250 0 0 {name=l43 lab=cdel}
-C {lab_pin.sym} 1060 220 0 0 {name=l44 lab=vss}
-C {sym/pfet.sym} 1300 220 0 0 {name=Npt model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 1320 190 0 0 {name=l45 lab=cgate}
-C {lab_pin.sym} 1280 220 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} 1320 250 0 0 {name=l47 lab=cdel}
-C {lab_pin.sym} 1320 220 0 0 {name=l48 lab=vdd}
-T {3 fins: two flip-flop clocks, the pulse driver's fanout} -40 365 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 440 0 0 {name=Npc model=pmos_lvt nfin=3 l=21n}
-C {lab_pin.sym} 20 410 0 0 {name=l49 lab=clk}
-C {lab_pin.sym} -20 440 0 0 {name=l50 lab=cdel}
-C {lab_pin.sym} 20 470 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 20 440 0 0 {name=l52 lab=vdd}
-C {sym/nfet.sym} 260 440 0 0 {name=Nnc model=nmos_lvt nfin=3 l=21n}
-C {lab_pin.sym} 280 410 0 0 {name=l53 lab=clk}
-C {lab_pin.sym} 240 440 0 0 {name=l54 lab=cdel}
-C {lab_pin.sym} 280 470 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 280 440 0 0 {name=l56 lab=vss}
-T {skewed 1:8: trips at 0.23 to 0.27 V, the ring mid-swing, not vdd/2} 480 365 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 520 440 0 0 {name=Npk model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 540 410 0 0 {name=l57 lab=ph0b}
-C {lab_pin.sym} 500 440 0 0 {name=l58 lab=ph0}
-C {lab_pin.sym} 540 470 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 540 440 0 0 {name=l60 lab=vdd}
-C {sym/nfet.sym} 780 440 0 0 {name=Nnk model=nmos_lvt nfin=8 l=21n}
-C {lab_pin.sym} 800 410 0 0 {name=l61 lab=ph0b}
-C {lab_pin.sym} 760 440 0 0 {name=l62 lab=ph0}
-C {lab_pin.sym} 800 470 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 800 440 0 0 {name=l64 lab=vss}
-C {sym/dffhqn.sym} 1040 440 0 0 {name=Xlead}
-C {lab_pin.sym} 960 400 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 960 420 0 0 {name=l66 lab=vdd}
-C {lab_pin.sym} 960 440 0 0 {name=l67 lab=clk}
-C {lab_pin.sym} 960 460 0 0 {name=l68 lab=ph0b}
-C {lab_pin.sym} 1120 440 0 0 {name=l69 lab=lead}
-C {sym/dffhqn.sym} 1300 440 0 0 {name=Xquad}
-C {lab_pin.sym} 1220 400 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 1220 420 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 1220 440 0 0 {name=l72 lab=clk}
-C {lab_pin.sym} 1220 460 0 0 {name=l73 lab=ph2}
-C {lab_pin.sym} 1380 440 0 0 {name=l74 lab=quadn}
-T {QN back to sampled polarity} -40 585 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 660 0 0 {name=Npq model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 20 630 0 0 {name=l75 lab=quad}
-C {lab_pin.sym} -20 660 0 0 {name=l76 lab=quadn}
-C {lab_pin.sym} 20 690 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 20 660 0 0 {name=l78 lab=vdd}
-C {sym/nfet.sym} 260 660 0 0 {name=Nnq model=nmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 280 630 0 0 {name=l79 lab=quad}
-C {lab_pin.sym} 240 660 0 0 {name=l80 lab=quadn}
-C {lab_pin.sym} 280 690 0 0 {name=l81 lab=vss}
-C {lab_pin.sym} 280 660 0 0 {name=l82 lab=vss}
-C {capa.sym} 520 660 0 0 {name=Cw1 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 520 630 0 0 {name=l83 lab=cdly1}
-C {lab_pin.sym} 520 690 0 0 {name=l84 lab=vss}
-C {capa.sym} 780 660 0 0 {name=Cw2 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 780 630 0 0 {name=l85 lab=cdly2}
-C {lab_pin.sym} 780 690 0 0 {name=l86 lab=vss}
-C {capa.sym} 1040 660 0 0 {name=Cw3 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 1040 630 0 0 {name=l87 lab=cgate}
-C {lab_pin.sym} 1040 690 0 0 {name=l88 lab=vss}
-C {capa.sym} 1300 660 0 0 {name=Cw4 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 1300 630 0 0 {name=l89 lab=cs1}
-C {lab_pin.sym} 1300 690 0 0 {name=l90 lab=vss}
-C {capa.sym} 0 880 0 0 {name=Cw5 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 0 850 0 0 {name=l91 lab=cs2}
-C {lab_pin.sym} 0 910 0 0 {name=l92 lab=vss}
-C {capa.sym} 260 880 0 0 {name=Cw6 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 260 850 0 0 {name=l93 lab=cdel}
-C {lab_pin.sym} 260 910 0 0 {name=l94 lab=vss}
-C {capa.sym} 520 880 0 0 {name=Cw7 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 520 850 0 0 {name=l95 lab=clk}
-C {lab_pin.sym} 520 910 0 0 {name=l96 lab=vss}
-C {capa.sym} 780 880 0 0 {name=Cw8 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 780 850 0 0 {name=l97 lab=ph0b}
-C {lab_pin.sym} 780 910 0 0 {name=l98 lab=vss}
-C {capa.sym} 1040 880 0 0 {name=Cw9 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 1040 850 0 0 {name=l99 lab=quadn}
-C {lab_pin.sym} 1040 910 0 0 {name=l100 lab=vss}
-C {capa.sym} 1300 880 0 0 {name=Cw10 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 1300 850 0 0 {name=l101 lab=lead}
-C {lab_pin.sym} 1300 910 0 0 {name=l102 lab=vss}
-C {capa.sym} 0 1100 0 0 {name=Cw11 value=\{0.15f*wscale\} m=1}
-C {lab_pin.sym} 0 1070 0 0 {name=l103 lab=quad}
-C {lab_pin.sym} 0 1130 0 0 {name=l104 lab=vss}
+T {slipdet: lead and quad sampled by refb delayed to the lock crossing} -900 -900 0 0 0.3 0.3 {}
+C {iopin.sym} -900 -820 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -900 -800 0 0 {name=p2 lab=vss}
+C {ipin.sym} -900 -780 0 0 {name=p3 lab=refb}
+C {ipin.sym} -900 -760 0 0 {name=p4 lab=ph0}
+C {ipin.sym} -900 -740 0 0 {name=p5 lab=ph2}
+C {opin.sym} -900 -720 0 0 {name=p6 lab=lead}
+C {opin.sym} -900 -700 0 0 {name=p7 lab=quad}
+T {two delay-chain stages, 2-fin as the pulser stage's driver: the flip-flops decide 3 to 10 ps before their clock edge} -700 -200 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -600 -100 2 1 {name=Npd1 model=pmos_lvt nfin=2 l=21n m=1}
+C {sym/nfet.sym} -600 0 0 0 {name=Nnd1 model=nmos_lvt nfin=2 l=21n m=1}
+N -580 -130 -580 -160 {lab=vdd}
+C {lab_pin.sym} -580 -160 0 1 {name=l1 lab=vdd}
+N -580 -100 -550 -100 {lab=vdd}
+C {lab_pin.sym} -550 -100 0 1 {name=l2 lab=vdd}
+N -580 0 -550 0 {lab=vss}
+C {lab_pin.sym} -550 0 0 1 {name=l3 lab=vss}
+N -580 30 -580 60 {lab=vss}
+C {lab_pin.sym} -580 60 0 1 {name=l4 lab=vss}
+N -580 -70 -580 -30 {lab=cdly1}
+N -620 -100 -620 0 {lab=refb}
+N -620 -50 -660 -50 {lab=refb}
+N -580 -50 -520 -50 {lab=cdly1}
+C {lab_pin.sym} -660 -50 0 0 {name=l5 lab=refb}
+C {sym/pfet.sym} -420 -100 2 1 {name=Npd2 model=pmos_lvt nfin=2 l=21n m=1}
+C {sym/nfet.sym} -420 0 0 0 {name=Nnd2 model=nmos_lvt nfin=2 l=21n m=1}
+N -400 -130 -400 -160 {lab=vdd}
+C {lab_pin.sym} -400 -160 0 1 {name=l6 lab=vdd}
+N -400 -100 -370 -100 {lab=vdd}
+C {lab_pin.sym} -370 -100 0 1 {name=l7 lab=vdd}
+N -400 0 -370 0 {lab=vss}
+C {lab_pin.sym} -370 0 0 1 {name=l8 lab=vss}
+N -400 30 -400 60 {lab=vss}
+C {lab_pin.sym} -400 60 0 1 {name=l9 lab=vss}
+N -400 -70 -400 -30 {lab=cdly2}
+N -440 -100 -440 0 {lab=cdly1}
+N -440 -50 -480 -50 {lab=cdly1}
+N -400 -50 -340 -50 {lab=cdly2}
+N -520 -50 -480 -50 {lab=cdly1}
+C {lab_wire.sym} -540 -50 0 0 {name=l10 lab=cdly1}
+C {capa.sym} -540 -20 0 0 {name=Cw1 value=\{0.15f*wscale\} m=1}
+C {lab_pin.sym} -540 10 0 1 {name=l11 lab=vss}
+N -340 -50 -260 -50 {lab=cdly2}
+C {lab_wire.sym} -360 -50 0 0 {name=l12 lab=cdly2}
+C {capa.sym} -360 -20 0 0 {name=Cw2 value=\{0.15f*wscale\} m=1}
+C {lab_pin.sym} -360 10 0 1 {name=l13 lab=vss}
+T {nand3 copy at a third of the pulser's: same effort} -240 -200 0 0 0.2 0.2 {}
+C {sym/pfet.sym} -200 -100 2 1 {name=Npg1 model=pmos_lvt nfin=1 l=21n m=1}
+N -180 -130 -180 -160 {lab=vdd}
+C {lab_pin.sym} -180 -160 0 1 {name=l14 lab=vdd}
+N -180 -100 -150 -100 {lab=vdd}
+C {lab_pin.sym} -150 -100 0 1 {name=l15 lab=vdd}
+N -260 -100 -220 -100 {lab=cdly2}
+N -180 -70 -180 -40 {lab=cgate}
+C {sym/pfet.sym} -80 -100 2 1 {name=Npg2 model=pmos_lvt nfin=1 l=21n m=1}
+N -60 -130 -60 -160 {lab=vdd}
+C {lab_pin.sym} -60 -160 0 1 {name=l16 lab=vdd}
+N -60 -100 -30 -100 {lab=vdd}
+C {lab_pin.sym} -30 -100 0 1 {name=l17 lab=vdd}
+N -120 -100 -100 -100 {lab=vdd}
+C {lab_pin.sym} -120 -100 0 0 {name=l18 lab=vdd}
+N -60 -70 -60 -40 {lab=cgate}
+C {sym/pfet.sym} 40 -100 2 1 {name=Npg3 model=pmos_lvt nfin=1 l=21n m=1}
+N 60 -130 60 -160 {lab=vdd}
+C {lab_pin.sym} 60 -160 0 1 {name=l19 lab=vdd}
+N 60 -100 90 -100 {lab=vdd}
+C {lab_pin.sym} 90 -100 0 1 {name=l20 lab=vdd}
+N 0 -100 20 -100 {lab=vdd}
+C {lab_pin.sym} 0 -100 0 0 {name=l21 lab=vdd}
+N 60 -70 60 -40 {lab=cgate}
+N -180 -40 60 -40 {lab=cgate}
+C {lab_wire.sym} 20 -40 0 0 {name=l22 lab=cgate}
+C {capa.sym} 20 -10 0 0 {name=Cw3 value=\{0.15f*wscale\} m=1}
+C {lab_pin.sym} 20 20 0 1 {name=l23 lab=vss}
+C {sym/nfet.sym} -200 20 0 0 {name=Nng1 model=nmos_lvt nfin=1 l=21n m=1}
+N -180 -40 -180 -10 {lab=cgate}
+N -180 20 -150 20 {lab=vss}
+C {lab_pin.sym} -150 20 0 1 {name=l24 lab=vss}
+N -260 20 -220 20 {lab=cdly2}
+C {sym/nfet.sym} -200 120 0 0 {name=Nng2 model=nmos_lvt nfin=1 l=21n m=1}
+N -180 50 -180 90 {lab=cs1}
+N -180 120 -150 120 {lab=vss}
+C {lab_pin.sym} -150 120 0 1 {name=l25 lab=vss}
+N -240 120 -220 120 {lab=vdd}
+C {lab_pin.sym} -240 120 0 0 {name=l26 lab=vdd}
+N -180 90 -240 90 {lab=cs1}
+C {lab_wire.sym} -240 90 0 0 {name=l27 lab=cs1}
+C {capa.sym} -240 120 0 0 {name=Cw4 value=\{0.15f*wscale\} m=1}
+C {lab_pin.sym} -240 150 0 1 {name=l28 lab=vss}
+C {sym/nfet.sym} -200 220 0 0 {name=Nng3 model=nmos_lvt nfin=1 l=21n m=1}
+N -180 150 -180 190 {lab=cs2}
+N -180 220 -150 220 {lab=vss}
+C {lab_pin.sym} -150 220 0 1 {name=l29 lab=vss}
+N -240 220 -220 220 {lab=vdd}
+C {lab_pin.sym} -240 220 0 0 {name=l30 lab=vdd}
+N -180 190 -240 190 {lab=cs2}
+C {lab_wire.sym} -240 190 0 0 {name=l31 lab=cs2}
+C {capa.sym} -240 220 0 0 {name=Cw5 value=\{0.15f*wscale\} m=1}
+C {lab_pin.sym} -240 250 0 1 {name=l32 lab=vss}
+N -180 250 -180 280 {lab=vss}
+C {lab_pin.sym} -180 280 0 1 {name=l33 lab=vss}
+N -260 -50 -260 20 {lab=cdly2}
+N -260 -100 -260 -50 {lab=cdly2}
+T {pass gate copy} 100 -200 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 120 -20 0 0 {name=Nnt model=nmos_lvt nfin=1 l=21n m=1}
+C {sym/pfet.sym} 260 -20 0 0 {name=Npt model=pmos_lvt nfin=1 l=21n m=1}
+N 60 -40 60 -50 {lab=cgate}
+N 60 -50 280 -50 {lab=cgate}
+N 140 10 280 10 {lab=cdel}
+N 280 10 280 60 {lab=cdel}
+N 80 -20 100 -20 {lab=vdd}
+C {lab_pin.sym} 80 -20 0 0 {name=l34 lab=vdd}
+N 140 -20 170 -20 {lab=vss}
+C {lab_pin.sym} 170 -20 0 1 {name=l35 lab=vss}
+N 220 -20 240 -20 {lab=vss}
+C {lab_pin.sym} 220 -20 0 0 {name=l36 lab=vss}
+N 280 -20 310 -20 {lab=vdd}
+C {lab_pin.sym} 310 -20 0 1 {name=l37 lab=vdd}
+C {lab_wire.sym} 280 60 0 0 {name=l38 lab=cdel}
+C {capa.sym} 280 90 0 0 {name=Cw6 value=\{0.15f*wscale\} m=1}
+C {lab_pin.sym} 280 120 0 1 {name=l39 lab=vss}
+T {3 fins: two flip-flop clocks, the pulse driver's fanout} 340 -200 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 420 -100 2 1 {name=Npc model=pmos_lvt nfin=3 l=21n m=1}
+C {sym/nfet.sym} 420 0 0 0 {name=Nnc model=nmos_lvt nfin=3 l=21n m=1}
+N 440 -130 440 -160 {lab=vdd}
+C {lab_pin.sym} 440 -160 0 1 {name=l40 lab=vdd}
+N 440 -100 470 -100 {lab=vdd}
+C {lab_pin.sym} 470 -100 0 1 {name=l41 lab=vdd}
+N 440 0 470 0 {lab=vss}
+C {lab_pin.sym} 470 0 0 1 {name=l42 lab=vss}
+N 440 30 440 60 {lab=vss}
+C {lab_pin.sym} 440 60 0 1 {name=l43 lab=vss}
+N 440 -70 440 -30 {lab=clk}
+N 400 -100 400 0 {lab=cdel}
+N 400 -50 360 -50 {lab=cdel}
+N 440 -50 500 -50 {lab=clk}
+N 280 60 340 60 {lab=cdel}
+N 340 60 340 -50 {lab=cdel}
+N 340 -50 360 -50 {lab=cdel}
+N 500 -50 560 -50 {lab=clk}
+C {lab_wire.sym} 500 -50 0 0 {name=l44 lab=clk}
+C {capa.sym} 500 -20 0 0 {name=Cw7 value=\{0.15f*wscale\} m=1}
+C {lab_pin.sym} 500 10 0 1 {name=l45 lab=vss}
+T {skewed 1:8: trips at 0.23 to 0.27 V, the ring mid-swing, not vdd/2} 340 260 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 420 300 2 1 {name=Npk model=pmos_lvt nfin=1 l=21n m=1}
+C {sym/nfet.sym} 420 400 0 0 {name=Nnk model=nmos_lvt nfin=8 l=21n m=1}
+N 440 270 440 240 {lab=vdd}
+C {lab_pin.sym} 440 240 0 1 {name=l46 lab=vdd}
+N 440 300 470 300 {lab=vdd}
+C {lab_pin.sym} 470 300 0 1 {name=l47 lab=vdd}
+N 440 400 470 400 {lab=vss}
+C {lab_pin.sym} 470 400 0 1 {name=l48 lab=vss}
+N 440 430 440 460 {lab=vss}
+C {lab_pin.sym} 440 460 0 1 {name=l49 lab=vss}
+N 440 330 440 370 {lab=ph0b}
+N 400 300 400 400 {lab=ph0}
+N 400 350 360 350 {lab=ph0}
+N 440 350 500 350 {lab=ph0b}
+C {lab_pin.sym} 360 350 0 0 {name=l50 lab=ph0}
+C {lab_wire.sym} 500 350 0 0 {name=l51 lab=ph0b}
+C {capa.sym} 500 380 0 0 {name=Cw8 value=\{0.15f*wscale\} m=1}
+C {lab_pin.sym} 500 410 0 1 {name=l52 lab=vss}
+C {sym/dffhqn.sym} 700 200 0 0 {name=Xlead}
+C {sym/dffhqn.sym} 700 500 0 0 {name=Xquad}
+N 620 160 590 160 {lab=vss}
+C {lab_pin.sym} 590 160 0 0 {name=l53 lab=vss}
+N 620 180 590 180 {lab=vdd}
+C {lab_pin.sym} 590 180 0 0 {name=l54 lab=vdd}
+N 620 200 560 200 {lab=clk}
+N 620 460 590 460 {lab=vss}
+C {lab_pin.sym} 590 460 0 0 {name=l55 lab=vss}
+N 620 480 590 480 {lab=vdd}
+C {lab_pin.sym} 590 480 0 0 {name=l56 lab=vdd}
+N 620 500 560 500 {lab=clk}
+N 560 -50 560 500 {lab=clk}
+N 500 350 500 220 {lab=ph0b}
+N 500 220 620 220 {lab=ph0b}
+N 620 520 560 520 {lab=ph2}
+C {lab_pin.sym} 560 520 0 0 {name=l57 lab=ph2}
+N 780 200 860 200 {lab=lead}
+C {lab_pin.sym} 860 200 0 1 {name=l58 lab=lead}
+T {QN back to sampled polarity} 860 420 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 900 460 2 1 {name=Npq model=pmos_lvt nfin=1 l=21n m=1}
+C {sym/nfet.sym} 900 560 0 0 {name=Nnq model=nmos_lvt nfin=1 l=21n m=1}
+N 920 430 920 400 {lab=vdd}
+C {lab_pin.sym} 920 400 0 1 {name=l59 lab=vdd}
+N 920 460 950 460 {lab=vdd}
+C {lab_pin.sym} 950 460 0 1 {name=l60 lab=vdd}
+N 920 560 950 560 {lab=vss}
+C {lab_pin.sym} 950 560 0 1 {name=l61 lab=vss}
+N 920 590 920 620 {lab=vss}
+C {lab_pin.sym} 920 620 0 1 {name=l62 lab=vss}
+N 920 490 920 530 {lab=quad}
+N 880 460 880 560 {lab=quadn}
+N 880 510 840 510 {lab=quadn}
+N 920 510 980 510 {lab=quad}
+N 780 500 830 500 {lab=quadn}
+N 830 500 830 510 {lab=quadn}
+N 830 510 840 510 {lab=quadn}
+C {lab_wire.sym} 830 500 0 0 {name=l63 lab=quadn}
+C {capa.sym} 830 530 0 0 {name=Cw9 value=\{0.15f*wscale\} m=1}
+C {lab_pin.sym} 830 560 0 1 {name=l64 lab=vss}
+C {capa.sym} 820 230 0 0 {name=Cw10 value=\{0.15f*wscale\} m=1}
+C {lab_pin.sym} 820 260 0 1 {name=l65 lab=vss}
+N 980 510 1020 510 {lab=quad}
+C {lab_pin.sym} 1020 510 0 1 {name=l66 lab=quad}
+C {capa.sym} 980 540 0 0 {name=Cw11 value=\{0.15f*wscale\} m=1}
+C {lab_pin.sym} 980 570 0 1 {name=l67 lab=vss}
