@@ -221,8 +221,7 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
     for bit in range(5):
         state["band%d_src" % bit] = state["band%d" % bit] = vdd * ((band >> bit) & 1)
     state.update({"ph%d" % node: high if node < 4 else 0.0 for node in range(8)})
-    state.update(running_snapshot("xring", high, BANK_SHARE * vdd if bank is None else bank,
-                                  None if bank is not None else band))
+    state.update(running_snapshot("xring", high, BANK_SHARE * vdd if bank is None else bank, band))
     state.update({"xclkbuf.xi.mid": 0.0, "xclkbuf.xib.mid": vdd, "xclkbuf.xq.mid": 0.0,
                   "xclkbuf.xqb.mid": vdd, "xclkbuf.foot": 0.0})
     for clock in CLOCKS:
@@ -264,10 +263,11 @@ def held_nodes(band):
                  "foot34": not bit(4)})
     held.update({"unit%s_%d" % (name, k): not (bit(k) and on) for name, on in segment.items()
                  for k in range(3)})
-    lines = {"level%d" % k: not bit(k) for k in range(5)}
-    lines["level34"] = not segment["34"]
-    lines.update({"level%s_%d" % (name, k): not (bit(k) and on) for name, on in segment.items()
-                  for k in range(3)})
+
+    # each line sits at vbank exactly while the nodes it holds are off their switches
+    lines = {"level%d" % k: held["plate%d" % k] for k in range(5)}
+    lines["level34"] = held["rail34"]
+    lines.update({"level%s" % net[len("unit"):]: held[net] for net in held if net.startswith("unit")})
     return held, lines
 
 
