@@ -23,3 +23,9 @@ Attempt 5 is the design. The 4 kohm divider draws about 175 uA while the ring ru
 The held plates sit higher than the floating ones settled (about 0.28 V at tt), so the off junctions carry less capacitance: band 13 at 0.305 V runs 4.112 GHz at tt against 4.015 GHz before, and every band moves up. The ring bench's figures, the band plan and every row that reads the ring come from runs on the held bank.
 
 The hold resistors add thermal noise on the off plates, which modulates the junction capacitance. The jitter estimate does not carry this source yet.
+
+## Starting a deck on the held bank
+
+Every tuning deck starts from a running snapshot. With the bank's nodes at 0 V a deck would read the ring 1 to 2 % slow for its first 10 ns, so the snapshot now starts the held nodes, their lines and vbank at the held level. A node that the deck's band switches to vss, and its line, start at vss. That needs the band of each deck, so the ring bench's decks run one job to an ngspice process (about 0.25 s of start-up each) in place of one process altered from band to band. A small start transient is left: with nominal levels the first window read 0.6 % fast at ss in band 8 and about 0.5 % slow at tt in band 13, and both settled within 2 to 5 ns. Scratch runs that started each held node with a share of its ring node's swing did not remove it at every corner (a share of 0.4 suited ss and 0 suited tt), so the snapshot keeps the plain level. These runs were made on the working tree of f797dc6 with the ring bench's deck.
+
+The loop-gain bench stopped at ss on this bank ("band 8 cannot lock at N = 15: band points do not fall with vctrl"): band 8 read 3.75103 GHz at 0.2855 V, reached by a step of vctrl within a run, and 3.75498 GHz at 0.2960 V, run from its own start. The stepped point sat on the settled ring and the other carried the start transient, 0.8 % apart. Now every lock point runs from its own start, so every point of a band carries the same start and the band's points fall with vctrl, and every run of a band takes one largest step (runs of one band at steps 15 % apart read about 0.2 % apart). The loop-gain bench then ran at ss on ca46a4e (bandwidth 9.53 to 16.06 MHz, peaking 0.81 dB).
