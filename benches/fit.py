@@ -178,6 +178,11 @@ def rtl_constants(path=RTL):
     return values["KVCO_WINDOW"], values["GM_TARGET"]
 
 
+def rtl_bend(path=RTL):
+    """KVCO_BEND of the logic, the bend of the chord across a half span in quarters of it."""
+    return rtl_parameters(("KVCO_BEND",), path)["KVCO_BEND"]
+
+
 def rtl_parameters(names, path=RTL):
     """Positive decimal parameters of the logic, by name."""
     path = Path(path)
@@ -206,12 +211,14 @@ def gm_code(count, gm_target):
 
 
 def code_range(count, n, gm_target):
-    """Lowest and highest gm code that a Kvco count at divide ratio n can give, one counter
-    error either way."""
+    """Lowest and highest gm code that a bent Kvco count (slope_count) at divide ratio n can
+    give, one counter error either way. A count that is not positive is a lock far out on the
+    flat end of the curve, where the logic sets code 7."""
     error = count_error(n)
-    if not math.isfinite(count) or count <= error:
-        raise FitError("Kvco count %.2f cannot lose %.2f and stay positive" % (count, error))
-    return gm_code(count + error, gm_target), gm_code(count - error, gm_target)
+    if not math.isfinite(count):
+        raise FitError("Kvco count %r is not a number" % (count,))
+    return tuple(gm_code(value, gm_target) if value > 0 else 7
+                 for value in (count + error, count - error))
 
 
 def lock_codes(fit, n=16):
@@ -224,12 +231,18 @@ def lock_codes(fit, n=16):
         raise FitError("fit needs its tuning and band_4g for the gm code") from None
     window, gm_target = rtl_constants()
     search_window = rtl_parameters(("SEARCH_WINDOW",))["SEARCH_WINDOW"]
-    low, high = code_span(kvco_counts(tuning, band, n, preset, window, search_window), n, gm_target)
+    counts = rule_counts(tuning, band, n, preset, window, search_window, rtl_bend())
+    low, high = code_span(counts, n, gm_target)
     return range(low, high + 1)
 
 
 def code_span(counts, n, gm_target):
-    """Lowest and highest gm code over every count the logic can take, each with its error."""
+    """Lowest and highest gm code over every count the logic can take, each with its error.
+
+    The counts are those that the rule reads (slope_count). A bent count carries the same
+    error as its chord, because the bend weighs the two windows' errors by 1 + b / 2 and
+    1 - b / 2 over two, which adds up to one window's error for any bend from 0 to 2.
+    """
     ranges = [code_range(count, n, gm_target) for count in counts]
     return min(low for low, _ in ranges), max(high for _, high in ranges)
 
@@ -299,6 +312,30 @@ def side_count(f_lower, f_upper, n, window):
     return window * T_REF * (f_lower - f_upper) / n
 
 
+def lower_excess(f_lower, n, window):
+    """Divided-ring periods above the target over window reference cycles at the lower level."""
+    return window * T_REF * f_lower / n - window
+
+
+def slope_count(count, excess, whole, bend):
+    """The count that the gm code reads: the chord count bent to the slope at the lock.
+
+    excess is 0 for a lock at the lower level and count at the upper one. The chord is bent by
+    bend / 4 of itself across a half span, and by twice that across the whole span (whole).
+    """
+    part = bend / 4 * (2 if whole else 1)
+    return count + part * (excess - count / 2)
+
+
+def side_rule_count(f_lower, f_upper, n, cycles, window, bend):
+    """slope_count of one counted span, cycles being the length of each of its windows. A chord
+    count that one counter error could take to zero is a ring that does not tune."""
+    count, error = side_count(f_lower, f_upper, n, cycles), count_error(n)
+    if not math.isfinite(count) or count <= error:
+        raise FitError("Kvco count %.2f cannot lose %.2f and stay positive" % (count, error))
+    return slope_count(count, lower_excess(f_lower, n, cycles), cycles != window, bend)
+
+
 def kvco_counts(tuning, band, n, preset, window, search_window):
     """kvco_count over every span that the logic can count band on (count_sides), the span of
     the likelier read first."""
@@ -311,6 +348,15 @@ def kvco_counts(tuning, band, n, preset, window, search_window):
 def kvco_count(tuning, band, n, preset, window, search_window):
     """Divided-ring periods gained across the counted span for the likelier search read."""
     return kvco_counts(tuning, band, n, preset, window, search_window)[0]
+
+
+def rule_counts(tuning, band, n, preset, window, search_window, bend):
+    """slope_count over every span that the logic can count band on, the likelier first."""
+    preset = checked_preset(preset)
+    sides = count_sides(frequency(tuning, band, preset["vmid"]), n, preset, window, search_window)
+    return [side_rule_count(frequency(tuning, band, lower), frequency(tuning, band, upper), n,
+                            cycles, window, bend)
+            for lower, upper, cycles in sides]
 
 
 # detector gain
@@ -420,6 +466,7 @@ def lock_rows(fit, constants, ns=N_RANGE):
     """
     window, gm_target = constants
     search_window = rtl_parameters(("SEARCH_WINDOW",))["SEARCH_WINDOW"]
+    bend = rtl_bend()
     preset = preset_levels(fit)
     bands = _int_keys(fit.get("lock_bands"), "lock_bands")
     picks = _int_keys(fit.get("lock_picks"), "lock_picks")
@@ -432,9 +479,9 @@ def lock_rows(fit, constants, ns=N_RANGE):
         for band in picks[n]:
             if band not in bands:
                 raise FitError("N = %d: band %d has no measured points" % (n, band))
-            point = lock_point(bands[band], n, preset, window, search_window)
+            point = lock_point(bands[band], n, preset, window, search_window, bend)
             try:
-                codes = code_span(point["counts"], n, gm_target)
+                codes = code_span(point["rule_counts"], n, gm_target)
             except FitError as err:
                 raise FitError("N = %d, band %d: %s" % (n, band, err)) from None
             rows.append({"n": n, "band": band, **point, "codes": codes})
@@ -540,13 +587,14 @@ def _at(v, f, level, what):
     return float(f[np.argmax(near)])
 
 
-def lock_point(points, n, preset, window, search_window):
+def lock_point(points, n, preset, window, search_window, bend):
     """Lock vctrl, local slope, chord slope and Kvco count of a band from its measured points.
 
     The local slope interpolates the chords between neighbouring points, so the band must hold
     a point within LOCK_SPAN on each side of the lock. "counts" holds the count of every span
-    that the search's read can pick (count_sides). The chord, the count and its levels are
-    those of the likelier read.
+    that the search's read can pick (count_sides), and "rule_counts" the counts that the gm
+    code reads there (slope_count). The chord, the count and its levels are those of the
+    likelier read.
     """
     what = "ring points of the band for N = %d" % n
     v, f = _curve(points, what)
@@ -567,9 +615,13 @@ def lock_point(points, n, preset, window, search_window):
     sides = count_sides(f_vmid, n, preset, window, search_window)
     counts = [side_count(_at(v, f, lower, what), _at(v, f, upper, what), n, cycles)
               for lower, upper, cycles in sides]
+    rules = [side_rule_count(_at(v, f, lower, what), _at(v, f, upper, what), n, cycles, window,
+                             bend)
+             for lower, upper, cycles in sides]
     (lower, upper, cycles), count = sides[0], counts[0]
     return {"vctrl": vctrl, "kvco": slope, "chord": count * n / (cycles * T_REF * (lower - upper)),
-            "count": count, "counts": counts, "count_from_v": lower, "count_to_v": upper}
+            "count": count, "counts": counts, "rule_counts": rules, "rule_count": rules[0],
+            "count_from_v": lower, "count_to_v": upper}
 
 
 # bands that band search picks

@@ -475,8 +475,8 @@ def lock_point(data):
         raise JitterBenchError("pulse width %g s is not inside a reference period" % tau_p)
     try:
         search_window = fit.rtl_parameters(("SEARCH_WINDOW",))["SEARCH_WINDOW"]
-        count = fit.kvco_count(tuning, band, N_LOCK, {"vmid": vmid, "vlo": vlo, "vhi": vhi},
-                               window, search_window)
+        count = fit.rule_counts(tuning, band, N_LOCK, {"vmid": vmid, "vlo": vlo, "vhi": vhi},
+                                window, search_window, fit.rtl_bend())[0]
         code = fit.gm_code(count, gm_target)
     except fit.FitError as err:
         raise JitterBenchError("no gm code at N = %d: %s" % (N_LOCK, err)) from None

@@ -55,13 +55,15 @@ def row_figures(rows):
 
 def print_rows(rows, stream=sys.stderr):
     """The loop rows as a table for the log."""
-    print("   N band  vctrl V  local GHz/V  counted from V  to V  counted chord GHz/V  count  gm"
-          "  Kpd uA/rad  bw MHz  peak dB", file=stream)
+    print("   N band  vctrl V  local GHz/V  counted from V  to V  counted chord GHz/V  count"
+          "  bent  gm  Kpd uA/rad  bw MHz  peak dB", file=stream)
     for row in rows["rows"]:
-        print("  %2d  %3d  %7.3f  %11.3f  %14.3f  %4.3f  %19.3f  %5.2f  %2d  %10.3f  %6.2f  %7.2f"
+        print("  %2d  %3d  %7.3f  %11.3f  %14.3f  %4.3f  %19.3f  %5.2f  %5.2f  %2d  %10.3f  %6.2f"
+              "  %7.2f"
               % (row["n"], row["band"], row["vctrl"], row["kvco"] * 1e-9, row["count_from_v"],
-                 row["count_to_v"], row["chord"] * 1e-9, row["count"], row["code"], row["kpd"] * 1e6,
-                 row["bandwidth_hz"] * 1e-6, row["peaking_db"]), file=stream)
+                 row["count_to_v"], row["chord"] * 1e-9, row["count"], row["rule_count"],
+                 row["code"], row["kpd"] * 1e6, row["bandwidth_hz"] * 1e-6, row["peaking_db"]),
+              file=stream)
 
 
 

@@ -157,8 +157,10 @@ def gm_codes(tuning, band, preset, n=N_LOOP, rtl=None):
     window, gm_target = fit.rtl_constants() if rtl is None else fit.rtl_constants(rtl)
     search_window = fit.rtl_parameters(("SEARCH_WINDOW",), *(() if rtl is None else (rtl,)))
     counts = fit.kvco_counts(tuning, band, n, preset, window, search_window["SEARCH_WINDOW"])
+    bend = fit.rtl_bend() if rtl is None else fit.rtl_bend(rtl)
+    rules = fit.rule_counts(tuning, band, n, preset, window, search_window["SEARCH_WINDOW"], bend)
     try:
-        low, high = fit.code_span(counts, n, gm_target)
+        low, high = fit.code_span(rules, n, gm_target)
     except fit.FitError as err:
         raise GmCodeError("band %d gives no gm code: %s" % (band, err)) from None
     return tuple(range(low, high + 1)), float(counts[0])

@@ -826,7 +826,8 @@ def gm_code_for(model, n, vctrl_mid):
 
     E is the count of divided-ring edges, both ways, at the lower level of the counted span less
     that at its upper level, span and window being those that fit.count_levels gives for the
-    band's frequency at vmid, and fit.gm_code turns D = E / 2 into the code.
+    band's frequency at vmid. The lower window's edges above the target bend D = E / 2 to the
+    slope at the lock (fit.slope_count), and fit.gm_code turns that into the code.
     """
     search_window = rtl_constant("SEARCH_WINDOW")
     target = rtl_constant("GM_TARGET")
@@ -842,7 +843,12 @@ def gm_code_for(model, n, vctrl_mid):
     difference = int(math.floor(edges[0]) - math.floor(edges[1]))
     if difference <= 0:
         raise ModelError("band %d does not slow down from %.3f to %.3f V" % (band, *levels))
-    return fit_bench.gm_code(difference / 2, target), difference
+    excess = int(math.floor(edges[0])) - 2 * window
+    whole = window != rtl_constant("KVCO_WINDOW")
+    count = fit_bench.slope_count(difference / 2, excess / 2, whole, rtl_constant("KVCO_BEND"))
+    if count <= 0:
+        return 7, difference
+    return fit_bench.gm_code(count, target), difference
 
 
 def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, settle_cycles=150,

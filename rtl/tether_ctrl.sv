@@ -71,6 +71,11 @@ module tether_ctrl (
   // tune can still show a difference of two half periods. Counts up to this are taken as none.
   localparam int KVCO_FLOOR = 2;
 
+  // The ring's tuning curve bends, flatter towards vlo and steeper towards vhi, so the slope at
+  // the lock differs from the chord that the Kvco count measures. The code takes the slope at
+  // the lock from the chord, bent by KVCO_BEND quarters of it across a half span.
+  localparam int KVCO_BEND = 2;
+
   localparam logic [4:0] N_RESET = 5'd16;
   localparam logic [4:0] BAND_RESET = 5'd16;
   localparam logic [2:0] GM_RESET = 3'd4;
@@ -266,25 +271,37 @@ module tether_ctrl (
   // in windows of half the length. Every case thus gives D the same scale: 512 cycles over
   // 50 mV or 256 cycles over 100 mV.
   // D is the count of divided-ring periods at the lower level less that at the upper one. It is
-  // counted on both edges, so E = 2 D is a whole number of half periods. The code is GM_TARGET / D
-  // rounded half up, found without a divider: code k is chosen when (2k - 1) E <= 4 GM_TARGET <
-  // (2k + 1) E, then clamped to 1 to 7. N is left out on purpose. D already carries 1/N, so the
-  // code rises with N and cancels the 1/N of Kpd in the loop gain. E above 255 reads as 255 in
-  // KVCO and gives code 1 either way.
-  logic signed [13:0] kvco_difference;
+  // counted on both edges, so E = 2 D is a whole number of half periods. N is left out on
+  // purpose. D already carries 1/N, so the code rises with N and cancels the 1/N of Kpd in the
+  // loop gain. E above 255 reads as 255 in KVCO.
+  //
+  // The lower window also tells where the lock lies in the span. X, its half periods above the
+  // target (twice the window), is 0 for a lock at the lower level and E at the upper one. With
+  // the chord bent by b = KVCO_BEND / 4 of itself across a half span, the slope at the lock is
+  // E + b (X - E / 2) in half periods, with twice that bend across the whole span, and S is
+  // eight times it. The code is 2 GM_TARGET over the slope, rounded half up and found without
+  // a divider: code k is chosen when (2k - 1) S <= 32 GM_TARGET, then clamped to 1 to 7. A
+  // lock so far out on the flat end that S is not positive gets code 7.
+  logic signed [13:0] kvco_difference, kvco_excess;
   logic [7:0]         kvco_clamped;
-  logic [11:0]        gm_limit;
+  logic signed [19:0] kvco_chord, kvco_offset, kvco_slope;
+  logic signed [23:0] gm_limit;
   logic [2:0]         gm_calibrated;
 
   assign kvco_difference = $signed({1'b0, first_edges}) - $signed({1'b0, measured_edges});
   assign kvco_clamped = kvco_difference > 14'sd255 ? 8'd255
                       : kvco_difference < 14'sd0 ? 8'd0 : kvco_difference[7:0];
-  assign gm_limit = 12'(4 * GM_TARGET);
+  assign kvco_excess = $signed({1'b0, first_edges}) - $signed({3'b0, window_length, 1'b0});
+  assign kvco_chord = $signed({12'd0, kvco_clamped});
+  assign kvco_offset = kvco_full ? 20'sd4 * kvco_excess - 20'sd2 * kvco_chord
+                                 : 20'sd2 * kvco_excess - kvco_chord;
+  assign kvco_slope = 20'sd8 * kvco_chord + 20'(KVCO_BEND) * kvco_offset;
+  assign gm_limit = 24'sd32 * 24'(GM_TARGET);
 
   always_comb begin
     gm_calibrated = 3'd1;
     for (int k = 2; k <= 7; k++)
-      if (12'(2 * k - 1) * {4'd0, kvco_clamped} <= gm_limit) gm_calibrated = 3'(k);
+      if (24'(2 * k - 1) * 24'(kvco_slope) <= gm_limit) gm_calibrated = 3'(k);
   end
 
   // events that start band search, in priority below standby

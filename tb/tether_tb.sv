@@ -36,6 +36,7 @@ module tether_tb;
   localparam int GM_TARGET = 51;
   localparam int QUAD_QUIET = 64;
   localparam int KVCO_FLOOR = 2;
+  localparam int KVCO_BEND = 2;
   localparam int OFF = 0, SEARCH = 1, NEIGHBOUR = 2, KVCO = 3, PRESET = 4, ACQUIRE = 5;
   localparam int LOCKED = 6, STANDBY = 7, WAKE = 8, FAIL = 9;
   localparam int VSEL_MID = 0, VSEL_LOW = 1, VSEL_HIGH = 2;
@@ -410,18 +411,40 @@ module tether_tb;
     return text;
   endfunction
 
-  function automatic int expected_gm(int half_periods);
+  // the code of a chord alone, as if the curve did not bend
+  function automatic int chord_gm(int half_periods);
     int code;
     if (half_periods <= 0) return 7;
     code = int'($floor(2.0 * real'(GM_TARGET) / real'(half_periods) + 0.5));
     return code < 1 ? 1 : code > 7 ? 7 : code;
   endfunction
 
+  // The slope at the lock is the chord bent by KVCO_BEND / 4 of itself across a half span, and
+  // by twice that across the whole span, about where the lower window puts the lock.
+  function automatic int expected_gm(int half_periods, int excess, bit full);
+    real bend_part, slope;
+    int code;
+    bend_part = real'(KVCO_BEND) / 4.0 * (full ? 2.0 : 1.0);
+    slope = real'(half_periods) + bend_part * (real'(excess) - real'(half_periods) / 2.0);
+    if (slope <= 0.0) return 7;
+    code = int'($floor(2.0 * real'(GM_TARGET) / slope + 0.5));
+    return code < 1 ? 1 : code > 7 ? 7 : code;
+  endfunction
+
+  // half periods of div above the target in the lower Kvco window
+  function automatic real ideal_kvco_excess(int code, int n_code, bit upper, bit full);
+    real level;
+    int cycles;
+    level = upper && !full ? VMID : VMID - VSTEP;
+    cycles = full ? KVCO_WINDOW / 2 : KVCO_WINDOW;
+    return 2.0 * real'(cycles) * (ring_frequency(code, level) / (real'(n_code) * F_REF) - 1.0);
+  endfunction
+
   // a lock from reset, with every figure of the search checked
   task automatic cold_start(string name, int n_code, int lock_limit);
     bit ok, upper, full;
-    int best, chosen;
-    real target, error_best, error_chosen, ideal;
+    int best, chosen, excess;
+    real target, error_best, error_chosen, ideal, ideal_excess;
     logic [7:0] value;
     start_case(name);
     power_up(n_code);
@@ -449,8 +472,13 @@ module tether_tb;
     ideal = full ? span_kvco_count(chosen, n_code) : ideal_kvco_count(chosen, n_code, upper);
     check(magnitude(real'(value) - ideal) <= 0.1 * ideal,
           $sformatf("Kvco count %0d against %.1f", value, ideal));
-    check(int'(gm) == expected_gm(int'(value)),
-          $sformatf("gm %0d from count %0d at N %0d", gm, value, n_code));
+    excess = int'(dut.first_edges) - (full ? KVCO_WINDOW : 2 * KVCO_WINDOW);
+    ideal_excess = ideal_kvco_excess(chosen, n_code, upper, full);
+    check(magnitude(real'(excess) - ideal_excess) <= 0.1 * ideal + 2.0,
+          $sformatf("lower Kvco window %0d half periods above the target against %.1f", excess,
+                    ideal_excess));
+    check(int'(gm) == expected_gm(int'(value), excess, full),
+          $sformatf("gm %0d from count %0d and excess %0d at N %0d", gm, value, excess, n_code));
     check(acquire_cycle > 0 && helper_off_cycle > 0 && lock_cycle > 0
           && helper_off_cycle >= acquire_cycle + 2 * SEARCH_WINDOW
           && helper_off_still >= QUAD_QUIET && lock_cycle >= helper_off_cycle + QUAD_QUIET,
@@ -508,11 +536,11 @@ module tether_tb;
     if (first == VSEL_LOW && second == VSEL_HIGH) begin
       check(kept_read == SEARCH_WINDOW,
             $sformatf("search read %0d, %0d expected", kept_read, SEARCH_WINDOW));
-      check(expected_gm(int'($floor(ideal_kvco_count(code, 16, 1'b0) + 0.5))) != gm_expected
-            && expected_gm(int'($floor(ideal_kvco_count(code, 16, 1'b1) + 0.5))) != gm_expected,
+      check(chord_gm(int'($floor(ideal_kvco_count(code, 16, 1'b0) + 0.5))) != gm_expected
+            && chord_gm(int'($floor(ideal_kvco_count(code, 16, 1'b1) + 0.5))) != gm_expected,
             "either half of the span gives another code");
     end else begin
-      check(expected_gm(int'($floor(span_kvco_count(code, 16) + 0.5))) != gm_expected,
+      check(chord_gm(int'($floor(span_kvco_count(code, 16) + 0.5))) != gm_expected,
             "the count over vlo to vhi gives another code");
     end
     window_cycles = first == VSEL_LOW && second == VSEL_HIGH ? KVCO_WINDOW / 2 : KVCO_WINDOW;
@@ -628,7 +656,8 @@ module tether_tb;
     check(band == 5'd10, $sformatf("band %0d, search result 10 expected", band));
 
     // Kvco counted on the side of the lock, on a ring twice as steep above vmid as below. The
-    // bands are 7 % apart, so the kept band runs a clear 2 % fast or slow at vmid.
+    // bands are 7 % apart, so the kept band runs a clear 2 % fast or slow at vmid. The slow
+    // band locks in the lowest fifth of its span, where the bend takes its code from 4 to 5.
     default_ring();
     f_top = 12.0e9;
     f_bottom = 1.2e9;
@@ -636,7 +665,7 @@ module tether_tb;
     ring_scale = scale_for(15, 0.02, 16);
     kvco_side("fast band, Kvco from vmid up", 15, VSEL_MID, VSEL_HIGH, 2);
     ring_scale = scale_for(15, -0.02, 16);
-    kvco_side("slow band, Kvco up to vmid", 15, VSEL_LOW, VSEL_MID, 4);
+    kvco_side("slow band, Kvco up to vmid", 15, VSEL_LOW, VSEL_MID, 5);
     ring_scale = scale_for(15, 0.0, 16);
     kvco_side("band on target, Kvco from vlo to vhi", 15, VSEL_LOW, VSEL_HIGH, 3);
 

@@ -260,7 +260,9 @@ def test_kvco_count_takes_the_side_of_the_lock(monkeypatch, n, steeper):
 
 
 def linear_ring_fit(slope):
-    tuning = fit.fit_tuning({code: [[v, (4.6e9 + slope * (v - 0.30)) / (1 + 0.02 * code)]
+    # band 0 reads the target at vmid, so it is counted over the whole span and locks mid-span,
+    # where the bend leaves the count as it is
+    tuning = fit.fit_tuning({code: [[v, (4.0e9 + slope * (v - 0.30)) / (1 + 0.02 * code)]
                                     for v in fit.FIT_VCTRL] for code in (0, 5, 20, 31)})
     return {"tuning": tuning, "band_4g": 0, "preset_v": [0.30, 0.25, 0.35]}
 
@@ -274,6 +276,61 @@ def test_lock_codes_follow_the_count_and_its_error():
     assert list(fit.lock_codes(linear_ring_fit(-2.8e9))) == [3]
     # 2.3 GHz/V: 14.72 periods, 51 / 15.72 gives 3 and 51 / 13.72 gives 4
     assert list(fit.lock_codes(linear_ring_fit(-2.3e9))) == [3, 4]
+
+
+def test_code_range_of_a_bent_count():
+    # 13.8 and 11.8 both round 51 / D to 4
+    assert fit.code_range(12.8, 16, 51) == (4, 4)
+    # a bent count near or below zero is a lock far out on the flat end: code 7
+    assert fit.code_range(0.5, 16, 51) == (7, 7)
+    assert fit.code_range(-3.0, 16, 51) == (7, 7)
+    with pytest.raises(fit.FitError):
+        fit.code_range(float("nan"), 16, 51)
+
+
+def test_slope_count_bends_the_chord_to_the_lock():
+    # a chord of 12 bent by half of itself across the half span: 9 at the lower level, 12
+    # mid-span, 15 at the upper level, flatter still beyond the lower level
+    assert fit.slope_count(12.0, 0.0, False, 2) == pytest.approx(9.0)
+    assert fit.slope_count(12.0, 6.0, False, 2) == pytest.approx(12.0)
+    assert fit.slope_count(12.0, 12.0, False, 2) == pytest.approx(15.0)
+    assert fit.slope_count(12.0, -3.0, False, 2) == pytest.approx(7.5)
+    # the whole span bends twice as far
+    assert fit.slope_count(12.0, 0.0, True, 2) == pytest.approx(6.0)
+    assert fit.slope_count(12.0, 12.0, True, 2) == pytest.approx(18.0)
+    assert fit.slope_count(12.0, 0.0, False, 0) == pytest.approx(12.0)
+
+
+def test_lower_excess_counts_from_the_target():
+    assert fit.lower_excess(4.0e9, 16, 512) == pytest.approx(0.0, abs=1e-9)
+    # 1 % fast: 5.12 periods over 512 cycles, half that over 256, and as much below when slow
+    assert fit.lower_excess(4.04e9, 16, 512) == pytest.approx(5.12)
+    assert fit.lower_excess(4.04e9, 16, 256) == pytest.approx(2.56)
+    assert fit.lower_excess(3.96e9, 16, 512) == pytest.approx(-5.12)
+
+
+def test_rtl_bend_is_read_from_the_logic(tmp_path):
+    source = tmp_path / "ctrl.sv"
+    source.write_text("module m;\n  localparam int KVCO_BEND = 3;\nendmodule\n")
+    assert fit.rtl_bend(source) == 3
+    with pytest.raises(fit.FitError):
+        fit.rtl_bend(tmp_path / "missing.sv")
+    source.write_text("module m;\n  // localparam int KVCO_BEND = 3;\nendmodule\n")
+    with pytest.raises(fit.FitError):
+        fit.rtl_bend(source)
+
+
+def test_a_slow_band_locking_below_vlo_takes_a_higher_code():
+    # 2 GHz/V at vmid, flatter below: the lock lies 10 mV below vlo, where the slope is about
+    # two thirds of the chord over vlo to vmid, so the bent count sets a higher code
+    curve = lambda v: 3.9088e9 - 2e9 * (v - 0.3) - 8e9 * (v - 0.3) ** 2
+    points = [[v, curve(v)] for v in (0.23, 0.24, 0.25, 0.26, 0.30, 0.35)]
+    point = fit.lock_point(points, 16, PRESET, 512, 64, 2)
+    assert point["vctrl"] < 0.25 and point["count_from_v"] == 0.25
+    assert point["rule_count"] < 0.75 * point["count"]
+    assert fit.gm_code(point["rule_count"], 51) > fit.gm_code(point["count"], 51)
+    local = 512 * 4e-9 * -point["kvco"] * 0.05 / 16
+    assert point["rule_count"] == pytest.approx(local, rel=0.15)
 
 
 def test_lock_codes_fail_without_preset_levels_or_on_a_ring_that_does_not_tune():
@@ -589,7 +646,8 @@ def test_loop_rows_at_every_n_on_a_known_ring(monkeypatch):
     filt = model.Filter(**data["filter"])
     for row in rows["rows"]:
         error = 1.0 + (row["n"] % 2) / row["n"]
-        assert fit.gm_code(row["count"] + error, 51) <= row["code"] <= fit.gm_code(row["count"] - error, 51)
+        assert min(fit.gm_code(count + error, 51) for count in row["rule_counts"]) <= row["code"] \
+            <= max(fit.gm_code(count - error, 51) for count in row["rule_counts"])
         kpd = 0.15e-6 * row["code"] * 16 / row["n"]
         assert row["kpd"] == pytest.approx(kpd, rel=1e-9)
         expected = model.closed_loop_metrics(kpd, row["kvco"], filt, 4e-9)
@@ -619,7 +677,7 @@ def test_both_ends_of_the_count_give_both_codes(monkeypatch):
     data, _ = measured_fit(monkeypatch)
     # GM_TARGET set so that N = 16's count sits on a code boundary
     point = fit.lock_rows(data, (KVCO_WINDOW, 51), (16,))[0]
-    target = int(round(3.5 * point["count"]))
+    target = int(round(3.5 * point["rule_count"]))
     row = fit.lock_rows(data, (KVCO_WINDOW, target), (16,))[0]
     assert row["band"] == point["band"]
     assert row["codes"] == (3, 4)
@@ -631,7 +689,7 @@ def test_lock_point_on_a_bent_curve(f_vmid, lower, upper, chord):
     # steeper above vmid: a fast band locks above it and takes the steeper chord
     curve = lambda v: f_vmid - 2e9 * (v - 0.3) - 8e9 * (v - 0.3) ** 2
     points = [[v, curve(v)] for v in (0.25, 0.26, 0.27, 0.28, 0.29, 0.30, 0.31, 0.32, 0.33, 0.35)]
-    point = fit.lock_point(points, 16, PRESET, 512, 64)
+    point = fit.lock_point(points, 16, PRESET, 512, 64, 2)
     vctrl = point["vctrl"]
     assert (vctrl > 0.30) == (lower == 0.30)
     assert curve(vctrl) == pytest.approx(4.0e9, rel=2e-4)
@@ -644,28 +702,28 @@ def test_lock_point_on_a_bent_curve(f_vmid, lower, upper, chord):
 def test_lock_point_with_slope_of_the_wrong_sign_fails():
     points = [[v, 4.0e9 + 2e9 * (v - 0.3)] for v in (0.25, 0.29, 0.31, 0.30, 0.35)]
     with pytest.raises(fit.FitError, match="rises"):
-        fit.lock_point(points, 16, PRESET, 512, 64)
+        fit.lock_point(points, 16, PRESET, 512, 64, 2)
 
 
 def test_lock_point_needs_points_near_lock_and_at_the_presets():
     line = lambda v: 4.0e9 - 2e9 * (v - 0.3)
     with pytest.raises(fit.FitError, match="within 20 mV"):
-        fit.lock_point([[v, line(v)] for v in (0.25, 0.35)], 16, PRESET, 512, 64)
+        fit.lock_point([[v, line(v)] for v in (0.25, 0.35)], 16, PRESET, 512, 64, 2)
     with pytest.raises(fit.FitError, match="0.300"):
-        fit.lock_point([[v, line(v)] for v in (0.25, 0.29, 0.31, 0.35)], 16, PRESET, 512, 64)
+        fit.lock_point([[v, line(v)] for v in (0.25, 0.29, 0.31, 0.35)], 16, PRESET, 512, 64, 2)
     # a band read a clear count off target needs its own preset level only: a slow band vlo,
     # a fast one vhi; one on target needs both
     slow = lambda v: line(v) - 0.07e9
     fast = lambda v: line(v) + 0.07e9
     with pytest.raises(fit.FitError, match="0.250"):
-        fit.lock_point([[v, slow(v)] for v in (0.26, 0.27, 0.30, 0.31, 0.35)], 16, PRESET, 512, 64)
-    assert fit.lock_point([[v, fast(v)] for v in (0.30, 0.33, 0.34, 0.35)], 16, PRESET, 512, 64)
+        fit.lock_point([[v, slow(v)] for v in (0.26, 0.27, 0.30, 0.31, 0.35)], 16, PRESET, 512, 64, 2)
+    assert fit.lock_point([[v, fast(v)] for v in (0.30, 0.33, 0.34, 0.35)], 16, PRESET, 512, 64, 2)
     with pytest.raises(fit.FitError, match="0.350"):
-        fit.lock_point([[v, fast(v)] for v in (0.25, 0.30, 0.33, 0.34)], 16, PRESET, 512, 64)
+        fit.lock_point([[v, fast(v)] for v in (0.25, 0.30, 0.33, 0.34)], 16, PRESET, 512, 64, 2)
     with pytest.raises(fit.FitError, match="0.250"):
-        fit.lock_point([[v, line(v)] for v in (0.29, 0.30, 0.31, 0.35)], 16, PRESET, 512, 64)
+        fit.lock_point([[v, line(v)] for v in (0.29, 0.30, 0.31, 0.35)], 16, PRESET, 512, 64, 2)
     with pytest.raises(fit.FitError):
-        fit.lock_point([[0.29, "fast"], [0.31, 4e9]], 16, PRESET, 512, 64)
+        fit.lock_point([[0.29, "fast"], [0.31, 4e9]], 16, PRESET, 512, 64, 2)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -1025,7 +1083,7 @@ def test_a_band_read_on_either_side_gives_the_codes_of_both(offset, first, secon
     # steeper above vmid, within one count of target: the likelier read comes first
     curve = lambda v: 4.0e9 + offset - 2e9 * (v - 0.3) - 16e9 * (v - 0.3) ** 2
     points = [[v, curve(v)] for v in (0.25, 0.26, 0.27, 0.28, 0.29, 0.30, 0.31, 0.32, 0.35)]
-    point = fit.lock_point(points, 16, PRESET, 512, 64)
+    point = fit.lock_point(points, 16, PRESET, 512, 64, 2)
     counts = {"below": 512 * 4e-9 * (curve(0.25) - curve(0.30)) / 16,
               "above": 512 * 4e-9 * (curve(0.30) - curve(0.35)) / 16,
               "span": 256 * 4e-9 * (curve(0.25) - curve(0.35)) / 16}

@@ -25,11 +25,13 @@ def linear_ring(monkeypatch):
     slope = {}
 
     def frequency(tuning, band, vctrl):
-        return 4e9 - slope["kvco"] * (vctrl - V_MID)
+        return slope["f_vmid"] - slope["kvco"] * (vctrl - V_MID)
 
-    def set_count(count):
-        # The ring runs exactly 4.0 GHz at vmid, so at N = 16 it counts from vmid up, over half
-        # the span in the logic's window of 512 cycles of 4 ns.
+    def set_count(count, f_vmid=4e9):
+        # The ring runs exactly on target at vmid, so it is counted over the whole span in
+        # windows of 256 cycles of 4 ns and locks mid-span, where the bend leaves the count as
+        # it is. At N = 16 that count is the one over half the span in 512 cycles.
+        slope["f_vmid"] = f_vmid
         slope["kvco"] = count / (512 * 4e-9 * V_SPAN / 2 / 16)
 
     monkeypatch.setattr(fit, "frequency", frequency)
@@ -59,8 +61,9 @@ def test_both_ends_of_the_count_error(linear_ring, count, codes):
 
 
 def test_code_follows_the_divide_ratio(linear_ring):
-    # the same ring counts 16/12 as many divided edges at N = 12
-    codes, count = codes_of(16.0, linear_ring, n=12)
+    # the same slope counts 16/12 as many divided edges at N = 12
+    linear_ring(16.0, 3e9)
+    codes, count = loop.gm_codes({}, 9, PRESET, n=12, rtl=CASES / "tether_ctrl_params.sv")
     assert count == pytest.approx(16.0 * 16 / 12)
     assert codes == (2, 3)
 
@@ -77,13 +80,16 @@ def test_count_on_the_side_of_the_lock(monkeypatch, n, slope):
 
 
 
-@pytest.mark.parametrize("f_vmid, codes, slope", [(3.97e9, (3, 4, 5, 6), 2.25e9),
+@pytest.mark.parametrize("f_vmid, codes, slope", [(3.97e9, (5, 6), 2.25e9),
                                                   (4.03e9, (3, 4), 2.25e9),
-                                                  (3.92e9, (5, 6), 1.5e9)])
+                                                  (3.92e9, (6, 7), 1.5e9)])
 def test_a_band_the_search_may_read_fast_takes_both_sides(monkeypatch, f_vmid, codes, slope):
     # 3 GHz/V above vmid and 1.5 GHz/V below, at N = 16. 0.75 % slow counts 63.5 edges in the
-    # search, so it may read 64 (whole span, count 14.4, codes 3 to 4) or 63 (9.6, codes 5 to 6).
-    # 0.75 % fast reads 64 or 65 (19.2, code 3). 2 % slow counts 62.7 and is read slow only.
+    # search, so it may read 64 (whole span, count 14.4, lower window 2.88 periods above the
+    # target, bent to 10.08) or 63 (9.6 and 5.76, also bent to 10.08), codes 5 to 6 either
+    # way. 0.75 % fast reads 64 (14.4 and 6.72, bent to 13.92, codes 3 to 4) or 65 (19.2 and
+    # 3.84, bent to 16.32, code 3). 2 % slow counts 62.7 and is read slow only, with its lock
+    # below vlo (9.6 and -0.64, bent to 6.88, codes 6 to 7).
     fit = loop.fit_module()
     monkeypatch.setattr(fit, "frequency", lambda tuning, band, v: f_vmid - (v - V_MID)
                         * (3e9 if v > V_MID else 1.5e9))

@@ -401,16 +401,18 @@ def test_gm_code_matches_the_logic_rule():
     fit = json.loads(CASE.read_text())
     model = behavioural.check_fit(fit)
     code, edges = behavioural.gm_code_for(model, 16, 0.3)
-    assert code == min(max(int(51 / (edges / 2) + 0.5), 1), 7)
     # The anchored tt model runs band 9 at 4.038, 3.943 and 3.807 GHz at 0.25, 0.30 and 0.35 V.
     # Slow at vmid for N = 16, it is counted from 0.25 to 0.30 V: 1033 less 1009 edges in 512
-    # cycles, 24, and 51 / 12 rounds to 4.
+    # cycles, 24. The lower window is 9 edges above the target, so the lock lies in the lower
+    # part of the span, D = 12 bends to 12 + (4.5 - 6) / 2 = 11.25, and 51 / 11.25 rounds to 5
+    # where the chord alone gives 4.
     assert edges == 24
-    assert code == 4
-    # fast for N = 12, so counted above vmid where the curve is steeper: 46 edges and code 2;
-    # slow for N = 18: 21 edges and code 5
-    assert behavioural.gm_code_for(model, 12, 0.3) == (2, 46)
-    assert behavioural.gm_code_for(model, 18, 0.3) == (5, 21)
+    assert code == 5
+    # Far off target the lock lies well outside the span: fast for N = 12, counted above vmid
+    # (46 edges), with the lock far above vhi, code 1; slow for N = 18 (21 edges), with the
+    # lock far below vlo, code 7
+    assert behavioural.gm_code_for(model, 12, 0.3) == (1, 46)
+    assert behavioural.gm_code_for(model, 18, 0.3) == (7, 21)
 
 
 # deck sources
