@@ -35,7 +35,7 @@ The ring's band bank and the pulser were revised after the run that the table be
 | worst move of the ring more than 20 ns after a start from 0 V and after a band change (ring_settle, own row, at most 100 ppm) | 0.42 ppm | 2.22 ppm | 0.28 ppm | ring bench on ca46a4e |
 | pulse width, wscale 1 and 2 | 38.9, 42.0 ps | 51.3, 56.0 ps | 30.6, 32.7 ps | detector bench on 8ca82e3 |
 | slipmargin_setup, slipmargin_hold | 56.1, 70.0 ps | 65.4, 68.9 ps | 52.7, 72.3 ps | slip-margin bench on 5bfc273 |
-| bandwidth_low, bandwidth_high, peaking | 5.78, 13.07 MHz, 1.10 dB | 9.53, 16.06 MHz, 0.81 dB |  | loop-gain bench on 212640a (tt) and ca46a4e (ss) |
+| bandwidth_low, bandwidth_high, peaking | 7.36, 12.58 MHz, 0.95 dB | 8.87, 17.18 MHz, 1.00 dB | 5.58, 8.74 MHz, 1.60 dB | loop-gain bench on 30ff697 (2.03 dB at ff on 4a85432) |
 | loop bench: settling runs locked at gm codes 3 and 4; model_agreement | yes; 7.7 % |  |  | loop bench on c56c9d8 |
 | ten-cycle check: span of its held cycles, correction ratio (loop_check_ratio), lock rows | 5.35 ps; 1.50 (missed); not locked |  |  | loop bench on c56c9d8 |
 | worst I-to-Q error over 20 mismatch draws at 4.5 GHz (quadrature), and with nominal devices | 3.81 deg, 1.32 deg | 5.48 deg (missed), 3.13 deg | 2.83 deg, 0.31 deg | quad bench on 2dbd759 |
@@ -112,7 +112,7 @@ The figures below come from one `signoff run signoff/tether.toml` made by .ci/ru
 | CPU of the spur bench |  | 4.9 min |  |  | spur bench |
 | CPU of the flow bench (the flow itself runs before the sign-off) | 0.1 min |  |  |  | flow bench |
 
-The bandwidth and peaking rows are judged at every N from 12 to 18, in every band that band search can keep, at the gm codes of both ends of the Kvco count. The loop-gain bench maps all 32 bands at vmid on the schematic, runs each band that the search can keep at fine points around each N's lock, and takes the lock vctrl, the local slope and the count from those points. The count is taken on the side of vmid where the band will lock, as the logic takes it from band search's last count, and over the whole span for a band read on target. The closed-loop figures come from the linear loop model, with its filter solved as the loaded ladder, and the measured Kpd of each code the rule can set. The locked rows' own wording still says N = 12, 16 and 18; the bench judges every N. The tables below are the loop-gain bench's figures in the sign-off run on fc09052 (the same as on 426bbe8), printed by `python3 doc/per_n_table.py build/signoff/tether`. A second line at an N is the other band that the search can keep there, and the codes, bandwidth and peaking on the first line span both. Every lock lies between vlo and vhi. The least margin is peaking at ff, 1.70 dB at N = 13, within 15 % of its limit after three design changes (doc/notes/bandwidth-every-n.md).
+The bandwidth and peaking rows are judged at every N from 12 to 18, in every band that band search can keep, at the gm codes of both ends of the Kvco count. The loop-gain bench maps all 32 bands at vmid on the schematic, runs each band that the search can keep at fine points around each N's lock, and takes the lock vctrl, the local slope and the count from those points. The count is taken on the side of vmid where the band will lock, as the logic takes it from band search's last count, and over the whole span for a band read on target. The closed-loop figures come from the linear loop model, with its filter solved as the loaded ladder, and the measured Kpd of each code the rule can set. The locked rows' own wording still says N = 12, 16 and 18; the bench judges every N. The tables below are the loop-gain bench's figures in the sign-off run on fc09052 (the same as on 426bbe8), printed by `python3 doc/per_n_table.py build/signoff/tether`. A second line at an N is the other band that the search can keep there, and the codes, bandwidth and peaking on the first line span both. Every lock lies between vlo and vhi. The least margin was peaking at ff, 1.70 dB at N = 13, within 15 % of its limit after three design changes. On the held band bank it rose to 2.03 dB (N = 15, a slow band locking 15 mV below vlo), and a fourth change, the gm code read from the chord bent to the lock, brought it to 1.60 dB, with 5.58 to 8.74 MHz at ff, 7.36 to 12.58 MHz at tt and 8.87 to 17.18 MHz at ss (doc/notes/bandwidth-every-n.md). The tables below have not been rerun on it.
 
 At tt:
 
@@ -258,7 +258,7 @@ The gm code is set from the Kvco count alone, taken on the side of vmid where th
 | 64 (within one count of target) | vmid - 50 mV, then vmid + 50 mV, 256 cycles each |
 | 63 or less (the band locks below vmid) | vmid - 50 mV, then vmid, 512 cycles each |
 
-E is the count of divided-ring half periods at the lower level less the count at the upper one, and the code is GM_TARGET / (E / 2) rounded half up, with GM_TARGET = 51, clamped to 1 to 7. The count already carries 1/N, which cancels the 1/N of the detector gain (doc/notes/model-bandwidth-ss.md). The tuning curves bend, steeper above vmid at ss and flatter below it at ff, so a chord over the whole span misjudged the slope at the lock (doc/notes/kvco-count-side.md).
+E is the count of divided-ring half periods at the lower level less the count at the upper one. The tuning curves bend, flatter towards vlo and steeper towards vhi, so a chord over the whole span misjudged the slope at the lock (doc/notes/kvco-count-side.md), and even the chord of the counted side misjudges a lock near either end of it. The lower window also gives X, its half periods above the target (twice the window), which is 0 for a lock at the lower level and E for one at the upper level. The code reads the chord bent to the lock, E + b (X - E / 2), with b = KVCO_BEND / 4 = 0.5 for a half span and twice that for the whole span, and is 2 GM_TARGET over that slope rounded half up, with GM_TARGET = 51, clamped to 1 to 7. A lock in the middle of its span keeps the chord's code. The count already carries 1/N, which cancels the 1/N of the detector gain (doc/notes/model-bandwidth-ss.md). For example, at ff a band that reads slow at N = 15 and locks 15 mV below vlo counts E = 23.9 with X = -4.3, which bends to 15.8 and sets code 6 where the chord alone sets 4 (doc/notes/bandwidth-every-n.md).
 
 ## Logic ports
 
@@ -313,7 +313,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. The band bank now holds its off nodes, so the ring settles within a few ppm after a start, a band change or a release, and the pulse width no longer follows the wire load. On the revised design the ten-cycle check at tt corrects the right way but too far (ratio 1.50) and had not reached its lock before its step, so loop_check_ratio and both lock rows are open there; model_agreement at ff (238.9 % in the run on fc09052) is open; the quadrature row misses at ss (5.48 deg), mostly from a systematic error that the revision brought (3.13 deg with nominal devices, cause not found yet); and the CPU of the sign-off has grown with the ring and is not yet measured. The wake run does not yet start from the held bank's standby level, and the direct run has not been run on the held bank. Cold start (9.31 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff (1.70 dB) is met but within 15 % of its limit. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). The wire-load table below predates the present ring and pulser (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.7 ps. The datasheet is not built, and the cp, divider, gm, pfd and slipdet cells are still drawn as grids of devices joined by labels; the ring, its bank and level cell, the clock buffer, ringload, sampler, bias, filter and pulser are wired schematics.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. The band bank now holds its off nodes, so the ring settles within a few ppm after a start, a band change or a release, and the pulse width no longer follows the wire load. On the revised design the ten-cycle check at tt corrects the right way but too far (ratio 1.50) and had not reached its lock before its step, so loop_check_ratio and both lock rows are open there; model_agreement at ff (238.9 % in the run on fc09052) is open; the quadrature row misses at ss (5.48 deg), mostly from a systematic error that the revision brought (3.13 deg with nominal devices, cause not found yet); and the CPU of the sign-off has grown with the ring and is not yet measured. The wake run does not yet start from the held bank's standby level, and the direct run has not been run on the held bank. Cold start (9.31 us at ff) misses its 4 us stretch goal, which gates nothing. Peaking at ff reached 2.03 dB on the held band bank, and with the gm code bent to the slope at the lock it is 1.60 dB. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). The wire-load table below predates the present ring and pulser (Wire loads). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner (the ring's at ss), though the total stays within 1.7 ps. The datasheet is not built, and the cp, divider, gm, pfd and slipdet cells are still drawn as grids of devices joined by labels; the ring, its bank and level cell, the clock buffer, ringload, sampler, bias, filter and pulser are wired schematics.
 
 ## Layout of the repository
 

@@ -51,7 +51,49 @@ Both changes proposed above were made, and a third followed from the second. The
 2. The Kvco count moved to the side of vmid where the band locks, over 512 cycles (note "Kvco counted on the side of the lock"). Emulated on the points of attempt 1 it gave 5.68 to 11.54 MHz and 1.55 dB at ff. Measured, a band that the search reads within one count of its target can be counted on either side, and read fast a band that locks 13 mV below vmid took the steep chord above vmid, gm code 2, 4.40 MHz and 1.88 dB at ff (N = 14, band 26).
 3. A band whose search count reads exactly the target is now counted over the whole span in two windows of 256 cycles. Such a band locks within about 20 mV of vmid, where neither half of the span fits its slope. The least bandwidth is now 4.71 MHz at ff (N = 13, band 28, a slow band locking 8 mV above vlo, counted over vlo to vmid at code 4), and the greatest peaking 1.78 dB at the same lock.
 
-The sign-off runs of .ci/run on c8167c7 and 7498720 gave the same figures as attempt 3 at every corner. Every row is met at every corner. The peaking at ff, 1.78 dB, stays within 15 % of its limit. It comes from the ff tuning curve, which flattens towards vlo (-1.18 GHz/V at the N = 13 lock against -1.46 GHz/V over vlo to vmid), and from the count's error, which can round the code down to 4 there. A fourth change would have to flatten the slope spread within a band at ff or refine the gm step, and none is tried yet.
+The sign-off runs of .ci/run on c8167c7 and 7498720 gave the same figures as attempt 3 at every corner. Every row is met at every corner. The peaking at ff, 1.78 dB, stays within 15 % of its limit. It comes from the ff tuning curve, which flattens towards vlo (-1.18 GHz/V at the N = 13 lock against -1.46 GHz/V over vlo to vmid), and from the count's error, which can round the code down to 4 there. The fourth change, two sections below, bends the count to the slope at the lock.
+
+## Peaking missed at ff on the held band bank
+
+With the band bank's off nodes held at a level, the ff tuning curves bend more within a band (a local slope of -1.1 to -3.3 GHz/V), and the loop-gain bench at ff on 4a85432 gave 2.03 dB of peaking, over the specification's 2 dB, with a least bandwidth of 4.07 MHz. Both come from one lock, at N = 15 in band 25 at gm code 4.
+
+At N = 15 the target is 3.75 GHz. At vmid (0.313 V) band 24 runs 3.812 GHz, 1.7 % fast, and band 25 runs 3.647 GHz, 2.7 % slow. Over the search's 64 cycles they count 65.07 and 62.25 edges, so band 24 can read 66 and band 25 then reads 63, one count nearer, and the search keeps band 25. That band still runs slow at vlo (3.734 GHz at 0.261 V), so it locks 15 mV below vlo, at 0.246 V, where the ff curve is flattest. The logic counts it over vlo to vmid, where the chord is -1.66 GHz/V and the count 11.93, and 51 / 11.93 sets code 4 (codes 4 to 5 with the count's error). The local slope is only -1.10 GHz/V, two thirds of the chord. The loop gain, Kpd times |Kvco|, is then 0.621 uA/rad x 1.10 GHz/V = 0.68 uA/rad GHz/V. At ff, where R1 and C1 are both 20 % low, the loop is underdamped at that gain, and the linear model gives 4.07 MHz and 2.03 dB. At ff the loop needs at least 0.70 uA/rad GHz/V for 2 dB and 0.88 for 1.7 dB.
+
+Every slow band at ff locks in the flatter part of its counted span or below it, and each takes a code for a slope that it does not have. The local slope over the counted chord follows where the lock lies in the span:
+
+| N | Band | Counted span | Lock | Position in the span (0 at the lower level) | Local slope / chord |
+|---|---|---|---|---|---|
+| 15 | 25 | vlo to vmid | 0.246 V | -0.29 | 0.66 |
+| 16 | 23 | vlo to vmid | 0.262 V | 0.02 | 0.78 |
+| 13 | 28 | vlo to vmid | 0.271 V | 0.19 | 0.83 |
+| 12 | 30 | vlo to vmid | 0.278 V | 0.33 | 0.90 |
+| 18 | 20 | vlo to vmid | 0.287 V | 0.50 | 0.99 |
+| 15 | 24 | vmid to vhi | 0.336 V | 0.43 | 0.96 |
+| 12 | 29 | vmid to vhi | 0.342 V | 0.55 | 1.03 |
+| 13 | 27 | vmid to vhi | 0.348 V | 0.66 | 1.09 |
+
+The ratio grows by about 0.45 across a half span at ff and is close to 1 in the middle of the span, so the chord is the slope at the middle of the span and the curve is close to a parabola there. The same trend shows at tt (0.89 for N = 16 in band 14, a quarter into its span) and at ss (0.84 for N = 16 in band 7, at vlo).
+
+## A fourth change: the gm code bent to the lock
+
+The logic already knows where the lock lies in the counted span. The first Kvco window counts the ring at the lower level, and its excess over the target (twice the window in half periods, 1024 or 512) is X, which is 0 for a lock at the lower level and E, the whole count, for a lock at the upper one. The code now reads the slope at the lock from the chord bent by KVCO_BEND / 4 of itself across a half span (KVCO_BEND = 2, so half the chord), and twice that across the whole span. In half periods that slope is E + b (X - E / 2), with b = 0.5 for a half span and 1 for the whole span. S is eight times it, and code k is chosen when (2k - 1) S <= 32 GM_TARGET, which is 2 GM_TARGET over the slope rounded half up, clamped to 1 to 7 as before. A lock in the middle of its span keeps its code, a lock near the lower level takes a higher code and one near the upper level a lower one. A lock so far out on the flat end that S is not positive gets code 7. The KVCO register still reads E. The bend adds no count, and the sequence and its timing are unchanged.
+
+For band 25 at N = 15, E = 23.9 half periods and X = -4.3, so the slope reads 23.9 + 0.5 x (-4.3 - 11.9) = 15.8, D bends from 11.93 to 7.88 and the code from 4 to 6 (6 to 7 with the count's error). The local slope gives 11.93 x 0.66 = 7.92. The RTL computes S with shifts and small constant products, and the logic bench's expected code applies the same formula to the register's E and the lower window's excess, which it also checks against its ring table within 10 % of E and 2 half periods. Its case of a slow band 2 % off on a ring twice as steep above vmid now takes code 5 where the chord alone gives 4, because that band locks in the lowest fifth of its span. The models follow the logic: `fit.slope_count` bends the count of each span that the search's read can pick, and the loop-gain, model, loop, spur and jitter benches take their codes from it. The bend weighs the two windows' errors by (1 + b / 2) / 2 and (1 - b / 2) / 2, so the bent count carries the same error of one count either way as the chord.
+
+We picked the bend on the loop-gain bench's stored points of 4a85432 at all three corners, with Kpd scaled by tail units for codes that run had not measured. No bend gave 4.07 to 9.57 MHz and 2.03 dB at ff. A bend of a quarter of the chord gave 1.82 dB, a half gave 1.60 dB, and three quarters gave 1.58 dB but took ss to 20.07 MHz, over its limit. The parabola's exact slope at the lock, which needs a square root, gave no better figures at any bend and was not used.
+
+| Attempt | Run | tt | ss | ff |
+|---|---|---|---|---|
+| none, held band bank | 4a85432 | 6.07 to 12.84 MHz, 1.07 dB | 9.67 to 16.36 MHz, 0.85 dB | 4.07 to 9.57 MHz, 2.03 dB |
+| 4. gm code bent to the lock | the tree committed as 30ff697 | 7.36 to 12.58 MHz, 0.95 dB | 8.87 to 17.18 MHz, 1.00 dB | 5.58 to 8.74 MHz, 1.60 dB |
+
+These are the loop-gain bench's figures (`signoff sim signoff/tether.toml loopgain --corner CORNER`, schematic ring points and Kpd at every lock, model loop) at every N from 12 to 18. Every row is met at every corner, and the peaking at ff is now 20 % inside its limit. At ss the greatest bandwidth rose from 16.36 to 17.18 MHz, 14 % inside its limit where we aim for 15 %. It is N = 15 in band 8, read on target and counted over the whole span, which locks in the middle of the span in vctrl. The bend places the lock by frequency, and on a bent curve that lies below the middle of the span, so this lock's count bends to 12.02 where its local slope gives 13.09, and one count of error then rounds it to code 5. At ff the greatest peaking, 1.60 dB, is N = 12 in band 30 at code 4, the low end of its count's error (the bent count of 10.93 rounds to 5 and reads 4 one count high). The logic bench (`signoff sim signoff/tether.toml logic`, Verilator) gave 552 checks and 0 failures, and the reset test in Icarus 35 outputs and none unknown. The bend's products grew the routed logic to 2926 cells and 343.3 um2 (`make flow-build` and the flow bench on 30ff697, 13.4 CPU-minutes for the flow), against 2450 cells and 296.5 um2 in the README's sign-off run on fc09052. Its worst setup slack with the 5 % derate is 0.364 ns at the slow library and its worst hold slack 0.018 ns at the fast one, with no route violation and no unconstrained endpoint. The standby bench at tt on the same tree gave 52.99 uW in all, the logic 12.66 uW of it. The model bench, the loop bench, the spur bench and the jitter estimate take their gm code through the same rule but were not run on this change.
+
+| Run | CPU |
+|---|---|
+| loop-gain bench at tt, ss and ff, 4a85432 | 374 s, 334 s, 525 s |
+| loop-gain bench at tt, ss and ff, 30ff697 | 316 s, 397 s, 473 s |
+| standby bench at tt, 30ff697 | 128 s |
 
 ## The first pick rule took in bands the search never keeps
 

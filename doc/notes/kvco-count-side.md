@@ -8,7 +8,7 @@ The logic counts Kvco over the half of the preset span where the kept band will 
 | exactly 64 | vlo | vhi | 256 cycles |
 | 63 or less (slow) | vlo | vmid | 512 cycles |
 
-E is still the count at the lower level less the count at the upper one, and the code is still GM_TARGET / D rounded half up and clamped to 1 to 7, with KVCO_FLOOR unchanged. KVCO_WINDOW is 512 cycles, and the whole span is counted in half of it, so a linear ring gives the same D in all three cases. Every window waits PRESET_SETTLE first.
+E is still the count at the lower level less the count at the upper one, and the code is still GM_TARGET / D rounded half up and clamped to 1 to 7, with KVCO_FLOOR unchanged. The code has since read D bent to the slope at the lock from the lower window's excess over the target (note "Bandwidth and peaking at every N on measured slopes", section "A fourth change: the gm code bent to the lock"). KVCO_WINDOW is 512 cycles, and the whole span is counted in half of it, so a linear ring gives the same D in all three cases. Every window waits PRESET_SETTLE first.
 
 ## A band read on target
 
