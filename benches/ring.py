@@ -52,11 +52,18 @@ STALL = re.compile(r"timestep too small|simulation\(s\) aborted|incomplete or em
                    re.IGNORECASE)
 R_CONTROL = 100
 
-# settling after a start with the bank's nodes at 0 V and after a band change, both in the
-# band at 4.0 GHz and at its vctrl
+# settling after a start with the bank's nodes at 0 V, after a band change and after a release
+# from standby, all in the band at 4.0 GHz and at its vctrl
 T_START = 50e-9
 T_BAND = 50e-9
+T_RELEASE = 50e-9
 SETTLE_AFTER = 20e-9
+SEGMENTS = ("start", "band", "release")
+
+# The released ring starts from its operating point with run low, the state after a long
+# standby. run rises at RELEASE_AT, and the operating point takes the latch state of LATCHED.
+RELEASE_AT = 0.1e-9
+LATCHED = {"ph%d" % k: k < 4 for k in range(8)}
 
 # Windows of 20 periods, each read as the least-squares slope of its crossing times, averaged
 # over both crossings of all four complementary pairs. At 35 steps a period the error of an
@@ -513,14 +520,22 @@ def settle_figures(edges, t_start, t_band, more=()):
     found = {name: measure.settle_move(edges, begin, end, SETTLE_PERIODS, SETTLE_AFTER,
                                        FINAL_PERIODS, more)
              for name, (begin, end) in segments.items()}
-    found["worst"] = max(("start", "band"), key=lambda name: found[name]["ppm"])
+    found["worst"] = worst_segment(found)
     return found
 
 
+def worst_segment(found):
+    """The segment of found (start, band, release) with the largest move."""
+    names = [name for name in SEGMENTS if name in found]
+    if not names:
+        raise measure.MeasureError("no settling segment to judge")
+    return max(names, key=lambda name: found[name]["ppm"])
+
+
 def settle_table(found):
-    """Rows of the frequency-against-time table of both segments."""
+    """Rows of the frequency-against-time table of every segment."""
     rows = []
-    for name in ("start", "band"):
+    for name in [name for name in SEGMENTS if name in found]:
         item = found[name]
         for begin, end, freq, move, judged in zip(item["begin"], item["end"], item["freq"],
                                                   item["move_ppm"], item["judged"]):
@@ -545,6 +560,106 @@ def settling(corner, result):
     return found
 
 
+# release from standby
+
+def standby_deck(corner, band, vctrl, t_stop, cells=None):
+    """The ring deck held in standby from its operating point, released at RELEASE_AT.
+
+    Every other source is the ring deck's own (circuit), with the band and vctrl held.
+    """
+    vdd = corner.vdd
+    lines = circuit(corner, band, [(0.0, vctrl), (t_stop, vctrl)], cells=cells)
+    steady = "vrun run 0 %.6g" % vdd
+    if lines.count(steady) != 1:
+        raise spice.SimError("the ring deck has no steady run source to release")
+    lines[lines.index(steady)] = ("vrun run 0 PWL(0 0 %.6e 0 %.6e %.6g)"
+                                  % (RELEASE_AT, RELEASE_AT + T_EDGE, vdd))
+
+    # The running snapshot would hold the bank at its running level through the operating
+    # point, so it goes, and a nodeset picks the latch state of each stage.
+    lines = [line for line in lines if not line.startswith(".ic ")]
+    lines.append(".nodeset " + " ".join("v(%s)=%.4g" % (node, vdd if high else 0.0)
+                                        for node, high in LATCHED.items()))
+    return lines
+
+
+def read_op(path):
+    """Node voltages from ngspice's print all of an operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimError("no operating point file %s" % path)
+    levels = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(?:v\()?([\w.]+)\)?\s*=\s*(\S+)\s*$", line)
+        if match is None:
+            continue
+        try:
+            levels[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise spice.SimError("%s: unreadable level %r" % (path, line)) from None
+    if not levels:
+        raise spice.SimError("%s holds no node voltage" % path)
+    return levels
+
+
+def standby_bank(levels, instance="xring"):
+    """The band bank's inner nodes, level lines and vbank from an operating point's levels."""
+    names = (["%s.xlevel.vbank" % instance] + ["%s.%s" % (instance, line) for line in BANK_LINES]
+             + ["%s.xbank%d.%s" % (instance, node, net) for node in range(8) for net in BANK_NODES])
+    absent = [name for name in names if name not in levels]
+    if absent:
+        raise spice.SimError("the standby operating point lacks %s%s"
+                             % (", ".join(absent[:3]), " and more" if len(absent) > 3 else ""))
+    return {name: levels[name] for name in names}
+
+
+def standby_levels(corner, band, vctrl, name="ring_standby"):
+    """Levels of the bank of a ring in standby in band at vctrl, from its operating point."""
+    lines = standby_deck(corner, band, vctrl, 1e-9)
+    lines += [".control", "op", "print all > %s.txt" % name, ".endc"]
+    output = corner.folder / (name + ".txt")
+    output.unlink(missing_ok=True)
+    spice.run(corner, name, "\n".join(lines))
+    return standby_bank(read_op(output))
+
+
+def release(corner, result, name="ring_release"):
+    """Release from standby in the band at 4.0 GHz, T_RELEASE long, and its settling."""
+    band, vctrl = result["band_4g"], result["vctrl_4g"]
+    fastest = float(np.interp(vctrl, *result["bands"][band]))
+    t_stop = RELEASE_AT + T_RELEASE
+    vectors = ["v(ph%d)" % k for k in range(8)] + ["v(%s)" % node for node in SETTLE_NODES]
+    output = corner.folder / (name + ".txt")
+    levels = corner.folder / (name + "_op.txt")
+    deck = standby_deck(corner, band, vctrl, t_stop)
+    t_max = min(1 / (fastest * STEPS_PER_PERIOD), loaded_max_step(corner))
+
+    # a collapsed time step is retried at a shorter largest step, as in the ring decks
+    for attempt, scale in enumerate(STEP_SCALES):
+        label = name if attempt == 0 else "%s_step%d" % (name, attempt)
+        output.unlink(missing_ok=True)
+        lines = deck + [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                        "op", "print all > %s" % levels.name, "save %s" % " ".join(vectors),
+                        "tran 1p %.6e 0 %.6e" % (t_stop, scale * t_max),
+                        "wrdata %s %s" % (output.name, " ".join(vectors)), ".endc"]
+        try:
+            spice.run(corner, label, "\n".join(lines))
+            break
+        except spice.SimError:
+            if attempt == len(STEP_SCALES) - 1 or not stalled(corner, label):
+                raise
+            print("%s: the time step collapsed at %.2f of the largest step" % (name, scale),
+                  file=sys.stderr)
+    wave = spice.read_wrdata(output)
+    if wave["time"][-1] < t_stop * (1 - 1e-6):
+        raise spice.SimError("%s stopped at %.3g ns" % (name, wave["time"][-1] * 1e9))
+    edges, more = ring_crossings(wave)
+    found = measure.settle_move(edges, RELEASE_AT, t_stop, SETTLE_PERIODS, SETTLE_AFTER,
+                                FINAL_PERIODS, more)
+    found.update({"band": band, "wave": wave, "standby": standby_bank(read_op(levels))})
+    return found
+
+
 def report_settling(corner, found):
     rows = settle_table(found)
     lines = ["segment,begin_ns,end_ns,freq_ghz,move_ppm,judged"]
@@ -552,11 +667,12 @@ def report_settling(corner, found):
               for name, begin, end, freq, move, judged in rows]
     (corner.folder / "ring_settle.csv").write_text("\n".join(lines) + "\n")
 
-    print("settling: band %d to %d at %.1f ns, windows of %d periods, %.1f CPU-s"
-          % (found["band_from"], found["band_to"], T_START * 1e9, SETTLE_PERIODS, found["cpu_s"]),
+    print("settling: band %d to %d at %.1f ns, release from standby in band %d, windows of %d "
+          "periods, %.1f CPU-s" % (found["band_from"], found["band_to"], T_START * 1e9,
+                                   found["band_from"], SETTLE_PERIODS, found["cpu_s"]),
           file=sys.stderr)
     for name, begin, end, freq, move, judged in rows:
-        print("%-5s %8.3f to %8.3f ns  %.6f GHz  %+9.1f ppm%s"
+        print("%-7s %8.3f to %8.3f ns  %.6f GHz  %+9.1f ppm%s"
               % (name, begin * 1e9, end * 1e9, freq * 1e-9, move, "" if judged else "  (settling)"),
               file=sys.stderr)
 
@@ -568,6 +684,21 @@ def report_settling(corner, found):
                                                                          wave["v(%s)" % node])))
                   for node in SETTLE_NODES]
         print("bank 0 over the ns to %5.1f ns: %s" % (t * 1e9, ", ".join(levels)), file=sys.stderr)
+
+    # the standby operating point against the running level, and the released bank after it
+    standby = found["release"]["standby"]
+    print("standby: vbank %.4f V against %.4f V running; %s" % (
+        standby["xring.xlevel.vbank"], BANK_SHARE * corner.vdd,
+        ", ".join("%s %.4f V" % (node.split(".")[-1], standby[node]) for node in SETTLE_NODES)),
+        file=sys.stderr)
+    wave = found["release"]["wave"]
+    for t in (RELEASE_AT + 1e-9, RELEASE_AT + 5e-9, RELEASE_AT + SETTLE_AFTER, RELEASE_AT + T_RELEASE):
+        grid = np.linspace(t - 1e-9, t, 1001)
+        levels = ["%s %.4f V" % (node.split(".")[-1], np.mean(np.interp(grid, wave["time"],
+                                                                         wave["v(%s)" % node])))
+                  for node in SETTLE_NODES]
+        print("released bank 0 over the ns to %5.1f ns: %s" % (t * 1e9, ", ".join(levels)),
+              file=sys.stderr)
 
 
 # power and quadrature
@@ -602,6 +733,8 @@ def main():
     point = result["power_point"]
     before = spice.cpu_seconds()
     settled = settling(corner, result)
+    settled["release"] = release(corner, result)
+    settled["worst"] = worst_segment(settled)
     settled["cpu_s"] = spice.cpu_seconds() - before
 
     spice.emit("fmin_ghz", fmin.min() * 1e-9)
@@ -614,6 +747,7 @@ def main():
     spice.emit("quad_error_deg", point["quad_error_deg"])
     spice.emit("settle_start_ppm", settled["start"]["ppm"])
     spice.emit("settle_band_ppm", settled["band"]["ppm"])
+    spice.emit("settle_release_ppm", settled["release"]["ppm"])
     spice.emit("settle_ppm", settled[settled["worst"]]["ppm"])
     spice.emit("settle_band_to", settled["band_to"])
     spice.emit("cpu_s", spice.cpu_seconds())

@@ -468,3 +468,71 @@ def test_held_nodes_follow_the_band(band, switched):
     assert lines["level4"] == held["plate4"] == held["foot34"]
     assert lines["level34"] == held["rail34"]
     assert all(lines["level%s" % net[4:]] == held[net] for net in held if net.startswith("unit"))
+
+
+# release from standby
+
+@pytest.mark.parametrize("taus, worst", [((5 * NS, 12 * NS), "release"), ((12 * NS, 5 * NS), "start")])
+def test_the_worst_segment_takes_in_the_release_in_either_order(taus, worst):
+    found = ring.settle_figures(two_segments(taus[0], 5 * NS), 50 * NS, 50 * NS)
+    found["release"] = settle(edge_train(decaying(1000e-6, taus[1]), 50 * NS))
+    assert ring.worst_segment(found) == worst
+    assert {row[0] for row in ring.settle_table(found)} == {"start", "band", "release"}
+
+
+def test_the_worst_segment_needs_a_segment():
+    with pytest.raises(MeasureError):
+        ring.worst_segment({"band_to": 14})
+
+
+def test_standby_deck_holds_run_low_until_the_release_and_starts_from_its_operating_point():
+    lines = ring.standby_deck(VddCorner(), 13, 0.3, 50 * NS)
+    run = [line for line in lines if line.startswith("vrun ")]
+    assert run == ["vrun run 0 PWL(0 0 %.6e 0 %.6e 0.7)" % (ring.RELEASE_AT, ring.RELEASE_AT + ring.T_EDGE)]
+    assert not any(line.startswith(".ic ") for line in lines)
+    nodeset = [line for line in lines if line.startswith(".nodeset ")]
+    assert nodeset == [".nodeset v(ph0)=0.7 v(ph1)=0.7 v(ph2)=0.7 v(ph3)=0.7 v(ph4)=0 v(ph5)=0 "
+                       "v(ph6)=0 v(ph7)=0"]
+
+
+OP_PRINT = """Operating point
+xring.xlevel.vbank = 2.881000e-01
+v(xring.xbank0.plate4) = 2.836000e-01
+ph0 = 6.650000e-01
+"""
+
+
+def test_operating_point_levels_are_read_by_name(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(OP_PRINT)
+    levels = ring.read_op(path)
+    assert levels == {"xring.xlevel.vbank": 0.2881, "xring.xbank0.plate4": 0.2836, "ph0": 0.665}
+
+
+@pytest.mark.parametrize("text", [None, "", "Operating point\nnothing here\n",
+                                  "xring.xlevel.vbank = low\n"])
+def test_a_missing_or_garbled_operating_point_fails(tmp_path, text):
+    path = tmp_path / "op.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(spice.SimError):
+        ring.read_op(path)
+
+
+def all_bank_levels(level):
+    return {name: level for name in ring.bank_levels("xring", level)}
+
+
+def test_standby_bank_keeps_every_bank_node_and_nothing_else():
+    levels = dict(all_bank_levels(0.29), ph0=0.665)
+    levels["xring.xbank3.foot34"] = 0.267
+    bank = ring.standby_bank(levels)
+    assert "ph0" not in bank and len(bank) == 1 + len(ring.BANK_LINES) + 8 * len(ring.BANK_NODES)
+    assert bank["xring.xbank3.foot34"] == 0.267 and bank["xring.xlevel.vbank"] == 0.29
+
+
+def test_standby_bank_fails_on_a_missing_node():
+    levels = all_bank_levels(0.29)
+    levels.pop("xring.xbank7.unit34_2")
+    with pytest.raises(spice.SimError, match="unit34_2"):
+        ring.standby_bank(levels)
