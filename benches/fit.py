@@ -64,7 +64,7 @@ GAIN_STEP = 3e-12
 
 FILTER_PARTS = ("r1", "c1", "c2", "r3", "c3")
 INTERFACE = ("corner", "bands", "tuning", "kvco_4g", "band_4g", "vctrl_4g", "kpd",
-             "lock_delay_s", "droop_v_per_s", "wake_error_s", "filter")
+             "lock_delay_s", "droop_v_per_s", "wake_error_s", "wake_vtune_v", "filter")
 
 
 class FitError(ValueError):
@@ -916,6 +916,15 @@ WAKE_HELD_WINDOW = 0.5e-9
 # The release step moves the ring by a few hundred ppm, and one band code by 2.8 % or more.
 WAKE_RATE_TOL = 0.01
 
+# The standby ring starts stopped, from the bank's standby operating point, and is released
+# once the settling source has let go of vtune. Its bank moves the ring by over 1000 ppm for
+# the first 5 ns and by about 100 ppm up to 10 ns (ring bench at tt), so the error is read over
+# 16 periods from WAKE_STANDBY_SKIP on, where only the header's step on vtune is left.
+WAKE_STANDBY_RELEASE = 1.5e-9
+WAKE_STANDBY_SKIP = 8.0e-9
+WAKE_STANDBY_WINDOW = 4.0e-9
+WAKE_STATE_AT = 0.5e-9
+
 # the hold path on the ring's header gate, wired as in the tether top, with the gm and charge
 # pump outputs on iin off (fins of both, rounded up, as in the filter bench)
 FILTER_NETS = {"vdd": "vdd", "vss": "vss", "iin": "iin", "vctrl": "vctrl", "vtune": "vtune",
@@ -1010,10 +1019,11 @@ def renamed(levels, tag):
             for name, level in levels.items()}
 
 
-def wake_instance(corner, tag, band, vctrl, run_pairs, levels):
+def wake_instance(corner, tag, band, vctrl, run_pairs, levels, bank=None):
     """A ring with its clock buffer, clock-tree loads, node loads and hold path, its own controls.
 
-    levels gives the bias and filter at lock (hold_levels), as start values.
+    levels gives the bias and filter at lock (hold_levels), as start values. The bank starts at
+    its running levels for band, or at bank (ring.standby_levels, named under xring).
     """
     vdd = corner.vdd
     node = lambda name: "%s_%s" % (tag, name)
@@ -1045,8 +1055,13 @@ def wake_instance(corner, tag, band, vctrl, run_pairs, levels):
     high = 0.9 * vdd
     state = renamed(levels, tag)
     state.update({node("ph%d" % k): high if k < 4 else 0.0 for k in range(8)})
-    state.update({node("run"): vdd, node("hold"): 0.0})
-    state.update(ring.running_snapshot("xring_%s" % tag, high, ring.BANK_SHARE * vdd))
+    run = run_pairs[0][1]
+    state.update({node("run"): run, node("hold"): vdd - run})
+    state.update(ring.running_snapshot("xring_%s" % tag, high, ring.BANK_SHARE * vdd, band))
+    state["xring_%s.runb" % tag] = vdd - run
+    if bank is not None:
+        state.update({"xring_%s.%s" % (tag, name.split(".", 1)[1]): level
+                      for name, level in bank.items()})
     state.update({"xclkbuf_%s.%s" % (tag, name): level for name, level in
                   (("xi.mid", 0.0), ("xib.mid", vdd), ("xq.mid", 0.0), ("xqb.mid", vdd),
                    ("foot", 0.0))})
@@ -1058,9 +1073,12 @@ def wake_instance(corner, tag, band, vctrl, run_pairs, levels):
 
 
 def run_pairs(vdd, stop, release):
+    """run of a free ring (stop None), a stopped one, or one held from the start (stop 0)."""
     edge = ring.T_EDGE
     if stop is None:
         return [(0.0, vdd)]
+    if stop == 0:
+        return [(0.0, 0.0), (release, 0.0), (release + edge, vdd)]
     return [(0.0, vdd), (stop, vdd), (stop + edge, 0.0), (release, 0.0), (release + edge, vdd)]
 
 
@@ -1070,17 +1088,25 @@ def hold_pairs(vdd, run_pairs):
 
 
 def wake_runs(corner, band, vctrl, f_ring, name="fit_wake"):
-    """Transistor rings stopped and released after a whole number of reference cycles.
+    """Transistor rings stopped and released after a whole number of reference cycles, and one
+    released from standby.
 
     Ring free runs on as the continuation; the others stop at instants spread over one
     stage (an eighth of a ring period), since the phase kept by the latched stages depends on
     where in its stage the ring stops. Each ring takes its header gate from its own filter
     cell, precharged to vctrl, and hold moves with run as the logic moves them, on one edge.
+
+    A stop and a short hold leave the bank near its running level, and a long standby cannot
+    be run, so ring s starts stopped on the bank's standby operating point and is released at
+    WAKE_STANDBY_RELEASE. Each stopped ring's error is then its position in its stage at the
+    stop plus the standby ring's restart error, both taken against the free ring's own entry
+    into the latched state.
     """
     hold = WAKE_HOLD_CYCLES * T_REF
     t_ring = 1 / f_ring
     stops = [WAKE_PRE + k * t_ring / (8 * WAKE_PHASES) for k in range(WAKE_PHASES)]
-    t_stop = max(stops) + hold + WAKE_POST
+    t_stop = max(max(stops) + hold + WAKE_POST,
+                 WAKE_STANDBY_RELEASE + WAKE_STANDBY_SKIP + WAKE_STANDBY_WINDOW)
     lines = [".include %s" % (ROOT / "loop/clock_tree_load.sp"),
              ".options method=trap",
              "vsupply vdd 0 %.6g" % corner.vdd,
@@ -1095,12 +1121,16 @@ def wake_runs(corner, band, vctrl, f_ring, name="fit_wake"):
               ".model settle_switch sw vt=%.6g vh=%.6g ron=%g roff=1e12"
               % (corner.vdd / 2, corner.vdd / 10, SETTLE_OHMS)]
     levels = hold_levels(corner, vctrl, name + "_lock")
+    standby = ring.standby_levels(corner, band, vctrl, name + "_standby")
     lines += wake_instance(corner, "free", band, vctrl, run_pairs(corner.vdd, None, None), levels)
     for k, stop in enumerate(stops):
         lines += wake_instance(corner, "w%d" % k, band, vctrl,
                                run_pairs(corner.vdd, stop, stop + hold), levels)
-    tags = ["free"] + ["w%d" % k for k in range(WAKE_PHASES)]
+    lines += wake_instance(corner, "s", band, vctrl,
+                           run_pairs(corner.vdd, 0, WAKE_STANDBY_RELEASE), levels, standby)
+    tags = ["free"] + ["w%d" % k for k in range(WAKE_PHASES)] + ["s"]
     vectors = ["v(%s_%s)" % (tag, net) for net in ("ph0", "ph4", "vtune", "vctrl") for tag in tags]
+    vectors += ["v(%s_ph%d)" % (tag, k) for tag in tags for k in (1, 2, 3, 5, 6, 7)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save %s" % " ".join(vectors),
               "tran 1p %.6e 0 {max_step} uic" % t_stop,
@@ -1118,33 +1148,175 @@ def wake_runs(corner, band, vctrl, f_ring, name="fit_wake"):
         except spice.SimError:
             if scale == ring.STEP_SCALES[-1] or not ring.stalled(corner, name):
                 raise
-    return wake_results(spice.read_wrdata(corner.folder / (name + ".txt")), stops, hold)
+    found = wake_results(spice.read_wrdata(corner.folder / (name + ".txt")), stops, hold)
+    found["standby_vbank_v"] = standby["xring.xlevel.vbank"]
+    return found
 
 
-def wake_results(wave, stops, hold):
-    """Errors of the released rings, and their header gates against the free ring's."""
+def wake_results(wave, stops, hold, release=WAKE_STANDBY_RELEASE):
+    """Errors of the rings released from standby, and the parts they are made of.
+
+    errors: each stopped ring's position in its stage plus the standby ring's restart error.
+    short_errors: the stopped rings' own errors, read WAKE_SKIP to WAKE_POST after a hold of
+    hold. The header gates are taken against the free ring's late in hold and over each
+    error's window.
+    """
     tags = ["free"] + ["w%d" % k for k in range(len(stops))]
-    absent = ["v(%s_%s)" % (tag, net) for tag in tags for net in ("ph0", "ph4", "vtune")
+    nets = ["ph%d" % k for k in range(8)] + ["vtune"]
+    absent = ["v(%s_%s)" % (tag, net) for tag in tags + ["s"] for net in nets
               if "v(%s_%s)" % (tag, net) not in wave]
     if "time" not in wave or absent:
         raise FitError("the wake run wrote no %s" % ", ".join((["time"] if "time" not in wave else [])
                                                               + absent))
     t = wave["time"]
     edges = {tag: measures.crossings(t, wave["v(%s_ph0)" % tag] - wave["v(%s_ph4)" % tag], 0.0, "rise")
-             for tag in tags}
-    errors = [wake_error(edges["free"], edges["w%d" % k], stop, hold, WAKE_SKIP, t[-1])
-              for k, stop in enumerate(stops)]
+             for tag in tags + ["s"]}
+    short = []
+    for k, stop in enumerate(stops):
+        window = edges["w%d" % k][edges["w%d" % k] <= stop + hold + WAKE_POST]
+        short.append(wake_error(edges["free"], window, stop, hold, WAKE_SKIP, t[-1]))
 
-    # header gate against the free ring's, late in hold and over the error's window
+    # where the free ring enters each latched state once its start has passed, and the state
+    # that each stopped ring keeps
+    crossings = [times[times > WAKE_SETTLE] for times in
+                 state_crossings(t, {k: wave["v(free_ph%d)" % k] for k in range(8)})]
+    entry = entry_phases(crossings, edges["free"])
+    kept = lambda tag, at: latched_state([float(np.interp(at, t, wave["v(%s_ph%d)" % (tag, n)]))
+                                          for n in range(8)])
+    states, positions = [], []
+    for k, stop in enumerate(stops):
+        state = kept("w%d" % k, stop + hold - WAKE_STATE_AT)
+        states.append(state)
+        positions.append(stop_position(edges["free"], stop, entry[state]))
+    standby_state = kept("s", release - WAKE_STATE_AT)
+    restart, rate, restart_end = restart_error(edges["free"], edges["s"], release,
+                                               entry[standby_state], release + WAKE_STANDBY_SKIP)
+    errors = [position + restart for position in positions]
+
     held, released = [], []
     for k, stop in enumerate(stops):
-        release = stop + hold
+        end = stop + hold
         held.append(offset(t, wave["v(w%d_vtune)" % k], wave["v(free_vtune)"],
-                           release - WAKE_HELD_WINDOW, release))
+                           end - WAKE_HELD_WINDOW, end))
         released.append(offset(t, wave["v(w%d_vtune)" % k], wave["v(free_vtune)"],
-                               release + WAKE_SKIP, t[-1]))
-    return {"stops": stops, "errors": errors, "hold": hold, "held_vtune_v": held,
-            "released_vtune_v": released}
+                               end + WAKE_SKIP, end + WAKE_POST))
+    standby_vtune = offset(t, wave["v(s_vtune)"], wave["v(free_vtune)"],
+                           release + WAKE_STANDBY_SKIP, t[-1])
+    return {"stops": stops, "errors": errors, "hold": hold, "short_errors": short,
+            "states": states, "standby_state": standby_state, "positions": positions,
+            "restart": restart, "restart_end": restart_end, "rate": rate,
+            "standby_vtune_v": standby_vtune, "held_vtune_v": held, "released_vtune_v": released}
+
+
+def state_crossings(t, phases):
+    """Times at which a running ring enters each latched state, from its eight phases.
+
+    State j is entered as ph j rises: ph j over ph j+4 rising for j below 4, ph j-4 over
+    ph j falling from there on. State 0 is entered on the rising crossing of ph0 over ph4.
+    """
+    try:
+        nodes = [measures._vector("ph%d" % k, phases[k], 4) for k in range(8)]
+    except (KeyError, TypeError):
+        raise measures.MeasureError("the eight phases of the free ring are needed") from None
+    measures._same_length(**{"ph%d" % k: nodes[k] for k in range(8)})
+    return [measures.crossings(t, nodes[j % 4] - nodes[j % 4 + 4], 0.0, "rise" if j < 4 else "fall")
+            for j in range(8)]
+
+
+def entry_phases(crossings, reach):
+    """Phase, in cycles after the rising crossing of ph0 over ph4, where each state is entered.
+
+    crossings lists the entry times of states 0 to 7, reach the free ring's rising crossings.
+    """
+    reach = measures._increasing("reach", measures._vector("reach", reach, 4))
+    if crossings is None or len(crossings) != 8:
+        raise measures.MeasureError("entry times of eight states are needed")
+    cycles = np.arange(reach.size, dtype=float)
+    entry = []
+    for state, times in enumerate(crossings):
+        times = measures._vector("state %d entries" % state, times, 1)
+        times = times[(times > reach[0]) & (times < reach[-1])]
+        if times.size == 0:
+            raise measures.MeasureError("the free ring never enters state %d" % state)
+        offsets = np.interp(times, reach, cycles) - state / 8
+        offsets -= np.round(offsets)
+        if np.ptp(offsets) > 0.02:
+            raise measures.MeasureError("the free ring enters state %d over %.3f of a cycle"
+                                       % (state, np.ptp(offsets)))
+        entry.append(state / 8 + float(np.mean(offsets)))
+    return entry
+
+
+def latched_state(levels):
+    """The state 0 to 7 that eight phase levels hold: state j holds ph j-3 to ph j high."""
+    levels = measures._vector("levels", levels, 8)
+    if levels.size != 8:
+        raise measures.MeasureError("a latched state needs eight levels, got %d" % levels.size)
+    bits = tuple(bool(levels[k] > levels[k + 4]) for k in range(4))
+    for state in range(8):
+        if bits == tuple(((state + 0.5 - k) / 8) % 1 < 0.5 for k in range(4)):
+            return state
+    raise measures.MeasureError("phase levels %s hold no latched state"
+                               % ", ".join("%.3f" % level for level in levels))
+
+
+def stop_position(free_edges, stop, entry):
+    """How far, in seconds, the free ring had gone past the entry of a latched state at stop.
+
+    A stopped ring that kept the state restarts from its entry and loses this much.
+    """
+    free_edges = measures._increasing("free_edges", measures._vector("free_edges", free_edges, 2))
+    stop = measures._scalar("stop", stop)
+    if not free_edges[0] <= stop <= free_edges[-1]:
+        raise measures.MeasureError("the stop at %.4g s lies outside the free ring's edges" % stop)
+    cycles = np.arange(free_edges.size, dtype=float)
+    past = float(np.interp(stop, free_edges, cycles)) - entry
+    past -= np.round(past)
+    return past * float(np.interp(stop, free_edges[1:], np.diff(free_edges)))
+
+
+def restart_error(free_edges, edges, release, entry, skip_to):
+    """Error of a ring released from a latched state, against the free ring's continuation.
+
+    A ring that restarts without error runs on from the entry of its state as the free ring
+    does from the release. A line is fitted to the errors (positive: late) of the window from
+    skip_to on. Returns the error that the line gives at the release, the ring's rate against
+    the free ring over the window (positive: fast) and the line's error at the window's end.
+    A ring that ran before its release, misses an edge, strays from the line or runs more than
+    WAKE_RATE_TOL away from the free ring fails.
+
+    The model starts its ring with the error at the release and lets the header's step on
+    vtune set the rate from there, so the bank's early transient is in the start and the
+    window's rate is not counted twice.
+    """
+    free_edges = measures._increasing("free_edges", measures._vector("free_edges", free_edges, 4))
+    edges = measures._increasing("edges", measures._vector("edges", edges, 4))
+    release = measures._scalar("release", release)
+    if np.count_nonzero(edges < release):
+        raise measures.MeasureError("standby ring ran before its release")
+    after = edges[edges >= skip_to]
+    if after.size < 4:
+        raise measures.MeasureError("standby ring has %d edges in its window" % after.size)
+    period = float(np.median(np.diff(free_edges)))
+    if np.any(np.diff(edges) > 1.5 * period):
+        raise measures.MeasureError("standby ring misses an edge after its release")
+    reach = np.append(free_edges, 2 * free_edges[-1] - free_edges[-2])
+    if release < reach[0] or after[-1] > reach[-1]:
+        raise measures.MeasureError("free ring does not cover the standby ring's window")
+    cycles = np.arange(reach.size, dtype=float)
+    phase = lambda times: np.interp(times, reach, cycles)
+    late = entry + phase(after) - phase(release)
+    error = (late - np.round(late)) * np.interp(after, reach[1:], np.diff(reach))
+    slope, intercept = np.polyfit(after - after[-1], error, 1)
+    scatter = np.max(np.abs(error - (intercept + slope * (after - after[-1]))))
+    if scatter > max(0.1 * abs(intercept), 0.5e-12):
+        raise measures.MeasureError("standby ring's error strays %.2f ps from a line over its "
+                                   "window" % (scatter * 1e12))
+    if abs(slope) > WAKE_RATE_TOL:
+        raise measures.MeasureError("standby ring runs %.2f %% away from the free ring"
+                                   % (slope * 100))
+    start = intercept + slope * (release - after[-1])
+    return float(start), -float(slope), float(intercept)
 
 
 def offset(t, level, reference, t0, t1):
@@ -1291,7 +1463,8 @@ def standby_droop(corner):
 SETTLING_LEFT_OUT = {
     "kpd": "not measured here: the loop bench measures gm code 4 and the codes the logic sets at the middle output, by gain blocks",
     "lock_bands": "not measured: the settling run holds one N",
-    "wake_error_s": "not measured: the settling run never stops the ring"}
+    "wake_error_s": "not measured: the settling run never stops the ring",
+    "wake_vtune_v": "not measured: the settling run never stops the ring"}
 
 
 def measure(corner, settling=False):
@@ -1325,7 +1498,12 @@ def measure(corner, settling=False):
     else:
         wake = wake_runs(corner, point["band_4g"], point["vctrl_4g"], F_4G)
         fit["wake_error_s"] = worst(wake["errors"])
-        fit["wake"] = {"stop_s": wake["stops"], "error_s": wake["errors"], "hold_s": wake["hold"]}
+        fit["wake_vtune_v"] = wake["standby_vtune_v"]
+        fit["wake"] = {"stop_s": wake["stops"], "error_s": wake["errors"], "hold_s": wake["hold"],
+                       "short_error_s": wake["short_errors"], "state": wake["states"],
+                       "position_s": wake["positions"], "restart_s": wake["restart"],
+                       "restart_end_s": wake["restart_end"], "rate": wake["rate"],
+                       "standby_vbank_v": wake["standby_vbank_v"]}
 
     fit["filter"] = filter_values(corner.netlist.read_text(), corner.params)
 

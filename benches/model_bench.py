@@ -27,6 +27,19 @@ def fit_figures(data):
             if kpd is not None:
                 figures["kpd_ua_code%d_%dmv" % (int(code), round(v_out * 1e3))] = kpd * 1e6
     figures.update(fit.kpd_figures(data))
+    wake = data.get("wake", {})
+    if "restart_s" in wake:
+        figures.update({"wake_restart_ps": wake["restart_s"] * 1e12,
+                        "wake_restart_end_ps": wake["restart_end_s"] * 1e12,
+                        "wake_rate_ppm": wake["rate"] * 1e6,
+                        "wake_short_error_ps": fit.worst(wake["short_error_s"]) * 1e12,
+                        "wake_standby_vbank_v": wake["standby_vbank_v"]})
+    if "wake_vtune_v" in data:
+        figures["wake_vtune_mv"] = data["wake_vtune_v"] * 1e3
+
+        # the rate that the model's step on vtune gives, beside the transistor ring's own
+        if "kvco_4g" in data:
+            figures["wake_vtune_rate_ppm"] = data["kvco_4g"] * data["wake_vtune_v"] / fit.F_4G * 1e6
     if "droop_v_per_s" in data:
         figures["droop_mv_per_100us"] = data["droop_v_per_s"] * 1e3 * 100e-6
     return figures

@@ -38,6 +38,9 @@ LOCK_SPREAD = 2e-12
 LOCK_DRIFT = 1e-12
 PRE_STEP_CYCLES = 4
 
+# the wake step on vctrl is read this long after run rises, once C2 and C3 share it
+WAKE_STEP_AT = 2e-9
+
 # Figures that the fit may leave out, with the plan's numbers in their place: the detector's
 # linear half-range (tau_p / 2), the helper's pump current and dead zone, and the preset levels.
 DEFAULTS = {"linear_s": 20e-12, "icp_a": 5e-6, "preset_v": (0.30, 0.25, 0.35)}
@@ -78,7 +81,7 @@ def check_fit(fit, wake=True):
         raise ModelError("fit must be a dict")
     needed = ["corner", "tuning", "kpd", "band_4g", "lock_delay_s", "droop_v_per_s", "filter"]
     if wake:
-        needed.append("wake_error_s")
+        needed += ["wake_error_s", "wake_vtune_v"]
     missing = [key for key in needed if key not in fit]
     if missing:
         raise ModelError("fit lacks %s" % ", ".join(missing))
@@ -117,6 +120,7 @@ def check_fit(fit, wake=True):
     model["droop_v_per_s"] = _real("droop_v_per_s", fit["droop_v_per_s"])
     if wake:
         model["wake_error_s"] = _real("wake_error_s", fit["wake_error_s"])
+        model["wake_vtune_v"] = _real("wake_vtune_v", fit["wake_vtune_v"])
 
     filt = fit["filter"]
     if not isinstance(filt, dict):
@@ -845,6 +849,12 @@ def gm_code_for(model, n, vctrl_mid):
     return fit_bench.gm_code(difference / 2, target), difference
 
 
+def wake_step_line(vdd, charge):
+    """A source that puts charge on C2 as run rises once wake_req is high, and never else."""
+    return ("bwake 0 c2 i = v(wake_req) > %.6g ? %.6g * max(ddt(v(run)), 0) : 0"
+            % (vdd / 2, charge / vdd))
+
+
 def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, settle_cycles=150,
            after_s=0.5e-6, limit_s=None, keep_data=False):
     """Phase error after_s after wake from a standby of 100 us, from lock.
@@ -857,7 +867,9 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
     instead, from vmid. Then settle_cycles after the locked bit it is written into standby,
     and standby_cycles later out of it. The standby is shortened in time, so the filter's droop over 100 us is drawn
     from C1 as a current scaled by 100 us over the simulated standby, and the stopped ring
-    turns by the fit's wake error over the same span.
+    turns by the fit's wake error over the same span. As run rises at wake, C2 and C3 take
+    the charge that leaves vtune at the fit's wake_vtune_v from the free ring's, as the
+    header leaves the transistor ring's.
 
     The logic declares lock once the count has matched and quad has held for 64 cycles,
     which passes with the phase still swinging by tens of ps, so the phase is given
@@ -906,6 +918,7 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
     filt = model["filter"]
     droop_current = -model["droop_v_per_s"] * (filt["c1"] + filt["c2"] + filt["c3"]) * scale
     wstop = -2 * math.pi * f_ring * model["wake_error_s"] / standby
+    wake_charge = model["wake_vtune_v"] * (filt["c2"] + filt["c3"])
     extra = [
         "alock d_locked lock_late settle",
         ".model settle d_buffer rise_delay=%.6e fall_delay=1p" % (settle_cycles * T_REF),
@@ -937,6 +950,7 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
         ".model marks dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p",
         # droop of the held filter, drawn from C1 while hold is high
         "gdroop c1 0 hold 0 %.6g" % (droop_current / vdd),
+        wake_step_line(vdd, wake_charge),
     ]
     lines_extra = extra
     data = logic_run(model, folder, osdi, "relock", edges, writes, release, release + limit_s,
@@ -979,6 +993,9 @@ def relock(fit, folder=None, n=N_LOCK, from_reset=False, standby_cycles=100, set
         "wake_lock_s": (None if rising_time(data, "locked", vdd, wake_at) is None
                         else rising_time(data, "locked", vdd, wake_at) - wake_at),
         "band": code_at(data, "band", 5, wake_at, vdd), "gm_code": code_at(data, "gm", 3, hold_at, vdd),
+        "wake_charge_c": wake_charge,
+        "wake_step_v": float(np.interp(wake_at + WAKE_STEP_AT, t, vctrl)
+                             - np.interp(wake_at - T_REF / 4, t, vctrl)),
         "errors_s": [float(e) for e in errors], "edges_s": [float(e - wake_at) for e in after],
     }
     if from_reset:
@@ -1052,6 +1069,7 @@ def report(fit, runs, folder=None):
             relock_ps=abs(wake["relock_error_s"]) * 1e12,
             relock_worst_after_ps=wake["worst_after_s"] * 1e12,
             wake_first_error_ps=wake["first_error_s"] * 1e12,
+            wake_step_mv=wake["wake_step_v"] * 1e3,
             standby_droop_mv=(wake["droop_v"] or 0.0) * 1e3,
             error_before_standby_ps=wake["error_before_s"] * 1e12,
             spread_before_standby_ps=wake["held_before_s"] * 1e12,

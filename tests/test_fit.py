@@ -801,29 +801,61 @@ def test_wake_error_follows_a_common_drift_of_both_rings(error):
     assert found == pytest.approx(error, abs=0.05e-12)
 
 
-def wake_wave(error, held_mv, released_mv):
-    t = np.arange(0.0, 10e-9, 1e-12)
+def ring_phases(wave, tag, theta):
+    """Eight phases of a ring whose phase in cycles is theta: ph k lags ph0 by k eighths."""
+    for k in range(8):
+        wave["v(%s_ph%d)" % (tag, k)] = np.sin(2 * np.pi * (theta - k / 8))
+
+
+def wake_wave(error, held_mv, released_mv, restart=5e-12, state=3, rate=0.0):
+    """Free ring, ring w0 stopped at STOP for HOLD, and ring s held in state until its release.
+
+    w0 keeps the state it had entered at STOP and runs on from that entry error late; s runs
+    on from the entry of its state restart late, rate faster than the free ring.
+    """
+    t = np.arange(0.0, 16e-9, 1e-12)
     release = STOP + HOLD
-    wave = {"time": t, "v(free_ph0)": np.sin(2 * np.pi * t / T_RING),
-            "v(free_ph4)": -np.sin(2 * np.pi * t / T_RING), "v(free_vtune)": np.full(t.size, 0.3)}
-    phase = np.where(t < STOP, t, np.where(t < release, STOP, t - HOLD - error)) / T_RING
-    wave.update({"v(w0_ph0)": np.sin(2 * np.pi * phase), "v(w0_ph4)": -np.sin(2 * np.pi * phase),
-                 "v(w0_vtune)": 0.3 + 1e-3 * np.where(t < release, held_mv, released_mv)})
+    standby = fit.WAKE_STANDBY_RELEASE
+    wave = {"time": t, "v(free_vtune)": np.full(t.size, 0.3)}
+    ring_phases(wave, "free", t / T_RING)
+    kept = np.floor(8 * STOP / T_RING) / 8
+    lost = STOP / T_RING - kept
+    theta = np.where(t < STOP, t / T_RING,
+                     np.where(t < release, kept + 1 / 16, kept + (t - release) / T_RING - error / T_RING + lost))
+    ring_phases(wave, "w0", theta)
+    wave["v(w0_vtune)"] = 0.3 + 1e-3 * np.where(t < release, held_mv, released_mv)
+    ahead = (t - standby) * (1 + rate)
+    theta = np.where(t < standby, state / 8 + 1 / 16, state / 8 + (ahead - restart) / T_RING)
+    ring_phases(wave, "s", theta)
+    wave["v(s_vtune)"] = 0.3 + 1e-3 * np.where(t < standby, held_mv, released_mv)
     return wave
 
 
 def test_wake_results_give_the_error_and_both_offsets():
     found = fit.wake_results(wake_wave(8e-12, 3.0, -1.0), [STOP], HOLD)
-    assert found["errors"][0] == pytest.approx(8e-12, abs=0.05e-12)
+    assert found["short_errors"][0] == pytest.approx(8e-12, abs=0.05e-12)
     assert found["held_vtune_v"][0] == pytest.approx(3e-3, abs=1e-5)
     assert found["released_vtune_v"][0] == pytest.approx(-1e-3, abs=1e-6)
+    assert found["standby_vtune_v"] == pytest.approx(-1e-3, abs=1e-6)
 
 
-def test_wake_results_name_a_missing_vector():
-    wave = wake_wave(8e-12, 3.0, -1.0)
-    del wave["v(w0_vtune)"]
-    with pytest.raises(fit.FitError, match=r"v\(w0_vtune\)"):
-        fit.wake_results(wave, [STOP], HOLD)
+@pytest.mark.parametrize("restart, state", [(5e-12, 3), (-4e-12, 6), (12e-12, 0)])
+def test_wake_results_add_the_stop_position_to_the_standby_restart(restart, state):
+    found = fit.wake_results(wake_wave(8e-12, 3.0, -1.0, restart, state), [STOP], HOLD)
+    # 3.0 ns is 12 whole periods, so w0 stopped right at the entry of state 0
+    position = (STOP / T_RING * 8 % 1) * T_RING / 8
+    assert found["states"] == [0] and found["standby_state"] == state
+    assert found["positions"][0] == pytest.approx(position, abs=0.05e-12)
+    assert found["restart"] == pytest.approx(restart, abs=0.05e-12)
+    assert found["errors"][0] == pytest.approx(position + restart, abs=0.1e-12)
+
+
+def test_wake_results_read_the_standby_ring_fast_at_its_window_end():
+    found = fit.wake_results(wake_wave(8e-12, 3.0, -1.0, 5e-12, 3, rate=500e-6), [STOP], HOLD)
+    assert found["rate"] == pytest.approx(500e-6, rel=0.02)
+    end = 16e-9 - fit.WAKE_STANDBY_RELEASE
+    assert found["restart_end"] == pytest.approx(5e-12 - 500e-6 * end, abs=0.2e-12)
+    assert found["restart"] == pytest.approx(5e-12, abs=0.2e-12)
 
 
 def test_wake_error_wraps_to_the_nearest_edge():
@@ -1034,3 +1066,112 @@ def test_a_band_read_on_either_side_gives_the_codes_of_both(offset, first, secon
     assert counts["above"] > 1.3 * counts["span"] > 1.3 ** 2 * counts["below"]
     low, high = fit.code_span(point["counts"], 16, 51)
     assert (low, high) == fit.code_span([counts[second], counts[first]], 16, 51)
+
+
+# latched states and where the free ring enters them
+
+@pytest.mark.parametrize("state", range(8))
+def test_latched_state_of_a_ring_held_inside_each_state(state):
+    theta = state / 8 + 1 / 16
+    levels = [math.sin(2 * math.pi * (theta - k / 8)) for k in range(8)]
+    assert fit.latched_state(levels) == state
+
+
+@pytest.mark.parametrize("levels", [None, [0.7] * 7, [0.7, 0.0, 0.7, 0.0, 0.0, 0.7, 0.0, 0.7],
+                                    [0.7, 0.7, 0.7, np.nan, 0.0, 0.0, 0.0, 0.0]])
+def test_latched_state_refuses_missing_or_impossible_levels(levels):
+    with pytest.raises(measure.MeasureError):
+        fit.latched_state(levels)
+
+
+def free_crossings(skew=0.0, t_end=10e-9):
+    """Entry times of the eight states of a 4 GHz ring, state 5 entered skew late."""
+    t = np.arange(0.0, t_end, 1e-12)
+    wave = {}
+    ring_phases(wave, "free", t / T_RING)
+    phases = {k: wave["v(free_ph%d)" % k] for k in range(8)}
+    crossings = fit.state_crossings(t, phases)
+    crossings[5] = crossings[5] + skew
+    return crossings, crossings[0]
+
+
+@pytest.mark.parametrize("skew", [3e-12, -3e-12])
+def test_entry_phases_are_the_eighths_with_a_late_state_late(skew):
+    crossings, reach = free_crossings(skew)
+    entry = fit.entry_phases(crossings, reach)
+    expected = np.arange(8) / 8
+    expected[5] += skew / T_RING
+    np.testing.assert_allclose(entry, expected, atol=2e-4)
+
+
+def test_entry_phases_fail_without_every_state():
+    crossings, reach = free_crossings()
+    with pytest.raises(measure.MeasureError):
+        fit.entry_phases(crossings[:7], reach)
+    crossings[2] = np.array([])
+    with pytest.raises(measure.MeasureError, match="state 2"):
+        fit.entry_phases(crossings, reach)
+    with pytest.raises(measure.MeasureError):
+        fit.state_crossings(np.arange(10.0), {k: np.zeros(10) for k in range(7)})
+
+
+@pytest.mark.parametrize("past", [2e-12, 20e-12, -1e-12])
+def test_stop_position_is_the_time_since_the_entry(past):
+    free = np.arange(0.1e-9, 10e-9, T_RING)
+    entry = 3 / 8
+    stop = free[10] + entry * T_RING + past
+    assert fit.stop_position(free, stop, entry) == pytest.approx(past, abs=1e-15)
+
+
+def test_stop_position_outside_the_free_ring_fails():
+    free = np.arange(0.1e-9, 10e-9, T_RING)
+    with pytest.raises(measure.MeasureError):
+        fit.stop_position(free, 12e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        fit.stop_position(None, 2e-9, 0.0)
+
+
+def standby_edges(restart, release=1.5e-9, entry=3 / 8, t_end=12e-9, rate=0.0):
+    free = np.arange(0.1e-9, t_end, T_RING)
+    theta = lambda t: entry + (t - release) * (1 + rate) / T_RING - restart / T_RING
+    first = math.ceil(theta(release))
+    grid = np.linspace(release, t_end, 200001)
+    edges = np.interp(np.arange(first, int(theta(t_end))), theta(grid), grid)
+    return free, edges
+
+
+@pytest.mark.parametrize("restart", [6e-12, -9e-12])
+def test_restart_error_known_shift_and_sign(restart):
+    free, edges = standby_edges(restart)
+    start, rate, end = fit.restart_error(free, edges, 1.5e-9, 3 / 8, 9.5e-9)
+    assert start == pytest.approx(restart, abs=0.02e-12)
+    assert end == pytest.approx(restart, abs=0.02e-12)
+    assert abs(rate) < 1e-6
+
+
+def test_restart_error_of_a_fast_ring_and_its_rate():
+    free, edges = standby_edges(6e-12, rate=800e-6)
+    start, rate, end = fit.restart_error(free, edges, 1.5e-9, 3 / 8, 9.5e-9)
+    assert rate == pytest.approx(800e-6, rel=0.01)
+    assert end == pytest.approx(6e-12 - 800e-6 * (edges[-1] - 1.5e-9), abs=0.05e-12)
+    assert start == pytest.approx(6e-12, abs=0.05e-12)
+
+
+def test_restart_error_of_a_slow_ring_starts_earlier_than_its_end():
+    free, edges = standby_edges(-3e-12, rate=-600e-6)
+    start, rate, end = fit.restart_error(free, edges, 1.5e-9, 3 / 8, 9.5e-9)
+    assert rate == pytest.approx(-600e-6, rel=0.01)
+    assert start == pytest.approx(-3e-12, abs=0.05e-12)
+    assert end > start + 5e-12
+
+
+def test_restart_error_fails_on_a_ring_that_ran_early_or_missed_an_edge():
+    free, edges = standby_edges(6e-12)
+    with pytest.raises(measure.MeasureError, match="before its release"):
+        fit.restart_error(free, np.concatenate(([1.0e-9], edges)), 1.5e-9, 3 / 8, 9.5e-9)
+    with pytest.raises(measure.MeasureError, match="misses"):
+        fit.restart_error(free, np.delete(edges, -3), 1.5e-9, 3 / 8, 9.5e-9)
+    with pytest.raises(measure.MeasureError):
+        fit.restart_error(free, edges[edges < 9.6e-9], 1.5e-9, 3 / 8, 9.5e-9)
+    with pytest.raises(measure.MeasureError):
+        fit.restart_error(free, None, 1.5e-9, 3 / 8, 9.5e-9)

@@ -19,6 +19,15 @@ from measure import MeasureError  # noqa: E402
 PS = 1e-12
 CASE = ROOT / "tests/cases/fit_tt.json"
 
+# The stored fit predates the wake step; the hold-path runs left vtune 0.86 mV low at tt.
+CASE_WAKE_VTUNE = -0.86e-3
+
+
+def case_fit():
+    fit = json.loads(CASE.read_text())
+    fit.setdefault("wake_vtune_v", CASE_WAKE_VTUNE)
+    return fit
+
 
 # period model
 
@@ -91,7 +100,7 @@ def test_fit_refuses_a_table_with_one_band_over_vctrl():
 
 
 def test_fit_of_measured_tt_table():
-    fit = json.loads(CASE.read_text())
+    fit = case_fit()
     fitted = tuning.fit(fit["bands"])
     assert fitted["worst_error_pct"] < 1.5
     # the measured slope at 4.0 GHz in band 9 is -1.84 GHz/V
@@ -345,7 +354,7 @@ def test_calibrated_gm_is_read_before_acquire():
 # fit checks and derived values
 
 def test_check_fit_scales_unmeasured_codes():
-    model = behavioural.check_fit(json.loads(CASE.read_text()))
+    model = behavioural.check_fit(case_fit())
     assert model["kpd"][4] == pytest.approx(0.607e-6)
     assert model["kpd"][2] == pytest.approx(0.3035e-6)
     assert model["kpd"][7] == pytest.approx(0.607e-6 * 7 / 4)
@@ -353,14 +362,22 @@ def test_check_fit_scales_unmeasured_codes():
 
 
 def test_settling_fit_needs_no_wake_error():
-    fit = json.loads(CASE.read_text())
+    fit = case_fit()
     fit.pop("wake_error_s")
-    assert "wake_error_s" not in behavioural.check_fit(fit, wake=False)
-    with pytest.raises(ModelError, match="wake_error_s"):
+    fit.pop("wake_vtune_v")
+    model = behavioural.check_fit(fit, wake=False)
+    assert "wake_error_s" not in model and "wake_vtune_v" not in model
+    with pytest.raises(ModelError, match="wake_error_s, wake_vtune_v"):
         behavioural.check_fit(fit)
     fit["wake_error_s"] = "late"
+    fit["wake_vtune_v"] = -0.86e-3
     with pytest.raises(ModelError):
         behavioural.check_fit(fit)
+    fit["wake_error_s"] = 30e-12
+    fit["wake_vtune_v"] = float("nan")
+    with pytest.raises(ModelError, match="wake_vtune_v"):
+        behavioural.check_fit(fit)
+    assert behavioural.check_fit(dict(fit, wake_vtune_v=-0.86e-3))["wake_vtune_v"] == -0.86e-3
 
 
 def test_tail_current_gives_kpd():
@@ -380,7 +397,7 @@ def test_tail_current_gives_kpd():
     lambda fit: fit["tuning"].update(a=[]),
 ])
 def test_check_fit_refuses_bad_fits(change):
-    fit = copy.deepcopy(json.loads(CASE.read_text()))
+    fit = copy.deepcopy(case_fit())
     change(fit)
     with pytest.raises(ModelError):
         behavioural.check_fit(fit)
@@ -398,7 +415,7 @@ def test_rtl_constants_are_read_from_the_logic(tmp_path):
 
 
 def test_gm_code_matches_the_logic_rule():
-    fit = json.loads(CASE.read_text())
+    fit = case_fit()
     model = behavioural.check_fit(fit)
     code, edges = behavioural.gm_code_for(model, 16, 0.3)
     assert code == min(max(int(51 / (edges / 2) + 0.5), 1), 7)
@@ -463,7 +480,7 @@ def test_register_writes_cover_their_own_edge_only(tmp_path):
 
 
 def test_search_path_of_the_tt_case():
-    model = behavioural.check_fit(json.loads(CASE.read_text()))
+    model = behavioural.check_fit(case_fit())
     # band 8 runs at 4.13 GHz and band 9 at 3.94 GHz at vmid: 16 slow, 8 fast, 12 slow,
     # 10 slow, 9 slow, result 8 with its neighbours 7 and 9
     visited = behavioural.sar_bands(model, 16, 0.30)
@@ -474,7 +491,7 @@ def test_search_path_of_the_tt_case():
 
 
 def test_check_fit_anchors_the_lock_band():
-    fit = json.loads(CASE.read_text())
+    fit = case_fit()
     model = behavioural.check_fit(fit)
     # the tt points of band 9 around 0.2721 V bend from -1.84 to -2.30 GHz/V per chord
     assert -1.9e9 < model["anchor"]["kvco_hz_per_v"] < -1.8e9
@@ -487,7 +504,7 @@ def test_check_fit_anchors_the_lock_band():
 
 
 def test_window_from_the_measured_plateau():
-    fit = json.loads(CASE.read_text())
+    fit = case_fit()
     assert behavioural.check_fit(fit)["window_s"] == pytest.approx(40 * PS)
     # 0.8 fC at code 4 with Kpd 0.607 uA/rad (a tail of 30.5 uA) needs a 26.2 ps window
     fit["detector"] = {"linear_s": 6.5 * PS, "qsat_c": 0.8e-15}
@@ -497,3 +514,16 @@ def test_window_from_the_measured_plateau():
     fit["detector"]["qsat_c"] = -1e-15
     with pytest.raises(ModelError):
         behavioural.check_fit(fit)
+
+
+@pytest.mark.parametrize("charge", [-0.9e-15, 0.4e-15])
+def test_wake_step_charges_c2_on_the_wake_release_only(tmp_path, charge):
+    # run rises at 1 ns before wake is asked for, falls at 3 ns and rises again at 5 ns
+    deck = ["* wake step", "vrun run 0 pwl(0 0 1n 0 1.02n 0.7 3n 0.7 3.02n 0 5n 0 5.02n 0.7)",
+            "vwake wake_req 0 pwl(0 0 4n 0 4.02n 0.7)", "cc2 c2 0 1p", "rc2 c2 0 1e12",
+            behavioural.wake_step_line(0.7, charge),
+            ".control", "tran 1p 8n 0 5p", "wrdata step.txt v(c2)", ".endc", ".end", ""]
+    behavioural.ngspice(tmp_path, "step", "\n".join(deck))
+    t, v = np.loadtxt(tmp_path / "step.txt", unpack=True)
+    assert abs(np.interp(4.5e-9, t, v)) < 1e-7
+    assert np.interp(8e-9, t, v) == pytest.approx(charge / 1e-12, rel=0.01)

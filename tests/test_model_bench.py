@@ -27,6 +27,25 @@ def test_fit_figures_units_and_a_missing_droop():
     assert model_bench.fit_figures(data)["droop_mv_per_100us"] == pytest.approx(-0.2)
 
 
+@pytest.mark.parametrize("vtune_v, rate_ppm", [(-0.5e-3, 450.0), (0.25e-3, -225.0)])
+def test_wake_figures_give_the_rate_of_the_vtune_step(vtune_v, rate_ppm):
+    # Kvco is negative, so vtune left low runs the ring fast
+    data = {"band_4g": 9, "vctrl_4g": 0.27, "kvco_4g": -3.6e9,
+            "tuning": {"worst_error_pct": 0.9}, "lock_delay_s": 42e-12, "wake_error_s": 31e-12,
+            "bias": {"ibgm_a": 6.0e-6}, "detector": {"qsat_c": 0.8e-15, "tau_p_s": 43e-12},
+            "kpd_vout": {4: [[0.30, 0.6e-6]]}, "kpd": {4: 0.6e-6}, "kpd_wide": {4: 0.5e-6},
+            "wake_vtune_v": vtune_v,
+            "wake": {"restart_s": 13e-12, "restart_end_s": 9e-12, "rate": 400e-6,
+                     "short_error_s": [4e-12, -7e-12], "standby_vbank_v": 0.329}}
+    figures = model_bench.fit_figures(data)
+    assert figures["wake_vtune_rate_ppm"] == pytest.approx(rate_ppm)
+    assert figures["wake_vtune_mv"] == pytest.approx(vtune_v * 1e3)
+    assert figures["wake_rate_ppm"] == pytest.approx(400)
+    assert figures["wake_restart_ps"] == pytest.approx(13)
+    assert figures["wake_restart_end_ps"] == pytest.approx(9)
+    assert figures["wake_short_error_ps"] == pytest.approx(-7)
+
+
 def test_fit_figures_fail_without_the_check_of_code_4():
     data = {"band_4g": 9, "vctrl_4g": 0.27, "kvco_4g": -1.8e9,
             "tuning": {"worst_error_pct": 0.9}, "lock_delay_s": 42e-12, "wake_error_s": 31e-12,
