@@ -1189,8 +1189,8 @@ def wake_results(wave, stops, hold, release=WAKE_STANDBY_RELEASE):
         states.append(state)
         positions.append(stop_position(edges["free"], stop, entry[state]))
     standby_state = kept("s", release - WAKE_STATE_AT)
-    restart, rate, restart_end = restart_error(edges["free"], edges["s"], release,
-                                               entry[standby_state], release + WAKE_STANDBY_SKIP)
+    restart, rate = restart_error(edges["free"], edges["s"], release, entry[standby_state],
+                                  release + WAKE_STANDBY_SKIP)
     errors = [position + restart for position in positions]
 
     held, released = [], []
@@ -1204,7 +1204,7 @@ def wake_results(wave, stops, hold, release=WAKE_STANDBY_RELEASE):
                            release + WAKE_STANDBY_SKIP, t[-1])
     return {"stops": stops, "errors": errors, "hold": hold, "short_errors": short,
             "states": states, "standby_state": standby_state, "positions": positions,
-            "restart": restart, "restart_end": restart_end, "rate": rate,
+            "restart": restart, "rate": rate,
             "standby_vtune_v": standby_vtune, "held_vtune_v": held, "released_vtune_v": released}
 
 
@@ -1279,15 +1279,13 @@ def restart_error(free_edges, edges, release, entry, skip_to):
     """Error of a ring released from a latched state, against the free ring's continuation.
 
     A ring that restarts without error runs on from the entry of its state as the free ring
-    does from the release. A line is fitted to the errors (positive: late) of the window from
-    skip_to on. Returns the error that the line gives at the release, the ring's rate against
-    the free ring over the window (positive: fast) and the line's error at the window's end.
-    A ring that ran before its release, misses an edge, strays from the line or runs more than
-    WAKE_RATE_TOL away from the free ring fails.
+    does from the release. Returns the error (positive: late) at the end of the window from
+    skip_to on, off a line through the window's errors, and the ring's rate against the free
+    ring over the window (positive: fast). A ring that ran before its release, misses an edge,
+    strays from the line or runs more than WAKE_RATE_TOL away from the free ring fails.
 
-    The model starts its ring with the error at the release and lets the header's step on
-    vtune set the rate from there, so the bank's early transient is in the start and the
-    window's rate is not counted twice.
+    The error at the window's end holds the bank's transient and most of the header's step.
+    The model starts from it and puts the rest of the step on C2 and C3 at wake.
     """
     free_edges = measures._increasing("free_edges", measures._vector("free_edges", free_edges, 4))
     edges = measures._increasing("edges", measures._vector("edges", edges, 4))
@@ -1315,8 +1313,7 @@ def restart_error(free_edges, edges, release, entry, skip_to):
     if abs(slope) > WAKE_RATE_TOL:
         raise measures.MeasureError("standby ring runs %.2f %% away from the free ring"
                                    % (slope * 100))
-    start = intercept + slope * (release - after[-1])
-    return float(start), -float(slope), float(intercept)
+    return float(intercept), -float(slope)
 
 
 def offset(t, level, reference, t0, t1):
@@ -1502,8 +1499,7 @@ def measure(corner, settling=False):
         fit["wake"] = {"stop_s": wake["stops"], "error_s": wake["errors"], "hold_s": wake["hold"],
                        "short_error_s": wake["short_errors"], "state": wake["states"],
                        "position_s": wake["positions"], "restart_s": wake["restart"],
-                       "restart_end_s": wake["restart_end"], "rate": wake["rate"],
-                       "standby_vbank_v": wake["standby_vbank_v"]}
+                       "rate": wake["rate"], "standby_vbank_v": wake["standby_vbank_v"]}
 
     fit["filter"] = filter_values(corner.netlist.read_text(), corner.params)
 

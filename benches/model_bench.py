@@ -30,7 +30,6 @@ def fit_figures(data):
     wake = data.get("wake", {})
     if "restart_s" in wake:
         figures.update({"wake_restart_ps": wake["restart_s"] * 1e12,
-                        "wake_restart_end_ps": wake["restart_end_s"] * 1e12,
                         "wake_rate_ppm": wake["rate"] * 1e6,
                         "wake_short_error_ps": fit.worst(wake["short_error_s"]) * 1e12,
                         "wake_standby_vbank_v": wake["standby_vbank_v"]})

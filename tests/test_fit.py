@@ -854,8 +854,7 @@ def test_wake_results_read_the_standby_ring_fast_at_its_window_end():
     found = fit.wake_results(wake_wave(8e-12, 3.0, -1.0, 5e-12, 3, rate=500e-6), [STOP], HOLD)
     assert found["rate"] == pytest.approx(500e-6, rel=0.02)
     end = 16e-9 - fit.WAKE_STANDBY_RELEASE
-    assert found["restart_end"] == pytest.approx(5e-12 - 500e-6 * end, abs=0.2e-12)
-    assert found["restart"] == pytest.approx(5e-12, abs=0.2e-12)
+    assert found["restart"] == pytest.approx(5e-12 - 500e-6 * end, abs=0.2e-12)
 
 
 def test_wake_error_wraps_to_the_nearest_edge():
@@ -1143,26 +1142,23 @@ def standby_edges(restart, release=1.5e-9, entry=3 / 8, t_end=12e-9, rate=0.0):
 @pytest.mark.parametrize("restart", [6e-12, -9e-12])
 def test_restart_error_known_shift_and_sign(restart):
     free, edges = standby_edges(restart)
-    start, rate, end = fit.restart_error(free, edges, 1.5e-9, 3 / 8, 9.5e-9)
-    assert start == pytest.approx(restart, abs=0.02e-12)
-    assert end == pytest.approx(restart, abs=0.02e-12)
+    error, rate = fit.restart_error(free, edges, 1.5e-9, 3 / 8, 9.5e-9)
+    assert error == pytest.approx(restart, abs=0.02e-12)
     assert abs(rate) < 1e-6
 
 
 def test_restart_error_of_a_fast_ring_and_its_rate():
     free, edges = standby_edges(6e-12, rate=800e-6)
-    start, rate, end = fit.restart_error(free, edges, 1.5e-9, 3 / 8, 9.5e-9)
+    error, rate = fit.restart_error(free, edges, 1.5e-9, 3 / 8, 9.5e-9)
     assert rate == pytest.approx(800e-6, rel=0.01)
-    assert end == pytest.approx(6e-12 - 800e-6 * (edges[-1] - 1.5e-9), abs=0.05e-12)
-    assert start == pytest.approx(6e-12, abs=0.05e-12)
+    assert error == pytest.approx(6e-12 - 800e-6 * (edges[-1] - 1.5e-9), abs=0.05e-12)
 
 
-def test_restart_error_of_a_slow_ring_starts_earlier_than_its_end():
+def test_restart_error_of_a_slow_ring_grows_late():
     free, edges = standby_edges(-3e-12, rate=-600e-6)
-    start, rate, end = fit.restart_error(free, edges, 1.5e-9, 3 / 8, 9.5e-9)
+    error, rate = fit.restart_error(free, edges, 1.5e-9, 3 / 8, 9.5e-9)
     assert rate == pytest.approx(-600e-6, rel=0.01)
-    assert start == pytest.approx(-3e-12, abs=0.05e-12)
-    assert end > start + 5e-12
+    assert error == pytest.approx(-3e-12 + 600e-6 * (edges[-1] - 1.5e-9), abs=0.05e-12)
 
 
 def test_restart_error_fails_on_a_ring_that_ran_early_or_missed_an_edge():

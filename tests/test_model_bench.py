@@ -35,14 +35,13 @@ def test_wake_figures_give_the_rate_of_the_vtune_step(vtune_v, rate_ppm):
             "bias": {"ibgm_a": 6.0e-6}, "detector": {"qsat_c": 0.8e-15, "tau_p_s": 43e-12},
             "kpd_vout": {4: [[0.30, 0.6e-6]]}, "kpd": {4: 0.6e-6}, "kpd_wide": {4: 0.5e-6},
             "wake_vtune_v": vtune_v,
-            "wake": {"restart_s": 13e-12, "restart_end_s": 9e-12, "rate": 400e-6,
+            "wake": {"restart_s": 13e-12, "rate": 400e-6,
                      "short_error_s": [4e-12, -7e-12], "standby_vbank_v": 0.329}}
     figures = model_bench.fit_figures(data)
     assert figures["wake_vtune_rate_ppm"] == pytest.approx(rate_ppm)
     assert figures["wake_vtune_mv"] == pytest.approx(vtune_v * 1e3)
     assert figures["wake_rate_ppm"] == pytest.approx(400)
     assert figures["wake_restart_ps"] == pytest.approx(13)
-    assert figures["wake_restart_end_ps"] == pytest.approx(9)
     assert figures["wake_short_error_ps"] == pytest.approx(-7)
 
 
