@@ -917,9 +917,10 @@ WAKE_HELD_WINDOW = 0.5e-9
 WAKE_RATE_TOL = 0.01
 
 # The standby ring starts stopped, from the bank's standby operating point, and is released
-# once the settling source has let go of vtune. Its bank moves the ring by over 1000 ppm for
-# the first 5 ns and by about 100 ppm up to 10 ns (ring bench at tt), so the error is read over
-# 16 periods from WAKE_STANDBY_SKIP on, where only the header's step on vtune is left.
+# once the settling source has let go of vtune. Its bank moves the ring by 1400 to 5200 ppm
+# over the first 5 ns and by 90 to 230 ppm from 5 to 10 ns (ring bench at tt and ss), so the
+# error is read over 16 periods from WAKE_STANDBY_SKIP on, where little more than the header's
+# step on vtune is left.
 WAKE_STANDBY_RELEASE = 1.5e-9
 WAKE_STANDBY_SKIP = 8.0e-9
 WAKE_STANDBY_WINDOW = 4.0e-9

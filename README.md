@@ -33,6 +33,7 @@ The ring's band bank and the pulser were revised after the run that the table be
 | band_overlap | 172 % | 75 % | 244 % | ring bench on ca46a4e |
 | band and Kvco at 4.0 GHz | 13, -3.76 GHz/V | 6, -3.09 GHz/V | 22, -3.33 GHz/V | ring bench on ca46a4e |
 | worst move of the ring more than 20 ns after a start from 0 V and after a band change (ring_settle, own row, at most 100 ppm) | 0.42 ppm | 2.22 ppm | 0.28 ppm | ring bench on ca46a4e |
+| worst move of the ring more than 20 ns after a release from the standby operating point (settle_release_ppm, folded into ring_settle) | 0.57 ppm | 0.20 ppm | 0.37 ppm | ring bench on ca31188 |
 | pulse width, wscale 1 and 2 | 38.9, 42.0 ps | 51.3, 56.0 ps | 30.6, 32.7 ps | detector bench on 8ca82e3 |
 | slipmargin_setup, slipmargin_hold | 56.1, 70.0 ps | 65.4, 68.9 ps | 52.7, 72.3 ps | slip-margin bench on 5bfc273 |
 | bandwidth_low, bandwidth_high, peaking | 5.78, 13.07 MHz, 1.10 dB | 9.53, 16.06 MHz, 0.81 dB |  | loop-gain bench on 212640a (tt) and ca46a4e (ss) |
@@ -42,6 +43,7 @@ The ring's band bank and the pulser were revised after the run that the table be
 | reference spur at 4.0 GHz (ref_spur) |  | -55.7 dBc |  | spur bench on 2dbd759 |
 | standby power, logic included (standby_power) | 52.9 uW |  |  | standby bench on 2dbd759 |
 | jitter estimate; relock; cold start (stretch) | 1.22 ps; 2.52 ps; 10.0 us |  | 1.18 ps; 0.54 ps; 9.20 us | model bench on 2dbd759 (model estimate for the jitter) |
+| ring's phase error after a release from the held bank's standby level, worst of three stops (the standby ring's restart alone); relock | 17.4 (13.1) ps late; 2.48 ps | 39.9 (36.3) ps late; 0.67 ps | 19.7 (12.5) ps late; 0.30 ps | model bench on 51c54e3 (schematic for the wake error, model for relock; doc/notes/wake-standby-level.md) |
 | CPU of the ring, quad, spur, standby and loop benches | 12.1, 17.1, -, 4.6, 69.1 min | 11.6, -, 16.1, -, - min | 13.6 min (ring) |  | the runs above, beside other benches |
 
 The standby power rose by about 24 uW with the bank's 20 kohm standby divider, and the benches' CPU grew with the ring two to three times, so the sign-off's CPU sum is expected far over its budget (ci-cpu-budget). The lock rows now read the transistor check holding lock: held within 2 ps over its held cycles and its correction ratio within loop_check_ratio's limits (design review K1). At tt the check corrects the right way on the held bank, where it ran the wrong way on the floating one, but it had not reached its lock before its step, so both lock rows are missed there and stand in signoff/pending.
