@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -837,6 +838,14 @@ def test_wake_results_give_the_error_and_both_offsets():
     assert found["held_vtune_v"][0] == pytest.approx(3e-3, abs=1e-5)
     assert found["released_vtune_v"][0] == pytest.approx(-1e-3, abs=1e-6)
     assert found["standby_vtune_v"] == pytest.approx(-1e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("vector", ["v(w0_vtune)", "v(s_ph5)", "v(free_ph2)"])
+def test_wake_results_name_a_missing_vector(vector):
+    wave = wake_wave(8e-12, 3.0, -1.0)
+    del wave[vector]
+    with pytest.raises(fit.FitError, match=re.escape(vector)):
+        fit.wake_results(wave, [STOP], HOLD)
 
 
 @pytest.mark.parametrize("restart, state", [(5e-12, 3), (-4e-12, 6), (12e-12, 0)])

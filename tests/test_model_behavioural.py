@@ -19,14 +19,9 @@ from measure import MeasureError  # noqa: E402
 PS = 1e-12
 CASE = ROOT / "tests/cases/fit_tt.json"
 
-# The stored fit predates the wake step; the hold-path runs left vtune 0.86 mV low at tt.
-CASE_WAKE_VTUNE = -0.86e-3
-
 
 def case_fit():
-    fit = json.loads(CASE.read_text())
-    fit.setdefault("wake_vtune_v", CASE_WAKE_VTUNE)
-    return fit
+    return json.loads(CASE.read_text())
 
 
 # period model
