@@ -95,7 +95,7 @@ The figures below come from one `signoff run signoff/tether.toml` made by .ci/ru
 | worst duty error of the buffer outputs (buffer_duty, own row) | 1.50 % | 2.31 % | 1.32 % | at most 3 % | schematic, buffer bench |
 | I-to-Q error the buffer adds (buffer_quadrature, own row) | 0.0002 deg | 0.0001 deg | 0.0002 deg | at most 0.5 deg | schematic, buffer bench |
 | buffer and clock-tree loads at 4.0 GHz (buffer_power, own row) | 0.56 mW |  |  | at most 2.0 mW at tt | schematic, buffer bench |
-| slip detector setup margin, least of N = 12 and 18 (slipmargin_setup, own row) | 59.6 ps | 65.4 ps | 56.1 ps | at least 40 ps | schematic, slip-margin bench |
+| slip detector setup margin, least of N = 12 and 18 (slipmargin_setup, own row) | 59.6 ps | 65.4 ps | 56.1 ps | at least 42 ps | schematic, slip-margin bench |
 | slip detector hold margin (slipmargin_hold, own row) | 68.9 ps | 68.9 ps | 68.9 ps | at least 45 ps | schematic, slip-margin bench |
 | worst setup slack of the routed logic, 5 % derate (setup_slack) | 0.394 ns at the slow library, 0.593 ns at the fast |  |  | at least 0 | routed logic, flow bench |
 | worst hold slack, 5 % derate (hold_slack) | 0.018 ns at the fast library, 0.062 ns at the slow |  |  | at least 0 | routed logic, flow bench |
