@@ -185,7 +185,7 @@ def circuit(corner, band, pairs, cells=None, whole=False, method="trap", include
     vdd = corner.vdd
     lines = [".include %s" % path for path in ([include] if include else [])]
     lines += [".include %s" % (ROOT / "loop/clock_tree_load.sp"),
-             ".options method=%s" % method,
+             ".options method=%s klu" % method,
              "vddring vdd 0 %.6g" % vdd,
              "vddbuf vddb 0 %.6g" % vdd,
              "vss vss 0 0",

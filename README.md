@@ -44,7 +44,7 @@ The ring's band bank and the pulser were revised after the run that the table be
 | jitter estimate; relock; cold start (stretch) | 1.22 ps; 2.52 ps; 10.0 us |  | 1.18 ps; 0.54 ps; 9.20 us | model bench on 2dbd759 (model estimate for the jitter) |
 | CPU of the ring, quad, spur, standby and loop benches | 12.1, 17.1, -, 4.6, 69.1 min | 11.6, -, 16.1, -, - min | 13.6 min (ring) |  | the runs above, beside other benches |
 
-The standby power rose by about 24 uW with the bank's 20 kohm standby divider, and the benches' CPU grew with the ring two to three times, so the sign-off's CPU sum is expected far over its budget (ci-cpu-budget). The lock rows now read the transistor check holding lock: held within 2 ps over its held cycles and its correction ratio within loop_check_ratio's limits (design review K1). At tt the check corrects the right way on the held bank, where it ran the wrong way on the floating one, but it had not reached its lock before its step, so both lock rows are missed there and stand in signoff/pending.
+The standby power rose by about 24 uW with the bank's 20 kohm standby divider. The CPU row above was measured beside other benches. Run side by side on one machine, the ring bench at tt took 1.33 times as much CPU on the held bank as on the floating one (431.8 against 325.8 CPU-s), and its decks the same time points and iterations, so how far the sign-off's CPU sum now stands from its budget (ci-cpu-budget) is open until a whole run is measured. The lock rows now read the transistor check holding lock: held within 2 ps over its held cycles and its correction ratio within loop_check_ratio's limits (design review K1). At tt the check corrects the right way on the held bank, where it ran the wrong way on the floating one, but it had not reached its lock before its step, so both lock rows are missed there and stand in signoff/pending.
 
 The figures below come from one `signoff run signoff/tether.toml` made by .ci/run on a clean clone of commit fc09052, which ended in SIGNOFF OPEN. fc09052 changed only documents after 426bbe8, and every row's figure came out as in the run on 426bbe8; only the CPU figures differ. The source column says where each figure comes from: the schematic (transistors with estimated wire loads, none from an extracted layout), the model (the behavioural loop in ngspice or model/loop.py, fed with gains that the same bench measured on the schematic), or the loop bench's settling run, in which the ring, divider, clock buffers, helper and slip detector are fitted stand-ins and the pulser, sampler, gm, filter and bias are transistors. ngspice devices are silent in a transient, so no figure here is a simulated random jitter. The jitter rows are judged on an estimate from the ring's ISF and device noise (doc/jitter.md). The kit's devices give 1/f noise in .noise, and the estimate carries it: the ring's through the ISF's mean, the ring header's through the ring supply, and the gm's at its 1 MHz level. In this run the ring's 1/f corner is 0.22 to 0.58 MHz over the corners, and the free ring's phase noise turns to 1/f^3 only below 12 to 29 kHz, far under the 1 MHz where the jitter band starts. The pulser, the reference, the clock buffer, the loads on the ring nodes and the sampler's 1/f noise below 1 MHz are not in the estimate (doc/jitter.md, What the estimate leaves out). Rows marked own row are the design's own, in signoff/tether.toml.
 

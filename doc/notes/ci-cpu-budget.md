@@ -6,7 +6,7 @@ Three cuts went in before the run on 6577bc8.
 
 - The loop bench fits only what the settling model reads. It holds gm code 4 and never stops the ring, so the gain runs of codes 1 and 7 and the wake runs are left out. Its fit went from 358 to 400 s a corner down to 160 to 250 s, and to 121 s at tt once the gain blocks of code 4 at 0.15 and 0.45 V, which the settling model never reads, were left out as well (commit 740f54f, after the last sign-off run).
 - The ten-cycle check and the settling run start their calibration from short kick probes (0.3 ns) and coarse runs (5 ns) without the reference, as the spur bench did. The check then needs one or two 14 ns calibration runs instead of three or four.
-- Every ring deck with the loop's loads holds its largest step under a ceiling for the corner (doc/notes/ring-time-step-vctrl.md), so the ring sweep no longer runs twice. The ring bench at tt went from 498 to about 350 s in runs made one at a time.
+- Every ring deck with the loop's loads holds its largest step under a ceiling for the corner (note "Ring decks stopped on vctrl at their largest step"), so the ring sweep no longer runs twice. The ring bench at tt went from 498 to about 350 s in runs made one at a time.
 
 The table gives the CPU-minutes of each bench, summed over its corners, from three CI runs on clean clones. The run on e4020f4 was stopped after its spec check, because the jitter estimate at ss had blown up (doc/notes/jitter-frozen-point.md).
 
@@ -184,3 +184,40 @@ fc09052 changed only documents after 426bbe8. The .ci/run on a clean clone of it
 | whole run | 254.5 | 226.2 |
 
 At ss the first settling run (gm code 3) again swept twice for its lock point, 11.3 ps after the fit's lock delay, and ran for 90 cycles after missing lock at 40 (1084.8 CPU-s in all). The run stays over its budget, and what is left to cut is as listed above.
+
+## The ring decks on the held bank
+
+After the band bank's level cell and hold resistors went in, the ring bench took 11.6 to 13.6 CPU-minutes a corner, against 2.5 to 3.0 in the sign-off run on 7498720. Those figures do not compare like with like. The earlier ones come from before the ring bench had its settling run (113 to 166 CPU-s a corner), and the later ones from runs made beside other benches, in which the quad bench at tt also took 17.1 minutes against 6.9 minutes here with one other bench beside it. Run side by side on one machine, with no other bench of ours beside them, the ring bench at tt took 325.8 CPU-s on 8281a0f (floating bank) and 431.8 CPU-s on 4a85432 (held bank), 1.33 times as much. Its sweep took 193 against 270 s and its settling run 84 against 116 s.
+
+One deck of the sweep shows where the third goes. We took ring_sweep_13 of those runs (band 13, four vctrl points, 6.16 ns, trap, 7.5 ps largest step, uic from the running snapshot) and ran it on the cells of each commit with `rusage everything`. The load and factor times are the spread of two to three runs, because this machine's speed moved by up to a third while other work ran on it.
+
+| Deck at tt | Devices | Equations | Time points (rejected) | Newton iterations | Device load | Factor |
+|---|---|---|---|---|---|---|
+| 8281a0f, floating bank | 279 | 782 | 865 (1) | 3834 | 4.1 to 5.2 s | 0.23 s |
+| 4a85432, held bank | 351 | 965 | 860 (1) | 3855 | 6.1 to 6.9 s | 0.44 to 0.63 s |
+| 4a85432, level cell as ideal sources (probe only) | 279 | 812 | 860 (1) | 3859 | 4.4 to 5.5 s | 0.31 s |
+
+The held bank takes the same time points, the same rejected step and the same Newton iterations as the floating one. No node of the hold network or the level cell stiffens the integration, and no breakpoint or convergence trouble came with them. The only small steps are the twenty or so below 1 ps right after the uic start, on both designs. What grew is the work of each iteration. Device loading is about 89 % of the deck's CPU, and the level cell adds 72 BSIM-CMG instances to the 279, each with two internal nodes, so the matrix grows from 782 to 965 equations as well. With the level cell replaced by ideal sources the deck came back to the old load time. Starting an ngspice process costs 0.14 to 0.24 s (the same deck stopped at 2 ps), so the 36 processes of a ring bench run add less than 9 s, and running several decks in one process would save about 2 %.
+
+A deck of the loop bench shows the same. The whole loop on transistors (band 13, gm code 4, 10 ns at 4 ps, Gear with KLU) took 38.3 s with the cells of 8281a0f and 41.9 s with those of 4a85432, on 2549 time points each and 10980 against 10890 iterations. That is the 9 % more devices (746 against 684, the pulser's and slip detector's redraw included). Most of the step from 30.2 to 69 CPU-minutes in the loop bench at tt must then come from the number of runs it made and from the machine. The loop bench itself was not rerun here.
+
+### KLU in the ring decks
+
+The ring decks used ngspice's default Sparse solver, while the loop bench's decks already use KLU. The ring decks now ask for KLU as well. On the deck above the factor and solve time fell from 0.66 to 0.82 s to 0.37 to 0.48 s, and the waveform stayed within 20 nV of the Sparse one. The decks carry no .noise, which KLU would break. The fit, quad and jitter benches build their ring decks through the same code and get it too.
+
+| Run (schematic) | cpu_s | fmin, fmax | overlap_pct | vctrl_4g, Kvco | power_mw_4g | quad_error_deg | settle_ppm |
+|---|---|---|---|---|---|---|---|
+| ring, tt, 4a85432 | 387.1 | 1.4096, 8.2107 GHz | 172.13 | 0.33542 V, -3.7565 GHz/V | 1.9623 | 0.4178 | 0.423 |
+| ring, tt, with KLU | 365.3 | 1.4096, 8.2107 GHz | 172.13 | 0.33542 V, -3.7565 GHz/V | 1.9623 | 0.4178 | 0.415 |
+| ring, ff, 4a85432 | 398.1 | 2.4647, 10.530 GHz | 244.37 | 0.3351 V, -3.329 GHz/V | 2.7582 | 0.1096 | 0.276 |
+| ring, ff, with KLU | 387.3 | 2.4647, 10.530 GHz | 244.37 | 0.3351 V, -3.329 GHz/V | 2.7582 | 0.1096 | 0.276 |
+
+The two tt runs ran side by side, and the two ff runs each beside a quad bench run. KLU takes about 6 % off the ring bench and leaves every figure the same, settle_ppm within its floor of about 1 ppm. The quad bench at tt, whose Gear decks hold the whole divider and slip detector, took 414.3 CPU-s before and 369.8 CPU-s with KLU (each beside a ring bench at ff), with the same figures to every printed digit (worst error 3.8133 degrees, nominal 1.3229 degrees, band 11 at 0.3136 V).
+
+### A level cell with fewer devices, not kept
+
+The cell's nine unit lines and level34 are each a gate of two or three inputs, built from parallel pass devices and a series pull-down. Each can also be written as a two-device multiplexer. level3_0, for example, takes vbank through its pass device while band0 is low, and follows level3 through one device gated by band0 while band0 is high. That removes 26 devices (72 to 46) and the thirteen stack nodes. At the operating point every level line came within 70 uV of the present cell's at all 32 codes, running and in standby, and the supply current within 10 nA. In the ring bench at tt (netlist edited, KLU, 294.5 CPU-s in a run not made side by side) bands 0 to 7 and 16 to 31 read within 110 ppm of the present cell. Bands 8, 9, 11 and 13 to 15 read up to 580 ppm off, and bands 10 and 12 read 3400 to 5000 ppm fast and 3000 to 4300 ppm slow. Bands 8 to 15 switch band3 on and band4 off, where level34 and the unit lines now hang on level4 and level3 through a chain of devices. The cell is not the same circuit while the ring runs, so it was left out.
+
+### What is left
+
+The extra third is the cost of the level cell's devices, and the design needs them. At tt every run on both designs also repeats band 12 at 0.6 of the step, after a time step collapse at 7.5 ps on the sampler's drive nodes (note "Ring decks stopped on vctrl at their largest step"), which costs one more deck of about 10 s.
