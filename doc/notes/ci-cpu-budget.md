@@ -211,10 +211,12 @@ The ring decks used ngspice's default Sparse solver, while the loop bench's deck
 | ring, tt, with KLU | 365.3 | 1.4096, 8.2107 GHz | 172.13 | 0.33542 V, -3.7565 GHz/V | 1.9623 | 0.4178 | 0.415 |
 | ring, tt, 4a85432, again | 319.9 | 1.4096, 8.2107 GHz | 172.13 | 0.33542 V, -3.7565 GHz/V | 1.9623 | 0.4178 | 0.423 |
 | ring, tt, with KLU, again | 304.4 | 1.4096, 8.2107 GHz | 172.13 | 0.33542 V, -3.7565 GHz/V | 1.9623 | 0.4178 | 0.415 |
+| ring, ss, 4a85432 | 347.9 | 0.83427, 6.0944 GHz | 75.326 | 0.32451 V, -3.0936 GHz/V | 1.5424 | 1.6084 | 2.223 |
+| ring, ss, with KLU | 318.7 | 0.83427, 6.0944 GHz | 75.326 | 0.32451 V, -3.0936 GHz/V | 1.5424 | 1.6084 | 2.249 |
 | ring, ff, 4a85432 | 398.1 | 2.4647, 10.530 GHz | 244.37 | 0.3351 V, -3.329 GHz/V | 2.7582 | 0.1096 | 0.276 |
 | ring, ff, with KLU | 387.3 | 2.4647, 10.530 GHz | 244.37 | 0.3351 V, -3.329 GHz/V | 2.7582 | 0.1096 | 0.276 |
 
-Each pair of tt runs ran side by side, and the two ff runs each beside a quad bench run. KLU takes 5 to 6 % off the ring bench and leaves every figure the same, settle_ppm within its floor of about 1 ppm. The quad bench at tt, whose Gear decks hold the whole divider and slip detector, took 414.3 CPU-s before and 369.8 CPU-s with KLU (each beside a ring bench at ff), and 435.9 against 373.3 CPU-s in a pair run side by side, 11 to 14 % less, with the same figures to every printed digit (worst error 3.8133 degrees, nominal 1.3229 degrees, band 11 at 0.3136 V).
+Each pair of tt and ss runs ran side by side, and the two ff runs each beside a quad bench run. KLU takes 3 to 8 % off the ring bench and leaves every figure the same, settle_ppm within its floor of about 1 ppm. The quad bench at tt, whose Gear decks hold the whole divider and slip detector, took 414.3 CPU-s before and 369.8 CPU-s with KLU (each beside a ring bench at ff), and 435.9 against 373.3 CPU-s in a pair run side by side, 11 to 14 % less, with the same figures to every printed digit (worst error 3.8133 degrees, nominal 1.3229 degrees, band 11 at 0.3136 V).
 
 ### A level cell with fewer devices, not kept
 
