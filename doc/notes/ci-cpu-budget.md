@@ -216,7 +216,7 @@ The ring decks used ngspice's default Sparse solver, while the loop bench's deck
 | ring, ff, 4a85432 | 398.1 | 2.4647, 10.530 GHz | 244.37 | 0.3351 V, -3.329 GHz/V | 2.7582 | 0.1096 | 0.276 |
 | ring, ff, with KLU | 387.3 | 2.4647, 10.530 GHz | 244.37 | 0.3351 V, -3.329 GHz/V | 2.7582 | 0.1096 | 0.276 |
 
-Each pair of tt and ss runs ran side by side, and the two ff runs each beside a quad bench run. KLU takes 3 to 8 % off the ring bench and leaves every figure the same, settle_ppm within its floor of about 1 ppm. The quad bench at tt, whose Gear decks hold the whole divider and slip detector, took 414.3 CPU-s before and 369.8 CPU-s with KLU (each beside a ring bench at ff), and 435.9 against 373.3 CPU-s in a pair run side by side, 11 to 14 % less, with the same figures to every printed digit (worst error 3.8133 degrees, nominal 1.3229 degrees, band 11 at 0.3136 V).
+Each pair of tt and ss runs ran side by side, and the two ff runs each beside a quad bench run. KLU takes 3 to 8 % off the ring bench and leaves every figure the same, settle_ppm within its floor of about 1 ppm. The quad bench at tt, whose Gear decks hold the whole divider and slip detector, took 414.3 CPU-s before and 369.8 CPU-s with KLU (each beside a ring bench at ff), and 435.9 against 373.3 CPU-s in a pair run side by side, 11 to 14 % less, with the same figures to every printed digit (worst error 3.8133 degrees, nominal 1.3229 degrees, band 11 at 0.3136 V). The loop-gain bench at tt, whose ring runs go through the fit's sweeps, took 323.9 against 304.5 CPU-s side by side, and its figures moved in the sixth digit at most (bw_min_mhz 6.07126 and 6.07127, peaking_db 1.0672 in both).
 
 ### A level cell with fewer devices, not kept
 
