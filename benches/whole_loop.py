@@ -47,6 +47,14 @@ COARSE_CAL_TOL = 1e-3
 KICK_TIME = 0.2e-9
 KICK_TOL = 1e-3
 
+# Started from rest with its band bank at the held level, the transistor ring runs about 0.7 %
+# fast at first and settles over about 12 ns at ss, as the bank's plates and lines come down
+# from where the ring's first swing pushes them. A calibration run then read about 200 ppm off
+# the settled ring, and the closed runs drifted by as much. So every run of the transistor
+# ring after the first starts from the ring's state at one of its rising edges at least
+# SNAPSHOT_BEFORE before the end of the run before it.
+SNAPSHOT_BEFORE = 0.6e-9
+
 # phase step and lock
 PHASE_STEP = 15e-12
 PRE_CYCLES = 10
@@ -405,12 +413,17 @@ def deck(corner, top, setup, name, max_step):
                         for pin, value in levels.items())
     stand_ins = setup["stand_ins"]
     behavioural = setup.get("library", "")
-    kick = ("v(xtop.ph0)=0 v(xtop.ph4)={vdd} v(xtop.ph2)={vdd} v(xtop.ph6)=0"
-            if "ring" not in stand_ins else "v(xtop.xring.x)=1 v(xtop.xring.y)=0")
-    # the transistor ring's band bank starts at its held level, as in the ring bench's tuning
-    if "ring" not in stand_ins:
-        kick += "".join(" v(%s)={%g*vdd}" % (node, ring.BANK_SHARE)
-                        for node in ring.bank_levels("xtop.xring", 0.0))
+    state = setup.get("ring_state")
+    if "ring" in stand_ins:
+        kick = "v(xtop.xring.x)=1 v(xtop.xring.y)=0"
+    elif state:
+        kick = " ".join("v(%s)=%.6f" % item for item in state.items())
+    else:
+        # the band bank starts as the ring bench's tuning decks start it: the nodes that the
+        # deck's band holds at their level, and the ones it switches at vss
+        kick = "v(xtop.ph0)=0 v(xtop.ph4)={vdd} v(xtop.ph2)={vdd} v(xtop.ph6)=0"
+        kick += "".join(" v(%s)=%s" % (node, "{%g*vdd}" % ring.BANK_SHARE if held else "0")
+                        for node, held in ring.bank_levels("xtop.xring", 1, setup["band"]).items())
     vctrl = setup["vctrl"]
     levels_ic = {node: vctrl for node in ["xtop.vctrl", "xtop.vtune", "xtop.iin"] + FILTER_NODES}
     for node, offset in setup.get("ic_offsets", {}).items():
@@ -419,6 +432,7 @@ def deck(corner, top, setup, name, max_step):
     vectors = ("v(ref) v(xtop.ph0) v(xtop.ph4) v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(xtop.vctrl) "
                "i(vsupply) v(quad) v(lead) v(div)")
     vectors += " v(xtop.xfilter.c2) v(xtop.xfilter.c1) v(xtop.iin) v(xtop.vtune)"
+    vectors += "".join(" v(%s)" % node for node in setup.get("state_nodes", ()))
     t_stop = setup["t_stop"]
     # the reference runs through 100 ohm into 20 fF of routing; without the capacitor the
     # node is so stiff that the integration rings on it
@@ -468,9 +482,54 @@ def simulate(corner, top, setup, name, steps=MAX_STEPS):
     wave["cpu_s"] = spice.cpu_seconds() - started
     diff = wave["v(xtop.ph0)"] - wave["v(xtop.ph4)"]
     wave["ring_edges"] = measure.crossings(wave["time"], diff, 0.0, "rise")
+    if setup.get("state_nodes"):
+        wave["ring_state"] = ring_snapshot(wave, setup["state_nodes"])
     print("%s: %.0f ns at %.0f ps, %.0f s of CPU" % (name, wave["time"][-1] * 1e9, max_step * 1e12,
                                                    wave["cpu_s"]), file=sys.stderr, flush=True)
     return wave
+
+
+def state_nodes(corner, band):
+    """Nodes of the transistor ring and its dummy loads whose state a run hands to the next."""
+    nodes = list(ring.running_snapshot("xtop.xring", 0.0, 0.0, band))
+    nodes += ["xtop.ph%d" % k for k in range(8)]
+    nodes += ["xtop.xringload.%s" % net for net in inner_nets(corner.netlist.read_text(), "ringload")]
+    return nodes
+
+
+def inner_nets(text, name):
+    """Nets of subcircuit name that are neither its ports nor ground, from its device lines."""
+    ports, nets, inside = None, [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            ports, inside = {w.lower() for w in words[2:]}, True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0].lower() in "nmrc":
+            count = 4 if words[0][0].lower() in "nm" else 2
+            nets += [w for w in words[1:1 + count] if w.lower() not in ports | {"0", "gnd"}
+                     and w not in nets]
+    if ports is None:
+        raise MissingPiece("the netlist holds no subcircuit %s" % name)
+    return nets
+
+
+def ring_snapshot(wave, nodes):
+    """Every node's level at the last rising ring edge SNAPSHOT_BEFORE or more before the end.
+
+    None where the run holds no such edge after RING_SETTLE / 2.
+    """
+    edges = wave["ring_edges"]
+    edges = edges[(edges <= wave["time"][-1] - SNAPSHOT_BEFORE) & (edges >= RING_SETTLE / 2)]
+    if not edges.size:
+        return None
+    missing = [node for node in nodes if "v(%s)" % node not in wave]
+    if missing:
+        raise spice.SimError("the run recorded no %s" % ", ".join(missing[:3]))
+    return {node: float(np.interp(edges[-1], wave["time"], wave["v(%s)" % node])) for node in nodes}
 
 
 # calibration
@@ -530,19 +589,26 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
         offsets.update(start["ic_offsets"])
     kicks = []
     slope = fit["kvco_4g"]
+    series = None
+    state = None if start is None else start.get("ring_state")
     for step in range(CAL_RUNS):
         if not 0.05 < v < 0.65:
             raise spice.SimError("%s: no vctrl near %.3f V gives 4.0 GHz in band %d"
                                  % (label, fit["vctrl_4g"], setup["band"]))
         edges = ref_edges_for(t_first, CAL_CYCLES + 1)
         run = dict(setup, vctrl=v, gm_on=False, ref_edges=edges, t_stop=edges[-1] + T_RING,
-                   ic_offsets=dict(offsets))
+                   ic_offsets=dict(offsets), ring_state=state)
         again = start is not None and "wave" in start
         name = "%s_recal%d" % (label, step) if again else "%s_cal%d" % (label, step)
         wave = simulate(corner, top, run, name, steps)
         f = ring_frequency(wave, edges[0], edges[CAL_CYCLES])
         if points and wave["max_step"] != points[-1][2]:
             points, kicks = [], []
+        # the start offsets move the frequency as well, so the secant joins only runs made
+        # from the same offsets at the same step
+        if series != (wave["max_step"], offsets["xtop.vtune"]):
+            points = []
+        series = (wave["max_step"], offsets["xtop.vtune"])
         points.append((v, f, wave["max_step"]))
         runs.append(wave)
         error = f / F_TARGET - 1
@@ -553,18 +619,25 @@ def calibrate(corner, top, setup, fit, tol, label, start=None):
             steps = tuple(step for step in steps if step <= wave["max_step"])
             return {"vctrl": v, "freq": f, "error_ppm": error * 1e6, "points": points,
                     "wave": wave, "t_first": t_first, "ic_offsets": offsets, "steps": steps,
-                    "cpu_s": sum(w["cpu_s"] for w in runs), "runs": len(runs)}
-        # the jump grows as vctrl starts lower, so the offset follows a secant as well
-        kicks.append((offsets["xtop.vtune"], kick))
-        shift = offset_step(kicks)
-        for node in offsets:
-            offsets[node] += shift
-        # a run at the other step keeps the last slope found
-        if len(points) >= 2 and points[-1][1] != points[-2][1]:
+                    "ring_state": state, "cpu_s": sum(w["cpu_s"] for w in runs),
+                    "runs": len(runs)}
+        # The offsets move only while the kick is outside its tolerance. At ss kicks of 0.3
+        # to 0.8 mV, all within it, moved them run after run and the ring by tens of ppm each
+        # time, which the secant read as a Kvco of the wrong sign.
+        if abs(kick) >= KICK_TOL:
+            # the jump grows as vctrl starts lower, so the offset follows a secant as well
+            kicks.append((offsets["xtop.vtune"], kick))
+            shift = offset_step(kicks)
+            for node in offsets:
+                offsets[node] += shift
+        # a run from other offsets or at the other step keeps the last slope found
+        if len(points) >= 2 and points[-1][1] != points[-2][1] and points[-1][0] != points[-2][0]:
             (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
-            slope = (f1 - f0) / (v1 - v0)
+            if (f1 - f0) / (v1 - v0) * fit["kvco_4g"] > 0:
+                slope = (f1 - f0) / (v1 - v0)
         v = v + (F_TARGET - f) / slope
         t_first = aligned_first_edge(wave, F_TARGET, fit["lock_delay_s"], 0.0)
+        state = wave.get("ring_state") or state
     raise spice.SimError("%s: ring stayed %.1f ppm from 4.0 GHz after %d calibration runs"
                          % (label, points[-1][1] / F_TARGET * 1e6 - 1e6, len(points)))
 
@@ -583,18 +656,19 @@ COARSE_STOP = 5e-9
 COARSE_FROM = 2e-9
 COARSE_TOL = 3e-4
 COARSE_RUNS = 3
+REST_STOP = 15e-9
 
 
-def kick_offsets(corner, top, setup, vctrl, label, start=0.0):
+def kick_offsets(corner, top, setup, vctrl, label, start=0.0, state=None):
     """Start offsets of the filter that cancel the ring header's start kick on vtune.
 
-    start is the offset to try first.
+    start is the offset to try first, and state the ring's start (ring_snapshot's result).
     """
     offsets = {"xtop.vctrl": start, "xtop.vtune": start}
     tried = []
     for probe in range(KICK_PROBES):
         run = dict(setup, vctrl=vctrl, gm_on=False, ref_edges=np.array([1e-9]),
-                   t_stop=KICK_PROBE_STOP, ic_offsets=dict(offsets))
+                   t_stop=KICK_PROBE_STOP, ic_offsets=dict(offsets), ring_state=state)
         wave = simulate(corner, top, run, "%s_kick%d" % (label, probe))
         kick = float(np.interp(KICK_TIME, wave["time"], wave["v(xtop.vtune)"])) - vctrl
         print("%s kick probe %d: offset %.2f mV, kick %.2f mV"
@@ -618,13 +692,16 @@ def coarse_start(corner, top, setup, point, label):
     """
     started = spice.cpu_seconds()
     v, slope, points = point["vctrl_4g"], point["kvco_4g"], []
-    offsets = {"xtop.vtune": 0.0}
+    offsets, state = {"xtop.vtune": 0.0}, None
     for step in range(COARSE_RUNS):
-        offsets = kick_offsets(corner, top, setup, v, label, offsets["xtop.vtune"])
-        run = dict(setup, vctrl=v, gm_on=False, ref_edges=np.array([2 * COARSE_STOP]),
-                   t_stop=COARSE_STOP, ic_offsets=offsets)
+        offsets = kick_offsets(corner, top, setup, v, label, offsets["xtop.vtune"], state)
+        # a transistor ring's first run lasts until it has settled from rest
+        stop = REST_STOP if setup.get("state_nodes") and state is None else COARSE_STOP
+        run = dict(setup, vctrl=v, gm_on=False, ref_edges=np.array([2 * stop]),
+                   t_stop=stop, ic_offsets=offsets, ring_state=state)
         wave = simulate(corner, top, run, "%s_coarse%d" % (label, step))
-        f = ring_frequency(wave, COARSE_FROM, COARSE_STOP)
+        state = wave.get("ring_state") or state
+        f = ring_frequency(wave, stop - COARSE_STOP + COARSE_FROM, stop)
         error = f / F_TARGET - 1
         print("%s coarse %d: vctrl %.6f V, %.0f ppm" % (label, step, v, error * 1e6),
               file=sys.stderr, flush=True)
@@ -637,10 +714,10 @@ def coarse_start(corner, top, setup, point, label):
         if not 0.05 < v < 0.65:
             raise spice.SimError("%s: no vctrl near %.3f V gives 4.0 GHz in band %d"
                                  % (label, point["vctrl_4g"], point["band_4g"]))
-    else:
-        offsets = kick_offsets(corner, top, setup, v, label, offsets["xtop.vtune"])
+    # the calibration starts from the last run's state, whose kick may differ
+    offsets = kick_offsets(corner, top, setup, v, label, offsets["xtop.vtune"], state)
     return {"vctrl": v, "steps": MAX_STEPS, "t_first": RING_SETTLE, "ic_offsets": offsets,
-            "cpu_s": spice.cpu_seconds() - started}
+            "ring_state": state, "cpu_s": spice.cpu_seconds() - started}
 
 
 # runs
@@ -666,7 +743,8 @@ def zero_run(corner, top, setup, cal, fit, label, shift=0.0):
         # an edge earlier by a level leaves the ring late by it; the last edge closes the cycle
         edges = t_first + t_ref * np.arange(levels.size + 1) - np.append(levels, levels[-1])
         run = dict(setup, gm_code=fit["gm_code"], vctrl=cal["vctrl"], gm_on=True, ref_edges=edges,
-                   t_ref=t_ref, t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
+                   t_ref=t_ref, t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"],
+                   ring_state=cal.get("ring_state"), state_nodes=())
         name = "%s_zero_gm%d_%d" % (label, fit["gm_code"], sweep)
         wave = simulate(corner, top, run, name, cal["steps"])
         cpu += wave["cpu_s"]
@@ -796,7 +874,8 @@ def check_run(corner, fit, shift=0.0):
     fit's lock delay plus shift, the zero that the settling run found at the same code on the
     same transistor detector.
     """
-    setup = {"band": fit["band_4g"], "gm_code": fit["gm_code"], "stand_ins": []}
+    setup = {"band": fit["band_4g"], "gm_code": fit["gm_code"], "stand_ins": [],
+             "state_nodes": state_nodes(corner, fit["band_4g"])}
     top = top_netlist(corner, [])
     start = coarse_start(corner, top, setup, fit, "check")
     cal = calibrate(corner, top, setup, fit, CAL_TOL, "check", start)
@@ -806,7 +885,8 @@ def check_run(corner, fit, shift=0.0):
         t_first = aligned_first_edge(cal["wave"], cal["freq"], delay, 0.0)
         edges = ref_edges_for(t_first, CHECK_PRE + CHECK_CYCLES + 1, CHECK_PRE, CHECK_OFFSET, t_ref)
         run = dict(setup, vctrl=cal["vctrl"], gm_on=True, ref_edges=edges, t_ref=t_ref,
-                   t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"])
+                   t_stop=edges[-1] + T_RING, ic_offsets=cal["ic_offsets"],
+                   ring_state=cal.get("ring_state"), state_nodes=())
         return edges, simulate(corner, top, run, "check", cal["steps"])
 
     cpu, runs = start["cpu_s"] + cal["cpu_s"], cal["runs"]
@@ -1187,9 +1267,15 @@ def main():
                                  % (args.gm_code, ", ".join(map(str, codes))))
             codes = (args.gm_code,)
         figures["kvco_count"] = count
-        started_gain = spice.cpu_seconds()
-        add_gains(corner, fit, codes)
-        figures["gain_cpu_s"] = spice.cpu_seconds() - started_gain
+        # a fit file that the bench wrote (fit_codes.json) already holds every code's gain
+        stored = {int(code): value for code, value in fit.get("lock_delays", {}).items()}
+        if args.fit and set(codes) <= set(stored):
+            fit["lock_delays"] = stored
+            fit["kpd"] = {int(code): value for code, value in fit.get("kpd", {}).items()}
+        else:
+            started_gain = spice.cpu_seconds()
+            add_gains(corner, fit, codes)
+            figures["gain_cpu_s"] = spice.cpu_seconds() - started_gain
     figures["gm_code_low"], figures["gm_code_high"] = min(codes), max(codes)
     fits = [at_code(fit, code) for code in codes]
     for each in fits:

@@ -424,6 +424,47 @@ def test_calibration_of_a_ring_that_does_not_tune_fails(monkeypatch):
         loop.calibrate(None, None, {"band": 9}, FIT, loop.CAL_TOL, "x")
 
 
+def test_calibration_keeps_its_offsets_once_the_kick_is_small(monkeypatch):
+    # a kick of 0.8 mV is within tolerance, and every 0.1 mV of start offset moves the ring
+    # 40 ppm the other way from vctrl, as the transistor ring did at ss
+    calls = []
+
+    def simulate(corner, top, setup, name, steps=loop.MAX_STEPS):
+        offset = setup["ic_offsets"]["xtop.vtune"]
+        calls.append(offset)
+        f = 4e9 * (1 - 0.4 * (setup["vctrl"] - 0.2277) - 4.0 * offset)
+        t = np.arange(0, setup["t_stop"], 1e-12)
+        vtune = np.full_like(t, setup["vctrl"] + 0.8e-3 + 0.5 * offset)
+        return {"time": t, "v(xtop.vtune)": vtune, "ring_edges": np.arange(1, 200000) / f,
+                "max_step": steps[0], "cpu_s": 1.0}
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    fit = {"vctrl_4g": 0.2276, "kvco_4g": -1.6e9, "lock_delay_s": 57e-12}
+    cal = loop.calibrate(None, None, {"band": 7}, fit, loop.CAL_TOL, "x")
+    assert abs(cal["error_ppm"]) < 10
+    assert set(calls) == {0.0}
+    assert cal["vctrl"] == pytest.approx(0.2277, abs=1e-5)
+
+
+def test_calibration_ignores_a_secant_of_the_wrong_sign(monkeypatch):
+    # the first run reads 30 ppm fast and the second, 20 uV higher, 50 ppm fast
+    readings = iter([4e9 * (1 + 30e-6), 4e9 * (1 + 50e-6)])
+    tried = []
+
+    def simulate(corner, top, setup, name, steps=loop.MAX_STEPS):
+        tried.append(setup["vctrl"])
+        f = next(readings, 4e9 * (1 - 0.4 * (setup["vctrl"] - 0.2277)))
+        t = np.arange(0, setup["t_stop"], 1e-12)
+        return {"time": t, "v(xtop.vtune)": np.full_like(t, setup["vctrl"]),
+                "ring_edges": np.arange(1, 200000) / f, "max_step": steps[0], "cpu_s": 1.0}
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    fit = {"vctrl_4g": 0.2276, "kvco_4g": -1.6e9, "lock_delay_s": 57e-12}
+    loop.calibrate(None, None, {"band": 7}, fit, loop.CAL_TOL, "x")
+    # the ring reads fast, so the third run must start higher than the second
+    assert tried[2] > tried[1]
+
+
 # coarse start and kick offsets, on a stand-in for the simulator
 
 def fake_ring(monkeypatch, bias=0.02, flat=False):
@@ -704,3 +745,61 @@ def test_check_ratio_limits_missing_or_garbled_fail(tmp_path, text):
         loop.check_ratio_limits(path)
     with pytest.raises(loop.MissingPiece):
         loop.check_ratio_limits(tmp_path / "absent.toml")
+
+
+# the ring's state handed from one run to the next
+
+def test_ring_snapshot_reads_every_node_at_the_last_edge_before_the_end():
+    t = np.arange(0, 14e-9, 1e-12)
+    edges = np.arange(1, 56) * 0.25e-9
+    wave = {"time": t, "ring_edges": edges, "v(a)": 0.1 + 1e7 * t, "v(b)": np.full_like(t, 0.3)}
+    state = loop.ring_snapshot(wave, ["a", "b"])
+    # the last edge at least SNAPSHOT_BEFORE before 14 ns is at 13.25 ns
+    assert state["a"] == pytest.approx(0.1 + 1e7 * 13.25e-9)
+    assert state["b"] == pytest.approx(0.3)
+
+
+def test_ring_snapshot_of_a_short_run_is_none_and_a_missing_node_fails():
+    t = np.arange(0, 0.3e-9, 1e-12)
+    assert loop.ring_snapshot({"time": t, "ring_edges": np.array([0.1e-9]), "v(a)": t}, ["a"]) is None
+    t = np.arange(0, 14e-9, 1e-12)
+    with pytest.raises(loop.spice.SimError, match="no c"):
+        loop.ring_snapshot({"time": t, "ring_edges": np.array([10e-9]), "v(a)": t}, ["a", "c"])
+
+
+def test_inner_nets_leave_out_ports_and_ground():
+    text = """* cells
+.subckt other a b
+R1 a x 1k
+.ends
+.subckt ringload vdd vss en ph0
+Nci0p cm0 ph0 vdd vdd pmos_lvt nfin=24 l=21n m=1
+Csc1 ph0 sc1 {6f*cscale} m=1
+Rsf1 sc1 sm1 {200k*rscale} m=1
+Nsf1 sf1 en 0 vss nmos_lvt nfin=64 l=21n m=1
+.ends
+"""
+    assert loop.inner_nets(text, "ringload") == ["cm0", "sc1", "sm1", "sf1"]
+    with pytest.raises(loop.MissingPiece):
+        loop.inner_nets(text, "ring")
+
+
+def test_calibration_hands_each_run_the_state_of_the_one_before(monkeypatch):
+    starts = []
+
+    def simulate(corner, top, setup, name, steps=loop.MAX_STEPS):
+        starts.append(setup["ring_state"])
+        f = 4e9 * (1 - 0.4 * (setup["vctrl"] - 0.2277))
+        t = np.arange(0, setup["t_stop"], 1e-12)
+        return {"time": t, "v(xtop.vtune)": np.full_like(t, setup["vctrl"]),
+                "ring_edges": np.arange(1, 200000) / f, "max_step": steps[0], "cpu_s": 1.0,
+                "ring_state": {"n": float(len(starts))}}
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    fit = {"vctrl_4g": 0.2270, "kvco_4g": -1.6e9, "lock_delay_s": 57e-12}
+    start = {"vctrl": 0.2270, "steps": loop.MAX_STEPS, "t_first": loop.RING_SETTLE,
+             "ic_offsets": {"xtop.vtune": 0.0, "xtop.vctrl": 0.0}, "ring_state": {"n": 0.0}}
+    cal = loop.calibrate(None, None, {"band": 7}, fit, loop.CAL_TOL, "x", start)
+    assert starts == [{"n": 0.0}] + [{"n": float(k)} for k in range(1, len(starts))]
+    # the closed runs start as the accepted run started
+    assert cal["ring_state"] == starts[-1]
