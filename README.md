@@ -37,7 +37,7 @@ The ring's band bank and the pulser were revised after the run that the table be
 | slipmargin_setup, slipmargin_hold | 56.1, 70.0 ps | 65.4, 68.9 ps | 52.7, 72.3 ps | slip-margin bench on 5bfc273 |
 | bandwidth_low, bandwidth_high, peaking | 5.78, 13.07 MHz, 1.10 dB | 9.53, 16.06 MHz, 0.81 dB |  | loop-gain bench on 212640a (tt) and ca46a4e (ss) |
 | loop bench: settling runs locked at gm codes 3 and 4; model_agreement | yes; 7.7 % |  |  | loop bench on c56c9d8 |
-| ten-cycle check: span of its held cycles, correction ratio (loop_check_ratio), lock rows | 5.35 ps; 1.50 (missed); not locked |  |  | loop bench on c56c9d8 |
+| ten-cycle check: span of its held cycles, correction ratio (loop_check_ratio), lock rows | 1.11 ps; 1.095; locked | 1.25 ps; 0.677 (missed); not locked | 0.41 ps; 0.908; locked | loop bench on 6e0cba5 |
 | worst I-to-Q error over 20 mismatch draws at 4.5 GHz (quadrature), and with nominal devices | 3.81 deg, 1.32 deg | 5.48 deg (missed), 3.13 deg | 2.83 deg, 0.31 deg | quad bench on 2dbd759 |
 | reference spur at 4.0 GHz (ref_spur) |  | -55.7 dBc |  | spur bench on 2dbd759 |
 | standby power, logic included (standby_power) | 52.9 uW |  |  | standby bench on 2dbd759 |

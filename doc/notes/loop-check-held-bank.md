@@ -16,16 +16,19 @@ The trend came mostly from the ring's own start. Started from rest with the bank
 
 The band-dependent start made no difference, because a switched node is discharged by its own switch within picoseconds. Handing the ring's state on from run to run removed most of the trend. The state is that of the ring, its bank with the level lines and vbank, its phases and the dummy ring load, read at a ring edge near the end of the run before. What is left is about 100 ppm with the gm on against the same mean vtune with the gm off (slow at tt, fast at ss), which the gm-off calibration cannot see. We have not found its cause. Candidates are the gm's load on the sampler's outputs and, through the sampler, on the ring. At ss it is what leaves the ratio at 0.67: the held trend of -0.42 ps a cycle, taken out over ten cycles, is 4.2 ps of the 9.6 ps that the ring came back.
 
-The whole bench at ss on 6e0cba5 (`signoff sim`, schematic) gave:
+The whole bench on 6e0cba5 (`signoff sim`, schematic, one corner at a time) gave:
 
-| Figure | ss |
-|---|---|
-| check calibration | -0.42 ppm in 2 runs |
-| held span, trend | 1.25 ps, -0.42 ps a cycle |
-| check ratio | 0.677 (model 8.08 ps) |
-| t_held, t_ratio_ok, locked | 1, 0, 0 |
-| settling run, gm code 4 | locked, 44 ns (model 40 ns) |
-| model_agreement | 9.1 % |
-| CPU | 1286 s |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| check calibration | -4.7 ppm in 2 runs | -0.42 ppm in 2 runs | -3.0 ppm in 3 runs, every run at 3 ps |
+| held span, trend | 1.11 ps, 0.37 ps a cycle | 1.25 ps, -0.42 ps a cycle | 0.41 ps, 0.14 ps a cycle |
+| check ratio | 1.095 (model 8.85 ps) | 0.677 (model 8.08 ps) | 0.908 (model 7.52 ps) |
+| t_held, t_ratio_ok, locked | 1, 1, 1 | 1, 0, 0 | 1, 1, 1 |
+| settling run | gm code 3: locked, 60 ns after 90 cycles (model 64 ns); gm code 4: locked, 52 ns (model 48 ns) | gm code 4: locked, 44 ns (model 40 ns) | gm code 2: locked, 68 ns after 90 cycles (model 188 ns) |
+| model_agreement | 7.7 % | 9.1 % | 176.5 % |
+| CPU of the check | 846 s | 645 s | 1019 s |
+| CPU of the bench | 2538 s | 1286 s | 2044 s |
 
-A longer hold before the step and a check calibrated with the gm's load present are the next things to try.
+At ff every run of the check stopped on "timestep too small" at 4 ps and was run again at 3 ps, and the settling run went to 90 cycles, so the bench took 34 minutes. At tt gm code 3 held no lock 40 cycles after its step (its model settles in 64 ns, which leaves exactly 40 cycles) and ran again for 90, 1013 CPU-s for that code alone, so the bench took 42 minutes. Only ss stays within 25 CPU-minutes. A calibration that keeps to 3 ps once a run of its deck has fallen back would save most of the lost attempts. It has not been tried.
+
+Finding why the ring runs about 100 ppm off with the gm on, and a longer hold before the step, are the next things to try.
