@@ -64,8 +64,11 @@ POST_CYCLES = 40
 # to settle against its own lock point that the lock window and POST_MARGIN cycles do not fit
 # after it; R1 C1's tail then still drifts by about the lock test's 1 ps (at ff, gm code 2
 # drifted 1.13 ps over cycles 52 to 72 after the step). A run that has not held lock by its
-# end runs again for POST_CYCLES_LONG.
+# end runs again for POST_CYCLES_LONG. The transistors may settle up to model_agreement's 20 %
+# slower than the model, so the choice reads the model's time stretched by MODEL_SLACK; at tt
+# gm code 3 (model 64 ns) the 40-cycle run missed lock and its rerun cost 326 CPU-s more.
 POST_CYCLES_LONG = 90
+MODEL_SLACK = 1.2
 POST_MARGIN = 4
 LOCK_WINDOW = 20
 SETTLE_TOL = 2e-12
@@ -806,7 +809,7 @@ def post_cycles_for(model_settle_s):
     """Cycles to run after the step, from the model's settling time (None: POST_CYCLES)."""
     if model_settle_s is None:
         return POST_CYCLES
-    cycles = int(np.ceil(model_settle_s / T_REF)) + LOCK_WINDOW + POST_MARGIN
+    cycles = int(np.ceil(MODEL_SLACK * model_settle_s / T_REF - 1e-9)) + LOCK_WINDOW + POST_MARGIN
     return POST_CYCLES if cycles <= POST_CYCLES else POST_CYCLES_LONG
 
 

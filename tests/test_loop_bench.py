@@ -617,9 +617,12 @@ def test_zero_from_steps_rejects_the_wrong_sense_and_too_little():
 def test_post_cycles_follow_the_model():
     assert loop.post_cycles_for(None) == loop.POST_CYCLES
     assert loop.post_cycles_for(40e-9) == loop.POST_CYCLES
-    # 64 ns is 16 cycles, and with the lock window and the margin the run still fits in 40
-    assert loop.post_cycles_for(64e-9) == loop.POST_CYCLES
-    assert loop.post_cycles_for(68e-9) == loop.POST_CYCLES_LONG
+    # 48 ns stretched by the slack is 15 cycles, and with the lock window and the margin 39
+    assert loop.post_cycles_for(48e-9) == loop.POST_CYCLES
+    # 53.3 ns stretched is exactly 16 cycles, the last that fits in 40
+    assert loop.post_cycles_for(16 * loop.T_REF / loop.MODEL_SLACK) == loop.POST_CYCLES
+    assert loop.post_cycles_for(56e-9) == loop.POST_CYCLES_LONG
+    assert loop.post_cycles_for(64e-9) == loop.POST_CYCLES_LONG
     assert loop.post_cycles_for(196e-9) == loop.POST_CYCLES_LONG
     assert loop.post_cycles_for(1e-6) == loop.POST_CYCLES_LONG
 
