@@ -29,3 +29,7 @@ The hold resistors add thermal noise on the off plates, which modulates the junc
 Every tuning deck starts from a running snapshot. With the bank's nodes at 0 V a deck would read the ring 1 to 2 % slow for its first 10 ns, so the snapshot now starts the held nodes, their lines and vbank at the held level. A node that the deck's band switches to vss, and its line, start at vss. That needs the band of each deck, so the ring bench's decks run one job to an ngspice process (about 0.25 s of start-up each) in place of one process altered from band to band. A small start transient is left: with nominal levels the first window read 0.6 % fast at ss in band 8 and about 0.5 % slow at tt in band 13, and both settled within 2 to 5 ns. Scratch runs that started each held node with a share of its ring node's swing did not remove it at every corner (a share of 0.4 suited ss and 0 suited tt), so the snapshot keeps the plain level. These runs were made on the working tree of f797dc6 with the ring bench's deck.
 
 The loop-gain bench stopped at ss on this bank ("band 8 cannot lock at N = 15: band points do not fall with vctrl"): band 8 read 3.75103 GHz at 0.2855 V, reached by a step of vctrl within a run, and 3.75498 GHz at 0.2960 V, run from its own start. The stepped point sat on the settled ring and the other carried the start transient, 0.8 % apart. Now every lock point runs from its own start, so every point of a band carries the same start and the band's points fall with vctrl, and every run of a band takes one largest step (runs of one band at steps 15 % apart read about 0.2 % apart). The loop-gain bench then ran at ss on ca46a4e (bandwidth 9.53 to 16.06 MHz, peaking 0.81 dB).
+
+## Band search against the bank's settling
+
+Band search changes the band and then waits BAND_SETTLE (8 reference cycles, 32 ns) before its 64-cycle window starts to count. The ring bench's settling row reads the ring within 100 ppm from 20 ns after a band change at every corner (0.42, 2.22 and 0.28 ppm worst at tt, ss and ff, ring bench on ca46a4e), so the bank has settled 12 ns before the window opens. Even a move of 100 ppm held over the whole 256 ns window would change the count by about 0.1 of a ring cycle, against the 2.8 % or more between neighbouring bands, so BAND_SETTLE stays at 8.
