@@ -730,9 +730,11 @@ whole-loop runs at every corner and is not made yet.
        Every ring deck starts the bank at its held level for its own band;
        the ring bench's settling run starts it at 0 V.
      - The ring bench's own row ring_settle (worst move more than 20 ns
-       after a start from 0 V and after a band change, at most 100 ppm) at
-       every corner; the wake run of the model bench for release from
-       standby.
+       after a start from 0 V, after a band change and after a release
+       from the standby operating point, at most 100 ppm) at every corner;
+       the model bench's wake run, whose fifth ring starts stopped on the
+       bank's standby operating point and carries its restart error into
+       the relock run.
    * - K3
      - model_agreement at ff compares a model read against a lock it had
        not reached: the model holds 4 cycles before its step and reads its
