@@ -225,3 +225,24 @@ The cell's nine unit lines and level34 are each a gate of two or three inputs, b
 ### What is left
 
 The extra third is the cost of the level cell's devices, and the design needs them. At tt every run on both designs also repeats band 12 at 0.6 of the step, after a time step collapse at 7.5 ps on the sampler's drive nodes (note "Ring decks stopped on vctrl at their largest step"), which costs one more deck of about 10 s.
+
+## The run on f7f6ee4, on the held bank
+
+The .ci/run on a clean clone of f7f6ee4 took 259.6 CPU-minutes summed over every process and 74 minutes of wall time on eight cores (spec check 50, faults 16), and the flow build 13.6 CPU-minutes outside the sum. In the last 15 minutes of the faults a second .ci/run shared the machine. Since fc09052 the ring carries the band bank's level cell (about a third more CPU a ring deck), the ring and model benches run a release from standby (about a minute a corner each), the ring decks solve with KLU, the check's calibration converges at ss, and the logic's gm code moved to 5 and 6 at ss.
+
+| Bench | fc09052 (min) | f7f6ee4 (min) |
+|---|---|---|
+| loop, tt / ss / ff | 30.2 / 42.3 / 42.4 | 34.6 / 41.6 / 36.6 |
+| model | 23.9 | 31.4 |
+| ring | 8.8 | 21.7 |
+| loop-gain | 16.5 | 21.4 |
+| quad | 17.3 | 20.1 |
+| spur | 4.9 | 6.5 |
+| slip margin | not read | 3.9 |
+| standby | not read | 2.4 |
+| gm fault (loop-gain bench at three corners) | 19.6 | 23.3 |
+| flow fault | not read | 10.5 |
+| slip-detector fault | not read | 4.4 |
+| whole run | 226.2 | 259.6 |
+
+CI has two cores and 120 minutes, so 259.6 CPU-minutes cannot finish there: the run must come down by about a quarter. The loop bench is still the largest part. At ss gm code 5 missed lock after 40 cycles and ran again for 90 (315 CPU-s spent before the rerun, not foreseen by the model's 32 ns); at ff every settling and check deck falls back to the 3 ps step; and the check's transistor calibration takes 4 to 6 CPU-minutes a corner. A run that misses lock at 40 cycles could continue from its own end instead of starting again, and the ring's level cell is the one added cost that the design needs (see A level cell with fewer devices, not kept).
