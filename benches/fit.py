@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import detector  # noqa: E402
 from filter import window_mean  # noqa: E402
+import helper  # noqa: E402
 import measure as measures  # noqa: E402
 import ring  # noqa: E402
 import spice  # noqa: E402
@@ -64,7 +65,7 @@ GAIN_STEP = 3e-12
 
 FILTER_PARTS = ("r1", "c1", "c2", "r3", "c3")
 INTERFACE = ("corner", "bands", "tuning", "kvco_4g", "band_4g", "vctrl_4g", "kpd",
-             "lock_delay_s", "droop_v_per_s", "wake_error_s", "wake_vtune_v", "filter")
+             "lock_delay_s", "droop_v_per_s", "wake_error_s", "wake_vtune_v", "filter", "helper")
 
 
 class FitError(ValueError):
@@ -1514,7 +1515,8 @@ SETTLING_LEFT_OUT = {
     "kpd": "not measured here: the loop bench measures gm code 4 and the codes the logic sets at the middle output, by gain blocks",
     "lock_bands": "not measured: the settling run holds one N",
     "wake_error_s": "not measured: the settling run never stops the ring",
-    "wake_vtune_v": "not measured: the settling run never stops the ring"}
+    "wake_vtune_v": "not measured: the settling run never stops the ring",
+    "helper": "not measured: the settling run holds the helper's pump off"}
 
 
 def measure(corner, settling=False):
@@ -1547,6 +1549,10 @@ def measure(corner, settling=False):
         fit["missing"].update(SETTLING_LEFT_OUT)
     else:
         wake = wake_runs(corner, point["band_4g"], point["vctrl_4g"], F_4G)
+        try:
+            fit["helper"] = helper.sense(corner)
+        except (helper.BenchError, measures.MeasureError) as err:
+            fit["missing"]["helper"] = str(err)
         fit["wake_error_s"] = worst(wake["errors"])
         fit["wake_vtune_v"] = wake["standby_vtune_v"]
         fit["wake"] = {"stop_s": wake["stops"], "error_s": wake["errors"], "hold_s": wake["hold"],

@@ -9,6 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+from standby import read_top  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
 
 REF_PERIOD = 4e-9
 EDGE = 15e-12
@@ -24,6 +27,17 @@ SWEEP_PS = (0, 50, 100, 150, 200, 225, 250, 275, 300, 325, 350, 375, 400, 425, 4
 COMPLIANCE_PS = (600, 800)
 # widths this far above the dead zone give the pump current
 LINEAR_MARGIN = 100e-12
+
+# Sense: the charge a cycle with div this far late and early of refb. Late is a slow ring,
+# which the ring's negative Kvco speeds up only when charge leaves the filter.
+SENSE_OFFSET = 800e-12
+SENSE_SWEEP_PS = (800,)
+SENSE_FLOOR = 0.2e-15
+
+# the top's nets into the PFD and the pump, and the bench nets that drive them
+TOP_NETS = {"vdd": "vdd", "vss": "0", "refb": "ref", "div": "div", "rstb": "rstb", "cp_en": "en",
+            "ibcp": "ibias", "iin": "out"}
+PFD_PORTS = ("vdd", "vss", "ref", "div", "rstb", "up", "dn")
 
 
 class BenchError(RuntimeError):
@@ -111,6 +125,24 @@ def zone_figures(up_widths, up_charges, dn_widths, dn_charges):
     return figures
 
 
+def pump_sense(charge_late, charge_early, floor=SENSE_FLOOR):
+    """Sign of the charge into the filter while the PFD's up is wider, and the pull a cycle.
+
+    charge_late is the charge a cycle with div late of refb (up wider), charge_early with div
+    early. The pull is the lesser charge of the two that moves a ring of negative Kvco towards
+    its target: out of the filter when div is late, into it when div is early.
+    """
+    late = measure._scalar("charge with div late", charge_late)
+    early = measure._scalar("charge with div early", charge_early)
+    if min(abs(late), abs(early)) < floor:
+        raise measure.MeasureError("the pump gives %.3g and %.3g C, under %.3g C: no sense to read"
+                                   % (late, early, floor))
+    if np.sign(late) == np.sign(early):
+        raise measure.MeasureError("the pump gives charge of one sign with div late and early"
+                                   " (%.3g and %.3g C)" % (late, early))
+    return {"up_sign": int(np.sign(late)), "pull_c": min(-late, early)}
+
+
 def reset_delays(t, up, dn, resetn, level, windows):
     """Delay from the later of up and dn rising to resetn falling, in each window."""
     times = {}
@@ -130,18 +162,21 @@ def reset_delays(t, up, dn, resetn, level, windows):
 
 # schedule
 
-def schedule():
+def schedule(sweep=SWEEP_PS, ranges=True):
     """Events as (offset, out level, en, rstb, use) with one ref edge each.
 
     A positive offset puts the div edge after the ref edge (an UP pulse). The first
     event after any change of out level or en is a settling event and is not used.
+    ranges adds the compliance and leakage events after the sweep.
     """
     events = [(300e-12, OUT_MID, 1, 0, "hold"), (-300e-12, OUT_MID, 1, 0, "hold"),
               (0.0, OUT_MID, 1, 1, "settle")]
-    for ps in SWEEP_PS:
+    for ps in sweep:
         events.append((ps * 1e-12, OUT_MID, 1, 1, "sweep"))
         if ps:
             events.append((-ps * 1e-12, OUT_MID, 1, 1, "sweep"))
+    if not ranges:
+        return events
     for level in COMPLIANCE:
         events.append((0.0, level, 1, 1, "settle"))
         for ps in COMPLIANCE_PS:
@@ -183,7 +218,37 @@ def ref_time(k):
     return (k + 1.5) * REF_PERIOD
 
 
-def deck(corner, events, folder):
+def top_helper(text):
+    """The PFD and pump instance lines of the top in text, on the bench's nets.
+
+    Returns the lines, the PFD's instance name, and the nets on its up and dn pins. Every net
+    must be one that the bench drives or a PFD output, so the bench runs the pump exactly as
+    the top wires it.
+    """
+    _, instances = read_top(text)
+    found = {cell: [(name, nets) for name, nets, kind in instances if kind == cell]
+             for cell in ("pfd", "cp")}
+    for cell, placed in found.items():
+        if len(placed) != 1:
+            raise BenchError("the top places %d %s cells, not one" % (len(placed), cell))
+    pfd_name, pfd_nets = found["pfd"][0]
+    if len(pfd_nets) != len(PFD_PORTS):
+        raise BenchError("the top's %s has %d nets, the pfd cell %d ports"
+                         % (pfd_name, len(pfd_nets), len(PFD_PORTS)))
+    outputs = {pfd_nets[PFD_PORTS.index("up")], pfd_nets[PFD_PORTS.index("dn")]}
+    lines = []
+    for cell in ("pfd", "cp"):
+        name, nets = found[cell][0]
+        unknown = [net for net in nets if net not in TOP_NETS and net not in outputs]
+        if unknown:
+            raise BenchError("the top's %s uses nets %s that the helper bench does not drive"
+                             % (name, ", ".join(unknown)))
+        lines.append(" ".join([name] + [TOP_NETS.get(net, net) for net in nets] + [cell]))
+    up, dn = (pfd_nets[PFD_PORTS.index(pin)] for pin in ("up", "dn"))
+    return {"lines": lines, "pfd": pfd_name, "up": up, "dn": dn}
+
+
+def deck(corner, events, folder, helper, name="helper"):
     vdd = corner.vdd
     ref_edges = [ref_time(k) for k in range(len(events))]
     div_edges = [ref_time(k) + offset for k, (offset, *_rest) in enumerate(events)]
@@ -209,40 +274,74 @@ def deck(corner, events, folder):
         "Ibias vdd ibias %g" % IBIAS,
         "* out sits on the loop filter's 45 pF: a held voltage for single events",
         "Vout out 0 %s" % pwl(step_points([e[1] for e in events])),
-        "Xpfd vdd 0 ref div rstb up dn pfd",
-        "Xcp vdd 0 up dn en ibias out cp",
+        "* PFD and pump as the top wires them",
+        *helper["lines"],
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         # no operating point: ngspice finds none for this deck at ss and -40 C, so the run
         # starts from zero with rstb low and settles during the hold events
         "tran 1p %g 0 5p uic" % stop,
-        "wrdata %s v(up) v(dn) v(xpfd.resetn) i(vout)" % (folder / "helper.txt"),
+        "wrdata %s v(%s) v(%s) v(%s.resetn) i(vout)"
+        % (folder / (name + ".txt"), helper["up"], helper["dn"], helper["pfd"]),
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def main():
-    corner = spice.Corner()
+def run_events(corner, events, name="helper"):
+    """Run the events on the top's PFD and pump; widths of up and dn and the charge into out."""
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
-    events = schedule()
-    spice.run(corner, "helper", deck(corner, events, folder))
-    data = spice.read_wrdata(folder / "helper.txt")
-
-    vdd = corner.vdd
+    helper = top_helper((ROOT / "loop/tether.sp").read_text())
+    spice.run(corner, name, deck(corner, events, folder, helper, name))
+    data = spice.read_wrdata(folder / (name + ".txt"))
     t = data["time"]
     # current the pump delivers into out flows into the held source
     i_out = data["i(vout)"]
     starts = np.array([ref_time(k) - LEAD for k in range(len(events))])
     windows = [(start, start + REF_PERIOD) for start in starts]
     charges = measure.charge_per_cycle(t, i_out, np.append(starts, starts[-1] + REF_PERIOD))
-    up_w = pulse_widths(t, data["v(up)"], vdd / 2, windows)
-    dn_w = pulse_widths(t, data["v(dn)"], vdd / 2, windows)
+    level = corner.vdd / 2
+    return {"t": t, "i_out": i_out, "windows": windows, "charges": charges,
+            "up_w": pulse_widths(t, data["v(%s)" % helper["up"]], level, windows),
+            "dn_w": pulse_widths(t, data["v(%s)" % helper["dn"]], level, windows),
+            "up": data["v(%s)" % helper["up"]], "dn": data["v(%s)" % helper["dn"]],
+            "resetn": data["v(%s.resetn)" % helper["pfd"]]}
+
+
+def sense_of(events, charges):
+    """pump_sense from the mean charge of the sweep events at +-SENSE_OFFSET."""
+    kind = np.array([e[4] for e in events])
+    offset = np.array([e[0] for e in events])
+    picks = []
+    for sign in (1, -1):
+        use = (kind == "sweep") & np.isclose(offset, sign * SENSE_OFFSET, rtol=0, atol=1e-13)
+        if not np.any(use):
+            raise BenchError("no sweep event with div %.0f ps %s" % (SENSE_OFFSET * 1e12,
+                                                                    "late" if sign > 0 else "early"))
+        picks.append(float(np.mean(np.asarray(charges)[use])))
+    found = pump_sense(*picks)
+    found.update({"charge_late_c": picks[0], "charge_early_c": picks[1]})
+    return found
+
+
+def sense(corner):
+    """The pump's sense on a short run of the top's PFD and pump, for the model's helper."""
+    events = schedule(SENSE_SWEEP_PS, ranges=False)
+    return sense_of(events, run_events(corner, events, "helper_sense")["charges"])
+
+
+def main():
+    corner = spice.Corner()
+    events = schedule()
+    run = run_events(corner, events)
+    t, charges, windows = run["t"], run["charges"], run["windows"]
+    up_w, dn_w = run["up_w"], run["dn_w"]
     kind = np.array([e[4] for e in events])
     offset = np.array([e[0] for e in events])
     level = np.array([e[1] for e in events])
+    vdd = corner.vdd
 
     # reset holds the PFD
     hold = kind == "hold"
@@ -255,13 +354,16 @@ def main():
     zero = sweep & (offset == 0)
     min_pulse = float(max(up_w[zero][0], dn_w[zero][0]))
     both = sweep & (np.abs(offset) <= 100e-12)
-    delays = reset_delays(t, data["v(up)"], data["v(dn)"], data["v(xpfd.resetn)"], vdd / 2,
+    delays = reset_delays(t, run["up"], run["dn"], run["resetn"], vdd / 2,
                           [windows[k] for k in np.flatnonzero(both)])
 
-    # dead zone and current, UP and DN apart
+    # sense, then dead zone and current with the charge of each side taken positive
+    found = sense_of(events, charges)
+    up_sign = found["up_sign"]
     up_events = sweep & (offset >= 0)
     dn_events = sweep & (offset <= 0)
-    zones = zone_figures(up_w[up_events], charges[up_events], dn_w[dn_events], -charges[dn_events])
+    zones = zone_figures(up_w[up_events], up_sign * charges[up_events],
+                         dn_w[dn_events], -up_sign * charges[dn_events])
     icp_up, icp_dn = zones["icp_up"], zones["icp_dn"]
 
     # current at the ends of the output range, from the two widest pulses each way
@@ -270,7 +372,7 @@ def main():
         pick = (kind == "compliance") & (level == out_level)
         for sign, widths in ((1, up_w), (-1, dn_w)):
             use = pick & (np.sign(offset) == sign)
-            w, q = widths[use], sign * charges[use]
+            w, q = widths[use], sign * up_sign * charges[use]
             if w.size != 2 or np.ptp(w) <= 0:
                 raise BenchError("compliance pulses at %.2f V are not two widths" % out_level)
             currents.append((q[1] - q[0]) / (w[1] - w[0]))
@@ -280,9 +382,13 @@ def main():
     for k in np.flatnonzero(kind == "leak"):
         quiet0 = ref_time(k) - 0.9e-9
         quiet1 = ref_time(k) - 0.05e-9
-        q = measure.charge_per_cycle(t, i_out, np.array([quiet0, quiet1]))[0]
+        q = measure.charge_per_cycle(t, run["i_out"], np.array([quiet0, quiet1]))[0]
         leaks.append(abs(q) / (quiet1 - quiet0))
 
+    spice.emit("up_sign", up_sign)
+    spice.emit("charge_late_fc", found["charge_late_c"] * 1e15)
+    spice.emit("charge_early_fc", found["charge_early_c"] * 1e15)
+    spice.emit("pull_fc", found["pull_c"] * 1e15)
     spice.emit("pfd_reset_ps", np.min(delays) * 1e12)
     spice.emit("pfd_min_pulse_ps", min_pulse * 1e12)
     spice.emit("pfd_width_error_ps", error * 1e12)
@@ -295,6 +401,7 @@ def main():
     spice.emit("icp_min_ua", min(currents) * 1e6)
     spice.emit("icp_max_ua", max(currents) * 1e6)
     spice.emit("leak_na", max(leaks) * 1e9)
+    spice.emit("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -39,6 +39,8 @@ def fit_figures(data):
         # the rate that the model's step on vtune gives, beside the transistor ring's own
         if "kvco_4g" in data:
             figures["wake_vtune_rate_ppm"] = data["kvco_4g"] * data["wake_vtune_v"] / fit.F_4G * 1e6
+    if "helper" in data:
+        figures["helper_up_sign"] = data["helper"]["up_sign"]
     if "droop_v_per_s" in data:
         figures["droop_mv_per_100us"] = data["droop_v_per_s"] * 1e3 * 100e-6
     return figures

@@ -104,6 +104,21 @@ CHECK_OFFSET = 10e-12
 SIGN_PULSES = 3
 PULSE_BEFORE = 50e-12
 
+# Helper run: the transistor loop with the gm off and the helper's pump on, from a ring
+# HELPER_SLOW below 4.0 GHz on the fit's Kvco. rstb releases the divider and PFD HELPER_LEAD
+# before a reference edge, so the first div edge comes a ring cycle or two after refb, late as
+# a slow ring's, and the run goes on for HELPER_CYCLES reference cycles. The ring's start is
+# read from HELPER_FROM to the release, with the PFD still in reset.
+HELPER_SLOW = 0.015
+HELPER_SLOW_RANGE = (0.005, 0.03)
+HELPER_CYCLES = 6
+HELPER_FIRST = 2e-9
+HELPER_LEAD = 50e-12
+HELPER_FROM = 0.5e-9
+# At ff the run stopped on a time step too small just after a reference edge at the check's
+# 3 ps, and ran through at 2 ps.
+HELPER_LAST_STEP = 2e-12
+
 # the logic waits BIAS_SETTLE cycles after reset, and its lock needs two count windows of
 # 64 cycles and 64 cycles of steady quad
 LOGIC_BIAS_CYCLES = 50
@@ -413,9 +428,18 @@ def deck(corner, top, setup, name, max_step):
     """
     ports = top_ports()
     levels = control_levels(ports, setup["band"], setup["gm_on"], setup["gm_code"])
-    # high pins follow the supply ramp
-    sources = "\n".join("v%s %s %s" % (pin, pin, "vdd 0" if value else "0 0")
-                        for pin, value in levels.items())
+    releases = setup.get("releases", {})
+    unknown = sorted((set(setup.get("controls", {})) | set(releases)) - set(levels))
+    if unknown:
+        raise spice.SimError("no top pin %s to set" % ", ".join(unknown))
+    levels.update(setup.get("controls", {}))
+
+    # high pins follow the supply; a released pin rises from low at its time
+    sources = "\n".join(
+        "v%s %s 0 pwl(0 0 %.7e 0 %.7e %.4g)" % (pin, pin, releases[pin] - EDGE / 2,
+                                                releases[pin] + EDGE / 2, corner.vdd)
+        if pin in releases else "v%s %s %s" % (pin, pin, "vdd 0" if value else "0 0")
+        for pin, value in levels.items())
     stand_ins = setup["stand_ins"]
     behavioural = setup.get("library", "")
     state = setup.get("ring_state")
@@ -904,10 +928,74 @@ def check_run(corner, fit, shift=0.0):
                    "zero_delay_ps": zero["lock_delay_s"] * 1e12,
                    "zero_shift_ps": (zero["lock_delay_s"] - fit["lock_delay_s"]) * 1e12,
                    "zero_slope_ac_per_ps": zero["slope_c_per_s"] * 1e6})
-    return result
+    return result, cal
+
+
+def helper_run(corner, fit, cal):
+    """The helper alone on transistors, pulling a ring HELPER_SLOW slow towards 4.0 GHz.
+
+    cal is the check's calibration: its vctrl, start offsets, ring state and step. Every block
+    is on transistors, the gm is off and cp_en is high.
+    """
+    setup = {"band": fit["band_4g"], "gm_code": fit["gm_code"], "stand_ins": [],
+             "controls": {"cp_en": 1}}
+    top = top_netlist(corner, [])
+    edges = ref_edges_for(HELPER_FIRST, HELPER_CYCLES + 2)
+    release = edges[1] - HELPER_LEAD
+    vctrl = cal["vctrl"] - HELPER_SLOW * F_TARGET / fit["kvco_4g"]
+    run = dict(setup, vctrl=vctrl, gm_on=False, ref_edges=edges, t_stop=edges[-1] + T_RING,
+               ic_offsets=cal["ic_offsets"], ring_state=cal.get("ring_state"),
+               releases={"rstb": release})
+    steps = tuple(cal["steps"]) + ((HELPER_LAST_STEP,) if min(cal["steps"]) > HELPER_LAST_STEP else ())
+    wave = simulate(corner, top, run, "helper", steps)
+    ref_edges = measured_ref_edges(corner.vdd, wave, edges)
+    found = helper_pull(wave["ring_edges"], ref_edges, release, F_TARGET, HELPER_FROM)
+    slow = -found["start_error_ppm"] * 1e-6
+    if not HELPER_SLOW_RANGE[0] <= slow <= HELPER_SLOW_RANGE[1]:
+        raise spice.SimError("the helper run's ring started %.0f ppm from 4.0 GHz, not %.1f %% slow"
+                             % (found["start_error_ppm"], HELPER_SLOW * 100))
+    divs = measure.crossings(wave["time"], wave["v(div)"], corner.vdd / 2, "rise")
+    divs = divs[divs > release]
+    if divs.size == 0:
+        raise measure.MeasureError("no div edge after the release of rstb")
+    t = wave["time"]
+    c1 = wave["v(xtop.xfilter.c1)"]
+    found.update({"vctrl_v": vctrl, "first_div_late_ps": (divs[0] - ref_edges[1]) * 1e12,
+                  "c1_move_mv": (c1[-1] - float(np.interp(release, t, c1))) * 1e3,
+                  "div_edges": int(divs.size), "cpu_s": wave["cpu_s"],
+                  "max_step_ps": wave["max_step"] * 1e12})
+    return found
 
 
 # analysis
+
+def helper_pull(ring_edges, ref_edges, release, f_target, start_from):
+    """How far the ring moved towards f_target from before the release to the last reference cycle.
+
+    The start is the ring's frequency from start_from to the release, and each later one
+    its frequency over a reference cycle from ref_edges[1] on. The pull is the fall of the
+    error's size from the start to the last cycle, in ppm of f_target; positive is towards it.
+    """
+    ring_edges = measure._increasing("ring edges", measure._vector("ring edges", ring_edges, 3))
+    ref_edges = measure._increasing("reference edges", measure._vector("reference edges", ref_edges, 3))
+    if not start_from < release <= ref_edges[1]:
+        raise measure.MeasureError("the release at %.4g s does not lie between %.4g s and the"
+                                   " second reference edge" % (release, start_from))
+    before = ring_edges[(ring_edges >= start_from) & (ring_edges <= release)]
+    if before.size < 3:
+        raise measure.MeasureError("%d ring edges before the release" % before.size)
+    start = measure.frequency(before) / f_target - 1
+    errors = []
+    for t0, t1 in zip(ref_edges[1:-1], ref_edges[2:]):
+        inside = ring_edges[(ring_edges >= t0) & (ring_edges <= t1)]
+        if inside.size < 3:
+            raise measure.MeasureError("%d ring edges in the reference cycle from %.4g s"
+                                       % (inside.size, t0))
+        errors.append(measure.frequency(inside) / f_target - 1)
+    return {"start_error_ppm": start * 1e6, "end_error_ppm": errors[-1] * 1e6,
+            "pull_ppm": (abs(start) - abs(errors[-1])) * 1e6,
+            "cycle_error_ppm": [e * 1e6 for e in errors]}
+
 
 def measured_ref_edges(vdd, wave, placed):
     """Reference edges as simulated, one for each placed edge."""
@@ -1213,6 +1301,8 @@ def correction_ratio(transistor_s, model_s):
 
 # figures
 
+HELPER_FIGURES = ("pull_ppm", "start_error_ppm", "end_error_ppm", "first_div_late_ps",
+                  "c1_move_mv", "div_edges", "cpu_s", "max_step_ps")
 STEP_FIGURES = ("start_freq_error_ppm", "locked", "hold_error_ps", "drift_ps", "freq_error_ppm",
                 "lock_error_ps", "pre_step_move_ps", "final_from_lock_ps", "step_ps", "settle_ns",
                 "settled", "quad_error_deg", "quad_steady", "vctrl_v", "cal_runs", "max_step_ps",
@@ -1235,14 +1325,17 @@ def main():
     parser.add_argument("--d-lock", type=float, help="ref edge to lock crossing, seconds, with --band")
     parser.add_argument("--gm-code", type=int, help="gm code, with --band; with a fit, one of the"
                         " codes the logic sets, run alone")
-    parser.add_argument("--runs", help="runs to make, step and check (default both, and step "
-                        "alone with --direct); leaving one out gives no lock figure")
+    parser.add_argument("--runs", help="runs to make, of step, check and helper (default all"
+                        " three, and step alone with --direct); leaving out step or check gives"
+                        " no lock figure, and helper starts from the check's calibration")
     args = parser.parse_args()
     if args.runs is None:
-        args.runs = "step" if args.direct else "step,check"
+        args.runs = "step" if args.direct else "step,check,helper"
     runs = set(args.runs.split(","))
-    if not runs or runs - {"step", "check"}:
-        parser.error("--runs takes step, check or both")
+    if not runs or runs - {"step", "check", "helper"}:
+        parser.error("--runs takes step, check and helper")
+    if "helper" in runs and "check" not in runs:
+        parser.error("the helper run starts from the check's calibration, so it needs check")
 
     started = time.time()
     corner = spice.Corner()
@@ -1331,7 +1424,7 @@ def main():
     if "check" in runs:
         # the settling run's zero at the same code centres the check's sweep
         last = steps.get(fits[-1]["gm_code"])
-        check = check_run(corner, fits[-1], last["zero_shift_ps"] * 1e-12 if last else 0.0)
+        check, check_cal = check_run(corner, fits[-1], last["zero_shift_ps"] * 1e-12 if last else 0.0)
         results["t_run"] = check
         figures["t_gm_code"] = fits[-1]["gm_code"]
         figures.update({"t_" + key: check[key] for key in CHECK_FIGURES})
@@ -1343,6 +1436,16 @@ def main():
         except RuntimeError as err:
             missing.append("model correction of the check: %s" % err)
         model_cpu += spice.cpu_seconds() - started_model
+
+    # the helper's pump closed around the transistor ring, gm off
+    if "helper" in runs:
+        pulled = helper_run(corner, fits[-1], check_cal)
+        results["h_run"] = pulled
+        print("helper run: ring %+.0f ppm at the release, then %s ppm over each reference cycle;"
+              " first div edge %.0f ps after the reference, C1 moved %+.3f mV"
+              % (pulled["start_error_ppm"], " ".join("%+.0f" % e for e in pulled["cycle_error_ppm"]),
+                 pulled["first_div_late_ps"], pulled["c1_move_mv"]), file=sys.stderr)
+        figures.update({"h_" + key: pulled[key] for key in HELPER_FIGURES})
 
     # lock rows and power, the worse over the codes
     if args.direct and steps:

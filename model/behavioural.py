@@ -74,8 +74,8 @@ def _real(name, value, positive=False):
 def check_fit(fit, wake=True):
     """The parts of the fit dict that the model reads, checked and in the model's units.
 
-    wake: the fit must hold the ring's wake error; a run that never stops the ring (the
-    settling run) does without it.
+    wake: the fit must hold the ring's wake error and the helper's sense; a run that never
+    stops the ring and holds the pump off (the settling run) does without them.
     """
     if not isinstance(fit, dict):
         raise ModelError("fit must be a dict")
@@ -142,7 +142,20 @@ def check_fit(fit, wake=True):
     else:
         model["window_s"] = 2 * model["linear_s"]
     helper = fit.get("helper", {})
+    if not isinstance(helper, dict):
+        raise ModelError("fit helper must be a dict")
     model["icp_a"] = _real("helper icp_a", helper.get("icp_a", DEFAULTS["icp_a"]), positive=True)
+
+    # The pump's sense comes from the helper bench alone. The settling run holds the pump off,
+    # so without a measured sense it runs with none.
+    if "up_sign" in helper:
+        model["up_sign"] = helper["up_sign"]
+        if isinstance(model["up_sign"], bool) or model["up_sign"] not in (-1, 1):
+            raise ModelError("fit helper up_sign must be -1 or 1, got %r" % (model["up_sign"],))
+    elif wake:
+        raise ModelError("fit lacks the helper's up_sign (helper bench)")
+    else:
+        model["up_sign"] = 0
     dead = helper.get("dead_zone_s", DEAD_ZONE.get(corner, DEAD_ZONE["tt"]))
     model["dead_zone_s"] = _real("helper dead_zone_s", dead, positive=True)
     preset = fit.get("preset_v", DEFAULTS["preset_v"])
@@ -355,8 +368,8 @@ def common_lines(model, osdi, vdd, wstop=0.0):
         "xfilter 0 iin vctrl hold preset d_vsel0 d_vsel1 c1 c2 filter_m "
         "r1v=%.6g c1v=%.6g c2v=%.6g r3v=%.6g c3v=%.6g vmid=%.6g vlo=%.6g vhi=%.6g"
         % (filt["r1"], filt["c1"], filt["c2"], filt["r3"], filt["c3"], vmid, vlo, vhi),
-        "xhelper 0 d_refb d_div d_rstb d_cp_en iin helper_m icp=%.6g tdead=%.6g"
-        % (model["icp_a"], model["dead_zone_s"]),
+        "xhelper 0 d_refb d_div d_rstb d_cp_en iin helper_m icp=%.6g tdead=%.6g upsign=%d"
+        % (model["icp_a"], model["dead_zone_s"], model["up_sign"]),
         "aref [ref] [d_refb] to_digital",
         "aring [x y] [d_ph0 d_ph2] sign",
         "xslip d_refb d_ph0 d_ph2 d_lead d_quad slipdet_m tlock=%.6g" % model["lock_delay_s"],

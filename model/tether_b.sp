@@ -47,8 +47,9 @@ spc2 c2 tap preset vss presetsw
 
 * Frequency-locked helper: PFD of two flip-flops with a delayed reset, and a charge pump
 * whose dead zone gates each pulse with its own copy delayed by tdead. A pulse of width w
-* then gives icp (w - tdead). UP (ref ahead of div, ring slow) pulls vctrl down.
-.subckt helper_m vss d_refb d_div d_rstb d_en out icp=5u tdead=270p
+* then gives icp (w - tdead). UP (ref ahead of div) puts upsign icp into out, where upsign is
+* the sign that the helper bench reads on the transistor PFD and pump as the top wires them.
+.subckt helper_m vss d_refb d_div d_rstb d_en out icp=5u tdead=270p upsign=0
 ahigh high pfdone
 alow low pfdzero
 aup high d_refb low reset up upb pfdff
@@ -61,7 +62,7 @@ adnd dn dnd deadline
 aupg [up upd d_en] upg pfdand
 adng [dn dnd d_en] dng pfdand
 aout [upg dng] [upa dna] to_analog
-gpump vss out dna upa {icp/vdd}
+gpump vss out upa dna {upsign*icp/vdd}
 .model pfdone d_pullup
 .model pfdzero d_pulldown
 .model pfdff d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p

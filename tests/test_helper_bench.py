@@ -134,3 +134,87 @@ def test_schedule_settles_after_every_change():
             assert after[4] == "settle"
     offsets = [e[0] for e in events if e[4] == "sweep"]
     assert min(offsets) == -max(offsets)
+
+
+# sense of the pump
+
+def test_sense_of_a_pump_that_takes_charge_out_when_div_is_late():
+    found = helper.pump_sense(-3e-15, 3e-15)
+    assert found["up_sign"] == -1
+    assert found["pull_c"] == pytest.approx(3e-15, rel=1e-9)
+
+
+def test_sense_of_a_pump_that_pushes_the_ring_away():
+    found = helper.pump_sense(3.1e-15, -3.0e-15)
+    assert found["up_sign"] == 1
+    assert found["pull_c"] == pytest.approx(-3.1e-15, rel=1e-9)
+
+
+def test_pull_is_the_lesser_side_in_either_order():
+    assert helper.pump_sense(-2e-15, 3e-15)["pull_c"] == pytest.approx(2e-15, rel=1e-9)
+    assert helper.pump_sense(-3e-15, 2e-15)["pull_c"] == pytest.approx(2e-15, rel=1e-9)
+
+
+def test_sense_needs_charge_of_both_signs():
+    with pytest.raises(MeasureError, match="one sign"):
+        helper.pump_sense(-3e-15, -3e-15)
+    with pytest.raises(MeasureError, match="no sense"):
+        helper.pump_sense(-3e-15, 0.05e-15)
+    with pytest.raises(MeasureError):
+        helper.pump_sense(float("nan"), 3e-15)
+    with pytest.raises(MeasureError):
+        helper.pump_sense(None, 3e-15)
+
+
+def test_sense_reads_the_sweep_events_at_the_sense_offset():
+    events = helper.schedule(helper.SENSE_SWEEP_PS, ranges=False)
+    charges = np.zeros(len(events))
+    offsets = np.array([e[0] for e in events])
+    kinds = [e[4] for e in events]
+    for k, (offset, kind) in enumerate(zip(offsets, kinds)):
+        if kind == "sweep":
+            charges[k] = -2.5e-15 if offset > 0 else 2.8e-15
+    found = helper.sense_of(events, charges)
+    assert found["up_sign"] == -1
+    assert found["charge_late_c"] == pytest.approx(-2.5e-15)
+    assert found["pull_c"] == pytest.approx(2.5e-15)
+
+
+def test_sense_fails_without_its_events():
+    events = helper.schedule((0, 400), ranges=False)
+    with pytest.raises(helper.BenchError):
+        helper.sense_of(events, np.zeros(len(events)))
+
+
+# the top's wiring
+
+TOP = """* test top
+.subckt tether vdd vss refb div rstb cp_en ibcp iin
+xpfd vdd vss refb div rstb up dn pfd
+xcp vdd vss dn up cp_en ibcp iin cp
+xother vdd vss iin other
+.ends tether
+"""
+
+
+def test_top_helper_keeps_the_top_wiring():
+    found = helper.top_helper(TOP)
+    assert found["lines"] == ["xpfd vdd 0 ref div rstb up dn pfd", "xcp vdd 0 dn up en ibias out cp"]
+    assert (found["pfd"], found["up"], found["dn"]) == ("xpfd", "up", "dn")
+
+
+def test_top_helper_follows_the_pfd_outputs_by_pin():
+    found = helper.top_helper(TOP.replace("rstb up dn pfd", "rstb slow fast pfd")
+                              .replace("xcp vdd vss dn up", "xcp vdd vss fast slow"))
+    assert found["lines"][1] == "xcp vdd 0 fast slow en ibias out cp"
+    assert (found["up"], found["dn"]) == ("slow", "fast")
+
+
+@pytest.mark.parametrize("text, message", [
+    (TOP.replace("xcp vdd vss dn up cp_en ibcp iin cp\n", ""), "0 cp cells"),
+    (TOP.replace("cp_en ibcp iin cp", "cp_en ibcp mystery cp"), "mystery"),
+    (TOP.replace("rstb up dn pfd", "rstb up pfd"), "nets"),
+])
+def test_top_helper_fails_on_a_top_it_cannot_drive(text, message):
+    with pytest.raises(helper.BenchError, match=message):
+        helper.top_helper(text)

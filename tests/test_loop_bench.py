@@ -806,3 +806,78 @@ def test_calibration_hands_each_run_the_state_of_the_one_before(monkeypatch):
     assert starts == [{"n": 0.0}] + [{"n": float(k)} for k in range(1, len(starts))]
     # the closed runs start as the accepted run started
     assert cal["ring_state"] == starts[-1]
+
+
+# helper run
+
+def ring_edges_of(f_before, f_cycles, release, ref_edges, t_stop):
+    """Rising ring edges at f_before until the release, then at f_cycles[k] in reference cycle k."""
+    bounds = [release] + list(ref_edges[2:2 + len(f_cycles) - 1]) + [t_stop]
+    edges, t, k = [], 0.1e-9, -1
+    while t < t_stop:
+        edges.append(t)
+        while k + 1 < len(bounds) and t >= bounds[k + 1]:
+            k += 1
+        t += 1 / (f_before if k < 0 else f_cycles[k])
+    return np.array(edges)
+
+
+HELPER_REFS = loop.ref_edges_for(2e-9, 5)
+HELPER_RELEASE = HELPER_REFS[1] - 50 * PS
+
+
+def test_helper_pull_of_a_slow_ring_pulled_in():
+    f = loop.F_TARGET
+    cycles = [f * (1 - 0.014), f * (1 - 0.012), f * (1 - 0.010)]
+    edges = ring_edges_of(f * (1 - 0.015), cycles, HELPER_RELEASE, HELPER_REFS, HELPER_REFS[-1])
+    found = loop.helper_pull(edges, HELPER_REFS, HELPER_RELEASE, f, 0.5e-9)
+    assert found["start_error_ppm"] == pytest.approx(-15000, abs=60)
+    assert found["end_error_ppm"] == pytest.approx(-10000, abs=60)
+    assert found["pull_ppm"] == pytest.approx(5000, abs=100)
+    assert len(found["cycle_error_ppm"]) == 3
+
+
+def test_helper_pull_is_negative_for_a_ring_pushed_away():
+    f = loop.F_TARGET
+    cycles = [f * (1 - 0.016), f * (1 - 0.018), f * (1 - 0.020)]
+    edges = ring_edges_of(f * (1 - 0.015), cycles, HELPER_RELEASE, HELPER_REFS, HELPER_REFS[-1])
+    found = loop.helper_pull(edges, HELPER_REFS, HELPER_RELEASE, f, 0.5e-9)
+    assert found["pull_ppm"] == pytest.approx(-5000, abs=100)
+
+
+def test_helper_pull_counts_an_overshoot_by_its_size():
+    f = loop.F_TARGET
+    for end, pull in ((0.005, 10000), (-0.005, 10000), (0.020, -5000)):
+        cycles = [f * (1 - 0.010), f * (1 - 0.000), f * (1 + end)]
+        edges = ring_edges_of(f * (1 - 0.015), cycles, HELPER_RELEASE, HELPER_REFS, HELPER_REFS[-1])
+        found = loop.helper_pull(edges, HELPER_REFS, HELPER_RELEASE, f, 0.5e-9)
+        assert found["pull_ppm"] == pytest.approx(pull, abs=100)
+
+
+def test_helper_pull_fails_on_garbled_input():
+    f = loop.F_TARGET
+    edges = ring_edges_of(f, [f, f, f], HELPER_RELEASE, HELPER_REFS, HELPER_REFS[-1])
+    with pytest.raises(measure.MeasureError):
+        loop.helper_pull(edges, HELPER_REFS, HELPER_REFS[2], f, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.helper_pull(edges[edges > HELPER_RELEASE], HELPER_REFS, HELPER_RELEASE, f, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.helper_pull(edges[edges < HELPER_REFS[3]], HELPER_REFS, HELPER_RELEASE, f, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.helper_pull([], HELPER_REFS, HELPER_RELEASE, f, 0.5e-9)
+
+
+def test_deck_releases_a_pin_and_sets_a_control(tmp_path):
+    corner = SimpleNamespace(vdd=0.7, folder=tmp_path)
+    setup = {"band": 9, "gm_on": False, "gm_code": 4, "stand_ins": ["ring"], "vctrl": 0.3,
+             "ref_edges": HELPER_REFS, "t_stop": 20e-9, "controls": {"cp_en": 1},
+             "releases": {"rstb": 5.95e-9}}
+    text = loop.deck(corner, tmp_path / "top.sp", setup, "helper", 4e-12)
+    lines = text.splitlines()
+    assert "vcp_en cp_en vdd 0" in lines
+    rstb = [line for line in lines if line.startswith("vrstb ")]
+    assert len(rstb) == 1
+    words = rstb[0].replace("pwl(", "").replace(")", "").split()[3:]
+    assert [float(w) for w in words] == pytest.approx([0, 0, 5.94e-9, 0, 5.96e-9, 0.7])
+    with pytest.raises(Exception, match="mystery"):
+        loop.deck(corner, tmp_path / "top.sp", dict(setup, releases={"mystery": 1e-9}), "helper", 4e-12)

@@ -375,6 +375,28 @@ def test_settling_fit_needs_no_wake_error():
     assert behavioural.check_fit(dict(fit, wake_vtune_v=-0.86e-3))["wake_vtune_v"] == -0.86e-3
 
 
+def test_helper_sense_comes_from_the_fit():
+    fit = case_fit()
+    assert behavioural.check_fit(fit)["up_sign"] == fit["helper"]["up_sign"]
+    assert behavioural.check_fit(dict(fit, helper={"up_sign": 1}))["up_sign"] == 1
+    fit.pop("helper")
+    with pytest.raises(ModelError, match="up_sign"):
+        behavioural.check_fit(fit)
+    assert behavioural.check_fit(fit, wake=False)["up_sign"] == 0
+    for bad in (0, 2, True, "down", None):
+        with pytest.raises(ModelError, match="up_sign"):
+            behavioural.check_fit(dict(fit, helper={"up_sign": bad}))
+    with pytest.raises(ModelError, match="helper"):
+        behavioural.check_fit(dict(fit, helper=[-1]))
+
+
+def test_helper_deck_line_carries_the_sense():
+    model = behavioural.check_fit(dict(case_fit(), helper={"up_sign": 1}))
+    lines = behavioural.common_lines(model, None, 0.7)
+    helper = [line for line in lines if line.startswith("xhelper ")]
+    assert len(helper) == 1 and helper[0].endswith(" upsign=1")
+
+
 def test_tail_current_gives_kpd():
     model = {"kpd": {4: 0.5e-6}}
     # Kpd = 2 itail / (w Tref) at N = 16: itail = Kpd 16 pi
@@ -524,3 +546,22 @@ def test_wake_step_charges_c2_on_the_wake_release_only(tmp_path, charge):
     t, v = np.loadtxt(tmp_path / "step.txt", unpack=True)
     assert abs(np.interp(4.5e-9, t, v)) < 1e-7
     assert np.interp(8e-9, t, v) == pytest.approx(charge / 1e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_model_helper_puts_its_sense_into_out_when_div_is_late(tmp_path, sign):
+    # refb every 4 ns from 1 ns, div 700 ps after it: up is 700 ps wide, less the 300 ps
+    # dead zone gives 400 ps of 5 uA, 2 fC a cycle, over two cycles
+    deck = ["* helper sense", ".param vdd=0.7", ".include %s" % (behavioural.MODEL / "tether_b.sp"),
+            "vref ref 0 pulse(0 0.7 1n 10p 10p 2n 4n)",
+            "vdiv div 0 pulse(0 0.7 1.7n 10p 10p 2n 4n)",
+            "aref [ref div] [d_refb d_div] to_digital",
+            "arstb d_rstb pull", "aen d_en pull", ".model pull d_pullup",
+            "vout out 0 0.3",
+            "xhelper 0 d_refb d_div d_rstb d_en out helper_m icp=5u tdead=300p upsign=%d" % sign,
+            ".control", "tran 1p 8.9n 0 2p", "wrdata charge.txt i(vout)", ".endc", ".end", ""]
+    behavioural.ngspice(tmp_path, "charge", "\n".join(deck))
+    t, i = np.loadtxt(tmp_path / "charge.txt", unpack=True)
+    # current into out flows into vout
+    charge = np.trapezoid(i, t)
+    assert charge == pytest.approx(sign * 2 * 5e-6 * 400 * PS, rel=0.05)
