@@ -252,7 +252,8 @@ def deck(corner, events, folder, helper, name="helper"):
     vdd = corner.vdd
     ref_edges = [ref_time(k) for k in range(len(events))]
     div_edges = [ref_time(k) + offset for k, (offset, *_rest) in enumerate(events)]
-    stop = ref_time(len(events) - 1) + REF_PERIOD - LEAD
+    # a step past the last charge window, which must lie inside the waveform
+    stop = ref_time(len(events) - 1) + REF_PERIOD - LEAD + EDGE
     lines = [
         ".options method=trap",
         "Vdd vdd 0 %g" % vdd,

@@ -107,8 +107,8 @@ PULSE_BEFORE = 50e-12
 # Helper run: the transistor loop with the gm off and the helper's pump on, from a ring
 # HELPER_SLOW below 4.0 GHz on the fit's Kvco. rstb releases the divider and PFD HELPER_LEAD
 # before a reference edge, so the first div edge comes a ring cycle or two after refb, late as
-# a slow ring's, and the run goes on for HELPER_CYCLES reference cycles. The ring's start is
-# read from HELPER_FROM to the release, with the PFD still in reset.
+# a slow ring's, and the run goes on for HELPER_CYCLES reference cycles, read from the first to
+# the last. The ring is also read from HELPER_FROM to the release, with the PFD in reset.
 HELPER_SLOW = 0.015
 HELPER_SLOW_RANGE = (0.005, 0.03)
 HELPER_CYCLES = 6
@@ -970,21 +970,22 @@ def helper_run(corner, fit, cal):
 # analysis
 
 def helper_pull(ring_edges, ref_edges, release, f_target, start_from):
-    """How far the ring moved towards f_target from before the release to the last reference cycle.
+    """How far the ring moved towards f_target from the first to the last reference cycle after the release.
 
-    The start is the ring's frequency from start_from to the release, and each later one
-    its frequency over a reference cycle from ref_edges[1] on. The pull is the fall of the
-    error's size from the start to the last cycle, in ppm of f_target; positive is towards it.
+    Each cycle's error is the ring's frequency over one reference cycle from ref_edges[1] on,
+    against f_target. The pull is the fall of the error's size from the first cycle to the
+    last, in ppm of f_target; positive is towards it. The first cycle, not the time before
+    the release, is the start, because the divider's own start moves the ring by up to
+    1400 ppm (tt). The error from start_from to the release is returned as well.
     """
     ring_edges = measure._increasing("ring edges", measure._vector("ring edges", ring_edges, 3))
-    ref_edges = measure._increasing("reference edges", measure._vector("reference edges", ref_edges, 3))
+    ref_edges = measure._increasing("reference edges", measure._vector("reference edges", ref_edges, 4))
     if not start_from < release <= ref_edges[1]:
         raise measure.MeasureError("the release at %.4g s does not lie between %.4g s and the"
                                    " second reference edge" % (release, start_from))
     before = ring_edges[(ring_edges >= start_from) & (ring_edges <= release)]
     if before.size < 3:
         raise measure.MeasureError("%d ring edges before the release" % before.size)
-    start = measure.frequency(before) / f_target - 1
     errors = []
     for t0, t1 in zip(ref_edges[1:-1], ref_edges[2:]):
         inside = ring_edges[(ring_edges >= t0) & (ring_edges <= t1)]
@@ -992,8 +993,9 @@ def helper_pull(ring_edges, ref_edges, release, f_target, start_from):
             raise measure.MeasureError("%d ring edges in the reference cycle from %.4g s"
                                        % (inside.size, t0))
         errors.append(measure.frequency(inside) / f_target - 1)
-    return {"start_error_ppm": start * 1e6, "end_error_ppm": errors[-1] * 1e6,
-            "pull_ppm": (abs(start) - abs(errors[-1])) * 1e6,
+    return {"release_error_ppm": (measure.frequency(before) / f_target - 1) * 1e6,
+            "start_error_ppm": errors[0] * 1e6, "end_error_ppm": errors[-1] * 1e6,
+            "pull_ppm": (abs(errors[0]) - abs(errors[-1])) * 1e6,
             "cycle_error_ppm": [e * 1e6 for e in errors]}
 
 
@@ -1301,7 +1303,7 @@ def correction_ratio(transistor_s, model_s):
 
 # figures
 
-HELPER_FIGURES = ("pull_ppm", "start_error_ppm", "end_error_ppm", "first_div_late_ps",
+HELPER_FIGURES = ("pull_ppm", "release_error_ppm", "start_error_ppm", "end_error_ppm", "first_div_late_ps",
                   "c1_move_mv", "div_edges", "cpu_s", "max_step_ps")
 STEP_FIGURES = ("start_freq_error_ppm", "locked", "hold_error_ps", "drift_ps", "freq_error_ppm",
                 "lock_error_ps", "pre_step_move_ps", "final_from_lock_ps", "step_ps", "settle_ns",
@@ -1441,9 +1443,9 @@ def main():
     if "helper" in runs:
         pulled = helper_run(corner, fits[-1], check_cal)
         results["h_run"] = pulled
-        print("helper run: ring %+.0f ppm at the release, then %s ppm over each reference cycle;"
+        print("helper run: ring %+.0f ppm before the release, then %s ppm over each reference cycle;"
               " first div edge %.0f ps after the reference, C1 moved %+.3f mV"
-              % (pulled["start_error_ppm"], " ".join("%+.0f" % e for e in pulled["cycle_error_ppm"]),
+              % (pulled["release_error_ppm"], " ".join("%+.0f" % e for e in pulled["cycle_error_ppm"]),
                  pulled["first_div_late_ps"], pulled["c1_move_mv"]), file=sys.stderr)
         figures.update({"h_" + key: pulled[key] for key in HELPER_FIGURES})
 

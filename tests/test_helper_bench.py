@@ -218,3 +218,14 @@ def test_top_helper_follows_the_pfd_outputs_by_pin():
 def test_top_helper_fails_on_a_top_it_cannot_drive(text, message):
     with pytest.raises(helper.BenchError, match=message):
         helper.top_helper(text)
+
+
+def test_deck_runs_past_its_last_charge_window(tmp_path):
+    from types import SimpleNamespace
+    events = helper.schedule(helper.SENSE_SWEEP_PS, ranges=False)
+    text = helper.deck(SimpleNamespace(vdd=0.7), events, tmp_path, helper.top_helper(TOP), "sense")
+    stop = float([line for line in text.splitlines() if line.startswith("tran ")][0].split()[2])
+    last_window_end = helper.ref_time(len(events) - 1) - helper.LEAD + helper.REF_PERIOD
+    assert stop > last_window_end
+    assert "xcp vdd 0 dn up en ibias out cp" in text.splitlines()
+    assert "v(up) v(dn) v(xpfd.resetn) i(vout)" in text

@@ -831,9 +831,10 @@ def test_helper_pull_of_a_slow_ring_pulled_in():
     cycles = [f * (1 - 0.014), f * (1 - 0.012), f * (1 - 0.010)]
     edges = ring_edges_of(f * (1 - 0.015), cycles, HELPER_RELEASE, HELPER_REFS, HELPER_REFS[-1])
     found = loop.helper_pull(edges, HELPER_REFS, HELPER_RELEASE, f, 0.5e-9)
-    assert found["start_error_ppm"] == pytest.approx(-15000, abs=60)
+    assert found["release_error_ppm"] == pytest.approx(-15000, abs=60)
+    assert found["start_error_ppm"] == pytest.approx(-14000, abs=60)
     assert found["end_error_ppm"] == pytest.approx(-10000, abs=60)
-    assert found["pull_ppm"] == pytest.approx(5000, abs=100)
+    assert found["pull_ppm"] == pytest.approx(4000, abs=100)
     assert len(found["cycle_error_ppm"]) == 3
 
 
@@ -842,13 +843,22 @@ def test_helper_pull_is_negative_for_a_ring_pushed_away():
     cycles = [f * (1 - 0.016), f * (1 - 0.018), f * (1 - 0.020)]
     edges = ring_edges_of(f * (1 - 0.015), cycles, HELPER_RELEASE, HELPER_REFS, HELPER_REFS[-1])
     found = loop.helper_pull(edges, HELPER_REFS, HELPER_RELEASE, f, 0.5e-9)
-    assert found["pull_ppm"] == pytest.approx(-5000, abs=100)
+    assert found["pull_ppm"] == pytest.approx(-4000, abs=100)
+
+
+def test_helper_pull_starts_after_the_release():
+    # a ring that steps slower when the divider starts and then does not move
+    f = loop.F_TARGET
+    cycles = [f * (1 - 0.017)] * 3
+    edges = ring_edges_of(f * (1 - 0.015), cycles, HELPER_RELEASE, HELPER_REFS, HELPER_REFS[-1])
+    found = loop.helper_pull(edges, HELPER_REFS, HELPER_RELEASE, f, 0.5e-9)
+    assert found["pull_ppm"] == pytest.approx(0, abs=100)
 
 
 def test_helper_pull_counts_an_overshoot_by_its_size():
     f = loop.F_TARGET
     for end, pull in ((0.005, 10000), (-0.005, 10000), (0.020, -5000)):
-        cycles = [f * (1 - 0.010), f * (1 - 0.000), f * (1 + end)]
+        cycles = [f * (1 - 0.015), f * (1 - 0.000), f * (1 + end)]
         edges = ring_edges_of(f * (1 - 0.015), cycles, HELPER_RELEASE, HELPER_REFS, HELPER_REFS[-1])
         found = loop.helper_pull(edges, HELPER_REFS, HELPER_RELEASE, f, 0.5e-9)
         assert found["pull_ppm"] == pytest.approx(pull, abs=100)
