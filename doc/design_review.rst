@@ -691,7 +691,8 @@ run and the notes on the lock point and the bank were read again with one
 reviewer who had no part in them, on a clean clone of e412e72, and the off
 current of a one-fin nmos_lvt at 0.3 V drain was simulated at each corner. The
 findings K1 to K4 are below. K1, K2 and K4 are fixed; K3 belongs with the
-whole-loop runs at every corner and is not made yet.
+whole-loop runs at every corner and is not made yet. K5 was found later, in the
+helper, and is fixed.
 
 .. list-table::
    :header-rows: 1
@@ -753,6 +754,13 @@ whole-loop runs at every corner and is not made yet.
        cycles; at tt the same fall is about ten times slower; at ff only the
        kicked banks move, over microseconds.
      - The note; the runs were made on the bank as it was, before its fix.
+   * - K5
+     - The top drove the pump's source from the PFD's up, so the helper
+       slowed a slow ring.
+     - serious
+     - up now drives the sink and dn the source; the model reads the sense
+       from the helper bench.
+     - Rows helper_sense and helper_pull.
 
 The logic's constraints
 -----------------------

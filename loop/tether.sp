@@ -22,7 +22,9 @@ xfilter vdd vss iin vctrl vtune hold preset vsel0 vsel1 vmid vlo vhi ibhold filt
 * frequency-locked helper
 xdivider vdd vss ph2 n0 n1 n2 n3 n4 rstb div divider
 xpfd vdd vss refb div rstb up dn pfd
-xcp vdd vss up dn cp_en ibcp iin cp
+* Kvco is negative: up (refb ahead of div, ring slow) must take charge out of the filter,
+* so it drives the pump's sink and dn its source
+xcp vdd vss dn up cp_en ibcp iin cp
 
 * slip detector
 xslipdet vdd vss refb ph0 ph2 lead quad slipdet
