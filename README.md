@@ -65,7 +65,7 @@ The figures below come from one `signoff run signoff/tether.toml` made by .ci/ru
 | loop locked after a 15 ps phase step (lock_typical, lock_corners; 1 is locked) | 1 | 1 | 1 | locked | settling run and ten-cycle check, loop bench |
 | settling time, model against the settling run, worse code (model_agreement) | 7.7 % | 20.0 % | 176.5 % (missed) | at most 20 % | model against the settling run, loop bench |
 | rms difference of the two error trajectories, worse code, % of the step | 7.9 % | 10.4 % | 8.7 % |  | settling run and model, loop bench |
-| worst duty error of the buffer outputs (buffer_duty, own row) | 1.50 % | 2.31 % | 1.32 % | at most 3 % | schematic, buffer bench |
+| worst duty error of the buffer outputs, the buffer driven by a modelled ring waveform (0 to 0.9 vdd, ramps of a sixth of a period, 200 ohm); driven by the transistor ring into the clock-tree loads it is over 3 % at ss (buffer_duty, own row) | 1.50 % | 2.31 % | 1.32 % | at most 3 % | schematic, buffer bench |
 | I-to-Q error the buffer adds (buffer_quadrature, own row) | 0.0002 deg | 0.0001 deg | 0.0002 deg | at most 0.5 deg | schematic, buffer bench |
 | buffer and clock-tree loads at 4.0 GHz (buffer_power, own row) | 0.56 mW |  |  | at most 2.0 mW at tt | schematic, buffer bench |
 | slip detector setup margin, least of N = 12 and 18 (slipmargin_setup, own row) | 56.1 ps | 65.4 ps | 52.7 ps | at least 42 ps | schematic, slip-margin bench |
@@ -300,7 +300,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 
 ## What is still open
 
-Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. The band bank holds its off nodes, so the ring settles within a few ppm after a start, a band change or a release from standby, and the pulse width no longer follows the wire load. The whole loop holds lock at every corner on the transistor check's evidence. Two rows still miss: the quadrature at ss (5.48 deg), mostly from a systematic error that the held bank brought (3.13 deg with nominal devices, cause not found yet), and model_agreement at ff (176.5 %), where the model is not yet held before its step as the settling run is; at ss it sits at its limit (20.0 %). The sign-off's CPU is over its budget of about 200 minutes (CPU paragraph of Results), which CI's two cores cannot carry within 120 minutes of wall time. After a release from standby the ring comes back up to 39.9 ps late at ss, and the release delay in the standby controller is not yet moved by corner. The direct run has not been run on the held bank, and the wire-load table below predates the present ring and pulser (Wire loads). Cold start (10.0 us at tt) misses its 4 us stretch goal, which gates nothing. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner, though the total stays within 1.5 ps. The datasheet is not built, and the cp, divider, gm and pfd cells are still drawn as grids of devices joined by labels.
+Every row of the specification that is not met, and every part that is not built, stands in signoff/pending with its reason, and .ci/run prints that list. The band bank holds its off nodes, so the ring settles within a few ppm after a start, a band change or a release from standby, and the pulse width no longer follows the wire load. The whole loop holds lock at every corner on the transistor check's evidence. Two rows still miss: the quadrature at ss (5.48 deg), where the quad bench reads 3.13 deg with nominal devices and the cause of that reading is not found, and model_agreement at ff (176.5 %), where the model is not yet held before its step as the settling run is; at ss it sits at its limit (20.0 %). The sign-off's CPU is over its budget of about 200 minutes (CPU paragraph of Results), which CI's two cores cannot carry within 120 minutes of wall time. After a release from standby the ring comes back up to 39.9 ps late at ss, and the release delay in the standby controller is not yet moved by corner. The direct run has not been run on the held bank, and the wire-load table below predates the present ring and pulser (Wire loads). Cold start (10.0 us at tt) misses its 4 us stretch goal, which gates nothing. With one offset for each drawn device the quadrature is 8.22 degrees at tt (`make quad-device`). The jitter estimate leaves out the pulser, the reference and the clock buffer, white and 1/f alike, and the gate noise of the loads on the ring nodes, and its filter share is over its budget at every corner, though the total stays within 1.5 ps. The datasheet is not built, and the cp, divider, gm and pfd cells are still drawn as grids of devices joined by labels.
 
 ## Layout of the repository
 
