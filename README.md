@@ -294,7 +294,7 @@ Writes of N, BAND or GM in standby are refused and set err, which the next good 
 | filter | vdd vss iin vctrl vtune hold preset vsel0 vsel1 vmid vlo vhi ibhold (vtune drives the ring's header gate and is held at the buffered vctrl in hold) |
 | divider | vdd vss ck n0-4 rstb div |
 | pfd | vdd vss ref div rstb up dn |
-| cp | vdd vss up dn en ibias out |
+| cp | vdd vss up dn en ibias out (up sources into out and dn sinks from it; the top drives up from the PFD's dn, because Kvco is negative) |
 | slipdet | vdd vss refb ph0 ph2 lead quad |
 | bias | vdd vss en pre_en ibgm ibcp ibhold vmid vlo vhi (pre_en switches the preset string, en the core and the gm and charge-pump copies) |
 
